@@ -1,0 +1,46 @@
+"""Build the library: every PCell's fixed cells (default instances and named drives) into one
+GDS each plus its reference CDL, under build/lib (``make``)."""
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .cells.primitives import SPECS, make_plan
+from .geom.draw import realize
+from .views.cdl import cdl_text
+
+
+def fixed_cells():
+    """(family, cell name, params) for every fixed cell of the library."""
+    for family, (spec, _) in SPECS.items():
+        for cell, over in spec.drives.items():
+            yield family, cell, dict(over)
+
+
+def write_cell(out: Path, family: str, cell: str, params: dict) -> tuple[Path, Path]:
+    d = realize(make_plan(family, params, cell))
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+    d.insert(ly, top)
+    out.mkdir(parents=True, exist_ok=True)
+    gds, cdl = out / f"{cell}.gds", out / f"{cell}.cdl"
+    ly.write(str(gds))
+    cdl.write_text(cdl_text(d, f"{family} {params}"))
+    return gds, cdl
+
+
+def main(argv=None) -> None:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", default="build/lib")
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    for family, cell, params in fixed_cells():
+        gds, _ = write_cell(out, family, cell, params)
+        print(f"{cell:20s} {gds}")
+
+
+if __name__ == "__main__":
+    main()
