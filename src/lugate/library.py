@@ -1,0 +1,85 @@
+"""The ``lugate`` KLayout library: one PCell declaration per primitive family.
+
+Parameters are µm text ("0.74u", "740n") or counts; the PCell draws the cell's column plan on
+the row template. An illegal parameter raises ParamError before any shape is inserted.
+"""
+from __future__ import annotations
+
+try:
+    import klayout.db as kdb
+except ImportError:  # inside the KLayout application
+    import pya as kdb  # type: ignore
+
+from .cells.primitives import SPECS, make_plan
+from .geom.draw import realize
+
+LIB_NAME = "lugate"
+_TEXT = {"wn": "NMOS width (µm text, e.g. 0.74u)", "wp": "PMOS width (µm text)",
+         "w": "device width (µm text)", "l": "gate length (µm text, e.g. 0.13u)",
+         "fingers": "fingers per device", "n": "number of devices",
+         "type": "device type", "connection": "series or parallel"}
+
+
+def _declaration(family: str):
+    spec, _ = SPECS[family]
+
+    class _PCell(kdb.PCellDeclarationHelper):
+        def __init__(self):
+            super().__init__()
+            for key, default in spec.defaults.items():
+                if key == "type":
+                    self.param(key, self.TypeString, _TEXT[key], default=default,
+                               choices=[["nmos", "nmos"], ["pmos", "pmos"]])
+                elif key == "connection":
+                    self.param(key, self.TypeString, _TEXT[key], default=default,
+                               choices=[["series", "series"], ["parallel", "parallel"]])
+                elif isinstance(default, int):
+                    self.param(key, self.TypeInt, _TEXT.get(key, key), default=default)
+                else:
+                    self.param(key, self.TypeString, _TEXT.get(key, key), default=default)
+
+        def display_text_impl(self):
+            vals = ",".join(f"{k}={getattr(self, k)}" for k in spec.defaults)
+            return f"{family}({vals})"
+
+        def produce_impl(self):
+            params = {k: getattr(self, k) for k in spec.defaults}
+            drawing = realize(make_plan(family, params, self.cell.name))  # raises before drawing
+            drawing.insert(self.layout, self.cell)
+
+    _PCell.__name__ = f"PCell_{family}"
+    _PCell.__doc__ = spec.doc
+    return _PCell
+
+
+class Lugate(kdb.Library):
+    """Every lugate PCell, registered once as the library 'lugate'."""
+
+    def __init__(self):
+        super().__init__()
+        self.description = "lugate: SG13G2 digital primitives and clock-path cells"
+        for family in SPECS:
+            self.layout().register_pcell(family, _declaration(family)())
+        self.register(LIB_NAME)
+
+
+_LIB = None
+
+
+def register() -> kdb.Library:
+    """Register the library (idempotent) and return it."""
+    global _LIB
+    if _LIB is None:
+        existing = kdb.Library.library_by_name(LIB_NAME)
+        _LIB = existing if existing is not None else Lugate()
+    return _LIB
+
+
+def create(layout, family: str, params: dict | None = None):
+    """Place a lugate PCell variant in ``layout``, raising ParamError on an illegal parameter
+    (KLayout itself would only log the error and leave an empty cell)."""
+    if family not in SPECS:
+        raise KeyError(f"no lugate PCell named {family!r}; have {sorted(SPECS)}")
+    realize(make_plan(family, params))  # validate: raises before anything is placed
+    register()
+    return layout.create_cell(family, LIB_NAME, dict(params or {}))
