@@ -56,6 +56,9 @@ class Plan:
     cross: dict = field(default_factory=dict)  # net -> diffusion column index of its strap
     join: dict = field(default_factory=dict)   # net -> 'n' | 'p': strip whose trunk joins its straps
     wparam: tuple = ("wn", "wp")  # parameter names reported in errors
+    # Forced gate-edge-to-gate-edge widths of interior diffusion columns, dbu. Not reachable from
+    # any PCell parameter: it exists so the tests can plant a rule violation that DRC must catch.
+    width_override: dict = field(default_factory=dict)
 
     @property
     def has_n(self) -> bool:
