@@ -1,0 +1,52 @@
+"""Planted faults: the sign-off checks used by the sweep must catch them.
+
+* a MOS stack whose gate-to-gate space (finger pitch) is one grid step below the poly spacing
+  rule Gat.b must fail DRC, with Gat.b named and the marker on that instance only;
+* a reference netlist with one device width changed must fail LVS for that cell only.
+"""
+import klayout.db as kdb
+
+from lugate.cells.primitives import make_plan
+from lugate.flows.drc import pack, run_drc
+from lugate.flows.lvs import run_lvs_batch
+from lugate.geom.draw import realize
+from lugate.tech.rules import GRID, rules
+
+from cases_util import draw_into
+
+
+def _faulty_stack_plan():
+    # parallel fingers of one gate net: the uncontacted-free gaps are contacted columns;
+    # a series stack has an uncontacted column between G1 and G2 (index 2).
+    plan = make_plan("lu_mos_stack", {"type": "nmos", "connection": "series", "n": 2, "fingers": 1},
+                     "fault_gatb")
+    plan.width_override = {2: rules().Gat_b - GRID}
+    return plan
+
+
+def test_planted_poly_space_fault_fails_drc(build_dir):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    good, _, _ = draw_into(ly, "good_stack", "lu_mos_stack", {"type": "nmos", "n": 2})
+    bad = ly.create_cell("fault_gatb")
+    realize(_faulty_stack_plan()).insert(ly, bad)
+    top, regions = pack(ly, {"good_stack": good, "fault_gatb": bad}, "FAULT")
+    gds = build_dir / "fault_gatb.gds"
+    ly.write(str(gds))
+    rep = run_drc(gds, build_dir / "fault_gatb_drc", "FAULT")
+    assert not rep.clean
+    per, stray = rep.assign(regions)
+    assert "Gat.b" in {v.rule for v in per["fault_gatb"]}, rep.by_rule()
+    assert per["good_stack"] == [] and stray == []
+
+
+def test_planted_width_fault_fails_lvs(build_dir):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    a, cdl_a, _ = draw_into(ly, "lvs_ok", "lu_nand2", {})
+    b, cdl_b, _ = draw_into(ly, "lvs_bad", "lu_nand2", {})
+    assert "w=740n" in cdl_b
+    cdl_b = cdl_b.replace("w=740n", "w=800n", 1)
+    res = run_lvs_batch({"lvs_ok": (a, cdl_a), "lvs_bad": (b, cdl_b)}, build_dir / "fault_lvs")
+    assert res["lvs_ok"].match
+    assert not res["lvs_bad"].match
