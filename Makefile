@@ -37,3 +37,7 @@ clean:
 	rm -rf build
 
 -include mk/*.mk
+
+.PHONY: report-primitives
+report-primitives: $(STAMP)
+	$(PY) -m lugate.reports.primitives

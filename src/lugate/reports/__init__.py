@@ -1,0 +1,1 @@
+"""Report writers: each regenerates one markdown file in reports/ from measured data."""
