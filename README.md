@@ -1,0 +1,67 @@
+# lugate
+
+```
+make          # builds the library: every fixed cell's GDS and reference CDL into build/lib
+make test     # runs the tests (kit DRC, LVS, characterisation calibration included)
+```
+
+Both create the Python 3.12 venv (`.venv`, from `$(pyenv root)/versions/3.12.1`) on first use and
+install what the project imports. The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`);
+the kit's own DRC/LVS runners run under `$PYTHON_EXE`.
+
+lugate is a Python package of KLayout PCells for IHP SG13G2: digital primitives, and the latches,
+flip-flops, clock gates and clock muxes built from them, in the kit's 3.78 µm rows
+(sg13g2_stdcell's template, measured from the kit, not assumed).
+
+## Use
+
+```python
+import klayout.db as kdb
+import lugate                      # registers the KLayout library "lugate"
+
+ly = kdb.Layout()
+inv = lugate.create(ly, "lu_inv", {"fingers": 2, "wn": "0.74u", "wp": "1.12u"})  # raises on bad input
+nand = ly.create_cell("lu_nand2", "lugate", {})                                   # plain KLayout API
+```
+
+`make klayout` opens the KLayout application with the library loaded (library browser → lugate).
+
+## Cells (foundation)
+
+| PCell | parameters | fixed cells |
+|---|---|---|
+| lu_inv | wn, wp, l, fingers | lu_inv_x1, lu_inv_x2, lu_inv_x4 |
+| lu_nand2, lu_nor2, lu_aoi21, lu_oai21 | wn, wp, l | lu_nand2_x1, lu_nor2_x1, lu_aoi21_x1, lu_oai21_x1 |
+| lu_cinv (C2MOS inverter, CLK/CLKB) | wn, wp, l | lu_cinv_x1 |
+| lu_tgate (transmission gate, CLK/CLKB) | wn, wp, l | lu_tgate_x1 |
+| lu_mos_stack | type (nmos/pmos), connection (series/parallel), n, fingers, w, l | lu_nstack2_x1, lu_pstack2_x1 |
+
+Widths and lengths are text with a unit (`"0.74u"`, `"740n"`; a bare number is µm) on the 5 nm
+grid. An illegal value raises `lugate.errors.ParamError` naming the parameter and the rule, and
+nothing is placed.
+
+## How it is built
+
+- `src/lugate/tech/rules.py` — the one rule table, read from the kit deck
+  (`sg13g2_tech_default.json`, and `sg13g2_maximal.drc` for rules written only there), under the
+  deck's names, in integer dbu. `tests/test_rules.py` checks every used rule against the deck.
+- `src/lugate/tech/template.json` — the row template, measured from all 84 kit cells by
+  `make template` (`lugate.tech.measure_template`); `tests/test_template.py` re-measures and compares.
+- `src/lugate/geom/` — the column-plan engine: one plan per cell draws the layout and writes the
+  reference netlist (`views/cdl.py`).
+- `src/lugate/flows/` — wrappers around the kit's run_drc.py / run_lvs.py (batched; LVS verdict read
+  from the .lvsdb) and klayout-pex.
+- `src/lugate/char/` — ngspice characterisation benches.
+
+## Tests and reports
+
+`make test` runs: the rule table against the deck; the template re-measured; bad-parameter errors;
+a sweep of 204 primitive instances through one kit DRC run (`--no_density`, full deck) and one kit
+LVS run; abutment rows; planted faults (a poly space 5 nm below Gat.b, a changed device width)
+that the checks must catch; the characterisation calibration on kit cells.
+
+Reports in `reports/` name the command that made them (`make report-primitives`, …).
+
+## Dependencies
+
+klayout, numpy, pytest, jinja2, liberty-parser, klayout-pex (pyproject.toml). Nothing else.
