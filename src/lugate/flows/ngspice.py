@@ -1,0 +1,107 @@
+"""Batch ngspice runner for the kit models.
+
+Each deck runs in its own folder with the kit's ``.spiceinit`` copied beside
+it and ``PDK=ihp-sg13g2`` in the environment (that file loads the PSP OSDI
+models and puts the kit model folder on the source path, so decks can say
+``.lib cornerMOSlv.lib mos_tt``).
+
+Decks report results by printing lines ``@@RES <name> <value>`` from their
+``.control`` block; a failed ``meas`` prints an empty value, read back as NaN.
+:func:`run_many` runs decks in parallel, one ngspice process per core
+(``OMP_NUM_THREADS=1`` so processes do not fight over cores).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+_RES = "@@RES"
+_lock = threading.Lock()
+_sem = None
+SIM_COUNT = [0]  # decks run by this process (for simulations-per-second figures)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def kit_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def ncores() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # pragma: no cover
+        return os.cpu_count() or 1
+
+
+def _env() -> dict:
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("PDK_ROOT", str(kit_root().parent))
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def parse_results(text: str) -> dict:
+    out = {}
+    for line in text.splitlines():
+        if line.startswith(_RES):
+            parts = line.split()
+            name = parts[1]
+            try:
+                out[name] = float(parts[2]) if len(parts) > 2 else math.nan
+            except ValueError:
+                out[name] = math.nan
+    return out
+
+
+def run_deck(deck: str, path: Path, timeout: float = 600) -> dict:
+    """Write ``deck`` to ``path`` and run it; return the @@RES values."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck)
+    init = path.parent / ".spiceinit"
+    if not init.exists():
+        shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", init)
+    global _sem
+    with _lock:
+        if _sem is None:
+            _sem = threading.BoundedSemaphore(ncores())
+    for attempt in range(3):
+        with _sem:  # at most one ngspice per core, however many threads submit
+            r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=_env(),
+                               capture_output=True, text=True, timeout=timeout)
+        # ngspice 45 sometimes stops with "Timestep too small" when a PWL breakpoint
+        # falls badly against the print step; a slightly different step avoids it.
+        if r.returncode == 0 or "too small" not in r.stderr:
+            break
+        deck = re.sub(r"^tran (\S+)", lambda m: f"tran {float(m.group(1)) * 0.87:.4e}",
+                      deck, count=1, flags=re.M)
+        path.write_text(deck)
+    log = path.with_suffix(".log")
+    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    with _lock:
+        SIM_COUNT[0] += 1
+    res = parse_results(r.stdout)
+    if r.returncode != 0 or not res:
+        raise SimError(f"ngspice failed ({r.returncode}) on {path}; see {log}")
+    return res
+
+
+def run_many(jobs: list[tuple[str, Path]], workers: int | None = None) -> list[dict]:
+    """Run (deck, path) pairs in parallel; results in input order."""
+    workers = workers or ncores()
+    if len(jobs) == 1:
+        return [run_deck(*jobs[0])]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        return list(ex.map(lambda j: run_deck(*j), jobs))
+
+
