@@ -197,7 +197,7 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None) -> dict
                 continue
             for si, s in enumerate(slews):
                 w = full(s)
-                settle = 0.5e-9 + 2 * w + 15e-3 * max(loads) / 1e-12 * 1e-9
+                settle = 0.5e-9 + 2 * w + 15e-9 * max(loads) / 1e-12   # 15 ns per pF
                 t1 = 0.2e-9 + w / 2
                 t2 = t1 + settle
                 tstop = t2 + settle
@@ -244,7 +244,7 @@ class SeqTiming:
 
     @property
     def H(self) -> float:   # half period
-        return max(1.5e-9, 3 * (full(self.ck_slew) + full(self.d_slew))) + 20e-3 * self.load / 1e-12 * 1e-9
+        return max(1.5e-9, 3 * (full(self.ck_slew) + full(self.d_slew))) + 20e-9 * self.load / 1e-12
 
     @property
     def tA(self) -> float:  # init active edge
@@ -410,7 +410,7 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int = 1
 
 
 def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: float,
-               load: float = CONSTRAINT_LOAD, n: int = 1) -> dict:
+               load: float = CONSTRAINT_LOAD, n: int = 1, res: float = SEARCH_RES) -> dict:
     """Setup or hold of the data pin, Liberty sense: d_edge = edge of the data transition.
 
     setup rise = data rising before the capture edge (captures 1);
@@ -420,9 +420,9 @@ def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: fl
     span = full(ck_slew) + full(d_slew)
     if which == "setup":
         v = 1 if d_edge == "rise" else 0
-        return search(cell, corner, "setup", v, tm, -span - 0.2e-9, span + 0.6e-9, n)
+        return search(cell, corner, "setup", v, tm, -span - 0.2e-9, span + 0.6e-9, n, res)
     v = 0 if d_edge == "rise" else 1
-    return search(cell, corner, "hold", v, tm, -span - 0.6e-9, span + 0.2e-9, n)
+    return search(cell, corner, "hold", v, tm, -span - 0.6e-9, span + 0.2e-9, n, res)
 
 
 def min_pulse_width(cell, corner, level: str, ck_slew: float, load=CONSTRAINT_LOAD, n: int = 1) -> dict:
