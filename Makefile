@@ -41,3 +41,7 @@ clean:
 .PHONY: report-primitives
 report-primitives: $(STAMP)
 	$(PY) -m lugate.reports.primitives
+
+.PHONY: report-sweep
+report-sweep: $(STAMP)
+	$(PY) -m lugate.reports.sweep

@@ -1,0 +1,83 @@
+"""Batch sign-off of many drawn cells: kit DRC (full deck, --no_density) in a few parallel
+batches, and kit LVS in one batch against the netlists written from the same plans.
+
+Used by the test sweep and by ``make report-sweep``.
+"""
+from __future__ import annotations
+
+import os
+import time
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .cells.primitives import make_plan
+from .flows.drc import pack, run_drc
+from .flows.lvs import run_lvs_batch
+from .geom.draw import realize
+from .views.cdl import cdl_text
+
+
+@dataclass
+class Batch:
+    layout: kdb.Layout
+    cells: dict = field(default_factory=dict)   # name -> kdb.Cell
+    cdls: dict = field(default_factory=dict)    # name -> CDL text
+    meta: dict = field(default_factory=dict)    # name -> (family, params)
+    seconds: dict = field(default_factory=dict)
+
+
+def draw(items: list[tuple[str, dict]], prefix: str = "sw") -> Batch:
+    t0 = time.monotonic()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    b = Batch(ly)
+    for k, (family, params) in enumerate(items):
+        name = f"{prefix}{k:03d}_{family}"
+        d = realize(make_plan(family, params, name))
+        cell = ly.create_cell(name)
+        d.insert(ly, cell)
+        b.cells[name], b.cdls[name], b.meta[name] = cell, cdl_text(d, f"{family} {params}"), (family, params)
+    b.seconds["draw"] = time.monotonic() - t0
+    return b
+
+
+def drc(b: Batch, run_dir: Path, batches: int = 6) -> tuple[dict[str, list], list]:
+    """DRC every cell; returns ({cell: [rule names]} for dirty cells, unassigned markers)."""
+    t0 = time.monotonic()
+    names = list(b.cells)
+    nb = max(1, min(batches, os.cpu_count() or 1, len(names)))
+    jobs = []
+    for k in range(nb):
+        top, regions = pack(b.layout, {n: b.cells[n] for n in names[k::nb]}, f"{run_dir.name.upper()}{k}")
+        gds = run_dir / f"batch{k}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        opt = kdb.SaveLayoutOptions()
+        opt.write_context_info = False
+        opt.select_cell(top.cell_index())
+        b.layout.write(str(gds), opt)
+        jobs.append((gds, top.name, regions, run_dir / f"batch{k}"))
+    with ThreadPoolExecutor(nb) as ex:
+        reps = list(ex.map(lambda j: (run_drc(j[0], j[3], j[1]), j[2]), jobs))
+    bad, stray = {}, []
+    for rep, regions in reps:
+        per, un = rep.assign(regions)
+        stray += un
+        bad.update({n: sorted(Counter(v.rule for v in vs).items()) for n, vs in per.items() if vs})
+    b.seconds["drc"] = time.monotonic() - t0
+    b.seconds["drc_batches"] = nb
+    return bad, stray
+
+
+def lvs(b: Batch, run_dir: Path) -> dict[str, dict]:
+    """LVS every cell in one kit run; returns {cell: circuit statuses} for mismatching cells."""
+    t0 = time.monotonic()
+    res = run_lvs_batch({n: (b.cells[n], b.cdls[n]) for n in b.cells}, run_dir)
+    b.seconds["lvs"] = time.monotonic() - t0
+    missing = set(b.cells) - set(res)
+    bad = {n: r.circuits for n, r in res.items() if not r.match}
+    bad.update({n: {"missing": "no verdict"} for n in missing})
+    return bad
