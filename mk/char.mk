@@ -1,0 +1,21 @@
+# Characterisation harness (issue 3): kit cells first; lugate cells plug in through lugate.char.
+CHAR_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
+.PHONY: char-kit char-corners char-grid bench-char char-calibration
+
+# Kit cells at the default corners (tt 27 C, ss 125 C) + full calibration vs the kit Liberty.
+char-kit: $(STAMP)
+	$(CHAR_ENV) $(PY) -m lugate.char.run --cells kit --corners default --report reports/char_kit.md
+	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --full --report reports/calibration.md
+
+char-calibration: $(STAMP)
+	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --full --report reports/calibration.md
+
+char-corners: $(STAMP)
+	$(CHAR_ENV) $(PY) -m lugate.char.run --cells kit --corners corners --report reports/char_corners.md
+
+# {tt,ss,ff,sf,fs} x {-40,0,27,85,125 C} x {1.08,1.2,1.32 V}: long.
+char-grid: $(STAMP)
+	$(CHAR_ENV) $(PY) -m lugate.char.run --cells kit --corners grid --report reports/char_grid.md --json build/char/grid.json
+
+bench-char: $(STAMP)
+	$(CHAR_ENV) $(PY) -m lugate.char.run --bench --report reports/bench_char.md
