@@ -12,13 +12,13 @@ from dataclasses import dataclass, field
 from ..errors import ParamError
 from ..tech.rules import rules
 from ..tech.template import template
-from .plan import (SUPPLIES, Diff, Floor, Gate, Plan, _snap, floors, pad_height, pad_offset,
+from .plan import (SUPPLIES, Break, Diff, Floor, Gate, Plan, _snap, floors, pad_height, pad_offset,
                    pad_width, poly_pad)
 
 LAYERS = {  # kit layer name -> (layer, datatype), as in the kit's layers_def.drc
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "NWell": (31, 0), "prBoundary": (189, 4),
+    "NWell": (31, 0), "prBoundary": (189, 4), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
 }
 
 MAX_SITES = 64  # widest cell a PCell will draw (30.72 µm)
@@ -57,7 +57,7 @@ class Drawing:
         for lname, bs in self.boxes.items():
             li = layout.layer(*LAYERS[lname])
             reg = kdb.Region([kdb.Box(*b) for b in bs])
-            if lname in ("Metal1", "GatPoly", "Activ", "NWell", "pSD"):
+            if lname in ("Metal1", "Metal2", "Metal3", "GatPoly", "Activ", "NWell", "pSD"):
                 reg.merge()
             cell.shapes(li).insert(reg)
         pin_li, txt_li = layout.layer(*LAYERS["Metal1.pin"]), layout.layer(*LAYERS["Metal1.text"])
@@ -98,27 +98,53 @@ def realize(plan: Plan) -> Drawing:
     off = pad_offset()
 
     # ---- strips (vertical extents) -------------------------------------------------------
-    yn0 = yn1 = yp0 = yp1 = None
+    yn1 = yp0 = None
+    ny0, py1 = {}, {}  # per column: NMOS Activ bottom, PMOS Activ top
+    wmin = r.Cnt_a + 2 * r.Cnt_c
+    gates_w = {}
+    for i, c in enumerate(cols):
+        if isinstance(c, Gate):
+            gates_w[i] = (c.wn if c.wn is not None else plan.wn, c.wp if c.wp is not None else plan.wp)
     if plan.has_n:
         yn1 = fl.yn1
-        yn0 = yn1 - plan.wn
         wmax = yn1 - fl.yn0_min
-        if plan.wn > wmax:
-            raise ParamError(plan.wparam[0], "row height (NW.d, pSD.j, Act.b)",
-                             f"{plan.wn / 1000:g} µm is too wide for the row: at most {wmax / 1000:g} µm here")
+        for i, (wn, _) in gates_w.items():
+            if cols[i].n is None:
+                continue
+            if wn > wmax:
+                raise ParamError(plan.wparam[0], "row height (NW.d, pSD.j, Act.b)",
+                                 f"{wn / 1000:g} µm is too wide for the row: at most {wmax / 1000:g} µm here")
+            if wn < wmin:
+                raise ParamError(plan.wparam[0], "Cnt.c", f"{wn / 1000:g} µm is below the minimum "
+                                 f"{wmin / 1000:g} µm (a contact plus its Activ enclosure)")
+            ny0[i] = yn1 - wn
     if plan.has_p:
         yp0 = fl.yp0
-        yp1 = yp0 + plan.wp
         wmax = fl.yp1_max - yp0
-        if plan.wp > wmax:
-            raise ParamError(plan.wparam[1], "row height (NW.c, pSD.i, Act.b)",
-                             f"{plan.wp / 1000:g} µm is too wide for the row: at most {wmax / 1000:g} µm here")
-    for side, w, pname in (("n", plan.wn, plan.wparam[0]), ("p", plan.wp, plan.wparam[1])):
-        if (side == "n" and plan.has_n) or (side == "p" and plan.has_p):
-            wmin = r.Cnt_a + 2 * r.Cnt_c
-            if w < wmin:
-                raise ParamError(pname, "Cnt.c", f"{w / 1000:g} µm is below the minimum "
+        for i, (_, wp) in gates_w.items():
+            if cols[i].p is None:
+                continue
+            if wp > wmax:
+                raise ParamError(plan.wparam[1], "row height (NW.c, pSD.i, Act.b)",
+                                 f"{wp / 1000:g} µm is too wide for the row: at most {wmax / 1000:g} µm here")
+            if wp < wmin:
+                raise ParamError(plan.wparam[1], "Cnt.c", f"{wp / 1000:g} µm is below the minimum "
                                  f"{wmin / 1000:g} µm (a contact plus its Activ enclosure)")
+            py1[i] = yp0 + wp
+    for i, c in enumerate(cols):  # a diffusion column is as wide as its widest neighbouring gate
+        if isinstance(c, Diff):
+            nb = [j for j in (i - 1, i + 1) if 0 <= j < len(cols) and isinstance(cols[j], Gate)]
+            if plan.has_n:
+                ny0[i] = min(ny0[j] for j in nb if j in ny0) if any(j in ny0 for j in nb) else None
+            if plan.has_p:
+                py1[i] = max(py1[j] for j in nb if j in py1) if any(j in py1 for j in nb) else None
+
+    def left_end(i):
+        return i == 0 or isinstance(cols[i - 1], Break)
+
+    def right_end(i):
+        return i == len(cols) - 1 or isinstance(cols[i + 1], Break)
+
     if L < r.Gat_a:
         raise ParamError("l", "Gat.a", f"{L / 1000:g} µm is below the minimum gate length {r.Gat_a / 1000:g} µm")
 
@@ -242,10 +268,9 @@ def realize(plan: Plan) -> Drawing:
     def col_width(i):
         c = cols[i]
         contacted = c.n is not None or c.p is not None
-        end = i == 0 or i == len(cols) - 1
-        if end:
-            gi = i + 1 if i == 0 else i - 1
-            intr = intrusion(gi, -1 if i == 0 else 1)
+        if left_end(i) or right_end(i):
+            gi = i + 1 if left_end(i) else i - 1
+            intr = intrusion(gi, -1 if left_end(i) else 1)
             gap = r.Cnt_f + half_c  # gate edge to contact centre
             if i in mid_m1:  # a strap here must clear the gate's middle-zone pads
                 gap = max([gap] + [mi + r.M1_b + half_c for (_, mi, _) in intr])
@@ -286,15 +311,14 @@ def realize(plan: Plan) -> Drawing:
         if isinstance(c, Gate):
             xs[i] = (x, x + L)
             x += L
+        elif isinstance(c, Break):
+            xs[i] = (x, x)
         else:
             w, endw = col_width(i)
             if endw is not None:
                 ends[i] = endw
             xs[i] = (x, x + w)
             x += w
-    # activ extents: end columns give the activ beyond the outer gate edges
-    act_x0 = xs[0][1] - ends[0]
-    act_x1 = xs[len(cols) - 1][0] + ends[len(cols) - 1]
     content = x
     site = t["site"]["width"]
     nsites = -(-content // site)
@@ -309,9 +333,9 @@ def realize(plan: Plan) -> Drawing:
 
     def cx(i):  # centre of a diffusion column's contacts
         a, b = X(i)
-        if i == 0:
+        if left_end(i):
             return b - end_gap[i]
-        if i == len(cols) - 1:
+        if right_end(i):
             return a + end_gap[i]
         return (a + b) // 2
 
@@ -343,11 +367,19 @@ def realize(plan: Plan) -> Drawing:
     d.labels.append(("VDD", W // 2, (rd["y0"] + rd["y1"]) // 2))
 
     # ---- strips -----------------------------------------------------------------------------
-    ax0, ax1 = act_x0 + shift, act_x1 + shift
-    if plan.has_n:
-        d.box("Activ", ax0, yn0, ax1, yn1)
-    if plan.has_p:
-        d.box("Activ", ax0, yp0, ax1, yp1)
+    for i, c in enumerate(cols):
+        if isinstance(c, Break):
+            continue
+        a, b = X(i)
+        if isinstance(c, Diff):
+            if left_end(i):
+                a = b - ends[i]
+            if right_end(i):
+                b = a + ends[i]
+        if plan.has_n and ny0.get(i) is not None:
+            d.box("Activ", a, ny0[i], b, yn1)
+        if plan.has_p and py1.get(i) is not None:
+            d.box("Activ", a, yp0, b, py1[i])
 
     # ---- contacts and Metal1 over diffusion ---------------------------------------------------
     trunk_y = {}
@@ -368,7 +400,7 @@ def realize(plan: Plan) -> Drawing:
         for side, net in (("n", cols[i].n), ("p", cols[i].p)):
             if net is None:
                 continue
-            lo, hi = (yn0, yn1) if side == "n" else (yp0, yp1)
+            lo, hi = (ny0[i], yn1) if side == "n" else (yp0, py1[i])
             a, b = lo + r.Cnt_c, hi - r.Cnt_c
             # clear other nets' trunks on this strip that pass over this column
             for other, tr in trunks.items():
@@ -391,7 +423,7 @@ def realize(plan: Plan) -> Drawing:
             from_top = (side == "n") == inner_first
             ys = _contacts(a, b, from_top)
             if not ys:
-                w = plan.wn if side == "n" else plan.wp
+                w = (yn1 - ny0[i]) if side == "n" else (py1[i] - yp0)
                 raise ParamError(plan.wparam[0 if side == 'n' else 1], "Cnt.b/M1.b",
                                  f"{w / 1000:g} µm leaves no room for a {net} contact clear of the "
                                  f"routing of {plan.name}; use a wider device")
@@ -435,6 +467,7 @@ def realize(plan: Plan) -> Drawing:
         g = cols[gi]
         gx0, gx1 = X(gi)
         gc = (gx0 + gx1) // 2
+        yn0, yp1 = ny0.get(gi), py1.get(gi)
         my_pads = [p for p in pads if p[0] == bar_of[gi]]
         if two_sided:
             if g.n and g.p and g.n != g.p:
@@ -464,7 +497,7 @@ def realize(plan: Plan) -> Drawing:
             d.devices.append(Device(f"M{len(d.devices)}", dl, gnet, dr,
                                     "VSS" if side == "n" else "VDD",
                                     "sg13_lv_nmos" if side == "n" else "sg13_lv_pmos",
-                                    plan.wn if side == "n" else plan.wp, L))
+                                    gates_w[gi][0] if side == "n" else gates_w[gi][1], L))
     # poly bars joining gate groups
     groups = defaultdict(list)
     for gi in gate_ids:
@@ -513,6 +546,9 @@ def realize(plan: Plan) -> Drawing:
                 i = (nets[net]["n"] + nets[net]["p"])[0]
                 b = [bb for bb in d.pins[net]][0]
                 d.labels.append((net, cx(i), (b[1] + b[3]) // 2))
+    if plan.route:
+        from .route import route
+        route(d, [n for n in d.pins if n not in SUPPLIES], 0, H)
     return d
 
 

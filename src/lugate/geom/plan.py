@@ -34,6 +34,11 @@ class Diff:
 
 
 @dataclass(frozen=True)
+class Break:
+    """A diffusion break between two segments of the strips (composite cells)."""
+
+
+@dataclass(frozen=True)
 class Gate:
     """A gate column. ``n``/``p``: gate net on that strip (None = no device there).
     ``pad``: side of the poly contact, 'L' or 'R' (middle-zone pads); ``prow``: 'lo' or 'hi'
@@ -43,6 +48,8 @@ class Gate:
     pad: str = "L"
     ppad: str | None = None  # pad side of the P half of a split gate (default: same as pad)
     prow: str = "lo"
+    wn: int | None = None  # this gate's NMOS width, dbu (None: the plan's wn)
+    wp: int | None = None
 
 
 @dataclass
@@ -59,6 +66,7 @@ class Plan:
     # Forced gate-edge-to-gate-edge widths of interior diffusion columns, dbu. Not reachable from
     # any PCell parameter: it exists so the tests can plant a rule violation that DRC must catch.
     width_override: dict = field(default_factory=dict)
+    route: bool = False  # composite cells: join each net's Metal1 pieces with the in-cell router
 
     @property
     def has_n(self) -> bool:
@@ -76,8 +84,9 @@ class Plan:
         if not cols or not isinstance(cols[0], Diff) or not isinstance(cols[-1], Diff):
             raise ParamError("columns", "plan", "a plan must start and end with a diffusion column")
         for a, b in zip(cols, cols[1:]):
-            if type(a) is type(b):
-                raise ParamError("columns", "plan", "diffusion and gate columns must alternate")
+            if type(a) is type(b) or (isinstance(a, Break) and not isinstance(b, Diff)) \
+                    or (isinstance(b, Break) and not isinstance(a, Diff)):
+                raise ParamError("columns", "plan", "columns must run Diff (Gate Diff)* with Breaks between Diffs")
 
 
 # ----------------------------------------------------------------------------------------------
