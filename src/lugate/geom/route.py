@@ -40,7 +40,7 @@ def _metal_rules():
         # landing pads (width, height) below/above via k: Metal1 with V1.c on the sides and
         # V1.c1 end caps; Metal2/Metal3 square with a 0.05 end cap all round
         "land": (((v1a + 2 * r.V1_c, v1a + 2 * v1c1), (sq, sq)), ((sq, sq), (sq, sq))),
-        "m2_area": r.Mn_d,                        # µm², Metal2 and Metal3
+        "m2_area": r.M2_d,                       # µm², Metal2 and Metal3
         "step": (1, 2, 2),                        # cost per grid step: keep upper layers for hops
     }
 
