@@ -68,6 +68,11 @@ master NORs, slave NORs); a coarse grid over (wn, wp) of one group at a time wit
 held (coordinate descent, two passes), then a refinement of ±1 grid step around the best.
 Leakage (mean over forced states, .op with nodesets) is measured for the chosen sizing.
 
+Status: lu_dff_sg_x1's sizes come from one coarse pass (``--quick``) of this procedure; the other
+designs are still at their starting sizes (not swept).  The slow Vmin bench (200 ns, 2 ns ramps)
+fails even the kit dfrbp_1 at some supplies of 0.9-1.2 V, so the Vmin figures and the V_lo
+constraint are provisional until that bench is understood (reports/seq_sizing.md).
+
 Layout constraints honoured by every size here: L = 130 nm; one wn and one wp per gate;
 inv/nand2/nor2 wn 300..940, aoi21/oai21 wn 690..940, wp 300..1220; cinv/tgate wn 300..680,
 wp 300..960; 10 nm grid.  :func:`check_sizes` enforces them.
@@ -116,7 +121,7 @@ class Design:
 
 SIZES = {
     "lu_dff_sg_x1": {"clk": sz(500, 740), "in": sz(500, 1000), "master": sz(400, 800),
-                     "slave": sz(600, 1220)},
+                     "slave": sz(940, 760)},
     "lu_dlat_sg_x1": {"clk": sz(400, 600), "in": sz(500, 1000), "store": sz(600, 1220)},
     "lu_dlat_sg_x2": {"clk": sz(500, 740), "in": sz(600, 1220), "store": sz(940, 1220)},
     "lu_dlatn_sg_x1": {"clk": sz(400, 600), "in": sz(500, 1000), "store": sz(600, 1220)},

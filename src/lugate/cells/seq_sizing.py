@@ -591,12 +591,78 @@ def _f(x, scale=1e12, nd=0):
     return "n/a" if x is None or (isinstance(x, float) and not math.isfinite(x)) else f"{x * scale:.{nd}f}"
 
 
+SCAN_SLEWS = (0.06e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9)
+
+
+def _scan_task(args):
+    name, ci, slew = args
+    cell = _cell(name)
+    c = CORNERS[ci]
+    r = functional(cell, c, c[2], ncyc=12, period=10e-9, slew=slew, seed=7,
+                   tag=f"scan/{name}/{ci}_{slew * 1e12:.0f}")
+    return r["pass"], r["fails"]
+
+
+def slew_scan(names=CMP_FF):
+    """Functional check vs input ramp time (clock and data, 0-100 %) at the three corners,
+    10 ns period, 12 random cycles.  Prints a markdown table."""
+    jobs = [(n, ci, s) for n in names for ci in range(3) for s in SCAN_SLEWS]
+    global _POOL
+    if _POOL is None:
+        _POOL = mp.Pool(os.cpu_count())
+    res = dict(zip(jobs, _POOL.map(_scan_task, jobs, chunksize=1)))
+    cn = ["tt 1.20 V 27 °C", "ss 1.08 V 125 °C", "ff 1.32 V −40 °C"]
+    L = ["| cell | corner | " + " | ".join(f"ramp {s * 1e12:.0f} ps" for s in SCAN_SLEWS) + " |",
+         "|---|---|" + "---|" * len(SCAN_SLEWS)]
+    for n in names:
+        for ci in range(3):
+            L.append(f"| {n} | {cn[ci]} | " + " | ".join(
+                "pass" if res[(n, ci, s)][0] else f"FAIL ({res[(n, ci, s)][1]} wrong)" for s in SCAN_SLEWS) + " |")
+    print("\n".join(L))
+    return L
+
+
+SCAN_VDDS = (0.45, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2)
+
+
+def _vscan_task(args):
+    name, ci, v = args
+    return works_at(_cell(name), CORNERS[ci], v, f"vscan/{name}/{ci}_{v}")
+
+
+def vdd_scan(names=CMP_FF):
+    """The Vmin bench (200 ns period, 2 ns ramps, 12 random cycles) at fixed supplies, to show
+    whether the passing range is one interval (the Vmin bisection assumes it is)."""
+    jobs = [(n, ci, v) for n in names for ci in range(3) for v in SCAN_VDDS]
+    global _POOL
+    if _POOL is None:
+        _POOL = mp.Pool(os.cpu_count())
+    res = dict(zip(jobs, _POOL.map(_vscan_task, jobs, chunksize=1)))
+    cn = ["tt 27 °C", "ss 125 °C", "ff −40 °C"]
+    L = ["| cell | corner | " + " | ".join(f"{v:.2f} V" for v in SCAN_VDDS) + " |",
+         "|---|---|" + "---|" * len(SCAN_VDDS)]
+    for n in names:
+        for ci in range(3):
+            L.append(f"| {n} | {cn[ci]} | " + " | ".join("pass" if res[(n, ci, v)] else "FAIL"
+                                                         for v in SCAN_VDDS) + " |")
+    print("\n".join(L))
+    return L
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--quick", action="store_true")
+    ap.add_argument("--slew-scan", action="store_true", help="only the ramp-time scan of the FFs")
+    ap.add_argument("--vdd-scan", action="store_true", help="only the supply scan of the FFs")
     ap.add_argument("--only", nargs="*", default=None)
     ap.add_argument("--report", default=str(ROOT / "reports/seq_sizing.md"))
     a = ap.parse_args(argv)
+    if a.vdd_scan:
+        vdd_scan()
+        return
+    if a.slew_scan:
+        slew_scan()
+        return
     t0 = time.time()
     lines = []
 
