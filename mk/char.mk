@@ -19,3 +19,8 @@ char-grid: $(STAMP)
 
 bench-char: $(STAMP)
 	$(CHAR_ENV) $(PY) -m lugate.char.run --bench --report reports/bench_char.md
+
+# lugate primitives (lu_inv_x1, lu_nand2_x1, lu_nor2_x1) against the kit's equivalents, both extracted.
+.PHONY: char-primitives
+char-primitives: $(STAMP)
+	$(CHAR_ENV) $(PY) -m lugate.char.primitives --report reports/primitives_vs_kit.md

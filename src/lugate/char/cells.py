@@ -128,3 +128,24 @@ def kit_cell(name: str, engine: str = "cc") -> CellSpec:
     """Extract a kit cell (cached) and describe it."""
     r = _ex.extract_kit_cell(name, engine=engine)
     return CellSpec(name=name, netlist=r.netlist, subckt=r.subckt, pins=r.pins, **KIT_ROLES[name])
+
+
+# pin roles of the lugate primitives we characterise (pins as in the kit's equivalents)
+LUGATE_ROLES = {
+    "lu_inv_x1": ("lu_inv", dict(inputs=("A",), outputs=("Y",), function={"Y": "not A"})),
+    "lu_nand2_x1": ("lu_nand2", dict(inputs=("A", "B"), outputs=("Y",), function={"Y": "not (A and B)"})),
+    "lu_nor2_x1": ("lu_nor2", dict(inputs=("A", "B"), outputs=("Y",), function={"Y": "not (A or B)"})),
+}
+KIT_EQUIVALENT = {"lu_inv_x1": "sg13g2_inv_1", "lu_nand2_x1": "sg13g2_nand2_1",
+                  "lu_nor2_x1": "sg13g2_nor2_1"}
+
+
+def lugate_cell(name: str, engine: str = "cc", out: Path | None = None) -> CellSpec:
+    """Build a lugate fixed cell (GDS + reference CDL, as `make` does) and extract it (cached)."""
+    from lugate.build import fixed_cells, write_cell
+    family, roles = LUGATE_ROLES[name]
+    params = next(p for f, c, p in fixed_cells() if c == name)
+    out = out or _ex.BUILD / "char" / "lib"
+    gds, cdl = write_cell(out, family, name, params)
+    r = _ex.extract(gds, name, cdl, engine=engine)
+    return CellSpec(name=name, netlist=r.netlist, subckt=r.subckt, pins=r.pins, **roles)
