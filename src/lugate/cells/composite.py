@@ -56,32 +56,68 @@ def _reverse(cols, cross):
     return out, {k: n - v for k, v in cross.items()}
 
 
+SYMMETRIC = {"nand2": ("A", "B"), "nor2": ("A", "B"), "aoi21": ("A1", "A2"), "oai21": ("A1", "A2")}
+BREAK_COST = 6  # a diffusion break costs about this many columns of wire
+
+
+def _variants(gtype, inst, pins, sizes):
+    """Each way to place a gate: both orientations, and the logically equivalent input swap."""
+    swaps = [pins]
+    if gtype in SYMMETRIC:
+        a, b = SYMMETRIC[gtype]
+        swaps.append({**pins, a: pins[b], b: pins[a]})
+    out = []
+    for p in swaps:
+        gc, gx, l = _gate_columns(gtype, inst, p, sizes)
+        out.append((gc, gx, l))
+        rc, rx = _reverse(gc, gx)
+        out.append((rc, rx, l))
+    return out
+
+
+def _supply(c) -> bool:
+    return c.n in SUPPLY and c.p in SUPPLY
+
+
+def _col_nets(c):
+    return [n for n in (c.n, c.p) if n not in SUPPLY]
+
+
+def _wirelength(cols) -> int:
+    """Half-perimeter (in columns) of every signal net over the columns placed so far."""
+    span = {}
+    for k, c in enumerate(cols):
+        if isinstance(c, Break):
+            continue
+        for n in _col_nets(c):
+            lo, hi = span.get(n, (k, k))
+            span[n] = (min(lo, k), max(hi, k))
+    return sum(hi - lo for lo, hi in span.values())
+
+
+def _append(cols, gc):
+    if cols and gc[0] == cols[-1] and _supply(gc[0]):
+        return cols + gc[1:], len(cols) - 1
+    if cols:
+        return cols + [Break()] + gc, len(cols) + 1
+    return list(gc), 0
+
+
 def compose(name: str, design: list, ports: dict) -> Plan:
+    """Place the gates left to right; each gate takes the orientation / input swap that keeps the
+    wiring shortest (half-perimeter over columns), a diffusion break counting BREAK_COST."""
     cols: list = []
     cross: dict = {}
     lengths = set()
     for gtype, inst, pins, sizes in design:
-        gc, gx, l = _gate_columns(gtype, inst, pins, sizes)
+        best = None
+        for gc, gx, l in _variants(gtype, inst, pins, sizes):
+            new, off = _append(cols, gc)
+            cost = _wirelength(new) + BREAK_COST * sum(isinstance(c, Break) for c in new)
+            if best is None or cost < best[0]:
+                best = (cost, new, off, gx, l)
+        _, cols, off, gx, l = best
         lengths.add(l)
-        rc, rx = _reverse(gc, gx)
-        if cols:
-            last = cols[-1]
-            # prefer the orientation that shares the neighbour's column, then one ending on supplies
-            options = [(gc, gx), (rc, rx)]
-            options.sort(key=lambda o: (o[0][0] != last, not (o[0][-1].n in SUPPLY and o[0][-1].p in SUPPLY)))
-            gc, gx = options[0]
-            if gc[0] == last and last.n in SUPPLY and last.p in SUPPLY:
-                off = len(cols) - 1
-                cols += gc[1:]
-            else:
-                cols.append(Break())
-                off = len(cols)
-                cols += gc
-        else:
-            if not (gc[0].n in SUPPLY and gc[0].p in SUPPLY) and (rc[0].n in SUPPLY and rc[0].p in SUPPLY):
-                gc, gx = rc, rx
-            off = 0
-            cols += gc
         for k, v in gx.items():
             cross[k] = v + off
     if len(lengths) != 1:

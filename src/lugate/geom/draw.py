@@ -131,13 +131,15 @@ def realize(plan: Plan) -> Drawing:
                 raise ParamError(plan.wparam[1], "Cnt.c", f"{wp / 1000:g} µm is below the minimum "
                                  f"{wmin / 1000:g} µm (a contact plus its Activ enclosure)")
             py1[i] = yp0 + wp
-    for i, c in enumerate(cols):  # a diffusion column is as wide as its widest neighbouring gate
+    # A diffusion column between gates of different widths steps from the wider width to the
+    # narrower Act.c away from the wider gate; its contacts stay inside the narrower part.
+    for i, c in enumerate(cols):
         if isinstance(c, Diff):
             nb = [j for j in (i - 1, i + 1) if 0 <= j < len(cols) and isinstance(cols[j], Gate)]
             if plan.has_n:
-                ny0[i] = min(ny0[j] for j in nb if j in ny0) if any(j in ny0 for j in nb) else None
+                ny0[i] = max(ny0[j] for j in nb if j in ny0) if any(j in ny0 for j in nb) else None
             if plan.has_p:
-                py1[i] = max(py1[j] for j in nb if j in py1) if any(j in py1 for j in nb) else None
+                py1[i] = min(py1[j] for j in nb if j in py1) if any(j in py1 for j in nb) else None
 
     def left_end(i):
         return i == 0 or isinstance(cols[i - 1], Break)
@@ -380,6 +382,13 @@ def realize(plan: Plan) -> Drawing:
             d.box("Activ", a, ny0[i], b, yn1)
         if plan.has_p and py1.get(i) is not None:
             d.box("Activ", a, yp0, b, py1[i])
+        if isinstance(c, Gate):  # the gate's own width reaches Act.c into each neighbour column
+            for j, edge in ((i - 1, a), (i + 1, b)):
+                x0, x1 = sorted((edge, edge + (r.Act_c if j > i else -r.Act_c)))
+                if plan.has_n and ny0.get(i) is not None and ny0.get(j) is not None and ny0[i] < ny0[j]:
+                    d.box("Activ", x0, ny0[i], x1, yn1)
+                if plan.has_p and py1.get(i) is not None and py1.get(j) is not None and py1[i] > py1[j]:
+                    d.box("Activ", x0, yp0, x1, py1[i])
 
     # ---- contacts and Metal1 over diffusion ---------------------------------------------------
     trunk_y = {}

@@ -37,11 +37,11 @@ def _metal_rules():
         "w": (r.M1_a, r.Mn_a, r.Mn_a),           # wire widths M1, M2, M3
         "s": (r.M1_b, r.Mn_b, r.Mn_b),           # spacings
         "via": v1a,                               # Via1 and Via2 (Vn_a) are both 0.19
+        "via_space": r.V1_b,                      # Via1 and Via2 (Vn_b) are both 0.22
         # landing pads (width, height) below/above via k: Metal1 with V1.c on the sides and
         # V1.c1 end caps; Metal2/Metal3 square with a 0.05 end cap all round
         "land": (((v1a + 2 * r.V1_c, v1a + 2 * v1c1), (sq, sq)), ((sq, sq), (sq, sq))),
         "m2_area": r.M2_d,                       # µm², Metal2 and Metal3
-        "step": (1, 2, 2),                        # cost per grid step: keep upper layers for hops
     }
 
 
@@ -103,25 +103,90 @@ class _Unroutable(Exception):
         self.net = net
 
 
-def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 12) -> None:
-    """Connect the Metal1 pieces of each net in `nets` in Drawing d (adds Metal1/Via1/Metal2).
-    A net that fails moves to the front of the order and routing starts again (rip-up all)."""
+PROFILES = ({"step": (1, 2, 3), "via_scale": True}, {"step": (1, 2, 2), "via_scale": False})
+
+
+def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10) -> None:
+    """Connect the Metal1 pieces of each net in `nets` in Drawing d (adds Metal1/Via/Metal2/3).
+
+    Nets are routed one after another; a result is kept only when the added metal passes a
+    width/space/notch/area/via check. On failure the failing net moves to the front, or the
+    order is shuffled (seeded by the cell name, so the result is reproducible)."""
+    import random
+    rng = random.Random(d.name)
     order = sorted(nets, key=lambda n: -_span(d.pins.get(n, [])))
-    for _ in range(attempts):
-        try:
-            shapes = _route_once(d, order, y_lo, y_hi)
-        except _Unroutable as e:
-            order.remove(e.net)
-            order.insert(0, e.net)
+    last = None
+    for attempt in range(attempts):
+        for prof in PROFILES:
+            try:
+                shapes = _route_once(d, order, y_lo, y_hi, prof)
+            except _Unroutable as e:
+                last = e.net
+                continue
+            try:
+                shapes += _grow_m1(d, shapes, mr_ := _metal_rules())
+            except _Unroutable as e:
+                last = e.net
+                continue
+            shapes += _notch_fills(d, shapes)
+            if _legal(d, shapes):
+                for layer, box, net in shapes:
+                    d.box(layer, *box, net=net if layer == "Metal1" else None)
+                return
+            last = None
+        if last is not None and order[0] != last:
+            order.remove(last)
+            order.insert(0, last)
+        else:
+            rng.shuffle(order)
+    raise ParamError("layout", "route", f"{d.name}: cannot route net {last or order[0]}; change the gate order")
+
+
+def _grow_m1(d, shapes, mr):
+    """Metal1 pieces (pins used once, say) still below M1.d after routing grow where there is room."""
+    out = []
+    by = defaultdict(list)
+    for net, bs in d.pins.items():
+        by[net] += bs
+    for layer, b, net in shapes:
+        if layer == "Metal1":
+            by[net].append(b)
+    m1 = dict(mr, m2_area=rules().M1_d)
+    for net, bs in by.items():
+        others = [b for o, obs in by.items() if o != net for b in obs]
+        out += [("Metal1", b, net) for b in _grow_small(bs, others, m1, 0, d.width, net)]
+    return out
+
+
+def _legal(d, shapes) -> bool:
+    """Rule check of the routing layers after routing: widths, spaces, notches, areas, vias."""
+    import klayout.db as kdb
+    mr = _metal_rules()
+    r = rules()
+    areas = (r.M1_d, mr["m2_area"], mr["m2_area"])
+    for L, layer in enumerate(LAYERS):
+        boxes = list(d.boxes.get(layer, [])) + [b for (ly, b, _) in shapes if ly == layer]
+        reg = kdb.Region([kdb.Box(*b) for b in boxes]).merged()
+        if reg.is_empty():
             continue
-        for layer, box, net in shapes:
-            d.box(layer, *box, net=net)
-        _fix_m2_area(d, _metal_rules())
-        return
-    raise ParamError("layout", "route", f"{d.name}: cannot route net {order[0]}; change the gate order")
+        w, s_ = mr["w"][L], mr["s"][L]
+        if not reg.width_check(w).is_empty() or not reg.space_check(s_).is_empty() \
+                or not reg.notch_check(s_).is_empty():
+            return False
+        if not reg.with_area(0, int(areas[L] * 1e6), False).is_empty():
+            return False
+    for k, layer in enumerate(VIAS):
+        boxes = list(d.boxes.get(layer, [])) + [b for (ly, b, _) in shapes if ly == layer]
+        reg = kdb.Region([kdb.Box(*b) for b in boxes]).merged()
+        if any(p.bbox().width() != mr["via"] or p.bbox().height() != mr["via"] or not p.is_box()
+               for p in reg.each()):
+            return False
+        if not reg.space_check(mr["via_space"]).is_empty():
+            return False
+    return True
 
 
-def _route_once(d, order, y_lo, y_hi):
+def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0]):
     mr = _metal_rules()
     NL = len(LAYERS)
     grid = Grid(d.width, y_lo, y_hi)
@@ -187,8 +252,21 @@ def _route_once(d, order, y_lo, y_hi):
             goal = np.zeros(shape, bool)
             for t in rest:
                 goal |= t
-            path = _dijkstra(tree, goal, blocked, land_ok, near | over, on_own, mr["step"])
-            if path is None:
+            for _ in range(8):  # vias of one net keep V1.b/Vn.b apart: ban sites and retry
+                ban = np.zeros_like(land_ok)
+                for k in range(NL - 1):
+                    for v in vias[k]:
+                        grid.mark(ban[k], v, mr["via_space"] + mr["via"] // 2 - 1)
+                path = _dijkstra(tree, goal, blocked, land_ok & ~ban, near | over, on_own, prof["step"],
+                                 prof["via_scale"])
+                if path is None:
+                    raise _Unroutable(net)
+                close = _close_vias(path, grid, mr)
+                if not close:
+                    break
+                for (k, i, j) in close:
+                    land_ok[k, i, j] = False
+            else:
                 raise _Unroutable(net)
             end = path[-1]
             k = next(k for k, t in enumerate(rest) if t[end[1], end[2]])
@@ -196,11 +274,19 @@ def _route_once(d, order, y_lo, y_hi):
             for (L, i, j) in path:
                 tree[L, i, j] = True
             _emit(path, grid, mr, new, vias)
+        for L in (1, 2):  # upper-layer pieces of this net must meet the area rule
+            others = [b for o, bs in owned[L].items() if o != net for b in bs]
+            # first try to grow without covering other nets' Metal1 (their via sites)
+            sites = [b for o, bs in owned[0].items() if o != net and o not in SUPPLY_NETS for b in bs]
+            try:
+                new[L] += _grow_small(new[L] + owned[L][net], others + sites, mr, L, d.width, net)
+            except _Unroutable:
+                new[L] += _grow_small(new[L] + owned[L][net], others, mr, L, d.width, net)
         for L in range(NL):
             owned[L][net].extend(new[L])
-            out += [(LAYERS[L], b, net if L == 0 else None) for b in new[L]]
+            out += [(LAYERS[L], b, net) for b in new[L]]
         for k in range(NL - 1):
-            out += [(VIAS[k], v, None) for v in vias[k]]
+            out += [(VIAS[k], v, net) for v in vias[k]]
     return out
 
 
@@ -210,19 +296,25 @@ def _span(bs):
     return max(b[2] for b in bs) - min(b[0] for b in bs)
 
 
-def _dijkstra(tree, goal, blocked, land_ok, near, on_own, steps):
+def _dijkstra(tree, goal, blocked, land_ok, near, on_own, steps, via_scale=True):
     NL, nx, ny = blocked.shape
     INF = 1 << 60
     dist = np.full((NL, nx, ny), INF, dtype=np.int64)
     prev = {}
-    pq = [(0, int(L), int(i), int(j)) for L, i, j in np.argwhere(tree & ~blocked)]
-    for _, L, i, j in pq:
+    gi, gj = np.nonzero(goal)
+    gi0, gi1, gj0, gj1 = int(gi.min()), int(gi.max()), int(gj.min()), int(gj.max())
+
+    def h(i, j):  # A*: grid distance to the goal's bounding box (admissible: steps cost >= G)
+        return G * (max(gi0 - i, 0, i - gi1) + max(gj0 - j, 0, j - gj1))
+
+    pq = [(h(int(i), int(j)), 0, int(L), int(i), int(j)) for L, i, j in np.argwhere(tree & ~blocked)]
+    for _, _, L, i, j in pq:
         dist[L, i, j] = 0
     heapq.heapify(pq)
     VIA = 12 * G
     NEAR = 6
     while pq:
-        c, L, i, j = heapq.heappop(pq)
+        _, c, L, i, j = heapq.heappop(pq)
         if c > dist[L, i, j]:
             continue
         if L == 0 and goal[i, j] and c > 0:
@@ -238,15 +330,15 @@ def _dijkstra(tree, goal, blocked, land_ok, near, on_own, steps):
                 step = G * steps[L] * (NEAR if near[L, a, b] and not on_own[L, a, b] else 1)
                 moves.append((step, L, a, b))
         if L + 1 < NL and land_ok[L, i, j] and not blocked[L + 1, i, j]:
-            moves.append((VIA, L + 1, i, j))
+            moves.append((VIA * ((L + 1) if via_scale else 1), L + 1, i, j))
         if L > 0 and land_ok[L - 1, i, j] and not blocked[L - 1, i, j]:
-            moves.append((VIA, L - 1, i, j))
+            moves.append((VIA * (L if via_scale else 1), L - 1, i, j))
         for step, LL, a, b in moves:
             nc = c + step
             if nc < dist[LL, a, b]:
                 dist[LL, a, b] = nc
                 prev[(LL, a, b)] = (L, i, j)
-                heapq.heappush(pq, (nc, LL, a, b))
+                heapq.heappush(pq, (nc + h(a, b), nc, LL, a, b))
     return None
 
 
@@ -293,6 +385,50 @@ def _emit(path, grid, mr, boxes, vias):
             seg = [node]
 
 
+def _notch_fills(d, shapes):
+    """Fill the gaps narrower than the spacing rule between pieces of one net (a via landing
+    beside the net's own trunk, say): morphological closing of each routed net, per layer.
+    Returns the fill as (layer, box, net)."""
+    out = []
+    import klayout.db as kdb
+    mr = _metal_rules()
+    by = defaultdict(list)
+    for layer, box, net in shapes:
+        if layer in LAYERS:
+            by[(layer, net)].append(box)
+    m1 = defaultdict(list)
+    for b, net in ((b, n) for n, bs in d.pins.items() for b in bs):
+        m1[net].append(b)
+    for (layer, net), bs in by.items():
+        L = LAYERS.index(layer)
+        h = (mr["s"][L] + 1) // 2
+        own = bs + (m1[net] if L == 0 else [])
+        reg = kdb.Region([kdb.Box(*b) for b in own]).merged()
+        fill = (reg.sized(h).sized(-h) - reg).merged()
+        for poly in fill.each():
+            for t in poly.decompose_trapezoids():
+                bb = t.bbox()
+                out.append((layer, (bb.left, bb.bottom, bb.right, bb.top), net))
+    return out
+
+
+def _close_vias(path, grid, mr):
+    """Via sites (k, i, j) of a path that sit closer than the via spacing to an earlier via of
+    the same layer in the path."""
+    seen, out = [], []
+    lim = mr["via"] + mr["via_space"]
+    for a, b in zip(path, path[1:]):
+        if a[0] != b[0]:
+            k = min(a[0], b[0])
+            x, y = grid.xy(b[1], b[2])
+            for (kk, xx, yy) in seen:
+                if kk == k and abs(xx - x) < lim and abs(yy - y) < lim:
+                    out.append((k, b[1], b[2]))
+                    break
+            seen.append((k, x, y))
+    return out
+
+
 def _run_dir(path, idx, layer):
     """Direction ('h' or 'v') of the path's run on `layer` next to the via at path[idx]."""
     for j in (idx + 1, idx - 2, idx - 1, idx):
@@ -301,38 +437,41 @@ def _run_dir(path, idx, layer):
     return "v"
 
 
-def _fix_m2_area(d, mr):
-    """Metal2/Metal3 pieces below the area rule grow until they meet it."""
-    for layer in ("Metal2", "Metal3"):
-        _fix_area(d, mr, layer)
-
-
-def _fix_area(d, mr, layer):
-    """Grow a piece below the area rule (a stacked-via landing, say) along whichever direction
-    keeps the layer's spacing to every other piece; fail if none does."""
+def _grow_small(boxes, others, mr, L, width, net):
+    """Growth boxes that bring each of this net's pieces on layer L up to the area rule, keeping
+    the layer's spacing to other nets' shapes and to the net's own other pieces."""
     import klayout.db as kdb
-    space = mr["s"][LAYERS.index(layer)]
-    reg = kdb.Region([kdb.Box(*b) for b in d.boxes.get(layer, [])]).merged()
+    space = mr["s"][L]
     need = int(mr["m2_area"] * 1e6)
-    polys = list(reg.each())
+    polys = list(kdb.Region([kdb.Box(*b) for b in boxes]).merged().each())
+    foreign = kdb.Region([kdb.Box(*b) for b in others])
+    out = []
     for k, poly in enumerate(polys):
         a = poly.area()
         if a >= need:
             continue
-        others = kdb.Region([p for j, p in enumerate(polys) if j != k])
+        blockers = foreign + kdb.Region([p for j, p in enumerate(polys) if j != k])
         bb = poly.bbox()
         ex = -(-(need - a) // bb.height() // 10) * 10 + 10
         ey = -(-(need - a) // bb.width() // 10) * 10 + 10
-        tries = [(-ex, 0, 0, 0), (0, 0, ex, 0), (-ex // 2 - 5, 0, ex // 2 + 5, 0),
-                 (0, -ey, 0, 0), (0, 0, 0, ey), (0, -ey // 2 - 5, 0, ey // 2 + 5)]
+        tries = []
+        for f in (0, 1, 2, 3, 4):  # split the growth f/4 : (4-f)/4 between the two ends
+            gx, gy = -(-ex * f // 40) * 10, -(-ey * f // 40) * 10
+            tries += [(-gx, 0, ex - gx, 0), (0, -gy, 0, ey - gy)]
+        sq = 10 * -(-int(need ** 0.5) // 10) + 10  # or a square of the area
+        gx, gy = max(0, sq - bb.width()), max(0, sq - bb.height())
+        for fx in (0, 1, 2):
+            for fy in (0, 1, 2):
+                tries.append((-(gx * fx // 20) * 10, -(gy * fy // 20) * 10,
+                              gx - (gx * fx // 20) * 10, gy - (gy * fy // 20) * 10))
         for dl, db, dr, dt in tries:
-            grown = kdb.Box(bb.left + dl, bb.bottom + db, bb.right + dr, bb.top + dt)
-            if grown.left < 0 or grown.right > d.width:
+            g = kdb.Box(bb.left + dl, bb.bottom + db, bb.right + dr, bb.top + dt)
+            if g.left < 0 or g.right > width:
                 continue
-            probe = kdb.Region(grown.enlarged(space - 1, space - 1))
-            if (probe & others).is_empty():
-                d.box(layer, grown.left, grown.bottom, grown.right, grown.top)
-                polys[k] = kdb.Polygon(grown)
+            if (kdb.Region(g.enlarged(space - 1, space - 1)) & blockers).is_empty():
+                out.append((g.left, g.bottom, g.right, g.top))
+                polys[k] = kdb.Polygon(g)
                 break
         else:
-            raise ParamError("layout", f"{layer} area", f"{d.name}: no room to grow a small {layer} piece at {bb}")
+            raise _Unroutable(net)
+    return out

@@ -28,7 +28,7 @@ USED = (
     "M1_a", "M1_b", "M1_c1", "M1_d",
     "NW_c", "NW_d", "NW_e", "NW_f",
     "pSD_c", "pSD_d", "pSD_i", "pSD_j", "pSD_k",
-    "V1_a", "V1_c", "V1_c1", "Mn_a", "Mn_b", "M2_c1", "M2_d",
+    "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "M2_c1", "M2_d",
 )
 AREA_RULES = {"Act_d", "Gat_e", "M1_d", "pSD_k", "M2_d"}
 
