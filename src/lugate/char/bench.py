@@ -31,6 +31,7 @@ import itertools
 import math
 import os
 import re
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -48,7 +49,7 @@ REPO = Path(__file__).resolve().parents[3]
 WORK = REPO / "build" / "char"
 PUSHOUT = 0.10          # constraint criterion: clk->Q (or D->Q) push-out allowed
 GLITCH = 0.10           # latch-hold criterion: allowed excursion, fraction of VDD
-SEARCH_N = 16           # supply values per vmin round
+SEARCH_N = 8            # supply values per vmin round (3 rounds: 2.2 mV over 0.1-1.32 V)
 SEARCH_RES = 1e-12      # constraint searches stop once the interval is below this (s)
 OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
 CONSTRAINT_LOAD = 0.0234e-12   # F, load on Q during constraint / mpw searches
@@ -59,6 +60,8 @@ ENERGY_SLEW = 0.0966e-9
 ENERGY_PERIOD = 5e-9
 ENERGY_CYCLES = 4
 VMIN_PERIOD = 20e-9
+VMIN_STEP = 100e-12   # max step of the vmin decks: 10 ps and 100 ps give the same pass/fail at
+                      # 0.528 / 0.534 V on dfrbp_1 (tt 27 C), 10x less CPU
 
 
 def full(s: float) -> float:
@@ -237,86 +240,226 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None) -> dict
 # ---------------------------------------------------------------- sequential timeline
 @dataclass
 class SeqTiming:
-    """Abstract timeline of one sequential experiment (see module doc)."""
+    """Time scales of one sequential experiment (see module doc)."""
     ck_slew: float
     d_slew: float
     load: float
 
     @property
-    def H(self) -> float:   # half period
+    def H(self) -> float:
+        """Relaxed offset (setup/mpw) and latch open phase; 2*relaxed hold offset."""
         return max(1.5e-9, 3 * (full(self.ck_slew) + full(self.d_slew))) + 20e-9 * self.load / 1e-12
 
     @property
-    def tA(self) -> float:  # init active edge
-        return 0.3e-9 + full(max(self.ck_slew, self.d_slew))
-
-    @property
-    def tB(self) -> float:  # second active (opening) edge
-        return self.tA + 2 * self.H
+    def tail(self) -> float:
+        """Simulated time kept after the last input event (output settles, stays)."""
+        return full(self.ck_slew) + full(self.d_slew) + 1.0e-9 + 20e-9 * self.load / 1e-12
 
 
-def _clock(cell: CellSpec, vdd: float, edges, slew) -> Wave:
+T_START = 0.1e-9   # earliest start of an input ramp in a sequential deck
+
+
+def _clock(cell: CellSpec, vdd: float, edges, slew, init: int = 0) -> Wave:
     """Clock wave from abstract (t50, level) edges; inverted for active-low kinds."""
     inv = not cell.active_rise
-    w = Wave(1 if inv else 0, vdd)
+    w = Wave(1 - init if inv else init, vdd)
     for t, lvl in edges:
         w.to(1 - lvl if inv else lvl, t, slew)
     return w
 
 
-def _seq_inst(cell, i, vdd, tm: SeqTiming, exp: str, v: int, x: float):
-    """One sequential instance.
+# ---- initial states: written once per cell and corner, then given as .nodeset
+_state_cache: dict = {}
+_state_lock = threading.Lock()
+
+
+def _states(cell: CellSpec):
+    """Stored states: dicts of input levels (+ '__Q', the stored value) for sequential cells."""
+    if not cell.sequential:
+        return list(cell.vectors())
+    st = []
+    others = [p for p in cell.logic_inputs if p not in (cell.clock, cell.data)]
+    if others:
+        raise NotImplementedError("states with extra logic inputs")
+    for ck in (0, 1):
+        for d in (0, 1):
+            for q in (0, 1):
+                transparent = cell.is_latch and (ck == 1) == cell.active_rise
+                if transparent and q != d:
+                    continue
+                st.append({cell.clock: ck, cell.data: d, "__Q": q})
+    return st
+
+
+def state_voltages(cell: CellSpec, corner: Corner) -> dict:
+    """{(clock pin level, d, q): {node: V}} for every stored state of a sequential cell.
+
+    One transient per state (clock edges capture q, then the inputs move
+    to their final levels); the last time point gives every cell-internal node
+    ("x.<name>") and every output ("out:<PIN>").  Cached per netlist and corner.
+    """
+    key = (cell.key(), corner)
+    with _state_lock:
+        ent = _state_cache.setdefault(key, [threading.Lock(), None])
+    with ent[0]:
+        if ent[1] is not None:
+            return ent[1]
+        vdd = corner.vdd
+        states = _states(cell)
+        insts = []
+        T, s = 1e-9, 0.05e-9
+        for i, stt in enumerate(states):
+            q, ck, dv = stt["__Q"], stt[cell.clock], stt[cell.data]
+            d = Wave(q, vdd)
+            edges = [(T, 1)]        # active edge at T captures q (latch: opening passes q)
+            if (ck == 1) == cell.active_rise:   # end with the clock active (ck: pin level)
+                d.to(dv, 2 * T, s)
+            else:
+                edges.append((2 * T, 0))
+                d.to(dv, 3 * T, s)
+            insts.append(Inst(i, cell, vdd, {cell.clock: _clock(cell, vdd, edges, s), cell.data: d},
+                              note=str(stt)))
+        jobs, raws = [], []
+        for i, inst in enumerate(insts):   # one deck per state, in parallel
+            p = _path(cell, corner, "state_writer")
+            raws.append(p.with_suffix(".raw"))
+            jobs.append((deck(cell, corner, [inst], "tran 10p 4.1n 4.0n", results=["one"],
+                              lets=["one = 1"], post=["set filetype=ascii", f"write {raws[-1].name}"],
+                              title="state writer"), p))
+        ngspice.run_many(jobs)
+        final = {}
+        for raw in raws:
+            final.update(_parse_ascii_raw(raw))
+        out = {}
+        for i, stt in enumerate(states):
+            nodes = {}
+            for name, val in final.items():
+                m = re.fullmatch(rf"v\(x{i}\.(.+)\)", name)
+                if m:
+                    nodes["x." + m.group(1)] = val
+            for o in cell.outputs:
+                nodes["out:" + o] = final[f"v({o.lower()}_{i})"]
+            qv = nodes["out:" + cell.q]
+            if abs(qv - vdd * stt["__Q"]) > 0.1 * vdd:
+                raise ngspice.SimError(f"{cell.name}: state writer missed {stt} (Q={qv:.3g} V)")
+            out[(stt[cell.clock], stt[cell.data], stt["__Q"])] = nodes
+        ent[1] = out
+        return out
+
+
+def _nodesets(cell: CellSpec, nodes: dict, i: int) -> list[str]:
+    """.nodeset lines putting instance i into a stored state (from state_voltages)."""
+    out = []
+    for k, v in nodes.items():
+        if k.startswith("x."):
+            out.append(f".nodeset v(x{i}.{k[2:]})={v:.5g}")
+        else:
+            out.append(f".nodeset v({k[4:].lower()}_{i})={v:.5g}")
+    return out
+
+
+def _seq_plan(cell, tm: SeqTiming, exp: str, v: int, x: float):
+    """Timeline of one sequential experiment, starting from a stored state.
 
     exp: "setup" (x = setup time), "hold" (x = hold time), "mpw_hi"/"mpw_lo"
-    (x = pulse width), "ckq" (relaxed).  v: value captured at the capture edge.
-    Returns (Inst, ref_time, t_end, glitch_window or None).
+    (x = pulse width), "ckq" (data settled long before: the reference instance).
+    v: value captured.  The cell starts (t=0, .op with .nodeset) in the stored
+    state of the previous capture (clock active, Q = D = 1-v); the clock's
+    closing edge comes H before the next active edge tB and the data moves to v
+    at the same distance before tB as in a full-cycle bench.  Only the cycle
+    before (initial capture) is left out.  A DC start closer to tB leaves weakly
+    held internal nodes elsewhere (dfrbp_1 hold moved 12 ps, setup 2 ps).
+    Returns dict(state=(ck, d, q), ck=[(t50, level)], d=[(t50, level)], ref, end, glitch).
     """
-    H, tA, tB, sc, sd = tm.H, tm.tA, tm.tB, tm.ck_slew, tm.d_slew
+    sc, sd = full(tm.ck_slew) / 2, full(tm.d_slew) / 2
+    H, tail, t0 = tm.H, tm.tail, T_START
     latch = cell.is_latch
-    d = Wave(1 - v, vdd)
-    edges = [(tA, 1), (tA + H, 0)]
-    ref, glitch = tB, None
+    glitch = None
     if exp in ("setup", "ckq"):
-        if exp == "ckq":
-            x = H / 2 if latch else H
         if latch:
-            tC = tB + H                       # closing edge
-            edges += [(tB, 1), (tC, 0)]
+            if exp == "ckq":
+                x = H / 2
+            # open at tB, close at tC = tB + H, data at tC - x
+            tB = t0 + max(sc, sd - (H - x))
+            tC = tB + H
             td = tC - x
-            ref = max(tB, td)
-            end = tC + H
+            ck, dev, state = [(tB, 1), (tC, 0)], [(td, v)], (0, 1 - v, 1 - v)
+            ref, end = max(tB, td), tC + max(0.0, -x) + tail
+        elif exp == "ckq":     # data moved H before the edge (the recent history matters)
+            tB = t0 + max(sc, sd + H)
+            ck, dev, state = [(tB, 1)], [(tB - H, v)], (0, 1 - v, 1 - v)
+            ref, end = tB, tB + tail
         else:
-            edges += [(tB, 1), (tB + H, 0)]
-            td = tB - x
-            end = tB + H
-        d.to(v, td, sd)
+            tB = t0 + max(sc, sd + x)
+            ck, dev, state = [(tB, 1)], [(tB - x, v)], (0, 1 - v, 1 - v)
+            ref, end = tB, tB + max(0.0, -x) + tail
     elif exp == "hold":
+        # data moves to v H/2 before the capture edge, as after a full clock cycle: starting
+        # from a DC state with data already at v changes weakly held internal nodes (the
+        # hold of dfrbp_1 moved by 12 ps)
+        tB = t0 + max(sc, sd - x, sd + H / 2)
+        state = (0, 1 - v, 1 - v)
         if latch:
             tC = tB + H
-            edges += [(tB, 1), (tC, 0)]
-            d.to(v, tB - H / 2, sd).to(1 - v, tC + x, sd)
-            end = tC + H
+            ck, dev = [(tB, 1), (tC, 0)], [(tB - H / 2, v), (tC + x, 1 - v)]
+            ref, end = tB, tC + max(0.0, x) + tail
             glitch = (tB + H / 2, end)
         else:
-            edges += [(tB, 1), (tB + H, 0)]
-            d.to(v, tB - H / 2, sd).to(1 - v, tB + x, sd)
-            end = tB + H
+            ck, dev = [(tB, 1)], [(tB - H / 2, v), (tB + x, 1 - v)]
+            ref, end = tB, tB + max(0.0, x) + tail
     elif exp == "mpw_hi":
-        d.to(v, tB - H / 2, sd)
-        edges += [(tB, 1), (tB + x, 0)]
-        end = tB + 1.5 * H + H
+        tB = t0 + max(sc, sd + H / 2)
+        ck, dev, state = [(tB, 1), (tB + x, 0)], [(tB - H / 2, v)], (0, 1 - v, 1 - v)
+        ref, end = tB, tB + x + tail
     elif exp == "mpw_lo":
         if latch:
             raise ValueError("mpw_lo is defined for flip-flops only")
-        edges = [(tA, 1), (tB - x, 0), (tB, 1)]
-        d.to(v, tA + H / 2, sd)
-        end = tB + H
+        t1 = t0 + max(sc, sd + H / 2)
+        ck, dev, state = [(t1, 0), (t1 + x, 1)], [(t1 - H / 2, v)], (1, 1 - v, 1 - v)
+        ref, end = t1 + x, t1 + x + tail
     else:
         raise ValueError(exp)
-    ck = _clock(cell, vdd, edges, sc)
-    inst = Inst(i, cell, vdd, {cell.clock: ck, cell.data: d}, {cell.q: tm.load},
-                note=f"{exp} v={v} x={x:.4g}")
-    return inst, ref, end, glitch
+    if exp != "mpw_lo":
+        # the previous cycle's closing (inactive-going) clock edge H before tB is simulated
+        # too: a DC start right before tB moved dfrbp_1 setup by 2 ps
+        state = (1, state[1], state[2])
+        ck = [(tB - H, 0)] + ck
+        shift = max(0.0, t0 + sc - (tB - H))
+        if shift:
+            ck = [(t + shift, l) for t, l in ck]
+            dev = [(t + shift, l) for t, l in dev]
+            ref, end = ref + shift, end + shift
+            glitch = None if glitch is None else (glitch[0] + shift, glitch[1] + shift)
+    return dict(state=state, ck=ck, d=dev, ref=ref, end=end, glitch=glitch)
+
+
+def _seq_inst(cell, corner, i, tm: SeqTiming, exp: str, v: int, x: float, load=None):
+    """(Inst, plan, nodeset lines) of one sequential instance (see _seq_plan)."""
+    vdd = corner.vdd
+    pl = _seq_plan(cell, tm, exp, v, x)
+    ck0, d0, _ = pl["state"]
+    ck = _clock(cell, vdd, pl["ck"], tm.ck_slew, init=ck0)
+    d = Wave(d0, vdd)
+    for t, lvl in pl["d"]:
+        d.to(lvl, t, tm.d_slew)
+    inst = Inst(i, cell, vdd, {cell.clock: ck, cell.data: d},
+                {cell.q: tm.load if load is None else load}, note=f"{exp} v={v} x={x:.4g}")
+    st = pl["state"]
+    ckpin = st[0] if cell.active_rise else 1 - st[0]
+    ns = _nodesets(cell, state_voltages(cell, corner)[(ckpin, st[1], st[2])], i)
+    return inst, pl, ns
+
+
+def _init_meas(cell, i, pl):
+    """meas of Q just after t=0, to check the stored state was taken."""
+    return f"qi{i} find v({cell.q.lower()}_{i}) at={T_START / 2:.6e}"
+
+
+def _check_init(cell, r, i, pl, vdd):
+    q = r.get(f"qi{i}", math.nan)
+    want = pl["state"][2]
+    if not abs(q - vdd * want) < 0.1 * vdd:
+        raise ngspice.SimError(f"{cell.name}: initial state {pl['state']} not taken (Q={q:.3g} V)")
 
 
 SEQ_STEP = 10e-12   # print step (= max internal step) of sequential decks; 10p vs 1p agree to 0.5 ps
@@ -329,24 +472,26 @@ def _seq_deck(cell, corner, tm, exp, v, x, title):
                    "ckq": "ckq"}[exp]
     relaxed_x = {"setup": 0.0, "hold": tm.H / 2, "mpw_hi": tm.H, "mpw_lo": tm.H, "ckq": 0.0}[exp]
     e, xx = (relaxed_exp, relaxed_x) if x is None else (exp, x)
-    inst, ref, end, glitch = _seq_inst(cell, 0, vdd, tm, e, v, xx)
+    inst, pl, ns = _seq_inst(cell, corner, 0, tm, e, v, xx)
+    ref, end, glitch = pl["ref"], pl["end"], pl["glitch"]
     q = f"v({cell.q.lower()}_0)"
     edge = "rise" if v else "fall"
     win0 = (ref - full(max(tm.ck_slew, tm.d_slew))) if glitch is None else glitch[0]
     meas = [f"tq when {q}={vdd / 2:.6g} {edge}=1 td={max(win0, 0):.6e}",
-            f"qf find {q} at={end * 0.999:.6e}"]
-    res = ["tq", "qf"]
+            f"qf find {q} at={end * 0.999:.6e}", _init_meas(cell, 0, pl)]
+    res = ["tq", "qf", "qi0"]
     if glitch is not None:
         meas += [f"qmax max {q} from={glitch[0]:.6e} to={glitch[1]:.6e}",
                  f"qmin min {q} from={glitch[0]:.6e} to={glitch[1]:.6e}"]
         res += ["qmax", "qmin"]
-    dk = deck(cell, corner, [inst], _tran(end, SEQ_STEP), meas, res, title=title)
-    return dk, (ref, end, glitch)
+    dk = deck(cell, corner, [inst], _tran(end, SEQ_STEP), meas, res, nodesets=ns, title=title)
+    return dk, pl
 
 
-def _judge(r, info, vdd, v):
+def _judge(cell, r, pl, vdd, v):
     """(passed ignoring push-out, delay from the reference event)."""
-    ref, end, glitch = info
+    _check_init(cell, r, 0, pl, vdd)
+    ref, glitch = pl["ref"], pl["glitch"]
     ok_final = abs(r.get("qf", math.nan) - vdd * v) < GLITCH * vdd
     if glitch is not None:
         dev = max(abs(r.get("qmax", math.nan) - vdd * v), abs(r.get("qmin", math.nan) - vdd * v))
@@ -355,62 +500,131 @@ def _judge(r, info, vdd, v):
     return bool(ok_final and not math.isnan(dly)), dly
 
 
-def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int = 1,
+# searches running now (for the number of offsets per round, see search())
+_active = [0]
+_active_lock = threading.Lock()
+SEARCH_KMAX = 8
+SEARCH_STATS: list = []   # (cell, tag, rounds, decks) per finished search
+
+
+def _per_round(n):
+    if n:
+        return n
+    with _active_lock:
+        a = max(1, _active[0])
+    return max(1, min(SEARCH_KMAX, ngspice.ncores() // a))
+
+
+def _pick(lo, hi, g_lo, g_hi, k, res):
+    """Offsets to simulate next inside (lo, hi).
+
+    g = log(delay / allowed delay) (pass: g <= 0; +inf: the output never
+    switched).  When both ends carry a finite g, a regula-falsi estimate of the
+    boundary is framed by two offsets w/20 apart; the other offsets (at least
+    one) split the interval evenly.
+    """
+    w = hi - lo
+    xs = []
+    if math.isfinite(g_lo) and math.isfinite(g_hi) and g_lo > 0 >= g_hi:
+        xe = lo + w * g_lo / (g_lo - g_hi)
+        dl = max(0.45 * res, w / 20)
+        xs = [xe - dl, xe + dl]
+    rest = max(k - len(xs), 0 if xs else 1)
+    xs += list(np.linspace(lo, hi, rest + 2)[1:-1])
+    xs = sorted({min(max(x, lo + 0.2 * res), hi - 0.2 * res) for x in xs})
+    return xs
+
+
+def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | None = None,
            res: float = SEARCH_RES) -> dict:
     """Smallest x in [lo, hi] that passes (pass assumed monotonic in x).
 
-    Each round simulates n offsets in parallel (n=1: bisection; use n>1 when
-    few searches run at once) and keeps the interval between the last failing
-    and the first passing offset, until it is narrower than `res`.
+    Each round simulates several offsets at once (n, or when n is None as many
+    as the cores allow given the other searches running) -- a regula-falsi
+    estimate of the boundary from the delays already seen, framed by two
+    offsets, plus evenly spread ones -- and keeps the interval between the last
+    failing and the first passing offset, until it is narrower than `res`.
     """
     tag = f"{exp}_{'r' if v else 'f'}"
     vdd = corner.vdd
-    dk, info = _seq_deck(cell, corner, tm, exp, v, None, f"{tag} relaxed")
-    ok0, relaxed = _judge(ngspice.run_deck(dk, _path(cell, corner, tag)), info, vdd, v)
-    if not ok0:
-        raise ngspice.SimError(f"{cell.name} {tag}: relaxed instance fails")
+    with _active_lock:
+        _active[0] += 1
+    decks = rounds = 0
+    try:
+        seen = {}                                   # x -> (ok, g)
 
-    def passes(xs):
-        jobs, infos = [], []
-        for x in xs:
-            dk, inf = _seq_deck(cell, corner, tm, exp, v, x, f"{tag} x={x:.4g}")
-            jobs.append((dk, _path(cell, corner, tag)))
-            infos.append(inf)
-        out = []
-        for r, inf in zip(ngspice.run_many(jobs), infos):
-            ok, d = _judge(r, inf, vdd, v)
-            if ok and not math.isnan(relaxed):
-                ok = d <= relaxed * (1 + PUSHOUT)
-            out.append(ok)
-        return out
+        def run(xs, with_relaxed=False):
+            nonlocal decks, rounds
+            jobs, plans = [], []
+            if with_relaxed:
+                dk, pl = _seq_deck(cell, corner, tm, exp, v, None, f"{tag} relaxed")
+                jobs.append((dk, _path(cell, corner, tag)))
+                plans.append(pl)
+            for x in xs:
+                dk, pl = _seq_deck(cell, corner, tm, exp, v, x, f"{tag} x={x:.4g}")
+                jobs.append((dk, _path(cell, corner, tag)))
+                plans.append(pl)
+            rs = ngspice.run_many(jobs)
+            decks += len(jobs)
+            rounds += 1
+            return [_judge(cell, r, pl, vdd, v) for r, pl in zip(rs, plans)]
 
-    # bracket: hi must pass, lo must fail
-    for _ in range(4):
-        p_lo, p_hi = passes([lo, hi])
-        if p_hi and not p_lo:
-            break
-        if not p_hi:
-            lo, hi = hi, hi + 2 * (hi - lo)
+        def record(xs, judged):
+            for x, (ok, d) in zip(xs, judged):
+                g = (math.log(d / (relaxed * (1 + PUSHOUT)))
+                     if not (math.isnan(d) or math.isnan(relaxed)) and d > 0 else math.nan)
+                if ok and not math.isnan(g):
+                    ok = g <= 0
+                seen[x] = (ok, g if not math.isnan(g) else (math.inf if not ok else -math.inf))
+
+        # round 1: relaxed instance and both ends together
+        j = run([lo, hi], with_relaxed=True)
+        ok0, relaxed = j[0]
+        if not ok0:
+            raise ngspice.SimError(f"{cell.name} {tag}: relaxed instance fails")
+        record([lo, hi], j[1:])
+        for _ in range(4):   # bracket: hi must pass, lo must fail
+            if seen[hi][0] and not seen[lo][0]:
+                break
+            if not seen[hi][0]:
+                lo, hi = hi, hi + 2 * (hi - lo)
+            else:
+                if exp.startswith("mpw") and lo <= 0:
+                    return {"value": 0.0, "resolution": 0.0, "relaxed_delay": relaxed}
+                lo, hi = lo - 2 * (hi - lo), lo
+            xs = [x for x in (lo, hi) if x not in seen]
+            record(xs, run(xs))
         else:
-            if exp.startswith("mpw") and lo <= 0:
-                return {"value": 0.0, "resolution": 0.0, "relaxed_delay": relaxed}
-            lo, hi = lo - 2 * (hi - lo), lo
-    else:
-        raise ngspice.SimError(f"{cell.name} {tag}: cannot bracket the pass/fail boundary")
-    while hi - lo > res:
-        xs = list(np.linspace(lo, hi, n + 2)[1:-1])
-        ok = passes(xs)
-        pts = [lo] + xs + [hi]
-        oks = [False] + ok + [True]
-        k = len(oks) - 1
-        while k > 0 and oks[k - 1]:
-            k -= 1
-        lo, hi = pts[k - 1], pts[k]
-    return {"value": float(hi), "resolution": float(hi - lo), "relaxed_delay": float(relaxed)}
+            raise ngspice.SimError(f"{cell.name} {tag}: cannot bracket the pass/fail boundary")
+        kept = [None, 0]      # (end kept last round, times in a row) for the Illinois step
+        while hi - lo > res:
+            g_lo, g_hi = seen[lo][1], seen[hi][1]
+            if kept[1] >= 2:
+                if kept[0] == "lo":
+                    g_lo *= 0.5 ** (kept[1] - 1)
+                else:
+                    g_hi *= 0.5 ** (kept[1] - 1)
+            old = (lo, hi)
+            xs = _pick(lo, hi, g_lo, g_hi, _per_round(n), res)
+            record(xs, run(xs))
+            pts = sorted(x for x in seen if lo <= x <= hi)
+            # keep the passing run that ends at hi (monotonic pass assumed)
+            kk = len(pts) - 1
+            while kk > 0 and seen[pts[kk - 1]][0]:
+                kk -= 1
+            lo, hi = pts[kk - 1], pts[kk]
+            side = "lo" if lo == old[0] else ("hi" if hi == old[1] else None)
+            kept = [side, kept[1] + 1 if side and side == kept[0] else (1 if side else 0)]
+        return {"value": float(hi), "resolution": float(hi - lo), "relaxed_delay": float(relaxed),
+                "rounds": rounds, "decks": decks}
+    finally:
+        with _active_lock:
+            _active[0] -= 1
+            SEARCH_STATS.append((cell.name, tag, rounds, decks))
 
 
 def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: float,
-               load: float = CONSTRAINT_LOAD, n: int = 1, res: float = SEARCH_RES) -> dict:
+               load: float = CONSTRAINT_LOAD, n: int | None = None, res: float = SEARCH_RES) -> dict:
     """Setup or hold of the data pin, Liberty sense: d_edge = edge of the data transition.
 
     setup rise = data rising before the capture edge (captures 1);
@@ -425,65 +639,48 @@ def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: fl
     return search(cell, corner, "hold", v, tm, -span - 0.6e-9, span + 0.2e-9, n, res)
 
 
-def min_pulse_width(cell, corner, level: str, ck_slew: float, load=CONSTRAINT_LOAD, n: int = 1) -> dict:
+def min_pulse_width(cell, corner, level: str, ck_slew: float, load=CONSTRAINT_LOAD,
+                    n: int | None = None, res: float = SEARCH_RES) -> dict:
     """Minimum width of the clock's active ("hi") or inactive ("lo") pulse; worst of v=0/1."""
     tm = SeqTiming(ck_slew, CONSTRAINT_DSLEW, load)
     exp = "mpw_hi" if level == "hi" else "mpw_lo"
-    rs = [search(cell, corner, exp, v, tm, 0.0, max(0.6e-9, 2 * full(ck_slew)), n) for v in (0, 1)]
+    rs = [search(cell, corner, exp, v, tm, 0.0, max(0.6e-9, 2 * full(ck_slew)), n, res) for v in (0, 1)]
     return max(rs, key=lambda r: r["value"])
 
 
 def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW) -> dict:
-    """Clock(->Q) delay and Q slew tables [ck_slew][load]; for latches the opening edge."""
+    """Clock(->Q) delay and Q slew tables [ck_slew][load]; for latches the opening edge.
+
+    One single-instance deck per (slew, load, edge), each as long as its load needs."""
     jobs, keys = [], []
     vdd = corner.vdd
     for si, s in enumerate(ck_slews):
-        for v in (1, 0):
-            tm = SeqTiming(s, d_slew, max(loads))
-            insts, meas, res, ends = [], [], [], []
-            for li, cl in enumerate(loads):
-                inst, ref, end, _ = _seq_inst(cell, li, vdd, tm, "ckq", v, 0.0)
-                inst.loads = {cell.q: cl}
-                insts.append(inst)
-                ends.append(end)
-                q = f"v({cell.q.lower()}_{li})"
+        for li, cl in enumerate(loads):
+            for v in (1, 0):
+                tm = SeqTiming(s, d_slew, cl)
+                inst, pl, ns = _seq_inst(cell, corner, 0, tm, "ckq", v, 0.0)
+                ref = pl["ref"]
+                q = f"v({cell.q.lower()}_0)"
                 e = "rise" if v else "fall"
                 td = ref - full(s)
-                meas += [f"m{li} when {q}={vdd / 2:.6g} {e}=1 td={td:.6e}",
-                         f"l{li} when {q}={vdd * 0.2:.6g} {e}=1 td={td:.6e}",
-                         f"h{li} when {q}={vdd * 0.8:.6g} {e}=1 td={td:.6e}"]
-                res += [f"m{li}", f"l{li}", f"h{li}"]
-            dk = deck(cell, corner, insts, _tran(max(ends), SEQ_STEP), meas, res, title=f"ckq v={v} slew {s}")
-            jobs.append((dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}")))
-            keys.append((si, v, ref))
+                meas = [f"m when {q}={vdd / 2:.6g} {e}=1 td={td:.6e}",
+                        f"l when {q}={vdd * 0.2:.6g} {e}=1 td={td:.6e}",
+                        f"h when {q}={vdd * 0.8:.6g} {e}=1 td={td:.6e}", _init_meas(cell, 0, pl)]
+                dk = deck(cell, corner, [inst], _tran(pl["end"], SEQ_STEP), meas,
+                          ["m", "l", "h", "qi0"], nodesets=ns, title=f"ckq v={v} slew {s} load {cl}")
+                jobs.append((dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}_l{li}")))
+                keys.append((si, li, v, pl))
     out = {k: np.full((len(ck_slews), len(loads)), np.nan)
            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    for (si, v, ref), r in zip(keys, ngspice.run_many(jobs)):
-        for li in range(len(loads)):
-            out["cell_rise" if v else "cell_fall"][si, li] = r.get(f"m{li}", math.nan) - ref
-            out["rise_transition" if v else "fall_transition"][si, li] = abs(
-                r.get(f"h{li}", math.nan) - r.get(f"l{li}", math.nan))
+    for (si, li, v, pl), r in zip(keys, ngspice.run_many(jobs)):
+        _check_init(cell, r, 0, pl, vdd)
+        out["cell_rise" if v else "cell_fall"][si, li] = r.get("m", math.nan) - pl["ref"]
+        out["rise_transition" if v else "fall_transition"][si, li] = abs(
+            r.get("h", math.nan) - r.get("l", math.nan))
     return out
 
 
 # ---------------------------------------------------------------- leakage
-def _states(cell: CellSpec):
-    """Leakage states: dicts of input levels (+ 'Q' expected level for sequential)."""
-    if not cell.sequential:
-        return list(cell.vectors())
-    st = []
-    others = [p for p in cell.logic_inputs if p not in (cell.clock, cell.data)]
-    if others:
-        raise NotImplementedError("leakage states with extra logic inputs")
-    for ck in (0, 1):
-        for d in (0, 1):
-            for q in (0, 1):
-                transparent = cell.is_latch and (ck == 1) == cell.active_rise
-                if transparent and q != d:
-                    continue
-                st.append({cell.clock: ck, cell.data: d, "__Q": q})
-    return st
-
 
 def _parse_ascii_raw(path: Path) -> dict:
     lines = path.read_text().splitlines()
@@ -510,34 +707,9 @@ def leakage(cell: CellSpec, corner: Corner) -> list[dict]:
     states = _states(cell)
     nodesets = []
     if cell.sequential:
-        insts = []
-        T = 1e-9
-        s = 0.05e-9
+        sv = state_voltages(cell, corner)
         for i, stt in enumerate(states):
-            q, ck, dv = stt["__Q"], stt[cell.clock], stt[cell.data]
-            d = Wave(q, vdd)
-            # active edge at T captures q (flip-flop) / opening at T passes q (latch)
-            edges = [(T, 1)]
-            if (ck == 1) == cell.active_rise:  # end with the clock active
-                d.to(dv, 2 * T, s)
-            else:
-                edges.append((2 * T, 0))
-                d.to(dv, 3 * T, s)
-            insts.append(Inst(i, cell, vdd, {cell.clock: _clock(cell, vdd, edges, s), cell.data: d},
-                              note=str(stt)))
-        p = _path(cell, corner, "leak_tran")
-        raw = p.with_suffix(".raw")
-        dk = deck(cell, corner, insts, f"tran 10p 4.1n 4.0n", results=["one"], lets=["one = 1"],
-                  post=["set filetype=ascii", f"write {raw.name}"], title="leakage state writer")
-        ngspice.run_deck(dk, p)
-        final = _parse_ascii_raw(raw)
-        for name, val in final.items():
-            m = re.fullmatch(r"v\((x\d+\..+)\)", name)
-            if m and not m.group(1).startswith("n."):
-                nodesets.append(f".nodeset v({m.group(1)})={val:.5g}")
-        for i, stt in enumerate(states):
-            for pin in (cell.q,):
-                nodesets.append(f".nodeset v({pin.lower()}_{i})={final[f'v({pin.lower()}_{i})']:.5g}")
+            nodesets += _nodesets(cell, sv[(stt[cell.clock], stt[cell.data], stt["__Q"])], i)
     insts = []
     for i, stt in enumerate(states):
         lv = {k: v for k, v in stt.items() if not k.startswith("__")}
@@ -635,13 +807,21 @@ def energy(cell: CellSpec, corner: Corner) -> dict:
             meas += [f"e{i} integ i(vdd_{i}) from={t0:.6e} to={t0 + (N - 1) * P:.6e}"]
             res += [f"e{i}"]
             names.append(pin)
-    dk = TEMPLATES.get_template("tran.sp.j2").render(
-        title="energy", corner=corner, netlist=str(sim_netlist(cell)), options=OPTIONS,
-        insts=insts, analysis=_tran(N * P + P / 2), meas=[], lets=lets, results=res,
-        post=[], nodesets=[])
-    # meas on `let` vectors must come after the lets: put all meas in post-analysis order
-    dk = dk.replace("\necho", "\n" + "\n".join(f"meas tran {m}" for m in meas) + "\necho", 1)
-    r = ngspice.run_deck(dk, _path(cell, corner, "energy"))
+    # one deck per case (parallel); meas on `let` vectors must come after the lets
+    jobs = []
+    for i, inst in enumerate(insts):
+        mi = [m for m in meas if m.split()[0] in (f"e{i}", f"ec{i}")]
+        li = [l for l in lets if l.startswith(f"pck{i} ")]
+        ri = [x for x in res if x in (f"e{i}", f"ec{i}")]
+        dk = TEMPLATES.get_template("tran.sp.j2").render(
+            title=f"energy {inst.note}", corner=corner, netlist=str(sim_netlist(cell)), options=OPTIONS,
+            insts=[inst], analysis=_tran(N * P + P / 2), meas=[], lets=li, results=ri,
+            post=[], nodesets=[])
+        dk = dk.replace("\necho", "\n" + "\n".join(f"meas tran {m}" for m in mi) + "\necho", 1)
+        jobs.append((dk, _path(cell, corner, f"energy{i}")))
+    r = {}
+    for x in ngspice.run_many(jobs):
+        r.update(x)
     out = {}
     for i, nm in enumerate(names):
         out[nm] = {"vdd_energy": -r[f"e{i}"] * vdd / (N - 1)}
@@ -684,21 +864,26 @@ def _vmin_deck(cell, corner, vdds):
         n = f"c{i}_{k}_{o.lower()}"
         meas.append(f"{n} find v({o.lower()}_{i}) at={t:.6e}")
         res.append(n)
-    return deck(cell, corner, insts, _tran(tstop, 10e-12), meas, res, title="vmin"), checks
+    return deck(cell, corner, insts, _tran(tstop, VMIN_STEP), meas, res, title="vmin"), checks
 
 
-def vmin(cell: CellSpec, corner: Corner, lo=0.1, hi=1.32, rounds=2, n=SEARCH_N) -> dict:
+def vmin(cell: CellSpec, corner: Corner, lo=0.1, hi=1.32, rounds=3, n=SEARCH_N) -> dict:
     """Lowest VDD at which the functional pattern passes at corner.temp (clock period
-    VMIN_PERIOD); every sampled output within 10 % of its rail."""
+    VMIN_PERIOD); every sampled output within 10 % of its rail.  Each round tries n
+    supply values, one deck each, in parallel."""
     for r_ in range(rounds):
         vs = list(np.linspace(lo, hi, n))
-        dk, checks = _vmin_deck(cell, corner, vs)
-        r = ngspice.run_deck(dk, _path(cell, corner, "vmin"))
+        jobs, checks_ = [], []
+        for v_ in vs:
+            dk, checks = _vmin_deck(cell, corner, [v_])
+            jobs.append((dk, _path(cell, corner, "vmin")))
+            checks_.append(checks)
         ok = [True] * len(vs)
-        for (i, k, o, b, t) in checks:
-            v = r.get(f"c{i}_{k}_{o.lower()}", math.nan)
-            if not abs(v - vs[i] * b) < 0.1 * vs[i]:
-                ok[i] = False
+        for j, (r, checks) in enumerate(zip(ngspice.run_many(jobs), checks_)):
+            for (i, k, o, b, t) in checks:
+                v = r.get(f"c{i}_{k}_{o.lower()}", math.nan)
+                if not abs(v - vs[j] * b) < 0.1 * vs[j]:
+                    ok[j] = False
         if not ok[-1]:
             raise ngspice.SimError(f"{cell.name}: pattern fails even at {hi} V")
         k = len(ok) - 1

@@ -69,7 +69,7 @@ def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="cc",
                         for e in ("rise", "fall"):
                             futs.append(("cons", cn, lib, c, (which, e, ds, cs), ex.submit(
                                 bench.constraint, c, corner, which, e, ds * NS, cs * NS,
-                                n=1, res=pts["search_res"])))
+                                n=None, res=pts["search_res"])))
             for n in (*cells_comb, *cells_seq):
                 futs.append(("leak", cn, lib, specs[n], None, ex.submit(bench.leakage, specs[n], corner)))
         for kind, cn, lib, c, arg, f in futs:

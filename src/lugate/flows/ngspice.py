@@ -18,6 +18,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,6 +26,28 @@ _RES = "@@RES"
 _lock = threading.Lock()
 _sem = None
 SIM_COUNT = [0]  # decks run by this process (for simulations-per-second figures)
+DECK_STATS: list = []  # (deck file name, wall s, ngspice CPU s) per ngspice run
+
+
+def _spawn(cmd, cwd: Path, timeout: float):
+    """Run one ngspice; (exit code, stdout, stderr, CPU seconds of that process)."""
+    fo, fe = cwd / f".{cmd[-1]}.out", cwd / f".{cmd[-1]}.err"
+    with open(fo, "w") as o, open(fe, "w") as e:
+        p = subprocess.Popen(cmd, cwd=cwd, env=_env(), stdout=o, stderr=e)
+        timer = threading.Timer(timeout, p.kill)
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+    rc = os.waitstatus_to_exitcode(status)
+    p.returncode = rc
+    out, err = fo.read_text(errors="replace"), fe.read_text(errors="replace")
+    fo.unlink()
+    fe.unlink()
+    if rc < 0 and timer.finished.is_set():
+        err += f"\nkilled after {timeout} s"
+    return rc, out, err, ru.ru_utime + ru.ru_stime
 
 
 class SimError(RuntimeError):
@@ -77,22 +100,24 @@ def run_deck(deck: str, path: Path, timeout: float = 600) -> dict:
             _sem = threading.BoundedSemaphore(ncores())
     for attempt in range(3):
         with _sem:  # at most one ngspice per core, however many threads submit
-            r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=_env(),
-                               capture_output=True, text=True, timeout=timeout)
+            t0 = time.time()
+            rc, out, err, cpu = _spawn(["ngspice", "-b", path.name], path.parent, timeout)
+        with _lock:
+            DECK_STATS.append((path.name, time.time() - t0, cpu))
         # ngspice 45 sometimes stops with "Timestep too small" when a PWL breakpoint
         # falls badly against the print step; a slightly different step avoids it.
-        if r.returncode == 0 or "too small" not in r.stderr:
+        if rc == 0 or "too small" not in err:
             break
         deck = re.sub(r"^tran (\S+)", lambda m: f"tran {float(m.group(1)) * 0.87:.4e}",
                       deck, count=1, flags=re.M)
         path.write_text(deck)
     log = path.with_suffix(".log")
-    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    log.write_text(out + "\n--- stderr ---\n" + err)
     with _lock:
         SIM_COUNT[0] += 1
-    res = parse_results(r.stdout)
-    if r.returncode != 0 or not res:
-        raise SimError(f"ngspice failed ({r.returncode}) on {path}; see {log}")
+    res = parse_results(out)
+    if rc != 0 or not res:
+        raise SimError(f"ngspice failed ({rc}) on {path}; see {log}")
     return res
 
 
