@@ -109,6 +109,8 @@ def compose(name: str, design: list, ports: dict) -> Plan:
     cols: list = []
     cross: dict = {}
     lengths = set()
+    group_of: dict = {}
+    placed: list = []
     for gtype, inst, pins, sizes in design:
         best = None
         for gc, gx, l in _variants(gtype, inst, pins, sizes):
@@ -117,6 +119,9 @@ def compose(name: str, design: list, ports: dict) -> Plan:
             if best is None or cost < best[0]:
                 best = (cost, new, off, gx, l)
         _, cols, off, gx, l = best
+        for c in range(off, len(cols)):
+            group_of.setdefault(c, len(placed))
+        placed.append(inst)
         lengths.add(l)
         for k, v in gx.items():
             cross[k] = v + off
@@ -124,4 +129,5 @@ def compose(name: str, design: list, ports: dict) -> Plan:
         raise ParamError("design", "l", "all gates of a composite cell share one gate length")
     wn = max(c.wn for c in cols if isinstance(c, Gate))
     wp = max(c.wp for c in cols if isinstance(c, Gate))
-    return Plan(name, cols, wn, wp, lengths.pop(), dict(ports), cross=cross, route=True)
+    return Plan(name, cols, wn, wp, lengths.pop(), dict(ports), cross=cross, route=True,
+                group_of=group_of)

@@ -215,29 +215,35 @@ def realize(plan: Plan) -> Drawing:
         return c.n, c.p
 
     diff_ids = [i for i, c in enumerate(cols) if isinstance(c, Diff)]
+    # Diffusion terminals are grouped per (net, gate group): in composite cells each gate joins
+    # its own terminals; the router joins the groups.
+    def key(net, i):
+        return (net, plan.group_of.get(i, 0))
+
     nets = defaultdict(lambda: {"n": [], "p": []})
     for i in diff_ids:
         c = cols[i]
         if c.n is not None:
-            nets[c.n]["n"].append(i)
+            nets[key(c.n, i)]["n"].append(i)
         if c.p is not None:
-            nets[c.p]["p"].append(i)
-    straps: dict[str, list[int]] = {}
-    trunks: dict[str, dict[str, tuple[int, int]]] = {}  # net -> side -> (first col, last col)
-    for net, tm in nets.items():
+            nets[key(c.p, i)]["p"].append(i)
+    straps: dict[tuple, list[int]] = {}
+    trunks: dict[tuple, dict[str, tuple[int, int]]] = {}  # (net, group) -> side -> (first, last col)
+    for k, tm in nets.items():
+        net = k[0]
         if net in SUPPLIES:
             continue
         ns, ps = tm["n"], tm["p"]
         if not two_sided:
             allc = ns + ps
             if len(allc) > 1 or net in plan.ports:
-                trunks[net] = {"mid": (min(allc), max(allc))}
+                trunks[k] = {"mid": (min(allc), max(allc))}
             continue
         both = sorted(set(ns) & set(ps))
         if ns and ps and not both:
             x = plan.cross.get(net, ps[0])
             both = [x]
-        straps[net] = both
+        straps[k] = both
         tr = {}
         n_only, p_only = set(ns) - set(both), set(ps) - set(both)
         if n_only:
@@ -249,7 +255,7 @@ def realize(plan: Plan) -> Drawing:
         if not tr and len(both) > 1:
             side = plan.join.get(net, "p")
             tr[side] = (min(both), max(both))
-        trunks[net] = tr
+        trunks[k] = tr
 
     # ---- x placement ---------------------------------------------------------------------
     strap_cols = {c for v in straps.values() for c in v}
@@ -399,8 +405,8 @@ def realize(plan: Plan) -> Drawing:
         trunk_y["p"] = (yp0 + r.Cnt_c, yp0 + r.Cnt_c + r.Cnt_a)
     trunk_y["mid"] = (fl.mid - half_c, fl.mid + half_c)
 
-    def trunk_span(net, side):
-        a, b = trunks[net][side]
+    def trunk_span(k, side):
+        a, b = trunks[k][side]
         return cx(a) - half_c - r.M1_c1, cx(b) + half_c + r.M1_c1
 
     # M1 pieces per net for spacing-aware clipping
@@ -413,7 +419,7 @@ def realize(plan: Plan) -> Drawing:
             a, b = lo + r.Cnt_c, hi - r.Cnt_c
             # clear other nets' trunks on this strip that pass over this column
             for other, tr in trunks.items():
-                if other == net or side not in tr:
+                if other[0] == net or side not in tr:
                     continue
                 t0, t1 = trunk_span(other, side)
                 if t0 - r.M1_b - half_c < x0c < t1 + r.M1_b + half_c:
@@ -424,9 +430,9 @@ def realize(plan: Plan) -> Drawing:
                         a = max(a, ty1 + r.M1_b + r.M1_c1)
             # and other nets' straps through this column
             for other, sc in straps.items():
-                if other != net and i in sc and side in trunks.get(other, {}):
+                if other[0] != net and i in sc and side in trunks.get(other, {}):
                     pass  # strap starts at that trunk; clearance handled above
-                elif other != net and i in sc:
+                elif other[0] != net and i in sc:
                     raise ParamError("columns", "M1.b", f"{plan.name}: strap of {other} crosses the {net} contacts of column {i}")
             inner_first = net not in SUPPLIES
             from_top = (side == "n") == inner_first
@@ -446,29 +452,37 @@ def realize(plan: Plan) -> Drawing:
             d.box("Metal1", x0c - half_c, y0m, x0c + half_c, y1m, net)
 
     # trunks
-    for net, tr in trunks.items():
+    for k, tr in trunks.items():
+        net = k[0]
         for side in tr:
-            t0, t1 = trunk_span(net, side)
+            t0, t1 = trunk_span(k, side)
             ty0, ty1 = trunk_y[side]
             if t1 - t0 < min_track:
                 c = (t0 + t1) // 2
                 t0, t1 = c - min_track // 2, c + min_track // 2
             d.box("Metal1", t0, ty0, t1, ty1, net)
             if side == "mid":  # single strip: stubs from contacts to the middle trunk
-                for i in nets[net]["n"] + nets[net]["p"]:
+                for i in nets[k]["n"] + nets[k]["p"]:
                     x0c = cx(i)
                     if plan.has_n:
                         d.box("Metal1", x0c - half_c, yn1 - r.Cnt_c - r.Cnt_a, x0c + half_c, ty1, net)
                     else:
                         d.box("Metal1", x0c - half_c, ty0, x0c + half_c, yp0 + r.Cnt_c + r.Cnt_a, net)
     # straps
-    for net, sc in straps.items():
+    for k, sc in straps.items():
+        net = k[0]
         for i in sc:
             x0c = cx(i)
-            ylo = trunk_y["n"][0] if "n" in trunks[net] or cols[i].n == net else None
-            yhi = trunk_y["p"][1] if "p" in trunks[net] or cols[i].p == net else None
+            ylo = trunk_y["n"][0] if "n" in trunks[k] or cols[i].n == net else None
+            yhi = trunk_y["p"][1] if "p" in trunks[k] or cols[i].p == net else None
             if ylo is None or yhi is None:
                 continue
+            for other, tr in trunks.items():  # a strap may not run into another net's trunk
+                for side in ("n", "p"):
+                    if other[0] != net and side in tr and tr[side][0] <= i <= tr[side][1] \
+                            and side not in trunks[k]:
+                        raise ParamError("columns", "M1.b", f"{plan.name}: the {net} strap at column {i} "
+                                         f"runs into the {other[0]} trunk")
             d.box("Metal1", x0c - half_c, ylo, x0c + half_c, yhi, net)
 
     # ---- gates ---------------------------------------------------------------------------------
@@ -544,15 +558,17 @@ def realize(plan: Plan) -> Drawing:
     for net in plan.ports:
         if net in SUPPLIES or any(l[0] == net for l in d.labels):
             continue
-        if net in nets:
-            tr = trunks.get(net, {})
+        ks = [k for k in nets if k[0] == net]
+        if ks:
+            k = ks[0]
+            tr = trunks.get(k, {})
             if tr:
                 side = next(iter(tr))
-                t0, t1 = trunk_span(net, side)
+                t0, t1 = trunk_span(k, side)
                 ty0, ty1 = trunk_y[side]
                 d.labels.append((net, (t0 + t1) // 2, (ty0 + ty1) // 2))
             else:
-                i = (nets[net]["n"] + nets[net]["p"])[0]
+                i = (nets[k]["n"] + nets[k]["p"])[0]
                 b = [bb for bb in d.pins[net]][0]
                 d.labels.append((net, cx(i), (b[1] + b[3]) // 2))
     if plan.route:

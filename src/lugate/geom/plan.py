@@ -67,6 +67,7 @@ class Plan:
     # any PCell parameter: it exists so the tests can plant a rule violation that DRC must catch.
     width_override: dict = field(default_factory=dict)
     route: bool = False  # composite cells: join each net's Metal1 pieces with the in-cell router
+    group_of: dict = field(default_factory=dict)  # column -> gate group (composite cells)
 
     @property
     def has_n(self) -> bool:
