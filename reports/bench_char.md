@@ -78,3 +78,63 @@ One sequential cell (kit sg13g2_dfrbp_1, extracted 2.5D CC; extraction cached an
 | pin cap D rise/fall | 2.28 / 2.28 fF |
 | Vmin | 0.534 V (resolution 3.6 mV) |
 
+## Before / after (hand-written after the run above; every figure names its command)
+
+Before = commit 928dd76 benches; after = this commit. Machine shared with other jobs (load average
+14–46 during these runs), so wall times are inflated; the CPU figure is the fairer one.
+
+| | before | after |
+|---|---|---|
+| `make bench-char` wall | 454.6 s (previous report, same command) | 107.4 s (above, load 14) |
+| ngspice decks | 182 | 272 (shorter) |
+| longest serial chain | vmin: 2 rounds of one 16-instance 170 ns deck at 10 ps; an old-code rerun (`python -m lugate.char.run --bench --json …` from a copy of 928dd76) died at this deck's 600 s timeout under load 30–46 | vmin: 3 rounds of 8 one-instance decks at 100 ps, ≤ 12 s each |
+| `pytest tests/test_char_calibration.py tests/test_char_primitives.py` | calibration alone 210 s (brief) | both 83 s, pass, tolerances unchanged |
+
+Where the time went before (profile of the old decks, `ngspice -b` with `rusage all`, one setup deck
+at slew 0.516 ns): 99 % of the time is device evaluation ("Matrix load"), ~2 ms CPU per Newton
+iteration for the 34 PSP devices, ~2.4 iterations per timepoint; timepoints = stop time / 10 ps
+because the 10 ps print step caps the internal step (1840 points for an 18 ns deck, 14.7–17.6 s
+CPU; 941 at 20 ps; 18092 at 1 ps: 107 s). So CPU is proportional to simulated time, and the old
+sequential decks spent ~2/3 of it in an initial capture cycle and settling half-periods. reltol
+1e-3 vs 1e-4 made no difference (same 1840 points).
+
+What changed:
+- Sequential decks start from stored states (one 4 ns state-writer deck per state, shared with
+  leakage; `.nodeset` on every internal node, Q checked at t=0 in every deck); the previous cycle's
+  closing clock edge and the data move keep their distance (H, H/2) from the measured edge, since
+  a DC start closer to the edge moved hold by 12 ps and setup by 2 ps (weakly held internal
+  nodes). Deck ends = last event + slews + 1 ns + 20 ns/pF.
+- clk->Q: one deck per (slew, load, edge), each as long as its own load needs.
+- Constraint search: each round simulates k offsets (k = cores / running searches, ≥ 2 once
+  there is a regula-falsi estimate on log(delay / allowed delay), Illinois step), relaxed and
+  both ends in the first round. 8–12 serial rounds per search now (table above); it did not
+  reach the ~4 rounds hoped for.
+- Vmin: one deck per supply, 3 rounds × 8 points (resolution ≤ 2.2 mV nominal), 100 ps step
+  (10 ps and 100 ps give the same pass/fail at 0.528/0.534 V: 80 s vs 7.5 s CPU per deck).
+- Energy: one deck per case.
+
+Figures, dfrbp_1 tt 27 C, before (old-code values run without vmin, `build/prof/oldvals.py` on a
+copy of 928dd76) vs after (table above):
+
+| quantity | before | after | diff |
+|---|---|---|---|
+| clk->Q, all 16 points x 4 quantities | | | ≤ 0.2 ps (new_values2 run) |
+| setup rise / fall @ 0.0186 | 152.2 / 148.6 ps | 153.7 / 149.1 ps | +1.5 / +0.5 |
+| setup rise / fall @ 0.516 | 226.9 / 202.1 ps | 227.3 / 203.3 ps | +0.4 / +1.2 |
+| hold rise / fall @ 0.0186 | -52.0 / -35.8 ps | -52.2 / -35.3 ps | -0.2 / +0.5 |
+| hold rise / fall @ 0.516 | -143.6 / -101.6 ps | -143.3 / -101.4 ps | +0.3 / +0.2 |
+| min pulse width high / low | 0.6 / 176.4 ps | 0.2 / 177.3 ps | -0.4 / +0.9 |
+| leakage, 8 states | | | identical (rel. 2e-6) |
+| energy idle / toggle, pin caps | | | identical |
+| Vmin | 0.5338 V (old algorithm split into per-supply decks, 10 ps, res 5.4 mV) | 0.534 V (res 3.6 mV) | within resolution |
+
+Setup moves by up to 1.5 ps, slightly more than the 1 ps search resolution: near the boundary the
+delay rises ~3 ps per ps of setup, and the left-out initial capture cycle still shifts the delay
+there by ~2 ps (probe at x = 202 ps: old 426.2 ps, new 428.3 ps, allowed 426.3 ps).
+
+Not reached: the 60 s goal. After the change the CPU is 748 s = 93 s on 8 cores even on an idle
+machine; the largest shares are hold/setup searches (too many rounds and decks), vmin, energy
+(two 22.5 ns decks at 10 ps, one of which needed the "timestep too small" retry) and pin
+capacitance (one 4 ns deck at 1 ps step, 19 s). Next steps: fewer search rounds (better
+interpolation), several offsets per deck, coarser steps where a measurement allows it after
+checking the figure does not move.
