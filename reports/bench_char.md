@@ -109,7 +109,7 @@ What changed:
   there is a regula-falsi estimate on log(delay / allowed delay), Illinois step), relaxed and
   both ends in the first round. 8–12 serial rounds per search now (table above); it did not
   reach the ~4 rounds hoped for.
-- Vmin: one deck per supply, 3 rounds × 8 points (resolution ≤ 2.2 mV nominal), 100 ps step
+- Vmin: one deck per supply, 3 rounds × 8 points (resolution 3.6 mV over 0.1–1.32 V), 100 ps step
   (10 ps and 100 ps give the same pass/fail at 0.528/0.534 V: 80 s vs 7.5 s CPU per deck).
 - Energy: one deck per case.
 
@@ -118,7 +118,7 @@ copy of 928dd76) vs after (table above):
 
 | quantity | before | after | diff |
 |---|---|---|---|
-| clk->Q, all 16 points x 4 quantities | | | ≤ 0.2 ps (new_values2 run) |
+| clk->Q rise / fall @ 0.0966 ns / 0.0234 pF | 301.0 / 277.3 ps | 301.1 / 277.4 ps | +0.1 / +0.1 (all 64 table entries ≤ 0.2 ps in an intermediate run before the last timeline change) |
 | setup rise / fall @ 0.0186 | 152.2 / 148.6 ps | 153.7 / 149.1 ps | +1.5 / +0.5 |
 | setup rise / fall @ 0.516 | 226.9 / 202.1 ps | 227.3 / 203.3 ps | +0.4 / +1.2 |
 | hold rise / fall @ 0.0186 | -52.0 / -35.8 ps | -52.2 / -35.3 ps | -0.2 / +0.5 |
