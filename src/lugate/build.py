@@ -8,19 +8,28 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .cells.primitives import SPECS, make_plan
+from .cells.sequential import LIBRARY as SEQUENTIAL, plan_sequential
 from .geom.draw import realize
 from .views.cdl import cdl_text
 
 
-def fixed_cells():
-    """(family, cell name, params) for every fixed cell of the library."""
+def fixed_cells(sequential: bool = False):
+    """(family, cell name, params) for every fixed primitive cell, and with ``sequential`` the
+    sequential cells too (family "seq")."""
     for family, (spec, _) in SPECS.items():
         for cell, over in spec.drives.items():
             yield family, cell, dict(over)
+    if sequential:
+        for cell in SEQUENTIAL:
+            yield "seq", cell, {}
+
+
+def plan_of(family: str, cell: str, params: dict):
+    return plan_sequential(cell) if family == "seq" else make_plan(family, params, cell)
 
 
 def write_cell(out: Path, family: str, cell: str, params: dict) -> tuple[Path, Path]:
-    d = realize(make_plan(family, params, cell))
+    d = realize(plan_of(family, cell, params))
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(cell)
@@ -37,7 +46,7 @@ def main(argv=None) -> None:
     ap.add_argument("--out", default="build/lib")
     a = ap.parse_args(argv)
     out = Path(a.out)
-    for family, cell, params in fixed_cells():
+    for family, cell, params in fixed_cells(sequential=True):
         gds, _ = write_cell(out, family, cell, params)
         print(f"{cell:20s} {gds}")
 

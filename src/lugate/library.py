@@ -11,6 +11,7 @@ except ImportError:  # inside the KLayout application
     import pya as kdb  # type: ignore
 
 from .cells.primitives import SPECS, make_plan
+from .cells.sequential import LIBRARY as SEQUENTIAL, plan_sequential
 from .geom.draw import realize
 
 LIB_NAME = "lugate"
@@ -52,6 +53,20 @@ def _declaration(family: str):
     return _PCell
 
 
+def _sequential_declaration(name: str):
+    class _Seq(kdb.PCellDeclarationHelper):
+        """A fixed sequential cell: its sizes come from its design (cells/seq_designs.py)."""
+
+        def display_text_impl(self):
+            return name
+
+        def produce_impl(self):
+            realize(plan_sequential(name)).insert(self.layout, self.cell)
+
+    _Seq.__name__ = f"PCell_{name}"
+    return _Seq
+
+
 class Lugate(kdb.Library):
     """Every lugate PCell, registered once as the library 'lugate'."""
 
@@ -60,6 +75,8 @@ class Lugate(kdb.Library):
         self.description = "lugate: SG13G2 digital primitives and clock-path cells"
         for family in SPECS:
             self.layout().register_pcell(family, _declaration(family)())
+        for name in SEQUENTIAL:
+            self.layout().register_pcell(name, _sequential_declaration(name)())
         self.register(LIB_NAME)
 
 
@@ -78,8 +95,9 @@ def register() -> kdb.Library:
 def create(layout, family: str, params: dict | None = None):
     """Place a lugate PCell variant in ``layout``, raising ParamError on an illegal parameter
     (KLayout itself would only log the error and leave an empty cell)."""
-    if family not in SPECS:
-        raise KeyError(f"no lugate PCell named {family!r}; have {sorted(SPECS)}")
-    realize(make_plan(family, params))  # validate: raises before anything is placed
+    if family not in SPECS and family not in SEQUENTIAL:
+        raise KeyError(f"no lugate PCell named {family!r}; have {sorted(SPECS) + list(SEQUENTIAL)}")
+    if family in SPECS:
+        realize(make_plan(family, params))  # validate: raises before anything is placed
     register()
     return layout.create_cell(family, LIB_NAME, dict(params or {}))
