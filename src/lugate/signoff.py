@@ -14,7 +14,6 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .cells.primitives import make_plan
 from .flows.drc import pack, run_drc
 from .flows.lvs import run_lvs_batch
 from .geom.draw import realize
@@ -36,8 +35,9 @@ def draw(items: list[tuple[str, dict]], prefix: str = "sw") -> Batch:
     ly.dbu = 0.001
     b = Batch(ly)
     for k, (family, params) in enumerate(items):
-        name = f"{prefix}{k:03d}_{family}"
-        d = realize(make_plan(family, params, name))
+        from .build import plan_of
+        name = params.pop("cell", None) or f"{prefix}{k:03d}_{family}"
+        d = realize(plan_of(family, name, params))
         cell = ly.create_cell(name)
         d.insert(ly, cell)
         b.cells[name], b.cdls[name], b.meta[name] = cell, cdl_text(d, f"{family} {params}"), (family, params)
