@@ -36,6 +36,20 @@ nand = ly.create_cell("lu_nand2", "lugate", {})                                 
 | lu_tgate (transmission gate, CLK/CLKB) | wn, wp, l | lu_tgate_x1 |
 | lu_mos_stack | type (nmos/pmos), connection (series/parallel), n, fingers, w, l | lu_nstack2_x1, lu_pstack2_x1 |
 
+Sequential cells (issue 4), fixed PCells built from gate-level designs (`cells/seq_designs.py`)
+laid out by the composite engine and routed in-cell (Metal1–Metal3):
+
+| cell | what | sites (kit) |
+|---|---|---|
+| lu_dff_sg_x1 | CS²FF, the thesis flip-flop: 5 NOR2 + 2 INV, 24 T, rising edge, Q only | 20 (dfrbp_1: 29) |
+| lu_dlat_sg_x1, lu_dlat_sg_x2 | NOR-style static latch, transparent while GATE = 1 | 12 (dlhq_1: 17) |
+| lu_dlatn_sg_x1 | the CS²FF master alone, transparent while GATE_N = 0 | 14 |
+| lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B | 13 (dlhrq_1: 15) |
+| lu_dlat_tg_x1 | transmission-gate latch (reference) | 12 |
+
+lu_dff_tg_x1 (the TG reference flip-flop) is designed and simulated pre-layout, but the in-cell
+router does not route it yet, so it is not in the library.
+
 Widths and lengths are text with a unit (`"0.74u"`, `"740n"`; a bare number is µm) on the 5 nm
 grid. An illegal value raises `lugate.errors.ParamError` naming the parameter and the rule, and
 nothing is placed.
@@ -60,7 +74,11 @@ a sweep of 204 primitive instances through one kit DRC run (`--no_density`, full
 LVS run; abutment rows; planted faults (a poly space 5 nm below Gat.b, a changed device width)
 that the checks must catch; the characterisation calibration on kit cells.
 
-Reports in `reports/` name the command that made them (`make report-primitives`, …).
+Reports in `reports/` name the command that made them: `make report-primitives` (areas),
+`make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,
+`make bench-char` (characterisation harness), `python -m lugate.cells.seq_sizing` (sizing study),
+`make char-seq` (sequential cells, extracted). Long sweeps (`make char-grid`, `make char-corners`)
+are not part of `make test`.
 
 ## Dependencies
 
