@@ -98,38 +98,32 @@ def realize(plan: Plan) -> Drawing:
     off = pad_offset()
 
     # ---- strips (vertical extents) -------------------------------------------------------
-    yn1 = yp0 = None
     ny0, py1 = {}, {}  # per column: NMOS Activ bottom, PMOS Activ top
     wmin = r.Cnt_a + 2 * r.Cnt_c
     gates_w = {}
     for i, c in enumerate(cols):
         if isinstance(c, Gate):
             gates_w[i] = (c.wn if c.wn is not None else plan.wn, c.wp if c.wp is not None else plan.wp)
-    if plan.has_n:
-        yn1 = fl.yn1
-        wmax = yn1 - fl.yn0_min
-        for i, (wn, _) in gates_w.items():
-            if cols[i].n is None:
-                continue
-            if wn > wmax:
-                raise ParamError(plan.wparam[0], "row height (NW.d, pSD.j, Act.b)",
-                                 f"{wn / 1000:g} µm is too wide for the row: at most {wmax / 1000:g} µm here")
-            if wn < wmin:
-                raise ParamError(plan.wparam[0], "Cnt.c", f"{wn / 1000:g} µm is below the minimum "
-                                 f"{wmin / 1000:g} µm (a contact plus its Activ enclosure)")
+    yn1 = fl.yn1 if plan.has_n else None
+    yp0 = fl.yp0 if plan.has_p else None
+
+    def check_width(side, w):
+        k = 0 if side == "n" else 1
+        wmax = (fl.yn1 - fl.yn0_min) if side == "n" else (fl.yp1_max - fl.yp0)
+        rule = "row height (NW.d, pSD.j, Act.b)" if side == "n" else "row height (NW.c, pSD.i, Act.b)"
+        if w > wmax:
+            raise ParamError(plan.wparam[k], rule,
+                             f"{w / 1000:g} µm is too wide for the row: at most {wmax / 1000:g} µm here")
+        if w < wmin:
+            raise ParamError(plan.wparam[k], "Cnt.c", f"{w / 1000:g} µm is below the minimum "
+                             f"{wmin / 1000:g} µm (a contact plus its Activ enclosure)")
+
+    for i, (wn, wp) in gates_w.items():
+        if plan.has_n and cols[i].n is not None:
+            check_width("n", wn)
             ny0[i] = yn1 - wn
-    if plan.has_p:
-        yp0 = fl.yp0
-        wmax = fl.yp1_max - yp0
-        for i, (_, wp) in gates_w.items():
-            if cols[i].p is None:
-                continue
-            if wp > wmax:
-                raise ParamError(plan.wparam[1], "row height (NW.c, pSD.i, Act.b)",
-                                 f"{wp / 1000:g} µm is too wide for the row: at most {wmax / 1000:g} µm here")
-            if wp < wmin:
-                raise ParamError(plan.wparam[1], "Cnt.c", f"{wp / 1000:g} µm is below the minimum "
-                                 f"{wmin / 1000:g} µm (a contact plus its Activ enclosure)")
+        if plan.has_p and cols[i].p is not None:
+            check_width("p", wp)
             py1[i] = yp0 + wp
     # A diffusion column between gates of different widths steps from the wider width to the
     # narrower Act.c away from the wider gate; its contacts stay inside the narrower part.
