@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .cells.primitives import SPECS, make_plan
-from .cells.sequential import LIBRARY as SEQUENTIAL, plan_sequential
+from .cells.sequential import LIBRARY as SEQUENTIAL, drawing as seq_drawing, plan_sequential
 from .geom.draw import realize
 from .views.cdl import cdl_text
 
@@ -28,8 +28,12 @@ def plan_of(family: str, cell: str, params: dict):
     return plan_sequential(cell) if family == "seq" else make_plan(family, params, cell)
 
 
+def draw_cell(family: str, cell: str, params: dict):
+    return seq_drawing(cell) if family == "seq" else realize(plan_of(family, cell, params))
+
+
 def write_cell(out: Path, family: str, cell: str, params: dict) -> tuple[Path, Path]:
-    d = realize(plan_of(family, cell, params))
+    d = draw_cell(family, cell, params)
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(cell)

@@ -11,7 +11,7 @@ except ImportError:  # inside the KLayout application
     import pya as kdb  # type: ignore
 
 from .cells.primitives import SPECS, make_plan
-from .cells.sequential import LIBRARY as SEQUENTIAL, plan_sequential
+from .cells.sequential import LIBRARY as SEQUENTIAL, drawing as seq_drawing
 from .geom.draw import realize
 
 LIB_NAME = "lugate"
@@ -61,7 +61,7 @@ def _sequential_declaration(name: str):
             return name
 
         def produce_impl(self):
-            realize(plan_sequential(name)).insert(self.layout, self.cell)
+            seq_drawing(name).insert(self.layout, self.cell)
 
     _Seq.__name__ = f"PCell_{name}"
     return _Seq

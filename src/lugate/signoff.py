@@ -16,7 +16,6 @@ import klayout.db as kdb
 
 from .flows.drc import pack, run_drc
 from .flows.lvs import run_lvs_batch
-from .geom.draw import realize
 from .views.cdl import cdl_text
 
 
@@ -35,9 +34,9 @@ def draw(items: list[tuple[str, dict]], prefix: str = "sw") -> Batch:
     ly.dbu = 0.001
     b = Batch(ly)
     for k, (family, params) in enumerate(items):
-        from .build import plan_of
+        from .build import draw_cell
         name = params.pop("cell", None) or f"{prefix}{k:03d}_{family}"
-        d = realize(plan_of(family, name, params))
+        d = draw_cell(family, name, params)
         cell = ly.create_cell(name)
         d.insert(ly, cell)
         b.cells[name], b.cdls[name], b.meta[name] = cell, cdl_text(d, f"{family} {params}"), (family, params)

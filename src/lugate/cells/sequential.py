@@ -2,6 +2,9 @@
 composite cells (cells/composite.py)."""
 from __future__ import annotations
 
+from functools import lru_cache
+
+from ..geom.draw import realize
 from . import seq_designs
 from .composite import compose
 
@@ -15,3 +18,9 @@ def plan_sequential(name: str):
         raise KeyError(f"no sequential cell {name!r}")
     d = seq_designs.design(name)
     return compose(name, d.gates, d.ports)
+
+
+@lru_cache(maxsize=None)
+def drawing(name: str):
+    """The routed drawing of a sequential cell (routing takes seconds: done once per process)."""
+    return realize(plan_sequential(name))
