@@ -1,0 +1,15 @@
+# Sequential cells (issue 4): laid-out lugate latches/flip-flop vs the kit, extracted against extracted.
+SEQ_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
+.PHONY: char-seq char-seq-corners char-clkslew
+
+# tt 27 C (1.20 V) and ss 125 C (1.08 V).
+char-seq: $(STAMP)
+	$(SEQ_ENV) $(PY) -m lugate.char.seq_report --corners default --report reports/sequential.md
+
+# + ff -40 C (1.32 V) and tt at -40, 0, 85, 125 C (1.20 V).
+char-seq-corners: $(STAMP)
+	$(SEQ_ENV) $(PY) -m lugate.char.seq_report --corners all --report reports/sequential.md
+
+# Slowest clock edge at which the flip-flops still capture, at -40, 27, 125 C.
+char-clkslew: $(STAMP)
+	$(SEQ_ENV) $(PY) -m lugate.char.seq_clkslew --report reports/clock_slew.md
