@@ -141,7 +141,7 @@ def main(argv=None):
     dt = time.time() - t0
     L = ["# Clock-slew tolerance of the flip-flops", "",
          f"Made by: `{cmd}` ({dt:.0f} s on {ngspice.ncores()} cores; `make char-clkslew`).", "",
-         *[l.strip() for l in __doc__.split("\n\n", 1)[1].split("\n\n")[0].splitlines()], "",
+         " ".join(l.strip() for l in __doc__.split("\n\n")[2].splitlines()), "",
          "lu_dff_sg_x1 and sg13g2_dfrbp_1: extracted (kpex 2.5D CC, LVS match). "
          "lu_dff_tg_x1: PRE-LAYOUT schematic netlist (no layout yet), not comparable one to one.", "",
          "| cell | corner | slowest passing clock slew 20-80 % | first failing | grid (✗ = fail) |",
