@@ -2,7 +2,7 @@
 
 Made by: `python -m lugate.char.seq_clkslew --report reports/clock_slew.md` (698 s on 8 cores; `make char-clkslew`).
 
-python -m lugate.char.seq_clkslew --report reports/clock_slew.md
+Bench: a two-stage shift register of the same cell (X0.Q drives X1.D; X1.Q loaded with 10 fF), both clocked by one ideal linear clock ramp of 20-80 % slew s (0-100 % ramp w = s/0.6), period T = max(2 ns, 3 w) (clock rises with its 50 % point at 0.5 T, falls at T), random D on X0 changing at 0.15 T with a 60 ps ramp, 16 cycles, tt models at VDD 1.20 V.  Q0 and Q1 are sampled at 0.78 T (after the rising ramp has ended, before the falling ramp starts); pass = in every cycle Q0 is the D captured at that rising edge and Q1 the previous Q0 (within 10 % of VDD).  The shift register is what makes a slow edge dangerous: X1's D changes (X0's clock->Q) while the same slow edge is still rising, so a race through a partly open master/slave shows up as X1 taking the new value.  Search: a geometric grid of slews, then bisection between the last passing and the first failing slew (all slews below the reported one on the grid pass; the report lists the grid).
 
 lu_dff_sg_x1 and sg13g2_dfrbp_1: extracted (kpex 2.5D CC, LVS match). lu_dff_tg_x1: PRE-LAYOUT schematic netlist (no layout yet), not comparable one to one.
 
