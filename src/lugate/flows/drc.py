@@ -199,6 +199,16 @@ def read_lyrdb(
     return out
 
 
+def run_kit(cmd: list[str], run_dir: Path, stem: str):
+    """Run a kit runner in run_dir, keep its stdout/stderr there; returns (process, seconds)."""
+    t0 = time.monotonic()
+    proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    seconds = time.monotonic() - t0
+    (run_dir / f"{stem}.stdout").write_text(proc.stdout)
+    (run_dir / f"{stem}.stderr").write_text(proc.stderr)
+    return proc, seconds
+
+
 def run_drc(
     gds: Path, run_dir: Path, topcell: str | None = None, mp: int | None = None
 ) -> DrcReport:
@@ -220,11 +230,7 @@ def run_drc(
         cmd.append(f"--topcell={topcell}")
     if mp:
         cmd.append(f"--mp={int(mp)}")
-    t0 = time.monotonic()
-    proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
-    seconds = time.monotonic() - t0
-    (run_dir / "run_drc.stdout").write_text(proc.stdout)
-    (run_dir / "run_drc.stderr").write_text(proc.stderr)
+    proc, seconds = run_kit(cmd, run_dir, "run_drc")
     reports = sorted(run_dir.glob("*.lyrdb"))
     if proc.returncode not in (0, 1) or not reports:
         tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-30:])

@@ -12,15 +12,13 @@ cell's verdict is read from its own circuit pair in the cross-reference.
 from __future__ import annotations
 
 import re
-import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Union
 
 import klayout.db as kdb
 
-from .drc import kit_python, kit_root, pack
+from .drc import kit_python, kit_root, pack, run_kit
 
 PathOrCell = Union[Path, str, kdb.Cell]
 
@@ -90,11 +88,7 @@ def _invoke(gds: Path, cdl: Path, run_dir: Path, topcell: str | None) -> tuple[P
     ]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    t0 = time.monotonic()
-    proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
-    seconds = time.monotonic() - t0
-    (run_dir / "run_lvs.stdout").write_text(proc.stdout)
-    (run_dir / "run_lvs.stderr").write_text(proc.stderr)
+    proc, seconds = run_kit(cmd, run_dir, "run_lvs")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-30:])
