@@ -346,27 +346,8 @@ def realize(plan: Plan) -> Drawing:
     H = t["site"]["height"]
 
     # ---- row template -------------------------------------------------------------------
-    d.box("prBoundary", 0, 0, W, H)
+    draw_template(d, W)
     rv, rd = t["rails"]["vss"], t["rails"]["vdd"]
-    d.box("Metal1", 0, rv["y0"], W, rv["y1"], "VSS")
-    d.box("Metal1", 0, rd["y0"], W, rd["y1"], "VDD")
-    nw = t["nwell"]
-    d.box("NWell", -nw["x_overhang"], nw["y0"], W + nw["x_overhang"], nw["y1"])
-    for band in ("tie", "pmos"):
-        b = t["psd"][band]
-        d.box("pSD", -b["x_overhang"], b["y0"], W + b["x_overhang"], b["y1"])
-    ti = t["ties"]
-    for key, yc in (("sub_activ", ti["contact"]["vss_y"]), ("well_activ", ti["contact"]["vdd_y"])):
-        a = ti[key]
-        d.box("Activ", a["x_inset"], a["y0"], W - a["x_inset"], a["y1"])
-        xc = ti["contact"]["x0"]
-        while xc + half_c <= W - a["x_inset"] - r.Cnt_c:
-            d.box("Cont", xc - half_c, yc - half_c, xc + half_c, yc + half_c)
-            xc += ti["contact"]["pitch"]
-    d.ports.setdefault("VDD", "inout")
-    d.ports.setdefault("VSS", "inout")
-    d.labels.append(("VSS", W // 2, (rv["y0"] + rv["y1"]) // 2))
-    d.labels.append(("VDD", W // 2, (rd["y0"] + rd["y1"]) // 2))
 
     # ---- strips -----------------------------------------------------------------------------
     for i, c in enumerate(cols):
@@ -570,6 +551,35 @@ def realize(plan: Plan) -> Drawing:
         route(d, [n for n in d.pins if n not in SUPPLIES], 0, H)
     return d
 
+
+
+def draw_template(d: Drawing, W: int) -> None:
+    """The row template of a cell W dbu wide: prBoundary, rails (VSS/VDD pins and labels), NWell,
+    pSD bands, and the full-width substrate and well ties with one contact per site."""
+    r, t = rules(), template()
+    half_c = r.Cnt_a // 2
+    H = t["site"]["height"]
+    d.box("prBoundary", 0, 0, W, H)
+    rv, rd = t["rails"]["vss"], t["rails"]["vdd"]
+    d.box("Metal1", 0, rv["y0"], W, rv["y1"], "VSS")
+    d.box("Metal1", 0, rd["y0"], W, rd["y1"], "VDD")
+    nw = t["nwell"]
+    d.box("NWell", -nw["x_overhang"], nw["y0"], W + nw["x_overhang"], nw["y1"])
+    for band in ("tie", "pmos"):
+        b = t["psd"][band]
+        d.box("pSD", -b["x_overhang"], b["y0"], W + b["x_overhang"], b["y1"])
+    ti = t["ties"]
+    for key, yc in (("sub_activ", ti["contact"]["vss_y"]), ("well_activ", ti["contact"]["vdd_y"])):
+        a = ti[key]
+        d.box("Activ", a["x_inset"], a["y0"], W - a["x_inset"], a["y1"])
+        xc = ti["contact"]["x0"]
+        while xc + half_c <= W - a["x_inset"] - r.Cnt_c:
+            d.box("Cont", xc - half_c, yc - half_c, xc + half_c, yc + half_c)
+            xc += ti["contact"]["pitch"]
+    d.ports.setdefault("VDD", "inout")
+    d.ports.setdefault("VSS", "inout")
+    d.labels.append(("VSS", W // 2, (rv["y0"] + rv["y1"]) // 2))
+    d.labels.append(("VDD", W // 2, (rd["y0"] + rd["y1"]) // 2))
 
 def _free_tracks(plan: Plan, fl: Floor) -> list[int]:
     """Horizontal Metal1 track centres for gate nets in the empty half of a single-strip row."""
