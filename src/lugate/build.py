@@ -7,21 +7,26 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .cells import physical as phys_cells
 from .cells.primitives import SPECS, make_plan
 from .cells.sequential import LIBRARY as SEQUENTIAL, drawing as seq_drawing, plan_sequential
 from .geom.draw import realize
 from .views.cdl import cdl_text
 
 
-def fixed_cells(sequential: bool = False):
+def fixed_cells(sequential: bool = False, physical: bool = False):
     """(family, cell name, params) for every fixed primitive cell, and with ``sequential`` the
-    sequential cells too (family "seq")."""
+    sequential cells too (family "seq"), with ``physical`` the ties, fill and tapped inverter
+    (family "phys", cells/physical.py)."""
     for family, (spec, _) in SPECS.items():
         for cell, over in spec.drives.items():
             yield family, cell, dict(over)
     if sequential:
         for cell in SEQUENTIAL:
             yield "seq", cell, {}
+    if physical:
+        for cell in phys_cells.NAMES:
+            yield "phys", cell, {}
 
 
 def plan_of(family: str, cell: str, params: dict):
@@ -29,6 +34,8 @@ def plan_of(family: str, cell: str, params: dict):
 
 
 def draw_cell(family: str, cell: str, params: dict):
+    if family == "phys":
+        return phys_cells.drawing(cell)
     return seq_drawing(cell) if family == "seq" else realize(plan_of(family, cell, params))
 
 
@@ -50,7 +57,7 @@ def main(argv=None) -> None:
     ap.add_argument("--out", default="build/lib")
     a = ap.parse_args(argv)
     out = Path(a.out)
-    for family, cell, params in fixed_cells(sequential=True):
+    for family, cell, params in fixed_cells(sequential=True, physical=True):
         gds, _ = write_cell(out, family, cell, params)
         print(f"{cell:20s} {gds}")
 

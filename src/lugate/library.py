@@ -10,6 +10,7 @@ try:
 except ImportError:  # inside the KLayout application
     import pya as kdb  # type: ignore
 
+from .cells import physical as phys_cells
 from .cells.primitives import SPECS, make_plan
 from .cells.sequential import LIBRARY as SEQUENTIAL, drawing as seq_drawing
 from .geom.draw import realize
@@ -67,6 +68,21 @@ def _sequential_declaration(name: str):
     return _Seq
 
 
+def _physical_declaration(name: str):
+    class _Phys(kdb.PCellDeclarationHelper):
+        """A fixed tie, fill or tap cell (cells/physical.py)."""
+
+        def display_text_impl(self):
+            return name
+
+        def produce_impl(self):
+            phys_cells.drawing(name).insert(self.layout, self.cell)
+
+    _Phys.__name__ = f"PCell_{name}"
+    _Phys.__doc__ = phys_cells.SPECS[name].doc
+    return _Phys
+
+
 class Lugate(kdb.Library):
     """Every lugate PCell, registered once as the library 'lugate'."""
 
@@ -77,6 +93,8 @@ class Lugate(kdb.Library):
             self.layout().register_pcell(family, _declaration(family)())
         for name in SEQUENTIAL:
             self.layout().register_pcell(name, _sequential_declaration(name)())
+        for name in phys_cells.NAMES:
+            self.layout().register_pcell(name, _physical_declaration(name)())
         self.register(LIB_NAME)
 
 
@@ -95,8 +113,9 @@ def register() -> kdb.Library:
 def create(layout, family: str, params: dict | None = None):
     """Place a lugate PCell variant in ``layout``, raising ParamError on an illegal parameter
     (KLayout itself would only log the error and leave an empty cell)."""
-    if family not in SPECS and family not in SEQUENTIAL:
-        raise KeyError(f"no lugate PCell named {family!r}; have {sorted(SPECS) + list(SEQUENTIAL)}")
+    if family not in SPECS and family not in SEQUENTIAL and family not in phys_cells.NAMES:
+        raise KeyError(f"no lugate PCell named {family!r}; "
+                       f"have {sorted(SPECS) + list(SEQUENTIAL) + list(phys_cells.NAMES)}")
     if family in SPECS:
         realize(make_plan(family, params))  # validate: raises before anything is placed
     register()
