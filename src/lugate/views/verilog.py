@@ -88,6 +88,10 @@ def _comb_paths(ins, outs):
     return [f"({i} => {o}) = (0.0, 0.0)" for o in outs for i in ins]
 
 
+# the C2MOS stack as switches: pulled down while A & CLK, up while !A & !CLKB
+_CINV = "({A} & {CLK}) ? 1'b0 : (~{A} & ~{CLKB}) ? 1'b1 : 1'bz"
+
+
 # ---- behavioural models --------------------------------------------------------------------
 
 def behavioural(ci) -> dict | None:
@@ -103,7 +107,7 @@ def behavioural(ci) -> dict | None:
         return _module(ci, body, _comb_paths(ins, outs), decls, "; ".join(f"{o} = {f[o]}" for o in outs))
     if ci.kind == "cinv":
         (o,) = outs
-        body = [f"assign {o} = (CLK & ~CLKB) ? ~A : (~CLK & CLKB) ? 1'bz : 1'bx;"]
+        body = [f"assign {o} = {_CINV.format(A='A', CLK='CLK', CLKB='CLKB')};"]
         return _module(ci, body, _comb_paths(ins, outs), decls,
                        f"{o} = !A while CLK=1 and CLKB=0, high impedance while CLK=0 and CLKB=1")
     if ci.kind == "tgate":
@@ -219,7 +223,9 @@ GATE = {
     "nor2": "assign {Y} = ~({A} | {B});",
     "aoi21": "assign {Y} = ~(({A1} & {A2}) | {B1});",
     "oai21": "assign {Y} = ~(({A1} | {A2}) & {B1});",
-    "cinv": "assign {Y} = ({CLK} & ~{CLKB}) ? ~{A} : (~{CLK} & {CLKB}) ? 1'bz : 1'bx;",
+    # in a gate-level design a clocked inverter is the feedback keeper, sized to be overridden
+    # by the forward path: pull strength, so that an unknown stored value yields to it
+    "cinv": "assign (pull0, pull1) {Y} = " + _CINV + ";",
     "tgate": "tranif1 ({A}, {Y}, {CLK}); tranif0 ({A}, {Y}, {CLKB});",
 }
 
