@@ -6,3 +6,8 @@ VIEWS_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
 views: $(STAMP)
 	$(VIEWS_ENV) $(PY) -m lugate.views.lef --out build/lib
 	$(VIEWS_ENV) $(PY) -m lugate.views.verilog --out build/lib
+
+# Verilog models against the extracted SPICE netlists of a sample of cells (slow: builds,
+# kpex extractions, ngspice), plus the default view tests.
+views-check: $(STAMP)
+	LUGATE_VIEWS_CHECK=1 $(VIEWS_ENV) $(PY) -m pytest -q tests/test_views_verilog_spice.py tests/test_views_verilog.py tests/test_views_lef.py
