@@ -8,6 +8,7 @@ import pytest
 
 import lugate
 from lugate.cells.primitives import SPECS
+from lugate.cells.physical import NAMES as PHYSICAL
 from lugate.cells.sequential import LIBRARY as SEQUENTIAL
 
 from conftest import ROOT
@@ -16,7 +17,7 @@ from conftest import ROOT
 def test_registered_headless():
     lib = kdb.Library.library_by_name("lugate")
     assert lib is not None
-    assert set(lib.layout().pcell_names()) == set(SPECS) | set(SEQUENTIAL)
+    assert set(lib.layout().pcell_names()) == set(SPECS) | set(SEQUENTIAL) | set(PHYSICAL)
 
 
 def test_every_pcell_places_its_default():
@@ -42,5 +43,5 @@ def test_loads_in_the_app(tmp_path):
     line = [l for l in out.stdout.splitlines() if l.startswith("PCELLS")]
     assert line, out.stdout + out.stderr
     names, height = line[0].split()[1:]
-    assert set(names.split(",")) == set(SPECS) | set(SEQUENTIAL)
+    assert set(names.split(",")) == set(SPECS) | set(SEQUENTIAL) | set(PHYSICAL)
     assert int(height) > 3000
