@@ -7,6 +7,8 @@ vectors, and the two must agree at every sample point:
 
 * combinational cells (lu_inv_x1, lu_nand2_x1, lu_aoi21_x1): every input vector, held 1 ns
   (50 ps ramps), output sampled at the end of each step;
+* ties (lu_tiehi, lu_tielo): a transient from all nodes at 0 V with VDD ramped up in 1 ns,
+  the output sampled 2 ns later against the model's constant;
 * sequential cells (lu_dlat_sg_x1, lu_dff_sg_x1, and the transmission-gate references
   lu_dlat_tg_x1, lu_dff_tg_x1): the random 20-cycle pattern of the sequential harness
   (``lugate.char.seq_cells.functional_deck``: 2 ns period, 60 ps ramps, 10 fF on Q), Q sampled
@@ -37,6 +39,7 @@ from test_views_verilog import run_iverilog  # noqa: E402
 
 COMB = ("lu_inv_x1", "lu_nand2_x1", "lu_aoi21_x1")
 SEQ = ("lu_dlat_sg_x1", "lu_dff_sg_x1", "lu_dlat_tg_x1", "lu_dff_tg_x1")
+TIES = ("lu_tiehi", "lu_tielo")
 STEP = 1e-9     # s per combinational vector
 RAMP = 50e-12
 
@@ -51,8 +54,8 @@ def extracted(tmp_path_factory):
     from lugate.char import cells as cc
     from lugate.flows import extract as ex
     tmp = tmp_path_factory.mktemp("vspice")
-    known = {n: (f, p) for f, n, p in fixed_cells(sequential=True)}
-    missing = [n for n in COMB + SEQ if n not in known]
+    known = {n: (f, p) for f, n, p in fixed_cells(sequential=True, physical=True)}
+    missing = [n for n in COMB + SEQ + TIES if n not in known]
     assert not missing, f"not in build.fixed_cells: {missing}"
 
     def one(name):
@@ -64,7 +67,7 @@ def extracted(tmp_path_factory):
         return name, (r, ci)
 
     with ThreadPoolExecutor(4) as pool:
-        return dict(pool.map(one, COMB + SEQ)), tmp
+        return dict(pool.map(one, COMB + SEQ + TIES)), tmp
 
 
 def _verilog_file(ci, out: Path, mutate=None) -> Path:
@@ -189,3 +192,36 @@ def test_a_wrong_model_fails_against_spice(extracted):
     r, ci = data["lu_dff_sg_x1"]
     rows = _seq("lu_dff_sg_x1", r, ci, tmp / "wrong", mutate=lambda b: b.replace("posedge", "negedge"))
     assert sum(row[1] != row[2] for row in rows) > 5
+
+
+def test_tie_models_match_extracted_spice(extracted):
+    from lugate.char import bench, cells as cc
+    from lugate.flows import ngspice
+    data, tmp = extracted
+    corner = cc.corner("tt", 27, 1.2)
+    bad = {}
+    for name in TIES:
+        r, ci = data[name]
+        (out, value), = ci.function.items()
+        spec = cc.CellSpec(name=name, netlist=r.netlist, subckt=r.subckt, pins=r.pins,
+                           inputs=(), outputs=(out,))
+        node = lambda p: "0" if p == "VSS" else ("vdd" if p == "VDD" else p.lower())
+        deck = "\n".join([
+            f"* {name} power-up", f".lib cornerMOSlv.lib {corner.lib}",
+            f".include {bench.sim_netlist(spec)}", f".temp {corner.temp}", f".option {bench.OPTIONS}",
+            f"VDD vdd 0 PWL(0 0 1n {corner.vdd})", f"CL {out.lower()} 0 5f",
+            "X0 " + " ".join(node(p) for p in r.pins) + f" {r.subckt}",
+            ".control", "set noaskquit", "tran 5p 3n uic",
+            f"meas tran c0 find v({out.lower()}) at=3n", 'echo "@@RES c0 $&c0"', ".endc", ".end"]) + "\n"
+        got = ngspice.run_deck(deck, tmp / "sp" / name / "pwrup.sp")
+        spice = _logic(got["c0"], corner.vdd)
+        vdir = tmp / "v" / name
+        vdir.mkdir(parents=True, exist_ok=True)
+        tb = vdir / "tb.v"
+        tb.write_text(f"`timescale 1ns/1ps\nmodule tb;\n  wire {out};\n  {name} dut (.{out}({out}));\n"
+                      f"  initial #1 $display(\"T %b\", {out});\nendmodule\n")
+        ver = re.search(r"^T (\S+)$", run_iverilog([_verilog_file(ci, vdir), tb], "tb", vdir), re.M).group(1)
+        print(f"{name}: V({out}) = {got['c0']:.4f} V after power-up (VDD {corner.vdd} V); model {ver}")
+        if not (spice == ver == value):
+            bad[name] = (got["c0"], spice, ver, value)
+    assert not bad, bad
