@@ -1,22 +1,27 @@
-"""The sequential cells of the library: gate-level designs (cells/seq_designs.py) laid out as
-composite cells (cells/composite.py)."""
+"""The sequential cells of the library: gate-level designs (cells/seq_designs.py, and the clock
+gates / clock muxes of cells/cg_designs.py) laid out as composite cells (cells/composite.py)."""
 from __future__ import annotations
 
 from functools import lru_cache
 
 from ..geom.draw import realize
-from . import seq_designs
+from . import cg_designs, seq_designs
 from .composite import compose
 
-# lu_dff_tg_x1 is designed (seq_designs) but the in-cell router does not yet find a legal route
-# for it; it joins the library when it does.
-LIBRARY = tuple(n for n in seq_designs.NAMES if n != "lu_dff_tg_x1")
+CLOCK_CELLS = tuple(cg_designs.LAID_OUT)
+LIBRARY = tuple(seq_designs.NAMES) + CLOCK_CELLS
+
+
+def design(name: str):
+    if name in seq_designs.NAMES:
+        return seq_designs.design(name)
+    if name in cg_designs.NAMES:
+        return cg_designs.design(name)
+    raise KeyError(f"no sequential cell {name!r}")
 
 
 def plan_sequential(name: str):
-    if name not in seq_designs.NAMES:
-        raise KeyError(f"no sequential cell {name!r}")
-    d = seq_designs.design(name)
+    d = design(name)
     return compose(name, d.gates, d.ports)
 
 

@@ -17,7 +17,7 @@ from collections import defaultdict
 import numpy as np
 
 from ..errors import ParamError
-from ..tech.rules import rules
+from ..tech.rules import deck_value, rules, to_dbu
 
 G = 20  # routing grid, dbu
 
@@ -175,6 +175,14 @@ def _legal(d, shapes) -> bool:
             return False
         if not reg.with_area(0, int(areas[L] * 1e6), False).is_empty():
             return False
+        # wide-line spacing (M1.e / Mn.e), as the deck checks it: lines within e of a part
+        # wider than e_w, over a parallel run of more than e_cr
+        pre = "M1" if L == 0 else "Mn"
+        e, e_w, e_cr = (to_dbu(deck_value(f"{pre}_e{x}")) for x in ("", "_w", "_cr"))
+        wide = reg.sized(-(e_w // 2)).sized(e_w // 2)
+        if not wide.is_empty() and not reg.separation_check(
+                wide, e, False, kdb.Metrics.Euclidian, None, e_cr + 1, None).is_empty():
+            return False
     for k, layer in enumerate(VIAS):
         boxes = list(d.boxes.get(layer, [])) + [b for (ly, b, _) in shapes if ly == layer]
         reg = kdb.Region([kdb.Box(*b) for b in boxes]).merged()
@@ -186,108 +194,201 @@ def _legal(d, shapes) -> bool:
     return True
 
 
+def _obstacle_masks(grid, mr, layer_boxes):
+    """Where a shape set bars another net: per layer, wire centres within spacing
+    (``blocked``), and per via level, sites whose landing would break spacing (``land``)."""
+    NL = len(LAYERS)
+    shape = (grid.nx, grid.ny)
+    blocked = np.zeros((NL,) + shape, bool)
+    land = np.zeros((NL - 1,) + shape, bool)
+    for L in range(NL):
+        w, s_ = mr["w"][L], mr["s"][L]
+        for b in layer_boxes[L]:
+            grid.mark(blocked[L], b, w // 2 + s_)
+    for k in range(NL - 1):
+        for side, L in ((0, k), (1, k + 1)):
+            lw, lh = mr["land"][k][side]
+            s_ = mr["s"][L]
+            for b in layer_boxes[L]:
+                grid.mark(land[k], b, lw // 2 + s_, lh // 2 + s_)
+    return blocked, land
+
+
+RIP_COST = 40 * G  # per grid step through another routed net's wiring, in the probe search
+MAX_RIPS = 24      # rip-ups per routing pass
+
+
 def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0]):
+    """One routing pass in `order`. A net that finds no path probes again with the other nets'
+    routing (not their pins) as a cost instead of an obstacle; the nets its probe path crosses
+    are ripped up and queued again behind it (rip-up and reroute, at most MAX_RIPS times)."""
     mr = _metal_rules()
     NL = len(LAYERS)
     grid = Grid(d.width, y_lo, y_hi)
     shape = (grid.nx, grid.ny)
-    owned = [defaultdict(list) for _ in range(NL)]  # shapes per layer per net
-    for net, bs in d.pins.items():
-        owned[0][net].extend(bs)
+    pins = {net: list(bs) for net, bs in d.pins.items()}
+    empty = [[] for _ in range(NL)]
+    # fixed obstacles: every net's pins, and the half spacing to the cell edge
+    pin_mask = {net: _obstacle_masks(grid, mr, [bs] + empty[1:]) for net, bs in pins.items()}
+    edge_b = np.zeros((NL,) + shape, bool)
+    edge_l = np.zeros((NL - 1,) + shape, bool)
+    for L in range(NL):
+        w, s_ = mr["w"][L], mr["s"][L]
+        e = -(-(w // 2 + (s_ + 1) // 2) // G)
+        edge_b[L, :e, :] = True
+        edge_b[L, grid.nx - e:, :] = True
+    for k in range(NL - 1):
+        for side, L in ((0, k), (1, k + 1)):
+            lw = mr["land"][k][side][0]
+            e = -(-(lw // 2 + (mr["s"][L] + 1) // 2) // G)
+            edge_l[k, :e, :] = True
+            edge_l[k, grid.nx - e:, :] = True
+    # Metal2 straight over another net's Metal1 keeps that net's via sites: costly, not barred
+    over_of = {}
+    for net, bs in pins.items():
+        o = np.zeros((NL,) + shape, bool)
+        if net not in SUPPLY_NETS:
+            for b in bs:
+                grid.mark(o[1], b, mr["land"][0][1][0] // 2 + mr["s"][1])
+        over_of[net] = o
+    routed = {}  # net -> (boxes per layer, vias per level, obstacle masks)
+    queue = [n for n in order if len(_components(pins.get(n, []))) >= 2]
+    rips = 0
+    while queue:
+        net = queue.pop(0)
+        hard_b, hard_l = edge_b.copy(), edge_l.copy()
+        over = np.zeros((NL,) + shape, bool)
+        for other, (mb, ml) in pin_mask.items():
+            if other != net:
+                hard_b |= mb
+                hard_l |= ml
+                over |= over_of[other]
+        soft_b = np.zeros_like(hard_b)
+        soft_l = np.zeros_like(hard_l)
+        for other, (_, _, (mb, ml)) in routed.items():
+            soft_b |= mb
+            soft_l |= ml
+        others_boxes = [[b for o, bs in pins.items() if o != net for b in bs]] + [[] for _ in range(NL - 1)]
+        for other, (bx, _, _) in routed.items():
+            for L in range(NL):
+                others_boxes[L] += bx[L]
+        try:
+            res = _route_net(d, grid, mr, net, pins[net], hard_b | soft_b, ~(hard_l | soft_l),
+                             over, others_boxes, pins, prof)
+        except _Unroutable:
+            if rips >= MAX_RIPS or not routed:
+                raise
+            probe = _route_net(d, grid, mr, net, pins[net], hard_b, ~hard_l, over, others_boxes,
+                               pins, prof, soft=(soft_b, soft_l), probe=True)
+            culprits = []
+            for other, (_, _, (mb, ml)) in routed.items():
+                for a, b in zip(probe, probe[1:]):
+                    if (a[0] == b[0] and mb[b]) or (a[0] != b[0] and ml[(min(a[0], b[0]), b[1], b[2])]):
+                        culprits.append(other)
+                        break
+            if not culprits:
+                raise
+            for c in culprits:
+                del routed[c]
+            queue = [net] + [q for q in queue if q not in culprits] + culprits
+            rips += 1
+            continue
+        boxes, vias = res
+        routed[net] = (boxes, vias, _obstacle_masks(grid, mr, boxes))
     out = []
     for net in order:
-        pieces = _components(owned[0][net])
-        if len(pieces) < 2:
-            continue
-        blocked = np.zeros((NL,) + shape, bool)    # wire centred here would break spacing
-        land_ok = np.ones((NL - 1,) + shape, bool)  # via k fits here (both landings)
-        near = np.zeros((NL,) + shape, bool)
-        on_own = np.zeros((NL,) + shape, bool)
-        for L in range(NL):
-            w, s_ = mr["w"][L], mr["s"][L]
-            for other, bs in owned[L].items():
-                for b in bs:
-                    if other == net:
-                        grid.mark(near[L], b, w // 2 + s_)
-                        grid.inside(on_own[L], b, w // 2 - G // 2)
-                    else:
-                        grid.mark(blocked[L], b, w // 2 + s_)
-            e = -(-(w // 2 + (s_ + 1) // 2) // G)  # half spacing to the cell edge
-            blocked[L, :e, :] = True
-            blocked[L, grid.nx - e:, :] = True
-        for k in range(NL - 1):
-            for side, L in ((0, k), (1, k + 1)):
-                lw, lh = mr["land"][k][side]
-                s_ = mr["s"][L]
-                lb = np.zeros(shape, bool)
-                for other, bs in owned[L].items():
-                    if other != net:
-                        for b in bs:
-                            grid.mark(lb, b, lw // 2 + s_, lh // 2 + s_)
-                e = -(-(lw // 2 + (s_ + 1) // 2) // G)
-                lb[:e, :] = True
-                lb[grid.nx - e:, :] = True
-                land_ok[k] &= ~lb
-        # Metal2 straight over another net's Metal1 keeps that net's via sites: costly, not barred
-        over = np.zeros((NL,) + shape, bool)
-        for other, bs in owned[0].items():
-            if other != net and other not in SUPPLY_NETS:
-                for b in bs:
-                    grid.mark(over[1], b, mr["land"][0][1][0] // 2 + mr["s"][1])
-        targets = []
-        for p in pieces:
-            t = np.zeros(shape, bool)
-            for b in p:
-                grid.inside(t, b, mr["w"][0] // 2 - G // 2)  # a wire may overhang by G/2
-            t &= ~blocked[0]
-            if not t.any():
-                raise _Unroutable(net)
-            targets.append(t)
-        tree = np.zeros((NL,) + shape, bool)
-        tree[0] = targets[0]
-        rest = targets[1:]
-        new = [[] for _ in range(NL)]
-        vias = [[] for _ in range(NL - 1)]
-        while rest:
-            goal = np.zeros(shape, bool)
-            for t in rest:
-                goal |= t
-            for _ in range(8):  # vias of one net keep V1.b/Vn.b apart: ban sites and retry
-                ban = np.zeros_like(land_ok)
-                for k in range(NL - 1):
-                    for v in vias[k]:
-                        grid.mark(ban[k], v, mr["via_space"] + mr["via"] // 2 - 1)
-                path = _dijkstra(tree, goal, blocked, land_ok & ~ban, near | over, on_own, prof["step"],
-                                 prof["via_scale"])
-                if path is None:
-                    raise _Unroutable(net)
-                close = _close_vias(path, grid, mr)
-                if not close:
-                    break
-                for (k, i, j) in close:
-                    land_ok[k, i, j] = False
-            else:
-                raise _Unroutable(net)
-            end = path[-1]
-            k = next(k for k, t in enumerate(rest) if t[end[1], end[2]])
-            tree[0] |= rest.pop(k)
-            for (L, i, j) in path:
-                tree[L, i, j] = True
-            _emit(path, grid, mr, new, vias)
-        for L in (1, 2):  # upper-layer pieces of this net must meet the area rule
-            others = [b for o, bs in owned[L].items() if o != net for b in bs]
-            # first try to grow without covering other nets' Metal1 (their via sites)
-            sites = [b for o, bs in owned[0].items() if o != net and o not in SUPPLY_NETS for b in bs]
-            try:
-                new[L] += _grow_small(new[L] + owned[L][net], others + sites, mr, L, d.width, net)
-            except _Unroutable:
-                new[L] += _grow_small(new[L] + owned[L][net], others, mr, L, d.width, net)
-        for L in range(NL):
-            owned[L][net].extend(new[L])
-            out += [(LAYERS[L], b, net) for b in new[L]]
-        for k in range(NL - 1):
-            out += [(VIAS[k], v, net) for v in vias[k]]
+        if net in routed:
+            boxes, vias, _ = routed[net]
+            for L in range(NL):
+                out += [(LAYERS[L], b, net) for b in boxes[L]]
+            for k in range(NL - 1):
+                out += [(VIAS[k], v, net) for v in vias[k]]
     return out
+
+
+def _route_net(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes, pins, prof,
+               soft=None, probe=False):
+    """Join the Metal1 pieces of one net. Returns (boxes per layer, vias per level); with
+    ``probe``, only the node path of the first failing connection's search (soft obstacles
+    as a cost), to find which nets stand in the way."""
+    NL = len(LAYERS)
+    shape = (grid.nx, grid.ny)
+    near = np.zeros((NL,) + shape, bool)
+    on_own = np.zeros((NL,) + shape, bool)
+    w, s_ = mr["w"][0], mr["s"][0]
+    for b in own_pins:
+        grid.mark(near[0], b, w // 2 + s_)
+        grid.inside(on_own[0], b, w // 2 - G // 2)
+    extra = land_extra = None
+    if soft is not None:
+        extra = soft[0].astype(np.int64) * RIP_COST
+        land_extra = soft[1].astype(np.int64) * RIP_COST
+    pieces = _components(own_pins)
+    targets = []
+    for p in pieces:
+        t = np.zeros(shape, bool)
+        for b in p:
+            grid.inside(t, b, mr["w"][0] // 2 - G // 2)  # a wire may overhang by G/2
+        t &= ~blocked[0]
+        if not t.any():
+            raise _Unroutable(net)
+        targets.append(t)
+    tree = np.zeros((NL,) + shape, bool)
+    tree[0] = targets[0]
+    rest = targets[1:]
+    new = [[] for _ in range(NL)]
+    vias = [[] for _ in range(NL - 1)]
+    land_ok = land_ok.copy()
+    while rest:
+        goal = np.zeros(shape, bool)
+        for t in rest:
+            goal |= t
+        for _ in range(8):  # vias of one net keep V1.b/Vn.b apart: ban sites and retry
+            ban = np.zeros_like(land_ok)
+            for k in range(NL - 1):
+                for v in vias[k]:
+                    grid.mark(ban[k], v, mr["via_space"] + mr["via"] // 2 - 1)
+            path = _dijkstra(tree, goal, blocked, land_ok & ~ban, near | over, on_own, prof["step"],
+                             prof["via_scale"], extra, land_extra)
+            if path is None:
+                raise _Unroutable(net)
+            if probe:
+                if extra is not None and any(
+                        (a[0] == b[0] and soft[0][b]) or (a[0] != b[0] and soft[1][(min(a[0], b[0]), b[1], b[2])])
+                        for a, b in zip(path, path[1:])):
+                    return path
+                break  # this connection needs no rip-up: go on to the next
+            close = _close_vias(path, grid, mr)
+            if not close:
+                break
+            for (k, i, j) in close:  # no second via of this level near the first one
+                keep = land_ok[k, i, j]
+                lim = mr["via"] + mr["via_space"] - 1
+                x, y = grid.xy(i, j)
+                near_via = np.zeros(shape, bool)
+                grid.mark(near_via, (x, y, x, y), lim)
+                land_ok[k] &= ~near_via
+                land_ok[k, i, j] = keep
+        else:
+            raise _Unroutable(net)
+        end = path[-1]
+        k = next(k for k, t in enumerate(rest) if t[end[1], end[2]])
+        tree[0] |= rest.pop(k)
+        for (L, i, j) in path:
+            tree[L, i, j] = True
+        if not probe:
+            _emit(path, grid, mr, new, vias)
+    if probe:
+        return []
+    for L in (1, 2):  # upper-layer pieces of this net must meet the area rule
+        others = others_boxes[L]
+        # first try to grow without covering other nets' Metal1 (their via sites)
+        sites = [b for o, bs in pins.items() if o != net and o not in SUPPLY_NETS for b in bs]
+        try:
+            new[L] += _grow_small(new[L], others + sites, mr, L, d.width, net)
+        except _Unroutable:
+            new[L] += _grow_small(new[L], others, mr, L, d.width, net)
+    return new, vias
 
 
 def _span(bs):
@@ -296,49 +397,85 @@ def _span(bs):
     return max(b[2] for b in bs) - min(b[0] for b in bs)
 
 
-def _dijkstra(tree, goal, blocked, land_ok, near, on_own, steps, via_scale=True):
+def _dijkstra(tree, goal, blocked, land_ok, near, on_own, steps, via_scale=True, extra=None,
+              land_extra=None):
+    """Cheapest path (A*) from the tree to a goal node on Metal1; node ids flattened as
+    (layer * nx + i) * ny + j. ``extra``/``land_extra``: added cost of entering a node / of a
+    via at a site (None: none)."""
     NL, nx, ny = blocked.shape
-    INF = 1 << 60
-    dist = np.full((NL, nx, ny), INF, dtype=np.int64)
-    prev = {}
-    gi, gj = np.nonzero(goal)
-    gi0, gi1, gj0, gj1 = int(gi.min()), int(gi.max()), int(gj.min()), int(gj.max())
-
-    def h(i, j):  # A*: grid distance to the goal's bounding box (admissible: steps cost >= G)
-        return G * (max(gi0 - i, 0, i - gi1) + max(gj0 - j, 0, j - gj1))
-
-    pq = [(h(int(i), int(j)), 0, int(L), int(i), int(j)) for L, i, j in np.argwhere(tree & ~blocked)]
-    for _, _, L, i, j in pq:
-        dist[L, i, j] = 0
-    heapq.heapify(pq)
+    plane = nx * ny
     VIA = 12 * G
     NEAR = 6
+    step = np.zeros((NL, nx, ny), np.int64)
+    for L in range(NL):
+        step[L] = G * steps[L] * np.where(near[L] & ~on_own[L], NEAR, 1)
+    if extra is not None:
+        step += extra
+    step_f = step.ravel().tolist()
+    free = (~blocked).ravel().tolist()
+    vcost = []
+    for k in range(NL - 1):
+        c = np.where(land_ok[k] & ~blocked[k] & ~blocked[k + 1], VIA * ((k + 1) if via_scale else 1), -1)
+        c = c.astype(np.int64)
+        if land_extra is not None:
+            c = np.where(c >= 0, c + land_extra[k], c)
+        vcost.append(c.ravel().tolist())
+    goal_f = goal.ravel().tolist()
+    gi, gj = np.nonzero(goal)
+    gi0, gi1, gj0, gj1 = int(gi.min()), int(gi.max()), int(gj.min()), int(gj.max())
+    INF = 1 << 60
+    dist = {}
+    prev = {}
+    src = np.flatnonzero((tree & ~blocked).ravel()).tolist()
+    pq = []
+    for n in src:
+        dist[n] = 0
+        L, r = divmod(n, plane)
+        i, j = divmod(r, ny)
+        pq.append((G * (max(gi0 - i, 0, i - gi1) + max(gj0 - j, 0, j - gj1)), 0, n))
+    heapq.heapify(pq)
+    pop, push = heapq.heappop, heapq.heappush
     while pq:
-        _, c, L, i, j = heapq.heappop(pq)
-        if c > dist[L, i, j]:
+        _, c, n = pop(pq)
+        if c > dist.get(n, INF):
             continue
-        if L == 0 and goal[i, j] and c > 0:
-            out = [(L, i, j)]
-            while (L, i, j) in prev:
-                L, i, j = prev[(L, i, j)]
-                out.append((L, i, j))
-            return out[::-1]
-        moves = []
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            a, b = i + di, j + dj
-            if 0 <= a < nx and 0 <= b < ny and not blocked[L, a, b]:
-                step = G * steps[L] * (NEAR if near[L, a, b] and not on_own[L, a, b] else 1)
-                moves.append((step, L, a, b))
-        if L + 1 < NL and land_ok[L, i, j] and not blocked[L + 1, i, j]:
-            moves.append((VIA * ((L + 1) if via_scale else 1), L + 1, i, j))
-        if L > 0 and land_ok[L - 1, i, j] and not blocked[L - 1, i, j]:
-            moves.append((VIA * (L if via_scale else 1), L - 1, i, j))
-        for step, LL, a, b in moves:
-            nc = c + step
-            if nc < dist[LL, a, b]:
-                dist[LL, a, b] = nc
-                prev[(LL, a, b)] = (L, i, j)
-                heapq.heappush(pq, (nc + h(a, b), nc, LL, a, b))
+        L, r = divmod(n, plane)
+        i, j = divmod(r, ny)
+        if L == 0 and c > 0 and goal_f[r]:
+            out = [n]
+            while n in prev:
+                n = prev[n]
+                out.append(n)
+            res = []
+            for m in reversed(out):
+                LL, rr = divmod(m, plane)
+                res.append((LL, *divmod(rr, ny)))
+            return res
+        cand = []
+        if i + 1 < nx:
+            cand.append((n + ny, i + 1, j))
+        if i > 0:
+            cand.append((n - ny, i - 1, j))
+        if j + 1 < ny:
+            cand.append((n + 1, i, j + 1))
+        if j > 0:
+            cand.append((n - 1, i, j - 1))
+        for m, a, b in cand:
+            if free[m]:
+                nc = c + step_f[m]
+                if nc < dist.get(m, INF):
+                    dist[m] = nc
+                    prev[m] = n
+                    push(pq, (nc + G * (max(gi0 - a, 0, a - gi1) + max(gj0 - b, 0, b - gj1)), nc, m))
+        for k, m in ((L, n + plane), (L - 1, n - plane)):
+            if 0 <= k < NL - 1:
+                vc = vcost[k][r]
+                if vc >= 0:
+                    nc = c + vc
+                    if nc < dist.get(m, INF):
+                        dist[m] = nc
+                        prev[m] = n
+                        push(pq, (nc + G * (max(gi0 - i, 0, i - gi1) + max(gj0 - j, 0, j - gj1)), nc, m))
     return None
 
 
@@ -413,19 +550,19 @@ def _notch_fills(d, shapes):
 
 
 def _close_vias(path, grid, mr):
-    """Via sites (k, i, j) of a path that sit closer than the via spacing to an earlier via of
-    the same layer in the path."""
+    """For each via of a path that sits closer than the via spacing to an earlier via of the
+    same level in the path: that earlier via's site (k, i, j)."""
     seen, out = [], []
     lim = mr["via"] + mr["via_space"]
     for a, b in zip(path, path[1:]):
         if a[0] != b[0]:
             k = min(a[0], b[0])
             x, y = grid.xy(b[1], b[2])
-            for (kk, xx, yy) in seen:
+            for (kk, xx, yy, ii, jj) in seen:
                 if kk == k and abs(xx - x) < lim and abs(yy - y) < lim:
-                    out.append((k, b[1], b[2]))
+                    out.append((k, ii, jj))
                     break
-            seen.append((k, x, y))
+            seen.append((k, x, y, b[1], b[2]))
     return out
 
 
