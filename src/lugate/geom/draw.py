@@ -21,7 +21,8 @@ LAYERS = {  # kit layer name -> (layer, datatype), as in the kit's layers_def.dr
     "NWell": (31, 0), "prBoundary": (189, 4), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
 }
 
-MAX_SITES = 64  # widest cell a PCell will draw (30.72 µm)
+MAX_SITES = 64  # widest parametrised (primitive) cell a PCell will draw (30.72 µm)
+MAX_SITES_COMPOSITE = 128  # fixed composite designs (the clock mux is 67 sites wide)
 
 
 @dataclass
@@ -324,8 +325,9 @@ def realize(plan: Plan) -> Drawing:
     content = x
     site = t["site"]["width"]
     nsites = -(-content // site)
-    if nsites > MAX_SITES:
-        raise ParamError("fingers", "cell width", f"needs {nsites} sites; a lugate cell is at most {MAX_SITES}")
+    cap = MAX_SITES_COMPOSITE if plan.route else MAX_SITES
+    if nsites > cap:
+        raise ParamError("fingers", "cell width", f"needs {nsites} sites; a lugate cell is at most {cap}")
     W = nsites * site
     shift = _snap((W - content) // 2)
 

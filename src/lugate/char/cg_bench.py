@@ -1,0 +1,467 @@
+"""Clock-gate and clock-mux benches (issue 5): glitch checks, settling, and the figures compared
+with the kit's sg13g2_lgcp_1 / sg13g2_mux2_1.
+
+One bench serves a schematic netlist (``schematic``), an extracted lugate cell (``extracted``) and
+an extracted kit cell (``kit``): all become a :class:`Cell` (netlist file, subckt, pin order, and
+a map from the bench's pin roles to the cell's pins).
+
+Criteria (the same for every cell)
+----------------------------------
+* **Clock gate** (:func:`icg_bench`): CLK has period T; in each test cycle EN (or SE) is set in
+  the low phase to v0 and toggled once at a phase offset delta from the rising edge: across the
+  whole high time and within +-60 ps of both edges.  Per period window, GCLK's 50 %-crossings must
+  be either none (and then GCLK stays below VDD/2: no pulse) or exactly one full clock pulse: a rise
+  within ``T/4`` after CLK's rise and a width of at least RUNT x the steady-state pulse width
+  (measured in the same run with EN held 1).  Anything else is a glitch.  Where delta is clear of
+  the edge (>= 150 ps after the rising edge) the pulse must be present iff v0 = 1; before the edge,
+  iff the toggled value is 1.  A full-swing pulse that starts late because EN moved inside the
+  setup/hold window is a timing violation, not a glitch: a pulse is a glitch when it is narrower
+  than RUNT = 0.5 x the steady pulse width (a width a downstream flip-flop may or may not take);
+  the narrowest pulse and the highest peak of a closed cycle are reported with their deltas.  For a falling-edge gate (GCLK high while closed) the bench is the
+  mirror: EN toggles while CLK is low, and GCLK (inverted) is judged the same way.
+* **Clock mux** (:func:`mux_bench`): CLK0/CLK1 with a period ratio and phase; S switches at
+  mid-cycle points.  Every CLK_OUT high and low pulse (between 50 %-crossings) must be at least the
+  narrower input half-period minus the duty-cycle distortion measured in the same run on a
+  settled stretch, minus 20 ps.  After each switch CLK_OUT must follow the selected clock (each
+  rising edge within 0.5 ns after one of its rising edges, and none missing) from at most
+  2 periods of the old clock + 3 periods of the new one on.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[3]
+BUILD = ROOT / "build" / "cg"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+SLEW = 60e-12          # 0-100 % ramps of the ideal sources
+LOAD = 10e-15          # on GCLK / CLK_OUT
+OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
+CORNERS = {"tt27": ("tt", 27, 1.2), "ss125": ("ss", 125, 1.08), "ff-40": ("ff", -40, 1.32)}
+DEFAULT_CORNERS = ("tt27", "ss125")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: Path
+    subckt: str
+    pins: tuple
+    roles: dict = field(default_factory=dict)   # bench role -> cell pin
+    source: str = "schematic"
+
+    def pin(self, role):
+        return self.roles.get(role, role)
+
+
+def _clean(text: str) -> str:
+    return text.replace("\\$", "n_")
+
+
+def schematic(name: str) -> Cell:
+    """A lugate clock-gate design (cg_designs) as its transistor netlist, no parasitics."""
+    from lugate.cells import cg_designs as cg, seq_designs as sd
+    d = cg.design(name)
+    p = BUILD / "schem" / f"{name}.sp"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(sd.spice_netlist(d))
+    return Cell(name, p, name, tuple(d.ports) + ("VDD", "VSS"), {}, "schematic")
+
+
+def _from_extracted(name, r, roles, source):
+    p = BUILD / "nets" / f"{name}_{source}.sp"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(_clean(Path(r.netlist).read_text()))
+    return Cell(name, p, r.subckt, tuple(r.pins), roles, source)
+
+
+def extracted(name: str, out: Path | None = None) -> Cell:
+    """A lugate cell built from its PCell (as ``make`` does), extracted with kpex 2.5D CC
+    (kpex's LVS verdict checked)."""
+    from lugate import build
+    from lugate.flows import extract as ex
+    out = out or BUILD / "lib"
+    gds, cdl = build.write_cell(out, "seq", name, {"cell": name})
+    r = ex.extract(gds, name, cdl, engine="cc")
+    if r.lvs != "match":
+        raise ex.ExtractionError(f"{name}: LVS verdict {r.lvs}")
+    return _from_extracted(name, r, {}, "extracted")
+
+
+KIT_ROLES = {"sg13g2_lgcp_1": {"EN": "GATE"},
+             "sg13g2_mux2_1": {"CLK0": "A0", "CLK1": "A1", "CLK_OUT": "X"}}
+
+
+def kit(name: str) -> Cell:
+    from lugate.flows import extract as ex
+    r = ex.extract_kit_cell(name, engine="cc")
+    if r.lvs != "match":
+        raise ex.ExtractionError(f"{name}: LVS verdict {r.lvs}")
+    return _from_extracted(name, r, KIT_ROLES.get(name, {}), "kit")
+
+
+# ------------------------------------------------------------------ simulation
+
+def pwl(events, vdd, slew=SLEW, init=0):
+    """events: [(t_start_of_ramp, level)] -> ngspice PWL text (ramps of ``slew`` 0-100 %)."""
+    pts = [(0.0, init * vdd)]
+    for t, v in sorted(events):
+        if t < pts[-1][0]:
+            raise ValueError(f"overlapping edges at {t}")
+        pts.append((t, pts[-1][1]))
+        pts.append((t + slew, v * vdd))
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
+
+
+def clock_events(period, tstop, t_rise0, high):
+    """Rising ramps start at t_rise0 + k*period, falling ones ``high`` later (50 % points
+    half a ramp later)."""
+    ev, k = [], 0
+    while t_rise0 + k * period < tstop:
+        r = t_rise0 + k * period
+        ev += [(r, 1), (r + high, 0)]
+        k += 1
+    return ev
+
+
+def _run(deck: str, path: Path, timeout=1800) -> str:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck)
+    init = path.parent / ".spiceinit"
+    if not init.exists():
+        shutil.copyfile(KIT / "libs.tech/ngspice/.spiceinit", init)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env.setdefault("PDK_ROOT", str(KIT.parent))
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    path.with_suffix(".log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    return r.stdout + r.stderr
+
+
+def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag: str,
+         held: dict | None = None, load=LOAD, step=None) -> dict:
+    """Transient: ``sources`` role -> (events, init); returns {"t", probe roles..., "idd"}."""
+    proc, temp, vdd = CORNERS[corner]
+    held = dict(held or {})
+    lines = [f"* {cell.name} {corner} {tag}", f".lib cornerMOSlv.lib mos_{proc}",
+             f".include {cell.netlist}", f".temp {temp}", f".option {OPTIONS}",
+             f"VDD vdd 0 DC {vdd}"]
+    role_of = {cell.pin(r): r for r in list(sources) + list(held) + list(probes)}
+    conn = []
+    for p in cell.pins:
+        if p == "VDD":
+            conn.append("vdd")
+        elif p == "VSS":
+            conn.append("0")
+        else:
+            conn.append(f"n_{role_of.get(p, p)}".lower())
+    for role, (ev, init) in sources.items():
+        lines.append(f"V{role} n_{role.lower()} 0 {pwl(ev, vdd, init=init)}")
+    for role, v in held.items():
+        lines.append(f"V{role} n_{role.lower()} 0 DC {v * vdd}")
+    lines.append("XDUT " + " ".join(conn) + f" {cell.subckt}")
+    for role in probes:
+        lines.append(f"C{role} n_{role.lower()} 0 {load}")
+    out = BUILD / "work" / cell.name / cell.source / corner / f"{tag}.txt"
+    step = step or 2e-12
+    vecs = " ".join(f"v(n_{r.lower()})" for r in probes) + " i(VDD)"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran {step:.3e} {tstop:.4e} 0 {step * 5:.3e}", f"wrdata {out} {vecs}", ".endc",
+              ".end"]
+    if out.exists():
+        out.unlink()
+    log = _run("\n".join(lines) + "\n", out.with_suffix(".sp"))
+    if not out.exists():
+        raise RuntimeError(f"{cell.name} {corner} {tag}: no output\n{log[-2000:]}")
+    a = np.loadtxt(out, skiprows=1)
+    out.unlink()
+    res = {"t": a[:, 0], "vdd": vdd}
+    for k, r in enumerate(probes):
+        res[r] = a[:, 1 + k]
+    res["idd"] = -a[:, 1 + len(probes)]
+    return res
+
+
+def crossings(t, v, level):
+    """[(time, +1 rising | -1 falling)] of v through level (linear interpolation)."""
+    s = v > level
+    idx = np.nonzero(s[1:] != s[:-1])[0]
+    out = []
+    for i in idx:
+        tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        out.append((float(tc), 1 if s[i + 1] else -1))
+    return out
+
+
+# ------------------------------------------------------------------ clock-gate bench
+
+RUNT = 0.5            # a GCLK pulse narrower than this x the steady pulse is a glitch
+DELTAS_EDGE = (-60e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12, 60e-12)
+
+
+def icg_schedule(period=2e-9, pin="EN"):
+    """Test cycles: (delta from the active edge's 50 % point, v0).  Deltas: the high (active)
+    phase at 10/30/50/70/90 %, and +-60 ps around both edges."""
+    h = period / 2
+    deltas = [f * h for f in (0.1, 0.3, 0.5, 0.7, 0.9)] + list(DELTAS_EDGE) + \
+             [h + d for d in DELTAS_EDGE]
+    return [(d, v0) for d in deltas for v0 in (0, 1)]
+
+
+def icg_bench(cell: Cell, corner: str, negedge=False, pin="EN", period=2e-9, tag="glitch",
+              held=None) -> dict:
+    """Run the clock-gate glitch bench; return the verdict and every glitch found."""
+    sched = icg_schedule(period, pin)
+    h = period / 2
+    n_ref = 3                     # first cycles: enable held 1, steady pulse width
+    ncyc = n_ref + len(sched) + 1
+    t0 = 1e-9
+    # active edge: rising (or falling for negedge) ramps start at t0 + k*period + h
+    act = [t0 + (k * period) + h for k in range(ncyc)]
+    ck_ev = []
+    for a in act:
+        ck_ev += [(a, 0 if negedge else 1), (a + h, 1 if negedge else 0)]
+    ck_init = 1 if negedge else 0
+    en_ev, expect, lvl = [], [], 1
+    for k in range(n_ref):
+        expect.append(1)
+    for i, (d, v0) in enumerate(sched):
+        k = n_ref + i
+        a50 = act[k] + SLEW / 2
+        tset = a50 - h / 2 - SLEW / 2       # middle of the inactive phase before the edge
+        if lvl != v0:
+            en_ev.append((tset, v0))
+            lvl = v0
+        en_ev.append((a50 + d - SLEW / 2, 1 - v0))
+        lvl = 1 - v0
+        if d >= 150e-12:
+            expect.append(v0)
+        elif d <= -150e-12:
+            expect.append(1 - v0)
+        else:
+            expect.append(None)
+    tstop = act[-1] + period
+    srcs = {"CLK": (ck_ev, ck_init), pin: (en_ev, 1)}
+    held = dict(held or {})
+    w = tran(cell, corner, srcs, ["GCLK"], tstop, f"{tag}_{pin}", held=held)
+    vdd = w["vdd"]
+    g = w["GCLK"] if not negedge else vdd - w["GCLK"]
+    return judge_icg(w["t"], g, vdd, act, period, expect, sched, n_ref) | {"cell": cell.name,
+                                                                            "corner": corner}
+
+
+def judge_icg(t, g, vdd, act, period, expect, sched, n_ref):
+    h = period / 2
+    xs = crossings(t, g, vdd / 2)
+    widths, verdicts, glitches = [], [], []
+    for k, a in enumerate(act):
+        lo, hi = a + SLEW / 2 - h / 2, a + SLEW / 2 + period - h / 2
+        c = [x for x in xs if lo <= x[0] < hi]
+        m = (t >= lo) & (t < hi)
+        peak = float(g[m].max()) if m.any() else 0.0
+        if not c:
+            verdicts.append((0, peak))
+            continue
+        if len(c) == 2 and c[0][1] == 1 and c[1][1] == -1 and c[0][0] - (a + SLEW / 2) < h / 2:
+            widths.append(c[1][0] - c[0][0])
+            verdicts.append((1, c[1][0] - c[0][0]))
+        else:
+            verdicts.append(("bad", c))
+    ref_w = min(v[1] for v in verdicts[:n_ref] if v[0] == 1) if any(
+        v[0] == 1 for v in verdicts[:n_ref]) else None
+    errors = []
+    for k, v in enumerate(verdicts[:len(expect)]):
+        what = sched[k - n_ref] if k >= n_ref else ("ref", 1)
+        if v[0] == "bad":
+            errors.append((k, what, f"crossings {v[1]}"))
+            continue
+        if v[0] == 1 and ref_w is not None and v[1] < RUNT * ref_w:
+            errors.append((k, what, f"runt pulse {v[1] * 1e12:.0f} ps (steady {ref_w * 1e12:.0f})"))
+            continue
+        if expect[k] is not None and v[0] != expect[k]:
+            errors.append((k, what, f"pulse {v[0]} expected {expect[k]}"))
+    closed = [(v[1], k) for k, v in enumerate(verdicts[:len(expect)]) if v[0] == 0]
+    pk, pk_k = max(closed, default=(0.0, None))
+    pulses = [(v[1], k) for k, v in enumerate(verdicts[:len(expect)]) if v[0] == 1]
+    mw, mw_k = min(pulses, default=(math.nan, None))
+    at = lambda k: None if k is None else (sched[k - n_ref] if k >= n_ref else ("ref", 1))
+    return {"ok": not errors and ref_w is not None, "errors": errors, "ref_width": ref_w,
+            "cycles": len(expect), "peak_closed": pk, "peak_closed_at": at(pk_k),
+            "min_width": mw, "min_width_at": at(mw_k)}
+
+
+# ------------------------------------------------------------------ clock-mux bench
+
+MUX_CASES = {  # name: (T0, T1, phase of CLK1 start, [S switch times as fractions])
+    "1:1 anti-phase": (2e-9, 2e-9, 1e-9),
+    "1:3": (2e-9, 6e-9, 0.7e-9),
+    "3:7": (3e-9, 7e-9, 1.3e-9),
+}
+
+
+def mux_bench(cell: Cell, corner: str, case: str, nswitch=4, tag="mux") -> dict:
+    T0, T1, ph = MUX_CASES[case]
+    Tmax = max(T0, T1)
+    settle0 = 6 * Tmax                      # both clocks run, S = 0, before the first switch
+    gap = 2 * Tmax + 3 * Tmax + 3 * Tmax    # per switch: settle + observe
+    # switch points at varied phases of both clocks (mid-cycle, not aligned to either)
+    fr = [0.37, 0.61, 0.13, 0.83, 0.49, 0.71]
+    sw = [settle0 + i * gap + fr[i % len(fr)] * Tmax for i in range(nswitch)]
+    tstop = sw[-1] + gap
+    ck0 = clock_events(T0, tstop, 0.5e-9, T0 / 2)
+    ck1 = clock_events(T1, tstop, 0.5e-9 + ph, T1 / 2)
+    s_ev = [(t, (i + 1) % 2) for i, t in enumerate(sw)]
+    w = tran(cell, corner, {"CLK0": (ck0, 0), "CLK1": (ck1, 0), "S": (s_ev, 0)},
+             ["CLK_OUT"], tstop, f"{tag}_{case.replace(':', '_').replace(' ', '_')}",
+             step=4e-12)
+    vdd = w["vdd"]
+    xo = crossings(w["t"], w["CLK_OUT"], vdd / 2)
+    r0 = [t + SLEW / 2 for t, v in ck0 if v == 1]
+    r1 = [t + SLEW / 2 for t, v in ck1 if v == 1]
+    hmin = min(T0, T1) / 2
+    # duty-cycle distortion on the settled stretch before the first switch (CLK0 selected)
+    pre = [x for x in xo if 2 * Tmax < x[0] < sw[0]]
+    hw = [b[0] - a[0] for a, b in zip(pre, pre[1:]) if a[1] == 1 and b[1] == -1]
+    lw = [b[0] - a[0] for a, b in zip(pre, pre[1:]) if a[1] == -1 and b[1] == 1]
+    dcd = max(abs(T0 / 2 - min(hw)) if hw else math.inf, abs(T0 / 2 - min(lw)) if lw else math.inf)
+    limit = hmin - dcd - 20e-12
+    pulses = [(a[0], b[0] - a[0], "high" if a[1] == 1 else "low")
+              for a, b in zip(xo, xo[1:]) if a[0] > 2 * Tmax]
+    narrow = [p for p in pulses if p[1] < limit]
+    # settling: from each switch, CLK_OUT's rising edges follow the selected clock
+    settle_err = []
+    for i, ts in enumerate(sw):
+        new = r1 if (i % 2 == 0) else r0
+        Told, Tnew = (T0, T1) if i % 2 == 0 else (T1, T0)
+        t_ok = ts + 2 * Told + 3 * Tnew
+        t_end = sw[i + 1] if i + 1 < len(sw) else tstop - Tmax
+        rises = [x[0] for x in xo if x[1] == 1 and t_ok <= x[0] < t_end]
+        want = [r for r in new if t_ok <= r < t_end - 0.5e-9]
+        ok = len(rises) == len(want) and all(0 < a - b < 0.5e-9 for a, b in zip(rises, want))
+        first = next((x[0] for x in xo if x[1] == 1 and x[0] > ts and
+                      any(0 < x[0] - r < 0.5e-9 for r in new)), None)
+        if not ok:
+            settle_err.append((i, ts, len(rises), len(want)))
+    return {"cell": cell.name, "corner": corner, "case": case, "ok": not narrow and not settle_err,
+            "narrow": narrow, "limit": limit, "dcd": dcd, "settle_errors": settle_err,
+            "min_pulse": min((p[1] for p in pulses), default=math.nan), "switches": len(sw)}
+
+
+# ------------------------------------------------------------------ figures
+
+def pmap(fn, jobs, workers=None):
+    workers = workers or min(4, os.cpu_count() or 1)
+    with ThreadPoolExecutor(workers) as ex:
+        return list(ex.map(lambda a: fn(*a), jobs))
+
+
+PUSHOUT = 0.10        # EN setup/hold criterion: the harness's clk->Q push-out (char/bench.py)
+CLOSED = 0.10         # a gate counts as closed when GCLK stays below this x VDD
+
+
+def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="edge",
+              role_en="EN", held=None, negedge=False):
+    """One active clock edge at 2 ns with EN moving en_from -> en_to ``dt`` after it (dt < 0:
+    before).  Returns (rise delay of the gated pulse | None, its width | None, peak of GCLK)."""
+    t_edge = 2e-9                                   # 50 % of the active edge
+    # the clock is inactive for 2 ns before the edge: the latch is transparent and loads en_from
+    ck = [(t_edge - ck_slew / 2, 1 if not negedge else 0), (t_edge + 1e-9 - ck_slew / 2,
+                                                            0 if not negedge else 1)]
+    en = [(t_edge + dt - SLEW / 2, en_to)] if en_to != en_from else []
+    w = tran(cell, corner, {"CLK": (ck, 1 if negedge else 0), role_en: (en, en_from)}, ["GCLK"],
+             t_edge + 2e-9, f"{tag}_{en_from}{en_to}_{dt * 1e12:+.1f}", held=held, load=load,
+             step=1e-12)
+    vdd = w["vdd"]
+    g = w["GCLK"] if not negedge else vdd - w["GCLK"]
+    m = w["t"] > t_edge - 0.5e-9
+    xs = crossings(w["t"][m], g[m], vdd / 2)
+    peak = float(g[m].max()) / vdd
+    if len(xs) >= 2 and xs[0][1] == 1 and xs[1][1] == -1:
+        return xs[0][0] - t_edge, xs[1][0] - xs[0][0], peak
+    return None, None, peak
+
+
+def _bisect(ok, lo, hi, rounds=3, n=6):
+    """Smallest x in [lo, hi] with ok(x) (ok monotone: False below, True above), by rounds of n
+    parallel points."""
+    for _ in range(rounds):
+        xs = [lo + (hi - lo) * (k + 1) / (n + 1) for k in range(n)]
+        res = pmap(lambda x: (ok(x),), [(x,) for x in xs], workers=n)
+        first = next((k for k, r in enumerate(res) if r), None)
+        if first is None:
+            lo = xs[-1]
+        else:
+            hi = xs[first]
+            lo = xs[first - 1] if first > 0 else lo
+    return hi
+
+
+def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False) -> dict:
+    """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall)."""
+    proc, temp, vdd = CORNERS[corner]
+    d0, w0, _ = _edge_run(cell, corner, 1, 1, 0.0, load, ck_slew, "nom", negedge=negedge)
+    if d0 is None:
+        raise RuntimeError(f"{cell.name} {corner}: no GCLK pulse with EN = 1")
+    full = lambda d, w: d is not None and d <= d0 * (1 + PUSHOUT) and w >= w0 * (1 - PUSHOUT)
+    closed = lambda d, pk: d is None and pk < CLOSED
+    # setup (EN arrives dt before the edge, i.e. at -dt): smallest dt that still works
+    su_r = _bisect(lambda s: full(*_edge_run(cell, corner, 0, 1, -s, load, ck_slew, "sur",
+                                             negedge=negedge)[:2]), -0.4e-9, 0.6e-9)
+    su_f = _bisect(lambda s: closed(*[_edge_run(cell, corner, 1, 0, -s, load, ck_slew, "suf",
+                                                negedge=negedge)[i] for i in (0, 2)]),
+                   -0.4e-9, 0.6e-9)
+    # hold (EN leaves dt after the edge): smallest dt that still works
+    h_f = _bisect(lambda s: full(*_edge_run(cell, corner, 1, 0, s, load, ck_slew, "hf",
+                                            negedge=negedge)[:2]), -0.4e-9, 0.6e-9)
+    h_r = _bisect(lambda s: closed(*[_edge_run(cell, corner, 0, 1, s, load, ck_slew, "hr",
+                                               negedge=negedge)[i] for i in (0, 2)]),
+                  -0.4e-9, 0.6e-9)
+    return {"delay": d0, "width": w0, "setup_rise": su_r, "setup_fall": su_f,
+            "hold_fall": h_f, "hold_rise": h_r}
+
+
+def power(cell: Cell, corner: str, sources: dict, held: dict, tstop: float, window: tuple,
+          tag: str) -> float:
+    """Mean supply power (VDD only) over ``window`` (s) -> W."""
+    w = tran(cell, corner, sources, [], tstop, tag, held=held, step=4e-12)
+    m = (w["t"] >= window[0]) & (w["t"] <= window[1])
+    t, p = w["t"][m], w["idd"][m] * w["vdd"]
+    return float(np.trapezoid(p, t) / (t[-1] - t[0]))
+
+
+def icg_energy(cell: Cell, corner: str, period=2e-9, n=5, en_pin="EN", negedge=False) -> dict:
+    """Energy per clock cycle from VDD: gate open (EN = 1) and closed (EN = 0, idle clock)."""
+    ck = clock_events(period, (n + 2) * period, 0.5e-9, period / 2)
+    out = {}
+    for en in (1, 0):
+        p = power(cell, corner, {"CLK": (ck, 0)}, {en_pin: en}, (n + 2) * period,
+                  (0.5e-9 + 2 * period - SLEW, 0.5e-9 + (n + 1) * period - SLEW), f"e_en{en}")
+        out["open" if en else "closed"] = p * period
+    return out
+
+
+def leakage(cell: Cell, corner: str, states: list) -> list:
+    """Supply leakage after a settling sequence for each state: states = [{role: 0/1} in order
+    of application (each applied with 60 ps ramps and held 6 ns)] -> [(state, W)]."""
+    hold = 6e-9
+    roles = sorted({r for s in states for r in s})
+    src = {r: ([], states[0].get(r, 0)) for r in roles}
+    for k, s in enumerate(states[1:], 1):
+        for r in roles:
+            prev = states[k - 1].get(r, 0)
+            if s.get(r, 0) != prev:
+                src[r][0].append((k * hold, s.get(r, 0)))
+    w = tran(cell, corner, src, [], len(states) * hold, "leak", step=10e-12)
+    out = []
+    for k, s in enumerate(states):
+        m = (w["t"] > (k + 1) * hold - 1e-9) & (w["t"] <= (k + 1) * hold - 1e-11)
+        out.append((s, float(np.mean(w["idd"][m])) * w["vdd"]))
+    return out
