@@ -57,6 +57,7 @@ class Cell:
     pins: tuple
     roles: dict = field(default_factory=dict)   # bench role -> cell pin
     source: str = "schematic"
+    options: str = ""                            # extra ngspice options (e.g. rshunt)
 
     def pin(self, role):
         return self.roles.get(role, role)
@@ -76,11 +77,11 @@ def schematic(name: str) -> Cell:
     return Cell(name, p, name, tuple(d.ports) + ("VDD", "VSS"), {}, "schematic")
 
 
-def _from_extracted(name, r, roles, source):
+def _from_extracted(name, r, roles, source, options=""):
     p = BUILD / "nets" / f"{name}_{source}.sp"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(_clean(Path(r.netlist).read_text()))
-    return Cell(name, p, r.subckt, tuple(r.pins), roles, source)
+    return Cell(name, p, r.subckt, tuple(r.pins), roles, source, options)
 
 
 def extracted(name: str, out: Path | None = None) -> Cell:
@@ -152,7 +153,7 @@ def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag
     proc, temp, vdd = CORNERS[corner]
     held = dict(held or {})
     lines = [f"* {cell.name} {corner} {tag}", f".lib cornerMOSlv.lib mos_{proc}",
-             f".include {cell.netlist}", f".temp {temp}", f".option {OPTIONS}",
+             f".include {cell.netlist}", f".temp {temp}", f".option {OPTIONS} {cell.options}",
              f"VDD vdd 0 DC {vdd}"]
     role_of = {cell.pin(r): r for r in list(sources) + list(held) + list(probes)}
     conn = []

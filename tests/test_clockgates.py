@@ -1,0 +1,143 @@
+"""Clock gates and the glitch-free clock mux on their extracted netlists (issue 5), with the two
+planted faults.
+
+Benches and criteria: lugate.char.cg_bench (module docstring).  Corners tt 27 °C / 1.20 V and
+ss 125 °C / 1.08 V here; ff -40 °C by ``make char-clockgates``.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from lugate import build
+from lugate.cells import cg_designs
+from lugate.cells.sequential import CLOCK_CELLS
+from lugate.char import cg_bench as cb
+from lugate.flows import extract as ex
+from lugate.flows.lvs import run_lvs
+from lugate.geom.draw import LAYERS
+
+CORNERS = cb.DEFAULT_CORNERS
+ICGS = [n for n in CLOCK_CELLS if n.startswith("lu_icg")]
+MUXES = [n for n in CLOCK_CELLS if n.startswith("lu_gfmux2")]
+
+
+def _bench_args(name):
+    """(negedge, [(pin toggled, pins held)]) of a clock gate."""
+    neg = name.startswith("lu_icgn")
+    runs = [("EN", {"SE": 0} if "icgs" in name else None)]
+    if "icgs" in name:
+        runs.append(("SE", {"EN": 0}))
+    return neg, runs
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    cache = {}
+
+    def get(name):
+        if name not in cache:
+            cache[name] = cb.extracted(name)
+        return cache[name]
+    return get
+
+
+def test_clock_cells_in_library():
+    assert {"lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgs_x1", "lu_icgs_x2",
+            "lu_icgn_x1"} <= set(CLOCK_CELLS)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", ICGS)
+def test_clock_gate_no_glitch(extracted, name, corner):
+    cell = extracted(name)
+    neg, runs = _bench_args(name)
+    jobs = [(cell, corner, neg, pin, 2e-9, "glitch", held) for pin, held in runs]
+    for r, (pin, _) in zip(cb.pmap(lambda *a: cb.icg_bench(a[0], a[1], negedge=a[2], pin=a[3],
+                                                             period=a[4], tag=a[5], held=a[6]),
+                                   jobs), runs):
+        assert r["ok"], (name, corner, pin, r["errors"])
+        # the bench really toggled the enable while the clock was active, with the gate open
+        # and closed: both pulses and closed cycles were seen
+        assert r["ref_width"] > 0.8e-9 and r["min_width"] == r["min_width"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", MUXES)
+def test_clock_mux_glitch_free_and_settles(extracted, name, corner):
+    cell = extracted(name)
+    cases = list(cb.MUX_CASES)
+    res = cb.pmap(lambda c: cb.mux_bench(cell, corner, c, nswitch=2), [(c,) for c in cases])
+    for r in res:
+        assert r["ok"], (name, corner, r["case"], r["narrow"][:3], r["settle_errors"])
+
+
+# ---------------------------------------------------------------- planted faults
+
+def test_fault_en_clk_swapped_fails_the_bench(extracted):
+    """lu_icg_x1 wired with EN and CLK swapped must fail the clock-gate bench."""
+    good = extracted("lu_icg_x1")
+    swapped = cb.Cell(good.name, good.netlist, good.subckt, good.pins,
+                      {"CLK": "EN", "EN": "CLK"}, "swapped")
+    assert cb.icg_bench(good, "tt27", tag="fault_ref")["ok"]
+    r = cb.icg_bench(swapped, "tt27", tag="fault_swap")
+    assert not r["ok"]
+
+
+def _cut_feedback(gds: Path, cell: str, net: str, out: Path) -> int:
+    """Remove the gate contacts (Cont on GatPoly) of ``net``: the latch feedback input of the
+    AOI is left floating.  Returns the number of contacts removed."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    lay = {k: l2n.make_layer(ly.layer(*LAYERS[k]), k) for k in
+           ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+    txt = l2n.make_text_layer(ly.layer(*LAYERS["Metal1.text"]), "m1txt")
+    for k in lay:
+        l2n.connect(lay[k])
+    for a, b in (("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"),
+                 ("Metal2", "Via2"), ("Via2", "Metal3")):
+        l2n.connect(lay[a], lay[b])
+    l2n.connect(lay["Metal1"], txt)
+    l2n.extract_netlist()
+    circ = next(l2n.netlist().each_circuit_top_down())
+    n = circ.net_by_name(net)
+    assert n is not None, f"no net {net} in {cell}"
+    conts = l2n.shapes_of_net(n, lay["Cont"], True)
+    gate_conts = conts.interacting(kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["GatPoly"]))))
+    li = ly.layer(*LAYERS["Cont"])
+    removed = 0
+    for sh in list(top.shapes(li).each()):
+        if gate_conts.interacting(kdb.Region(sh.polygon)).count():
+            sh.delete()
+            removed += 1
+    ly.write(str(out))
+    return removed
+
+
+def test_fault_latch_feedback_cut(tmp_path, build_dir):
+    """lu_icg_x1 with its latch feedback (GCLK -> AOI B1 gate) cut in the layout: the kit LVS
+    must refuse it, and the extracted (cut) netlist must fail the clock-gate bench."""
+    name = "lu_icg_x1"
+    gds, cdl = build.write_cell(tmp_path / "good", "seq", name, {"cell": name})
+    bad = tmp_path / f"{name}.gds"
+    assert _cut_feedback(gds, name, "GCLK", bad) >= 1
+    lvs = run_lvs(bad, cdl, build_dir / "cg_fault_lvs")
+    assert not lvs.match, lvs.circuits
+    # the same layout against a schematic with the AOI's B1 gates on their own net matches, and
+    # that extracted netlist fails the bench (the latch no longer holds)
+    text = cdl.read_text()
+    cut_text, k = re.subn(r"^(M\S+\s+\S+\s+)GCLK(\s)", r"\1FB_CUT\2", text, flags=re.M)
+    assert k >= 2
+    cut_cdl = tmp_path / f"{name}_cut.cdl"
+    cut_cdl.write_text(cut_text)
+    r = ex.extract(bad, name, cut_cdl, engine="cc")
+    assert r.lvs == "match"
+    # the floating gate net gets a DC path (1 TOhm to ground) so that ngspice can solve it
+    c = cb._from_extracted(name, r, {}, "cut", options="rshunt=1e12")
+    res = cb.icg_bench(c, "tt27", tag="fault_cut")
+    assert not res["ok"], res
