@@ -1,0 +1,16 @@
+# Liberty view (issue 6): every lugate cell characterised on its kpex 2.5D CC extraction at
+# ff 1.32 V -40 C, tt 1.20 V 27 C, ss 1.08 V 125 C; from scratch (build, extract, simulate).
+# Files: build/lib/liberty/lugate_{fast_1p32V_m40C,typ_1p20V_27C,slow_1p08V_125C}.lib, copied to
+# lib/ (committed) when below 1 MB.  LIBERTY_GRID: std (default), full (kit 7x7 / 4x4), coarse.
+LIB_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
+LIBERTY_GRID ?= std
+LIBERTY_JOBS ?= 4
+.PHONY: liberty liberty-test
+
+liberty: $(STAMP)
+	$(LIB_ENV) $(PY) -m lugate.views.liberty --fresh --grid $(LIBERTY_GRID) --jobs $(LIBERTY_JOBS) \
+	  --out build/lib/liberty --work build/liberty --commit-dir lib
+
+# The Liberty proof alone (also part of make test).
+liberty-test: $(STAMP)
+	$(PY) -m pytest -q tests/test_liberty.py

@@ -1,0 +1,334 @@
+"""Liberty view: one file per corner, every number from our own ngspice runs on extracted cells.
+
+    python -m lugate.views.liberty --out build/lib/liberty            # all cells, ff/tt/ss
+    python -m lugate.views.liberty --cells lu_inv_x1 --corners tt --grid coarse --out /tmp/x
+
+Pipeline: liberty_char.cell_list() (every fixed cell, from its spec) -> prepare() (PCell -> GDS
++ CDL -> kpex 2.5D CC, LVS checked) -> characterise() per cell and corner (harness benches,
+all cell x corner jobs in flight together, at most 4 ngspice processes) -> JSON per cell and
+corner under <work>/char/ -> jinja2 template views/templates/liberty.lib.j2 -> <out>/<stem>.lib.
+
+Units: ns, pF, pW, pJ (kit Liberty units).  Table conventions: kit thresholds (delay 50 %,
+slew 20-80 %, slew_derate 1); setup/hold tables index_1 = data transition, index_2 = clock
+transition.  Internal power is scalar (one bench point: input slew 0.0966 ns, 1 fF load):
+combinational, per input: (energy per input cycle - C_load*VDD^2) / 2 for each output edge;
+sequential: clock pin = energy per clock cycle with D constant (D=0), split over both clock
+edges; Q (related to the clock) = extra energy per cycle when D toggles every cycle, split over
+Q rise and fall (can be negative: some internal nodes toggle less when D moves with Q).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+from lugate.views import liberty_char as lc
+
+REPO = Path(__file__).resolve().parents[3]
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+COMMIT_LIMIT = 1_000_000          # bytes: copy a Liberty file into the repo only below this
+
+
+def _f(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(vals) -> str:
+    return '"' + ", ".join(_f(v) for v in vals) + '"'
+
+
+class Templates:
+    """lu_table_template groups, one per distinct index set (named after their size)."""
+
+    def __init__(self):
+        self.items: dict = {}
+
+    def delay(self, slews, loads) -> str:
+        name = f"delay_{len(slews)}x{len(loads)}"
+        self.items.setdefault(name, dict(kind="lu_table_template", name=name,
+                                         variables=["input_net_transition",
+                                                    "total_output_net_capacitance"],
+                                         indices=[", ".join(map(_f, slews)),
+                                                  ", ".join(map(_f, loads))]))
+        return name
+
+    def constraint(self, ix) -> str:
+        name = f"constraint_{len(ix)}x{len(ix)}"
+        self.items.setdefault(name, dict(kind="lu_table_template", name=name,
+                                         variables=["constrained_pin_transition",
+                                                    "related_pin_transition"],
+                                         indices=[", ".join(map(_f, ix))] * 2))
+        return name
+
+    def mpw(self, ix) -> str:
+        name = f"mpw_constraint_{len(ix)}"
+        self.items.setdefault(name, dict(kind="lu_table_template", name=name,
+                                         variables=["related_pin_transition"],
+                                         indices=[", ".join(map(_f, ix))]))
+        return name
+
+
+def _delay_tables(arc, tpl: Templates, slews, loads) -> list:
+    name = tpl.delay(slews, loads)
+    idx = [", ".join(map(_f, slews)), ", ".join(map(_f, loads))]
+    return [dict(what=k, template=name, indices=idx, rows=[_row(r) for r in arc[k]])
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+
+
+def _cap(pin_caps: dict, pin: str) -> dict:
+    c = pin_caps.get(pin)
+    if c is None:
+        return dict(cap=None, cap_rise=None, cap_fall=None)
+    return dict(cap=_f((c["rise"] + c["fall"]) / 2), cap_rise=_f(c["rise"]), cap_fall=_f(c["fall"]))
+
+
+def cell_view(c: lc.LibCell, d: dict, vdd: float, tpl: Templates) -> dict:
+    """Template data of one cell from its characterisation dict."""
+    view = dict(name=c.name, area=_f(d["area"]), dont_use=c.kind == "block", icg=None,
+                leakage=None, leakage_states=[], ff=None, latch=None, statetable=None, pins=[])
+    if "leakage" in d:
+        view["leakage"] = _f(d["cell_leakage"])
+        view["leakage_states"] = [dict(when=l["when"], value=_f(l["value"])) for l in d["leakage"]]
+    pins = {p: dict(name=p, direction=dr, attrs=[], timing=[], power=[], **_cap(d["caps"], p))
+            for p, dr in c.ports.items()}
+    slews, loads = d["slews"], d["loads"]
+    eload = d.get("energy_load_pf", 0.0)
+    if c.kind == "comb":
+        for o, fn in c.function.items():
+            pins[o]["attrs"].append(f'function : "{fn}"')
+            if o in c.three_state:
+                pins[o]["attrs"].append(f'three_state : "{c.three_state[o]}"')
+        for a in d["arcs"]:
+            pins[a["pin"]]["timing"].append(dict(related=a["related"], sense=a["sense"],
+                                                 type=a["type"], when=None,
+                                                 tables=_delay_tables(a, tpl, slews, loads)))
+        for pin, e in d.get("energy", {}).items():
+            internal = e["vdd_energy"] - eload * vdd ** 2
+            for o in c.function:
+                pins[o]["power"].append(dict(related=pin, rise=_f(internal / 2),
+                                             fall=_f(internal / 2)))
+    elif c.kind == "tie":
+        for o, fn in c.function.items():
+            pins[o]["attrs"].append(f'function : "{fn}"')
+    elif c.kind in ("icg_pos", "icg_neg"):
+        _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
+    elif c.kind in ("dff_pos", "latch_high", "latch_low"):
+        _seq_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
+    view["pins"] = list(pins.values())
+    return view
+
+
+def _seq_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
+    """Flip-flop / latch: ff or latch group, clock->Q (and latch D->Q) arcs, setup/hold on the
+    data pin, min_pulse_width on the clock, clock and Q internal power."""
+    f = c.function
+    q = next(p for p, dr in c.ports.items() if dr == "output")
+    iq, iqn = f.get("ff") or f.get("latch") or ("IQ", "IQN")
+    clock = (f.get("clocked_on") or f.get("enable")).lstrip("!")
+    data = f.get("next_state") or f.get("data_in")
+    active_rise = c.kind in ("dff_pos", "latch_high")
+    if c.kind == "dff_pos":
+        view["ff"] = dict(iq=iq, iqn=iqn, clocked_on=f["clocked_on"],
+                          next_state=f["next_state"], clear=f.get("clear"))
+        capture = "rising"
+    elif c.kind in ("latch_high", "latch_low"):
+        view["latch"] = dict(iq=iq, iqn=iqn, enable=f["enable"], data_in=f["data_in"],
+                             clear=f.get("clear"))
+        capture = "falling" if active_rise else "rising"   # the closing edge
+    pins[q]["attrs"].append(f'function : "{f.get(q, iq)}"')
+    pins[clock]["attrs"].append("clock : true")
+    cons = d["constraints"]
+    cix = d["constraint_index"]
+    ctpl = tpl.constraint(cix)
+    cidx = [", ".join(map(_f, cix))] * 2
+    for w in ("setup", "hold"):
+        pins[data]["timing"].append(dict(
+            related=clock, sense=None, type=f"{w}_{capture}", when=None,
+            tables=[dict(what=f"{e}_constraint", template=ctpl, indices=cidx,
+                         rows=[_row(r) for r in cons[f"{w}_{e}"]]) for e in ("rise", "fall")]))
+    mtpl = tpl.mpw(cix)
+    mp = d["mpw"]
+    # rise_constraint = width of the high pulse, fall_constraint = of the low pulse
+    hi_key, lo_key = ("mpw_hi", "mpw_lo") if active_rise else ("mpw_lo", "mpw_hi")
+    mt = [dict(what=w, template=mtpl, indices=[cidx[0]], rows=[_row(mp[k])])
+          for w, k in (("rise_constraint", hi_key), ("fall_constraint", lo_key)) if k in mp]
+    pins[clock]["timing"].append(dict(related=clock, sense=None, type="min_pulse_width",
+                                      when=None, tables=mt))
+    for a in d["arcs"]:
+        pins[a["pin"]]["timing"].append(dict(related=a["related"], sense=a["sense"],
+                                             type=a["type"], when=None,
+                                             tables=_delay_tables(a, tpl, slews, loads)))
+    en = d.get("energy", {})
+    if "idle" in en:
+        idle = en["idle"]["vdd_energy"]
+        pins[clock]["power"].append(dict(related=None, rise=_f(idle / 2), fall=_f(idle / 2)))
+        if "toggle" in en:
+            # one Q transition per cycle; the load takes C*VDD^2 per rise+fall pair
+            extra = en["toggle"]["vdd_energy"] - idle - eload * vdd ** 2 / 2
+            pins[q]["power"].append(dict(related=clock, rise=_f(extra), fall=_f(extra)))
+
+
+def _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
+    """Clock gate: clock_gating_integrated_cell, clock_gate_* pins, statetable, CLK->GCLK arcs
+    (enable on), clock pin power.  Setup/hold of the enable are not characterised yet (hook:
+    liberty_char.prepare)."""
+    f = c.function
+    clk, en, gclk = f["clock"], f["enable"], f["out"]
+    te = f.get("test")
+    pos = c.kind == "icg_pos"
+    view["icg"] = "latch_posedge" if pos else "latch_negedge"
+    if te:
+        view["icg"] += "_precontrol"
+        pins[te]["attrs"].append("clock_gate_test_pin : true")
+    # int_GATE: the latched enable; transparent while CLK=0 (posedge) / CLK=1 (negedge)
+    ins = f"{clk} {en}" + (f" {te}" if te else "")
+    if pos:
+        rows = (["L L L : - : L", "L H - : - : H", "L - H : - : H", "H - - : - : N"] if te else
+                ["L L : - : L", "L H : - : H", "H - : - : N"])
+    else:
+        rows = (["H L L : - : L", "H H - : - : H", "H - H : - : H", "L - - : - : N"] if te else
+                ["H L : - : L", "H H : - : H", "L - : - : N"])
+    view["statetable"] = dict(inputs=ins, node="int_GATE", table=" , ".join(rows))
+    pins[clk]["attrs"] += ["clock : true", "clock_gate_clock_pin : true"]
+    pins[en]["attrs"].append("clock_gate_enable_pin : true")
+    sf = f"{clk} & int_GATE" if pos else f"{clk} | !int_GATE"
+    pins[gclk]["attrs"] += ["clock_gate_out_pin : true", f'state_function : "{sf}"']
+    for a in d["arcs"]:
+        pins[a["pin"]]["timing"].append(dict(related=a["related"], sense=a["sense"],
+                                             type=a["type"], when=None,
+                                             tables=_delay_tables(a, tpl, slews, loads)))
+    e = d.get("energy", {}).get(clk)
+    if e:
+        internal = e["vdd_energy"] - eload * vdd ** 2
+        pins[gclk]["power"].append(dict(related=clk, rise=_f(internal / 2), fall=_f(internal / 2)))
+
+
+def render(corner_key: str, chars: dict, cell_list, inputs: str) -> str:
+    corner, stem = lc.CORNERS[corner_key]
+    tpl = Templates()
+    views = [cell_view(c, chars[c.name], corner.vdd, tpl) for c in cell_list if c.name in chars]
+    any_d = next(iter(chars.values()))
+    lib = dict(name=stem, temp=_f(corner.temp), vdd=_f(corner.vdd),
+               comment=f"lugate cells, {corner.lib} {corner.temp:g} C {corner.vdd:g} V; "
+                       f"kpex 2.5D CC extraction, ngspice, grid {any_d['grid']}",
+               max_transition=_f(max(lc.KIT_SLEWS)), max_capacitance=_f(max(lc.KIT_LOADS)),
+               templates=list(tpl.items.values()))
+    header = f"generated by lugate.views.liberty from {inputs}"
+    return TEMPLATES.get_template("liberty.lib.j2").render(header=header, lib=lib, cells=views)
+
+
+def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX_JOBS,
+        log=print) -> dict:
+    """Characterise and write; returns {corner: path}."""
+    lc.limit_cores(jobs)
+    grid_ = lc.GRIDS[grid]
+    cl = [c for c in lc.cell_list() if not cell_names or c.name in cell_names]
+    if cell_names and len(cl) != len(set(cell_names)):
+        raise SystemExit(f"unknown cells: {set(cell_names) - {c.name for c in cl}}")
+    t0 = time.time()
+    import multiprocessing as mp
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as px:
+        files = list(px.map(lc.write_one, [str(work)] * len(cl), [c.family for c in cl],
+                            [c.name for c in cl], [c.params for c in cl]))
+    log(f"built {len(cl)} cells in {time.time() - t0:.1f} s")
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        prepared = list(ex.map(lambda cf: lc.prepare(cf[0], work, cf[1]), zip(cl, files)))
+    log(f"built + extracted {len(prepared)} cells in {time.time() - t0:.1f} s")
+    chars = {k: {} for k in corners}
+    t1 = time.time()
+    # every (cell, corner) in flight at once; the benches queue on the 4 ngspice slots
+    with ThreadPoolExecutor(max_workers=256) as ex, \
+            ThreadPoolExecutor(max_workers=len(prepared) * len(corners)) as top:
+        futs = {}
+        for k in corners:
+            for p in prepared:
+                futs[(k, p.cell.name)] = top.submit(lc.characterise, p, lc.CORNERS[k][0], grid_, ex)
+        failed = []
+        for (k, n), f in futs.items():
+            try:
+                d = f.result()
+            except Exception as e:       # keep the other cells going; fail at the end
+                failed.append((k, n, f"{type(e).__name__}: {e}"))
+                log(f"{k} {n} FAILED: {e}")
+                continue
+            chars[k][n] = d
+            jd = work / "char" / k
+            jd.mkdir(parents=True, exist_ok=True)
+            (jd / f"{n}.json").write_text(json.dumps(d, indent=1))
+            log(f"{k} {n} done at {time.time() - t1:.0f} s")
+    if failed:
+        raise SystemExit("characterisation failed:\n" + "\n".join(map(str, failed)))
+    paths = {}
+    out.mkdir(parents=True, exist_ok=True)
+    for k in corners:
+        text = render(k, chars[k], cl, f"{len(chars[k])} cells, grid {grid}, kpex 2.5D CC")
+        p = out / f"{lc.CORNERS[k][1]}.lib"
+        p.write_text(text)
+        paths[k] = p
+    log(f"characterised in {time.time() - t1:.1f} s; total {time.time() - t0:.1f} s")
+    return paths
+
+
+def render_saved(out: Path, work: Path, corners, cell_names=None) -> dict:
+    """Write the Liberty files from the per-cell JSON a previous run left under work/char."""
+    cl = [c for c in lc.cell_list() if not cell_names or c.name in cell_names]
+    out.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for k in corners:
+        chars = {}
+        for c in cl:
+            f = work / "char" / k / f"{c.name}.json"
+            if not f.exists():
+                raise SystemExit(f"no characterisation of {c.name} at {k}: {f}")
+            chars[c.name] = json.loads(f.read_text())
+        grid = next(iter(chars.values()))["grid"]
+        p = out / f"{lc.CORNERS[k][1]}.lib"
+        p.write_text(render(k, chars, cl, f"{len(chars)} cells, grid {grid}, kpex 2.5D CC"))
+        paths[k] = p
+    return paths
+
+
+def main(argv=None) -> None:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
+    ap.add_argument("--out", default=str(REPO / "build" / "lib" / "liberty"))
+    ap.add_argument("--work", default=str(REPO / "build" / "liberty"),
+                    help="cells, extraction and per-cell JSON (wiped with --fresh)")
+    ap.add_argument("--corners", nargs="+", default=list(lc.CORNERS), choices=list(lc.CORNERS))
+    ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--grid", default="std", choices=list(lc.GRIDS))
+    ap.add_argument("--jobs", type=int, default=lc.MAX_JOBS)
+    ap.add_argument("--fresh", action="store_true", help="delete --work first (from scratch)")
+    ap.add_argument("--commit-dir", help="copy each .lib below 1 MB here")
+    ap.add_argument("--render-only", action="store_true",
+                    help="no simulation: write the files from the JSON under --work/char")
+    a = ap.parse_args(argv)
+    work = Path(a.work).resolve()
+    if a.render_only:
+        paths = render_saved(Path(a.out), work, a.corners, a.cells)
+    else:
+        if a.fresh and work.exists():
+            shutil.rmtree(work)
+        paths = run(Path(a.out), work, a.corners, a.cells, a.grid, a.jobs)
+    for k, p in paths.items():
+        size = p.stat().st_size
+        print(f"{p} {size} bytes")
+        if a.commit_dir:
+            if size < COMMIT_LIMIT:
+                d = Path(a.commit_dir)
+                d.mkdir(parents=True, exist_ok=True)
+                shutil.copyfile(p, d / p.name)
+            else:
+                print(f"  not copied: {size} bytes >= {COMMIT_LIMIT}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

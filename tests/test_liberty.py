@@ -1,0 +1,194 @@
+"""Liberty view (issue 6): the committed files lib/lugate_*.lib (written by `make liberty`).
+
+* every file parses back with liberty-parser, reads in OpenSTA (read_liberty) and in yosys
+  (read_liberty -lib) without errors, and carries every lugate fixed cell;
+* spot-check: for a sample of arcs in each file, a fresh, independent simulation (its own
+  ngspice deck, not the harness bench) of the freshly built and extracted cell agrees with the
+  table value within SPOT_TOL;
+* leakage rises with temperature: every cell tt 27 C < ss 125 C in the files, and -40 < 27 <
+  125 C at one process and supply on a fresh .op (the ff file is a faster process at 1.32 V);
+* planted fault: with the 125 C leakage replaced by the 27 C value the monotone check fails.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lugate.char import liberty as kl
+from lugate.flows import ngspice
+from lugate.views import liberty_char as lc
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB_DIR = ROOT / "lib"
+ORDER = ("ff", "tt", "ss")          # -40, 27, 125 C
+FILES = {k: LIB_DIR / f"{lc.CORNERS[k][1]}.lib" for k in ORDER}
+# fresh simulation vs table: the larger of 3 % and 2 ps (same netlist; the independent deck
+# differs from the harness in time step and ramp breakpoints)
+SPOT_REL, SPOT_ABS = 0.03, 0.002   # -, ns
+
+
+@pytest.fixture(scope="module")
+def libs():
+    return {k: kl.load(str(p)) for k, p in FILES.items()}
+
+
+def _cells(lib) -> dict:
+    return {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_parses_with_every_cell(libs, corner):
+    lib = libs[corner]
+    names = set(_cells(lib))
+    want = {c.name for c in lc.cell_list()}
+    assert want <= names, f"missing cells: {sorted(want - names)}"
+    c, _ = lc.CORNERS[corner]
+    assert float(lib["nom_temperature"]) == c.temp and float(lib["nom_voltage"]) == c.vdd
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_reads_in_opensta(corner, tmp_path):
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {FILES[corner]}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n"
+                   "exit\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=60)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert not re.search(r"^(Error|Warning)", out, re.M), out
+    n = int(re.search(r"CELLS (\d+)", out).group(1))
+    assert n == len(lc.cell_list())
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_reads_in_yosys(corner):
+    r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {FILES[corner]}; stat"],
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "ERROR" not in r.stdout + r.stderr
+
+
+# ------------------------------------------------------------------ leakage order
+def leakage_order_violations(libs: dict, order=("tt", "ss")) -> list:
+    """[(cell, {corner: pW})] for every cell whose cell_leakage_power does not rise strictly
+    along ``order`` (corner keys of ``libs``)."""
+    bad = []
+    per = {k: _cells(libs[k]) for k in order}
+    for name, c in per[order[0]].items():
+        if c["cell_leakage_power"] is None:
+            continue
+        v = {k: float(per[k][name]["cell_leakage_power"]) for k in order}
+        if not all(v[a] < v[b] for a, b in zip(order, order[1:])):
+            bad.append((name, v))
+    return bad
+
+
+def test_leakage_rises_27_to_125(libs):
+    """Every cell: tt 1.20 V 27 C < ss 1.08 V 125 C (temperature outweighs process and supply)."""
+    assert not leakage_order_violations(libs, ("tt", "ss"))
+
+
+@pytest.mark.kit
+def test_leakage_rises_with_temperature_fixed_process(nand2):
+    """-40 -> 27 -> 125 C at one process and supply (tt, 1.20 V), every input state of
+    lu_nand2_x1 (fresh .op).  The ff file (-40 C) is a faster process at 1.32 V: its leakage is
+    above the tt file's for many cells, as in the kit's own files (sg13g2_inv_1 fast 119 pW >
+    typ 63 pW), so the Liberty files are checked 27 -> 125 C only (test above)."""
+    from lugate.char import bench, cells
+    rows = {t: bench.leakage(nand2.spec, cells.corner("tt", t, 1.2)) for t in (-40, 27, 125)}
+    for i in range(len(rows[27])):
+        v = [rows[t][i]["power"] for t in (-40, 27, 125)]
+        assert v[0] < v[1] < v[2], (rows[27][i]["state"], v)
+
+
+def test_planted_fault_leakage_125_equals_27(libs):
+    """The monotone check must catch a 125 C file whose leakage is the 27 C value."""
+    assert not leakage_order_violations(libs, ("tt", "ss"))
+    tt = _cells(libs["tt"])
+    faulty = kl.load.__wrapped__(str(FILES["ss"]))   # a private copy to modify
+    n = 0
+    for name, c in _cells(faulty).items():
+        if c["cell_leakage_power"] is not None:
+            c["cell_leakage_power"] = tt[name]["cell_leakage_power"]
+            n += 1
+    assert n > 0
+    bad = leakage_order_violations({"tt": libs["tt"], "ss": faulty}, ("tt", "ss"))
+    assert len(bad) == n
+
+
+# ------------------------------------------------------------------ spot-check
+DECK = """* spot-check {cell} {arc} at {corner}
+.lib cornerMOSlv.lib {lib}
+.include {net}
+.temp {temp}
+.option reltol=1e-4
+VDD vdd 0 DC {vdd}
+{sources}
+CL {out} 0 {load}p
+X0 {pins} {subckt}
+.control
+set noaskquit
+tran 1p {tstop}n
+meas tran d trig v({inp}) val={half} {ein}=1 targ v({out}) val={half} {eout}=1
+meas tran s trig v({out}) val={lo} {eout}=1 targ v({out}) val={hi} {eout}=1
+echo "@@RES d $&d"
+echo "@@RES s $&s"
+.endc
+.end
+"""
+
+
+def fresh_arc(spec, corner, inp, out, rest, in_rise, slew_ns, load_pf, out_rise) -> tuple:
+    """(delay, transition) in ns from an independent deck: one input ramp, 20-80 % = slew."""
+    vdd = corner.vdd
+    full = slew_ns / 0.6
+    t0 = 0.2
+    a, b = (0, vdd) if in_rise else (vdd, 0)
+    src = [f"VIN {inp.lower()} 0 PWL(0 {a} {t0}n {a} {t0 + full}n {b})"]
+    src += [f"V{p} {p.lower()} 0 DC {vdd * v}" for p, v in rest.items()]
+    node = lambda p: "0" if p == "VSS" else p.lower()
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if out_rise else (0.8 * vdd, 0.2 * vdd)
+    dk = DECK.format(cell=spec.name, arc=f"{inp}->{out}", corner=corner.name, lib=corner.lib,
+                     net=spec.netlist, temp=corner.temp, vdd=vdd, sources="\n".join(src),
+                     out=out.lower(), load=load_pf, pins=" ".join(node(p) for p in spec.pins),
+                     subckt=spec.subckt, tstop=t0 + full + 2 + 40 * load_pf, half=vdd / 2,
+                     ein="rise" if in_rise else "fall", eout="rise" if out_rise else "fall",
+                     lo=lo, hi=hi)
+    r = ngspice.run_deck(dk, ROOT / "build" / "tests" / "liberty_spot" / corner.tag /
+                         f"{spec.name}_{inp}_{out}_{os.getpid()}.sp")
+    return r["d"] * 1e9, r["s"] * 1e9
+
+
+def _table(lib, cell, pin, related, what):
+    i1, i2, v = kl.table(lib, cell, pin, related, "combinational", what)
+    return i1, i2, v
+
+
+@pytest.fixture(scope="module")
+def nand2():
+    c = next(c for c in lc.cell_list() if c.name == "lu_nand2_x1")
+    return lc.prepare(c, ROOT / "build" / "tests" / "liberty_cells")
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("corner", ORDER)
+def test_spot_check_fresh_simulation(libs, nand2, corner):
+    """lu_nand2_x1 B->Y (A=1): cell_fall / fall_transition at an off-diagonal grid point (a
+    transposed or shifted table fails) and cell_rise at another."""
+    c, _ = lc.CORNERS[corner]
+    lib = libs[corner]
+    checks = [("cell_fall", "fall_transition", False, 1, 2), ("cell_rise", "rise_transition", True, 2, 1)]
+    for dname, sname, out_rise, si, li in checks:
+        i1, i2, dv = _table(lib, "lu_nand2_x1", "Y", "B", dname)
+        _, _, sv = _table(lib, "lu_nand2_x1", "Y", "B", sname)
+        si, li = min(si, len(i1) - 1), min(li, len(i2) - 1)
+        d, s = fresh_arc(nand2.spec, c, "B", "Y", {"A": 1}, not out_rise, float(i1[si]),
+                         float(i2[li]), out_rise)
+        for what, fresh, tab in ((dname, d, dv[si, li]), (sname, s, sv[si, li])):
+            tol = max(SPOT_REL * abs(tab), SPOT_ABS)
+            assert abs(fresh - tab) <= tol, (corner, what, float(i1[si]), float(i2[li]), fresh, tab)
