@@ -12,7 +12,8 @@ Criteria (the same for every cell)
   whole high time and within +-60 ps of both edges.  Per period window, GCLK's 50 %-crossings must
   be either none (and then GCLK stays below VDD/2: no pulse) or exactly one full clock pulse: a rise
   within ``T/4`` after CLK's rise and a width of at least RUNT x the steady-state pulse width
-  (measured in the same run with EN held 1).  Anything else is a glitch.  Where delta is clear of
+  (measured in the same run with EN held 1, which itself must equal CLK's active phase within
+  STEADY_TOL = 10 %).  Anything else is a glitch.  Where delta is clear of
   the edge (>= 150 ps after the rising edge) the pulse must be present iff v0 = 1; before the edge,
   iff the toggled value is 1.  A full-swing pulse that starts late because EN moved inside the
   setup/hold window is a timing violation, not a glitch: a pulse is a glitch when it is narrower
@@ -205,6 +206,11 @@ def crossings(t, v, level):
 # ------------------------------------------------------------------ clock-gate bench
 
 RUNT = 0.5            # a GCLK pulse narrower than this x the steady pulse is a glitch
+STEADY_TOL = 0.10     # with EN held 1, GCLK's pulse must be the clock's active phase +-10 %
+
+
+def _fmt(x):
+    return "none" if x is None else f"{x * 1e12:.0f}"
 DELTAS_EDGE = (-60e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12, 60e-12)
 
 
@@ -294,6 +300,9 @@ def judge_icg(t, g, vdd, act, period, expect, sched, n_ref):
     pulses = [(v[1], k) for k, v in enumerate(verdicts[:len(expect)]) if v[0] == 1]
     mw, mw_k = min(pulses, default=(math.nan, None))
     at = lambda k: None if k is None else (sched[k - n_ref] if k >= n_ref else ("ref", 1))
+    if ref_w is None or abs(ref_w - h) > STEADY_TOL * h:
+        errors.append(("ref", None, f"steady GCLK pulse {_fmt(ref_w)} ps is not the clock's "
+                                    f"{h * 1e12:.0f} ps high phase (+-{STEADY_TOL:.0%})"))
     return {"ok": not errors and ref_w is not None, "errors": errors, "ref_width": ref_w,
             "cycles": len(expect), "peak_closed": pk, "peak_closed_at": at(pk_k),
             "min_width": mw, "min_width_at": at(mw_k)}
