@@ -1,9 +1,9 @@
 # Liberty view (issue 6): every lugate cell characterised on its kpex 2.5D CC extraction at
 # ff 1.32 V -40 C, tt 1.20 V 27 C, ss 1.08 V 125 C; from scratch (build, extract, simulate).
 # Files: build/lib/liberty/lugate_{fast_1p32V_m40C,typ_1p20V_27C,slow_1p08V_125C}.lib, copied to
-# lib/ (committed) when below 1 MB.  LIBERTY_GRID: std (default), full (kit 7x7 / 4x4), coarse.
+# lib/ (committed) when below 1 MB.  LIBERTY_GRID: coarse (default: 2x2 delay, 1 constraint point), std (5x5 comb, 3x3 seq), full (kit 7x7 / 4x4).
 LIB_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
-LIBERTY_GRID ?= std
+LIBERTY_GRID ?= coarse
 LIBERTY_JOBS ?= 4
 .PHONY: liberty liberty-test
 

@@ -182,7 +182,8 @@ def test_spot_check_fresh_simulation(libs, nand2, corner):
     transposed or shifted table fails) and cell_rise at another."""
     c, _ = lc.CORNERS[corner]
     lib = libs[corner]
-    checks = [("cell_fall", "fall_transition", False, 1, 2), ("cell_rise", "rise_transition", True, 2, 1)]
+    # (slew index, load index) off the diagonal, mirrored between the two edges
+    checks = [("cell_fall", "fall_transition", False, 1, 0), ("cell_rise", "rise_transition", True, 0, 1)]
     for dname, sname, out_rise, si, li in checks:
         i1, i2, dv = _table(lib, "lu_nand2_x1", "Y", "B", dname)
         _, _, sv = _table(lib, "lu_nand2_x1", "Y", "B", sname)

@@ -239,21 +239,25 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX
     with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as px:
         files = list(px.map(lc.write_one, [str(work)] * len(cl), [c.family for c in cl],
                             [c.name for c in cl], [c.params for c in cl]))
-    log(f"built {len(cl)} cells in {time.time() - t0:.1f} s")
+    log(f"built {len(cl)} cells in {time.time() - t0:.1f} s", flush=True)
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         prepared = list(ex.map(lambda cf: lc.prepare(cf[0], work, cf[1]), zip(cl, files)))
-    log(f"built + extracted {len(prepared)} cells in {time.time() - t0:.1f} s")
+    log(f"built + extracted {len(prepared)} cells in {time.time() - t0:.1f} s", flush=True)
     chars = {k: {} for k in corners}
     t1 = time.time()
     # every (cell, corner) in flight at once; the benches queue on the 4 ngspice slots
     with ThreadPoolExecutor(max_workers=256) as ex, \
             ThreadPoolExecutor(max_workers=len(prepared) * len(corners)) as top:
         futs = {}
+        long_first = sorted(prepared, key=lambda p: p.cell.kind in ("comb", "tie", "fill", "block"))
         for k in corners:
-            for p in prepared:
+            for p in long_first:
                 futs[(k, p.cell.name)] = top.submit(lc.characterise, p, lc.CORNERS[k][0], grid_, ex)
         failed = []
-        for (k, n), f in futs.items():
+        from concurrent.futures import as_completed
+        keys = {f: kn for kn, f in futs.items()}
+        for f in as_completed(keys):
+            k, n = keys[f]
             try:
                 d = f.result()
             except Exception as e:       # keep the other cells going; fail at the end
@@ -265,6 +269,7 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX
             jd.mkdir(parents=True, exist_ok=True)
             (jd / f"{n}.json").write_text(json.dumps(d, indent=1))
             log(f"{k} {n} done at {time.time() - t1:.0f} s")
+            sys.stdout.flush()
     if failed:
         raise SystemExit("characterisation failed:\n" + "\n".join(map(str, failed)))
     paths = {}
@@ -297,6 +302,45 @@ def render_saved(out: Path, work: Path, corners, cell_names=None) -> dict:
     return paths
 
 
+def summary(lib_dir: Path) -> str:
+    """Markdown table of the committed files: per cell area, leakage at each corner, and at
+    tt the first arc's cell_rise/cell_fall at the grid point nearest 0.0966 ns / 0.0234 pF."""
+    import numpy as np
+    from lugate.char import liberty as kl
+    libs = {k: kl.load.__wrapped__(str(lib_dir / f"{lc.CORNERS[k][1]}.lib")) for k in lc.CORNERS}
+    rows = ["| cell | area µm² | leak ff −40 °C pW | leak tt 27 °C pW | leak ss 125 °C pW "
+            "| tt arc | slew ns | load pF | rise ns | fall ns | tt setup r/f ns | tt hold r/f ns |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in libs["tt"].get_groups("cell"):
+        name = str(c.args[0]).strip('"')
+        lk = []
+        for k in lc.CORNERS:
+            cc = kl.cell(libs[k], name)
+            v = cc["cell_leakage_power"]
+            lk.append("–" if v is None else f"{float(v):.1f}")
+        arc, cons = ["–"] * 5, ["–", "–"]
+        for p in c.get_groups("pin"):
+            for t in p.get_groups("timing"):
+                tt = str(t["timing_type"])
+                g = {x.group_name: x for x in t.groups}
+                if "cell_rise" in g and arc[0] == "–":
+                    i1 = np.array(g["cell_rise"].get_array("index_1")).ravel()
+                    i2 = np.array(g["cell_rise"].get_array("index_2")).ravel()
+                    a, b = int(np.argmin(abs(i1 - 0.0966))), int(np.argmin(abs(i2 - 0.0234)))
+                    r = np.array(g["cell_rise"].get_array("values"))[a, b]
+                    f = np.array(g["cell_fall"].get_array("values"))[a, b]
+                    arc = [f"{str(t['related_pin']).strip(chr(34))}→{str(p.args[0])}", f"{i1[a]:g}",
+                           f"{i2[b]:g}", f"{r:.4f}", f"{f:.4f}"]
+                for j, w in enumerate(("setup", "hold")):
+                    if tt.startswith(w):
+                        vr = np.array(g["rise_constraint"].get_array("values")).ravel()[0]
+                        vf = np.array(g["fall_constraint"].get_array("values")).ravel()[0]
+                        cons[j] = f"{vr:.3f} / {vf:.3f}"
+        rows.append(f"| {name} | {float(c['area']):.2f} | " + " | ".join(lk) + " | "
+                    + " | ".join(arc) + " | " + " | ".join(cons) + " |")
+    return "\n".join(rows) + "\n"
+
+
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--out", default=str(REPO / "build" / "lib" / "liberty"))
@@ -310,7 +354,12 @@ def main(argv=None) -> None:
     ap.add_argument("--commit-dir", help="copy each .lib below 1 MB here")
     ap.add_argument("--render-only", action="store_true",
                     help="no simulation: write the files from the JSON under --work/char")
+    ap.add_argument("--summary", metavar="LIB_DIR",
+                    help="print a markdown table of the files in LIB_DIR and exit")
     a = ap.parse_args(argv)
+    if a.summary:
+        print(summary(Path(a.summary)), end="")
+        return
     work = Path(a.work).resolve()
     if a.render_only:
         paths = render_saved(Path(a.out), work, a.corners, a.cells)

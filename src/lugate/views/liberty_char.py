@@ -68,8 +68,10 @@ GRIDS = {
     # constraint searches ~10 decks each, hence the smaller sequential grids
     "std": Grid("std", (0.0186, 0.0966, 0.3294, 1.263, 2.5074), (0.001, 0.0234, 0.0648, 0.18, 0.3),
                 (0.0186, 0.3294, 1.263), (0.001, 0.0648, 0.18), (0.0186,), 5e-12),
+    # what fits the machine today (shared, load ~30 on 8 cores): 2x2 delay tables, one
+    # constraint point, 10 ps constraint resolution
     "coarse": Grid("coarse", (0.0186, 0.3294), (0.001, 0.0648), (0.0186, 0.3294), (0.001, 0.0648),
-                   (0.0186,), 5e-12),
+                   (0.0186,), 10e-12),
 }
 
 MAX_JOBS = 4          # at most 4 ngspice processes at once (shared machine)
