@@ -189,19 +189,24 @@ def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
         return Prepared(c, None, [], None, area, r.netlist, leak_spec=spec)
     if c.kind in ("icg_pos", "icg_neg"):
         # Clock gate.  Timing view: enable held on (and test enable off), GCLK follows CLK
-        # (CLK->GCLK arcs, clock energy).  Leakage view: EN steady, so the latch holds EN:
-        # GCLK = CLK & EN (posedge) or CLK | !EN (negedge).
+        # (CLK->GCLK arcs, clock energy).  Leakage view: CLK held in the transparent phase
+        # (0 for posedge, 1 for negedge), where the latch state follows EN and GCLK is
+        # constant; in the other phase a DC solve cannot tell which state the latch holds
+        # (measured: GCLK 0.56 V at ss for CLK=1, EN=0).
         # HOOK: setup/hold of EN to CLK and the mpw of CLK need a clock-gate constraint bench
         # (the harness's latch criterion observes Q, which a gate hides behind CLK).
         f = c.function
         clk, en, gclk = f["clock"], f["enable"], f["out"]
-        te = f.get("test")
-        on = f"({en} or {te})" if te else en
-        lf = f"{clk} and {on}" if c.kind == "icg_pos" else f"{clk} or not {on}"
+        pos = c.kind == "icg_pos"
         held = {en: 1, **c.held}
         spec = mk(inputs=ins, outputs=(gclk,), function={gclk: clk}, held=held)
-        leak = mk(inputs=ins, outputs=(gclk,), function={gclk: lf})
-        return Prepared(c, spec, [(leak, list(ins))], None, area, r.netlist, leak_spec=leak)
+        leak = mk(inputs=ins, outputs=(gclk,), function={gclk: "False" if pos else "True"},
+                  held={clk: 0 if pos else 1, **c.held})
+        te = f.get("test")
+        on = f"({en} or {te})" if te else en
+        capf = f"{clk} and {on}" if pos else f"{clk} or not {on}"
+        caps = [(mk(inputs=ins, outputs=(gclk,), function={gclk: capf}), list(ins))]
+        return Prepared(c, spec, caps, None, area, r.netlist, leak_spec=leak)
     if c.kind == "block":
         # analog block: inout pins become a (held-low) input and an observed node
         io = [p for p, d in c.ports.items() if d == "inout"]
