@@ -5,10 +5,11 @@ CHAR_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
 # Kit cells at the default corners (tt 27 C, ss 125 C) + full calibration vs the kit Liberty.
 char-kit: $(STAMP)
 	$(CHAR_ENV) $(PY) -m lugate.char.run --cells kit --corners default --report reports/char_kit.md
-	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --full --report reports/calibration.md
+	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --full --engine schematic,cc --report reports/calibration_full.md
 
+# Test subset of Liberty points, on the kit's pre-layout netlists and on the extracted cells.
 char-calibration: $(STAMP)
-	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --full --report reports/calibration.md
+	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --engine schematic,cc --report reports/calibration.md
 
 char-corners: $(STAMP)
 	$(CHAR_ENV) $(PY) -m lugate.char.run --cells kit --corners corners --report reports/char_corners.md

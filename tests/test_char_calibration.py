@@ -1,8 +1,9 @@
-"""Benches vs the kit Liberty on the kit's own cells (extracted, kpex 2.5D CC).
+"""Benches vs the kit Liberty on the kit's own cells.
 
-Subset of Liberty points (calibrate.SUBSET); the full tables are in
-`make char-kit` -> reports/calibration.md.  Tolerances are the measured state
-plus a margin; reports/calibration.md explains the remaining differences.
+Netlists: the kit's pre-layout netlists, which the kit Liberty agrees with
+(extracted kit cells are slower by their layout parasitics: 2.5D CC clk->Q
++8..+12 %, see reports/calibration.md, `make char-calibration`).  Subset of
+Liberty points (calibrate.SUBSET).  Delay tolerance: the issue's 10 % aim.
 """
 import math
 import os
@@ -17,17 +18,21 @@ need = pytest.mark.skipif(shutil.which("ngspice") is None
                           reason="needs ngspice and the kit")
 
 # tolerances
-COMB_DELAY = 0.12        # relative, combinational delay (slew <= 0.0966 ns)
-CKQ_DELAY = 0.20         # relative, clock->Q (dlhq_1 GATE->Q rise is +17 %)
-SLEW = 0.20              # relative, output slews
-CONSTRAINT_PS = 50.0     # absolute, setup/hold (dfrbp_1 setup is ~+40 ps)
+COMB_DELAY = 0.10        # relative, combinational delay (the issue's aim)
+CKQ_DELAY = 0.10         # relative, clock->Q / GATE->Q
+SLEW = 0.15              # relative, output slews
+CONSTRAINT_PS = 25.0     # absolute, setup/hold
 LEAK_FACTOR = {"typ": 2.0, "slow": 2.0, "fast": 6.0}   # fast -40 C: ours is lower, see report
+PIN_CAP_COMB = 0.10      # relative, pin capacitance of combinational inputs
+PIN_CAP_SEQ = 1.75       # factor, pin capacitance of sequential-cell inputs: the measured
+                         # state (up to 1.68x on dlhq_1 GATE fall) plus a margin; the
+                         # kit's measuring state for these pins is not known (report)
 
 
 @pytest.fixture(scope="module")
 def rows():
     from lugate.char import calibrate
-    return calibrate.run()
+    return calibrate.run(engine="schematic")
 
 
 @need
@@ -40,6 +45,11 @@ def test_calibration(rows):
         if q.startswith("leakage"):
             f = LEAK_FACTOR[r["corner"]]
             ok = 1 / f <= r["ratio"] <= f
+        elif q.startswith("pin cap"):
+            if r["cell"] in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1"):
+                ok = 1 / PIN_CAP_SEQ <= r["ratio"] <= PIN_CAP_SEQ
+            else:
+                ok = abs(r["ratio"] - 1) <= PIN_CAP_COMB
         elif q.startswith(("setup", "hold")):
             ok = abs(r["diff_ps"]) <= CONSTRAINT_PS
         elif "transition" in q:
@@ -50,7 +60,7 @@ def test_calibration(rows):
             ok = abs(r["ratio"] - 1) <= COMB_DELAY
         if not ok or math.isnan(r["ratio"]):
             bad.append(r)
-    assert {"setup", "hold", "leakage"} <= seen
+    assert {"setup", "hold", "leakage", "pin"} <= seen
     assert len(rows) > 100
     assert not bad, "\n".join(f"{r['cell']} {r['corner']} {r['qty']} {r['point']}: "
                               f"ours {r['ours']:.4g} kit {r['kit']:.4g} ({r['ratio']:.3f})" for r in bad)

@@ -2,13 +2,17 @@
 
 Conventions, the same for every cell (kit or lugate):
 
-* Inputs are ideal sources with linear ramps.  A slew ``s`` is a 20-80 % time,
-  the convention of the kit Liberty (slew_lower/upper_threshold_pct 20/80,
-  slew_derate_from_library 1), so the ramp 0-100 % lasts ``s / 0.6``; Liberty
-  index values are used as they are, without conversion.
+* Inputs are ideal sources whose edges have the shape of a real driver's
+  output (a kit sg13g2_inv_1 driving 30 fF, simulated per corner, see
+  driver_shape), scaled in time so that the 20-80 % time is the slew ``s``, the
+  convention of the kit Liberty (slew_lower/upper_threshold_pct 20/80,
+  slew_derate_from_library 1); Liberty index values are used as they are.
+  The edge runs from 0.8 s before its 50 % point to at most 2.4 s after it.
 * Delays at 50 % of VDD in and out; output slews 20-80 % of VDD.
 * Loads are ideal capacitors to ground on the measured output; other outputs
   are unloaded.
+* Pin capacitance: charge drawn from the pin's source while its own edge goes
+  from 20 % to 80 % of VDD, / 0.6 VDD; outputs loaded with 23.4 fF (pin_caps).
 * Every instance in a deck has its own VDD source (so currents and supply
   voltages are per instance); the cell's VSS is the ground node.
 * Sequential cells are described by an abstract clock whose "active" level is
@@ -59,19 +63,88 @@ ENERGY_LOAD = 0.001e-12        # F, output load for the energy benches
 ENERGY_SLEW = 0.0966e-9
 ENERGY_PERIOD = 5e-9
 ENERGY_CYCLES = 4
+ENERGY_STEP = 10e-12  # max step of the energy decks (was 2 ps: see reports/bench_char.md)
+STATE_T = 0.6e-9      # edge spacing of the state-writer decks (was 1 ns; the states only
+                      # seed .nodeset, every deck then solves its own DC point)
 VMIN_PERIOD = 20e-9
 VMIN_STEP = 100e-12   # max step of the vmin decks: 10 ps and 100 ps give the same pass/fail at
                       # 0.528 / 0.534 V on dfrbp_1 (tt 27 C), 10x less CPU
 
 
 def full(s: float) -> float:
-    """0-100 % ramp time for a 20-80 % slew."""
+    """Time unit of the bench timelines for an edge of 20-80 % slew `s`: s / 0.6 (a
+    linear 0-100 % ramp).  A driver-shaped edge starts EDGE_PRE * s (< full(s) / 2)
+    before its 50 % point and ends at most EDGE_POST * s after it."""
     return s / 0.6
+
+
+# ---------------------------------------------------------------- input waveform
+# Every input edge has the shape of a kit inverter's output (sg13g2_inv_1, pre-layout
+# kit netlist, DRIVER_LOAD on its output, driven by a 10 ps ramp), simulated once per
+# corner and scaled in time so that its 20-80 % time equals the requested slew.  An
+# ideal linear ramp of the same 20-80 % slew reaches the rail sooner (the real edge has
+# a long tail above 80 %): against the kit Liberty it gave 8-13 % too short delays at
+# slew 0.0966 ns and 23.4-108 fF, and the kit's delays are reproduced with a real
+# driver (reports/calibration.md).
+DRIVER_CELL = "sg13g2_inv_1"
+DRIVER_LOAD = 30e-15          # F; the normalised shape hardly depends on it
+EDGE_LEVELS = (0.005, 0.03, 0.07, 0.13, 0.2, 0.35, 0.5, 0.65, 0.8, 0.87, 0.93, 0.97, 0.995)
+EDGE_PRE, EDGE_POST = 0.8, 2.4   # edge extent before / after its 50 % point, in slews
+                                 # (the tail is cut at 99.5 % or EDGE_POST, whichever first)
+_shape_cache: dict = {}
+_shape_lock = threading.Lock()
+
+
+def driver_shape(corner: Corner) -> dict:
+    """{"rise": [(tau, f)], "fall": [...]}: progress f (0..1) of an edge at time
+    t50 + tau * slew, from the kit driver at this corner (cached per corner)."""
+    with _shape_lock:
+        if corner in _shape_cache:
+            return _shape_cache[corner]
+        vdd = corner.vdd
+        net = (ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
+        p = _path_tag("driver", corner, "driver_shape")
+        raw = p.with_suffix(".txt")
+        dk = "\n".join([
+            f"* lugate.char driver waveform ({DRIVER_CELL}, {DRIVER_LOAD:.3e} F)",
+            f".lib cornerMOSlv.lib {corner.lib}", f".include {net}", f".temp {corner.temp}",
+            f".option {OPTIONS}", f"VDD vdd 0 DC {vdd}",
+            f"VS s 0 PWL(0 0 0.2n 0 0.21n {vdd} 3n {vdd} 3.01n 0)",
+            f"X0 a s vdd 0 {DRIVER_CELL}", f"CD a 0 {DRIVER_LOAD:.4e}",
+            ".control", "set noaskquit", "tran 0.5p 6n", f"wrdata {raw.name} v(a)",
+            'echo "@@RES ok 1"', ".endc", ".end", ""])
+        ngspice.run_deck(dk, p)
+        d = np.loadtxt(raw)
+        t, v = d[:, 0], d[:, 1] / vdd
+        out = {}
+        for lo, hi, edge in ((0.1e-9, 2.9e-9, "fall"), (2.9e-9, 5.9e-9, "rise")):
+            m = (t > lo) & (t < hi)
+            tt = t[m]
+            prog = np.maximum.accumulate(1 - v[m] if edge == "fall" else v[m])
+            t20, t50, t80 = (float(np.interp(x, prog, tt)) for x in (0.2, 0.5, 0.8))
+            sl = t80 - t20
+            pts = [(max(-EDGE_PRE, (float(np.interp(f, prog, tt)) - t50) / sl), f)
+                   for f in EDGE_LEVELS]
+            pts = [(tau, f) for tau, f in pts if tau < EDGE_POST]
+            pts = [(-EDGE_PRE, 0.0)] + pts[1:] + [(min(EDGE_POST, pts[-1][0] + 0.3), 1.0)]
+            if pts[1][0] <= pts[0][0]:
+                pts = pts[:1] + pts[2:]
+            out[edge] = pts
+        _shape_cache[corner] = out
+        return out
+
+
+def _path_tag(name, corner, what):
+    return WORK / name / corner.tag / f"{what}_{os.getpid()}_{next(_ids)}.sp"
 
 
 # ---------------------------------------------------------------- waveforms
 class Wave:
-    """Piecewise-linear logic waveform built from 50 %-crossing events."""
+    """Piecewise-linear logic waveform built from 50 %-crossing events.
+
+    Edges have the driver shape (driver_shape) when one is given to pwl(), else
+    they are linear ramps over full(s) (20-80 % = s either way).  An edge that
+    starts before the previous one has ended starts from the voltage reached."""
 
     def __init__(self, level: int, vdd: float):
         self.level, self.vdd, self.ev = level, vdd, []
@@ -82,19 +155,30 @@ class Wave:
             self.ev.append((t50, level, slew))
         return self
 
-    def pwl(self) -> str:
-        v = lambda l: f"{self.vdd * l:.6g}"
-        pts = [(0.0, v(self.level))]
-        lvl = self.level
+    def pwl(self, shape: dict | None = None) -> str:
+        vdd = self.vdd
+        if not self.ev:
+            return f"DC {vdd * self.level:.6g}"
+        pts = [(0.0, vdd * self.level)]
         for t50, l, s in sorted(self.ev):
-            w = full(s)
-            t0 = max(t50 - w / 2, pts[-1][0] + 1e-15)
-            pts.append((t0, v(lvl)))
-            pts.append((t0 + w, v(l)))
-            lvl = l
-        if len(pts) == 1:
-            return f"DC {v(self.level)}"
-        return "PWL(" + " ".join(f"{t:.6e} {x}" for t, x in pts) + ")"
+            if shape is None:
+                edge = [(-0.5 / 0.6, 0.0), (0.5 / 0.6, 1.0)]
+            else:
+                edge = shape["rise" if l else "fall"]
+            target = vdd * l
+            ts = t50 + edge[0][0] * s
+            if pts[-1][0] > ts:           # previous edge not finished: cut it at ts
+                while len(pts) > 1 and pts[-2][0] >= ts:
+                    pts.pop()
+                if len(pts) > 1:
+                    (ta, va), (tb, vb) = pts[-2], pts[-1]
+                    pts[-1] = (ts, va + (vb - va) * (ts - ta) / (tb - ta))
+            v0 = pts[-1][1]
+            if ts > pts[-1][0]:
+                pts.append((ts, v0))
+            for tau, f in edge[1:]:
+                pts.append((max(t50 + tau * s, pts[-1][0] + 1e-15), v0 + (target - v0) * f))
+        return "PWL(" + " ".join(f"{t:.6e} {x:.6g}" for t, x in pts) + ")"
 
 
 @dataclass
@@ -106,6 +190,7 @@ class Inst:
     waves: dict                      # pin -> Wave or int level
     loads: dict = field(default_factory=dict)   # pin -> F
     note: str = ""
+    shape: dict | None = None        # edge shape (driver_shape), set by deck()
 
     def node(self, pin: str) -> str:
         if pin == self.cell.vss:
@@ -122,7 +207,7 @@ class Inst:
             w = self.waves.get(pin, c.held.get(pin))
             if w is None:
                 raise ValueError(f"{c.name}: input {pin} not driven in instance {self.i}")
-            src = w.pwl() if isinstance(w, Wave) else f"DC {self.vdd * w:.6g}"
+            src = w.pwl(self.shape) if isinstance(w, Wave) else f"DC {self.vdd * w:.6g}"
             out.append(f"V{pin.lower()}_{self.i} {self.node(pin)} 0 {src}")
         for pin, cap in self.loads.items():
             out.append(f"CL{pin.lower()}_{self.i} {self.node(pin)} 0 {cap:.6e}")
@@ -153,6 +238,9 @@ def sim_netlist(cell: CellSpec) -> Path:
 
 def deck(cell, corner, insts, analysis, meas=(), results=(), lets=(), post=(),
          nodesets=(), title="", template="tran.sp.j2") -> str:
+    shape = driver_shape(corner)
+    for inst in insts:
+        inst.shape = shape
     return TEMPLATES.get_template(template).render(
         title=title, corner=corner, netlist=str(sim_netlist(cell)), options=OPTIONS,
         insts=insts, analysis=analysis, meas=list(meas), results=list(results),
@@ -253,6 +341,8 @@ class SeqTiming:
     @property
     def tail(self) -> float:
         """Simulated time kept after the last input event (output settles, stays)."""
+        # driver-shaped edges end <= 2.4 slews after their 50 % point: inside this for
+        # every slew up to 2.5 ns
         return full(self.ck_slew) + full(self.d_slew) + 1.0e-9 + 20e-9 * self.load / 1e-12
 
 
@@ -307,7 +397,7 @@ def state_voltages(cell: CellSpec, corner: Corner) -> dict:
         vdd = corner.vdd
         states = _states(cell)
         insts = []
-        T, s = 1e-9, 0.05e-9
+        T, s = STATE_T, 0.05e-9
         for i, stt in enumerate(states):
             q, ck, dv = stt["__Q"], stt[cell.clock], stt[cell.data]
             d = Wave(q, vdd)
@@ -323,7 +413,7 @@ def state_voltages(cell: CellSpec, corner: Corner) -> dict:
         for i, inst in enumerate(insts):   # one deck per state, in parallel
             p = _path(cell, corner, "state_writer")
             raws.append(p.with_suffix(".raw"))
-            jobs.append((deck(cell, corner, [inst], "tran 10p 4.1n 4.0n", results=["one"],
+            jobs.append((deck(cell, corner, [inst], f"tran 10p {4 * T + 0.1e-9:.4e} {4 * T:.4e}", results=["one"],
                               lets=["one = 1"], post=["set filetype=ascii", f"write {raws[-1].name}"],
                               title="state writer"), p))
         ngspice.run_many(jobs)
@@ -375,7 +465,16 @@ def _seq_plan(cell, tm: SeqTiming, exp: str, v: int, x: float):
     H, tail, t0 = tm.H, tm.tail, T_START
     latch = cell.is_latch
     glitch = None
-    if exp in ("setup", "ckq"):
+    if exp == "ckq_open":
+        # latch clock->Q (Liberty GATE->Q): data moves while the latch is closed, Q
+        # follows at the opening edge tB.  ("ckq" of a latch is D->Q while transparent,
+        # the reference of its setup search.)
+        if not latch:
+            raise ValueError("ckq_open is defined for latches only")
+        tB = t0 + max(sc, sd + H / 2)
+        ck, dev, state = [(tB, 1)], [(tB - H / 2, v)], (0, 1 - v, 1 - v)
+        ref, end = tB, tB + tail
+    elif exp in ("setup", "ckq"):
         if latch:
             if exp == "ckq":
                 x = H / 2
@@ -515,18 +614,26 @@ def _per_round(n):
     return max(1, min(SEARCH_KMAX, ngspice.ncores() // a))
 
 
-def _pick(lo, hi, g_lo, g_hi, k, res):
+def _pick(lo, hi, g_lo, g_hi, k, res, g_next=None):
     """Offsets to simulate next inside (lo, hi).
 
     g = log(delay / allowed delay) (pass: g <= 0; +inf: the output never
     switched).  When both ends carry a finite g, a regula-falsi estimate of the
-    boundary is framed by two offsets w/20 apart; the other offsets (at least
-    one) split the interval evenly.
+    boundary is framed by two offsets w/20 apart.  When the failing end has no
+    finite g (the output never switched there) and g_next = (x, g) is a second
+    passing offset above hi, the boundary is extrapolated from the two passing
+    ones (secant through (hi, g_hi) and g_next) and framed the same way.  The
+    other offsets (at least one) split the interval evenly.
     """
     w = hi - lo
     xs = []
+    xe = None
     if math.isfinite(g_lo) and math.isfinite(g_hi) and g_lo > 0 >= g_hi:
         xe = lo + w * g_lo / (g_lo - g_hi)
+    elif (g_next is not None and math.isfinite(g_hi) and math.isfinite(g_next[1])
+          and g_next[1] < g_hi <= 0 and g_next[0] > hi):
+        xe = hi - g_hi * (g_next[0] - hi) / (g_next[1] - g_hi)
+    if xe is not None:
         dl = max(0.45 * res, w / 20)
         xs = [xe - dl, xe + dl]
     rest = max(k - len(xs), 0 if xs else 1)
@@ -605,7 +712,9 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
                 else:
                     g_hi *= 0.5 ** (kept[1] - 1)
             old = (lo, hi)
-            xs = _pick(lo, hi, g_lo, g_hi, _per_round(n), res)
+            above = sorted(x for x, (ok_, g_) in seen.items() if x > hi and ok_ and math.isfinite(g_))
+            g_next = (above[0], seen[above[0]][1]) if above else None
+            xs = _pick(lo, hi, g_lo, g_hi, _per_round(n), res, g_next)
             record(xs, run(xs))
             pts = sorted(x for x in seen if lo <= x <= hi)
             # keep the passing run that ends at hi (monotonic pass assumed)
@@ -649,7 +758,8 @@ def min_pulse_width(cell, corner, level: str, ck_slew: float, load=CONSTRAINT_LO
 
 
 def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW) -> dict:
-    """Clock(->Q) delay and Q slew tables [ck_slew][load]; for latches the opening edge.
+    """Clock(->Q) delay and Q slew tables [ck_slew][load]; for latches the opening edge
+    with the data set while the latch is closed (Liberty GATE->Q, not D->Q).
 
     One single-instance deck per (slew, load, edge), each as long as its load needs."""
     jobs, keys = [], []
@@ -658,7 +768,8 @@ def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW) -> dict:
         for li, cl in enumerate(loads):
             for v in (1, 0):
                 tm = SeqTiming(s, d_slew, cl)
-                inst, pl, ns = _seq_inst(cell, corner, 0, tm, "ckq", v, 0.0)
+                inst, pl, ns = _seq_inst(cell, corner, 0, tm,
+                                         "ckq_open" if cell.is_latch else "ckq", v, 0.0)
                 ref = pl["ref"]
                 q = f"v({cell.q.lower()}_0)"
                 e = "rise" if v else "fall"
@@ -743,13 +854,36 @@ def leakage(cell: CellSpec, corner: Corner) -> list[dict]:
 
 
 # ---------------------------------------------------------------- pin capacitance
-def pin_caps(cell: CellSpec, corner: Corner, slew: float = CAP_SLEW) -> dict:
-    """Input capacitance = charge drawn from the pin's source over a ramp / VDD (rise, fall)."""
+CAP_LOAD = 0.0234e-12   # F, load on every output while a pin capacitance is measured
+CAP_STEP = 1e-12        # max step of the pin-capacitance deck
+CAP_LO, CAP_HI = 0.2, 0.8   # integration window: the Liberty slew thresholds (fraction of VDD)
+
+
+def pin_caps(cell: CellSpec, corner: Corner, slew: float = CAP_SLEW, load: float = CAP_LOAD) -> dict:
+    """Input capacitance per pin and edge: charge drawn from the pin's source while its
+    edge crosses the slew thresholds (20 % to 80 % of VDD), divided by 0.6 VDD.
+
+    The window is the part of the input edge that defines the driver's slew.  Charge the
+    pin draws after that (the gate-drain Miller charge while the cell's output still
+    switches, or the input edge's slow tail) does not load the driver's measured
+    transition and is left out.  The bench before integrated from before the edge to
+    0.8 ns after it: 4.10 fF on the extracted kit inv_1 A pin (kit Liberty 2.87 fF).
+    Outputs carry `load`; for a combinational cell the other inputs sensitise the pin;
+    for a sequential cell every logic input is low and the clock inactive.
+    """
     vdd = corner.vdd
+    shape = driver_shape(corner)
+
+    def tau(edge, f):      # time of the f crossing of an edge, in slews from its 50 % point
+        pts = shape[edge]
+        return float(np.interp(f, [p[1] for p in pts], [p[0] for p in pts]))
+
     insts, meas, res = [], [], []
     pins = list(cell.logic_inputs)
-    t1, t2 = 0.5e-9, 2.5e-9
-    w = full(slew)
+    w = (EDGE_PRE + EDGE_POST) * slew
+    t1 = 0.1e-9 + EDGE_PRE * slew
+    t2 = t1 + w + 1.0e-9 + 20e-9 * load / 1e-12
+    tstop = t2 + EDGE_POST * slew + 0.05e-9
     for i, pin in enumerate(pins):
         if cell.sequential:
             lv = {p: 0 for p in cell.logic_inputs}
@@ -758,14 +892,16 @@ def pin_caps(cell: CellSpec, corner: Corner, slew: float = CAP_SLEW) -> dict:
             lv, _ = sensitize(cell, pin, cell.outputs[0])
             lv = dict(lv or {p: 0 for p in pins if p != pin})
         lv[pin] = Wave(0, vdd).to(1, t1, slew).to(0, t2, slew)
-        insts.append(Inst(i, cell, vdd, lv, note=f"cap {pin}"))
+        insts.append(Inst(i, cell, vdd, lv, {o: load for o in cell.outputs}, note=f"cap {pin}"))
         src = f"v{pin.lower()}_{i}"
-        meas += [f"qr{i} integ i({src}) from={t1 - w:.6e} to={t1 + w + 0.8e-9:.6e}",
-                 f"qf{i} integ i({src}) from={t2 - w:.6e} to={t2 + w + 0.8e-9:.6e}"]
-        res += [f"qr{i}", f"qf{i}"]
-    dk = deck(cell, corner, insts, _tran(4e-9, 1e-12), meas, res, title="pin capacitance")
+        for nm, t50, edge in (("qr", t1, "rise"), ("qf", t2, "fall")):
+            a, b = t50 + tau(edge, CAP_LO) * slew, t50 + tau(edge, CAP_HI) * slew
+            meas.append(f"{nm}{i} integ i({src}) from={a:.6e} to={b:.6e}")
+            res.append(f"{nm}{i}")
+    dk = deck(cell, corner, insts, _tran(tstop, CAP_STEP), meas, res, title="pin capacitance")
     r = ngspice.run_deck(dk, _path(cell, corner, "pincap"))
-    return {pin: {"rise": abs(r[f"qr{i}"]) / vdd, "fall": abs(r[f"qf{i}"]) / vdd}
+    dv = (CAP_HI - CAP_LO) * vdd
+    return {pin: {"rise": abs(r[f"qr{i}"]) / dv, "fall": abs(r[f"qf{i}"]) / dv}
             for i, pin in enumerate(pins)}
 
 
@@ -813,9 +949,10 @@ def energy(cell: CellSpec, corner: Corner) -> dict:
         mi = [m for m in meas if m.split()[0] in (f"e{i}", f"ec{i}")]
         li = [l for l in lets if l.startswith(f"pck{i} ")]
         ri = [x for x in res if x in (f"e{i}", f"ec{i}")]
+        inst.shape = driver_shape(corner)
         dk = TEMPLATES.get_template("tran.sp.j2").render(
             title=f"energy {inst.note}", corner=corner, netlist=str(sim_netlist(cell)), options=OPTIONS,
-            insts=[inst], analysis=_tran(N * P + P / 2), meas=[], lets=li, results=ri,
+            insts=[inst], analysis=_tran(N * P + P / 2, ENERGY_STEP), meas=[], lets=li, results=ri,
             post=[], nodesets=[])
         dk = dk.replace("\necho", "\n" + "\n".join(f"meas tran {m}" for m in mi) + "\necho", 1)
         jobs.append((dk, _path(cell, corner, f"energy{i}")))

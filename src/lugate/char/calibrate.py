@@ -1,11 +1,15 @@
 """Calibrate the benches against the kit Liberty on the kit's own cells.
 
-Same benches as for lugate cells, run on extracted kit cells at the kit
+Same benches as for lugate cells, run on the kit's cells at the kit
 Liberty's own index points and corners (typ tt 1.2 V 25 C, slow ss 1.08 V
 125 C, fast ff 1.32 V -40 C).  Liberty slews are 20-80 % values
 (slew_derate_from_library 1), used unchanged as our 20-80 % ramp slews.
 
-    python -m lugate.char.calibrate [--full] [--engine cc|magic_rc] [--report FILE]
+The kit Liberty agrees with the kit's pre-layout netlists ("schematic", the
+default and what the test checks); the extracted cells ("cc", "magic_rc") are
+slower by their layout parasitics (reports/calibration.md).
+
+    python -m lugate.char.calibrate [--full] [--engine schematic,cc,magic_rc] [--report FILE]
 """
 from __future__ import annotations
 
@@ -45,7 +49,7 @@ def _row(cellname, corner, qty, point, ours, kit, unit):
     return dict(cell=cellname, corner=corner, qty=qty, point=point, ours=ours, kit=kit, unit=unit)
 
 
-def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="cc",
+def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="schematic",
         cells_comb=COMB, cells_seq=SEQ) -> list[dict]:
     specs = {n: cells.kit_cell(n, engine) for n in (*cells_comb, *cells_seq)}
     rows = []
@@ -70,6 +74,8 @@ def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="cc",
                             futs.append(("cons", cn, lib, c, (which, e, ds, cs), ex.submit(
                                 bench.constraint, c, corner, which, e, ds * NS, cs * NS,
                                 n=None, res=pts["search_res"])))
+            for n in (*cells_comb, *cells_seq):
+                futs.append(("cap", cn, lib, specs[n], None, ex.submit(bench.pin_caps, specs[n], corner)))
             for n in (*cells_comb, *cells_seq):
                 futs.append(("leak", cn, lib, specs[n], None, ex.submit(bench.leakage, specs[n], corner)))
         for kind, cn, lib, c, arg, f in futs:
@@ -96,6 +102,12 @@ def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="cc",
                 kit = liberty.lookup(lib, c.name, c.data, c.clock, f"{which}_{edge}",
                                      f"{e}_constraint", ds, cs)
                 rows.append(_row(c.name, cn, f"{which} {e}", f"{ds}/{cs}", r["value"] / NS, kit, "ns"))
+            elif kind == "cap":
+                for pin, v in r.items():
+                    lp = liberty.pin(liberty.cell(lib, c.name), pin)
+                    for e in ("rise", "fall"):
+                        rows.append(_row(c.name, cn, f"pin cap {pin} {e}", "-", v[e] * 1e15,
+                                         float(lp[f"{e}_capacitance"]) * 1e3, "fF"))
             elif kind == "leak":
                 kl = liberty.leakage(lib, c.name)
                 ours = []
@@ -123,6 +135,7 @@ def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="cc",
                                                 rw["corner"] == cn and rw["qty"].startswith("leakage ")
                                                 and rw["qty"] != "leakage mean (our states)"])), "pW"))
     for rw in rows:
+        rw["engine"] = engine
         rw["ratio"] = rw["ours"] / rw["kit"] if rw["kit"] else math.nan
         rw["diff_ps"] = (rw["ours"] - rw["kit"]) * 1e3 if rw["unit"] == "ns" else math.nan
     return rows
@@ -134,43 +147,55 @@ def summarize(rows) -> list[dict]:
         q = rw["qty"]
         if q.startswith("leakage "):
             g = "leakage (per state)"
+        elif q.startswith("pin cap"):
+            g = "pin capacitance"
         elif q.startswith(("setup", "hold")):
             g = q.split()[0]
         elif "transition" in q:
             g = "output slew"
         else:
             g = "delay"
-        groups.setdefault((rw["cell"], rw["corner"], g), []).append(rw)
+        groups.setdefault((rw.get("engine", ""), rw["cell"], rw["corner"], g), []).append(rw)
     out = []
-    for (c, cn, g), rs in groups.items():
+    for (en, c, cn, g), rs in groups.items():
         if g in ("setup", "hold"):
             d = [abs(r["diff_ps"]) for r in rs]
-            out.append(dict(cell=c, corner=cn, group=g, n=len(rs), worst=f"{max(d):.1f} ps abs"))
+            out.append(dict(engine=en, cell=c, corner=cn, group=g, n=len(rs),
+                            worst=f"{max(d):.1f} ps abs"))
         else:
             e = [r["ratio"] - 1 for r in rs]
             w = max(e, key=abs)
-            out.append(dict(cell=c, corner=cn, group=g, n=len(rs),
+            out.append(dict(engine=en, cell=c, corner=cn, group=g, n=len(rs),
                             worst=f"{100 * w:+.1f} %", mean=f"{100 * np.mean(e):+.1f} %"))
     return out
 
 
-def write_report(rows, path, command, seconds, engine):
+ENGINE_TEXT = {
+    "schematic": "the kit's pre-layout netlists (libs.ref/sg13g2_stdcell/spice)",
+    "cc": "kit cells extracted with kpex 2.5D CC (LVS checked)",
+    "magic_rc": "kit cells extracted with kpex MAGIC RC (LVS checked)",
+}
+
+
+def write_report(rows, path, command, seconds, engines):
     lines = [f"# Calibration of the characterisation benches against the kit Liberty", "",
-             f"Made by: `{command}` ({seconds:.0f} s, {ngspice.ncores()} cores, extraction {engine}).",
-             "Kit cells extracted with kpex (LVS checked), kit models (cornerMOSlv.lib); "
+             f"Made by: `{command}` ({seconds:.0f} s, {ngspice.ncores()} cores).",
+             "Netlists: " + "; ".join(f"`{e}` = {ENGINE_TEXT[e]}" for e in engines) +
+             ". Kit models (cornerMOSlv.lib); "
              "Liberty = kit sg13g2_stdcell rev 0.1.4 in $PDK_ROOT (typ 1.20 V 25 C / tt, "
              "slow 1.08 V 125 C / ss, fast 1.32 V -40 C / ff).", "",
              "## Summary (worst and mean deviation per group)", "",
-             "| cell | corner | group | points | worst | mean |", "|---|---|---|---|---|---|"]
+             "| netlist | cell | corner | group | points | worst | mean |", "|---|---|---|---|---|---|---|"]
     for s in summarize(rows):
-        lines.append(f"| {s['cell']} | {s['corner']} | {s['group']} | {s['n']} | {s['worst']} | {s.get('mean', '')} |")
+        lines.append(f"| {s['engine']} | {s['cell']} | {s['corner']} | {s['group']} | {s['n']} | "
+                     f"{s['worst']} | {s.get('mean', '')} |")
     lines += ["", "## All points (slew ns / load pF; constraints: data slew / clock slew)", "",
-              "| cell | corner | quantity | point | ours | kit | ours/kit | diff ps |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| netlist | cell | corner | quantity | point | ours | kit | ours/kit | diff ps |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        f = "{:.4f}" if r["unit"] == "ns" else "{:.1f}"
+        f = {"ns": "{:.4f}", "fF": "{:.2f}"}.get(r["unit"], "{:.1f}")
         dps = "" if math.isnan(r["diff_ps"]) else f"{r['diff_ps']:+.1f}"
-        lines.append(f"| {r['cell']} | {r['corner']} | {r['qty']} | {r['point']} | "
+        lines.append(f"| {r['engine']} | {r['cell']} | {r['corner']} | {r['qty']} | {r['point']} | "
                      f"{f.format(r['ours'])} {r['unit']} | {f.format(r['kit'])} {r['unit']} | "
                      f"{r['ratio']:.3f} | {dps} |")
     with open(path, "w") as fh:
@@ -180,18 +205,22 @@ def write_report(rows, path, command, seconds, engine):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--full", action="store_true")
-    ap.add_argument("--engine", default="cc")
+    ap.add_argument("--engine", default="schematic",
+                    help="netlists, comma-separated: schematic (kit pre-layout), cc, magic_rc")
     ap.add_argument("--report")
     ap.add_argument("--corners", default="typ,slow,fast")
     a = ap.parse_args(argv)
     t = time.time()
-    rows = run(FULL if a.full else SUBSET, tuple(a.corners.split(",")), a.engine)
+    engines = a.engine.split(",")
+    rows = []
+    for en in engines:
+        rows += run(FULL if a.full else SUBSET, tuple(a.corners.split(",")), en)
     dt = time.time() - t
     for s in summarize(rows):
         print(s)
     if a.report:
         write_report(rows, a.report, "python -m lugate.char.calibrate " + " ".join(argv or sys.argv[1:]),
-                     dt, a.engine)
+                     dt, engines)
 
 
 if __name__ == "__main__":

@@ -124,8 +124,23 @@ def spec_from_netlist(name: str, netlist: Path, subckt: str | None = None, **rol
     return CellSpec(name=name, netlist=Path(netlist), subckt=subckt, pins=pins, **roles)
 
 
+def kit_schematic(name: str) -> Path:
+    """The kit's own pre-layout netlist of one cell (libs.ref/.../spice, the netlist
+    the kit Liberty is consistent with, see reports/calibration.md), cut into build/."""
+    src = _ex.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    text = _ex.cut_kit_subckt(src.read_text(), name)
+    out = _ex.BUILD / "char" / "schematic" / f"{name}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.exists() or out.read_text() != text:
+        out.write_text(f"* {name} cut from {src}\n" + text)
+    return out
+
+
 def kit_cell(name: str, engine: str = "cc") -> CellSpec:
-    """Extract a kit cell (cached) and describe it."""
+    """Describe a kit cell: extracted (engine "cc" or "magic_rc", cached) or, with
+    engine "schematic", the kit's pre-layout netlist."""
+    if engine == "schematic":
+        return spec_from_netlist(name, kit_schematic(name), **KIT_ROLES[name])
     r = _ex.extract_kit_cell(name, engine=engine)
     return CellSpec(name=name, netlist=r.netlist, subckt=r.subckt, pins=r.pins, **KIT_ROLES[name])
 
