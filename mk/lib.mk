@@ -5,11 +5,13 @@
 LIB_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
 LIBERTY_GRID ?= coarse
 LIBERTY_JOBS ?= 4
+# e.g. LIBERTY_ARGS="--constraint-corners tt --energy-corners tt" (what fitted the shared machine)
+LIBERTY_ARGS ?=
 .PHONY: liberty liberty-test
 
 liberty: $(STAMP)
 	$(LIB_ENV) $(PY) -m lugate.views.liberty --fresh --grid $(LIBERTY_GRID) --jobs $(LIBERTY_JOBS) \
-	  --out build/lib/liberty --work build/liberty --commit-dir lib
+	  --out build/lib/liberty --work build/liberty --commit-dir lib $(LIBERTY_ARGS)
 
 # The Liberty proof alone (also part of make test).
 liberty-test: $(STAMP)

@@ -254,7 +254,8 @@ def _when(state: dict, pins) -> str:
     return "&".join(p if state[p] else f"!{p}" for p in pins)
 
 
-def characterise(p: Prepared, corner: Corner, grid: Grid, ex) -> dict:
+def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool = True,
+                 energy: bool = True) -> dict:
     """All Liberty numbers of one cell at one corner; ex: a thread pool for parallel benches
     (each bench runs its decks through ngspice.run_many, at most MAX_JOBS processes overall)."""
     c, spec = p.cell, p.spec
@@ -263,7 +264,7 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex) -> dict:
     fut = {"caps": [ex.submit(bench.pin_caps, s, corner) for s, _ in p.cap_specs]}
     if spec is not None or p.leak_spec is not None:
         fut["leak"] = ex.submit(bench.leakage, p.leak_spec or spec, corner)
-    if spec is not None:
+    if spec is not None and energy:
         fut["energy"] = ex.submit(bench.energy, spec, corner)
     if c.kind in ("comb", "icg_pos", "icg_neg"):
         fut["comb"] = ex.submit(bench.comb_tables, spec, corner, slews, loads)
@@ -273,14 +274,14 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex) -> dict:
         fut["ckq"] = ex.submit(bench.clk_to_q, spec, corner, sslews, sloads)
         if p.dq_spec is not None:
             fut["dq"] = ex.submit(bench.comb_tables, p.dq_spec, corner, sslews, sloads)
-        cg = [s * NS for s in grid.constraint]
+        cg = [s * NS for s in grid.constraint] if constraints else []
         for w in ("setup", "hold"):
             for e in ("rise", "fall"):
                 fut[f"{w}_{e}"] = [[ex.submit(bench.constraint, spec, corner, w, e, ds, cs,
                                               res=grid.search_res) for cs in cg] for ds in cg]
-        fut["mpw_hi"] = [ex.submit(bench.min_pulse_width, spec, corner, "hi", cs,
+        fut["mpw_hi"] = cg and [ex.submit(bench.min_pulse_width, spec, corner, "hi", cs,
                                    res=grid.search_res) for cs in cg]
-        if not spec.is_latch:
+        if not spec.is_latch and cg:
             fut["mpw_lo"] = [ex.submit(bench.min_pulse_width, spec, corner, "lo", cs,
                                        res=grid.search_res) for cs in cg]
     vdd = corner.vdd
@@ -347,11 +348,11 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex) -> dict:
                                                         "rise_transition", "fall_transition")}})
         out["arcs"] = arcs
         cons = {}
-        for w in ("setup", "hold"):
+        for w in ("setup", "hold") if cg else ():
             for e in ("rise", "fall"):
                 cons[f"{w}_{e}"] = [[round(f.result()["value"] / NS, 6) for f in row]
                                     for row in fut[f"{w}_{e}"]]
         out["constraints"] = cons
         out["mpw"] = {k: [round(f.result()["value"] / NS, 6) for f in fut[k]]
-                      for k in ("mpw_hi", "mpw_lo") if k in fut}
+                      for k in ("mpw_hi", "mpw_lo") if fut.get(k)}
     return out
