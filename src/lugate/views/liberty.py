@@ -245,6 +245,21 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX
     if cell_names and len(cl) != len(set(cell_names)):
         raise SystemExit(f"unknown cells: {set(cell_names) - {c.name for c in cl}}")
     t0 = time.time()
+    if keep:   # cells with every corner saved need no build; the rest reuse their extraction
+        todo = [c for c in cl if not all((work / "char" / k / f"{c.name}.json").exists()
+                                         for k in corners)]
+        prepared = [lc.prepare(c, work, "reuse") for c in todo]
+        log(f"reusing {len(prepared)} extractions", flush=True)
+    else:
+        prepared = _build_extract(cl, work, jobs, log, t0)
+    chars = {k: {} for k in corners}
+    t1 = time.time()
+    _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, constraint_corners,
+                      energy_corners, keep, t0, out, cl, grid)
+    return _write(out, corners, chars, cl, grid, log, t0, t1)
+
+
+def _build_extract(cl, work, jobs, log, t0):
     import multiprocessing as mp
     from concurrent.futures import ProcessPoolExecutor
     with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as px:
@@ -254,24 +269,30 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         prepared = list(ex.map(lambda cf: lc.prepare(cf[0], work, cf[1]), zip(cl, files)))
     log(f"built + extracted {len(prepared)} cells in {time.time() - t0:.1f} s", flush=True)
-    chars = {k: {} for k in corners}
-    t1 = time.time()
+    return prepared
+
+
+def _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, constraint_corners,
+                      energy_corners, keep, t0, out, cl, grid):
     # every (cell, corner) in flight at once; the benches queue on the 4 ngspice slots
+    for k in corners:
+        for c in cl:
+            f = work / "char" / k / f"{c.name}.json"
+            if keep and f.exists():
+                chars[k][c.name] = json.loads(f.read_text())
+    failed = []
     with ThreadPoolExecutor(max_workers=256) as ex, \
-            ThreadPoolExecutor(max_workers=len(prepared) * len(corners)) as top:
+            ThreadPoolExecutor(max_workers=max(1, len(prepared) * len(corners))) as top:
         futs = {}
         long_first = sorted(prepared, key=lambda p: p.cell.kind in ("comb", "tie", "fill", "block"))
         for k in corners:
             for p in long_first:
-                if keep and (work / "char" / k / f"{p.cell.name}.json").exists():
-                    chars[k][p.cell.name] = json.loads(
-                        (work / "char" / k / f"{p.cell.name}.json").read_text())
+                if p.cell.name in chars[k]:
                     continue
                 futs[(k, p.cell.name)] = top.submit(
                     lc.characterise, p, lc.CORNERS[k][0], grid_, ex,
                     constraint_corners is None or k in constraint_corners,
                     energy_corners is None or k in energy_corners)
-        failed = []
         from concurrent.futures import as_completed
         keys = {f: kn for kn, f in futs.items()}
         for f in as_completed(keys):
@@ -280,14 +301,18 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX
                 d = f.result()
             except Exception as e:       # keep the other cells going; fail at the end
                 failed.append((k, n, f"{type(e).__name__}: {e}"))
-                log(f"{k} {n} FAILED: {e}")
+                log(f"{k} {n} FAILED: {e}", flush=True)
                 continue
             chars[k][n] = d
             jd = work / "char" / k
             jd.mkdir(parents=True, exist_ok=True)
             (jd / f"{n}.json").write_text(json.dumps(d, indent=1))
-            log(f"{k} {n} done at {time.time() - t1:.0f} s")
-            sys.stdout.flush()
+            log(f"{k} {n} done at {time.time() - t1:.0f} s", flush=True)
+    chars["__failed__"] = failed
+
+
+def _write(out, corners, chars, cl, grid, log, t0, t1):
+    failed = chars.pop("__failed__", [])
     paths = {}
     out.mkdir(parents=True, exist_ok=True)
     for k in corners:
@@ -295,7 +320,7 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX
         p = out / f"{lc.CORNERS[k][1]}.lib"
         p.write_text(text)
         paths[k] = p
-    log(f"characterised in {time.time() - t1:.1f} s; total {time.time() - t0:.1f} s")
+    log(f"characterised in {time.time() - t1:.1f} s; total {time.time() - t0:.1f} s", flush=True)
     if failed:   # the files are written without these cells (their header lists them)
         raise SystemExit("characterisation failed:\n" + "\n".join(map(str, failed)))
     return paths

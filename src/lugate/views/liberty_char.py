@@ -165,11 +165,23 @@ def write_one(build: str, family: str, name: str, params: dict) -> tuple[str, st
 def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
     """Build the cell from its PCell into build/cells (unless ``files`` = (gds, cdl) already
     written by :func:`write_one`) and extract it (kpex 2.5D CC, LVS checked)."""
-    gds, cdl = map(Path, files or write_one(str(build), c.family, c.name, c.params))
-    if c.kind == "fill":          # no devices: area only
-        return Prepared(c, None, [], None, _area(gds, c.name), None)
-    build = Path(build).resolve()   # kpex runs in its own folder: absolute paths only
-    r = _ex.extract(gds, c.name, cdl, engine="cc", build=build)
+    if files == "reuse":
+        # the newest extraction of this cell already under build/extract (its GDS copy and
+        # LVS-checked netlist), instead of routing and extracting again
+        import json as _json
+        metas = sorted(Path(build).resolve().glob(f"extract/{c.name}_cc_*/result.json"),
+                       key=lambda m: m.stat().st_mtime)
+        if not metas:
+            raise FileNotFoundError(f"{c.name}: no extraction under {build}/extract to reuse")
+        m = _json.loads(metas[-1].read_text())
+        r = _ex.Extracted(Path(m["netlist"]), m["subckt"], tuple(m["pins"]), m["engine"], m["lvs"])
+        gds = metas[-1].parent / f"{c.name}.gds"
+    else:
+        gds, cdl = map(Path, files or write_one(str(build), c.family, c.name, c.params))
+        if c.kind == "fill":          # no devices: area only
+            return Prepared(c, None, [], None, _area(gds, c.name), None)
+        build = Path(build).resolve()   # kpex runs in its own folder: absolute paths only
+        r = _ex.extract(gds, c.name, cdl, engine="cc", build=build)
     mk = lambda **kw: CellSpec(name=c.name, netlist=r.netlist, subckt=r.subckt, pins=r.pins, **kw)
     ins = tuple(p for p, d in c.ports.items() if d == "input")
     outs = tuple(p for p, d in c.ports.items() if d == "output")
