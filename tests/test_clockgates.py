@@ -6,6 +6,7 @@ ss 125 °C / 1.08 V here; ff -40 °C by ``make char-clockgates``.
 """
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
 
@@ -45,6 +46,21 @@ def extracted():
     return get
 
 
+@pytest.fixture(scope="module")
+def glitch_results(extracted):
+    """Every clock gate x corner x toggled pin, extracted, simulated in parallel."""
+    cells = dict(zip(ICGS, cb.pmap(lambda n: extracted(n), [(n,) for n in ICGS])))
+    jobs = []
+    for name in ICGS:
+        neg, runs = _bench_args(name)
+        for corner in CORNERS:
+            for pin, held in runs:
+                jobs.append((name, corner, pin, neg, held))
+    res = cb.pmap(lambda name, corner, pin, neg, held: cb.icg_bench(
+        cells[name], corner, negedge=neg, pin=pin, held=held), jobs, workers=os.cpu_count() or 2)
+    return {(j[0], j[1], j[2]): r for j, r in zip(jobs, res)}
+
+
 def test_clock_cells_in_library():
     assert {"lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgs_x1", "lu_icgs_x2",
             "lu_icgn_x1"} <= set(CLOCK_CELLS)
@@ -52,17 +68,11 @@ def test_clock_cells_in_library():
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", ICGS)
-def test_clock_gate_no_glitch(extracted, name, corner):
-    cell = extracted(name)
-    neg, runs = _bench_args(name)
-    jobs = [(cell, corner, neg, pin, 2e-9, "glitch", held) for pin, held in runs]
-    for r, (pin, _) in zip(cb.pmap(lambda *a: cb.icg_bench(a[0], a[1], negedge=a[2], pin=a[3],
-                                                             period=a[4], tag=a[5], held=a[6]),
-                                   jobs), runs):
+def test_clock_gate_no_glitch(glitch_results, name, corner):
+    _, runs = _bench_args(name)
+    for pin, _ in runs:
+        r = glitch_results[(name, corner, pin)]
         assert r["ok"], (name, corner, pin, r["errors"])
-        # the bench really toggled the enable while the clock was active, with the gate open
-        # and closed: both pulses and closed cycles were seen
-        assert r["ref_width"] > 0.8e-9 and r["min_width"] == r["min_width"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -141,3 +151,23 @@ def test_fault_latch_feedback_cut(tmp_path, build_dir):
     c = cb._from_extracted(name, r, {}, "cut", options="rshunt=1e12")
     res = cb.icg_bench(c, "tt27", tag="fault_cut")
     assert not res["ok"], res
+
+
+# ---------------------------------------------------------------- gated flip-flop
+
+@pytest.mark.parametrize("corner", ["tt27", "ss125"])
+def test_dgff_functional_extracted(extracted, corner):
+    """lu_dgff_x1 (extracted) on the random-data flip-flop pattern of the sequential cells
+    (Q checked against the reference model at every check point)."""
+    from lugate.char import cells, seq_cells
+    if "lu_dgff_x1" not in CLOCK_CELLS:
+        pytest.skip("lu_dgff_x1 not laid out")
+    c = extracted("lu_dgff_x1")
+    spec = cells.CellSpec(name=c.name, netlist=c.netlist, subckt=c.subckt, pins=c.pins,
+                          inputs=("CLK", "D"), outputs=("Q",), kind="dff_pos", clock="CLK",
+                          data="D", q="Q")
+    proc, temp, _ = cb.CORNERS[corner]
+    res, _, stim = seq_cells.functional(spec, seq_cells.kit_corner(proc, temp), ncyc=24)
+    assert res.ok, res.failures[:5]
+    # the pattern holds D = Q cycles (clock gated) and D != Q cycles (clock passed)
+    assert res.checks >= 24

@@ -37,8 +37,8 @@ F = EN_latched & !CLK = !GCLK and GCLK = INV(F):
 
 lu_dgff (flip-flop that gates its own clock while D = Q; 50 T)
 -------------------------------------------------------------
-    ENB = XNOR(D, Q) = OAI21(A1=D, A2=Q, B1=NAND(D, Q))   (the ICG's !EN input, no inverter)
-    lu_icg latch + NOR AND on CLK -> GCK;   CS²FF(D, GCK) -> Q
+    EN = XOR(D, Q) = AOI21(A1=D, A2=Q, B1=NOR(D, Q))
+    lu_icg_x1 (AOI latch + NOR AND) on CLK, EN -> GCK;   CS²FF(D, GCK) -> Q
 The ICG's latch is transparent while CLK = 0, so D != Q (which moves after Q, after a rising
 edge) is only sampled in the low phase.  The inner flip-flop is the CS²FF of lu_dff_sg_x1.
 
@@ -80,9 +80,9 @@ SIZES = {
     "lu_icgn_x1": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(690, 1000),
                    "out": sz(740, 1120)},
     "lu_dgff_x1": {"x": sz(400, 800), "clk": sz(400, 600), "in": sz(400, 800),
-                   "store": sz(500, 1000), "out": sz(600, 1220),
+                   "store": sz(690, 1000), "out": sz(600, 1220),
                    "ffclk": sz(500, 740), "ffin": sz(500, 1000), "master": sz(400, 800),
-                   "slave": sz(940, 760)},
+                   "slave": sz(700, 1220)},
     "lu_gfmux2_x1": {"x": sz(400, 600), "clk": sz(400, 600), "ffin": sz(500, 1000),
                      "master": sz(400, 800), "slave": sz(500, 760), "in": sz(400, 800),
                      "store": sz(500, 1000), "and": sz(500, 1000), "out": sz(600, 1000),
@@ -189,13 +189,12 @@ def _cs2ff(s, d, clk, q, pre, grp=("ffclk", "ffin", "master", "slave")):
 
 
 def _dgff(name, s):
-    # ENB = XNOR(D, Q) = OAI21(A1=D, A2=Q, B1=NAND(D, Q)): the ICG's !EN input directly
+    # EN = XOR(D, Q) = AOI21(A1=D, A2=Q, B1=NOR(D, Q)) into the lu_icg latch (AOI form)
     gates = [
-        _g("nand2", "X1", {"A": "D", "B": "Q", "Y": "XA"}, "x", s),
-        ("oai21", "X2", {"A1": "D", "A2": "Q", "B1": "XA", "Y": "ENB"}, {**s["x"], "wn": 690}),
+        _g("nor2", "X1", {"A": "D", "B": "Q", "Y": "XN"}, "x", s),
+        ("aoi21", "X2", {"A1": "D", "A2": "Q", "B1": "XN", "Y": "XE"}, {**s["x"], "wn": 690}),
     ]
-    gates += _icg_gates(s, gclk="GCK", pre="C")
-    gates = [g if g[1] != "CN1" else (g[0], g[1], {**g[2], "A": "ENB"}, g[3]) for g in gates]
+    gates += _icg_aoi_gates(s, en="XE", gclk="GCK", pre="C")
     gates += _cs2ff(s, "D", "GCK", "Q", "F")
     return Design(name, "dff_pos", {"D": "input", "CLK": "input", "Q": "output"},
                   {"ff": ("IQ", "IQN"), "next_state": "D", "clocked_on": "CLK", "Q": "IQ"},
@@ -251,6 +250,8 @@ ORDER = {
     "lu_icgs_x1": ["I1", "I2", "N3", "N2", "N1", "N0"],
     "lu_icgs_x2": ["I1", "N3", "N4", "N2", "I2", "N1", "N0"],
     "lu_icgn_x1": ["A1", "I2", "N3", "I1", "I3"],
+    "lu_dgff_x1": ["FN5", "FN4", "FN3", "FN2", "FN1", "FI2", "FI1", "CA1", "CN3", "CI1", "CI3",
+                   "CI2", "X2", "X1"],
 }
 
 # the designs that have a layout (the others are designed and simulated pre-layout only)

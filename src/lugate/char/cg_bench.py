@@ -59,6 +59,7 @@ class Cell:
     roles: dict = field(default_factory=dict)   # bench role -> cell pin
     source: str = "schematic"
     options: str = ""                            # extra ngspice options (e.g. rshunt)
+    ties: tuple = ()                             # (role, level): held unless a bench drives it
 
     def pin(self, role):
         return self.roles.get(role, role)
@@ -75,14 +76,20 @@ def schematic(name: str) -> Cell:
     p = BUILD / "schem" / f"{name}.sp"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(sd.spice_netlist(d))
-    return Cell(name, p, name, tuple(d.ports) + ("VDD", "VSS"), {}, "schematic")
+    return Cell(name, p, name, tuple(d.ports) + ("VDD", "VSS"), {}, "schematic",
+                ties=_ties(d.ports))
+
+
+def _ties(pins):
+    """The test enable of lu_icgs is held low unless a bench toggles it."""
+    return (("SE", 0),) if "SE" in pins else ()
 
 
 def _from_extracted(name, r, roles, source, options=""):
     p = BUILD / "nets" / f"{name}_{source}.sp"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(_clean(Path(r.netlist).read_text()))
-    return Cell(name, p, r.subckt, tuple(r.pins), roles, source, options)
+    return Cell(name, p, r.subckt, tuple(r.pins), roles, source, options, _ties(r.pins))
 
 
 def extracted(name: str, out: Path | None = None) -> Cell:
@@ -153,6 +160,9 @@ def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag
     """Transient: ``sources`` role -> (events, init); returns {"t", probe roles..., "idd"}."""
     proc, temp, vdd = CORNERS[corner]
     held = dict(held or {})
+    for role, v in cell.ties:
+        if role not in sources and role not in held:
+            held[role] = v
     lines = [f"* {cell.name} {corner} {tag}", f".lib cornerMOSlv.lib mos_{proc}",
              f".include {cell.netlist}", f".temp {temp}", f".option {OPTIONS} {cell.options}",
              f"VDD vdd 0 DC {vdd}"]

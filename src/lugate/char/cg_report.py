@@ -48,26 +48,31 @@ def icg_rows(corners):
     res = cb.pmap(lambda n, c, corner, neg, pin, held: (n, corner, pin, cb.icg_bench(
         c, corner, negedge=neg, pin=pin, held=held)), jobs)
     glitch = res
-    for n, c in cells.items():
+    states = [{"CLK": 0, "EN": 0}, {"CLK": 1, "EN": 0}, {"CLK": 0, "EN": 1}, {"CLK": 1, "EN": 1}]
+
+    def figures(n, c, corner):
         neg = n.startswith("lu_icgn")
-        for corner in corners:
-            timing[(n, corner)] = cb.icg_timing(c, corner, negedge=neg)
-            energy[(n, corner)] = cb.icg_energy(c, corner)
-            states = [{"CLK": 0, "EN": 0}, {"CLK": 1, "EN": 0}, {"CLK": 0, "EN": 1},
-                      {"CLK": 1, "EN": 1}]
-            leak[(n, corner)] = cb.leakage(c, corner, states)
+        return (n, corner, cb.icg_timing(c, corner, negedge=neg), cb.icg_energy(c, corner),
+                cb.leakage(c, corner, states))
+    for n, corner, t, e, lk in cb.pmap(figures, [(n, c, corner) for n, c in cells.items()
+                                                 for corner in corners], workers=2):
+        timing[(n, corner)], energy[(n, corner)], leak[(n, corner)] = t, e, lk
     areas = {n: _area(c, _gds(n)) for n, c in cells.items()}
     return cells, glitch, timing, energy, leak, areas
 
 
 def mux_rows(corners, nswitch=4):
-    names = [n for n in CLOCK_CELLS if n.startswith("lu_gfmux2")]
-    cells = {n: cb.extracted(n) for n in names}
+    """lu_gfmux2 extracted where it is laid out, else its schematic netlist (pre-layout)."""
+    from lugate.cells import cg_designs
+    names = [n for n in cg_designs.NAMES if n.startswith("lu_gfmux2")]
+    cells = {n: cb.extracted(n) if n in CLOCK_CELLS else cb.schematic(n) for n in names}
     cells["sg13g2_mux2_1"] = cb.kit("sg13g2_mux2_1")
     jobs = [(n, c, corner, case) for n, c in cells.items() for corner in corners
             for case in cb.MUX_CASES]
-    res = cb.pmap(lambda n, c, corner, case: cb.mux_bench(c, corner, case, nswitch=nswitch), jobs)
-    areas = {n: _area(c, _gds(n)) for n, c in cells.items()}
+    res = cb.pmap(lambda n, c, corner, case: cb.mux_bench(c, corner, case, nswitch=nswitch), jobs,
+                  workers=8)
+    areas = {n: _area(c, _gds(n)) if c.source != "schematic" else (math.nan, math.nan)
+             for n, c in cells.items()}
     return cells, res, areas
 
 
@@ -132,7 +137,8 @@ def write(path, corners, cmd, seconds, icg, mux):
           "limit | settling errors |", "|---|---|---|---|---|---|---|---|---|"]
     for r in mres:
         n = r["cell"]
-        L.append(f"| {n} | {mareas[n][0]:.0f} | {r['corner']} | {r['case']} | "
+        src = " (pre-layout)" if mcells[n].source == "schematic" else ""
+        L.append(f"| {n}{src} | {mareas[n][0]:.0f} | {r['corner']} | {r['case']} | "
                  f"{'pass' if r['ok'] else 'FAIL'} | {_ps(r['min_pulse'])} | {_ps(r['limit'])} "
                  f"| {len(r['narrow'])} | {len(r['settle_errors'])} |")
     Path(path).write_text("\n".join(L) + "\n")

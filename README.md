@@ -47,8 +47,22 @@ laid out by the composite engine and routed in-cell (Metal1–Metal3):
 | lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B | 13 (dlhrq_1: 15) |
 | lu_dlat_tg_x1 | transmission-gate latch (reference) | 12 |
 
-lu_dff_tg_x1 (the TG reference flip-flop) is designed and simulated pre-layout, but the in-cell
-router does not route it yet, so it is not in the library.
+| lu_dff_tg_x1 | transmission-gate master-slave flip-flop (reference) | 23 |
+
+Clock gates (issue 5), from `cells/cg_designs.py`, static gates only (NOR/AOI latch, the latch's
+feedback NOR doubling as the AND gate); benches in `char/cg_bench.py`:
+
+| cell | what | sites (kit) |
+|---|---|---|
+| lu_icg_x1, _x2, _x4 | rising-edge clock gate (CLK, EN, GCLK), 16 T at x1 | 13 / 16 / 20 (lgcp_1: 15) |
+| lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE) | 17 / 19 |
+| lu_icgn_x1 | falling-edge clock gate, GCLK high while closed | 13 |
+| lu_dgff_x1 | flip-flop that gates its own clock while D = Q (XOR + lu_icg + CS²FF) | see reports/clockgates.md |
+| lu_gfmux2_x1, _x2 | glitch-free 2:1 clock mux — designed and simulated pre-layout; the in-cell router does not route it yet (not in the library) | — |
+
+Physical cells (issue 6): lu_tiehi, lu_tielo, lu_fill_x1/_x2/_x4/_x8 and lu_inv_tap_x1
+(`cells/physical.py`, tap policy in its docstring). Views: `make views` writes LEF and Verilog
+(`views/lef.py`, `views/verilog.py`) into build/lib.
 
 Widths and lengths are text with a unit (`"0.74u"`, `"740n"`; a bare number is µm) on the 5 nm
 grid. An illegal value raises `lugate.errors.ParamError` naming the parameter and the rule, and
@@ -77,7 +91,8 @@ that the checks must catch; the characterisation calibration on kit cells.
 Reports in `reports/` name the command that made them: `make report-primitives` (areas),
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,
 `make bench-char` (characterisation harness), `python -m lugate.cells.seq_sizing` (sizing study),
-`make char-seq` (sequential cells, extracted). Long sweeps (`make char-grid`, `make char-corners`)
+`make char-seq` (sequential cells, extracted), `make char-clockgates` (clock gates against
+lgcp_1 / mux2_1, extracted). Long sweeps (`make char-grid`, `make char-corners`)
 are not part of `make test`.
 
 ## Dependencies
