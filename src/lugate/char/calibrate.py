@@ -50,7 +50,7 @@ def _row(cellname, corner, qty, point, ours, kit, unit):
 
 
 def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="schematic",
-        cells_comb=COMB, cells_seq=SEQ) -> list[dict]:
+        cells_comb=COMB, cells_seq=SEQ, constraints: bool = True) -> list[dict]:
     specs = {n: cells.kit_cell(n, engine) for n in (*cells_comb, *cells_seq)}
     rows = []
     futs = []
@@ -68,7 +68,7 @@ def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="schematic",
                 futs.append(("ckq", cn, lib, c, None, ex.submit(
                     bench.clk_to_q, c, corner, [s * NS for s in pts["ckq_slews"]],
                     [l * PF for l in pts["ckq_loads"]])))
-                for (ds, cs) in (pts["cons_points"] if cn in pts["cons_corners"] else []):
+                for (ds, cs) in (pts["cons_points"] if constraints and cn in pts["cons_corners"] else []):
                     for which in ("setup", "hold"):
                         for e in ("rise", "fall"):
                             futs.append(("cons", cn, lib, c, (which, e, ds, cs), ex.submit(
@@ -213,8 +213,9 @@ def main(argv=None):
     t = time.time()
     engines = a.engine.split(",")
     rows = []
-    for en in engines:
-        rows += run(FULL if a.full else SUBSET, tuple(a.corners.split(",")), en)
+    for en in engines:   # setup/hold searches on the first netlist kind only (the slow part)
+        rows += run(FULL if a.full else SUBSET, tuple(a.corners.split(",")), en,
+                    constraints=(en == engines[0]))
     dt = time.time() - t
     for s in summarize(rows):
         print(s)
