@@ -137,11 +137,11 @@ def _seq_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
     active_rise = c.kind in ("dff_pos", "latch_high")
     if c.kind == "dff_pos":
         view["ff"] = dict(iq=iq, iqn=iqn, clocked_on=f["clocked_on"],
-                          next_state=f["next_state"], clear=f.get("clear"))
+                          next_state=f["next_state"], clear_expr=f.get("clear"))
         capture = "rising"
     elif c.kind in ("latch_high", "latch_low"):
         view["latch"] = dict(iq=iq, iqn=iqn, enable=f["enable"], data_in=f["data_in"],
-                             clear=f.get("clear"))
+                             clear_expr=f.get("clear"))
         capture = "falling" if active_rise else "rising"   # the closing edge
     pins[q]["attrs"].append(f'function : "{f.get(q, iq)}"')
     pins[clock]["attrs"].append("clock : true")
