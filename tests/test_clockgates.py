@@ -22,7 +22,10 @@ from lugate.flows.lvs import run_lvs
 from lugate.geom.draw import LAYERS
 
 CORNERS = cb.DEFAULT_CORNERS
-ICGS = [n for n in CLOCK_CELLS if n.startswith("lu_icg")]
+# the x1 of each clock-gate family in the default run; every drive with LUGATE_CG_ALL=1
+# (make test-clockgates-all), and every drive at every corner in make char-clockgates(-corners)
+ICGS = [n for n in CLOCK_CELLS if n.startswith("lu_icg")
+        and (n.endswith("_x1") or os.environ.get("LUGATE_CG_ALL"))]
 MUXES = [n for n in CLOCK_CELLS if n.startswith("lu_gfmux2")]
 
 
