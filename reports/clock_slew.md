@@ -61,8 +61,7 @@ Mechanism (read from the rows above):
   slope, plus gate delays.  It grows with the slew: 110 ps at 0.3 ns, 290 ps at 2 ns and 425 ps at
   3.5 ns (27 °C).  The glitch's peak grows with it, from 0.58 V to 1.19 V.
 - The glitch on Q0 is X1's D while X1's master is still open (X1's CK2 rises about 400 ps after
-  the clock's 50 % point).  X1 therefore captures a 1 instead of the stored 0.  At 3.5 ns and
-  27 °C every failing check is X1 expecting 0 and reading 1.  This is a hold failure that
+  the clock's 50 % point).  X1 therefore captures a 1 instead of the stored 0.  This is a hold failure that
   X0's own glitch causes, not a race inside one cell.
 - Why it is worse hot: the gap between the clock voltages at SB↓ and CKB↓ widens with
   temperature.  At 0.3 ns it is 73 mV at −40 °C, 77 mV at 27 °C and 89 mV at 125 °C.  At the
