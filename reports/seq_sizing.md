@@ -128,3 +128,43 @@ Made by: `python -m lugate.cells.seq_sizing --vdd-scan` (9 min)
 | sg13g2_dfrbp_1 | tt 27 °C | pass | pass | pass | pass | pass | pass | pass | pass | pass | pass | FAIL |
 | sg13g2_dfrbp_1 | ss 125 °C | pass | pass | pass | pass | pass | pass | pass | pass | pass | FAIL | FAIL |
 | sg13g2_dfrbp_1 | ff −40 °C | pass | pass | pass | pass | pass | pass | pass | FAIL | pass | pass | pass |
+
+## Slow-clock candidates for the CS²FF (pre-layout, partial)
+
+Command: `taskset -c 0-3 python -m lugate.char.seq_clkslew --variants [--no-slews]` (candidates defined in
+`seq_clkslew.variant`).  On a machine at load ~30, neither run finished by the end of the session,
+so no table was printed.  The figures below are read from the per-deck result logs of those runs
+(build/char/lu_dff_sg_<key>/…/{clkslew,ckq_*}_*.log): the bench's own @@RES values, same bench for every
+candidate, judged by the same rules.  Vmin and leakage were not finished for any candidate.
+
+Candidates: base = lu_dff_sg_x1 as is (24 T); thr = clock inverters 940/300 and N4 300/1220 (24 T);
+aoi = N4 → AOI21(CK2 & CLK, Q) 690/760 (26 T); buf / aoi_buf = base / aoi + a two-inverter Q
+buffer 400/600 → 740/1120 (28 / 30 T).
+
+clk→Q at 23.4 fF (bench.clk_to_q, 96.6 ps slews): the worst of rise/fall, minus the worst of the
+kit dfrbp_1 (its CDL netlist) on the same deck timing:
+
+| candidate | tt 27 °C | ss 125 °C 1.08 V |
+|---|---|---|
+| base | +33 ps (rise) | +59 ps (rise) |
+| thr | +68 ps | +109 ps |
+| aoi | +153 ps | +242 ps |
+| buf, aoi_buf | not finished | not finished |
+
+Slow-clock bench (two-stage shift register, grid 0.1-100 ns 20-80 %):
+- base: passes up to 3 ns, fails at 10 ns at all three temperatures.
+- aoi: passes every slew tried up to 100 ns at −40 °C (30 ns was not run).  At 125 °C it passes
+  up to 30 ns and fails at 100 ns (3 of 31 checks).  At 27 °C it passes up to 3 ns; 10 to 100 ns
+  were not finished.
+- The 125 °C / 100 ns failure of aoi is a different one: X1 takes X0's new 1.  Near CLK ≈ 0.6 V,
+  CKB stays at 0.6-0.7 V for several ns, so X1's MFB never rises before Q0 does.
+
+Reading: the AOI21 slave removes the thesis cell's output glitch and raises the clock-slew limit
+from about 3 ns to at least 30 ns.  Its Q rise then goes through CK2, and through an AOI21 with
+two NMOS in series, so the unbuffered aoi is slower into 23.4 fF (+153 / +242 ps against
+dfrbp_1).  A Q buffer is therefore needed (aoi_buf, not measured before the end).
+
+Layout of aoi_buf (lu_dff_sgb_x1): with gate order I3, I1, I2, N1, N2, N3, N5, N4, I4 it routes
+in 23 sites (41.73 µm²; target ≤ 20, dfrbp_1 29), kit DRC (--no_density) 0 violations and
+kpex 2.5D CC LVS match.  With the natural order the router fails on net QI.  It is not committed
+to the library (see the session report).
