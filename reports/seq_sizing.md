@@ -156,8 +156,9 @@ Slow-clock bench (two-stage shift register, grid 0.1-100 ns 20-80 %):
 - aoi: passes every slew tried up to 100 ns at −40 °C (30 ns was not run).  At 125 °C it passes
   up to 30 ns and fails at 100 ns (3 of 31 checks).  At 27 °C it passes up to 3 ns; 10 to 100 ns
   were not finished.
-- The 125 °C / 100 ns failure of aoi is a different one: X1 takes X0's new 1.  Near CLK ≈ 0.6 V,
-  CKB stays at 0.6-0.7 V for several ns, so X1's MFB never rises before Q0 does.
+- The 125 °C / 100 ns failure of aoi is a different one: X1 takes X0's new 1 instead of the old 0
+  (the failing checks are 0→1 cycles).  An exploratory waveform (a script outside the repo) showed
+  CKB hanging near mid-rail for nanoseconds at that slew, but no repo command diagnoses it.
 
 Reading: the AOI21 slave removes the thesis cell's output glitch and raises the clock-slew limit
 from about 3 ns to at least 30 ns.  Its Q rise then goes through CK2, and through an AOI21 with
