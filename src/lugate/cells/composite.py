@@ -95,36 +95,121 @@ def _wirelength(cols) -> int:
     return sum(hi - lo for lo, hi in span.values())
 
 
+def _shareable(a, b) -> bool:
+    """Two gates' end columns can be one diffusion column: the same supply, or the same signal
+    net contacted on both strips (a transmission gate's output beside a clocked inverter's)."""
+    return a == b and (_supply(a) or (a.n is not None and a.n == a.p))
+
+
 def _append(cols, gc):
-    if cols and gc[0] == cols[-1] and _supply(gc[0]):
+    if cols and _shareable(cols[-1], gc[0]):
         return cols + gc[1:], len(cols) - 1
     if cols:
         return cols + [Break()] + gc, len(cols) + 1
     return list(gc), 0
 
 
-def compose(name: str, design: list, ports: dict) -> Plan:
-    """Place the gates left to right; each gate takes the orientation / input swap that keeps the
-    wiring shortest (half-perimeter over columns), a diffusion break counting BREAK_COST."""
+def _cost(cols) -> int:
+    return _wirelength(cols) + BREAK_COST * sum(isinstance(c, Break) for c in cols)
+
+
+BEAM = 48  # partial placements kept per step of the order search
+
+
+def _place(design, order, choice=None):
+    """Columns of the gates placed in ``order``; each gate takes the variant in ``choice``
+    (index), or else the one that keeps the cost lowest given the gates before it."""
     cols: list = []
+    picks, offs = [], []
+    for n, g in enumerate(order):
+        vs = design[g]
+        if choice is not None:
+            k = choice[n]
+            new, off = _append(cols, vs[k][0])
+        else:
+            best = None
+            for k, (gc, _, _) in enumerate(vs):
+                new, off = _append(cols, gc)
+                c = _cost(new)
+                if best is None or c < best[0]:
+                    best = (c, k, new, off)
+            _, k, new, off = best
+        cols = new
+        picks.append(k)
+        offs.append(off)
+    return cols, picks, offs
+
+
+def _beam(variants):
+    """Gate orders and variants by cost, cheapest first: beam search over left-to-right
+    placements (BEAM states per step, one per placed set, right-hand column and nets so far),
+    deterministic."""
+    n = len(variants)
+    beam = [(0, (), (), [])]  # cost, order, picks, cols
+    for _ in range(len(variants)):
+        cand = {}
+        for _, order, picks, cols in beam:
+            for g in range(n):
+                if g in order:
+                    continue
+                for k, (gc, _, _) in enumerate(variants[g]):
+                    new, _ = _append(cols, gc)
+                    c = _cost(new)
+                    key = (frozenset(order + (g,)), new[-1], _open_nets(new))
+                    if key not in cand or c < cand[key][0]:
+                        cand[key] = (c, order + (g,), picks + (k,), new)
+        beam = sorted(cand.values(), key=lambda t: (t[0], t[1], t[2]))[:BEAM]
+    return beam
+
+
+def _open_nets(cols):
+    return frozenset(n for c in cols if not isinstance(c, Break) for n in _col_nets(c))
+
+
+def compose(name: str, design: list, ports: dict, search: bool = True) -> Plan:
+    """Place the gates in a row. With ``search``, the gate order, orientation and input swap are
+    searched (beam search) for the lowest cost: half-perimeter wiring over columns, a diffusion
+    break counting BREAK_COST, diffusion shared between neighbours where their end columns
+    match; the design's own order (greedy per gate) is kept when the search finds nothing
+    cheaper. Without ``search``, the design's order."""
+    return candidates(name, design, ports, 1 if search else 0)[0]
+
+
+def candidates(name: str, design: list, ports: dict, searched: int = 3) -> list[Plan]:
+    """Plans to try, best first: the ``searched`` cheapest distinct placements of the order
+    search that beat the design's own order, then the design's order. (A placement may be
+    cheap and still leave a pin the router cannot reach: the caller tries them in turn.)"""
+    variants = [_variants(gt, inst, pins, sizes) for gt, inst, pins, sizes in design]
+    order = list(range(len(design)))
+    cols, picks, offs = _place(variants, order)
+    own = _cost(cols)
+    placements = []
+    if searched and len(design) > 1:
+        seen = set()
+        for c, o, p, new in _beam(variants):
+            key = tuple(new)
+            if c >= own or key in seen:
+                continue
+            seen.add(key)
+            placements.append((list(o), list(p)))
+            if len(placements) == searched:
+                break
+    placements.append((order, picks))
+    return [_plan(name, variants, o, p, ports) for o, p in placements]
+
+
+def _plan(name, variants, order, picks, ports) -> Plan:
+    cols, picks, offs = _place(variants, order, picks)
     cross: dict = {}
     lengths = set()
     group_of: dict = {}
-    placed: list = []
-    for gtype, inst, pins, sizes in design:
-        best = None
-        for gc, gx, l in _variants(gtype, inst, pins, sizes):
-            new, off = _append(cols, gc)
-            cost = _wirelength(new) + BREAK_COST * sum(isinstance(c, Break) for c in new)
-            if best is None or cost < best[0]:
-                best = (cost, new, off, gx, l)
-        _, cols, off, gx, l = best
-        for c in range(off, len(cols)):
-            group_of.setdefault(c, len(placed))
-        placed.append(inst)
+    for rank, (g, k, off) in enumerate(zip(order, picks, offs)):
+        gc, gx, l = variants[g][k]
+        for c in range(off, off + len(gc)):
+            group_of.setdefault(c, rank)
         lengths.add(l)
-        for k, v in gx.items():
-            cross[k] = v + off
+        for key, v in gx.items():
+            cross[key] = v + off
     if len(lengths) != 1:
         raise ParamError("design", "l", "all gates of a composite cell share one gate length")
     wn = max(c.wn for c in cols if isinstance(c, Gate))

@@ -2,12 +2,15 @@
 gates / clock muxes of cells/cg_designs.py) laid out as composite cells (cells/composite.py)."""
 from __future__ import annotations
 
+from dataclasses import replace
 from functools import lru_cache
 
+from ..errors import ParamError
 from ..geom.draw import realize
 from . import cg_designs, seq_designs
-from .composite import compose
+from .composite import candidates
 
+SEARCHED = 4  # searched placements tried before the design's own order
 CLOCK_CELLS = tuple(cg_designs.LAID_OUT)
 LIBRARY = tuple(seq_designs.NAMES) + CLOCK_CELLS
 
@@ -21,11 +24,34 @@ def design(name: str):
 
 
 def plan_sequential(name: str):
-    d = design(name)
-    return compose(name, d.gates, d.ports)
+    """The column plan the cell is drawn from (the first candidate placement that routes)."""
+    return _layout(name)[0]
+
+
+def drawing(name: str):
+    """The routed drawing of a sequential cell (routing takes seconds: done once per process)."""
+    return _layout(name)[1]
 
 
 @lru_cache(maxsize=None)
-def drawing(name: str):
-    """The routed drawing of a sequential cell (routing takes seconds: done once per process)."""
-    return realize(plan_sequential(name))
+def _layout(name: str):
+    """Try the composite's candidate placements (searched orders first, the design's own order
+    last) until the in-cell router finds a legal route."""
+    d = design(name)
+    err = None
+    plans = candidates(name, d.gates, d.ports, SEARCHED)
+    # narrowest first (an unrouted drawing is quick); a searched placement gets one router pass,
+    # the design's own order the router's full effort
+    width = {id(p): realize(replace(p, route=False)).width for p in plans}
+    last = plans[-1]
+    plans = sorted(plans, key=lambda p: width[id(p)])  # stable: cheaper placements first
+    for plan in plans:
+        if plan is not last:
+            plan = replace(plan, route_quick=True)
+        try:
+            return plan, realize(plan)
+        except ParamError as e:
+            if e.rule != "route":
+                raise
+            err = e
+    raise err

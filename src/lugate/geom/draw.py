@@ -550,7 +550,7 @@ def realize(plan: Plan) -> Drawing:
                 d.labels.append((net, cx(i), (b[1] + b[3]) // 2))
     if plan.route:
         from .route import route
-        route(d, [n for n in d.pins if n not in SUPPLIES], 0, H)
+        route(d, [n for n in d.pins if n not in SUPPLIES], 0, H, quick=plan.route_quick)
     return d
 
 

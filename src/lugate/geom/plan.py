@@ -68,6 +68,7 @@ class Plan:
     width_override: dict = field(default_factory=dict)
     route: bool = False  # composite cells: join each net's Metal1 pieces with the in-cell router
     group_of: dict = field(default_factory=dict)  # column -> gate group (composite cells)
+    route_quick: bool = False  # composite cells: one router pass only (a trial placement)
 
     @property
     def has_n(self) -> bool:

@@ -106,20 +106,21 @@ class _Unroutable(Exception):
 PROFILES = ({"step": (1, 2, 3), "via_scale": True}, {"step": (1, 2, 2), "via_scale": False})
 
 
-def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10) -> None:
+def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: bool = False) -> None:
     """Connect the Metal1 pieces of each net in `nets` in Drawing d (adds Metal1/Via/Metal2/3).
 
     Nets are routed one after another; a result is kept only when the added metal passes a
     width/space/notch/area/via check. On failure the failing net moves to the front, or the
-    order is shuffled (seeded by the cell name, so the result is reproducible)."""
+    order is shuffled (seeded by the cell name, so the result is reproducible). ``quick``: one
+    pass per profile, few rip-ups (to try a placement cheaply)."""
     import random
     rng = random.Random(d.name)
     order = sorted(nets, key=lambda n: -_span(d.pins.get(n, [])))
     last = None
-    for attempt in range(attempts):
+    for attempt in range(1 if quick else attempts):
         for prof in PROFILES:
             try:
-                shapes = _route_once(d, order, y_lo, y_hi, prof)
+                shapes = _route_once(d, order, y_lo, y_hi, prof, QUICK_RIPS if quick else MAX_RIPS)
             except _Unroutable as e:
                 last = e.net
                 continue
@@ -134,12 +135,30 @@ def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10) -> None:
                     d.box(layer, *box, net=net if layer == "Metal1" else None)
                 return
             last = None
+        if not quick and attempt == 0 and last is not None and not _alone_ok(d, last, y_lo, y_hi):
+            break  # even alone this net finds no path: no order will help
         if last is not None and order[0] != last:
             order.remove(last)
             order.insert(0, last)
         else:
             rng.shuffle(order)
     raise ParamError("layout", "route", f"{d.name}: cannot route net {last or order[0]}; change the gate order")
+
+
+def _alone_ok(d, net, y_lo, y_hi) -> bool:
+    """Whether `net` routes with no other net routed (only the pins in the way)."""
+    for prof in PROFILES:
+        try:
+            _route_once(d, [net], y_lo, y_hi, prof)
+            return True
+        except _Unroutable:
+            pass
+    return False
+
+
+def _row_height() -> int:
+    from ..tech.template import template
+    return template()["site"]["height"]
 
 
 def _grow_m1(d, shapes, mr):
@@ -154,7 +173,7 @@ def _grow_m1(d, shapes, mr):
     m1 = dict(mr, m2_area=rules().M1_d)
     for net, bs in by.items():
         others = [b for o, obs in by.items() if o != net for b in obs]
-        out += [("Metal1", b, net) for b in _grow_small(bs, others, m1, 0, d.width, net)]
+        out += [("Metal1", b, net) for b in _grow_small(bs, others, m1, 0, d.width, net, _row_height())]
     return out
 
 
@@ -215,10 +234,11 @@ def _obstacle_masks(grid, mr, layer_boxes):
 
 
 RIP_COST = 40 * G  # per grid step through another routed net's wiring, in the probe search
-MAX_RIPS = 24      # rip-ups per routing pass
+MAX_RIPS = 30     # rip-ups per routing pass
+QUICK_RIPS = 3    # ... when only trying a placement
 
 
-def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0]):
+def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None):
     """One routing pass in `order`. A net that finds no path probes again with the other nets'
     routing (not their pins) as a cost instead of an obstacle; the nets its probe path crosses
     are ripped up and queued again behind it (rip-up and reroute, at most MAX_RIPS times)."""
@@ -237,12 +257,19 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0]):
         e = -(-(w // 2 + (s_ + 1) // 2) // G)
         edge_b[L, :e, :] = True
         edge_b[L, grid.nx - e:, :] = True
+        # and to the top and bottom edges: rows are mirrored about VSS and VDD
+        edge_b[L, :, :e] = True
+        edge_b[L, :, grid.ny - e:] = True
     for k in range(NL - 1):
         for side, L in ((0, k), (1, k + 1)):
             lw = mr["land"][k][side][0]
             e = -(-(lw // 2 + (mr["s"][L] + 1) // 2) // G)
             edge_l[k, :e, :] = True
             edge_l[k, grid.nx - e:, :] = True
+            lh = mr["land"][k][side][1]
+            e = -(-(lh // 2 + (mr["s"][L] + 1) // 2) // G)
+            edge_l[k, :, :e] = True
+            edge_l[k, :, grid.ny - e:] = True
     # Metal2 straight over another net's Metal1 keeps that net's via sites: costly, not barred
     over_of = {}
     for net, bs in pins.items():
@@ -276,7 +303,7 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0]):
             res = _route_net(d, grid, mr, net, pins[net], hard_b | soft_b, ~(hard_l | soft_l),
                              over, others_boxes, pins, prof)
         except _Unroutable:
-            if rips >= MAX_RIPS or not routed:
+            if rips >= (MAX_RIPS if max_rips is None else max_rips) or not routed:
                 raise
             probe = _route_net(d, grid, mr, net, pins[net], hard_b, ~hard_l, over, others_boxes,
                                pins, prof, soft=(soft_b, soft_l), probe=True)
@@ -385,9 +412,9 @@ def _route_net(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes,
         # first try to grow without covering other nets' Metal1 (their via sites)
         sites = [b for o, bs in pins.items() if o != net and o not in SUPPLY_NETS for b in bs]
         try:
-            new[L] += _grow_small(new[L], others + sites, mr, L, d.width, net)
+            new[L] += _grow_small(new[L], others + sites, mr, L, d.width, net, _row_height())
         except _Unroutable:
-            new[L] += _grow_small(new[L], others, mr, L, d.width, net)
+            new[L] += _grow_small(new[L], others, mr, L, d.width, net, _row_height())
     return new, vias
 
 
@@ -574,7 +601,7 @@ def _run_dir(path, idx, layer):
     return "v"
 
 
-def _grow_small(boxes, others, mr, L, width, net):
+def _grow_small(boxes, others, mr, L, width, net, height):
     """Growth boxes that bring each of this net's pieces on layer L up to the area rule, keeping
     the layer's spacing to other nets' shapes and to the net's own other pieces."""
     import klayout.db as kdb
@@ -603,7 +630,8 @@ def _grow_small(boxes, others, mr, L, width, net):
                               gx - (gx * fx // 20) * 10, gy - (gy * fy // 20) * 10))
         for dl, db, dr, dt in tries:
             g = kdb.Box(bb.left + dl, bb.bottom + db, bb.right + dr, bb.top + dt)
-            if g.left < 0 or g.right > width:
+            half = (space + 1) // 2  # half the spacing to every cell edge, for abutment
+            if g.left < half or g.right > width - half or g.bottom < half or g.top > height - half:
                 continue
             if (kdb.Region(g.enlarged(space - 1, space - 1)) & blockers).is_empty():
                 out.append((g.left, g.bottom, g.right, g.top))
