@@ -80,7 +80,7 @@ def leakage_order_violations(libs: dict, order=("tt", "ss")) -> list:
     bad = []
     per = {k: _cells(libs[k]) for k in order}
     for name, c in per[order[0]].items():
-        if c["cell_leakage_power"] is None:
+        if c["cell_leakage_power"] is None or any(name not in per[k] for k in order):
             continue
         v = {k: float(per[k][name]["cell_leakage_power"]) for k in order}
         if not all(v[a] < v[b] for a, b in zip(order, order[1:])):
@@ -113,7 +113,7 @@ def test_planted_fault_leakage_125_equals_27(libs):
     faulty = kl.load.__wrapped__(str(FILES["ss"]))   # a private copy to modify
     n = 0
     for name, c in _cells(faulty).items():
-        if c["cell_leakage_power"] is not None:
+        if c["cell_leakage_power"] is not None and name in tt:
             c["cell_leakage_power"] = tt[name]["cell_leakage_power"]
             n += 1
     assert n > 0
@@ -193,3 +193,16 @@ def test_spot_check_fresh_simulation(libs, nand2, corner):
         for what, fresh, tab in ((dname, d, dv[si, li]), (sname, s, sv[si, li])):
             tol = max(SPOT_REL * abs(tab), SPOT_ABS)
             assert abs(fresh - tab) <= tol, (corner, what, float(i1[si]), float(i2[li]), fresh, tab)
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_yosys_clockgate_picks_lu_icg(corner, tmp_path):
+    """yosys `clockgate -liberty` must select one of our clock gates for an enabled register."""
+    v = tmp_path / "cg.v"
+    v.write_text("module t(input clk, input en, input [3:0] d, output reg [3:0] q);\n"
+                 "always @(posedge clk) if (en) q <= d;\nendmodule\n")
+    r = subprocess.run(["yosys", "-p", f"read_verilog {v}; proc; opt; "
+                        f"clockgate -liberty {FILES[corner]}; stat"],
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert re.search(r"Selected rising edge ICG \\lu_icg", r.stdout), r.stdout[-2000:]

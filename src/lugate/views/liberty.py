@@ -351,7 +351,8 @@ def summary(lib_dir: Path) -> str:
     tt the first arc's cell_rise/cell_fall at the grid point nearest 0.0966 ns / 0.0234 pF."""
     import numpy as np
     from lugate.char import liberty as kl
-    libs = {k: kl.load.__wrapped__(str(lib_dir / f"{lc.CORNERS[k][1]}.lib")) for k in lc.CORNERS}
+    libs = {k: kl.load.__wrapped__(str((lib_dir / f"{lc.CORNERS[k][1]}.lib").resolve()))
+            for k in lc.CORNERS}
     rows = ["| cell | area µm² | leak ff −40 °C pW | leak tt 27 °C pW | leak ss 125 °C pW "
             "| tt arc | slew ns | load pF | rise ns | fall ns | tt setup r/f ns | tt hold r/f ns |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -359,8 +360,11 @@ def summary(lib_dir: Path) -> str:
         name = str(c.args[0]).strip('"')
         lk = []
         for k in lc.CORNERS:
-            cc = kl.cell(libs[k], name)
-            v = cc["cell_leakage_power"]
+            try:
+                v = kl.cell(libs[k], name)["cell_leakage_power"]
+            except KeyError:
+                lk.append("not characterised")
+                continue
             lk.append("–" if v is None else f"{float(v):.1f}")
         arc, cons = ["–"] * 5, ["–", "–"]
         for p in c.get_groups("pin"):
