@@ -31,8 +31,8 @@ The committed files come from runs that were stopped at the session's hard stop:
 * Internal power: scalar (one point), characterised at tt only (`--energy-corners tt`); the
   cells characterised in the last (tt-only, no-energy) run carry none.
 
-Commands that made the committed files (run from `git archive HEAD` of commit 223c38e/2d102e9
-in /tmp/lugate_head, because the shared working tree at that moment held an uncommitted router
+Commands that made the committed files (run in /tmp/lugate_head = `git archive HEAD` taken at
+05:39 UTC, i.e. commit 229e7d0, with the later versions of my own liberty files copied in, because the shared working tree at that moment held an uncommitted router
 change under which lu_dff_sg_x1 did not route within 5 minutes; at HEAD it routed in 3 s):
 1. `python -m lugate.views.liberty --grid coarse --jobs 4 ...` (21 min 49 s wall, stopped, /usr/bin/time)
 2. `... --keep --constraint-corners tt --energy-corners tt` (stopped)
