@@ -15,4 +15,4 @@ liberty: $(STAMP)
 
 # The Liberty proof alone (also part of make test).
 liberty-test: $(STAMP)
-	$(PY) -m pytest -q tests/test_liberty.py
+	LUGATE_LIBERTY_TEST=1 $(PY) -m pytest -q tests/test_liberty.py
