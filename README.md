@@ -36,18 +36,21 @@ nand = ly.create_cell("lu_nand2", "lugate", {})                                 
 | lu_tgate (transmission gate, CLK/CLKB) | wn, wp, l | lu_tgate_x1 |
 | lu_mos_stack | type (nmos/pmos), connection (series/parallel), n, fingers, w, l | lu_nstack2_x1, lu_pstack2_x1 |
 
+Site counts below are from the in-cell router of 92b4a32 (gate-order search); reports/primitives.md
+predates it (`make report-primitives` regenerates it).
+
 Sequential cells (issue 4), fixed PCells built from gate-level designs (`cells/seq_designs.py`)
 laid out by the composite engine and routed in-cell (Metal1–Metal3):
 
 | cell | what | sites (kit) |
 |---|---|---|
 | lu_dff_sg_x1 | CS²FF, the thesis flip-flop: 5 NOR2 + 2 INV, 24 T, rising edge, Q only | 20 (dfrbp_1: 29) |
-| lu_dlat_sg_x1, lu_dlat_sg_x2 | NOR-style static latch, transparent while GATE = 1 | 12 (dlhq_1: 17) |
-| lu_dlatn_sg_x1 | the CS²FF master alone, transparent while GATE_N = 0 | 14 |
-| lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B | 13 (dlhrq_1: 15) |
-| lu_dlat_tg_x1 | transmission-gate latch (reference) | 12 |
+| lu_dlat_sg_x1, lu_dlat_sg_x2 | NOR-style static latch, transparent while GATE = 1 | 11 (dlhq_1: 17) |
+| lu_dlatn_sg_x1 | the CS²FF master alone, transparent while GATE_N = 0 | 13 |
+| lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B | 12 (dlhrq_1: 15) |
+| lu_dlat_tg_x1 | transmission-gate latch (reference) | 10 |
 
-| lu_dff_tg_x1 | transmission-gate master-slave flip-flop (reference) | 23 |
+| lu_dff_tg_x1 | transmission-gate master-slave flip-flop (reference) | 19 |
 
 Clock gates (issue 5), from `cells/cg_designs.py`, static gates only (NOR/AOI latch, the latch's
 feedback NOR doubling as the AND gate); benches in `char/cg_bench.py`:
@@ -55,9 +58,9 @@ feedback NOR doubling as the AND gate); benches in `char/cg_bench.py`:
 | cell | what | sites (kit) |
 |---|---|---|
 | lu_icg_x1, _x2, _x4 | rising-edge clock gate (CLK, EN, GCLK), 16 T at x1 | 13 / 16 / 20 (lgcp_1: 15) |
-| lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE) | 17 / 19 |
+| lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE) | 16 / 19 |
 | lu_icgn_x1 | falling-edge clock gate, GCLK high while closed | 13 |
-| lu_dgff_x1 | flip-flop that gates its own clock while D = Q (XOR + lu_icg + CS²FF) | see reports/clockgates.md |
+| lu_dgff_x1 | flip-flop that gates its own clock while D = Q (XOR + lu_icg + CS²FF) | 40 |
 | lu_gfmux2_x1, _x2 | glitch-free 2:1 clock mux — designed and simulated pre-layout; the in-cell router does not route it yet (not in the library) | — |
 
 Physical cells (issue 6): lu_tiehi, lu_tielo, lu_fill_x1/_x2/_x4/_x8 and lu_inv_tap_x1
