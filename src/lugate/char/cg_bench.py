@@ -32,8 +32,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -142,17 +140,9 @@ def clock_events(period, tstop, t_rise0, high):
 
 
 def _run(deck: str, path: Path, timeout=1800) -> str:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(deck)
-    init = path.parent / ".spiceinit"
-    if not init.exists():
-        shutil.copyfile(KIT / "libs.tech/ngspice/.spiceinit", init)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    env.setdefault("PDK_ROOT", str(KIT.parent))
-    r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
-                       capture_output=True, text=True, timeout=timeout)
-    path.with_suffix(".log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    return r.stdout + r.stderr
+    """One batch ngspice in the deck's folder (the sizing study's runner)."""
+    from lugate.cells.seq_sizing import _run as run
+    return run(deck, path, timeout)
 
 
 def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag: str,
