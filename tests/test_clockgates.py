@@ -65,8 +65,9 @@ def glitch_results(extracted):
 
 
 def test_clock_cells_in_library():
-    assert {"lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgs_x1", "lu_icgs_x2",
-            "lu_icgn_x1"} <= set(CLOCK_CELLS)
+    assert {"lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgn_x1", "lu_dgff_x1"} <= set(CLOCK_CELLS)
+    # lu_icgs is held back (cg_designs.HELD_BACK) until it passes the glitch bench
+    assert not set(cg_designs.HELD_BACK) & set(CLOCK_CELLS)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -255,7 +255,13 @@ ORDER = {
 }
 
 # the designs that have a layout (the others are designed and simulated pre-layout only)
-LAID_OUT = tuple(n for n in NAMES if n in ORDER)
+# Laid out, DRC/LVS clean, but failing a bench: kept out of the library until the cell is fixed.
+HELD_BACK = {
+    "lu_icgs_x1": "glitch bench, extracted, ss 125 C: SE falling 30 ps before CLK rises gives a "
+                  "271 ps GCLK runt (the NOR-form latch's input race with the closing feedback)",
+    "lu_icgs_x2": "same latch as lu_icgs_x1",
+}
+LAID_OUT = tuple(n for n in NAMES if n in ORDER and n not in HELD_BACK)
 
 
 def design(name: str, sizes: dict | None = None) -> Design:
