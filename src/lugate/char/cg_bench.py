@@ -214,7 +214,7 @@ def _fmt(x):
 DELTAS_EDGE = (-60e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12, 60e-12)
 
 
-def icg_schedule(period=2e-9, pin="EN"):
+def icg_schedule(period=2e-9):
     """Test cycles: (delta from the active edge's 50 % point, v0).  Deltas: the high (active)
     phase at 10/30/50/70/90 %, and +-60 ps around both edges."""
     h = period / 2
@@ -226,7 +226,7 @@ def icg_schedule(period=2e-9, pin="EN"):
 def icg_bench(cell: Cell, corner: str, negedge=False, pin="EN", period=2e-9, tag="glitch",
               held=None) -> dict:
     """Run the clock-gate glitch bench; return the verdict and every glitch found."""
-    sched = icg_schedule(period, pin)
+    sched = icg_schedule(period)
     h = period / 2
     n_ref = 3                     # first cycles: enable held 1, steady pulse width
     ncyc = n_ref + len(sched) + 1
@@ -356,8 +356,6 @@ def mux_bench(cell: Cell, corner: str, case: str, nswitch=4, tag="mux") -> dict:
         rises = [x[0] for x in xo if x[1] == 1 and t_ok <= x[0] < t_end]
         want = [r for r in new if t_ok <= r < t_end - 0.5e-9]
         ok = len(rises) == len(want) and all(0 < a - b < 0.5e-9 for a, b in zip(rises, want))
-        first = next((x[0] for x in xo if x[1] == 1 and x[0] > ts and
-                      any(0 < x[0] - r < 0.5e-9 for r in new)), None)
         if not ok:
             settle_err.append((i, ts, len(rises), len(want)))
     return {"cell": cell.name, "corner": corner, "case": case, "ok": not narrow and not settle_err,
