@@ -1,0 +1,30 @@
+# Block (issue 7): lugate's test block (block/) through OpenROAD-flow-scripts on ihp-sg13g2 and the
+# kit's sign-off (DRC full deck, LVS from write_cdl -include_fillers). Flow folders and outputs in
+# build/block/<variant>; ORFS is read from $(FLOW_HOME) (default /opt/orfs/flow), never copied.
+# BLOCK_CORES: cores for ORFS and the kit DRC (shared machine: 3).
+export FLOW_HOME ?= /opt/orfs/flow
+BLOCK_CORES ?= 3
+BLOCK_VARIANT ?= full
+BLOCK_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
+.PHONY: block block-small block-views block-report block-test
+
+# views of the library the flow reads (GDS, CDL from `make lib`; LEF from `make views`)
+block-views: $(STAMP)
+	@test -f build/lib/lugate.lef || $(MAKE) views
+	@ls build/lib/lu_*.gds >/dev/null 2>&1 || $(MAKE) lib
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block views
+
+block: block-views
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block flow --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block signoff --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block report
+
+block-small:
+	$(MAKE) block BLOCK_VARIANT=small
+
+block-report: $(STAMP)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block report
+
+# the reduced block test (synthesis, place, route, LVS), also run by make test when enabled
+block-test: $(STAMP)
+	LUGATE_BLOCK_TEST=1 $(PY) -m pytest -q tests/test_block.py

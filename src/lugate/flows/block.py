@@ -1,0 +1,385 @@
+"""lugate's test block through OpenROAD-flow-scripts (ihp-sg13g2) and the kit's sign-off.
+
+Steps (``python -m lugate.flows.block <step>``; ``make block`` runs ``all``):
+
+* ``views``   -- collect lugate's views for the flow into ``build/block/views``: one GDS of every
+  fixed cell (``build/lib/*.gds``), ``lugate.lef`` (``make views``), ``lugate.cdl`` and
+  ``kit_plus_lugate.cdl`` (the kit's CDL from $PDK_ROOT, then lugate's), and ``stubs.v``:
+  blackbox modules for the lugate cells that the block instantiates but the Liberty in
+  ``lib/`` does not model yet (so that yosys accepts the hand instantiations). A stub carries
+  pins only: no timing, no function; the report lists which cells were stubbed.
+* ``flow``    -- ORFS (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk``) in
+  ``build/block/<variant>``, NUM_CORES limited (default 3).
+* ``signoff`` -- on the final GDS: kit DRC full deck with ``--no_density`` (wrapper
+  :func:`lugate.flows.drc.run_drc`), a second kit DRC run without it for the density rules
+  (reported per rule, nothing waived), LVS against OpenROAD ``write_cdl -include_fillers`` of
+  6_final.odb + the kit's CDL + lugate's CDL (verdict from the .lvsdb,
+  :func:`lugate.flows.lvs.run_lvs`), cell counts and areas from 6_final.odb.
+  Results in ``build/block/<variant>/signoff/signoff.json``.
+* ``report``  -- ``reports/block.md`` from the signoff JSON files that exist.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .drc import kit_python, kit_root, read_lyrdb, run_drc, run_drc_script, run_kit
+from .lvs import run_lvs
+
+REPO = Path(__file__).resolve().parents[3]
+BLOCK = REPO / "block"
+DESIGN = "lu_clkblock"
+PLATFORM = "ihp-sg13g2"
+LIBERTY_TYP = "lugate_typ_1p20V_27C.lib"
+LIBERTY_FILES = ("lugate_typ_1p20V_27C.lib", "lugate_slow_1p08V_125C.lib", "lugate_fast_1p32V_m40C.lib")
+# every sequential lugate cell the issue asks for; lu_gfmux2_x1 has no layout yet
+SEQ_CELLS = ["lu_dff_sg_x1", "lu_dgff_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1",
+             "lu_icg_x1", "lu_icgn_x1", "lu_gfmux2_x1"]
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def kit_cdl() -> Path:
+    return kit_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+
+
+# ------------------------------------------------------------------ views
+
+_CELL_RE = re.compile(r"^[ \t]*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.M)
+
+
+def liberty_cells(liberty_dir: Path, name: str = LIBERTY_TYP) -> set[str]:
+    f = liberty_dir / name
+    if not f.exists():
+        return set()
+    return {m.group(1) for m in _CELL_RE.finditer(f.read_text())}
+
+
+def _drop_cells(text: str, keep: set[str]) -> str:
+    """The Liberty text without the ``cell (...) { ... }`` groups not in ``keep``."""
+    out, pos = [], 0
+    for m in _CELL_RE.finditer(text):
+        if m.start() < pos or m.group(1) in keep:
+            continue
+        depth, i = 0, m.end() - 1
+        while True:
+            c = text[i]
+            if c == "{":
+                depth += 1
+            elif c == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+            i += 1
+        out.append(text[pos:m.start()])
+        pos = i + 1
+    out.append(text[pos:])
+    return "".join(out)
+
+
+def consistent_liberty(src: Path, out: Path) -> tuple[set[str], dict[str, list[str]]]:
+    """Copy the three corner files into ``out`` keeping only the cells ALL corners model.
+
+    Multi-corner STA (CORNERS="slow typ fast") refuses a cell missing at one corner. While
+    lib/ is partial the corners hold different cell sets; this keeps the common ones (nothing
+    is edited inside a cell). Returns the common set and, per file, the cells dropped.
+    """
+    out.mkdir(parents=True, exist_ok=True)
+    sets = {n: liberty_cells(src, n) for n in LIBERTY_FILES}
+    common = set.intersection(*sets.values())
+    dropped = {}
+    for n in LIBERTY_FILES:
+        (out / n).write_text(_drop_cells((src / n).read_text(), common))
+        dropped[n] = sorted(sets[n] - common)
+    return common, dropped
+
+
+def used_cells() -> set[str]:
+    """lugate cells the block's RTL and clock-gate map instantiate."""
+    used: set[str] = set()
+    for f in list((BLOCK / "rtl").glob("*.v")) + [BLOCK / "cells_clkgate_lugate.v"]:
+        text = re.sub(r"//.*", "", f.read_text())
+        used |= set(re.findall(r"^\s*(lu_\w+)\s+\w+\s*\(", text, re.M))
+    return used
+
+
+def _ports(name: str) -> dict[str, str]:
+    from ..cells import physical
+    from ..views import catalog
+    if name in physical.SPECS:
+        return dict(physical.SPECS[name].ports)
+    d = catalog.find_design(name)
+    if d is None:
+        raise KeyError(f"no spec for {name}")
+    return dict(d.ports)
+
+
+def write_stubs(cells: list[str], out: Path) -> None:
+    lines = ["// Blackbox modules (pins only) for lugate cells the Liberty in lib/ does not model",
+             "// yet. Written by lugate.flows.block views; no timing, no function.", ""]
+    for c in sorted(cells):
+        ports = _ports(c)
+        decl = ", ".join(f"{'output' if d == 'output' else 'input' if d == 'input' else 'inout'} {p}"
+                         for p, d in ports.items())
+        lines.append(f"(* blackbox *) module {c} ({decl});\nendmodule\n")
+    out.write_text("\n".join(lines))
+
+
+def views(lib: Path, liberty: Path, out: Path) -> dict:
+    out.mkdir(parents=True, exist_ok=True)
+    lef = lib / "lugate.lef"
+    if not lef.exists():
+        raise SystemExit(f"{lef} missing: run `make views` first")
+    shutil.copy(lef, out / "lugate.lef")
+    gds_files = sorted(lib.glob("lu_*.gds"))
+    if not gds_files:
+        raise SystemExit(f"no GDS in {lib}: run `make` first")
+    ly = kdb.Layout()
+    for f in gds_files:
+        before = {c.name for c in ly.each_cell()}
+        part = kdb.Layout()
+        part.read(str(f))
+        clash = before & {c.name for c in part.each_cell()}
+        if clash:
+            raise SystemExit(f"{f}: cell names already seen in another GDS: {sorted(clash)}")
+        ly.read(str(f))
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(str(out / "lugate.gds"), opt)
+    cdl = "\n".join(f.read_text() for f in sorted(lib.glob("lu_*.cdl")))
+    (out / "lugate.cdl").write_text(cdl)
+    (out / "kit_plus_lugate.cdl").write_text(kit_cdl().read_text() + "\n" + cdl)
+    have, dropped = consistent_liberty(liberty, out / "liberty")
+    stub = sorted(c for c in used_cells() if c not in have)
+    if stub:
+        write_stubs(stub, out / "stubs.v")
+    elif (out / "stubs.v").exists():
+        (out / "stubs.v").unlink()
+    info = {"liberty_dir": str(liberty), "liberty_cells": sorted(have), "stubbed": stub,
+            "liberty_dropped_not_in_all_corners": dropped,
+            "gds_cells": len(gds_files)}
+    (out / "views.json").write_text(json.dumps(info, indent=1))
+    print(f"views: {len(gds_files)} cells in lugate.gds; stubbed (no Liberty yet): {stub or 'none'}")
+    return info
+
+
+# ------------------------------------------------------------------ flow
+
+def work_dir(variant: str) -> Path:
+    return REPO / "build/block" / variant
+
+
+def results_dir(variant: str) -> Path:
+    return work_dir(variant) / "results" / PLATFORM / f"{DESIGN}_{variant}" / "base"
+
+
+def flow(variant: str, cores: int, views_dir: Path, liberty: Path, target: str = "") -> float:
+    wd = work_dir(variant)
+    wd.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores))
+    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
+           f"BLOCK_VARIANT={variant}", f"LUGATE_VIEWS={views_dir}", f"LUGATE_LIBERTY={liberty}",
+           f"NUM_CORES={cores}"]
+    if target:
+        cmd.append(target)
+    t0 = time.monotonic()
+    with open(wd / "flow.log", "w") as log:
+        proc = subprocess.run(cmd, cwd=wd, env=env, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - t0
+    (wd / "flow_seconds.txt").write_text(f"{seconds:.1f}\n")
+    if proc.returncode != 0:
+        tail = "\n".join((wd / "flow.log").read_text().splitlines()[-40:])
+        raise SystemExit(f"ORFS failed (exit {proc.returncode}) after {seconds:.0f} s; "
+                         f"log {wd / 'flow.log'}:\n{tail}")
+    print(f"flow {variant}: {seconds:.0f} s")
+    return seconds
+
+
+# ------------------------------------------------------------------ sign-off
+
+_OR_SCRIPT = """
+read_db {odb}
+write_cdl -masters {{{masters}}} -include_fillers {cdl}
+set block [ord::get_db_block]
+set dbu [$block getDefUnits]
+set die [$block getDieArea]
+set core [$block getCoreArea]
+puts "DIE [expr double([$die dx])/$dbu] [expr double([$die dy])/$dbu]"
+puts "CORE [expr double([$core dx])/$dbu] [expr double([$core dy])/$dbu]"
+foreach inst [$block getInsts] {{
+  set m [$inst getMaster]
+  puts "INST [$m getName] [expr double([$m getWidth])*[$m getHeight]/$dbu/$dbu]"
+}}
+"""
+
+
+def odb_stats(odb: Path, masters: list[Path], cdl_out: Path, run_dir: Path) -> dict:
+    script = run_dir / "stats.tcl"
+    script.write_text(_OR_SCRIPT.format(odb=odb, masters=" ".join(str(m) for m in masters),
+                                        cdl=cdl_out))
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "openroad.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not cdl_out.exists():
+        raise RuntimeError(f"openroad write_cdl/stats failed; log {run_dir / 'openroad.log'}")
+    counts: dict[str, int] = {}
+    areas: dict[str, float] = {}
+    die = core = None
+    for line in proc.stdout.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "INST":
+            counts[f[1]] = counts.get(f[1], 0) + 1
+            areas[f[1]] = areas.get(f[1], 0.0) + float(f[2])
+        elif f[0] == "DIE":
+            die = [float(f[1]), float(f[2])]
+        elif f[0] == "CORE":
+            core = [float(f[1]), float(f[2])]
+    return {"die_um": die, "core_um": core, "counts": dict(sorted(counts.items())),
+            "area_um2": {k: round(v, 3) for k, v in sorted(areas.items())}}
+
+
+def signoff(variant: str, views_dir: Path, mp: int, drc: bool = True) -> dict:
+    res = results_dir(variant)
+    gds, odb = res / "6_final.gds", res / "6_final.odb"
+    for f in (gds, odb):
+        if not f.exists():
+            raise SystemExit(f"{f} missing: run the flow first")
+    sd = work_dir(variant) / "signoff"
+    sd.mkdir(parents=True, exist_ok=True)
+    out: dict = {"variant": variant, "gds": str(gds.relative_to(REPO)),
+                 "kit_cdl": str(kit_cdl()),
+                 "views": json.loads((views_dir / "views.json").read_text())}
+    fs = work_dir(variant) / "flow_seconds.txt"
+    if fs.exists():
+        out["flow_seconds"] = float(fs.read_text())
+
+    t0 = time.monotonic()
+    top_cdl = sd / f"{DESIGN}_fillers.cdl"
+    masters = [kit_cdl(), views_dir / "lugate.cdl"]
+    out["stats"] = odb_stats(odb, masters, top_cdl, sd)
+    lvs_cdl = sd / f"{DESIGN}_lvs.cdl"
+    lvs_cdl.write_text(top_cdl.read_text() + "\n" + kit_cdl().read_text() + "\n"
+                       + (views_dir / "lugate.cdl").read_text())
+    r = run_lvs(gds, lvs_cdl, sd / "lvs", topcell=DESIGN)
+    out["lvs"] = {"match": r.match, "lvsdb": str(r.lvsdb.relative_to(REPO)),
+                  "seconds": round(r.seconds, 1), "not_matched": r.failed,
+                  "circuits": len(r.circuits)}
+    print(f"LVS {variant}: {'MATCH' if r.match else 'MISMATCH'} ({len(r.failed)} circuit pairs "
+          f"not matched) in {r.seconds:.0f} s")
+
+    if drc:
+        d = run_drc(gds, sd / "drc", topcell=DESIGN, mp=mp)
+        out["drc_no_density"] = {"by_rule": d.by_rule(), "seconds": round(d.seconds, 1),
+                                 "lyrdb": str(d.lyrdb.relative_to(REPO))}
+        print(f"DRC --no_density {variant}: {d.summary()}")
+        dd = sd / "drc_density"
+        dd.mkdir(exist_ok=True)
+        for old in dd.glob("*.lyrdb"):
+            old.unlink()
+        cmd = [kit_python(), str(run_drc_script()), f"--path={gds}", f"--run_dir={dd}",
+               f"--topcell={DESIGN}", f"--mp={mp}"]
+        proc, secs = run_kit(cmd, dd, "run_drc")
+        reps = sorted(dd.glob("*.lyrdb"))
+        if not reps:
+            raise RuntimeError(f"density DRC run gave no report (exit {proc.returncode}); {dd}")
+        counts: dict[str, int] = {}
+        for rep in reps:
+            for v in read_lyrdb(rep):
+                counts[v.rule] = counts.get(v.rule, 0) + 1
+        only = {k: v for k, v in sorted(counts.items()) if k not in d.by_rule()}
+        out["drc_full"] = {"by_rule": dict(sorted(counts.items())), "density_only": only,
+                           "seconds": round(secs, 1), "exit": proc.returncode}
+        print(f"DRC full deck {variant}: {counts or 'clean'}")
+    out["signoff_seconds"] = round(time.monotonic() - t0, 1)
+    (sd / "signoff.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+# ------------------------------------------------------------------ report
+
+def _lugate(name: str) -> bool:
+    return name.startswith("lu_")
+
+
+def report(out_md: Path) -> None:
+    lines = ["# lugate test block through ORFS (issue 7) -- first block", "",
+             "Made by `make block` (`python -m lugate.flows.block all --variant full`); the reduced",
+             "block by `python -m lugate.flows.block all --variant small`. Every figure below is read",
+             "from `build/block/<variant>/signoff/signoff.json`, written by the `signoff` step.", ""]
+    for variant in ("full", "small"):
+        f = work_dir(variant) / "signoff" / "signoff.json"
+        if not f.exists():
+            continue
+        s = json.loads(f.read_text())
+        st = s["stats"]
+        lines += [f"## Variant `{variant}`", ""]
+        if "flow_seconds" in s:
+            lines.append(f"- ORFS synthesis to 6_final.gds: {s['flow_seconds']:.0f} s (NUM_CORES=3)")
+        lines.append(f"- sign-off steps (write_cdl, LVS, 2 x DRC): {s['signoff_seconds']:.0f} s")
+        lines.append(f"- die {st['die_um'][0]:.2f} x {st['die_um'][1]:.2f} um, core "
+                     f"{st['core_um'][0]:.2f} x {st['core_um'][1]:.2f} um")
+        lu_area = sum(a for k, a in st["area_um2"].items() if _lugate(k))
+        kit_area = sum(a for k, a in st["area_um2"].items() if not _lugate(k))
+        lines.append(f"- cell area: lugate {lu_area:.1f} um2, kit {kit_area:.1f} um2 "
+                     "(fill cells included, as placed in 6_final.odb)")
+        stub = s["views"]["stubbed"]
+        lines.append("- Liberty: lugate cells WITHOUT a Liberty model (blackbox stubs for synthesis, "
+                     f"no timing in the flow): {', '.join(stub) if stub else 'none'}")
+        lines += ["", "| master | count | area um2 |", "|---|---|---|"]
+        for k, n in st["counts"].items():
+            lines.append(f"| {k} | {n} | {st['area_um2'][k]:.1f} |")
+        lv = s["lvs"]
+        lines += ["", f"LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL "
+                  f"`{s['kit_cdl']}` + lugate CDL): **{'MATCH' if lv['match'] else 'MISMATCH'}** "
+                  f"({lv['circuits']} circuit pairs, not matched: {lv['not_matched'] or 'none'})."]
+        if "drc_no_density" in s:
+            dn = s["drc_no_density"]["by_rule"]
+            lines += ["", f"DRC full deck `--no_density`: "
+                      f"{'clean' if not dn else ', '.join(f'{k}: {v}' for k, v in dn.items())}."]
+            df = s["drc_full"]["density_only"]
+            lines.append("DRC full deck with density (no fill step beyond ORFS's own): "
+                         f"{'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
+        placed = {c for c in st["counts"] if c in SEQ_CELLS}
+        lines += ["", "Sequential lugate cells placed and routed in this block: "
+                  f"{', '.join(sorted(placed)) or 'none'}; not in it: "
+                  f"{', '.join(c for c in SEQ_CELLS if c not in placed)}.", ""]
+    out_md.write_text("\n".join(lines) + "\n")
+    print(f"wrote {out_md}")
+
+
+def main(argv=None) -> None:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("step", choices=["views", "flow", "signoff", "report", "all"])
+    ap.add_argument("--variant", default="full", choices=["full", "small"])
+    ap.add_argument("--lib", type=Path, default=REPO / "build/lib")
+    ap.add_argument("--liberty", type=Path, default=REPO / "lib")
+    ap.add_argument("--views", type=Path, default=REPO / "build/block/views")
+    ap.add_argument("--cores", type=int, default=3)
+    ap.add_argument("--no-drc", action="store_true", help="sign-off without the two DRC runs")
+    ap.add_argument("--report", type=Path, default=REPO / "reports/block.md")
+    a = ap.parse_args(argv)
+    views_dir = a.views.resolve()
+    if a.step in ("views", "all"):
+        views(a.lib.resolve(), a.liberty.resolve(), views_dir)
+    if a.step in ("flow", "all"):
+        flow(a.variant, a.cores, views_dir, views_dir / "liberty")
+    if a.step in ("signoff", "all"):
+        signoff(a.variant, views_dir, a.cores, drc=not a.no_drc)
+    if a.step in ("report", "all"):
+        report(a.report)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,40 @@
+"""Reduced block (issue 7): the small variant of block/rtl/lu_clkblock.v (2 registers of 2 bits)
+through ORFS synthesis, placement, CTS and routing on ihp-sg13g2, then kit LVS of the final GDS
+against OpenROAD write_cdl -include_fillers + kit CDL + lugate CDL (verdict from the .lvsdb).
+
+Out of the default run: set LUGATE_BLOCK_TEST=1 (or `make block-test`). Needs the library views
+(`make` and `make views`: build/lib/*.gds, *.cdl, lugate.lef) and ORFS at $FLOW_HOME.
+"""
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+pytestmark = pytest.mark.skipif(not os.environ.get("LUGATE_BLOCK_TEST"),
+                                reason="block flow takes minutes: set LUGATE_BLOCK_TEST=1")
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_small_block_lvs():
+    from lugate.flows import block
+
+    lib = ROOT / "build/lib"
+    if not (lib / "lugate.lef").exists() or not list(lib.glob("lu_*.gds")):
+        pytest.fail("library views missing: run `make` and `make views` first")
+    views_dir = ROOT / "build/block/views"
+    info = block.views(lib, ROOT / "lib", views_dir)
+    wd = block.work_dir("small")
+    if wd.exists():
+        shutil.rmtree(wd)  # a fresh flow, not a cached one
+    block.flow("small", cores=int(os.environ.get("LUGATE_BLOCK_CORES", "2")),
+               views_dir=views_dir, liberty=views_dir / "liberty")
+    out = block.signoff("small", views_dir, mp=2, drc=False)
+    counts = out["stats"]["counts"]
+    # the block's lugate cells are in the routed block
+    for cell in ("lu_dff_sg_x1", "lu_dgff_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1",
+                 "lu_icg_x1", "lu_icgn_x1"):
+        assert counts.get(cell, 0) >= 1, (cell, counts)
+    assert out["lvs"]["match"], out["lvs"]
+    assert info["gds_cells"] > 0
