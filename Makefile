@@ -45,3 +45,8 @@ report-primitives: $(STAMP)
 .PHONY: report-sweep
 report-sweep: $(STAMP)
 	$(PY) -m lugate.reports.sweep
+
+# Route every sequential / clock cell afresh and freeze the result (src/lugate/cells/routes).
+.PHONY: routes
+routes: $(STAMP)
+	$(PY) -m lugate.geom.route_store --write

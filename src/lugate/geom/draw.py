@@ -550,7 +550,8 @@ def realize(plan: Plan) -> Drawing:
                 d.labels.append((net, cx(i), (b[1] + b[3]) // 2))
     if plan.route:
         from .route import route
-        route(d, [n for n in d.pins if n not in SUPPLIES], 0, H, quick=plan.route_quick)
+        from .route_store import routed   # the frozen result of `make routes` when it applies
+        routed(d, [n for n in d.pins if n not in SUPPLIES], 0, H, plan.route_quick, route)
     return d
 
 
