@@ -5,9 +5,10 @@
 * spot-check: for a sample of arcs in each file, a fresh, independent simulation (its own
   ngspice deck, not the harness bench) of the freshly built and extracted cell agrees with the
   table value within SPOT_TOL;
-* leakage rises with temperature: every cell tt 27 C < ss 125 C in the files, and -40 < 27 <
-  125 C at one process and supply on a fresh .op (the ff file is a faster process at 1.32 V);
-* planted fault: with the 125 C leakage replaced by the 27 C value the monotone check fails.
+* leakage: the files' cell_leakage_power equals a fresh .op of the same extracted cell at each
+  corner (sample cells), and leakage rises -40 -> 27 -> 125 C at one process and supply (the
+  three files differ in process and supply too; see the leakage section);
+* planted fault: with the 125 C leakage replaced by the 27 C value the file check fails.
 """
 from __future__ import annotations
 
@@ -79,42 +80,69 @@ def test_reads_in_yosys(corner):
     assert "ERROR" not in r.stdout + r.stderr
 
 
-# ------------------------------------------------------------------ leakage order
-def leakage_order_violations(libs: dict, order=("tt", "ss")) -> list:
-    """[(cell, {corner: pW})] for every cell whose cell_leakage_power does not rise strictly
-    along ``order`` (corner keys of ``libs``)."""
+# ------------------------------------------------------------------ leakage
+# The three files are three different processes and supplies (ff 1.32 V at -40 C, tt 1.20 V at
+# 27 C, ss 1.08 V at 125 C), so a cell's cell_leakage_power need not rise from file to file: the
+# kit's own sg13g2_tiehi gives 230.9 / 58.1 / 14.3 pW (fast / typ / slow), because a tie cell has
+# no off transistor and its leakage is gate tunnelling, which follows supply and process, not
+# temperature.  Temperature alone is checked at one process and supply (tt, 1.20 V) on fresh
+# .op runs of the extracted cells; the files are checked against fresh .op runs at their own
+# corners, which is what catches a 125 C value copied from 27 C.
+LEAK_CELLS = ("lu_nand2_x1", "lu_tiehi", "lu_dff_sg_x1")
+LEAK_REL = 0.02          # file vs fresh .op (same netlist, same states; rounding only)
+
+
+@pytest.fixture(scope="module")
+def leak_cells():
+    from concurrent.futures import ThreadPoolExecutor
+    want = [c for c in lc.cell_list() if c.name in LEAK_CELLS]
+    with ThreadPoolExecutor(len(want)) as ex:
+        got = list(ex.map(lambda c: lc.prepare(c, ROOT / "build" / "tests" / "liberty_cells"), want))
+    return {p.cell.name: p for p in got}
+
+
+def fresh_leakage(p, corner) -> float:
+    """Mean supply leakage in pW over the cell's forced states (the Liberty's cell_leakage)."""
+    from lugate.char import bench
+    rows = bench.leakage(p.leak_spec or p.spec, corner)
+    return float(np.mean([r["power"] for r in rows])) * 1e12
+
+
+def leakage_mismatches(libs: dict, leak_cells: dict) -> list:
+    """[(corner, cell, file pW, fresh pW)] where a file's cell_leakage_power is not the fresh
+    .op value of the same extracted cell at that file's corner."""
     bad = []
-    per = {k: _cells(libs[k]) for k in order}
-    for name, c in per[order[0]].items():
-        if c["cell_leakage_power"] is None or any(name not in per[k] for k in order):
-            continue
-        v = {k: float(per[k][name]["cell_leakage_power"]) for k in order}
-        if not all(v[a] < v[b] for a, b in zip(order, order[1:])):
-            bad.append((name, v))
+    for k, lib in libs.items():
+        cells = _cells(lib)
+        for name, p in leak_cells.items():
+            v = float(cells[name]["cell_leakage_power"])
+            f = fresh_leakage(p, lc.CORNERS[k][0])
+            if abs(v - f) > LEAK_REL * f:
+                bad.append((k, name, v, f))
     return bad
 
 
-def test_leakage_rises_27_to_125(libs):
-    """Every cell: tt 1.20 V 27 C < ss 1.08 V 125 C (temperature outweighs process and supply)."""
-    assert not leakage_order_violations(libs, ("tt", "ss"))
+@pytest.mark.kit
+def test_leakage_in_files_matches_fresh_op(libs, leak_cells):
+    assert not leakage_mismatches(libs, leak_cells)
 
 
 @pytest.mark.kit
-def test_leakage_rises_with_temperature_fixed_process(nand2):
-    """-40 -> 27 -> 125 C at one process and supply (tt, 1.20 V), every input state of
-    lu_nand2_x1 (fresh .op).  The ff file (-40 C) is a faster process at 1.32 V: its leakage is
-    above the tt file's for many cells, as in the kit's own files (sg13g2_inv_1 fast 119 pW >
-    typ 63 pW), so the Liberty files are checked 27 -> 125 C only (test above)."""
+def test_leakage_rises_with_temperature(leak_cells):
+    """-40 -> 27 -> 125 C at one process and supply (tt, 1.20 V): every forced state of each
+    sample cell (combinational, tie, flip-flop) leaks more when hotter."""
     from lugate.char import bench, cells
-    rows = {t: bench.leakage(nand2.spec, cells.corner("tt", t, 1.2)) for t in (-40, 27, 125)}
-    for i in range(len(rows[27])):
-        v = [rows[t][i]["power"] for t in (-40, 27, 125)]
-        assert v[0] < v[1] < v[2], (rows[27][i]["state"], v)
+    for name, p in leak_cells.items():
+        rows = {t: bench.leakage(p.leak_spec or p.spec, cells.corner("tt", t, 1.2))
+                for t in (-40, 27, 125)}
+        for i in range(len(rows[27])):
+            v = [rows[t][i]["power"] for t in (-40, 27, 125)]
+            assert v[0] < v[1] < v[2], (name, rows[27][i]["state"], v)
 
 
-def test_planted_fault_leakage_125_equals_27(libs):
-    """The monotone check must catch a 125 C file whose leakage is the 27 C value."""
-    assert not leakage_order_violations(libs, ("tt", "ss"))
+@pytest.mark.kit
+def test_planted_fault_leakage_125_equals_27(libs, leak_cells):
+    """The 125 C file with every cell_leakage_power replaced by the 27 C value must fail."""
     tt = _cells(libs["tt"])
     faulty = kl.load.__wrapped__(str(FILES["ss"]))   # a private copy to modify
     n = 0
@@ -123,8 +151,8 @@ def test_planted_fault_leakage_125_equals_27(libs):
             c["cell_leakage_power"] = tt[name]["cell_leakage_power"]
             n += 1
     assert n > 0
-    bad = leakage_order_violations({"tt": libs["tt"], "ss": faulty}, ("tt", "ss"))
-    assert len(bad) == n
+    bad = leakage_mismatches({"ss": faulty}, leak_cells)
+    assert {b[1] for b in bad} == set(LEAK_CELLS), bad
 
 
 # ------------------------------------------------------------------ spot-check
@@ -176,9 +204,8 @@ def _table(lib, cell, pin, related, what):
 
 
 @pytest.fixture(scope="module")
-def nand2():
-    c = next(c for c in lc.cell_list() if c.name == "lu_nand2_x1")
-    return lc.prepare(c, ROOT / "build" / "tests" / "liberty_cells")
+def nand2(leak_cells):
+    return leak_cells["lu_nand2_x1"]
 
 
 @pytest.mark.kit
