@@ -2,6 +2,9 @@
 through ORFS synthesis, placement, CTS and routing on ihp-sg13g2, then kit LVS of the final GDS
 against OpenROAD write_cdl -include_fillers + kit CDL + lugate CDL (verdict from the .lvsdb).
 
+test_kit_small_block_lvs runs the same block built from the kit's equivalents
+(block/rtl/kit_equiv.v), which checks the chain apart from lugate's cells.
+
 Out of the default run: set LUGATE_BLOCK_TEST=1 (or `make block-test`). Needs the library views
 (`make` and `make views`: build/lib/*.gds, *.cdl, lugate.lef) and ORFS at $FLOW_HOME.
 """
@@ -17,7 +20,7 @@ pytestmark = pytest.mark.skipif(not os.environ.get("LUGATE_BLOCK_TEST"),
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_small_block_lvs():
+def _run(variant: str) -> dict:
     from lugate.flows import block
 
     lib = ROOT / "build/lib"
@@ -25,16 +28,30 @@ def test_small_block_lvs():
         pytest.fail("library views missing: run `make` and `make views` first")
     views_dir = ROOT / "build/block/views"
     info = block.views(lib, ROOT / "lib", views_dir)
-    wd = block.work_dir("small")
+    assert info["gds_cells"] > 0
+    wd = block.work_dir(variant)
     if wd.exists():
         shutil.rmtree(wd)  # a fresh flow, not a cached one
-    block.flow("small", cores=int(os.environ.get("LUGATE_BLOCK_CORES", "2")),
+    block.flow(variant, cores=int(os.environ.get("LUGATE_BLOCK_CORES", "2")),
                views_dir=views_dir, liberty=views_dir / "liberty")
-    out = block.signoff("small", views_dir, mp=2, drc=False)
+    return block.signoff(variant, views_dir, mp=2, drc=False)
+
+
+def test_small_block_lvs():
+    """lugate cells: fails today in global routing (DRT-0073, no pin access on several lugate
+    pins; see reports/block.md)."""
+    out = _run("small")
     counts = out["stats"]["counts"]
     # the block's lugate cells are in the routed block
     for cell in ("lu_dff_sg_x1", "lu_dgff_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1",
                  "lu_icg_x1", "lu_icgn_x1"):
         assert counts.get(cell, 0) >= 1, (cell, counts)
     assert out["lvs"]["match"], out["lvs"]
-    assert info["gds_cells"] > 0
+
+
+def test_kit_small_block_lvs():
+    """The same small block from the kit's equivalents: checks the flow and sign-off chain
+    (ORFS config, write_cdl -include_fillers, kit LVS verdict from the .lvsdb) on its own."""
+    out = _run("kit-small")
+    assert out["stats"]["counts"].get("sg13g2_lgcp_1", 0) >= 1
+    assert out["lvs"]["match"], out["lvs"]

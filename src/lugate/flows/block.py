@@ -183,6 +183,15 @@ def results_dir(variant: str) -> Path:
     return work_dir(variant) / "results" / PLATFORM / f"{DESIGN}_{variant}" / "base"
 
 
+def pin_access_errors(log: Path) -> dict[str, int]:
+    """'master/pin' -> instances the detailed router found no access point for (DRT-0073)."""
+    out: dict[str, int] = {}
+    for m in re.finditer(r"DRT-0073\] No access point for \S+/(\w+) \((\w+)\)", log.read_text()):
+        k = f"{m.group(2)}/{m.group(1)}"
+        out[k] = out.get(k, 0) + 1
+    return dict(sorted(out.items()))
+
+
 def flow(variant: str, cores: int, views_dir: Path, liberty: Path, target: str = "") -> float:
     wd = work_dir(variant)
     wd.mkdir(parents=True, exist_ok=True)
@@ -197,6 +206,7 @@ def flow(variant: str, cores: int, views_dir: Path, liberty: Path, target: str =
         proc = subprocess.run(cmd, cwd=wd, env=env, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - t0
     (wd / "flow_seconds.txt").write_text(f"{seconds:.1f}\n")
+    (wd / "pin_access_errors.json").write_text(json.dumps(pin_access_errors(wd / "flow.log"), indent=1))
     if proc.returncode != 0:
         tail = "\n".join((wd / "flow.log").read_text().splitlines()[-40:])
         raise SystemExit(f"ORFS failed (exit {proc.returncode}) after {seconds:.0f} s; "
@@ -318,7 +328,7 @@ def report(out_md: Path) -> None:
              "Made by `make block` (`python -m lugate.flows.block all --variant full`); the reduced",
              "block by `python -m lugate.flows.block all --variant small`. Every figure below is read",
              "from `build/block/<variant>/signoff/signoff.json`, written by the `signoff` step.", ""]
-    for variant in ("full", "small"):
+    for variant in ("full", "small", "kit", "kit-small"):
         f = work_dir(variant) / "signoff" / "signoff.json"
         if not f.exists():
             continue
@@ -362,7 +372,7 @@ def report(out_md: Path) -> None:
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("step", choices=["views", "flow", "signoff", "report", "all"])
-    ap.add_argument("--variant", default="full", choices=["full", "small"])
+    ap.add_argument("--variant", default="full", choices=["full", "small", "kit", "kit-small"])
     ap.add_argument("--lib", type=Path, default=REPO / "build/lib")
     ap.add_argument("--liberty", type=Path, default=REPO / "lib")
     ap.add_argument("--views", type=Path, default=REPO / "build/block/views")
