@@ -208,6 +208,7 @@ def flow(variant: str, cores: int, views_dir: Path, liberty: Path, target: str =
     (wd / "flow_seconds.txt").write_text(f"{seconds:.1f}\n")
     (wd / "pin_access_errors.json").write_text(json.dumps(pin_access_errors(wd / "flow.log"), indent=1))
     if proc.returncode != 0:
+        partial_stats(variant)
         tail = "\n".join((wd / "flow.log").read_text().splitlines()[-40:])
         raise SystemExit(f"ORFS failed (exit {proc.returncode}) after {seconds:.0f} s; "
                          f"log {wd / 'flow.log'}:\n{tail}")
@@ -258,6 +259,30 @@ def odb_stats(odb: Path, masters: list[Path], cdl_out: Path, run_dir: Path) -> d
             core = [float(f[1]), float(f[2])]
     return {"die_um": die, "core_um": core, "counts": dict(sorted(counts.items())),
             "area_um2": {k: round(v, 3) for k, v in sorted(areas.items())}}
+
+
+STAGES = ("1_synth", "2_floorplan", "3_place", "4_cts", "5_1_grt", "5_route", "6_final")
+
+
+def partial_stats(variant: str) -> dict | None:
+    """After a failed flow: the last stage reached and the cell counts of its database."""
+    res = results_dir(variant)
+    odbs = [s for s in ("4_cts", "3_place", "2_floorplan") if (res / f"{s}.odb").exists()]
+    out: dict = {"variant": variant, "failed": True,
+                 "pin_access_errors": pin_access_errors(work_dir(variant) / "flow.log")}
+    fs = work_dir(variant) / "flow_seconds.txt"
+    if fs.exists():
+        out["flow_seconds"] = float(fs.read_text())
+    if odbs:
+        sd = work_dir(variant) / "partial"
+        sd.mkdir(parents=True, exist_ok=True)
+        out["last_odb"] = odbs[0]
+        try:
+            out["stats"] = odb_stats(res / f"{odbs[0]}.odb", [kit_cdl(), REPO / "build/block/views/lugate.cdl"], sd / "x.cdl", sd)
+        except RuntimeError as e:
+            out["stats_error"] = str(e)
+    (work_dir(variant) / "partial.json").write_text(json.dumps(out, indent=1))
+    return out
 
 
 def signoff(variant: str, views_dir: Path, mp: int, drc: bool = True) -> dict:
@@ -323,6 +348,24 @@ def _lugate(name: str) -> bool:
     return name.startswith("lu_")
 
 
+def _partial_lines(variant: str, p: dict) -> list[str]:
+    lines = [f"## Variant `{variant}`: NOT ROUTED", ""]
+    if "flow_seconds" in p:
+        lines.append(f"- ORFS stopped after {p['flow_seconds']:.0f} s (NUM_CORES=3).")
+    if p.get("pin_access_errors"):
+        lines.append("- global routing stopped on DRT-0073 (\"No access point\"), instances per "
+                     "master/pin: " + ", ".join(f"{k}: {v}" for k, v in p["pin_access_errors"].items()))
+    if "stats" in p:
+        st = p["stats"]
+        lines += [f"- placed and clock-tree-synthesised (`{p['last_odb']}.odb`): die "
+                  f"{st['die_um'][0]:.2f} x {st['die_um'][1]:.2f} um", "",
+                  "| master | count | area um2 |", "|---|---|---|"]
+        for k, n in st["counts"].items():
+            lines.append(f"| {k} | {n} | {st['area_um2'][k]:.1f} |")
+    lines.append("")
+    return lines
+
+
 def report(out_md: Path) -> None:
     lines = ["# lugate test block through ORFS (issue 7) -- first block", "",
              "Made by `make block` (`python -m lugate.flows.block all --variant full`); the reduced",
@@ -330,6 +373,10 @@ def report(out_md: Path) -> None:
              "from `build/block/<variant>/signoff/signoff.json`, written by the `signoff` step.", ""]
     for variant in ("full", "small", "kit", "kit-small"):
         f = work_dir(variant) / "signoff" / "signoff.json"
+        pf = work_dir(variant) / "partial.json"
+        if not f.exists() and pf.exists():
+            lines += _partial_lines(variant, json.loads(pf.read_text()))
+            continue
         if not f.exists():
             continue
         s = json.loads(f.read_text())

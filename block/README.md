@@ -1,0 +1,61 @@
+# lugate in OpenROAD-flow-scripts (ihp-sg13g2)
+
+## Using lugate in your own ORFS design
+
+1. Build the views: `make` (GDS, CDL) and `make views` (LEF, Verilog) in this repo, then
+   `python -m lugate.flows.block views` (or `make block-views`). This writes `build/block/views/`:
+   `lugate.gds` (all fixed cells), `lugate.lef`, `lugate.cdl`, `kit_plus_lugate.cdl`, and
+   `liberty/` (the three corner files of `lib/`, keeping only the cells that all three corners
+   model: multi-corner STA refuses a cell missing at one corner, and today's `lib/` is partial).
+2. In your design's `config.mk`, after `DESIGN_NAME` / `PLATFORM = ihp-sg13g2`:
+
+```make
+LUGATE_BLOCK   = /path/to/lugate/block
+LUGATE_VIEWS   = /path/to/lugate/build/block/views
+LUGATE_LIBERTY = $(LUGATE_VIEWS)/liberty
+include $(LUGATE_BLOCK)/lugate.mk
+```
+
+`lugate.mk` sets (see the file):
+
+| variable | value | why |
+|---|---|---|
+| `ADDITIONAL_LEFS`, `ADDITIONAL_GDS` | lugate.lef, lugate.gds | physical views |
+| `CORNERS` | `slow typ fast` | all three corners in OpenROAD/OpenSTA |
+| `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_` | lugate_typ_1p20V_27C / slow_1p08V_125C / fast_1p32V_m40C | `ADDITIONAL_TYP_LIBS` is what synthesis reads on this platform |
+| `CLKGATE_MAP_FILE` (override) | `cells_clkgate_lugate.v` | the flow's `OPENROAD_CLKGATE` → `lu_icg_x1` |
+| `VERILOG_DEFINES` | `-D OPENROAD_CLKGATE` | switches the map file's gate on |
+| `TIEHI/TIELO_CELL_AND_PORT` (override) | `lu_tiehi L_HI`, `lu_tielo L_LO` | constants from lugate's ties |
+| `FILL_CELLS` | `lu_fill_x8 … _x1` | fill with lugate's fill cells |
+| `CDL_FILE` | `kit_plus_lugate.cdl` | reference netlists for the flow's own LVS target |
+| `DONT_USE_CELLS` | the kit's flip-flops and latches | only once `lib/` models `lu_dff_sg_x1`; synthesis then maps registers to it |
+
+`override` is needed because the platform's config.mk is read after the design config and
+assigns those variables with `=`.
+
+Cells that the Liberty does not model yet can still be instantiated by hand: add
+`build/block/views/stubs.v` (blackbox modules, pins only) to `VERILOG_FILES`. Such cells have no
+timing in the flow (OpenROAD warns ORD-2011).
+
+## The block in this folder
+
+`rtl/lu_clkblock.v`: a clock-gated register file: NREG registers of W bits (lu_dff_sg_x1), each
+behind its own clock gate (`OPENROAD_CLKGATE` → lu_icg_x1); a read port of lu_dgff_x1; a
+snapshot bank of lu_dlat_sg_x1 behind a second gated clock; a shadow bank of lu_dlatn_sg_x1
+behind lu_icgn_x1; an ID constant (tie cells). **Placeholder**: the clock is switched by
+lu_gfmux2_x1 only with `-D LUGATE_HAVE_GFMUX2` (the cell has no layout yet); until then the
+core clock is `clk0`.
+
+`config.mk` variants (`BLOCK_VARIANT`): `full` (W=8, 4 registers), `small` (W=2, 2 registers,
+the test block), `kit` / `kit-small` (the same RTL with `rtl/kit_equiv.v`: sg13g2_dfrbp_1,
+dlhq_1, dllrq_1, lgcp_1 in place of lugate's cells; for comparison and to check the chain).
+
+```
+make block                       # views, ORFS, sign-off, reports/block.md (BLOCK_VARIANT=full)
+make block BLOCK_VARIANT=kit
+make block-test                  # tests/test_block.py (small + kit-small)
+python -m lugate.flows.block {views,flow,signoff,report,all} --variant V
+```
+
+Flow folders and every output are in `build/block/<variant>/` (ORFS's `results/`, `logs/`,
+`reports/`; `flow.log`; `signoff/` with the LVS and DRC runs and `signoff.json`).
