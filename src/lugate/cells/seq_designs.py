@@ -122,6 +122,11 @@ class Design:
 SIZES = {
     "lu_dff_sg_x1": {"clk": sz(500, 740), "in": sz(500, 1000), "master": sz(400, 800),
                      "slave": sz(940, 760)},
+    # lu_dff_sg_x1 with the slave's feedback gate AOI21(CLK & CK2, Q) and a two-inverter Q buffer
+    # (slow-clock study, reports/clock_slew.md; pre-layout candidates in reports/seq_sizing.md)
+    "lu_dff_sgb_x1": {"clk": sz(500, 740), "in": sz(500, 1000), "master": sz(400, 800),
+                      "slave_fb": sz(690, 760), "slave": sz(940, 760), "buf1": sz(400, 600),
+                      "buf2": sz(740, 1120)},
     "lu_dlat_sg_x1": {"clk": sz(400, 600), "in": sz(500, 1000), "store": sz(600, 1220)},
     "lu_dlat_sg_x2": {"clk": sz(500, 740), "in": sz(600, 1220), "store": sz(940, 1220)},
     "lu_dlatn_sg_x1": {"clk": sz(400, 600), "in": sz(500, 1000), "store": sz(600, 1220)},
@@ -152,6 +157,34 @@ def _dff_sg(name, s):
                   gates, {"clk": ["I1", "I2"], "in": ["N1"], "master": ["N2", "N3"],
                           "slave": ["N4", "N5"]},
                   "CS2FF (thesis ch. 4.3): 5 NOR2 + 2 INV, rising edge")
+
+
+def _dff_sgb(name, s):
+    """CS²FF with a slow-clock-safe slave and a buffered Q (26 + 4 = 30 T).
+
+    N4 = AOI21(A1=CK2, A2=CLK, B1=QI): the slave's feedback is reset only while CLK AND CK2 are
+    high, i.e. it opens after CKB has made N3 (MFB) valid and closes as soon as CLK falls, before
+    CKB resets N3.  In the thesis cell N4 = NOR(Q, CLK) opens on raw CLK while MFB is still
+    forced to 0, so a stored 0 glitches to 1 on every rising edge; how long depends on the gap
+    between the thresholds of N4 and the clock inverter, i.e. on the clock slew (reports/clock_slew.md).
+    QI (the slave node) drives only N4 and the buffer I3 -> I4 -> Q.
+    """
+    gates = [   # order = placement order (I3 first, N5 beside N4: the only order tried that routes)
+        _g("inv", "I3", {"A": "QI", "Y": "QB"}, "buf1", s),
+        _g("inv", "I1", {"A": "CLK", "Y": "CKB"}, "clk", s),
+        _g("inv", "I2", {"A": "CKB", "Y": "CK2"}, "clk", s),
+        _g("nor2", "N1", {"A": "D", "B": "CK2", "Y": "DB"}, "in", s),
+        _g("nor2", "N2", {"A": "DB", "B": "MFB", "Y": "QM"}, "master", s),
+        _g("nor2", "N3", {"A": "QM", "B": "CKB", "Y": "MFB"}, "master", s),
+        _g("nor2", "N5", {"A": "MFB", "B": "SB", "Y": "QI"}, "slave", s),
+        _g("aoi21", "N4", {"A1": "CK2", "A2": "CLK", "B1": "QI", "Y": "SB"}, "slave_fb", s),
+        _g("inv", "I4", {"A": "QB", "Y": "Q"}, "buf2", s),
+    ]
+    return Design(name, "dff_pos", {"D": "input", "CLK": "input", "Q": "output"},
+                  {"ff": ("IQ", "IQN"), "next_state": "D", "clocked_on": "CLK", "Q": "IQ"},
+                  gates, {"clk": ["I1", "I2"], "in": ["N1"], "master": ["N2", "N3"],
+                          "slave_fb": ["N4"], "slave": ["N5"], "buf1": ["I3"], "buf2": ["I4"]},
+                  "CS2FF with AOI21 slave feedback (slow-clock safe) and buffered Q, rising edge")
 
 
 def _dlat_sg(name, s):
@@ -230,7 +263,7 @@ def _dff_tg(name, s):
 
 
 _BUILDERS = {
-    "lu_dff_sg_x1": _dff_sg, "lu_dff_tg_x1": _dff_tg,
+    "lu_dff_sg_x1": _dff_sg, "lu_dff_sgb_x1": _dff_sgb, "lu_dff_tg_x1": _dff_tg,
     "lu_dlat_sg_x1": _dlat_sg, "lu_dlat_sg_x2": _dlat_sg, "lu_dlatn_sg_x1": _dlatn_sg,
     "lu_dlatr_sg_x1": _dlatr_sg, "lu_dlat_tg_x1": _dlat_tg,
 }

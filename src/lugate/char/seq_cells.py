@@ -32,6 +32,8 @@ SEQ_ROLES = {
                          data="D", q="Q"),
     "lu_dff_tg_x1": dict(inputs=("CLK", "D"), outputs=("Q",), kind="dff_pos", clock="CLK",
                          data="D", q="Q"),
+    "lu_dff_sgb_x1": dict(inputs=("CLK", "D"), outputs=("Q",), kind="dff_pos", clock="CLK",
+                          data="D", q="Q"),
     "lu_dlat_sg_x1": dict(inputs=("GATE", "D"), outputs=("Q",), kind="latch_high", clock="GATE",
                           data="D", q="Q"),
     "lu_dlat_sg_x2": dict(inputs=("GATE", "D"), outputs=("Q",), kind="latch_high", clock="GATE",
@@ -44,7 +46,7 @@ SEQ_ROLES = {
                           data="D", q="Q"),
 }
 LAID_OUT = ("lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1",
-            "lu_dlat_tg_x1", "lu_dff_tg_x1")
+            "lu_dlat_tg_x1", "lu_dff_tg_x1", "lu_dff_sgb_x1")
 KIT_SEQ = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 
 
