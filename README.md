@@ -49,7 +49,7 @@ laid out by the composite engine and routed in-cell (Metal1–Metal3):
 | lu_dlatn_sg_x1 | the CS²FF master alone, transparent while GATE_N = 0 | 13 |
 | lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B | 12 (dlhrq_1: 15) |
 | lu_dlat_tg_x1 | transmission-gate latch (reference) | 10 |
-
+| lu_dff_sgb_x1 | CS²FF with an AOI21 slave feedback (slow-clock safe, reports/clock_slew.md) and a buffered Q, 30 T | 23 |
 | lu_dff_tg_x1 | transmission-gate master-slave flip-flop (reference) | 19 |
 
 Clock gates (issue 5), from `cells/cg_designs.py`, static gates only (NOR/AOI latch, the latch's
@@ -80,6 +80,12 @@ nothing is placed.
   `make template` (`lugate.tech.measure_template`); `tests/test_template.py` re-measures and compares.
 - `src/lugate/geom/` — the column-plan engine: one plan per cell draws the layout and writes the
   reference netlist (`views/cdl.py`).
+- `src/lugate/cells/routes/*.route` — the in-cell router's result for each sequential and clock
+  cell, frozen like the template: `make routes` routes every library cell afresh and writes
+  them (`lugate.geom.route_store`). A drawing replays its frozen metal only when the unrouted
+  drawing hashes to the stored key (any design, size, primitive or template change routes
+  afresh); `tests/test_routes.py` re-routes a cell and compares, and fails on a stale file.
+  The kit DRC/LVS tests sign off the replayed metal. (Routing lu_dgff_x1 took 10 CPU-minutes.)
 - `src/lugate/flows/` — wrappers around the kit's run_drc.py / run_lvs.py (batched; LVS verdict read
   from the .lvsdb) and klayout-pex.
 - `src/lugate/char/` — ngspice characterisation benches.
