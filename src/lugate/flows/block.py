@@ -432,7 +432,7 @@ def report(out_md: Path) -> None:
             lines += ["", f"DRC full deck `--no_density`: "
                       f"{'clean' if not dn else ', '.join(f'{k}: {v}' for k, v in dn.items())}."]
             df = s["drc_full"]["density_only"]
-            lines.append("DRC full deck with density (no fill step beyond ORFS's own): "
+            lines.append("DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): "
                          f"{'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
         if variant.startswith("kit"):
             lines += ["", "Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.", ""]

@@ -109,7 +109,7 @@ lu_dff_sg_x1 (needs the complete Liberty).
 LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (24 circuit pairs, not matched: none).
 
 DRC full deck `--no_density`: clean.
-DRC full deck with density (no fill step beyond ORFS's own): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
+DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
 
@@ -144,7 +144,7 @@ Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
 LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (17 circuit pairs, not matched: none).
 
 DRC full deck `--no_density`: clean.
-DRC full deck with density (no fill step beyond ORFS's own): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
+DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
 
