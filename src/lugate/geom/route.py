@@ -114,6 +114,8 @@ def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: b
     order is shuffled (seeded by the cell name, so the result is reproducible). ``quick``: one
     pass per profile, few rip-ups (to try a placement cheaply)."""
     import random
+    if d.width > WINDOW_CELL:
+        return _route_staged(d, nets, y_lo, y_hi, attempts, quick)
     rng = random.Random(d.name)
     order = sorted(nets, key=lambda n: -_span(d.pins.get(n, [])))
     last = None
@@ -143,6 +145,69 @@ def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: b
         else:
             rng.shuffle(order)
     raise ParamError("layout", "route", f"{d.name}: cannot route net {last or order[0]}; change the gate order")
+
+
+STAGES = (0, 1, 2)  # left half, right half, crossing nets
+
+
+def _route_staged(d, nets, y_lo, y_hi, attempts, quick) -> None:
+    """A long cell in three stages: the nets whose pins all lie in the left half, then those in
+    the right half, then the nets that cross the middle, each stage with its own retries (rip-up
+    within the stage, new order on failure) and the earlier stages' wiring as fixed obstacles,
+    so that a failure in one half does not throw away the other. The whole result passes the
+    same post-route check as a single pass."""
+    import random
+    rng = random.Random(d.name)
+    mid = d.width / 2
+
+    def side(n):
+        bs = d.pins.get(n, [])
+        if bs and max(b[2] for b in bs) < mid:
+            return 0
+        if bs and min(b[0] for b in bs) > mid:
+            return 1
+        return 2
+    groups = [sorted((n for n in nets if side(n) == g), key=lambda n: -_span(d.pins.get(n, [])))
+              for g in STAGES]
+    fixed: list = []
+    last = None
+    for stage, order in enumerate(groups):
+        order = list(order)
+        done = None
+        for attempt in range(1 if quick else attempts):
+            for prof in PROFILES:
+                try:
+                    new = _route_once(d, order, y_lo, y_hi, prof,
+                                      QUICK_RIPS if quick else MAX_RIPS, fixed=fixed)
+                except _Unroutable as e:
+                    last = e.net
+                    continue
+                if stage < len(groups) - 1:
+                    done = new
+                    break
+                shapes = fixed + new
+                try:
+                    shapes += _grow_m1(d, shapes, _metal_rules())
+                except _Unroutable as e:
+                    last = e.net
+                    continue
+                shapes += _notch_fills(d, shapes)
+                if _legal(d, shapes):
+                    for layer, box, net in shapes:
+                        d.box(layer, *box, net=net if layer == "Metal1" else None)
+                    return
+                last = None
+            if done is not None:
+                break
+            if last is not None and last in order and order[0] != last:
+                order.remove(last)
+                order.insert(0, last)
+            else:
+                rng.shuffle(order)
+        if done is None:
+            break
+        fixed += done
+    raise ParamError("layout", "route", f"{d.name}: cannot route net {last}; change the gate order")
 
 
 def _alone_ok(d, net, y_lo, y_hi) -> bool:
@@ -238,7 +303,7 @@ MAX_RIPS = 30     # rip-ups per routing pass
 QUICK_RIPS = 3    # ... when only trying a placement
 
 
-def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None):
+def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=()):
     """One routing pass in `order`. A net that finds no path probes again with the other nets'
     routing (not their pins) as a cost instead of an obstacle; the nets its probe path crosses
     are ripped up and queued again behind it (rip-up and reroute, at most MAX_RIPS times)."""
@@ -270,6 +335,12 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None):
             e = -(-(lh // 2 + (mr["s"][L] + 1) // 2) // G)
             edge_l[k, :, :e] = True
             edge_l[k, :, grid.ny - e:] = True
+    # wiring of nets routed in an earlier stage (``fixed``): obstacles like the pins
+    fixed_boxes = [[b for (ly, b, _) in fixed if ly == LAYERS[L]] for L in range(NL)]
+    if fixed:
+        fb, fl = _obstacle_masks(grid, mr, fixed_boxes)
+        edge_b |= fb
+        edge_l |= fl
     # Metal2 straight over another net's Metal1 keeps that net's via sites: costly, not barred
     over_of = {}
     for net, bs in pins.items():
@@ -296,6 +367,8 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None):
             soft_b |= mb
             soft_l |= ml
         others_boxes = [[b for o, bs in pins.items() if o != net for b in bs]] + [[] for _ in range(NL - 1)]
+        for L in range(NL):
+            others_boxes[L] += fixed_boxes[L]
         for other, (bx, _, _) in routed.items():
             for L in range(NL):
                 others_boxes[L] += bx[L]
@@ -333,8 +406,39 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None):
     return out
 
 
+WINDOW_CELL = 48 * 480  # cells wider than this (dbu) search each net in a window first
+WINDOW = 2400            # ... reaching this far (dbu) beyond the net's pins on either side
+
+
 def _route_net(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes, pins, prof,
                soft=None, probe=False):
+    """Join the Metal1 pieces of one net (see :func:`_route_net_in`). In a long cell the search
+    first stays within WINDOW of the net's pins in x (a restriction of where to look, not of
+    what is legal: the masks are the full cell's, sliced), and searches the whole cell only
+    when that finds nothing."""
+    if d.width > WINDOW_CELL and own_pins:
+        xa = min(b[0] for b in own_pins) - WINDOW
+        xb = max(b[2] for b in own_pins) + WINDOW
+        i0 = max(0, (xa - grid.x0) // G)
+        i1 = min(grid.nx, (xb - grid.x0) // G + 1)
+        if i0 > 0 or i1 < grid.nx:
+            sub = Grid.__new__(Grid)
+            sub.x0, sub.y0, sub.nx, sub.ny = grid.x0 + i0 * G, grid.y0, i1 - i0, grid.ny
+            sl = (slice(None), slice(i0, i1), slice(None))
+            try:
+                res = _route_net_in(d, sub, mr, net, own_pins, blocked[sl], land_ok[sl], over[sl],
+                                    others_boxes, pins, prof,
+                                    None if soft is None else (soft[0][sl], soft[1][sl]), probe)
+            except _Unroutable:
+                pass
+            else:
+                return [(L, i + i0, j) for (L, i, j) in res] if probe else res
+    return _route_net_in(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes, pins,
+                         prof, soft, probe)
+
+
+def _route_net_in(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes, pins, prof,
+                  soft=None, probe=False):
     """Join the Metal1 pieces of one net. Returns (boxes per layer, vias per level); with
     ``probe``, only the node path of the first failing connection's search (soft obstacles
     as a cost), to find which nets stand in the way."""
@@ -628,15 +732,21 @@ def _grow_small(boxes, others, mr, L, width, net, height):
             for fy in (0, 1, 2):
                 tries.append((-(gx * fx // 20) * 10, -(gy * fy // 20) * 10,
                               gx - (gx * fx // 20) * 10, gy - (gy * fy // 20) * 10))
-        for dl, db, dr, dt in tries:
-            g = kdb.Box(bb.left + dl, bb.bottom + db, bb.right + dr, bb.top + dt)
-            half = (space + 1) // 2  # half the spacing to every cell edge, for abutment
-            if g.left < half or g.right > width - half or g.bottom < half or g.top > height - half:
+        # in a long cell, a growth may also reach the net's own other pieces (merged with them,
+        # or closed by the notch fill; the post-route check judges the result either way)
+        for blk in (blockers, foreign) if width > WINDOW_CELL else (blockers,):
+            for dl, db, dr, dt in tries:
+                g = kdb.Box(bb.left + dl, bb.bottom + db, bb.right + dr, bb.top + dt)
+                half = (space + 1) // 2  # half the spacing to every cell edge, for abutment
+                if g.left < half or g.right > width - half or g.bottom < half or g.top > height - half:
+                    continue
+                if (kdb.Region(g.enlarged(space - 1, space - 1)) & blk).is_empty():
+                    out.append((g.left, g.bottom, g.right, g.top))
+                    polys[k] = kdb.Polygon(g)
+                    break
+            else:
                 continue
-            if (kdb.Region(g.enlarged(space - 1, space - 1)) & blockers).is_empty():
-                out.append((g.left, g.bottom, g.right, g.top))
-                polys[k] = kdb.Polygon(g)
-                break
+            break
         else:
             raise _Unroutable(net)
     return out
