@@ -9,7 +9,7 @@ from lugate.cells.sequential import LIBRARY
 from lugate.flows.drc import run_drc
 from lugate.tech.template import row_height
 
-from concurrent.futures import ThreadPoolExecutor
+ROW_GAP = 10_000   # dbu between stacked abutment rows (far beyond any spacing rule)
 
 
 @pytest.fixture(scope="module")
@@ -47,9 +47,10 @@ def test_sequential_abut_every_primitive(seq, build_dir):
     def width(c):
         return c.bbox_per_layer(li).width()
 
-    jobs = []
+    # every row in one GDS (one kit DRC run), rows ROW_GAP apart; markers map back by region
+    top = ly.create_cell("ABUT_SEQ")
+    regions, y0 = {}, 0
     for name, s in seq.cells.items():
-        top = ly.create_cell(f"ABUT_{name}")
         x = 0
         row = []
         for p in pcells:  # p s p' s ... : every primitive on both sides of the cell
@@ -57,17 +58,18 @@ def test_sequential_abut_every_primitive(seq, build_dir):
         row.append(pcells[0])
         for c in row:
             w = width(c)
-            top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(kdb.Trans.R0, x, 0)))
-            top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(kdb.Trans.M0, x, 0)))
-            top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(kdb.Trans.R180, x + w, 2 * H)))
+            top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(kdb.Trans.R0, x, y0)))
+            top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(kdb.Trans.M0, x, y0)))
+            top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(kdb.Trans.R180, x + w, y0 + 2 * H)))
             x += w
-        gds = build_dir / f"abut_{name}.gds"
-        opt = kdb.SaveLayoutOptions()
-        opt.write_context_info = False
-        opt.select_cell(top.cell_index())
-        ly.write(str(gds), opt)
-        jobs.append((gds, top.name))
-    with ThreadPoolExecutor(len(jobs)) as ex:
-        reps = list(ex.map(lambda j: run_drc(j[0], build_dir / f"{j[1]}_drc", j[1]), jobs))
-    dirty = {j[1]: r.by_rule() for j, r in zip(jobs, reps) if not r.clean}
-    assert not dirty, dirty
+        regions[name] = kdb.DBox(-1.0, (y0 - H) * ly.dbu - 1.0, x * ly.dbu + 1.0, (y0 + 2 * H) * ly.dbu + 1.0)
+        y0 += 3 * H + ROW_GAP
+    gds = build_dir / "abut_seq.gds"
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    opt.select_cell(top.cell_index())
+    ly.write(str(gds), opt)
+    rep = run_drc(gds, build_dir / "abut_seq_drc", top.name)
+    per, orphans = rep.assign(regions)
+    dirty = {name: sorted({v.rule for v in vs}) for name, vs in per.items() if vs}
+    assert not dirty and not orphans, (dirty, [v.rule for v in orphans])
