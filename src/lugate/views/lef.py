@@ -9,7 +9,9 @@ abstract is read back from the layout's shapes, not from the drawing's bookkeepi
   Metal2). DIRECTION from the cell's spec (views/catalog.py); USE POWER/GROUND for VDD/VSS
   (SHAPE ABUTMENT), SIGNAL otherwise, as the kit does. ANTENNAGATEAREA: the gate area (W x L)
   of the devices whose gate is on the pin.
-* OBS: Metal1 not under a pin shape, and all Metal2/Metal3 (in-cell routing of composite cells).
+  A port's own Metal2/Metal3 (in-cell routing of composite cells on the port's net) is part of
+  the PIN's PORT as well, so the block router may land on it; it is never OBS.
+* OBS: Metal1 not under a pin shape, and the Metal2/Metal3 of every other net (internal nets).
 * CLASS: CORE; fill CORE SPACER, ties CORE TIEHIGH/TIELOW, the tapped inverter CORE WELLTAP.
 
 Units: LEF speaks µm; the layout is read in dbu (1 nm) and printed with 3 decimals.
@@ -82,6 +84,7 @@ def macro(layout: kdb.Layout, cell: kdb.Cell, ci: catalog.CellInfo, devices=()) 
     nets = nets_on_layout(layout, cell)
     ports = {**ci.ports, "VDD": "inout", "VSS": "inout"}
     pins, pinned = [], kdb.Region()
+    owned = {n: kdb.Region() for n in ROUTING[1:]}
     for name, direction in ports.items():
         if name not in nets:
             raise ValueError(f"{ci.name}: port {name} has no Metal1 label in the layout")
@@ -96,9 +99,12 @@ def macro(layout: kdb.Layout, cell: kdb.Cell, ci: catalog.CellInfo, devices=()) 
             "use": {"VDD": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL"),
             "shape": "ABUTMENT" if supply else "",
             "gate_area": f"{gate_area / 1e6:.4f}" if gate_area and not supply else "",
-            "layers": [("Metal1", _rects(shapes))],
+            "layers": [("Metal1", _rects(shapes))] + [
+                (n, _rects(nets[name][n])) for n in ROUTING[1:] if not nets[name][n].is_empty()],
         })
-    obs = [("Metal1", _rects(m1["Metal1"] - pinned))] + [(n, _rects(m1[n])) for n in ROUTING[1:]]
+        for n in ROUTING[1:]:
+            owned[n] += nets[name][n]
+    obs = [("Metal1", _rects(m1["Metal1"] - pinned))] + [(n, _rects(m1[n] - owned[n])) for n in ROUTING[1:]]
     t = template()
     return {"name": ci.name, "cls": CLASS.get(ci.kind, "CORE"), "width": um(box.width()),
             "height": um(box.height()), "symmetry": t["macro_symmetry"], "pins": pins,
