@@ -120,6 +120,10 @@ def _cut_feedback(gds: Path, cell: str, net: str, out: Path) -> int:
     l2n.extract_netlist()
     circ = next(l2n.netlist().each_circuit_top_down())
     n = circ.net_by_name(net)
+    if n is None:     # an internal net (no label): probe it at one of its Metal1 pieces
+        from lugate.cells import sequential
+        b = sequential.drawing(cell).pins[net][0]
+        n = l2n.probe_net(lay["Metal1"], kdb.Point((b[0] + b[2]) // 2, (b[1] + b[3]) // 2))
     assert n is not None, f"no net {net} in {cell}"
     conts = l2n.shapes_of_net(n, lay["Cont"], True)
     gate_conts = conts.interacting(kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["GatPoly"]))))
@@ -134,18 +138,18 @@ def _cut_feedback(gds: Path, cell: str, net: str, out: Path) -> int:
 
 
 def test_fault_latch_feedback_cut(tmp_path, build_dir):
-    """lu_icg_x1 with its latch feedback (GCLK -> AOI B1 gate) cut in the layout: the kit LVS
+    """lu_icg_x1 with its latch feedback (FB -> AOI B1 gate) cut in the layout: the kit LVS
     must refuse it, and the extracted (cut) netlist must fail the clock-gate bench."""
     name = "lu_icg_x1"
     gds, cdl = build.write_cell(tmp_path / "good", "seq", name, {"cell": name})
     bad = tmp_path / f"{name}.gds"
-    assert _cut_feedback(gds, name, "GCLK", bad) >= 1
+    assert _cut_feedback(gds, name, "FB", bad) >= 1
     lvs = run_lvs(bad, cdl, build_dir / "cg_fault_lvs")
     assert not lvs.match, lvs.circuits
     # the same layout against a schematic with the AOI's B1 gates on their own net matches, and
     # that extracted netlist fails the bench (the latch no longer holds)
     text = cdl.read_text()
-    cut_text, k = re.subn(r"^(M\S+\s+\S+\s+)GCLK(\s)", r"\1FB_CUT\2", text, flags=re.M)
+    cut_text, k = re.subn(r"^(M\S+\s+\S+\s+)FB(\s)", r"\1FB_CUT\2", text, flags=re.M)
     assert k >= 2
     cut_cdl = tmp_path / f"{name}_cut.cdl"
     cut_cdl.write_text(cut_text)
@@ -155,6 +159,37 @@ def test_fault_latch_feedback_cut(tmp_path, build_dir):
     c = cb._from_extracted(name, r, {}, "cut", options="rshunt=1e12")
     res = cb.icg_bench(c, "tt27", tag="fault_cut")
     assert not res["ok"], res
+
+
+# ---------------------------------------------------------------- heavy GCLK load
+HEAVY_LOAD = 0.0648e-12     # F: a kit Liberty load index (about 20 flip-flop clock pins)
+
+
+@pytest.mark.parametrize("corner", ["tt27", "ss125"])
+@pytest.mark.parametrize("name", [n for n in CLOCK_CELLS if n.startswith("lu_icg")])
+def test_clock_gate_keeps_enable_under_load(name, corner):
+    """EN = 1, 64.8 fF on GCLK (schematic): the gate must pass the clock pulse (GCLK crosses
+    half supply; how fast is the Liberty's business).  The latch's
+    feedback must not be the loaded GCLK net (the load delays it past the latch's closing)."""
+    negedge = cg_designs.design(name).kind == "icg_neg"
+    d, w, peak = cb._edge_run(cb.schematic(name), corner, 1, 1, 0.0, load=HEAVY_LOAD,
+                              tag="heavy", negedge=negedge)
+    assert d is not None, (name, corner, d, w, peak)
+
+
+def test_fault_loaded_feedback_loses_enable(tmp_path):
+    """The planted fault: lu_icg_x1 with GCLK itself as the latch feedback (the layout before
+    the fix) must fail the heavy-load check above."""
+    from lugate.cells import seq_designs as sd
+    d = cg_designs.design("lu_icg_x1")
+    d.gates = [g for g in d.gates if g[1] != "N3"]
+    d.gates = [(t, i, {k: ("GCLK" if v == "FB" else v) for k, v in pins.items()}, sz)
+               for t, i, pins, sz in d.gates]
+    nl = tmp_path / "icg_fbgclk.sp"
+    nl.write_text(sd.spice_netlist(d))
+    c = cb.Cell("lu_icg_x1", nl, "lu_icg_x1", tuple(d.ports) + ("VDD", "VSS"), {}, "fault_fb")
+    dl, w, peak = cb._edge_run(c, "tt27", 1, 1, 0.0, load=HEAVY_LOAD, tag="heavy_fault")
+    assert dl is None, (dl, w, peak)
 
 
 # ---------------------------------------------------------------- gated flip-flop

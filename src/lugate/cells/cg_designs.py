@@ -5,8 +5,8 @@ primitives, ports, function) and the same size limits (:func:`seq_designs.check_
 by the same composite engine.  Everything here is built from static gates in the thesis's NOR
 style: no clocked inverter, no transmission gate.
 
-lu_icg (rising-edge clock gate, pins CLK, EN, GCLK; 18 T, the kit's sg13g2_lgcp_1 has 20 T)
--------------------------------------------------------------------------------------------
+lu_icg (rising-edge clock gate, pins CLK, EN, GCLK; 20 T at x1, as the kit's sg13g2_lgcp_1)
+------------------------------------------------------------------------------------------
 The latch is the CS²FF master (lu_dlatn_sg: transparent while CLK = 0), fed with !EN, so that it
 stores QB = !EN_latched.  Its feedback NOR is then the AND gate itself:
 
@@ -22,8 +22,12 @@ stores QB = !EN_latched.  Its feedback NOR is then the AND gate itself:
   reaches QB while GCLK is already held low by G.  The NOR latches' known opening glitch (QB pulses
   high for one inverter delay when the latch opens with DB = 0) happens while G = 1, where it
   cannot reach GCLK.
-* x2: a second NOR(QB, G) in parallel on GCLK.  x4: GCLK buffered, GCLK = INV4(INV(F)), F the
-  x1's NOR (two more stages, four times the x1 drive).
+* "G has released GCLK" is not "GCLK has risen": the feedback must be high before GD (three
+  inverters after CLK) removes the AOI's EN term.  With GCLK itself as the feedback, a load on
+  GCLK broke that (lu_icg_x1, tt 27 C, pre-layout: GCLK peaked at 0.22 V with 65 fF; the latch
+  lost the enable).  So the feedback FB = NOR(QB, G) stays internal (AOI form below) and GCLK
+  comes from its own NOR(QB, G): x1 one, x2 two in parallel (20 / 24 T).  x4: GCLK buffered,
+  GCLK = INV4(INV(F)), F the internal NOR (two more stages, four times the x1 drive).
 
 lu_icgs: the same with a test enable: ENB = NOR(EN, SE) (GCLK = (EN | SE)_latched & CLK).
 
@@ -68,9 +72,9 @@ from .seq_designs import Design, _g, check_sizes, sz
 
 SIZES = {
     "lu_icg_x1": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(690, 1000),
-                  "out": sz(700, 1220)},
+                  "fb": sz(400, 800), "out": sz(700, 1220)},
     "lu_icg_x2": {"clk": sz(500, 740), "in": sz(400, 800), "store": sz(690, 1000),
-                  "out": sz(700, 1220)},
+                  "fb": sz(400, 800), "out": sz(700, 1220)},
     "lu_icg_x4": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(690, 1000),
                   "out": sz(700, 1220), "buf": sz(500, 740), "drv": sz(740, 1120)},
     "lu_icgs_x1": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(500, 1000),
@@ -117,26 +121,37 @@ ICG_FUNCTION = {"clock_gate": "latch_posedge", "clock": "CLK", "enable": "EN",
                 "out": "GCLK", "GCLK": "CLK & IQ"}
 
 
-def _icg_aoi_gates(s, en="EN", clk="CLK", gclk="GCLK", pre=""):
-    """The lu_icg latch + AND with the latch's input NOR folded into an AOI21 (16 T)."""
+def _icg_aoi_gates(s, en="EN", clk="CLK", gclk="GCLK", pre="", fb_group="out"):
+    """The lu_icg latch + AND with the latch's input NOR folded into an AOI21 (16 T).
+
+    ``gclk`` is the AND output that is also the latch's feedback: it must rise before GD falls
+    (three inverters after CLK), so it may carry only a small load.  Measured on lu_icg_x1 when
+    it drove GCLK directly (tt 27 C, pre-layout, EN = 1): GCLK reached 1.21 V at 20 fF but only
+    0.37 V at 40 fF and 0.22 V at 65 fF -- the latch lost the enable.  The cells therefore keep
+    this node internal (FB) and drive GCLK from separate gates (:func:`_icg`)."""
     p = pre
     return [
         _g("inv", f"{p}I1", {"A": clk, "Y": f"{p}G"}, "clk", s),
         _g("inv", f"{p}I2", {"A": f"{p}G", "Y": f"{p}GN2"}, "clk", s),
         _g("inv", f"{p}I3", {"A": f"{p}GN2", "Y": f"{p}GD"}, "clk", s),
         ("aoi21", f"{p}A1", {"A1": en, "A2": f"{p}GD", "B1": gclk, "Y": f"{p}QB"}, dict(s["store"])),
-        _g("nor2", f"{p}N3", {"A": f"{p}QB", "B": f"{p}G", "Y": gclk}, "out", s),
+        _g("nor2", f"{p}N3", {"A": f"{p}QB", "B": f"{p}G", "Y": gclk}, fb_group, s),
     ]
 
 
 def _icg(name, s):
     x = int(name[-1])
-    gclk = "F" if x == 4 else "GCLK"
-    gates = _icg_aoi_gates(s, gclk=gclk)
-    groups = {"clk": ["I1", "I2", "I3"], "store": ["A1"], "out": ["N3"]}
-    if x == 2:
-        gates.append(_g("nor2", "N4", {"A": "QB", "B": "G", "Y": "GCLK"}, "out", s))
-        groups["out"].append("N4")
+    if x == 4:
+        gates = _icg_aoi_gates(s, gclk="F")
+        groups = {"clk": ["I1", "I2", "I3"], "store": ["A1"], "out": ["N3"]}
+    else:
+        # the latch's feedback NOR N3 (FB) stays internal; GCLK comes from its own NOR(s) on the
+        # same inputs, so the GCLK load cannot slow the feedback (see _icg_aoi_gates)
+        gates = _icg_aoi_gates(s, gclk="FB", fb_group="fb")
+        groups = {"clk": ["I1", "I2", "I3"], "store": ["A1"], "fb": ["N3"], "out": []}
+        for k in range(x):
+            gates.append(_g("nor2", f"N{4 + k}", {"A": "QB", "B": "G", "Y": "GCLK"}, "out", s))
+            groups["out"].append(f"N{4 + k}")
     if x == 4:
         gates += [_g("inv", "B1", {"A": "F", "Y": "FB"}, "buf", s),
                   ("inv", "B2", {"A": "FB", "Y": "GCLK"}, _fingers(s["drv"], DRV_FINGERS[name]))]
@@ -244,8 +259,8 @@ NAMES = tuple(_BUILDERS)
 # half-perimeter wiring, keeping the first order the in-cell router completes.  Order is layout
 # only: the netlist does not depend on it.
 ORDER = {
-    "lu_icg_x1": ["A1", "N3", "I1", "I3", "I2"],
-    "lu_icg_x2": ["I1", "N4", "N3", "A1", "I3", "I2"],
+    "lu_icg_x1": ["N4", "A1", "N3", "I1", "I3", "I2"],
+    "lu_icg_x2": ["I1", "N4", "N5", "N3", "A1", "I3", "I2"],
     "lu_icg_x4": ["B2", "I1", "B1", "N3", "A1", "I3", "I2"],
     "lu_icgs_x1": ["I1", "I2", "N3", "N2", "N1", "N0"],
     "lu_icgs_x2": ["I1", "N3", "N4", "N2", "I2", "N1", "N0"],

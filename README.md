@@ -57,7 +57,7 @@ feedback NOR doubling as the AND gate); benches in `char/cg_bench.py`:
 
 | cell | what | sites (kit) |
 |---|---|---|
-| lu_icg_x1, _x2, _x4 | rising-edge clock gate (CLK, EN, GCLK), 16 T at x1 | 13 / 16 / 20 (lgcp_1: 15) |
+| lu_icg_x1, _x2, _x4 | rising-edge clock gate (CLK, EN, GCLK), 20 T at x1; the latch feedback is an internal NOR, GCLK its own NOR (a loaded GCLK as feedback lost the enable at 40–65 fF) | 16 / 19 / 20 (lgcp_1: 15) |
 | lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE) — laid out (16 / 19 sites, DRC/LVS clean) but held back from the library: it glitches at ss 125 °C when SE falls 30 ps before CLK rises (`cg_designs.HELD_BACK`) | — |
 | lu_icgn_x1 | falling-edge clock gate, GCLK high while closed | 13 |
 | lu_dgff_x1 | flip-flop that gates its own clock while D = Q (XOR + lu_icg + CS²FF) | 40 |
