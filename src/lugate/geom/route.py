@@ -248,6 +248,15 @@ def _fills_wide(d, shapes):
             if side:
                 x0, x1 = min(t[0] for t in side), max(t[2] for t in side)
                 y0, y1 = max(y0 - w, min(t[1] for t in side)), min(y1 + w, max(t[3] for t in side))
+        if (x0, y0, x1, y1) != tuple(b):
+            import klayout.db as kdb
+            sp = mr["s"][LAYERS.index(layer)]
+            foreign = [s_ for (ly, s_, n) in shapes if ly == layer and n != net]
+            if layer == "Metal1":
+                foreign += [p_ for n, ps in d.pins.items() if n != net for p_ in ps]
+            if not (kdb.Region(kdb.Box(x0, y0, x1, y1).enlarged(sp - 1, sp - 1))
+                    & kdb.Region([kdb.Box(*f) for f in foreign])).is_empty():
+                x0, y0, x1, y1 = b   # the widened fill would crowd another net: keep the fill
         out.append((layer, (x0, y0, x1, y1), net))
     return out
 
