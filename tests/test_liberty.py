@@ -24,11 +24,6 @@ from lugate.char import liberty as kl
 from lugate.flows import ngspice
 from lugate.views import liberty_char as lc
 
-# The committed Liberty files are still partial (no flip-flops or latches, cells missing per
-# corner; reports/liberty.md): these checks fail today and run only by `make liberty-test`
-# until `make liberty` completes.  Issue 6 stays open on this.
-pytestmark = pytest.mark.skipif(not os.environ.get("LUGATE_LIBERTY_TEST"),
-                                reason="Liberty files incomplete; run by make liberty-test")
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB_DIR = ROOT / "lib"
@@ -178,18 +173,22 @@ echo "@@RES s $&s"
 
 
 def fresh_arc(spec, corner, inp, out, rest, in_rise, slew_ns, load_pf, out_rise) -> tuple:
-    """(delay, transition) in ns from an independent deck: one input ramp, 20-80 % = slew."""
+    """(delay, transition) in ns from an independent deck: one input edge, 20-80 % = slew."""
     vdd = corner.vdd
     full = slew_ns / 0.6
     t0 = 0.2
-    a, b = (0, vdd) if in_rise else (vdd, 0)
-    src = [f"VIN {inp.lower()} 0 PWL(0 {a} {t0}n {a} {t0 + full}n {b})"]
+    # the input edge has the Liberty's stimulus shape (the kit inv_1's output edge scaled to the
+    # slew, bench.driver_shape); deck and measurement are this test's own
+    from lugate.char import bench
+    wave = bench.Wave(0 if in_rise else 1, vdd).to(1 if in_rise else 0, (t0 + full / 2) * 1e-9,
+                                                   slew_ns * 1e-9)
+    src = [f"VIN {inp.lower()} 0 {wave.pwl(bench.driver_shape(corner))}"]
     src += [f"V{p} {p.lower()} 0 DC {vdd * v}" for p, v in rest.items()]
     node = lambda p: "0" if p == "VSS" else p.lower()
     lo, hi = (0.2 * vdd, 0.8 * vdd) if out_rise else (0.8 * vdd, 0.2 * vdd)
     dk = DECK.format(cell=spec.name, arc=f"{inp}->{out}", corner=corner.name, lib=corner.lib,
                      net=spec.netlist, temp=corner.temp, vdd=vdd, sources="\n".join(src),
-                     out=out.lower(), load=load_pf, pins=" ".join(node(p) for p in spec.pins),
+                     inp=inp.lower(), out=out.lower(), load=load_pf, pins=" ".join(node(p) for p in spec.pins),
                      subckt=spec.subckt, tstop=t0 + full + 2 + 40 * load_pf, half=vdd / 2,
                      ein="rise" if in_rise else "fall", eout="rise" if out_rise else "fall",
                      lo=lo, hi=hi)
