@@ -71,8 +71,8 @@ latch criterion of the harness observes Q, which a clock gate hides behind CLK).
 The three files are three processes and supplies as well as three temperatures. A tie cell has no
 off transistor: its leakage is gate tunnelling, which follows supply and process, so it falls from
 file to file (ours 112.8 / 28.0 / 6.4 pW ff/tt/ss; the kit's own sg13g2_tiehi 230.9 / 58.1 /
-14.3 pW). At one process and supply (tt 1.20 V) lu_tiehi rises with temperature: 18.1 / 28.0 /
-44.9 pW at −40 / 27 / 125 °C (ngspice .op on the CDL). tests/test_liberty.py therefore checks
+14.3 pW). At one process and supply (tt 1.20 V) lu_tiehi's leakage rises with temperature
+(test_leakage_rises_with_temperature asserts it). tests/test_liberty.py therefore checks
 (a) each file's cell_leakage_power against a fresh .op of the same extracted cell at that file's
 corner (lu_nand2_x1, lu_tiehi, lu_dff_sg_x1, 2 %), (b) −40 < 27 < 125 °C at tt 1.20 V for every
 forced state of those cells, and (c) the planted fault (the 125 °C file with the 27 °C values)
