@@ -133,3 +133,122 @@ def test_a_port_without_its_pin_shape_is_refused():
     c.shapes(ly.layer(8, 2)).clear()
     with pytest.raises(ValueError, match="pin shape"):
         lef.macro(ly, c, ci, d.devices)
+
+
+# The kit's Via1 definitions (sg13g2_tech.lef Via1_XX/XY/YX/YY): Metal1 and Metal2 enclosures
+# (w, h) in dbu, the cut 0.19 square.
+VIA1_M1 = ((290, 210), (210, 290))
+VIA1_M2 = ((290, 200), (200, 290))
+VIA1_CUT, VIA1_SPACE, M1_SPACE, M2_SPACE = 190, 220, 180, 210
+TRACK_PITCH = 480  # the block's routing track pitch (Metal1/Metal2, ORFS make_tracks: at most 0.48)
+
+
+def _free_via1_sites(ly, c, nets, port) -> kdb.Region:
+    """Centres where a kit Via1 lands on the port's Metal1 pin shape (centre on the pin, the
+    Metal1 enclosure keeping M1 spacing to other nets' Metal1), its Metal2 keeps M2 spacing to
+    every other net's Metal2 and its cut keeps V1.b to every other Via1 of the cell
+    (rectangular spacing halos: slightly stricter than the deck)."""
+    pin = nets[port]["Metal1"] & kdb.Region(c.begin_shapes_rec(ly.layer(8, 2)))
+    foreign_m1 = kdb.Region(c.begin_shapes_rec(ly.layer(8, 0))).merged() - nets[port]["Metal1"]
+    m2 = kdb.Region(c.begin_shapes_rec(ly.layer(10, 0))).merged()
+    foreign_m2 = m2 - nets[port]["Metal2"]
+    vias = kdb.Region(c.begin_shapes_rec(ly.layer(19, 0))).merged()
+    via_bar = vias.sized(VIA1_CUT // 2 + VIA1_SPACE - 1)
+    out = kdb.Region()
+    for w1, h1 in VIA1_M1:
+        on_pin = pin.merged() - foreign_m1.sized(
+            w1 // 2 + M1_SPACE - 1, h1 // 2 + M1_SPACE - 1, 2)
+        for w2, h2 in VIA1_M2:
+            bar = foreign_m2.sized(w2 // 2 + M2_SPACE - 1, h2 // 2 + M2_SPACE - 1, 2)
+            out += on_pin - bar - via_bar
+    return out.merged()
+
+
+def _pin_access(family, name, params) -> dict:
+    """{port: how the block router reaches it}: "metal2" when the port's net has in-cell
+    Metal2 (part of the PIN in the LEF), "center" when a kit Via1 fits at the centre of one of
+    the pin's LEF rectangles (the access point OpenROAD tries in every placement, whatever the
+    track offset) or "edge" where a Via1's Metal1 edge meets the rectangle's edge, "track" when it fits all along a stretch of one track pitch on a rectangle's
+    centre line (so a routing track crosses it in every placement), None when none of these."""
+    d = draw_cell(family, name, params)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    d.insert(ly, c)
+    nets = lef.nets_on_layout(ly, c)
+    pins = kdb.Region(c.begin_shapes_rec(ly.layer(8, 2)))
+    out = {}
+    for port in catalog.info(family, name, params, d).ports:
+        if port in ("VDD", "VSS"):
+            continue
+        if not nets[port]["Metal2"].is_empty():
+            out[port] = "metal2"
+            continue
+        free = _free_via1_sites(ly, c, nets, port)
+        out[port] = None
+        for r in lef._rects(nets[port]["Metal1"] & pins):
+            x0, y0, x1, y1 = (round(float(v) * 1000) for v in r)
+            x, y = (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5  # centre on the 5 nm grid
+            if not free.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():
+                out[port] = "center"
+                break
+            # Metal1 enclosure edge on the rectangle's edge (OpenROAD's enclosure-boundary points)
+            xs = {x} | {v for w, _ in VIA1_M1 for v in (x0 + w // 2, x1 - w // 2)}
+            ys = {y} | {v for _, h in VIA1_M1 for v in (y0 + h // 2, y1 - h // 2)}
+            pts = kdb.Region([kdb.Box(a - 1, b - 1, a + 1, b + 1) for a in xs for b in ys
+                              if x0 <= a <= x1 and y0 <= b <= y1])
+            if not free.interacting(pts).is_empty():
+                out[port] = "edge"
+                break
+            tall = y1 - y0 >= x1 - x0
+            line = kdb.Box(x - 1, y0, x + 1, y1) if tall else kdb.Box(x0, y - 1, x1, y + 1)
+            for piece in (free & kdb.Region(line)).merged().each():
+                b = piece.bbox()
+                if (b.height() if tall else b.width()) >= TRACK_PITCH:
+                    out[port] = "track"
+            if out[port]:
+                break
+    return out
+
+
+# Known open: lu_dgff_x1 does not route with CLK's access pad reserved (geom/route.py falls
+# back to routing without pads); its CLK fails DRT-0073 in the block (reports/block.md).
+KNOWN_BLOCKED = {"lu_dgff_x1": ["CLK"]}
+
+
+@pytest.fixture(scope="module")
+def pin_access():
+    return {name: _pin_access(family, name, params) for family, name, params in catalog.all_cells()}
+
+
+def test_every_signal_pin_keeps_a_free_via1_site(pin_access):
+    """Pin access for the block router (DRT-0073 "No access point"): every signal pin either
+    carries in-cell Metal2 of its own net (in the LEF PIN) or has room for a kit Via1 at the
+    centre of one of its rectangles, at an enclosure edge or along a track pitch, without
+    another net's Metal2 or any Via1 in the way. KNOWN_BLOCKED is listed apart."""
+    bad = {name: [p for p, v in acc.items() if v is None] for name, acc in pin_access.items()}
+    bad = {n: ps for n, ps in bad.items() if ps and ps != KNOWN_BLOCKED.get(n)}
+    assert not bad, bad
+
+
+def test_known_blocked_pins_are_still_blocked(pin_access):
+    """Drop an entry from KNOWN_BLOCKED once its pin has access (this fails to say so)."""
+    fixed = {n: ps for n, ps in KNOWN_BLOCKED.items()
+             if [p for p, v in pin_access[n].items() if v is None] != ps}
+    assert not fixed, f"no longer blocked, remove from KNOWN_BLOCKED: {fixed}"
+
+
+def test_free_via1_check_sees_a_blocked_pin():
+    """The check fails when other-net Metal2 covers a pin: a strip over lu_inv_x1's A."""
+    family, name, params = "lu_inv", "lu_inv_x1", {}
+    d = draw_cell(family, name, params)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    d.insert(ly, c)
+    nets = lef.nets_on_layout(ly, c)
+    assert not _free_via1_sites(ly, c, nets, "A").is_empty()
+    box = nets["A"]["Metal1"].bbox().enlarged(400, 400)
+    c.shapes(ly.layer(10, 0)).insert(box)  # a Metal2 plate on no port's net (no Via1)
+    nets = lef.nets_on_layout(ly, c)
+    assert _free_via1_sites(ly, c, nets, "A").is_empty()

@@ -8,6 +8,12 @@ usable on a layer when a wire (or via landing) centred on it keeps the layer's s
 every other net's shape, and the half spacing to the cell edge (so abutting cells stay legal).
 Nodes close to the net's own shapes but not on them cost extra, to avoid same-net notches.
 Nets that cannot be routed raise ParamError naming the net; nothing is drawn.
+
+Pin access: every input port keeps one Via1 site free for the block router (see route() for
+the fallbacks). Over one Metal1 piece of each input (the largest that holds a Via1 with its Metal1 enclosure) a Metal2 landing
+pad, centred on the piece, is reserved (:func:`_access_pads`); the other nets' Metal2 (wires,
+landings, area growth) keeps the Metal2 spacing to it, like to a pin. The port's own net may
+use it. Nothing is drawn there.
 """
 from __future__ import annotations
 
@@ -106,7 +112,26 @@ class _Unroutable(Exception):
 PROFILES = ({"step": (1, 2, 3), "via_scale": True}, {"step": (1, 2, 2), "via_scale": False})
 
 
+_ACCESS = ["input"]  # which ports get access pads: "input", "signal", or None (no pads)
+
+
 def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: bool = False) -> None:
+    """Route with the inputs' access pads reserved (:func:`_access_pads`); a cell that cannot
+    be routed so is tried with pads on every signal port, then as before without pads;
+    tests/test_views_lef.py then reports any pin left without access."""
+    try:
+        for mode in ("input", "signal", None):
+            _ACCESS[0] = mode
+            try:
+                return _route_all(d, nets, y_lo, y_hi, attempts, quick)
+            except ParamError as e:
+                if e.rule != "route" or mode is None:
+                    raise
+    finally:
+        _ACCESS[0] = "input"
+
+
+def _route_all(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: bool = False) -> None:
     """Connect the Metal1 pieces of each net in `nets` in Drawing d (adds Metal1/Via/Metal2/3).
 
     Nets are routed one after another; a result is kept only when the added metal passes a
@@ -411,7 +436,9 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
     pins = {net: list(bs) for net, bs in d.pins.items()}
     empty = [[] for _ in range(NL)]
     # fixed obstacles: every net's pins, and the half spacing to the cell edge
-    pin_mask = {net: _obstacle_masks(grid, mr, [bs] + empty[1:]) for net, bs in pins.items()}
+    access = _access_pads(d, mr, _ACCESS[0]) if _ACCESS[0] else {}
+    pin_mask = {net: _obstacle_masks(grid, mr, [bs, [access[net]] if net in access else []]
+                                     + empty[2:]) for net, bs in pins.items()}
     edge_b = np.zeros((NL,) + shape, bool)
     edge_l = np.zeros((NL - 1,) + shape, bool)
     for L in range(NL):
@@ -479,6 +506,7 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
             soft_b |= mb
             soft_l |= ml
         others_boxes = [[b for o, bs in pins.items() if o != net for b in bs]] + [[] for _ in range(NL - 1)]
+        others_boxes[1] += [b for o, b in access.items() if o != net]
         for L in range(NL):
             others_boxes[L] += fixed_boxes[L]
         for other, (bx, _, _) in routed.items():
@@ -515,6 +543,35 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
                 out += [(LAYERS[L], b, net) for b in boxes[L]]
             for k in range(NL - 1):
                 out += [(VIAS[k], v, net) for v in vias[k]]
+    return out
+
+
+ACCESS_MARGIN = 5  # the reserved pad's extra width on each side (dbu): the block router's
+                   # Via1 may sit off our grid (pin centre on the 5 nm grid)
+
+
+def _access_pads(d, mr, which="input") -> dict:
+    """{input port net: reserved Metal2 box}: a Via1 Metal2 landing as the kit's Via1_XY/YY
+    (Metal2 wire-wide across, 0.05 end caps along Metal2's vertical direction) plus
+    ACCESS_MARGIN, centred on the largest Metal1 piece of the port that holds a
+    Via1 with its Metal1 enclosure (either orientation). ``which="signal"``: outputs too
+    (long Metal1 trunks: reserving on them made lu_dff_sgb_x1 unroutable, so inputs come
+    first). Supplies (rails) get none; tests/test_views_lef.py checks every signal pin's access
+    on the result."""
+    m1w, m1h = mr["land"][0][0]
+    hx = mr["w"][1] // 2 + ACCESS_MARGIN
+    hy = mr["land"][0][1][1] // 2 + ACCESS_MARGIN
+    out = {}
+    for net, direction in getattr(d, "ports", {}).items():
+        if net in SUPPLY_NETS or (which == "input" and direction != "input"):
+            continue
+        fits = [b for b in d.pins.get(net, [])
+                if (b[2] - b[0] >= m1w and b[3] - b[1] >= m1h) or (b[2] - b[0] >= m1h and b[3] - b[1] >= m1w)]
+        if not fits:
+            continue
+        b = max(fits, key=lambda b: ((b[2] - b[0]) * (b[3] - b[1]), -b[0], -b[1]))
+        x, y = (b[0] + b[2]) // 2, (b[1] + b[3]) // 2
+        out[net] = (x - hx, y - hy, x + hx, y + hy)
     return out
 
 
