@@ -152,15 +152,11 @@ def _route_all(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, qui
                 last = e.net
                 continue
             try:
-                shapes += _grow_m1(d, shapes, mr_ := _metal_rules())
+                if _commit_if_legal(d, shapes, _notch_fills):
+                    return
             except _Unroutable as e:
                 last = e.net
                 continue
-            shapes += _notch_fills(d, shapes)
-            if _legal(d, shapes):
-                for layer, box, net in shapes:
-                    d.box(layer, *box, net=net if layer == "Metal1" else None)
-                return
             last = None
         if not quick and attempt == 0 and last is not None and not _alone_ok(d, last, y_lo, y_hi):
             break  # even alone this net finds no path: no order will help
@@ -227,17 +223,12 @@ def _route_staged(d, nets, y_lo, y_hi, attempts, quick) -> None:
                         continue
                     done = new
                     break
-                shapes = new
                 try:
-                    shapes += _grow_m1(d, shapes, _metal_rules())
+                    if _commit_if_legal(d, new, _fills_wide):
+                        return
                 except _Unroutable as e:
                     last = e.net
                     continue
-                shapes += _fills_wide(d, shapes)
-                if _legal(d, shapes):
-                    for layer, box, net in shapes:
-                        d.box(layer, *box, net=net if layer == "Metal1" else None)
-                    return
                 last = None
             if done is not None:
                 break
@@ -327,6 +318,18 @@ def _mirrored(d, nets, fixed):
             break
         keep -= bad
     return [t for t in out if t[2] in keep], keep
+
+
+def _commit_if_legal(d, shapes, fills) -> bool:
+    """Finish a routing pass: grow Metal1 to area (raises _Unroutable), add ``fills``, and draw
+    the whole into d only when it passes the legality check."""
+    shapes = shapes + _grow_m1(d, shapes, _metal_rules())
+    shapes += fills(d, shapes)
+    if not _legal(d, shapes):
+        return False
+    for layer, box, net in shapes:
+        d.box(layer, *box, net=net if layer == "Metal1" else None)
+    return True
 
 
 def _alone_ok(d, net, y_lo, y_hi) -> bool:
