@@ -120,14 +120,20 @@ def test_physical_cells_carry_their_class(per_cell_read):
     assert masters["lu_inv_x1"][2] == "CORE"
 
 
-def test_a_port_without_its_pin_shape_is_refused():
-    """A layout that lost a port's pin shapes must not give a LEF."""
-    family, name, params = "lu_nand2", "lu_nand2_x1", {}
+def _drawn(family, name, params):
+    """(drawing, layout, cell) of one fixed cell drawn into a fresh layout."""
     d = draw_cell(family, name, params)
     ly = kdb.Layout()
     ly.dbu = 0.001
     c = ly.create_cell(name)
     d.insert(ly, c)
+    return d, ly, c
+
+
+def test_a_port_without_its_pin_shape_is_refused():
+    """A layout that lost a port's pin shapes must not give a LEF."""
+    family, name, params = "lu_nand2", "lu_nand2_x1", {}
+    d, ly, c = _drawn(family, name, params)
     ci = catalog.info(family, name, params, d)
     lef.macro(ly, c, ci, d.devices)  # intact: fine
     c.shapes(ly.layer(8, 2)).clear()
@@ -170,11 +176,7 @@ def _pin_access(family, name, params) -> dict:
     the pin's LEF rectangles (the access point OpenROAD tries in every placement, whatever the
     track offset) or "edge" where a Via1's Metal1 edge meets the rectangle's edge, "track" when it fits all along a stretch of one track pitch on a rectangle's
     centre line (so a routing track crosses it in every placement), None when none of these."""
-    d = draw_cell(family, name, params)
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    c = ly.create_cell(name)
-    d.insert(ly, c)
+    d, ly, c = _drawn(family, name, params)
     nets = lef.nets_on_layout(ly, c)
     pins = kdb.Region(c.begin_shapes_rec(ly.layer(8, 2)))
     out = {}
@@ -241,11 +243,7 @@ def test_known_blocked_pins_are_still_blocked(pin_access):
 def test_free_via1_check_sees_a_blocked_pin():
     """The check fails when other-net Metal2 covers a pin: a strip over lu_inv_x1's A."""
     family, name, params = "lu_inv", "lu_inv_x1", {}
-    d = draw_cell(family, name, params)
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    c = ly.create_cell(name)
-    d.insert(ly, c)
+    d, ly, c = _drawn(family, name, params)
     nets = lef.nets_on_layout(ly, c)
     assert not _free_via1_sites(ly, c, nets, "A").is_empty()
     box = nets["A"]["Metal1"].bbox().enlarged(400, 400)
