@@ -291,3 +291,16 @@ def test_lvs_batch_isolates_mismatch(work, kit_cdl, inv_files):
     assert not res[victim].match
     assert res[victim].failed == [victim]
     assert all(r.match for n, r in res.items() if n != victim), {n: r.circuits for n, r in res.items()}
+
+
+def test_drc_crash_is_told_from_a_result():
+    """A klayout segfault inside the kit runner is rerun; exit 1 with markers is a result."""
+    from types import SimpleNamespace as P
+
+    from lugate.flows import drc
+
+    seg = P(returncode=1, stdout="", stderr="... returned non-zero exit status 139.\n")
+    assert drc._crashed(seg)
+    assert drc._crashed(P(returncode=-11, stdout="", stderr=""))
+    assert not drc._crashed(P(returncode=1, stdout="", stderr="M1.b violations"))
+    assert not drc._crashed(P(returncode=0, stdout="", stderr=""))

@@ -209,6 +209,17 @@ def run_kit(cmd: list[str], run_dir: Path, stem: str):
     return proc, seconds
 
 
+CRASH_RERUNS = 2  # KLayout 0.30.8 deep-mode DRC segfaults now and then under load
+
+
+def _crashed(proc) -> bool:
+    """True when the runner (or the klayout it called) died on SIGSEGV/SIGABRT/SIGBUS."""
+    if proc.returncode in (-11, -6, -7, 139, 134, 135):
+        return True
+    text = proc.stdout + proc.stderr
+    return any(f"non-zero exit status {c}." in text for c in (139, 134, 135, -11, -6, -7))
+
+
 def run_drc(
     gds: Path, run_dir: Path, topcell: str | None = None, mp: int | None = None
 ) -> DrcReport:
@@ -230,7 +241,14 @@ def run_drc(
         cmd.append(f"--topcell={topcell}")
     if mp:
         cmd.append(f"--mp={int(mp)}")
-    proc, seconds = run_kit(cmd, run_dir, "run_drc")
+    for attempt in range(CRASH_RERUNS + 1):
+        proc, seconds = run_kit(cmd, run_dir, "run_drc")
+        if not _crashed(proc) or attempt == CRASH_RERUNS:
+            break
+        # A KLayout segfault is no result at all: run the same full deck again
+        # from scratch (nothing is kept from the crashed run).
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
     reports = sorted(run_dir.glob("*.lyrdb"))
     if proc.returncode not in (0, 1) or not reports:
         tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-30:])
