@@ -9,8 +9,8 @@
   sizing used: flip-flop Q takes D at the rising CLK; latch transparent while GATE=1 / GATE_N=0;
   Q=0 while RESET_B=0).
 * :func:`area` reads the cell's prBoundary (189/4) from its GDS: width / 0.48 µm = sites.
-* :func:`prelayout_cell` describes a design of ``seq_designs`` from its schematic netlist (for
-  lu_dff_tg_x1, which has no layout yet).
+* :func:`prelayout_cell` describes a design of ``seq_designs`` from its schematic netlist (pre-layout
+  comparisons of designs not yet laid out).
 """
 from __future__ import annotations
 

@@ -32,10 +32,10 @@ NS, PF = 1e-9, 1e-12
 CK_SLEW = 0.0966 * NS       # kit Liberty index value
 D_SLEW = 0.0966 * NS
 LOADS = [0.001 * PF, 0.0234 * PF]
-PAIRS_FF = [("lu_dff_sg_x1", "sg13g2_dfrbp_1")]
+PAIRS_FF = [(n, "sg13g2_dfrbp_1") for n in ("lu_dff_sg_x1", "lu_dff_sgb_x1", "lu_dff_tg_x1")]
 PAIRS_LAT = [(n, "sg13g2_dlhq_1") for n in ("lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1",
                                              "lu_dlatr_sg_x1", "lu_dlat_tg_x1")]
-PRELAYOUT = ("lu_dff_tg_x1",)
+PRELAYOUT: tuple = ()  # every sequential design is laid out now
 THESIS = ("CS²FF, thesis 000_6f62fb4249cc8058 (0.18 µm CMOS, post-layout SPICE, VDD 0.5 V, 1 MHz): "
           "table 4.2 tCK-Q 18.3 ns, ts 10.0 ns, tH 5.5 ns, power 9.7 nW, area 48.3 µm², 24 T; "
           "table 4.3 Vmin 339 mV (simulated, 1 MHz); table 4.7 Vmin 352 mV mean (σ 6.5 mV, measured)")
@@ -186,10 +186,11 @@ def write(res, areas, scans, corners, path, cmd, seconds):
                     out.append(f"| ↳ {n} {c.name} failed benches: " +
                                "; ".join(f"{k}: {v}" for k, v in r["errors"].items()) + " |||||||||||")
         return out + [""]
-    L += table("Flip-flop: lu_dff_sg_x1 vs sg13g2_dfrbp_1", PAIRS_FF,
+    L += table("Flip-flops: lu_dff_sg_x1, lu_dff_sgb_x1, lu_dff_tg_x1 vs sg13g2_dfrbp_1", PAIRS_FF,
                [n for n in PRELAYOUT if any(k[0] == n for k in res)])
-    L += ["lu_dff_tg_x1 has no layout yet (the router fails on it): its row is its schematic "
-          "netlist WITHOUT parasitics and is not comparable with the extracted rows.", ""]
+    L += ["lu_dff_sgb_x1 is the CS²FF with an AOI21 slave feedback and a buffered Q (safe with slow "
+          "clock edges, reports/clock_slew.md); lu_dff_tg_x1 is the transmission-gate reference "
+          "design. All rows are extracted.", ""]
     L += table("Latches vs sg13g2_dlhq_1", PAIRS_LAT, dq=True)
     L += ["For latches bench.clk_to_q opens the latch and moves D H/2 later, so its reference event "
           "is the data edge: the delay columns are D→Q through the open latch, not GATE→Q. "
