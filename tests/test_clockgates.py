@@ -64,6 +64,18 @@ def glitch_results(extracted):
     return {(j[0], j[1], j[2]): r for j, r in zip(jobs, res)}
 
 
+def test_bisect_finds_the_change_and_refuses_a_bad_bracket():
+    """The EN setup/hold search (cg_bench._bisect) on known predicates."""
+    x = cb._bisect(lambda v: v >= 0.123, -0.4, 0.6)
+    assert 0.123 <= x <= 0.123 + 1.0 / 7 ** 3 + 1e-12
+    with pytest.raises(ValueError, match="bracket"):
+        cb._bisect(lambda v: True, -0.4, 0.6)
+    with pytest.raises(ValueError, match="bracket"):
+        cb._bisect(lambda v: False, -0.4, 0.6)
+    with pytest.raises(ValueError, match="monotone"):
+        cb._bisect(lambda v: abs(v - 0.1) < 0.1, -0.4, 0.6)
+
+
 def test_clock_cells_in_library():
     assert {"lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgn_x1", "lu_dgff_x1"} <= set(CLOCK_CELLS)
     # lu_icgs is held back (cg_designs.HELD_BACK) until it passes the glitch bench

@@ -146,8 +146,9 @@ def _run(deck: str, path: Path, timeout=1800) -> str:
 
 
 def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag: str,
-         held: dict | None = None, load=LOAD, step=None) -> dict:
-    """Transient: ``sources`` role -> (events, init); returns {"t", probe roles..., "idd"}."""
+         held: dict | None = None, load=LOAD, step=None, slews: dict | None = None) -> dict:
+    """Transient: ``sources`` role -> (events, init); returns {"t", probe roles..., "idd"}.
+    ``slews``: 0-100 % ramp time per source role (default SLEW)."""
     proc, temp, vdd = CORNERS[corner]
     held = dict(held or {})
     for role, v in cell.ties:
@@ -166,7 +167,8 @@ def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag
         else:
             conn.append(f"n_{role_of.get(p, p)}".lower())
     for role, (ev, init) in sources.items():
-        lines.append(f"V{role} n_{role.lower()} 0 {pwl(ev, vdd, init=init)}")
+        sl = (slews or {}).get(role, SLEW)
+        lines.append(f"V{role} n_{role.lower()} 0 {pwl(ev, vdd, slew=sl, init=init)}")
     for role, v in held.items():
         lines.append(f"V{role} n_{role.lower()} 0 DC {v * vdd}")
     lines.append("XDUT " + " ".join(conn) + f" {cell.subckt}")
@@ -376,17 +378,18 @@ CLOSED = 0.10         # a gate counts as closed when GCLK stays below this x VDD
 
 
 def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="edge",
-              role_en="EN", held=None, negedge=False):
+              role_en="EN", held=None, negedge=False, en_slew=SLEW):
     """One active clock edge at 2 ns with EN moving en_from -> en_to ``dt`` after it (dt < 0:
     before).  Returns (rise delay of the gated pulse | None, its width | None, peak of GCLK)."""
     t_edge = 2e-9                                   # 50 % of the active edge
     # the clock is inactive for 2 ns before the edge: the latch is transparent and loads en_from
     ck = [(t_edge - ck_slew / 2, 1 if not negedge else 0), (t_edge + 1e-9 - ck_slew / 2,
                                                             0 if not negedge else 1)]
-    en = [(t_edge + dt - SLEW / 2, en_to)] if en_to != en_from else []
+    en = [(t_edge + dt - en_slew / 2, en_to)] if en_to != en_from else []
     w = tran(cell, corner, {"CLK": (ck, 1 if negedge else 0), role_en: (en, en_from)}, ["GCLK"],
-             t_edge + 2e-9, f"{tag}_{en_from}{en_to}_{dt * 1e12:+.1f}", held=held, load=load,
-             step=1e-12)
+             t_edge + 2e-9, f"{tag}_{en_from}{en_to}_{dt * 1e12:+.1f}_c{ck_slew * 1e12:.0f}"
+             f"e{en_slew * 1e12:.0f}l{load * 1e15:.1f}", held=held, load=load,
+             step=1e-12, slews={"CLK": ck_slew, role_en: en_slew})
     vdd = w["vdd"]
     g = w["GCLK"] if not negedge else vdd - w["GCLK"]
     m = w["t"] > t_edge - 0.5e-9
@@ -399,11 +402,17 @@ def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="ed
 
 def _bisect(ok, lo, hi, rounds=3, n=6):
     """Smallest x in [lo, hi] with ok(x) (ok monotone: False below, True above), by rounds of n
-    parallel points."""
-    for _ in range(rounds):
+    parallel points.  Raises ValueError when [lo, hi] does not bracket the change (the first
+    round's points all fail, or already its lowest passes) or ok is not monotone."""
+    for rnd in range(rounds):
         xs = [lo + (hi - lo) * (k + 1) / (n + 1) for k in range(n)]
-        res = pmap(lambda x: (ok(x),), [(x,) for x in xs], workers=n)
+        res = [r for (r,) in pmap(lambda x: (bool(ok(x)),), [(x,) for x in xs], workers=n)]
         first = next((k for k, r in enumerate(res) if r), None)
+        if rnd == 0 and first in (None, 0):
+            raise ValueError(f"bisect: [{lo:.4g}, {hi:.4g}] does not bracket the change "
+                             f"({'no point passes' if first is None else 'the lowest point passes'})")
+        if first is not None and not all(res[first:]):
+            raise ValueError(f"bisect: not monotone at {xs} -> {res}")
         if first is None:
             lo = xs[-1]
         else:
@@ -412,25 +421,26 @@ def _bisect(ok, lo, hi, rounds=3, n=6):
     return hi
 
 
-def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False) -> dict:
+def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
+               en_slew=SLEW) -> dict:
     """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall)."""
     proc, temp, vdd = CORNERS[corner]
-    d0, w0, _ = _edge_run(cell, corner, 1, 1, 0.0, load, ck_slew, "nom", negedge=negedge)
+    d0, w0, _ = _edge_run(cell, corner, 1, 1, 0.0, load, ck_slew, "nom", negedge=negedge, en_slew=en_slew)
     if d0 is None:
         raise RuntimeError(f"{cell.name} {corner}: no GCLK pulse with EN = 1")
     full = lambda d, w: d is not None and d <= d0 * (1 + PUSHOUT) and w >= w0 * (1 - PUSHOUT)
     closed = lambda d, pk: d is None and pk < CLOSED
     # setup (EN arrives dt before the edge, i.e. at -dt): smallest dt that still works
     su_r = _bisect(lambda s: full(*_edge_run(cell, corner, 0, 1, -s, load, ck_slew, "sur",
-                                             negedge=negedge)[:2]), -0.4e-9, 0.6e-9)
+                                             negedge=negedge, en_slew=en_slew)[:2]), -0.4e-9, 0.6e-9)
     su_f = _bisect(lambda s: closed(*[_edge_run(cell, corner, 1, 0, -s, load, ck_slew, "suf",
-                                                negedge=negedge)[i] for i in (0, 2)]),
+                                                negedge=negedge, en_slew=en_slew)[i] for i in (0, 2)]),
                    -0.4e-9, 0.6e-9)
     # hold (EN leaves dt after the edge): smallest dt that still works
     h_f = _bisect(lambda s: full(*_edge_run(cell, corner, 1, 0, s, load, ck_slew, "hf",
-                                            negedge=negedge)[:2]), -0.4e-9, 0.6e-9)
+                                            negedge=negedge, en_slew=en_slew)[:2]), -0.4e-9, 0.6e-9)
     h_r = _bisect(lambda s: closed(*[_edge_run(cell, corner, 0, 1, s, load, ck_slew, "hr",
-                                               negedge=negedge)[i] for i in (0, 2)]),
+                                               negedge=negedge, en_slew=en_slew)[i] for i in (0, 2)]),
                   -0.4e-9, 0.6e-9)
     return {"delay": d0, "width": w0, "setup_rise": su_r, "setup_fall": su_f,
             "hold_fall": h_f, "hold_rise": h_r}
