@@ -185,8 +185,8 @@ def _seq_arcs_power(c, d, pins, tpl, slews, loads, vdd, eload, q, clock):
 
 def _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
     """Clock gate: clock_gating_integrated_cell, clock_gate_* pins, statetable, CLK->GCLK arcs
-    (enable on), clock pin power.  Setup/hold of the enable are not characterised yet (hook:
-    liberty_char.prepare)."""
+    (enable on), clock pin power, setup/hold of the enable against the active clock edge
+    (liberty_char.icg_constraints) where characterised at this corner."""
     f = c.function
     clk, en, gclk = f["clock"], f["enable"], f["out"]
     te = f.get("test")
@@ -212,6 +212,17 @@ def _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
         pins[a["pin"]]["timing"].append(dict(related=a["related"], sense=a["sense"],
                                              type=a["type"], when=None,
                                              tables=_delay_tables(a, tpl, slews, loads)))
+    cons = d.get("constraints")
+    if cons:
+        cix = d["constraint_index"]
+        ctpl = tpl.constraint(cix)
+        cidx = [", ".join(map(_f, cix))] * 2
+        edge = "rising" if pos else "falling"
+        for w in ("setup", "hold"):
+            pins[en]["timing"].append(dict(
+                related=clk, sense=None, type=f"{w}_{edge}", when=None,
+                tables=[dict(what=f"{e}_constraint", template=ctpl, indices=cidx,
+                             rows=[_row(r) for r in cons[f"{w}_{e}"]]) for e in ("rise", "fall")]))
     e = d.get("energy", {}).get(clk)
     if e:
         internal = e["vdd_energy"] - eload * vdd ** 2

@@ -147,6 +147,7 @@ class Prepared:
     area: float                    # µm²
     netlist: Path | None
     leak_spec: CellSpec | None = None   # leakage view when it differs from spec (clock gates)
+    gate: object | None = None          # clock gates: the cell on the glitch bench (char.cg_bench)
 
 
 def _area(gds: Path, name: str) -> float:
@@ -205,8 +206,8 @@ def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
         # (0 for posedge, 1 for negedge), where the latch state follows EN and GCLK is
         # constant; in the other phase a DC solve cannot tell which state the latch holds
         # (measured: GCLK 0.56 V at ss for CLK=1, EN=0).
-        # HOOK: setup/hold of EN to CLK and the mpw of CLK need a clock-gate constraint bench
-        # (the harness's latch criterion observes Q, which a gate hides behind CLK).
+        # Setup/hold of EN to the active CLK edge come from the clock-gate bench
+        # (char.cg_bench.icg_timing: GCLK's pulse, not a latch Q, is what is observed).
         f = c.function
         clk, en, gclk = f["clock"], f["enable"], f["out"]
         pos = c.kind == "icg_pos"
@@ -218,7 +219,9 @@ def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
         on = f"({en} or {te})" if te else en
         capf = f"{clk} and {on}" if pos else f"{clk} or not {on}"
         caps = [(mk(inputs=ins, outputs=(gclk,), function={gclk: capf}), list(ins))]
-        return Prepared(c, spec, caps, None, area, r.netlist, leak_spec=leak)
+        from lugate.char import cg_bench
+        gate = cg_bench._from_extracted(c.name, r, {}, "lib")
+        return Prepared(c, spec, caps, None, area, r.netlist, leak_spec=leak, gate=gate)
     if c.kind == "block":
         # analog block: inout pins become a (held-low) input and an observed node
         io = [p for p, d in c.ports.items() if d == "inout"]
@@ -252,6 +255,22 @@ def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
 
 
 # ---------------------------------------------------------------- characterisation
+def icg_constraints(gate, corner: Corner, negedge: bool, en_slew: float, ck_slew: float) -> dict:
+    """EN setup/hold of a clock gate against its active CLK edge (s), Liberty sense: rise = EN
+    rising (the gate opens: setup = GCLK's pulse within 10 % of its delay and width; hold = the
+    gate stays closed), fall = EN falling.  Slews are 20-80 % (Liberty index); the bench's
+    linear ramps are 0-100 %, so 1/0.6 of them.  Load on GCLK: bench.CONSTRAINT_LOAD."""
+    from lugate.char import cg_bench
+    key = next((k for k, (proc, temp, vdd) in cg_bench.CORNERS.items()
+                if f"mos_{proc}" == corner.lib and temp == corner.temp
+                and abs(vdd - corner.vdd) < 1e-9), None)
+    if key is None:
+        raise ValueError(f"{gate.name}: corner {corner.name} has no clock-gate bench corner "
+                         f"(char.cg_bench.CORNERS: {', '.join(cg_bench.CORNERS)})")
+    return cg_bench.icg_timing(gate, key, load=bench.CONSTRAINT_LOAD, ck_slew=ck_slew / 0.6,
+                               negedge=negedge, en_slew=en_slew / 0.6)
+
+
 def _ns(a) -> list:
     return np.round(np.asarray(a, float) / NS, 6).tolist()
 
@@ -280,6 +299,9 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
         fut["energy"] = ex.submit(bench.energy, spec, corner)
     if c.kind in ("comb", "icg_pos", "icg_neg"):
         fut["comb"] = ex.submit(bench.comb_tables, spec, corner, slews, loads)
+    if c.kind in ("icg_pos", "icg_neg") and constraints and p.gate is not None:
+        fut["icg"] = [[ex.submit(icg_constraints, p.gate, corner, c.kind == "icg_neg", ds * NS,
+                                 cs * NS) for cs in grid.constraint] for ds in grid.constraint]
     elif spec is not None:
         sslews = [s * NS for s in grid.seq_slews]
         sloads = [l * PF for l in grid.seq_loads]
@@ -343,6 +365,10 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
                          **{k: _ns(t[k]) for k in ("cell_rise", "cell_fall", "rise_transition",
                                                    "fall_transition")}})
         out["arcs"] = arcs
+    if "icg" in fut:
+        out["constraints"] = {f"{w}_{e}": [[round(f.result()[f"{w}_{e}"] / NS, 6) for f in row]
+                                           for row in fut["icg"]]
+                              for w in ("setup", "hold") for e in ("rise", "fall")}
     if "ckq" in fut:
         t = fut["ckq"].result()
         for k in t:
