@@ -250,3 +250,20 @@ def test_free_via1_check_sees_a_blocked_pin():
     c.shapes(ly.layer(10, 0)).insert(box)  # a Metal2 plate on no port's net (no Via1)
     nets = lef.nets_on_layout(ly, c)
     assert _free_via1_sites(ly, c, nets, "A").is_empty()
+
+
+# The block router's own verdict (lugate.flows.pin_access): OpenROAD pin_access on lugate.lef with
+# every cell at all 8 row x 7 column track phases of the ihp-sg13g2 platform. The geometric check
+# above passed lu_dff_tg_x1 D and lu_dlat_tg_x1 D while the router found no access point at some
+# phases (both widened since, geom/pin_access.py). Minutes of OpenROAD: set LUGATE_PIN_ACCESS_TEST=1.
+@pytest.mark.skipif(not os.environ.get("LUGATE_PIN_ACCESS_TEST"),
+                    reason="OpenROAD pin access at 56 placements per cell takes minutes")
+def test_block_router_finds_access_at_every_track_phase(lefs):
+    from lugate.flows import pin_access
+    out, _, _ = lefs
+    bad = pin_access.check(out / "lugate.lef", out / "pin_access", threads=2)
+    pins = {}
+    for k in bad:
+        cell, pin = k.split("/")
+        pins.setdefault(cell, []).append(pin)
+    assert {c: sorted(p) for c, p in pins.items() if sorted(p) != KNOWN_BLOCKED.get(c)} == {}, bad

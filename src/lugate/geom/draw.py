@@ -552,6 +552,8 @@ def realize(plan: Plan) -> Drawing:
         from .route import route
         from .route_store import routed   # the frozen result of `make routes` when it applies
         routed(d, [n for n in d.pins if n not in SUPPLIES], 0, H, plan.route_quick, route)
+        from .pin_access import widen_input_strips   # block router's access to strip inputs
+        widen_input_strips(d)
     return d
 
 

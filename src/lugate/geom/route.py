@@ -117,8 +117,9 @@ _ACCESS = ["input"]  # which ports get access pads: "input", "signal", or None (
 
 def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: bool = False) -> None:
     """Route with the inputs' access pads reserved (:func:`_access_pads`); a cell that cannot
-    be routed so is tried with pads on every signal port, then as before without pads;
-    tests/test_views_lef.py then reports any pin left without access."""
+    be routed so is tried with pads on every signal port, then (a quick pass only) with the
+    inputs' pads at full effort, then as before without pads; tests/test_views_lef.py then
+    reports any pin left without access."""
     try:
         for mode in ("input", "signal", None):
             _ACCESS[0] = mode
@@ -127,6 +128,15 @@ def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: b
             except ParamError as e:
                 if e.rule != "route" or mode is None:
                     raise
+            if quick and mode == "signal":
+                # one pass found no route with pads: the inputs' pads at full effort before
+                # giving them up (lu_dff_tg_x1 routes so with its D strip pad, 6 CPU-minutes)
+                _ACCESS[0] = "input"
+                try:
+                    return _route_all(d, nets, y_lo, y_hi, attempts, False)
+                except ParamError as e:
+                    if e.rule != "route":
+                        raise
     finally:
         _ACCESS[0] = "input"
 
@@ -564,17 +574,27 @@ def _access_pads(d, mr, which="input") -> dict:
     m1w, m1h = mr["land"][0][0]
     hx = mr["w"][1] // 2 + ACCESS_MARGIN
     hy = mr["land"][0][1][1] // 2 + ACCESS_MARGIN
+    w2 = mr["w"][1]
+    hy_area = -(-int(mr["m2_area"] * 1e6) // w2 // 10) * 5 + ACCESS_MARGIN  # half the area-rule length
     out = {}
     for net, direction in getattr(d, "ports", {}).items():
         if net in SUPPLY_NETS or (which == "input" and direction != "input"):
             continue
         fits = [b for b in d.pins.get(net, [])
                 if (b[2] - b[0] >= m1w and b[3] - b[1] >= m1h) or (b[2] - b[0] >= m1h and b[3] - b[1] >= m1w)]
-        if not fits:
+        if fits:
+            b = max(fits, key=lambda b: ((b[2] - b[0]) * (b[3] - b[1]), -b[0], -b[1]))
+            x, y = (b[0] + b[2]) // 2, (b[1] + b[3]) // 2
+            out[net] = (x - hx, y - hy, x + hx, y + hy)
             continue
-        b = max(fits, key=lambda b: ((b[2] - b[0]) * (b[3] - b[1]), -b[0], -b[1]))
-        x, y = (b[0] + b[2]) // 2, (b[1] + b[3]) // 2
-        out[net] = (x - hx, y - hy, x + hx, y + hy)
+        # only Metal1-wide strips (a diffusion trunk as an input): the block router's Via1
+        # overhangs the strip; its Metal2 must also reach the area rule along the strip, so
+        # the pad is that tall (the router found no other access to such pins in the block)
+        tall = [b for b in d.pins.get(net, []) if b[3] - b[1] >= 2 * hy_area]
+        if tall:
+            b = max(tall, key=lambda b: (b[3] - b[1], -b[0], -b[1]))
+            x, y = (b[0] + b[2]) // 2, (b[1] + b[3]) // 2
+            out[net] = (x - hx, y - hy_area, x + hx, y + hy_area)
     return out
 
 
