@@ -11,3 +11,9 @@ views: $(STAMP)
 # kpex extractions, ngspice), plus the default view tests.
 views-check: $(STAMP)
 	LUGATE_VIEWS_CHECK=1 $(VIEWS_ENV) $(PY) -m pytest -q tests/test_views_verilog_spice.py tests/test_views_verilog.py tests/test_views_lef.py
+
+# Datasheets (issue 6): one HTML page per fixed cell + index.html in build/datasheets, from the
+# specs, the PCells (layout picture), lib/*.lib and the kit's Liberty at the same corners.
+.PHONY: datasheets
+datasheets: $(STAMP)
+	$(VIEWS_ENV) $(PY) -m lugate.views.datasheet --out build/datasheets

@@ -3,6 +3,7 @@
 ```
 make          # builds the library: every fixed cell's GDS and reference CDL into build/lib
 make test     # runs the tests (kit DRC, LVS, characterisation calibration included)
+make datasheets  # one HTML page per cell (+ index.html) in build/datasheets, from lib/*.lib and the kit Liberty
 ```
 
 Both create the Python 3.12 venv (`.venv`, from `$(pyenv root)/versions/3.12.1`) on first use and
