@@ -6,7 +6,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 BLOCK_CORES ?= 3
 BLOCK_VARIANT ?= full
 BLOCK_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
-.PHONY: block block-small block-views block-report block-test
+.PHONY: block block-small block-views block-report block-test block-sta block-pin-access
 
 # views of the library the flow reads (GDS, CDL from `make lib`; LEF from `make views`)
 block-views: $(STAMP)
@@ -17,6 +17,7 @@ block-views: $(STAMP)
 block: block-views
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block flow --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block signoff --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block sta --variant $(BLOCK_VARIANT)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block report
 
 block-small:
@@ -28,3 +29,11 @@ block-report: $(STAMP)
 # the reduced block test (synthesis, place, route, LVS), also run by make test when enabled
 block-test: $(STAMP)
 	LUGATE_BLOCK_TEST=1 $(PY) -m pytest -q tests/test_block.py
+
+# OpenSTA at the three corners on the variant's last database (6_final, or 4_cts when routing stopped)
+block-sta: $(STAMP)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block sta --variant $(BLOCK_VARIANT)
+
+# OpenROAD's pin access on build/lib/lugate.lef at every track phase of the platform (minutes)
+block-pin-access: $(STAMP)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.pin_access --lef build/lib/lugate.lef --run-dir build/pin_access

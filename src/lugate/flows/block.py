@@ -16,7 +16,11 @@ Steps (``python -m lugate.flows.block <step>``; ``make block`` runs ``all``):
   6_final.odb + the kit's CDL + lugate's CDL (verdict from the .lvsdb,
   :func:`lugate.flows.lvs.run_lvs`), cell counts and areas from 6_final.odb.
   Results in ``build/block/<variant>/signoff/signoff.json``.
-* ``report``  -- ``reports/block.md`` from the signoff JSON files that exist.
+* ``sta``     -- OpenSTA (in OpenROAD) at the three corners on the last database the flow
+  wrote: 6_final.odb (routed) or, when routing stopped, 4_cts.odb with parasitics estimated
+  from placement. Kit cells: ORFS's platform Liberty; lugate: ``views/liberty``. Setup and hold
+  worst path per corner (latch time borrowing as OpenSTA reports it), in ``sta/sta.json``.
+* ``report``  -- ``reports/block.md`` from the signoff/sta JSON files that exist.
 """
 from __future__ import annotations
 
@@ -206,6 +210,7 @@ def flow(variant: str, cores: int, views_dir: Path, liberty: Path, target: str =
         proc = subprocess.run(cmd, cwd=wd, env=env, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - t0
     (wd / "flow_seconds.txt").write_text(f"{seconds:.1f}\n")
+    (wd / "flow_cores.txt").write_text(f"{cores}\n")
     (wd / "pin_access_errors.json").write_text(json.dumps(pin_access_errors(wd / "flow.log"), indent=1))
     if proc.returncode != 0:
         partial_stats(variant)
@@ -342,6 +347,96 @@ def signoff(variant: str, views_dir: Path, mp: int, drc: bool = True) -> dict:
     return out
 
 
+# ------------------------------------------------------------------ timing
+
+CORNER_LIBS = {"slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", "lugate_slow_1p08V_125C.lib"),
+               "typ": ("sg13g2_stdcell_typ_1p20V_25C.lib", "lugate_typ_1p20V_27C.lib"),
+               "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "lugate_fast_1p32V_m40C.lib")}
+
+_STA_SCRIPT = """read_db {odb}
+define_corners {corners}
+{libs}
+read_sdc {sdc}
+source {platform}/setRC.tcl
+{parasitics}
+foreach c {{{corners}}} {{
+  foreach d {{max min}} {{
+    puts "STA_CORNER $c $d"
+    report_checks -corner $c -path_delay $d -digits 3
+  }}
+  puts "STA_CORNER $c ff"
+  report_checks -corner $c -path_delay max -to [all_registers -edge_triggered -data_pins] -digits 3
+}}
+"""
+
+
+def sta(variant: str, views_dir: Path) -> dict:
+    """Worst setup (max) and hold (min) path per corner with OpenSTA on the last database."""
+    res = results_dir(variant)
+    stage = next((s for s in ("6_final", "4_cts") if (res / f"{s}.odb").exists()), None)
+    if stage is None:
+        raise SystemExit(f"no 6_final.odb or 4_cts.odb in {res}: run the flow first")
+    platform = flow_home() / "platforms" / PLATFORM
+    sd = work_dir(variant) / "sta"
+    sd.mkdir(parents=True, exist_ok=True)
+    libs = "\n".join(f"read_liberty -corner {c} {platform / 'lib' / k}\n"
+                      f"read_liberty -corner {c} {views_dir / 'liberty' / lu}"
+                      for c, (k, lu) in CORNER_LIBS.items())
+    routed = stage == "6_final"
+    (sd / "sta.tcl").write_text(_STA_SCRIPT.format(
+        odb=res / f"{stage}.odb", corners=" ".join(CORNER_LIBS), libs=libs,
+        sdc=res / f"{stage}.sdc", platform=platform,
+        parasitics="set_propagated_clock [all_clocks]\nestimate_parasitics -placement"))
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(sd / "sta.tcl")],
+                          cwd=sd, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (sd / "sta.log").write_text(log)
+    out: dict = {"variant": variant, "odb": f"{stage}.odb",
+                 "parasitics": "estimated from placement (not routed)" if not routed else
+                 "estimated from placement (routed database, no extraction)",
+                 "corners": {}}
+    for part in log.split("STA_CORNER ")[1:]:
+        head, body = part.split("\n", 1)
+        c, d = head.split()
+        paths = []  # one per path group (clock gating checks, core_clock, ...): keep the worst
+        for seg in body.split("Startpoint: ")[1:]:
+            m = re.search(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", seg, re.M)
+            ep = re.search(r"^Endpoint: (\S+)", seg, re.M)
+            if m:
+                paths.append({"slack_ns": float(m.group(1)), "start": seg.split()[0],
+                              "end": ep and ep.group(1), "borrow": "time borrowed" in seg})
+        worst = min(paths, key=lambda q: q["slack_ns"]) if paths else {"slack_ns": None}
+        out["corners"].setdefault(c, {})[{"max": "setup", "min": "hold", "ff": "setup_ff"}[d]] = worst
+    if proc.returncode != 0 or not out["corners"]:
+        raise RuntimeError(f"OpenSTA failed; log {sd / 'sta.log'}")
+    (sd / "sta.json").write_text(json.dumps(out, indent=1))
+    for c, v in out["corners"].items():
+        print(f"STA {variant} {c}: setup slack {v['setup']['slack_ns']} ns (flip-flops "
+              f"{v['setup_ff']['slack_ns']} ns), hold slack {v['hold']['slack_ns']} ns")
+    return out
+
+
+def _sta_lines(variant: str) -> list[str]:
+    f = work_dir(variant) / "sta" / "sta.json"
+    if not f.exists():
+        return []
+    s = json.loads(f.read_text())
+    lines = ["", f"Timing (`python -m lugate.flows.block sta --variant {variant}`: OpenSTA in OpenROAD on "
+             f"`{s['odb']}`, parasitics {s['parasitics']}; kit cells from ORFS's platform Liberty, "
+             "lugate from the views step's copy of `lib/` (cells common to the three corners); "
+             "clock core_clock 5.0 ns, block/constraint.sdc):", "",
+             "| corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | "
+             "hold slack ns | worst hold path |",
+             "|---|---|---|---|---|---|---|"]
+    for c, v in s["corners"].items():
+        su, ff, ho = v["setup"], v["setup_ff"], v["hold"]
+        note = " (latch time borrowing)" if su.get("borrow") else ""
+        lines.append(f"| {c} | {su['slack_ns']:.3f}{note} | {su['start']} -> {su['end']} | "
+                     f"{ff['slack_ns']:.3f} | {ff['start']} -> {ff['end']} | "
+                     f"{ho['slack_ns']:.3f} | {ho['start']} -> {ho['end']} |")
+    return lines + [""]
+
+
 # ------------------------------------------------------------------ report
 
 def _lugate(name: str) -> bool:
@@ -352,20 +447,22 @@ def _is_fill(name: str) -> bool:
     return re.match(r"(lu_fill_|sg13g2_fill_|sg13g2_decap_)", name) is not None
 
 
+def _cores(variant: str) -> str:
+    f = work_dir(variant) / "flow_cores.txt"
+    return f.read_text().strip() if f.exists() else "3"
+
+
 def _partial_lines(variant: str, p: dict) -> list[str]:
     lines = [f"## Variant `{variant}`: NOT ROUTED", ""]
     if "flow_seconds" in p:
-        lines.append(f"- ORFS stopped after {p['flow_seconds']:.0f} s (NUM_CORES=3).")
+        lines.append(f"- ORFS stopped after {p['flow_seconds']:.0f} s (NUM_CORES={_cores(variant)}).")
     if p.get("pin_access_errors"):
         lines.append("- global routing stopped on DRT-0073 (\"No access point\"), instances per "
                      "master/pin: " + ", ".join(f"{k}: {v}" for k, v in p["pin_access_errors"].items()))
-        lines.append("- cause, read from build/lib/lugate.lef: in-cell Metal2 (OBS) over or beside these "
-                     "Metal1 pins leaves no room for a Via1 Metal2 pad in some placements, e.g. "
-                     "lu_icg_x1 CLK (Metal1 x 0.56-0.835) sits under Metal2 OBS x 0.16-0.67 and "
-                     "1.02-1.53 at the same height. Tried without effect on the small block: Metal2 "
-                     "tracks at 0.48 um pitch on the site grid (MAKE_TRACKS), 2-site cell padding in "
-                     "global and detail placement. The fix belongs to the cells/LEF (pin access), "
-                     "not to the flow.")
+        lines.append("- reproduced outside the flow by OpenROAD's own pin access at every track phase of "
+                     "the platform: `python -m lugate.flows.pin_access --lef build/lib/lugate.lef "
+                     "--cells <cell>` (src/lugate/flows/pin_access.py). The fix belongs to the cells "
+                     "(in-cell Metal2 over or beside the pin), not to the flow.")
     if "stats" in p:
         st = p["stats"]
         lines += [f"- placed and clock-tree-synthesised (`{p['last_odb']}.odb`): die "
@@ -389,16 +486,28 @@ def report(out_md: Path) -> None:
              "--run_mode=deep` on 6_final.gds against OpenROAD `write_cdl -include_fillers` of",
              "6_final.odb + the kit's CDL ($PDK_ROOT copy) + lugate's CDL; verdict from the .lvsdb.",
              "The kit cells' GDS and Liberty in the flow are ORFS's platform copies.", "",
-             "Not done yet (no figure for it here): timing sign-off (OpenSTA per corner, setup/hold,",
-             "clock-gating checks), gate-level simulation with/without SDF, fill that meets the",
+             "Not done yet (no figure for it here): timing on a routed lugate block (the timing",
+             "below for `full` and `small` is after CTS, before routing), gate-level simulation",
+             "with/without SDF, fill that meets the",
              "density rules, power comparison, `clockgate -liberty` choosing lu_icg, lu_gfmux2 (no",
-             "layout), lu_dlatr_sg_x1 and lu_fill in a routed block, synthesis mapping flip-flops to",
-             "lu_dff_sg_x1 (needs the complete Liberty).", ""]
+             "layout), lu_dlatr_sg_x1 and lu_fill in a routed block. Synthesis now maps the",
+             "register file's flip-flops (kit flip-flops dont_use) to lu_dff_tg_x1, not to",
+             "lu_dff_sg_x1 (see the tables).", ""]
+    pa = REPO / "build/pin_access/pin_access.json"
+    if pa.exists():
+        p = json.loads(pa.read_text())
+        n = p["placements_per_cell"]
+        lines += ["## Pin access of the library (all variants)", "",
+                  f"`make block-pin-access` (`python -m lugate.flows.pin_access`): OpenROAD `pin_access` "
+                  f"on lugate.lef, {len(p['cells'])} cells each at the {n} track phases of the platform "
+                  "(8 row x 7 column phases), routing layers Metal2-Metal5. Pins without an access "
+                  "point: " + (", ".join(f"{k} in {len(v)} of {n} placements" for k, v in p["no_access"].items())
+                               or "none") + ".", ""]
     for variant in ("full", "small", "kit", "kit-small"):
         f = work_dir(variant) / "signoff" / "signoff.json"
         pf = work_dir(variant) / "partial.json"
         if not f.exists() and pf.exists():
-            lines += _partial_lines(variant, json.loads(pf.read_text()))
+            lines += _partial_lines(variant, json.loads(pf.read_text())) + _sta_lines(variant)
             continue
         if not f.exists():
             continue
@@ -406,7 +515,7 @@ def report(out_md: Path) -> None:
         st = s["stats"]
         lines += [f"## Variant `{variant}`", ""]
         if "flow_seconds" in s:
-            lines.append(f"- ORFS synthesis to 6_final.gds: {s['flow_seconds']:.0f} s (NUM_CORES=3)")
+            lines.append(f"- ORFS synthesis to 6_final.gds: {s['flow_seconds']:.0f} s (NUM_CORES={_cores(variant)})")
         lines.append(f"- sign-off steps (write_cdl, LVS, 2 x DRC): {s['signoff_seconds']:.0f} s")
         lines.append(f"- die {st['die_um'][0]:.2f} x {st['die_um'][1]:.2f} um, core "
                      f"{st['core_um'][0]:.2f} x {st['core_um'][1]:.2f} um")
@@ -434,6 +543,7 @@ def report(out_md: Path) -> None:
             df = s["drc_full"]["density_only"]
             lines.append("DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): "
                          f"{'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
+        lines += _sta_lines(variant)
         if variant.startswith("kit"):
             lines += ["", "Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.", ""]
         else:
@@ -447,7 +557,7 @@ def report(out_md: Path) -> None:
 
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=["views", "flow", "signoff", "report", "all"])
+    ap.add_argument("step", choices=["views", "flow", "signoff", "sta", "report", "all"])
     ap.add_argument("--variant", default="full", choices=["full", "small", "kit", "kit-small"])
     ap.add_argument("--lib", type=Path, default=REPO / "build/lib")
     ap.add_argument("--liberty", type=Path, default=REPO / "lib")
@@ -463,6 +573,8 @@ def main(argv=None) -> None:
         flow(a.variant, a.cores, views_dir, views_dir / "liberty")
     if a.step in ("signoff", "all"):
         signoff(a.variant, views_dir, a.cores, drc=not a.no_drc)
+    if a.step == "sta":
+        sta(a.variant, views_dir)
     if a.step in ("report", "all"):
         report(a.report)
 

@@ -16,6 +16,7 @@ Units: DEF dbu (1 nm).
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -98,6 +99,14 @@ def check(lef: Path, run_dir: Path, cells: list[str] | None = None, threads: int
     (run_dir / "pa.log").write_text(log)
     if "PIN_ACCESS_DONE" not in log:
         raise RuntimeError(f"openroad pin_access did not finish; log {run_dir / 'pa.log'}")
+    bad = parse_log(log)
+    (run_dir / "pin_access.json").write_text(json.dumps(
+        {"lef": str(lef), "cells": sorted(ms), "placements_per_cell": ROW_PHASES * COL_PHASES,
+         "no_access": bad}, indent=1))
+    return bad
+
+
+def parse_log(log: str) -> dict:
     bad: dict = {}
     for m in re.finditer(r"No access point for (\S+)__r(\d)_c(\d)/(\w+)", log):
         bad.setdefault(f"{m.group(1)}/{m.group(4)}", []).append((int(m.group(2)), int(m.group(3))))

@@ -54,7 +54,9 @@ dlhq_1, dllrq_1, lgcp_1 in place of lugate's cells; for comparison and to check 
 make block                       # views, ORFS, sign-off, reports/block.md (BLOCK_VARIANT=full)
 make block BLOCK_VARIANT=kit
 make block-test                  # tests/test_block.py (small + kit-small)
-python -m lugate.flows.block {views,flow,signoff,report,all} --variant V
+python -m lugate.flows.block {views,flow,signoff,sta,report,all} --variant V
+make block-sta                   # OpenSTA, 3 corners, on the last database of BLOCK_VARIANT
+make block-pin-access            # OpenROAD pin access of every cell at every track phase
 ```
 
 Flow folders and every output are in `build/block/<variant>/` (ORFS's `results/`, `logs/`,

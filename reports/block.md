@@ -11,34 +11,42 @@ DRC: kit `run_drc.py` full deck, `--no_density`, `--mp=3`, then a second run wit
 6_final.odb + the kit's CDL ($PDK_ROOT copy) + lugate's CDL; verdict from the .lvsdb.
 The kit cells' GDS and Liberty in the flow are ORFS's platform copies.
 
-Not done yet (no figure for it here): timing sign-off (OpenSTA per corner, setup/hold,
-clock-gating checks), gate-level simulation with/without SDF, fill that meets the
+Not done yet (no figure for it here): timing on a routed lugate block (the timing
+below for `full` and `small` is after CTS, before routing), gate-level simulation
+with/without SDF, fill that meets the
 density rules, power comparison, `clockgate -liberty` choosing lu_icg, lu_gfmux2 (no
-layout), lu_dlatr_sg_x1 and lu_fill in a routed block, synthesis mapping flip-flops to
-lu_dff_sg_x1 (needs the complete Liberty).
+layout), lu_dlatr_sg_x1 and lu_fill in a routed block. Synthesis now maps the
+register file's flip-flops (kit flip-flops dont_use) to lu_dff_tg_x1, not to
+lu_dff_sg_x1 (see the tables).
+
+## Pin access of the library (all variants)
+
+`make block-pin-access` (`python -m lugate.flows.pin_access`): OpenROAD `pin_access` on lugate.lef, 29 cells each at the 56 track phases of the platform (8 row x 7 column phases), routing layers Metal2-Metal5. Pins without an access point: lu_dgff_x1/CLK in 56 of 56 placements.
 
 ## Variant `full`: NOT ROUTED
 
-- ORFS stopped after 199 s (NUM_CORES=3).
-- global routing stopped on DRT-0073 ("No access point"), instances per master/pin: lu_dff_sg_x1/CLK: 3, lu_dff_sg_x1/D: 23, lu_dgff_x1/D: 8, lu_dlat_sg_x1/D: 2, lu_dlat_sg_x1/GATE: 6, lu_dlatn_sg_x1/D: 3, lu_icg_x1/CLK: 5, lu_icgn_x1/CLK: 1
-- cause, read from build/lib/lugate.lef: in-cell Metal2 (OBS) over or beside these Metal1 pins leaves no room for a Via1 Metal2 pad in some placements, e.g. lu_icg_x1 CLK (Metal1 x 0.56-0.835) sits under Metal2 OBS x 0.16-0.67 and 1.02-1.53 at the same height. Tried without effect on the small block: Metal2 tracks at 0.48 um pitch on the site grid (MAKE_TRACKS), 2-site cell padding in global and detail placement. The fix belongs to the cells/LEF (pin access), not to the flow.
-- placed and clock-tree-synthesised (`4_cts.odb`): die 121.67 x 121.67 um
+- ORFS stopped after 97 s (NUM_CORES=2).
+- global routing stopped on DRT-0073 ("No access point"), instances per master/pin: lu_dgff_x1/CLK: 7
+- reproduced outside the flow by OpenROAD's own pin access at every track phase of the platform: `python -m lugate.flows.pin_access --lef build/lib/lugate.lef --cells <cell>` (src/lugate/flows/pin_access.py). The fix belongs to the cells (in-cell Metal2 over or beside the pin), not to the flow.
+- placed and clock-tree-synthesised (`4_cts.odb`): die 121.22 x 121.22 um
 
 | master | count | area um2 |
 |---|---|---|
-| lu_dff_sg_x1 | 32 | 1161.2 |
+| lu_dff_tg_x1 | 32 | 1103.2 |
 | lu_dgff_x1 | 8 | 580.6 |
 | lu_dlat_sg_x1 | 8 | 159.7 |
 | lu_dlatn_sg_x1 | 8 | 188.7 |
-| lu_icg_x1 | 5 | 117.9 |
+| lu_icg_x1 | 5 | 145.2 |
 | lu_icgn_x1 | 1 | 23.6 |
+| lu_inv_tap_x1 | 1 | 9.1 |
+| lu_oai21_x1 | 3 | 27.2 |
 | lu_tiehi | 4 | 21.8 |
 | lu_tielo | 4 | 21.8 |
 | sg13g2_a22oi_1 | 8 | 87.1 |
 | sg13g2_and2_1 | 2 | 18.1 |
 | sg13g2_and3_1 | 1 | 12.7 |
-| sg13g2_buf_1 | 33 | 239.5 |
-| sg13g2_buf_4 | 3 | 43.5 |
+| sg13g2_buf_1 | 51 | 370.1 |
+| sg13g2_buf_4 | 28 | 406.4 |
 | sg13g2_inv_1 | 8 | 43.5 |
 | sg13g2_mux2_1 | 10 | 181.4 |
 | sg13g2_mux2_2 | 6 | 119.8 |
@@ -46,30 +54,49 @@ lu_dff_sg_x1 (needs the complete Liberty).
 | sg13g2_nor2_1 | 1 | 7.3 |
 | sg13g2_nor2b_1 | 2 | 18.1 |
 | sg13g2_nor2b_2 | 1 | 12.7 |
-| sg13g2_o21ai_1 | 8 | 72.6 |
+| sg13g2_o21ai_1 | 5 | 45.4 |
+
+
+Timing (`python -m lugate.flows.block sta --variant full`: OpenSTA in OpenROAD on `4_cts.odb`, parasitics estimated from placement (not routed); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
+
+| corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
+|---|---|---|---|---|---|---|
+| slow | 0.000 (latch time borrowing) | g_rd[2].u_ff -> g_snap[2].u_lat | 3.027 | raddr[0] -> g_rd[0].u_ff | 0.273 | wdata[7] -> g_reg[3].q[7]$_DFF_P_ |
+| typ | 0.000 (latch time borrowing) | g_rd[2].u_ff -> g_snap[2].u_lat | 3.357 | raddr[0] -> g_rd[0].u_ff | 0.196 | g_snap[3].u_lat -> g_shadow[3].u_lat |
+| fast | 0.000 (latch time borrowing) | g_rd[2].u_ff -> g_snap[2].u_lat | 3.587 | raddr[0] -> g_rd[0].u_ff | 0.126 | g_snap[3].u_lat -> g_shadow[3].u_lat |
 
 ## Variant `small`: NOT ROUTED
 
-- ORFS stopped after 79 s (NUM_CORES=3).
-- global routing stopped on DRT-0073 ("No access point"), instances per master/pin: lu_dff_sg_x1/CLK: 1, lu_dff_sg_x1/D: 3, lu_dgff_x1/D: 2, lu_dlat_sg_x1/GATE: 2, lu_dlatn_sg_x1/D: 1, lu_icg_x1/CLK: 3, lu_icgn_x1/CLK: 1
-- cause, read from build/lib/lugate.lef: in-cell Metal2 (OBS) over or beside these Metal1 pins leaves no room for a Via1 Metal2 pad in some placements, e.g. lu_icg_x1 CLK (Metal1 x 0.56-0.835) sits under Metal2 OBS x 0.16-0.67 and 1.02-1.53 at the same height. Tried without effect on the small block: Metal2 tracks at 0.48 um pitch on the site grid (MAKE_TRACKS), 2-site cell padding in global and detail placement. The fix belongs to the cells/LEF (pin access), not to the flow.
+- ORFS stopped after 66 s (NUM_CORES=2).
+- global routing stopped on DRT-0073 ("No access point"), instances per master/pin: lu_dgff_x1/CLK: 2
+- reproduced outside the flow by OpenROAD's own pin access at every track phase of the platform: `python -m lugate.flows.pin_access --lef build/lib/lugate.lef --cells <cell>` (src/lugate/flows/pin_access.py). The fix belongs to the cells (in-cell Metal2 over or beside the pin), not to the flow.
 - placed and clock-tree-synthesised (`4_cts.odb`): die 110.00 x 110.00 um
 
 | master | count | area um2 |
 |---|---|---|
-| lu_dff_sg_x1 | 4 | 145.2 |
+| lu_dff_tg_x1 | 4 | 137.9 |
 | lu_dgff_x1 | 2 | 145.2 |
 | lu_dlat_sg_x1 | 2 | 39.9 |
 | lu_dlatn_sg_x1 | 2 | 47.2 |
-| lu_icg_x1 | 3 | 70.8 |
+| lu_icg_x1 | 3 | 87.1 |
 | lu_icgn_x1 | 1 | 23.6 |
+| lu_inv_tap_x1 | 1 | 9.1 |
 | lu_tiehi | 4 | 21.8 |
 | lu_tielo | 4 | 21.8 |
 | sg13g2_and2_1 | 1 | 9.1 |
-| sg13g2_buf_1 | 10 | 72.6 |
-| sg13g2_buf_4 | 3 | 43.5 |
+| sg13g2_buf_1 | 16 | 116.1 |
+| sg13g2_buf_4 | 22 | 319.3 |
 | sg13g2_mux2_1 | 4 | 72.6 |
 | sg13g2_nor2b_1 | 1 | 9.1 |
+
+
+Timing (`python -m lugate.flows.block sta --variant small`: OpenSTA in OpenROAD on `4_cts.odb`, parasitics estimated from placement (not routed); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
+
+| corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
+|---|---|---|---|---|---|---|
+| slow | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.797 | g_rd[1].u_ff -> g_rd[1].u_ff | 0.244 | re -> g_rd[0].u_ff |
+| typ | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.983 | raddr[0] -> g_rd[0].u_ff | 0.197 | g_snap[1].u_lat -> g_shadow[1].u_lat |
+| fast | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 4.000 | raddr[0] -> g_rd[0].u_ff | 0.125 | g_snap[1].u_lat -> g_shadow[1].u_lat |
 
 ## Variant `kit`
 
@@ -111,6 +138,15 @@ LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/
 DRC full deck `--no_density`: clean.
 DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
+Timing (`python -m lugate.flows.block sta --variant kit`: OpenSTA in OpenROAD on `6_final.odb`, parasitics estimated from placement (routed database, no extraction); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
+
+| corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
+|---|---|---|---|---|---|---|
+| slow | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.274 | raddr[1] -> g_rd[5].u_ff.u | 0.397 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
+| typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.533 | raddr[1] -> g_rd[5].u_ff.u | 0.253 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
+| fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.715 | raddr[1] -> g_rd[5].u_ff.u | 0.168 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
+
+
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
 
 ## Variant `kit-small`
@@ -145,6 +181,15 @@ LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/
 
 DRC full deck `--no_density`: clean.
 DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
+
+Timing (`python -m lugate.flows.block sta --variant kit-small`: OpenSTA in OpenROAD on `6_final.odb`, parasitics estimated from placement (routed database, no extraction); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
+
+| corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
+|---|---|---|---|---|---|---|
+| slow | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.878 | raddr[0] -> g_rd[1].u_ff.u | 0.404 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
+| typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.918 | raddr[0] -> g_rd[1].u_ff.u | 0.257 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
+| fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.965 | raddr[0] -> g_rd[1].u_ff.u | 0.171 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
+
 
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
 
