@@ -213,9 +213,9 @@ def _pin_access(family, name, params) -> dict:
     return out
 
 
-# Known open: lu_dgff_x1 does not route with CLK's access pad reserved (geom/route.py falls
-# back to routing without pads); its CLK fails DRT-0073 in the block (reports/block.md).
-KNOWN_BLOCKED = {"lu_dgff_x1": ["CLK"]}
+# Known open pins (cell -> ports): none since lu_dgff_x1 routes with CLK's pad alone
+# (geom/route.py, one input's pad at a time).
+KNOWN_BLOCKED: dict = {}
 
 
 @pytest.fixture(scope="module")

@@ -112,14 +112,14 @@ class _Unroutable(Exception):
 PROFILES = ({"step": (1, 2, 3), "via_scale": True}, {"step": (1, 2, 2), "via_scale": False})
 
 
-_ACCESS = ["input"]  # which ports get access pads: "input", "signal", or None (no pads)
+_ACCESS = ["input"]  # which ports get access pads: "input", "signal", ("only", net), or None (no pads)
 
 
 def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: bool = False) -> None:
     """Route with the inputs' access pads reserved (:func:`_access_pads`); a cell that cannot
     be routed so is tried with pads on every signal port, then (a quick pass only) with the
-    inputs' pads at full effort, then as before without pads; tests/test_views_lef.py then
-    reports any pin left without access."""
+    inputs' pads at full effort, then with one input's pad at a time, then as before without
+    pads; tests/test_views_lef.py then reports any pin left without access."""
     try:
         for mode in ("input", "signal", None):
             _ACCESS[0] = mode
@@ -137,6 +137,17 @@ def route(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, quick: b
                 except ParamError as e:
                     if e.rule != "route":
                         raise
+            if mode == "signal":
+                # then one input's pad at a time, inputs with the fewest Metal1 pieces first
+                # (fewest places for the block router to land; lu_dgff_x1 routes so with CLK's)
+                ins = [n for n, v in getattr(d, "ports", {}).items() if v == "input"]
+                for net in sorted(ins, key=lambda n: len(_components(d.pins.get(n, [])))):
+                    _ACCESS[0] = ("only", net)
+                    try:
+                        return _route_all(d, nets, y_lo, y_hi, attempts, quick)
+                    except ParamError as e:
+                        if e.rule != "route":
+                            raise
     finally:
         _ACCESS[0] = "input"
 
@@ -576,9 +587,10 @@ def _access_pads(d, mr, which="input") -> dict:
     hy = mr["land"][0][1][1] // 2 + ACCESS_MARGIN
     w2 = mr["w"][1]
     hy_area = -(-int(mr["m2_area"] * 1e6) // w2 // 10) * 5 + ACCESS_MARGIN  # half the area-rule length
+    only = which[1] if isinstance(which, tuple) else None   # ("only", net): that input alone
     out = {}
     for net, direction in getattr(d, "ports", {}).items():
-        if net in SUPPLY_NETS or (which == "input" and direction != "input"):
+        if net in SUPPLY_NETS or (which != "signal" and direction != "input") or only not in (None, net):
             continue
         fits = [b for b in d.pins.get(net, [])
                 if (b[2] - b[0] >= m1w and b[3] - b[1] >= m1h) or (b[2] - b[0] >= m1h and b[3] - b[1] >= m1w)]
