@@ -46,6 +46,9 @@ class Drawing:
     devices: list = field(default_factory=list)
     ports: dict = field(default_factory=dict)
     pins: dict = field(default_factory=lambda: defaultdict(list))  # net -> M1 boxes
+    # net -> [[M1 boxes], ...]: pieces already joined (a composed cell's parts, cells/hier.py);
+    # the router joins these groups instead of the net's touching Metal1 pieces
+    pin_groups: dict = field(default_factory=dict)
 
     def box(self, layer: str, x0, y0, x1, y1, net: str | None = None):
         b = (int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1)))

@@ -74,6 +74,14 @@ def _components(boxes):
     return list(groups.values())
 
 
+def _pieces(d, net, own_pins):
+    """The pieces of a net to join: the drawing's own grouping where it has one (a composition
+    of separately routed parts, whose pieces are already joined within each part), else the
+    touching groups of its Metal1."""
+    groups = getattr(d, "pin_groups", {}).get(net)
+    return groups if groups is not None else _components(own_pins)
+
+
 class Grid:
     def __init__(self, width: int, y0: int, y1: int):
         self.x0, self.y0 = 0, y0
@@ -187,6 +195,41 @@ def _route_all(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, qui
         else:
             rng.shuffle(order)
     raise ParamError("layout", "route", f"{d.name}: cannot route net {last or order[0]}; change the gate order")
+
+
+def route_joins(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10,
+                quick: bool = False) -> None:
+    """Join the parts of a composed cell (cells/hier.py): each net in ``nets`` has its pieces in
+    ``d.pin_groups`` (one group per part, already joined inside the part); the parts' own
+    Metal2/Metal3 and vias are fixed obstacles. Access pads go on every signal port first (the
+    composed cell's outputs too), then on inputs only, then none. Raises ParamError as
+    :func:`route`."""
+    import random
+    fixed = [(ly, b, None) for ly in ("Metal2", "Metal3") for b in d.boxes.get(ly, [])]
+    rng = random.Random(d.name)
+    last = None
+    try:
+        for mode in ("signal", "input", None):
+            _ACCESS[0] = mode
+            order = sorted(nets, key=lambda n: -_span(d.pins.get(n, [])))
+            for attempt in range(1 if quick else attempts):
+                for prof in PROFILES:
+                    try:
+                        shapes = _route_once(d, order, y_lo, y_hi, prof,
+                                             QUICK_RIPS if quick else MAX_RIPS, fixed=fixed)
+                        if _commit_if_legal(d, shapes, _notch_fills):
+                            return
+                        last = None
+                    except _Unroutable as e:
+                        last = e.net
+                if last is not None and order[0] != last:
+                    order.remove(last)
+                    order.insert(0, last)
+                else:
+                    rng.shuffle(order)
+    finally:
+        _ACCESS[0] = "input"
+    raise ParamError("layout", "route", f"{d.name}: cannot join the parts' net {last or nets[0]}")
 
 
 STAGES = (0, 1, 2)  # left half, right half, crossing nets
@@ -513,7 +556,7 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
         vs = [[b for (ly, b, n) in pre if n == net and ly == VIAS[k]] for k in range(NL - 1)]
         routed[net] = (bx, vs, _obstacle_masks(grid, mr, bx))
     out_order = list(order) + [n for n in routed if n not in order]
-    queue = [n for n in order if len(_components(pins.get(n, []))) >= 2]
+    queue = [n for n in order if len(_pieces(d, n, pins.get(n, []))) >= 2]
     rips = 0
     while queue:
         net = queue.pop(0)
@@ -658,7 +701,7 @@ def _route_net_in(d, grid, mr, net, own_pins, blocked, land_ok, over, others_box
     if soft is not None:
         extra = soft[0].astype(np.int64) * RIP_COST
         land_extra = soft[1].astype(np.int64) * RIP_COST
-    pieces = _components(own_pins)
+    pieces = _pieces(d, net, own_pins)
     targets = []
     for p in pieces:
         t = np.zeros(shape, bool)
