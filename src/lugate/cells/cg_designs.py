@@ -276,7 +276,10 @@ HELD_BACK = {
                   "271 ps GCLK runt (the NOR-form latch's input race with the closing feedback)",
     "lu_icgs_x2": "same latch as lu_icgs_x1",
 }
-LAID_OUT = tuple(n for n in NAMES if n in ORDER and n not in HELD_BACK)
+# Laid out as separately routed parts (cells/hier.py: side 0, the middle, side 0 mirrored as
+# side 1), each part's gate order searched like any composite cell.
+COMPOSED = ("lu_gfmux2_x1", "lu_gfmux2_x2")
+LAID_OUT = tuple(n for n in NAMES if (n in ORDER or n in COMPOSED) and n not in HELD_BACK)
 
 
 def design(name: str, sizes: dict | None = None) -> Design:

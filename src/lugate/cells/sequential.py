@@ -7,7 +7,7 @@ from functools import lru_cache
 
 from ..errors import ParamError
 from ..geom.draw import realize
-from . import cg_designs, seq_designs
+from . import cg_designs, hier, seq_designs
 from .composite import candidates
 
 SEARCHED = 4  # searched placements tried before the design's own order
@@ -38,6 +38,8 @@ def _layout(name: str):
     """Try the composite's candidate placements (searched orders first, the design's own order
     last) until the in-cell router finds a legal route."""
     d = design(name)
+    if name in hier.PARTS:      # composed of separately routed parts (cells/hier.py)
+        return hier.layout(name, d)
     err = None
     plans = candidates(name, d.gates, d.ports, SEARCHED)
     # narrowest first (an unrouted drawing is quick); a searched placement gets one router pass,

@@ -42,7 +42,10 @@ def key(d, nets, y_lo, y_hi, quick) -> str:
 
 
 def plan_key(plan) -> str:
-    """The key under which ``realize(plan)`` looks up its route (the unrouted drawing)."""
+    """The key under which ``realize(plan)`` looks up its route (the unrouted drawing); for a
+    composed cell (cells/hier.py), the key of its joining route."""
+    if hasattr(plan, "route_key"):
+        return plan.route_key
     from dataclasses import replace
 
     from ..tech.template import template

@@ -133,6 +133,10 @@ def cell_list() -> list[LibCell]:
         elif i.kind in ("icg_pos", "icg_neg"):
             held = {p: 0 for p in ports if p == fn.get("test")}   # test enable off
             out.append(LibCell(name, family, params, i.kind, ports, fn, held=held, doc=doc))
+        elif i.kind == "clkmux":
+            # lu_gfmux2: no Liberty model yet (its timing arcs are clock-to-clock through two
+            # synchronisers; not written); the cell has layout, LEF, Verilog and CDL only
+            continue
         else:
             raise NotImplementedError(f"{name}: no Liberty writer for kind {i.kind!r}")
     return out

@@ -62,7 +62,7 @@ feedback NOR doubling as the AND gate); benches in `char/cg_bench.py`:
 | lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE) — laid out (16 / 19 sites, DRC/LVS clean) but held back from the library: it glitches at ss 125 °C when SE falls 30 ps before CLK rises (`cg_designs.HELD_BACK`) | — |
 | lu_icgn_x1 | falling-edge clock gate, GCLK high while closed | 13 |
 | lu_dgff_x1 | flip-flop that gates its own clock while D = Q (XOR + lu_icg + CS²FF) | 40 |
-| lu_gfmux2_x1, _x2 | glitch-free 2:1 clock mux — designed and simulated pre-layout; the in-cell router does not route it yet (not in the library) | — |
+| lu_gfmux2_x1, _x2 | glitch-free 2:1 clock mux (88 / 90 T), laid out in three separately routed parts — side 0, the middle (S inverter, output NOR + driver), side 0 mirrored as side 1 — joined on Metal2/Metal3 (`cells/hier.py`) | 74 / 73 |
 
 Physical cells (issue 6): lu_tiehi, lu_tielo, lu_fill_x1/_x2/_x4/_x8 and lu_inv_tap_x1
 (`cells/physical.py`, tap policy in its docstring). Views: `make views` writes LEF and Verilog
