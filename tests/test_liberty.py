@@ -238,3 +238,24 @@ def test_yosys_clockgate_picks_lu_icg(corner, tmp_path):
                        capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"Selected rising edge ICG \\lu_icg", r.stdout), r.stdout[-2000:]
+
+
+def test_splice_replaces_cells_and_keeps_the_rest():
+    """liberty.splice (cells re-characterised on their own put into the committed file)."""
+    from lugate.views import liberty as lv
+
+    base = (LIB_DIR / "lugate_typ_1p20V_27C.lib").read_text()
+    cells = lv._groups(base, "cell")
+    assert "lu_icg_x1" in cells and "lu_inv_x1" in cells and len(cells) >= 31
+    assert lv.splice(base, base, "same") == "/* same */\n" + base
+    a, b = cells["lu_icg_x1"]
+    new = base[:a] + base[a:b].replace("area : ", "area : 1") + base[b:]
+    out = lv.splice(base, new, "x")
+    assert lv._groups(out, "cell").keys() == cells.keys()
+    x, y = lv._groups(out, "cell")["lu_icg_x1"]
+    assert "area : 1" in out[x:y]
+    x, y = lv._groups(out, "cell")["lu_inv_x1"]
+    assert out[x:y] == base[slice(*cells["lu_inv_x1"])]
+    other = base.replace("library (lugate_typ_1p20V_27C)", "library (lugate_slow_1p08V_125C)")
+    with pytest.raises(ValueError, match="different libraries"):
+        lv.splice(base, other, "x")

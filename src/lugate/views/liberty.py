@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import shutil
 import sys
 import time
@@ -357,6 +358,61 @@ def render_saved(out: Path, work: Path, corners, cell_names=None) -> dict:
     return paths
 
 
+def _groups(text: str, kind: str) -> dict:
+    """{name: (start, end)} of the library-level ``kind (name) { ... }`` groups in ``text``."""
+    out, depth, i = {}, 0, 0
+    head = re.compile(rf"\s*{kind}\s*\(\s*([^)\s]+)\s*\)\s*\{{")
+    while i < len(text):
+        ch = text[i]
+        if ch == "/" and text.startswith("/*", i):
+            i = text.index("*/", i) + 2
+            continue
+        if ch == '"':
+            i = text.index('"', i + 1) + 1
+            continue
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+        elif depth == 1 and (ch == "\n"):
+            m = head.match(text, i + 1)
+            if m:
+                start, j, d = i + 1, m.end(), 1
+                while d:
+                    d += {"{": 1, "}": -1}.get(text[j], 0)
+                    j += 1
+                out[m.group(1)] = (start, j)
+                i = j
+                continue
+        i += 1
+    return out
+
+
+def splice(base: str, new: str, note: str) -> str:
+    """``base`` with the cell groups of ``new`` in place of its own (added at the end when base
+    lacks them), the table templates they use added where base lacks them, and ``note`` as a
+    comment on top.  Both must be the same corner (the ``library (name)`` must match)."""
+    lib = re.compile(r"library\s*\(\s*(\S+?)\s*\)")
+    if lib.search(base).group(1) != lib.search(new).group(1):
+        raise ValueError("splice: the two files are different libraries (corners)")
+    for kind in ("lu_table_template", "power_lut_template"):
+        have, add = _groups(base, kind), _groups(new, kind)
+        missing = [new[a:b] for n, (a, b) in add.items() if n not in have]
+        if missing:
+            first = min(_groups(base, "cell").values())[0]
+            base = base[:first] + "".join(x if x.endswith("\n") else x + "\n" for x in missing) + base[first:]
+    cells_new = _groups(new, "cell")
+    for name, (a, b) in cells_new.items():
+        cells_base = _groups(base, "cell")
+        if name in cells_base:
+            x, y = cells_base[name]
+            base = base[:x] + new[a:b] + base[y:]
+        else:
+            end = base.rstrip().rindex("}")
+            base = base[:end] + new[a:b] + "\n" + base[end:]
+    return f"/* {note} */\n" + base
+
+
 def summary(lib_dir: Path) -> str:
     """Markdown table of the committed files: per cell area, leakage at each corner, and at
     tt the first arc's cell_rise/cell_fall at the grid point nearest 0.0966 ns / 0.0234 pF."""
@@ -419,9 +475,24 @@ def main(argv=None) -> None:
                     help="internal power only at these corners (default: all)")
     ap.add_argument("--keep", action="store_true",
                     help="reuse the per-cell JSON already under --work/char")
+    ap.add_argument("--splice", nargs=2, metavar=("LIB_DIR", "NEW_DIR"),
+                    help="replace the cells of each LIB_DIR file by those of the NEW_DIR file of "
+                         "the same name (cells re-characterised on their own) and exit")
+    ap.add_argument("--note", default="", help="with --splice: what was re-run (kept as a comment)")
     ap.add_argument("--summary", metavar="LIB_DIR",
                     help="print a markdown table of the files in LIB_DIR and exit")
     a = ap.parse_args(argv)
+    if a.splice:
+        base_dir, new_dir = map(Path, a.splice)
+        for f in sorted(new_dir.glob("*.lib")):
+            t = base_dir / f.name
+            if not t.exists():
+                raise FileNotFoundError(f"--splice: {t} missing (new file {f})")
+            names = sorted(_groups(f.read_text(), "cell"))
+            t.write_text(splice(t.read_text(), f.read_text(),
+                                f"spliced: {', '.join(names)} from a separate run. {a.note}".strip()))
+            print(f"{t}: {len(names)} cells spliced")
+        return
     if a.summary:
         print(summary(Path(a.summary)), end="")
         return
