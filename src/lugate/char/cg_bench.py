@@ -140,9 +140,13 @@ def clock_events(period, tstop, t_rise0, high):
 
 
 def _run(deck: str, path: Path, timeout=1800) -> str:
-    """One batch ngspice in the deck's folder (the sizing study's runner)."""
+    """One batch ngspice in the deck's folder (the sizing study's runner), in one of the
+    process's ngspice slots (flows.ngspice.slot: at most one per core however many benches
+    run at once; without it the Liberty run's clock-gate searches started 70+ at a time)."""
     from lugate.cells.seq_sizing import _run as run
-    return run(deck, path, timeout)
+    from lugate.flows import ngspice
+    with ngspice.slot():
+        return run(deck, path, timeout)
 
 
 def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag: str,

@@ -86,6 +86,15 @@ def parse_results(text: str) -> dict:
     return out
 
 
+def slot() -> threading.BoundedSemaphore:
+    """The process-wide ngspice slot (one per core): hold it around any other ngspice call."""
+    global _sem
+    with _lock:
+        if _sem is None:
+            _sem = threading.BoundedSemaphore(ncores())
+    return _sem
+
+
 def run_deck(deck: str, path: Path, timeout: float = 600) -> dict:
     """Write ``deck`` to ``path`` and run it; return the @@RES values."""
     path = Path(path)
@@ -94,12 +103,9 @@ def run_deck(deck: str, path: Path, timeout: float = 600) -> dict:
     init = path.parent / ".spiceinit"
     if not init.exists():
         shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", init)
-    global _sem
-    with _lock:
-        if _sem is None:
-            _sem = threading.BoundedSemaphore(ncores())
+    sem = slot()
     for attempt in range(3):
-        with _sem:  # at most one ngspice per core, however many threads submit
+        with sem:  # at most one ngspice per core, however many threads submit
             t0 = time.time()
             rc, out, err, cpu = _spawn(["ngspice", "-b", path.name], path.parent, timeout)
         with _lock:
