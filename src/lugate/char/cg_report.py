@@ -22,7 +22,7 @@ SITE_W = 0.48
 def _area(cell: cb.Cell, gds: Path | None) -> tuple:
     from lugate.char.seq_cells import area
     a = area(gds, cell.subckt)
-    return a["sites"], a["area"]
+    return a["sites"], a["um2"]
 
 
 def _gds(name):
@@ -37,6 +37,7 @@ def icg_rows(corners):
     names = [n for n in CLOCK_CELLS if n.startswith("lu_icg")]
     cells = {n: cb.extracted(n) for n in names}
     cells["sg13g2_lgcp_1"] = cb.kit("sg13g2_lgcp_1")
+    areas = {n: _area(c, _gds(n)) for n, c in cells.items()}   # before the long benches
     glitch, timing, energy, leak = [], {}, {}, {}
     jobs = []
     for n, c in cells.items():
@@ -57,7 +58,6 @@ def icg_rows(corners):
     for n, corner, t, e, lk in cb.pmap(figures, [(n, c, corner) for n, c in cells.items()
                                                  for corner in corners], workers=2):
         timing[(n, corner)], energy[(n, corner)], leak[(n, corner)] = t, e, lk
-    areas = {n: _area(c, _gds(n)) for n, c in cells.items()}
     return cells, glitch, timing, energy, leak, areas
 
 
@@ -67,12 +67,12 @@ def mux_rows(corners, nswitch=4):
     names = [n for n in cg_designs.NAMES if n.startswith("lu_gfmux2")]
     cells = {n: cb.extracted(n) if n in CLOCK_CELLS else cb.schematic(n) for n in names}
     cells["sg13g2_mux2_1"] = cb.kit("sg13g2_mux2_1")
+    areas = {n: _area(c, _gds(n)) if c.source != "schematic" else (math.nan, math.nan)
+             for n, c in cells.items()}
     jobs = [(n, c, corner, case) for n, c in cells.items() for corner in corners
             for case in cb.MUX_CASES]
     res = cb.pmap(lambda n, c, corner, case: cb.mux_bench(c, corner, case, nswitch=nswitch), jobs,
                   workers=8)
-    areas = {n: _area(c, _gds(n)) if c.source != "schematic" else (math.nan, math.nan)
-             for n, c in cells.items()}
     return cells, res, areas
 
 
@@ -148,13 +148,23 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", choices=("default", "all"), default="default")
     ap.add_argument("--report", default="reports/clockgates.md")
+    ap.add_argument("--rewrite", action="store_true",
+                    help="rewrite the report from the last run's pickled results (no simulation)")
     a = ap.parse_args(argv)
     corners = cb.DEFAULT_CORNERS if a.corners == "default" else tuple(cb.CORNERS)
     t = time.time()
-    icg = icg_rows(corners)
-    mux = mux_rows(corners)
+    import pickle
+    keep = cb.BUILD / f"cg_report_{a.corners}.pkl"      # the benches' results, for --rewrite
+    if a.rewrite:
+        icg, mux, seconds = pickle.loads(keep.read_bytes())
+    else:
+        icg = icg_rows(corners)
+        mux = mux_rows(corners)
+        keep.parent.mkdir(parents=True, exist_ok=True)
+        seconds = time.time() - t
+        keep.write_bytes(pickle.dumps((icg, mux, seconds)))
     cmd = "make char-clockgates" + ("-corners" if a.corners == "all" else "")
-    write(a.report, corners, cmd, time.time() - t, icg, mux)
+    write(a.report, corners, cmd, seconds, icg, mux)
     print(Path(a.report).read_text())
 
 
