@@ -425,9 +425,22 @@ def _bisect(ok, lo, hi, rounds=3, n=6):
     return hi
 
 
+
 def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
-               en_slew=SLEW) -> dict:
-    """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall)."""
+               en_slew=SLEW, strict=True) -> dict:
+    """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall).
+    ``strict=False``: a search whose bracket fails gives NaN (and its reason under "errors")
+    instead of raising -- for reports; the Liberty run stays strict."""
+    errors = {}
+
+    def search(ok, lo, hi):
+        try:
+            return _bisect(ok, lo, hi)
+        except ValueError as e:
+            if strict:
+                raise
+            errors[len(errors)] = str(e)
+            return math.nan
     proc, temp, vdd = CORNERS[corner]
     d0, w0, _ = _edge_run(cell, corner, 1, 1, 0.0, load, ck_slew, "nom", negedge=negedge, en_slew=en_slew)
     if d0 is None:
@@ -435,19 +448,19 @@ def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
     full = lambda d, w: d is not None and d <= d0 * (1 + PUSHOUT) and w >= w0 * (1 - PUSHOUT)
     closed = lambda d, pk: d is None and pk < CLOSED
     # setup (EN arrives dt before the edge, i.e. at -dt): smallest dt that still works
-    su_r = _bisect(lambda s: full(*_edge_run(cell, corner, 0, 1, -s, load, ck_slew, "sur",
+    su_r = search(lambda s: full(*_edge_run(cell, corner, 0, 1, -s, load, ck_slew, "sur",
                                              negedge=negedge, en_slew=en_slew)[:2]), -0.4e-9, 0.6e-9)
-    su_f = _bisect(lambda s: closed(*[_edge_run(cell, corner, 1, 0, -s, load, ck_slew, "suf",
+    su_f = search(lambda s: closed(*[_edge_run(cell, corner, 1, 0, -s, load, ck_slew, "suf",
                                                 negedge=negedge, en_slew=en_slew)[i] for i in (0, 2)]),
                    -0.4e-9, 0.6e-9)
     # hold (EN leaves dt after the edge): smallest dt that still works
-    h_f = _bisect(lambda s: full(*_edge_run(cell, corner, 1, 0, s, load, ck_slew, "hf",
+    h_f = search(lambda s: full(*_edge_run(cell, corner, 1, 0, s, load, ck_slew, "hf",
                                             negedge=negedge, en_slew=en_slew)[:2]), -0.4e-9, 0.6e-9)
-    h_r = _bisect(lambda s: closed(*[_edge_run(cell, corner, 0, 1, s, load, ck_slew, "hr",
+    h_r = search(lambda s: closed(*[_edge_run(cell, corner, 0, 1, s, load, ck_slew, "hr",
                                                negedge=negedge, en_slew=en_slew)[i] for i in (0, 2)]),
                   -0.4e-9, 0.6e-9)
     return {"delay": d0, "width": w0, "setup_rise": su_r, "setup_fall": su_f,
-            "hold_fall": h_f, "hold_rise": h_r}
+            "hold_fall": h_f, "hold_rise": h_r, "errors": errors}
 
 
 def power(cell: Cell, corner: str, sources: dict, held: dict, tstop: float, window: tuple,

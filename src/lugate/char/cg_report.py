@@ -53,7 +53,7 @@ def icg_rows(corners):
 
     def figures(n, c, corner):
         neg = n.startswith("lu_icgn")
-        return (n, corner, cb.icg_timing(c, corner, negedge=neg), cb.icg_energy(c, corner),
+        return (n, corner, cb.icg_timing(c, corner, negedge=neg, strict=False), cb.icg_energy(c, corner),
                 cb.leakage(c, corner, states))
     for n, corner, t, e, lk in cb.pmap(figures, [(n, c, corner) for n, c in cells.items()
                                                  for corner in corners], workers=2):
@@ -117,6 +117,10 @@ def write(path, corners, cmd, seconds, icg, mux):
                      f"| {_ps(t['setup_rise'])} | {_ps(t['setup_fall'])} | {_ps(t['hold_fall'])} "
                      f"| {_ps(t['hold_rise'])} | {e['open'] * 1e15:.1f} | {e['closed'] * 1e15:.1f} "
                      f"| {lk * 1e12:.0f} |")
+    for n in cells:
+        for corner in corners:
+            for msg in timing[(n, corner)].get("errors", {}).values():
+                L.append(f"\n- {n} {corner}: a setup/hold search gave no figure (—): {msg}")
     L += ["", "Targets (issue 5): lu_icg_x1 ≤ 15 sites (lgcp_1's size) and CLK→GCLK no slower "
           "than lgcp_1 at every corner:", ""]
     for corner in corners:
