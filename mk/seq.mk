@@ -4,11 +4,12 @@ SEQ_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
 
 # tt 27 C (1.20 V) and ss 125 C (1.08 V).
 char-seq: $(STAMP)
-	$(SEQ_ENV) $(PY) -m lugate.char.seq_report --corners default --report reports/sequential.md
+	$(SEQ_ENV) $(PY) -m lugate.char.seq_report --corners default --report reports/sequential.md $(SEQ_ARGS)
 
-# + ff -40 C (1.32 V) and tt at -40, 0, 85, 125 C (1.20 V).
+# + ff -40 C (1.32 V) and tt at -40, 0, 85, 125 C (1.20 V).  SEQ_ARGS=--resume reuses the (cell, corner)
+# results a cut-short run kept (build/seq_char/done, keyed by the extracted netlist; not by bench code).
 char-seq-corners: $(STAMP)
-	$(SEQ_ENV) $(PY) -m lugate.char.seq_report --corners all --report reports/sequential.md
+	$(SEQ_ENV) $(PY) -m lugate.char.seq_report --corners all --report reports/sequential.md $(SEQ_ARGS)
 
 # Slowest clock edge at which the flip-flops still capture, at -40, 27, 125 C.
 char-clkslew: $(STAMP)

@@ -15,6 +15,7 @@ to see whether pass/fail is monotonic in VDD (the assumption of bench.vmin's sea
 from __future__ import annotations
 
 import argparse
+import hashlib
 import math
 import pickle
 import sys
@@ -249,6 +250,8 @@ def main(argv=None):
     ap.add_argument("--report", default="reports/sequential.md")
     ap.add_argument("--lib", default=str(_ex.BUILD / "seq_char" / "lib"))
     ap.add_argument("--no-prelayout", action="store_true")
+    ap.add_argument("--resume", action="store_true",
+                    help="reuse (cell, corner) results a cut-short run kept (same extracted netlist)")
     ap.add_argument("--rewrite", action="store_true",
                     help="rewrite the report from the results pickled by the last run (no simulation)")
     a = ap.parse_args(argv)
@@ -272,9 +275,28 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=256) as ex:
         fscan = {("sg13g2_dfrbp_1", c): ex.submit(vmin_scan, specs["sg13g2_dfrbp_1"], c, grid)
                  for c in corners[:2]}
-        futs = {(n, c): characterise(specs[n], c, ex) for c in corners for n in specs}
+        # each (cell, corner) is kept as soon as it is complete, keyed by the cell's extracted
+        # netlist, so that a run cut short resumes (--resume) instead of starting over
+        cache = _ex.BUILD / "seq_char" / "done"
+        cache.mkdir(parents=True, exist_ok=True)
+
+        def kept(n, c):
+            h = hashlib.sha1(Path(specs[n].netlist).read_bytes()).hexdigest()[:12]
+            return cache / f"{n}_{c.tag}_{h}.pkl"
+        res, futs = {}, {}
+        for c in corners:
+            for n in specs:
+                if a.resume and kept(n, c).exists():
+                    res[(n, c)] = pickle.loads(kept(n, c).read_bytes())
+                else:
+                    futs[(n, c)] = characterise(specs[n], c, ex)
+        print(f"{len(res)} (cell, corner) results reused, {len(futs)} to run", flush=True)
         scans = {k: f.result() for k, f in fscan.items()}
-        res = {k: {kk: _get(f) for kk, f in v.items()} for k, v in futs.items()}
+        for k, v in futs.items():
+            res[k] = {kk: _get(f) for kk, f in v.items()}
+            if not any(isinstance(x, dict) and "error" in x for x in res[k].values()):
+                kept(*k).write_bytes(pickle.dumps(res[k]))
+        res = {(n, c): res[(n, c)] for c in corners for n in specs}
     dt = time.time() - t0
     pk.write_bytes(pickle.dumps(dict(res=res, areas=areas, scans=scans, corners=corners, cmd=cmd,
                                      seconds=dt)))
