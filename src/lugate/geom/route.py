@@ -504,8 +504,11 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
     empty = [[] for _ in range(NL)]
     # fixed obstacles: every net's pins, and the half spacing to the cell edge
     access = _access_pads(d, mr, _ACCESS[0]) if _ACCESS[0] else {}
-    pin_mask = {net: _obstacle_masks(grid, mr, [bs, [access[net]] if net in access else []]
-                                     + empty[2:]) for net, bs in pins.items()}
+    # a single input's pad (("only", net)) is an escape pad: reserved on Metal3 too
+    access3 = dict(access) if isinstance(_ACCESS[0], tuple) else {}
+    pin_mask = {net: _obstacle_masks(grid, mr, [bs, [access[net]] if net in access else [],
+                                                [access3[net]] if net in access3 else []]
+                                     + empty[3:]) for net, bs in pins.items()}
     edge_b = np.zeros((NL,) + shape, bool)
     edge_l = np.zeros((NL - 1,) + shape, bool)
     for L in range(NL):
@@ -574,6 +577,7 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
             soft_l |= ml
         others_boxes = [[b for o, bs in pins.items() if o != net for b in bs]] + [[] for _ in range(NL - 1)]
         others_boxes[1] += [b for o, b in access.items() if o != net]
+        others_boxes[2] += [b for o, b in access3.items() if o != net]
         for L in range(NL):
             others_boxes[L] += fixed_boxes[L]
         for other, (bx, _, _) in routed.items():
@@ -617,6 +621,10 @@ ACCESS_MARGIN = 5  # the reserved pad's extra width on each side (dbu): the bloc
                    # Via1 may sit off our grid (pin centre on the 5 nm grid)
 
 
+ESCAPE_PITCH = (420, 480)  # the block's Metal2/Metal4 (x) and Metal3 (y) track pitches (platform
+                           # make_tracks.tcl; flows/pin_access.py TRACKS)
+
+
 def _access_pads(d, mr, which="input") -> dict:
     """{input port net: reserved Metal2 box}: a Via1 Metal2 landing as the kit's Via1_XY/YY
     (Metal2 wire-wide across, 0.05 end caps along Metal2's vertical direction) plus
@@ -624,13 +632,23 @@ def _access_pads(d, mr, which="input") -> dict:
     Via1 with its Metal1 enclosure (either orientation). ``which="signal"``: outputs too
     (long Metal1 trunks: reserving on them made lu_dff_sgb_x1 unroutable, so inputs come
     first). Supplies (rails) get none; tests/test_views_lef.py checks every signal pin's access
-    on the result."""
+    on the result. ``which=("only", net)``: that input alone, with an escape pad (below)."""
     m1w, m1h = mr["land"][0][0]
     hx = mr["w"][1] // 2 + ACCESS_MARGIN
     hy = mr["land"][0][1][1] // 2 + ACCESS_MARGIN
     w2 = mr["w"][1]
     hy_area = -(-int(mr["m2_area"] * 1e6) // w2 // 10) * 5 + ACCESS_MARGIN  # half the area-rule length
     only = which[1] if isinstance(which, tuple) else None   # ("only", net): that input alone
+    if only is not None:
+        # escape pad: a caged pin (lu_dgff_x1 CLK) had its Via1 site but the block router found
+        # no way out of the surrounding Metal2/Metal3 at most track phases (detailed routing
+        # left Metal2 shorts/spacing there). Reserved on Metal2 and Metal3, beside the piece:
+        # wide enough for a Metal2 (and Metal4) track at any phase, tall enough for a Metal3 track
+        # with a Via2/Via3 landing at any phase, so Via1 -> Metal2 -> Via2 -> Metal3 -> Via3 ->
+        # Metal4 (free above the cells) fits inside it wherever the cell sits.
+        hx = (ESCAPE_PITCH[0] + w2) // 2 + ACCESS_MARGIN
+        hy = (ESCAPE_PITCH[1] + mr["land"][1][1][1]) // 2 + ACCESS_MARGIN
+        sq = mr["land"][0][1][0]
     out = {}
     for net, direction in getattr(d, "ports", {}).items():
         if net in SUPPLY_NETS or (which != "signal" and direction != "input") or only not in (None, net):
@@ -640,6 +658,14 @@ def _access_pads(d, mr, which="input") -> dict:
         if fits:
             b = max(fits, key=lambda b: ((b[2] - b[0]) * (b[3] - b[1]), -b[0], -b[1]))
             x, y = (b[0] + b[2]) // 2, (b[1] + b[3]) // 2
+            if only is not None:
+                # beside the piece, not centred on it: the block router's Via1_YX Metal2
+                # landing (sq x w2) on the piece centre sits in the pad's top-left corner (x
+                # within ACCESS_MARGIN), the rest of the pad to the right and below; centred,
+                # it cut the neighbouring gate's own Via1 off (lu_dgff_x1 CG unroutable)
+                x0, y1 = x - sq // 2 + ACCESS_MARGIN, y + w2 // 2
+                out[net] = (x0, y1 - 2 * hy, x0 + 2 * hx, y1)
+                continue
             out[net] = (x - hx, y - hy, x + hx, y + hy)
             continue
         # only Metal1-wide strips (a diffusion trunk as an input): the block router's Via1

@@ -10,8 +10,11 @@ abstract is read back from the layout's shapes, not from the drawing's bookkeepi
   (SHAPE ABUTMENT), SIGNAL otherwise, as the kit does. ANTENNAGATEAREA: the gate area (W x L)
   of the devices whose gate is on the pin.
   A port's own Metal2/Metal3 (in-cell routing of composite cells on the port's net) is part of
-  the PIN's PORT as well, so the block router may land on it; it is never OBS.
-* OBS: Metal1 not under a pin shape, and the Metal2/Metal3 of every other net (internal nets).
+  the PIN's PORT as well, so the block router may land on it; it is never OBS. So are the
+  port's own Via1/Via2 cuts (as the kit's sdfbbp_1 lists its pin's Via1): the block router must
+  keep the via-to-via spacing (V1.b, V2.b) to them (without them its Via2 landed 0.05 um beside
+  lu_dgff_x1's own D Via2, V2.b in the routed block).
+* OBS: Metal1 not under a pin shape, and the Metal2/Metal3 and Via1/Via2 of every other net.
 * CLASS: CORE; fill CORE SPACER, ties CORE TIEHIGH/TIELOW, the tapped inverter CORE WELLTAP.
 
 Units: LEF speaks µm; the layout is read in dbu (1 nm) and printed with 3 decimals.
@@ -55,7 +58,7 @@ def _rects(region: kdb.Region) -> list[list[str]]:
 
 
 def nets_on_layout(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, kdb.Region]]:
-    """{label text: {routing layer: region}} by connectivity from the Metal1 labels."""
+    """{label text: {routing or cut layer: region}} by connectivity from the Metal1 labels."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     lay = {n: l2n.make_layer(layout.layer(*LAYERS[n]), n) for n in ROUTING + CUTS}
     txt = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "m1txt")
@@ -72,7 +75,7 @@ def nets_on_layout(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, kd
     for net in circ.each_net():
         if not net.name:
             continue
-        out[net.name] = {n: l2n.shapes_of_net(net, lay[n], True) for n in ROUTING}
+        out[net.name] = {n: l2n.shapes_of_net(net, lay[n], True) for n in ROUTING + CUTS}
     return out
 
 
@@ -80,11 +83,12 @@ def macro(layout: kdb.Layout, cell: kdb.Cell, ci: catalog.CellInfo, devices=()) 
     """One MACRO's data from the layout cell and the cell's spec."""
     box = cell.bbox_per_layer(layout.layer(*LAYERS["prBoundary"]))
     pin_layer = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1.pin"])))
-    m1 = {n: kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[n]))) for n in ROUTING}
+    m1 = {n: kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[n]))) for n in ROUTING + CUTS}
     nets = nets_on_layout(layout, cell)
     ports = {**ci.ports, "VDD": "inout", "VSS": "inout"}
     pins, pinned = [], kdb.Region()
-    owned = {n: kdb.Region() for n in ROUTING[1:]}
+    upper = ROUTING[1:] + CUTS
+    owned = {n: kdb.Region() for n in upper}
     for name, direction in ports.items():
         if name not in nets:
             raise ValueError(f"{ci.name}: port {name} has no Metal1 label in the layout")
@@ -100,11 +104,11 @@ def macro(layout: kdb.Layout, cell: kdb.Cell, ci: catalog.CellInfo, devices=()) 
             "shape": "ABUTMENT" if supply else "",
             "gate_area": f"{gate_area / 1e6:.4f}" if gate_area and not supply else "",
             "layers": [("Metal1", _rects(shapes))] + [
-                (n, _rects(nets[name][n])) for n in ROUTING[1:] if not nets[name][n].is_empty()],
+                (n, _rects(nets[name][n])) for n in upper if not nets[name][n].is_empty()],
         })
-        for n in ROUTING[1:]:
+        for n in upper:
             owned[n] += nets[name][n]
-    obs = [("Metal1", _rects(m1["Metal1"] - pinned))] + [(n, _rects(m1[n] - owned[n])) for n in ROUTING[1:]]
+    obs = [("Metal1", _rects(m1["Metal1"] - pinned))] + [(n, _rects(m1[n] - owned[n])) for n in upper]
     t = template()
     return {"name": ci.name, "cls": CLASS.get(ci.kind, "CORE"), "width": um(box.width()),
             "height": um(box.height()), "symmetry": t["macro_symmetry"], "pins": pins,
