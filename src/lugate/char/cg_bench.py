@@ -425,13 +425,12 @@ def _bisect(ok, lo, hi, rounds=3, n=6):
     return hi
 
 
-
 def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
                en_slew=SLEW, strict=True) -> dict:
     """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall).
-    ``strict=False``: a search whose bracket fails gives NaN (and its reason under "errors")
+    ``strict=False``: a search whose bracket fails gives NaN (and its reason in "errors")
     instead of raising -- for reports; the Liberty run stays strict."""
-    errors = {}
+    errors = []
 
     def search(ok, lo, hi):
         try:
@@ -439,9 +438,8 @@ def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
         except ValueError as e:
             if strict:
                 raise
-            errors[len(errors)] = str(e)
+            errors.append(str(e))
             return math.nan
-    proc, temp, vdd = CORNERS[corner]
     d0, w0, _ = _edge_run(cell, corner, 1, 1, 0.0, load, ck_slew, "nom", negedge=negedge, en_slew=en_slew)
     if d0 is None:
         raise RuntimeError(f"{cell.name} {corner}: no GCLK pulse with EN = 1")

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import pickle
 import time
 from pathlib import Path
 
@@ -119,7 +120,7 @@ def write(path, corners, cmd, seconds, icg, mux):
                      f"| {lk * 1e12:.0f} |")
     for n in cells:
         for corner in corners:
-            for msg in timing[(n, corner)].get("errors", {}).values():
+            for msg in timing[(n, corner)].get("errors", []):
                 L.append(f"\n- {n} {corner}: a setup/hold search gave no figure (—): {msg}")
     L += ["", "Targets (issue 5): lu_icg_x1 ≤ 15 sites (lgcp_1's size) and CLK→GCLK no slower "
           "than lgcp_1 at every corner:", ""]
@@ -157,7 +158,6 @@ def main(argv=None):
     a = ap.parse_args(argv)
     corners = cb.DEFAULT_CORNERS if a.corners == "default" else tuple(cb.CORNERS)
     t = time.time()
-    import pickle
     keep = cb.BUILD / f"cg_report_{a.corners}.pkl"      # the benches' results, for --rewrite
     if a.rewrite:
         icg, mux, seconds = pickle.loads(keep.read_bytes())

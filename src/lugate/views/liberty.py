@@ -127,6 +127,18 @@ def cell_view(c: lc.LibCell, d: dict, vdd: float, tpl: Templates) -> dict:
     return view
 
 
+def _setup_hold(pin: dict, clock: str, edge: str, cons: dict, cix, tpl: Templates) -> None:
+    """setup_/hold_<edge> timing groups on ``pin`` against ``clock``: rise/fall constraint
+    tables ``cons["setup_rise"]`` ... indexed by data (index_1) and clock (index_2) slews."""
+    ctpl = tpl.constraint(cix)
+    cidx = [", ".join(map(_f, cix))] * 2
+    for w in ("setup", "hold"):
+        pin["timing"].append(dict(
+            related=clock, sense=None, type=f"{w}_{edge}", when=None,
+            tables=[dict(what=f"{e}_constraint", template=ctpl, indices=cidx,
+                         rows=[_row(r) for r in cons[f"{w}_{e}"]]) for e in ("rise", "fall")]))
+
+
 def _seq_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
     """Flip-flop / latch: ff or latch group, clock->Q (and latch D->Q) arcs, setup/hold on the
     data pin, min_pulse_width on the clock, clock and Q internal power."""
@@ -151,13 +163,8 @@ def _seq_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
     if not cons:                # not characterised at this corner (see the file's comment)
         _seq_arcs_power(c, d, pins, tpl, slews, loads, vdd, eload, q, clock)
         return
-    ctpl = tpl.constraint(cix)
+    _setup_hold(pins[data], clock, capture, cons, cix, tpl)
     cidx = [", ".join(map(_f, cix))] * 2
-    for w in ("setup", "hold"):
-        pins[data]["timing"].append(dict(
-            related=clock, sense=None, type=f"{w}_{capture}", when=None,
-            tables=[dict(what=f"{e}_constraint", template=ctpl, indices=cidx,
-                         rows=[_row(r) for r in cons[f"{w}_{e}"]]) for e in ("rise", "fall")]))
     mtpl = tpl.mpw(cix)
     mp = d["mpw"]
     # rise_constraint = width of the high pulse, fall_constraint = of the low pulse
@@ -213,17 +220,9 @@ def _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
         pins[a["pin"]]["timing"].append(dict(related=a["related"], sense=a["sense"],
                                              type=a["type"], when=None,
                                              tables=_delay_tables(a, tpl, slews, loads)))
-    cons = d.get("constraints")
-    if cons:
-        cix = d["constraint_index"]
-        ctpl = tpl.constraint(cix)
-        cidx = [", ".join(map(_f, cix))] * 2
-        edge = "rising" if pos else "falling"
-        for w in ("setup", "hold"):
-            pins[en]["timing"].append(dict(
-                related=clk, sense=None, type=f"{w}_{edge}", when=None,
-                tables=[dict(what=f"{e}_constraint", template=ctpl, indices=cidx,
-                             rows=[_row(r) for r in cons[f"{w}_{e}"]]) for e in ("rise", "fall")]))
+    if d.get("constraints"):
+        _setup_hold(pins[en], clk, "rising" if pos else "falling", d["constraints"],
+                    d["constraint_index"], tpl)
     e = d.get("energy", {}).get(clk)
     if e:
         internal = e["vdd_energy"] - eload * vdd ** 2
