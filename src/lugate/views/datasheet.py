@@ -270,31 +270,47 @@ def _rows_for(ours_cells, kit_cells, kit_pin) -> tuple[list, str, bool]:
         pin, rel, tt = k
         return kit_pin.get(pin, pin), kit_pin.get(rel, rel), tt
 
+    def per_corner(k, what, points, kit_2d_only):
+        """(ours, kit, interp) of table ``what`` of arc ``k`` at each corner; ``points(tab)`` gives
+        the index values to read at.  ``kit_2d_only``: pass the second index to the kit's table
+        only where that table has a second index (constraints); delays always pass it."""
+        ours, kit, interp = [], [], False
+        for oa, ka in zip(ours_arcs, kit_arcs):
+            tab = oa.get(k, {}).get(what)
+            if tab is None:
+                ours.append(None)
+                kit.append(None)
+                continue
+            x1, x2 = points(tab)
+            ours.append(value_at(tab, x1, x2)[0])
+            ktab = ka.get(kit_key(k), {}).get(what)
+            if ktab is None:
+                kit.append(None)
+            else:
+                val, ip = value_at(ktab, x1, x2 if not kit_2d_only or ktab[1] is not None else None)
+                kit.append(val)
+                interp |= ip
+        return ours, kit, interp
+
+    def delay_point(tab):
+        nonlocal point
+        s = nearest(tab[0], TARGET_SLEW)
+        ld = nearest(tab[1], TARGET_LOAD) if tab[1] is not None else None
+        point = f"{s:g} ns input transition, {ld:g} pF load" if ld is not None else \
+            f"{s:g} ns input transition"
+        return s, ld
+
+    def constraint_point(tab):
+        return (nearest(tab[0], TARGET_CONSTRAINT),
+                nearest(tab[1], TARGET_CONSTRAINT) if tab[1] is not None else None)
+
     # delays
     # edge arcs (clock -> Q) first, then the combinational ones, in Liberty order
     order = {"rising_edge": 0, "falling_edge": 0}
     for k in sorted([k for k in keys if k[2] in DELAY_TYPES], key=lambda k: order.get(k[2], 1)):
         pin, rel, tt = k
         for what, label in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            ours, kit, interp = [], [], False
-            for oa, ka in zip(ours_arcs, kit_arcs):
-                tab = oa.get(k, {}).get(what)
-                if tab is None:
-                    ours.append(None)
-                    kit.append(None)
-                    continue
-                s = nearest(tab[0], TARGET_SLEW)
-                ld = nearest(tab[1], TARGET_LOAD) if tab[1] is not None else None
-                point = f"{s:g} ns input transition, {ld:g} pF load" if ld is not None else \
-                    f"{s:g} ns input transition"
-                ours.append(value_at(tab, s, ld)[0])
-                ktab = ka.get(kit_key(k), {}).get(what)
-                if ktab is None:
-                    kit.append(None)
-                else:
-                    val, ip = value_at(ktab, s, ld)
-                    kit.append(val)
-                    interp |= ip
+            ours, kit, interp = per_corner(k, what, delay_point, kit_2d_only=False)
             if any(x is not None for x in ours):
                 edge = {"rising_edge": " (rising edge)", "falling_edge": " (falling edge)"}.get(tt, "")
                 rows.append(Row(f"{rel}→{pin}{edge} delay, {label}", "ps", 1e3, ours, kit,
@@ -314,23 +330,7 @@ def _rows_for(ours_cells, kit_cells, kit_pin) -> tuple[list, str, bool]:
     for k in [k for k in keys if k[2] in CONSTRAINT_TYPES]:
         pin, rel, tt = k
         for what, label in (("rise_constraint", "D rise"), ("fall_constraint", "D fall")):
-            ours, kit, interp = [], [], False
-            for oa, ka in zip(ours_arcs, kit_arcs):
-                tab = oa.get(k, {}).get(what)
-                if tab is None:
-                    ours.append(None)
-                    kit.append(None)
-                    continue
-                x1 = nearest(tab[0], TARGET_CONSTRAINT)
-                x2 = nearest(tab[1], TARGET_CONSTRAINT) if tab[1] is not None else None
-                ours.append(value_at(tab, x1, x2)[0])
-                ktab = ka.get(kit_key(k), {}).get(what)
-                if ktab is None:
-                    kit.append(None)
-                else:
-                    val, ip = value_at(ktab, x1, x2 if ktab[1] is not None else None)
-                    kit.append(val)
-                    interp |= ip
+            ours, kit, interp = per_corner(k, what, constraint_point, kit_2d_only=True)
             if any(x is not None for x in ours):
                 kind, edge = tt.split("_")
                 rows.append(Row(f"{pin} {kind} to {rel} {edge}, {label.split()[1]}", "ps", 1e3,
