@@ -115,38 +115,14 @@ def _cost(cols) -> int:
 
 BEAM = 48  # partial placements kept per step of the order search
 
-# Cells drawn as a mirror image in their own order: cell -> (prefix a, prefix b). A gate named
-# b+rest placed after a+rest takes that gate's variant reversed (same input swap), so the row
-# reads the same from both ends (the long cells' halves then route alike).
-MIRRORED: dict = {}
-
-
-def _mirror_choice(name, names, order):
-    """Variant rule per position for a MIRRORED cell (None: greedy), or None for other cells."""
-    if name not in MIRRORED or names is None:
-        return None
-    a, b = MIRRORED[name]
-    pos = {names[g]: n for n, g in enumerate(order)}
-    out = []
-    for n, g in enumerate(order):
-        nm = names[g]
-        twin = a + nm[len(b):] if nm.startswith(b) else None
-        out.append(pos[twin] if twin in pos and pos[twin] < n else None)
-    return out
-
-
-def _place(design, order, choice=None, twins=None):
+def _place(design, order, choice=None):
     """Columns of the gates placed in ``order``; each gate takes the variant in ``choice``
-    (index), or else the one that keeps the cost lowest given the gates before it (or, with
-    ``twins``, its mirror twin's variant reversed)."""
+    (index), or else the one that keeps the cost lowest given the gates before it."""
     cols: list = []
     picks, offs = [], []
     for n, g in enumerate(order):
         vs = design[g]
-        if twins is not None and twins[n] is not None and choice is None:
-            k = picks[twins[n]] ^ 1
-            new, off = _append(cols, vs[k][0])
-        elif choice is not None:
+        if choice is not None:
             k = choice[n]
             new, off = _append(cols, vs[k][0])
         else:
@@ -204,8 +180,7 @@ def candidates(name: str, design: list, ports: dict, searched: int = 3) -> list[
     cheap and still leave a pin the router cannot reach: the caller tries them in turn.)"""
     variants = [_variants(gt, inst, pins, sizes) for gt, inst, pins, sizes in design]
     order = list(range(len(design)))
-    cols, picks, offs = _place(variants, order,
-                               twins=_mirror_choice(name, [g[1] for g in design], order))
+    cols, picks, offs = _place(variants, order)
     own = _cost(cols)
     placements = []
     if searched and len(design) > 1:

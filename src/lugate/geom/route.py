@@ -168,8 +168,6 @@ def _route_all(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, qui
     order is shuffled (seeded by the cell name, so the result is reproducible). ``quick``: one
     pass per profile, few rip-ups (to try a placement cheaply)."""
     import random
-    if d.width > WINDOW_CELL:
-        return _route_staged(d, nets, y_lo, y_hi, attempts, quick)
     rng = random.Random(d.name)
     order = sorted(nets, key=lambda n: -_span(d.pins.get(n, [])))
     last = None
@@ -232,158 +230,6 @@ def route_joins(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10,
     raise ParamError("layout", "route", f"{d.name}: cannot join the parts' net {last or nets[0]}")
 
 
-STAGES = (0, 1, 2)  # left half, right half, crossing nets
-
-
-def _route_staged(d, nets, y_lo, y_hi, attempts, quick) -> None:
-    """A long cell in three stages: the nets whose pins all lie in the left half, then those in
-    the right half, then the nets that cross the middle, each stage with its own retries (rip-up
-    within the stage, new order on failure) and the earlier stages' wiring as fixed obstacles,
-    so that a failure in one half does not throw away the other. The whole result passes the
-    same post-route check as a single pass."""
-    import random
-    rng = random.Random(d.name)
-    mid = d.width / 2
-
-    def side(n):
-        bs = d.pins.get(n, [])
-        if bs and max(b[2] for b in bs) < mid:
-            return 0
-        if bs and min(b[0] for b in bs) > mid:
-            return 1
-        return 2
-    groups = [sorted((n for n in nets if side(n) == g), key=lambda n: -_span(d.pins.get(n, [])))
-              for g in STAGES]
-    fixed: list = []
-    last = None
-    for stage, order in enumerate(groups):
-        order = list(order)
-        done = None
-        if stage == 1 and order:
-            # nets with a mirror twin among the earlier ones take its wiring, mirrored; the
-            # rest of the stage routes as usual around it
-            mirr, twins = _mirrored(d, order, fixed)
-            fixed = fixed + mirr
-            order = [n for n in order if n not in twins]
-            if not order:
-                done = []
-        for attempt in range(0 if done is not None else 1 if quick else attempts):
-            for prof in PROFILES:
-                final = stage == len(groups) - 1
-                try:
-                    # the last stage may rip up and reroute the earlier stages' nets
-                    new = _route_once(d, order, y_lo, y_hi, prof,
-                                      QUICK_RIPS if quick else MAX_RIPS,
-                                      fixed=() if final else fixed, pre=fixed if final else ())
-                except _Unroutable as e:
-                    last = e.net
-                    continue
-                if not final:
-                    # each stage is checked before the next builds on it (area aside: the
-                    # Metal1 growth comes at the end)
-                    new = new + _fills_wide(d, fixed + new)
-                    if not _legal(d, fixed + new, area=False):
-                        last = None
-                        continue
-                    done = new
-                    break
-                try:
-                    if _commit_if_legal(d, new, _fills_wide):
-                        return
-                except _Unroutable as e:
-                    last = e.net
-                    continue
-                last = None
-            if done is not None:
-                break
-            if last is not None and last in order and order[0] != last:
-                order.remove(last)
-                order.insert(0, last)
-            else:
-                rng.shuffle(order)
-        if done is None:
-            break
-        fixed += done
-    raise ParamError("layout", "route", f"{d.name}: cannot route net {last}; change the gate order")
-
-
-def _fills_wide(d, shapes):
-    """The notch fills of a long cell; a fill narrower than the wire width (closing the gap
-    between two diagonally offset pieces only where they overlap, which would leave a neck)
-    spans instead the full extent of the pieces it joins, reaching a wire width into each."""
-    mr = _metal_rules()
-    out = []
-    for layer, b, net in _notch_fills(d, shapes):
-        w = mr["w"][LAYERS.index(layer)]
-        x0, y0, x1, y1 = b
-        touch = [s_ for (ly, s_, n) in shapes if ly == layer and n == net
-                 and s_[0] <= x1 and x0 <= s_[2] and s_[1] <= y1 and y0 <= s_[3]]
-        if y1 - y0 < w and x1 - x0 >= y1 - y0:
-            side = [t for t in touch if t[2] <= x0 or t[0] >= x1]
-            if side:
-                y0, y1 = min(t[1] for t in side), max(t[3] for t in side)
-                x0, x1 = max(x0 - w, min(t[0] for t in side)), min(x1 + w, max(t[2] for t in side))
-        elif x1 - x0 < w:
-            side = [t for t in touch if t[3] <= y0 or t[1] >= y1]
-            if side:
-                x0, x1 = min(t[0] for t in side), max(t[2] for t in side)
-                y0, y1 = max(y0 - w, min(t[1] for t in side)), min(y1 + w, max(t[3] for t in side))
-        if (x0, y0, x1, y1) != tuple(b):
-            import klayout.db as kdb
-            sp = mr["s"][LAYERS.index(layer)]
-            foreign = [s_ for (ly, s_, n) in shapes if ly == layer and n != net]
-            if layer == "Metal1":
-                foreign += [p_ for n, ps in d.pins.items() if n != net for p_ in ps]
-            if not (kdb.Region(kdb.Box(x0, y0, x1, y1).enlarged(sp - 1, sp - 1))
-                    & kdb.Region([kdb.Box(*f) for f in foreign])).is_empty():
-                x0, y0, x1, y1 = b   # the widened fill would crowd another net: keep the fill
-        out.append((layer, (x0, y0, x1, y1), net))
-    return out
-
-
-def _mirrored(d, nets, fixed):
-    """Wiring for those of ``nets`` whose pins are exactly the mirror image (about the cell's
-    centre) of an earlier net's pins (a row drawn as a mirror image, composite.MIRRORED): that
-    net's wiring, mirrored, unless a mirrored shape would come within spacing of another net's
-    metal. Returns (shapes, nets so wired). The whole result still passes the post-route check."""
-    import klayout.db as kdb
-    W = d.width
-
-    def m(b):
-        return (W - b[2], b[1], W - b[0], b[3])
-    by_pins = {tuple(sorted(tuple(b) for b in bs)): n for n, bs in d.pins.items()}
-    twin = {}
-    for n in nets:
-        t = by_pins.get(tuple(sorted(m(b) for b in d.pins.get(n, []))))
-        if t is not None and t != n and t not in nets:
-            twin[t] = n
-    out = [(ly, m(b), twin[n]) for (ly, b, n) in fixed if n in twin]
-    mr = _metal_rules()
-    pin_boxes = {tuple(b) for bs in d.pins.values() for b in bs}
-    base = list(fixed) + [("Metal1", tuple(b), n) for n, bs in d.pins.items() for b in bs]
-    base += [("Metal1", tuple(b), None) for b in d.boxes.get("Metal1", []) if tuple(b) not in pin_boxes]
-    # keep a net's mirrored wiring only when it keeps spacing to everything else (dropping a
-    # net can only help the others, so repeat until stable)
-    keep = set(twin.values())
-    while True:
-        everything = base + [t for t in out if t[2] in keep]
-        bad = set()
-        for L, layer in enumerate(LAYERS):
-            s_ = mr["s"][L]
-            for n in keep:
-                own = [b for (ly, b, k) in out if ly == layer and k == n]
-                if not own:
-                    continue
-                foreign = kdb.Region([kdb.Box(*b) for (ly, b, k) in everything
-                                      if ly == layer and k != n])
-                if not (kdb.Region([kdb.Box(*b) for b in own]).sized(s_ - 1) & foreign).is_empty():
-                    bad.add(n)
-        if not bad:
-            break
-        keep -= bad
-    return [t for t in out if t[2] in keep], keep
-
-
 def _commit_if_legal(d, shapes, fills) -> bool:
     """Finish a routing pass: grow Metal1 to area (raises _Unroutable), add ``fills``, and draw
     the whole into d only when it passes the legality check."""
@@ -428,9 +274,8 @@ def _grow_m1(d, shapes, mr):
     return out
 
 
-def _legal(d, shapes, area=True) -> bool:
-    """Rule check of the routing layers after routing: widths, spaces, notches, areas (unless
-    not ``area``: a stage of a long cell, before the final Metal1 growth), vias."""
+def _legal(d, shapes) -> bool:
+    """Rule check of the routing layers after routing: widths, spaces, notches, areas, vias."""
     import klayout.db as kdb
     mr = _metal_rules()
     r = rules()
@@ -444,7 +289,7 @@ def _legal(d, shapes, area=True) -> bool:
         if not reg.width_check(w).is_empty() or not reg.space_check(s_).is_empty() \
                 or not reg.notch_check(s_).is_empty():
             return False
-        if area and not reg.with_area(0, int(areas[L] * 1e6), False).is_empty():
+        if not reg.with_area(0, int(areas[L] * 1e6), False).is_empty():
             return False
         # wide-line spacing (M1.e / Mn.e), as the deck checks it: lines within e of a part
         # wider than e_w, over a parallel run of more than e_cr
@@ -490,12 +335,11 @@ MAX_RIPS = 30     # rip-ups per routing pass
 QUICK_RIPS = 3    # ... when only trying a placement
 
 
-def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(), pre=()):
+def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=()):
     """One routing pass in `order`. A net that finds no path probes again with the other nets'
     routing (not their pins) as a cost instead of an obstacle; the nets its probe path crosses
     are ripped up and queued again behind it (rip-up and reroute, at most MAX_RIPS times).
-    ``fixed``: earlier wiring kept as an obstacle; ``pre``: earlier wiring taken as already
-    routed (its nets may be ripped up and routed again); the result then includes it."""
+    ``fixed``: wiring kept as an obstacle (the parts' own metal when joining a composed cell)."""
     mr = _metal_rules()
     NL = len(LAYERS)
     grid = Grid(d.width, y_lo, y_hi)
@@ -529,17 +373,7 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
             e = -(-(lh // 2 + (mr["s"][L] + 1) // 2) // G)
             edge_l[k, :, :e] = True
             edge_l[k, :, grid.ny - e:] = True
-    # in a long cell, Metal1 keeps the wide-line spacing (M1.e) from the supply rails outright:
-    # a long parallel run beside a rail breaks it, and only the post-route check would see it
-    if d.width > WINDOW_CELL:
-        e, e_w = (to_dbu(deck_value(f"M1_e{x}")) for x in ("", "_w"))
-        for net in SUPPLY_NETS:
-            for b in pins.get(net, []):
-                if min(b[2] - b[0], b[3] - b[1]) > e_w:
-                    grid.mark(edge_b[0], b, e + mr["w"][0] // 2)
-                    lw, lh = mr["land"][0][0]
-                    grid.mark(edge_l[0], b, e + lw // 2, e + lh // 2)
-    # wiring of nets routed in an earlier stage (``fixed``): obstacles like the pins
+    # fixed wiring (``fixed``): obstacles like the pins
     fixed_boxes = [[b for (ly, b, _) in fixed if ly == LAYERS[L]] for L in range(NL)]
     if fixed:
         fb, fl = _obstacle_masks(grid, mr, fixed_boxes)
@@ -554,11 +388,6 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
                 grid.mark(o[1], b, mr["land"][0][1][0] // 2 + mr["s"][1])
         over_of[net] = o
     routed = {}  # net -> (boxes per layer, vias per level, obstacle masks)
-    for net in dict.fromkeys(n for (_, _, n) in pre):
-        bx = [[b for (ly, b, n) in pre if n == net and ly == LAYERS[L]] for L in range(NL)]
-        vs = [[b for (ly, b, n) in pre if n == net and ly == VIAS[k]] for k in range(NL - 1)]
-        routed[net] = (bx, vs, _obstacle_masks(grid, mr, bx))
-    out_order = list(order) + [n for n in routed if n not in order]
     queue = [n for n in order if len(_pieces(d, n, pins.get(n, []))) >= 2]
     rips = 0
     while queue:
@@ -607,7 +436,7 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=(),
         boxes, vias = res
         routed[net] = (boxes, vias, _obstacle_masks(grid, mr, boxes))
     out = []
-    for net in (out_order if pre else order):
+    for net in order:
         if net in routed:
             boxes, vias, _ = routed[net]
             for L in range(NL):
@@ -679,38 +508,7 @@ def _access_pads(d, mr, which="input") -> dict:
     return out
 
 
-WINDOW_CELL = 48 * 480  # cells wider than this (dbu) search each net in a window first
-WINDOW = 2400            # ... reaching this far (dbu) beyond the net's pins on either side
-
-
 def _route_net(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes, pins, prof,
-               soft=None, probe=False):
-    """Join the Metal1 pieces of one net (see :func:`_route_net_in`). In a long cell the search
-    first stays within WINDOW of the net's pins in x (a restriction of where to look, not of
-    what is legal: the masks are the full cell's, sliced), and searches the whole cell only
-    when that finds nothing."""
-    if d.width > WINDOW_CELL and own_pins:
-        xa = min(b[0] for b in own_pins) - WINDOW
-        xb = max(b[2] for b in own_pins) + WINDOW
-        i0 = max(0, (xa - grid.x0) // G)
-        i1 = min(grid.nx, (xb - grid.x0) // G + 1)
-        if i0 > 0 or i1 < grid.nx:
-            sub = Grid.__new__(Grid)
-            sub.x0, sub.y0, sub.nx, sub.ny = grid.x0 + i0 * G, grid.y0, i1 - i0, grid.ny
-            sl = (slice(None), slice(i0, i1), slice(None))
-            try:
-                res = _route_net_in(d, sub, mr, net, own_pins, blocked[sl], land_ok[sl], over[sl],
-                                    others_boxes, pins, prof,
-                                    None if soft is None else (soft[0][sl], soft[1][sl]), probe)
-            except _Unroutable:
-                pass
-            else:
-                return [(L, i + i0, j) for (L, i, j) in res] if probe else res
-    return _route_net_in(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes, pins,
-                         prof, soft, probe)
-
-
-def _route_net_in(d, grid, mr, net, own_pins, blocked, land_ok, over, others_boxes, pins, prof,
                   soft=None, probe=False):
     """Join the Metal1 pieces of one net. Returns (boxes per layer, vias per level); with
     ``probe``, only the node path of the first failing connection's search (soft obstacles
@@ -978,18 +776,6 @@ def _run_dir(path, idx, layer):
     return "v"
 
 
-def _clean_merge(g, poly, polys, k, w, space) -> bool:
-    """Whether growth box g, merged with the net's own pieces on its layer, leaves no width,
-    space or notch error near g (a growth that reaches the net's other pieces)."""
-    import klayout.db as kdb
-    own = kdb.Region([p for j, p in enumerate(polys) if j != k] + [poly, kdb.Polygon(g)]).merged()
-    near = kdb.Region(g.enlarged(2 * space, 2 * space))
-    for ep in (own.width_check(w), own.space_check(space), own.notch_check(space)):
-        if not (ep.edges() & near).is_empty() or not ep.edges().inside(near).is_empty():
-            return False
-    return True
-
-
 def _grow_small(boxes, others, mr, L, width, net, height):
     """Growth boxes that bring each of this net's pieces on layer L up to the area rule, keeping
     the layer's spacing to other nets' shapes and to the net's own other pieces."""
@@ -1017,22 +803,15 @@ def _grow_small(boxes, others, mr, L, width, net, height):
             for fy in (0, 1, 2):
                 tries.append((-(gx * fx // 20) * 10, -(gy * fy // 20) * 10,
                               gx - (gx * fx // 20) * 10, gy - (gy * fy // 20) * 10))
-        # in a long cell, a growth may also reach the net's own other pieces (merged with them,
-        # or closed by the notch fill; the post-route check judges the result either way)
-        for blk in (blockers, foreign) if width > WINDOW_CELL else (blockers,):
-            for dl, db, dr, dt in tries:
-                g = kdb.Box(bb.left + dl, bb.bottom + db, bb.right + dr, bb.top + dt)
-                half = (space + 1) // 2  # half the spacing to every cell edge, for abutment
-                if g.left < half or g.right > width - half or g.bottom < half or g.top > height - half:
-                    continue
-                if (kdb.Region(g.enlarged(space - 1, space - 1)) & blk).is_empty() \
-                        and (blk is blockers or _clean_merge(g, poly, polys, k, mr["w"][L], space)):
-                    out.append((g.left, g.bottom, g.right, g.top))
-                    polys[k] = kdb.Polygon(g)
-                    break
-            else:
+        for dl, db, dr, dt in tries:
+            g = kdb.Box(bb.left + dl, bb.bottom + db, bb.right + dr, bb.top + dt)
+            half = (space + 1) // 2  # half the spacing to every cell edge, for abutment
+            if g.left < half or g.right > width - half or g.bottom < half or g.top > height - half:
                 continue
-            break
+            if (kdb.Region(g.enlarged(space - 1, space - 1)) & blockers).is_empty():
+                out.append((g.left, g.bottom, g.right, g.top))
+                polys[k] = kdb.Polygon(g)
+                break
         else:
             raise _Unroutable(net)
     return out
