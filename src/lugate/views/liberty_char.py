@@ -303,10 +303,12 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
         fut["energy"] = ex.submit(bench.energy, spec, corner)
     if c.kind in ("comb", "icg_pos", "icg_neg"):
         fut["comb"] = ex.submit(bench.comb_tables, spec, corner, slews, loads)
-    if c.kind in ("icg_pos", "icg_neg") and constraints and p.gate is not None:
-        fut["icg"] = [[ex.submit(icg_constraints, p.gate, corner, c.kind == "icg_neg", ds * NS,
-                                 cs * NS) for cs in grid.constraint] for ds in grid.constraint]
-    elif spec is not None:
+    if c.kind in ("icg_pos", "icg_neg"):
+        if constraints and p.gate is not None:
+            fut["icg"] = [[ex.submit(icg_constraints, p.gate, corner, c.kind == "icg_neg",
+                                     ds * NS, cs * NS) for cs in grid.constraint]
+                          for ds in grid.constraint]
+    elif spec is not None and c.kind != "comb":     # flip-flops and latches
         sslews = [s * NS for s in grid.seq_slews]
         sloads = [l * PF for l in grid.seq_loads]
         fut["ckq"] = ex.submit(bench.clk_to_q, spec, corner, sslews, sloads)
