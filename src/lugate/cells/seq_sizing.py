@@ -187,9 +187,8 @@ def _run(deck: str, path: Path, timeout: float = 900) -> str:
     init = path.parent / ".spiceinit"
     if not init.exists():
         shutil.copyfile(KIT / "libs.tech/ngspice/.spiceinit", init)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    env.setdefault("PDK_ROOT", str(KIT.parent))
-    r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
+    from lugate.flows.ngspice import _env   # the one ngspice environment (PDK, OpenMP)
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=_env(),
                        capture_output=True, text=True, timeout=timeout)
     path.with_suffix(".log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
     return r.stdout
