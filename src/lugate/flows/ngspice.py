@@ -70,6 +70,10 @@ def _env() -> dict:
     env["PDK"] = "ihp-sg13g2"
     env.setdefault("PDK_ROOT", str(kit_root().parent))
     env["OMP_NUM_THREADS"] = "1"
+    # ngspice runs 2 OpenMP threads whatever OMP_NUM_THREADS says; with the default (spinning)
+    # wait policy, more threads than cores slow every process down by 10x and more: two decks
+    # of lu_gfmux2_x1 (tt, 23 ns) on 2 cores took > 100 s each, 8 s each with PASSIVE
+    env.setdefault("OMP_WAIT_POLICY", "PASSIVE")
     return env
 
 
