@@ -8,7 +8,12 @@
 * leakage: the files' cell_leakage_power equals a fresh .op of the same extracted cell at each
   corner (sample cells), and leakage rises -40 -> 27 -> 125 C at one process and supply (the
   three files differ in process and supply too; see the leakage section);
-* planted fault: with the 125 C leakage replaced by the 27 C value the file check fails.
+* planted fault: with the 125 C leakage replaced by the 27 C value the file check fails;
+* the glitch-free clock mux lu_gfmux2: its model's structure (CLK0/CLK1 -> CLK_OUT arcs with
+  their `when`, no arc on S, 8 leakage states, dont_use) in every file, and one arc of each
+  clock spot-checked at tt against an independent simulation of the settled cell.
+
+LUGATE_LIB_DIR=<dir> runs every check on the three files in <dir> instead of lib/.
 """
 from __future__ import annotations
 
@@ -26,7 +31,8 @@ from lugate.views import liberty_char as lc
 
 
 ROOT = Path(__file__).resolve().parents[1]
-LIB_DIR = ROOT / "lib"
+# LUGATE_LIB_DIR: check another set of the three files (e.g. a spliced copy) instead of lib/
+LIB_DIR = Path(os.environ.get("LUGATE_LIB_DIR", ROOT / "lib"))
 ORDER = ("ff", "tt", "ss")          # -40, 27, 125 C
 FILES = {k: LIB_DIR / f"{lc.CORNERS[k][1]}.lib" for k in ORDER}
 # fresh simulation vs table: the larger of 3 % and 2 ps (same netlist; the independent deck
@@ -259,3 +265,168 @@ def test_splice_replaces_cells_and_keeps_the_rest():
     other = base.replace("library (lugate_typ_1p20V_27C)", "library (lugate_slow_1p08V_125C)")
     with pytest.raises(ValueError, match="different libraries"):
         lv.splice(base, other, "x")
+
+
+# ------------------------------------------------------------------ glitch-free clock mux
+MUX_CELLS = ("lu_gfmux2_x1", "lu_gfmux2_x2")
+MUX_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _s(x) -> str:
+    return str(x).strip('"')
+
+
+def _when_states(expr: str) -> set:
+    import itertools
+    return {bits for bits in itertools.product((0, 1), repeat=3)
+            if kl.eval_when(expr, dict(zip(("CLK0", "CLK1", "S"), bits)))}
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_gfmux_model(libs, corner):
+    """lu_gfmux2_x1/_x2: CLK0 -> CLK_OUT (when !S) and CLK1 -> CLK_OUT (when S), positive_unate,
+    combinational, on the grid of the other combinational cells (lu_inv_x1's A->Y), finite and
+    positive, delays and transitions growing with the load; S with a capacitance and no timing
+    arc; clocks marked; one leakage value per settled state (all 8); internal power of both
+    clocks; dont_use (the function is the settled mux only)."""
+    lib = libs[corner]
+    cells = _cells(lib)
+    ri1, ri2, _ = kl.table(lib, "lu_inv_x1", "Y", "A", "combinational", "cell_rise")
+    for name in MUX_CELLS:
+        assert name in cells, f"{name} missing from {FILES[corner]}"
+        c = cells[name]
+        assert _s(c["dont_use"]) == "true", name
+        out = kl.pin(c, "CLK_OUT")
+        assert _s(out["function"]).replace(" ", "") == "(CLK0&!S)|(CLK1&S)", name
+        arcs = {_s(t["related_pin"]): t for t in out.get_groups("timing")}
+        assert set(arcs) == {"CLK0", "CLK1"}, (name, set(arcs))
+        for ck, when in (("CLK0", "!S"), ("CLK1", "S")):
+            t = arcs[ck]
+            assert _s(t["timing_sense"]) == "positive_unate" and \
+                _s(t["timing_type"]) == "combinational" and _s(t["when"]) == when, (name, ck)
+            for what in MUX_TABLES:
+                i1, i2, v = kl.table(lib, name, "CLK_OUT", ck, "combinational", what)
+                assert np.allclose(i1, ri1) and np.allclose(i2, ri2), (name, ck, what, i1, i2)
+                assert v.shape == (len(i1), len(i2)) and np.all(np.isfinite(v)) and np.all(v > 0)
+                assert np.all(np.diff(v, axis=1) > 0), (name, ck, what, v)   # grows with load
+        s = kl.pin(c, "S")
+        assert not s.get_groups("timing") and float(s["capacitance"]) > 0, name
+        for ck in ("CLK0", "CLK1"):
+            p = kl.pin(c, ck)
+            assert _s(p["clock"]) == "true" and float(p["capacitance"]) > 0, (name, ck)
+            assert p.get_groups("internal_power"), (name, ck)   # while not selected
+        leak = c.get_groups("leakage_power")
+        covered = [_when_states(_s(lp["when"])) for lp in leak]
+        assert len(leak) == 8 and all(len(x) == 1 for x in covered) and \
+            set().union(*covered) == _when_states("CLK0|!CLK0"), name
+        vals = [float(lp["value"]) for lp in leak]
+        assert min(vals) > 0
+        assert abs(float(c["cell_leakage_power"]) - np.mean(vals)) <= 1e-3 * np.mean(vals)
+        related = {_s(ip["related_pin"]) for ip in out.get_groups("internal_power")}
+        assert related == {"CLK0", "CLK1"}, (name, related)
+
+
+MUX_DECK = """* spot-check {cell} {arc} at {corner}: settle, then one measured edge
+.lib cornerMOSlv.lib {lib}
+.include {net}
+.temp {temp}
+.option reltol=1e-4
+VDD vdd 0 DC {vdd}
+VS s 0 DC {s}
+VSEL {sel} 0 {selwave}
+VOTH {oth} 0 {othwave}
+CL clk_out 0 {load}p
+X0 {pins} {subckt}
+.control
+set noaskquit
+tran 4p {tstop}n
+meas tran d trig v({sel}) val={half} {e}=1 td={td}n targ v(clk_out) val={half} {e}=1 td={td}n
+meas tran s trig v(clk_out) val={lo} {e}=1 td={td}n targ v(clk_out) val={hi} {e}=1 td={td}n
+meas tran pk max v(clk_out) from={pa}n to={pb}n
+echo "@@RES d $&d"
+echo "@@RES s $&s"
+echo "@@RES pk $&pk"
+.endc
+.end
+"""
+
+
+def fresh_mux_arc(spec, corner, clock, rising, slew_ns, load_pf) -> tuple:
+    """(delay, transition) ns of clock -> CLK_OUT from this test's own deck: the two clocks run
+    5 cycles with S held (periods 1.7 / 2.3 ns, 40 ps linear ramps, the other clock first; not
+    the harness's schedule), the other clock then gives a lone pulse that must not reach
+    CLK_OUT, and the selected clock makes one edge of the given 20-80 % slew (the Liberty's
+    stimulus shape, bench.driver_shape) from a long low (rise) or high (fall) level."""
+    from lugate.char import bench
+    vdd = corner.vdd
+    sel = clock.lower()
+    oth = "clk1" if sel == "clk0" else "clk0"
+    ramp = 0.04
+
+    def clocks(t0, per, n):
+        pts = [(0.0, 0.0)]
+        for k in range(n):
+            r = t0 + k * per
+            pts += [(r, 0.0), (r + ramp, vdd), (r + per / 2, vdd), (r + per / 2 + ramp, 0.0)]
+        return pts, t0 + (n - 1) * per + per / 2 + ramp
+
+    opts, oend = clocks(0.2, 2.3 if sel == "clk0" else 1.7, 5)
+    spts, send = clocks(0.9, 1.7 if sel == "clk0" else 2.3, 5)
+    pa = max(oend, send) + 0.5                       # lone pulse of the other clock
+    opts += [(pa, 0.0), (pa + ramp, vdd), (pa + 1.0, vdd), (pa + 1.0 + ramp, 0.0)]
+    pb = pa + 1.6
+    t50 = pb + 0.5 + bench.EDGE_PRE * slew_ns        # the measured edge (50 % point)
+    w = bench.Wave(0, vdd)
+    if not rising:                                   # a long high level first, then the edge
+        w.to(1, (pb + 0.2) * 1e-9, 0.0966e-9)
+        t50 += 1.5
+    w.to(1 if rising else 0, t50 * 1e-9, slew_ns * 1e-9)
+    edge = w.pwl(bench.driver_shape(corner))[4:-1].split()
+    pts = [(float(a) * 1e9, float(b)) for a, b in zip(edge[::2], edge[1::2])]
+    pwl = lambda p: "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in p) + ")"
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+    node = lambda p: "0" if p == "VSS" else p.lower()
+    dk = MUX_DECK.format(cell=spec.name, arc=f"{clock}->CLK_OUT", corner=corner.name,
+                         lib=corner.lib, net=bench.sim_netlist(spec), temp=corner.temp, vdd=vdd,
+                         s=vdd if sel == "clk1" else 0, sel=sel, oth=oth,
+                         selwave=pwl(spts + [p for p in pts if p[0] > send]),
+                         othwave=pwl(opts), load=load_pf,
+                         pins=" ".join(node(p) for p in spec.pins), subckt=spec.subckt,
+                         tstop=t50 + 3 * slew_ns + 2 + 40 * load_pf, half=vdd / 2,
+                         e="rise" if rising else "fall", td=t50 - 2 * slew_ns - 0.1, lo=lo, hi=hi,
+                         pa=pa, pb=pb)
+    r = ngspice.run_deck(dk, ROOT / "build" / "tests" / "liberty_spot" / corner.tag /
+                         f"{spec.name}_{clock}_{os.getpid()}_{int(rising)}.sp")
+    assert r["pk"] < 0.1 * vdd, (spec.name, clock, "the other clock reached CLK_OUT", r["pk"])
+    return r["d"] * 1e9, r["s"] * 1e9
+
+
+@pytest.fixture(scope="module")
+def gfmux(tmp_path_factory):
+    c = next(c for c in lc.cell_list() if c.name == "lu_gfmux2_x1")
+    return lc.prepare(c, ROOT / "build" / "tests" / "liberty_cells")
+
+
+@pytest.mark.kit
+def test_gfmux_spot_check_fresh_simulation(libs, gfmux):
+    """lu_gfmux2_x1 at tt: CLK1 -> CLK_OUT cell_rise / rise_transition (S = 1) and CLK0 ->
+    CLK_OUT cell_fall / fall_transition (S = 0), at grid points off the diagonal, from an
+    independent deck of the settled cell, within max(3 %, 2 ps) of the table."""
+    from concurrent.futures import ThreadPoolExecutor
+    c, _ = lc.CORNERS["tt"]
+    lib = libs["tt"]
+    checks = [("CLK1", True, "cell_rise", "rise_transition", 1, 0),
+              ("CLK0", False, "cell_fall", "fall_transition", 0, 1)]
+    jobs = []
+    for ck, rising, dname, sname, si, li in checks:
+        i1, i2, dv = kl.table(lib, "lu_gfmux2_x1", "CLK_OUT", ck, "combinational", dname)
+        _, _, sv = kl.table(lib, "lu_gfmux2_x1", "CLK_OUT", ck, "combinational", sname)
+        si, li = min(si, len(i1) - 1), min(li, len(i2) - 1)
+        jobs.append((ck, rising, float(i1[si]), float(i2[li]), dname, dv[si, li], sname,
+                     sv[si, li]))
+    with ThreadPoolExecutor(len(jobs)) as ex:
+        got = list(ex.map(lambda j: fresh_mux_arc(gfmux.spec, c, j[0], j[1], j[2], j[3]), jobs))
+    for (ck, _, sl, ld, dname, dtab, sname, stab), (d, s) in zip(jobs, got):
+        for what, fresh, tab in ((dname, d, dtab), (sname, s, stab)):
+            tol = max(SPOT_REL * abs(tab), SPOT_ABS)
+            assert abs(fresh - tab) <= tol, (ck, what, sl, ld, fresh, tab)

@@ -93,7 +93,7 @@ def _cap(pin_caps: dict, pin: str) -> dict:
 
 def cell_view(c: lc.LibCell, d: dict, vdd: float, tpl: Templates) -> dict:
     """Template data of one cell from its characterisation dict."""
-    view = dict(name=c.name, area=_f(d["area"]), dont_use=c.kind == "block", icg=None,
+    view = dict(name=c.name, area=_f(d["area"]), dont_use=c.kind == "block", icg=None, comment=None,
                 leakage=None, leakage_states=[], ff=None, latch=None, statetable=None, pins=[])
     if "leakage" in d:
         view["leakage"] = _f(d["cell_leakage"])
@@ -123,6 +123,8 @@ def cell_view(c: lc.LibCell, d: dict, vdd: float, tpl: Templates) -> dict:
         _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
     elif c.kind in ("dff_pos", "latch_high", "latch_low"):
         _seq_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
+    elif c.kind == "clkmux":
+        _mux_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
     view["pins"] = list(pins.values())
     return view
 
@@ -227,6 +229,54 @@ def _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
     if e:
         internal = e["vdd_energy"] - eload * vdd ** 2
         pins[gclk]["power"].append(dict(related=clk, rise=_f(internal / 2), fall=_f(internal / 2)))
+
+
+MUX_COMMENT = (
+    "Glitch-free 2:1 clock mux: CLK_OUT = CLK0 while S = 0, CLK1 while S = 1, once settled. "
+    "S is not a combinational input: each side samples it (through the cross-coupling) with a "
+    "two-stage synchroniser on its own clock (rising-edge CS2FF, then a latch transparent while "
+    "that clock is low), so a change of S reaches CLK_OUT only after edges of BOTH clocks (the "
+    "old side turns off, then the new one turns on; the issue-5 mux bench, char/cg_bench.py, "
+    "requires it within 2 cycles of the old clock + 3 of the new) and never while a clock is "
+    "stopped. No reset: after power-up both clocks must run a few cycles with S held. "
+    "Modelled: CLK0 -> CLK_OUT (when !S) and CLK1 -> CLK_OUT (when S), measured in the settled "
+    "cell (both clocks run {cycles} cycles with S held, then the unselected clock is parked low "
+    "and checked not to reach CLK_OUT); capacitance of every input; leakage in the 8 settled "
+    "states; internal power per cycle of the selected clock (CLK_OUT toggles) and of the "
+    "unselected clock (its synchroniser only). "
+    "Not modelled: S has no timing arcs. S is asynchronous by design (its time against a clock "
+    "edge decides in which cycle a side switches, which the synchronisers are there to absorb), "
+    "a setup/hold check against CLK0/CLK1 would flag every asynchronous S, and the harness's "
+    "constraint criterion (push-out of an output's clock-to-Q) has no output here: the sampled "
+    "value stays inside the cell for one more clock phase. The switch latency is not a Liberty "
+    "arc. dont_use: the function describes the settled mux only; synthesis must not map logic "
+    "multiplexers onto this cell; instantiate it by hand.")
+
+
+def _mux_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
+    """Glitch-free clock mux (liberty_char.characterise_mux): see MUX_COMMENT."""
+    view["dont_use"] = True
+    view["comment"] = MUX_COMMENT.format(cycles=d.get("settle_cycles", lc.MUX_CYCLES))
+    for o, fn in c.function.items():
+        pins[o]["attrs"].append(f'function : "{fn}"')
+    for ck in ("CLK0", "CLK1"):
+        pins[ck]["attrs"].append("clock : true")
+    for a in d["arcs"]:
+        pins[a["pin"]]["timing"].append(dict(related=a["related"], sense=a["sense"],
+                                             type=a["type"], when=a["when"],
+                                             tables=_delay_tables(a, tpl, slews, loads)))
+    e = d.get("energy", {})
+    out = next(iter(c.function))
+    for i, when in (("0", "!S"), ("1", "S")):
+        if f"sel{i}" in e:
+            internal = e[f"sel{i}"] - eload * vdd ** 2
+            pins[out]["power"].append(dict(related=f"CLK{i}", when=when, rise=_f(internal / 2),
+                                           fall=_f(internal / 2)))
+        if f"unsel{i}" in e:
+            # CLK_i toggling while the other clock is selected: an input-pin power
+            pins[f"CLK{i}"]["power"].append(dict(related=None, when="S" if i == "0" else "!S",
+                                                 rise=_f(e[f"unsel{i}"] / 2),
+                                                 fall=_f(e[f"unsel{i}"] / 2)))
 
 
 def render(corner_key: str, chars: dict, cell_list, inputs: str) -> str:

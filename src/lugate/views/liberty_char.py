@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import re
 import threading
 from dataclasses import dataclass
 from pathlib import Path
@@ -134,9 +135,9 @@ def cell_list() -> list[LibCell]:
             held = {p: 0 for p in ports if p == fn.get("test")}   # test enable off
             out.append(LibCell(name, family, params, i.kind, ports, fn, held=held, doc=doc))
         elif i.kind == "clkmux":
-            # lu_gfmux2: no Liberty model yet (its timing arcs are clock-to-clock through two
-            # synchronisers; not written); the cell has layout, LEF, Verilog and CDL only
-            continue
+            # lu_gfmux2: CLK0/CLK1 -> CLK_OUT arcs in the settled cell (mux_tables), S without
+            # timing arcs (see views/liberty._mux_view)
+            out.append(LibCell(name, family, params, "clkmux", ports, fn, doc=doc))
         else:
             raise NotImplementedError(f"{name}: no Liberty writer for kind {i.kind!r}")
     return out
@@ -226,6 +227,11 @@ def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
         from lugate.char import cg_bench
         gate = cg_bench._from_extracted(c.name, r, {}, "lib")
         return Prepared(c, spec, caps, None, area, r.netlist, leak_spec=leak, gate=gate)
+    if c.kind == "clkmux":
+        # glitch-free clock mux: every bench is the mux's own (mux_tables, mux_caps,
+        # mux_leakage, mux_energy), all on this one view; function = the settled behaviour
+        spec = mk(inputs=ins, outputs=outs, function={o: _py(c.function[o]) for o in outs})
+        return Prepared(c, spec, [], None, area, r.netlist)
     if c.kind == "block":
         # analog block: inout pins become a (held-low) input and an observed node
         io = [p for p, d in c.ports.items() if d == "inout"]
@@ -294,6 +300,8 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
     """All Liberty numbers of one cell at one corner; ex: a thread pool for parallel benches
     (each bench runs its decks through ngspice.run_many, at most MAX_JOBS processes overall)."""
     c, spec = p.cell, p.spec
+    if c.kind == "clkmux":
+        return characterise_mux(p, corner, grid, ex, energy)
     slews = [s * NS for s in grid.slews]
     loads = [l * PF for l in grid.loads]
     fut = {"caps": [ex.submit(bench.pin_caps, s, corner) for s, _ in p.cap_specs]}
@@ -397,4 +405,353 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
         out["constraints"] = cons
         out["mpw"] = {k: [round(f.result()["value"] / NS, 6) for f in fut[k]]
                       for k in ("mpw_hi", "mpw_lo") if fut.get(k)}
+    return out
+
+
+# ---------------------------------------------------------------- glitch-free clock mux
+# lu_gfmux2 (cells/cg_designs.py): CLK_OUT = CLK0 while side 0 is on, CLK1 while side 1 is on;
+# S reaches a side only through that side's rising-edge synchroniser (CS²FF on CLK_i, then the
+# ICG latch transparent while CLK_i = 0), and a side turns on only after the other has turned
+# off.  The cell has no reset, so every bench below first runs BOTH clocks for MUX_CYCLES cycles
+# with S held (the cross-coupling settles within three cycles of each clock, cg_designs), parks
+# both clocks low, and checks that it has settled: the unselected clock then gives one pulse of
+# its own, which must not reach CLK_OUT (peak < 10 % VDD), and the last settling pulse of the
+# selected clock must have reached it (peak > 90 % VDD).  Only then is anything measured, with
+# the unselected clock parked low (its level does not reach CLK_OUT once its side is off:
+# G_j = NOR(QB_j = 1, .) = 0).
+MUX_CYCLES = 4
+MUX_PERIODS = (2.0e-9, 2.6e-9)   # settling periods of CLK0 / CLK1 (not commensurate)
+MUX_PHASE = 0.77e-9              # CLK1's first settling edge after CLK0's
+MUX_SLEW = 0.0966e-9             # 20-80 % slew of the settling and probe edges
+MUX_ENERGY_PERIOD = 2e-9         # clock period of the energy deck (bench.ENERGY_PERIOD: 5 ns,
+                                 # a 69 ns deck here); the energy per cycle includes leakage x
+                                 # period, as bench.energy's
+MUX_CHECK = 0.10                 # settled: unselected probe < 10 % VDD, selected pulse > 90 %
+MUX_STEP = 5e-12                 # max step of the delay and capacitance decks (harness: 1-2 ps);
+                                 # measured on x1 at tt: 5 ps and 10 ps gave the same delays
+                                 # within 0.3 ps (CLK0->CLK_OUT, 2 loads), 2 ps and 10 ps the
+                                 # same pin charges within 0.2 %
+
+
+def _mux_pins(sel: int) -> tuple[str, str]:
+    """(selected clock, unselected clock) for S = sel."""
+    return ("CLK1", "CLK0") if sel else ("CLK0", "CLK1")
+
+
+def _mux_settle(vdd: float, sel: int, load: float = 0.0):
+    """Waves of CLK0 / CLK1 for the settling sequence with S = sel, the probe pulse of the
+    unselected clock, and the checks.  ``load`` (F, the largest on CLK_OUT in the deck) sets
+    how long CLK_OUT is given to fall before the probe (0.5 ns + 20 ns/pF after the last
+    settling edge has ended: lu_gfmux2_x2 at ss with 23.4 fF was still at 0.51 V 0.3 ns after).  Returns (waves, t_free, checks) where t_free is the
+    first time a measured edge may start and checks = [(name, kind, t_from, t_to)] (kind "lo":
+    the max of CLK_OUT over the window must stay below MUX_CHECK*VDD; "hi": must exceed
+    (1-MUX_CHECK)*VDD)."""
+    ck, unsel = _mux_pins(sel)
+    s, pre, post = MUX_SLEW, bench.EDGE_PRE * MUX_SLEW, bench.EDGE_POST * MUX_SLEW
+    waves = {}
+    last = {}
+    for k, (pin, per) in enumerate(zip(("CLK0", "CLK1"), MUX_PERIODS)):
+        w = bench.Wave(0, vdd)
+        t0 = 0.2e-9 + pre + k * MUX_PHASE
+        for n in range(MUX_CYCLES):
+            r = t0 + n * per
+            w.to(1, r, s).to(0, r + per / 2, s)
+        waves[pin] = w
+        last[pin] = (r, r + per / 2)      # 50 % points of the last settling pulse
+    t_quiet = max(f for _, f in last.values()) + post + 0.5e-9 + 20e-9 * load / 1e-12
+    # the unselected clock alone: one probe pulse, CLK_OUT must stay low
+    r = t_quiet + pre
+    waves[unsel].to(1, r, s).to(0, r + 0.8e-9, s)
+    checks = [("chkhi", "hi", last[ck][0], last[ck][1]),
+              ("chklo", "lo", r - pre, r + 0.8e-9 + post + 0.3e-9)]
+    t_free = r + 0.8e-9 + post + 0.5e-9
+    return waves, t_free, checks
+
+
+def _check_meas(checks, out: str, i: int) -> tuple[list, list]:
+    meas, res = [], []
+    for name, _, a, b in checks:
+        meas.append(f"{name}{i} max v({out.lower()}_{i}) from={a:.6e} to={b:.6e}")
+        res.append(f"{name}{i}")
+    return meas, res
+
+
+def _check_settled(name, r, checks, i, vdd, what):
+    for cn, kind, _, _ in checks:
+        v = r.get(f"{cn}{i}", math.nan)
+        ok = v < MUX_CHECK * vdd if kind == "lo" else v > (1 - MUX_CHECK) * vdd
+        if not ok:
+            raise ngspice.SimError(
+                f"{name} {what}: not settled to the selected clock after {MUX_CYCLES} cycles "
+                f"of each clock (CLK_OUT max {v:.3g} V, check {cn} {kind})")
+
+
+def mux_tables(spec: CellSpec, corner: Corner, slews, loads) -> dict:
+    """CLK_i -> CLK_OUT delay and transition tables [slew][load] (s) with S = i, after the
+    settling sequence (_mux_settle): the selected clock rises at t1 and falls at t2 with the
+    driver-shaped edge of slew s; delays 50 %-50 %, transitions 20-80 %, as comb_tables.
+    Returns {(clock, "CLK_OUT"): {"sense", "cell_rise", ...}}."""
+    vdd = corner.vdd
+    out = spec.outputs[0]
+    jobs, keys = [], []
+    for sel in (0, 1):
+        ck, _ = _mux_pins(sel)
+        for si, s in enumerate(slews):
+            w = bench.full(s)
+            waves0, t_free, checks = _mux_settle(vdd, sel, max(loads))
+            settle = 0.5e-9 + 2 * w + 15e-9 * max(loads) / 1e-12   # 15 ns per pF, as comb
+            t1 = t_free + bench.EDGE_PRE * s
+            t2 = t1 + settle
+            tstop = t2 + settle
+            insts, meas, res = [], [], []
+            for li, cl in enumerate(loads):
+                waves, _, _ = _mux_settle(vdd, sel, max(loads))
+                waves[ck].to(1, t1, s).to(0, t2, s)
+                insts.append(bench.Inst(li, spec, vdd, {**waves, "S": sel}, {out: cl},
+                                        note=f"S={sel} {ck}->{out} slew {s:.4g} load {cl:.4g}"))
+                o = f"v({out.lower()}_{li})"
+                for tag, tt, e in (("a", t1 - w / 2, "rise"), ("b", t2 - w / 2, "fall")):
+                    for lvl, nm in ((0.5, "m"), (0.2, "l"), (0.8, "h")):
+                        n = f"{tag}{nm}{li}"
+                        meas.append(f"{n} when {o}={vdd * lvl:.6g} {e}=1 td={tt:.6e}")
+                        res.append(n)
+                m, rr = _check_meas(checks, out, li)
+                meas += m
+                res += rr
+            d = bench.deck(spec, corner, insts, bench._tran(tstop, MUX_STEP), meas, res,
+                           title=f"clkmux S={sel} {ck}->{out} slew {s}")
+            jobs.append((d, bench._path(spec, corner, f"mux_{ck}_s{si}")))
+            keys.append((ck, si, t1, t2, checks, sel))
+    tabs = {}
+    for (ck, si, t1, t2, checks, sel), r in zip(keys, ngspice.run_many(jobs)):
+        t = tabs.setdefault((ck, out), {
+            "sense": "positive_unate",
+            **{k: np.full((len(slews), len(loads)), np.nan)
+               for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
+        for li in range(len(loads)):
+            _check_settled(spec.name, r, checks, li, vdd, f"S={sel} {ck} slew {slews[si]:.4g}")
+            for tag, t0, rising in (("a", t1, True), ("b", t2, False)):
+                d = r.get(f"{tag}m{li}", math.nan) - t0
+                sl = abs(r.get(f"{tag}h{li}", math.nan) - r.get(f"{tag}l{li}", math.nan))
+                t["cell_rise" if rising else "cell_fall"][si, li] = d
+                t["rise_transition" if rising else "fall_transition"][si, li] = sl
+    return tabs
+
+
+def _tau(shape, edge, f):
+    """Time of the f crossing of a driver-shaped edge, in slews from its 50 % point."""
+    pts = shape[edge]
+    return float(np.interp(f, [p[1] for p in pts], [p[0] for p in pts]))
+
+
+def mux_caps(spec: CellSpec, corner: Corner, slew: float = bench.CAP_SLEW,
+             load: float = bench.CAP_LOAD) -> dict:
+    """Input capacitance per pin and edge (F), bench.pin_caps's definition (charge drawn from
+    the pin's source between the 20 % and 80 % points of its own edge / 0.6 VDD, CLK_OUT
+    loaded with ``load``), in the settled cell.  One deck per S: after settling, the selected
+    clock gives a pulse (CLK_OUT follows), then the unselected one (CLK_OUT stays), then S
+    toggles away and back with both clocks parked low (nothing is captured).  Returns
+    {pin: {"rise", "fall"}}: for a clock the larger of its selected and unselected value, for S
+    the larger of the two decks."""
+    vdd = corner.vdd
+    shape = bench.driver_shape(corner)
+    out = spec.outputs[0]
+    jobs, keys = [], []
+    span = (bench.EDGE_PRE + bench.EDGE_POST) * slew
+    gap = span + 1.0e-9 + 20e-9 * load / 1e-12
+    for sel in (0, 1):
+        ck, unsel = _mux_pins(sel)
+        waves, t_free, checks = _mux_settle(vdd, sel, load)
+        swave = bench.Wave(sel, vdd)
+        t = t_free + bench.EDGE_PRE * slew
+        edges = []
+        for pin, wv in ((ck, waves[ck]), (unsel, waves[unsel]), ("S", swave)):
+            first = 0 if pin == "S" and sel else 1      # S: away from sel and back
+            wv.to(first, t, slew).to(1 - first, t + gap, slew)
+            edges += [(pin, t, "rise" if first else "fall"),
+                      (pin, t + gap, "fall" if first else "rise")]
+            t += 2 * gap
+        inst = bench.Inst(0, spec, vdd, {**waves, "S": swave}, {out: load}, note=f"caps S={sel}")
+        meas, res = _check_meas(checks, out, 0)
+        for k, (pin, t50, e) in enumerate(edges):
+            a, b = t50 + _tau(shape, e, bench.CAP_LO) * slew, t50 + _tau(shape, e, bench.CAP_HI) * slew
+            meas.append(f"q{k} integ i(v{pin.lower()}_0) from={a:.6e} to={b:.6e}")
+            res.append(f"q{k}")
+        tstop = t + bench.EDGE_POST * slew
+        d = bench.deck(spec, corner, [inst], bench._tran(tstop, MUX_STEP), meas, res,
+                       title=f"clkmux pin capacitance S={sel}")
+        jobs.append((d, bench._path(spec, corner, f"mux_caps_s{sel}")))
+        keys.append((sel, edges, checks))
+    dv = (bench.CAP_HI - bench.CAP_LO) * vdd
+    caps: dict = {}
+    for (sel, edges, checks), r in zip(keys, ngspice.run_many(jobs)):
+        _check_settled(spec.name, r, checks, 0, vdd, f"pin caps S={sel}")
+        for k, (pin, _, e) in enumerate(edges):
+            c = abs(r[f"q{k}"]) / dv
+            caps.setdefault(pin, {}).setdefault(e, []).append(c)
+    return {p: {e: max(v) for e, v in d.items()} for p, d in caps.items()}
+
+
+def _gate_outputs(netlist: Path) -> set:
+    """Lower-case names of the nodes that touch the drain/source of both an nmos and a pmos
+    (gate outputs) in a flat extracted netlist (X<name> D G S B sg13_lv_nmos|pmos ...)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    on = {"nmos": set(), "pmos": set()}
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 6 and f[0][0] in "Xx" and f[5].endswith(("_nmos", "_pmos")):
+            on[f[5][-4:]].update((f[1].lower(), f[3].lower()))
+    both = on["nmos"] & on["pmos"]
+    if not both:
+        raise ngspice.SimError(f"{netlist}: no gate outputs found (netlist format?)")
+    return both
+
+
+def mux_leakage(spec: CellSpec, corner: Corner) -> list[dict]:
+    """Supply leakage in the 8 settled states (S, CLK0, CLK1), by .op as bench.leakage: one
+    transient per state settles the cell with S held and parks the clocks at the state's levels
+    (4 ns), its final node voltages become .nodeset values of an .op at those levels, and the
+    .op must keep the written state: CLK_OUT at its function value, and every gate output
+    (every internal node on both an nmos and a pmos diffusion: the state nodes among them)
+    within 10 % of VDD of its value at the end of the transient.  (Series-stack nodes are left
+    out: some end the transient beyond a rail, -0.17 V / 1.36 V, kicked there by coupling, and
+    settle elsewhere in the .op.)  Returns [{"state", "power"} (W)]."""
+    vdd = corner.vdd
+    out = spec.outputs[0]
+    states = [{"S": s, "CLK0": a, "CLK1": b} for s in (0, 1) for a in (0, 1) for b in (0, 1)]
+    jobs, raws, ends = [], [], []
+    for i, st in enumerate(states):
+        waves, t_free, checks = _mux_settle(vdd, st["S"])
+        t = t_free + bench.EDGE_PRE * MUX_SLEW
+        for pin in ("CLK0", "CLK1"):
+            if st[pin]:
+                waves[pin].to(1, t, MUX_SLEW)
+        tend = t + 4e-9
+        inst = bench.Inst(i, spec, vdd, {**waves, "S": st["S"]}, note=str(st))
+        meas, res = _check_meas(checks, out, i)
+        p = bench._path(spec, corner, "mux_state_writer")
+        raws.append(p.with_suffix(".raw"))
+        jobs.append((bench.deck(spec, corner, [inst], f"tran 10p {tend:.4e}",
+                                meas, res, post=["set filetype=ascii", f"write {raws[-1].name}"],
+                                title=f"clkmux state writer {st}"), p))
+        ends.append(checks)
+    driven = _gate_outputs(bench.sim_netlist(spec))
+    nodesets, written = [], []
+    for i, (r, raw) in enumerate(zip(ngspice.run_many(jobs), raws)):
+        _check_settled(spec.name, r, ends[i], i, vdd, f"leakage state {states[i]}")
+        final = bench._parse_ascii_raw(raw)
+        nodes = {}
+        for name, val in final.items():
+            m = re.fullmatch(rf"v\(x{i}\.(.+)\)", name)
+            if m:
+                nodes[m.group(1)] = val
+        written.append(nodes)
+        nodesets += [f".nodeset v(x{i}.{k})={v:.5g}" for k, v in nodes.items()]
+    insts = [bench.Inst(i, spec, vdd, dict(st), note=str(st)) for i, st in enumerate(states)]
+    lets, res = [], []
+    for i in range(len(states)):
+        lets += [f"p{i} = -i(vdd_{i}) * {vdd}", f"o{i} = v({out.lower()}_{i})"]
+        res += [f"p{i}", f"o{i}"]
+        for k in written[i]:
+            if k.lower() in driven:
+                j = len([x for x in res if x.startswith(f"n{i}_")])
+                lets.append(f"n{i}_{j} = v(x{i}.{k})")
+                res.append(f"n{i}_{j}")
+    dk = bench.deck(spec, corner, insts, "op", lets=lets, results=res, nodesets=nodesets,
+                    title="clkmux leakage", template="op.sp.j2")
+    r = ngspice.run_deck(dk, bench._path(spec, corner, "mux_leak_op"))
+    rows = []
+    for i, st in enumerate(states):
+        want = int(spec.eval(out, st))
+        if abs(r[f"o{i}"] - vdd * want) > 0.1 * vdd:
+            raise ngspice.SimError(f"{spec.name} leakage {st}: {out}={r[f'o{i}']:.3g} V, "
+                                   f"expected {want}")
+        j = 0
+        for k, v in written[i].items():
+            if k.lower() in driven:
+                got = r[f"n{i}_{j}"]
+                j += 1
+                if abs(got - v) > 0.1 * vdd:
+                    raise ngspice.SimError(f"{spec.name} leakage {st}: node {k} {got:.3g} V "
+                                           f"in the .op, {v:.3g} V after the transient")
+        rows.append({"state": st, "power": r[f"p{i}"]})
+    return rows
+
+
+def mux_energy(spec: CellSpec, corner: Corner) -> dict:
+    """Energy per clock cycle from VDD (J), settled cell, bench.energy's slew and load,
+    period MUX_ENERGY_PERIOD:
+    {"sel<i>": selected clock CLK_i runs (CLK_OUT follows), the other parked low;
+     "unsel<i>": CLK_i runs while the other clock is selected (CLK_OUT static)}.
+    One deck per S: after settling, the selected clock runs ENERGY_CYCLES+1 cycles, then the
+    unselected one; the first cycle of each is left out of the average."""
+    vdd, P, N, s = corner.vdd, MUX_ENERGY_PERIOD, bench.ENERGY_CYCLES, bench.ENERGY_SLEW
+    out = spec.outputs[0]
+    jobs, keys = [], []
+    for sel in (0, 1):
+        ck, unsel = _mux_pins(sel)
+        waves, t_free, checks = _mux_settle(vdd, sel, bench.ENERGY_LOAD)
+        t = t_free + 0.25 * P
+        win = {}
+        for pin in (ck, unsel):
+            for k in range(N + 1):
+                waves[pin].to(1, t + k * P, s).to(0, t + k * P + P / 2, s)
+            a = t - 0.25 * P + P          # cycle boundaries: a quarter period before each rise
+            win[pin] = (a, a + (N - 1) * P)
+            t += (N + 1) * P + 0.5 * P
+        inst = bench.Inst(0, spec, vdd, {**waves, "S": sel}, {out: bench.ENERGY_LOAD},
+                          note=f"energy S={sel}")
+        meas, res = _check_meas(checks, out, 0)
+        for nm, pin in (("esel", ck), ("eunsel", unsel)):
+            meas.append(f"{nm} integ i(vdd_0) from={win[pin][0]:.6e} to={win[pin][1]:.6e}")
+            res.append(nm)
+        d = bench.deck(spec, corner, [inst], bench._tran(t, bench.ENERGY_STEP), meas, res,
+                       title=f"clkmux energy S={sel}")
+        jobs.append((d, bench._path(spec, corner, f"mux_energy_s{sel}")))
+        keys.append((sel, checks))
+    res = {}
+    for (sel, checks), r in zip(keys, ngspice.run_many(jobs)):
+        _check_settled(spec.name, r, checks, 0, vdd, f"energy S={sel}")
+        ck, unsel = _mux_pins(sel)
+        res[f"sel{ck[-1]}"] = -r["esel"] * vdd / (N - 1)
+        res[f"unsel{unsel[-1]}"] = -r["eunsel"] * vdd / (N - 1)
+    return res
+
+
+def characterise_mux(p: Prepared, corner: Corner, grid: Grid, ex, energy: bool = True) -> dict:
+    """All Liberty numbers of the clock mux at one corner (same JSON keys as characterise;
+    "energy" holds the mux's own cases, see mux_energy).  Delay tables on the combinational
+    grid (grid.slews x grid.loads), as every other combinational clock path."""
+    c, spec = p.cell, p.spec
+    slews = [s * NS for s in grid.slews]
+    loads = [l * PF for l in grid.loads]
+    fut = {"caps": ex.submit(mux_caps, spec, corner), "leak": ex.submit(mux_leakage, spec, corner),
+           "comb": ex.submit(mux_tables, spec, corner, slews, loads)}
+    if energy:
+        fut["energy"] = ex.submit(mux_energy, spec, corner)
+    out = {"cell": c.name, "corner": corner.name, "area": p.area, "grid": grid.name,
+           "slews": list(grid.slews), "loads": list(grid.loads),
+           "constraint_index": list(grid.constraint), "settle_cycles": MUX_CYCLES}
+    out["caps"] = {pin: {k: round(v / PF, 6) for k, v in d.items()}
+                   for pin, d in fut["caps"].result().items()}
+    leak = []
+    for row in fut["leak"].result():
+        pw = row["power"] / PW
+        if not pw > 0:
+            raise ngspice.SimError(f"{c.name}: leakage {pw} pW in state {row['state']}")
+        leak.append({"when": _when(row["state"], ("CLK0", "CLK1", "S")), "value": round(pw, 4)})
+    out["leakage"] = leak
+    out["cell_leakage"] = round(float(np.mean([x["value"] for x in leak])), 4)
+    if "energy" in fut:
+        out["energy"] = {k: v / PJ for k, v in fut["energy"].result().items()}
+        out["energy_load_pf"] = bench.ENERGY_LOAD / PF
+    arcs = []
+    for (pin, o), t in fut["comb"].result().items():
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            _check(c.name, f"{pin}->{o} {k}", t[k])
+        arcs.append({"pin": o, "related": pin, "sense": t["sense"], "type": "combinational",
+                     "when": "!S" if pin == "CLK0" else "S",
+                     **{k: _ns(t[k]) for k in ("cell_rise", "cell_fall", "rise_transition",
+                                               "fall_transition")}})
+    out["arcs"] = arcs
     return out
