@@ -430,3 +430,7 @@ def test_gfmux_spot_check_fresh_simulation(libs, gfmux):
         for what, fresh, tab in ((dname, d, dtab), (sname, s, stab)):
             tol = max(SPOT_REL * abs(tab), SPOT_ABS)
             assert abs(fresh - tab) <= tol, (ck, what, sl, ld, fresh, tab)
+        # the check can tell grid points apart: the delay at the other load is out of tolerance
+        i1, i2, dv = kl.table(lib, "lu_gfmux2_x1", "CLK_OUT", ck, "combinational", dname)
+        si, li = int(np.argmin(abs(i1 - sl))), int(np.argmin(abs(i2 - ld)))
+        assert abs(d - dv[si, len(i2) - 1 - li]) > max(SPOT_REL * abs(dtab), SPOT_ABS), (ck, dname)

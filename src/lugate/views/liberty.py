@@ -505,6 +505,60 @@ def summary(lib_dir: Path) -> str:
     return "\n".join(rows) + "\n"
 
 
+def mux_summary(lib_dir: Path) -> str:
+    """Markdown table of the clock-mux cells (lu_gfmux2_*) in the three files of ``lib_dir``:
+    per arc cell_rise/cell_fall at the grid's corner points, transitions at the smallest slew
+    and largest load, pin capacitances, leakage over the 8 states, internal power per cycle."""
+    import numpy as np
+    from lugate.char import liberty as kl
+    rows = ["| cell | corner | arc | rise / fall ns, slew {s0} ns, load {l0} pF | rise / fall ns, "
+            "slew {s1}, load {l1} | rise / fall transition ns, slew {s0}, load {l1} | C CLK0 / "
+            "CLK1 / S fF | leakage pW min–max (cell) | internal power fJ per cycle, selected / "
+            "unselected clock |", "|---|---|---|---|---|---|---|---|---|"]
+    idx = None
+    for k in lc.CORNERS:
+        lib = kl.load.__wrapped__(str((lib_dir / f"{lc.CORNERS[k][1]}.lib").resolve()))
+        for c in lib.get_groups("cell"):
+            name = str(c.args[0]).strip('"')
+            if not name.startswith("lu_gfmux2"):
+                continue
+            caps = " / ".join(f"{kl.capacitance(lib, name, p) * 1e3:.2f}" for p in ("CLK0", "CLK1", "S"))
+            lk = kl.leakage(lib, name)
+            vals = [v for w, v in lk.items() if w != "total"]
+            out = kl.pin(c, "CLK_OUT")
+            pw = {}
+            for p in ("CLK_OUT", "CLK0", "CLK1"):
+                for ip in kl.pin(c, p).get_groups("internal_power"):
+                    r = float(np.ravel(ip.get_groups("rise_power")[0].get_array("values"))[0])
+                    f = float(np.ravel(ip.get_groups("fall_power")[0].get_array("values"))[0])
+                    pw[(p, str(ip["when"]).strip('"'))] = (r + f) * 1e3
+            for t in out.get_groups("timing"):
+                ck = str(t["related_pin"]).strip('"')
+                when = str(t["when"]).strip('"')
+                tab = {w: kl.table(lib, name, "CLK_OUT", ck, "combinational", w)
+                       for w in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                i1, i2 = tab["cell_rise"][0], tab["cell_rise"][1]
+                idx = (i1, i2)
+                a, b = (0, 0), (len(i1) - 1, len(i2) - 1)
+                v = lambda w, ij: tab[w][2][ij]
+                other = "CLK1" if ck == "CLK0" else "CLK0"
+                # selected: CLK_OUT power related to ck; unselected: the other clock's pin power
+                # in this state (it toggles while ck is selected)
+                sel = pw.get(("CLK_OUT", when), float("nan"))
+                uns = pw.get((other, when), float("nan"))
+                rows.append(
+                    f"| {name} | {k} | {ck}→CLK_OUT ({when}) | {v('cell_rise', a):.4f} / "
+                    f"{v('cell_fall', a):.4f} | {v('cell_rise', b):.4f} / {v('cell_fall', b):.4f} | "
+                    f"{v('rise_transition', (0, b[1])):.4f} / {v('fall_transition', (0, b[1])):.4f} | "
+                    f"{caps} | {min(vals):.0f}–{max(vals):.0f} ({lk['total']:.0f}) | {sel:.1f} / {uns:.1f} |")
+    if idx is None:
+        return "no lu_gfmux2 cell in these files\n"
+    i1, i2 = idx
+    fmt = dict(s0=f"{i1[0]:g}", s1=f"{i1[-1]:g}", l0=f"{i2[0]:g}", l1=f"{i2[-1]:g}")
+    rows[0] = rows[0].format(**fmt)
+    return "\n".join(rows) + "\n"
+
+
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--out", default=str(REPO / "build" / "lib" / "liberty"))
@@ -530,6 +584,8 @@ def main(argv=None) -> None:
     ap.add_argument("--note", default="", help="with --splice: what was re-run (kept as a comment)")
     ap.add_argument("--summary", metavar="LIB_DIR",
                     help="print a markdown table of the files in LIB_DIR and exit")
+    ap.add_argument("--mux-summary", metavar="LIB_DIR",
+                    help="print a markdown table of the clock muxes in LIB_DIR and exit")
     a = ap.parse_args(argv)
     if a.splice:
         base_dir, new_dir = map(Path, a.splice)
@@ -544,6 +600,9 @@ def main(argv=None) -> None:
         return
     if a.summary:
         print(summary(Path(a.summary)), end="")
+        return
+    if a.mux_summary:
+        print(mux_summary(Path(a.mux_summary)), end="")
         return
     work = Path(a.work).resolve()
     if a.render_only:

@@ -86,3 +86,67 @@ the same driver shape, own .meas) within max(3 %, 2 ps) at each corner.
 
 Not done: the std/full grids; a clean wall-time figure for `make liberty` on an idle machine;
 EN setup/hold tables for the clock gates; datasheets.
+
+## lu_gfmux2_x1 / _x2 (glitch-free clock mux; helper/gfmux, not yet in the committed lib/)
+Run: `python -m lugate.views.liberty --cells lu_gfmux2_x1 lu_gfmux2_x2 --grid coarse --jobs 2
+--work build/gfmux_lib --out build/gfmux_lib/out` (under `taskset -c 4,5`, `OMP_WAIT_POLICY=PASSIVE`;
+501 s wall for 5 of the 6 cell-corners, then `--keep` for ss x1 after a bench-check fix, 71 s),
+spliced into a copy of lib/: `cp lib/*.lib build/gfmux_lib/spliced/; python -m lugate.views.liberty
+--splice build/gfmux_lib/spliced build/gfmux_lib/out`. Kind "clkmux" in views/liberty_char.py
+(benches `mux_tables`, `mux_caps`, `mux_leakage`, `mux_energy`), views/liberty.py (`_mux_view`,
+the cell comment `MUX_COMMENT`).
+
+What is modelled, and why:
+- **Settled cell only.** The mux has no reset and its select goes through synchronisers, so every
+  bench first runs both clocks 4 cycles with S held (periods 2.0 / 2.6 ns), parks them low and
+  checks the cell has settled: a lone pulse of the unselected clock must stay below 10 % VDD at
+  CLK_OUT, the selected clock's last pulse must pass VDD/2. A bench that fails this raises.
+- **CLK0 → CLK_OUT (when "!S"), CLK1 → CLK_OUT (when "S")**, positive_unate, combinational, on
+  the combinational grid (coarse 2×2 here), driver-shaped edges of the kit inv_1 as every bench,
+  the unselected clock parked low. OpenSTA (3.1) propagates both clocks through the cell, and
+  `set_case_analysis 0|1` on S disables the other clock's arc through its `when` (checked with a
+  mux + lu_dff_sg_x1 netlist: `report_disabled_edges` lists `m CLK1 CLK_OUT when: S constant S=0`).
+- **S: capacitance only, no timing arc.** S is asynchronous by design (two-stage synchroniser
+  per side); a setup/hold check against CLK0/CLK1 would flag every asynchronous S, and the
+  harness's constraint criterion (push-out of an output's clock-to-Q) has nothing to observe:
+  the sampled value stays inside the cell for one more phase and then only gates the next pulse.
+  Not measured, so not written; said in the cell's comment.
+- **Leakage** in the 8 settled states (S, CLK0, CLK1) by .op from the state a transient wrote;
+  the .op must keep CLK_OUT and every gate output (node on both an nmos and a pmos diffusion)
+  within 10 % VDD of the transient's value.
+- **Internal power** per cycle (bench.energy's slew and 1 fF load, period 2 ns, leakage × period
+  included): CLK_OUT related to the selected clock (when S selects it; C·VDD² of the load taken
+  off), and input-pin power of the unselected clock (its synchroniser only).
+- **dont_use**: the function "(CLK0 & !S) | (CLK1 & S)" is the settled mux only; synthesis must not
+  map logic multiplexers onto it. Instantiate it by hand.
+
+Figures (`python -m lugate.views.liberty --mux-summary build/gfmux_lib/spliced`):
+
+| cell | corner | arc | rise / fall ns, slew 0.0186 ns, load 0.001 pF | rise / fall ns, slew 0.3294, load 0.0648 | rise / fall transition ns, slew 0.0186, load 0.0648 | C CLK0 / CLK1 / S fF | leakage pW min–max (cell) | internal power fJ per cycle, selected / unselected clock |
+|---|---|---|---|---|---|---|---|---|
+| lu_gfmux2_x1 | ff | CLK0→CLK_OUT (!S) | 0.1568 / 0.1643 | 0.3756 / 0.3743 | 0.1727 / 0.1404 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 139.7 / 29.1 |
+| lu_gfmux2_x1 | ff | CLK1→CLK_OUT (S) | 0.1523 / 0.1607 | 0.3704 / 0.3708 | 0.1726 / 0.1403 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 136.6 / 29.7 |
+| lu_gfmux2_x2 | ff | CLK0→CLK_OUT (!S) | 0.1664 / 0.1807 | 0.3372 / 0.3536 | 0.0902 / 0.0794 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 157.5 / 31.4 |
+| lu_gfmux2_x2 | ff | CLK1→CLK_OUT (S) | 0.1601 / 0.1753 | 0.3303 / 0.3484 | 0.0900 / 0.0795 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 154.6 / 31.2 |
+| lu_gfmux2_x1 | tt | CLK0→CLK_OUT (!S) | 0.2352 / 0.2501 | 0.5519 / 0.5428 | 0.2697 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 110.8 / 23.6 |
+| lu_gfmux2_x1 | tt | CLK1→CLK_OUT (S) | 0.2289 / 0.2440 | 0.5449 / 0.5365 | 0.2695 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 108.4 / 24.1 |
+| lu_gfmux2_x2 | tt | CLK0→CLK_OUT (!S) | 0.2492 / 0.2755 | 0.4866 / 0.5104 | 0.1402 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 124.7 / 25.6 |
+| lu_gfmux2_x2 | tt | CLK1→CLK_OUT (S) | 0.2397 / 0.2665 | 0.4766 / 0.5014 | 0.1399 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 122.6 / 25.4 |
+| lu_gfmux2_x1 | ss | CLK0→CLK_OUT (!S) | 0.3719 / 0.3906 | 0.8220 / 0.8097 | 0.4167 / 0.3399 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 87.8 / 18.9 |
+| lu_gfmux2_x1 | ss | CLK1→CLK_OUT (S) | 0.3622 / 0.3803 | 0.8114 / 0.7989 | 0.4163 / 0.3398 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 85.9 / 19.3 |
+| lu_gfmux2_x2 | ss | CLK0→CLK_OUT (!S) | 0.3948 / 0.4287 | 0.7171 / 0.7466 | 0.2167 / 0.1906 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 98.7 / 20.6 |
+| lu_gfmux2_x2 | ss | CLK1→CLK_OUT (S) | 0.3798 / 0.4136 | 0.7015 / 0.7314 | 0.2162 / 0.1905 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 97.0 / 20.5 |
+
+Proof (`LUGATE_LIB_DIR=build/gfmux_lib/spliced LUGATE_LIBERTY_TEST=1 python -m pytest -q
+tests/test_liberty.py`): 23 passed in 168 s: the existing checks on the spliced files (parse with
+every cell incl. the muxes, OpenSTA and yosys read, leakage, spot-checks, planted fault) plus
+`test_gfmux_model` (arcs, `when`, grid, monotone in load, S without arcs, 8 leakage states,
+dont_use; fails on the committed lib/, which lacks the cells) and
+`test_gfmux_spot_check_fresh_simulation` (independent deck: 5 cycles at 1.7 / 2.3 ns, 40 ps linear
+ramps, the other clock first; x1 at tt): CLK1 cell_rise (0.3294 ns, 0.001 pF) 0.3639 fresh vs
+0.3638 table, rise_transition 0.0195 / 0.0197; CLK0 cell_fall (0.0186 ns, 0.0648 pF) 0.4066 /
+0.4067, fall_transition 0.2059 / 0.2059 ns.
+
+Machine note: ngspice runs 2 OpenMP threads whatever OMP_NUM_THREADS says; with the default
+(spinning) wait policy two decks on 2 cores took > 100 s each instead of 8 s. flows/ngspice.py now
+sets OMP_WAIT_POLICY=PASSIVE for every deck.
