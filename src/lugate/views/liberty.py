@@ -93,7 +93,7 @@ def _cap(pin_caps: dict, pin: str) -> dict:
 
 def cell_view(c: lc.LibCell, d: dict, vdd: float, tpl: Templates) -> dict:
     """Template data of one cell from its characterisation dict."""
-    view = dict(name=c.name, area=_f(d["area"]), dont_use=c.kind == "block", icg=None,
+    view = dict(name=c.name, area=_f(d["area"]), dont_use=c.kind == "block", icg=None, comment=None,
                 leakage=None, leakage_states=[], ff=None, latch=None, statetable=None, pins=[])
     if "leakage" in d:
         view["leakage"] = _f(d["cell_leakage"])
@@ -123,6 +123,8 @@ def cell_view(c: lc.LibCell, d: dict, vdd: float, tpl: Templates) -> dict:
         _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
     elif c.kind in ("dff_pos", "latch_high", "latch_low"):
         _seq_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
+    elif c.kind == "clkmux":
+        _mux_view(c, d, view, pins, tpl, slews, loads, vdd, eload)
     view["pins"] = list(pins.values())
     return view
 
@@ -227,6 +229,54 @@ def _icg_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
     if e:
         internal = e["vdd_energy"] - eload * vdd ** 2
         pins[gclk]["power"].append(dict(related=clk, rise=_f(internal / 2), fall=_f(internal / 2)))
+
+
+MUX_COMMENT = (
+    "Glitch-free 2:1 clock mux: CLK_OUT = CLK0 while S = 0, CLK1 while S = 1, once settled. "
+    "S is not a combinational input: each side samples it (through the cross-coupling) with a "
+    "two-stage synchroniser on its own clock (rising-edge CS2FF, then a latch transparent while "
+    "that clock is low), so a change of S reaches CLK_OUT only after edges of BOTH clocks (the "
+    "old side turns off, then the new one turns on; the issue-5 mux bench, char/cg_bench.py, "
+    "requires it within 2 cycles of the old clock + 3 of the new) and never while a clock is "
+    "stopped. No reset: after power-up both clocks must run a few cycles with S held. "
+    "Modelled: CLK0 -> CLK_OUT (when !S) and CLK1 -> CLK_OUT (when S), measured in the settled "
+    "cell (both clocks run {cycles} cycles with S held, then the unselected clock is parked low "
+    "and checked not to reach CLK_OUT); capacitance of every input; leakage in the 8 settled "
+    "states; internal power per cycle of the selected clock (CLK_OUT toggles) and of the "
+    "unselected clock (its synchroniser only). "
+    "Not modelled: S has no timing arcs. S is asynchronous by design (its time against a clock "
+    "edge decides in which cycle a side switches, which the synchronisers are there to absorb), "
+    "a setup/hold check against CLK0/CLK1 would flag every asynchronous S, and the harness's "
+    "constraint criterion (push-out of an output's clock-to-Q) has no output here: the sampled "
+    "value stays inside the cell for one more clock phase. The switch latency is not a Liberty "
+    "arc. dont_use: the function describes the settled mux only; synthesis must not map logic "
+    "multiplexers onto this cell; instantiate it by hand.")
+
+
+def _mux_view(c, d, view, pins, tpl, slews, loads, vdd, eload):
+    """Glitch-free clock mux (liberty_char.characterise_mux): see MUX_COMMENT."""
+    view["dont_use"] = True
+    view["comment"] = MUX_COMMENT.format(cycles=d.get("settle_cycles", lc.MUX_CYCLES))
+    for o, fn in c.function.items():
+        pins[o]["attrs"].append(f'function : "{fn}"')
+    for ck in ("CLK0", "CLK1"):
+        pins[ck]["attrs"].append("clock : true")
+    for a in d["arcs"]:
+        pins[a["pin"]]["timing"].append(dict(related=a["related"], sense=a["sense"],
+                                             type=a["type"], when=a["when"],
+                                             tables=_delay_tables(a, tpl, slews, loads)))
+    e = d.get("energy", {})
+    out = next(iter(c.function))
+    for i, when in (("0", "!S"), ("1", "S")):
+        if f"sel{i}" in e:
+            internal = e[f"sel{i}"] - eload * vdd ** 2
+            pins[out]["power"].append(dict(related=f"CLK{i}", when=when, rise=_f(internal / 2),
+                                           fall=_f(internal / 2)))
+        if f"unsel{i}" in e:
+            # CLK_i toggling while the other clock is selected: an input-pin power
+            pins[f"CLK{i}"]["power"].append(dict(related=None, when="S" if i == "0" else "!S",
+                                                 rise=_f(e[f"unsel{i}"] / 2),
+                                                 fall=_f(e[f"unsel{i}"] / 2)))
 
 
 def render(corner_key: str, chars: dict, cell_list, inputs: str) -> str:
@@ -455,6 +505,60 @@ def summary(lib_dir: Path) -> str:
     return "\n".join(rows) + "\n"
 
 
+def mux_summary(lib_dir: Path) -> str:
+    """Markdown table of the clock-mux cells (lu_gfmux2_*) in the three files of ``lib_dir``:
+    per arc cell_rise/cell_fall at the grid's corner points, transitions at the smallest slew
+    and largest load, pin capacitances, leakage over the 8 states, internal power per cycle."""
+    import numpy as np
+    from lugate.char import liberty as kl
+    rows = ["| cell | corner | arc | rise / fall ns, slew {s0} ns, load {l0} pF | rise / fall ns, "
+            "slew {s1}, load {l1} | rise / fall transition ns, slew {s0}, load {l1} | C CLK0 / "
+            "CLK1 / S fF | leakage pW min–max (cell) | internal power fJ per cycle, selected / "
+            "unselected clock |", "|---|---|---|---|---|---|---|---|---|"]
+    idx = None
+    for k in lc.CORNERS:
+        lib = kl.load.__wrapped__(str((lib_dir / f"{lc.CORNERS[k][1]}.lib").resolve()))
+        for c in lib.get_groups("cell"):
+            name = str(c.args[0]).strip('"')
+            if not name.startswith("lu_gfmux2"):
+                continue
+            caps = " / ".join(f"{kl.capacitance(lib, name, p) * 1e3:.2f}" for p in ("CLK0", "CLK1", "S"))
+            lk = kl.leakage(lib, name)
+            vals = [v for w, v in lk.items() if w != "total"]
+            out = kl.pin(c, "CLK_OUT")
+            pw = {}
+            for p in ("CLK_OUT", "CLK0", "CLK1"):
+                for ip in kl.pin(c, p).get_groups("internal_power"):
+                    r = float(np.ravel(ip.get_groups("rise_power")[0].get_array("values"))[0])
+                    f = float(np.ravel(ip.get_groups("fall_power")[0].get_array("values"))[0])
+                    pw[(p, str(ip["when"]).strip('"'))] = (r + f) * 1e3
+            for t in out.get_groups("timing"):
+                ck = str(t["related_pin"]).strip('"')
+                when = str(t["when"]).strip('"')
+                tab = {w: kl.table(lib, name, "CLK_OUT", ck, "combinational", w)
+                       for w in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                i1, i2 = tab["cell_rise"][0], tab["cell_rise"][1]
+                idx = (i1, i2)
+                a, b = (0, 0), (len(i1) - 1, len(i2) - 1)
+                v = lambda w, ij: tab[w][2][ij]
+                other = "CLK1" if ck == "CLK0" else "CLK0"
+                # selected: CLK_OUT power related to ck; unselected: the other clock's pin power
+                # in this state (it toggles while ck is selected)
+                sel = pw.get(("CLK_OUT", when), float("nan"))
+                uns = pw.get((other, when), float("nan"))
+                rows.append(
+                    f"| {name} | {k} | {ck}→CLK_OUT ({when}) | {v('cell_rise', a):.4f} / "
+                    f"{v('cell_fall', a):.4f} | {v('cell_rise', b):.4f} / {v('cell_fall', b):.4f} | "
+                    f"{v('rise_transition', (0, b[1])):.4f} / {v('fall_transition', (0, b[1])):.4f} | "
+                    f"{caps} | {min(vals):.0f}–{max(vals):.0f} ({lk['total']:.0f}) | {sel:.1f} / {uns:.1f} |")
+    if idx is None:
+        return "no lu_gfmux2 cell in these files\n"
+    i1, i2 = idx
+    fmt = dict(s0=f"{i1[0]:g}", s1=f"{i1[-1]:g}", l0=f"{i2[0]:g}", l1=f"{i2[-1]:g}")
+    rows[0] = rows[0].format(**fmt)
+    return "\n".join(rows) + "\n"
+
+
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--out", default=str(REPO / "build" / "lib" / "liberty"))
@@ -480,6 +584,8 @@ def main(argv=None) -> None:
     ap.add_argument("--note", default="", help="with --splice: what was re-run (kept as a comment)")
     ap.add_argument("--summary", metavar="LIB_DIR",
                     help="print a markdown table of the files in LIB_DIR and exit")
+    ap.add_argument("--mux-summary", metavar="LIB_DIR",
+                    help="print a markdown table of the clock muxes in LIB_DIR and exit")
     a = ap.parse_args(argv)
     if a.splice:
         base_dir, new_dir = map(Path, a.splice)
@@ -494,6 +600,9 @@ def main(argv=None) -> None:
         return
     if a.summary:
         print(summary(Path(a.summary)), end="")
+        return
+    if a.mux_summary:
+        print(mux_summary(Path(a.mux_summary)), end="")
         return
     work = Path(a.work).resolve()
     if a.render_only:
