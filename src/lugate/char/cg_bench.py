@@ -481,20 +481,18 @@ def icg_energy(cell: Cell, corner: str, period=2e-9, n=5, en_pin="EN", negedge=F
     return out
 
 
-def leakage(cell: Cell, corner: str, states: list) -> list:
-    """Supply leakage after a settling sequence for each state: states = [{role: 0/1} in order
-    of application (each applied with 60 ps ramps and held 6 ns)] -> [(state, W)]."""
-    hold = 6e-9
-    roles = sorted({r for s in states for r in s})
-    src = {r: ([], states[0].get(r, 0)) for r in roles}
-    for k, s in enumerate(states[1:], 1):
-        for r in roles:
-            prev = states[k - 1].get(r, 0)
-            if s.get(r, 0) != prev:
-                src[r][0].append((k * hold, s.get(r, 0)))
-    w = tran(cell, corner, src, [], len(states) * hold, "leak", step=10e-12)
-    out = []
-    for k, s in enumerate(states):
-        m = (w["t"] > (k + 1) * hold - 1e-9) & (w["t"] <= (k + 1) * hold - 1e-11)
-        out.append((s, float(np.mean(w["idd"][m])) * w["vdd"]))
-    return out
+def leakage(cell: Cell, corner: str, negedge: bool = False) -> list:
+    """Supply leakage of a clock gate, [(state, W)]: CLK held in the latch's transparent phase
+    (0 for a rising-edge gate, 1 for lu_icgn), EN = 0 and 1, test enable low; by the harness's
+    .op with the state forced and GCLK checked (char.bench.leakage, as the Liberty view).  In the
+    other phase a DC solve cannot tell which state the latch holds, and a transient average does
+    not settle (an earlier form of this bench averaged 6 ns of transient: -15 nW on lu_icg_x2)."""
+    from lugate.char import bench
+    from lugate.char.cells import CellSpec, corner as mk_corner
+    proc, temp, vdd = CORNERS[corner]
+    clk, en, gclk = cell.pin("CLK"), cell.pin("EN"), cell.pin("GCLK")
+    held = {clk: 1 if negedge else 0, **{cell.pin(r): v for r, v in cell.ties}}
+    spec = CellSpec(name=cell.name, netlist=cell.netlist, subckt=cell.subckt, pins=cell.pins,
+                    inputs=tuple(dict.fromkeys((clk, en, *held))), outputs=(gclk,),
+                    function={gclk: "True" if negedge else "False"}, held=held)
+    return [(row["state"], row["power"]) for row in bench.leakage(spec, mk_corner(proc, temp, vdd))]

@@ -50,12 +50,11 @@ def icg_rows(corners):
     res = cb.pmap(lambda n, c, corner, neg, pin, held: (n, corner, pin, cb.icg_bench(
         c, corner, negedge=neg, pin=pin, held=held)), jobs)
     glitch = res
-    states = [{"CLK": 0, "EN": 0}, {"CLK": 1, "EN": 0}, {"CLK": 0, "EN": 1}, {"CLK": 1, "EN": 1}]
 
     def figures(n, c, corner):
         neg = n.startswith("lu_icgn")
         return (n, corner, cb.icg_timing(c, corner, negedge=neg, strict=False), cb.icg_energy(c, corner),
-                cb.leakage(c, corner, states))
+                cb.leakage(c, corner, negedge=neg))
     for n, corner, t, e, lk in cb.pmap(figures, [(n, c, corner) for n, c in cells.items()
                                                  for corner in corners], workers=2):
         timing[(n, corner)], energy[(n, corner)], leak[(n, corner)] = t, e, lk
@@ -106,7 +105,8 @@ def write(path, corners, cmd, seconds, icg, mux):
           "behaves: gate opening = a full pulse with delay within +10 % (the harness's push-out "
           "criterion) and width within −10 %; gate closing = GCLK below 10 % VDD.  Energy per "
           "cycle from VDD at 500 MHz, EN = 1 (open) and EN = 0 (closed, idle clock).  Leakage = "
-          "mean of the four (CLK, EN) states.", "",
+          "mean of EN = 0 and 1 with CLK in the latch's transparent phase (.op, state forced and "
+          "GCLK checked: `cg_bench.leakage`, as the Liberty view).", "",
           "| cell | sites | µm² | corner | CLK→GCLK ps | setup EN↑ ps | setup EN↓ ps | hold EN↓ ps "
           "| hold EN↑ ps | energy open fJ | energy closed fJ | leakage pW |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
