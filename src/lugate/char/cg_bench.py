@@ -359,11 +359,16 @@ def mux_bench(cell: Cell, corner: str, case: str, nswitch=4, tag="mux") -> dict:
         Told, Tnew = (T0, T1) if i % 2 == 0 else (T1, T0)
         t_ok = ts + 2 * Told + 3 * Tnew
         t_end = sw[i + 1] if i + 1 < len(sw) else tstop - Tmax
+        # every CLK_OUT rise in the window follows a rise of the selected clock by less than
+        # 0.5 ns, and every selected rise that has 0.5 ns left in the window is followed so
+        # (matched edge by edge: counting the two lists over one window miscounted an edge
+        # that the selected clock gave just before the window's end)
         rises = [x[0] for x in xo if x[1] == 1 and t_ok <= x[0] < t_end]
         want = [r for r in new if t_ok <= r < t_end - 0.5e-9]
-        ok = len(rises) == len(want) and all(0 < a - b < 0.5e-9 for a, b in zip(rises, want))
-        if not ok:
-            settle_err.append((i, ts, len(rises), len(want)))
+        spurious = [x for x in rises if not any(0 < x - r < 0.5e-9 for r in new)]
+        missing = [r for r in want if not any(0 < x - r < 0.5e-9 for x in rises)]
+        if spurious or missing:
+            settle_err.append((i, ts, len(spurious), len(missing)))
     return {"cell": cell.name, "corner": corner, "case": case, "ok": not narrow and not settle_err,
             "narrow": narrow, "limit": limit, "dcd": dcd, "settle_errors": settle_err,
             "min_pulse": min((p[1] for p in pulses), default=math.nan), "switches": len(sw)}
