@@ -268,6 +268,10 @@ ORDER = {
     "lu_dgff_x1": ["FN5", "FN4", "FN3", "FN2", "FN1", "FI2", "FI1", "CA1", "CN3", "CI1", "CI3",
                    "CI2", "X2", "X1"],
 }
+# Variant of each gate in ORDER where the greedy choice (the cheapest wiring per gate, left to
+# right) is not the narrowest: index into composite._variants (0 as drawn, 1 mirrored, 2 inputs
+# swapped, 3 both).
+VARIANTS: dict = {}
 
 # the designs that have a layout (the others are designed and simulated pre-layout only)
 # Laid out, DRC/LVS clean, but failing a bench: kept out of the library until the cell is fixed.

@@ -198,14 +198,25 @@ def compose(name: str, design: list, ports: dict, search: bool = True) -> Plan:
     return candidates(name, design, ports, 1 if search else 0)[0]
 
 
-def candidates(name: str, design: list, ports: dict, searched: int = 3) -> list[Plan]:
+def candidates(name: str, design: list, ports: dict, searched: int = 3,
+               variants_of: list | None = None) -> list[Plan]:
     """Plans to try, best first: the ``searched`` cheapest distinct placements of the order
     search that beat the design's own order, then the design's order. (A placement may be
-    cheap and still leave a pin the router cannot reach: the caller tries them in turn.)"""
+    cheap and still leave a pin the router cannot reach: the caller tries them in turn.)
+    ``variants_of``: the variant of each gate of the design's own order (index into
+    :func:`_variants`: 0 as drawn, 1 mirrored, 2 inputs swapped, 3 swapped and mirrored) instead
+    of the greedy choice."""
     variants = [_variants(gt, inst, pins, sizes) for gt, inst, pins, sizes in design]
     order = list(range(len(design)))
-    cols, picks, offs = _place(variants, order,
-                               twins=_mirror_choice(name, [g[1] for g in design], order))
+    if variants_of is not None:
+        if len(variants_of) != len(design) or any(
+                not 0 <= k < len(v) for k, v in zip(variants_of, variants)):
+            raise ParamError("design", "variants", f"{name}: variants {list(variants_of)} do not "
+                             f"fit the gates {[g[1] for g in design]} (0..{[len(v) - 1 for v in variants]})")
+        cols, picks, offs = _place(variants, order, choice=list(variants_of))
+    else:
+        cols, picks, offs = _place(variants, order,
+                                   twins=_mirror_choice(name, [g[1] for g in design], order))
     own = _cost(cols)
     placements = []
     if searched and len(design) > 1:

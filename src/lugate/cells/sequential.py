@@ -41,7 +41,7 @@ def _layout(name: str):
     if name in hier.PARTS:      # composed of separately routed parts (cells/hier.py)
         return hier.layout(name, d)
     err = None
-    plans = candidates(name, d.gates, d.ports, SEARCHED)
+    plans = candidates(name, d.gates, d.ports, SEARCHED, cg_designs.VARIANTS.get(name))
     # narrowest first (an unrouted drawing is quick); a searched placement gets one router pass,
     # the design's own order the router's full effort
     width = {id(p): realize(replace(p, route=False)).width for p in plans}
