@@ -2,8 +2,8 @@
 
 Same data form as :mod:`lugate.cells.seq_designs` (``Design``: gate instances from lugate's
 primitives, ports, function) and the same size limits (:func:`seq_designs.check_sizes`); laid out
-by the same composite engine.  Everything here is built from static gates in the thesis's NOR
-style: no clocked inverter, no transmission gate.
+by the same composite engine.  Everything here is built from static gates, in the thesis's NOR
+style except lu_icgs (OAI/NAND latch, below): no clocked inverter, no transmission gate.
 
 lu_icg (rising-edge clock gate, pins CLK, EN, GCLK; 20 T at x1, as the kit's sg13g2_lgcp_1)
 ------------------------------------------------------------------------------------------
@@ -29,7 +29,31 @@ stores QB = !EN_latched.  Its feedback NOR is then the AND gate itself:
   comes from its own NOR(QB, G): x1 one, x2 two in parallel (20 / 24 T).  x4: GCLK buffered,
   GCLK = INV4(INV(F)), F the internal NOR (two more stages, four times the x1 drive).
 
-lu_icgs: the same with a test enable: ENB = NOR(EN, SE) (GCLK = (EN | SE)_latched & CLK).
+lu_icgs (rising-edge clock gate with test enable SE; pins CLK, EN, SE, GCLK; 20 T at x1, 22 at x2)
+-------------------------------------------------------------------------------------------------
+GCLK = (EN | SE)_latched & CLK, from an OAI/NAND latch (the complement of the lu_icg AOI form):
+
+    ENB  = NOR(EN, SE)        CKB = INV(CLK)        CK2 = INV(CKB)
+    Q    = OAI21(A1=ENB, A2=CK2, B1=FBB) = !((ENB | CK2) & FBB)   latch node: EN | SE while CLK = 0
+    FBB  = NAND(CLK, Q)       = !(Q & CLK): the latch's feedback and the AND gate
+    GCLK = INV(FBB)           x1 one finger, x2 two (the kit slgcp_1's 740/1120 nm inverter)
+
+* CLK low: FBB = 1, CK2 = 0, so Q = !ENB = EN | SE (transparent).
+* CLK rises: with Q = 1, FBB falls one NAND after CLK and holds Q (Q = !FBB once CK2 = 1); CK2,
+  two inverters after CLK, cuts the ENB term only after that -- the closing order of the lu_icg
+  AOI form (feedback before the input is cut), with the feedback one gate after CLK.  With
+  Q = 0, FBB stays 1 and Q = !(1 & 1) stays 0.  EN | SE must settle through the NOR and the OAI
+  before CLK rises (setup).
+* GCLK hangs off FBB through the inverter: the GCLK load is not on the feedback (the lu_icg
+  heavy-load failure cannot occur).
+* CLK falls: FBB rises at once (CLK drives the NAND), GCLK falls, and only then CK2 falls and
+  reopens the latch; in between Q is pulled low for about one inverter delay (both OAI terms
+  true) while CLK = 0, where it cannot reach GCLK (the mirror of the NOR latch's opening glitch).
+* The earlier NOR form (ENB = NOR(EN, SE), DB = NOR(ENB, GN2), QB = NOR(DB, GCLK),
+  GCLK = NOR(QB, G); 20 T) was held back from the library: its latch input DB was cut by GN2 (two
+  inverters after CLK) about when its feedback GCLK (an inverter and the loaded NOR after CLK)
+  rose, and on the extracted bench at ss 125 C, SE falling 30 ps before CLK rose gave a 271 ps
+  GCLK runt.
 
 lu_icgn (falling-edge clock gate; GCLK stays high while the gate is closed; 18 T)
 -----------------------------------------------------------------------------
@@ -77,10 +101,10 @@ SIZES = {
                   "fb": sz(400, 800), "out": sz(700, 1220)},
     "lu_icg_x4": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(690, 1000),
                   "out": sz(700, 1220), "buf": sz(500, 740), "drv": sz(740, 1120)},
-    "lu_icgs_x1": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(500, 1000),
-                   "out": sz(700, 1220)},
-    "lu_icgs_x2": {"clk": sz(500, 740), "in": sz(400, 800), "store": sz(500, 1000),
-                   "out": sz(700, 1220)},
+    "lu_icgs_x1": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(690, 1000),
+                   "and": sz(640, 840), "out": sz(740, 1120)},
+    "lu_icgs_x2": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(690, 1000),
+                   "and": sz(740, 1120), "out": sz(740, 1120)},
     "lu_icgn_x1": {"clk": sz(400, 600), "in": sz(400, 800), "store": sz(690, 1000),
                    "out": sz(740, 1120)},
     "lu_dgff_x1": {"x": sz(400, 800), "clk": sz(400, 600), "in": sz(400, 800),
@@ -163,15 +187,20 @@ def _icg(name, s):
 
 def _icgs(name, s):
     x = int(name[-1])
-    gates = _icg_gates(s, enb_gate=_g("nor2", "N0", {"A": "EN", "B": "SE", "Y": "ENB"}, "in", s))
-    groups = {"clk": ["I1", "I2"], "in": ["N0", "N1"], "store": ["N2"], "out": ["N3"]}
-    if x == 2:
-        gates.append(_g("nor2", "N4", {"A": "QB", "B": "G", "Y": "GCLK"}, "out", s))
-        groups["out"].append("N4")
+    gates = [
+        _g("nor2", "N0", {"A": "EN", "B": "SE", "Y": "ENB"}, "in", s),
+        _g("inv", "I1", {"A": "CLK", "Y": "CKB"}, "clk", s),
+        _g("inv", "I2", {"A": "CKB", "Y": "CK2"}, "clk", s),
+        ("oai21", "O1", {"A1": "ENB", "A2": "CK2", "B1": "FBB", "Y": "Q"}, dict(s["store"])),
+        _g("nand2", "A1", {"A": "CLK", "B": "Q", "Y": "FBB"}, "and", s),
+        ("inv", "B1", {"A": "FBB", "Y": "GCLK"}, _fingers(s["out"], x)),
+    ]
+    groups = {"in": ["N0"], "clk": ["I1", "I2"], "store": ["O1"], "and": ["A1"], "out": ["B1"]}
     return Design(name, "icg_pos",
                   {"CLK": "input", "EN": "input", "SE": "input", "GCLK": "output"},
                   {**ICG_FUNCTION, "test": "SE", "GCLK": "CLK & IQ"}, gates, groups,
-                  f"rising-edge clock gate with test enable (EN | SE), x{x}")
+                  f"rising-edge clock gate with test enable (EN | SE): OAI/NAND latch + NAND AND"
+                  f" + INV, x{x}")
 
 
 def _icgn(name, s):
@@ -262,16 +291,18 @@ ORDER = {
     "lu_icg_x1": ["N4", "A1", "N3", "I1", "I3", "I2"],
     "lu_icg_x2": ["I1", "N4", "N5", "N3", "A1", "I3", "I2"],
     "lu_icg_x4": ["B2", "I1", "B1", "N3", "A1", "I3", "I2"],
-    "lu_icgs_x1": ["I1", "I2", "N3", "N2", "N1", "N0"],
-    "lu_icgs_x2": ["I1", "N3", "N4", "N2", "I2", "N1", "N0"],
+    "lu_icgs_x1": ["N0", "O1", "B1", "A1", "I1", "I2"],
+    "lu_icgs_x2": ["O1", "I2", "A1", "I1", "B1", "N0"],
     "lu_icgn_x1": ["A1", "I2", "N3", "I1", "I3"],
     "lu_dgff_x1": ["FN5", "FN4", "FN3", "FN2", "FN1", "FI2", "FI1", "CA1", "CN3", "CI1", "CI3",
                    "CI2", "X2", "X1"],
 }
 # Variant of each gate in ORDER where the greedy choice (the cheapest wiring per gate, left to
 # right) is not the narrowest: index into composite._variants (0 as drawn, 1 mirrored, 2 inputs
-# swapped, 3 both).
-VARIANTS: dict = {}
+# swapped, 3 both).  lu_icgs_x1: of its 368640 placements (every order x variant,
+# `python -m lugate.cells.order_search lu_icgs_x1`) the narrowest that routes is 15 sites; the
+# greedy variants of any order give 16 at best.  lu_icgs_x2: 16 sites, the narrowest, greedy.
+VARIANTS = {"lu_icgs_x1": (0, 2, 1, 0, 1, 0)}
 
 # the designs that have a layout (the others are designed and simulated pre-layout only)
 # Laid out, DRC/LVS clean, but failing a bench: kept out of the library until the cell is fixed.
