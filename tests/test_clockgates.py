@@ -77,8 +77,9 @@ def test_bisect_finds_the_change_and_refuses_a_bad_bracket():
 
 
 def test_clock_cells_in_library():
-    assert {"lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgn_x1", "lu_dgff_x1"} <= set(CLOCK_CELLS)
-    # lu_icgs is held back (cg_designs.HELD_BACK) until it passes the glitch bench
+    assert {"lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgs_x1", "lu_icgs_x2", "lu_icgn_x1",
+            "lu_dgff_x1"} <= set(CLOCK_CELLS)
+    # a design held back (cg_designs.HELD_BACK: laid out but failing a bench) is not in it
     assert not set(cg_designs.HELD_BACK) & set(CLOCK_CELLS)
 
 

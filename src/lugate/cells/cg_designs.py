@@ -306,11 +306,7 @@ VARIANTS = {"lu_icgs_x1": (0, 2, 1, 0, 1, 0)}
 
 # the designs that have a layout (the others are designed and simulated pre-layout only)
 # Laid out, DRC/LVS clean, but failing a bench: kept out of the library until the cell is fixed.
-HELD_BACK = {
-    "lu_icgs_x1": "glitch bench, extracted, ss 125 C: SE falling 30 ps before CLK rises gives a "
-                  "271 ps GCLK runt (the NOR-form latch's input race with the closing feedback)",
-    "lu_icgs_x2": "same latch as lu_icgs_x1",
-}
+HELD_BACK: dict = {}     # none (lu_icgs_x1/_x2 were, with their earlier NOR-form latch)
 # Laid out as separately routed parts (cells/hier.py: side 0, the middle, side 0 mirrored as
 # side 1), each part's gate order searched like any composite cell.
 COMPOSED = ("lu_gfmux2_x1", "lu_gfmux2_x2")

@@ -54,12 +54,13 @@ laid out by the composite engine and routed in-cell (Metal1–Metal3):
 | lu_dff_tg_x1 | transmission-gate master-slave flip-flop (reference) | 19 |
 
 Clock gates (issue 5), from `cells/cg_designs.py`, static gates only (NOR/AOI latch, the latch's
-feedback NOR doubling as the AND gate); benches in `char/cg_bench.py`:
+feedback NOR doubling as the AND gate; lu_icgs: OAI/NAND latch, its feedback NAND the AND gate);
+benches in `char/cg_bench.py`:
 
 | cell | what | sites (kit) |
 |---|---|---|
 | lu_icg_x1, _x2, _x4 | rising-edge clock gate (CLK, EN, GCLK), 20 T at x1; the latch feedback is an internal NOR, GCLK its own NOR (a loaded GCLK as feedback lost the enable at 40–65 fF) | 16 / 19 / 20 (lgcp_1: 15) |
-| lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE) — laid out (16 / 19 sites, DRC/LVS clean) but held back from the library: it glitches at ss 125 °C when SE falls 30 ps before CLK rises (`cg_designs.HELD_BACK`) | — |
+| lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE): OAI21/NAND2 latch (feedback NAND one gate after CLK), GCLK = INV(NAND(CLK, latched enable)), 20 / 22 T (slgcp_1: 22 T) | 15 / 16 (slgcp_1: 17) |
 | lu_icgn_x1 | falling-edge clock gate, GCLK high while closed | 13 |
 | lu_dgff_x1 | flip-flop that gates its own clock while D = Q (XOR + lu_icg + CS²FF) | 40 |
 | lu_gfmux2_x1, _x2 | glitch-free 2:1 clock mux (88 / 90 T), laid out in three separately routed parts — side 0, the middle (S inverter, output NOR + driver), side 0 mirrored as side 1 — joined on Metal2/Metal3 (`cells/hier.py`) | 74 / 73 |
