@@ -36,8 +36,15 @@ export FILL_CELLS = lu_fill_x8 lu_fill_x4 lu_fill_x2 lu_fill_x1
 # write_cdl -include_fillers + these two files, see src/lugate/flows/block.py)
 export CDL_FILE = $(LUGATE_VIEWS)/kit_plus_lugate.cdl
 
+# lugate's reference cells (transmission-gate flip-flop and latch, kept in the library for
+# comparison) are never the library's choice: dont_use in synthesis (dfflibmap, abc) and in
+# OpenROAD's resizer. Without this, dfflibmap picks lu_dff_tg_x1 (19 sites) over the thesis
+# flip-flop lu_dff_sg_x1 (20 sites), being the smaller cell.
+export DONT_USE_CELLS += lu_dff_tg_x1 lu_dlat_tg_x1
+
 # Flip-flops: once lugate's Liberty has lu_dff_sg_x1, make the kit's sequential cells dont_use
-# so that synthesis maps registers to lugate's flip-flop.
+# so that synthesis maps registers to lugate's flip-flop (lu_dff_sg_x1: with the references
+# dont_use it is the smallest rising-edge flip-flop left; lu_dff_sgb_x1 is 23 sites).
 ifneq ($(shell grep -l 'cell (lu_dff_sg_x1)' $(LUGATE_LIBERTY)/lugate_typ_1p20V_27C.lib 2>/dev/null),)
   export DONT_USE_CELLS += sg13g2_dfrbp_1 sg13g2_dfrbpq_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 \
                            sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2 \

@@ -28,7 +28,8 @@ include $(LUGATE_BLOCK)/lugate.mk
 | `TIEHI/TIELO_CELL_AND_PORT` (override) | `lu_tiehi L_HI`, `lu_tielo L_LO` | constants from lugate's ties |
 | `FILL_CELLS` | `lu_fill_x8 … _x1` | fill with lugate's fill cells |
 | `CDL_FILE` | `kit_plus_lugate.cdl` | reference netlists for the flow's own LVS target |
-| `DONT_USE_CELLS` | the kit's flip-flops and latches | only once `lib/` models `lu_dff_sg_x1`; synthesis then maps registers to it |
+| `DONT_USE_CELLS` | `lu_dff_tg_x1 lu_dlat_tg_x1` | lugate's transmission-gate reference cells are never the library's choice (dfflibmap would otherwise pick lu_dff_tg_x1, the smaller cell) |
+| `DONT_USE_CELLS` | the kit's flip-flops and latches | only once `lib/` models `lu_dff_sg_x1`; synthesis then maps registers to lu_dff_sg_x1 (the smallest rising-edge flip-flop left) |
 
 `override` is needed because the platform's config.mk is read after the design config and
 assigns those variables with `=`.
