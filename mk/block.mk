@@ -6,7 +6,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 BLOCK_CORES ?= 3
 BLOCK_VARIANT ?= full
 BLOCK_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
-.PHONY: block block-small block-views block-report block-test block-sta block-pin-access
+.PHONY: block block-small block-views block-report block-test block-sta block-pin-access block-gls block-power
 
 # views of the library the flow reads (GDS, CDL from `make lib`; LEF from `make views`)
 block-views: $(STAMP)
@@ -18,6 +18,8 @@ block: block-views
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block flow --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block signoff --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block sta --variant $(BLOCK_VARIANT)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block gls --variant $(BLOCK_VARIANT)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block power --variant $(BLOCK_VARIANT)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block report
 
 block-small:
@@ -37,3 +39,14 @@ block-sta: $(STAMP)
 # OpenROAD's pin access on build/lib/lugate.lef at every track phase of the platform (minutes)
 block-pin-access: $(STAMP)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.pin_access --lef build/lib/lugate.lef --run-dir build/pin_access
+
+# gate-level simulation (Icarus) of the routed netlist against the reference model: zero delay,
+# SDF back-annotated at each corner (OpenSTA write_sdf from 6_final + SPEF), planted fault
+block-gls: $(STAMP)
+	@test -f build/lib/lugate.v || $(MAKE) views
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block gls --variant $(BLOCK_VARIANT) --corner all
+
+# OpenSTA report_power (set_power_activity on the inputs) and clock-tree figures, routed block
+BLOCK_CORNER ?= typ
+block-power: $(STAMP)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block power --variant $(BLOCK_VARIANT) --corner $(BLOCK_CORNER)

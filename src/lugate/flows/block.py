@@ -20,7 +20,16 @@ Steps (``python -m lugate.flows.block <step>``; ``make block`` runs ``all``):
   wrote: 6_final.odb (routed) or, when routing stopped, 4_cts.odb with parasitics estimated
   from placement. Kit cells: ORFS's platform Liberty; lugate: ``views/liberty``. Setup and hold
   worst path per corner (latch time borrowing as OpenSTA reports it), in ``sta/sta.json``.
-* ``report``  -- ``reports/block.md`` from the signoff/sta JSON files that exist.
+* ``gls``     -- gate-level simulation in Icarus Verilog of the routed netlist (6_final.v) with
+  lugate's Verilog models (build/lib/lugate.v, ``make views``) and the kit's, against a
+  behavioural reference model of the block in the testbench, random stimulus, outputs compared
+  every cycle: at zero delay, with SDF back-annotation (OpenSTA ``write_sdf`` at one corner
+  from 6_final.odb + 6_final.spef), and with a fault planted in the reference that must be
+  seen. Results in ``build/block/<variant>/gls/gls.json``.
+* ``power``   -- OpenSTA ``report_power`` on the routed block at one corner under a given input
+  activity (``set_power_activity -input``), and clock-tree figures (instances driving clock
+  nets, clock wire length, skew); ``build/block/<variant>/power/power.json``.
+* ``report``  -- ``reports/block.md`` from the signoff/sta/gls/power JSON files that exist.
 """
 from __future__ import annotations
 
@@ -450,6 +459,501 @@ def _sta_lines(variant: str) -> list[str]:
     return lines + [""]
 
 
+# ------------------------------------------------------------------ gate-level simulation
+
+# (W, AW, NREG) per variant, as block/config.mk sets them (small: VERILOG_TOP_PARAMS; full: the
+# RTL defaults); checked against the port widths of the routed netlist before simulating
+VARIANT_PARAMS = {"full": (8, 2, 4), "small": (2, 1, 2), "kit": (8, 2, 4), "kit-small": (2, 1, 2)}
+
+_TB = r"""`timescale 1ns/1ps
+// Gate-level testbench of lu_clkblock (written by lugate.flows.block gls): the routed netlist
+// (6_final.v) against a behavioural reference model of the block, random stimulus, outputs
+// compared once per cycle just before the next rising clock edge.
+module tb;
+  localparam W = {W}, AW = {AW}, NREG = {NREG}, CYCLES = {CYCLES};
+  localparam real T = {PERIOD}, TIN = {TIN}, TSAMPLE = {TSAMPLE};
+  reg clk0 = 0, clk1 = 0, clk_sel = 0, we = 0, re = 0, snap_en = 0, shadow_en = 0;
+  reg [AW-1:0] waddr = 0, raddr = 0;
+  reg [W-1:0] wdata = 0;
+  wire [W-1:0] rdata, snap, shadow;
+  wire [7:0] id;
+
+`ifdef RTL
+  lu_clkblock #(.W(W), .AW(AW), .NREG(NREG)) dut (.clk0(clk0), .clk1(clk1), .clk_sel(clk_sel), .we(we), .waddr(waddr),
+    .wdata(wdata), .re(re), .raddr(raddr), .snap_en(snap_en), .shadow_en(shadow_en),
+    .rdata(rdata), .snap(snap), .shadow(shadow), .id(id));
+`else
+  lu_clkblock dut (.clk0(clk0), .clk1(clk1), .clk_sel(clk_sel), .we(we), .waddr(waddr),
+    .wdata(wdata), .re(re), .raddr(raddr), .snap_en(snap_en), .shadow_en(shadow_en),
+    .rdata(rdata), .snap(snap), .shadow(shadow), .id(id));
+`endif
+
+  // ---- reference model: what the block is meant to do, written from its description
+  //  * register i takes wdata at a rising edge of clk0 when we & waddr == i (the clock gate
+  //    lets the edge through when its enable was high during the low phase before it);
+  //  * rdata (self-gated flip-flops) takes register raddr at a rising edge when re, else holds;
+  //  * snap (latches behind a rising-edge clock gate) is transparent in the high phase of a
+  //    cycle whose edge snap_en let through: it takes the new rdata;
+  //  * shadow (latches behind the falling-edge gate) is transparent in the low phase when
+  //    shadow_en was high at the falling edge: it takes snap;
+  //  * id is the constant 8'hA5.
+  reg [W-1:0] mem [0:NREG-1];
+  reg [W-1:0] ref_rdata, ref_snap, ref_shadow;
+  always @(posedge clk0) begin
+    if (we) mem[waddr] <= wdata;
+    if (re) ref_rdata <= mem[raddr];
+    if (snap_en) ref_snap <= re ? mem[raddr] : ref_rdata;
+  end
+  always @(negedge clk0) if (shadow_en) ref_shadow <= ref_snap;
+  wire [7:0] ref_id = 8'hA5;
+
+  // ---- clocks; clk1 toggles but is not selected (clk_sel = 0)
+  always #(T/2) clk0 = ~clk0;
+  always #(T*0.7/2) clk1 = ~clk1;
+
+  integer seed = {SEED}, cycle = 0, compared = 0, mismatches = 0, xgate = 0, shown = 0;
+  integer tog_rdata = 0, tog_snap = 0, tog_shadow = 0;
+  reg [W-1:0] last_rdata, last_snap, last_shadow;
+  reg fault;
+  reg [8*1024-1:0] sdf_file;
+  // latest output change after a clock edge (0 at zero delay; the annotated delays with SDF)
+  realtime last_edge = 0, max_out_delay = 0;
+  always @(clk0) last_edge = $realtime;
+  always @(rdata or snap or shadow)
+    if ($realtime - last_edge > max_out_delay) max_out_delay = $realtime - last_edge;
+
+  task automatic check(input [8*8-1:0] name, input [W-1:0] g, input [W-1:0] r, input integer n);
+    integer i;
+    for (i = 0; i < n; i = i + 1)
+      if (r[i] === 1'b0 || r[i] === 1'b1) begin
+        compared = compared + 1;
+        if (g[i] !== r[i]) begin
+          mismatches = mismatches + 1;
+          if (g[i] !== 1'b0 && g[i] !== 1'b1) xgate = xgate + 1;
+          if (shown < 10) begin
+            shown = shown + 1;
+            $display("MISMATCH t=%0t cycle=%0d %0s[%0d] gate=%b ref=%b", $time, cycle, name, i, g[i], r[i]);
+          end
+        end
+      end
+  endtask
+
+  initial begin
+`ifdef SDF
+    if (!$value$plusargs("sdf=%s", sdf_file)) begin
+      $display("GLS_ERROR no +sdf=<file>");
+      $finish;
+    end
+    $sdf_annotate(sdf_file, dut);
+`endif
+    fault = $test$plusargs("fault");
+    // inputs change TIN after each rising edge (the SDC input delay); the first NREG cycles
+    // write every register, the rest is random
+    repeat (CYCLES) begin
+      @(posedge clk0);
+      #(TIN);
+      if (cycle < NREG) begin
+        we = 1; waddr = cycle; wdata = $random(seed); re = 0; snap_en = 0; shadow_en = 0;
+      end else begin
+        we = ($random(seed) & 1); waddr = $random(seed); wdata = $random(seed);
+        re = ($random(seed) & 3) != 0; raddr = $random(seed);
+        snap_en = ($random(seed) & 1); shadow_en = ($random(seed) & 1);
+      end
+      // planted fault (+fault): the reference's register 0 bit 0 flips once, the
+      // comparison must see it
+      if (fault && cycle == 40) mem[0][0] = ~mem[0][0];
+      #(TSAMPLE - TIN);
+      check("rdata", rdata, ref_rdata, W);
+      check("snap", snap, ref_snap, W);
+      check("shadow", shadow, ref_shadow, W);
+      check("id", id, ref_id, 8);
+      if (cycle > 0) begin
+        tog_rdata = tog_rdata + (rdata !== last_rdata);
+        tog_snap = tog_snap + (snap !== last_snap);
+        tog_shadow = tog_shadow + (shadow !== last_shadow);
+      end
+      last_rdata = rdata; last_snap = snap; last_shadow = shadow;
+      cycle = cycle + 1;
+    end
+    $display("GLS_RESULT cycles=%0d compared_bits=%0d mismatches=%0d x_in_gate=%0d toggles_rdata=%0d toggles_snap=%0d toggles_shadow=%0d max_out_delay_ns=%0.4f",
+             cycle, compared, mismatches, xgate, tog_rdata, tog_snap, tog_shadow, max_out_delay);
+    $finish;
+  end
+endmodule
+"""
+
+_SDF_SCRIPT = """read_db {odb}
+read_liberty {kit_lib}
+read_liberty {lu_lib}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+write_sdf -include_typ -divider . -digits 4 -no_timestamp {sdf}
+"""
+
+
+def kit_verilog() -> list[Path]:
+    d = kit_root() / "libs.ref/sg13g2_stdcell/verilog"
+    return [d / "sg13g2_stdcell.v", d / "sg13g2_udp.v"]
+
+
+def _netlist_widths(netlist: Path) -> dict[str, int]:
+    """Port name -> width of the module DESIGN in a netlist."""
+    m = re.search(rf"^module {DESIGN}\b(.*?)^endmodule", netlist.read_text(), re.S | re.M)
+    if m is None:
+        raise SystemExit(f"{netlist}: no module {DESIGN}")
+    return {d.group(4): abs(int(d.group(2) or 0) - int(d.group(3) or 0)) + 1
+            for d in re.finditer(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*;",
+                                 m.group(1), re.M)}
+
+
+def write_sdf(variant: str, corner: str, out: Path, views_dir: Path) -> Path:
+    """SDF of the routed block at one corner: OpenSTA (in OpenROAD) on 6_final.odb with the
+    flow's extraction (6_final.spef), kit Liberty (ORFS's platform copy) + lugate's."""
+    res = results_dir(variant)
+    spef = res / "6_final.spef"
+    for f in (res / "6_final.odb", spef, res / "6_final.sdc"):
+        if not f.exists():
+            raise SystemExit(f"{f} missing: route the variant first (flow step)")
+    if corner not in CORNER_LIBS:
+        raise SystemExit(f"--corner {corner!r}: must be one of {', '.join(CORNER_LIBS)}")
+    kit_lib, lu_lib = CORNER_LIBS[corner]
+    platform = flow_home() / "platforms" / PLATFORM
+    script = out.parent / f"sdf_{corner}.tcl"
+    script.write_text(_SDF_SCRIPT.format(odb=res / "6_final.odb", kit_lib=platform / "lib" / kit_lib,
+                                         lu_lib=views_dir / "liberty" / lu_lib, sdc=res / "6_final.sdc",
+                                         spef=spef, sdf=out))
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          cwd=out.parent, capture_output=True, text=True)
+    (out.parent / f"sdf_{corner}.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not out.exists():
+        raise RuntimeError(f"write_sdf failed; log {out.parent / f'sdf_{corner}.log'}")
+    return out
+
+
+# Icarus's SDF reader (vpi/sdf_*) splits hierarchical names at every '.', escaped or not, and
+# stops at a COND with a Verilog constant (OpenSTA writes "COND A0 == 1'b1 & A1 == 1'b0"), so
+# the SDF run simulates a copy of 6_final.v whose escaped identifiers (\g_rd[0].u_ff ) are
+# renamed to plain ones, with the SDF renamed the same way. COND entries are dropped (Icarus
+# ignores COND anyway, "COND not supported"); OpenSTA writes the unconditional IOPATH of the
+# same arc beside them. Min::max header triples get their typ value. No delay value changes.
+_ESC_V = re.compile(r"\\(\S+)")
+
+
+def _plain(name: str) -> str:
+    return "esc_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def plain_netlist(src: Path, out: Path) -> dict[str, str]:
+    """Copy ``src`` with every escaped identifier replaced by a plain one; returns the map."""
+    text = src.read_text()
+    names = set(_ESC_V.findall(text))
+    mapping = {n: _plain(n) for n in names}
+    if len(set(mapping.values())) != len(mapping) or set(mapping.values()) & set(re.findall(r"\b\w+\b", text)):
+        raise RuntimeError(f"{src}: renaming escaped identifiers would merge names")
+    out.write_text(_ESC_V.sub(lambda m: mapping[m.group(1)], text))
+    return mapping
+
+
+def _sdf_unescape(tok: str) -> list[str]:
+    """An SDF hierarchical identifier -> its parts (split at unescaped '.'), unescaped."""
+    parts, cur, i = [], "", 0
+    while i < len(tok):
+        c = tok[i]
+        if c == "\\" and i + 1 < len(tok):
+            cur += tok[i + 1]
+            i += 2
+            continue
+        if c == ".":
+            parts.append(cur)
+            cur = ""
+        else:
+            cur += c
+        i += 1
+    parts.append(cur)
+    return parts
+
+
+def netlist_instances(netlist: Path) -> set[str]:
+    """Instance names of a flat gate-level netlist (``master name (`` lines)."""
+    return set(re.findall(r"^\s*\w+\s+(\S+)\s*\(", netlist.read_text(), re.M)) - {"module"}
+
+
+def sdf_for_iverilog(src: Path, out: Path, mapping: dict[str, str], instances: set[str]) -> dict:
+    """``instances``: the (renamed) netlist's instances; SDF entries of other instances are
+    dropped and listed (ORFS writes 6_final.v without physical-only masters, e.g. a CTS dummy
+    load on a cell whose LEF class is WELLTAP)."""
+    text = src.read_text()
+    counts: dict = {"cond_dropped": 0, "renamed": 0}
+
+    def ident(tok: str, pin: bool) -> str:
+        parts = _sdf_unescape(tok)
+        inst = ".".join(parts[:-1]) if pin else ".".join(parts)
+        if pin and len(parts) == 1:
+            return tok                    # a top-level port
+        if inst in mapping:
+            counts["renamed"] += 1
+            inst = mapping[inst]
+        elif "\\" in tok:
+            inst = tok.rsplit(".", 1)[0] if pin else tok
+        return f"{inst}.{parts[-1]}" if pin else inst
+
+    text = re.sub(r"\(INSTANCE ([^)\s]+)\)", lambda m: f"(INSTANCE {ident(m.group(1), False)})", text)
+    text = re.sub(r"\(INTERCONNECT (\S+) (\S+) ",
+                  lambda m: f"(INTERCONNECT {ident(m.group(1), True)} {ident(m.group(2), True)} ", text)
+    # (COND expr (IOPATH ...)) over two lines, as OpenSTA writes it
+    text, n = re.subn(r"\n\s*\(COND [^\n(]*\n\s*\(IOPATH [^\n]*\)\)", "", text)
+    counts["cond_dropped"] = n
+    if "(COND" in text:
+        raise RuntimeError(f"{src}: a COND entry in an unexpected form")
+    missing: set[str] = set()
+
+    def known(tok: str, pin: bool) -> bool:
+        inst = tok.rsplit(".", 1)[0] if pin and "." in tok else (None if pin else tok)
+        if inst is not None and inst not in instances:
+            missing.add(inst)
+            return False
+        return True
+
+    text = re.sub(r"\n\s*\(INTERCONNECT (\S+) (\S+) [^\n]*",
+                  lambda m: m.group(0) if known(m.group(1), True) and known(m.group(2), True) else "", text)
+    cells = re.split(r"(?=\n \(CELL\n)", text)
+    text = "".join(c for c in cells if not (m := re.search(r"\(INSTANCE (\S+)\)", c))
+                   or not m.group(1) or known(m.group(1), False))
+    counts["dropped_instances_not_in_netlist"] = sorted(missing)
+    text = re.sub(r"\((VOLTAGE|PROCESS|TEMPERATURE) (\"?)([-\d.]+)::([-\d.]+)(\"?)\)",
+                  lambda m: f"({m.group(1)} {m.group(2)}{m.group(3)}:{m.group(3)}:{m.group(4)}{m.group(5)})", text)
+    out.write_text(text)
+    return counts
+
+
+_GLS_RE = re.compile(r"GLS_RESULT cycles=(\d+) compared_bits=(\d+) mismatches=(\d+) x_in_gate=(\d+) "
+                     r"toggles_rdata=(\d+) toggles_snap=(\d+) toggles_shadow=(\d+) max_out_delay_ns=([\d.]+)")
+
+
+def _simulate(gd: Path, name: str, sources: list[Path], defines: list[str], plusargs: list[str],
+              flags: list[str]) -> dict:
+    vvp = gd / f"{name}.vvp"
+    comp = ["iverilog", "-g2012", *flags, "-s", "tb", "-o", str(vvp),
+            *[f"-D{d}" for d in defines], *map(str, sources)]
+    t0 = time.monotonic()
+    proc = subprocess.run(comp, cwd=gd, capture_output=True, text=True)
+    log = "$ " + " ".join(comp) + "\n" + proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        (gd / f"{name}.log").write_text(log)
+        raise RuntimeError(f"iverilog failed; log {gd / f'{name}.log'}")
+    run = ["vvp", "-n", str(vvp), *plusargs]
+    proc = subprocess.run(run, cwd=gd, capture_output=True, text=True)
+    log += "$ " + " ".join(run) + "\n" + proc.stdout + proc.stderr
+    (gd / f"{name}.log").write_text(log)
+    m = _GLS_RE.search(proc.stdout)
+    if proc.returncode != 0 or not m:
+        raise RuntimeError(f"simulation {name} gave no result; log {gd / f'{name}.log'}")
+    keys = ("cycles", "compared_bits", "mismatches", "x_in_gate", "toggles_rdata", "toggles_snap",
+            "toggles_shadow")
+    out = dict(zip(keys, map(int, m.groups()[:7])))
+    out["max_out_delay_ns"] = float(m.group(8))
+    out["first_mismatches"] = [l for l in proc.stdout.splitlines() if l.startswith("MISMATCH")]
+    sdf_msgs = [l for l in (proc.stdout + proc.stderr).splitlines() if l.startswith("SDF ")]
+    out["sdf_errors"] = sum(l.startswith("SDF ERROR") for l in sdf_msgs)
+    out["sdf_warnings"] = sum(l.startswith("SDF WARNING") for l in sdf_msgs)
+    out["sdf_messages"] = sdf_msgs[:20]
+    out["seconds"] = round(time.monotonic() - t0, 1)
+    return out
+
+
+def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int = 1,
+        corners: tuple[str, ...] = ("slow", "typ", "fast")) -> dict:
+    """Gate-level simulation of the routed netlist (6_final.v) in Icarus Verilog, with lugate's
+    Verilog models (build/lib/lugate.v) and the kit's, against the testbench's reference model:
+    once at zero delay, once per corner with SDF back-annotation (OpenSTA write_sdf from
+    6_final.odb + 6_final.spef, ``sdf_for_iverilog``), and once more at zero delay with a fault planted in the
+    reference (+fault), which must be seen (the comparison can fail)."""
+    res = results_dir(variant)
+    netlist = res / "6_final.v"
+    if not netlist.exists():
+        raise SystemExit(f"{netlist} missing: route the variant first (flow step)")
+    models = lib / "lugate.v"
+    if not models.exists():
+        raise SystemExit(f"{models} missing: run `make views` first")
+    W, AW, NREG = VARIANT_PARAMS[variant]
+    widths = _netlist_widths(netlist)
+    if (widths.get("rdata"), widths.get("waddr")) != (W, AW) or NREG != 2 ** AW:
+        raise SystemExit(f"{netlist}: rdata/waddr widths {widths.get('rdata')}/{widths.get('waddr')} "
+                         f"do not match variant {variant} (W={W}, AW={AW}, NREG={NREG})")
+    gd = work_dir(variant) / "gls"
+    gd.mkdir(parents=True, exist_ok=True)
+    period = 5.0
+    (gd / "tb.v").write_text(_TB.replace("{W}", str(W)).replace("{AW}", str(AW))
+                             .replace("{NREG}", str(NREG)).replace("{CYCLES}", str(cycles))
+                             .replace("{PERIOD}", f"{period}").replace("{TIN}", f"{0.2 * period}")
+                             .replace("{TSAMPLE}", f"{period - 0.05}").replace("{SEED}", str(seed)))
+    sources = [gd / "tb.v", netlist, models, *kit_verilog()]
+    out: dict = {"variant": variant, "netlist": str(netlist.relative_to(REPO)), "cycles": cycles,
+                 "seed": seed, "corners": list(corners),
+                 "models": [str(models.relative_to(REPO))] + [str(p) for p in kit_verilog()],
+                 "iverilog": subprocess.run(["iverilog", "-V"], capture_output=True,
+                                            text=True).stdout.splitlines()[0]}
+    # the RTL itself (hand-instantiated cells from lugate's models, the flow's clock-gate map)
+    # against the same reference: checks the reference model, not the netlist
+    rtl = [gd / "tb.v", BLOCK / "rtl/lu_clkblock.v", BLOCK / "cells_clkgate_lugate.v", models]
+    if variant.startswith("kit"):
+        rtl = [gd / "tb.v", BLOCK / "rtl/lu_clkblock.v", BLOCK / "cells_clkgate_lugate.v",
+               BLOCK / "rtl/kit_equiv.v", *kit_verilog()]
+    out["rtl"] = _simulate(gd, "rtl", rtl, ["RTL", "OPENROAD_CLKGATE"], [], [])
+    out["zero_delay"] = _simulate(gd, "zero_delay", sources, [], [], ["-gspecify"])
+    mapping = plain_netlist(netlist, gd / "6_final_plain.v")
+    insts = netlist_instances(gd / "6_final_plain.v")
+    sdf_sources = [gd / "tb.v", gd / "6_final_plain.v", models, *kit_verilog()]
+    runs = ["rtl", "zero_delay"]
+    for c in corners:
+        sdf = write_sdf(variant, c, gd / f"{DESIGN}_{c}.sdf", views_dir)
+        plain = gd / f"{DESIGN}_{c}_plain.sdf"
+        rw = sdf_for_iverilog(sdf, plain, mapping, insts)
+        rw["escaped_identifiers"] = len(mapping)
+        out[f"sdf_{c}"] = _simulate(gd, f"sdf_{c}", sdf_sources, ["SDF"], [f"+sdf={plain}"],
+                                    ["-gspecify", "-ginterconnect"])
+        out[f"sdf_{c}"]["sdf"] = str(sdf.relative_to(REPO))
+        out[f"sdf_{c}"]["sdf_rewrite"] = rw
+        runs.append(f"sdf_{c}")
+    out["planted_fault"] = _simulate(gd, "fault", sources, [], ["+fault"], ["-gspecify"])
+    runs.append("planted_fault")
+    out["runs"] = runs
+    (gd / "gls.json").write_text(json.dumps(out, indent=1))
+    for k in runs:
+        r = out[k]
+        print(f"GLS {variant} {k}: {r['cycles']} cycles, {r['compared_bits']} bits compared, "
+              f"{r['mismatches']} mismatches ({r['x_in_gate']} X), latest output change "
+              f"{r['max_out_delay_ns']:.3f} ns after a clock edge, {r['seconds']} s")
+    sdf_ok = all(out[f"sdf_{c}"]["sdf_errors"] == 0 and out[f"sdf_{c}"]["max_out_delay_ns"] > 0
+                 and out[f"sdf_{c}"]["mismatches"] == 0 for c in corners)
+    ok = (out["rtl"]["mismatches"] == 0 and out["zero_delay"]["mismatches"] == 0 and sdf_ok
+          and out["planted_fault"]["mismatches"] > 0)
+    out["pass"] = ok
+    (gd / "gls.json").write_text(json.dumps(out, indent=1))
+    if not ok:
+        raise SystemExit(f"GLS {variant}: FAILED (see {gd})")
+    return out
+
+
+# ------------------------------------------------------------------ power and clock tree
+
+POWER_ACTIVITY = 0.1   # transitions per clock period on every non-clock input (duty 0.5)
+
+_POWER_SCRIPT = """read_db {odb}
+read_liberty {kit_lib}
+read_liberty {lu_lib}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+set_power_activity -input -activity {activity} -duty 0.5
+puts "POWER_BEGIN"
+report_power -digits 6
+puts "POWER_END"
+puts "SKEW_BEGIN"
+report_clock_skew -digits 4
+puts "SKEW_END"
+puts "LAT_BEGIN"
+report_clock_latency -digits 4
+puts "LAT_END"
+set block [ord::get_db_block]
+set dbu [$block getDefUnits]
+foreach inst [$block getInsts] {{
+  set m [$inst getMaster]
+  set clk 0
+  foreach it [$inst getITerms] {{
+    set n [$it getNet]
+    if {{$n != "NULL" && [$it isOutputSignal] && [$n getSigType] == "CLOCK"}} {{ set clk 1 }}
+  }}
+  if {{$clk}} {{ puts "CLKDRV [$inst getName] [$m getName] [expr double([$m getWidth])*[$m getHeight]/$dbu/$dbu]" }}
+}}
+"""
+
+
+def def_clock_wire(def_file: Path) -> tuple[int, float]:
+    """(clock nets, routed wire length in um of the nets marked USE CLOCK) from a routed DEF:
+    the sum of the segment lengths of their ROUTED/NEW statements."""
+    text = def_file.read_text()
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    nets = text[text.index("\nNETS "):text.index("END NETS")]
+    n, total = 0, 0
+    for net in nets.split("\n    - ")[1:]:
+        if "+ USE CLOCK" not in net:
+            continue
+        n += 1
+        for seg in re.finditer(r"(?:ROUTED|NEW) \w+ ((?:\( [-\d*]+ [-\d*]+(?: [-\d]+)? \) ?)+)", net):
+            pts = re.findall(r"\( ([-\d*]+) ([-\d*]+)", seg.group(1))
+            px = py = None
+            for x, y in pts:
+                x = px if x == "*" else int(x)
+                y = py if y == "*" else int(y)
+                if px is not None:
+                    total += abs(x - px) + abs(y - py)
+                px, py = x, y
+    return n, total / units
+
+
+
+def power(variant: str, views_dir: Path, corner: str = "typ", activity: float = POWER_ACTIVITY) -> dict:
+    """OpenSTA report_power on the routed block (6_final.odb + 6_final.spef) at one corner with
+    the same input activity for every variant (set_power_activity -input), the clock tree
+    (instances driving clock nets, i.e. CTS buffers and clock gates; clock net wire length from
+    the routed wires) and OpenSTA's clock skew/latency. In ``power/power.json``."""
+    res = results_dir(variant)
+    for f in (res / "6_final.odb", res / "6_final.spef", res / "6_final.sdc", res / "6_final.def"):
+        if not f.exists():
+            raise SystemExit(f"{f} missing: route the variant first (flow step)")
+    if corner not in CORNER_LIBS:
+        raise SystemExit(f"--corner {corner!r}: must be one of {', '.join(CORNER_LIBS)}")
+    if not 0 < activity <= 2:
+        raise SystemExit(f"--activity {activity}: transitions per clock period, must be in (0, 2]")
+    kit_lib, lu_lib = CORNER_LIBS[corner]
+    platform = flow_home() / "platforms" / PLATFORM
+    pd = work_dir(variant) / "power"
+    pd.mkdir(parents=True, exist_ok=True)
+    (pd / "power.tcl").write_text(_POWER_SCRIPT.format(
+        odb=res / "6_final.odb", kit_lib=platform / "lib" / kit_lib,
+        lu_lib=views_dir / "liberty" / lu_lib, sdc=res / "6_final.sdc", spef=res / "6_final.spef",
+        activity=activity))
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(pd / "power.tcl")],
+                          cwd=pd, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (pd / "power.log").write_text(log)
+    if proc.returncode != 0 or "POWER_END" not in log:
+        raise RuntimeError(f"OpenSTA report_power failed; log {pd / 'power.log'}")
+    groups = {}
+    body = log.split("POWER_BEGIN", 1)[1].split("POWER_END", 1)[0]
+    for line in body.splitlines():
+        f = line.split()
+        if f and f[0] in ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total") and len(f) >= 5:
+            groups[f[0]] = {"internal_W": float(f[1]), "switching_W": float(f[2]),
+                            "leakage_W": float(f[3]), "total_W": float(f[4])}
+    if "Total" not in groups:
+        raise RuntimeError(f"no Total line in report_power; log {pd / 'power.log'}")
+    drivers: dict[str, list] = {}
+    for line in log.splitlines():
+        f = line.split()
+        if f and f[0] == "CLKDRV":
+            d = drivers.setdefault(f[2], [0, 0.0])
+            d[0] += 1
+            d[1] += float(f[3])
+    clk_nets, clk_wl = def_clock_wire(res / "6_final.def")
+    skew = log.split("SKEW_BEGIN", 1)[1].split("SKEW_END", 1)[0]
+    lat = log.split("LAT_BEGIN", 1)[1].split("LAT_END", 1)[0]
+    m = re.search(r"^\s*(-?[\d.]+)\s+setup skew", skew, re.M)
+    out = {"variant": variant, "corner": corner, "activity": activity, "groups": groups,
+           "clock_drivers": {k: {"count": v[0], "area_um2": round(v[1], 3)} for k, v in sorted(drivers.items())},
+           "clock_nets": clk_nets, "clock_wire_um": round(clk_wl, 1),
+           "setup_skew_ns": float(m.group(1)) if m else None,
+           "skew_report": skew.strip(), "latency_report": lat.strip()}
+    (pd / "power.json").write_text(json.dumps(out, indent=1))
+    t = groups["Total"]
+    print(f"power {variant} {corner}: total {t['total_W'] * 1e6:.2f} uW (internal {t['internal_W'] * 1e6:.2f}, "
+          f"switching {t['switching_W'] * 1e6:.2f}, leakage {t['leakage_W'] * 1e9:.2f} nW); clock tree "
+          f"{sum(v[0] for v in drivers.values())} drivers, {clk_wl:.0f} um of clock wire")
+    return out
+
+
 # ------------------------------------------------------------------ report
 
 def _lugate(name: str) -> bool:
@@ -579,7 +1083,7 @@ def report(out_md: Path) -> None:
 
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=["views", "flow", "signoff", "sta", "report", "all"])
+    ap.add_argument("step", choices=["views", "flow", "signoff", "sta", "gls", "power", "report", "all"])
     ap.add_argument("--variant", default="full", choices=["full", "small", "kit", "kit-small"])
     ap.add_argument("--lib", type=Path, default=REPO / "build/lib")
     ap.add_argument("--liberty", type=Path, default=REPO / "lib")
@@ -587,6 +1091,12 @@ def main(argv=None) -> None:
     ap.add_argument("--cores", type=int, default=3)
     ap.add_argument("--no-drc", action="store_true", help="sign-off without the two DRC runs")
     ap.add_argument("--report", type=Path, default=REPO / "reports/block.md")
+    ap.add_argument("--cycles", type=int, default=2000, help="gls: clock cycles of random stimulus")
+    ap.add_argument("--seed", type=int, default=1, help="gls: $random seed")
+    ap.add_argument("--corner", default=None,
+                    help="power: corner (slow, typ, fast; default typ); gls: SDF corner or all (default all)")
+    ap.add_argument("--activity", type=float, default=POWER_ACTIVITY,
+                    help="power: transitions per clock period on the non-clock inputs")
     a = ap.parse_args(argv)
     views_dir = a.views.resolve()
     if a.step in ("views", "all"):
@@ -597,6 +1107,11 @@ def main(argv=None) -> None:
         signoff(a.variant, views_dir, a.cores, drc=not a.no_drc)
     if a.step == "sta":
         sta(a.variant, views_dir)
+    if a.step == "power":
+        power(a.variant, views_dir, corner=a.corner or "typ", activity=a.activity)
+    if a.step == "gls":
+        gls(a.variant, views_dir, a.lib.resolve(), cycles=a.cycles, seed=a.seed,
+            corners=tuple(CORNER_LIBS) if a.corner in (None, "all") else (a.corner,))
     if a.step in ("report", "all"):
         report(a.report)
 
