@@ -373,6 +373,19 @@ define_corners {corners}
 read_sdc {sdc}
 source {platform}/setRC.tcl
 {parasitics}
+# enable pins of the clock gates (lugate's lu_icg*/lu_icgn*, the kit's lgcp; in the kit variant
+# the lu_icgn stand-in is a latch + OR and has no gating cell)
+set cg_en {{}}
+foreach inst [get_cells *] {{
+  set ref [get_property $inst ref_name]
+  if {{[string match lu_icg* $ref] || [string match sg13g2_*lgcp* $ref]}} {{
+    foreach p {{EN GATE}} {{
+      set pin [get_pins -quiet [get_full_name $inst]/$p]
+      if {{[llength $pin]}} {{ lappend cg_en $pin }}
+    }}
+  }}
+}}
+puts "CG_PINS [llength $cg_en]"
 foreach c {{{corners}}} {{
   foreach d {{max min}} {{
     puts "STA_CORNER $c $d"
@@ -380,6 +393,12 @@ foreach c {{{corners}}} {{
   }}
   puts "STA_CORNER $c ff"
   report_checks -corner $c -path_delay max -to [all_registers -edge_triggered -data_pins] -digits 3
+  if {{[llength $cg_en]}} {{
+    puts "STA_CORNER $c cgmax"
+    report_checks -corner $c -path_delay max -to $cg_en -digits 3
+    puts "STA_CORNER $c cgmin"
+    report_checks -corner $c -path_delay min -to $cg_en -digits 3
+  }}
 }}
 """
 
@@ -428,9 +447,12 @@ def sta(variant: str, views_dir: Path) -> dict:
                 paths.append({"slack_ns": float(m.group(1)), "start": seg.split()[0],
                               "end": ep and ep.group(1), "borrow": "time borrowed" in seg})
         worst = min(paths, key=lambda q: q["slack_ns"]) if paths else {"slack_ns": None}
-        out["corners"].setdefault(c, {})[{"max": "setup", "min": "hold", "ff": "setup_ff"}[d]] = worst
+        out["corners"].setdefault(c, {})[{"max": "setup", "min": "hold", "ff": "setup_ff",
+                                          "cgmax": "cg_setup", "cgmin": "cg_hold"}[d]] = worst
     if proc.returncode != 0 or not out["corners"]:
         raise RuntimeError(f"OpenSTA failed; log {sd / 'sta.log'}")
+    m = re.search(r"^CG_PINS (\d+)", log, re.M)
+    out["clock_gate_enable_pins"] = int(m.group(1)) if m else 0
     (sd / "sta.json").write_text(json.dumps(out, indent=1))
     for c, v in out["corners"].items():
         print(f"STA {variant} {c}: setup slack {v['setup']['slack_ns']} ns (flip-flops "
@@ -456,7 +478,134 @@ def _sta_lines(variant: str) -> list[str]:
         lines.append(f"| {c} | {su['slack_ns']:.3f}{note} | {su['start']} -> {su['end']} | "
                      f"{ff['slack_ns']:.3f} | {ff['start']} -> {ff['end']} | "
                      f"{ho['slack_ns']:.3f} | {ho['start']} -> {ho['end']} |")
+    n_cg = s.get("clock_gate_enable_pins")
+    none = n_cg is not None and all(v.get(k, {}).get("slack_ns") is None
+                                    for v in s["corners"].values() for k in ("cg_setup", "cg_hold"))
+    if none:
+        lines += ["", f"Clock-gating checks (same run, `report_checks -to` the EN pins of the {n_cg} "
+                  "clock-gate cells): **none at any corner**: the enable pins are unconstrained, the "
+                  "Liberty used (lib/ as committed) has no setup/hold arc on the clock gates' EN "
+                  "(commit e388423 adds them; lib/ not yet regenerated with them)."]
+    elif n_cg is not None:
+        lines += ["", f"Clock-gating checks (same run, `report_checks -to` the enable pins of the "
+                  f"{n_cg} clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):", "",
+                  "| corner | enable setup slack ns | path | enable hold slack ns | path |",
+                  "|---|---|---|---|---|"]
+        for c, v in s["corners"].items():
+            row = [c]
+            for k in ("cg_setup", "cg_hold"):
+                w = v.get(k, {"slack_ns": None})
+                if w.get("slack_ns") is None:
+                    row += ["no check", "the enable pins are unconstrained: the Liberty used has no "
+                            "setup/hold arc on EN"]
+                else:
+                    row += [f"{w['slack_ns']:.3f}", f"{w['start']} -> {w['end']}"]
+            lines.append("| " + " | ".join(row) + " |")
     return lines + [""]
+
+
+def _gls_lines(variant: str) -> list[str]:
+    f = work_dir(variant) / "gls" / "gls.json"
+    if not f.exists():
+        return []
+    g = json.loads(f.read_text())
+    names = {"rtl": "RTL (block/rtl + cell models) vs reference", "zero_delay": "6_final.v, zero delay",
+             "planted_fault": "6_final.v, zero delay, fault planted in the reference (must mismatch)"}
+    lines = ["", f"Gate-level simulation (`python -m lugate.flows.block gls --variant {variant}`; "
+             f"{g['iverilog']}; `{g['netlist']}` with build/lib/lugate.v and the kit's "
+             "sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; "
+             f"{g['cycles']} cycles of random stimulus (seed {g['seed']}, first cycles write every register), "
+             "clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before "
+             "the next rising edge, bits compared only where the reference is known; SDF: OpenSTA "
+             "`write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND "
+             "entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run "
+             "timing checks ($setuphold), so the SDF runs check function under the annotated delays, "
+             f"not setup/hold): **{'PASS' if g.get('pass') else 'FAIL'}**", "",
+             "| run | cycles | bits compared | mismatches | X where the reference is known | "
+             "latest output change after a clock edge ns | SDF errors |", "|---|---|---|---|---|---|---|"]
+    for k in g.get("runs", []):
+        r = g[k]
+        name = names.get(k, f"6_final.v + SDF at {k[4:]}" if k.startswith("sdf_") else k)
+        lines.append(f"| {name} | {r['cycles']} | {r['compared_bits']} | {r['mismatches']} | "
+                     f"{r['x_in_gate']} | {r['max_out_delay_ns']:.3f} | "
+                     f"{r.get('sdf_errors', '-') if k.startswith('sdf_') else '-'} |")
+    drop = sorted({i for k in g.get("runs", []) if k.startswith("sdf_")
+                   for i in g[k]["sdf_rewrite"]["dropped_instances_not_in_netlist"]})
+    if drop:
+        lines += ["", f"SDF entries dropped because 6_final.v omits the instance: {', '.join(drop)} "
+                  "(ORFS writes 6_final.v without physical-only masters; CTS used lu_inv_tap_x1, "
+                  "LEF class WELLTAP, as a dummy clock load)."]
+    return lines + [""]
+
+
+def _power_lines(variant: str) -> list[str]:
+    f = work_dir(variant) / "power" / "power.json"
+    if not f.exists():
+        return []
+    pw = json.loads(f.read_text())
+    lines = ["", f"Power and clock tree (`python -m lugate.flows.block power --variant {variant}`: OpenSTA "
+             f"`report_power` at {pw['corner']} on 6_final.odb + 6_final.spef, `set_power_activity -input "
+             f"-activity {pw['activity']} -duty 0.5` (transitions per clock period on every non-clock "
+             "input; the clock from its definition), activities propagated by OpenSTA):", "",
+             "| group | internal uW | switching uW | leakage nW | total uW |", "|---|---|---|---|---|"]
+    for k, v in pw["groups"].items():
+        if v["total_W"] == 0 and k in ("Macro", "Pad"):
+            continue
+        lines.append(f"| {k} | {v['internal_W'] * 1e6:.2f} | {v['switching_W'] * 1e6:.2f} | "
+                     f"{v['leakage_W'] * 1e9:.2f} | {v['total_W'] * 1e6:.2f} |")
+    drv = pw["clock_drivers"]
+    lines += ["", f"Clock tree: {sum(v['count'] for v in drv.values())} instances drive clock nets ("
+              + ", ".join(f"{k} x{v['count']}" for k, v in drv.items())
+              + f"; {sum(v['area_um2'] for v in drv.values()):.1f} um2), {pw['clock_nets']} clock nets with "
+              f"{pw['clock_wire_um']:.0f} um of routed wire (6_final.def); OpenSTA `report_clock_skew` "
+              f"(typ): setup skew {pw['setup_skew_ns']} ns."]
+    lat = re.search(r"rise -> rise.*?\n-+\n\s*([\d.]+)\s+([\d.]+)\s+latency", pw["latency_report"], re.S)
+    if lat:
+        lines[-1] += f" Clock latency (rise, `report_clock_latency`): {lat.group(1)} to {lat.group(2)} ns."
+    return lines + [""]
+
+
+_SEQ_RE = re.compile(r"(lu_(dff|dgff|dlat|icg)|sg13g2_(df|dl|sdf|lgcp|slgcp))")
+
+
+def _compare_lines(pairs=(("full", "kit"), ("small", "kit-small"))) -> list[str]:
+    out = []
+    for lu, kit in pairs:
+        fs = [work_dir(v) / "signoff" / "signoff.json" for v in (lu, kit)]
+        fp = [work_dir(v) / "power" / "power.json" for v in (lu, kit)]
+        if not all(f.exists() for f in fs + fp):
+            continue
+        st = [json.loads(f.read_text())["stats"] for f in fs]
+        pw = [json.loads(f.read_text()) for f in fp]
+
+        def logic(s):
+            return sum(a for k, a in s["area_um2"].items() if not _is_fill(k))
+
+        def seq(s):
+            return sum(a for k, a in s["area_um2"].items() if _SEQ_RE.match(k))
+
+        rows = [("cell area without fill/decap, um2", logic(st[0]), logic(st[1]), "{:.1f}"),
+                ("flip-flops, latches, clock gates, um2", seq(st[0]), seq(st[1]), "{:.1f}"),
+                ("die, um2", st[0]["die_um"][0] * st[0]["die_um"][1], st[1]["die_um"][0] * st[1]["die_um"][1], "{:.0f}"),
+                ("total power, uW", pw[0]["groups"]["Total"]["total_W"] * 1e6, pw[1]["groups"]["Total"]["total_W"] * 1e6, "{:.2f}"),
+                ("clock-network power (OpenSTA group Clock), uW", pw[0]["groups"]["Clock"]["total_W"] * 1e6, pw[1]["groups"]["Clock"]["total_W"] * 1e6, "{:.2f}"),
+                ("sequential power, uW", pw[0]["groups"]["Sequential"]["total_W"] * 1e6, pw[1]["groups"]["Sequential"]["total_W"] * 1e6, "{:.2f}"),
+                ("leakage, nW", pw[0]["groups"]["Total"]["leakage_W"] * 1e9, pw[1]["groups"]["Total"]["leakage_W"] * 1e9, "{:.2f}"),
+                ("instances driving clock nets", sum(v["count"] for v in pw[0]["clock_drivers"].values()), sum(v["count"] for v in pw[1]["clock_drivers"].values()), "{:d}"),
+                ("clock-net routed wire, um", pw[0]["clock_wire_um"], pw[1]["clock_wire_um"], "{:.0f}"),
+                ("setup skew (typ), ns", pw[0]["setup_skew_ns"], pw[1]["setup_skew_ns"], "{:.4f}")]
+        out += [f"## `{lu}` (lugate) against `{kit}` (kit equivalents)", "",
+                f"From the variants' signoff.json and power.json above (`python -m lugate.flows.block "
+                f"signoff|power --variant {lu}|{kit}`); same RTL, same constraints, same activity.", "",
+                f"| figure | {lu} | {kit} | {lu} / {kit} |", "|---|---|---|---|"]
+        for name, a, b, fmt in rows:
+            if a is None or b is None:
+                out.append(f"| {name} | {a} | {b} | - |")
+                continue
+            ratio = f"{a / b:.2f}" if b else "-"
+            out.append(f"| {name} | {fmt.format(a)} | {fmt.format(b)} | {ratio} |")
+        out.append("")
+    return out
 
 
 # ------------------------------------------------------------------ gate-level simulation
@@ -1069,7 +1218,7 @@ def report(out_md: Path) -> None:
             df = s["drc_full"]["density_only"]
             lines.append("DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): "
                          f"{'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
-        lines += _sta_lines(variant)
+        lines += _sta_lines(variant) + _gls_lines(variant) + _power_lines(variant)
         if variant.startswith("kit"):
             lines += ["", "Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.", ""]
         else:
@@ -1077,6 +1226,7 @@ def report(out_md: Path) -> None:
             lines += ["", "Sequential lugate cells placed and routed in this block: "
                       f"{', '.join(sorted(placed)) or 'none'}; not in it: "
                       f"{', '.join(c for c in SEQ_CELLS if c not in placed)}.", ""]
+    lines += _compare_lines()
     out_md.write_text("\n".join(lines) + "\n")
     print(f"wrote {out_md}")
 
