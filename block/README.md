@@ -55,10 +55,22 @@ dlhq_1, dllrq_1, lgcp_1 in place of lugate's cells; for comparison and to check 
 make block                       # views, ORFS, sign-off, reports/block.md (BLOCK_VARIANT=full)
 make block BLOCK_VARIANT=kit
 make block-test                  # tests/test_block.py (small + kit-small)
-python -m lugate.flows.block {views,flow,signoff,sta,report,all} --variant V
+python -m lugate.flows.block {views,flow,signoff,sta,gls,power,report,all} --variant V
 make block-sta                   # OpenSTA, 3 corners, on the last database of BLOCK_VARIANT
+make block-gls                   # Icarus GLS of 6_final.v vs a reference model: zero delay, SDF x 3 corners
+make block-power                 # OpenSTA report_power (set_power_activity) + clock-tree figures
 make block-pin-access            # OpenROAD pin access of every cell at every track phase
 ```
+
+Gate-level simulation (`gls`): the routed netlist `6_final.v` with `build/lib/lugate.v`
+(`make views`) and the kit's Verilog models, in Icarus Verilog, against a behavioural reference
+model of the block written in the testbench (and, as a check of that model, the RTL against it);
+random stimulus, outputs compared every cycle; once at zero delay and once per corner with the
+SDF that OpenSTA writes from 6_final.odb + 6_final.spef. Icarus splits SDF names at escaped dots
+and rejects OpenSTA's `COND` expressions, so the SDF run uses a copy of the netlist and SDF with
+escaped names made plain and COND entries dropped (Icarus ignores COND anyway); no delay is
+changed. Icarus does not evaluate timing checks. A fault planted in the reference must be
+reported, or the step fails.
 
 Flow folders and every output are in `build/block/<variant>/` (ORFS's `results/`, `logs/`,
 `reports/`; `flow.log`; `signoff/` with the LVS and DRC runs and `signoff.json`).
