@@ -708,9 +708,9 @@ module tb;
         re = ($random(seed) & 3) != 0; raddr = $random(seed);
         snap_en = ($random(seed) & 1); shadow_en = ($random(seed) & 1);
       end
-      // planted fault (+fault): the reference's register 0 bit 0 flips once, the
-      // comparison must see it
-      if (fault && cycle == 40) mem[0][0] = ~mem[0][0];
+      // planted fault (+fault): the reference's rdata bit 0 flips once, in the cycle compared
+      // next; the comparison must see it
+      if (fault && cycle == 40) ref_rdata[0] = ~ref_rdata[0];
       #(TSAMPLE - TIN);
       check("rdata", rdata, ref_rdata, W);
       check("snap", snap, ref_snap, W);
@@ -825,7 +825,8 @@ def _sdf_unescape(tok: str) -> list[str]:
 
 def netlist_instances(netlist: Path) -> set[str]:
     """Instance names of a flat gate-level netlist (``master name (`` lines)."""
-    return set(re.findall(r"^\s*\w+\s+(\S+)\s*\(", netlist.read_text(), re.M)) - {"module"}
+    return {m.group(2) for m in re.finditer(r"^\s*(\w+)\s+(\S+)\s*\(", netlist.read_text(), re.M)
+            if m.group(1) != "module"}
 
 
 def sdf_for_iverilog(src: Path, out: Path, mapping: dict[str, str], instances: set[str]) -> dict:

@@ -1,0 +1,112 @@
+"""Pieces of the block's gate-level simulation (lugate.flows.block gls) that need no routed block:
+the SDF/netlist rewrite for Icarus, and the testbench's reference model against the block's RTL
+(with lugate's cell models), including the planted fault that the comparison must report.
+About a second; the RTL part needs iverilog and build/lib/lugate.v (`make views`)."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lugate.flows import block
+
+ROOT = Path(__file__).resolve().parents[1]
+
+NETLIST = """module lu_clkblock (a, y);
+ input a;
+ output y;
+ wire \\g_r[0].n ;
+ sg13g2_buf_1 \\g_r[0].u_b  (.A(a), .X(\\g_r[0].n ));
+ sg13g2_buf_1 plain (.A(\\g_r[0].n ), .X(y));
+endmodule
+"""
+
+SDF = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (DIVIDER .)
+ (VOLTAGE 1.200::1.200)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "lu_clkblock")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT a g_r\\[0\\]\\.u_b.A (0.0005:0.0005:0.0005) (0.0005:0.0005:0.0005))
+    (INTERCONNECT g_r\\[0\\]\\.u_b.X plain.A (0.0002:0.0002:0.0002) (0.0002:0.0002:0.0002))
+    (INTERCONNECT plain.X clkload0.A (0.0001:0.0001:0.0001) (0.0001:0.0001:0.0001))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sg13g2_mux2_1")
+  (INSTANCE g_r\\[0\\]\\.u_b)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A X (0.1414:0.1414:0.1414) (0.1334:0.1334:0.1334))
+    (COND A0 == 1'b1 & A1 == 1'b0
+     (IOPATH S X (0.1517:0.1517:0.1517) (0.1784:0.1784:0.1784)))
+    (IOPATH S X (0.1168:0.1168:0.1168) (0.1466:0.1466:0.1466))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "lu_inv_tap_x1")
+  (INSTANCE clkload0)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (0.1:0.1:0.1) (0.1:0.1:0.1))
+   )
+  )
+ )
+)
+"""
+
+
+def test_sdf_rewrite_for_icarus(tmp_path):
+    (tmp_path / "n.v").write_text(NETLIST)
+    (tmp_path / "in.sdf").write_text(SDF)
+    mapping = block.plain_netlist(tmp_path / "n.v", tmp_path / "p.v")
+    assert mapping == {"g_r[0].n": "esc_g_r_0__n", "g_r[0].u_b": "esc_g_r_0__u_b"}
+    plain = (tmp_path / "p.v").read_text()
+    assert "\\" not in plain
+    assert re.search(r"sg13g2_buf_1 esc_g_r_0__u_b\s+\(\.A\(a\), \.X\(esc_g_r_0__n\s*\)\);", plain), plain
+    insts = block.netlist_instances(tmp_path / "p.v")
+    assert insts == {"esc_g_r_0__u_b", "plain"}
+    counts = block.sdf_for_iverilog(tmp_path / "in.sdf", tmp_path / "out.sdf", mapping, insts)
+    out = (tmp_path / "out.sdf").read_text()
+    assert counts["cond_dropped"] == 1 and "COND" not in out
+    assert "(IOPATH S X (0.1168:0.1168:0.1168)" in out        # the unconditional arc stays
+    assert "(INSTANCE esc_g_r_0__u_b)" in out
+    assert "(INTERCONNECT a esc_g_r_0__u_b.A " in out
+    assert "(INTERCONNECT esc_g_r_0__u_b.X plain.A " in out
+    assert counts["dropped_instances_not_in_netlist"] == ["clkload0"]
+    assert "clkload0" not in out
+    assert "(VOLTAGE 1.200:1.200:1.200)" in out
+    # every delay value of the kept entries is unchanged
+    assert out.count("(0.1414:0.1414:0.1414)") == 1 and out.count("(0.0005:0.0005:0.0005)") == 2
+
+
+def test_sdf_rewrite_refuses_unknown_cond(tmp_path):
+    (tmp_path / "in.sdf").write_text(SDF.replace("(COND A0 == 1'b1 & A1 == 1'b0\n     (IOPATH",
+                                                 "(COND A0 (IOPATH"))
+    with pytest.raises(RuntimeError, match="COND"):
+        block.sdf_for_iverilog(tmp_path / "in.sdf", tmp_path / "out.sdf", {}, {"plain"})
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
+@pytest.mark.parametrize("variant", ["small", "full"])
+def test_reference_model_matches_rtl(tmp_path, variant):
+    models = ROOT / "build/lib/lugate.v"
+    if not models.exists():
+        pytest.skip("build/lib/lugate.v missing: `make views`")
+    W, AW, NREG = block.VARIANT_PARAMS[variant]
+    tb = block._TB
+    for k, v in dict(W=W, AW=AW, NREG=NREG, CYCLES=500, PERIOD=5.0, TIN=1.0, TSAMPLE=4.95, SEED=3).items():
+        tb = tb.replace("{" + k + "}", str(v))
+    (tmp_path / "tb.v").write_text(tb)
+    rtl = [tmp_path / "tb.v", block.BLOCK / "rtl/lu_clkblock.v", block.BLOCK / "cells_clkgate_lugate.v", models]
+    ok = block._simulate(tmp_path, "rtl", rtl, ["RTL", "OPENROAD_CLKGATE"], [], [])
+    assert ok["mismatches"] == 0 and ok["compared_bits"] > 500 * 3 * W
+    assert min(ok["toggles_rdata"], ok["toggles_snap"], ok["toggles_shadow"]) > 50
+    bad = block._simulate(tmp_path, "fault", rtl, ["RTL", "OPENROAD_CLKGATE"], ["+fault"], [])
+    assert bad["mismatches"] > 0
