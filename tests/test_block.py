@@ -38,15 +38,21 @@ def _run(variant: str) -> dict:
 
 
 def test_small_block_lvs():
-    """lugate cells: fails today in global routing (DRT-0073, no pin access on several lugate
-    pins; see reports/block.md)."""
+    """lugate cells: synthesis maps the register file to lu_dff_sg_x1 (the reference
+    lu_dff_tg_x1 is dont_use), the block routes and matches LVS, and the routed netlist passes
+    gate-level simulation against the reference model at zero delay and with SDF (typ)."""
+    from lugate.flows import block
+
     out = _run("small")
     counts = out["stats"]["counts"]
     # the block's lugate cells are in the routed block
     for cell in ("lu_dff_sg_x1", "lu_dgff_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1",
                  "lu_icg_x1", "lu_icgn_x1"):
         assert counts.get(cell, 0) >= 1, (cell, counts)
+    assert "lu_dff_tg_x1" not in counts and "lu_dlat_tg_x1" not in counts, counts
     assert out["lvs"]["match"], out["lvs"]
+    g = block.gls("small", ROOT / "build/block/views", ROOT / "build/lib", cycles=500, corners=("typ",))
+    assert g["pass"] and g["zero_delay"]["mismatches"] == 0 and g["sdf_typ"]["mismatches"] == 0
 
 
 def test_kit_small_block_lvs():
