@@ -553,6 +553,9 @@ def _power_lines(variant: str) -> list[str]:
             continue
         lines.append(f"| {k} | {v['internal_W'] * 1e6:.2f} | {v['switching_W'] * 1e6:.2f} | "
                      f"{v['leakage_W'] * 1e9:.2f} | {v['total_W'] * 1e6:.2f} |")
+    if "fill_decap" in pw:
+        lines += ["", f"Of the leakage, {pw['fill_decap']['leakage_W'] * 1e9:.2f} nW is in the "
+                  f"{pw['fill_decap']['instances']} fill/decap cells (`report_power -instances`)."]
     drv = pw["clock_drivers"]
     lines += ["", f"Clock tree: {sum(v['count'] for v in drv.values())} instances drive clock nets ("
               + ", ".join(f"{k} x{v['count']}" for k, v in drv.items())
@@ -591,6 +594,8 @@ def _compare_lines(pairs=(("full", "kit"), ("small", "kit-small"))) -> list[str]
                 ("clock-network power (OpenSTA group Clock), uW", pw[0]["groups"]["Clock"]["total_W"] * 1e6, pw[1]["groups"]["Clock"]["total_W"] * 1e6, "{:.2f}"),
                 ("sequential power, uW", pw[0]["groups"]["Sequential"]["total_W"] * 1e6, pw[1]["groups"]["Sequential"]["total_W"] * 1e6, "{:.2f}"),
                 ("leakage, nW", pw[0]["groups"]["Total"]["leakage_W"] * 1e9, pw[1]["groups"]["Total"]["leakage_W"] * 1e9, "{:.2f}"),
+                ("leakage without fill/decap cells, nW", *[(p["groups"]["Total"]["leakage_W"] - p["fill_decap"]["leakage_W"]) * 1e9
+                                                          if "fill_decap" in p else None for p in pw], "{:.2f}"),
                 ("instances driving clock nets", sum(v["count"] for v in pw[0]["clock_drivers"].values()), sum(v["count"] for v in pw[1]["clock_drivers"].values()), "{:d}"),
                 ("clock-net routed wire, um", pw[0]["clock_wire_um"], pw[1]["clock_wire_um"], "{:.0f}"),
                 ("setup skew (typ), ns", pw[0]["setup_skew_ns"], pw[1]["setup_skew_ns"], "{:.4f}")]
@@ -1000,6 +1005,17 @@ set_power_activity -input -activity {activity} -duty 0.5
 puts "POWER_BEGIN"
 report_power -digits 6
 puts "POWER_END"
+# fill and decap cells apart (the kit's decap cells leak; lugate fills with lu_fill, no decap)
+set fill {{}}
+foreach inst [get_cells *] {{
+  set ref [get_property $inst ref_name]
+  if {{[string match sg13g2_decap* $ref] || [string match sg13g2_fill* $ref] || [string match lu_fill* $ref]}} {{
+    lappend fill $inst
+  }}
+}}
+puts "FILL_BEGIN [llength $fill]"
+if {{[llength $fill]}} {{ report_power -instances $fill -digits 6 }}
+puts "FILL_END"
 puts "SKEW_BEGIN"
 report_clock_skew -digits 4
 puts "SKEW_END"
@@ -1087,11 +1103,16 @@ def power(variant: str, views_dir: Path, corner: str = "typ", activity: float = 
             d = drivers.setdefault(f[2], [0, 0.0])
             d[0] += 1
             d[1] += float(f[3])
+    fill_part = log.split("FILL_BEGIN", 1)[1].split("FILL_END", 1)[0]
+    fill_leak = sum(float(m.group(1)) for m in re.finditer(
+        r"^\s*[-\d.e+]+\s+[-\d.e+]+\s+([-\d.e+]+)\s+[-\d.e+]+\s+\S+\s*$", fill_part, re.M))
+    fill_n = int(fill_part.split()[0])
     clk_nets, clk_wl = def_clock_wire(res / "6_final.def")
     skew = log.split("SKEW_BEGIN", 1)[1].split("SKEW_END", 1)[0]
     lat = log.split("LAT_BEGIN", 1)[1].split("LAT_END", 1)[0]
     m = re.search(r"^\s*(-?[\d.]+)\s+setup skew", skew, re.M)
     out = {"variant": variant, "corner": corner, "activity": activity, "groups": groups,
+           "fill_decap": {"instances": fill_n, "leakage_W": fill_leak},
            "clock_drivers": {k: {"count": v[0], "area_um2": round(v[1], 3)} for k, v in sorted(drivers.items())},
            "clock_nets": clk_nets, "clock_wire_um": round(clk_wl, 1),
            "setup_skew_ns": float(m.group(1)) if m else None,
@@ -1155,12 +1176,14 @@ def report(out_md: Path) -> None:
              "--run_mode=deep` on 6_final.gds against OpenROAD `write_cdl -include_fillers` of",
              "6_final.odb + the kit's CDL ($PDK_ROOT copy) + lugate's CDL; verdict from the .lvsdb.",
              "The kit cells' GDS and Liberty in the flow are ORFS's platform copies.", "",
-             "Not done yet (no figure for it here): gate-level simulation",
-             "with/without SDF, fill that meets the",
-             "density rules, power comparison, `clockgate -liberty` choosing lu_icg, lu_gfmux2 (no",
-             "layout), lu_dlatr_sg_x1 and lu_fill in a routed block. Synthesis now maps the",
-             "register file's flip-flops (kit flip-flops dont_use) to lu_dff_tg_x1, not to",
-             "lu_dff_sg_x1 (see the tables).", ""]
+             "Synthesis maps the register file to lu_dff_sg_x1: the kit's flip-flops and latches and",
+             "lugate's reference cells lu_dff_tg_x1 / lu_dlat_tg_x1 are dont_use (block/lugate.mk).",
+             "yosys `clockgate -liberty lib/lugate_typ_1p20V_27C.lib` picks lu_icg_x1 (rising) and",
+             "lu_icgn_x1 (falling) on its own: tests/test_clockgate_liberty.py.", "",
+             "Not done yet (no figure for it here): fill that meets the density rules; lu_gfmux2",
+             "(laid out, no Liberty model yet: the core clock is clk0, the mux only with",
+             "-D LUGATE_HAVE_GFMUX2); lu_dlatr_sg_x1 in the block; clock-gating checks on lu_icg",
+             "(the committed Liberty has no EN setup/hold, see the timing sections).", ""]
     pa = REPO / "build/pin_access/pin_access.json"
     if pa.exists():
         p = json.loads(pa.read_text())
