@@ -11,76 +11,35 @@ DRC: kit `run_drc.py` full deck, `--no_density`, `--mp=N`, then a second run wit
 6_final.odb + the kit's CDL ($PDK_ROOT copy) + lugate's CDL; verdict from the .lvsdb.
 The kit cells' GDS and Liberty in the flow are ORFS's platform copies.
 
-Not done yet (no figure for it here): gate-level simulation
-with/without SDF, fill that meets the
-density rules, power comparison, `clockgate -liberty` choosing lu_icg, lu_gfmux2 (no
-layout), lu_dlatr_sg_x1 and lu_fill in a routed block. Synthesis now maps the
-register file's flip-flops (kit flip-flops dont_use) to lu_dff_tg_x1, not to
-lu_dff_sg_x1 (see the tables).
+Synthesis maps the register file to lu_dff_sg_x1: the kit's flip-flops and latches and
+lugate's reference cells lu_dff_tg_x1 / lu_dlat_tg_x1 are dont_use (block/lugate.mk).
+yosys `clockgate -liberty lib/lugate_typ_1p20V_27C.lib` picks lu_icg_x1 (rising) and
+lu_icgn_x1 (falling) on its own: tests/test_clockgate_liberty.py.
 
-## Pin access of the library (all variants)
-
-`make block-pin-access` (`python -m lugate.flows.pin_access`): OpenROAD `pin_access` on lugate.lef (`build/pin_access/pin_access.json` written 2026-12-16 13:15 UTC), 29 cells each at the 56 track phases of the platform (8 row x 7 column phases), routing layers Metal2-Metal5. Pins without an access point: lu_dgff_x1/CLK in 56 of 56 placements. STALE: measured on the LEF before commit a2facdf; a re-run on this commit's LEF (`python -m lugate.flows.pin_access --lef <views>/lugate.lef --threads 1`) was stopped unfinished after 20 min. The small block's own router log below has no DRT-0073, and the full block's global routing none either.
-
-## Variant `full`: NOT ROUTED
-
-- run in this session: `python -m lugate.flows.block flow --variant full --cores 1 --views <views of this commit>`; global routing passed, no DRT-0073 (no pin without access); detailed routing (1 thread, on a shared machine at load ~90) was stopped by hand after 44 min inside its first pass (log: 80 % done, 2 violations so far), so no routed result, no DRC/LVS, and the timing below is on 4_cts
-- placed and clock-tree-synthesised (`4_cts.odb`): die 121.22 x 121.22 um
-
-| master | count | area um2 |
-|---|---|---|
-| lu_dff_tg_x1 | 32 | 1103.2 |
-| lu_dgff_x1 | 8 | 580.6 |
-| lu_dlat_sg_x1 | 8 | 159.7 |
-| lu_dlatn_sg_x1 | 8 | 188.7 |
-| lu_icg_x1 | 5 | 145.2 |
-| lu_icgn_x1 | 1 | 23.6 |
-| lu_inv_tap_x1 | 1 | 9.1 |
-| lu_oai21_x1 | 3 | 27.2 |
-| lu_tiehi | 4 | 21.8 |
-| lu_tielo | 4 | 21.8 |
-| sg13g2_a22oi_1 | 8 | 87.1 |
-| sg13g2_and2_1 | 2 | 18.1 |
-| sg13g2_and3_1 | 1 | 12.7 |
-| sg13g2_buf_1 | 51 | 370.1 |
-| sg13g2_buf_4 | 28 | 406.4 |
-| sg13g2_inv_1 | 8 | 43.5 |
-| sg13g2_mux2_1 | 10 | 181.4 |
-| sg13g2_mux2_2 | 6 | 119.8 |
-| sg13g2_nand2_1 | 1 | 7.3 |
-| sg13g2_nor2_1 | 1 | 7.3 |
-| sg13g2_nor2b_1 | 2 | 18.1 |
-| sg13g2_nor2b_2 | 1 | 12.7 |
-| sg13g2_o21ai_1 | 5 | 45.4 |
-
-
-Timing (`python -m lugate.flows.block sta --variant full`: OpenSTA in OpenROAD on `4_cts.odb`, parasitics estimated from placement (not routed); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
-
-| corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
-|---|---|---|---|---|---|---|
-| slow | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.348 | raddr[0] -> g_rd[0].u_ff | 0.252 | wdata[3] -> g_reg[3].q[3]$_DFF_P_ |
-| typ | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.563 | raddr[0] -> g_rd[0].u_ff | 0.205 | g_snap[6].u_lat -> g_shadow[6].u_lat |
-| fast | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.724 | raddr[0] -> g_rd[0].u_ff | 0.130 | g_snap[6].u_lat -> g_shadow[6].u_lat |
+Not done yet (no figure for it here): fill that meets the density rules; lu_gfmux2
+(laid out, no Liberty model yet: the core clock is clk0, the mux only with
+-D LUGATE_HAVE_GFMUX2); lu_dlatr_sg_x1 in the block; clock-gating checks on lu_icg
+(the committed Liberty has no EN setup/hold, see the timing sections).
 
 ## Variant `small`
 
-- ORFS synthesis to 6_final.gds: 223 s (NUM_CORES=1; `python -m lugate.flows.block flow --variant small --cores 1`)
-- sign-off steps (write_cdl, LVS, 2 x DRC): 109 s (`python -m lugate.flows.block signoff --variant small --cores 1`, DRC `--mp=1`)
-- lugate views read by the flow and sign-off: `/tmp/h_block2/views` (lugate.lef sha256 59046751bd03)
+- ORFS synthesis to 6_final.gds: 1340 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant small --cores 3`)
+- sign-off steps (write_cdl, LVS, 2 x DRC): 213 s (`python -m lugate.flows.block signoff --variant small --cores 3`, DRC `--mp=3`)
+- lugate views read by the flow and sign-off: `/work/helpers/block/build/block/views` (lugate.lef sha256 59046751bd03)
 - die 110.00 x 110.00 um, core 74.40 x 71.82 um
-- cell area: lugate 4831.7 um2, kit 511.7 um2, of which fill and decap 4298.3 um2; logic without fill/decap 1045.1 um2 (6_final.odb, master width x height)
+- cell area: lugate 4817.2 um2, kit 526.2 um2, of which fill and decap 4283.8 um2; logic without fill/decap 1059.6 um2 (6_final.odb, master width x height)
 - Liberty: lugate cells WITHOUT a Liberty model (blackbox stubs for synthesis, no timing in the flow): lu_gfmux2_x1
 
 | master | count | area um2 |
 |---|---|---|
-| lu_dff_tg_x1 | 4 | 137.9 |
+| lu_dff_sg_x1 | 4 | 137.9 |
 | lu_dgff_x1 | 2 | 145.2 |
 | lu_dlat_sg_x1 | 2 | 39.9 |
 | lu_dlatn_sg_x1 | 2 | 47.2 |
-| lu_fill_x1 | 27 | 49.0 |
-| lu_fill_x2 | 25 | 90.7 |
-| lu_fill_x4 | 23 | 166.9 |
-| lu_fill_x8 | 275 | 3991.7 |
+| lu_fill_x1 | 23 | 41.7 |
+| lu_fill_x2 | 29 | 105.2 |
+| lu_fill_x4 | 16 | 116.1 |
+| lu_fill_x8 | 277 | 4020.7 |
 | lu_icg_x1 | 3 | 87.1 |
 | lu_icgn_x1 | 1 | 23.6 |
 | lu_inv_tap_x1 | 1 | 9.1 |
@@ -88,30 +47,61 @@ Timing (`python -m lugate.flows.block sta --variant full`: OpenSTA in OpenROAD o
 | lu_tielo | 4 | 21.8 |
 | sg13g2_and2_1 | 1 | 9.1 |
 | sg13g2_buf_1 | 16 | 116.1 |
-| sg13g2_buf_4 | 21 | 304.8 |
+| sg13g2_buf_4 | 22 | 319.3 |
 | sg13g2_mux2_1 | 4 | 72.6 |
 | sg13g2_nor2b_1 | 1 | 9.1 |
 
 LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (15 circuit pairs, not matched: none).
 
-DRC full deck `--no_density`: clean.
+DRC full deck `--no_density`: M2.b: 1.
 DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
 Timing (`python -m lugate.flows.block sta --variant small`: OpenSTA in OpenROAD on `6_final.odb`, parasitics from the flow's extraction of the routed wires (6_final.spef, OpenRCX; one RC corner for all three); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
 
 | corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
 |---|---|---|---|---|---|---|
-| slow | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.806 | g_rd[1].u_ff -> g_rd[1].u_ff | 0.274 | wdata[0] -> g_reg[0].q[0]$_DFF_P_ |
-| typ | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.906 | raddr[0] -> g_rd[0].u_ff | 0.196 | g_snap[1].u_lat -> g_shadow[1].u_lat |
-| fast | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.949 | raddr[0] -> g_rd[0].u_ff | 0.124 | g_snap[1].u_lat -> g_shadow[1].u_lat |
+| slow | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.820 | g_rd[0].u_ff -> g_rd[0].u_ff | 0.257 | re -> g_rd[1].u_ff |
+| typ | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.961 | raddr[0] -> g_rd[1].u_ff | 0.191 | g_snap[0].u_lat -> g_shadow[0].u_lat |
+| fast | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.986 | raddr[0] -> g_rd[1].u_ff | 0.121 | g_snap[0].u_lat -> g_shadow[0].u_lat |
+
+Clock-gating checks (same run, `report_checks -to` the EN pins of the 4 clock-gate cells): **none at any corner**: the enable pins are unconstrained, the Liberty used (lib/ as committed) has no setup/hold arc on the clock gates' EN (commit e388423 adds them; lib/ not yet regenerated with them).
 
 
-Sequential lugate cells placed and routed in this block: lu_dgff_x1, lu_dlat_sg_x1, lu_dlatn_sg_x1, lu_icg_x1, lu_icgn_x1; not in it: lu_dff_sg_x1, lu_dlatr_sg_x1, lu_gfmux2_x1.
+Gate-level simulation (`python -m lugate.flows.block gls --variant small`; Icarus Verilog version 13.0 (stable) (v13_0); `build/block/small/results/ihp-sg13g2/lu_clkblock_small/base/6_final.v` with build/lib/lugate.v and the kit's sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; 2000 cycles of random stimulus (seed 1, first cycles write every register), clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before the next rising edge, bits compared only where the reference is known; SDF: OpenSTA `write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run timing checks ($setuphold), so the SDF runs check function under the annotated delays, not setup/hold): **PASS**
+
+| run | cycles | bits compared | mismatches | X where the reference is known | latest output change after a clock edge ns | SDF errors |
+|---|---|---|---|---|---|---|
+| RTL (block/rtl + cell models) vs reference | 2000 | 15982 | 0 | 0 | 0.000 | - |
+| 6_final.v, zero delay | 2000 | 15982 | 0 | 0 | 0.000 | - |
+| 6_final.v + SDF at slow | 2000 | 15982 | 0 | 0 | 1.749 | 0 |
+| 6_final.v + SDF at typ | 2000 | 15982 | 0 | 0 | 1.111 | 0 |
+| 6_final.v + SDF at fast | 2000 | 15982 | 0 | 0 | 0.734 | 0 |
+| 6_final.v, zero delay, fault planted in the reference (must mismatch) | 2000 | 15982 | 3 | 0 | 0.000 | - |
+
+SDF entries dropped because 6_final.v omits the instance: clkload0 (ORFS writes 6_final.v without physical-only masters; CTS used lu_inv_tap_x1, LEF class WELLTAP, as a dummy clock load).
+
+
+Power and clock tree (`python -m lugate.flows.block power --variant small`: OpenSTA `report_power` at typ on 6_final.odb + 6_final.spef, `set_power_activity -input -activity 0.1 -duty 0.5` (transitions per clock period on every non-clock input; the clock from its definition), activities propagated by OpenSTA):
+
+| group | internal uW | switching uW | leakage nW | total uW |
+|---|---|---|---|---|
+| Sequential | 47.68 | 1.47 | 4.41 | 49.15 |
+| Combinational | 5.33 | 3.66 | 3.24 | 8.99 |
+| Clock | 121.12 | 34.56 | 8.98 | 155.68 |
+| Total | 174.13 | 39.68 | 16.64 | 213.83 |
+
+Of the leakage, 0.00 nW is in the 345 fill/decap cells (`report_power -instances`).
+
+Clock tree: 26 instances drive clock nets (lu_icg_x1 x3, lu_icgn_x1 x1, sg13g2_buf_4 x22; 430.0 um2), 27 clock nets with 523 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0693 ns. Clock latency (rise, `report_clock_latency`): 0.4002 to 0.4830 ns.
+
+
+Sequential lugate cells placed and routed in this block: lu_dff_sg_x1, lu_dgff_x1, lu_dlat_sg_x1, lu_dlatn_sg_x1, lu_icg_x1, lu_icgn_x1; not in it: lu_dlatr_sg_x1, lu_gfmux2_x1.
 
 ## Variant `kit`
 
-- ORFS synthesis to 6_final.gds: 184 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant kit --cores 3`)
-- sign-off steps (write_cdl, LVS, 2 x DRC): 297 s (`python -m lugate.flows.block signoff --variant kit --cores 3`, DRC `--mp=3`)
+- ORFS synthesis to 6_final.gds: 258 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant kit --cores 3`)
+- sign-off steps (write_cdl, LVS, 2 x DRC): 375 s (`python -m lugate.flows.block signoff --variant kit --cores 3`, DRC `--mp=3`)
+- lugate views read by the flow and sign-off: `/work/helpers/block/build/block/views` (lugate.lef sha256 59046751bd03)
 - die 131.38 x 131.38 um, core 96.00 x 94.50 um
 - cell area: lugate 0.0 um2, kit 9072.0 um2, of which fill and decap 4543.3 um2; logic without fill/decap 4528.7 um2 (6_final.odb, master width x height)
 
@@ -156,13 +146,48 @@ Timing (`python -m lugate.flows.block sta --variant kit`: OpenSTA in OpenROAD on
 | typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.567 | raddr[1] -> g_rd[5].u_ff.u | 0.251 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
 | fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.736 | raddr[1] -> g_rd[5].u_ff.u | 0.167 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
 
+Clock-gating checks (same run, `report_checks -to` the enable pins of the 5 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
+
+| corner | enable setup slack ns | path | enable hold slack ns | path |
+|---|---|---|---|---|
+| slow | 3.644 | we -> g_reg[0].u_cg.latch.u | 0.846 | snap_en -> u_snap_cg.latch.u |
+| typ | 3.778 | we -> g_reg[0].u_cg.latch.u | 0.905 | snap_en -> u_snap_cg.latch.u |
+| fast | 3.859 | we -> g_reg[0].u_cg.latch.u | 0.932 | snap_en -> u_snap_cg.latch.u |
+
+
+Gate-level simulation (`python -m lugate.flows.block gls --variant kit`; Icarus Verilog version 13.0 (stable) (v13_0); `build/block/kit/results/ihp-sg13g2/lu_clkblock_kit/base/6_final.v` with build/lib/lugate.v and the kit's sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; 2000 cycles of random stimulus (seed 1, first cycles write every register), clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before the next rising edge, bits compared only where the reference is known; SDF: OpenSTA `write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run timing checks ($setuphold), so the SDF runs check function under the annotated delays, not setup/hold): **PASS**
+
+| run | cycles | bits compared | mismatches | X where the reference is known | latest output change after a clock edge ns | SDF errors |
+|---|---|---|---|---|---|---|
+| RTL (block/rtl + cell models) vs reference | 2000 | 63880 | 0 | 0 | 0.000 | - |
+| 6_final.v, zero delay | 2000 | 63880 | 0 | 0 | 0.000 | - |
+| 6_final.v + SDF at slow | 2000 | 63880 | 0 | 0 | 1.383 | 0 |
+| 6_final.v + SDF at typ | 2000 | 63880 | 0 | 0 | 0.884 | 0 |
+| 6_final.v + SDF at fast | 2000 | 63880 | 0 | 0 | 0.595 | 0 |
+| 6_final.v, zero delay, fault planted in the reference (must mismatch) | 2000 | 63880 | 2 | 0 | 0.000 | - |
+
+
+Power and clock tree (`python -m lugate.flows.block power --variant kit`: OpenSTA `report_power` at typ on 6_final.odb + 6_final.spef, `set_power_activity -input -activity 0.1 -duty 0.5` (transitions per clock period on every non-clock input; the clock from its definition), activities propagated by OpenSTA):
+
+| group | internal uW | switching uW | leakage nW | total uW |
+|---|---|---|---|---|
+| Sequential | 259.28 | 5.73 | 29.05 | 265.03 |
+| Combinational | 21.74 | 19.11 | 16.90 | 40.86 |
+| Clock | 127.89 | 57.89 | 271.76 | 186.05 |
+| Total | 408.91 | 82.72 | 317.71 | 491.94 |
+
+Of the leakage, 259.91 nW is in the 477 fill/decap cells (`report_power -instances`).
+
+Clock tree: 33 instances drive clock nets (sg13g2_buf_4 x27, sg13g2_lgcp_1 x5, sg13g2_or2_1 x1; 537.1 um2), 34 clock nets with 1318 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0495 ns. Clock latency (rise, `report_clock_latency`): 0.3943 to 1.4934 ns.
+
 
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
 
 ## Variant `kit-small`
 
-- ORFS synthesis to 6_final.gds: 96 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant kit-small --cores 3`)
-- sign-off steps (write_cdl, LVS, 2 x DRC): 217 s (`python -m lugate.flows.block signoff --variant kit-small --cores 3`, DRC `--mp=3`)
+- ORFS synthesis to 6_final.gds: 131 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant kit-small --cores 3`)
+- sign-off steps (write_cdl, LVS, 2 x DRC): 252 s (`python -m lugate.flows.block signoff --variant kit-small --cores 3`, DRC `--mp=3`)
+- lugate views read by the flow and sign-off: `/work/helpers/block/build/block/views` (lugate.lef sha256 59046751bd03)
 - die 110.00 x 110.00 um, core 74.40 x 71.82 um
 - cell area: lugate 0.0 um2, kit 5343.4 um2, of which fill and decap 4138.6 um2; logic without fill/decap 1204.8 um2 (6_final.odb, master width x height)
 
@@ -200,6 +225,58 @@ Timing (`python -m lugate.flows.block sta --variant kit-small`: OpenSTA in OpenR
 | typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.921 | raddr[0] -> g_rd[1].u_ff.u | 0.255 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
 | fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.967 | raddr[0] -> g_rd[1].u_ff.u | 0.170 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
 
+Clock-gating checks (same run, `report_checks -to` the enable pins of the 3 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
+
+| corner | enable setup slack ns | path | enable hold slack ns | path |
+|---|---|---|---|---|
+| slow | 3.846 | we -> g_reg[0].u_cg.latch.u | 0.849 | snap_en -> u_snap_cg.latch.u |
+| typ | 3.905 | we -> g_reg[0].u_cg.latch.u | 0.908 | snap_en -> u_snap_cg.latch.u |
+| fast | 3.939 | we -> g_reg[0].u_cg.latch.u | 0.934 | snap_en -> u_snap_cg.latch.u |
+
+
+Gate-level simulation (`python -m lugate.flows.block gls --variant kit-small`; Icarus Verilog version 13.0 (stable) (v13_0); `build/block/kit-small/results/ihp-sg13g2/lu_clkblock_kit-small/base/6_final.v` with build/lib/lugate.v and the kit's sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; 2000 cycles of random stimulus (seed 1, first cycles write every register), clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before the next rising edge, bits compared only where the reference is known; SDF: OpenSTA `write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run timing checks ($setuphold), so the SDF runs check function under the annotated delays, not setup/hold): **PASS**
+
+| run | cycles | bits compared | mismatches | X where the reference is known | latest output change after a clock edge ns | SDF errors |
+|---|---|---|---|---|---|---|
+| RTL (block/rtl + cell models) vs reference | 2000 | 15982 | 0 | 0 | 0.000 | - |
+| 6_final.v, zero delay | 2000 | 15982 | 0 | 0 | 0.000 | - |
+| 6_final.v + SDF at slow | 2000 | 15982 | 0 | 0 | 1.343 | 0 |
+| 6_final.v + SDF at typ | 2000 | 15982 | 0 | 0 | 0.853 | 0 |
+| 6_final.v + SDF at fast | 2000 | 15982 | 0 | 0 | 0.563 | 0 |
+| 6_final.v, zero delay, fault planted in the reference (must mismatch) | 2000 | 15982 | 3 | 0 | 0.000 | - |
+
+
+Power and clock tree (`python -m lugate.flows.block power --variant kit-small`: OpenSTA `report_power` at typ on 6_final.odb + 6_final.spef, `set_power_activity -input -activity 0.1 -duty 0.5` (transitions per clock period on every non-clock input; the clock from its definition), activities propagated by OpenSTA):
+
+| group | internal uW | switching uW | leakage nW | total uW |
+|---|---|---|---|---|
+| Sequential | 62.78 | 1.33 | 5.30 | 64.11 |
+| Combinational | 5.39 | 3.47 | 4.01 | 8.87 |
+| Clock | 119.72 | 35.33 | 256.84 | 155.30 |
+| Total | 187.89 | 40.13 | 266.15 | 228.28 |
+
+Of the leakage, 248.04 nW is in the 376 fill/decap cells (`report_power -instances`).
+
+Clock tree: 25 instances drive clock nets (sg13g2_buf_4 x21, sg13g2_lgcp_1 x3, sg13g2_or2_1 x1; 395.5 um2), 26 clock nets with 520 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0359 ns. Clock latency (rise, `report_clock_latency`): 0.3830 to 1.4885 ns.
+
 
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
+
+## `small` (lugate) against `kit-small` (kit equivalents)
+
+From the variants' signoff.json and power.json above (`python -m lugate.flows.block signoff|power --variant small|kit-small`); same RTL, same constraints, same activity.
+
+| figure | small | kit-small | small / kit-small |
+|---|---|---|---|
+| cell area without fill/decap, um2 | 1059.6 | 1204.8 | 0.88 |
+| flip-flops, latches, clock gates, um2 | 480.8 | 547.9 | 0.88 |
+| die, um2 | 12100 | 12100 | 1.00 |
+| total power, uW | 213.83 | 228.28 | 0.94 |
+| clock-network power (OpenSTA group Clock), uW | 155.68 | 155.30 | 1.00 |
+| sequential power, uW | 49.15 | 64.11 | 0.77 |
+| leakage, nW | 16.64 | 266.15 | 0.06 |
+| leakage without fill/decap cells, nW | 16.64 | 18.11 | 0.92 |
+| instances driving clock nets | 26 | 25 | 1.04 |
+| clock-net routed wire, um | 523 | 520 | 1.01 |
+| setup skew (typ), ns | 0.0693 | 0.0359 | 1.93 |
 
