@@ -538,6 +538,26 @@ def _gls_lines(variant: str) -> list[str]:
     return lines + [""]
 
 
+def drc_locate(variant: str, s: dict) -> list[str]:
+    """For each non-density violation of the --no_density run: rule, box and the instances
+    (master) of 6_final.gds whose bounding box holds it (the route DRC report names the nets)."""
+    lyrdb = REPO / s["drc_no_density"]["lyrdb"]
+    gds = REPO / s["gds"]
+    if not lyrdb.exists() or not gds.exists():
+        return []
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(DESIGN) or ly.top_cell()
+    out = []
+    for v in read_lyrdb(lyrdb):
+        b = v.box if isinstance(v.box, kdb.DBox) else kdb.DBox.from_s(str(v.box))
+        hits = sorted({f"{i.cell.name}" for i in top.each_inst() if i.dbbox().overlaps(b)
+                       and not _is_fill(i.cell.name)})
+        out.append(f"{v.rule} at ({b.left:.3f}, {b.bottom:.3f})-({b.right:.3f}, {b.top:.3f}) um, "
+                   f"inside {', '.join(hits) or 'no cell'}")
+    return out
+
+
 def _power_lines(variant: str) -> list[str]:
     f = work_dir(variant) / "power" / "power.json"
     if not f.exists():
@@ -1184,15 +1204,19 @@ def report(out_md: Path) -> None:
              "(laid out, no Liberty model yet: the core clock is clk0, the mux only with",
              "-D LUGATE_HAVE_GFMUX2); lu_dlatr_sg_x1 in the block; clock-gating checks on lu_icg",
              "(the committed Liberty has no EN setup/hold, see the timing sections).", ""]
-    pa = REPO / "build/pin_access/pin_access.json"
-    if pa.exists():
+    pas = sorted((REPO / "build").glob("pin_access*/pin_access.json"))
+    if pas:
+        lines += ["## Pin access of the library (all variants)", ""]
+    for pa in pas:
         p = json.loads(pa.read_text())
         n = p["placements_per_cell"]
-        lines += ["## Pin access of the library (all variants)", "",
-                  f"`make block-pin-access` (`python -m lugate.flows.pin_access`): OpenROAD `pin_access` "
-                  f"on lugate.lef (`{pa.relative_to(REPO)}` written "
+        lines += [f"`python -m lugate.flows.pin_access --lef build/lib/lugate.lef --run-dir "
+                  f"{pa.parent.relative_to(REPO)}"
+                  + (f" --cells {' '.join(p['cells'])}" if len(p["cells"]) < 5 else "")
+                  + f"`: OpenROAD `pin_access` (`{pa.relative_to(REPO)}` written "
                   f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime(pa.stat().st_mtime))}), "
-                  f"{len(p['cells'])} cells each at the {n} track phases of the platform "
+                  f"{len(p['cells'])} cells ({', '.join(p['cells']) if len(p['cells']) < 5 else 'all'}) "
+                  f"each at the {n} track phases of the platform "
                   "(8 row x 7 column phases), routing layers Metal2-Metal5. Pins without an access "
                   "point: " + (", ".join(f"{k} in {len(v)} of {n} placements" for k, v in p["no_access"].items())
                                or "none") + ".", ""]
@@ -1239,6 +1263,17 @@ def report(out_md: Path) -> None:
             dn = s["drc_no_density"]["by_rule"]
             lines += ["", f"DRC full deck `--no_density`: "
                       f"{'clean' if not dn else ', '.join(f'{k}: {v}' for k, v in dn.items())}."]
+            if dn:
+                where = drc_locate(variant, s)
+                lines += [f"- {w}" for w in where[:12]]
+                if any("lu_dgff_x1" in w for w in where):
+                    lines.append("- the detailed router left these on the clock net at lu_dgff_x1's CLK "
+                                 "(ORFS `5_route_drc.rpt`: Metal Spacing, inst g_rd[*].u_ff, net "
+                                 "clknet_*_clk0_regs): CLK has an access point at every track phase "
+                                 "(`python -m lugate.flows.pin_access --cells lu_dgff_x1`), but the way "
+                                 "out of it passes the cell's own Metal2/Metal3 (in-cell route, LEF "
+                                 "OBS) closer than M2.b/M3.b. A cell fix (more room around CLK), "
+                                 "not a flow setting.")
             df = s["drc_full"]["density_only"]
             lines.append("DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): "
                          f"{'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
