@@ -877,7 +877,9 @@ def sdf_for_iverilog(src: Path, out: Path, mapping: dict[str, str], instances: s
     text = re.sub(r"\(INTERCONNECT (\S+) (\S+) ",
                   lambda m: f"(INTERCONNECT {ident(m.group(1), True)} {ident(m.group(2), True)} ", text)
     # (COND expr (IOPATH ...)) over two lines, as OpenSTA writes it
-    text, n = re.subn(r"\n\s*\(COND [^\n]*\n\s*\(IOPATH [^\n]*\)\)", "", text)
+    # the COND line (no IOPATH on it), then its IOPATH closed by ")))" (delay, IOPATH, COND)
+    text, n = re.subn(r"\n[ \t]*\(COND (?:(?!IOPATH)[^\n])*\n[ \t]*\(IOPATH [^\n]*\)\)\)[ \t]*(?=\n)",
+                      "", text)
     counts["cond_dropped"] = n
     if "(COND" in text:
         raise RuntimeError(f"{src}: a COND entry in an unexpected form")
