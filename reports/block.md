@@ -21,6 +21,52 @@ Not done yet (no figure for it here): fill that meets the density rules; lu_gfmu
 -D LUGATE_HAVE_GFMUX2); lu_dlatr_sg_x1 in the block; clock-gating checks on lu_icg
 (the committed Liberty has no EN setup/hold, see the timing sections).
 
+## Pin access of the library (all variants)
+
+`python -m lugate.flows.pin_access --lef build/lib/lugate.lef --run-dir build/pin_access_dgff --cells lu_dff_sg_x1 lu_dgff_x1`: OpenROAD `pin_access` (`build/pin_access_dgff/pin_access.json` written 2026-12-16 17:38 UTC), 2 cells (lu_dff_sg_x1, lu_dgff_x1) each at the 56 track phases of the platform (8 row x 7 column phases), routing layers Metal2-Metal5. Pins without an access point: none.
+
+## Variant `full`: NOT ROUTED
+
+- run in this session: `python -m lugate.flows.block flow --variant full --cores 3` from 17:03 UTC; at 18:18 UTC (75 min) still in detailed routing, iteration 61 of 64, 3 violations left, all Metal Spacing on the clock nets at lu_dgff_x1 CLK (ORFS 5_route_drc.rpt-60.rpt); not finished by the report deadline, so no routed result, no DRC/LVS/GLS/power here and the timing below is on 4_cts
+- placed and clock-tree-synthesised (`4_cts.odb`): die 121.22 x 121.22 um
+
+| master | count | area um2 |
+|---|---|---|
+| lu_dff_sg_x1 | 32 | 1103.2 |
+| lu_dgff_x1 | 8 | 580.6 |
+| lu_dlat_sg_x1 | 8 | 159.7 |
+| lu_dlatn_sg_x1 | 8 | 188.7 |
+| lu_icg_x1 | 5 | 145.2 |
+| lu_icgn_x1 | 1 | 23.6 |
+| lu_inv_tap_x1 | 1 | 9.1 |
+| lu_oai21_x1 | 3 | 27.2 |
+| lu_tiehi | 4 | 21.8 |
+| lu_tielo | 4 | 21.8 |
+| sg13g2_a22oi_1 | 8 | 87.1 |
+| sg13g2_and2_1 | 2 | 18.1 |
+| sg13g2_and3_1 | 1 | 12.7 |
+| sg13g2_buf_1 | 51 | 370.1 |
+| sg13g2_buf_4 | 29 | 420.9 |
+| sg13g2_inv_1 | 8 | 43.5 |
+| sg13g2_mux2_1 | 10 | 181.4 |
+| sg13g2_mux2_2 | 6 | 119.8 |
+| sg13g2_nand2_1 | 1 | 7.3 |
+| sg13g2_nor2_1 | 1 | 7.3 |
+| sg13g2_nor2b_1 | 2 | 18.1 |
+| sg13g2_nor2b_2 | 1 | 12.7 |
+| sg13g2_o21ai_1 | 5 | 45.4 |
+
+
+Timing (`python -m lugate.flows.block sta --variant full`: OpenSTA in OpenROAD on `4_cts.odb`, parasitics estimated from placement (not routed); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
+
+| corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
+|---|---|---|---|---|---|---|
+| slow | 0.000 (latch time borrowing) | g_rd[7].u_ff -> g_snap[7].u_lat | 3.349 | raddr[0] -> g_rd[4].u_ff | 0.190 | g_snap[2].u_lat -> g_shadow[2].u_lat |
+| typ | 0.000 (latch time borrowing) | g_rd[7].u_ff -> g_snap[7].u_lat | 3.564 | raddr[0] -> g_rd[4].u_ff | 0.124 | g_snap[2].u_lat -> g_shadow[2].u_lat |
+| fast | 0.000 (latch time borrowing) | g_rd[7].u_ff -> g_snap[7].u_lat | 3.725 | raddr[0] -> g_rd[4].u_ff | 0.075 | g_snap[2].u_lat -> g_shadow[2].u_lat |
+
+Clock-gating checks (same run, `report_checks -to` the EN pins of the 6 clock-gate cells): **none at any corner**: the enable pins are unconstrained, the Liberty used (lib/ as committed) has no setup/hold arc on the clock gates' EN (commit e388423 adds them; lib/ not yet regenerated with them).
+
 ## Variant `small`
 
 - ORFS synthesis to 6_final.gds: 1340 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant small --cores 3`)
@@ -54,6 +100,8 @@ Not done yet (no figure for it here): fill that meets the density rules; lu_gfmu
 LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (15 circuit pairs, not matched: none).
 
 DRC full deck `--no_density`: M2.b: 1.
+- M2.b at (64.105, 78.377)-(64.160, 78.983) um, inside lu_dgff_x1
+- the detailed router left these on the clock net at lu_dgff_x1's CLK (ORFS `5_route_drc.rpt`: Metal Spacing, inst g_rd[*].u_ff, net clknet_*_clk0_regs): CLK has an access point at every track phase (`python -m lugate.flows.pin_access --cells lu_dgff_x1`), but the way out of it passes the cell's own Metal2/Metal3 (in-cell route, LEF OBS) closer than M2.b/M3.b. A cell fix (more room around CLK), not a flow setting.
 DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
 Timing (`python -m lugate.flows.block sta --variant small`: OpenSTA in OpenROAD on `6_final.odb`, parasitics from the flow's extraction of the routed wires (6_final.spef, OpenRCX; one RC corner for all three); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
