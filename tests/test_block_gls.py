@@ -1,7 +1,7 @@
 """Pieces of the block's gate-level simulation (lugate.flows.block gls) that need no routed block:
 the SDF/netlist rewrite for Icarus, and the testbench's reference model against the block's RTL
 (with lugate's cell models), including the planted fault that the comparison must report.
-About a second; the RTL part needs iverilog and build/lib/lugate.v (`make views`)."""
+About a second; the RTL part needs iverilog and writes lugate.v itself."""
 import re
 import shutil
 from pathlib import Path
@@ -96,9 +96,8 @@ def test_sdf_rewrite_refuses_unknown_cond(tmp_path):
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 @pytest.mark.parametrize("variant", ["small", "full"])
 def test_reference_model_matches_rtl(tmp_path, variant):
-    models = ROOT / "build/lib/lugate.v"
-    if not models.exists():
-        pytest.skip("build/lib/lugate.v missing: `make views`")
+    from lugate.views import verilog
+    models = verilog.write_all(tmp_path / "views")[-1]     # lugate.v, from the specs (< 1 s)
     W, AW, NREG = block.VARIANT_PARAMS[variant]
     tb = block._TB
     for k, v in dict(W=W, AW=AW, NREG=NREG, CYCLES=500, PERIOD=5.0, TIN=1.0, TSAMPLE=4.95, SEED=3).items():
