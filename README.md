@@ -37,15 +37,16 @@ nand = ly.create_cell("lu_nand2", "lugate", {})                                 
 | lu_tgate (transmission gate, CLK/CLKB) | wn, wp, l | lu_tgate_x1 |
 | lu_mos_stack | type (nmos/pmos), connection (series/parallel), n, fingers, w, l | lu_nstack2_x1, lu_pstack2_x1 |
 
-Site counts below are from the in-cell router of 92b4a32 (gate-order search); reports/primitives.md
-predates it (`make report-primitives` regenerates it).
+Site counts below are the cells' prBoundary widths as reports/sequential.md and reports/clockgates.md
+measure them; reports/primitives.md predates the gate-order search (`make report-primitives`
+regenerates it).
 
 Sequential cells (issue 4), fixed PCells built from gate-level designs (`cells/seq_designs.py`)
 laid out by the composite engine and routed in-cell (Metal1–Metal3):
 
 | cell | what | sites (kit) |
 |---|---|---|
-| lu_dff_sg_x1 | CS²FF, the thesis flip-flop: 5 NOR2 + 2 INV, 24 T, rising edge, Q only | 20 (dfrbp_1: 29) |
+| lu_dff_sg_x1 | CS²FF, the thesis flip-flop: 5 NOR2 + 2 INV, 24 T, rising edge, Q only | 19 (dfrbp_1: 29) |
 | lu_dlat_sg_x1, lu_dlat_sg_x2 | NOR-style static latch, transparent while GATE = 1 | 11 (dlhq_1: 17) |
 | lu_dlatn_sg_x1 | the CS²FF master alone, transparent while GATE_N = 0 | 13 |
 | lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B | 12 (dlhrq_1: 15) |
@@ -63,7 +64,7 @@ benches in `char/cg_bench.py`:
 | lu_icgs_x1, _x2 | the same with test enable SE (EN \| SE): OAI21/NAND2 latch (feedback NAND one gate after CLK), GCLK = INV(NAND(CLK, latched enable)), 20 / 22 T (slgcp_1: 22 T) | 15 / 16 (slgcp_1: 17) |
 | lu_icgn_x1 | falling-edge clock gate, GCLK high while closed | 13 |
 | lu_dgff_x1 | flip-flop that gates its own clock while D = Q (XOR + lu_icg + CS²FF) | 40 |
-| lu_gfmux2_x1, _x2 | glitch-free 2:1 clock mux (88 / 90 T), laid out in three separately routed parts — side 0, the middle (S inverter, output NOR + driver), side 0 mirrored as side 1 — joined on Metal2/Metal3 (`cells/hier.py`) | 74 / 73 |
+| lu_gfmux2_x1, _x2 | glitch-free 2:1 clock mux (88 / 90 T; Liberty: CLK0/CLK1→CLK_OUT arcs of the settled cell, S capacitance only, dont_use: instantiate by hand), laid out in three separately routed parts — side 0, the middle (S inverter, output NOR + driver), side 0 mirrored as side 1 — joined on Metal2/Metal3 (`cells/hier.py`) | 74 / 73 |
 
 Physical cells (issue 6): lu_tiehi, lu_tielo, lu_fill_x1/_x2/_x4/_x8 and lu_inv_tap_x1
 (`cells/physical.py`, tap policy in its docstring). Views: `make views` writes LEF and Verilog
