@@ -15,22 +15,28 @@ pin_caps, energy) → one JSON per cell and corner → views/templates/liberty.l
 | std | 5×5 (kit subset) | 3×3 | 1 point | 5 ps |
 | full | kit 7×7 | kit 7×7 | kit 4×4 | 2 ps |
 
-## The committed files (lib/): all 31 fixed cells at all three corners, coarse grid
-Made in two runs on the same source, then rendered together:
-1. `make liberty LIBERTY_JOBS=5` on a clone of 493e0a1 (frozen routes): every cell; all finished
-   except lu_icg_x1, whose CLK→GCLK rise at 0.0648 pF was unmeasurable at every corner. That was
-   a cell fault, not a bench limit: the latch's feedback was the loaded GCLK net and the gate lost
-   its enable (fixed in e2bd0fc, see cells/cg_designs.py). **Wall time 1 h 18 min 55 s** (`/usr/bin/time`;
-   build 4 s with frozen routes, build + extraction 314 s, characterisation 4421 s), on 8 cores
-   shared with two routing helpers and a test run (load average 15–30): not a clean figure.
-2. `python -m lugate.views.liberty --grid coarse --jobs 3 --cells lu_icg_x1 lu_icg_x2 lu_dff_sgb_x1
-   --work /tmp/lib3/work` on the fixed cells (28 min 10 s wall, same load).
-3. `python -m lugate.views.liberty --render-only --work <run 1 work, with run 2's JSON copied in>
-   --out build/lib/liberty --commit-dir lib`.
+## The committed files (lib/): all 35 fixed cells at all three corners, coarse grid
+Made on 2026-12-16 in three runs, then spliced (`--splice`, each file's header comment names the
+spliced cells and their run):
+1. `make liberty` (= `python -m lugate.views.liberty --fresh --grid coarse --jobs 4 --out
+   build/lib/liberty --work build/liberty --commit-dir lib`), from scratch (build, kpex
+   extraction, every bench) at f920bfd + the OMP_WAIT_POLICY fix (1e47829): 31 cells × 3 corners,
+   **wall time 1 h 00 min 27 s** (`/usr/bin/time`; built + extracted in 180.5 s, characterised in
+   3446.8 s). Not a clean figure: the run was held to 4 of the 8 cores (`taskset -c 0-3`) for its
+   first 45 min, then widened to 8, always beside a clock-gate report run, an ORFS block run and
+   two helpers (load average 18–29).
+2. lu_gfmux2_x1/_x2 (kind clkmux, see the section below): `python -m lugate.views.liberty --cells
+   lu_gfmux2_x1 lu_gfmux2_x2 --grid coarse --jobs 2`.
+3. lu_icgs_x1/_x2 (redesigned and admitted to the library while run 1 was going):
+   `python -m lugate.views.liberty --cells lu_icgs_x1 lu_icgs_x2 --grid coarse --jobs 2`, 8 min 50 s.
 
 Setup/hold/min_pulse_width at one constraint point (coarse grid); internal power scalar at all
-three corners. lu_icg_* carry no EN setup/hold table yet (HOOK in views/liberty_char.py: the
-latch criterion of the harness observes Q, which a clock gate hides behind CLK).
+three corners. The clock gates now carry EN setup_rising/hold_rising (lu_icgn: _falling) tables
+from the clock-gate bench (`liberty_char.icg_constraints` → `cg_bench.icg_timing`).
+
+A fresh `make liberty` first failed on every combinational cell at every corner (`KeyError '__Q'`:
+e388423 had sent them down the flip-flop path); fixed in f920bfd, guarded by
+tests/test_liberty_dispatch.py.
 
 ## Key figures (`python -m lugate.views.liberty --summary lib`)
 | cell | area µm² | leak ff −40 °C pW | leak tt 27 °C pW | leak ss 125 °C pW | tt arc | slew ns | load pF | rise ns | fall ns | tt setup r/f ns | tt hold r/f ns |
@@ -46,19 +52,19 @@ latch criterion of the harness observes Q, which a clock gate hides behind CLK).
 | lu_tgate_x1 | 5.44 | – | – | – | – | – | – | – | – | – | – |
 | lu_nstack2_x1 | 7.26 | – | – | – | – | – | – | – | – | – | – |
 | lu_pstack2_x1 | 7.26 | – | – | – | – | – | – | – | – | – | – |
-| lu_dff_sg_x1 | 36.29 | 696.2 | 388.2 | 1944.6 | CLK→Q | 0.0186 | 0.001 | 0.1161 | 0.1748 | 0.023 / 0.078 | 0.018 / -0.019 |
+| lu_dff_sg_x1 | 34.47 | 696.2 | 388.2 | 1944.6 | CLK→Q | 0.0186 | 0.001 | 0.1144 | 0.1738 | 0.022 / 0.082 | 0.019 / -0.027 |
 | lu_dff_sgb_x1 | 41.73 | 918.3 | 500.7 | 2429.4 | CLK→Q | 0.0186 | 0.001 | 0.3617 | 0.2586 | -0.020 / 0.047 | 0.043 / 0.003 |
-| lu_dff_tg_x1 | 34.47 | 447.0 | 265.4 | 1326.0 | CLK→Q | 0.0186 | 0.001 | 0.1900 | 0.2021 | -0.013 / 0.020 | 0.050 / 0.005 |
-| lu_dlat_sg_x1 | 19.96 | 433.2 | 243.7 | 1266.2 | GATE→Q | 0.0186 | 0.001 | 0.1013 | 0.1532 | 0.134 / 0.134 | -0.034 / -0.041 |
-| lu_dlat_sg_x2 | 19.96 | 545.4 | 297.0 | 1515.8 | GATE→Q | 0.0186 | 0.001 | 0.1001 | 0.1389 | 0.137 / 0.101 | -0.034 / -0.034 |
-| lu_dlatn_sg_x1 | 23.59 | 507.5 | 284.5 | 1453.4 | GATE_N→Q | 0.0186 | 0.001 | 0.1671 | 0.2184 | 0.088 / 0.075 | 0.009 / 0.009 |
-| lu_dlatr_sg_x1 | 21.77 | 495.5 | 300.9 | 1605.9 | GATE→Q | 0.0186 | 0.001 | 0.1012 | 0.1731 | 0.165 / 0.156 | -0.063 / -0.070 |
-| lu_dlat_tg_x1 | 18.14 | 237.2 | 145.0 | 725.5 | GATE→Q | 0.0186 | 0.001 | 0.1432 | 0.1049 | 0.055 / 0.050 | -0.027 / -0.034 |
-| lu_icg_x1 | 29.03 | 633.5 | 321.7 | 1589.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1004 | 0.1040 | – | – |
-| lu_icg_x2 | 34.47 | 964.1 | 445.1 | 2096.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1061 | 0.1158 | – | – |
-| lu_icg_x4 | 36.29 | 1200.2 | 632.6 | 3395.9 | CLK→GCLK | 0.0186 | 0.001 | 0.2489 | 0.2360 | – | – |
-| lu_icgn_x1 | 23.59 | 348.7 | 234.8 | 1393.9 | CLK→GCLK | 0.0186 | 0.001 | 0.0659 | 0.1184 | – | – |
-| lu_dgff_x1 | 72.58 | 1592.4 | 853.0 | 4062.7 | CLK→Q | 0.0186 | 0.001 | 0.3231 | 0.4030 | 0.142 / 0.099 | 0.200 / 0.154 |
+| lu_dff_tg_x1 | 34.47 | 447.0 | 265.4 | 1326.0 | CLK→Q | 0.0186 | 0.001 | 0.1930 | 0.2051 | -0.009 / 0.020 | 0.048 / 0.011 |
+| lu_dlat_sg_x1 | 19.96 | 433.2 | 243.7 | 1266.2 | GATE→Q | 0.0186 | 0.001 | 0.1013 | 0.1533 | 0.134 / 0.134 | -0.034 / -0.041 |
+| lu_dlat_sg_x2 | 19.96 | 545.4 | 297.0 | 1515.8 | GATE→Q | 0.0186 | 0.001 | 0.1002 | 0.1390 | 0.134 / 0.101 | -0.034 / -0.034 |
+| lu_dlatn_sg_x1 | 23.59 | 507.5 | 284.5 | 1453.4 | GATE_N→Q | 0.0186 | 0.001 | 0.1672 | 0.2184 | 0.088 / 0.083 | 0.009 / 0.009 |
+| lu_dlatr_sg_x1 | 21.77 | 495.5 | 300.9 | 1605.9 | GATE→Q | 0.0186 | 0.001 | 0.1012 | 0.1734 | 0.165 / 0.156 | -0.063 / -0.070 |
+| lu_dlat_tg_x1 | 18.14 | 237.2 | 145.0 | 725.5 | GATE→Q | 0.0186 | 0.001 | 0.1420 | 0.1030 | 0.052 / 0.052 | -0.027 / -0.034 |
+| lu_icg_x1 | 29.03 | 633.5 | 321.7 | 1589.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1006 | 0.1042 | 0.014 / -0.001 | 0.034 / 0.023 |
+| lu_icg_x2 | 34.47 | 964.1 | 445.1 | 2096.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1061 | 0.1158 | 0.023 / 0.011 | 0.043 / 0.029 |
+| lu_icg_x4 | 36.29 | 1200.2 | 632.6 | 3395.9 | CLK→GCLK | 0.0186 | 0.001 | 0.2489 | 0.2360 | -0.006 / -0.056 | 0.043 / 0.072 |
+| lu_icgn_x1 | 23.59 | 348.7 | 234.8 | 1393.9 | CLK→GCLK | 0.0186 | 0.001 | 0.0659 | 0.1184 | 0.069 / -0.001 | -0.024 / 0.023 |
+| lu_dgff_x1 | 72.58 | 1592.4 | 853.0 | 4062.7 | CLK→Q | 0.0186 | 0.001 | 0.3205 | 0.3991 | 0.141 / 0.099 | 0.196 / 0.159 |
 | lu_tiehi | 5.44 | 112.8 | 28.0 | 6.4 | – | – | – | – | – | – | – |
 | lu_tielo | 5.44 | 112.8 | 28.0 | 6.4 | – | – | – | – | – | – | – |
 | lu_fill_x1 | 1.81 | – | – | – | – | – | – | – | – | – | – |
@@ -66,6 +72,10 @@ latch criterion of the harness observes Q, which a clock gate hides behind CLK).
 | lu_fill_x4 | 7.26 | – | – | – | – | – | – | – | – | – | – |
 | lu_fill_x8 | 14.52 | – | – | – | – | – | – | – | – | – | – |
 | lu_inv_tap_x1 | 9.07 | 52.3 | 51.3 | 301.9 | A→Y | 0.0186 | 0.001 | 0.0222 | 0.0211 | – | – |
+| lu_gfmux2_x1 | 134.27 | 2404.0 | 1324.2 | 6622.6 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2352 | 0.2501 | – | – |
+| lu_gfmux2_x2 | 132.45 | 2621.1 | 1433.0 | 7158.4 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2492 | 0.2755 | – | – |
+| lu_icgs_x1 | 27.22 | 655.8 | 350.5 | 1738.3 | CLK→GCLK | 0.0186 | 0.001 | 0.0925 | 0.0787 | 0.145 / 0.096 | -0.091 / -0.079 |
+| lu_icgs_x2 | 29.03 | 882.9 | 463.1 | 2166.1 | CLK→GCLK | 0.0186 | 0.001 | 0.0993 | 0.0776 | 0.160 / 0.096 | -0.094 / -0.079 |
 
 ## Leakage and temperature
 The three files are three processes and supplies as well as three temperatures. A tie cell has no
@@ -78,16 +88,15 @@ corner (lu_nand2_x1, lu_tiehi, lu_dff_sg_x1, 2 %), (b) −40 < 27 < 125 °C at t
 forced state of those cells, and (c) the planted fault (the 125 °C file with the 27 °C values)
 fails (a).
 
-## Proof (tests/test_liberty.py, now in `make test`): 18 passed in 80 s
+## Proof (tests/test_liberty.py, in `make test`): 23 passed in 96 s on the committed files
 liberty-parser read-back with every cell, OpenSTA `read_liberty` (no Error/Warning, cell count),
 yosys `read_liberty -lib`, yosys `clockgate -liberty` picks an lu_icg, leakage (above), spot-check:
 lu_nand2_x1 B→Y at off-diagonal grid points from an independent deck (own PWL source built from
 the same driver shape, own .meas) within max(3 %, 2 ps) at each corner.
 
-Not done: the std/full grids; a clean wall-time figure for `make liberty` on an idle machine;
-EN setup/hold tables for the clock gates; datasheets.
+Not done: the std/full grids; a clean wall-time figure for `make liberty` on an idle machine.
 
-## lu_gfmux2_x1 / _x2 (glitch-free clock mux; helper/gfmux, not yet in the committed lib/)
+## lu_gfmux2_x1 / _x2 (glitch-free clock mux; in the committed lib/ by --splice)
 Run: `python -m lugate.views.liberty --cells lu_gfmux2_x1 lu_gfmux2_x2 --grid coarse --jobs 2
 --work build/gfmux_lib --out build/gfmux_lib/out` (under `taskset -c 4,5`, `OMP_WAIT_POLICY=PASSIVE`;
 501 s wall for 5 of the 6 cell-corners, then `--keep` for ss x1 after a bench-check fix, 71 s),
