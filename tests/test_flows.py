@@ -302,5 +302,8 @@ def test_drc_crash_is_told_from_a_result():
     seg = P(returncode=1, stdout="", stderr="... returned non-zero exit status 139.\n")
     assert drc._crashed(seg)
     assert drc._crashed(P(returncode=-11, stdout="", stderr=""))
+    # KLayout's own crash handler (seen under load): exit 11 and a crash log line
+    assert drc._crashed(P(returncode=1, stdout="", stderr="Crash log written to /root/.klayout/"
+                          "klayout_crash.log\n... returned non-zero exit status 11.\n"))
     assert not drc._crashed(P(returncode=1, stdout="", stderr="M1.b violations"))
     assert not drc._crashed(P(returncode=0, stdout="", stderr=""))

@@ -213,11 +213,14 @@ CRASH_RERUNS = 2  # KLayout 0.30.8 deep-mode DRC segfaults now and then under lo
 
 
 def _crashed(proc) -> bool:
-    """True when the runner (or the klayout it called) died on SIGSEGV/SIGABRT/SIGBUS."""
+    """True when the runner (or the klayout it called) died on SIGSEGV/SIGABRT/SIGBUS. KLayout's
+    own crash handler prints "Crash log written to" and exits 11 (seen in a CI-like run:
+    run_drc.py then exits 1 with no marker)."""
     if proc.returncode in (-11, -6, -7, 139, 134, 135):
         return True
     text = proc.stdout + proc.stderr
-    return any(f"non-zero exit status {c}." in text for c in (139, 134, 135, -11, -6, -7))
+    return "Crash log written to" in text or any(
+        f"non-zero exit status {c}." in text for c in (139, 134, 135, 11, -11, -6, -7))
 
 
 def run_drc(
