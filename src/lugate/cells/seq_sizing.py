@@ -16,7 +16,6 @@ import multiprocessing as mp
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -184,9 +183,8 @@ def _pwl(w, vdd, slew):
 def _run(deck: str, path: Path, timeout: float = 900) -> str:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
-    init = path.parent / ".spiceinit"
-    if not init.exists():
-        shutil.copyfile(KIT / "libs.tech/ngspice/.spiceinit", init)
+    from lugate.flows.ngspice import spiceinit
+    spiceinit(path.parent)
     from lugate.flows.ngspice import _env   # the one ngspice environment (PDK, OpenMP)
     r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=_env(),
                        capture_output=True, text=True, timeout=timeout)

@@ -99,14 +99,24 @@ def slot() -> threading.BoundedSemaphore:
     return _sem
 
 
+def spiceinit(folder: Path) -> Path:
+    """The kit's .spiceinit in ``folder``, put there atomically: decks of one folder start in
+    parallel, and a thread that found a half-copied file started ngspice without the kit's
+    source path ("Could not find library file cornerMOSlv.lib", seen in a test run)."""
+    init = Path(folder) / ".spiceinit"
+    if not init.exists():
+        tmp = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+        shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp)
+        os.replace(tmp, init)
+    return init
+
+
 def run_deck(deck: str, path: Path, timeout: float = 600) -> dict:
     """Write ``deck`` to ``path`` and run it; return the @@RES values."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
-    init = path.parent / ".spiceinit"
-    if not init.exists():
-        shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", init)
+    spiceinit(path.parent)
     sem = slot()
     for attempt in range(3):
         with sem:  # at most one ngspice per core, however many threads submit
