@@ -13,8 +13,8 @@ edge is still rising, so a race through a partly open master/slave shows up as X
 value.  Search: a geometric grid of slews, then bisection between the last passing and the first
 failing slew (all slews below the reported one on the grid pass; the report lists the grid).
 
-lu_dff_sg_x1, lu_dff_sgb_x1 and sg13g2_dfrbp_1 (RESET_B high) are extracted (kpex 2.5D CC, LVS checked);
-lu_dff_tg_x1 is its schematic netlist (PRE-LAYOUT, no parasitics) because it has no layout yet.
+lu_dff_sg_x1, lu_dff_sgb_x1, lu_dff_tg_x1 and sg13g2_dfrbp_1 (RESET_B high) are extracted (kpex 2.5D
+CC, LVS checked).
 """
 from __future__ import annotations
 
@@ -36,7 +36,8 @@ LOAD = 10e-15
 GRID = [0.1e-9, 0.3e-9, 1e-9, 3e-9, 10e-9, 30e-9, 100e-9]
 TEMPS = (-40, 27, 125)
 # laid-out flip-flops on the bench (lu_dff_sgb_x1 only once seq_designs has it)
-LAID_OUT_FF = tuple(n for n in ("lu_dff_sg_x1", "lu_dff_sgb_x1") if n in sc.SEQ_ROLES)
+LAID_OUT_FF = tuple(n for n in ("lu_dff_sg_x1", "lu_dff_sgb_x1", "lu_dff_tg_x1")
+                    if n in sc.SEQ_ROLES)
 
 
 def _deck(spec, corner, slew, seed=7):
@@ -359,8 +360,7 @@ def main(argv=None):
     for n in LAID_OUT_FF:
         g, c = sc.build_one(str(lib), n)
         specs[n] = sc.lugate_seq_cell(n, Path(g), Path(c)).spec
-    specs.update({"sg13g2_dfrbp_1": sc.kit_seq_cell("sg13g2_dfrbp_1").spec,
-             "lu_dff_tg_x1": sc.prelayout_cell("lu_dff_tg_x1").spec})
+    specs["sg13g2_dfrbp_1"] = sc.kit_seq_cell("sg13g2_dfrbp_1").spec
     corners = [sc.kit_corner("tt", t) for t in TEMPS]
     with ThreadPoolExecutor(max_workers=16) as ex:
         futs = {(n, cc): ex.submit(slowest, s, cc) for n, s in specs.items() for cc in corners}
@@ -370,12 +370,12 @@ def main(argv=None):
     L = ["# Clock-slew tolerance of the flip-flops", "",
          f"Made by: `{cmd}` ({dt:.0f} s on {ngspice.ncores()} cores; `make char-clkslew`).", "",
          " ".join(l.strip() for l in __doc__.split("\n\n")[2].splitlines()), "",
-         "lu_dff_sg_x1, lu_dff_sgb_x1 and sg13g2_dfrbp_1: extracted (kpex 2.5D CC, LVS match). "
-         "lu_dff_tg_x1: PRE-LAYOUT schematic netlist (no layout yet), not comparable one to one.", "",
+         "lu_dff_sg_x1, lu_dff_sgb_x1, lu_dff_tg_x1 and sg13g2_dfrbp_1: extracted (kpex 2.5D CC, "
+         "LVS match).", "",
          "| cell | corner | slowest passing clock slew 20-80 % | first failing | grid (✗ = fail) |",
          "|---|---|---|---|---|"]
     for (n, cc), r in res.items():
-        tag = " (PRE-LAYOUT)" if n == "lu_dff_tg_x1" else ""
+        tag = ""
         s = "n/a" if r["slew"] is None else f"{r['slew'] * 1e9:.3g} ns"
         f = f"{r['fail'] * 1e9:.3g} ns" if "fail" in r else r.get("note", "")
         gr = " ".join(f"{x * 1e9:g}{'' if o else '✗'}" for x, o in r["grid"])
