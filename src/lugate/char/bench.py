@@ -859,6 +859,15 @@ CAP_STEP = 1e-12        # max step of the pin-capacitance deck
 CAP_LO, CAP_HI = 0.2, 0.8   # integration window: the Liberty slew thresholds (fraction of VDD)
 
 
+def cap_window(shape: dict, edge: str, t50: float, slew: float) -> tuple[float, float]:
+    """(from, to) of the pin-capacitance integration: where a driver-shaped ``edge`` ("rise" or
+    "fall", :func:`driver_shape`) whose 50 % point is at ``t50`` crosses CAP_LO and CAP_HI."""
+    pts = shape[edge]
+    lv, tt = [p[1] for p in pts], [p[0] for p in pts]
+    return (t50 + float(np.interp(CAP_LO, lv, tt)) * slew,
+            t50 + float(np.interp(CAP_HI, lv, tt)) * slew)
+
+
 def pin_caps(cell: CellSpec, corner: Corner, slew: float = CAP_SLEW, load: float = CAP_LOAD) -> dict:
     """Input capacitance per pin and edge: charge drawn from the pin's source while its
     edge crosses the slew thresholds (20 % to 80 % of VDD), divided by 0.6 VDD.
@@ -873,11 +882,6 @@ def pin_caps(cell: CellSpec, corner: Corner, slew: float = CAP_SLEW, load: float
     """
     vdd = corner.vdd
     shape = driver_shape(corner)
-
-    def tau(edge, f):      # time of the f crossing of an edge, in slews from its 50 % point
-        pts = shape[edge]
-        return float(np.interp(f, [p[1] for p in pts], [p[0] for p in pts]))
-
     insts, meas, res = [], [], []
     pins = list(cell.logic_inputs)
     w = (EDGE_PRE + EDGE_POST) * slew
@@ -895,7 +899,7 @@ def pin_caps(cell: CellSpec, corner: Corner, slew: float = CAP_SLEW, load: float
         insts.append(Inst(i, cell, vdd, lv, {o: load for o in cell.outputs}, note=f"cap {pin}"))
         src = f"v{pin.lower()}_{i}"
         for nm, t50, edge in (("qr", t1, "rise"), ("qf", t2, "fall")):
-            a, b = t50 + tau(edge, CAP_LO) * slew, t50 + tau(edge, CAP_HI) * slew
+            a, b = cap_window(shape, edge, t50, slew)
             meas.append(f"{nm}{i} integ i({src}) from={a:.6e} to={b:.6e}")
             res.append(f"{nm}{i}")
     dk = deck(cell, corner, insts, _tran(tstop, CAP_STEP), meas, res, title="pin capacitance")

@@ -542,12 +542,6 @@ def mux_tables(spec: CellSpec, corner: Corner, slews, loads) -> dict:
     return tabs
 
 
-def _tau(shape, edge, f):
-    """Time of the f crossing of a driver-shaped edge, in slews from its 50 % point."""
-    pts = shape[edge]
-    return float(np.interp(f, [p[1] for p in pts], [p[0] for p in pts]))
-
-
 def mux_caps(spec: CellSpec, corner: Corner, slew: float = bench.CAP_SLEW,
              load: float = bench.CAP_LOAD) -> dict:
     """Input capacitance per pin and edge (F), bench.pin_caps's definition (charge drawn from
@@ -578,7 +572,7 @@ def mux_caps(spec: CellSpec, corner: Corner, slew: float = bench.CAP_SLEW,
         inst = bench.Inst(0, spec, vdd, {**waves, "S": swave}, {out: load}, note=f"caps S={sel}")
         meas, res = _check_meas(checks, out, 0)
         for k, (pin, t50, e) in enumerate(edges):
-            a, b = t50 + _tau(shape, e, bench.CAP_LO) * slew, t50 + _tau(shape, e, bench.CAP_HI) * slew
+            a, b = bench.cap_window(shape, e, t50, slew)
             meas.append(f"q{k} integ i(v{pin.lower()}_0) from={a:.6e} to={b:.6e}")
             res.append(f"q{k}")
         tstop = t + bench.EDGE_POST * slew
