@@ -502,7 +502,7 @@ def mux_tables(spec: CellSpec, corner: Corner, slews, loads) -> dict:
         ck, _ = _mux_pins(sel)
         for si, s in enumerate(slews):
             w = bench.full(s)
-            waves0, t_free, checks = _mux_settle(vdd, sel, max(loads))
+            _, t_free, checks = _mux_settle(vdd, sel, max(loads))   # waves: fresh per load below
             settle = 0.5e-9 + 2 * w + 15e-9 * max(loads) / 1e-12   # 15 ns per pF, as comb
             t1 = t_free + bench.EDGE_PRE * s
             t2 = t1 + settle
