@@ -30,9 +30,7 @@ def placements(design: list):
     seen = {}
     for order in itertools.permutations(range(len(V))):
         for picks in itertools.product(*[range(len(V[g])) for g in order]):
-            cols = []
-            for g, k in zip(order, picks):
-                cols, _ = cp._append(cols, V[g][k][0])
+            cols, _, _ = cp._place(V, order, list(picks))
             key = tuple(cols)
             if key not in seen:
                 seen[key] = (len(cols), cp._wirelength(cols), order, picks)
