@@ -422,11 +422,7 @@ def state_voltages(cell: CellSpec, corner: Corner) -> dict:
             final.update(_parse_ascii_raw(raw))
         out = {}
         for i, stt in enumerate(states):
-            nodes = {}
-            for name, val in final.items():
-                m = re.fullmatch(rf"v\(x{i}\.(.+)\)", name)
-                if m:
-                    nodes["x." + m.group(1)] = val
+            nodes = {"x." + k: v for k, v in instance_nodes(final, i).items()}
             for o in cell.outputs:
                 nodes["out:" + o] = final[f"v({o.lower()}_{i})"]
             qv = nodes["out:" + cell.q]
@@ -435,6 +431,16 @@ def state_voltages(cell: CellSpec, corner: Corner) -> dict:
             out[(stt[cell.clock], stt[cell.data], stt["__Q"])] = nodes
         ent[1] = out
         return out
+
+
+def instance_nodes(final: dict, i: int) -> dict:
+    """{node: V} of instance i's cell-internal nodes, from a parsed ASCII raw file's values."""
+    out = {}
+    for name, val in final.items():
+        m = re.fullmatch(rf"v\(x{i}\.(.+)\)", name)
+        if m:
+            out[m.group(1)] = val
+    return out
 
 
 def _nodesets(cell: CellSpec, nodes: dict, i: int) -> list[str]:

@@ -637,14 +637,9 @@ def mux_leakage(spec: CellSpec, corner: Corner) -> list[dict]:
     nodesets, written = [], []
     for i, (r, raw) in enumerate(zip(ngspice.run_many(jobs), raws)):
         _check_settled(spec.name, r, ends[i], i, vdd, f"leakage state {states[i]}")
-        final = bench._parse_ascii_raw(raw)
-        nodes = {}
-        for name, val in final.items():
-            m = re.fullmatch(rf"v\(x{i}\.(.+)\)", name)
-            if m:
-                nodes[m.group(1)] = val
+        nodes = bench.instance_nodes(bench._parse_ascii_raw(raw), i)
         written.append(nodes)
-        nodesets += [f".nodeset v(x{i}.{k})={v:.5g}" for k, v in nodes.items()]
+        nodesets += bench._nodesets(spec, {"x." + k: v for k, v in nodes.items()}, i)
     insts = [bench.Inst(i, spec, vdd, dict(st), note=str(st)) for i, st in enumerate(states)]
     lets, res = [], []
     for i in range(len(states)):
