@@ -252,13 +252,21 @@ foreach inst [$block getInsts] {{
 """
 
 
+def _openroad(script: Path, cwd: Path, log: Path):
+    """Run ``openroad`` on a Tcl script in ``cwd``; its stdout and stderr go to ``log``.
+    Returns (the finished process, log text)."""
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          cwd=cwd, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    Path(log).write_text(text)
+    return proc, text
+
+
 def odb_stats(odb: Path, masters: list[Path], cdl_out: Path, run_dir: Path) -> dict:
     script = run_dir / "stats.tcl"
     script.write_text(_OR_SCRIPT.format(odb=odb, masters=" ".join(str(m) for m in masters),
                                         cdl=cdl_out))
-    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                          cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "openroad.log").write_text(proc.stdout + proc.stderr)
+    proc, _ = _openroad(script, run_dir, run_dir / "openroad.log")
     if proc.returncode != 0 or not cdl_out.exists():
         raise RuntimeError(f"openroad write_cdl/stats failed; log {run_dir / 'openroad.log'}")
     counts: dict[str, int] = {}
@@ -426,10 +434,7 @@ def sta(variant: str, views_dir: Path) -> dict:
     (sd / "sta.tcl").write_text(_STA_SCRIPT.format(
         odb=res / f"{stage}.odb", corners=" ".join(CORNER_LIBS), libs=libs,
         sdc=res / f"{stage}.sdc", platform=platform, parasitics=parasitics))
-    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(sd / "sta.tcl")],
-                          cwd=sd, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (sd / "sta.log").write_text(log)
+    proc, log = _openroad(sd / "sta.tcl", sd, sd / "sta.log")
     out: dict = {"variant": variant, "odb": f"{stage}.odb",
                  "parasitics": "estimated from placement (not routed)" if not routed else
                  "from the flow's extraction of the routed wires (6_final.spef, OpenRCX; one RC "
@@ -797,9 +802,7 @@ def write_sdf(variant: str, corner: str, out: Path, views_dir: Path) -> Path:
     script.write_text(_SDF_SCRIPT.format(odb=res / "6_final.odb", kit_lib=platform / "lib" / kit_lib,
                                          lu_lib=views_dir / "liberty" / lu_lib, sdc=res / "6_final.sdc",
                                          spef=spef, sdf=out))
-    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                          cwd=out.parent, capture_output=True, text=True)
-    (out.parent / f"sdf_{corner}.log").write_text(proc.stdout + proc.stderr)
+    proc, _ = _openroad(script, out.parent, out.parent / f"sdf_{corner}.log")
     if proc.returncode != 0 or not out.exists():
         raise RuntimeError(f"write_sdf failed; log {out.parent / f'sdf_{corner}.log'}")
     return out
@@ -1103,10 +1106,7 @@ def power(variant: str, views_dir: Path, corner: str = "typ", activity: float = 
         odb=res / "6_final.odb", kit_lib=platform / "lib" / kit_lib,
         lu_lib=views_dir / "liberty" / lu_lib, sdc=res / "6_final.sdc", spef=res / "6_final.spef",
         activity=activity))
-    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(pd / "power.tcl")],
-                          cwd=pd, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (pd / "power.log").write_text(log)
+    proc, log = _openroad(pd / "power.tcl", pd, pd / "power.log")
     if proc.returncode != 0 or "POWER_END" not in log:
         raise RuntimeError(f"OpenSTA report_power failed; log {pd / 'power.log'}")
     groups = {}
