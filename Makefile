@@ -1,17 +1,16 @@
 # lugate: build the library (make), run the tests (make test).
-PYENV_ROOT ?= $(shell pyenv root 2>/dev/null || echo $$HOME/.pyenv)
-PY312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 NPROC := $(shell nproc)
 
-.PHONY: all lib test template klayout clean
+.PHONY: all lib test tools release template klayout clean
 all: lib
 
+# Python 3.12 found without HOME or PYENV_ROOT (mk/find-python312 says where it looked; PY312=... overrides)
 $(STAMP): pyproject.toml
-	$(PY312) -m venv $(VENV)
+	@py=$$(sh mk/find-python312) && echo "venv from $$py" && $$py -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -e .
 	touch $@
@@ -22,8 +21,19 @@ venv: $(STAMP)
 lib: $(STAMP)
 	$(PY) -m lugate.build --out build/lib
 
-test: $(STAMP)
-	$(PY) -m pytest -q -x tests
+# Every external tool the tests call, checked (and installed from Debian where it can be) first;
+# then the whole suite: nothing skipped, slowest 25 tests and the total time at the end.
+test: tools
+	@start=$$(date +%s); rc=0; $(PY) -m pytest -q --durations=25 tests || rc=$$?; \
+	  echo "make test: $$(( $$(date +%s) - start )) s wall, pytest exit $$rc"; exit $$rc
+
+tools: $(STAMP)
+	$(PY) -m lugate.tools --install
+
+# Tag the version in pyproject.toml; refused while NOT_MET.toml holds a row.
+release: $(STAMP)
+	$(PY) -m lugate.notmet --require-empty
+	git tag -a v$$($(PY) -c "import tomllib; print(tomllib.load(open('pyproject.toml','rb'))['project']['version'])") -m release
 
 # Re-measure the row template from the kit library and freeze it.
 template: $(STAMP)

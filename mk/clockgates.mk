@@ -11,7 +11,7 @@ char-clockgates: $(STAMP)
 char-clockgates-corners: $(STAMP)
 	$(CG_ENV) $(PY) -m lugate.char.cg_report --corners all --report reports/clockgates.md
 
-# The clock-gate tests with every drive strength (the default test run takes the x1 of each family).
-.PHONY: test-clockgates-all
-test-clockgates-all: $(STAMP)
-	LUGATE_CG_ALL=1 $(CG_ENV) $(PY) -m pytest tests/test_clockgates.py -q
+# The clock-gate tests alone (every drive, as in make test).
+.PHONY: test-clockgates
+test-clockgates: $(STAMP)
+	$(CG_ENV) $(PY) -m pytest tests/test_clockgates.py -q

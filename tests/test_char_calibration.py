@@ -6,16 +6,11 @@ Netlists: the kit's pre-layout netlists, which the kit Liberty agrees with
 Liberty points (calibrate.SUBSET).  Delay tolerance: the issue's 10 % aim.
 """
 import math
-import os
-import shutil
 
 import pytest
 
 pytestmark = [pytest.mark.kit]
 
-need = pytest.mark.skipif(shutil.which("ngspice") is None
-                          or not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")),
-                          reason="needs ngspice and the kit")
 
 # tolerances
 COMB_DELAY = 0.10        # relative, combinational delay (the issue's aim)
@@ -36,7 +31,6 @@ def rows():
     return calibrate.run(engine="schematic")
 
 
-@need
 def test_calibration(rows):
     bad = []
     seen = set()

@@ -7,16 +7,11 @@ load), leakage is positive, and the input capacitance is positive.
 `make char-primitives` writes the full comparison (reports/primitives_vs_kit.md).
 """
 import math
-import os
-import shutil
 
 import pytest
 
 pytestmark = [pytest.mark.kit]
 
-need = pytest.mark.skipif(shutil.which("ngspice") is None
-                          or not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")),
-                          reason="needs ngspice and the kit")
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +26,6 @@ def res(tmp_path_factory):
     return r
 
 
-@need
 def test_inv_vs_kit(res):
     from lugate.flows import extract
     (lu, a), (kit, b) = res["lu_inv_x1"], res["sg13g2_inv_1"]

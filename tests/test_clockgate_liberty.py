@@ -9,7 +9,6 @@ dont_use, the next one by area (lu_icg_x2) must be chosen: the choice follows th
 About a second.
 """
 import json
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -18,23 +17,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib" / "lugate_typ_1p20V_27C.lib"
 
-RTL = """
-module cgtest (input clk, input en, input en_n, input [7:0] d,
-               output reg [7:0] q, output reg [7:0] qn);
-  always @(posedge clk) if (en) q <= d;
-  always @(negedge clk) if (en_n) qn <= d;
-endmodule
-"""
-
-pytestmark = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
-
+RTL = ROOT / "tests" / "cases" / "cg_two_edges.v"
 
 def _clockgate(tmp_path: Path, extra: str = "") -> tuple[dict, str]:
-    (tmp_path / "cg.v").write_text(RTL)
     out = tmp_path / "cg.json"
-    script = (f"read_verilog {tmp_path / 'cg.v'}; proc; opt; "
+    script = (f"read_verilog {RTL}; proc; opt; "
               f"clockgate -liberty {LIB} {extra}; opt_clean; write_json {out}")
-    proc = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=120)
+    proc = subprocess.run(["yosys", "-p", script], capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     return json.loads(out.read_text())["modules"]["cgtest"], proc.stdout
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from lugate import build
+from lugate import build, notmet
 from lugate.cells import cg_designs
 from lugate.cells.sequential import CLOCK_CELLS
 from lugate.char import cg_bench as cb
@@ -22,10 +22,8 @@ from lugate.flows.lvs import run_lvs
 from lugate.geom.draw import LAYERS
 
 CORNERS = cb.DEFAULT_CORNERS
-# the x1 of each clock-gate family in the default run; every drive with LUGATE_CG_ALL=1
-# (make test-clockgates-all), and every drive at every corner in make char-clockgates(-corners)
-ICGS = [n for n in CLOCK_CELLS if n.startswith("lu_icg")
-        and (n.endswith("_x1") or os.environ.get("LUGATE_CG_ALL"))]
+# every drive of every clock-gate family (ff -40 C as well in make char-clockgates-corners)
+ICGS = [n for n in CLOCK_CELLS if n.startswith("lu_icg")]
 MUXES = [n for n in CLOCK_CELLS if n.startswith("lu_gfmux2")]
 
 
@@ -86,10 +84,14 @@ def test_clock_cells_in_library():
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", ICGS)
 def test_clock_gate_no_glitch(glitch_results, name, corner):
+    """Glitch-free at every toggle point: a failing (cell, corner) passes only while its row
+    is in NOT_MET.toml (lugate.notmet), and fails once it passes with the row still there."""
     _, runs = _bench_args(name)
-    for pin, _ in runs:
-        r = glitch_results[(name, corner, pin)]
-        assert r["ok"], (name, corner, pin, r["errors"])
+    bad = {pin: glitch_results[(name, corner, pin)]["errors"] for pin, _ in runs
+           if not glitch_results[(name, corner, pin)]["ok"]}
+    measured = "pass" if not bad else "; ".join(f"{pin}: {len(e)} failing cycle(s), first {e[0]}"
+                                                for pin, e in bad.items())
+    notmet.check(f"{name}.glitch.{corner}", not bad, measured[:400])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -212,8 +214,7 @@ def test_dgff_functional_extracted(extracted, corner):
     """lu_dgff_x1 (extracted) on the random-data flip-flop pattern of the sequential cells
     (Q checked against the reference model at every check point)."""
     from lugate.char import cells, seq_cells
-    if "lu_dgff_x1" not in CLOCK_CELLS:
-        pytest.skip("lu_dgff_x1 not laid out")
+    assert "lu_dgff_x1" in CLOCK_CELLS, "lu_dgff_x1 left the library: this test must go with it"
     c = extracted("lu_dgff_x1")
     spec = cells.CellSpec(name=c.name, netlist=c.netlist, subckt=c.subckt, pins=c.pins,
                           inputs=("CLK", "D"), outputs=("Q",), kind="dff_pos", clock="CLK",

@@ -25,8 +25,6 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STD = KIT / "libs.ref/sg13g2_stdcell"
 STD_GDS = STD / "gds/sg13g2_stdcell.gds"
 STD_CDL = STD / "cdl/sg13g2_stdcell.cdl"
-HAVE_KIT = STD_GDS.exists() and Path(os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")).exists()
-kit = pytest.mark.skipif(not HAVE_KIT, reason="IHP kit or $PYTHON_EXE missing")
 
 CLEAN_CELLS = [
     "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1",
@@ -126,8 +124,7 @@ def test_pack_refuses_unsafe_gap():
 
 def test_gap_matches_deck_latchup_range():
     import json
-    deck = json.loads((KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text()) \
-        if HAVE_KIT else {"drc_rules": {"LU_a": 20.0, "LU_b": 20.0}}
+    deck = json.loads((KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text())
     rules = deck.get("drc_rules", deck)
     assert max(float(rules["LU_a"]), float(rules["LU_b"])) <= LATCHUP_RANGE_UM
 
@@ -158,7 +155,6 @@ def test_parse_subckts_continuation():
 
 # ------------------------------------------------------------------ kit DRC
 
-@kit
 @pytest.mark.kit
 def test_drc_packed_kit_cells_clean(work):
     ly = kit_layout()
@@ -170,7 +166,6 @@ def test_drc_packed_kit_cells_clean(work):
     print(f"\nDRC {len(CLEAN_CELLS)} packed kit cells: {rep.seconds:.1f} s")
 
 
-@kit
 @pytest.mark.kit
 def test_drc_faults_assigned_to_their_instance(work):
     """One run holding clean cells and planted faults; each fault must land on its instance."""
@@ -221,7 +216,6 @@ def test_drc_faults_assigned_to_their_instance(work):
     assert rep.by_rule() == {"LU.a": 1, "LU.b": 1, "M1.a": 4}
 
 
-@kit
 @pytest.mark.kit
 def test_drc_crash_raises(work):
     junk = work / "junk.gds"
@@ -241,7 +235,6 @@ def inv_files(work, kit_cdl):
     return gds, cdl
 
 
-@kit
 @pytest.mark.kit
 def test_lvs_single_match_and_mismatch(work, inv_files):
     gds, cdl = inv_files
@@ -268,7 +261,6 @@ def _batch_inputs(kit_cdl, inv_files):
     return ly, cells
 
 
-@kit
 @pytest.mark.kit
 def test_lvs_batch_all_match(work, kit_cdl, inv_files):
     ly, cells = _batch_inputs(kit_cdl, inv_files)
@@ -279,7 +271,6 @@ def test_lvs_batch_all_match(work, kit_cdl, inv_files):
     print(f"\nLVS batch of {len(cells)} cells: {next(iter(res.values())).seconds:.1f} s")
 
 
-@kit
 @pytest.mark.kit
 def test_lvs_batch_isolates_mismatch(work, kit_cdl, inv_files):
     ly, cells = _batch_inputs(kit_cdl, inv_files)

@@ -234,11 +234,9 @@ def test_spot_check_fresh_simulation(libs, nand2, corner):
 
 
 @pytest.mark.parametrize("corner", ORDER)
-def test_yosys_clockgate_picks_lu_icg(corner, tmp_path):
+def test_yosys_clockgate_picks_lu_icg(corner):
     """yosys `clockgate -liberty` must select one of our clock gates for an enabled register."""
-    v = tmp_path / "cg.v"
-    v.write_text("module t(input clk, input en, input [3:0] d, output reg [3:0] q);\n"
-                 "always @(posedge clk) if (en) q <= d;\nendmodule\n")
+    v = ROOT / "tests" / "cases" / "cg_posedge_en.v"
     r = subprocess.run(["yosys", "-p", f"read_verilog {v}; proc; opt; "
                         f"clockgate -liberty {FILES[corner]}; stat"],
                        capture_output=True, text=True, timeout=60)

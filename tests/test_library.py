@@ -1,5 +1,4 @@
 """The lugate library is registered on import, headless and in the KLayout application."""
-import shutil
 import subprocess
 import sys
 
@@ -27,7 +26,6 @@ def test_every_pcell_places_its_default():
         assert c.bbox().height() > 3000, family
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="KLayout application not installed")
 def test_loads_in_the_app(tmp_path):
     script = tmp_path / "probe.py"
     script.write_text(

@@ -12,8 +12,6 @@ lu_dlatr_sg_x1's pattern).  The kit's sg13g2_dfrbp_1 (RESET_B tied high) and sg1
 on the same bench as a control.  The comparison is shown not to be vacuous: the inverted model
 must fail at most check points.
 """
-import os
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -21,9 +19,6 @@ import pytest
 
 pytestmark = [pytest.mark.kit]
 
-need = pytest.mark.skipif(shutil.which("ngspice") is None
-                          or not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")),
-                          reason="needs ngspice and the kit")
 
 NCYC = 20
 
@@ -44,7 +39,6 @@ def run(tmp_path_factory):
     return built, res, tmp
 
 
-@need
 def test_all_cells_extracted_with_lvs_match(run):
     from lugate.char import seq_cells as sc
     from lugate.flows import extract
@@ -58,7 +52,6 @@ def test_all_cells_extracted_with_lvs_match(run):
         assert "k25d" in r.netlist.name                              # 2.5D CC netlist
 
 
-@need
 @pytest.mark.parametrize("corner", ["tt_1.20V_27C", "ss_1.08V_125C"])
 @pytest.mark.parametrize("cell", ["lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1",
                                   "lu_dlatr_sg_x1", "lu_dlat_tg_x1", "sg13g2_dfrbp_1", "sg13g2_dlhq_1"])
@@ -76,7 +69,6 @@ def test_pattern_matches_model(run, cell, corner):
         assert len(lows) == 3 and inside and all(e == 0 for _, e in inside)
 
 
-@need
 def test_comparison_can_fail(run):
     """The inverted model must be rejected at (nearly) every check point of every run."""
     from lugate.char import seq_cells as sc

@@ -16,7 +16,6 @@ from __future__ import annotations
 import itertools
 import random
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -25,7 +24,6 @@ import pytest
 from lugate.build import draw_cell
 from lugate.views import catalog, verilog
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 
 STATELESS = ("comb", "welltap", "tiehi", "tielo", "cinv", "tgate", "mos_stack")
 
@@ -295,8 +293,7 @@ def test_structural_clock_mux_follows_the_select(models):
         if ci.design is None or verilog.behavioural(ci) is not None:
             continue
         muxes.append(ci)
-    if not muxes:
-        pytest.skip("no cell with a structural-only model in build.fixed_cells yet")
+    assert muxes, "no cell with a structural-only model: the lu_gfmux2 models are structural"
     for ci in muxes:
         if set(ci.ports) != {"CLK0", "CLK1", "S", "CLK_OUT"}:
             pytest.fail(f"{ci.name}: no check written for a structural-only model with ports {list(ci.ports)}")

@@ -430,6 +430,14 @@ def _bisect(ok, lo, hi, rounds=3, n=6):
     return hi
 
 
+def icg_delay(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
+              en_slew=SLEW) -> float | None:
+    """CLK->GCLK delay with EN = 1: 50 % of the active clock edge to 50 % of GCLK's opening
+    edge (None when no full pulse comes)."""
+    return _edge_run(cell, corner, 1, 1, 0.0, load, ck_slew, "nom", negedge=negedge,
+                     en_slew=en_slew)[0]
+
+
 def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
                en_slew=SLEW, strict=True) -> dict:
     """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall).

@@ -20,6 +20,8 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as krdb
 
+from .. import kit
+
 # Largest interaction range of the kit deck that is active with --no_density
 # (antenna is off by default): the latch-up rules LU.a / LU.b, "max. space from
 # any P+/N+ Activ to a well/substrate tie = 20 um" (sg13g2_tech_default.json:
@@ -33,8 +35,9 @@ SAFE_GAP_UM = 21.0
 GRID_DBU = 5  # kit manufacturing grid 0.005 um
 
 
-def kit_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+def kit_root(name: str = kit.NAME) -> Path:
+    """The kit's folder (lugate.kit.root: KitError naming the kit and the folder if absent)."""
+    return kit.root(name)
 
 
 def kit_python() -> str:
@@ -42,8 +45,8 @@ def kit_python() -> str:
     return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
-def run_drc_script() -> Path:
-    return kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+def run_drc_script(name: str = kit.NAME) -> Path:
+    return kit_root(name) / "libs.tech/klayout/tech/drc/run_drc.py"
 
 
 @dataclass
@@ -224,20 +227,23 @@ def _crashed(proc) -> bool:
 
 
 def run_drc(
-    gds: Path, run_dir: Path, topcell: str | None = None, mp: int | None = None
+    gds: Path, run_dir: Path, topcell: str | None = None, mp: int | None = None,
+    kit_name: str = kit.NAME,
 ) -> DrcReport:
     """Run the full kit DRC (``--no_density`` only) on ``gds``.
 
     A dirty layout returns a report (the runner exits 1 on violations). Raises
-    ``RuntimeError`` when the runner produced no report (crash, bad input).
+    ``RuntimeError`` when the runner produced no report (crash, bad input), and
+    ``lugate.kit.KitError`` before anything is written when the kit is not there.
     """
+    script = run_drc_script(kit_name)
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [
-        kit_python(), str(run_drc_script()),
+        kit_python(), str(script),
         f"--path={gds}", f"--run_dir={run_dir}", "--no_density",
     ]
     if topcell:

@@ -18,13 +18,14 @@ from typing import Union
 
 import klayout.db as kdb
 
+from .. import kit
 from .drc import kit_python, kit_root, pack, run_kit
 
 PathOrCell = Union[Path, str, kdb.Cell]
 
 
-def run_lvs_script() -> Path:
-    return kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+def run_lvs_script(name: str = kit.NAME) -> Path:
+    return kit_root(name) / "libs.tech/klayout/tech/lvs/run_lvs.py"
 
 
 @dataclass
@@ -75,7 +76,9 @@ def read_lvsdb(lvsdb: Path) -> tuple[dict[str, str], kdb.LayoutVsSchematic]:
     return circuits, lvs
 
 
-def _invoke(gds: Path, cdl: Path, run_dir: Path, topcell: str | None) -> tuple[Path, Path, float]:
+def _invoke(gds: Path, cdl: Path, run_dir: Path, topcell: str | None,
+            kit_name: str = kit.NAME) -> tuple[Path, Path, float]:
+    script = run_lvs_script(kit_name)  # KitError before anything is written
     gds = Path(gds).resolve()
     cdl = Path(cdl).resolve()
     run_dir = Path(run_dir).resolve()
@@ -83,7 +86,7 @@ def _invoke(gds: Path, cdl: Path, run_dir: Path, topcell: str | None) -> tuple[P
     for old in run_dir.glob("*.lvsdb"):
         old.unlink()
     cmd = [
-        kit_python(), str(run_lvs_script()),
+        kit_python(), str(script),
         f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}", "--run_mode=deep",
     ]
     if topcell:
@@ -101,9 +104,10 @@ def _invoke(gds: Path, cdl: Path, run_dir: Path, topcell: str | None) -> tuple[P
     return dbs[0], log, seconds
 
 
-def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None,
+            kit_name: str = kit.NAME) -> LvsResult:
     """Kit LVS (``--run_mode=deep``); match only if every circuit pair matches."""
-    lvsdb, log, seconds = _invoke(gds, cdl, run_dir, topcell)
+    lvsdb, log, seconds = _invoke(gds, cdl, run_dir, topcell, kit_name)
     circuits, _ = read_lvsdb(lvsdb)
     failed = [c for c, s in circuits.items() if s != "Match"]
     return LvsResult(bool(circuits) and not failed, circuits, lvsdb, log, seconds, failed)

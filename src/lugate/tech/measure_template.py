@@ -29,6 +29,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import kit
+
 GENERATOR = "lugate.tech.measure_template"
 TEMPLATE_JSON = Path(__file__).with_name("template.json")
 
@@ -57,10 +59,7 @@ class TemplateError(RuntimeError):
 
 
 def kit_root() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    if not root.is_dir():
-        raise FileNotFoundError(f"IHP SG13G2 kit not found at {root} (set PDK_ROOT)")
-    return root
+    return kit.root()
 
 
 # ----------------------------------------------------------------------------- helpers

@@ -17,6 +17,8 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
+from .. import kit
+
 DBU_PER_UM = 1000  # kit layout database unit: 0.001 µm
 GRID = 5  # manufacturing grid, dbu (0.005 µm)
 
@@ -34,10 +36,7 @@ AREA_RULES = {"Act_d", "Gat_e", "M1_d", "pSD_k", "M2_d"}
 
 
 def kit_root() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    if not root.is_dir():
-        raise FileNotFoundError(f"IHP SG13G2 kit not found at {root} (set PDK_ROOT)")
-    return root
+    return kit.root()
 
 
 def deck_dir() -> Path:

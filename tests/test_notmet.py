@@ -1,0 +1,88 @@
+"""The list of figures not yet met (NOT_MET.toml, lugate.notmet): its gate on each side, its
+format, and that every row names a test that exists and calls the check."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lugate import notmet
+
+ROOT = Path(__file__).resolve().parents[1]
+
+ROW = """
+[[row]]
+id = "cell.figure.tt27"
+figure = "a planted figure"
+target = "<= 1.0"
+measured = "1.1"
+test = "tests/test_notmet.py::test_the_gate_on_each_side"
+"""
+
+
+@pytest.fixture
+def planted(tmp_path, monkeypatch):
+    def use(text: str) -> Path:
+        p = tmp_path / "not_met.toml"
+        p.write_text(text)
+        monkeypatch.setenv("LUGATE_NOT_MET", str(p))
+        return p
+    return use
+
+
+def test_the_gate_on_each_side(planted, monkeypatch):
+    monkeypatch.setattr(notmet, "REPORTED", [])
+    planted(ROW)
+    # not met, listed: reported, passes
+    assert notmet.check("cell.figure.tt27", False, "1.1") is False
+    assert [r.id for r, _ in notmet.REPORTED] == ["cell.figure.tt27"]
+    # met, still listed: fails until the row is removed
+    with pytest.raises(notmet.FigureNotMet, match="is met now .* remove its row"):
+        notmet.check("cell.figure.tt27", True, "0.99")
+    # not met, not listed: fails
+    with pytest.raises(notmet.FigureNotMet, match="not met .* not in"):
+        notmet.check("cell.figure.ss125", False, "1.3")
+    # met, not listed: passes silently
+    assert notmet.check("cell.figure.ss125", True, "0.9") is True
+    assert len(notmet.REPORTED) == 1
+
+
+@pytest.mark.parametrize("text, rule", [
+    (ROW.replace('measured = "1.1"\n', ""), "lacks measured"),
+    (ROW + ROW, "appears twice"),
+    (ROW.replace('test =', 'owner = "x"\ntest ='), "unknown fields"),
+])
+def test_a_malformed_list_is_refused(planted, text, rule):
+    planted(text)
+    with pytest.raises(notmet.NotMetListError, match=rule):
+        notmet.rows()
+
+
+def test_release_refuses_while_a_row_is_there(planted):
+    p = planted(ROW)
+    r = subprocess.run([sys.executable, "-m", "lugate.notmet", "--require-empty"],
+                       capture_output=True, text=True, env={**os.environ, "LUGATE_NOT_MET": str(p)})
+    assert r.returncode == 1 and "refused: 1 figure" in r.stderr, r.stderr
+    assert "cell.figure.tt27" in r.stdout
+    planted("# no rows\n")
+    r = subprocess.run([sys.executable, "-m", "lugate.notmet", "--require-empty"],
+                       capture_output=True, text=True, env={**os.environ, "LUGATE_NOT_MET": str(p)})
+    assert r.returncode == 0 and "none" in r.stdout
+
+
+def test_every_row_names_a_test_that_checks_it():
+    """The repo's list parses, and each row's test exists and calls notmet.check."""
+    table = notmet.rows(ROOT / "NOT_MET.toml")
+    for r in table.values():
+        m = re.fullmatch(r"(tests/test_\w+\.py)::(test_\w+)(?:\[([^\]]+)\])?", r.test)
+        assert m, f"{r.id}: test {r.test!r} is not a pytest node of tests/"
+        src = (ROOT / m.group(1)).read_text()
+        assert re.search(rf"^def {m.group(2)}\(", src, re.M), f"{r.id}: no {m.group(2)} in {m.group(1)}"
+        body = re.search(rf"^def {m.group(2)}\(.*?(?=^\S|\Z)", src, re.M | re.S).group(0)
+        assert "notmet.check(" in body, f"{r.id}: {r.test} does not call notmet.check"
+        if m.group(3):
+            assert f'"{m.group(3)}"' in src or m.group(3) in src, f"{r.id}: no parameter {m.group(3)}"

@@ -1,0 +1,6 @@
+# tests/cases
+
+Inputs the project writes for its tests, committed (one line at the top of each names its test):
+
+- `cg_two_edges.v` — tests/test_clockgate_liberty.py: two enabled registers, one per clock edge.
+- `cg_posedge_en.v` — tests/test_liberty.py: one enabled register on the rising clock.
