@@ -6,9 +6,23 @@ make test     # runs the tests (kit DRC, LVS, characterisation calibration inclu
 make datasheets  # one HTML page per cell (+ index.html) in build/datasheets, from lib/*.lib and the kit Liberty
 ```
 
-Both create the Python 3.12 venv (`.venv`, from `$(pyenv root)/versions/3.12.1`) on first use and
-install what the project imports. The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`);
-the kit's own DRC/LVS runners run under `$PYTHON_EXE`.
+Both create the Python 3.12 venv (`.venv`) on first use and install what the project imports.
+Python 3.12 is found without HOME or PYENV_ROOT (`mk/find-python312`: `$PY312`, pyenv's 3.12 under
+`$PYENV_ROOT` or under the pyenv on PATH, `python3.12` on PATH, `~/.pyenv`; it says where it looked
+when it finds none). The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); the kit's own
+DRC/LVS runners run under `$PYTHON_EXE`.
+
+`make test` first runs `make tools` (`python -m lugate.tools --install`): every external program
+the tests call (ngspice, klayout, kpex, magic, openroad, sta, yosys, iverilog, vvp, make, git,
+`$PYTHON_EXE` with klayout, the kit, OpenROAD-flow-scripts at `$FLOW_HOME`) is run for its version;
+what is missing and packaged by Debian is installed with apt-get, anything else fails the run by
+name. No test is skipped. `LUGATE_JOBS` (default `nproc`) caps every pool; each ngspice run is
+single-threaded (`set num_threads=1` in its .spiceinit).
+
+Figures not yet met are in one list, `NOT_MET.toml` (figure, target, measured, test). A check
+with a target goes through `lugate.notmet.check`: a miss passes only while its row is there, and
+a met figure fails until its row is removed. `.ci/run` prints the list at the end of every run;
+`make release` (tag `v<version>`) refuses while it holds a row.
 
 lugate is a Python package of KLayout PCells for IHP SG13G2: digital primitives, and the latches,
 flip-flops, clock gates and clock muxes built from them, in the kit's 3.78 µm rows
