@@ -156,32 +156,42 @@ def functional_deck(spec: cells.CellSpec, corner: cells.Corner, ncyc=20, period=
     from lugate.cells import seq_sizing as ss
     bc = _bench_cell(spec, test_reset)
     stim = ss.make_stim(bc, ncyc, period, slew, seed)
+    waves, slews = dict(stim.waves), {}
+    if ck_slew is not None and spec.clock in waves:
+        s = ck_slew
+        waves[spec.clock] = [(t + slew / 2 - s / 2, v) if i else (t, v)
+                             for i, (t, v) in enumerate(waves[spec.clock])]
+        slews[spec.clock] = s
+    deck = waves_deck(spec, corner, waves, spec.q, [t for t, _ in stim.checks], stim.tstop,
+                      slew=slew, load=load, slews=slews)
+    return deck, stim, corner.vdd
+
+
+def waves_deck(spec: cells.CellSpec, corner: cells.Corner, waves: dict, probe: str, checks,
+               tstop: float, slew=60e-12, load=10e-15, slews=None, title="functional") -> str:
+    """A transient deck: each input of ``spec`` follows its wave ([(0, level), (ramp start,
+    level), ...], ramps of ``slew`` or ``slews[pin]`` 0-100 %) or is held at ``spec.held``;
+    ``load`` on ``probe``, whose voltage at each check time k is reported as ``c<k>``."""
+    from lugate.cells import seq_sizing as ss
     vdd = corner.vdd
     node = lambda p: "0" if p == spec.vss else ("vdd" if p == spec.vdd else p.lower())
-    lines = [f"* functional {spec.name} {corner.name}", f".lib cornerMOSlv.lib {corner.lib}",
+    lines = [f"* {title} {spec.name} {corner.name}", f".lib cornerMOSlv.lib {corner.lib}",
              f".include {bench.sim_netlist(spec)}", f".temp {corner.temp}",
              f".option {bench.OPTIONS}", f"VDD vdd 0 DC {vdd:.6g}"]
     for p in spec.inputs:
-        if p in stim.waves:
-            s = slew
-            if p == spec.clock and ck_slew is not None:
-                s = ck_slew
-                w = [(t + slew / 2 - s / 2, v) if i else (t, v)
-                     for i, (t, v) in enumerate(stim.waves[p])]
-            else:
-                w = stim.waves[p]
-            lines.append(f"V{p} {p.lower()} 0 {ss._pwl(w, vdd, s)}")
+        if p in waves:
+            lines.append(f"V{p} {p.lower()} 0 {ss._pwl(waves[p], vdd, (slews or {}).get(p, slew))}")
         else:
             lines.append(f"V{p} {p.lower()} 0 DC {vdd * spec.held[p]:.6g}")
-    lines.append(f"CLQ {spec.q.lower()} 0 {load:.4e}")
+    lines.append(f"CLQ {probe.lower()} 0 {load:.4e}")
     lines.append("X0 " + " ".join(node(p) for p in spec.pins) + f" {spec.subckt}")
     meas, res = [], []
-    for k, (t, e) in enumerate(stim.checks):
-        meas.append(f"meas tran c{k} find v({spec.q.lower()}) at={t:.6e}")
+    for k, t in enumerate(checks):
+        meas.append(f"meas tran c{k} find v({probe.lower()}) at={t:.6e}")
         res.append(f'echo "@@RES c{k} $&c{k}"')
     lines += [".control", "set noaskquit",
-              f"tran {bench.SEQ_STEP:.3e} {stim.tstop:.6e}", *meas, *res, ".endc", ".end"]
-    return "\n".join(lines) + "\n", stim, vdd
+              f"tran {bench.SEQ_STEP:.3e} {tstop:.6e}", *meas, *res, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def judge(stim, r: dict, vdd: float, flip: bool = False) -> tuple[int, list]:
