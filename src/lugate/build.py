@@ -47,7 +47,9 @@ def write_cell(out: Path, family: str, cell: str, params: dict) -> tuple[Path, P
     d.insert(ly, top)
     out.mkdir(parents=True, exist_ok=True)
     gds, cdl = out / f"{cell}.gds", out / f"{cell}.cdl"
-    ly.write(str(gds))
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False  # same layout, same bytes: extraction caches by content
+    ly.write(str(gds), opt)
     cdl.write_text(cdl_text(d, f"{family} {params}"))
     return gds, cdl
 
