@@ -7,10 +7,11 @@ views: $(STAMP)
 	$(VIEWS_ENV) $(PY) -m lugate.views.lef --out build/lib
 	$(VIEWS_ENV) $(PY) -m lugate.views.verilog --out build/lib
 
-# Verilog models against the extracted SPICE netlists of a sample of cells (slow: builds,
-# kpex extractions, ngspice), plus the default view tests.
+# Verilog models against the extracted SPICE netlists of every fixed cell at tt and ss (builds,
+# kpex extractions cached in build/extract, ngspice; part of make test too), plus the other view
+# tests.
 views-check: $(STAMP)
-	LUGATE_VIEWS_CHECK=1 $(VIEWS_ENV) $(PY) -m pytest -q tests/test_views_verilog_spice.py tests/test_views_verilog.py tests/test_views_lef.py
+	$(VIEWS_ENV) $(PY) -m pytest -q tests/test_views_verilog_spice.py tests/test_views_verilog.py tests/test_views_lef.py
 
 # Datasheets (issue 6): one HTML page per fixed cell + index.html in build/datasheets, from the
 # specs, the PCells (layout picture), lib/*.lib and the kit's Liberty at the same corners.
