@@ -40,6 +40,10 @@ Fill cells (kind fill) have no logic: the check is that the extracted netlist ha
 VDD and VSS and holds no device but capacitors, that the Verilog model has no port, and that at a
 DC operating point (VDD at the corner's supply) the current drawn from VDD is below 1 pA.
 
+Not vacuous: models with a planted error (lu_nand2_x1 as an AND, lu_dff_sg_x1 clocked on the
+falling edge, lu_gfmux2_x1 with its select inverted) must disagree with the same SPICE results
+at both corners.
+
 All extractions, ngspice decks and Icarus runs go through one pool of
 ``lugate.parallel.jobs()`` workers (LUGATE_JOBS).
 """
@@ -508,103 +512,77 @@ def test_every_fixed_cell_has_a_check(lib):
     assert set(HANDLERS) >= {d["kind"] for d in data.values()}
 
 
-@pytest.mark.parametrize("cn", CORNERS)
-def test_stateless_models_match_extracted_spice(lib, cn):
-    data, names = _of(lib, STATIC)
-    bad, counts = {}, {}
-    for name in names:
-        d = data[name]
-        if d["error"]:
-            bad[name] = d["error"]
-            continue
-        rows = _compare(d, cn, CORNERS[cn])
-        counts[name] = len(rows)
-        diff = [r for r in rows if r[1] != r[2]]
-        if diff:
-            bad[name] = diff[:6]
-    print(f"{cn}: vectors x observed pins per cell: {counts}")
-    assert not bad, bad
-
-
-def _clocked(lib, cn, kinds):
+def _each_cell(lib, cn, kinds, judge):
+    """judge(d, cn) -> (what to print, problem or None) for every cell of ``kinds``; a cell
+    whose build, extraction or simulation raised fails with that error."""
     data, names = _of(lib, kinds)
-    bad, counts = {}, {}
+    bad, seen = {}, {}
     for name in names:
         d = data[name]
         if d["error"]:
             bad[name] = d["error"]
             continue
-        rows = [r for r in _compare(d, cn, CORNERS[cn]) if r[2] in ("0", "1")]
-        counts[name] = len(rows)
-        diff = [r for r in rows if r[1] != r[2]]
-        if diff:
-            bad[name] = diff[:6]
-        elif len(rows) < MIN_SAMPLES or {r[1] for r in rows} != {"0", "1"}:
-            bad[name] = f"{len(rows)} samples, values {sorted({r[1] for r in rows})}"
-    print(f"{cn}: compared samples per cell: {counts}")
+        seen[name], problem = judge(d, cn)
+        if problem:
+            bad[name] = problem
+    print(f"{cn}: {seen}")
     assert not bad, bad
 
 
-@pytest.mark.parametrize("cn", CORNERS)
-def test_flip_flop_and_latch_models_match_extracted_spice(lib, cn):
-    _clocked(lib, cn, FF_LATCH)
+def _stateless(d, cn):
+    rows = _compare(d, cn, CORNERS[cn])
+    return f"{len(rows)} vectors x pins", [r for r in rows if r[1] != r[2]][:6]
+
+
+def _clocked(d, cn):
+    rows = [r for r in _compare(d, cn, CORNERS[cn]) if r[2] in ("0", "1")]
+    diff = [r for r in rows if r[1] != r[2]]
+    if not diff and (len(rows) < MIN_SAMPLES or {r[1] for r in rows} != {"0", "1"}):
+        diff = f"{len(rows)} samples, values {sorted({r[1] for r in rows})}"
+    return f"{len(rows)} samples", diff[:6]
+
+
+def _tie(d, cn):
+    rows = _compare(d, cn, CORNERS[cn])
+    return rows, [r for r in rows if r[1] != r[2]]
+
+
+def _fill(d, cn):
+    case = d["case"]
+    idd = case.spice(CORNERS[cn], d["spice"][cn])["idd"]
+    problems = []
+    if set(case.r.pins) != {"VDD", "VSS"}:
+        problems.append(f"ports {case.r.pins}")
+    if case.devices():
+        problems.append(f"devices {case.devices()[:3]}")
+    if d["model"]["ports"]:
+        problems.append(f"model ports {d['model']['ports']}")
+    if not abs(idd) < LEAK_MAX:
+        problems.append(f"I(VDD) {idd:.3g} A at .op")
+    return f"I(VDD) = {idd:.3g} A", problems
+
+
+# what each group of cells is held to: model == SPICE at every sample, or (fill) no logic
+GROUPS = {"stateless": (STATIC, _stateless), "flip_flops_latches": (FF_LATCH, _clocked),
+          "clock_gates": (CLOCK_GATES, _clocked), "clock_mux": (MUX, _clocked),
+          "ties": (TIES, _tie), "fill_no_logic_no_dc_path": (FILL, _fill)}
+
+
+def test_groups_cover_every_check():
+    assert {k for kinds, _ in GROUPS.values() for k in kinds} == set(HANDLERS)
 
 
 @pytest.mark.parametrize("cn", CORNERS)
-def test_clock_gate_models_match_extracted_spice(lib, cn):
-    _clocked(lib, cn, CLOCK_GATES)
+@pytest.mark.parametrize("group", GROUPS)
+def test_cells_against_extracted_spice(lib, group, cn):
+    kinds, judge = GROUPS[group]
+    _each_cell(lib, cn, kinds, judge)
 
 
-@pytest.mark.parametrize("cn", CORNERS)
-def test_clock_mux_models_match_extracted_spice(lib, cn):
-    _clocked(lib, cn, MUX)
-
-
-@pytest.mark.parametrize("cn", CORNERS)
-def test_tie_models_match_extracted_spice(lib, cn):
-    data, names = _of(lib, TIES)
-    bad = {}
-    for name in names:
-        d = data[name]
-        if d["error"]:
-            bad[name] = d["error"]
-            continue
-        rows = _compare(d, cn, CORNERS[cn])
-        print(f"{cn} {name}: {rows}")
-        if any(r[1] != r[2] for r in rows):
-            bad[name] = rows
-    assert not bad, bad
-
-
-@pytest.mark.parametrize("cn", CORNERS)
-def test_fill_cells_have_no_logic_and_no_dc_path(lib, cn):
-    data, names = _of(lib, FILL)
-    bad = {}
-    for name in names:
-        d = data[name]
-        if d["error"]:
-            bad[name] = d["error"]
-            continue
-        case = d["case"]
-        idd = case.spice(CORNERS[cn], d["spice"][cn])["idd"]
-        problems = []
-        if set(case.r.pins) != {"VDD", "VSS"}:
-            problems.append(f"ports {case.r.pins}")
-        if case.devices():
-            problems.append(f"devices {case.devices()[:3]}")
-        if d["model"]["ports"]:
-            problems.append(f"model ports {d['model']['ports']}")
-        if not abs(idd) < LEAK_MAX:
-            problems.append(f"I(VDD) {idd:.3g} A at .op")
-        print(f"{cn} {name}: I(VDD) = {idd:.3g} A")
-        if problems:
-            bad[name] = problems
-    assert not bad, bad
-
-
-PLANTED = {  # cell: (what is wrong, the edit of the model's body)
-    "lu_dff_sg_x1": ("clocked on the falling edge", lambda b: b.replace("posedge", "negedge")),
-    "lu_gfmux2_x1": ("select inverted", lambda b: b.replace("assign SB = ~S;", "assign SB = S;")),
+PLANTED = {  # cell: (what is wrong, the edit of the model's body, samples that must disagree)
+    "lu_nand2_x1": ("AND for NAND", lambda b: b.replace("~(A & B)", "(A & B)"), 4),
+    "lu_dff_sg_x1": ("clocked on the falling edge", lambda b: b.replace("posedge", "negedge"), 6),
+    "lu_gfmux2_x1": ("select inverted", lambda b: b.replace("assign SB = ~S;", "assign SB = S;"), 6),
 }
 
 
@@ -615,7 +593,7 @@ def test_a_wrong_model_fails_against_spice(lib, name, cn):
     data, tmp = lib
     d = data[name]
     assert not d["error"], d["error"]
-    what, edit = PLANTED[name]
+    what, edit, least = PLANTED[name]
     right_dir, wrong_dir = tmp / "planted" / name / cn / "right", tmp / "planted" / name / cn / "wrong"
     right_dir.mkdir(parents=True, exist_ok=True)
     wrong_dir.mkdir(parents=True, exist_ok=True)
@@ -623,6 +601,6 @@ def test_a_wrong_model_fails_against_spice(lib, name, cn):
     wrong = d["case"].model(wrong_dir, mutate=edit)
     assert wrong != right, f"{name}: the edit ({what}) changed nothing"
     spice = d["case"].spice(CORNERS[cn], d["spice"][cn])
-    n = sum(wrong[lab] in ("0", "1") and wrong[lab] != spice[lab][0] for lab in spice)
+    n = sum(wrong[lab] in ("0", "1", "z") and wrong[lab] != spice[lab][0] for lab in spice)
     print(f"{cn} {name} ({what}): {n} of {len(spice)} samples disagree")
-    assert n > 5
+    assert n >= least
