@@ -530,8 +530,11 @@ def _each_cell(lib, cn, kinds, judge):
 
 
 def _stateless(d, cn):
+    """Model == SPICE at every vector; a model x matches only a SPICE level between 10 and 90 %
+    of VDD (a degraded level, e.g. a transmission gate with one device on)."""
     rows = _compare(d, cn, CORNERS[cn])
-    return f"{len(rows)} vectors x pins", [r for r in rows if r[1] != r[2]][:6]
+    return f"{len(rows)} vectors x pins", [r for r in rows if r[1] != r[2]
+                                           and (r[1], r[2]) != ("?", "x")][:6]
 
 
 def _clocked(d, cn):

@@ -111,8 +111,18 @@ def behavioural(ci) -> dict | None:
         return _module(ci, body, _comb_paths(ins, outs), decls,
                        f"{o} = !A while CLK=1 and CLKB=0, high impedance while CLK=0 and CLKB=1")
     if ci.kind == "tgate":
-        body = ["tranif1 (A, Y, CLK);", "tranif0 (A, Y, CLKB);"]
-        return _module(ci, body, [], decls, "switch between A and Y, on while CLK=1 or CLKB=0")
+        # CLK=1, CLKB=0: both devices on, a full switch. CLK=CLKB: one device on, which passes
+        # its strong level (NMOS 0, PMOS 1) fully and its weak one only to a threshold away from
+        # the rail (SPICE: 0.50 / 0.70 V at tt): that side reads x. CLK=0, CLKB=1: off.
+        body = ["wire n_only = CLK & CLKB, p_only = ~CLK & ~CLKB;",
+                "tranif1 (A, Y, CLK & ~CLKB);",
+                "tranif1 (A, Y, (n_only & (A === 1'b0 | Y === 1'b0)) | (p_only & (A === 1'b1 | Y === 1'b1)));",
+                "assign (weak0, weak1) Y = ((n_only & A === 1'b1) | (p_only & A === 1'b0)) ? 1'bx : 1'bz;",
+                "assign (weak0, weak1) A = ((n_only & Y === 1'b1) | (p_only & Y === 1'b0)) ? 1'bx : 1'bz;"]
+        return _module(ci, body, [], decls,
+                       "switch between A and Y: on while CLK=1 and CLKB=0; with CLK=CLKB only the "
+                       "strong level of the one device on passes (0 while both are 1, 1 while both "
+                       "are 0), the weak one gives x; off while CLK=0 and CLKB=1")
     if ci.kind == "mos_stack":
         gates = ins
         nmos = str(ci.extra["type"]).lower() == "nmos"
