@@ -62,7 +62,9 @@ def test_every_model_compiles(models):
 # ---- switch-level reference ------------------------------------------------------------------
 
 def switch_level(devices, inputs: dict, nodes_fixed: dict) -> dict:
-    """Value of every net ('0', '1', 'x' for a fight, 'z' undriven) with the gate nets fixed."""
+    """Value of every net ('0', '1', 'x' for a fight, 'z' undriven) with the gate nets fixed.
+    A net that reaches its source only through devices passing that level weakly (an NMOS
+    passing 1, a PMOS passing 0: a threshold away from the rail) reads 'x'."""
     fixed = {"VDD": "1", "VSS": "0", **inputs}
     parent = {}
 
@@ -87,9 +89,26 @@ def switch_level(devices, inputs: dict, nodes_fixed: dict) -> dict:
     for members in groups.values():
         src = {fixed[m] for m in members if m in fixed}
         v = src.pop() if len(src) == 1 else ("x" if src else "z")
+        strong = _strongly_driven(devices, vals, members, fixed, v) if v in "01" else members
         for m in members:
-            out[m] = fixed.get(m, v)
+            out[m] = fixed.get(m, v if m in strong else "x")
     return out
+
+
+def _strongly_driven(devices, vals, members, fixed, v) -> set:
+    """Nets of ``members`` joined to a source of value v through devices that pass v fully."""
+    kind = "nmos" if v == "0" else "pmos"
+    strong = {m for m in members if m in fixed}
+    grown = True
+    while grown:
+        grown = False
+        for d in devices:
+            if d.model.endswith(kind) and vals.get(d.g) == ("1" if kind == "nmos" else "0"):
+                for a, b in ((d.d, d.s), (d.s, d.d)):
+                    if a in strong and b not in strong and b in members:
+                        strong.add(b)
+                        grown = True
+    return strong
 
 
 def steady_state(devices, inputs: dict) -> dict:
