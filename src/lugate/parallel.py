@@ -10,7 +10,9 @@ in one process or in two, never write the same files.
 from __future__ import annotations
 
 import os
+import shutil
 import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 
@@ -48,3 +50,36 @@ def run_folder(base: Path | str, tag: str) -> Path:
     base.mkdir(parents=True, exist_ok=True)
     safe = "".join(c if c.isalnum() or c in "._-" else "_" for c in tag) or "run"
     return Path(tempfile.mkdtemp(prefix=f"{safe}-", dir=base))
+
+
+@contextmanager
+def scratch(base: Path | str, tag: str):
+    """A :func:`run_folder` for one run, removed when the block ends normally; kept when the
+    block raises, so the deck and log of a failed run can be read."""
+    d = run_folder(base, tag)
+    yield d
+    shutil.rmtree(d, ignore_errors=True)
+
+
+def write_atomic(path: Path | str, data: str | bytes) -> Path:
+    """Write ``data`` to ``path`` through a private temp file and os.replace: a reader (another
+    worker starting ngspice on the same netlist) sees the old file or the new one, never half."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    with os.fdopen(fd, "wb" if isinstance(data, bytes) else "w") as fh:
+        fh.write(data)
+    os.replace(tmp, path)
+    return path
+
+
+def update(path: Path | str, text: str) -> Path:
+    """``path`` holding ``text``: left alone when it already does, else :func:`write_atomic`
+    (netlists that parallel benches write and read)."""
+    path = Path(path)
+    try:
+        if path.read_text() == text:
+            return path
+    except FileNotFoundError:
+        pass
+    return write_atomic(path, text)

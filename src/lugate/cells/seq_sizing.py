@@ -4,8 +4,9 @@
     python -m lugate.cells.seq_sizing --quick    # one coarse pass, fewer grid points
 
 Self-contained ngspice decks (kit PSP models via the kit .spiceinit, PDK=ihp-sg13g2), written
-under build/seq/ and run in parallel with multiprocessing, one ngspice per core.  Kit reference
-cells are read from the kit CDL and converted (M -> X calls) into build/ at run time.
+under build/seq/ (a folder per run) and run in parallel with multiprocessing
+(lugate.parallel.jobs() processes).  Kit reference cells are read from the kit CDL and
+converted (M -> X calls) at run time.
 """
 from __future__ import annotations
 
@@ -16,7 +17,7 @@ import multiprocessing as mp
 import os
 import random
 import re
-import subprocess
+import shutil
 import sys
 import time
 from dataclasses import dataclass, field
@@ -25,6 +26,8 @@ from pathlib import Path
 import numpy as np
 
 from lugate.cells import seq_designs as sd
+from lugate.flows import ngspice
+from lugate.parallel import jobs as _jobs, run_folder, scratch
 
 ROOT = Path(__file__).resolve().parents[3]
 BUILD = ROOT / "build" / "seq"
@@ -180,16 +183,9 @@ def _pwl(w, vdd, slew):
 # ---------------------------------------------------------------------------------------------
 # ngspice
 
-def _run(deck: str, path: Path, timeout: float = 900) -> str:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(deck)
-    from lugate.flows.ngspice import spiceinit
-    spiceinit(path.parent)
-    from lugate.flows.ngspice import _env   # the one ngspice environment (PDK, OpenMP)
-    r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=_env(),
-                       capture_output=True, text=True, timeout=timeout)
-    path.with_suffix(".log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    return r.stdout
+def _run(deck: str, path: Path) -> str:
+    """ngspice's printed output of one deck (flows.ngspice.run_text: the one runner)."""
+    return ngspice.run_text(deck, path)[1]
 
 
 def _header(cell, corner, vdd):
@@ -213,17 +209,18 @@ def tran(cell: BenchCell, corner, vdd: float, stim: Stim, tag: str) -> dict:
     deck += _xline(cell, conn) + f"CL Q 0 {LOAD}\n"
     srcs = ["VDD"] + [f"V{p}" for p in stim.waves]
     pw = " + ".join(f"(-v({p[1:] if p != 'VDD' else 'VDD'})*i({p}))" for p in srcs)
-    out = BUILD / tag / "wave.txt"
+    run = run_folder(BUILD, tag)          # one folder per run: tags repeat across workers
+    out = run / "wave.txt"
     tmax = min(stim.slew / 3, stim.period / 100)
     deck += (f".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
              f"tran {tmax / 4:.3e} {stim.tstop:.4e} 0 {tmax:.3e}\n"
              f"let pw = {pw}\n"
              f"wrdata {out} v(Q) v({cell.enable}) pw\n.endc\n.end\n")
-    _run(deck, BUILD / tag / "tran.sp")
+    _run(deck, run / "tran.sp")
     if not out.exists():
-        return {"ok": False, "error": "no output"}
+        return {"ok": False, "error": f"no output (deck and log kept in {run})"}
     a = np.loadtxt(out, skiprows=1)
-    out.unlink()
+    shutil.rmtree(run)
     return {"t": a[:, 0], "q": a[:, 1], "en": a[:, 2], "pw": a[:, 3]}
 
 
@@ -309,7 +306,8 @@ def leakage(cell, corner, vdd, tag):
                                                          if p not in ("VDD", "VSS", "Q")]
         deck += (".control\ntran 5p 2n\n" + "".join(f"print v({n})[length(time)-1]\n" for n in nodes)
                  + ".endc\n.end\n")
-        txt = _run(deck, BUILD / tag / f"st{i}" / "set.sp")
+        with scratch(BUILD, f"{tag}_st{i}_set") as run:
+            txt = _run(deck, run / "set.sp")
         vals = {}
         for n in nodes:
             m = re.search(rf"^v\({re.escape(n.lower())}\)\[length\(time\)-1\] = (\S+)", txt, re.M)
@@ -323,7 +321,8 @@ def leakage(cell, corner, vdd, tag):
         deck += _xline(cell, {p: p for p in cell.pins})
         ns = " ".join(f"v({n})={v:.5g}" for n, v in vals.items() if n == "Q" or n.startswith("x1."))
         deck += f".nodeset {ns}\n.control\nop\nprint v(Q) i(VDD)\n.endc\n.end\n"
-        txt = _run(deck, BUILD / tag / f"st{i}" / "op.sp")
+        with scratch(BUILD, f"{tag}_st{i}_op") as run:
+            txt = _run(deck, run / "op.sp")
         mq = re.search(r"^v\(q\) = (\S+)", txt, re.M)
         mi = re.search(r"^i\(vdd\) = (\S+)", txt, re.M)
         q = float(mq.group(1)) / vdd if mq else math.nan
@@ -473,11 +472,16 @@ def _task(args):
 _POOL = None
 
 
-def pmap(tasks):
+def _pool():
+    """The study's process pool (lugate.parallel.jobs() workers), made once."""
     global _POOL
     if _POOL is None:
-        _POOL = mp.Pool(os.cpu_count())
-    return _POOL.map(_task, tasks, chunksize=1)
+        _POOL = mp.Pool(_jobs())
+    return _POOL
+
+
+def pmap(tasks):
+    return _pool().map(_task, tasks, chunksize=1)
 
 
 def _key(s):
@@ -604,10 +608,7 @@ def slew_scan(names=CMP_FF):
     """Functional check vs input ramp time (clock and data, 0-100 %) at the three corners,
     10 ns period, 12 random cycles.  Prints a markdown table."""
     jobs = [(n, ci, s) for n in names for ci in range(3) for s in SCAN_SLEWS]
-    global _POOL
-    if _POOL is None:
-        _POOL = mp.Pool(os.cpu_count())
-    res = dict(zip(jobs, _POOL.map(_scan_task, jobs, chunksize=1)))
+    res = dict(zip(jobs, _pool().map(_scan_task, jobs, chunksize=1)))
     cn = ["tt 1.20 V 27 °C", "ss 1.08 V 125 °C", "ff 1.32 V −40 °C"]
     L = ["| cell | corner | " + " | ".join(f"ramp {s * 1e12:.0f} ps" for s in SCAN_SLEWS) + " |",
          "|---|---|" + "---|" * len(SCAN_SLEWS)]
@@ -631,10 +632,7 @@ def vdd_scan(names=CMP_FF):
     """The Vmin bench (200 ns period, 2 ns ramps, 12 random cycles) at fixed supplies, to show
     whether the passing range is one interval (the Vmin bisection assumes it is)."""
     jobs = [(n, ci, v) for n in names for ci in range(3) for v in SCAN_VDDS]
-    global _POOL
-    if _POOL is None:
-        _POOL = mp.Pool(os.cpu_count())
-    res = dict(zip(jobs, _POOL.map(_vscan_task, jobs, chunksize=1)))
+    res = dict(zip(jobs, _pool().map(_vscan_task, jobs, chunksize=1)))
     cn = ["tt 27 °C", "ss 125 °C", "ff −40 °C"]
     L = ["| cell | corner | " + " | ".join(f"{v:.2f} V" for v in SCAN_VDDS) + " |",
          "|---|---|" + "---|" * len(SCAN_VDDS)]
@@ -689,7 +687,7 @@ def main(argv=None):
 def write_report(path, cmd, sec, refs, results, cmp_ff, cmp_lat, lines):
     cn = ["tt 1.20 V 27 °C", "ss 1.08 V 125 °C", "ff 1.32 V −40 °C"]
     L = ["# Sequential cells: schematic-level sizing and comparison with the kit", "",
-         f"Made by: `{cmd}` ({sec / 60:.1f} min on {os.cpu_count()} cores, shared machine).",
+         f"Made by: `{cmd}` ({sec / 60:.1f} min, {_jobs()} workers, shared machine).",
          "Pre-layout (no parasitics), ngspice 45 with the kit PSP models; bench and figure of merit "
          "in the docstrings of src/lugate/cells/seq_designs.py and seq_sizing.py. Input ramps "
          f"{SLEW * 1e12:.0f} ps (0-100 %), Q load {LOAD * 1e15:.0f} fF (x2 latch: 20 fF), delays 50 %-50 %.", ""]

@@ -32,11 +32,15 @@ from __future__ import annotations
 import math
 import os
 import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from lugate import parallel
+from lugate.flows import ngspice
 
 ROOT = Path(__file__).resolve().parents[3]
 BUILD = ROOT / "build" / "cg"
@@ -71,9 +75,7 @@ def schematic(name: str) -> Cell:
     """A lugate clock-gate design (cg_designs) as its transistor netlist, no parasitics."""
     from lugate.cells import cg_designs as cg, seq_designs as sd
     d = cg.design(name)
-    p = BUILD / "schem" / f"{name}.sp"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(sd.spice_netlist(d))
+    p = parallel.update(BUILD / "schem" / f"{name}.sp", sd.spice_netlist(d))
     return Cell(name, p, name, tuple(d.ports) + ("VDD", "VSS"), {}, "schematic",
                 ties=_ties(d.ports))
 
@@ -84,9 +86,8 @@ def _ties(pins):
 
 
 def _from_extracted(name, r, roles, source, options=""):
-    p = BUILD / "nets" / f"{name}_{source}.sp"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(_clean(Path(r.netlist).read_text()))
+    p = parallel.update(BUILD / "nets" / f"{name}_{source}.sp",
+                        _clean(Path(r.netlist).read_text()))
     return Cell(name, p, r.subckt, tuple(r.pins), roles, source, options, _ties(r.pins))
 
 
@@ -139,16 +140,6 @@ def clock_events(period, tstop, t_rise0, high):
     return ev
 
 
-def _run(deck: str, path: Path, timeout=1800) -> str:
-    """One batch ngspice in the deck's folder (the sizing study's runner), in one of the
-    process's ngspice slots (flows.ngspice.slot: at most one per core however many benches
-    run at once; without it the Liberty run's clock-gate searches started 70+ at a time)."""
-    from lugate.cells.seq_sizing import _run as run
-    from lugate.flows import ngspice
-    with ngspice.slot():
-        return run(deck, path, timeout)
-
-
 def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag: str,
          held: dict | None = None, load=LOAD, step=None, slews: dict | None = None) -> dict:
     """Transient: ``sources`` role -> (events, init); returns {"t", probe roles..., "idd"}.
@@ -178,19 +169,19 @@ def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag
     lines.append("XDUT " + " ".join(conn) + f" {cell.subckt}")
     for role in probes:
         lines.append(f"C{role} n_{role.lower()} 0 {load}")
-    out = BUILD / "work" / cell.name / cell.source / corner / f"{tag}.txt"
+    # a folder per run (two benches of one cell may share a tag), removed once read
+    run = parallel.run_folder(BUILD / "work", f"{cell.name}_{cell.source}_{corner}_{tag}")
+    out = run / "wave.txt"
     step = step or 2e-12
     vecs = " ".join(f"v(n_{r.lower()})" for r in probes) + " i(VDD)"
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran {step:.3e} {tstop:.4e} 0 {step * 5:.3e}", f"wrdata {out} {vecs}", ".endc",
               ".end"]
-    if out.exists():
-        out.unlink()
-    log = _run("\n".join(lines) + "\n", out.with_suffix(".sp"))
+    _, log, _ = ngspice.run_text("\n".join(lines) + "\n", run / "tran.sp")
     if not out.exists():
-        raise RuntimeError(f"{cell.name} {corner} {tag}: no output\n{log[-2000:]}")
+        raise RuntimeError(f"{cell.name} {corner} {tag}: no output (kept in {run})\n{log[-2000:]}")
     a = np.loadtxt(out, skiprows=1)
-    out.unlink()
+    shutil.rmtree(run)
     res = {"t": a[:, 0], "vdd": vdd}
     for k, r in enumerate(probes):
         res[r] = a[:, 1 + k]
@@ -377,8 +368,9 @@ def mux_bench(cell: Cell, corner: str, case: str, nswitch=4, tag="mux") -> dict:
 # ------------------------------------------------------------------ figures
 
 def pmap(fn, jobs, workers=None):
-    workers = workers or min(4, os.cpu_count() or 1)
-    with ThreadPoolExecutor(workers) as ex:
+    """fn(*args) for each args in ``jobs`` on parallel.jobs(workers or 4) threads (ngspice runs
+    themselves are capped by flows.ngspice.slot); results in order."""
+    with ThreadPoolExecutor(parallel.jobs(workers or 4)) as ex:
         return list(ex.map(lambda a: fn(*a), jobs))
 
 

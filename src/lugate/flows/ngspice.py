@@ -1,52 +1,53 @@
-"""Batch ngspice runner for the kit models.
+"""The one batch ngspice runner of lugate (kit models), and the one place that writes .spiceinit.
 
-Each deck runs in its own folder with the kit's ``.spiceinit`` copied beside
-it and ``PDK=ihp-sg13g2`` in the environment (that file loads the PSP OSDI
-models and puts the kit model folder on the source path, so decks can say
+Each deck runs in its folder with the kit's ``.spiceinit`` beside it (:func:`spiceinit`, with
+``set num_threads=1`` added) and ``PDK=ihp-sg13g2`` in the environment (that file loads the PSP
+OSDI models and puts the kit model folder on the source path, so decks can say
 ``.lib cornerMOSlv.lib mos_tt``).
 
-Decks report results by printing lines ``@@RES <name> <value>`` from their
-``.control`` block; a failed ``meas`` prints an empty value, read back as NaN.
-:func:`run_many` runs decks in parallel, one ngspice process per core
-(``OMP_NUM_THREADS=1`` so processes do not fight over cores).
+Decks report results by printing lines ``@@RES <name> <value>`` from their ``.control`` block;
+a failed ``meas`` prints an empty value, read back as NaN (:func:`run_deck`).  Decks that report
+otherwise (wrdata files, ``print`` lines) use :func:`run_text`.  Every run holds one of the
+process's ngspice slots (:func:`slot`, sized by ``lugate.parallel.jobs()``); :func:`run_many`
+runs decks in parallel, at most ``jobs()`` at once.
+
+No wall-clock limit: a simulation stops by itself (tstop, or "timestep too small").
 """
 from __future__ import annotations
 
 import math
 import os
 import re
-import shutil
 import subprocess
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from lugate.parallel import jobs as _jobs
+
 _RES = "@@RES"
 _lock = threading.Lock()
-_sem = None
+_sem = None       # (size, BoundedSemaphore)
 SIM_COUNT = [0]  # decks run by this process (for simulations-per-second figures)
 DECK_STATS: list = []  # (deck file name, wall s, ngspice CPU s) per ngspice run
+# ngspice 45 runs each deck on ~2 cores whatever OMP_NUM_THREADS says (185 % CPU measured);
+# this line in .spiceinit, before the OSDI models load, makes it one (99 %, same wall time).
+THREADS_LINE = "set num_threads=1"
 
 
-def _spawn(cmd, cwd: Path, timeout: float):
+def _spawn(cmd, cwd: Path):
     """Run one ngspice; (exit code, stdout, stderr, CPU seconds of that process)."""
     fo, fe = cwd / f".{cmd[-1]}.out", cwd / f".{cmd[-1]}.err"
     with open(fo, "w") as o, open(fe, "w") as e:
         p = subprocess.Popen(cmd, cwd=cwd, env=_env(), stdout=o, stderr=e)
-        timer = threading.Timer(timeout, p.kill)
-        timer.start()
-        try:
-            _, status, ru = os.wait4(p.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, ru = os.wait4(p.pid, 0)
     rc = os.waitstatus_to_exitcode(status)
     p.returncode = rc
     out, err = fo.read_text(errors="replace"), fe.read_text(errors="replace")
     fo.unlink()
     fe.unlink()
-    if rc < 0 and timer.finished.is_set():
-        err += f"\nkilled after {timeout} s"
     return rc, out, err, ru.ru_utime + ru.ru_stime
 
 
@@ -58,22 +59,14 @@ def kit_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def ncores() -> int:
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:  # pragma: no cover
-        return os.cpu_count() or 1
-
-
 def _env() -> dict:
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"
     env.setdefault("PDK_ROOT", str(kit_root().parent))
-    env["OMP_NUM_THREADS"] = "1"
-    # ngspice runs 2 OpenMP threads whatever OMP_NUM_THREADS says; with the default (spinning)
-    # wait policy, more threads than cores slow every process down by 10x and more: two decks
-    # of lu_gfmux2_x1 (tt, 23 ns) on 2 cores took > 100 s each, 8 s each with PASSIVE
-    env.setdefault("OMP_WAIT_POLICY", "PASSIVE")
+    env["OMP_NUM_THREADS"] = "1"   # ngspice 45 ignores it: THREADS_LINE in .spiceinit does it
+    # No OMP_WAIT_POLICY=PASSIVE any more: it only hid the second thread (a waiting thread then
+    # sleeps, CPU/wall ~1.0, while a deck took 45 % longer than with one thread), so
+    # tests/test_ngspice_threads.py could not see a lost THREADS_LINE.
     return env
 
 
@@ -91,62 +84,107 @@ def parse_results(text: str) -> dict:
 
 
 def slot() -> threading.BoundedSemaphore:
-    """The process-wide ngspice slot (one per core): hold it around any other ngspice call."""
+    """The process-wide ngspice slots (``jobs()`` of them): every run holds one, so however many
+    threads submit decks, at most ``jobs()`` ngspice processes run at once.  A new LUGATE_JOBS
+    (views.liberty_char.limit_cores) gives a new semaphore for the runs that start after it."""
     global _sem
+    n = _jobs()
     with _lock:
-        if _sem is None:
-            _sem = threading.BoundedSemaphore(ncores())
-    return _sem
+        if _sem is None or _sem[0] != n:
+            _sem = (n, threading.BoundedSemaphore(n))
+        return _sem[1]
 
 
-def spiceinit(folder: Path) -> Path:
-    """The kit's .spiceinit in ``folder``, put there atomically: decks of one folder start in
-    parallel, and a thread that found a half-copied file started ngspice without the kit's
-    source path ("Could not find library file cornerMOSlv.lib", seen in a test run)."""
+def one_thread(kit_text: str) -> str:
+    """The kit's .spiceinit text with THREADS_LINE before its first ``osdi`` line."""
+    lines = kit_text.splitlines(keepends=True)
+    for i, line in enumerate(lines):
+        if line.split()[:1] == ["osdi"]:
+            return "".join(lines[:i] + [THREADS_LINE + "\n"] + lines[i:])
+    raise SimError("the kit's .spiceinit has no osdi line: cannot tell where num_threads goes")
+
+
+def _threads_set(text: str) -> bool:
+    for line in text.splitlines():
+        if line.split()[:1] == ["osdi"]:
+            return False
+        if line.strip() == THREADS_LINE:
+            return True
+    return False
+
+
+def spiceinit(folder: Path, kit: bool = False) -> Path:
+    """The kit's .spiceinit in ``folder`` with THREADS_LINE added (``kit=True``: the kit's file
+    unchanged, only to show what the line changes).  An existing file that differs (old build
+    folders hold the kit's copy) is replaced.  Put there atomically: decks of one folder start in
+    parallel, and a thread that found a half-copied file started ngspice without the kit's source
+    path ("Could not find library file cornerMOSlv.lib", seen in a test run)."""
     init = Path(folder) / ".spiceinit"
-    if not init.exists():
-        tmp = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
-        shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp)
-        os.replace(tmp, init)
+    text = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    if not kit:
+        text = one_thread(text)
+    try:
+        if init.read_text() == text:
+            return init
+    except FileNotFoundError:
+        pass
+    fd, tmp = tempfile.mkstemp(prefix=".spiceinit.", dir=folder)
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, init)
     return init
 
 
-def run_deck(deck: str, path: Path, timeout: float = 600) -> dict:
-    """Write ``deck`` to ``path`` and run it; return the @@RES values."""
+def _tran_step(deck: str, factor: float) -> str:
+    return re.sub(r"^tran (\S+)", lambda m: f"tran {float(m.group(1)) * factor:.4e}",
+                  deck, count=1, flags=re.M)
+
+
+def run_text(deck: str, path: Path, attempts: int = 1,
+             kit_spiceinit: bool = False) -> tuple[int, str, str]:
+    """Write ``deck`` to ``path``, run it in its folder (one slot held); (exit code, stdout,
+    stderr), also kept in ``path.log``.  ``attempts`` > 1: after a "timestep too small" stop, run
+    again with a tran step 0.87 x smaller (a bounded number of tries, no time limit).
+    ``kit_spiceinit``: the kit's .spiceinit unchanged (see spiceinit; tests only)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
-    spiceinit(path.parent)
+    spiceinit(path.parent, kit=kit_spiceinit)
     sem = slot()
-    for attempt in range(3):
-        with sem:  # at most one ngspice per core, however many threads submit
+    for _ in range(attempts):
+        with sem:  # at most jobs() ngspice processes, however many threads submit
             t0 = time.time()
-            rc, out, err, cpu = _spawn(["ngspice", "-b", path.name], path.parent, timeout)
+            rc, out, err, cpu = _spawn(["ngspice", "-b", path.name], path.parent)
         with _lock:
             DECK_STATS.append((path.name, time.time() - t0, cpu))
         # ngspice 45 sometimes stops with "Timestep too small" when a PWL breakpoint
         # falls badly against the print step; a slightly different step avoids it.
         if rc == 0 or "too small" not in err:
             break
-        deck = re.sub(r"^tran (\S+)", lambda m: f"tran {float(m.group(1)) * 0.87:.4e}",
-                      deck, count=1, flags=re.M)
+        deck = _tran_step(deck, 0.87)
         path.write_text(deck)
-    log = path.with_suffix(".log")
-    log.write_text(out + "\n--- stderr ---\n" + err)
+    path.with_suffix(".log").write_text(out + "\n--- stderr ---\n" + err)
     with _lock:
         SIM_COUNT[0] += 1
+    return rc, out, err
+
+
+def run_deck(deck: str, path: Path, kit_spiceinit: bool = False) -> dict:
+    """Write ``deck`` to ``path`` and run it (up to 3 tries, see run_text); the @@RES values."""
+    path = Path(path)
+    rc, out, _ = run_text(deck, path, attempts=3, kit_spiceinit=kit_spiceinit)
     res = parse_results(out)
     if rc != 0 or not res:
-        raise SimError(f"ngspice failed ({rc}) on {path}; see {log}")
+        raise SimError(f"ngspice failed ({rc}) on {path}; see {path.with_suffix('.log')}")
     return res
 
 
-def run_many(jobs: list[tuple[str, Path]], workers: int | None = None) -> list[dict]:
-    """Run (deck, path) pairs in parallel; results in input order."""
-    workers = workers or ncores()
-    if len(jobs) == 1:
-        return [run_deck(*jobs[0])]
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        return list(ex.map(lambda j: run_deck(*j), jobs))
-
-
+def run_many(decks: list[tuple[str, Path]], workers: int | None = None) -> list[dict]:
+    """Run (deck, path) pairs in parallel, at most ``jobs(workers)`` at once; results in input
+    order.  Paths must differ (each deck writes its own file and log)."""
+    if len({Path(p) for _, p in decks}) != len(decks):
+        raise ValueError("run_many: two decks with one path would overwrite each other")
+    if len(decks) == 1:
+        return [run_deck(*decks[0])]
+    with ThreadPoolExecutor(max_workers=_jobs(workers)) as ex:
+        return list(ex.map(lambda j: run_deck(*j), decks))
