@@ -13,7 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from lugate import build
+from lugate import build, parallel
 from lugate.cells import cg_designs
 from lugate.cells.sequential import CLOCK_CELLS
 from lugate.char import cg_bench as cb
@@ -60,7 +60,7 @@ def glitch_results(extracted):
             for pin, held in runs:
                 jobs.append((name, corner, pin, neg, held))
     res = cb.pmap(lambda name, corner, pin, neg, held: cb.icg_bench(
-        cells[name], corner, negedge=neg, pin=pin, held=held), jobs, workers=os.cpu_count() or 2)
+        cells[name], corner, negedge=neg, pin=pin, held=held), jobs, workers=parallel.jobs())
     return {(j[0], j[1], j[2]): r for j, r in zip(jobs, res)}
 
 

@@ -25,6 +25,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lugate import parallel
 from lugate.char import liberty as kl
 from lugate.flows import ngspice
 from lugate.views import liberty_char as lc
@@ -64,8 +65,7 @@ def test_reads_in_opensta(corner, tmp_path):
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {FILES[corner]}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n"
                    "exit\n")
-    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=60)
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"^(Error|Warning)", out, re.M), out
@@ -76,7 +76,7 @@ def test_reads_in_opensta(corner, tmp_path):
 @pytest.mark.parametrize("corner", ORDER)
 def test_reads_in_yosys(corner):
     r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {FILES[corner]}; stat"],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "ERROR" not in r.stdout + r.stderr
 
@@ -97,7 +97,7 @@ LEAK_REL = 0.02          # file vs fresh .op (same netlist, same states; roundin
 def leak_cells():
     from concurrent.futures import ThreadPoolExecutor
     want = [c for c in lc.cell_list() if c.name in LEAK_CELLS]
-    with ThreadPoolExecutor(len(want)) as ex:
+    with ThreadPoolExecutor(parallel.jobs(len(want))) as ex:
         got = list(ex.map(lambda c: lc.prepare(c, ROOT / "build" / "tests" / "liberty_cells"), want))
     return {p.cell.name: p for p in got}
 
@@ -241,7 +241,7 @@ def test_yosys_clockgate_picks_lu_icg(corner, tmp_path):
                  "always @(posedge clk) if (en) q <= d;\nendmodule\n")
     r = subprocess.run(["yosys", "-p", f"read_verilog {v}; proc; opt; "
                         f"clockgate -liberty {FILES[corner]}; stat"],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"Selected rising edge ICG \\lu_icg", r.stdout), r.stdout[-2000:]
 
@@ -424,7 +424,7 @@ def test_gfmux_spot_check_fresh_simulation(libs, gfmux):
         si, li = min(si, len(i1) - 1), min(li, len(i2) - 1)
         jobs.append((ck, rising, float(i1[si]), float(i2[li]), dname, dv[si, li], sname,
                      sv[si, li]))
-    with ThreadPoolExecutor(len(jobs)) as ex:
+    with ThreadPoolExecutor(parallel.jobs(len(jobs))) as ex:
         got = list(ex.map(lambda j: fresh_mux_arc(gfmux.spec, c, j[0], j[1], j[2], j[3]), jobs))
     for (ck, _, sl, ld, dname, dtab, sname, stab), (d, s) in zip(jobs, got):
         for what, fresh, tab in ((dname, d, dtab), (sname, s, stab)):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as kdb
 import pytest
 
-from lugate import signoff
+from lugate import parallel, signoff
 from lugate.build import draw_cell, fixed_cells
 from lugate.cells.physical import NAMES, SPECS
 from lugate.flows.drc import pack, run_drc
@@ -118,10 +118,13 @@ def abut_reports(build_dir):
     """The abutment and tap-row DRC runs, started in the background (3 parallel kit runs; the
     lone-cell run makes a fourth)."""
     jobs = [_abut_rows(build_dir, k, 2) for k in range(2)]
-    ex = ThreadPoolExecutor(3)
-    futs = {t: ex.submit(run_drc, g, build_dir / f"{t}_drc", t) for g, t in jobs}
+    n = parallel.jobs(3)
+    mp = max(1, parallel.jobs() // n)          # kit workers per run: n x mp <= LUGATE_JOBS
+    ex = ThreadPoolExecutor(n)
+    futs = {t: ex.submit(run_drc, g, build_dir / f"{t}_drc", t, mp) for g, t in jobs}
     tap_gds, regions = _tap_rows(build_dir)
-    futs["TAPROWS"] = ex.submit(lambda: (run_drc(tap_gds, build_dir / "taprows_drc", "TAPROWS"), regions))
+    futs["TAPROWS"] = ex.submit(lambda: (run_drc(tap_gds, build_dir / "taprows_drc", "TAPROWS", mp),
+                                         regions))
     yield futs
     ex.shutdown()
 

@@ -1,10 +1,9 @@
 """Sequential designs at transistor level (pre-layout, tt 27 °C, 1.2 V): Q against a Python
 reference model over a random pattern, transistor counts, layout size limits, and a planted
-fault the bench must catch.  Simulations run in parallel (about 1 min on 8 cores)."""
+fault the bench must catch.  Simulations run in parallel (LUGATE_JOBS at a time)."""
 from __future__ import annotations
 
 import copy
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 
@@ -12,6 +11,7 @@ import pytest
 
 from lugate.cells import seq_designs as sd
 from lugate.cells import seq_sizing as ss
+from lugate.parallel import jobs
 
 TT = ("tt", 27.0, 1.2)
 COUNTS = {"lu_dff_sg_x1": 24, "lu_dff_tg_x1": 22, "lu_dlat_sg_x1": 14, "lu_dlat_sg_x2": 14,
@@ -41,9 +41,9 @@ def _sim(args):
 
 @pytest.fixture(scope="module")
 def sims():
-    jobs = [(n, 11) for n in sd.NAMES] + [("broken", 11)]
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as ex:
-        return dict(ex.map(_sim, jobs))
+    runs = [(n, 11) for n in sd.NAMES] + [("broken", 11)]
+    with ProcessPoolExecutor(max_workers=jobs(len(runs))) as ex:
+        return dict(ex.map(_sim, runs))
 
 
 @pytest.mark.parametrize("name", sd.NAMES)

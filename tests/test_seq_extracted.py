@@ -19,6 +19,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from lugate import parallel
+
 pytestmark = [pytest.mark.kit]
 
 need = pytest.mark.skipif(shutil.which("ngspice") is None
@@ -35,7 +37,7 @@ def run(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("seqx")
     built = sc.build_all(tmp / "lib", tmp / "build")
     corners = [sc.kit_corner("tt", 27), sc.kit_corner("ss", 125)]
-    with ThreadPoolExecutor(max_workers=32) as ex:
+    with ThreadPoolExecutor(max_workers=parallel.jobs(32)) as ex:
         futs = {(n, c.name): ex.submit(sc.functional, b.spec, c, ncyc=NCYC,
                                        test_reset=(n == "lu_dlatr_sg_x1"))
                 for n, b in built.items() for c in corners}

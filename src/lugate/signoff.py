@@ -5,7 +5,6 @@ Used by the test sweep and by ``make report-sweep``.
 """
 from __future__ import annotations
 
-import os
 import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +15,7 @@ import klayout.db as kdb
 
 from .flows.drc import pack, run_drc
 from .flows.lvs import run_lvs_batch
+from .parallel import jobs
 from .views.cdl import cdl_text
 
 
@@ -48,8 +48,9 @@ def drc(b: Batch, run_dir: Path, batches: int = 6) -> tuple[dict[str, list], lis
     """DRC every cell; returns ({cell: [rule names]} for dirty cells, unassigned markers)."""
     t0 = time.monotonic()
     names = list(b.cells)
-    nb = max(1, min(batches, os.cpu_count() or 1, len(names)))
-    jobs = []
+    nb = jobs(min(batches, len(names)))
+    mp = max(1, jobs() // nb)          # kit workers per batch: nb x mp <= LUGATE_JOBS
+    runs = []
     for k in range(nb):
         top, regions = pack(b.layout, {n: b.cells[n] for n in names[k::nb]}, f"{run_dir.name.upper()}{k}")
         gds = run_dir / f"batch{k}.gds"
@@ -58,9 +59,9 @@ def drc(b: Batch, run_dir: Path, batches: int = 6) -> tuple[dict[str, list], lis
         opt.write_context_info = False
         opt.select_cell(top.cell_index())
         b.layout.write(str(gds), opt)
-        jobs.append((gds, top.name, regions, run_dir / f"batch{k}"))
+        runs.append((gds, top.name, regions, run_dir / f"batch{k}"))
     with ThreadPoolExecutor(nb) as ex:
-        reps = list(ex.map(lambda j: (run_drc(j[0], j[3], j[1]), j[2]), jobs))
+        reps = list(ex.map(lambda j: (run_drc(j[0], j[3], j[1], mp=mp), j[2]), runs))
     bad, stray = {}, []
     for rep, regions in reps:
         per, un = rep.assign(regions)

@@ -42,6 +42,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from lugate import parallel
 from lugate.flows import ngspice
 from lugate.char.cells import CellSpec, Corner
 
@@ -226,12 +227,8 @@ def sim_netlist(cell: CellSpec) -> Path:
     key = cell.key()
     if key in _net_cache:
         return _net_cache[key]
-    d = WORK / "nets"
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / f"{cell.subckt}_{key}.sp"
-    text = Path(cell.netlist).read_text().replace("\\$", "n_")
-    if not p.exists() or p.read_text() != text:
-        p.write_text(text)
+    p = parallel.update(WORK / "nets" / f"{cell.subckt}_{key}.sp",
+                        Path(cell.netlist).read_text().replace("\\$", "n_"))
     _net_cache[key] = p
     return p
 
@@ -617,7 +614,7 @@ def _per_round(n):
         return n
     with _active_lock:
         a = max(1, _active[0])
-    return max(1, min(SEARCH_KMAX, ngspice.ncores() // a))
+    return max(1, min(SEARCH_KMAX, parallel.jobs() // a))
 
 
 def _pick(lo, hi, g_lo, g_hi, k, res, g_next=None):

@@ -21,6 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from lugate import parallel
 from lugate.char import bench, cells, liberty
 from lugate.flows import ngspice
 
@@ -54,6 +55,8 @@ def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="schematic",
     specs = {n: cells.kit_cell(n, engine) for n in (*cells_comb, *cells_seq)}
     rows = []
     futs = []
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=64) as ex:
         for cn in corners:
             corner, lfile = cells.KIT_LIB_CORNERS[cn]
@@ -179,7 +182,7 @@ ENGINE_TEXT = {
 
 def write_report(rows, path, command, seconds, engines):
     lines = [f"# Calibration of the characterisation benches against the kit Liberty", "",
-             f"Made by: `{command}` ({seconds:.0f} s, {ngspice.ncores()} cores).",
+             f"Made by: `{command}` ({seconds:.0f} s, {parallel.jobs()} cores).",
              "Netlists: " + "; ".join(f"`{e}` = {ENGINE_TEXT[e]}" for e in engines) +
              ". Kit models (cornerMOSlv.lib); "
              "Liberty = kit sg13g2_stdcell rev 0.1.4 in $PDK_ROOT (typ 1.20 V 25 C / tt, "

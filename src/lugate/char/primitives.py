@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from lugate import parallel
 from lugate.char import bench, cells
 from lugate.flows import ngspice
 
@@ -34,6 +35,8 @@ def corners():
 def characterise(spec: cells.CellSpec, corner, slews=SLEWS, loads=LOADS, ex=None) -> dict:
     """Delay/slew tables, leakage per state and pin capacitance of one cell at one corner."""
     own = ex is None
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     ex = ex or ThreadPoolExecutor(max_workers=8)
     try:
         f = dict(comb=ex.submit(bench.comb_tables, spec, corner, [s * NS for s in slews],
@@ -52,6 +55,8 @@ def run(pairs=PAIRS, corner_list=None, slews=SLEWS, loads=LOADS, engine="cc") ->
     for lu, kit in pairs:
         specs[lu] = cells.lugate_cell(lu, engine)
         specs[kit] = cells.kit_cell(kit, engine)
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=64) as ex:
         futs = {(n, c): ex.submit(characterise, specs[n], c, slews, loads, ex)
                 for c in corner_list for n in specs}
@@ -65,7 +70,7 @@ def _ratio(a, b):
 def write_report(res, path, command, seconds, pairs=PAIRS, slews=SLEWS, loads=LOADS):
     cs = sorted({c for _, c in res}, key=lambda c: (c.lib != "mos_tt", c.temp))
     L = ["# lugate primitives against their kit equivalents", "",
-         f"Made by: `{command}` ({seconds:.0f} s on {ngspice.ncores()} cores; `make char-primitives`).",
+         f"Made by: `{command}` ({seconds:.0f} s on {parallel.jobs()} cores; `make char-primitives`).",
          "", "Both sides extracted with kpex 2.5D CC (kpex's LVS matched on every cell); lugate cells "
          "built from their PCells (lugate.build.write_cell, as `make`), kit cells cut from the kit "
          "GDS/CDL. Kit models cornerMOSlv.lib; VDD 1.2 V at both corners. Same benches "

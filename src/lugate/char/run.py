@@ -13,6 +13,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from lugate import parallel
 from lugate.char import bench, cells
 from lugate.flows import ngspice
 
@@ -56,7 +57,7 @@ def _fmt_table(name, arr, unit=1e-12):
 
 def report(results, path, command, seconds):
     L = [f"# Characterisation: {', '.join(sorted({k[0] for k in results}))}", "",
-         f"Made by: `{command}` ({seconds:.0f} s on {ngspice.ncores()} cores).",
+         f"Made by: `{command}` ({seconds:.0f} s on {parallel.jobs()} cores).",
          "Extracted netlists (kpex 2.5D CC, LVS checked); slews 20-80 %, delays 50 %; "
          "ideal ramp inputs; see src/lugate/char/bench.py for the bench conventions.", ""]
     for (cn, ct), r in results.items():
@@ -107,7 +108,7 @@ def bench_report(cmd, dt, nsim, cpu, load0, results, path=None) -> list[str]:
         p[3] = max(p[3], wall)
     r = next(iter(results.values()))
     txt = ["# Characterisation speed benchmark", "",
-           f"Made by: `{cmd}` (`make bench-char`) on {ngspice.ncores()} cores (`nproc`).", "",
+           f"Made by: `{cmd}` (`make bench-char`) on {parallel.jobs()} workers (LUGATE_JOBS, default `nproc`).", "",
            "One sequential cell (kit sg13g2_dfrbp_1, extracted 2.5D CC; extraction cached "
            "and not timed) at one corner (tt 1.2 V 27 C): clock->Q 4x4 slew x load, "
            "setup and hold rise/fall at 2 slew points (search to 1 ps), min pulse width "
@@ -117,7 +118,7 @@ def bench_report(cmd, dt, nsim, cpu, load0, results, path=None) -> list[str]:
            f"| ngspice decks run | {nsim} |",
            f"| simulations per second | {nsim / dt:.2f} |",
            f"| ngspice CPU time (user+sys, all decks) | {cpu:.1f} s |",
-           f"| CPU time / cores (wall time on an idle machine, lower bound) | {cpu / ngspice.ncores():.1f} s |",
+           f"| CPU time / cores (wall time on an idle machine, lower bound) | {cpu / parallel.jobs():.1f} s |",
            f"| load average (1 min) at start / end | {load0:.1f} / {os.getloadavg()[0]:.1f} |",
            f"| goal | <= 60 s on 8 cores |", "",
            "## Where the time goes (per measurement kind)", "",
@@ -179,6 +180,8 @@ def main(argv=None):
     n0 = ngspice.SIM_COUNT[0]
     load0 = os.getloadavg()[0]
     ngspice.DECK_STATS.clear()
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=256) as ex:
         futs = {(n, c.tag): characterise(specs[n], c, ex) for c in corners for n in names}
         results = {k: {kk: f.result() for kk, f in v.items()} for k, v in futs.items()}

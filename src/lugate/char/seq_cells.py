@@ -19,6 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from lugate import parallel
 from lugate.char import bench, cells
 from lugate.flows import extract as _ex
 from lugate.flows import ngspice
@@ -89,20 +90,17 @@ def kit_seq_cell(name: str, build: Path = _ex.BUILD) -> Built:
 def prelayout_cell(name: str, build: Path = _ex.BUILD) -> Built:
     """Schematic netlist of a seq_designs design (no parasitics) -- PRE-LAYOUT."""
     from lugate.cells import seq_designs as sd
-    d = build / "seq_prelayout"
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / f"{name}.sp"
-    txt = sd.spice_netlist(sd.design(name))
-    if not p.exists() or p.read_text() != txt:
-        p.write_text(txt)
+    p = parallel.update(build / "seq_prelayout" / f"{name}.sp", sd.spice_netlist(sd.design(name)))
     return Built(cells.spec_from_netlist(name, p, **SEQ_ROLES[name]), None, None)
 
 
 def build_all(out: Path, build: Path, names=LAID_OUT, kit=KIT_SEQ, workers: int = 8) -> dict:
-    """Build (process pool) and extract (threads) every cell; {name: Built}."""
+    """Build (process pool) and extract (threads) every cell, parallel.jobs(workers) at a time;
+    {name: Built}."""
     from concurrent.futures import ProcessPoolExecutor
     import multiprocessing as mp
     out.mkdir(parents=True, exist_ok=True)
+    workers = parallel.jobs(workers)
     with ProcessPoolExecutor(max_workers=min(workers, len(names) or 1),
                              mp_context=mp.get_context("spawn")) as px:
         files = dict(zip(names, px.map(build_one, [str(out)] * len(names), names)))

@@ -26,6 +26,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from lugate import parallel
 from lugate.char import bench, seq_cells as sc
 from lugate.flows import extract as _ex
 from lugate.flows import ngspice
@@ -174,6 +175,8 @@ def node_timings(spec, corner, slew, cycle=DIAG_CYCLE) -> dict:
 def timing_section(slews=(0.3e-9, 2e-9, 3.5e-9)) -> list:
     spec = sc.prelayout_cell("lu_dff_sg_x1").spec
     jobs = {(T_, s): (spec, sc.kit_corner("tt", T_), s) for T_ in TEMPS for s in slews}
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=8) as ex:
         res = {k: ex.submit(node_timings, *v) for k, v in jobs.items()}
         res = {k: _try(f) for k, f in res.items()}
@@ -235,11 +238,7 @@ def prelayout_spec(d):
     """CellSpec of a Design's schematic netlist (written under build/seq_prelayout/)."""
     from lugate.cells import seq_designs as sd
     from lugate.char import cells
-    p = _ex.BUILD / "seq_prelayout" / f"{d.name}.sp"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    txt = sd.spice_netlist(d)
-    if not p.exists() or p.read_text() != txt:
-        p.write_text(txt)
+    p = parallel.update(_ex.BUILD / "seq_prelayout" / f"{d.name}.sp", sd.spice_netlist(d))
     return cells.spec_from_netlist(d.name, p, **sc.SEQ_ROLES["lu_dff_sg_x1"])
 
 
@@ -247,11 +246,7 @@ def kit_prelayout_spec(name="sg13g2_dfrbp_1"):
     """The kit cell from the kit CDL (no parasitics), as the sizing study uses it."""
     from lugate.cells import seq_sizing as ss
     from lugate.char import cells
-    p = _ex.BUILD / "seq_prelayout" / f"{name}.sp"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    txt = ss.kit_cell(name).netlist
-    if not p.exists() or p.read_text() != txt:
-        p.write_text(txt)
+    p = parallel.update(_ex.BUILD / "seq_prelayout" / f"{name}.sp", ss.kit_cell(name).netlist)
     return cells.spec_from_netlist(name, p, **cells.KIT_ROLES[name])
 
 
@@ -333,6 +328,8 @@ def run_variants(keys=VARIANTS, slews=True) -> list:
     for k in keys:
         d = variant(k)
         specs[d.name] = (prelayout_spec(d), d.transistors)
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=16) as ex:
         res = evaluate(specs, ex, slews)
     return variants_table(res)
@@ -362,13 +359,15 @@ def main(argv=None):
         specs[n] = sc.lugate_seq_cell(n, Path(g), Path(c)).spec
     specs["sg13g2_dfrbp_1"] = sc.kit_seq_cell("sg13g2_dfrbp_1").spec
     corners = [sc.kit_corner("tt", t) for t in TEMPS]
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=16) as ex:
         futs = {(n, cc): ex.submit(slowest, s, cc) for n, s in specs.items() for cc in corners}
         res = {k: f.result() for k, f in futs.items()}
     diag = timing_section()
     dt = time.time() - t0
     L = ["# Clock-slew tolerance of the flip-flops", "",
-         f"Made by: `{cmd}` ({dt:.0f} s on {ngspice.ncores()} cores; `make char-clkslew`).", "",
+         f"Made by: `{cmd}` ({dt:.0f} s on {parallel.jobs()} cores; `make char-clkslew`).", "",
          " ".join(l.strip() for l in __doc__.split("\n\n")[2].splitlines()), "",
          "lu_dff_sg_x1, lu_dff_sgb_x1, lu_dff_tg_x1 and sg13g2_dfrbp_1: extracted (kpex 2.5D CC, "
          "LVS match).", "",

@@ -25,6 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lugate import parallel
 from lugate.char import bench, cells, seq_cells as sc
 from lugate.flows import extract as _ex
 from lugate.flows import ngspice
@@ -120,7 +121,7 @@ def _f(x, scale=1.0, fmt="{:.1f}"):
 
 def write(res, areas, scans, corners, path, cmd, seconds):
     L = ["# Sequential cells against the kit (extracted against extracted)", "",
-         f"Made by: `{cmd}` ({seconds:.0f} s on {ngspice.ncores()} cores; `make char-seq`"
+         f"Made by: `{cmd}` ({seconds:.0f} s on {parallel.jobs()} cores; `make char-seq`"
          f"{', corners added by `make char-seq-corners`' if len(corners) > 2 else ''}).", "",
          "Every cell extracted with kpex 2.5D CC; kpex's LVS matched on every cell (lugate cells "
          "built from their PCells by lugate.build.write_cell, kit cells cut from the kit GDS/CDL). "
@@ -272,6 +273,8 @@ def main(argv=None):
     areas = {n: sc.area(b.gds, n) for n, b in built.items()}
     print(f"built + extracted in {time.time() - t0:.0f} s", flush=True)
     grid = [round(x, 3) for x in np.arange(0.30, 1.3201, 0.03)]
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=256) as ex:
         fscan = {("sg13g2_dfrbp_1", c): ex.submit(vmin_scan, specs["sg13g2_dfrbp_1"], c, grid)
                  for c in corners[:2]}

@@ -20,6 +20,8 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as krdb
 
+from lugate.parallel import jobs
+
 # Largest interaction range of the kit deck that is active with --no_density
 # (antenna is off by default): the latch-up rules LU.a / LU.b, "max. space from
 # any P+/N+ Activ to a well/substrate tie = 20 um" (sg13g2_tech_default.json:
@@ -226,7 +228,8 @@ def _crashed(proc) -> bool:
 def run_drc(
     gds: Path, run_dir: Path, topcell: str | None = None, mp: int | None = None
 ) -> DrcReport:
-    """Run the full kit DRC (``--no_density`` only) on ``gds``.
+    """Run the full kit DRC (``--no_density`` only) on ``gds`` with ``jobs(mp)`` workers
+    (lugate.parallel: default all LUGATE_JOBS allows).
 
     A dirty layout returns a report (the runner exits 1 on violations). Raises
     ``RuntimeError`` when the runner produced no report (crash, bad input).
@@ -242,8 +245,8 @@ def run_drc(
     ]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    if mp:
-        cmd.append(f"--mp={int(mp)}")
+    # the kit runner's own default is os.cpu_count() workers: always say, capped by LUGATE_JOBS
+    cmd.append(f"--mp={jobs(mp)}")
     for attempt in range(CRASH_RERUNS + 1):
         proc, seconds = run_kit(cmd, run_dir, "run_drc")
         if not _crashed(proc) or attempt == CRASH_RERUNS:

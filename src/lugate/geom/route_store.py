@@ -136,15 +136,18 @@ def _record_one(cell: str) -> tuple[str, int, str]:
 def main(argv=None) -> None:
     from concurrent.futures import ProcessPoolExecutor
 
+    from ..parallel import jobs
+
     from ..cells import sequential
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--write", action="store_true", help="route every library cell afresh and freeze")
     ap.add_argument("--cells", nargs="*", default=list(sequential.LIBRARY))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="worker processes (default and cap: LUGATE_JOBS, else nproc)")
     a = ap.parse_args(argv)
     if not a.write:
         ap.error("nothing to do without --write")
-    with ProcessPoolExecutor(a.jobs) as ex:
+    with ProcessPoolExecutor(jobs(a.jobs)) as ex:
         for cell, size, f in ex.map(_record_one, a.cells):
             print(f"{cell}: {size} bytes -> {f}")
 

@@ -29,6 +29,7 @@ from pathlib import Path
 
 import jinja2
 
+from lugate import parallel
 from lugate.views import liberty_char as lc
 
 REPO = Path(__file__).resolve().parents[3]
@@ -323,11 +324,11 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX
 def _build_extract(cl, work, jobs, log, t0):
     import multiprocessing as mp
     from concurrent.futures import ProcessPoolExecutor
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as px:
+    with ProcessPoolExecutor(max_workers=parallel.jobs(jobs), mp_context=mp.get_context("spawn")) as px:
         files = list(px.map(lc.write_one, [str(work)] * len(cl), [c.family for c in cl],
                             [c.name for c in cl], [c.params for c in cl]))
     log(f"built {len(cl)} cells in {time.time() - t0:.1f} s", flush=True)
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with ThreadPoolExecutor(max_workers=parallel.jobs(jobs)) as ex:      # kpex runs
         prepared = list(ex.map(lambda cf: lc.prepare(cf[0], work, cf[1]), zip(cl, files)))
     log(f"built + extracted {len(prepared)} cells in {time.time() - t0:.1f} s", flush=True)
     return prepared
@@ -335,13 +336,16 @@ def _build_extract(cl, work, jobs, log, t0):
 
 def _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, constraint_corners,
                       energy_corners, keep, t0, out, cl, grid):
-    # every (cell, corner) in flight at once; the benches queue on the 4 ngspice slots
+    # every (cell, corner) in flight at once: these threads only wait (on each other's futures
+    # and on the ngspice slots, lugate.parallel.jobs() of them, which cap the processes)
     for k in corners:
         for c in cl:
             f = work / "char" / k / f"{c.name}.json"
             if keep and f.exists():
                 chars[k][c.name] = json.loads(f.read_text())
     failed = []
+    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
+    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=256) as ex, \
             ThreadPoolExecutor(max_workers=max(1, len(prepared) * len(corners))) as top:
         futs = {}

@@ -21,13 +21,14 @@ from __future__ import annotations
 
 import dataclasses
 import math
+import os
 import re
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from lugate import parallel
 from lugate.char import bench, cells
 from lugate.char.cells import CellSpec, Corner
 from lugate.flows import extract as _ex
@@ -79,11 +80,10 @@ MAX_JOBS = 4          # at most 4 ngspice processes at once (shared machine)
 
 
 def limit_cores(n: int = MAX_JOBS) -> None:
-    """Make the harness believe it has n cores: ngspice.run_many / the constraint searches size
-    their parallelism from ngspice.ncores(), and run_deck holds one semaphore slot per process."""
-    ngspice.ncores = lambda: n
-    with ngspice._lock:
-        ngspice._sem = threading.BoundedSemaphore(n)
+    """At most n workers from now on (and never more than LUGATE_JOBS already allows): every pool
+    and the ngspice slots size themselves from lugate.parallel.jobs(), which reads LUGATE_JOBS
+    (set here, so worker processes started later inherit it)."""
+    os.environ["LUGATE_JOBS"] = str(parallel.jobs(n))
 
 
 # ---------------------------------------------------------------- the cells
