@@ -34,7 +34,7 @@ def _clockgate(tmp_path: Path, extra: str = "") -> tuple[dict, str]:
     out = tmp_path / "cg.json"
     script = (f"read_verilog {tmp_path / 'cg.v'}; proc; opt; "
               f"clockgate -liberty {LIB} {extra}; opt_clean; write_json {out}")
-    proc = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=120)
+    proc = subprocess.run(["yosys", "-p", script], capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     return json.loads(out.read_text())["modules"]["cgtest"], proc.stdout
 

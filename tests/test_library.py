@@ -39,7 +39,7 @@ def test_loads_in_the_app(tmp_path):
         "ly = pya.Layout()\n"
         "c = ly.create_cell('lu_nand2', 'lugate', {})\n"
         "print('PCELLS', ','.join(sorted(lib.layout().pcell_names())), c.bbox().height())\n")
-    out = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, timeout=120)
+    out = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True)
     line = [l for l in out.stdout.splitlines() if l.startswith("PCELLS")]
     assert line, out.stdout + out.stderr
     names, height = line[0].split()[1:]

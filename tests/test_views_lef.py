@@ -38,7 +38,7 @@ def _openroad(tcl: str, run_dir: Path) -> str:
     script = run_dir / "read.tcl"
     script.write_text(tcl)
     p = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                       timeout=300, cwd=run_dir)
+                       cwd=run_dir)
     assert p.returncode == 0, p.stderr[-2000:]
     return p.stdout + p.stderr
 

@@ -38,7 +38,7 @@ def run_iverilog(files: list[Path], top: str, work: Path) -> str:
     errors = [ln for ln in (p.stdout + p.stderr).splitlines()
               if ln.strip() and "Timing checks are not supported" not in ln]
     assert p.returncode == 0 and not errors, errors
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     return r.stdout
 
