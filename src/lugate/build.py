@@ -3,6 +3,8 @@ GDS each plus its reference CDL, under build/lib (``make``)."""
 from __future__ import annotations
 
 import argparse
+import os
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
@@ -11,6 +13,7 @@ from .cells import physical as phys_cells
 from .cells.primitives import SPECS, make_plan
 from .cells.sequential import LIBRARY as SEQUENTIAL, drawing as seq_drawing, plan_sequential
 from .geom.draw import realize
+from .parallel import write_atomic
 from .views.cdl import cdl_text
 
 
@@ -47,8 +50,12 @@ def write_cell(out: Path, family: str, cell: str, params: dict) -> tuple[Path, P
     d.insert(ly, top)
     out.mkdir(parents=True, exist_ok=True)
     gds, cdl = out / f"{cell}.gds", out / f"{cell}.cdl"
-    ly.write(str(gds))
-    cdl.write_text(cdl_text(d, f"{family} {params}"))
+    # workers building the same cell into one folder write the same bytes: through a private
+    # temp name and os.replace, so none reads a half-written file
+    with tempfile.TemporaryDirectory(dir=out, prefix=f".{cell}.") as tmp:
+        ly.write(str(Path(tmp) / gds.name))
+        os.replace(Path(tmp) / gds.name, gds)
+    write_atomic(cdl, cdl_text(d, f"{family} {params}"))
     return gds, cdl
 
 

@@ -12,6 +12,7 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lugate import parallel
 from lugate.flows import extract as _ex
 
 SEQ_KINDS = ("dff_pos", "dff_neg", "latch_high", "latch_low")
@@ -128,12 +129,8 @@ def kit_schematic(name: str) -> Path:
     """The kit's own pre-layout netlist of one cell (libs.ref/.../spice, the netlist
     the kit Liberty is consistent with, see reports/calibration.md), cut into build/."""
     src = _ex.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    text = _ex.cut_kit_subckt(src.read_text(), name)
-    out = _ex.BUILD / "char" / "schematic" / f"{name}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if not out.exists() or out.read_text() != text:
-        out.write_text(f"* {name} cut from {src}\n" + text)
-    return out
+    text = f"* {name} cut from {src}\n" + _ex.cut_kit_subckt(src.read_text(), name)
+    return parallel.update(_ex.BUILD / "char" / "schematic" / f"{name}.spice", text)
 
 
 def kit_cell(name: str, engine: str = "cc") -> CellSpec:

@@ -15,9 +15,12 @@ kpex exits 0 even when LVS fails; we read the verdict from the LVS database
 (every circuit pair must be ``Match``) and from the LVS log, and raise
 :class:`ExtractionError` otherwise.
 
-Results are cached under build/extract/<hash>/, keyed by the SHA-256 of the
-GDS, the CDL, the cell name, the engine and the kpex version; a cache hit
-costs one hash of the inputs.
+Results are cached under build/extract/<cell>_<engine>_<hash>/, keyed by the
+SHA-256 of the GDS, the CDL, the cell name, the engine and the kpex version; a
+cache hit costs one hash of the inputs.  Each run extracts into a private
+folder (lugate.parallel.run_folder) and publishes it with one atomic rename:
+two workers extracting the same cell at once never write one folder, and when
+another worker published first, its result is used.
 
 Pins: the returned :class:`Extracted` carries the subckt pin order as written
 by the engine (it differs between engines); benches must connect by name.
@@ -33,8 +36,11 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, asdict
 from pathlib import Path
+
+from lugate.parallel import run_folder, write_atomic
 
 REPO = Path(__file__).resolve().parents[3]
 BUILD = REPO / "build"
@@ -123,9 +129,10 @@ def cut_kit_gds(cell: str, dest: Path, src: Path | None = None) -> Path:
     opt = db.SaveLayoutOptions()
     opt.write_context_info = False
     dest.parent.mkdir(parents=True, exist_ok=True)
-    tmp = dest.with_suffix(f".tmp{os.getpid()}.gds")
-    ly.write(str(tmp), opt)
-    os.replace(tmp, dest)
+    # a private temp folder (threads of one process share the pid) and os.replace
+    with tempfile.TemporaryDirectory(dir=dest.parent, prefix=f".{dest.name}.") as tmp:
+        ly.write(str(Path(tmp) / dest.name), opt)
+        os.replace(Path(tmp) / dest.name, dest)
     return dest
 
 
@@ -137,13 +144,13 @@ def kit_inputs(cell: str, build: Path = BUILD) -> tuple[Path, Path]:
     cdl = d / f"{cell}.cdl"
     text = cut_kit_subckt(kp["cdl"].read_text(), cell)
     if not cdl.exists() or cdl.read_text() != text:
-        cdl.write_text(text)
+        write_atomic(cdl, text)
     gds = d / f"{cell}.gds"
     stamp = d / f"{cell}.gds.src"
     src_id = f"{kp['gds']}:{kp['gds'].stat().st_size}:{kp['gds'].stat().st_mtime_ns}"
     if not gds.exists() or not stamp.exists() or stamp.read_text() != src_id:
         cut_kit_gds(cell, gds)
-        stamp.write_text(src_id)
+        write_atomic(stamp, src_id)
     return gds, cdl
 
 
@@ -213,16 +220,56 @@ def extract(gds: Path | str, cell: str, cdl: Path | str, engine: str = "cc",
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     key = _sha(gds.read_bytes(), cdl.read_bytes(), cell.encode(), engine.encode(),
                _kpex_version().encode())
-    work = build / "extract" / f"{cell}_{engine}_{key}"
-    meta = work / "result.json"
-    if meta.exists() and not force:
-        m = json.loads(meta.read_text())
-        r = Extracted(Path(m["netlist"]), m["subckt"], tuple(m["pins"]), m["engine"], m["lvs"])
-        if r.netlist.exists():
-            return r
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    final = build / "extract" / f"{cell}_{engine}_{key}"
+    if not force and (r := _cached(final)):
+        return r
+    # a private folder (its name starts with "." so no glob of published results sees it; a
+    # failed run's folder stays, with kpex's logs)
+    work = run_folder(build / "extract", f".run-{final.name}")
+    net, detail = _extract_in(work, gds, cell, cdl, engine)
+    pins = subckt_pins(net, cell)
+    net = final / net.relative_to(work)          # where it lives once published
+    res = Extracted(net, cell, pins, engine, detail)
+    d_ = asdict(res)
+    d_["netlist"] = str(net)
+    (work / "result.json").write_text(json.dumps(d_, indent=1))
+    return _publish(work, final, force) or res
+
+
+def _cached(final: Path) -> Extracted | None:
+    """The published result in ``final``, if complete."""
+    meta = final / "result.json"
+    if not meta.exists():
+        return None
+    m = json.loads(meta.read_text())
+    r = Extracted(Path(m["netlist"]), m["subckt"], tuple(m["pins"]), m["engine"], m["lvs"])
+    return r if r.netlist.exists() else None
+
+
+def _publish(work: Path, final: Path, force: bool) -> Extracted | None:
+    """Rename ``work`` to ``final`` (atomic).  When ``final`` exists: a complete result published
+    by another worker is returned and ``work`` dropped (None: ours is now the published one);
+    an incomplete one, or any with ``force``, is moved aside and replaced."""
+    for _ in range(3):
+        try:
+            os.rename(work, final)
+            return None
+        except OSError:           # final exists (ENOTEMPTY / EEXIST)
+            pass
+        if not force and (theirs := _cached(final)):
+            shutil.rmtree(work, ignore_errors=True)
+            return theirs
+        old = run_folder(final.parent, f".old-{final.name}")
+        try:
+            os.replace(final, old / final.name)
+        except FileNotFoundError:
+            pass
+        shutil.rmtree(old, ignore_errors=True)
+    raise ExtractionError(f"could not publish {work} as {final}")
+
+
+def _extract_in(work: Path, gds: Path, cell: str, cdl: Path, engine: str) -> tuple[Path, str]:
+    """Run kpex in ``work`` (CC, and MAGIC RC for engine "magic_rc"); (netlist, LVS detail)."""
     # Private copies: kpex names its output folder after the GDS file.
     g = work / f"{cell}.gds"
     c = work / f"{cell}.cdl"
@@ -250,11 +297,7 @@ def extract(gds: Path | str, cell: str, cdl: Path | str, engine: str = "cc",
         net = out_m / f"{g.stem}__{cell}" / "magic_RC" / f"{cell}.pex.spice"
     if not net.exists():
         raise ExtractionError(f"kpex wrote no netlist {net}")
-    res = Extracted(net, cell, subckt_pins(net, cell), engine, detail)
-    d_ = asdict(res)
-    d_["netlist"] = str(net)
-    meta.write_text(json.dumps(d_, indent=1))
-    return res
+    return net, detail
 
 
 def extract_kit_cell(cell: str, engine: str = "cc", build: Path = BUILD,
