@@ -19,13 +19,12 @@ import math
 import os
 import re
 import subprocess
-import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lugate.parallel import jobs as _jobs
+from lugate.parallel import jobs as _jobs, update
 
 _RES = "@@RES"
 _lock = threading.Lock()
@@ -104,35 +103,14 @@ def one_thread(kit_text: str) -> str:
     raise SimError("the kit's .spiceinit has no osdi line: cannot tell where num_threads goes")
 
 
-def _threads_set(text: str) -> bool:
-    for line in text.splitlines():
-        if line.split()[:1] == ["osdi"]:
-            return False
-        if line.strip() == THREADS_LINE:
-            return True
-    return False
-
-
 def spiceinit(folder: Path, kit: bool = False) -> Path:
     """The kit's .spiceinit in ``folder`` with THREADS_LINE added (``kit=True``: the kit's file
     unchanged, only to show what the line changes).  An existing file that differs (old build
     folders hold the kit's copy) is replaced.  Put there atomically: decks of one folder start in
     parallel, and a thread that found a half-copied file started ngspice without the kit's source
     path ("Could not find library file cornerMOSlv.lib", seen in a test run)."""
-    init = Path(folder) / ".spiceinit"
     text = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    if not kit:
-        text = one_thread(text)
-    try:
-        if init.read_text() == text:
-            return init
-    except FileNotFoundError:
-        pass
-    fd, tmp = tempfile.mkstemp(prefix=".spiceinit.", dir=folder)
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.replace(tmp, init)
-    return init
+    return update(Path(folder) / ".spiceinit", text if kit else one_thread(text))
 
 
 def _tran_step(deck: str, factor: float) -> str:
