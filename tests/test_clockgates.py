@@ -6,14 +6,13 @@ ss 125 °C / 1.08 V here; ff -40 °C by ``make char-clockgates``.
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from lugate import build, notmet
+from lugate import build, notmet, parallel
 from lugate.cells import cg_designs
 from lugate.cells.sequential import CLOCK_CELLS
 from lugate.char import cg_bench as cb
@@ -58,7 +57,7 @@ def glitch_results(extracted):
             for pin, held in runs:
                 jobs.append((name, corner, pin, neg, held))
     res = cb.pmap(lambda name, corner, pin, neg, held: cb.icg_bench(
-        cells[name], corner, negedge=neg, pin=pin, held=held), jobs, workers=os.cpu_count() or 2)
+        cells[name], corner, negedge=neg, pin=pin, held=held), jobs, workers=parallel.jobs())
     return {(j[0], j[1], j[2]): r for j, r in zip(jobs, res)}
 
 
