@@ -16,6 +16,7 @@ import pytest
 
 from lugate.flows import ngspice
 from lugate.parallel import run_folder
+from lugate import kit as lugate_kit
 
 pytestmark = [pytest.mark.kit]
 
@@ -75,8 +76,11 @@ def test_kit_spiceinit_alone_uses_two_threads(folder):
 
 def test_old_spiceinit_is_rewritten(tmp_path, monkeypatch):
     """A folder holding the kit's copy (older runs) gets the line, before the first osdi line."""
-    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
+    root = tmp_path / "kit" / lugate_kit.NAME
+    for f in lugate_kit.NEEDED:          # a kit folder lugate.kit accepts (files empty)
+        (root / f).parent.mkdir(parents=True, exist_ok=True)
+        (root / f).touch()
+    kit = root / "libs.tech" / "ngspice"
     (kit / ".spiceinit").write_text("* kit\nsetcs sourcepath = ( $sourcepath models )\n"
                                     "osdi 'a.osdi'\nosdi 'b.osdi'\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
