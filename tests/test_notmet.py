@@ -75,14 +75,17 @@ def test_release_refuses_while_a_row_is_there(planted):
 
 
 def test_every_row_names_a_test_that_checks_it():
-    """The repo's list parses, and each row's test exists and calls notmet.check."""
+    """The repo's list parses, each row's test is a node pytest collects, and that test's
+    function calls notmet.check."""
     table = notmet.rows(ROOT / "NOT_MET.toml")
+    files = sorted({r.test.split("::")[0] for r in table.values()})
+    assert all((ROOT / f).exists() for f in files), files
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        *files], capture_output=True, text=True, cwd=ROOT)
+    nodes = set(p.stdout.split())
     for r in table.values():
-        m = re.fullmatch(r"(tests/test_\w+\.py)::(test_\w+)(?:\[([^\]]+)\])?", r.test)
-        assert m, f"{r.id}: test {r.test!r} is not a pytest node of tests/"
-        src = (ROOT / m.group(1)).read_text()
-        assert re.search(rf"^def {m.group(2)}\(", src, re.M), f"{r.id}: no {m.group(2)} in {m.group(1)}"
-        body = re.search(rf"^def {m.group(2)}\(.*?(?=^\S|\Z)", src, re.M | re.S).group(0)
+        assert r.test in nodes, f"{r.id}: pytest collects no {r.test}"
+        path, func = r.test.split("::")[0], r.test.split("::")[1].split("[")[0]
+        src = (ROOT / path).read_text()
+        body = re.search(rf"^def {func}\(.*?(?=^\S|\Z)", src, re.M | re.S).group(0)
         assert "notmet.check(" in body, f"{r.id}: {r.test} does not call notmet.check"
-        if m.group(3):
-            assert f'"{m.group(3)}"' in src or m.group(3) in src, f"{r.id}: no parameter {m.group(3)}"
