@@ -14,6 +14,8 @@ def test_jobs_capped_by_lugate_jobs(monkeypatch):
     assert parallel.jobs(2) == 2
     assert parallel.jobs() == 3
     assert parallel.jobs(0) == 1      # a pool has at least one worker
+    monkeypatch.setenv("LUGATE_JOBS", "1")   # the smallest legal value (0 is refused below)
+    assert parallel.jobs(16) == 1
 
 
 @pytest.mark.parametrize("bad", ["0", "abc", "-2", "1.5"])
