@@ -109,10 +109,17 @@ nothing is placed.
 
 ## Tests and reports
 
-`make test` runs: the rule table against the deck; the template re-measured; bad-parameter errors;
-a sweep of 204 primitive instances through one kit DRC run (`--no_density`, full deck) and one kit
-LVS run; abutment rows; planted faults (a poly space 5 nm below Gat.b, a changed device width)
-that the checks must catch; the characterisation calibration on kit cells.
+`make test` runs, with nothing skipped: the tool check; the rule table against the deck; the
+template re-measured; bad-parameter errors; a sweep of 204 primitive instances through one kit DRC
+run (`--no_density`, full deck) and one kit LVS run; abutment rows; the sequential and clock cells'
+DRC/LVS/abutment sign-off; planted faults (a poly space 5 nm below Gat.b, a changed device width)
+that the checks must catch; the characterisation calibration on kit cells; the sequential cells
+extracted at tt 27 °C and ss 125 °C; every clock-gate drive on the glitch bench and the clock mux
+on the mux bench; every cell's Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
+(`tests/test_views_verilog_spice.py`); the figure targets (`tests/test_targets.py`, through
+NOT_MET.toml); the Liberty files re-read and spot-checked; OpenROAD pin access on `lugate.lef` at
+every track phase; the reduced block (`tests/test_block.py`: ORFS, kit DRC with the full deck,
+LVS, gate-level simulation); one thread per ngspice run (`tests/test_ngspice_threads.py`).
 
 Reports in `reports/` name the command that made them: `make report-primitives` (areas),
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,
