@@ -1,9 +1,9 @@
 # Block (issue 7): lugate's test block (block/) through OpenROAD-flow-scripts on ihp-sg13g2 and the
 # kit's sign-off (DRC full deck, LVS from write_cdl -include_fillers). Flow folders and outputs in
 # build/block/<variant>; ORFS is read from $(FLOW_HOME) (default /opt/orfs/flow), never copied.
-# BLOCK_CORES: cores for ORFS and the kit DRC (shared machine: 3).
+# Cores for ORFS (NUM_CORES), the kit DRC (--mp) and OpenROAD (-threads): lugate.parallel.jobs(),
+# i.e. LUGATE_JOBS when set (e.g. `LUGATE_JOBS=3 make block` on a shared machine), else nproc.
 export FLOW_HOME ?= /opt/orfs/flow
-BLOCK_CORES ?= 3
 BLOCK_VARIANT ?= full
 BLOCK_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
 .PHONY: block block-small block-views block-report block-test block-sta block-pin-access block-gls block-power
@@ -15,8 +15,8 @@ block-views: $(STAMP)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block views
 
 block: block-views
-	$(BLOCK_ENV) $(PY) -m lugate.flows.block flow --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
-	$(BLOCK_ENV) $(PY) -m lugate.flows.block signoff --variant $(BLOCK_VARIANT) --cores $(BLOCK_CORES)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block flow --variant $(BLOCK_VARIANT)
+	$(BLOCK_ENV) $(PY) -m lugate.flows.block signoff --variant $(BLOCK_VARIANT)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block sta --variant $(BLOCK_VARIANT)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block gls --variant $(BLOCK_VARIANT)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block power --variant $(BLOCK_VARIANT)
@@ -28,9 +28,10 @@ block-small:
 block-report: $(STAMP)
 	$(BLOCK_ENV) $(PY) -m lugate.flows.block report
 
-# the reduced block test (synthesis, place, route, LVS), also run by make test when enabled
+# the reduced block test (builds its own views; synthesis, place, route, LVS, full DRC, GLS),
+# also part of make test
 block-test: $(STAMP)
-	LUGATE_BLOCK_TEST=1 $(PY) -m pytest -q tests/test_block.py
+	$(PY) -m pytest -q tests/test_block.py
 
 # OpenSTA at the three corners on the variant's last database (6_final, or 4_cts when routing stopped)
 block-sta: $(STAMP)

@@ -9,12 +9,12 @@ Steps (``python -m lugate.flows.block <step>``; ``make block`` runs ``all``):
   ``lib/`` does not model yet (so that yosys accepts the hand instantiations). A stub carries
   pins only: no timing, no function; the report lists which cells were stubbed.
 * ``flow``    -- ORFS (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk``) in
-  ``build/block/<variant>``, NUM_CORES limited (default 3).
-* ``signoff`` -- on the final GDS: kit DRC full deck with ``--no_density`` (wrapper
-  :func:`lugate.flows.drc.run_drc`), a second kit DRC run without it for the density rules
-  (reported per rule, nothing waived), LVS against OpenROAD ``write_cdl -include_fillers`` of
-  6_final.odb + the kit's CDL + lugate's CDL (verdict from the .lvsdb,
-  :func:`lugate.flows.lvs.run_lvs`), cell counts and areas from 6_final.odb.
+  ``build/block/<variant>``, NUM_CORES = :func:`lugate.parallel.jobs` (LUGATE_JOBS caps it).
+* ``signoff`` -- on the final GDS: one kit DRC run with the full deck, density included
+  (:func:`drc_full_deck`; violations per rule, the density rules apart, nothing waived), LVS
+  against OpenROAD ``write_cdl -include_fillers`` of 6_final.odb + the kit's CDL + lugate's CDL
+  (verdict from the .lvsdb, :func:`lugate.flows.lvs.run_lvs`), cell counts and areas from
+  6_final.odb.
   Results in ``build/block/<variant>/signoff/signoff.json``.
 * ``sta``     -- OpenSTA (in OpenROAD) at the three corners on the last database the flow
   wrote: 6_final.odb (routed) or, when routing stopped, 4_cts.odb with parasitics estimated
@@ -44,8 +44,10 @@ import time
 from pathlib import Path
 
 import klayout.db as kdb
+import klayout.rdb as krdb
 
-from .drc import kit_python, kit_root, read_lyrdb, run_drc, run_drc_script, run_kit
+from ..parallel import jobs
+from .drc import CRASH_RERUNS, _crashed as crashed, kit_python, kit_root, read_lyrdb, run_drc_script, run_kit
 from .lvs import run_lvs
 
 REPO = Path(__file__).resolve().parents[3]
@@ -189,12 +191,20 @@ def views(lib: Path, liberty: Path, out: Path) -> dict:
 
 # ------------------------------------------------------------------ flow
 
-def work_dir(variant: str) -> Path:
-    return REPO / "build/block" / variant
+def work_dir(variant: str, base: Path | None = None) -> Path:
+    """The variant's flow folder: ``<base>/<variant>``, base ``build/block`` unless given (a
+    test passes a folder of its own, :func:`lugate.parallel.run_folder`)."""
+    return (REPO / "build/block" if base is None else Path(base)) / variant
 
 
-def results_dir(variant: str) -> Path:
-    return work_dir(variant) / "results" / PLATFORM / f"{DESIGN}_{variant}" / "base"
+def results_dir(variant: str, base: Path | None = None) -> Path:
+    return work_dir(variant, base) / "results" / PLATFORM / f"{DESIGN}_{variant}" / "base"
+
+
+def _shown(p: Path) -> str:
+    """A path for the JSON files: relative to the repo when inside it, else absolute."""
+    p = Path(p)
+    return str(p.relative_to(REPO)) if p.is_relative_to(REPO) else str(p)
 
 
 def pin_access_errors(log: Path) -> dict[str, int]:
@@ -206,8 +216,12 @@ def pin_access_errors(log: Path) -> dict[str, int]:
     return dict(sorted(out.items()))
 
 
-def flow(variant: str, cores: int, views_dir: Path, liberty: Path, target: str = "") -> float:
-    wd = work_dir(variant)
+def flow(variant: str, cores: int | None, views_dir: Path, liberty: Path, target: str = "",
+         base: Path | None = None) -> float:
+    """ORFS on the variant in :func:`work_dir` (``base``); ``cores`` (capped by
+    :func:`lugate.parallel.jobs`) is ORFS's NUM_CORES."""
+    cores = jobs(cores)
+    wd = work_dir(variant, base)
     wd.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores))
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
@@ -223,7 +237,7 @@ def flow(variant: str, cores: int, views_dir: Path, liberty: Path, target: str =
     (wd / "flow_cores.txt").write_text(f"{cores}\n")
     (wd / "pin_access_errors.json").write_text(json.dumps(pin_access_errors(wd / "flow.log"), indent=1))
     if proc.returncode != 0:
-        partial_stats(variant)
+        partial_stats(variant, views_dir, base)
         tail = "\n".join((wd / "flow.log").read_text().splitlines()[-40:])
         raise SystemExit(f"ORFS failed (exit {proc.returncode}) after {seconds:.0f} s; "
                          f"log {wd / 'flow.log'}:\n{tail}")
@@ -255,8 +269,8 @@ foreach inst [$block getInsts] {{
 def _openroad(script: Path, cwd: Path, log: Path):
     """Run ``openroad`` on a Tcl script in ``cwd``; its stdout and stderr go to ``log``.
     Returns (the finished process, log text)."""
-    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                          cwd=cwd, capture_output=True, text=True)
+    proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(jobs()), "-exit",
+                          str(script)], cwd=cwd, capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     Path(log).write_text(text)
     return proc, text
@@ -290,40 +304,117 @@ def odb_stats(odb: Path, masters: list[Path], cdl_out: Path, run_dir: Path) -> d
 STAGES = ("1_synth", "2_floorplan", "3_place", "4_cts", "5_1_grt", "5_route", "6_final")
 
 
-def partial_stats(variant: str) -> dict | None:
+def partial_stats(variant: str, views_dir: Path, base: Path | None = None) -> dict | None:
     """After a failed flow: the last stage reached and the cell counts of its database."""
-    res = results_dir(variant)
+    res, wd = results_dir(variant, base), work_dir(variant, base)
     odbs = [s for s in ("4_cts", "3_place", "2_floorplan") if (res / f"{s}.odb").exists()]
     out: dict = {"variant": variant, "failed": True,
-                 "pin_access_errors": pin_access_errors(work_dir(variant) / "flow.log")}
-    fs = work_dir(variant) / "flow_seconds.txt"
+                 "pin_access_errors": pin_access_errors(wd / "flow.log")}
+    fs = wd / "flow_seconds.txt"
     if fs.exists():
         out["flow_seconds"] = float(fs.read_text())
     if odbs:
-        sd = work_dir(variant) / "partial"
+        sd = wd / "partial"
         sd.mkdir(parents=True, exist_ok=True)
         out["last_odb"] = odbs[0]
         try:
-            out["stats"] = odb_stats(res / f"{odbs[0]}.odb", [kit_cdl(), REPO / "build/block/views/lugate.cdl"], sd / "x.cdl", sd)
+            out["stats"] = odb_stats(res / f"{odbs[0]}.odb", [kit_cdl(), views_dir / "lugate.cdl"], sd / "x.cdl", sd)
         except RuntimeError as e:
             out["stats_error"] = str(e)
-    (work_dir(variant) / "partial.json").write_text(json.dumps(out, indent=1))
+    (wd / "partial.json").write_text(json.dumps(out, indent=1))
     return out
 
 
-def signoff(variant: str, views_dir: Path, mp: int, drc: bool = True) -> dict:
-    res = results_dir(variant)
+def density_rules(deck: Path | None = None) -> re.Pattern:
+    """The rules the kit's density deck reports (``rule_decks/density.drc``: every rule it writes
+    through ``output_global_density_violation`` / ``output_local_density_violations``, e.g. AFil.g,
+    GFil.g, M1.j .. M5.j, M1Fil.h, TM1.c), read from the deck itself, as one pattern. Every other
+    rule of the full deck (Slt.i of the same file too) counts as non-density."""
+    deck = deck or run_drc_script().parent / "rule_decks" / "density.drc"
+    names = [m.group(2) for m in re.finditer(
+        r"output_(?:global|local)_density_violations?\(\s*report_channel,\s*logger,\s*(['\"])(.+?)\1",
+        deck.read_text())]
+    if not names:
+        raise RuntimeError(f"{deck}: no density rule found (the deck's layout changed?)")
+    alts = sorted({r"\d+".join(re.escape(p) for p in re.split(r"#\{[^}]*\}", n)) for n in names})
+    return re.compile("^(?:" + "|".join(alts) + ")$")
+
+
+def density_figures(lyrdb: Path) -> dict[str, str]:
+    """Rule -> "<measured> % (<min|max> <limit> %)" of each global density marker
+    (the deck writes ratio_percent / limit_percent as texts on the marker)."""
+    db = krdb.ReportDatabase("")
+    db.load(str(lyrdb))
+    names = {c.rdb_id(): c.name() for c in db.each_category()}
+    out = {}
+    for item in db.each_item():
+        texts = dict(re.findall(r"text: '(\w+)\s*:\s*([^']*?)\s*'", " ".join(str(v) for v in item.each_value())))
+        if "ratio_percent" in texts:
+            lim = re.match(r"([\d.]+)\s*\((\w+)\)", texts.get("limit_percent", ""))
+            out[names.get(item.category_id(), "?")] = (f"{float(texts['ratio_percent']):.2f} %"
+                                                       + (f" ({lim.group(2)} {float(lim.group(1)):g} %)" if lim else ""))
+    return dict(sorted(out.items()))
+
+
+def drc_full_deck(gds: Path, run_dir: Path, mp: int) -> dict:
+    """The kit DRC on the routed block with the FULL deck (density included: no --no_density,
+    nothing else switched off), ``--mp=mp`` worker processes of one thread each (``--density_thr=1``:
+    the deck's default is a thread per core in every worker). Markers counted per rule, one per
+    placement (read against the GDS), split into density rules (:func:`density_rules`) and the rest.
+
+    ``mp=1`` runs all tables in one KLayout run, ``mp>1`` one run per table: on the small block
+    (6_final.gds, 110 x 110 um) mp=1 took 25 s at 99 % CPU, mp=3 37 s at 290 % (each of the ~40
+    table runs loads the layout and deck again), same markers: so :func:`signoff` uses 1."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    cmd = [kit_python(), str(run_drc_script()), f"--path={gds}", f"--run_dir={run_dir}",
+           f"--topcell={DESIGN}", f"--mp={mp}", "--density_thr=1"]
+    for attempt in range(CRASH_RERUNS + 1):
+        proc, secs = run_kit(cmd, run_dir, "run_drc")
+        if not crashed(proc):
+            break
+        for old in run_dir.glob("*.lyrdb"):   # a crash is no result: the same deck again
+            old.unlink()
+    reps = sorted(run_dir.glob("*.lyrdb"))
+    if proc.returncode not in (0, 1) or not reps:
+        raise RuntimeError(f"kit DRC (full deck) failed (exit {proc.returncode}, {len(reps)} reports); "
+                           f"log in {run_dir}")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(DESIGN)
+    # a marker that two decks of the run both report (M2.b, in one run of all tables) is one
+    markers = {(v.rule, str(v.box)) for rep in reps for v in read_lyrdb(rep, ly, top)}
+    counts: dict[str, int] = {}
+    for rule, _ in markers:
+        counts[rule] = counts.get(rule, 0) + 1
+    if proc.returncode == 1 and not counts:
+        raise RuntimeError(f"kit DRC (full deck) exited 1 without markers; log in {run_dir}")
+    dens = density_rules()
+    counts = dict(sorted(counts.items()))
+    return {"deck": "full (run_drc.py without --no_density)", "mp": mp, "density_thr": 1,
+            "by_rule": counts, "density": {k: n for k, n in counts.items() if dens.match(k)},
+            "other": {k: n for k, n in counts.items() if not dens.match(k)},
+            "density_figures": {k: v for r in reps for k, v in density_figures(r).items()},
+            "lyrdb": _shown(reps[0]), "seconds": round(secs, 1), "exit": proc.returncode}
+
+
+def signoff(variant: str, views_dir: Path, mp: int = 1, drc: bool = True, base: Path | None = None) -> dict:
+    """LVS (and, with ``drc``, the full-deck kit DRC, ``--mp`` = ``mp`` capped by
+    :func:`lugate.parallel.jobs`; see :func:`drc_full_deck` for why 1) of the variant's 6_final.gds."""
+    mp = jobs(mp)
+    res, wd = results_dir(variant, base), work_dir(variant, base)
     gds, odb = res / "6_final.gds", res / "6_final.odb"
     for f in (gds, odb):
         if not f.exists():
             raise SystemExit(f"{f} missing: run the flow first")
-    sd = work_dir(variant) / "signoff"
+    sd = wd / "signoff"
     sd.mkdir(parents=True, exist_ok=True)
-    out: dict = {"variant": variant, "gds": str(gds.relative_to(REPO)),
+    out: dict = {"variant": variant, "gds": _shown(gds),
                  "kit_cdl": str(kit_cdl()), "mp": mp, "views_dir": str(views_dir),
                  "views_lef_sha256": hashlib.sha256((views_dir / "lugate.lef").read_bytes()).hexdigest(),
                  "views": json.loads((views_dir / "views.json").read_text())}
-    fs = work_dir(variant) / "flow_seconds.txt"
+    fs = wd / "flow_seconds.txt"
     if fs.exists():
         out["flow_seconds"] = float(fs.read_text())
 
@@ -335,35 +426,16 @@ def signoff(variant: str, views_dir: Path, mp: int, drc: bool = True) -> dict:
     lvs_cdl.write_text(top_cdl.read_text() + "\n" + kit_cdl().read_text() + "\n"
                        + (views_dir / "lugate.cdl").read_text())
     r = run_lvs(gds, lvs_cdl, sd / "lvs", topcell=DESIGN)
-    out["lvs"] = {"match": r.match, "lvsdb": str(r.lvsdb.relative_to(REPO)),
+    out["lvs"] = {"match": r.match, "lvsdb": _shown(r.lvsdb),
                   "seconds": round(r.seconds, 1), "not_matched": r.failed,
                   "circuits": len(r.circuits)}
     print(f"LVS {variant}: {'MATCH' if r.match else 'MISMATCH'} ({len(r.failed)} circuit pairs "
           f"not matched) in {r.seconds:.0f} s")
 
     if drc:
-        d = run_drc(gds, sd / "drc", topcell=DESIGN, mp=mp)
-        out["drc_no_density"] = {"by_rule": d.by_rule(), "seconds": round(d.seconds, 1),
-                                 "lyrdb": str(d.lyrdb.relative_to(REPO))}
-        print(f"DRC --no_density {variant}: {d.summary()}")
-        dd = sd / "drc_density"
-        dd.mkdir(exist_ok=True)
-        for old in dd.glob("*.lyrdb"):
-            old.unlink()
-        cmd = [kit_python(), str(run_drc_script()), f"--path={gds}", f"--run_dir={dd}",
-               f"--topcell={DESIGN}", f"--mp={mp}"]
-        proc, secs = run_kit(cmd, dd, "run_drc")
-        reps = sorted(dd.glob("*.lyrdb"))
-        if not reps:
-            raise RuntimeError(f"density DRC run gave no report (exit {proc.returncode}); {dd}")
-        counts: dict[str, int] = {}
-        for rep in reps:
-            for v in read_lyrdb(rep):
-                counts[v.rule] = counts.get(v.rule, 0) + 1
-        only = {k: v for k, v in sorted(counts.items()) if k not in d.by_rule()}
-        out["drc_full"] = {"by_rule": dict(sorted(counts.items())), "density_only": only,
-                           "seconds": round(secs, 1), "exit": proc.returncode}
-        print(f"DRC full deck {variant}: {counts or 'clean'}")
+        out["drc"] = d = drc_full_deck(gds, sd / "drc", mp)
+        print(f"DRC full deck {variant} ({d['seconds']:.0f} s, --mp={mp}): density rules "
+              f"{d['density'] or 'clean'}; other rules {d['other'] or 'clean'}")
     out["signoff_seconds"] = round(time.monotonic() - t0, 1)
     (sd / "signoff.json").write_text(json.dumps(out, indent=1))
     return out
@@ -543,10 +615,10 @@ def _gls_lines(variant: str) -> list[str]:
     return lines + [""]
 
 
-def drc_locate(variant: str, s: dict) -> list[str]:
-    """For each non-density violation of the --no_density run: rule, box and the instances
+def drc_locate(s: dict) -> list[str]:
+    """For each non-density violation of the full-deck run: rule, box and the instances
     (master) of 6_final.gds whose bounding box holds it (the route DRC report names the nets)."""
-    lyrdb = REPO / s["drc_no_density"]["lyrdb"]
+    lyrdb = REPO / s["drc"]["lyrdb"]
     gds = REPO / s["gds"]
     if not lyrdb.exists() or not gds.exists():
         return []
@@ -554,7 +626,10 @@ def drc_locate(variant: str, s: dict) -> list[str]:
     ly.read(str(gds))
     top = ly.cell(DESIGN) or ly.top_cell()
     out = []
-    for v in read_lyrdb(lyrdb):
+    dens = density_rules()
+    for v in read_lyrdb(lyrdb, ly, top):
+        if dens.match(v.rule):
+            continue
         b = v.box if isinstance(v.box, kdb.DBox) else kdb.DBox.from_s(str(v.box))
         hits = sorted({f"{i.cell.name}" for i in top.each_inst() if i.dbbox().overlaps(b)
                        and not _is_fill(i.cell.name)})
@@ -786,10 +861,10 @@ def _netlist_widths(netlist: Path) -> dict[str, int]:
                                  m.group(1), re.M)}
 
 
-def write_sdf(variant: str, corner: str, out: Path, views_dir: Path) -> Path:
+def write_sdf(variant: str, corner: str, out: Path, views_dir: Path, base: Path | None = None) -> Path:
     """SDF of the routed block at one corner: OpenSTA (in OpenROAD) on 6_final.odb with the
     flow's extraction (6_final.spef), kit Liberty (ORFS's platform copy) + lugate's."""
-    res = results_dir(variant)
+    res = results_dir(variant, base)
     spef = res / "6_final.spef"
     for f in (res / "6_final.odb", spef, res / "6_final.sdc"):
         if not f.exists():
@@ -943,13 +1018,13 @@ def _simulate(gd: Path, name: str, sources: list[Path], defines: list[str], plus
 
 
 def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int = 1,
-        corners: tuple[str, ...] = ("slow", "typ", "fast")) -> dict:
+        corners: tuple[str, ...] = ("slow", "typ", "fast"), base: Path | None = None) -> dict:
     """Gate-level simulation of the routed netlist (6_final.v) in Icarus Verilog, with lugate's
     Verilog models (build/lib/lugate.v) and the kit's, against the testbench's reference model:
     once at zero delay, once per corner with SDF back-annotation (OpenSTA write_sdf from
     6_final.odb + 6_final.spef, ``sdf_for_iverilog``), and once more at zero delay with a fault planted in the
     reference (+fault), which must be seen (the comparison can fail)."""
-    res = results_dir(variant)
+    res = results_dir(variant, base)
     netlist = res / "6_final.v"
     if not netlist.exists():
         raise SystemExit(f"{netlist} missing: route the variant first (flow step)")
@@ -961,7 +1036,7 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
     if (widths.get("rdata"), widths.get("waddr")) != (W, AW) or NREG != 2 ** AW:
         raise SystemExit(f"{netlist}: rdata/waddr widths {widths.get('rdata')}/{widths.get('waddr')} "
                          f"do not match variant {variant} (W={W}, AW={AW}, NREG={NREG})")
-    gd = work_dir(variant) / "gls"
+    gd = work_dir(variant, base) / "gls"
     gd.mkdir(parents=True, exist_ok=True)
     period = 5.0
     (gd / "tb.v").write_text(_TB.replace("{W}", str(W)).replace("{AW}", str(AW))
@@ -969,9 +1044,9 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
                              .replace("{PERIOD}", f"{period}").replace("{TIN}", f"{0.2 * period}")
                              .replace("{TSAMPLE}", f"{period - 0.05}").replace("{SEED}", str(seed)))
     sources = [gd / "tb.v", netlist, models, *kit_verilog()]
-    out: dict = {"variant": variant, "netlist": str(netlist.relative_to(REPO)), "cycles": cycles,
+    out: dict = {"variant": variant, "netlist": _shown(netlist), "cycles": cycles,
                  "seed": seed, "corners": list(corners),
-                 "models": [str(models.relative_to(REPO))] + [str(p) for p in kit_verilog()],
+                 "models": [_shown(models)] + [str(p) for p in kit_verilog()],
                  "iverilog": subprocess.run(["iverilog", "-V"], capture_output=True,
                                             text=True).stdout.splitlines()[0]}
     # the RTL itself (hand-instantiated cells from lugate's models, the flow's clock-gate map)
@@ -987,13 +1062,13 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
     sdf_sources = [gd / "tb.v", gd / "6_final_plain.v", models, *kit_verilog()]
     runs = ["rtl", "zero_delay"]
     for c in corners:
-        sdf = write_sdf(variant, c, gd / f"{DESIGN}_{c}.sdf", views_dir)
+        sdf = write_sdf(variant, c, gd / f"{DESIGN}_{c}.sdf", views_dir, base)
         plain = gd / f"{DESIGN}_{c}_plain.sdf"
         rw = sdf_for_iverilog(sdf, plain, mapping, insts)
         rw["escaped_identifiers"] = len(mapping)
         out[f"sdf_{c}"] = _simulate(gd, f"sdf_{c}", sdf_sources, ["SDF"], [f"+sdf={plain}"],
                                     ["-gspecify", "-ginterconnect"])
-        out[f"sdf_{c}"]["sdf"] = str(sdf.relative_to(REPO))
+        out[f"sdf_{c}"]["sdf"] = _shown(sdf)
         out[f"sdf_{c}"]["sdf_rewrite"] = rw
         runs.append(f"sdf_{c}")
     out["planted_fault"] = _simulate(gd, "fault", sources, [], ["+fault"], ["-gspecify"])
@@ -1159,7 +1234,7 @@ def _is_fill(name: str) -> bool:
 
 def _cores(variant: str) -> str:
     f = work_dir(variant) / "flow_cores.txt"
-    return f.read_text().strip() if f.exists() else "3"
+    return f.read_text().strip() if f.exists() else "?"
 
 
 def _partial_lines(variant: str, p: dict) -> list[str]:
@@ -1193,8 +1268,8 @@ def report(out_md: Path) -> None:
              "`make block BLOCK_VARIANT=<variant>`, i.e. `python -m lugate.flows.block flow|signoff|sta",
              "--variant <variant> --cores N`; N per variant below), a variant whose flow stopped from",
              "`build/block/<variant>/partial.json` (written by the `flow` step on failure).",
-             "DRC: kit `run_drc.py` full deck, `--no_density`, `--mp=N`, then a second run without",
-             "`--no_density` whose extra rules are listed as density. LVS: kit `run_lvs.py",
+             "DRC: kit `run_drc.py` full deck (density included), `--mp=N --density_thr=1`; the",
+             "density rules (those of the kit's density.drc) listed apart. LVS: kit `run_lvs.py",
              "--run_mode=deep` on 6_final.gds against OpenROAD `write_cdl -include_fillers` of",
              "6_final.odb + the kit's CDL ($PDK_ROOT copy) + lugate's CDL; verdict from the .lvsdb.",
              "The kit cells' GDS and Liberty in the flow are ORFS's platform copies.", "",
@@ -1236,9 +1311,9 @@ def report(out_md: Path) -> None:
         if "flow_seconds" in s:
             lines.append(f"- ORFS synthesis to 6_final.gds: {s['flow_seconds']:.0f} s (NUM_CORES={_cores(variant)}; "
                          f"`python -m lugate.flows.block flow --variant {variant} --cores {_cores(variant)}`)")
-        lines.append(f"- sign-off steps (write_cdl, LVS, 2 x DRC): {s['signoff_seconds']:.0f} s "
-                     f"(`python -m lugate.flows.block signoff --variant {variant} --cores {s.get('mp', 3)}`, "
-                     f"DRC `--mp={s.get('mp', 3)}`)")
+        lines.append(f"- sign-off steps (write_cdl, LVS, DRC): {s['signoff_seconds']:.0f} s "
+                     f"(`python -m lugate.flows.block signoff --variant {variant} --drc-mp {s.get('mp', 1)}`, "
+                     f"DRC `--mp={s.get('mp', 1)} --density_thr=1`)")
         if s.get("views_dir"):
             lines.append(f"- lugate views read by the flow and sign-off: `{s['views_dir']}` (lugate.lef "
                          f"sha256 {s.get('views_lef_sha256', '?')[:12]})")
@@ -1261,12 +1336,12 @@ def report(out_md: Path) -> None:
         lines += ["", f"LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL "
                   f"`{s['kit_cdl']}` + lugate CDL): **{'MATCH' if lv['match'] else 'MISMATCH'}** "
                   f"({lv['circuits']} circuit pairs, not matched: {lv['not_matched'] or 'none'})."]
-        if "drc_no_density" in s:
-            dn = s["drc_no_density"]["by_rule"]
-            lines += ["", f"DRC full deck `--no_density`: "
+        if "drc" in s:
+            dn = s["drc"]["other"]
+            lines += ["", f"DRC full deck (density included), rules other than density: "
                       f"{'clean' if not dn else ', '.join(f'{k}: {v}' for k, v in dn.items())}."]
             if dn:
-                where = drc_locate(variant, s)
+                where = drc_locate(s)
                 lines += [f"- {w}" for w in where[:12]]
                 if any("lu_dgff_x1" in w for w in where):
                     lines.append("- the detailed router left these on the clock net at lu_dgff_x1's CLK "
@@ -1276,9 +1351,9 @@ def report(out_md: Path) -> None:
                                  "out of it passes the cell's own Metal2/Metal3 (in-cell route, LEF "
                                  "OBS) closer than M2.b/M3.b. A cell fix (more room around CLK), "
                                  "not a flow setting.")
-            df = s["drc_full"]["density_only"]
-            lines.append("DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): "
-                         f"{'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
+            df = s["drc"]["density"]
+            lines.append("Density rules of the same run (no metal fill: USE_FILL unset, kit filler.py not "
+                         f"run): {'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
         lines += _sta_lines(variant) + _gls_lines(variant) + _power_lines(variant)
         if variant.startswith("kit"):
             lines += ["", "Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.", ""]
@@ -1299,8 +1374,11 @@ def main(argv=None) -> None:
     ap.add_argument("--lib", type=Path, default=REPO / "build/lib")
     ap.add_argument("--liberty", type=Path, default=REPO / "lib")
     ap.add_argument("--views", type=Path, default=REPO / "build/block/views")
-    ap.add_argument("--cores", type=int, default=3)
-    ap.add_argument("--no-drc", action="store_true", help="sign-off without the two DRC runs")
+    ap.add_argument("--cores", type=int, default=None,
+                    help="ORFS NUM_CORES (default and cap: lugate.parallel.jobs(), LUGATE_JOBS)")
+    ap.add_argument("--drc-mp", type=int, default=1,
+                    help="kit DRC --mp (capped by lugate.parallel.jobs(); 1 is the fastest on a small block)")
+    ap.add_argument("--no-drc", action="store_true", help="sign-off without the DRC run")
     ap.add_argument("--report", type=Path, default=REPO / "reports/block.md")
     ap.add_argument("--cycles", type=int, default=2000, help="gls: clock cycles of random stimulus")
     ap.add_argument("--seed", type=int, default=1, help="gls: $random seed")
@@ -1315,7 +1393,7 @@ def main(argv=None) -> None:
     if a.step in ("flow", "all"):
         flow(a.variant, a.cores, views_dir, views_dir / "liberty")
     if a.step in ("signoff", "all"):
-        signoff(a.variant, views_dir, a.cores, drc=not a.no_drc)
+        signoff(a.variant, views_dir, a.drc_mp, drc=not a.no_drc)
     if a.step == "sta":
         sta(a.variant, views_dir)
     if a.step == "power":
