@@ -12,6 +12,7 @@ import klayout.db as kdb
 import pytest
 
 from lugate.build import draw_cell
+from lugate.parallel import jobs, run_folder
 from lugate.views import catalog, lef
 from lugate.views.cdl import cdl_text
 
@@ -28,7 +29,7 @@ foreach lib [[ord::get_db] getLibs] {
 
 @pytest.fixture(scope="module")
 def lefs(build_dir):
-    out = build_dir / "views_lef"
+    out = run_folder(build_dir, "views_lef")   # a folder of this run's own
     cells = catalog.all_cells()
     files = lef.write_all(out, cells)
     return out, cells, files
@@ -37,8 +38,8 @@ def lefs(build_dir):
 def _openroad(tcl: str, run_dir: Path) -> str:
     script = run_dir / "read.tcl"
     script.write_text(tcl)
-    p = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                       timeout=300, cwd=run_dir)
+    p = subprocess.run(["openroad", "-no_init", "-threads", str(jobs()), "-exit", str(script)],
+                       capture_output=True, text=True, cwd=run_dir)
     assert p.returncode == 0, p.stderr[-2000:]
     return p.stdout + p.stderr
 
@@ -255,13 +256,12 @@ def test_free_via1_check_sees_a_blocked_pin():
 # The block router's own verdict (lugate.flows.pin_access): OpenROAD pin_access on lugate.lef with
 # every cell at all 8 row x 7 column track phases of the ihp-sg13g2 platform. The geometric check
 # above passed lu_dff_tg_x1 D and lu_dlat_tg_x1 D while the router found no access point at some
-# phases (both widened since, geom/pin_access.py). Minutes of OpenROAD: set LUGATE_PIN_ACCESS_TEST=1.
-@pytest.mark.skipif(not os.environ.get("LUGATE_PIN_ACCESS_TEST"),
-                    reason="OpenROAD pin access at 56 placements per cell takes minutes")
+# phases (both widened since, geom/pin_access.py). One OpenROAD run for every cell at once, on
+# lugate.parallel.jobs() threads.
 def test_block_router_finds_access_at_every_track_phase(lefs):
     from lugate.flows import pin_access
     out, _, _ = lefs
-    bad = pin_access.check(out / "lugate.lef", out / "pin_access", threads=2)
+    bad = pin_access.check(out / "lugate.lef", out / "pin_access", threads=jobs())
     pins = {}
     for k in bad:
         cell, pin = k.split("/")

@@ -22,6 +22,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from ..parallel import jobs
+
 SITE, ROW = 480, 3780
 TRACKS = (("Metal1", 480), ("Metal2", 420), ("Metal3", 480), ("Metal4", 420))  # platform make_tracks.tcl
 ROW_PHASES, COL_PHASES = 8, 7
@@ -78,8 +80,10 @@ def grid_def(cells: dict[str, tuple[int, list[str]]]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def check(lef: Path, run_dir: Path, cells: list[str] | None = None, threads: int = 2) -> dict:
-    """{"cell/pin": [(row phase, column phase), ...]} of the placements without an access point."""
+def check(lef: Path, run_dir: Path, cells: list[str] | None = None, threads: int | None = None) -> dict:
+    """{"cell/pin": [(row phase, column phase), ...]} of the placements without an access point.
+    One OpenROAD run for all cells; ``threads`` (default and cap: :func:`lugate.parallel.jobs`)."""
+    threads = jobs(threads)
     run_dir.mkdir(parents=True, exist_ok=True)
     ms = macros(lef)
     if cells:
@@ -118,7 +122,8 @@ def main(argv=None) -> None:
     ap.add_argument("--lef", type=Path, default=Path("build/lib/lugate.lef"))
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--run-dir", type=Path, default=Path("build/pin_access"))
-    ap.add_argument("--threads", type=int, default=2)
+    ap.add_argument("--threads", type=int, default=None,
+                    help="OpenROAD threads (default and cap: lugate.parallel.jobs(), LUGATE_JOBS)")
     a = ap.parse_args(argv)
     bad = check(a.lef.resolve(), a.run_dir, a.cells, a.threads)
     n = ROW_PHASES * COL_PHASES
