@@ -1,49 +1,80 @@
 """Reduced block (issue 7): the small variant of block/rtl/lu_clkblock.v (2 registers of 2 bits)
-through ORFS synthesis, placement, CTS and routing on ihp-sg13g2, then kit LVS of the final GDS
-against OpenROAD write_cdl -include_fillers + kit CDL + lugate CDL (verdict from the .lvsdb).
+through ORFS synthesis, placement, CTS and routing on ihp-sg13g2, then the kit's sign-off of the
+final GDS: LVS against OpenROAD write_cdl -include_fillers + kit CDL + lugate CDL (verdict from
+the .lvsdb), DRC with the FULL deck (density included), and gate-level simulation of the routed
+netlist against the testbench's reference model.
 
-test_kit_small_block_lvs runs the same block built from the kit's equivalents
+test_kit_small_block runs the same block built from the kit's equivalents
 (block/rtl/kit_equiv.v), which checks the chain apart from lugate's cells.
 
-Out of the default run: set LUGATE_BLOCK_TEST=1 (or `make block-test`). Needs the library views
-(`make` and `make views`: build/lib/*.gds, *.cdl, lugate.lef) and ORFS at $FLOW_HOME.
+Everything is built here, into a folder of this run's own (build/tests/block/run-*): the cells
+(lugate.build), their LEF and Verilog views (lugate.views.lef / .verilog), the flow's views
+(lugate.flows.block.views), then the flows with cores = lugate.parallel.jobs().
+
+DRC: the non-density rules must be clean; a violation there fails unless NOT_MET.toml lists it
+(row ``block.<variant>.drc.<rule>``). The density rules cannot pass before the block gets fill
+(none is added yet): ``block.<variant>.density`` in NOT_MET.toml, checked by lugate.notmet.
 """
-import os
-import shutil
 from pathlib import Path
 
 import pytest
 
-pytestmark = pytest.mark.skipif(not os.environ.get("LUGATE_BLOCK_TEST"),
-                                reason="block flow takes minutes: set LUGATE_BLOCK_TEST=1")
+from lugate import build, notmet
+from lugate.flows import block
+from lugate.parallel import jobs, run_folder
+from lugate.views import lef, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def _run(variant: str) -> dict:
-    from lugate.flows import block
-
-    lib = ROOT / "build/lib"
-    if not (lib / "lugate.lef").exists() or not list(lib.glob("lu_*.gds")):
-        pytest.fail("library views missing: run `make` and `make views` first")
-    views_dir = ROOT / "build/block/views"
+@pytest.fixture(scope="module")
+def run(build_dir) -> dict:
+    """This run's folder: the library (GDS, CDL, LEF, Verilog) in lib/, the flow's views in views/."""
+    base = run_folder(build_dir / "block", "run")
+    lib = base / "lib"
+    build.main(["--out", str(lib)])
+    lef.write_all(lib)
+    verilog.write_all(lib)
+    views_dir = base / "views"
     info = block.views(lib, ROOT / "lib", views_dir)
     assert info["gds_cells"] > 0
-    wd = block.work_dir(variant)
-    if wd.exists():
-        shutil.rmtree(wd)  # a fresh flow, not a cached one
-    block.flow(variant, cores=int(os.environ.get("LUGATE_BLOCK_CORES", "2")),
-               views_dir=views_dir, liberty=views_dir / "liberty")
-    return block.signoff(variant, views_dir, mp=2, drc=False)
+    return {"base": base, "lib": lib, "views": views_dir}
 
 
-def test_small_block_lvs():
+def _flow_and_signoff(run: dict, variant: str) -> dict:
+    views = run["views"]
+    block.flow(variant, cores=jobs(), views_dir=views, liberty=views / "liberty", base=run["base"])
+    # DRC --mp=1: one KLayout run of all tables is faster than one per table (drc_full_deck)
+    return block.signoff(variant, views, mp=1, base=run["base"])
+
+
+def _check_drc(variant: str, drc: dict) -> None:
+    """Non-density rules clean (or each listed as a known shortfall, one row per rule); the
+    density rules through their NOT_MET.toml row."""
+    listed = {r for r in notmet.rows() if r.startswith(f"block.{variant}.drc.")}
+    for rule in sorted(set(drc["other"]) | {r.removeprefix(f"block.{variant}.drc.") for r in listed}):
+        n = drc["other"].get(rule, 0)
+        notmet.check(f"block.{variant}.drc.{rule}", n == 0,
+                     f"{n} marker(s) of {rule} (kit DRC, full deck, 6_final.gds)")
+    figs = drc.get("density_figures", {})
+    notmet.check(f"block.{variant}.density", not drc["density"],
+                 "markers per density rule: " + ", ".join(
+                     f"{k}: {n}" + (f" ({figs[k]})" if k in figs else "") for k, n in drc["density"].items())
+                 + " (kit DRC, full deck, 6_final.gds, no fill)")
+
+
+def _check_gls(run: dict, variant: str) -> None:
+    g = block.gls(variant, run["views"], run["lib"], cycles=500, corners=("typ",), base=run["base"])
+    assert g["pass"] and g["zero_delay"]["mismatches"] == 0 and g["sdf_typ"]["mismatches"] == 0, g
+    assert g["planted_fault"]["mismatches"] > 0
+
+
+def test_small_block(run):
     """lugate cells: synthesis maps the register file to lu_dff_sg_x1 (the reference
-    lu_dff_tg_x1 is dont_use), the block routes and matches LVS, and the routed netlist passes
-    gate-level simulation against the reference model at zero delay and with SDF (typ)."""
-    from lugate.flows import block
-
-    out = _run("small")
+    lu_dff_tg_x1 is dont_use), the block routes, matches LVS, passes the full DRC deck but for
+    the listed shortfalls, and the routed netlist passes gate-level simulation against the
+    reference model at zero delay and with SDF (typ)."""
+    out = _flow_and_signoff(run, "small")
     counts = out["stats"]["counts"]
     # the block's lugate cells are in the routed block
     for cell in ("lu_dff_sg_x1", "lu_dgff_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1",
@@ -51,13 +82,17 @@ def test_small_block_lvs():
         assert counts.get(cell, 0) >= 1, (cell, counts)
     assert "lu_dff_tg_x1" not in counts and "lu_dlat_tg_x1" not in counts, counts
     assert out["lvs"]["match"], out["lvs"]
-    g = block.gls("small", ROOT / "build/block/views", ROOT / "build/lib", cycles=500, corners=("typ",))
-    assert g["pass"] and g["zero_delay"]["mismatches"] == 0 and g["sdf_typ"]["mismatches"] == 0
+    _check_gls(run, "small")
+    _check_drc("small", out["drc"])
 
 
-def test_kit_small_block_lvs():
+def test_kit_small_block(run):
     """The same small block from the kit's equivalents: checks the flow and sign-off chain
-    (ORFS config, write_cdl -include_fillers, kit LVS verdict from the .lvsdb) on its own."""
-    out = _run("kit-small")
+    (ORFS config, write_cdl -include_fillers, kit LVS verdict from the .lvsdb, full-deck DRC,
+    GLS) on its own."""
+    out = _flow_and_signoff(run, "kit-small")
     assert out["stats"]["counts"].get("sg13g2_lgcp_1", 0) >= 1
+    assert not any(c.startswith("lu_") for c in out["stats"]["counts"]), out["stats"]["counts"]
     assert out["lvs"]["match"], out["lvs"]
+    _check_gls(run, "kit-small")
+    _check_drc("kit-small", out["drc"])

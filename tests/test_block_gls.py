@@ -3,7 +3,6 @@ the SDF/netlist rewrite for Icarus, and the testbench's reference model against 
 (with lugate's cell models), including the planted fault that the comparison must report.
 About a second; the RTL part needs iverilog and writes lugate.v itself."""
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -93,7 +92,6 @@ def test_sdf_rewrite_refuses_unknown_cond(tmp_path):
         block.sdf_for_iverilog(tmp_path / "in.sdf", tmp_path / "out.sdf", {}, {"plain"})
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 @pytest.mark.parametrize("variant", ["small", "full"])
 def test_reference_model_matches_rtl(tmp_path, variant):
     from lugate.views import verilog
