@@ -58,9 +58,9 @@ def _check_drc(variant: str, drc: dict) -> None:
                      f"{n} marker(s) of {rule} (kit DRC, full deck, 6_final.gds)")
     figs = drc.get("density_figures", {})
     notmet.check(f"block.{variant}.density", not drc["density"],
-                 "markers per density rule: " + ", ".join(
+                 "markers per density rule: " + (", ".join(
                      f"{k}: {n}" + (f" ({figs[k]})" if k in figs else "") for k, n in drc["density"].items())
-                 + " (kit DRC, full deck, 6_final.gds, no fill)")
+                     or "none") + " (kit DRC, full deck, 6_final.gds, no fill)")
 
 
 def _check_gls(run: dict, variant: str) -> None:

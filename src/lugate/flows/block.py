@@ -627,9 +627,11 @@ def drc_locate(s: dict) -> list[str]:
     top = ly.cell(DESIGN) or ly.top_cell()
     out = []
     dens = density_rules()
+    seen = set()
     for v in read_lyrdb(lyrdb, ly, top):
-        if dens.match(v.rule):
+        if dens.match(v.rule) or (v.rule, str(v.box)) in seen:   # one marker reported by two decks
             continue
+        seen.add((v.rule, str(v.box)))
         b = v.box if isinstance(v.box, kdb.DBox) else kdb.DBox.from_s(str(v.box))
         hits = sorted({f"{i.cell.name}" for i in top.each_inst() if i.dbbox().overlaps(b)
                        and not _is_fill(i.cell.name)})

@@ -54,7 +54,7 @@ dlhq_1, dllrq_1, lgcp_1 in place of lugate's cells; for comparison and to check 
 ```
 make block                       # views, ORFS, sign-off, reports/block.md (BLOCK_VARIANT=full)
 make block BLOCK_VARIANT=kit
-make block-test                  # tests/test_block.py (small + kit-small)
+make block-test                  # tests/test_block.py (small + kit-small; part of make test)
 python -m lugate.flows.block {views,flow,signoff,sta,gls,power,report,all} --variant V
 make block-sta                   # OpenSTA, 3 corners, on the last database of BLOCK_VARIANT
 make block-gls                   # Icarus GLS of 6_final.v vs a reference model: zero delay, SDF x 3 corners
@@ -74,3 +74,14 @@ reported, or the step fails.
 
 Flow folders and every output are in `build/block/<variant>/` (ORFS's `results/`, `logs/`,
 `reports/`; `flow.log`; `signoff/` with the LVS and DRC runs and `signoff.json`).
+`tests/test_block.py` builds everything it needs itself (cells, LEF, Verilog, the flow's views)
+into a folder of its own, `build/tests/block/run-*/`, with the same layout below it.
+
+Cores: ORFS `NUM_CORES` and OpenROAD `-threads` are `lugate.parallel.jobs()`, i.e. `LUGATE_JOBS`
+when set, else `nproc` (`LUGATE_JOBS=3 make block` on a shared machine).
+
+Sign-off DRC is one run of the kit's full deck, density included (`run_drc.py --mp=1
+--density_thr=1`: on the small block one run of all tables took 25 s on one core, `--mp=3` 37 s
+on three). Violations are listed per rule, the density rules (those of the kit's
+`rule_decks/density.drc`) apart. No fill is added yet, so the density rules fire: a figure not
+yet met (`NOT_MET.toml`, rows `block.<variant>.density`), never a waived rule.
