@@ -11,54 +11,11 @@ from lugate.flows import block
 
 ROOT = Path(__file__).resolve().parents[1]
 
-NETLIST = """module lu_clkblock (a, y);
- input a;
- output y;
- wire \\g_r[0].n ;
- sg13g2_buf_1 \\g_r[0].u_b  (.A(a), .X(\\g_r[0].n ));
- sg13g2_buf_1 plain (.A(\\g_r[0].n ), .X(y));
-endmodule
-"""
+CASES = ROOT / "tests" / "cases"
+NETLIST = (CASES / "gls_escaped_names.v").read_text()
 
-SDF = """(DELAYFILE
- (SDFVERSION "3.0")
- (DIVIDER .)
- (VOLTAGE 1.200::1.200)
- (TIMESCALE 1ns)
- (CELL
-  (CELLTYPE "lu_clkblock")
-  (INSTANCE)
-  (DELAY
-   (ABSOLUTE
-    (INTERCONNECT a g_r\\[0\\]\\.u_b.A (0.0005:0.0005:0.0005) (0.0005:0.0005:0.0005))
-    (INTERCONNECT g_r\\[0\\]\\.u_b.X plain.A (0.0002:0.0002:0.0002) (0.0002:0.0002:0.0002))
-    (INTERCONNECT plain.X clkload0.A (0.0001:0.0001:0.0001) (0.0001:0.0001:0.0001))
-   )
-  )
- )
- (CELL
-  (CELLTYPE "sg13g2_mux2_1")
-  (INSTANCE g_r\\[0\\]\\.u_b)
-  (DELAY
-   (ABSOLUTE
-    (IOPATH A X (0.1414:0.1414:0.1414) (0.1334:0.1334:0.1334))
-    (COND A0 == 1'b1 & A1 == 1'b0
-     (IOPATH S X (0.1517:0.1517:0.1517) (0.1784:0.1784:0.1784)))
-    (IOPATH S X (0.1168:0.1168:0.1168) (0.1466:0.1466:0.1466))
-   )
-  )
- )
- (CELL
-  (CELLTYPE "lu_inv_tap_x1")
-  (INSTANCE clkload0)
-  (DELAY
-   (ABSOLUTE
-    (IOPATH A Y (0.1:0.1:0.1) (0.1:0.1:0.1))
-   )
-  )
- )
-)
-"""
+# SDF of that netlist (a COND entry before an unconditional IOPATH of the same arc)
+SDF = (CASES / "gls_escaped_names.sdf").read_text()
 
 
 def test_sdf_rewrite_for_icarus(tmp_path):

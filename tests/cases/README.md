@@ -4,3 +4,5 @@ Inputs the project writes for its tests, committed (one line at the top of each 
 
 - `cg_two_edges.v` — tests/test_clockgate_liberty.py: two enabled registers, one per clock edge.
 - `cg_posedge_en.v` — tests/test_liberty.py: one enabled register on the rising clock.
+- `gls_escaped_names.v`, `gls_escaped_names.sdf` — tests/test_block_gls.py: a netlist with escaped
+  instance names and its SDF (the rewrite for Icarus); SDF has no comment syntax, so its test names it.
