@@ -80,6 +80,16 @@ def test_clock_cells_in_library():
     assert not set(cg_designs.HELD_BACK) & set(CLOCK_CELLS)
 
 
+def _glitch_summary(bad: dict) -> str:
+    """The failing cycles of the glitch bench, per toggled pin (the first three of each)."""
+    def cycle(pin, k, what, msg):
+        at = "" if what is None or what[0] == "ref" else \
+            f" ({pin} {what[1]}->{1 - what[1]} at {what[0] * 1e12:+.0f} ps from the active edge)"
+        return f"cycle {k}{at}: {msg}"
+    return "; ".join(f"{pin}: {len(e)} failing cycle(s): " + ", ".join(cycle(pin, *x) for x in e[:3])
+                     for pin, e in bad.items())
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", ICGS)
 def test_clock_gate_no_glitch(glitch_results, name, corner):
@@ -88,9 +98,7 @@ def test_clock_gate_no_glitch(glitch_results, name, corner):
     _, runs = _bench_args(name)
     bad = {pin: glitch_results[(name, corner, pin)]["errors"] for pin, _ in runs
            if not glitch_results[(name, corner, pin)]["ok"]}
-    measured = "pass" if not bad else "; ".join(f"{pin}: {len(e)} failing cycle(s), first {e[0]}"
-                                                for pin, e in bad.items())
-    notmet.check(f"{name}.glitch.{corner}", not bad, measured[:400])
+    notmet.check(f"{name}.glitch.{corner}", not bad, _glitch_summary(bad)[:400] if bad else "pass")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -285,7 +285,8 @@ def judge_icg(t, g, vdd, act, period, expect, sched, n_ref):
     for k, v in enumerate(verdicts[:len(expect)]):
         what = sched[k - n_ref] if k >= n_ref else ("ref", 1)
         if v[0] == "bad":
-            errors.append((k, what, f"crossings {v[1]}"))
+            errors.append((k, what, "GCLK crossings " + ", ".join(
+                f"{x * 1e9:.3f} ns {'rise' if d == 1 else 'fall'}" for x, d in v[1])))
             continue
         if v[0] == 1 and ref_w is not None and v[1] < RUNT * ref_w:
             errors.append((k, what, f"runt pulse {v[1] * 1e12:.0f} ps (steady {ref_w * 1e12:.0f})"))
