@@ -20,10 +20,6 @@ from lugate import kit as lugate_kit
 
 pytestmark = [pytest.mark.kit]
 
-need = pytest.mark.skipif(shutil.which("ngspice") is None
-                          or not (ngspice.kit_root() / "libs.tech" / "ngspice" / ".spiceinit").exists(),
-                          reason="needs ngspice and the kit")
-
 STAGES = 10          # inverters in the chain: about 2 s of simulation (tran 1p 8n) on one core
 ONE_CORE = 1.3       # CPU / wall of a one-thread run stays below this
 TWO_CORES = 1.5      # ... and the kit's .spiceinit alone gives more than this
@@ -59,16 +55,15 @@ def folder(build_dir):
     shutil.rmtree(d, ignore_errors=True)
 
 
-@need
 def test_one_thread_per_run(folder):
     ratio = _cpu_per_wall(folder, kit_spiceinit=False)
     assert ratio < ONE_CORE, f"ngspice used {ratio:.2f} cores with num_threads=1"
 
 
-@need
-@pytest.mark.skipif(len(os.sched_getaffinity(0)) < 2, reason="two threads need two cores")
 def test_kit_spiceinit_alone_uses_two_threads(folder):
-    """The planted case: without the line ngspice runs on about two cores."""
+    """The planted case: without the line ngspice runs on about two cores (every machine of
+    this project has at least two)."""
+    assert len(os.sched_getaffinity(0)) >= 2, "the planted two-thread case needs two cores"
     ratio = _cpu_per_wall(folder, kit_spiceinit=True)
     assert ratio > TWO_CORES, f"the kit's .spiceinit alone gave {ratio:.2f} cores: the one-thread " \
                               f"check above could not fail"
