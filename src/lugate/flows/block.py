@@ -41,13 +41,14 @@ import re
 import shutil
 import subprocess
 import time
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
 import klayout.rdb as krdb
 
 from ..parallel import jobs
-from .drc import CRASH_RERUNS, _crashed as crashed, kit_python, kit_root, read_lyrdb, run_drc_script, run_kit
+from .drc import kit_root, read_lyrdb, run_drc, run_drc_script
 from .lvs import run_lvs
 
 REPO = Path(__file__).resolve().parents[3]
@@ -365,38 +366,17 @@ def drc_full_deck(gds: Path, run_dir: Path, mp: int) -> dict:
     ``mp=1`` runs all tables in one KLayout run, ``mp>1`` one run per table: on the small block
     (6_final.gds, 110 x 110 um) mp=1 took 25 s at 99 % CPU, mp=3 37 s at 290 % (each of the ~40
     table runs loads the layout and deck again), same markers: so :func:`signoff` uses 1."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
-    cmd = [kit_python(), str(run_drc_script()), f"--path={gds}", f"--run_dir={run_dir}",
-           f"--topcell={DESIGN}", f"--mp={mp}", "--density_thr=1"]
-    for attempt in range(CRASH_RERUNS + 1):
-        proc, secs = run_kit(cmd, run_dir, "run_drc")
-        if not crashed(proc):
-            break
-        for old in run_dir.glob("*.lyrdb"):   # a crash is no result: the same deck again
-            old.unlink()
-    reps = sorted(run_dir.glob("*.lyrdb"))
-    if proc.returncode not in (0, 1) or not reps:
-        raise RuntimeError(f"kit DRC (full deck) failed (exit {proc.returncode}, {len(reps)} reports); "
-                           f"log in {run_dir}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(DESIGN)
+    rep = run_drc(gds, run_dir, topcell=DESIGN, mp=mp, density=True)
+    reps = sorted(Path(run_dir).glob("*.lyrdb"))
     # a marker that two decks of the run both report (M2.b, in one run of all tables) is one
-    markers = {(v.rule, str(v.box)) for rep in reps for v in read_lyrdb(rep, ly, top)}
-    counts: dict[str, int] = {}
-    for rule, _ in markers:
-        counts[rule] = counts.get(rule, 0) + 1
-    if proc.returncode == 1 and not counts:
-        raise RuntimeError(f"kit DRC (full deck) exited 1 without markers; log in {run_dir}")
+    markers = {(v.rule, str(v.box)) for v in rep.violations}
+    counts = dict(sorted(Counter(rule for rule, _ in markers).items()))
     dens = density_rules()
-    counts = dict(sorted(counts.items()))
     return {"deck": "full (run_drc.py without --no_density)", "mp": mp, "density_thr": 1,
             "by_rule": counts, "density": {k: n for k, n in counts.items() if dens.match(k)},
             "other": {k: n for k, n in counts.items() if not dens.match(k)},
             "density_figures": {k: v for r in reps for k, v in density_figures(r).items()},
-            "lyrdb": _shown(reps[0]), "seconds": round(secs, 1), "exit": proc.returncode}
+            "lyrdb": _shown(rep.lyrdb), "seconds": round(rep.seconds, 1), "exit": 1 if counts else 0}
 
 
 def signoff(variant: str, views_dir: Path, mp: int = 1, drc: bool = True, base: Path | None = None) -> dict:

@@ -5,8 +5,9 @@ layout size, so many cells are placed side by side into one top cell with
 :func:`pack`, checked in one :func:`run_drc` call, and the markers are mapped
 back to the instances with :meth:`DrcReport.assign`.
 
-The full kit rule set is run; the only option ever added is ``--no_density``
-(global density cannot be met by a lone cell; it is checked on filled blocks).
+The full kit rule set is run. For cells the only option ever added is ``--no_density``
+(global density cannot be met by a lone cell); a routed block runs it with density
+(``density=True``: the deck as it is, ``--density_thr=1``).
 """
 from __future__ import annotations
 
@@ -229,10 +230,12 @@ def _crashed(proc) -> bool:
 
 def run_drc(
     gds: Path, run_dir: Path, topcell: str | None = None, mp: int | None = None,
-    kit_name: str = kit.NAME,
+    kit_name: str = kit.NAME, density: bool = False,
 ) -> DrcReport:
-    """Run the full kit DRC (``--no_density`` only) on ``gds`` with ``jobs(mp)`` workers
-    (lugate.parallel: default all LUGATE_JOBS allows).
+    """Run the full kit DRC on ``gds`` with ``jobs(mp)`` workers (lugate.parallel: default all
+    LUGATE_JOBS allows): ``--no_density`` only, or with ``density`` the whole deck, density
+    rules included (a routed block), ``--density_thr=1`` (the deck's default is a thread per
+    core in every worker).
 
     A dirty layout returns a report (the runner exits 1 on violations). Raises
     ``RuntimeError`` when the runner produced no report (crash, bad input), and
@@ -246,7 +249,7 @@ def run_drc(
         old.unlink()
     cmd = [
         kit_python(), str(script),
-        f"--path={gds}", f"--run_dir={run_dir}", "--no_density",
+        f"--path={gds}", f"--run_dir={run_dir}", "--density_thr=1" if density else "--no_density",
     ]
     if topcell:
         cmd.append(f"--topcell={topcell}")

@@ -12,7 +12,6 @@ database units (1 dbu = 1 nm, the kit's 0.001 µm grid). Areas are kept in µm²
 from __future__ import annotations
 
 import json
-import os
 import re
 from functools import lru_cache
 from pathlib import Path
