@@ -40,7 +40,7 @@ def _path_without(tmp: Path, hidden: str) -> str:
     bin_dir = tmp / "bin"
     bin_dir.mkdir()
     for t in tools.PROGRAMS:
-        exe = tools._venv_bin(t.name) if t.name == "kpex" else shutil.which(t.name)
+        exe = tools.path_of(t)
         assert exe, f"{t.name} must be present for this test (make tools installs it)"
         if t.name != hidden:
             (bin_dir / t.name).symlink_to(exe)

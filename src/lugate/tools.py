@@ -20,6 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
+from .flows.extract import kpex_path
 
 
 @dataclass(frozen=True)
@@ -30,10 +31,9 @@ class Tool:
     used_by: str          # what in lugate calls it
 
 
-def _venv_bin(prog: str) -> str | None:
-    """A program installed into this interpreter's venv by pip (kpex comes from pyproject)."""
-    cand = Path(sys.executable).parent / prog
-    return str(cand) if cand.exists() else shutil.which(prog)
+def path_of(t: Tool) -> str | None:
+    """Where a listed program runs from: kpex where flows.extract finds it, the rest on PATH."""
+    return kpex_path() if t.name == "kpex" else shutil.which(t.name)
 
 
 PROGRAMS = (
@@ -75,7 +75,7 @@ def _run_version(cmd: list[str]) -> tuple[bool, str]:
 
 
 def check_program(t: Tool) -> Result:
-    exe = _venv_bin(t.name) if t.name == "kpex" else shutil.which(t.name)
+    exe = path_of(t)
     if exe is None:
         how = f"Debian package {t.deb}" if t.deb else "no Debian package: install it by hand"
         return Result(t.name, False, f"{t.name} not found on PATH (needed for {t.used_by}; {how})")

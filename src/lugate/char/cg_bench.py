@@ -32,7 +32,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -169,19 +168,19 @@ def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag
     lines.append("XDUT " + " ".join(conn) + f" {cell.subckt}")
     for role in probes:
         lines.append(f"C{role} n_{role.lower()} 0 {load}")
-    # a folder per run (two benches of one cell may share a tag), removed once read
-    run = parallel.run_folder(BUILD / "work", f"{cell.name}_{cell.source}_{corner}_{tag}")
-    out = run / "wave.txt"
     step = step or 2e-12
     vecs = " ".join(f"v(n_{r.lower()})" for r in probes) + " i(VDD)"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran {step:.3e} {tstop:.4e} 0 {step * 5:.3e}", f"wrdata {out} {vecs}", ".endc",
-              ".end"]
-    _, log, _ = ngspice.run_text("\n".join(lines) + "\n", run / "tran.sp")
-    if not out.exists():
-        raise RuntimeError(f"{cell.name} {corner} {tag}: no output (kept in {run})\n{log[-2000:]}")
-    a = np.loadtxt(out, skiprows=1)
-    shutil.rmtree(run)
+    # a folder per run (two benches of one cell may share a tag), removed once read, kept when
+    # the run fails
+    with parallel.scratch(BUILD / "work", f"{cell.name}_{cell.source}_{corner}_{tag}") as run:
+        out = run / "wave.txt"
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                  f"tran {step:.3e} {tstop:.4e} 0 {step * 5:.3e}", f"wrdata {out} {vecs}", ".endc",
+                  ".end"]
+        _, log, _ = ngspice.run_text("\n".join(lines) + "\n", run / "tran.sp")
+        if not out.exists():
+            raise RuntimeError(f"{cell.name} {corner} {tag}: no output (kept in {run})\n{log[-2000:]}")
+        a = np.loadtxt(out, skiprows=1)
     res = {"t": a[:, 0], "vdd": vdd}
     for k, r in enumerate(probes):
         res[r] = a[:, 1 + k]

@@ -71,11 +71,14 @@ def kit_paths() -> dict:
             "cdl": k / "cdl" / "sg13g2_stdcell.cdl"}
 
 
-def _kpex() -> str:
+def kpex_path() -> str | None:
+    """kpex beside this interpreter (pip installs it into the venv from pyproject), else on PATH."""
     cand = Path(sys.executable).parent / "kpex"
-    if cand.exists():
-        return str(cand)
-    exe = shutil.which("kpex")
+    return str(cand) if cand.exists() else shutil.which("kpex")
+
+
+def _kpex() -> str:
+    exe = kpex_path()
     if not exe:
         raise ExtractionError("kpex not found (expected beside the venv python)")
     return exe

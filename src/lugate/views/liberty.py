@@ -344,8 +344,6 @@ def _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, cons
             if keep and f.exists():
                 chars[k][c.name] = json.loads(f.read_text())
     failed = []
-    # these threads only wait (on nested futures and on the ngspice slots, parallel.jobs() of
-    # them, which cap the ngspice processes)
     with ThreadPoolExecutor(max_workers=256) as ex, \
             ThreadPoolExecutor(max_workers=max(1, len(prepared) * len(corners))) as top:
         futs = {}
