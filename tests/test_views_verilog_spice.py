@@ -61,7 +61,7 @@ import pytest
 
 from lugate import parallel
 from lugate.build import fixed_cells, write_cell
-from lugate.char import bench, cells as cc, seq_cells as sc
+from lugate.char import bench, cells as cc, cg_bench as cb, seq_cells as sc
 from lugate.flows import extract as ex, ngspice
 from lugate.views import catalog, verilog
 
@@ -298,15 +298,11 @@ class FlipFlopLatch(Timed):
         return [deck]
 
 
-def _clock(period, first_rise, tstop, high=None):
-    """[(0, 0), (ramp start, level), ...]: rising 50 % points at first_rise + k period."""
-    high = period / 2 if high is None else high
-    w, k = [(0.0, 0)], 0
-    while first_rise + k * period < tstop:
-        r = first_rise + k * period
-        w += [(r - SLEW / 2, 1), (r + high - SLEW / 2, 0)]
-        k += 1
-    return w
+def _clock(period, first_rise, tstop):
+    """[(0, 0), (ramp start, level), ...]: rising 50 % points at first_rise + k period, 50 %
+    duty (the clock-gate bench's cg_bench.clock_events, shifted to ramp starts)."""
+    return [(0.0, 0)] + [(t - SLEW / 2, v)
+                         for t, v in cb.clock_events(period, tstop, first_rise, period / 2)]
 
 
 class ClockGate(Timed):
