@@ -269,6 +269,16 @@ _BUILDERS = {
 }
 NAMES = tuple(_BUILDERS)
 
+# The flip-flop synthesis maps registers to, and the sequential cells synthesis must not use,
+# each with its reason (written into the Liberty as a comment beside `dont_use : true`).
+MAPPED_FF = "lu_dff_sg_x1"
+DONT_USE = {
+    "lu_dff_tg_x1": "transmission-gate reference design, kept for comparison only",
+    "lu_dlat_tg_x1": "transmission-gate reference design, kept for comparison only",
+}
+# The latches held to the targets against sg13g2_dlhq_1 (every latch not dont_use)
+LATCHES = tuple(n for n in NAMES if n.startswith("lu_dlat") and n not in DONT_USE)
+
 
 def design(name: str, sizes: dict | None = None) -> Design:
     """The design ``name`` with the chosen sizes, or with group sizes ``sizes`` (group -> sz)."""
