@@ -14,3 +14,15 @@ char-seq-corners: $(STAMP)
 # Slowest clock edge at which the flip-flops still capture, at -40, 27, 125 C.
 char-clkslew: $(STAMP)
 	$(SEQ_ENV) $(PY) -m lugate.char.seq_clkslew --report reports/clock_slew.md
+
+# Gate order and sizes of the NOR-style flip-flop and latches against the glitch bench (issue 14;
+# schematic netlists; the chosen cells are checked extracted by tests/test_seq_glitch.py).
+.PHONY: glitch-study glitch
+glitch-study: $(STAMP)
+	$(SEQ_ENV) $(PY) -m lugate.cells.glitch_study --report reports/glitch_study.md
+
+# The glitch bench on every laid-out flip-flop and latch, extracted (what make test runs).
+glitch: $(STAMP)
+	$(SEQ_ENV) $(PY) -m lugate.char.glitch $(GLITCH_CELLS)
+GLITCH_CELLS ?= lu_dff_sg_x1 lu_dff_sgb_x1 lu_dff_tg_x1 lu_dgff_x1 lu_dlat_sg_x1 lu_dlat_sg_x2 \
+                lu_dlatn_sg_x1 lu_dlatr_sg_x1 lu_dlat_tg_x1

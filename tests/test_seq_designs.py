@@ -15,7 +15,7 @@ from lugate.parallel import jobs
 
 TT = ("tt", 27.0, 1.2)
 COUNTS = {"lu_dff_sg_x1": 24, "lu_dff_tg_x1": 22, "lu_dlat_sg_x1": 14, "lu_dlat_sg_x2": 14,
-          "lu_dlatn_sg_x1": 16, "lu_dlatr_sg_x1": 16, "lu_dlat_tg_x1": 12,
+          "lu_dlatn_sg_x1": 14, "lu_dlatr_sg_x1": 16, "lu_dlat_tg_x1": 12,
           "lu_dff_sgb_x1": 30}
 
 
@@ -91,9 +91,13 @@ def test_counts_and_limits(name):
 
 def test_size_limits_enforced():
     with pytest.raises(ValueError):
-        sd.design("lu_dff_sg_x1", {"master": sd.sz(950, 800)})
+        sd.design("lu_dff_sg_x1", {"N2": sd.sz(950, 800)})
     with pytest.raises(ValueError):
-        sd.design("lu_dlatr_sg_x1", {"in": sd.sz(500, 800)})   # oai21 wn < 690
+        sd.design("lu_dlatr_sg_x1", {"N1": sd.sz(500, 800)})   # oai21 wn < 690
+    with pytest.raises(ValueError, match="sizes: no group 'master'"):
+        sd.design("lu_dff_sg_x1", {"master": sd.sz(400, 800)})  # the groups are per gate now
+    with pytest.raises(ValueError, match="order='nokit'"):
+        sd.design("lu_dff_sg_x1", order="nokit")
     with pytest.raises(ValueError):
         sd.design("lu_dff_tg_x1", {"tg": sd.sz(425, 420)})     # off grid
 

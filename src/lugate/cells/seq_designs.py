@@ -13,29 +13,40 @@ not in the text copy)
     DB  = NOR1(D,  CK2)                    input gate, reset while CK2 = 1
     QM  = NOR2(DB, MFB)                    master latch, with
     MFB = NOR3(QM, CKB)                    NOR3 reset while CKB = 1 -- shared with the slave
-    SB  = NOR4(Q,  CK)                     slave latch, NOR4 reset while CK = 1
+    SB  = NOR4(Q,  CK)                     slave latch, NOR4 reset while CK = 1   (thesis order)
     Q   = NOR5(MFB, SB)
 5 NOR2 (4 T each) + 2 INV (2 T each) = 24 T.  NOR3 is the "shared circuit": it is the master's
 feedback gate and at the same time the slave's input gate.  It samples on the RISING edge of CK
-(master transparent while CK = 0, slave while CK = 1), as the thesis says; no change is needed.
-There is no valid Q_N (SB is !Q only while CK = 0), so the cell has Q only; Q is the slave's
-storage node itself (unbuffered), as in the thesis.
+(master transparent while CK = 0, slave while CK = 1), as the thesis says.  There is no valid
+Q_N (SB is !Q only while CK = 0), so the cell has Q only; Q is the slave's storage node itself
+(unbuffered), as in the thesis.
+
+Glitch (issue 14, reports/glitch_study.md).  In the thesis order NOR4 is reset by the raw clock
+one inverter before NOR3 becomes valid (CKB still high), so a stored Q = 0 sees NOR5(0, 0) and
+pulls up on every rising edge: 37-101 % of VDD on the glitch bench (lugate.char.glitch) from the
+fastest to the slowest Liberty clock edge.  No clock phase alone orders both edges: NOR4 must be
+reset AFTER CKB falls (rising edge) but released BEFORE CKB rises (falling edge).  lugate's
+lu_dff_sg_x1 therefore resets NOR4 with CK2 (order "ck2": the rising edge is right by one gate
+delay) and orders the falling edge by the switching thresholds of single gates: I2 with a
+strong NMOS (CK2 falls early as CKB rises), NOR3 and NOR4 with a weak NMOS and a strong PMOS
+(MFB falls late, SB rises early).  The same skew helps the rising edge.  CLK then drives I1
+alone (a third of the thesis cell's clock-pin load).  Still 24 T, static gates, no contention.
 
 The NOR latches are the CS²FF's master/slave latch taken alone (input NOR reset by the inverted
-gate, feedback NOR reset by the true gate).  The clocks must be ordered so that the feedback NOR
-is released before the input NOR is reset when the latch closes:
+gate, feedback NOR reset by the true gate).  When the latch opens with D = Q = 0, the feedback NOR
+is reset one inverter delay before the input NOR becomes valid (Q = NOR(0, 0) pulls up), and when
+it closes the input NOR must not be reset before the feedback NOR is released.  Both edges are
+ordered by the same threshold skew (clock inverter: strong NMOS; input and feedback NOR: weak
+NMOS, strong PMOS), sizes from the glitch study:
 
 * lu_dlat_sg  (transparent while GATE = 1): GB = INV(GATE); N1 = NOR(D, GB); Q = NOR(N1, F);
-  F = NOR(Q, GATE).  14 T.  On closing, GATE releases F one inverter before GB resets N1.
-* lu_dlatn_sg (transparent while GATE_N = 0): the CS²FF master: G = INV(GATE_N);
-  GN2 = INV(G); N1 = NOR(D, GN2); Q = NOR(N1, F); F = NOR(Q, G).  16 T.  (With N1 reset directly by
-  GATE_N the closing order is wrong: N1 = F = 0 for one inverter delay and a stored 0 flips.)
+  F = NOR(Q, GATE).  14 T.
+* lu_dlatn_sg (transparent while GATE_N = 0): G = INV(GATE_N); N1 = NOR(D, GATE_N);
+  Q = NOR(N1, F); F = NOR(Q, G).  14 T (order "raw": the thesis master order, N1 = NOR(D, GN2)
+  with GN2 = INV(G), 16 T, releases N1 two inverters after F is reset on opening).
 * lu_dlatr_sg (lu_dlat_sg with active-low RESET_B): the input NOR becomes
   N1 = OAI21(A1=D, A2=GB, B1=RESET_B) = !D&GATE | !RESET_B, which forces Q = 0 while RESET_B = 0
   (and F = NOR(0, GATE) keeps it when GATE = 0).  16 T.
-* Known property of the family (measured, see reports/seq_sizing.md): when the latch opens
-  (CK/GATE rises) with D = Q = 0, the feedback NOR is reset one inverter delay before the input
-  NOR becomes valid, so Q = NOR(0, 0) pulls up briefly (a glitch on Q, not a state error).
 
 References (transmission-gate style, lugate's tgate/cinv, Y = !A while CLK=1 & CLKB=0):
 * lu_dlat_tg: GB = INV(GATE); TG(D -> N1, CLK=GATE, CLKB=GB); M = INV(N1);
@@ -68,10 +79,11 @@ master NORs, slave NORs); a coarse grid over (wn, wp) of one group at a time wit
 held (coordinate descent, two passes), then a refinement of ±1 grid step around the best.
 Leakage (mean over forced states, .op with nodesets) is measured for the chosen sizing.
 
-Status: lu_dff_sg_x1's sizes come from one coarse pass (``--quick``) of this procedure; the other
-designs are still at their starting sizes (not swept).  The slow Vmin bench (200 ns, 2 ns ramps)
+Status: the NOR-style cells' sizes (SIZES) come from the glitch study (lugate.cells.glitch_study,
+reports/glitch_study.md), which replaced this procedure's sizes (THESIS_SIZES, kept as the
+study's start and the glitch bench's planted copies).  The slow Vmin bench (200 ns, 2 ns ramps)
 fails even the kit dfrbp_1 at some supplies of 0.9-1.2 V, so the Vmin figures and the V_lo
-constraint are provisional until that bench is understood (reports/seq_sizing.md).
+constraint of this procedure are provisional (reports/seq_sizing.md).
 
 Layout constraints honoured by every size here: L = 130 nm; one wn and one wp per gate;
 inv/nand2/nor2 wn 300..940, aoi21/oai21 wn 690..940, wp 300..1220; cinv/tgate wn 300..680,
@@ -120,43 +132,73 @@ class Design:
 # ---- chosen sizes (nm).  Written by hand from the sizing sweep (reports/seq_sizing.md). -------
 
 SIZES = {
-    "lu_dff_sg_x1": {"clk": sz(500, 740), "in": sz(500, 1000), "master": sz(400, 800),
-                     "slave": sz(940, 760)},
+    # per gate: the skew that keeps Q still on the clock edges comes from the sizes of single
+    # gates (reports/glitch_study.md, lugate.cells.glitch_study), so every gate is its own group
+    "lu_dff_sg_x1": {"I1": sz(940, 300), "I2": sz(500, 900), "N1": sz(300, 300),
+                     "N2": sz(400, 1220), "N3": sz(300, 600), "N4": sz(300, 900),
+                     "N5": sz(940, 760)},
     # lu_dff_sg_x1 with the slave's feedback gate AOI21(CLK & CK2, Q) and a two-inverter Q buffer
     # (slow-clock study, reports/clock_slew.md; pre-layout candidates in reports/seq_sizing.md)
     "lu_dff_sgb_x1": {"clk": sz(500, 740), "in": sz(500, 1000), "master": sz(400, 800),
                       "slave_fb": sz(690, 760), "slave": sz(940, 760), "buf1": sz(400, 600),
                       "buf2": sz(740, 1120)},
-    "lu_dlat_sg_x1": {"clk": sz(400, 600), "in": sz(500, 1000), "store": sz(600, 1220)},
-    "lu_dlat_sg_x2": {"clk": sz(500, 740), "in": sz(600, 1220), "store": sz(940, 1220)},
-    "lu_dlatn_sg_x1": {"clk": sz(400, 600), "in": sz(500, 1000), "store": sz(600, 1220)},
-    "lu_dlatr_sg_x1": {"clk": sz(400, 600), "in": sz(690, 1000), "store": sz(600, 1220)},
+    "lu_dlat_sg_x1": {"I1": sz(940, 300), "N1": sz(300, 1220), "N2": sz(600, 1220),
+                      "N3": sz(300, 1220)},
+    "lu_dlat_sg_x2": {"I1": sz(940, 300), "N1": sz(300, 1220), "N2": sz(940, 1220),
+                      "N3": sz(300, 1220)},
+    "lu_dlatn_sg_x1": {"I1": sz(940, 300), "N1": sz(300, 1220), "N2": sz(600, 1220),
+                       "N3": sz(300, 1220)},
+    "lu_dlatr_sg_x1": {"I1": sz(940, 300), "N1": sz(690, 1220), "N2": sz(600, 1220),
+                       "N3": sz(300, 1220)},
     "lu_dlat_tg_x1": {"clk": sz(400, 600), "tg": sz(420, 420), "inv": sz(500, 740),
                       "fb": sz(300, 300), "out": sz(680, 960)},
     "lu_dff_tg_x1": {"clk": sz(500, 740), "tg": sz(420, 420), "inv": sz(500, 740),
                      "fb": sz(300, 300), "out": sz(680, 960)},
 }
 
+# The designs as they were before the glitch study (issue 14): the thesis gate order, one size
+# per group.  Not laid out; the study's starting point and the glitch bench's planted copy.
+THESIS_SIZES = {
+    "lu_dff_sg_x1": {"I1": sz(500, 740), "I2": sz(500, 740), "N1": sz(500, 1000),
+                     "N2": sz(400, 800), "N3": sz(400, 800), "N4": sz(940, 760),
+                     "N5": sz(940, 760)},
+    "lu_dlat_sg_x1": {"I1": sz(400, 600), "N1": sz(500, 1000), "N2": sz(600, 1220),
+                      "N3": sz(600, 1220)},
+    "lu_dlat_sg_x2": {"I1": sz(500, 740), "N1": sz(600, 1220), "N2": sz(940, 1220),
+                      "N3": sz(940, 1220)},
+    "lu_dlatn_sg_x1": {"I1": sz(400, 600), "I2": sz(400, 600), "N1": sz(500, 1000),
+                       "N2": sz(600, 1220), "N3": sz(600, 1220)},
+    "lu_dlatr_sg_x1": {"I1": sz(400, 600), "N1": sz(690, 1000), "N2": sz(600, 1220),
+                       "N3": sz(600, 1220)},
+}
+# gate order of each design: "thesis" as before issue 14, else the order the glitch study chose
+ORDER = {"lu_dff_sg_x1": "ck2", "lu_dlatn_sg_x1": "raw"}
+
 
 def _g(t, inst, pins, group, sizes):
     return (t, inst, dict(pins), dict(sizes[group]))
 
 
-def _dff_sg(name, s):
+def _dff_sg(name, s, order="ck2"):
+    """CS²FF.  order "thesis": N4 = NOR(Q, CLK), the slave's feedback gate reset by the raw clock
+    (Q glitches on every rising edge that keeps a 0: reports/glitch_study.md).  order "ck2":
+    N4 = NOR(Q, CK2), reset one inverter later, after CKB has made MFB valid; the falling edge,
+    where CKB now forces MFB before CK2 releases N4, is kept still by the gate skews (I2 low
+    threshold, N3 and N4 high threshold).  CLK then drives I1 alone."""
+    n4 = {"thesis": "CLK", "ck2": "CK2"}[order]
     gates = [
-        _g("inv", "I1", {"A": "CLK", "Y": "CKB"}, "clk", s),
-        _g("inv", "I2", {"A": "CKB", "Y": "CK2"}, "clk", s),
-        _g("nor2", "N1", {"A": "D", "B": "CK2", "Y": "DB"}, "in", s),
-        _g("nor2", "N2", {"A": "DB", "B": "MFB", "Y": "QM"}, "master", s),
-        _g("nor2", "N3", {"A": "QM", "B": "CKB", "Y": "MFB"}, "master", s),
-        _g("nor2", "N4", {"A": "Q", "B": "CLK", "Y": "SB"}, "slave", s),
-        _g("nor2", "N5", {"A": "MFB", "B": "SB", "Y": "Q"}, "slave", s),
+        _g("inv", "I1", {"A": "CLK", "Y": "CKB"}, "I1", s),
+        _g("inv", "I2", {"A": "CKB", "Y": "CK2"}, "I2", s),
+        _g("nor2", "N1", {"A": "D", "B": "CK2", "Y": "DB"}, "N1", s),
+        _g("nor2", "N2", {"A": "DB", "B": "MFB", "Y": "QM"}, "N2", s),
+        _g("nor2", "N3", {"A": "QM", "B": "CKB", "Y": "MFB"}, "N3", s),
+        _g("nor2", "N4", {"A": "Q", "B": n4, "Y": "SB"}, "N4", s),
+        _g("nor2", "N5", {"A": "MFB", "B": "SB", "Y": "Q"}, "N5", s),
     ]
     return Design(name, "dff_pos", {"D": "input", "CLK": "input", "Q": "output"},
                   {"ff": ("IQ", "IQN"), "next_state": "D", "clocked_on": "CLK", "Q": "IQ"},
-                  gates, {"clk": ["I1", "I2"], "in": ["N1"], "master": ["N2", "N3"],
-                          "slave": ["N4", "N5"]},
-                  "CS2FF (thesis ch. 4.3): 5 NOR2 + 2 INV, rising edge")
+                  gates, {g[1]: [g[1]] for g in gates},
+                  f"CS2FF (thesis ch. 4.3): 5 NOR2 + 2 INV, rising edge, gate order {order}")
 
 
 def _dff_sgb(name, s):
@@ -187,45 +229,55 @@ def _dff_sgb(name, s):
                   "CS2FF with AOI21 slave feedback (slow-clock safe) and buffered Q, rising edge")
 
 
-def _dlat_sg(name, s):
+def _per_gate(gates):
+    return {g[1]: [g[1]] for g in gates}
+
+
+def _dlat_sg(name, s, order="thesis"):
     gates = [
-        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "clk", s),
-        _g("nor2", "N1", {"A": "D", "B": "GB", "Y": "DB"}, "in", s),
-        _g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "store", s),
-        _g("nor2", "N3", {"A": "Q", "B": "GATE", "Y": "F"}, "store", s),
+        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "I1", s),
+        _g("nor2", "N1", {"A": "D", "B": "GB", "Y": "DB"}, "N1", s),
+        _g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "N2", s),
+        _g("nor2", "N3", {"A": "Q", "B": "GATE", "Y": "F"}, "N3", s),
     ]
     return Design(name, "latch_high", {"D": "input", "GATE": "input", "Q": "output"},
                   {"latch": ("IQ", "IQN"), "data_in": "D", "enable": "GATE", "Q": "IQ"},
-                  gates, {"clk": ["I1"], "in": ["N1"], "store": ["N2", "N3"]},
-                  "NOR static latch, transparent while GATE=1")
+                  gates, _per_gate(gates), "NOR static latch, transparent while GATE=1")
 
 
-def _dlatn_sg(name, s):
-    gates = [
-        _g("inv", "I1", {"A": "GATE_N", "Y": "G"}, "clk", s),
-        _g("inv", "I2", {"A": "G", "Y": "GN2"}, "clk", s),
-        _g("nor2", "N1", {"A": "D", "B": "GN2", "Y": "DB"}, "in", s),
-        _g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "store", s),
-        _g("nor2", "N3", {"A": "Q", "B": "G", "Y": "F"}, "store", s),
-    ]
+def _dlatn_sg(name, s, order="raw"):
+    """order "thesis": the CS²FF master (G = INV(GATE_N), GN2 = INV(G), N1 = NOR(D, GN2)), 16 T;
+    N1 released two inverters after GATE_N falls, F reset after one: Q = NOR(0, 0) glitches as
+    the latch opens on D = Q = 0.  order "raw": N1 = NOR(D, GATE_N), 14 T, released first; the
+    closing edge (N1 reset before F is released) is kept still by the gate skews, as in
+    lu_dlat_sg (the same latch with the clock inverted)."""
+    if order == "thesis":
+        gates = [_g("inv", "I1", {"A": "GATE_N", "Y": "G"}, "I1", s),
+                 _g("inv", "I2", {"A": "G", "Y": "GN2"}, "I2", s),
+                 _g("nor2", "N1", {"A": "D", "B": "GN2", "Y": "DB"}, "N1", s)]
+    else:
+        gates = [_g("inv", "I1", {"A": "GATE_N", "Y": "G"}, "I1", s),
+                 _g("nor2", "N1", {"A": "D", "B": "GATE_N", "Y": "DB"}, "N1", s)]
+    gates += [_g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "N2", s),
+              _g("nor2", "N3", {"A": "Q", "B": "G", "Y": "F"}, "N3", s)]
     return Design(name, "latch_low", {"D": "input", "GATE_N": "input", "Q": "output"},
                   {"latch": ("IQ", "IQN"), "data_in": "D", "enable": "!GATE_N", "Q": "IQ"},
-                  gates, {"clk": ["I1", "I2"], "in": ["N1"], "store": ["N2", "N3"]},
-                  "NOR static latch, transparent while GATE_N=0 (the CS2FF master)")
+                  gates, _per_gate(gates),
+                  f"NOR static latch, transparent while GATE_N=0, gate order {order}")
 
 
-def _dlatr_sg(name, s):
+def _dlatr_sg(name, s, order="thesis"):
     gates = [
-        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "clk", s),
-        _g("oai21", "N1", {"A1": "D", "A2": "GB", "B1": "RESET_B", "Y": "DB"}, "in", s),
-        _g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "store", s),
-        _g("nor2", "N3", {"A": "Q", "B": "GATE", "Y": "F"}, "store", s),
+        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "I1", s),
+        _g("oai21", "N1", {"A1": "D", "A2": "GB", "B1": "RESET_B", "Y": "DB"}, "N1", s),
+        _g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "N2", s),
+        _g("nor2", "N3", {"A": "Q", "B": "GATE", "Y": "F"}, "N3", s),
     ]
     return Design(name, "latch_high",
                   {"D": "input", "GATE": "input", "RESET_B": "input", "Q": "output"},
                   {"latch": ("IQ", "IQN"), "data_in": "D", "enable": "GATE",
                    "clear": "!RESET_B", "Q": "IQ"},
-                  gates, {"clk": ["I1"], "in": ["N1"], "store": ["N2", "N3"]},
+                  gates, _per_gate(gates),
                   "NOR static latch with active-low reset, transparent while GATE=1")
 
 
@@ -280,16 +332,38 @@ DONT_USE = {
 LATCHES = tuple(n for n in NAMES if n.startswith("lu_dlat") and n not in DONT_USE)
 
 
-def design(name: str, sizes: dict | None = None) -> Design:
-    """The design ``name`` with the chosen sizes, or with group sizes ``sizes`` (group -> sz)."""
+ORDERS_OF = {"lu_dff_sg_x1": ("thesis", "ck2"), "lu_dlatn_sg_x1": ("thesis", "raw")}
+ORDERED = ("lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1")
+
+
+def design(name: str, sizes: dict | None = None, order: str | None = None) -> Design:
+    """The design ``name`` with the chosen sizes, or with group sizes ``sizes`` (group -> sz);
+    ``order`` (NOR-style cells only) picks a gate order other than the chosen one."""
     s = copy.deepcopy(SIZES[name])
     if sizes:
+        unknown = sorted(set(sizes) - set(s) - set(THESIS_SIZES.get(name, {})))
+        if unknown:
+            raise ValueError(f"{name}: sizes: no group {unknown[0]!r} (groups: {', '.join(s)})")
         s.update(sizes)
-    d = _BUILDERS[name](name, s)
+    if order is not None and name not in ORDERED:
+        raise ValueError(f"{name}: order={order!r}: only {', '.join(ORDERED)} have gate orders")
+    if name in ORDERED:
+        order = order or ORDER.get(name, "thesis")
+        if order not in ORDERS_OF.get(name, ("thesis",)):
+            raise ValueError(f"{name}: order={order!r}: one of {', '.join(ORDERS_OF.get(name, ('thesis',)))}")
+        d = _BUILDERS[name](name, s, order)
+    else:
+        d = _BUILDERS[name](name, s)
     check_sizes(d)
     return d
 
 
+def thesis(name: str) -> Design:
+    """``name`` as it was before issue 14 (thesis gate order and sizes), named ``<name>_thesis``:
+    not laid out; the glitch study's starting point and the glitch bench's planted copy."""
+    d = _BUILDERS[name](f"{name}_thesis", copy.deepcopy(THESIS_SIZES[name]), "thesis")
+    check_sizes(d)
+    return d
 
 
 def check_sizes(d: Design) -> None:

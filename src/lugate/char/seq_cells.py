@@ -45,6 +45,9 @@ SEQ_ROLES = {
                            clock="GATE", data="D", q="Q", held={"RESET_B": 1}),
     "lu_dlat_tg_x1": dict(inputs=("GATE", "D"), outputs=("Q",), kind="latch_high", clock="GATE",
                           data="D", q="Q"),
+    # the self-gating flip-flop of cells/cg_designs.py (a flip-flop on the glitch bench too)
+    "lu_dgff_x1": dict(inputs=("CLK", "D"), outputs=("Q",), kind="dff_pos", clock="CLK",
+                       data="D", q="Q"),
 }
 LAID_OUT = ("lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1",
             "lu_dlat_tg_x1", "lu_dff_tg_x1", "lu_dff_sgb_x1")

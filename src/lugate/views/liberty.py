@@ -30,6 +30,7 @@ from pathlib import Path
 import jinja2
 
 from lugate import parallel
+from lugate.cells import seq_designs
 from lugate.views import liberty_char as lc
 
 REPO = Path(__file__).resolve().parents[3]
@@ -94,7 +95,9 @@ def _cap(pin_caps: dict, pin: str) -> dict:
 
 def cell_view(c: lc.LibCell, d: dict, vdd: float, tpl: Templates) -> dict:
     """Template data of one cell from its characterisation dict."""
-    view = dict(name=c.name, area=_f(d["area"]), dont_use=c.kind == "block", icg=None, comment=None,
+    reason = seq_designs.DONT_USE.get(c.name)
+    view = dict(name=c.name, area=_f(d["area"]), dont_use=c.kind == "block" or reason is not None,
+                icg=None, comment=f"dont_use: {reason}" if reason else None,
                 leakage=None, leakage_states=[], ff=None, latch=None, statetable=None, pins=[])
     if "leakage" in d:
         view["leakage"] = _f(d["cell_leakage"])

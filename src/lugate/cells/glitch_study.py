@@ -1,0 +1,211 @@
+"""Gate-order and sizing study of the NOR-style flip-flop and latches against the glitch bench.
+
+    python -m lugate.cells.glitch_study --report reports/glitch_study.md [--only lu_dff_sg_x1]
+
+Question (issue 14): is there a sizing or a gate order of the CS²FF (24 T) and of the NOR
+latches for which Q stays within 10 % of its rail on every clock edge that must keep it
+(lugate.char.glitch), at every corner and clock slew?
+
+Candidates are schematic netlists (seq_designs.spice_netlist, no parasitics), so that a sizing is
+simulated in seconds; the chosen sizing is then laid out and checked extracted by the same bench
+in make test (tests/test_seq_glitch.py).  Per design and gate order:
+
+* the thesis design (seq_designs.thesis: thesis order and sizes) is evaluated as it is;
+* from the skewed sizes (seq_designs.SIZES, a strong-NMOS clock inverter and weak-NMOS NORs),
+  for each gate order, a coordinate descent, one pass: for each gate in turn, its wn then its wp over a grid in the
+  layout's limits, the others held; a candidate is FEASIBLE when its worst glitch on the bench
+  (every corner; the fastest clock slew and the Liberty max_transition; lightest load) is at most
+  MARGIN (half the bench's 10 %: room for the layout's parasitics) and its clock-pin capacitance
+  (bench.pin_caps, tt 27 C) at most 1.25x the kit cell's; the objective is the worst clock->Q
+  (flip-flop) or D->Q (latch) at 23.4 fF over tt 27 C / ss 125 C, relative to the kit cell's
+  (sg13g2_dfrbp_1, sg13g2_dlhq_1 from the kit CDL, same bench); infeasible candidates rank by glitch.
+* the best feasible candidate is checked at the bench's four slews.
+"""
+from __future__ import annotations
+
+import argparse
+import copy
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from lugate import parallel
+from lugate.cells import seq_designs as sd
+from lugate.char import bench, cells, glitch, seq_cells as sc
+from lugate.flows import extract as _ex
+
+MARGIN = 0.05
+CAP_RATIO = 1.25
+LOAD = 0.0234e-12
+SLEW = 0.0966e-9
+PEER = {"dff_pos": "sg13g2_dfrbp_1", "latch_high": "sg13g2_dlhq_1", "latch_low": "sg13g2_dlhq_1"}
+ORDERS = sd.ORDERS_OF
+GRID_WN = (300, 500, 700, 940)
+GRID_WP = (300, 600, 900, 1220)
+
+
+def _spec(d: sd.Design, base: str) -> cells.CellSpec:
+    key = "_".join(f"{g[1]}{g[3]['wn']}-{g[3]['wp']}" for g in d.gates)
+    p = parallel.update(_ex.BUILD / "glitch_study" / f"{d.name}_{key}.sp", sd.spice_netlist(d))
+    return cells.spec_from_netlist(d.name, p, **sc.SEQ_ROLES[base])
+
+
+def _kit_spec(name: str) -> cells.CellSpec:
+    from lugate.char import seq_clkslew as sk
+    return sk.kit_prelayout_spec(name)
+
+
+def _delay(spec, corner) -> float:
+    t = bench.clk_to_q(spec, corner, [SLEW], [LOAD], SLEW)
+    return max(float(t["cell_rise"][0, 0]), float(t["cell_fall"][0, 0]))
+
+
+def _cap(spec) -> float:
+    c = bench.pin_caps(spec, sc.kit_corner("tt", 27))[spec.clock]
+    return (c["rise"] + c["fall"]) / 2
+
+
+class Study:
+    def __init__(self, base: str, ex: ThreadPoolExecutor):
+        self.base, self.ex = base, ex
+        kind = sd.design(base).kind
+        self.peer = _kit_spec(PEER[kind])
+        self.corners = (sc.kit_corner("tt", 27), sc.kit_corner("ss", 125))
+        self.ref = [_delay(self.peer, c) for c in self.corners]
+        self.ref_cap = _cap(self.peer)
+        lim = glitch.limits(base)
+        self.lim_search = glitch.Limits((lim.slews[0], lim.slews[-1]), lim.loads[:1], lim.source)
+        self.lim_full = glitch.Limits(lim.slews, lim.loads[:1], lim.source)
+        self.cache: dict = {}
+        self.log: list[str] = []
+
+    def design(self, sizes: dict, order: str) -> sd.Design:
+        d = sd.design(self.base, sizes, order)
+        d.name = f"{self.base}_{order}"
+        return d
+
+    def evaluate(self, sizes: dict, order: str, full: bool = False) -> dict:
+        key = (order, full, tuple(sorted((g, s["wn"], s["wp"]) for g, s in sizes.items())))
+        if key in self.cache:
+            return self.cache[key]
+        spec = _spec(self.design(sizes, order), self.base)
+        runs = glitch.run(spec, tuple(glitch.CORNERS), self.lim_full if full else self.lim_search)
+        w = glitch.worst(runs)
+        dl = [_delay(spec, c) for c in self.corners]
+        ratio = max(a / b for a, b in zip(dl, self.ref))
+        cap = _cap(spec)
+        r = {"sizes": copy.deepcopy(sizes), "order": order, "glitch": w.worst, "where": glitch.describe(w),
+             "delay": dl, "ratio": ratio, "cap": cap, "cap_ratio": cap / self.ref_cap}
+        r["feasible"] = w.worst <= MARGIN and r["cap_ratio"] <= CAP_RATIO
+        self.cache[key] = r
+        return r
+
+    @staticmethod
+    def rank(r):
+        return (0, r["ratio"]) if r["feasible"] else (1, r["glitch"] + max(0, r["cap_ratio"] - CAP_RATIO))
+
+    def descend(self, start: dict, order: str) -> dict:
+        best = self.evaluate(start, order)
+        self.log.append(f"{order} start {_fmt(start)}: {_res(best)}")
+        gates = list(self.design(start, order).groups)
+        for g in gates:
+            t = next(x[0] for x in self.design(start, order).gates if x[1] == g)
+            for k, grid in (("wn", GRID_WN), ("wp", GRID_WP)):
+                lo, hi = (sd.WN_RANGE if k == "wn" else sd.WP_RANGE)[t]
+                vals = [v for v in grid if lo <= v <= hi]
+                if t in ("aoi21", "oai21") and k == "wn":
+                    vals = sorted({lo, *vals})
+                cands = []
+                for v in vals:
+                    s = copy.deepcopy(best["sizes"])
+                    s[g] = {**s[g], k: v}
+                    cands.append(s)
+                res = list(self.ex.map(lambda s: self.evaluate(s, order), cands))
+                top = min(res, key=self.rank)
+                if self.rank(top) < self.rank(best):
+                    best = top
+                    self.log.append(f"{order} {g}.{k} = {top['sizes'][g][k]}: {_res(best)}")
+        return best
+
+
+def _fmt(sizes):
+    return ", ".join(f"{g} {s['wn']}/{s['wp']}" for g, s in sizes.items())
+
+
+def _res(r):
+    return (f"glitch {r['glitch'] * 100:.1f} %, delay {r['delay'][0] * 1e12:.0f}/"
+            f"{r['delay'][1] * 1e12:.0f} ps ({r['ratio']:.3f}x kit), CLK {r['cap'] * 1e15:.2f} fF "
+            f"({r['cap_ratio']:.2f}x){'' if r['feasible'] else ' INFEASIBLE'}")
+
+
+def study(base: str, ex) -> dict:
+    st = Study(base, ex)
+    out = {"base": base, "rows": [], "ref": st.ref, "ref_cap": st.ref_cap, "peer": PEER[sd.design(base).kind]}
+    thesis = sd.thesis(base)           # the cell before the study: evaluated, not searched
+    t_order = "thesis"
+    s_t = {g[1]: g[3] for g in thesis.gates}
+    r0 = st.evaluate(s_t, t_order, full=True)
+    out["rows"].append({"order": t_order, "start": "thesis sizes (not searched)", "r0": r0,
+                        "best": r0, "full": r0})
+    for order in ORDERS.get(base, ("thesis",)):
+        merged = {**sd.THESIS_SIZES[base], **sd.SIZES[base]}
+        groups = st.design(merged, order).groups
+        s0 = {g: merged[g] for g in groups}
+        r0 = st.evaluate(s0, order)
+        best = st.descend(s0, order)
+        full = st.evaluate(best["sizes"], order, full=True)
+        out["rows"].append({"order": order, "start": "skewed sizes", "r0": r0, "best": best,
+                            "full": full})
+    out["log"] = st.log
+    return out
+
+
+def report(results: list, cmd: str, seconds: float) -> str:
+    L = ["# Glitch study: gate order and sizes of the NOR-style flip-flop and latches", "",
+         f"Made by: `{cmd}` ({seconds:.0f} s, LUGATE_JOBS={parallel.jobs()}).", "",
+         "Schematic netlists (no parasitics) on the glitch bench (lugate.char.glitch: every corner "
+         "tt 27, ss 125, ff -40, tt -40, tt 125 C; lightest load; search at the fastest Liberty clock "
+         "slew and at max_transition, the best candidate at all four slews).  Feasible: glitch <= "
+         f"{MARGIN * 100:.0f} % of VDD (half the bench's limit, room for parasitics) and CLK capacitance "
+         f"<= {CAP_RATIO}x the kit cell's; objective: worst clock->Q (latches: D->Q) at 23.4 fF over "
+         "tt 27 / ss 125 C against the kit cell on the same bench.  The chosen design is checked "
+         "extracted by tests/test_seq_glitch.py.", ""]
+    for res in results:
+        L += [f"## {res['base']} (against {res['peer']}: {res['ref'][0] * 1e12:.0f} / "
+              f"{res['ref'][1] * 1e12:.0f} ps, CLK {res['ref_cap'] * 1e15:.2f} fF)", "",
+              "| gate order | start | start: glitch | after descent: sizes (wn/wp nm) | glitch, search slews | "
+              "glitch, 4 slews | delay tt/ss ps | × kit | CLK fF (× kit) | feasible |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for row in res["rows"]:
+            b, f = row["best"], row["full"]
+            L.append(f"| {row['order']} | {row['start']} | {row['r0']['glitch'] * 100:.1f} % | "
+                     f"{_fmt(b['sizes'])} | {b['glitch'] * 100:.1f} % | {f['glitch'] * 100:.1f} % | "
+                     f"{b['delay'][0] * 1e12:.0f}/{b['delay'][1] * 1e12:.0f} | {b['ratio']:.3f} | "
+                     f"{b['cap'] * 1e15:.2f} ({b['cap_ratio']:.2f}) | "
+                     f"{'yes' if b['feasible'] and f['glitch'] <= MARGIN else 'no'} |")
+        L += ["", "Worst window of each row at four slews: " + "; ".join(
+            f"{row['order']}/{row['start']}: {row['full']['where']}" for row in res["rows"]), "",
+              "<details><summary>descent log</summary>", "", "```", *res["log"], "```", "", "</details>", ""]
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--report", default=None)
+    ap.add_argument("--only", default=",".join(sd.ORDERED))
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    names = a.only.split(",")
+    with ThreadPoolExecutor(max_workers=2 * parallel.jobs()) as ex:
+        res = [study(n, ex) for n in names]
+    text = report(res, "python -m lugate.cells.glitch_study " + " ".join(argv or sys.argv[1:]),
+                  time.time() - t0)
+    if a.report:
+        parallel.write_atomic(Path(a.report), text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
