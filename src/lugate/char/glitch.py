@@ -51,7 +51,7 @@ STEP = 10e-12                 # largest time step (edges are refined by the step
 OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
 # corners: tag -> (model corner, temperature); supplies as the kit Liberty corners
 CORNERS = {"tt27": ("tt", 27), "ss125": ("ss", 125), "ff-40": ("ff", -40),
-           "tt-40": ("tt", -40), "tt125": ("tt", 125)}
+           "tt-40": ("tt", -40), "tt125": ("tt", 125), "tt0": ("tt", 0), "tt85": ("tt", 85)}
 VDD = {"tt": 1.20, "ss": 1.08, "ff": 1.32}
 
 

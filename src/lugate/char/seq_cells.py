@@ -46,6 +46,29 @@ SEQ_ROLES = {
     "lu_dlat_tg_x1": dict(inputs=("GATE", "D"), outputs=("Q",), kind="latch_high", clock="GATE",
                           data="D", q="Q"),
 }
+
+
+def roles(name: str) -> dict:
+    """Pin roles of a lugate sequential cell: SEQ_ROLES, else read from its seq_designs design
+    (ports, kind, and the Liberty function: clocked_on / enable is the clock, next_state /
+    data_in the data, an active-low clear or preset "!X" is held at 1), so that a design added
+    to seq_designs can be built and benched without a row here."""
+    if name in SEQ_ROLES:
+        return SEQ_ROLES[name]
+    from lugate.cells import seq_designs as sd
+    d = sd.design(name)
+    f = d.function
+    held = {}
+    for k in ("clear", "preset"):
+        if k in f:
+            x = f[k]
+            held[x.lstrip("!")] = 1 if x.startswith("!") else 0
+    return dict(inputs=tuple(p for p, io in d.ports.items() if io == "input"),
+                outputs=tuple(p for p, io in d.ports.items() if io == "output"),
+                kind=d.kind, clock=(f.get("clocked_on") or f["enable"]).lstrip("!"),
+                data=f.get("next_state") or f["data_in"], q="Q", **({"held": held} if held else {}))
+
+
 LAID_OUT = ("lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1",
             "lu_dlat_tg_x1", "lu_dff_tg_x1", "lu_dff_sgb_x1")
 KIT_SEQ = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
@@ -75,7 +98,7 @@ def lugate_seq_cell(name: str, gds: Path, cdl: Path, build: Path = _ex.BUILD) ->
     if r.lvs != "match":
         raise _ex.ExtractionError(f"{name}: LVS verdict {r.lvs}")
     return Built(cells.CellSpec(name=name, netlist=r.netlist, subckt=r.subckt, pins=r.pins,
-                                **SEQ_ROLES[name]), Path(gds), Path(cdl))
+                                **roles(name)), Path(gds), Path(cdl))
 
 
 def kit_seq_cell(name: str, build: Path = _ex.BUILD) -> Built:
@@ -91,7 +114,7 @@ def prelayout_cell(name: str, build: Path = _ex.BUILD) -> Built:
     """Schematic netlist of a seq_designs design (no parasitics) -- PRE-LAYOUT."""
     from lugate.cells import seq_designs as sd
     p = parallel.update(build / "seq_prelayout" / f"{name}.sp", sd.spice_netlist(sd.design(name)))
-    return Built(cells.spec_from_netlist(name, p, **SEQ_ROLES[name]), None, None)
+    return Built(cells.spec_from_netlist(name, p, **roles(name)), None, None)
 
 
 def build_all(out: Path, build: Path, names=LAID_OUT, kit=KIT_SEQ, workers: int = 8) -> dict:
