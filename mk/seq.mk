@@ -14,3 +14,11 @@ char-seq-corners: $(STAMP)
 # Slowest clock edge at which the flip-flops still capture, at -40, 27, 125 C.
 char-clkslew: $(STAMP)
 	$(SEQ_ENV) $(PY) -m lugate.char.seq_clkslew --report reports/clock_slew.md
+
+# Flip-flops and latches against dfrbp_1 / dlhq_1 at tt 1.20 V, -40..125 C (issue 14): glitch,
+# slowest clock edge, clk->Q, setup/hold, leakage, Vmin, energy at 10 % activity.
+# FF_ARGS=--resume reuses the (cell, corner, figure) results a cut-short run kept (build/ff_report);
+# FF_ARGS=--no-energy until lugate.char.activity is merged.
+.PHONY: char-flipflops
+char-flipflops: $(STAMP)
+	$(SEQ_ENV) $(PY) -m lugate.char.ff_report --report reports/flipflops.md $(FF_ARGS)
