@@ -125,7 +125,9 @@ Reports in `reports/` name the command that made them: `make report-primitives` 
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,
 `make bench-char` (characterisation harness), `python -m lugate.cells.seq_sizing` (sizing study),
 `make char-seq` (sequential cells, extracted), `make char-clockgates` (clock gates against
-lgcp_1 / mux2_1, extracted). Long sweeps (`make char-grid`, `make char-corners`)
+lgcp_1 / mux2_1, extracted), `make char-flipflops` (flip-flops and latches against dfrbp_1 /
+dlhq_1 at tt 1.20 V over -40…125 °C, reports/flipflops.md; `FF_ARGS=--resume` continues a cut-short
+run). Long sweeps (`make char-grid`, `make char-corners`)
 are not part of `make test`.
 
 ## Dependencies
