@@ -26,3 +26,11 @@ glitch: $(STAMP)
 	$(SEQ_ENV) $(PY) -m lugate.char.glitch $(GLITCH_CELLS)
 GLITCH_CELLS ?= lu_dff_sg_x1 lu_dff_sgb_x1 lu_dff_tg_x1 lu_dgff_x1 lu_dlat_sg_x1 lu_dlat_sg_x2 \
                 lu_dlatn_sg_x1 lu_dlatr_sg_x1 lu_dlat_tg_x1
+
+# Flip-flops and latches against dfrbp_1 / dlhq_1 at tt 1.20 V, -40..125 C (issue 14): glitch,
+# slowest clock edge, clk->Q, setup/hold, leakage, Vmin, energy at 10 % activity.
+# FF_ARGS=--resume reuses the (cell, corner, figure) results a cut-short run kept (build/ff_report);
+# FF_ARGS=--no-energy until lugate.char.activity is merged.
+.PHONY: char-flipflops
+char-flipflops: $(STAMP)
+	$(SEQ_ENV) $(PY) -m lugate.char.ff_report --report reports/flipflops.md $(FF_ARGS)
