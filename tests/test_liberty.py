@@ -432,3 +432,19 @@ def test_gfmux_spot_check_fresh_simulation(libs, gfmux):
         i1, i2, dv = kl.table(lib, "lu_gfmux2_x1", "CLK_OUT", ck, "combinational", dname)
         si, li = int(np.argmin(abs(i1 - sl))), int(np.argmin(abs(i2 - ld)))
         assert abs(d - dv[si, len(i2) - 1 - li]) > max(SPOT_REL * abs(dtab), SPOT_ABS), (ck, dname)
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_dont_use_follows_seq_designs(libs, corner):
+    """Every cell of seq_designs.DONT_USE is dont_use in every file, its reason in a comment
+    beside it; the flip-flop synthesis maps to and the latches held to targets are not."""
+    from lugate.cells import seq_designs as sd
+    cells = _cells(libs[corner])
+    text = FILES[corner].read_text()
+    for name, reason in sd.DONT_USE.items():
+        assert _s(cells[name]["dont_use"]) == "true", (corner, name)
+        body = text[text.index(f"cell ({name})"):]
+        head = body[:body.index("dont_use")]
+        assert " ".join(reason.split()[:4]) in " ".join(head.split()), (corner, name, reason)
+    for name in (sd.MAPPED_FF, *sd.LATCHES):
+        assert cells[name]["dont_use"] is None, (corner, name)

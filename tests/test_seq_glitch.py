@@ -36,7 +36,7 @@ def built(tmp_path_factory):
 @pytest.mark.parametrize("name", CELLS)
 def test_no_glitch_extracted(built, name):
     runs = glitch.run(built[name].spec)
-    assert len(runs) == len(glitch.CORNERS) * glitch.N_SLEWS * 2
+    assert len(runs) == len(glitch.SIGNOFF) * glitch.N_SLEWS * 2
     bad = [glitch.describe(r) for r in runs if not r.ok]
     print(f"\n{name}: worst {glitch.describe(glitch.worst(runs))}")
     assert not bad, "Q moves on an edge where it must hold:\n" + "\n".join(bad)

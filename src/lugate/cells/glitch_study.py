@@ -90,7 +90,7 @@ class Study:
         if key in self.cache:
             return self.cache[key]
         spec = _spec(self.design(sizes, order), self.base)
-        runs = glitch.run(spec, tuple(glitch.CORNERS), self.lim_full if full else self.lim_search)
+        runs = glitch.run(spec, glitch.SIGNOFF, self.lim_full if full else self.lim_search)
         w = glitch.worst(runs)
         dl = [_delay(spec, c) for c in self.corners]
         ratio = max(a / b for a, b in zip(dl, self.ref))

@@ -53,6 +53,9 @@ OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
 CORNERS = {"tt27": ("tt", 27), "ss125": ("ss", 125), "ff-40": ("ff", -40),
            "tt-40": ("tt", -40), "tt125": ("tt", 125), "tt0": ("tt", 0), "tt85": ("tt", 85)}
 VDD = {"tt": 1.20, "ss": 1.08, "ff": 1.32}
+# the sign-off set (issue 14: the kit's three corners and tt at -40 and 125 C); tt0 and tt85 are
+# the temperature report's extra columns
+SIGNOFF = ("tt27", "ss125", "ff-40", "tt-40", "tt125")
 
 
 def corner(tag: str) -> cells.Corner:
@@ -238,7 +241,7 @@ def judge(r: dict, win, vdd: float) -> list[tuple[str, float]]:
     return out
 
 
-def run(spec: cells.CellSpec, corners=tuple(CORNERS), lim: Limits | None = None) -> list[Run]:
+def run(spec: cells.CellSpec, corners=SIGNOFF, lim: Limits | None = None) -> list[Run]:
     """Every (corner, slew, load) of the bench for one cell, parallel.jobs() decks at a time."""
     lim = lim or limits(spec.name, spec.q)
     jobs, keys = [], []
@@ -271,7 +274,7 @@ def main(argv=None) -> int:
     from lugate.char import seq_cells as sc
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="+")
-    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--corners", default=",".join(SIGNOFF))
     ap.add_argument("--prelayout", action="store_true", help="schematic netlists (no parasitics)")
     a = ap.parse_args(argv)
     tags = a.corners.split(",")
