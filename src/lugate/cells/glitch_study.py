@@ -15,10 +15,12 @@ in make test (tests/test_seq_glitch.py).  Per design and gate order:
   for each gate order, a coordinate descent, one pass: for each gate in turn, its wn then its wp over a grid in the
   layout's limits, the others held; a candidate is FEASIBLE when its worst glitch on the bench
   (every corner; the fastest clock slew and the Liberty max_transition; lightest load) is at most
-  MARGIN (half the bench's 10 %: room for the layout's parasitics) and its clock-pin capacitance
-  (bench.pin_caps, tt 27 C) at most 1.25x the kit cell's; the objective is the worst clock->Q
-  (flip-flop) or D->Q (latch) at 23.4 fF over tt 27 C / ss 125 C, relative to the kit cell's
-  (sg13g2_dfrbp_1, sg13g2_dlhq_1 from the kit CDL, same bench); infeasible candidates rank by glitch.
+  MARGIN (half the bench's 10 %: room for the layout's parasitics): no glitch is the one hard
+  requirement.  Among feasible candidates the objective is the larger of two target ratios: the
+  worst clock->Q (latches: bench.clk_to_q's opening edge -> Q) at 23.4 fF over tt 27 / ss 125 C
+  against the kit cell's (sg13g2_dfrbp_1, sg13g2_dlhq_1 from the kit CDL, same bench), and the
+  clock-pin capacitance (bench.pin_caps, tt 27 C) against 1.25x the kit cell's; 1 would meet both.
+  Infeasible candidates rank by glitch.
 * the best feasible candidate is checked at the bench's four slews.
 """
 from __future__ import annotations
@@ -41,6 +43,8 @@ LOAD = 0.0234e-12
 SLEW = 0.0966e-9
 PEER = {"dff_pos": "sg13g2_dfrbp_1", "latch_high": "sg13g2_dlhq_1", "latch_low": "sg13g2_dlhq_1"}
 ORDERS = sd.ORDERS_OF
+# start of a gate an order adds (a second clock inverter: strong NMOS, as lu_dff_sg_x1's I2)
+START = {"I2": sd.sz(940, 300)}
 GRID_WN = (300, 500, 700, 940)
 GRID_WP = (300, 600, 900, 1220)
 
@@ -92,18 +96,21 @@ class Study:
         spec = _spec(self.design(sizes, order), self.base)
         runs = glitch.run(spec, glitch.SIGNOFF, self.lim_full if full else self.lim_search)
         w = glitch.worst(runs)
-        dl = [_delay(spec, c) for c in self.corners]
+        if w.worst > MARGIN and not full:     # infeasible: ranked by its glitch alone
+            dl, cap = [float("nan")] * len(self.corners), float("nan")
+        else:
+            dl, cap = [_delay(spec, c) for c in self.corners], _cap(spec)
         ratio = max(a / b for a, b in zip(dl, self.ref))
-        cap = _cap(spec)
         r = {"sizes": copy.deepcopy(sizes), "order": order, "glitch": w.worst, "where": glitch.describe(w),
              "delay": dl, "ratio": ratio, "cap": cap, "cap_ratio": cap / self.ref_cap}
-        r["feasible"] = w.worst <= MARGIN and r["cap_ratio"] <= CAP_RATIO
+        r["feasible"] = w.worst <= MARGIN
+        r["target"] = max(ratio, r["cap_ratio"] / CAP_RATIO)
         self.cache[key] = r
         return r
 
     @staticmethod
     def rank(r):
-        return (0, r["ratio"]) if r["feasible"] else (1, r["glitch"] + max(0, r["cap_ratio"] - CAP_RATIO))
+        return (0, r["target"]) if r["feasible"] else (1, r["glitch"])
 
     def descend(self, start: dict, order: str) -> dict:
         best = self.evaluate(start, order)
@@ -136,7 +143,7 @@ def _fmt(sizes):
 def _res(r):
     return (f"glitch {r['glitch'] * 100:.1f} %, delay {r['delay'][0] * 1e12:.0f}/"
             f"{r['delay'][1] * 1e12:.0f} ps ({r['ratio']:.3f}x kit), CLK {r['cap'] * 1e15:.2f} fF "
-            f"({r['cap_ratio']:.2f}x){'' if r['feasible'] else ' INFEASIBLE'}")
+            f"({r['cap_ratio']:.2f}x), objective {r['target']:.3f}{'' if r['feasible'] else ' INFEASIBLE'}")
 
 
 def study(base: str, ex) -> dict:
@@ -149,7 +156,7 @@ def study(base: str, ex) -> dict:
     out["rows"].append({"order": t_order, "start": "thesis sizes (not searched)", "r0": r0,
                         "best": r0, "full": r0})
     for order in ORDERS.get(base, ("thesis",)):
-        merged = {**sd.THESIS_SIZES[base], **sd.SIZES[base]}
+        merged = {**START, **sd.THESIS_SIZES[base], **sd.SIZES[base]}
         groups = st.design(merged, order).groups
         s0 = {g: merged[g] for g in groups}
         r0 = st.evaluate(s0, order)
@@ -167,22 +174,22 @@ def report(results: list, cmd: str, seconds: float) -> str:
          "Schematic netlists (no parasitics) on the glitch bench (lugate.char.glitch: every corner "
          "tt 27, ss 125, ff -40, tt -40, tt 125 C; lightest load; search at the fastest Liberty clock "
          "slew and at max_transition, the best candidate at all four slews).  Feasible: glitch <= "
-         f"{MARGIN * 100:.0f} % of VDD (half the bench's limit, room for parasitics) and CLK capacitance "
-         f"<= {CAP_RATIO}x the kit cell's; objective: worst clock->Q (latches: D->Q) at 23.4 fF over "
-         "tt 27 / ss 125 C against the kit cell on the same bench.  The chosen design is checked "
+         f"{MARGIN * 100:.0f} % of VDD (half the bench's limit, room for parasitics); objective: the larger "
+         "of (worst clock->Q, latches opening edge->Q, at 23.4 fF over tt 27 / ss 125 C) / the kit "
+         f"cell's and (CLK capacitance) / ({CAP_RATIO} x the kit cell's), same bench.  The chosen design is checked "
          "extracted by tests/test_seq_glitch.py.", ""]
     for res in results:
         L += [f"## {res['base']} (against {res['peer']}: {res['ref'][0] * 1e12:.0f} / "
               f"{res['ref'][1] * 1e12:.0f} ps, CLK {res['ref_cap'] * 1e15:.2f} fF)", "",
               "| gate order | start | start: glitch | after descent: sizes (wn/wp nm) | glitch, search slews | "
-              "glitch, 4 slews | delay tt/ss ps | × kit | CLK fF (× kit) | feasible |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "glitch, 4 slews | delay tt/ss ps | × kit | CLK fF (× kit) | objective | feasible |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in res["rows"]:
             b, f = row["best"], row["full"]
             L.append(f"| {row['order']} | {row['start']} | {row['r0']['glitch'] * 100:.1f} % | "
                      f"{_fmt(b['sizes'])} | {b['glitch'] * 100:.1f} % | {f['glitch'] * 100:.1f} % | "
                      f"{b['delay'][0] * 1e12:.0f}/{b['delay'][1] * 1e12:.0f} | {b['ratio']:.3f} | "
-                     f"{b['cap'] * 1e15:.2f} ({b['cap_ratio']:.2f}) | "
+                     f"{b['cap'] * 1e15:.2f} ({b['cap_ratio']:.2f}) | {b['target']:.3f} | "
                      f"{'yes' if b['feasible'] and f['glitch'] <= MARGIN else 'no'} |")
         L += ["", "Worst window of each row at four slews: " + "; ".join(
             f"{row['order']}/{row['start']}: {row['full']['where']}" for row in res["rows"]), "",

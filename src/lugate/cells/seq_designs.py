@@ -233,12 +233,22 @@ def _per_gate(gates):
     return {g[1]: [g[1]] for g in gates}
 
 
+def _gate_fb(s, order, gate="GATE"):
+    """The feedback NOR's clock: the raw GATE (order "thesis"), or G2 = INV(GB), one inverter
+    after GB (order "g2": GATE then drives I1 alone; the opening edge is ordered by delay, the
+    closing edge by the gate skews, as lu_dff_sg_x1's slave)."""
+    if order == "g2":
+        return [_g("inv", "I2", {"A": "GB", "Y": "G2"}, "I2", s)], "G2"
+    return [], gate
+
+
 def _dlat_sg(name, s, order="thesis"):
+    extra, fb = _gate_fb(s, order)
     gates = [
-        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "I1", s),
+        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "I1", s), *extra,
         _g("nor2", "N1", {"A": "D", "B": "GB", "Y": "DB"}, "N1", s),
         _g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "N2", s),
-        _g("nor2", "N3", {"A": "Q", "B": "GATE", "Y": "F"}, "N3", s),
+        _g("nor2", "N3", {"A": "Q", "B": fb, "Y": "F"}, "N3", s),
     ]
     return Design(name, "latch_high", {"D": "input", "GATE": "input", "Q": "output"},
                   {"latch": ("IQ", "IQN"), "data_in": "D", "enable": "GATE", "Q": "IQ"},
@@ -267,11 +277,12 @@ def _dlatn_sg(name, s, order="raw"):
 
 
 def _dlatr_sg(name, s, order="thesis"):
+    extra, fb = _gate_fb(s, order)
     gates = [
-        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "I1", s),
+        _g("inv", "I1", {"A": "GATE", "Y": "GB"}, "I1", s), *extra,
         _g("oai21", "N1", {"A1": "D", "A2": "GB", "B1": "RESET_B", "Y": "DB"}, "N1", s),
         _g("nor2", "N2", {"A": "DB", "B": "F", "Y": "Q"}, "N2", s),
-        _g("nor2", "N3", {"A": "Q", "B": "GATE", "Y": "F"}, "N3", s),
+        _g("nor2", "N3", {"A": "Q", "B": fb, "Y": "F"}, "N3", s),
     ]
     return Design(name, "latch_high",
                   {"D": "input", "GATE": "input", "RESET_B": "input", "Q": "output"},
@@ -332,7 +343,9 @@ DONT_USE = {
 LATCHES = tuple(n for n in NAMES if n.startswith("lu_dlat") and n not in DONT_USE)
 
 
-ORDERS_OF = {"lu_dff_sg_x1": ("thesis", "ck2"), "lu_dlatn_sg_x1": ("thesis", "raw")}
+ORDERS_OF = {"lu_dff_sg_x1": ("thesis", "ck2"), "lu_dlatn_sg_x1": ("thesis", "raw"),
+             "lu_dlat_sg_x1": ("thesis", "g2"), "lu_dlat_sg_x2": ("thesis", "g2"),
+             "lu_dlatr_sg_x1": ("thesis", "g2")}
 ORDERED = ("lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1")
 
 

@@ -114,7 +114,11 @@ template re-measured; bad-parameter errors; a sweep of 204 primitive instances t
 run (`--no_density`, full deck) and one kit LVS run; abutment rows; the sequential and clock cells'
 DRC/LVS/abutment sign-off; planted faults (a poly space 5 nm below Gat.b, a changed device width)
 that the checks must catch; the characterisation calibration on kit cells; the sequential cells
-extracted at tt 27 °C and ss 125 °C; every clock-gate drive on the glitch bench and the clock mux
+extracted at tt 27 °C and ss 125 °C; every flip-flop and latch, extracted, on the output-glitch
+bench (`tests/test_seq_glitch.py`, `lugate.char.glitch`: Q within 10 % of VDD of its rail on every
+clock edge that must keep it, at tt 27, ss 125, ff −40, tt −40 and tt 125 °C, clock slews from the
+Liberty's fastest index to its max_transition, lightest load and max_capacitance; the thesis
+designs as planted copies that must fail); every clock-gate drive on the glitch bench and the clock mux
 on the mux bench; every cell's Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
 (`tests/test_views_verilog_spice.py`); the figure targets (`tests/test_targets.py`, through
 NOT_MET.toml); the Liberty files re-read and spot-checked; OpenROAD pin access on `lugate.lef` at
@@ -124,6 +128,8 @@ LVS, gate-level simulation); one thread per ngspice run (`tests/test_ngspice_thr
 Reports in `reports/` name the command that made them: `make report-primitives` (areas),
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,
 `make bench-char` (characterisation harness), `python -m lugate.cells.seq_sizing` (sizing study),
+`make glitch-study` (gate order and sizes of the NOR-style cells against the glitch bench,
+reports/glitch_study.md), `make glitch` (the glitch bench on every flip-flop and latch, extracted),
 `make char-seq` (sequential cells, extracted), `make char-clockgates` (clock gates against
 lgcp_1 / mux2_1, extracted), `make char-flipflops` (flip-flops and latches against dfrbp_1 /
 dlhq_1 at tt 1.20 V over -40…125 °C, reports/flipflops.md; `FF_ARGS=--resume` continues a cut-short
