@@ -3,8 +3,9 @@
 (seq_designs.MAPPED_FF), at tt 1.20 V 27 C:
 
 * energy per cycle from VDD: activity 0 with D held at 0 against bench.energy's "idle" (which
-  holds D = 0), activity 1 against bench.energy's "toggle", within 10 %, on bench.energy's own
-  period, slew and load (bench.ENERGY_*);
+  holds D = 0), activity 1 (mean of the runs with D starting at 0 and at 1) against
+  bench.energy's "toggle", within 10 %, on bench.energy's own period, slew and load
+  (bench.ENERGY_*);
 * the clock pin's capacitance (mean of its rising and falling edge) against bench.pin_caps,
   within 15 %.
 
@@ -60,7 +61,8 @@ def test_energy_agrees_with_the_liberty_bench(specs, cell):
     e0 = act.energy(spec, CORNER, 0.0, **ON_BENCH)
     e1 = act.energy(spec, CORNER, 1.0, **ON_BENCH)
     assert e1["changes"] == e1["cycles"] == act.CYCLES and e0["changes"] == 0
-    assert e0["vdd"] == pytest.approx((e0["vdd_d0"] + e0["vdd_d1"]) / 2)
+    for e in (e0, e1):
+        assert e["vdd"] == pytest.approx((e["vdd_d0"] + e["vdd_d1"]) / 2)
     for what, ours, theirs in (("activity 0, D = 0 vs idle", e0["vdd_d0"], idle),
                                ("activity 1 vs toggle", e1["vdd"], toggle)):
         ok, how = agree(ours, theirs, ENERGY_TOL)

@@ -30,6 +30,12 @@ inside): D's input side and the captures inside the window each see exactly roun
 changes.  Q is checked in every counted cycle (before the D change) against the value captured;
 a cell that does not follow raises ngspice.SimError.
 
+Each activity runs twice, the second run's D the complement of the first's (same change cycles):
+at activity 0 D held at 0 and held at 1, and the figure is their mean.  The cells' energy per
+cycle can depend strongly on the level D sits at (a NOR latch holding D = 0 drew 5.6x what it
+drew holding D = 1, extracted, tt 27 C), and with a handful of changes the time D spends at 1
+follows the seed (25 of 40 cycles with the default seed at 10 %); in the pair it is exactly half.
+
 :func:`clock_cap` -- the clock pin's input capacitance the Liberty way: the charge drawn from the
 pin's source while its ramp goes from 20 % to 80 % of VDD, divided by 0.6 VDD; outputs loaded
 with 23.4 fF, data low.  One warm-up clock pulse first stores Q = 0, so the measured edges move
@@ -172,9 +178,10 @@ def energy(spec: CellSpec, corner: Corner, activity: float, *, load: float = LOA
            seed: int = SEED) -> dict:
     """Energy per clock cycle (J) at data activity ``activity`` (see the module docstring).
 
-    Returns {"vdd": from the cell's VDD, "clock": from the clock source, "changes": D changes
-    counted, "cycles"}; at activity 0 also "vdd_d0"/"vdd_d1" and "clock_d0"/"clock_d1", the runs
-    with D held at 0 and at 1 ("vdd" and "clock" are their means).  ``load`` is on every output."""
+    Two runs, one the other's complement: D at 0 ("_d0") and at 1 ("_d1") before the first change
+    (held there at activity 0).  Returns {"vdd_d0", "vdd_d1": from the cell's VDD, "clock_d0",
+    "clock_d1": from the clock source, "vdd", "clock": the means of the two runs, "changes": D
+    changes counted, "cycles"}.  ``load`` is on every output."""
     _check_spec(spec)
     a = _check_activity(activity)
     n = _check_cycles(cycles)
@@ -188,11 +195,11 @@ def energy(spec: CellSpec, corner: Corner, activity: float, *, load: float = LOA
     t = [period / 4 + k * period for k in range(n + 2)]          # active edges t_0 .. t_(n+1)
     clock = [e for k in range(n + 1) for e in ((t[k], 1), (t[k] + period / 2, 0))]
     t_from, t_to = t[1] - period / 8, t[n + 1] - period / 8
-    runs = {"d0": (0, ()), "d1": (1, ())} if not changes else {"": (0, changes)}
+    runs = {"d0": 0, "d1": 1}                    # D's level before the first change
     jobs, expect = [], {}
     with parallel.scratch(WORK / spec.name / corner.tag, f"energy_a{a:g}") as folder:
-        for tag, (d0, chg) in runs.items():
-            slots = set(chg) | ({0} if n in chg else set())   # the warm-up repeats the last
+        for tag, d0 in runs.items():
+            slots = set(changes) | ({0} if n in changes else set())   # warm-up repeats the last
             d_events, lvl, held = [], d0, {}
             for k in range(n + 1):
                 if k in slots:
@@ -203,11 +210,11 @@ def energy(spec: CellSpec, corner: Corner, activity: float, *, load: float = LOA
             meas = [f"ev integ i(vdd) from={t_from:.6e} to={t_to:.6e}",
                     f"eck integ pck from={t_from:.6e} to={t_to:.6e}"]
             meas += [f"q{k} find v({_node(spec, spec.q)}) at={tq:.6e}" for k, tq, _ in checks]
-            dk = _deck(spec, corner, f"energy activity {a:g} ({len(chg)} of {n} cycles) D0={d0}",
+            dk = _deck(spec, corner, f"energy activity {a:g} ({len(changes)} of {n} cycles) D0={d0}",
                        clock, d0, d_events, slew, load, t_to,
                        lets=["pck = -v(ck) * i(vck)"], meas=meas,
                        results=["ev", "eck", *(f"q{k}" for k, _, _ in checks)])
-            jobs.append((dk, folder / f"energy{tag or '_a'}.sp"))
+            jobs.append((dk, folder / f"energy_{tag}.sp"))
             expect[tag] = checks
         results = dict(zip(runs, ngspice.run_many(jobs)))
         out = {"changes": len(changes), "cycles": n}
@@ -216,16 +223,11 @@ def energy(spec: CellSpec, corner: Corner, activity: float, *, load: float = LOA
                    if not abs(r.get(f"q{k}", math.nan) - want * corner.vdd) < QTOL * corner.vdd]
             if bad:
                 raise ngspice.SimError(
-                    f"{spec.name} {corner.name} activity {a:g}{' ' + tag if tag else ''}: Q does not "
+                    f"{spec.name} {corner.name} activity {a:g} {tag}: Q does not "
                     f"hold the captured value in cycles (cycle, expected, V) {bad[:5]}; decks in {folder}")
-            ev, eck = -r["ev"] * corner.vdd / n, r["eck"] / n
-            if tag:
-                out[f"vdd_{tag}"], out[f"clock_{tag}"] = ev, eck
-            else:
-                out["vdd"], out["clock"] = ev, eck
-    if not changes:
-        out["vdd"] = (out["vdd_d0"] + out["vdd_d1"]) / 2
-        out["clock"] = (out["clock_d0"] + out["clock_d1"]) / 2
+            out[f"vdd_{tag}"], out[f"clock_{tag}"] = -r["ev"] * corner.vdd / n, r["eck"] / n
+    out["vdd"] = (out["vdd_d0"] + out["vdd_d1"]) / 2
+    out["clock"] = (out["clock_d0"] + out["clock_d1"]) / 2
     return out
 
 
