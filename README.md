@@ -105,7 +105,9 @@ nothing is placed.
   The kit DRC/LVS tests sign off the replayed metal. (Routing lu_dgff_x1 took 10 CPU-minutes.)
 - `src/lugate/flows/` — wrappers around the kit's run_drc.py / run_lvs.py (batched; LVS verdict read
   from the .lvsdb) and klayout-pex.
-- `src/lugate/char/` — ngspice characterisation benches.
+- `src/lugate/char/` — ngspice characterisation benches. `char/activity.py` (energy per clock cycle
+  at a counted data activity, CLK-pin capacitance) writes its own decks and shares no measuring
+  code with `char/bench.py`; `tests/test_seq_energy.py` checks each against the other.
 
 ## Tests and reports
 
