@@ -11,7 +11,7 @@ simulated in seconds; the chosen sizing is then laid out and checked extracted b
 in make test (tests/test_seq_glitch.py).  Per design and gate order:
 
 * the thesis design (seq_designs.thesis: thesis order and sizes) is evaluated as it is;
-* from the skewed sizes (seq_designs.SIZES, a strong-NMOS clock inverter and weak-NMOS NORs),
+* from the skewed sizes (SKEWED_START: strong-NMOS clock inverters, weak-NMOS NORs),
   for each gate order, a coordinate descent, one pass: for each gate in turn, its wn then its wp over a grid in the
   layout's limits, the others held; a candidate is FEASIBLE when its worst glitch on the bench
   (every corner; the fastest clock slew and the Liberty max_transition; lightest load) is at most
@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import argparse
 import copy
+import pickle
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -43,8 +44,23 @@ LOAD = 0.0234e-12
 SLEW = 0.0966e-9
 PEER = {"dff_pos": "sg13g2_dfrbp_1", "latch_high": "sg13g2_dlhq_1", "latch_low": "sg13g2_dlhq_1"}
 ORDERS = sd.ORDERS_OF
-# start of a gate an order adds (a second clock inverter: strong NMOS, as lu_dff_sg_x1's I2)
-START = {"I2": sd.sz(940, 300)}
+# The skewed start of each descent: clock inverter(s) with a strong NMOS (low threshold), the
+# NORs that the clock resets with a weak NMOS and a strong PMOS (high threshold); the gates the
+# skew does not concern at their thesis sizes.  I2 is used by the orders that add it.
+_sz = sd.sz
+SKEWED_START = {
+    "lu_dff_sg_x1": {"I1": _sz(500, 740), "I2": _sz(940, 300), "N1": _sz(500, 1000),
+                     "N2": _sz(400, 800), "N3": _sz(300, 1220), "N4": _sz(300, 1220),
+                     "N5": _sz(940, 760)},
+    "lu_dlat_sg_x1": {"I1": _sz(940, 300), "I2": _sz(940, 300), "N1": _sz(300, 1220),
+                      "N2": _sz(600, 1220), "N3": _sz(300, 1220)},
+    "lu_dlat_sg_x2": {"I1": _sz(940, 300), "I2": _sz(940, 300), "N1": _sz(300, 1220),
+                      "N2": _sz(940, 1220), "N3": _sz(300, 1220)},
+    "lu_dlatn_sg_x1": {"I1": _sz(940, 300), "I2": _sz(940, 300), "N1": _sz(300, 1220),
+                       "N2": _sz(600, 1220), "N3": _sz(300, 1220)},
+    "lu_dlatr_sg_x1": {"I1": _sz(940, 300), "I2": _sz(940, 300), "N1": _sz(690, 1220),
+                       "N2": _sz(600, 1220), "N3": _sz(300, 1220)},
+}
 GRID_WN = (300, 500, 700, 940)
 GRID_WP = (300, 600, 900, 1220)
 
@@ -156,9 +172,7 @@ def study(base: str, ex) -> dict:
     out["rows"].append({"order": t_order, "start": "thesis sizes (not searched)", "r0": r0,
                         "best": r0, "full": r0})
     for order in ORDERS.get(base, ("thesis",)):
-        merged = {**START, **sd.THESIS_SIZES[base], **sd.SIZES[base]}
-        groups = st.design(merged, order).groups
-        s0 = {g: merged[g] for g in groups}
+        s0 = {g: SKEWED_START[base][g] for g in sd.groups(base, order)}
         r0 = st.evaluate(s0, order)
         best = st.descend(s0, order)
         full = st.evaluate(best["sizes"], order, full=True)
@@ -197,15 +211,37 @@ def report(results: list, cmd: str, seconds: float) -> str:
     return "\n".join(L) + "\n"
 
 
+def _kept(name: str) -> Path:
+    """Where a cell's finished study is kept, keyed by its inputs (this module, the glitch bench,
+    the thesis sizes, the gate builders): a change to them runs it afresh; the chosen sizes
+    (seq_designs.SIZES, the study's output) are not an input."""
+    import hashlib
+    import inspect
+    src = b"".join(Path(m.__file__).read_bytes() for m in (sys.modules[__name__], glitch))
+    src += repr((sd.THESIS_SIZES, sd.ORDERS_OF, sd.GATE_PINS)).encode()
+    src += "".join(inspect.getsource(f) for f in (*sd._BUILDERS.values(), sd._devices)).encode()
+    return _ex.BUILD / "glitch_study" / "done" / f"{name}_{hashlib.sha256(src).hexdigest()[:16]}.pkl"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--report", default=None)
     ap.add_argument("--only", default=",".join(sd.ORDERED))
+    ap.add_argument("--resume", action="store_true",
+                    help="reuse a cell's study kept by an earlier run of the same inputs")
     a = ap.parse_args(argv)
     t0 = time.time()
     names = a.only.split(",")
+    res = []
     with ThreadPoolExecutor(max_workers=2 * parallel.jobs()) as ex:
-        res = [study(n, ex) for n in names]
+        for n in names:
+            kept = _kept(n)
+            if a.resume and kept.exists():
+                res.append(pickle.loads(kept.read_bytes()))
+                continue
+            r = study(n, ex)
+            parallel.write_atomic(kept, pickle.dumps(r))
+            res.append(r)
     text = report(res, "python -m lugate.cells.glitch_study " + " ".join(argv or sys.argv[1:]),
                   time.time() - t0)
     if a.report:

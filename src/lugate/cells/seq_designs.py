@@ -353,22 +353,35 @@ def design(name: str, sizes: dict | None = None, order: str | None = None) -> De
     """The design ``name`` with the chosen sizes, or with group sizes ``sizes`` (group -> sz);
     ``order`` (NOR-style cells only) picks a gate order other than the chosen one."""
     s = copy.deepcopy(SIZES[name])
-    if sizes:
-        unknown = sorted(set(sizes) - set(s) - set(THESIS_SIZES.get(name, {})))
-        if unknown:
-            raise ValueError(f"{name}: sizes: no group {unknown[0]!r} (groups: {', '.join(s)})")
-        s.update(sizes)
+    s.update(sizes or {})
     if order is not None and name not in ORDERED:
         raise ValueError(f"{name}: order={order!r}: only {', '.join(ORDERED)} have gate orders")
     if name in ORDERED:
         order = order or ORDER.get(name, "thesis")
         if order not in ORDERS_OF.get(name, ("thesis",)):
             raise ValueError(f"{name}: order={order!r}: one of {', '.join(ORDERS_OF.get(name, ('thesis',)))}")
-        d = _BUILDERS[name](name, s, order)
+        build = lambda: _BUILDERS[name](name, s, order)   # noqa: E731
     else:
-        d = _BUILDERS[name](name, s)
+        build = lambda: _BUILDERS[name](name, s)          # noqa: E731
+    try:
+        d = build()
+    except KeyError as e:
+        raise ValueError(f"{name}: sizes: gate group {e.args[0]!r} has no size (order "
+                         f"{order!r}): give it in `sizes`") from None
+    unknown = sorted(set(sizes or {}) - set(d.groups))
+    if unknown:
+        raise ValueError(f"{name}: sizes: no group {unknown[0]!r} (groups: {', '.join(d.groups)})")
     check_sizes(d)
     return d
+
+
+def groups(name: str, order: str | None = None) -> tuple:
+    """The size groups of ``name`` in gate order ``order`` (the gates it instantiates)."""
+    from collections import defaultdict
+    order = order or ORDER.get(name, "thesis")
+    any_size = defaultdict(lambda: sz(300, 300))
+    d = _BUILDERS[name](name, any_size, order) if name in ORDERED else _BUILDERS[name](name, any_size)
+    return tuple(d.groups)
 
 
 def thesis(name: str) -> Design:
