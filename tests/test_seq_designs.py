@@ -14,8 +14,8 @@ from lugate.cells import seq_sizing as ss
 from lugate.parallel import jobs
 
 TT = ("tt", 27.0, 1.2)
-COUNTS = {"lu_dff_sg_x1": 24, "lu_dff_tg_x1": 22, "lu_dlat_sg_x1": 14, "lu_dlat_sg_x2": 14,
-          "lu_dlatn_sg_x1": 14, "lu_dlatr_sg_x1": 16, "lu_dlat_tg_x1": 12,
+COUNTS = {"lu_dff_sg_x1": 24, "lu_dff_tg_x1": 22, "lu_dlat_sg_x1": 16, "lu_dlat_sg_x2": 16,
+          "lu_dlatn_sg_x1": 16, "lu_dlatr_sg_x1": 18, "lu_dlat_tg_x1": 12,
           "lu_dff_sgb_x1": 30}
 
 

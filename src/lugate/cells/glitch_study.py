@@ -16,18 +16,29 @@ in make test (tests/test_seq_glitch.py).  Per design and gate order:
   layout's limits, the others held; a candidate is FEASIBLE when its worst glitch on the bench
   (every corner; the fastest clock slew and the Liberty max_transition; lightest load) is at most
   MARGIN (half the bench's 10 %: room for the layout's parasitics): no glitch is the one hard
-  requirement.  Among feasible candidates the objective is the larger of two target ratios: the
-  worst clock->Q (latches: bench.clk_to_q's opening edge -> Q) at 23.4 fF over tt 27 / ss 125 C
-  against the kit cell's (sg13g2_dfrbp_1, sg13g2_dlhq_1 from the kit CDL, same bench), and the
-  clock-pin capacitance (bench.pin_caps, tt 27 C) against 1.25x the kit cell's; 1 would meet both.
-  Infeasible candidates rank by glitch.
-* the best feasible candidate is checked at the bench's four slews.
+  requirement.  Two of the issue's targets rank the feasible candidates: the worst clock->Q
+  (latches: bench.clk_to_q's opening edge -> Q) at 23.4 fF over tt 27 / ss 125 C against the kit
+  cell's (sg13g2_dfrbp_1, sg13g2_dlhq_1 from the kit CDL, same bench), and the clock-pin
+  capacitance (bench.pin_caps, tt 27 C) against 1.25x the kit cell's: fewer targets missed first,
+  then the larger of the two ratios (1 meets both).  Infeasible candidates rank by glitch.
+* the best feasible candidate is checked at the bench's four slews;
+* the chosen design (the best row: fewest misses, then the smallest ratio) is laid out, routed and
+  extracted with the study's sizes (a process of its own: ``--extract``) and run on the full
+  glitch bench (every slew, both loads).  The layout's parasitics add to the schematic's glitch;
+  where the extracted worst exceeds XMARGIN, each clock inverter's wn and wp are swept extracted
+  (the skew's premise: the clock inverters set the edge order) and the best candidate within
+  XMARGIN by the same ranking (schematic delay and capacitance) is taken.
 """
 from __future__ import annotations
 
 import argparse
 import copy
+import hashlib
+import json
+import math
+import os
 import pickle
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -39,6 +50,7 @@ from lugate.char import bench, cells, glitch, seq_cells as sc
 from lugate.flows import extract as _ex
 
 MARGIN = 0.05
+XMARGIN = 0.075        # extracted: three quarters of the bench's limit
 CAP_RATIO = 1.25
 LOAD = 0.0234e-12
 SLEW = 0.0966e-9
@@ -121,12 +133,13 @@ class Study:
              "delay": dl, "ratio": ratio, "cap": cap, "cap_ratio": cap / self.ref_cap}
         r["feasible"] = w.worst <= MARGIN
         r["target"] = max(ratio, r["cap_ratio"] / CAP_RATIO)
+        r["missed"] = int(ratio > 1) + int(r["cap_ratio"] > CAP_RATIO)
         self.cache[key] = r
         return r
 
     @staticmethod
     def rank(r):
-        return (0, r["target"]) if r["feasible"] else (1, r["glitch"])
+        return (0, r["missed"], r["target"]) if r["feasible"] else (1, r["glitch"], 0.0)
 
     def descend(self, start: dict, order: str) -> dict:
         best = self.evaluate(start, order)
@@ -179,7 +192,65 @@ def study(base: str, ex) -> dict:
         out["rows"].append({"order": order, "start": "skewed sizes", "r0": r0, "best": best,
                             "full": full})
     out["log"] = st.log
+    feas = [r for r in out["rows"][1:] if r["best"]["feasible"] and r["full"]["glitch"] <= MARGIN]
+    if not feas:
+        out["chosen"] = None
+        return out
+    ch = min(feas, key=lambda r: st.rank(r["best"]))
+    out["chosen"] = {"order": ch["order"], "sizes": ch["best"]["sizes"],
+                     "extracted": extracted(base, ch["order"], ch["best"]["sizes"])}
+    out["refine"] = []
+    if out["chosen"]["extracted"]["worst"] > XMARGIN:
+        inv = [g for g in sd.groups(base, ch["order"]) if g.startswith("I")]
+        cands = []
+        for g in inv:
+            for k, grid in (("wn", GRID_WN), ("wp", GRID_WP)):
+                for v in grid:
+                    sz_ = copy.deepcopy(ch["best"]["sizes"])
+                    if sz_[g][k] != v:
+                        sz_[g] = {**sz_[g], k: v}
+                        cands.append(sz_)
+        with ThreadPoolExecutor(max_workers=parallel.jobs()) as one_each:   # 1 ngspice each
+            xs = list(one_each.map(lambda c: extracted(base, ch["order"], c, jobs=1), cands))
+        ps = list(ex.map(lambda c: st.evaluate(c, ch["order"]), cands))
+        for c, x, p in zip(cands, xs, ps):
+            out["refine"].append({"sizes": c, "extracted": x, "pre": p})
+        ok = [r for r in out["refine"] if r["extracted"]["worst"] <= XMARGIN
+              and not math.isnan(r["pre"]["target"])]
+        if ok:
+            b = min(ok, key=lambda r: (r["pre"]["missed"], r["pre"]["target"]))
+            out["chosen"] = {"order": ch["order"], "sizes": b["sizes"], "extracted": b["extracted"],
+                             "refined": True, "pre": b["pre"]}
     return out
+
+
+def extracted(base: str, order: str, sizes: dict, jobs: int | None = None) -> dict:
+    """The full glitch bench on ``base`` laid out with ``sizes`` in ``order``, extracted (in a
+    process of its own: the layout reads seq_designs.SIZES)."""
+    arg = json.dumps({"name": base, "order": order,
+                      "sizes": {g: [s["wn"], s["wp"]] for g, s in sizes.items()}})
+    env = dict(os.environ, LUGATE_JOBS=str(jobs or parallel.jobs()))
+    r = subprocess.run([sys.executable, "-m", "lugate.cells.glitch_study", "--extract", arg],
+                       capture_output=True, text=True, env=env)
+    if r.returncode:
+        raise RuntimeError(f"--extract {arg}: {r.stderr[-2000:]}")
+    return json.loads(r.stdout.strip().splitlines()[-1])
+
+
+def _extract_one(arg: str) -> dict:
+    a = json.loads(arg)
+    name = a["name"]
+    sd.ORDER[name] = a["order"]
+    sd.SIZES[name] = {g: sd.sz(*v) for g, v in a["sizes"].items()}
+    from lugate.build import write_cell
+    key = hashlib.sha256(arg.encode()).hexdigest()[:12]
+    out = _ex.BUILD / "glitch_study" / "extracted" / f"{name}_{key}"
+    with parallel.scratch(out.parent, out.name) as tmp:
+        g, c = write_cell(Path(tmp), "seq", name, {})
+        b = sc.lugate_seq_cell(name, Path(g), Path(c))
+        runs = glitch.run(b.spec)
+        w = glitch.worst(runs)
+        return {"worst": w.worst, "where": glitch.describe(w), "sites": sc.area(Path(g), name)["sites"]}
 
 
 def report(results: list, cmd: str, seconds: float) -> str:
@@ -190,8 +261,10 @@ def report(results: list, cmd: str, seconds: float) -> str:
          "slew and at max_transition, the best candidate at all four slews).  Feasible: glitch <= "
          f"{MARGIN * 100:.0f} % of VDD (half the bench's limit, room for parasitics); objective: the larger "
          "of (worst clock->Q, latches opening edge->Q, at 23.4 fF over tt 27 / ss 125 C) / the kit "
-         f"cell's and (CLK capacitance) / ({CAP_RATIO} x the kit cell's), same bench.  The chosen design is checked "
-         "extracted by tests/test_seq_glitch.py.", ""]
+         f"cell's and (CLK capacitance) / ({CAP_RATIO} x the kit cell's), same bench; candidates that "
+         "miss fewer of the two targets rank first ('objective' is the larger ratio).  The chosen "
+         f"design is laid out and extracted; above {XMARGIN * 100:.1f} % its clock inverters are swept "
+         "extracted.  tests/test_seq_glitch.py checks the library's cells extracted.", ""]
     for res in results:
         L += [f"## {res['base']} (against {res['peer']}: {res['ref'][0] * 1e12:.0f} / "
               f"{res['ref'][1] * 1e12:.0f} ps, CLK {res['ref_cap'] * 1e15:.2f} fF)", "",
@@ -205,6 +278,23 @@ def report(results: list, cmd: str, seconds: float) -> str:
                      f"{b['delay'][0] * 1e12:.0f}/{b['delay'][1] * 1e12:.0f} | {b['ratio']:.3f} | "
                      f"{b['cap'] * 1e15:.2f} ({b['cap_ratio']:.2f}) | {b['target']:.3f} | "
                      f"{'yes' if b['feasible'] and f['glitch'] <= MARGIN else 'no'} |")
+        ch = res.get("chosen")
+        if ch is None:
+            L += ["", "**No feasible design**: every candidate glitches more than the margin."]
+        else:
+            x = ch["extracted"]
+            L += ["", f"**Chosen**: gate order {ch['order']}, {_fmt(ch['sizes'])}"
+                  f"{' (after the extracted sweep of the clock inverters)' if ch.get('refined') else ''}; "
+                  f"extracted: worst glitch {x['worst'] * 100:.1f} % ({x['where']}), "
+                  f"{x['sites']:.0f} sites."]
+            if res.get("refine"):
+                L += ["", f"The study's best glitched {res['refine'] and 'more than'} "
+                      f"{XMARGIN * 100:.1f} % extracted; clock inverters swept extracted:", "",
+                      "| sizes | extracted glitch | schematic delay × kit | CLK × kit |", "|---|---|---|---|"]
+                for r in res["refine"]:
+                    p_ = r["pre"]
+                    L.append(f"| {_fmt(r['sizes'])} | {r['extracted']['worst'] * 100:.1f} % | "
+                             f"{p_['ratio']:.3f} | {p_['cap_ratio']:.2f} |")
         L += ["", "Worst window of each row at four slews: " + "; ".join(
             f"{row['order']}/{row['start']}: {row['full']['where']}" for row in res["rows"]), "",
               "<details><summary>descent log</summary>", "", "```", *res["log"], "```", "", "</details>", ""]
@@ -227,9 +317,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--report", default=None)
     ap.add_argument("--only", default=",".join(sd.ORDERED))
+    ap.add_argument("--extract", metavar="JSON", help=argparse.SUPPRESS)
     ap.add_argument("--resume", action="store_true",
                     help="reuse a cell's study kept by an earlier run of the same inputs")
     a = ap.parse_args(argv)
+    if a.extract:
+        print(json.dumps(_extract_one(a.extract)))
+        return 0
     t0 = time.time()
     names = a.only.split(",")
     res = []

@@ -142,14 +142,14 @@ SIZES = {
     "lu_dff_sgb_x1": {"clk": sz(500, 740), "in": sz(500, 1000), "master": sz(400, 800),
                       "slave_fb": sz(690, 760), "slave": sz(940, 760), "buf1": sz(400, 600),
                       "buf2": sz(740, 1120)},
-    "lu_dlat_sg_x1": {"I1": sz(940, 300), "N1": sz(300, 1220), "N2": sz(600, 1220),
-                      "N3": sz(300, 1220)},
-    "lu_dlat_sg_x2": {"I1": sz(940, 300), "N1": sz(300, 1220), "N2": sz(940, 1220),
-                      "N3": sz(300, 1220)},
-    "lu_dlatn_sg_x1": {"I1": sz(940, 300), "N1": sz(300, 1220), "N2": sz(600, 1220),
-                       "N3": sz(300, 1220)},
-    "lu_dlatr_sg_x1": {"I1": sz(940, 300), "N1": sz(690, 1220), "N2": sz(600, 1220),
-                       "N3": sz(300, 1220)},
+    "lu_dlat_sg_x1": {"I1": sz(940, 300), "I2": sz(940, 600), "N1": sz(300, 1220),
+                      "N2": sz(600, 1220), "N3": sz(300, 600)},
+    "lu_dlat_sg_x2": {"I1": sz(940, 300), "I2": sz(700, 1220), "N1": sz(300, 900),
+                      "N2": sz(940, 1220), "N3": sz(300, 600)},
+    "lu_dlatn_sg_x1": {"I1": sz(300, 900), "I2": sz(940, 300), "N1": sz(300, 1220),
+                       "N2": sz(500, 1220), "N3": sz(300, 1220)},
+    "lu_dlatr_sg_x1": {"I1": sz(940, 300), "I2": sz(700, 1220), "N1": sz(690, 1220),
+                       "N2": sz(600, 1220), "N3": sz(300, 1220)},
     "lu_dlat_tg_x1": {"clk": sz(400, 600), "tg": sz(420, 420), "inv": sz(500, 740),
                       "fb": sz(300, 300), "out": sz(680, 960)},
     "lu_dff_tg_x1": {"clk": sz(500, 740), "tg": sz(420, 420), "inv": sz(500, 740),
@@ -172,7 +172,8 @@ THESIS_SIZES = {
                        "N3": sz(600, 1220)},
 }
 # gate order of each design: "thesis" as before issue 14, else the order the glitch study chose
-ORDER = {"lu_dff_sg_x1": "ck2", "lu_dlatn_sg_x1": "raw"}
+ORDER = {"lu_dff_sg_x1": "ck2", "lu_dlat_sg_x1": "g2", "lu_dlat_sg_x2": "g2",
+         "lu_dlatr_sg_x1": "g2", "lu_dlatn_sg_x1": "thesis"}
 
 
 def _g(t, inst, pins, group, sizes):
