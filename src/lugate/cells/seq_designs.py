@@ -33,20 +33,23 @@ strong NMOS (CK2 falls early as CKB rises), NOR3 and NOR4 with a weak NMOS and a
 alone (a third of the thesis cell's clock-pin load).  Still 24 T, static gates, no contention.
 
 The NOR latches are the CS²FF's master/slave latch taken alone (input NOR reset by the inverted
-gate, feedback NOR reset by the true gate).  When the latch opens with D = Q = 0, the feedback NOR
-is reset one inverter delay before the input NOR becomes valid (Q = NOR(0, 0) pulls up), and when
-it closes the input NOR must not be reset before the feedback NOR is released.  Both edges are
-ordered by the same threshold skew (clock inverter: strong NMOS; input and feedback NOR: weak
-NMOS, strong PMOS), sizes from the glitch study:
+gate, feedback NOR reset by a true-polarity gate signal).  When the latch opens with D = Q = 0,
+the feedback NOR must not be reset before the input NOR becomes valid (else Q = NOR(0, 0) pulls
+up), and when it closes the input NOR must not be reset before the feedback NOR is released.  As
+in the flip-flop, one edge is ordered by gate delay and the other by the threshold skew of single
+gates (clock inverters: strong NMOS; the NORs the clock resets: weak NMOS, strong PMOS).  Gate
+order and sizes from the glitch study (lugate.cells.glitch_study, reports/glitch_study.md):
 
 * lu_dlat_sg  (transparent while GATE = 1): GB = INV(GATE); N1 = NOR(D, GB); Q = NOR(N1, F);
-  F = NOR(Q, GATE).  14 T.
-* lu_dlatn_sg (transparent while GATE_N = 0): G = INV(GATE_N); N1 = NOR(D, GATE_N);
-  Q = NOR(N1, F); F = NOR(Q, G).  14 T (order "raw": the thesis master order, N1 = NOR(D, GN2)
-  with GN2 = INV(G), 16 T, releases N1 two inverters after F is reset on opening).
+  F = NOR(Q, G2), G2 = INV(GB) (order "g2", 16 T: GATE drives I1 alone, the opening edge is
+  ordered by delay).  The thesis order F = NOR(Q, GATE) (14 T) glitched 40-90 %, and its best
+  skewed sizing left GATE with 1.7x dlhq_1's pin load.
+* lu_dlatn_sg (transparent while GATE_N = 0): the CS²FF master: G = INV(GATE_N);
+  GN2 = INV(G); N1 = NOR(D, GN2); Q = NOR(N1, F); F = NOR(Q, G).  16 T, thesis order with
+  skewed sizes (the 14 T order "raw", N1 = NOR(D, GATE_N), stayed above the study's margin).
 * lu_dlatr_sg (lu_dlat_sg with active-low RESET_B): the input NOR becomes
   N1 = OAI21(A1=D, A2=GB, B1=RESET_B) = !D&GATE | !RESET_B, which forces Q = 0 while RESET_B = 0
-  (and F = NOR(0, GATE) keeps it when GATE = 0).  16 T.
+  (and F = NOR(0, G2) keeps it when GATE = 0).  Order "g2", 18 T.
 
 References (transmission-gate style, lugate's tgate/cinv, Y = !A while CLK=1 & CLKB=0):
 * lu_dlat_tg: GB = INV(GATE); TG(D -> N1, CLK=GATE, CLKB=GB); M = INV(N1);
