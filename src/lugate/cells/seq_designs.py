@@ -27,9 +27,9 @@ pulls up on every rising edge: 37-101 % of VDD on the glitch bench (lugate.char.
 fastest to the slowest Liberty clock edge.  No clock phase alone orders both edges: NOR4 must be
 reset AFTER CKB falls (rising edge) but released BEFORE CKB rises (falling edge).  lugate's
 lu_dff_sg_x1 therefore resets NOR4 with CK2 (order "ck2": the rising edge is right by one gate
-delay) and orders the falling edge by the switching thresholds of single gates: I2 with a
-strong NMOS (CK2 falls early as CKB rises), NOR3 and NOR4 with a weak NMOS and a strong PMOS
-(MFB falls late, SB rises early).  The same skew helps the rising edge.  CLK then drives I1
+delay) and keeps the falling edge, where CKB now forces MFB before CK2 releases NOR4, still by the
+sizes of single gates: I1 with a strong NMOS and a weak PMOS (CKB rises slowly, so NOR3 forces
+MFB late), NOR3 and NOR4 with a weak NMOS (MFB falls late, SB rises early).  CLK then drives I1
 alone (a third of the thesis cell's clock-pin load).  Still 24 T, static gates, no contention.
 
 The NOR latches are the CS²FF's master/slave latch taken alone (input NOR reset by the inverted
@@ -187,8 +187,8 @@ def _dff_sg(name, s, order="ck2"):
     """CS²FF.  order "thesis": N4 = NOR(Q, CLK), the slave's feedback gate reset by the raw clock
     (Q glitches on every rising edge that keeps a 0: reports/glitch_study.md).  order "ck2":
     N4 = NOR(Q, CK2), reset one inverter later, after CKB has made MFB valid; the falling edge,
-    where CKB now forces MFB before CK2 releases N4, is kept still by the gate skews (I2 low
-    threshold, N3 and N4 high threshold).  CLK then drives I1 alone."""
+    where CKB now forces MFB before CK2 releases N4, is kept still by the gate skews (see the
+    module docstring).  CLK then drives I1 alone."""
     n4 = {"thesis": "CLK", "ck2": "CK2"}[order]
     gates = [
         _g("inv", "I1", {"A": "CLK", "Y": "CKB"}, "I1", s),
