@@ -253,9 +253,10 @@ def _extract_one(arg: str) -> dict:
         return {"worst": w.worst, "where": glitch.describe(w), "sites": sc.area(Path(g), name)["sites"]}
 
 
-def report(results: list, cmd: str, seconds: float) -> str:
+def report(results: list, cmd: str, seconds: float, note: str = "") -> str:
     L = ["# Glitch study: gate order and sizes of the NOR-style flip-flop and latches", "",
          f"Made by: `{cmd}` ({seconds:.0f} s, LUGATE_JOBS={parallel.jobs()}).", "",
+         *([note, ""] if note else []),
          "Schematic netlists (no parasitics) on the glitch bench (lugate.char.glitch: every corner "
          "tt 27, ss 125, ff -40, tt -40, tt 125 C; lightest load; search at the fastest Liberty clock "
          "slew and at max_transition, the best candidate at all four slews).  Feasible: glitch <= "
@@ -266,8 +267,10 @@ def report(results: list, cmd: str, seconds: float) -> str:
          f"design is laid out and extracted; above {XMARGIN * 100:.1f} % its clock inverters are swept "
          "extracted.  tests/test_seq_glitch.py checks the library's cells extracted.", ""]
     for res in results:
+        took = (f"study {res['seconds']:.0f} s" if "seconds" in res else
+                "study kept from a run of the same inputs (--resume)")
         L += [f"## {res['base']} (against {res['peer']}: {res['ref'][0] * 1e12:.0f} / "
-              f"{res['ref'][1] * 1e12:.0f} ps, CLK {res['ref_cap'] * 1e15:.2f} fF)", "",
+              f"{res['ref'][1] * 1e12:.0f} ps, CLK {res['ref_cap'] * 1e15:.2f} fF; {took})", "",
               "| gate order | start | start: glitch | after descent: sizes (wn/wp nm) | glitch, search slews | "
               "glitch, 4 slews | delay tt/ss ps | × kit | CLK fF (× kit) | objective | feasible |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -302,15 +305,19 @@ def report(results: list, cmd: str, seconds: float) -> str:
 
 
 def _kept(name: str) -> Path:
-    """Where a cell's finished study is kept, keyed by its inputs (this module, the glitch bench,
-    the thesis sizes, the gate builders): a change to them runs it afresh; the chosen sizes
-    (seq_designs.SIZES, the study's output) are not an input."""
-    import hashlib
-    import inspect
-    src = b"".join(Path(m.__file__).read_bytes() for m in (sys.modules[__name__], glitch))
-    src += repr((sd.THESIS_SIZES, sd.ORDERS_OF, sd.GATE_PINS)).encode()
-    src += "".join(inspect.getsource(f) for f in (*sd._BUILDERS.values(), sd._devices)).encode()
-    return _ex.BUILD / "glitch_study" / "done" / f"{name}_{hashlib.sha256(src).hexdigest()[:16]}.pkl"
+    """Where a cell's finished study is kept, keyed by its inputs as data: the study's settings,
+    the glitch bench's settings, and the netlists of the thesis design and of every gate order at
+    its skewed start (which carry the gate builders); a change to them runs it afresh.  The chosen
+    sizes (seq_designs.SIZES, the study's output) are not an input."""
+    nets = [sd.spice_netlist(sd.thesis(name))]
+    for order in ORDERS.get(name, ("thesis",)):
+        s0 = {g: SKEWED_START[name][g] for g in sd.groups(name, order)}
+        nets.append(sd.spice_netlist(sd.design(name, s0, order)))
+    data = repr((MARGIN, XMARGIN, CAP_RATIO, LOAD, SLEW, PEER, GRID_WN, GRID_WP, SKEWED_START[name],
+                 glitch.GLITCH, glitch.BITS, glitch.N_SLEWS, glitch.SETTLE_PER_F, glitch.D_SLEW,
+                 glitch.STEP, glitch.OPTIONS, glitch.SIGNOFF, glitch.CORNERS, glitch.VDD, nets))
+    key = hashlib.sha256(data.encode()).hexdigest()[:16]
+    return _ex.BUILD / "glitch_study" / "done" / f"{name}_{key}.pkl"
 
 
 def main(argv=None) -> int:
@@ -318,6 +325,7 @@ def main(argv=None) -> int:
     ap.add_argument("--report", default=None)
     ap.add_argument("--only", default=",".join(sd.ORDERED))
     ap.add_argument("--extract", metavar="JSON", help=argparse.SUPPRESS)
+    ap.add_argument("--note", default="", help="a line under 'Made by' (how the kept studies were run)")
     ap.add_argument("--resume", action="store_true",
                     help="reuse a cell's study kept by an earlier run of the same inputs")
     a = ap.parse_args(argv)
@@ -333,11 +341,17 @@ def main(argv=None) -> int:
             if a.resume and kept.exists():
                 res.append(pickle.loads(kept.read_bytes()))
                 continue
+            t1 = time.time()
             r = study(n, ex)
+            r["seconds"] = time.time() - t1
             parallel.write_atomic(kept, pickle.dumps(r))
             res.append(r)
-    text = report(res, "python -m lugate.cells.glitch_study " + " ".join(argv or sys.argv[1:]),
-                  time.time() - t0)
+    args = list(argv or sys.argv[1:])
+    if "--note" in args:                        # the note is printed below, not in the command
+        k = args.index("--note")
+        args[k:k + 2] = ["--note '...'"]
+    text = report(res, "python -m lugate.cells.glitch_study " + " ".join(args),
+                  time.time() - t0, a.note)
     if a.report:
         parallel.write_atomic(Path(a.report), text)
     print(text)
