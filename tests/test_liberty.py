@@ -444,7 +444,7 @@ def test_dont_use_follows_seq_designs(libs, corner):
     for name, reason in sd.DONT_USE.items():
         assert _s(cells[name]["dont_use"]) == "true", (corner, name)
         body = text[text.index(f"cell ({name})"):]
-        head = body[:body.index("dont_use")]
+        head = body[:body.index("dont_use : true")]
         assert " ".join(reason.split()[:4]) in " ".join(head.split()), (corner, name, reason)
     for name in (sd.MAPPED_FF, *sd.LATCHES):
         assert cells[name]["dont_use"] is None, (corner, name)

@@ -60,13 +60,18 @@ laid out by the composite engine and routed in-cell (Metal1–Metal3):
 
 | cell | what | sites (kit) |
 |---|---|---|
-| lu_dff_sg_x1 | CS²FF, the thesis flip-flop: 5 NOR2 + 2 INV, 24 T, rising edge, Q only | 19 (dfrbp_1: 29) |
-| lu_dlat_sg_x1, lu_dlat_sg_x2 | NOR-style static latch, transparent while GATE = 1 | 11 (dlhq_1: 17) |
-| lu_dlatn_sg_x1 | the CS²FF master alone, transparent while GATE_N = 0 | 13 |
-| lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B | 12 (dlhrq_1: 15) |
-| lu_dlat_tg_x1 | transmission-gate latch (reference) | 10 |
+| lu_dff_sg_x1 | CS²FF, the thesis flip-flop: 5 NOR2 + 2 INV, 24 T, rising edge, Q only; since issue 14 in gate order "ck2" (the slave's feedback NOR reset by CK2, so CLK drives one inverter) with skewed sizes: no output glitch (reports/glitch_study.md) | 19 (dfrbp_1: 29) |
+| lu_dlat_sg_x1, lu_dlat_sg_x2 | NOR-style static latch, transparent while GATE = 1, 16 T (feedback NOR reset by G2 = INV(GB): GATE drives one inverter) | 13 (dlhq_1: 17) |
+| lu_dlatn_sg_x1 | the CS²FF master alone, transparent while GATE_N = 0, 16 T | 13 |
+| lu_dlatr_sg_x1 | lu_dlat_sg with active-low RESET_B, 18 T | 15 (dlhrq_1: 15) |
+| lu_dlat_tg_x1 | transmission-gate latch (reference; dont_use in the Liberty) | 10 |
 | lu_dff_sgb_x1 | CS²FF with an AOI21 slave feedback (slow-clock safe, reports/clock_slew.md) and a buffered Q, 30 T | 23 |
-| lu_dff_tg_x1 | transmission-gate master-slave flip-flop (reference) | 19 |
+| lu_dff_tg_x1 | transmission-gate master-slave flip-flop (reference; dont_use in the Liberty) | 19 |
+
+Synthesis maps registers to `seq_designs.MAPPED_FF` (lu_dff_sg_x1); the cells of
+`seq_designs.DONT_USE` are `dont_use` in the Liberty, each with its reason in a comment beside it.
+Every flip-flop and latch passes the output-glitch bench extracted (`make glitch`); the targets
+against dfrbp_1 / dlhq_1 that are not met yet are rows of NOT_MET.toml.
 
 Clock gates (issue 5), from `cells/cg_designs.py`, static gates only (NOR/AOI latch, the latch's
 feedback NOR doubling as the AND gate; lu_icgs: OAI/NAND latch, its feedback NAND the AND gate);
