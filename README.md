@@ -53,7 +53,10 @@ nand = ly.create_cell("lu_nand2", "lugate", {})                                 
 
 Site counts below are the cells' prBoundary widths as reports/sequential.md and reports/clockgates.md
 measure them; reports/primitives.md predates the gate-order search (`make report-primitives`
-regenerates it).
+regenerates it). reports/sequential.md and reports/clock_slew.md predate issue 14's redesign of
+lu_dff_sg_x1 and the NOR latches (`make char-seq-corners`, `make char-clkslew` regenerate them);
+the redesigned cells' figures are in reports/flipflops.md, reports/glitch_study.md and the targets
+test (sites of the redesigned latches: prBoundary, `tests/test_targets.py::test_area`).
 
 Sequential cells (issue 4), fixed PCells built from gate-level designs (`cells/seq_designs.py`)
 laid out by the composite engine and routed in-cell (Metal1–Metal3):
