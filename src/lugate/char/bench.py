@@ -63,7 +63,9 @@ CAP_SLEW = 0.0966e-9           # s, input slew for pin-capacitance measurement
 ENERGY_LOAD = 0.001e-12        # F, output load for the energy benches
 ENERGY_SLEW = 0.0966e-9
 ENERGY_PERIOD = 5e-9
-ENERGY_CYCLES = 4
+ENERGY_CYCLES = 5     # the first is initialisation; the 4 counted ones hold as many captures of
+                      # a 1 as of a 0 when D toggles (3 counted weighed one kind twice: 44.8 fJ
+                      # against 49.5 fJ on lu_dff_sg_x1, whose two captures cost 35 and 64 fJ)
 ENERGY_STEP = 10e-12  # max step of the energy decks (was 2 ps: see reports/bench_char.md)
 STATE_T = 0.6e-9      # edge spacing of the state-writer decks (was 1 ns; the states only
                       # seed .nodeset, every deck then solves its own DC point)
