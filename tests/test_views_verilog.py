@@ -21,6 +21,8 @@ from pathlib import Path
 
 import pytest
 
+from lugate.cells import seq_designs
+
 from lugate.build import draw_cell
 from lugate.views import catalog, verilog
 
@@ -245,7 +247,7 @@ def _designs_not_built(cells, out: Path) -> list:
 
 def test_behavioural_models_match_their_gates(models):
     out, cells, _ = models
-    checked, skipped_tg = [], []
+    checked, skipped_tg, skew = [], [], []
     for family, name, params in cells + _designs_not_built(cells, out):
         ci = catalog.info(family, name, params)
         if ci.design is None or verilog.behavioural(ci) is None:
@@ -255,6 +257,12 @@ def test_behavioural_models_match_their_gates(models):
             # clock-overlap race that the real cells resolve by device strength: these are
             # checked against their extracted netlists instead (test_views_verilog_spice.py)
             skipped_tg.append(name)
+            continue
+        if seq_designs.skew_ordered(name):
+            # one clock edge is ordered by the gates' switching thresholds (seq_designs
+            # .skew_ordered): gates with arbitrary logic delays race there, as above; these too
+            # are checked against their extracted netlists (test_views_verilog_spice.py)
+            skew.append(name)
             continue
         ev = _stimulus(ci, 40, seed=len(name))
         sf, smod = _structural_file(ci, out)
@@ -279,8 +287,32 @@ def test_behavioural_models_match_their_gates(models):
         diff = [(t, x, y) for t, x, y in late if x != y]
         assert not diff, (name, diff[:5])
         checked.append(name)
-    assert {"lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1"} <= set(checked)
-    print(f"checked {checked}; transmission-gate references left to the SPICE check: {skipped_tg}")
+    assert {"lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1"} <= set(checked + skew)
+    assert {"lu_dlatn_sg_x1", "lu_dff_sgb_x1", "lu_dgff_x1"} <= set(checked)
+    print(f"checked {checked}; left to the SPICE check: transmission-gate references {skipped_tg}, "
+          f"skew-ordered {skew}")
+
+
+def test_skew_ordered_designs_race_at_logic_level(models):
+    """Why the skew-ordered cells are left to the SPICE check: their gates with the logic delays
+    above disagree with the model (the edge order that the thresholds keep is lost)."""
+    out, cells, _ = models
+    name = "lu_dff_sg_x1"
+    assert seq_designs.skew_ordered(name)
+    ci = catalog.info("seq", name, {})
+    ev = _stimulus(ci, 40, seed=len(name))
+    sf, smod = _structural_file(ci, out)
+    rnd = random.Random(name)
+    internal = sorted({n for g in ci.design.gates for n in g[2].values()}
+                      - {p for p, v in ci.ports.items() if v == "input"})
+    res = {}
+    for mod, files, init in ((name, [out / f"{name}.v"], None),
+                             (smod, [sf], {n: rnd.randint(0, 1) for n in internal})):
+        tb = out / f"tb_race_{mod}.v"
+        _tb_sequence(ci, mod, ev, tb, init)
+        res[mod] = _sampled(run_iverilog(files + [tb], "tb", out / "sim_race"))
+    late = [(t, x, y) for (t, x), (_, y) in zip(res[name], res[smod]) if t >= 10 * 10_000]
+    assert any(x != y for _, x, y in late), "the gate-level model no longer races: check it here"
 
 
 def test_a_wrong_model_is_caught(models):

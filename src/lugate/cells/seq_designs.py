@@ -379,6 +379,14 @@ def design(name: str, sizes: dict | None = None, order: str | None = None) -> De
     return d
 
 
+def skew_ordered(name: str) -> bool:
+    """True when one clock edge of ``name`` is kept still by the switching thresholds of its gates
+    (orders "ck2" and "g2"), not by gate delay: a logic-level model of its gates with arbitrary
+    delays races there, as the transmission-gate references do; such cells are checked against
+    their extracted netlists (tests/test_views_verilog_spice.py, tests/test_seq_glitch.py)."""
+    return ORDER.get(name) in ("ck2", "g2")
+
+
 def groups(name: str, order: str | None = None) -> tuple:
     """The size groups of ``name`` in gate order ``order`` (the gates it instantiates)."""
     from collections import defaultdict
