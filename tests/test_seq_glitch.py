@@ -17,9 +17,8 @@ from pathlib import Path
 
 import pytest
 
-from lugate import parallel
 from lugate.cells import seq_designs as sd
-from lugate.char import cells, glitch, seq_cells as sc
+from lugate.char import glitch, seq_cells as sc
 from lugate.flows import extract as _ex
 
 pytestmark = [pytest.mark.kit]
@@ -42,17 +41,11 @@ def test_no_glitch_extracted(built, name):
     assert not bad, "Q moves on an edge where it must hold:\n" + "\n".join(bad)
 
 
-def _thesis_spec(name: str) -> cells.CellSpec:
-    d = sd.thesis(name)
-    p = parallel.update(_ex.BUILD / "seq_prelayout" / f"{d.name}.sp", sd.spice_netlist(d))
-    return cells.spec_from_netlist(d.name, p, **sc.SEQ_ROLES[name])
-
-
 @pytest.mark.parametrize("name", sd.ORDERED)
 def test_planted_thesis_design_fails(name):
     """The thesis designs glitch (schematic netlist: the layout's parasitics only add to it)."""
     lim = glitch.limits(name)
-    runs = glitch.run(_thesis_spec(name), ("tt27", "ss125"), lim)
+    runs = glitch.run(sc.design_spec(sd.thesis(name), name), ("tt27", "ss125"), lim)
     w = glitch.worst(runs)
     print(f"\n{name} thesis: worst {glitch.describe(w)}")
     assert not w.ok, glitch.describe(w)

@@ -245,6 +245,26 @@ def _designs_not_built(cells, out: Path) -> list:
     return extra
 
 
+def _model_and_gates(ci, name: str, out: Path, tag: str) -> tuple[list, list]:
+    """Samples of the behavioural model ``name`` and of its gates (_structural_file) under the
+    same random stimulus: [(ps, outputs)] each."""
+    ev = _stimulus(ci, 40, seed=len(name))
+    sf, smod = _structural_file(ci, out)
+    rnd = random.Random(name)
+    # the gates start unknown: every net gets a random power-up value (a design whose state
+    # only settles from a known one, like the data-gated flip-flop whose clock is enabled
+    # by Q != D, would otherwise stay unknown)
+    internal = sorted({n for g in ci.design.gates for n in g[2].values()}
+                      - {p for p, v in ci.ports.items() if v == "input"})
+    res = {}
+    for mod, files, init in ((name, [out / f"{name}.v"], None),
+                             (smod, [sf], {n: rnd.randint(0, 1) for n in internal})):
+        tb = out / f"tb_{tag}_{mod}.v"
+        _tb_sequence(ci, mod, ev, tb, init)
+        res[mod] = _sampled(run_iverilog(files + [tb], "tb", out / f"sim_{tag}"))
+    return res[name], res[smod]
+
+
 def test_behavioural_models_match_their_gates(models):
     out, cells, _ = models
     checked, skipped_tg, skew = [], [], []
@@ -264,21 +284,7 @@ def test_behavioural_models_match_their_gates(models):
             # are checked against their extracted netlists (test_views_verilog_spice.py)
             skew.append(name)
             continue
-        ev = _stimulus(ci, 40, seed=len(name))
-        sf, smod = _structural_file(ci, out)
-        rnd = random.Random(name)
-        # the gates start unknown: every net gets a random power-up value (a design whose state
-        # only settles from a known one, like the data-gated flip-flop whose clock is enabled
-        # by Q != D, would otherwise stay unknown)
-        internal = sorted({n for g in ci.design.gates for n in g[2].values()}
-                          - {p for p, v in ci.ports.items() if v == "input"})
-        res = {}
-        for mod, files, init in ((name, [out / f"{name}.v"], None),
-                                 (smod, [sf], {n: rnd.randint(0, 1) for n in internal})):
-            tb = out / f"tb_seq_{mod}.v"
-            _tb_sequence(ci, mod, ev, tb, init)
-            res[mod] = _sampled(run_iverilog(files + [tb], "tb", out / "sim"))
-        a, b = res[name], res[smod]
+        a, b = _model_and_gates(ci, name, out, "seq")
         assert len(a) == len(b) > 100
         # after a warm-up of 10 cycles (power-up states differ) every sample is known and equal
         late = [(t, x, y) for (t, x), (_, y) in zip(a, b) if t >= 10 * 10_000]
@@ -299,19 +305,8 @@ def test_skew_ordered_designs_race_at_logic_level(models):
     out, cells, _ = models
     name = "lu_dff_sg_x1"
     assert seq_designs.skew_ordered(name)
-    ci = catalog.info("seq", name, {})
-    ev = _stimulus(ci, 40, seed=len(name))
-    sf, smod = _structural_file(ci, out)
-    rnd = random.Random(name)
-    internal = sorted({n for g in ci.design.gates for n in g[2].values()}
-                      - {p for p, v in ci.ports.items() if v == "input"})
-    res = {}
-    for mod, files, init in ((name, [out / f"{name}.v"], None),
-                             (smod, [sf], {n: rnd.randint(0, 1) for n in internal})):
-        tb = out / f"tb_race_{mod}.v"
-        _tb_sequence(ci, mod, ev, tb, init)
-        res[mod] = _sampled(run_iverilog(files + [tb], "tb", out / "sim_race"))
-    late = [(t, x, y) for (t, x), (_, y) in zip(res[name], res[smod]) if t >= 10 * 10_000]
+    a, b = _model_and_gates(catalog.info("seq", name, {}), name, out, "race")
+    late = [(t, x, y) for (t, x), (_, y) in zip(a, b) if t >= 10 * 10_000]
     assert any(x != y for _, x, y in late), "the gate-level model no longer races: check it here"
 
 

@@ -77,12 +77,6 @@ GRID_WN = (300, 500, 700, 940)
 GRID_WP = (300, 600, 900, 1220)
 
 
-def _spec(d: sd.Design, base: str) -> cells.CellSpec:
-    key = "_".join(f"{g[1]}{g[3]['wn']}-{g[3]['wp']}" for g in d.gates)
-    p = parallel.update(_ex.BUILD / "glitch_study" / f"{d.name}_{key}.sp", sd.spice_netlist(d))
-    return cells.spec_from_netlist(d.name, p, **sc.SEQ_ROLES[base])
-
-
 def _kit_spec(name: str) -> cells.CellSpec:
     from lugate.char import seq_clkslew as sk
     return sk.kit_prelayout_spec(name)
@@ -121,7 +115,7 @@ class Study:
         key = (order, full, tuple(sorted((g, s["wn"], s["wp"]) for g, s in sizes.items())))
         if key in self.cache:
             return self.cache[key]
-        spec = _spec(self.design(sizes, order), self.base)
+        spec = sc.design_spec(self.design(sizes, order), self.base)
         runs = glitch.run(spec, glitch.SIGNOFF, self.lim_full if full else self.lim_search)
         w = glitch.worst(runs)
         if w.worst > MARGIN and not full:     # infeasible: ranked by its glitch alone

@@ -183,6 +183,11 @@ def _g(t, inst, pins, group, sizes):
     return (t, inst, dict(pins), dict(sizes[group]))
 
 
+def _per_gate(gates):
+    """Size groups of one gate each (the NOR-style cells: their skew is sized gate by gate)."""
+    return {g[1]: [g[1]] for g in gates}
+
+
 def _dff_sg(name, s, order="ck2"):
     """CS²FF.  order "thesis": N4 = NOR(Q, CLK), the slave's feedback gate reset by the raw clock
     (Q glitches on every rising edge that keeps a 0: reports/glitch_study.md).  order "ck2":
@@ -201,7 +206,7 @@ def _dff_sg(name, s, order="ck2"):
     ]
     return Design(name, "dff_pos", {"D": "input", "CLK": "input", "Q": "output"},
                   {"ff": ("IQ", "IQN"), "next_state": "D", "clocked_on": "CLK", "Q": "IQ"},
-                  gates, {g[1]: [g[1]] for g in gates},
+                  gates, _per_gate(gates),
                   f"CS2FF (thesis ch. 4.3): 5 NOR2 + 2 INV, rising edge, gate order {order}")
 
 
@@ -233,17 +238,13 @@ def _dff_sgb(name, s):
                   "CS2FF with AOI21 slave feedback (slow-clock safe) and buffered Q, rising edge")
 
 
-def _per_gate(gates):
-    return {g[1]: [g[1]] for g in gates}
-
-
-def _gate_fb(s, order, gate="GATE"):
+def _gate_fb(s, order):
     """The feedback NOR's clock: the raw GATE (order "thesis"), or G2 = INV(GB), one inverter
     after GB (order "g2": GATE then drives I1 alone; the opening edge is ordered by delay, the
     closing edge by the gate skews, as lu_dff_sg_x1's slave)."""
     if order == "g2":
         return [_g("inv", "I2", {"A": "GB", "Y": "G2"}, "I2", s)], "G2"
-    return [], gate
+    return [], "GATE"
 
 
 def _dlat_sg(name, s, order="thesis"):
@@ -347,10 +348,15 @@ DONT_USE = {
 LATCHES = tuple(n for n in NAMES if n.startswith("lu_dlat") and n not in DONT_USE)
 
 
-ORDERS_OF = {"lu_dff_sg_x1": ("thesis", "ck2"), "lu_dlatn_sg_x1": ("thesis", "raw"),
-             "lu_dlat_sg_x1": ("thesis", "g2"), "lu_dlat_sg_x2": ("thesis", "g2"),
+ORDERS_OF = {"lu_dff_sg_x1": ("thesis", "ck2"), "lu_dlat_sg_x1": ("thesis", "g2"),
+             "lu_dlat_sg_x2": ("thesis", "g2"), "lu_dlatn_sg_x1": ("thesis", "raw"),
              "lu_dlatr_sg_x1": ("thesis", "g2")}
-ORDERED = ("lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1")
+ORDERED = tuple(ORDERS_OF)
+
+
+def _build(name: str, s, order: str) -> Design:
+    """The builder of ``name`` on sizes ``s`` (the NOR-style cells in gate order ``order``)."""
+    return _BUILDERS[name](name, s, order) if name in ORDERED else _BUILDERS[name](name, s)
 
 
 def design(name: str, sizes: dict | None = None, order: str | None = None) -> Design:
@@ -360,15 +366,11 @@ def design(name: str, sizes: dict | None = None, order: str | None = None) -> De
     s.update(sizes or {})
     if order is not None and name not in ORDERED:
         raise ValueError(f"{name}: order={order!r}: only {', '.join(ORDERED)} have gate orders")
-    if name in ORDERED:
-        order = order or ORDER.get(name, "thesis")
-        if order not in ORDERS_OF.get(name, ("thesis",)):
-            raise ValueError(f"{name}: order={order!r}: one of {', '.join(ORDERS_OF.get(name, ('thesis',)))}")
-        build = lambda: _BUILDERS[name](name, s, order)   # noqa: E731
-    else:
-        build = lambda: _BUILDERS[name](name, s)          # noqa: E731
+    order = order or ORDER.get(name, "thesis")
+    if name in ORDERED and order not in ORDERS_OF[name]:
+        raise ValueError(f"{name}: order={order!r}: one of {', '.join(ORDERS_OF[name])}")
     try:
-        d = build()
+        d = _build(name, s, order)
     except KeyError as e:
         raise ValueError(f"{name}: sizes: gate group {e.args[0]!r} has no size (order "
                          f"{order!r}): give it in `sizes`") from None
@@ -390,10 +392,8 @@ def skew_ordered(name: str) -> bool:
 def groups(name: str, order: str | None = None) -> tuple:
     """The size groups of ``name`` in gate order ``order`` (the gates it instantiates)."""
     from collections import defaultdict
-    order = order or ORDER.get(name, "thesis")
     any_size = defaultdict(lambda: sz(300, 300))
-    d = _BUILDERS[name](name, any_size, order) if name in ORDERED else _BUILDERS[name](name, any_size)
-    return tuple(d.groups)
+    return tuple(_build(name, any_size, order or ORDER.get(name, "thesis")).groups)
 
 
 def thesis(name: str) -> Design:

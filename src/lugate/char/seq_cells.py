@@ -14,6 +14,7 @@
 """
 from __future__ import annotations
 
+import hashlib
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -113,11 +114,21 @@ def kit_seq_cell(name: str, build: Path = _ex.BUILD) -> Built:
                                 **cells.KIT_ROLES[name]), gds, cdl)
 
 
+def design_spec(d, roles_of: str, build: Path = _ex.BUILD) -> cells.CellSpec:
+    """CellSpec of a Design's schematic netlist (no parasitics), with the pin roles of the cell
+    ``roles_of``; written under build/seq_prelayout/, named by its content (candidates of one
+    design with other sizes or gate orders never share a file)."""
+    from lugate.cells import seq_designs as sd
+    text = sd.spice_netlist(d)
+    key = hashlib.sha256(text.encode()).hexdigest()[:12]
+    p = parallel.update(build / "seq_prelayout" / f"{d.name}_{key}.sp", text)
+    return cells.spec_from_netlist(d.name, p, **roles(roles_of))
+
+
 def prelayout_cell(name: str, build: Path = _ex.BUILD) -> Built:
     """Schematic netlist of a seq_designs design (no parasitics) -- PRE-LAYOUT."""
     from lugate.cells import seq_designs as sd
-    p = parallel.update(build / "seq_prelayout" / f"{name}.sp", sd.spice_netlist(sd.design(name)))
-    return Built(cells.spec_from_netlist(name, p, **roles(name)), None, None)
+    return Built(design_spec(sd.design(name), name, build), None, None)
 
 
 def build_all(out: Path, build: Path, names=LAID_OUT, kit=KIT_SEQ, workers: int = 8) -> dict:

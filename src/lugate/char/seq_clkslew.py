@@ -235,11 +235,8 @@ VARIANTS = ("base", "thr", "aoi", "buf", "aoi_buf")
 
 
 def prelayout_spec(d):
-    """CellSpec of a Design's schematic netlist (written under build/seq_prelayout/)."""
-    from lugate.cells import seq_designs as sd
-    from lugate.char import cells
-    p = parallel.update(_ex.BUILD / "seq_prelayout" / f"{d.name}.sp", sd.spice_netlist(d))
-    return cells.spec_from_netlist(d.name, p, **sc.SEQ_ROLES["lu_dff_sg_x1"])
+    """CellSpec of a candidate Design of lu_dff_sg_x1 (its schematic netlist)."""
+    return sc.design_spec(d, "lu_dff_sg_x1")
 
 
 def kit_prelayout_spec(name="sg13g2_dfrbp_1"):
