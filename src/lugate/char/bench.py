@@ -36,6 +36,7 @@ import math
 import os
 import re
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -158,10 +159,12 @@ class Wave:
             self.ev.append((t50, level, slew))
         return self
 
-    def pwl(self, shape: dict | None = None) -> str:
+    def pwl(self, shape: dict | None = None, always: bool = False) -> str:
+        """The source value: ``PWL(...)``, or ``DC v`` for a wave without events (``always``:
+        ``PWL(0 v)`` then, so that a serial deck can alter it to a moving wave)."""
         vdd = self.vdd
         if not self.ev:
-            return f"DC {vdd * self.level:.6g}"
+            return f"PWL(0 {vdd * self.level:.6g})" if always else f"DC {vdd * self.level:.6g}"
         pts = [(0.0, vdd * self.level)]
         for t50, l, s in sorted(self.ev):
             if shape is None:
@@ -194,6 +197,7 @@ class Inst:
     loads: dict = field(default_factory=dict)   # pin -> F
     note: str = ""
     shape: dict | None = None        # edge shape (driver_shape), set by deck()
+    always_pwl: bool = False         # waves without events as PWL too (serial decks alter them)
 
     def node(self, pin: str) -> str:
         if pin == self.cell.vss:
@@ -210,7 +214,8 @@ class Inst:
             w = self.waves.get(pin, c.held.get(pin))
             if w is None:
                 raise ValueError(f"{c.name}: input {pin} not driven in instance {self.i}")
-            src = w.pwl(self.shape) if isinstance(w, Wave) else f"DC {self.vdd * w:.6g}"
+            src = (w.pwl(self.shape, self.always_pwl) if isinstance(w, Wave)
+                   else f"DC {self.vdd * w:.6g}")
             out.append(f"V{pin.lower()}_{self.i} {self.node(pin)} 0 {src}")
         for pin, cap in self.loads.items():
             out.append(f"CL{pin.lower()}_{self.i} {self.node(pin)} 0 {cap:.6e}")
@@ -244,6 +249,77 @@ def deck(cell, corner, insts, analysis, meas=(), results=(), lets=(), post=(),
         title=title, corner=corner, netlist=str(sim_netlist(cell)), options=OPTIONS,
         insts=insts, analysis=analysis, meas=list(meas), results=list(results),
         lets=list(lets), post=list(post), nodesets=list(nodesets))
+
+
+def _alters(insts: list) -> list[str]:
+    """``alter`` lines giving a circuit built from instances of the same shape the sources
+    and loads of ``insts`` (supplies, input sources, load capacitors)."""
+    out = []
+    for inst in insts:
+        for line in inst.lines:
+            f = line.split(maxsplit=3)
+            name = f[0].lower()
+            if name[0] == "v":
+                val = f[3]
+                if val.startswith("PWL("):
+                    out.append(f"alter @{name}[pwl] = [ {val[4:-1]} ]")
+                elif val.startswith("DC "):
+                    out.append(f"alter {name} dc = {val[3:]}")
+                else:
+                    raise ValueError(f"serial deck: cannot alter source {line!r}")
+            elif name[0] == "c":
+                out.append(f"alter {name} = {f[3]}")
+    return out
+
+
+def _shape_of(insts: list) -> list[tuple]:
+    """What a serial deck cannot alter between runs: element names, nodes, source kinds."""
+    return [tuple(l.split()[:3] + [l.split()[3][:3] if l[0] == "V" else ""]) for i in insts
+            for l in i.lines]
+
+
+def serial(cell, corner, runs: list[dict], nodesets=(), title="", path: Path | None = None,
+           what: str = "serial") -> list[dict]:
+    """Run several simulations of one cell in one ngspice process (ngspice.run_serial): the
+    circuit is built from the first run's instances, every run sets its own sources and loads
+    with ``alter`` and has its own transient and measures.
+
+    runs: [{"insts": [Inst], "tstop": s, "tmax": s, "meas": [...], "results": [...],
+    "lets": [...], "post": [...]}]; every run's instances must have the first run's shape
+    (elements, nodes, DC or PWL sources), and the runs share the circuit's .nodeset lines.
+    Returns each run's results, in order."""
+    shape = driver_shape(corner)
+    for r in runs:
+        for inst in r["insts"]:
+            inst.shape = shape
+            inst.always_pwl = True
+    first = _shape_of(runs[0]["insts"])
+    for r in runs[1:]:
+        if _shape_of(r["insts"]) != first:
+            raise ValueError(f"{cell.name}: serial deck runs of different shape ({title})")
+    circuit = TEMPLATES.get_template("circuit.sp.j2").render(
+        title=title, corner=corner, netlist=str(sim_netlist(cell)), options=OPTIONS,
+        insts=runs[0]["insts"], nodesets=list(nodesets))
+    ctl = []
+    for r in runs:
+        ctl.append({"alter": _alters(r["insts"]),
+                    "analysis": (f"tran {r['tmax']:.3e} {r['tstop']:.6e} 0 {r['tmax']:.3e}"
+                                 if "tstop" in r else r["analysis"]),
+                    "meas": [f"meas tran {m}" for m in r.get("meas", ())],
+                    "lets": [f"let {x}" for x in r.get("lets", ())],
+                    "results": list(r.get("results", ())), "post": list(r.get("post", ()))})
+    return ngspice.run_serial(circuit, ctl, path or _path(cell, corner, what))
+
+
+TMAX_LO, TMAX_HI = 20e-12, 50e-12   # s: max internal step of the serial transients
+
+
+def tmax(*slews) -> float:
+    """Max internal step of a serial-deck transient whose timed edges have these 20-80 %
+    slews: the fastest edge's slew / 25, within TMAX_LO..TMAX_HI.  (The single-instance decks
+    of the legacy path step at most SEQ_STEP = 10 ps; 20 ps moved clock->Q by at most 0.3 ps,
+    50 ps with 1.26 ns edges by at most 1.9 ps of 520 ps, reports/bench_char.md.)"""
+    return min(TMAX_HI, max(TMAX_LO, min(slews) / 25))
 
 
 _ids = itertools.count()
@@ -569,8 +645,8 @@ def _check_init(cell, r, i, pl, vdd):
 SEQ_STEP = 10e-12   # print step (= max internal step) of sequential decks; 10p vs 1p agree to 0.5 ps
 
 
-def _seq_deck(cell, corner, tm, exp, v, x, title):
-    """Single-instance deck for one offset x (x None: the relaxed instance)."""
+def _seq_probe(cell, corner, tm, exp, v, x):
+    """(Inst, meas, results, plan, nodesets) of one offset x (x None: the relaxed instance)."""
     vdd = corner.vdd
     relaxed_exp = {"setup": "ckq", "hold": "hold", "mpw_hi": "mpw_hi", "mpw_lo": "mpw_lo",
                    "ckq": "ckq"}[exp]
@@ -588,7 +664,13 @@ def _seq_deck(cell, corner, tm, exp, v, x, title):
         meas += [f"qmax max {q} from={glitch[0]:.6e} to={glitch[1]:.6e}",
                  f"qmin min {q} from={glitch[0]:.6e} to={glitch[1]:.6e}"]
         res += ["qmax", "qmin"]
-    dk = deck(cell, corner, [inst], _tran(end, SEQ_STEP), meas, res, nodesets=ns, title=title)
+    return inst, meas, res, pl, ns
+
+
+def _seq_deck(cell, corner, tm, exp, v, x, title):
+    """Single-instance deck for one offset x (x None: the relaxed instance); legacy path."""
+    inst, meas, res, pl, ns = _seq_probe(cell, corner, tm, exp, v, x)
+    dk = deck(cell, corner, [inst], _tran(pl["end"], SEQ_STEP), meas, res, nodesets=ns, title=title)
     return dk, pl
 
 
@@ -608,7 +690,7 @@ def _judge(cell, r, pl, vdd, v):
 _active = [0]
 _active_lock = threading.Lock()
 SEARCH_KMAX = 8
-SEARCH_STATS: list = []   # (cell, tag, rounds, decks) per finished search
+SEARCH_STATS: list = []   # (cell, tag, rounds, simulations) per finished search
 
 
 def _per_round(n):
@@ -647,9 +729,146 @@ def _pick(lo, hi, g_lo, g_hi, k, res, g_next=None):
     return xs
 
 
+SCAN_N = 6       # offsets in a search's first deck (its ends included), after the relaxed run
+SPLIT_N = 3      # evenly spread offsets of a refinement deck without an estimate
+EXCESS_MIN = 1e-4   # relative delay excess below which a passing offset says nothing (noise)
+U_MIN = -4.0        # u below this (excess under 0.2 % of the relaxed delay) is left out of the
+                    # estimate: far from the boundary the excess follows other effects (dfrbp_1
+                    # setup fall at 1.5 and 2.3 ns: u -6.5 and -6.7)
+
+
+def _bracket_end(seen: dict, lo: float, hi: float) -> tuple[float, float]:
+    """(last failing, first passing) offset of the passing run that ends at hi."""
+    pts = sorted(x for x in seen if lo <= x <= hi)
+    kk = len(pts) - 1
+    while kk > 0 and seen[pts[kk - 1]][0]:
+        kk -= 1
+    return pts[kk - 1], pts[kk]
+
+
+def _excess(d: float, relaxed: float) -> float:
+    """u = log((d - relaxed) / (PUSHOUT * relaxed)): the push-out criterion is u <= 0.  Near a
+    setup or hold boundary the excess delay grows about exponentially as the offset shrinks
+    (dfrbp_1, setup: 0.09 %, 5.7 %, 9.9 % at 292, 169, 153 ps), so u is nearly linear in the
+    offset there.  NaN when the delay is not above the relaxed one by EXCESS_MIN."""
+    if not (math.isfinite(d) and math.isfinite(relaxed)) or d <= relaxed * (1 + EXCESS_MIN):
+        return math.nan
+    return math.log((d - relaxed) / (PUSHOUT * relaxed))
+
+
+def _estimate(seen: dict, lo: float, hi: float) -> float | None:
+    """Boundary estimate inside (lo, hi) from the offsets' u values (seen: x -> (ok, d, u)):
+    the root in (lo, hi) of the parabola through the three offsets with a u >= U_MIN nearest the
+    bracket (of the line through two when only two have one); None without."""
+    pts = sorted(((x, seen[x][2]) for x in seen if seen[x][2] >= U_MIN),
+                 key=lambda p: (max(lo - p[0], p[0] - hi, 0.0), p[0]))[:3]
+    if len(pts) < 2:
+        return None
+    xs, us = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+    roots = []
+    for deg in (len(pts) - 1, 1):
+        sel = np.argsort(np.abs(xs - (lo + hi) / 2))[:deg + 1]
+        x0 = xs[sel].mean()     # centred: a well-conditioned fit
+        c = np.polyfit(xs[sel] - x0, us[sel], deg)
+        roots = [float(r.real) + x0 for r in np.roots(c) if abs(r.imag) < 1e-30]
+        roots = [r for r in roots if lo < r < hi]
+        if roots:
+            break
+    return min(roots, key=lambda r: abs(r - (lo + hi) / 2)) if roots else None
+
+
 def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | None = None,
-           res: float = SEARCH_RES) -> dict:
-    """Smallest x in [lo, hi] that passes (pass assumed monotonic in x).
+           res: float = SEARCH_RES, legacy: bool = False) -> dict:
+    """Smallest x in [lo, hi] that passes (pass assumed monotonic in x), to ``res``.
+
+    Every round is one serial deck (:func:`serial`: the cell read once, one transient per
+    offset).  The first holds the relaxed run (the reference delay of the push-out criterion)
+    and SCAN_N offsets spread over [lo, hi]; the window moves out (up to 4 times) until its
+    upper end passes and its lower end fails.  Each later deck holds the boundary estimate
+    (:func:`_estimate`, from the delay excess of the offsets seen) framed by two offsets
+    0.45 res apart, and the middle of the bracket when that is still wider than 20 res; or,
+    without an estimate (a latch's hold, judged by Q's excursion, has none), SPLIT_N evenly
+    spread offsets.  It stops once the bracket is narrower than res and reports its passing
+    end.  The offsets depend only on the results, so a search is deterministic.  ``legacy``:
+    the one-deck-per-offset search (:func:`search_legacy`; ``n`` offsets per round)."""
+    if legacy:
+        return search_legacy(cell, corner, exp, v, tm, lo, hi, n, res)
+    tag = f"{exp}_{'r' if v else 'f'}"
+    vdd = corner.vdd
+    step = tmax(tm.ck_slew) if exp.startswith("mpw") else tmax(tm.ck_slew, tm.d_slew)
+    decks = runs = 0
+    seen = {}                                   # x -> (ok, d, u)
+    relaxed = math.nan
+
+    def run(xs, with_relaxed=False):
+        nonlocal decks, runs
+        items = ([None] if with_relaxed else []) + list(xs)
+        rs, plans, nodesets = [], [], None
+        for x in items:
+            inst, meas, names, pl, ns = _seq_probe(cell, corner, tm, exp, v, x)
+            if nodesets is not None and ns != nodesets:
+                raise ValueError(f"{cell.name} {tag}: offsets start from different states")
+            nodesets = ns
+            rs.append({"insts": [inst], "tstop": pl["end"], "tmax": step, "meas": meas,
+                       "results": names})
+            plans.append(pl)
+        out = serial(cell, corner, rs, nodesets, f"{tag} {len(items)} runs", what=tag)
+        decks += 1
+        runs += len(items)
+        return [_judge(cell, r, pl, vdd, v) for r, pl in zip(out, plans)]
+
+    def record(xs, judged):
+        for x, (ok, d) in zip(xs, judged):
+            if ok and not math.isnan(d) and not math.isnan(relaxed):
+                ok = d <= relaxed * (1 + PUSHOUT)
+            seen[x] = (ok, d, _excess(d, relaxed))
+
+    try:
+        xs = list(np.linspace(lo, hi, SCAN_N))
+        j = run(xs, with_relaxed=True)
+        ok0, relaxed = j[0]
+        if not ok0:
+            raise ngspice.SimError(f"{cell.name} {tag}: relaxed instance fails")
+        record(xs, j[1:])
+        for _ in range(4):   # bracket: hi must pass, lo must fail
+            if seen[hi][0] and not seen[lo][0]:
+                break
+            if not seen[hi][0]:
+                lo, hi = hi, hi + 2 * (hi - lo)
+            else:
+                if exp.startswith("mpw") and lo <= 0:
+                    return {"value": 0.0, "resolution": 0.0, "relaxed_delay": relaxed,
+                            "rounds": decks, "decks": decks, "runs": runs}
+                lo, hi = lo - 2 * (hi - lo), lo
+            xs = [x for x in np.linspace(lo, hi, SCAN_N) if x not in seen]
+            record(xs, run(xs))
+        else:
+            raise ngspice.SimError(f"{cell.name} {tag}: cannot bracket the pass/fail boundary")
+        lo, hi = _bracket_end(seen, lo, hi)
+        while hi - lo > res:
+            xe = _estimate(seen, lo, hi)
+            if xe is None:
+                xs = list(np.linspace(lo, hi, SPLIT_N + 2)[1:-1])
+            else:
+                xs = [xe - 0.45 * res, xe + 0.45 * res]
+                if hi - lo > 20 * res:
+                    xs.append((lo + hi) / 2)
+            xs = sorted({min(max(x, lo + 0.2 * res), hi - 0.2 * res) for x in xs} - set(seen))
+            if not xs or decks > 40:
+                raise ngspice.SimError(f"{cell.name} {tag}: search stuck in [{lo}, {hi}]")
+            record(xs, run(xs))
+            lo, hi = _bracket_end(seen, lo, hi)
+        return {"value": float(hi), "resolution": float(hi - lo), "relaxed_delay": float(relaxed),
+                "rounds": decks, "decks": decks, "runs": runs}
+    finally:
+        with _active_lock:
+            SEARCH_STATS.append((cell.name, tag, decks, runs))
+
+
+def search_legacy(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float,
+                  n: int | None = None, res: float = SEARCH_RES) -> dict:
+    """The search of the harness before the serial decks (``legacy=True``; kept for the
+    side-by-side benchmark, ``make bench-char``): one single-instance deck per offset.
 
     Each round simulates several offsets at once (n, or when n is None as many
     as the cores allow given the other searches running) -- a regula-falsi
@@ -738,7 +957,8 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
 
 
 def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: float,
-               load: float = CONSTRAINT_LOAD, n: int | None = None, res: float = SEARCH_RES) -> dict:
+               load: float = CONSTRAINT_LOAD, n: int | None = None, res: float = SEARCH_RES,
+               legacy: bool = False) -> dict:
     """Setup or hold of the data pin, Liberty sense: d_edge = edge of the data transition.
 
     setup rise = data rising before the capture edge (captures 1);
@@ -748,52 +968,78 @@ def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: fl
     span = full(ck_slew) + full(d_slew)
     if which == "setup":
         v = 1 if d_edge == "rise" else 0
-        return search(cell, corner, "setup", v, tm, -span - 0.2e-9, span + 0.6e-9, n, res)
+        return search(cell, corner, "setup", v, tm, -span - 0.2e-9, span + 0.6e-9, n, res, legacy)
     v = 0 if d_edge == "rise" else 1
-    return search(cell, corner, "hold", v, tm, -span - 0.6e-9, span + 0.2e-9, n, res)
+    return search(cell, corner, "hold", v, tm, -span - 0.6e-9, span + 0.2e-9, n, res, legacy)
 
 
 def min_pulse_width(cell, corner, level: str, ck_slew: float, load=CONSTRAINT_LOAD,
-                    n: int | None = None, res: float = SEARCH_RES) -> dict:
+                    n: int | None = None, res: float = SEARCH_RES, legacy: bool = False) -> dict:
     """Minimum width of the clock's active ("hi") or inactive ("lo") pulse; worst of v=0/1."""
     tm = SeqTiming(ck_slew, CONSTRAINT_DSLEW, load)
     exp = "mpw_hi" if level == "hi" else "mpw_lo"
-    rs = [search(cell, corner, exp, v, tm, 0.0, max(0.6e-9, 2 * full(ck_slew)), n, res) for v in (0, 1)]
+    rs = [search(cell, corner, exp, v, tm, 0.0, max(0.6e-9, 2 * full(ck_slew)), n, res, legacy)
+          for v in (0, 1)]
     return max(rs, key=lambda r: r["value"])
 
 
-def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW) -> dict:
+def _ckq_probe(cell, corner, s, cl, v, d_slew):
+    """(Inst, meas, results, plan, nodesets) of one clock->Q point (slew s, load cl, Q -> v)."""
+    vdd = corner.vdd
+    tm = SeqTiming(s, d_slew, cl)
+    inst, pl, ns = _seq_inst(cell, corner, 0, tm, "ckq_open" if cell.is_latch else "ckq", v, 0.0)
+    q = f"v({cell.q.lower()}_0)"
+    e = "rise" if v else "fall"
+    td = pl["ref"] - full(s)
+    meas = [f"m when {q}={vdd / 2:.6g} {e}=1 td={td:.6e}",
+            f"l when {q}={vdd * 0.2:.6g} {e}=1 td={td:.6e}",
+            f"h when {q}={vdd * 0.8:.6g} {e}=1 td={td:.6e}", _init_meas(cell, 0, pl)]
+    return inst, meas, ["m", "l", "h", "qi0"], pl, ns
+
+
+def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: bool = False) -> dict:
     """Clock(->Q) delay and Q slew tables [ck_slew][load]; for latches the opening edge
     with the data set while the latch is closed (Liberty GATE->Q, not D->Q).
 
-    One single-instance deck per (slew, load, edge), each as long as its load needs."""
-    jobs, keys = [], []
+    One serial deck per (clock slew, Q edge) holds the whole row of loads, one transient per
+    load, each as long as its load needs (``legacy``: one single-instance deck per point)."""
     vdd = corner.vdd
+    jobs, keys = [], []
     for si, s in enumerate(ck_slews):
-        for li, cl in enumerate(loads):
-            for v in (1, 0):
-                tm = SeqTiming(s, d_slew, cl)
-                inst, pl, ns = _seq_inst(cell, corner, 0, tm,
-                                         "ckq_open" if cell.is_latch else "ckq", v, 0.0)
-                ref = pl["ref"]
-                q = f"v({cell.q.lower()}_0)"
-                e = "rise" if v else "fall"
-                td = ref - full(s)
-                meas = [f"m when {q}={vdd / 2:.6g} {e}=1 td={td:.6e}",
-                        f"l when {q}={vdd * 0.2:.6g} {e}=1 td={td:.6e}",
-                        f"h when {q}={vdd * 0.8:.6g} {e}=1 td={td:.6e}", _init_meas(cell, 0, pl)]
-                dk = deck(cell, corner, [inst], _tran(pl["end"], SEQ_STEP), meas,
-                          ["m", "l", "h", "qi0"], nodesets=ns, title=f"ckq v={v} slew {s} load {cl}")
-                jobs.append((dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}_l{li}")))
+        for v in (1, 0):
+            row = []
+            for li, cl in enumerate(loads):
+                inst, meas, names, pl, ns = _ckq_probe(cell, corner, s, cl, v, d_slew)
                 keys.append((si, li, v, pl))
+                if legacy:
+                    dk = deck(cell, corner, [inst], _tran(pl["end"], SEQ_STEP), meas, names,
+                              nodesets=ns, title=f"ckq v={v} slew {s} load {cl}")
+                    jobs.append(lambda dk=dk, si=si, li=li, v=v: [ngspice.run_deck(
+                        dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}_l{li}"))])
+                else:
+                    row.append(({"insts": [inst], "tstop": pl["end"], "tmax": tmax(s),
+                                 "meas": meas, "results": names}, ns))
+            if row:
+                jobs.append(lambda row=row, si=si, v=v, s=s: serial(
+                    cell, corner, [r for r, _ in row], row[0][1],
+                    f"ckq v={v} slew {s} {len(row)} loads", what=f"ckq_{'r' if v else 'f'}_s{si}"))
+    rs = [r for part in parallel_calls(jobs) for r in part]
     out = {k: np.full((len(ck_slews), len(loads)), np.nan)
            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    for (si, li, v, pl), r in zip(keys, ngspice.run_many(jobs)):
+    for (si, li, v, pl), r in zip(keys, rs):
         _check_init(cell, r, 0, pl, vdd)
         out["cell_rise" if v else "cell_fall"][si, li] = r.get("m", math.nan) - pl["ref"]
         out["rise_transition" if v else "fall_transition"][si, li] = abs(
             r.get("h", math.nan) - r.get("l", math.nan))
     return out
+
+
+def parallel_calls(fns: list) -> list:
+    """Call each function in its own thread (they wait on the ngspice slots); results in order."""
+    if len(fns) == 1:
+        return [fns[0]()]
+    with ThreadPoolExecutor(max_workers=len(fns)) as ex:
+        return list(ex.map(lambda f: f(), fns))
 
 
 # ---------------------------------------------------------------- leakage

@@ -158,6 +158,64 @@ def run_deck(deck: str, path: Path, kit_spiceinit: bool = False) -> dict:
     return res
 
 
+def serial_control(runs: list[dict]) -> str:
+    """The .control block of a deck that simulates its circuit once per run, in one ngspice
+    process: the circuit, the models and the cell netlist are read once.
+
+    A run is {"alter": [lines], "analysis": "tran ...", "meas": ["meas tran ..."],
+    "results": [names], "post": [lines]}: its alter lines set the sources and loads of this
+    run (``alter @vd_0[pwl] = [ ... ]``), then the analysis, the measures and the results
+    (printed as ``@@RES <k>:<name> <value>``), and ``destroy all`` so that a measure that fails
+    in run k reads as empty, never as run k-1's value.  Each run also prints the last time
+    point it reached (``<k>:@end``), checked by :func:`run_serial`."""
+    out = [".control", "set noaskquit"]
+    for k, r in enumerate(runs):
+        out += list(r.get("alter", ()))
+        out.append(r["analysis"])
+        out += list(r.get("meas", ()))
+        out += list(r.get("lets", ()))
+        out += [f'echo "{_RES} {k}:{n} $&{n}"' for n in r.get("results", ())]
+        if r["analysis"].startswith("tran"):
+            out += ["let lu_end = time[length(time) - 1]", f'echo "{_RES} {k}:@end $&lu_end"']
+        out += list(r.get("post", ()))
+        out.append("destroy all")
+    return "\n".join(out + [".endc", ".end", ""])
+
+
+def _tran_stop(analysis: str) -> float:
+    return float(analysis.split()[2])
+
+
+def run_serial(circuit: str, runs: list[dict], path: Path) -> list[dict]:
+    """Simulate ``circuit`` (a deck up to, not including, its .control block) once per run in
+    one ngspice process (:func:`serial_control`); the @@RES values of each run, in run order.
+
+    A transient that stopped before its tstop ("timestep too small") is run again alone, as a
+    deck of its own through :func:`run_deck` (which retries with a smaller step); so is every run
+    of a process that failed as a whole.  Results are the same as from one deck per run: the
+    circuit is solved afresh (operating point, then transient) for every run."""
+    path = Path(path)
+    rc, out, err = run_text(circuit + serial_control(runs), path)
+    res = parse_results(out)
+    per = [{} for _ in runs]
+    for key, val in res.items():
+        k, _, name = key.partition(":")
+        per[int(k)][name] = val
+    for k, r in enumerate(runs):
+        end = per[k].pop("@end", None)
+        if end is None:          # not a transient: the run counts when ngspice ended well
+            ok = rc == 0 and bool(per[k])
+        else:
+            ok = math.isfinite(end) and end >= _tran_stop(r["analysis"]) * (1 - 1e-9)
+        if not ok:
+            alone = circuit + serial_control([r])
+            got = run_deck(alone, path.with_name(f"{path.stem}_run{k}{path.suffix}"))
+            got = {key.partition(":")[2]: v for key, v in got.items()}
+            got.pop("@end", None)
+            per[k] = got
+    return per
+
+
 def run_many(decks: list[tuple[str, Path]], workers: int | None = None) -> list[dict]:
     """Run (deck, path) pairs in parallel, at most ``jobs(workers)`` at once; results in input
     order.  Paths must differ (each deck writes its own file and log)."""
