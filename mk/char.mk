@@ -18,8 +18,11 @@ char-corners: $(STAMP)
 char-grid: $(STAMP)
 	$(CHAR_ENV) $(PY) -m lugate.char.run --cells kit --corners grid --report reports/char_grid.md --json build/char/grid.json
 
+# Legacy and serial harness side by side on sg13g2_dfrbp_1 at tt 27 C at the kit grid, then
+# views.liberty for the whole library at three corners at each grid of BENCH_LIBERTY (long).
+BENCH_LIBERTY ?= coarse,full
 bench-char: $(STAMP)
-	$(CHAR_ENV) $(PY) -m lugate.char.run --bench --report reports/bench_char.md
+	$(CHAR_ENV) $(PY) -m lugate.char.speed --report reports/bench_char.md --liberty $(BENCH_LIBERTY)
 
 # lugate primitives (lu_inv_x1, lu_nand2_x1, lu_nor2_x1) against the kit's equivalents, both extracted.
 .PHONY: char-primitives

@@ -43,8 +43,8 @@ def _cpu_per_wall(folder, kit_spiceinit: bool) -> float:
     res = ngspice.run_deck(_deck(), path, kit_spiceinit=kit_spiceinit)
     assert (ngspice.THREADS_LINE in (folder / ".spiceinit").read_text()) != kit_spiceinit
     assert res["tpd"] > 0
-    (name, wall, cpu), = ngspice.DECK_STATS[n0:]
-    assert name == path.name
+    (name, wall, cpu, _), = ngspice.DECK_STATS[n0:]
+    assert name == str(path)
     return cpu / wall
 
 

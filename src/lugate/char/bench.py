@@ -311,15 +311,21 @@ def serial(cell, corner, runs: list[dict], nodesets=(), title="", path: Path | N
     return ngspice.run_serial(circuit, ctl, path or _path(cell, corner, what))
 
 
-TMAX_LO, TMAX_HI = 20e-12, 50e-12   # s: max internal step of the serial transients
+TMAX_LO, TMAX_HI = 1e-12, 20e-12   # s: max internal step of the serial transients
+OUT_EDGE, OUT_EDGE_PER_F = 15e-12, 4e-12 / 1e-15   # s, s/F: output edge guess for tmax
+OUT_STEPS = 10
 
 
-def tmax(*slews) -> float:
-    """Max internal step of a serial-deck transient whose timed edges have these 20-80 %
-    slews: the fastest edge's slew / 25, within TMAX_LO..TMAX_HI.  (The single-instance decks
-    of the legacy path step at most SEQ_STEP = 10 ps; 20 ps moved clock->Q by at most 0.3 ps,
-    50 ps with 1.26 ns edges by at most 1.9 ps of 520 ps, reports/bench_char.md.)"""
-    return min(TMAX_HI, max(TMAX_LO, min(slews) / 25))
+def tmax(*slews, load: float | None = None) -> float:
+    """Max internal step of a serial-deck transient whose timed input edges have these 20-80 %
+    slews and whose timed output drives ``load``: a 25th of the fastest of those edges and of
+    the output's own edge (taken as OUT_EDGE + OUT_EDGE_PER_F * load, about a x1 cell's), within
+    TMAX_LO..TMAX_HI.  (The legacy path's sequential decks step at most SEQ_STEP = 10 ps, its
+    combinational ones 2 ps; the comparison is in reports/bench_char.md.)"""
+    edges = [x / 25 for x in slews]
+    if load is not None:
+        edges.append((OUT_EDGE + OUT_EDGE_PER_F * load) / OUT_STEPS)
+    return min(TMAX_HI, max(TMAX_LO, min(edges)))
 
 
 _ids = itertools.count()
@@ -348,9 +354,13 @@ def sensitize(cell: CellSpec, pin: str, out: str):
     return None, None
 
 
-def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None) -> dict:
+def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None,
+                legacy: bool = False) -> dict:
     """Delay and output slew over slew x load for every input->output arc.
 
+    One serial deck per (arc, input slew) holds the row of loads, one transient per load,
+    each as long as its load needs (``legacy``: one deck per row, the loads as parallel
+    instances of one transient as long as the largest load needs).
     Returns {(pin, out): {"sense", "cell_rise", "cell_fall", "rise_transition",
     "fall_transition"}} with arrays [slew][load] in seconds.
     """
@@ -363,40 +373,51 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None) -> dict
                 continue
             for si, s in enumerate(slews):
                 w = full(s)
-                settle = 0.5e-9 + 2 * w + 15e-9 * max(loads) / 1e-12   # 15 ns per pF
-                t1 = 0.2e-9 + w / 2
-                t2 = t1 + settle
-                tstop = t2 + settle
-                insts, meas, res = [], [], []
+                e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
+                rows = []
                 for li, cl in enumerate(loads):
+                    lset = [cl] if not legacy else loads
+                    settle = 0.5e-9 + 2 * w + 15e-9 * max(lset) / 1e-12   # 15 ns per pF
+                    t1 = 0.2e-9 + w / 2
+                    t2 = t1 + settle
+                    ii = li if legacy else 0
                     wv = Wave(0, vdd).to(1, t1, s).to(0, t2, s)
-                    insts.append(Inst(li, cell, vdd, {pin: wv, **rest}, {out: cl},
-                                      note=f"{pin}->{out} slew {s:.4g} load {cl:.4g}"))
-                    o = f"v({out.lower()}_{li})"
-                    e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
+                    inst = Inst(ii, cell, vdd, {pin: wv, **rest}, {out: cl},
+                                note=f"{pin}->{out} slew {s:.4g} load {cl:.4g}")
+                    o = f"v({out.lower()}_{ii})"
+                    meas, res = [], []
                     for tag, tt, e in (("a", t1 - w / 2, e1), ("b", t2 - w / 2, e2)):
                         for lvl, nm in ((0.5, "m"), (0.2, "l"), (0.8, "h")):
-                            n = f"{tag}{nm}{li}"
+                            n = f"{tag}{nm}{ii}"
                             meas.append(f"{n} when {o}={vdd * lvl:.6g} {e}=1 td={tt:.6e}")
                             res.append(n)
-                d = deck(cell, corner, insts, _tran(tstop), meas, res,
-                         title=f"comb {pin}->{out} slew {s}")
-                jobs.append((d, _path(cell, corner, f"comb_{pin}_{out}_s{si}")))
-                keys.append((out, pin, si, pos, t1, t2))
-    results = ngspice.run_many(jobs)
+                    rows.append(dict(insts=[inst], tstop=t2 + settle, meas=meas, results=res,
+                                     tmax=tmax(s, load=cl)))
+                    keys.append((out, pin, si, li, ii, pos, t1, t2))
+                if legacy:
+                    d = deck(cell, corner, [r["insts"][0] for r in rows], _tran(rows[0]["tstop"]),
+                             [m for r in rows for m in r["meas"]],
+                             [x for r in rows for x in r["results"]],
+                             title=f"comb {pin}->{out} slew {s}")
+                    jobs.append(lambda d=d, pin=pin, out=out, si=si, n=len(rows): [ngspice.run_deck(
+                        d, _path(cell, corner, f"comb_{pin}_{out}_s{si}"))] * n)
+                else:
+                    jobs.append(lambda rows=rows, pin=pin, out=out, si=si: serial(
+                        cell, corner, rows, title=f"comb {pin}->{out} slew index {si}",
+                        what=f"comb_{pin}_{out}_s{si}"))
+    results = [r for part in parallel_calls(jobs) for r in part]
     tabs = {}
-    for (out, pin, si, pos, t1, t2), r in zip(keys, results):
+    for (out, pin, si, li, ii, pos, t1, t2), r in zip(keys, results):
         t = tabs.setdefault((pin, out), {
             "sense": "positive_unate" if pos else "negative_unate",
             **{k: np.full((len(slews), len(loads)), np.nan)
                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
-        for li in range(len(loads)):
-            for tag, t0, first in (("a", t1, True), ("b", t2, False)):
-                rising = (first == pos)
-                d = r.get(f"{tag}m{li}", math.nan) - t0
-                sl = abs(r.get(f"{tag}h{li}", math.nan) - r.get(f"{tag}l{li}", math.nan))
-                t["cell_rise" if rising else "cell_fall"][si, li] = d
-                t["rise_transition" if rising else "fall_transition"][si, li] = sl
+        for tag, t0, first in (("a", t1, True), ("b", t2, False)):
+            rising = (first == pos)
+            d = r.get(f"{tag}m{ii}", math.nan) - t0
+            sl = abs(r.get(f"{tag}h{ii}", math.nan) - r.get(f"{tag}l{ii}", math.nan))
+            t["cell_rise" if rising else "cell_fall"][si, li] = d
+            t["rise_transition" if rising else "fall_transition"][si, li] = sl
     return tabs
 
 
@@ -730,6 +751,9 @@ def _pick(lo, hi, g_lo, g_hi, k, res, g_next=None):
 
 
 SCAN_N = 6       # offsets in a search's first deck (its ends included), after the relaxed run
+SEARCH_STEP = 20e-12   # max step of the search transients: only Q's 50 % time and final level
+                       # count there (dfrbp_1 setup at 0.0186 ns: 20 ps moved delays by <= 0.3 ps
+                       # against the legacy decks' 10 ps)
 SPLIT_N = 3      # evenly spread offsets of a refinement deck without an estimate
 EXCESS_MIN = 1e-4   # relative delay excess below which a passing offset says nothing (noise)
 U_MIN = -4.0        # u below this (excess under 0.2 % of the relaxed delay) is left out of the
@@ -795,7 +819,7 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
         return search_legacy(cell, corner, exp, v, tm, lo, hi, n, res)
     tag = f"{exp}_{'r' if v else 'f'}"
     vdd = corner.vdd
-    step = tmax(tm.ck_slew) if exp.startswith("mpw") else tmax(tm.ck_slew, tm.d_slew)
+    step = SEARCH_STEP
     decks = runs = 0
     seen = {}                                   # x -> (ok, d, u)
     relaxed = math.nan
@@ -1002,7 +1026,10 @@ def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: boo
     with the data set while the latch is closed (Liberty GATE->Q, not D->Q).
 
     One serial deck per (clock slew, Q edge) holds the whole row of loads, one transient per
-    load, each as long as its load needs (``legacy``: one single-instance deck per point)."""
+    load, each as long as its load needs (``legacy``: one single-instance deck per point).
+    Both step at most SEQ_STEP: the output edge at 1 fF is ~20 ps, and the serial search's
+    step (tmax) widened it by up to 20 %, while a step as fine as the edge needs everywhere
+    (tmax with load) tripled the CPU time of these long decks."""
     vdd = corner.vdd
     jobs, keys = [], []
     for si, s in enumerate(ck_slews):
@@ -1017,7 +1044,7 @@ def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: boo
                     jobs.append(lambda dk=dk, si=si, li=li, v=v: [ngspice.run_deck(
                         dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}_l{li}"))])
                 else:
-                    row.append(({"insts": [inst], "tstop": pl["end"], "tmax": tmax(s),
+                    row.append(({"insts": [inst], "tstop": pl["end"], "tmax": SEQ_STEP,
                                  "meas": meas, "results": names}, ns))
             if row:
                 jobs.append(lambda row=row, si=si, v=v, s=s: serial(
@@ -1224,6 +1251,13 @@ def energy(cell: CellSpec, corner: Corner) -> dict:
 
 # ---------------------------------------------------------------- lowest supply
 def _vmin_deck(cell, corner, vdds):
+    """One deck of the vmin pattern, an instance per supply; (deck, checks)."""
+    insts, meas, res, checks, tstop = _vmin_probe(cell, corner, vdds)
+    return deck(cell, corner, insts, _tran(tstop, VMIN_STEP), meas, res, title="vmin"), checks
+
+
+def _vmin_probe(cell, corner, vdds):
+    """(instances, meas, results, checks, tstop) of the vmin pattern, an instance per supply."""
     P = VMIN_PERIOD
     s = 0.0966e-9
     insts, meas, res, checks = [], [], [], []
@@ -1256,22 +1290,41 @@ def _vmin_deck(cell, corner, vdds):
         n = f"c{i}_{k}_{o.lower()}"
         meas.append(f"{n} find v({o.lower()}_{i}) at={t:.6e}")
         res.append(n)
-    return deck(cell, corner, insts, _tran(tstop, VMIN_STEP), meas, res, title="vmin"), checks
+    return insts, meas, res, checks, tstop
 
 
-def vmin(cell: CellSpec, corner: Corner, lo=0.1, hi=1.32, rounds=3, n=SEARCH_N) -> dict:
+VMIN_CHUNK = 4   # supplies per serial deck of a vmin round (a round's decks run in parallel)
+
+
+def vmin(cell: CellSpec, corner: Corner, lo=0.1, hi=1.32, rounds=3, n=SEARCH_N,
+         legacy: bool = False) -> dict:
     """Lowest VDD at which the functional pattern passes at corner.temp (clock period
     VMIN_PERIOD); every sampled output within 10 % of its rail.  Each round tries n
-    supply values, one deck each, in parallel."""
+    supply values: serial decks of VMIN_CHUNK supplies (one transient each), in parallel
+    (``legacy``: one deck per supply)."""
     for r_ in range(rounds):
         vs = list(np.linspace(lo, hi, n))
-        jobs, checks_ = [], []
-        for v_ in vs:
-            dk, checks = _vmin_deck(cell, corner, [v_])
-            jobs.append((dk, _path(cell, corner, "vmin")))
-            checks_.append(checks)
+        checks_ = []
+        if legacy:
+            jobs = []
+            for v_ in vs:
+                dk, checks = _vmin_deck(cell, corner, [v_])
+                jobs.append((dk, _path(cell, corner, "vmin")))
+                checks_.append(checks)
+            results = ngspice.run_many(jobs)
+        else:
+            runs = []
+            for v_ in vs:
+                insts, meas, res, checks, tstop = _vmin_probe(cell, corner, [v_])
+                runs.append({"insts": insts, "tstop": tstop, "tmax": VMIN_STEP, "meas": meas,
+                             "results": res})
+                checks_.append(checks)
+            parts = [runs[k:k + VMIN_CHUNK] for k in range(0, len(runs), VMIN_CHUNK)]
+            results = [r for part in parallel_calls(
+                [lambda p=p: serial(cell, corner, p, title=f"vmin {len(p)} supplies", what="vmin")
+                 for p in parts]) for r in part]
         ok = [True] * len(vs)
-        for j, (r, checks) in enumerate(zip(ngspice.run_many(jobs), checks_)):
+        for j, (r, checks) in enumerate(zip(results, checks_)):
             for (i, k, o, b, t) in checks:
                 v = r.get(f"c{i}_{k}_{o.lower()}", math.nan)
                 if not abs(v - vs[j] * b) < 0.1 * vs[j]:

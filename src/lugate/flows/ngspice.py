@@ -31,7 +31,7 @@ _RES = "@@RES"
 _lock = threading.Lock()
 _sem = None       # (size, BoundedSemaphore)
 SIM_COUNT = [0]  # decks run by this process (for simulations-per-second figures)
-DECK_STATS: list = []  # (deck file name, wall s, ngspice CPU s) per ngspice run
+DECK_STATS: list = []  # (deck path, wall s, ngspice CPU s, simulations) per ngspice run
 # ngspice 45 runs each deck on ~2 cores whatever OMP_NUM_THREADS says (185 % CPU measured);
 # this line in .spiceinit, before the OSDI models load, makes it one (99 %, same wall time).
 THREADS_LINE = "set num_threads=1"
@@ -119,12 +119,13 @@ def _tran_step(deck: str, factor: float) -> str:
                   deck, count=1, flags=re.M)
 
 
-def run_text(deck: str, path: Path, attempts: int = 1,
-             kit_spiceinit: bool = False) -> tuple[int, str, str]:
+def run_text(deck: str, path: Path, attempts: int = 1, kit_spiceinit: bool = False,
+             sims: int = 1) -> tuple[int, str, str]:
     """Write ``deck`` to ``path``, run it in its folder (one slot held); (exit code, stdout,
     stderr), also kept in ``path.log``.  ``attempts`` > 1: after a "timestep too small" stop, run
     again with a tran step 0.87 x smaller (a bounded number of tries, no time limit).
-    ``kit_spiceinit``: the kit's .spiceinit unchanged (see spiceinit; tests only)."""
+    ``kit_spiceinit``: the kit's .spiceinit unchanged (see spiceinit; tests only).  ``sims``:
+    the simulations the deck holds (a serial deck's runs), for DECK_STATS."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
@@ -135,7 +136,7 @@ def run_text(deck: str, path: Path, attempts: int = 1,
             t0 = time.time()
             rc, out, err, cpu = _spawn(["ngspice", "-b", path.name], path.parent)
         with _lock:
-            DECK_STATS.append((path.name, time.time() - t0, cpu))
+            DECK_STATS.append((str(path), time.time() - t0, cpu, sims))
         # ngspice 45 sometimes stops with "Timestep too small" when a PWL breakpoint
         # falls badly against the print step; a slightly different step avoids it.
         if rc == 0 or "too small" not in err:
@@ -195,7 +196,7 @@ def run_serial(circuit: str, runs: list[dict], path: Path) -> list[dict]:
     of a process that failed as a whole.  Results are the same as from one deck per run: the
     circuit is solved afresh (operating point, then transient) for every run."""
     path = Path(path)
-    rc, out, err = run_text(circuit + serial_control(runs), path)
+    rc, out, err = run_text(circuit + serial_control(runs), path, sims=len(runs))
     res = parse_results(out)
     per = [{} for _ in runs]
     for key, val in res.items():
