@@ -4,7 +4,7 @@
 # lib/ (committed) when below 1 MB.  LIBERTY_GRID: coarse (default: 2x2 delay, 1 constraint point), std (5x5 comb, 3x3 seq), full (kit 7x7 / 4x4).
 LIB_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
 LIBERTY_GRID ?= coarse
-LIBERTY_JOBS ?= 4
+LIBERTY_JOBS ?= $(NPROC)
 # e.g. LIBERTY_ARGS="--constraint-corners tt --energy-corners tt" (what fitted the shared machine)
 LIBERTY_ARGS ?=
 .PHONY: liberty liberty-test

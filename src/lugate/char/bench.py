@@ -753,7 +753,9 @@ def _pick(lo, hi, g_lo, g_hi, k, res, g_next=None):
 SCAN_N = 6       # offsets in a search's first deck (its ends included), after the relaxed run
 SEARCH_STEP = 20e-12   # max step of the search transients: only Q's 50 % time and final level
                        # count there (dfrbp_1 setup at 0.0186 ns: 20 ps moved delays by <= 0.3 ps
-                       # against the legacy decks' 10 ps)
+                       # against the legacy decks' 10 ps); up to SEARCH_STEP_HI, a 25th of the
+SEARCH_STEP_HI = 50e-12  # faster input edge (1.26 ns edges, 50 ps: <= 1.9 ps of 520 ps)
+GUESS_SPAN = 0.05      # first window of a search with a guess: +-5 % of its full window
 SPLIT_N = 3      # evenly spread offsets of a refinement deck without an estimate
 EXCESS_MIN = 1e-4   # relative delay excess below which a passing offset says nothing (noise)
 U_MIN = -4.0        # u below this (excess under 0.2 % of the relaxed delay) is left out of the
@@ -802,7 +804,7 @@ def _estimate(seen: dict, lo: float, hi: float) -> float | None:
 
 
 def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | None = None,
-           res: float = SEARCH_RES, legacy: bool = False) -> dict:
+           res: float = SEARCH_RES, legacy: bool = False, guess: float | None = None) -> dict:
     """Smallest x in [lo, hi] that passes (pass assumed monotonic in x), to ``res``.
 
     Every round is one serial deck (:func:`serial`: the cell read once, one transient per
@@ -813,13 +815,16 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
     0.45 res apart, and the middle of the bracket when that is still wider than 20 res; or,
     without an estimate (a latch's hold, judged by Q's excursion, has none), SPLIT_N evenly
     spread offsets.  It stops once the bracket is narrower than res and reports its passing
-    end.  The offsets depend only on the results, so a search is deterministic.  ``legacy``:
-    the one-deck-per-offset search (:func:`search_legacy`; ``n`` offsets per round)."""
+    end.  The offsets depend only on the results, so a search is deterministic.  ``guess``: a
+    boundary expected near this offset (a neighbouring point of the same table,
+    :func:`constraint_table`): the first deck then tries it and GUESS_SPAN of [lo, hi] on either
+    side, and the window grows from there.  ``legacy``: the one-deck-per-offset search
+    (:func:`search_legacy`; ``n`` offsets per round)."""
     if legacy:
         return search_legacy(cell, corner, exp, v, tm, lo, hi, n, res)
     tag = f"{exp}_{'r' if v else 'f'}"
     vdd = corner.vdd
-    step = SEARCH_STEP
+    step = min(SEARCH_STEP_HI, max(SEARCH_STEP, min(tm.ck_slew, tm.d_slew) / 25))
     decks = runs = 0
     seen = {}                                   # x -> (ok, d, u)
     relaxed = math.nan
@@ -848,7 +853,12 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
             seen[x] = (ok, d, _excess(d, relaxed))
 
     try:
-        xs = list(np.linspace(lo, hi, SCAN_N))
+        if guess is None:
+            xs = list(np.linspace(lo, hi, SCAN_N))
+        else:
+            d = max(GUESS_SPAN * (hi - lo), 20 * res)
+            lo, hi = guess - d, guess + d
+            xs = [lo, guess, hi]
         j = run(xs, with_relaxed=True)
         ok0, relaxed = j[0]
         if not ok0:
@@ -982,7 +992,7 @@ def search_legacy(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float,
 
 def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: float,
                load: float = CONSTRAINT_LOAD, n: int | None = None, res: float = SEARCH_RES,
-               legacy: bool = False) -> dict:
+               legacy: bool = False, guess: float | None = None) -> dict:
     """Setup or hold of the data pin, Liberty sense: d_edge = edge of the data transition.
 
     setup rise = data rising before the capture edge (captures 1);
@@ -992,9 +1002,49 @@ def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: fl
     span = full(ck_slew) + full(d_slew)
     if which == "setup":
         v = 1 if d_edge == "rise" else 0
-        return search(cell, corner, "setup", v, tm, -span - 0.2e-9, span + 0.6e-9, n, res, legacy)
+        return search(cell, corner, "setup", v, tm, -span - 0.2e-9, span + 0.6e-9, n, res, legacy,
+                      guess)
     v = 0 if d_edge == "rise" else 1
-    return search(cell, corner, "hold", v, tm, -span - 0.6e-9, span + 0.2e-9, n, res, legacy)
+    return search(cell, corner, "hold", v, tm, -span - 0.6e-9, span + 0.2e-9, n, res, legacy,
+                  guess)
+
+
+def constraint_table(cell, corner, which: str, d_edge: str, d_slews, ck_slews,
+                     load: float = CONSTRAINT_LOAD, res: float = SEARCH_RES,
+                     legacy: bool = False) -> list[list[dict]]:
+    """:func:`constraint` over d_slews x ck_slews ([i][j] = data slew i, clock slew j).
+
+    The points go in waves of i + j (all points of a wave at once): (0, 0) searches its whole
+    window; every later point starts from a guess, the additive prediction
+    c(i-1, j) + c(i, j-1) - c(i-1, j-1) where those are known, else its known neighbour's value.
+    ``legacy``: every point searched on its own, all at once (the harness before)."""
+    ni, nj = len(d_slews), len(ck_slews)
+    out = [[None] * nj for _ in range(ni)]
+
+    def one(i, j, guess=None):
+        return constraint(cell, corner, which, d_edge, d_slews[i], ck_slews[j], load,
+                          res=res, legacy=legacy, guess=guess)
+
+    if legacy:
+        pts = [(i, j) for i in range(ni) for j in range(nj)]
+        for (i, j), r in zip(pts, parallel_calls([lambda i=i, j=j: one(i, j) for i, j in pts])):
+            out[i][j] = r
+        return out
+    val = lambda i, j: out[i][j]["value"]
+    for w in range(ni + nj - 1):
+        wave = [(i, w - i) for i in range(ni) if 0 <= w - i < nj]
+        calls = []
+        for i, j in wave:
+            if i and j:
+                g = val(i - 1, j) + val(i, j - 1) - val(i - 1, j - 1)
+            elif i or j:
+                g = val(i - 1, j) if i else val(i, j - 1)
+            else:
+                g = None
+            calls.append(lambda i=i, j=j, g=g: one(i, j, g))
+        for (i, j), r in zip(wave, parallel_calls(calls)):
+            out[i][j] = r
+    return out
 
 
 def min_pulse_width(cell, corner, level: str, ck_slew: float, load=CONSTRAINT_LOAD,

@@ -57,9 +57,10 @@ def seq_cell(c: cells.CellSpec, corner: cells.Corner, grid: lc.Grid, legacy: boo
                               [l * PF for l in grid.seq_loads], legacy=legacy)}
         for w in ("setup", "hold"):
             for e in ("rise", "fall"):
-                f[f"{w}_{e}"] = [[ex.submit(bench.constraint, c, corner, w, e, ds * NS, cs * NS,
-                                            res=grid.search_res, legacy=legacy)
-                                  for cs in grid.constraint] for ds in grid.constraint]
+                f[f"{w}_{e}"] = ex.submit(bench.constraint_table, c, corner, w, e,
+                                          [s * NS for s in grid.constraint],
+                                          [s * NS for s in grid.constraint],
+                                          res=grid.search_res, legacy=legacy)
         for lvl in ("hi",) + (() if c.is_latch else ("lo",)):
             f[f"mpw_{lvl}"] = [ex.submit(bench.min_pulse_width, c, corner, lvl, cs * NS,
                                          res=grid.search_res, legacy=legacy)
@@ -69,7 +70,9 @@ def seq_cell(c: cells.CellSpec, corner: cells.Corner, grid: lc.Grid, legacy: boo
         f["energy"] = ex.submit(bench.energy, c, corner)
         out = {}
         for k, v in f.items():
-            if isinstance(v, list):
+            if k.startswith(("setup", "hold")):
+                out[k] = [[x["value"] for x in row] for row in v.result()]
+            elif isinstance(v, list):
                 out[k] = [[x.result()["value"] for x in row] if isinstance(row, list)
                           else row.result()["value"] for row in v]
             else:

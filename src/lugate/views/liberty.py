@@ -5,7 +5,7 @@
 
 Pipeline: liberty_char.cell_list() (every fixed cell, from its spec) -> prepare() (PCell -> GDS
 + CDL -> kpex 2.5D CC, LVS checked) -> characterise() per cell and corner (harness benches,
-all cell x corner jobs in flight together, at most 4 ngspice processes) -> JSON per cell and
+all cell x corner jobs in flight together, at most LUGATE_JOBS (nproc) ngspice processes) -> JSON per cell and
 corner under <work>/char/ -> jinja2 template views/templates/liberty.lib.j2 -> <out>/<stem>.lib.
 
 Units: ns, pF, pW, pJ (kit Liberty units).  Table conventions: kit thresholds (delay 50 %,
@@ -301,7 +301,7 @@ def render(corner_key: str, chars: dict, cell_list, inputs: str) -> str:
     return TEMPLATES.get_template("liberty.lib.j2").render(header=header, lib=lib, cells=views)
 
 
-def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=lc.MAX_JOBS,
+def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=None,
         log=print, constraint_corners=None, energy_corners=None, keep=False) -> dict:
     """Characterise and write; returns {corner: path}."""
     lc.limit_cores(jobs)
@@ -572,7 +572,7 @@ def main(argv=None) -> None:
     ap.add_argument("--corners", nargs="+", default=list(lc.CORNERS), choices=list(lc.CORNERS))
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--grid", default="std", choices=list(lc.GRIDS))
-    ap.add_argument("--jobs", type=int, default=lc.MAX_JOBS)
+    ap.add_argument("--jobs", type=int, help="ngspice processes at once (default: LUGATE_JOBS or nproc)")
     ap.add_argument("--fresh", action="store_true", help="delete --work first (from scratch)")
     ap.add_argument("--commit-dir", help="copy each .lib below 1 MB here")
     ap.add_argument("--render-only", action="store_true",

@@ -76,11 +76,9 @@ GRIDS = {
                    (0.0186,), 10e-12),
 }
 
-MAX_JOBS = 4          # at most 4 ngspice processes at once (shared machine)
-
-
-def limit_cores(n: int = MAX_JOBS) -> None:
-    """At most n workers from now on (and never more than LUGATE_JOBS already allows): every pool
+def limit_cores(n: int | None = None) -> None:
+    """At most n workers from now on (default: all the cores LUGATE_JOBS or nproc allows; never
+    more than LUGATE_JOBS already allows): every pool
     and the ngspice slots size themselves from lugate.parallel.jobs(), which reads LUGATE_JOBS
     (set here, so worker processes started later inherit it)."""
     os.environ["LUGATE_JOBS"] = str(parallel.jobs(n))
@@ -298,7 +296,7 @@ def _when(state: dict, pins) -> str:
 def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool = True,
                  energy: bool = True) -> dict:
     """All Liberty numbers of one cell at one corner; ex: a thread pool for parallel benches
-    (each bench runs its decks through ngspice.run_many, at most MAX_JOBS processes overall)."""
+    (each bench runs its decks through the ngspice slots, at most parallel.jobs() processes overall)."""
     c, spec = p.cell, p.spec
     if c.kind == "clkmux":
         return characterise_mux(p, corner, grid, ex, energy)
