@@ -39,6 +39,7 @@ from pathlib import Path
 import numpy as np
 
 from lugate import parallel
+from lugate.char import bench
 from lugate.flows import ngspice
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -139,10 +140,11 @@ def clock_events(period, tstop, t_rise0, high):
     return ev
 
 
-def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag: str,
-         held: dict | None = None, load=LOAD, step=None, slews: dict | None = None) -> dict:
-    """Transient: ``sources`` role -> (events, init); returns {"t", probe roles..., "idd"}.
-    ``slews``: 0-100 % ramp time per source role (default SLEW)."""
+def _circuit(cell: Cell, corner: str, sources: dict, probes: list, tag: str,
+             held: dict | None = None, load=LOAD, slews: dict | None = None) -> list[str]:
+    """The lines of a bench deck before its .control block: models, cell, supply, the PWL
+    sources (``sources`` role -> (events, init), named ``V<role>``), held pins (DC), the loads
+    on the probes.  ``slews``: 0-100 % ramp time per source role (default SLEW)."""
     proc, temp, vdd = CORNERS[corner]
     held = dict(held or {})
     for role, v in cell.ties:
@@ -168,6 +170,15 @@ def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag
     lines.append("XDUT " + " ".join(conn) + f" {cell.subckt}")
     for role in probes:
         lines.append(f"C{role} n_{role.lower()} 0 {load}")
+    return lines
+
+
+def tran(cell: Cell, corner: str, sources: dict, probes: list, tstop: float, tag: str,
+         held: dict | None = None, load=LOAD, step=None, slews: dict | None = None) -> dict:
+    """Transient: ``sources`` role -> (events, init); returns {"t", probe roles..., "idd"}.
+    ``slews``: 0-100 % ramp time per source role (default SLEW)."""
+    vdd = CORNERS[corner][2]
+    lines = _circuit(cell, corner, sources, probes, tag, held, load, slews)
     step = step or 2e-12
     vecs = " ".join(f"v(n_{r.lower()})" for r in probes) + " i(VDD)"
     # a folder per run (two benches of one cell may share a tag), removed once read, kept when
@@ -378,19 +389,31 @@ PUSHOUT = 0.10        # EN setup/hold criterion: the harness's clk->Q push-out (
 CLOSED = 0.10         # a gate counts as closed when GCLK stays below this x VDD
 
 
-def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="edge",
-              role_en="EN", held=None, negedge=False, en_slew=SLEW):
-    """One active clock edge at 2 ns with EN moving en_from -> en_to ``dt`` after it (dt < 0:
-    before).  Returns (rise delay of the gated pulse | None, its width | None, peak of GCLK)."""
-    t_edge = 2e-9                                   # 50 % of the active edge
+T_EDGE = 2e-9         # 50 % of the active clock edge in the edge benches
+
+
+def _edge_sources(en_from, en_to, dt, ck_slew, en_slew, role_en, negedge):
+    """(sources, slews) of one edge-bench run: one active clock edge at T_EDGE, EN moving
+    en_from -> en_to ``dt`` after it (dt < 0: before)."""
+    t_edge = T_EDGE
     # the clock is inactive for 2 ns before the edge: the latch is transparent and loads en_from
     ck = [(t_edge - ck_slew / 2, 1 if not negedge else 0), (t_edge + 1e-9 - ck_slew / 2,
                                                             0 if not negedge else 1)]
     en = [(t_edge + dt - en_slew / 2, en_to)] if en_to != en_from else []
-    w = tran(cell, corner, {"CLK": (ck, 1 if negedge else 0), role_en: (en, en_from)}, ["GCLK"],
+    return ({"CLK": (ck, 1 if negedge else 0), role_en: (en, en_from)},
+            {"CLK": ck_slew, role_en: en_slew})
+
+
+def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="edge",
+              role_en="EN", held=None, negedge=False, en_slew=SLEW):
+    """One active clock edge at 2 ns with EN moving en_from -> en_to ``dt`` after it (dt < 0:
+    before).  Returns (rise delay of the gated pulse | None, its width | None, peak of GCLK)."""
+    t_edge = T_EDGE
+    srcs, slews = _edge_sources(en_from, en_to, dt, ck_slew, en_slew, role_en, negedge)
+    w = tran(cell, corner, srcs, ["GCLK"],
              t_edge + 2e-9, f"{tag}_{en_from}{en_to}_{dt * 1e12:+.1f}_c{ck_slew * 1e12:.0f}"
              f"e{en_slew * 1e12:.0f}l{load * 1e15:.1f}", held=held, load=load,
-             step=1e-12, slews={"CLK": ck_slew, role_en: en_slew})
+             step=1e-12, slews=slews)
     vdd = w["vdd"]
     g = w["GCLK"] if not negedge else vdd - w["GCLK"]
     m = w["t"] > t_edge - 0.5e-9
@@ -399,6 +422,58 @@ def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="ed
     if len(xs) >= 2 and xs[0][1] == 1 and xs[1][1] == -1:
         return xs[0][0] - t_edge, xs[1][0] - xs[0][0], peak
     return None, None, peak
+
+
+EDGE_DECKS: list = []   # (tag, runs) per serial edge deck of this process (benchmarks)
+# tran step of the serial edge decks (the max step is bench.tmax): ngspice starts each transient,
+# and restarts after each breakpoint (PWL corner), from a fraction of it.  lu_icg_x1 extracted,
+# tt27, 31 ps ramps, 23.4 fF: with a 20 ps max step the EN=1 delay read 226.61 ps against the
+# 1 ps legacy deck's 227.88 (and the setup/hold values up to 1.9 ps off the 5 ps max step's);
+# with this 1 ps step 227.34 ps (0.6 ps), for 9 % more CPU (10 ps max step: +70 %).
+EDGE_TSTEP = 1e-12
+
+
+def _edge_serial(cell, corner, items, load=LOAD, ck_slew=SLEW, tag="edge", role_en="EN",
+                 held=None, negedge=False, en_slew=SLEW, step=None):
+    """:func:`_edge_run` for several runs in ONE ngspice process (ngspice.run_serial): the
+    circuit is read once, each run alters the CLK and EN PWL sources and runs its own transient,
+    at a max step of bench.tmax (of the 20-80 % slews; ``step`` overrides it) instead of 5 ps,
+    with a tran step of EDGE_TSTEP.  GCLK is measured inside ngspice (meas when / max): its
+    first opening and closing 50 % crossings from 0.5 ns before the edge on (a pulse when the
+    opening one comes first, as _edge_run's crossings) and its peak over the same window.
+    items: [(en_from, en_to, dt)]; returns [(delay | None, width | None, peak / VDD)] in order
+    (one serial deck: ngspice.run_serial re-runs alone a transient that stopped early)."""
+    vdd = CORNERS[corner][2]
+    plans = [_edge_sources(f, t, dt, ck_slew, en_slew, role_en, negedge) for f, t, dt in items]
+    lines = _circuit(cell, corner, plans[0][0], ["GCLK"], tag, held, load, plans[0][1])
+    step = step or bench.tmax(0.6 * ck_slew, 0.6 * en_slew)
+    t0, tstop = T_EDGE - 0.5e-9, T_EDGE + 2e-9
+    g = "v(n_gclk)"
+    up, down = ("fall", "rise") if negedge else ("rise", "fall")
+    meas = [f"meas tran lu_to when {g}={vdd / 2:.6g} {up}=1 td={t0:.6e}",
+            f"meas tran lu_tc when {g}={vdd / 2:.6g} {down}=1 td={t0:.6e}",
+            f"meas tran lu_pk {'min' if negedge else 'max'} {g} from={t0:.6e} to={tstop:.6e}"]
+    runs = []
+    for srcs, slews in plans:
+        alter = [f"alter @v{role.lower()}[pwl] = [ "
+                 f"{pwl(ev, vdd, slew=slews[role], init=init)[4:-1]} ]"
+                 for role, (ev, init) in srcs.items()]
+        runs.append({"alter": alter, "analysis": f"tran {EDGE_TSTEP:.3e} {tstop:.6e} 0 {step:.3e}",
+                     "meas": meas, "results": ["lu_to", "lu_tc", "lu_pk"]})
+    name = (f"{tag}_c{ck_slew * 1e12:.0f}e{en_slew * 1e12:.0f}l{load * 1e15:.1f}"
+            f"_{len(items)}runs")
+    with parallel.scratch(BUILD / "work", f"{cell.name}_{cell.source}_{corner}_{name}") as run:
+        res = ngspice.run_serial("\n".join(lines) + "\n", runs, run / "serial.sp")
+    EDGE_DECKS.append((tag, len(items)))
+    out = []
+    for r in res:
+        to, tc, pk = (r.get(k, math.nan) for k in ("lu_to", "lu_tc", "lu_pk"))
+        peak = (vdd - pk if negedge else pk) / vdd
+        if math.isfinite(to) and math.isfinite(tc) and to < tc:
+            out.append((to - T_EDGE, tc - to, peak))
+        else:
+            out.append((None, None, peak))
+    return out
 
 
 def _bisect(ok, lo, hi, rounds=3, n=6):
@@ -422,6 +497,98 @@ def _bisect(ok, lo, hi, rounds=3, n=6):
     return hi
 
 
+SERIAL_RES = 2e-12    # EN setup/hold resolution of the serial searches (the Liberty full grid's)
+SERIAL_N = 3          # evenly spread offsets per search and round (fewer once the bracket is small)
+SERIAL_ROUNDS = 12    # a search still open after this many rounds is stuck
+
+
+def _split(lo, hi, res, n=SERIAL_N):
+    """Offsets splitting (lo, hi) evenly: the fewest per round that still close the bracket to
+    ``res`` in the rounds that n per round need (k = ceil(log(w/res) / log(n+1)) rounds, then
+    the smallest m with (m+1)^k >= w/res); [] when hi - lo <= res."""
+    r = (hi - lo) / res
+    if r <= 1 + 1e-9:
+        return []
+    k = math.ceil(math.log(r) / math.log(n + 1) - 1e-9)
+    m = min(n, math.ceil(r ** (1 / k) - 1e-9) - 1)
+    return [lo + (hi - lo) * (i + 1) / (m + 1) for i in range(m)]
+
+
+class EnSearch:
+    """Smallest offset s in [lo, hi] that passes (pass monotone in s: fail below, pass above),
+    to ``res``, in rounds whose offsets all go into one serial deck (the caller runs them:
+    :meth:`offsets`, then :meth:`record` with each offset's (pass, u)).
+
+    The first round splits [lo, hi] evenly (SERIAL_N offsets); each later one splits the bracket
+    (last failing, first passing offset) evenly, as few offsets as keep the number of rounds at
+    its minimum (:func:`_split`).  Where the criterion gives a delay excess u (``estimate``: the
+    pulse searches, u = log(excess / allowed excess), pass iff u <= 0), a boundary estimate from
+    the u seen (char.bench._estimate) is framed by two offsets 0.45 res apart and the even split
+    drops two offsets (SERIAL_N - 2, at least one): a good estimate closes the bracket in that
+    round.  Not in a round that the even split alone closes.  A bracket end that is
+    [lo, hi]'s own end is simulated before it is relied on: [lo, hi] must bracket the change
+    (ValueError "does not bracket" when lo passes or hi fails), and a failing offset above a
+    passing one raises ValueError "not monotone".  The offsets depend only on the results."""
+
+    def __init__(self, name, lo, hi, res=SERIAL_RES, estimate=False, n=SERIAL_N):
+        self.name, self.lo, self.hi, self.res = name, lo, hi, res
+        self.estimate, self.n = estimate, n
+        self.seen = {}                 # s -> (pass, u)
+        self.rounds = self.runs = 0
+        self.value = None              # the passing end of the final bracket
+        self.resolution = None
+
+    def bracket(self):
+        """(a, b): last failing and first passing offset seen (lo / hi where none is)."""
+        xs = sorted(self.seen)
+        ok = [self.seen[x][0] for x in xs]
+        first = next((k for k, o in enumerate(ok) if o), None)
+        if first is not None and not all(ok[first:]):
+            raise ValueError(f"{self.name}: not monotone at "
+                             + ", ".join(f"{x * 1e12:.2f} ps {'pass' if o else 'fail'}"
+                                         for x, o in zip(xs, ok)))
+        if first is not None and xs[first] <= self.lo:
+            raise ValueError(f"{self.name}: [{self.lo:.4g}, {self.hi:.4g}] does not bracket the "
+                             f"change (its lower end passes)")
+        if first is None and xs and xs[-1] >= self.hi:
+            raise ValueError(f"{self.name}: [{self.lo:.4g}, {self.hi:.4g}] does not bracket the "
+                             f"change (its upper end fails)")
+        a = xs[first - 1] if first else (xs[-1] if first is None and xs else self.lo)
+        b = xs[first] if first is not None else self.hi
+        return a, b
+
+    def offsets(self) -> list:
+        """The next round's offsets; [] once the search is done (then ``value`` is set)."""
+        if self.value is not None:
+            return []
+        if not self.seen:
+            return _split(self.lo, self.hi, self.res, self.n)
+        a, b = self.bracket()
+        res = self.res
+        ends = [x for x in (a, b) if x not in self.seen]   # lo / hi, not simulated yet
+        if b - a <= res * (1 + 1e-9) and not ends:
+            self.value, self.resolution = float(b), float(b - a)
+            return []
+        xs = _split(a, b, res, self.n)
+        if self.estimate and (b - a) / res > self.n + 1:    # even splits need 2 rounds or more
+            seen = {x: (o, math.nan, u) for x, (o, u) in self.seen.items()}
+            xe = bench._estimate(seen, a, b)
+            if xe is not None:
+                xs = [xe - 0.45 * res, xe + 0.45 * res] + _split(a, b, res, max(1, self.n - 2))
+        xs = {min(max(x, a + 0.2 * res), b - 0.2 * res) for x in xs} if b - a > res else set()
+        xs = sorted((xs | set(ends)) - set(self.seen))
+        if not xs or self.rounds >= SERIAL_ROUNDS:
+            raise ValueError(f"{self.name}: search stuck in [{a:.4g}, {b:.4g}]")
+        return xs
+
+    def record(self, xs, judged):
+        """judged: (pass, u) per offset of xs (u: NaN where the criterion gives none)."""
+        for x, (ok, u) in zip(xs, judged):
+            self.seen[x] = (bool(ok), u)
+        self.rounds += 1
+        self.runs += len(xs)
+
+
 def icg_delay(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
               en_slew=SLEW) -> float | None:
     """CLK->GCLK delay with EN = 1: 50 % of the active clock edge to 50 % of GCLK's opening
@@ -431,10 +598,136 @@ def icg_delay(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
 
 
 def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
-               en_slew=SLEW, strict=True) -> dict:
+               en_slew=SLEW, strict=True, legacy=False, res=SERIAL_RES) -> dict:
     """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall).
     ``strict=False``: a search whose bracket fails gives NaN (and its reason in "errors")
-    instead of raising -- for reports; the Liberty run stays strict."""
+    instead of raising -- for reports; the Liberty run stays strict.
+
+    Criteria (both paths): with d0, w0 the GCLK pulse's delay and width with EN held 1, an
+    offset passes a "full" search when GCLK gives a pulse of delay <= d0 (1 + PUSHOUT) and width
+    >= w0 (1 - PUSHOUT) (setup_rise: EN rising s before the edge; hold_fall: EN falling s after
+    it), and a "closed" search when no pulse comes and GCLK's peak stays below CLOSED x VDD
+    (setup_fall: EN falling s before; hold_rise: EN rising s after).  Each value is the smallest
+    passing s in [-0.4, 0.6] ns.
+
+    The four searches advance together, one serial deck per round (:func:`_edge_serial`; the
+    first also holds the EN = 1 run), each by :class:`EnSearch` to ``res``; the result also
+    gives "decks", "runs", "rounds" and "resolution" per search.  ``legacy``: one deck per
+    offset at a 1 ps step, 3 rounds of 6 offsets per search (:func:`_bisect`, 2.9 ps), kept for
+    the side-by-side benchmark."""
+    if legacy:
+        return _icg_timing_legacy(cell, corner, load, ck_slew, negedge, en_slew, strict)
+    return _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res)
+
+
+# (result key, EN from, EN to, sign of dt = sign * s, criterion)
+EN_SEARCHES = (("setup_rise", 0, 1, -1, "full"), ("setup_fall", 1, 0, -1, "closed"),
+               ("hold_fall", 1, 0, 1, "full"), ("hold_rise", 0, 1, 1, "closed"))
+EN_RANGE = (-0.4e-9, 0.6e-9)
+
+
+def _full(d, w, d0, w0) -> bool:
+    """The "full" criterion: a GCLK pulse within PUSHOUT of the EN = 1 delay and width."""
+    return d is not None and d <= d0 * (1 + PUSHOUT) and w >= w0 * (1 - PUSHOUT)
+
+
+def _closed(d, peak) -> bool:
+    """The "closed" criterion: no GCLK pulse, and its peak below CLOSED x VDD."""
+    return d is None and peak < CLOSED
+
+
+def _pulse_excess(d, w, d0, w0) -> float:
+    """u = log(excess / allowed excess) of a pulse, the larger of the delay's and the width's
+    (pass iff u <= 0); NaN without a pulse or when neither is off by bench.EXCESS_MIN."""
+    if d is None:
+        return math.nan
+    us = []
+    if d > d0 * (1 + bench.EXCESS_MIN):
+        us.append(math.log((d - d0) / (PUSHOUT * d0)))
+    if w < w0 * (1 - bench.EXCESS_MIN):
+        us.append(math.log((w0 - w) / (PUSHOUT * w0)))
+    return max(us) if us else math.nan
+
+
+def _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res) -> dict:
+    errors, values = [], {}
+    searches = {k: EnSearch(f"{cell.name} {corner} {k}", *EN_RANGE, res, estimate=crit == "full")
+                for k, _, _, _, crit in EN_SEARCHES}
+    d0 = w0 = None
+    decks = runs = 0
+
+    def failed(key, e):
+        if strict:
+            raise e
+        errors.append(str(e))
+        values[key] = math.nan
+        del searches[key]
+
+    while True:
+        todo = []                              # (search spec, offset s)
+        for spec in EN_SEARCHES:
+            key = spec[0]
+            if key not in searches:
+                continue
+            try:
+                todo += [(spec, x) for x in searches[key].offsets()]
+            except ValueError as e:
+                failed(key, e)
+        if not todo and d0 is not None:
+            break
+        items = [(1, 1, 0.0)] if d0 is None else []
+        items += [(frm, to, sign * x) for (_, frm, to, sign, _), x in todo]
+        out = _edge_serial(cell, corner, items, load, ck_slew, f"en{decks}", negedge=negedge,
+                           en_slew=en_slew)
+        decks += 1
+        runs += len(items)
+        if d0 is None:
+            (d0, w0, _), out = out[0], out[1:]
+            if d0 is None:
+                raise RuntimeError(f"{cell.name} {corner}: no GCLK pulse with EN = 1")
+        for spec in EN_SEARCHES:
+            key, crit = spec[0], spec[4]
+            mine = [(x, r) for (sp, x), r in zip(todo, out) if sp is spec]
+            if not mine:
+                continue
+            judged = []
+            for _, (d, w, pk) in mine:
+                if crit == "full":
+                    judged.append((_full(d, w, d0, w0), _pulse_excess(d, w, d0, w0)))
+                else:
+                    judged.append((_closed(d, pk), math.nan))
+            searches[key].record([x for x, _ in mine], judged)
+    values.update({k: s.value for k, s in searches.items()})
+    return {"delay": d0, "width": w0, **{k: values[k] for k, *_ in EN_SEARCHES},
+            "errors": errors, "decks": decks, "runs": runs,
+            "rounds": {k: s.rounds for k, s in searches.items()},
+            "resolution": {k: s.resolution for k, s in searches.items()}}
+
+
+AGREE_ABS = 3e-12     # setup/hold of two icg_timing paths agree within max(this, 2 resolutions)
+AGREE_DELAY = 0.01    # and their EN = 1 delays within this fraction
+
+
+def disagreements(old: dict, new: dict) -> list[str]:
+    """Where two icg_timing results (e.g. legacy and serial, same cell and conditions) differ:
+    a setup/hold value by more than max(AGREE_ABS, 2 x the coarser of the two searches'
+    resolutions) or the CLK->GCLK delay by more than AGREE_DELAY; [] when they agree."""
+    out = []
+    for k, *_ in EN_SEARCHES:
+        a, b = old[k], new[k]
+        tol = max(AGREE_ABS, 2 * max(old["resolution"].get(k) or 0.0,
+                                     new["resolution"].get(k) or 0.0))
+        if not (abs(a - b) <= tol):
+            out.append(f"{k}: {a * 1e12:.2f} ps vs {b * 1e12:.2f} ps "
+                       f"(tolerance {tol * 1e12:.2f} ps)")
+    if not (abs(new["delay"] - old["delay"]) <= AGREE_DELAY * old["delay"]):
+        out.append(f"delay: {old['delay'] * 1e12:.2f} ps vs {new['delay'] * 1e12:.2f} ps "
+                   f"(tolerance {AGREE_DELAY:.0%})")
+    return out
+
+
+def _icg_timing_legacy(cell, corner, load, ck_slew, negedge, en_slew, strict) -> dict:
+    """The EN searches before the serial decks (``icg_timing(..., legacy=True)``)."""
     errors = []
 
     def search(ok, lo, hi):
@@ -448,8 +741,8 @@ def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
     d0, w0, _ = _edge_run(cell, corner, 1, 1, 0.0, load, ck_slew, "nom", negedge=negedge, en_slew=en_slew)
     if d0 is None:
         raise RuntimeError(f"{cell.name} {corner}: no GCLK pulse with EN = 1")
-    full = lambda d, w: d is not None and d <= d0 * (1 + PUSHOUT) and w >= w0 * (1 - PUSHOUT)
-    closed = lambda d, pk: d is None and pk < CLOSED
+    full = lambda d, w: _full(d, w, d0, w0)
+    closed = _closed
     # setup (EN arrives dt before the edge, i.e. at -dt): smallest dt that still works
     su_r = search(lambda s: full(*_edge_run(cell, corner, 0, 1, -s, load, ck_slew, "sur",
                                              negedge=negedge, en_slew=en_slew)[:2]), -0.4e-9, 0.6e-9)
@@ -462,8 +755,10 @@ def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
     h_r = search(lambda s: closed(*[_edge_run(cell, corner, 0, 1, s, load, ck_slew, "hr",
                                                negedge=negedge, en_slew=en_slew)[i] for i in (0, 2)]),
                   -0.4e-9, 0.6e-9)
+    res = (EN_RANGE[1] - EN_RANGE[0]) / 7 ** 3        # _bisect's 3 rounds of 6
     return {"delay": d0, "width": w0, "setup_rise": su_r, "setup_fall": su_f,
-            "hold_fall": h_f, "hold_rise": h_r, "errors": errors}
+            "hold_fall": h_f, "hold_rise": h_r, "errors": errors,
+            "resolution": {k: res for k, *_ in EN_SEARCHES}}
 
 
 def power(cell: Cell, corner: str, sources: dict, held: dict, tstop: float, window: tuple,
@@ -492,7 +787,6 @@ def leakage(cell: Cell, corner: str, negedge: bool = False) -> list:
     .op with the state forced and GCLK checked (char.bench.leakage, as the Liberty view).  In the
     other phase a DC solve cannot tell which state the latch holds, and a transient average does
     not settle (an earlier form of this bench averaged 6 ns of transient: -15 nW on lu_icg_x2)."""
-    from lugate.char import bench
     from lugate.char.cells import CellSpec, corner as mk_corner
     proc, temp, vdd = CORNERS[corner]
     clk, en, gclk = cell.pin("CLK"), cell.pin("EN"), cell.pin("GCLK")
