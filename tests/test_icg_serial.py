@@ -1,0 +1,101 @@
+"""The clock-gate EN setup/hold searches on serial decks (cg_bench.icg_timing) against the legacy
+path (one deck per offset, ``legacy=True``), and the search itself (cg_bench.EnSearch) on known
+predicates.
+
+The comparison: lu_icg_x1 extracted (kpex 2.5D CC), tt 27 C, the Liberty's conditions at its
+smallest constraint index (20-80 % slews 18.6 ps on EN and CLK, bench.CONSTRAINT_LOAD on GCLK).
+The four setup/hold values must agree within max(3 ps, 2 search resolutions) and the CLK->GCLK
+delay within 1 % (cg_bench.disagreements).  Planted: the serial search fed a criterion with
+PUSHOUT doubled must disagree, so that the check can fail.
+"""
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from lugate.char import bench, cg_bench as cb
+
+LO, HI = cb.EN_RANGE
+RES = cb.SERIAL_RES
+
+
+def _drive(search, ok, u=lambda x: math.nan):
+    """Run a search on a predicate; the offsets of each round."""
+    rounds = []
+    while xs := search.offsets():
+        rounds.append(xs)
+        search.record(xs, [(ok(x), u(x)) for x in xs])
+    return rounds
+
+
+def test_en_search_finds_the_change():
+    s = cb.EnSearch("t", LO, HI)
+    rounds = _drive(s, lambda x: x >= 0.123e-9)
+    assert 0.123e-9 <= s.value <= 0.123e-9 + RES
+    assert s.resolution <= RES
+    # fewer offsets than the legacy bisection's 3 rounds of 6 (at 2.9 ps)
+    assert s.runs == sum(map(len, rounds)) < 18
+    # deterministic: the offsets depend on the results only
+    s2 = cb.EnSearch("t", LO, HI)
+    assert _drive(s2, lambda x: x >= 0.123e-9) == rounds
+    # a change close to the range's lower end is found (lo itself is simulated, and fails)
+    s3 = cb.EnSearch("t", LO, HI)
+    _drive(s3, lambda x: x >= -0.399e-9)
+    assert -0.399e-9 <= s3.value <= -0.399e-9 + RES
+
+
+def test_en_search_estimate_closes_early():
+    """With a delay excess u (linear here, pass iff u <= 0) the estimate frames the boundary:
+    the same answer as the even split, in fewer offsets."""
+    b = 0.0437e-9
+    ok = lambda x: x >= b
+    u = lambda x: (b - x) / 30e-12
+    plain, est = cb.EnSearch("t", LO, HI), cb.EnSearch("t", LO, HI, estimate=True)
+    _drive(plain, ok)
+    _drive(est, ok, u)
+    for s in (plain, est):
+        assert b <= s.value <= b + RES
+    assert est.runs < plain.runs and est.rounds < plain.rounds
+
+
+def test_en_search_refuses_a_bad_bracket():
+    for ok in (lambda x: True, lambda x: False):
+        with pytest.raises(ValueError, match="bracket"):
+            _drive(cb.EnSearch("t", LO, HI), ok)
+    with pytest.raises(ValueError, match="monotone"):
+        _drive(cb.EnSearch("t", LO, HI), lambda x: abs(x - 0.1e-9) < 0.1e-9)
+
+
+# ---------------------------------------------------------------- serial against legacy
+
+SLEW = 0.0186e-9          # Liberty 20-80 % index; the bench's ramps are 0-100 %: / 0.6
+KW = dict(load=bench.CONSTRAINT_LOAD, ck_slew=SLEW / 0.6, en_slew=SLEW / 0.6)
+
+
+@pytest.fixture(scope="module")
+def icg():
+    return cb.extracted("lu_icg_x1")
+
+
+@pytest.fixture(scope="module")
+def legacy(icg):
+    return cb.icg_timing(icg, "tt27", legacy=True, **KW)
+
+
+def test_serial_search_agrees_with_legacy(icg, legacy):
+    new = cb.icg_timing(icg, "tt27", **KW)
+    assert not new["errors"] and not legacy["errors"]
+    assert cb.disagreements(legacy, new) == [], (legacy, new)
+    # one serial deck per round of the four searches, each to the Liberty full grid's 2 ps
+    assert new["decks"] == max(new["rounds"].values())
+    assert all(r <= RES for r in new["resolution"].values()), new["resolution"]
+
+
+def test_planted_doubled_pushout_disagrees(icg, legacy, monkeypatch):
+    """The serial search with a 20 % push-out criterion (instead of 10 %) must not pass the
+    comparison: its pulse searches (setup_rise, hold_fall) move."""
+    monkeypatch.setattr(cb, "PUSHOUT", 2 * cb.PUSHOUT)
+    wrong = cb.icg_timing(icg, "tt27", **KW)
+    bad = cb.disagreements(legacy, wrong)
+    assert any(b.startswith("setup_rise") for b in bad), (legacy, wrong)
