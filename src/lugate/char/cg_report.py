@@ -101,8 +101,9 @@ def write(path, corners, cmd, seconds, icg, mux):
                  f"| {r['peak_closed']:.3f}{at(r['peak_closed_at'])} |")
     L += ["", "## Clock gates against sg13g2_lgcp_1", "",
           "Delay = active CLK edge (50 %) to GCLK's opening edge (50 %), EN = 1.  EN setup/hold: "
-          "bisection (3 rounds of 6 points) for the smallest margin at which the cycle still "
-          "behaves: gate opening = a full pulse with delay within +10 % (the harness's push-out "
+          "the smallest margin at which the cycle still behaves, to 2 ps (serial decks, one per "
+          "round of the four searches, even splits and a delay-excess estimate: "
+          "`cg_bench.icg_timing`): gate opening = a full pulse with delay within +10 % (the harness's push-out "
           "criterion) and width within −10 %; gate closing = GCLK below 10 % VDD.  Energy per "
           "cycle from VDD at 500 MHz, EN = 1 (open) and EN = 0 (closed, idle clock).  Leakage = "
           "mean of EN = 0 and 1 with CLK in the latch's transparent phase (.op, state forced and "
