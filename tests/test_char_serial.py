@@ -3,9 +3,10 @@
 * A serial deck (ngspice.run_serial: the circuit read once, one transient per run, sources set by
   ``alter``) gives the numbers of one deck per run, to the last printed digit; a measure that
   fails in a run reads as NaN even when the run before measured it (``destroy all``).
-* clock->Q rows in serial decks step as the legacy decks (SEQ_STEP): the same values within
-  0.05 ps.  Combinational rows (one transient per load, bench.tmax) within 1 % of the legacy
-  decks (the loads as parallel instances at a 2 ps step).
+* clock->Q rows in serial decks (bench.ckq_step: the legacy decks' SEQ_STEP but for slow clocks
+  into heavy loads) within 0.5 ps and 0.5 % of the legacy decks.  Combinational rows (one
+  transient per load, bench.tmax) within 1 % of the legacy decks (the loads as parallel
+  instances at a 2 ps step).
 * The serial searches (bench.search) land within SAME_PS of the legacy ones (the resolution is
   1 ps for both; the search step differs, SEARCH_STEP against SEQ_STEP) for setup and hold,
   rise and fall, of dfrbp_1 and dlhq_1; a search with the push-out criterion doubled lands more
@@ -71,7 +72,7 @@ def test_clk_to_q_rows_as_legacy(dff):
     old = bench.clk_to_q(dff, CORNER, s, l, legacy=True)
     new = bench.clk_to_q(dff, CORNER, s, l)
     for k in old:
-        assert np.nanmax(np.abs(new[k] - old[k])) < 0.05e-12, k
+        assert np.all(np.abs(new[k] - old[k]) < np.maximum(0.5e-12, 0.005 * old[k])), k
 
 
 def test_comb_rows_as_legacy():

@@ -751,12 +751,24 @@ def _pick(lo, hi, g_lo, g_hi, k, res, g_next=None):
 
 
 SCAN_N = 6       # offsets in a search's first deck (its ends included), after the relaxed run
+MPW_SCAN_N = 3   # the same for a minimum pulse width: its window [0, ...] is narrower, and the
+                 # lowest end often passes (the search then ends: width 0)
 SEARCH_STEP = 20e-12   # max step of the search transients: only Q's 50 % time and final level
                        # count there (dfrbp_1 setup at 0.0186 ns: 20 ps moved delays by <= 0.3 ps
                        # against the legacy decks' 10 ps); up to SEARCH_STEP_HI, a 25th of the
-SEARCH_STEP_HI = 50e-12  # faster input edge (1.26 ns edges, 50 ps: <= 1.9 ps of 520 ps)
-GUESS_SPAN = 0.05      # first window of a search with a guess: +-5 % of its full window
-SPLIT_N = 3      # evenly spread offsets of a refinement deck without an estimate
+SEARCH_STEP_HI = 100e-12  # faster input edge (2.5 ns edges, 100 ps: Q's 50 % time within 1 ps of
+                         # a 50 ps step's, at 40 % of its CPU time)
+SEARCH_STEP_DIV = 25
+GUESS_SPAN = 0.05      # first window of a search with a guess and no width: +-5 % of its window
+GUESS_MIN = 4          # and never narrower than +-4 resolutions
+
+
+def search_step(*slews) -> float:
+    """Max step of a search transient whose timed inputs have these 20-80 % slews."""
+    return min(SEARCH_STEP_HI, max(SEARCH_STEP, min(slews) / SEARCH_STEP_DIV))
+SPLIT_N = 2      # evenly spread offsets of a refinement deck without an estimate (a criterion
+                 # without a delay, as a latch's hold or a clock pulse too short to switch at
+                 # all, is a bisection: 2 a deck cost as much CPU as 1 and half the rounds)
 EXCESS_MIN = 1e-4   # relative delay excess below which a passing offset says nothing (noise)
 U_MIN = -4.0        # u below this (excess under 0.2 % of the relaxed delay) is left out of the
                     # estimate: far from the boundary the excess follows other effects (dfrbp_1
@@ -804,27 +816,28 @@ def _estimate(seen: dict, lo: float, hi: float) -> float | None:
 
 
 def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | None = None,
-           res: float = SEARCH_RES, legacy: bool = False, guess: float | None = None) -> dict:
+           res: float = SEARCH_RES, legacy: bool = False, guess=None) -> dict:
     """Smallest x in [lo, hi] that passes (pass assumed monotonic in x), to ``res``.
 
     Every round is one serial deck (:func:`serial`: the cell read once, one transient per
     offset).  The first holds the relaxed run (the reference delay of the push-out criterion)
-    and SCAN_N offsets spread over [lo, hi]; the window moves out (up to 4 times) until its
+    and SCAN_N (MPW_SCAN_N) offsets spread over [lo, hi]; the window moves out (up to 4 times) until its
     upper end passes and its lower end fails.  Each later deck holds the boundary estimate
     (:func:`_estimate`, from the delay excess of the offsets seen) framed by two offsets
     0.45 res apart, and the middle of the bracket when that is still wider than 20 res; or,
     without an estimate (a latch's hold, judged by Q's excursion, has none), SPLIT_N evenly
     spread offsets.  It stops once the bracket is narrower than res and reports its passing
     end.  The offsets depend only on the results, so a search is deterministic.  ``guess``: a
-    boundary expected near this offset (a neighbouring point of the same table,
-    :func:`constraint_table`): the first deck then tries it and GUESS_SPAN of [lo, hi] on either
-    side, and the window grows from there.  ``legacy``: the one-deck-per-offset search
+    boundary expected near this offset, or (offset, half width) (from neighbouring points of
+    the same table, :func:`constraint_table`): the first deck then tries it and the half width
+    (default GUESS_SPAN of [lo, hi], at least GUESS_MIN res) on either side; the window grows
+    from there, three new offsets a deck.  ``legacy``: the one-deck-per-offset search
     (:func:`search_legacy`; ``n`` offsets per round)."""
     if legacy:
         return search_legacy(cell, corner, exp, v, tm, lo, hi, n, res)
     tag = f"{exp}_{'r' if v else 'f'}"
     vdd = corner.vdd
-    step = min(SEARCH_STEP_HI, max(SEARCH_STEP, min(tm.ck_slew, tm.d_slew) / 25))
+    step = search_step(tm.ck_slew, tm.d_slew)
     decks = runs = 0
     seen = {}                                   # x -> (ok, d, u)
     relaxed = math.nan
@@ -853,12 +866,15 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
             seen[x] = (ok, d, _excess(d, relaxed))
 
     try:
+        n_new = MPW_SCAN_N if exp.startswith("mpw") else SCAN_N
         if guess is None:
-            xs = list(np.linspace(lo, hi, SCAN_N))
+            xs = list(np.linspace(lo, hi, n_new))
         else:
-            d = max(GUESS_SPAN * (hi - lo), 20 * res)
-            lo, hi = guess - d, guess + d
-            xs = [lo, guess, hi]
+            g, d = guess if isinstance(guess, tuple) else (guess, None)
+            d = max(GUESS_SPAN * (hi - lo) if d is None else d, GUESS_MIN * res)
+            lo, hi = g - d, g + d
+            xs = [lo, g, hi]
+            n_new = 3
         j = run(xs, with_relaxed=True)
         ok0, relaxed = j[0]
         if not ok0:
@@ -874,7 +890,7 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
                     return {"value": 0.0, "resolution": 0.0, "relaxed_delay": relaxed,
                             "rounds": decks, "decks": decks, "runs": runs}
                 lo, hi = lo - 2 * (hi - lo), lo
-            xs = [x for x in np.linspace(lo, hi, SCAN_N) if x not in seen]
+            xs = [x for x in np.linspace(lo, hi, n_new) if x not in seen]
             record(xs, run(xs))
         else:
             raise ngspice.SimError(f"{cell.name} {tag}: cannot bracket the pass/fail boundary")
@@ -992,7 +1008,7 @@ def search_legacy(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float,
 
 def constraint(cell, corner, which: str, d_edge: str, d_slew: float, ck_slew: float,
                load: float = CONSTRAINT_LOAD, n: int | None = None, res: float = SEARCH_RES,
-               legacy: bool = False, guess: float | None = None) -> dict:
+               legacy: bool = False, guess=None) -> dict:
     """Setup or hold of the data pin, Liberty sense: d_edge = edge of the data transition.
 
     setup rise = data rising before the capture edge (captures 1);
@@ -1014,10 +1030,10 @@ def constraint_table(cell, corner, which: str, d_edge: str, d_slews, ck_slews,
                      legacy: bool = False) -> list[list[dict]]:
     """:func:`constraint` over d_slews x ck_slews ([i][j] = data slew i, clock slew j).
 
-    The points go in waves of i + j (all points of a wave at once): (0, 0) searches its whole
-    window; every later point starts from a guess, the additive prediction
-    c(i-1, j) + c(i, j-1) - c(i-1, j-1) where those are known, else its known neighbour's value.
-    ``legacy``: every point searched on its own, all at once (the harness before)."""
+    The points go in waves of i + j (all points of a wave at once).  (0, 0) searches its whole
+    window; every later point starts from a guess (:func:`table_guess`) drawn from the points
+    already found.  ``legacy``: every point searched on its own, all at once (the harness
+    before)."""
     ni, nj = len(d_slews), len(ck_slews)
     out = [[None] * nj for _ in range(ni)]
 
@@ -1030,31 +1046,68 @@ def constraint_table(cell, corner, which: str, d_edge: str, d_slews, ck_slews,
         for (i, j), r in zip(pts, parallel_calls([lambda i=i, j=j: one(i, j) for i, j in pts])):
             out[i][j] = r
         return out
-    val = lambda i, j: out[i][j]["value"]
+    val = [[None] * nj for _ in range(ni)]
     for w in range(ni + nj - 1):
         wave = [(i, w - i) for i in range(ni) if 0 <= w - i < nj]
-        calls = []
-        for i, j in wave:
-            if i and j:
-                g = val(i - 1, j) + val(i, j - 1) - val(i - 1, j - 1)
-            elif i or j:
-                g = val(i - 1, j) if i else val(i, j - 1)
-            else:
-                g = None
-            calls.append(lambda i=i, j=j, g=g: one(i, j, g))
+        calls = [lambda i=i, j=j: one(i, j, table_guess(val, i, j)) for i, j in wave]
         for (i, j), r in zip(wave, parallel_calls(calls)):
             out[i][j] = r
+            val[i][j] = r["value"]
     return out
 
 
+def table_guess(val, i: int, j: int):
+    """(guess, half width) for point (i, j) of a table from the values known (val[i][j], None
+    where not yet found), or None for the first point.  Inside: the additive prediction
+    c(i-1, j) + c(i, j-1) - c(i-1, j-1), a tenth of the larger one-step change as its half
+    width; on an edge: the linear extrapolation of the two points before along the edge and a
+    quarter of the last step, or the one neighbour with no width (the search's default).
+    (dfrbp_1 at the kit grid: the additive prediction within 3-13 ps, the extrapolation within
+    6-64 ps, of the one-step changes of 40-250 ps.)"""
+    if i and j:
+        a, b, c = val[i - 1][j], val[i][j - 1], val[i - 1][j - 1]
+        return a + b - c, 0.1 * max(abs(a - c), abs(b - c))
+    if not i and not j:
+        return None
+    line = [val[k][j] for k in range(i)] if i else [val[i][k] for k in range(j)]
+    if len(line) >= 2:
+        step = line[-1] - line[-2]
+        return line[-1] + step, 0.25 * abs(step)
+    return line[-1]
+
+
 def min_pulse_width(cell, corner, level: str, ck_slew: float, load=CONSTRAINT_LOAD,
-                    n: int | None = None, res: float = SEARCH_RES, legacy: bool = False) -> dict:
-    """Minimum width of the clock's active ("hi") or inactive ("lo") pulse; worst of v=0/1."""
+                    n: int | None = None, res: float = SEARCH_RES, legacy: bool = False,
+                    guess: dict | None = None) -> dict:
+    """Minimum width of the clock's active ("hi") or inactive ("lo") pulse; worst of v=0/1
+    (the result also holds each one's value under "per_v").  ``guess``: {v: search guess}."""
     tm = SeqTiming(ck_slew, CONSTRAINT_DSLEW, load)
     exp = "mpw_hi" if level == "hi" else "mpw_lo"
-    rs = [search(cell, corner, exp, v, tm, 0.0, max(0.6e-9, 2 * full(ck_slew)), n, res, legacy)
-          for v in (0, 1)]
-    return max(rs, key=lambda r: r["value"])
+    rs = parallel_calls([lambda v=v: search(
+        cell, corner, exp, v, tm, 0.0, max(0.6e-9, 2 * full(ck_slew)), n, res, legacy,
+        (guess or {}).get(v)) for v in (0, 1)])
+    return {**max(rs, key=lambda r: r["value"]), "per_v": {v: r["value"] for v, r in zip((0, 1), rs)}}
+
+
+def mpw_line(cell, corner, level: str, ck_slews, load=CONSTRAINT_LOAD, res: float = SEARCH_RES,
+             legacy: bool = False) -> list[dict]:
+    """:func:`min_pulse_width` at each clock slew (in the order given).  The serial path goes
+    along the slews, each search starting from the guess :func:`table_guess` draws from the
+    slews before (a width of 0 -- nothing to extrapolate -- gives none); ``legacy``: every slew on
+    its own, all at once."""
+    one = lambda k, g=None: min_pulse_width(cell, corner, level, ck_slews[k], load, res=res,
+                                            legacy=legacy, guess=g)
+    if legacy:
+        return parallel_calls([lambda k=k: one(k) for k in range(len(ck_slews))])
+    out = []
+    for k in range(len(ck_slews)):
+        g = {}
+        for v in (0, 1):
+            line = [[r["per_v"][v] for r in out]]
+            if out and all(x > 0 for x in line[0]):
+                g[v] = table_guess(line, 0, k)
+        out.append(one(k, g or None))
+    return out
 
 
 def _ckq_probe(cell, corner, s, cl, v, d_slew):
@@ -1071,15 +1124,28 @@ def _ckq_probe(cell, corner, s, cl, v, d_slew):
     return inst, meas, ["m", "l", "h", "qi0"], pl, ns
 
 
+CKQ_STEP_HI = 50e-12    # s: max step of a serial clock->Q run with a slow clock and heavy load
+
+
+def ckq_step(ck_slew: float, load: float) -> float:
+    """Max step of a serial clock->Q run: SEQ_STEP (the legacy decks'), or more where the
+    clock edge and Q's own edge (OUT_EDGE + OUT_EDGE_PER_F * load) are both slow: a 25th of the
+    clock slew and a tenth of Q's edge, at most CKQ_STEP_HI.  Light loads stay at SEQ_STEP:
+    Q's edge at 1 fF is ~20 ps."""
+    return min(CKQ_STEP_HI, max(SEQ_STEP, min(ck_slew / 25,
+                                              (OUT_EDGE + OUT_EDGE_PER_F * load) / OUT_STEPS)))
+
+
 def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: bool = False) -> dict:
     """Clock(->Q) delay and Q slew tables [ck_slew][load]; for latches the opening edge
     with the data set while the latch is closed (Liberty GATE->Q, not D->Q).
 
     One serial deck per (clock slew, Q edge) holds the whole row of loads, one transient per
     load, each as long as its load needs (``legacy``: one single-instance deck per point).
-    Both step at most SEQ_STEP: the output edge at 1 fF is ~20 ps, and the serial search's
-    step (tmax) widened it by up to 20 %, while a step as fine as the edge needs everywhere
-    (tmax with load) tripled the CPU time of these long decks."""
+    The legacy decks step at most SEQ_STEP, the serial runs at most :func:`ckq_step` (SEQ_STEP
+    but for slow clocks into heavy loads): the output edge at 1 fF is ~20 ps, and the serial
+    search's step widened it by up to 20 %, while a step as fine as that edge everywhere
+    tripled the CPU time of these long runs."""
     vdd = corner.vdd
     jobs, keys = [], []
     for si, s in enumerate(ck_slews):
@@ -1094,7 +1160,7 @@ def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: boo
                     jobs.append(lambda dk=dk, si=si, li=li, v=v: [ngspice.run_deck(
                         dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}_l{li}"))])
                 else:
-                    row.append(({"insts": [inst], "tstop": pl["end"], "tmax": SEQ_STEP,
+                    row.append(({"insts": [inst], "tstop": pl["end"], "tmax": ckq_step(s, cl),
                                  "meas": meas, "results": names}, ns))
             if row:
                 jobs.append(lambda row=row, si=si, v=v, s=s: serial(

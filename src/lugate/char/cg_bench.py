@@ -389,15 +389,30 @@ PUSHOUT = 0.10        # EN setup/hold criterion: the harness's clk->Q push-out (
 CLOSED = 0.10         # a gate counts as closed when GCLK stays below this x VDD
 
 
-T_EDGE = 2e-9         # 50 % of the active clock edge in the edge benches
+T_EDGE = 2e-9         # 50 % of the active clock edge in the edge benches (short ramps)
+EN_RANGE = (-0.4e-9, 0.6e-9)   # EN offsets searched (short ramps)
+
+
+def edge_timing(ck_slew: float, en_slew: float) -> tuple:
+    """(t_edge, high, tstop, en_range) of an edge-bench run with these 0-100 % ramps: the clock's
+    active edge 50 % point, how long it stays active, the end of the transient and the EN
+    offsets a search covers.  For ramps up to 0.2 ns together: T_EDGE, 1 ns, T_EDGE + 2 ns and
+    EN_RANGE; longer ramps (the Liberty's 1.26 and 2.51 ns slews are 2.1 and 4.2 ns ramps)
+    stretch all four by the excess, so that the clock is inactive >= 1 ns before EN's earliest
+    move, reaches its active level before it leaves it, and EN's offsets keep their margins."""
+    r = max(0.0, ck_slew + en_slew - 0.2e-9)
+    rng = (EN_RANGE[0] - r, EN_RANGE[1] + r)
+    t_edge = max(T_EDGE, 1e-9 - rng[0] + en_slew / 2, 1e-9 + ck_slew / 2)
+    high = max(1e-9, ck_slew + 0.5e-9, 1e-9 + r)
+    return t_edge, high, t_edge + max(2e-9, high + ck_slew + 0.6e-9), rng
 
 
 def _edge_sources(en_from, en_to, dt, ck_slew, en_slew, role_en, negedge):
-    """(sources, slews) of one edge-bench run: one active clock edge at T_EDGE, EN moving
-    en_from -> en_to ``dt`` after it (dt < 0: before)."""
-    t_edge = T_EDGE
-    # the clock is inactive for 2 ns before the edge: the latch is transparent and loads en_from
-    ck = [(t_edge - ck_slew / 2, 1 if not negedge else 0), (t_edge + 1e-9 - ck_slew / 2,
+    """(sources, slews) of one edge-bench run: one active clock edge (:func:`edge_timing`), EN
+    moving en_from -> en_to ``dt`` after it (dt < 0: before)."""
+    t_edge, high, _, _ = edge_timing(ck_slew, en_slew)
+    # the clock is inactive >= 1 ns before EN moves: the latch is transparent and loads en_from
+    ck = [(t_edge - ck_slew / 2, 1 if not negedge else 0), (t_edge + high - ck_slew / 2,
                                                             0 if not negedge else 1)]
     en = [(t_edge + dt - en_slew / 2, en_to)] if en_to != en_from else []
     return ({"CLK": (ck, 1 if negedge else 0), role_en: (en, en_from)},
@@ -406,12 +421,12 @@ def _edge_sources(en_from, en_to, dt, ck_slew, en_slew, role_en, negedge):
 
 def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="edge",
               role_en="EN", held=None, negedge=False, en_slew=SLEW):
-    """One active clock edge at 2 ns with EN moving en_from -> en_to ``dt`` after it (dt < 0:
+    """One active clock edge (edge_timing) with EN moving en_from -> en_to ``dt`` after it (dt < 0:
     before).  Returns (rise delay of the gated pulse | None, its width | None, peak of GCLK)."""
-    t_edge = T_EDGE
+    t_edge, _, tstop, _ = edge_timing(ck_slew, en_slew)
     srcs, slews = _edge_sources(en_from, en_to, dt, ck_slew, en_slew, role_en, negedge)
     w = tran(cell, corner, srcs, ["GCLK"],
-             t_edge + 2e-9, f"{tag}_{en_from}{en_to}_{dt * 1e12:+.1f}_c{ck_slew * 1e12:.0f}"
+             tstop, f"{tag}_{en_from}{en_to}_{dt * 1e12:+.1f}_c{ck_slew * 1e12:.0f}"
              f"e{en_slew * 1e12:.0f}l{load * 1e15:.1f}", held=held, load=load,
              step=1e-12, slews=slews)
     vdd = w["vdd"]
@@ -425,7 +440,7 @@ def _edge_run(cell, corner, en_from, en_to, dt, load=LOAD, ck_slew=SLEW, tag="ed
 
 
 EDGE_DECKS: list = []   # (tag, runs) per serial edge deck of this process (benchmarks)
-# tran step of the serial edge decks (the max step is bench.tmax): ngspice starts each transient,
+# tran step of the serial edge decks (the max step is bench.search_step): ngspice starts each transient,
 # and restarts after each breakpoint (PWL corner), from a fraction of it.  lu_icg_x1 extracted,
 # tt27, 31 ps ramps, 23.4 fF: with a 20 ps max step the EN=1 delay read 226.61 ps against the
 # 1 ps legacy deck's 227.88 (and the setup/hold values up to 1.9 ps off the 5 ps max step's);
@@ -437,7 +452,7 @@ def _edge_serial(cell, corner, items, load=LOAD, ck_slew=SLEW, tag="edge", role_
                  held=None, negedge=False, en_slew=SLEW, step=None):
     """:func:`_edge_run` for several runs in ONE ngspice process (ngspice.run_serial): the
     circuit is read once, each run alters the CLK and EN PWL sources and runs its own transient,
-    at a max step of bench.tmax (of the 20-80 % slews; ``step`` overrides it) instead of 5 ps,
+    at a max step of bench.search_step (of the 20-80 % slews; ``step`` overrides it) instead of 5 ps,
     with a tran step of EDGE_TSTEP.  GCLK is measured inside ngspice (meas when / max): its
     first opening and closing 50 % crossings from 0.5 ns before the edge on (a pulse when the
     opening one comes first, as _edge_run's crossings) and its peak over the same window.
@@ -446,8 +461,9 @@ def _edge_serial(cell, corner, items, load=LOAD, ck_slew=SLEW, tag="edge", role_
     vdd = CORNERS[corner][2]
     plans = [_edge_sources(f, t, dt, ck_slew, en_slew, role_en, negedge) for f, t, dt in items]
     lines = _circuit(cell, corner, plans[0][0], ["GCLK"], tag, held, load, plans[0][1])
-    step = step or bench.tmax(0.6 * ck_slew, 0.6 * en_slew)
-    t0, tstop = T_EDGE - 0.5e-9, T_EDGE + 2e-9
+    step = step or bench.search_step(0.6 * ck_slew, 0.6 * en_slew)
+    t_edge, _, tstop, _ = edge_timing(ck_slew, en_slew)
+    t0 = t_edge - 0.5e-9
     g = "v(n_gclk)"
     up, down = ("fall", "rise") if negedge else ("rise", "fall")
     meas = [f"meas tran lu_to when {g}={vdd / 2:.6g} {up}=1 td={t0:.6e}",
@@ -470,7 +486,7 @@ def _edge_serial(cell, corner, items, load=LOAD, ck_slew=SLEW, tag="edge", role_
         to, tc, pk = (r.get(k, math.nan) for k in ("lu_to", "lu_tc", "lu_pk"))
         peak = (vdd - pk if negedge else pk) / vdd
         if math.isfinite(to) and math.isfinite(tc) and to < tc:
-            out.append((to - T_EDGE, tc - to, peak))
+            out.append((to - t_edge, tc - to, peak))
         else:
             out.append((None, None, peak))
     return out
@@ -623,8 +639,6 @@ def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
 # (result key, EN from, EN to, sign of dt = sign * s, criterion)
 EN_SEARCHES = (("setup_rise", 0, 1, -1, "full"), ("setup_fall", 1, 0, -1, "closed"),
                ("hold_fall", 1, 0, 1, "full"), ("hold_rise", 0, 1, 1, "closed"))
-EN_RANGE = (-0.4e-9, 0.6e-9)
-
 
 def _full(d, w, d0, w0) -> bool:
     """The "full" criterion: a GCLK pulse within PUSHOUT of the EN = 1 delay and width."""
@@ -651,7 +665,8 @@ def _pulse_excess(d, w, d0, w0) -> float:
 
 def _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res) -> dict:
     errors, values = [], {}
-    searches = {k: EnSearch(f"{cell.name} {corner} {k}", *EN_RANGE, res, estimate=crit == "full")
+    rng = edge_timing(ck_slew, en_slew)[3]
+    searches = {k: EnSearch(f"{cell.name} {corner} {k}", *rng, res, estimate=crit == "full")
                 for k, _, _, _, crit in EN_SEARCHES}
     d0 = w0 = None
     decks = runs = 0

@@ -62,9 +62,9 @@ def seq_cell(c: cells.CellSpec, corner: cells.Corner, grid: lc.Grid, legacy: boo
                                           [s * NS for s in grid.constraint],
                                           res=grid.search_res, legacy=legacy)
         for lvl in ("hi",) + (() if c.is_latch else ("lo",)):
-            f[f"mpw_{lvl}"] = [ex.submit(bench.min_pulse_width, c, corner, lvl, cs * NS,
-                                         res=grid.search_res, legacy=legacy)
-                               for cs in grid.constraint]
+            f[f"mpw_{lvl}"] = ex.submit(bench.mpw_line, c, corner, lvl,
+                                        [cs * NS for cs in grid.constraint],
+                                        res=grid.search_res, legacy=legacy)
         f["leakage"] = ex.submit(bench.leakage, c, corner)
         f["pin_cap"] = ex.submit(bench.pin_caps, c, corner)
         f["energy"] = ex.submit(bench.energy, c, corner)
@@ -72,6 +72,8 @@ def seq_cell(c: cells.CellSpec, corner: cells.Corner, grid: lc.Grid, legacy: boo
         for k, v in f.items():
             if k.startswith(("setup", "hold")):
                 out[k] = [[x["value"] for x in row] for row in v.result()]
+            elif k.startswith("mpw"):
+                out[k] = [x["value"] for x in v.result()]
             elif isinstance(v, list):
                 out[k] = [[x.result()["value"] for x in row] if isinstance(row, list)
                           else row.result()["value"] for row in v]
@@ -261,6 +263,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, help="ngspice slots (default: LUGATE_JOBS or nproc)")
     ap.add_argument("--grid", default="full", choices=list(lc.GRIDS),
                     help="grid of the one-cell benchmark (default: the kit's)")
+    ap.add_argument("--serial-only", action="store_true",
+                    help="time the serial path alone (no report; for tuning)")
     a = ap.parse_args(argv)
     if a.jobs:
         os.environ["LUGATE_JOBS"] = str(a.jobs)
@@ -270,6 +274,13 @@ def main(argv=None):
     c = cells.kit_cell(a.cell)          # extraction (cached) outside the timing
     bench.driver_shape(corner)
     bench.state_voltages(c, corner)
+    if a.serial_only:      # while tuning: the serial path alone, against a saved legacy run
+        new = timed(lambda: seq_cell(c, corner, grid, legacy=False))
+        print(f"serial: {new['wall']:.1f} s, {new['cpu']:.1f} CPU s, {new['decks']} decks, "
+              f"{new['sims']} simulations", flush=True)
+        for k, (n, sims, cpu, mx) in sorted(by_kind(new["stats"]).items(), key=lambda kv: -kv[1][2]):
+            print(f"  {k}: {n} decks, {sims} simulations, {cpu:.1f} CPU s")
+        return
     old = timed(lambda: seq_cell(c, corner, grid, legacy=True))
     print(f"legacy: {old['wall']:.1f} s, {old['decks']} decks", flush=True)
     prof = profile(old["stats"])

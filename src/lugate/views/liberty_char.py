@@ -321,15 +321,15 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
         if p.dq_spec is not None:
             fut["dq"] = ex.submit(bench.comb_tables, p.dq_spec, corner, sslews, sloads)
         cg = [s * NS for s in grid.constraint] if constraints else []
-        for w in ("setup", "hold"):
-            for e in ("rise", "fall"):
-                fut[f"{w}_{e}"] = [[ex.submit(bench.constraint, spec, corner, w, e, ds, cs,
-                                              res=grid.search_res) for cs in cg] for ds in cg]
-        fut["mpw_hi"] = cg and [ex.submit(bench.min_pulse_width, spec, corner, "hi", cs,
-                                   res=grid.search_res) for cs in cg]
-        if not spec.is_latch and cg:
-            fut["mpw_lo"] = [ex.submit(bench.min_pulse_width, spec, corner, "lo", cs,
-                                       res=grid.search_res) for cs in cg]
+        if cg:
+            for w in ("setup", "hold"):
+                for e in ("rise", "fall"):
+                    fut[f"{w}_{e}"] = ex.submit(bench.constraint_table, spec, corner, w, e, cg, cg,
+                                                res=grid.search_res)
+            fut["mpw_hi"] = ex.submit(bench.mpw_line, spec, corner, "hi", cg, res=grid.search_res)
+            if not spec.is_latch:
+                fut["mpw_lo"] = ex.submit(bench.mpw_line, spec, corner, "lo", cg,
+                                          res=grid.search_res)
     vdd = corner.vdd
     out = {"cell": c.name, "corner": corner.name, "area": p.area, "grid": grid.name,
            "slews": list(grid.slews if c.kind == "comb" else grid.seq_slews),
@@ -400,10 +400,10 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
         cons = {}
         for w in ("setup", "hold") if cg else ():
             for e in ("rise", "fall"):
-                cons[f"{w}_{e}"] = [[round(f.result()["value"] / NS, 6) for f in row]
-                                    for row in fut[f"{w}_{e}"]]
+                cons[f"{w}_{e}"] = [[round(r["value"] / NS, 6) for r in row]
+                                    for row in fut[f"{w}_{e}"].result()]
         out["constraints"] = cons
-        out["mpw"] = {k: [round(f.result()["value"] / NS, 6) for f in fut[k]]
+        out["mpw"] = {k: [round(r["value"] / NS, 6) for r in fut[k].result()]
                       for k in ("mpw_hi", "mpw_lo") if fut.get(k)}
     return out
 
