@@ -696,15 +696,28 @@ def _seq_deck(cell, corner, tm, exp, v, x, title):
 
 
 def _judge(cell, r, pl, vdd, v):
-    """(passed ignoring push-out, delay from the reference event)."""
+    """(passed ignoring push-out, delay from the reference event); a glitch-judged plan (a
+    latch's hold) gives (passed, NaN)."""
+    return _judge_dev(cell, r, pl, vdd, v)[:2]
+
+
+def _judge_dev(cell, r, pl, vdd, v):
+    """:func:`_judge` and the largest excursion of Q from v over the glitch window, in VDD
+    (NaN where the plan has none)."""
     _check_init(cell, r, 0, pl, vdd)
     ref, glitch = pl["ref"], pl["glitch"]
     ok_final = abs(r.get("qf", math.nan) - vdd * v) < GLITCH * vdd
     if glitch is not None:
         dev = max(abs(r.get("qmax", math.nan) - vdd * v), abs(r.get("qmin", math.nan) - vdd * v))
-        return bool(ok_final and dev < GLITCH * vdd), math.nan
+        return bool(ok_final and dev < GLITCH * vdd), math.nan, dev / vdd
     dly = r.get("tq", math.nan) - ref
-    return bool(ok_final and not math.isnan(dly)), dly
+    return bool(ok_final and not math.isnan(dly)), dly, math.nan
+
+
+def _glitch_u(dev: float) -> float:
+    """u of a glitch-judged offset: log(excursion / GLITCH) (pass: u < 0); NaN below
+    EXCESS_MIN of VDD (no excursion: nothing to tell)."""
+    return math.log(dev / GLITCH) if math.isfinite(dev) and dev > EXCESS_MIN * 10 else math.nan
 
 
 # searches running now (for the number of offsets per round, see search())
@@ -823,9 +836,9 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
     offset).  The first holds the relaxed run (the reference delay of the push-out criterion)
     and SCAN_N (MPW_SCAN_N) offsets spread over [lo, hi]; the window moves out (up to 4 times) until its
     upper end passes and its lower end fails.  Each later deck holds the boundary estimate
-    (:func:`_estimate`, from the delay excess of the offsets seen) framed by two offsets
-    0.45 res apart, and the middle of the bracket when that is still wider than 20 res; or,
-    without an estimate (a latch's hold, judged by Q's excursion, has none), SPLIT_N evenly
+    (:func:`_estimate`, from the delay excess of the offsets seen, or for a latch's hold from
+    Q's excursion, :func:`_glitch_u`) framed by two offsets 0.45 res apart, and the middle of
+    the bracket when that is still wider than 20 res; or, without an estimate, SPLIT_N evenly
     spread offsets.  It stops once the bracket is narrower than res and reports its passing
     end.  The offsets depend only on the results, so a search is deterministic.  ``guess``: a
     boundary expected near this offset, or (offset, half width) (from neighbouring points of
@@ -857,13 +870,14 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
         out = serial(cell, corner, rs, nodesets, f"{tag} {len(items)} runs", what=tag)
         decks += 1
         runs += len(items)
-        return [_judge(cell, r, pl, vdd, v) for r, pl in zip(out, plans)]
+        return [_judge_dev(cell, r, pl, vdd, v) for r, pl in zip(out, plans)]
 
     def record(xs, judged):
-        for x, (ok, d) in zip(xs, judged):
+        for x, (ok, d, dev) in zip(xs, judged):
             if ok and not math.isnan(d) and not math.isnan(relaxed):
                 ok = d <= relaxed * (1 + PUSHOUT)
-            seen[x] = (ok, d, _excess(d, relaxed))
+            u = _excess(d, relaxed) if math.isfinite(d) else _glitch_u(dev)
+            seen[x] = (ok, d, u)
 
     try:
         n_new = MPW_SCAN_N if exp.startswith("mpw") else SCAN_N
@@ -876,7 +890,7 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
             xs = [lo, g, hi]
             n_new = 3
         j = run(xs, with_relaxed=True)
-        ok0, relaxed = j[0]
+        ok0, relaxed, _ = j[0]
         if not ok0:
             raise ngspice.SimError(f"{cell.name} {tag}: relaxed instance fails")
         record(xs, j[1:])

@@ -183,6 +183,9 @@ def serial_control(runs: list[dict]) -> str:
     return "\n".join(out + [".endc", ".end", ""])
 
 
+END_TOL = 1e-5   # relative: a serial run's last time point as echo prints it (6 digits)
+
+
 def _tran_stop(analysis: str) -> float:
     return float(analysis.split()[2])
 
@@ -207,7 +210,8 @@ def run_serial(circuit: str, runs: list[dict], path: Path) -> list[dict]:
         if end is None:          # not a transient: the run counts when ngspice ended well
             ok = rc == 0 and bool(per[k])
         else:
-            ok = math.isfinite(end) and end >= _tran_stop(r["analysis"]) * (1 - 1e-9)
+            # echo prints 6 significant digits: a run that reached tstop reads within 1e-5
+            ok = math.isfinite(end) and end >= _tran_stop(r["analysis"]) * (1 - END_TOL)
         if not ok:
             alone = circuit + serial_control([r])
             got = run_deck(alone, path.with_name(f"{path.stem}_run{k}{path.suffix}"))

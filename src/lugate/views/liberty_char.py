@@ -488,11 +488,72 @@ def _check_settled(name, r, checks, i, vdd, what):
                 f"of each clock (CLK_OUT max {v:.3g} V, check {cn} {kind})")
 
 
-def mux_tables(spec: CellSpec, corner: Corner, slews, loads) -> dict:
+def mux_tables(spec: CellSpec, corner: Corner, slews, loads, legacy: bool = False) -> dict:
     """CLK_i -> CLK_OUT delay and transition tables [slew][load] (s) with S = i, after the
     settling sequence (_mux_settle): the selected clock rises at t1 and falls at t2 with the
     driver-shaped edge of slew s; delays 50 %-50 %, transitions 20-80 %, as comb_tables.
-    Returns {(clock, "CLK_OUT"): {"sense", "cell_rise", ...}}."""
+
+    One transient per (S, load) settles the mux once and then gives the selected clock one
+    pulse per slew, each timed for that slew and load as a row of comb_tables; the runs of one S
+    share a serial deck (bench.serial), stepping at most MUX_STEP or bench.tmax's step if larger.
+    ``legacy``: one deck per (S, slew), the loads as parallel instances of one transient, each
+    settled on its own and timed for the largest load (at the kit grid 14 decks of up to 210 s,
+    1.1 CPU-hours a corner, against 0.1 here).  Returns {(clock, "CLK_OUT"): {"sense",
+    "cell_rise", ...}}."""
+    if legacy:
+        return _mux_tables_legacy(spec, corner, slews, loads)
+    vdd = corner.vdd
+    out = spec.outputs[0]
+    o = f"v({out.lower()}_0)"
+    jobs, keys = [], []
+    for sel in (0, 1):
+        ck, _ = _mux_pins(sel)
+        runs = []
+        for li, cl in enumerate(loads):
+            waves, t_free, checks = _mux_settle(vdd, sel, cl)
+            meas, res, times = [], [], []
+            t = t_free
+            for si, s in enumerate(slews):
+                w = bench.full(s)
+                settle = 0.5e-9 + 2 * w + 15e-9 * cl / 1e-12   # 15 ns per pF, as comb
+                t1 = t + bench.EDGE_PRE * s
+                t2 = t1 + settle
+                waves[ck].to(1, t1, s).to(0, t2, s)
+                for tag, tt, e in (("a", t1 - w / 2, "rise"), ("b", t2 - w / 2, "fall")):
+                    for lvl, nm in ((0.5, "m"), (0.2, "l"), (0.8, "h")):
+                        n = f"{tag}{nm}{si}"
+                        meas.append(f"{n} when {o}={vdd * lvl:.6g} {e}=1 td={tt:.6e}")
+                        res.append(n)
+                times.append((t1, t2))
+                t = t2 + settle
+            m, rr = _check_meas(checks, out, 0)
+            inst = bench.Inst(0, spec, vdd, {**waves, "S": sel}, {out: cl},
+                              note=f"S={sel} {ck}->{out} load {cl:.4g}, {len(slews)} slews")
+            step = max(MUX_STEP, bench.tmax(*slews, load=cl))
+            runs.append({"insts": [inst], "tstop": t, "tmax": step, "meas": meas + m,
+                         "results": res + rr})
+            keys.append((ck, li, times, checks, sel))
+        jobs.append(lambda runs=runs, sel=sel, ck=ck: bench.serial(
+            spec, corner, runs, title=f"clkmux S={sel} {ck}->{out}", what=f"mux_{ck}"))
+    results = [r for part in bench.parallel_calls(jobs) for r in part]
+    tabs = {}
+    for (ck, li, times, checks, sel), r in zip(keys, results):
+        t = tabs.setdefault((ck, out), {
+            "sense": "positive_unate",
+            **{k: np.full((len(slews), len(loads)), np.nan)
+               for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
+        _check_settled(spec.name, r, checks, 0, vdd, f"S={sel} {ck} load {loads[li]:.4g}")
+        for si, (t1, t2) in enumerate(times):
+            for tag, t0, rising in (("a", t1, True), ("b", t2, False)):
+                d = r.get(f"{tag}m{si}", math.nan) - t0
+                sl = abs(r.get(f"{tag}h{si}", math.nan) - r.get(f"{tag}l{si}", math.nan))
+                t["cell_rise" if rising else "cell_fall"][si, li] = d
+                t["rise_transition" if rising else "fall_transition"][si, li] = sl
+    return tabs
+
+
+def _mux_tables_legacy(spec: CellSpec, corner: Corner, slews, loads) -> dict:
+    """mux_tables before the serial decks (``legacy=True``)."""
     vdd = corner.vdd
     out = spec.outputs[0]
     jobs, keys = [], []
