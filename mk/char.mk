@@ -1,6 +1,6 @@
 # Characterisation harness (issue 3): kit cells first; lugate cells plug in through lugate.char.
 CHAR_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
-.PHONY: char-kit char-corners char-grid bench-char bench-icg char-calibration
+.PHONY: char-kit char-corners char-grid bench-char char-calibration
 
 # Kit cells at the default corners (tt 27 C, ss 125 C) + full calibration vs the kit Liberty.
 char-kit: $(STAMP)
@@ -24,10 +24,6 @@ BENCH_LIBERTY ?= coarse,full
 bench-char: $(STAMP)
 	$(CHAR_ENV) $(PY) -m lugate.char.speed --report reports/bench_char.md --liberty $(BENCH_LIBERTY)
 
-# The clock-gate EN setup/hold searches, legacy (one deck per offset) against serial decks, on
-# lu_icg_x1 extracted at tt 27 C: CPU, wall, decks, runs and the values side by side (stdout).
-bench-icg: $(STAMP)
-	$(CHAR_ENV) $(PY) -m lugate.char.icg_speed $(ICG_SPEED_ARGS)
 
 # lugate primitives (lu_inv_x1, lu_nand2_x1, lu_nor2_x1) against the kit's equivalents, both extracted.
 .PHONY: char-primitives

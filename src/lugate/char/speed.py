@@ -20,7 +20,8 @@ process, one after the other, on the same netlist and the same cores; the state-
   (bench.tmax).
 
 The report also profiles one deck of each kind of the legacy run (ngspice ``rusage all``: what
-reading the models and netlist costs, the transient, its time points) and, with ``--liberty``,
+reading the models and netlist costs, the transient, its time points), compares the clock-gate
+EN searches (cg_bench.icg_timing) legacy and serial on lu_icg_x1, and, with ``--liberty``,
 times ``views.liberty`` (what ``make liberty`` runs) for the whole library at three corners at
 each grid named, from scratch (build, extraction, characterisation) into build/bench_liberty.
 """
@@ -173,6 +174,45 @@ def compare(a: dict, b: dict) -> list[tuple]:
     return rows
 
 
+ICG_CELL = "lu_icg_x1"
+
+
+def icg_pair(name: str = ICG_CELL) -> dict:
+    """The clock-gate EN setup/hold searches (cg_bench.icg_timing) legacy and serial on one
+    extracted clock gate at tt 27 C under the Liberty's conditions (18.6 ps 20-80 % slews on EN
+    and CLK, bench.CONSTRAINT_LOAD on GCLK, as views.liberty_char.icg_constraints)."""
+    from lugate.char import cg_bench
+    cell = cg_bench.extracted(name)
+    out = {}
+    for legacy in (True, False):
+        out["legacy" if legacy else "serial"] = timed(lambda: cg_bench.icg_timing(
+            cell, "tt27", load=bench.CONSTRAINT_LOAD, ck_slew=0.0186 * NS / 0.6,
+            en_slew=0.0186 * NS / 0.6, legacy=legacy))
+    out["disagree"] = cg_bench.disagreements(out["legacy"]["result"], out["serial"]["result"])
+    return out
+
+
+def icg_report(icg: dict) -> list[str]:
+    from lugate.char import cg_bench
+    old, new = icg["legacy"], icg["serial"]
+    L = [f"## Clock gate: EN setup/hold searches ({ICG_CELL}, extracted, tt 27 C)", "",
+         "cg_bench.icg_timing at the Liberty's conditions (18.6 ps slews, 23.4 fF on GCLK): the "
+         "CLK->GCLK delay with EN held 1 and the four EN searches; legacy: one deck per offset, "
+         "3 rounds of 6 (2.9 ps); serial: one deck per round for all four, to 2 ps.", "",
+         "| | legacy | serial | ratio |", "|---|---|---|---|"]
+    for lab, key, fmt in (("wall time s", "wall", "{:.1f}"), ("ngspice CPU s", "cpu", "{:.1f}"),
+                          ("ngspice processes (decks)", "decks", "{:d}"),
+                          ("simulations", "sims", "{:d}")):
+        a, b = old[key], new[key]
+        L.append(f"| {lab} | {fmt.format(a)} | {fmt.format(b)} | {a / b:.2f} |")
+    for k in ("delay",) + tuple(k for k, *_ in cg_bench.EN_SEARCHES):
+        L.append(f"| {k} ps | {old['result'][k] * 1e12:.2f} | {new['result'][k] * 1e12:.2f} | |")
+    L += ["", "Agreement (cg_bench.disagreements: setup/hold within max(3 ps, 2 resolutions), "
+          "delay within 1 %): " + ("yes." if not icg["disagree"] else
+                                   "NO: " + "; ".join(icg["disagree"])), ""]
+    return L
+
+
 def liberty_time(grid: str, jobs: int) -> dict:
     """Wall time of views.liberty (make liberty) for the whole library at three corners."""
     work = REPO / "build" / "bench_liberty" / grid
@@ -192,7 +232,7 @@ def liberty_time(grid: str, jobs: int) -> dict:
             "build": float(m.group(2)) if m else math.nan, "command": " ".join(cmd[1:])}
 
 
-def report(cell, corner, grid, old, new, prof, models, libs, path, jobs) -> list[str]:
+def report(cell, corner, grid, old, new, prof, models, icg, libs, path, jobs) -> list[str]:
     L = ["# Characterisation speed benchmark", "",
          f"Made by: `{COMMAND}` (`python -m lugate.char.speed`) on {jobs} ngspice slots "
          f"(LUGATE_JOBS, default `nproc`); one ngspice process is one thread "
@@ -240,6 +280,8 @@ def report(cell, corner, grid, old, new, prof, models, libs, path, jobs) -> list
     for q, d, u, where in compare(old["result"], new["result"]):
         L.append(f"| {q} | {d:.2f} | {u} | {where} |")
     L.append("")
+    if icg:
+        L += icg_report(icg)
     if libs:
         L += ["## The whole library at three corners (views.liberty, what `make liberty` runs)", "",
               "From scratch: every cell built, extracted (kpex 2.5D CC, LVS checked) and "
@@ -287,8 +329,9 @@ def main(argv=None):
     models = model_load_seconds(corner)
     new = timed(lambda: seq_cell(c, corner, grid, legacy=False))
     print(f"serial: {new['wall']:.1f} s, {new['decks']} decks", flush=True)
+    icg = icg_pair()
     libs = [liberty_time(g, jobs) for g in a.liberty.split(",") if g]
-    print("\n".join(report(c, corner, grid, old, new, prof, models, libs, a.report, jobs)))
+    print("\n".join(report(c, corner, grid, old, new, prof, models, icg, libs, a.report, jobs)))
 
 
 if __name__ == "__main__":

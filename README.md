@@ -130,7 +130,7 @@ clock edge that must keep it, at tt 27, ss 125, ff −40, tt −40 and tt 125 °
 Liberty's fastest index to its max_transition, lightest load and max_capacitance; the thesis
 designs as planted copies that must fail); every clock-gate drive on the glitch bench and the clock mux
 on the mux bench; the clock-gate EN setup/hold searches on serial decks against the legacy
-one-deck-per-offset path (`tests/test_icg_serial.py`; `make bench-icg` times both); every cell's Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
+one-deck-per-offset path (`tests/test_icg_serial.py`; `make bench-char` times both); every cell's Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
 (`tests/test_views_verilog_spice.py`); the figure targets (`tests/test_targets.py`, through
 NOT_MET.toml); the Liberty files re-read and spot-checked; OpenROAD pin access on `lugate.lef` at
 every track phase; the reduced block (`tests/test_block.py`: ORFS, kit DRC with the full deck,
