@@ -117,3 +117,29 @@ def test_search_deterministic(dff, searches):
     again = bench.constraint(dff, CORNER, "hold", "fall", SLEW, SLEW)
     first = searches["sg13g2_dfrbp_1", "hold", "fall"][1]
     assert again == first
+
+
+def test_table_guess():
+    nan = None
+    val = [[100.0, 80.0, nan], [150.0, nan, nan], [nan, nan, nan]]
+    assert bench.table_guess(val, 0, 0) is None
+    assert bench.table_guess(val, 0, 1) == 100.0              # one neighbour: no width
+    g, d = bench.table_guess(val, 1, 1)                        # additive: 150 + 80 - 100
+    assert g == pytest.approx(130.0) and d == pytest.approx(5.0)
+    g, d = bench.table_guess(val, 0, 2)                        # along the edge: 80 - 20
+    assert g == pytest.approx(60.0) and d == pytest.approx(5.0)
+    g, d = bench.table_guess(val, 2, 0)                        # 150 + 50
+    assert g == pytest.approx(200.0) and d == pytest.approx(12.5)
+
+
+def test_constraint_table_as_independent_searches(dff):
+    """A table searched in waves from its neighbours' guesses lands where independent legacy
+    searches of each point land, and twice the same."""
+    s = [0.0186 * NS, 0.51636 * NS]
+    new = bench.constraint_table(dff, CORNER, "setup", "rise", s, s)
+    again = bench.constraint_table(dff, CORNER, "setup", "rise", s, s)
+    old = bench.constraint_table(dff, CORNER, "setup", "rise", s, s, legacy=True)
+    for i in range(2):
+        for j in range(2):
+            assert new[i][j] == again[i][j]
+            assert abs(new[i][j]["value"] - old[i][j]["value"]) <= SAME_PS * 1e-12, (i, j)

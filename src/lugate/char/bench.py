@@ -26,8 +26,16 @@ Conventions, the same for every cell (kit or lugate):
   relaxed instance of the same deck (PUSHOUT).  For the hold of a latch the
   output does not switch at the reference event; there the criterion is that
   the output never moves more than 10 % of VDD away from the held value.
-  The constraint is found by bisection (or n-section, n offsets simulated in
-  parallel per round) down to SEARCH_RES; it reports the passing end.
+  The constraint is found by a search down to SEARCH_RES that reports the
+  passing end (:func:`search`).
+* Serial decks (issue 15): one ngspice process reads the cell once and runs
+  one transient per run, each run setting its sources and loads by ``alter``
+  (:func:`serial`, ngspice.run_serial); a search round, a row of a delay
+  table, the supplies of a vmin round are each one such deck.  Searches
+  estimate the boundary from the delay excess; the points of a setup/hold
+  table start from their neighbours' prediction (:func:`constraint_table`).
+  ``legacy=True`` gives the harness before (one deck per simulation), kept for
+  the side-by-side benchmark (`make bench-char`, lugate.char.speed).
 """
 from __future__ import annotations
 

@@ -297,6 +297,41 @@ def report(cell, corner, grid, old, new, prof, models, icg, libs, path, jobs) ->
     return L
 
 
+# The issue's goals (issue 15), gated by tests/test_speed_targets.py on the committed report
+GOAL_CELL_S = 60.0        # one sequential cell at one corner, kit grid, wall s on 8 cores
+GOAL_LIBRARY_S = 900.0    # the whole library at three corners, kit grid, wall s on 8 cores
+GOAL_SPEEDUP = 30.0       # legacy / serial wall time on the same work
+GOAL_CORES = 8
+
+
+def figures(text: str) -> dict:
+    """The gated figures of a bench_char report: {"slots", "cell_s", "speedup", "library_s"}
+    (library_s: NaN without a kit-grid row).  ValueError naming what is missing."""
+    def find(pattern, what):
+        m = re.search(pattern, text, re.M)
+        if not m:
+            raise ValueError(f"bench_char report: no {what} (pattern {pattern!r})")
+        return m.groups()
+    slots, = find(r"on (\d+) ngspice slots", "ngspice slots")
+    old, new, ratio = find(r"^\| wall time s \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$",
+                           "wall time row")
+    m = re.search(r"^\| full \| \d+ \| ([0-9.]+) \|", text, re.M)
+    return {"slots": int(slots), "cell_s": float(new), "speedup": float(old) / float(new),
+            "library_s": float(m.group(1)) if m else math.nan}
+
+
+def targets(f: dict) -> list[tuple[str, bool, str]]:
+    """(NOT_MET id, met, measured) of each goal from :func:`figures`.  A time counts only when
+    measured on at most GOAL_CORES slots."""
+    few = f["slots"] <= GOAL_CORES
+    on = f"on {f['slots']} slots"
+    return [("char.cell_kit_grid.wall", few and f["cell_s"] <= GOAL_CELL_S,
+             f"{f['cell_s']:.1f} s {on}"),
+            ("char.library_kit_grid.wall", few and f["library_s"] <= GOAL_LIBRARY_S,
+             f"{f['library_s']:.0f} s {on}"),
+            ("char.speedup", f["speedup"] >= GOAL_SPEEDUP, f"{f['speedup']:.2f}x")]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cell", default="sg13g2_dfrbp_1")

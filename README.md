@@ -130,7 +130,10 @@ clock edge that must keep it, at tt 27, ss 125, ff −40, tt −40 and tt 125 °
 Liberty's fastest index to its max_transition, lightest load and max_capacitance; the thesis
 designs as planted copies that must fail); every clock-gate drive on the glitch bench and the clock mux
 on the mux bench; the clock-gate EN setup/hold searches on serial decks against the legacy
-one-deck-per-offset path (`tests/test_icg_serial.py`; `make bench-char` times both); every cell's Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
+one-deck-per-offset path (`tests/test_icg_serial.py`); the serial characterisation decks against
+one deck per simulation and the legacy searches (`tests/test_char_serial.py`); the speed goals
+read from reports/bench_char.md through NOT_MET.toml (`tests/test_speed_targets.py`); every cell's
+Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
 (`tests/test_views_verilog_spice.py`); the figure targets (`tests/test_targets.py`, through
 NOT_MET.toml); the Liberty files re-read and spot-checked; OpenROAD pin access on `lugate.lef` at
 every track phase; the reduced block (`tests/test_block.py`: ORFS, kit DRC with the full deck,
@@ -138,7 +141,10 @@ LVS, gate-level simulation); one thread per ngspice run (`tests/test_ngspice_thr
 
 Reports in `reports/` name the command that made them: `make report-primitives` (areas),
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,
-`make bench-char` (characterisation harness), `python -m lugate.cells.seq_sizing` (sizing study),
+`make bench-char` (characterisation speed: the legacy harness and the serial one side by side on
+sg13g2_dfrbp_1 at the kit grid, the clock-gate EN searches, and `make liberty` for the whole
+library at three corners at the coarse and the kit grid; about an hour on 8 cores),
+`python -m lugate.cells.seq_sizing` (sizing study),
 `make glitch-study` (gate order and sizes of the NOR-style cells against the glitch bench,
 reports/glitch_study.md), `make glitch` (the glitch bench on every flip-flop and latch, extracted),
 `make char-seq` (sequential cells, extracted), `make char-clockgates` (clock gates against
