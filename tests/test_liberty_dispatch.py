@@ -39,13 +39,13 @@ def _prepared(kind, name, ports, spec_kw, gate=None):
 CASES = {
     "comb": (_prepared("comb", "inv", {"A": "input", "Y": "output"},
                        {"function": {"Y": "not A"}}),
-             {"comb_tables", "pin_caps", "leakage", "energy"}, {"clk_to_q", "constraint"}),
+             {"comb_tables", "pin_caps", "leakage", "energy"}, {"clk_to_q", "constraint_table"}),
     "dff_pos": (_prepared("dff_pos", "dff", {"D": "input", "CLK": "input", "Q": "output"},
                           {"kind": "dff_pos", "clock": "CLK", "data": "D", "q": "Q"}),
-                {"clk_to_q", "constraint", "min_pulse_width", "leakage"}, {"comb_tables"}),
+                {"clk_to_q", "constraint_table", "mpw_line", "leakage"}, {"comb_tables"}),
     "icg_pos": (_prepared("icg_pos", "icg", {"CLK": "input", "EN": "input", "GCLK": "output"},
                           {"function": {"GCLK": "CLK"}, "held": {"EN": 1}}, gate=object()),
-                {"comb_tables", "icg_constraints", "leakage"}, {"clk_to_q", "constraint"}),
+                {"comb_tables", "icg_table", "leakage"}, {"clk_to_q", "constraint_table"}),
 }
 
 

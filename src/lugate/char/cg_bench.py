@@ -535,7 +535,9 @@ class EnSearch:
     to ``res``, in rounds whose offsets all go into one serial deck (the caller runs them:
     :meth:`offsets`, then :meth:`record` with each offset's (pass, u)).
 
-    The first round splits [lo, hi] evenly (SERIAL_N offsets); each later one splits the bracket
+    The first round splits [lo, hi] evenly (SERIAL_N offsets), or with a ``guess`` (from the
+    neighbouring points of a Liberty table: views.liberty_char.icg_table) tries it and its half
+    width (default bench.GUESS_SPAN of [lo, hi]) on either side; each later one splits the bracket
     (last failing, first passing offset) evenly, as few offsets as keep the number of rounds at
     its minimum (:func:`_split`).  Where the criterion gives a delay excess u (``estimate``: the
     pulse searches, u = log(excess / allowed excess), pass iff u <= 0), a boundary estimate from
@@ -546,9 +548,10 @@ class EnSearch:
     (ValueError "does not bracket" when lo passes or hi fails), and a failing offset above a
     passing one raises ValueError "not monotone".  The offsets depend only on the results."""
 
-    def __init__(self, name, lo, hi, res=SERIAL_RES, estimate=False, n=SERIAL_N):
+    def __init__(self, name, lo, hi, res=SERIAL_RES, estimate=False, n=SERIAL_N, guess=None):
         self.name, self.lo, self.hi, self.res = name, lo, hi, res
         self.estimate, self.n = estimate, n
+        self.guess = guess             # boundary expected near: offset or (offset, half width)
         self.seen = {}                 # s -> (pass, u)
         self.rounds = self.runs = 0
         self.value = None              # the passing end of the final bracket
@@ -578,7 +581,13 @@ class EnSearch:
         if self.value is not None:
             return []
         if not self.seen:
-            return _split(self.lo, self.hi, self.res, self.n)
+            if self.guess is None:
+                return _split(self.lo, self.hi, self.res, self.n)
+            g, d = self.guess if isinstance(self.guess, tuple) else (self.guess, None)
+            d = max(bench.GUESS_SPAN * (self.hi - self.lo) if d is None else d,
+                    bench.GUESS_MIN * self.res)
+            inside = lambda x: min(max(x, self.lo + 0.2 * self.res), self.hi - 0.2 * self.res)
+            return sorted({inside(g - d), inside(g), inside(g + d)})
         a, b = self.bracket()
         res = self.res
         ends = [x for x in (a, b) if x not in self.seen]   # lo / hi, not simulated yet
@@ -614,7 +623,8 @@ def icg_delay(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
 
 
 def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
-               en_slew=SLEW, strict=True, legacy=False, res=SERIAL_RES) -> dict:
+               en_slew=SLEW, strict=True, legacy=False, res=SERIAL_RES,
+               guesses: dict | None = None) -> dict:
     """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall).
     ``strict=False``: a search whose bracket fails gives NaN (and its reason in "errors")
     instead of raising -- for reports; the Liberty run stays strict.
@@ -624,16 +634,18 @@ def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
     >= w0 (1 - PUSHOUT) (setup_rise: EN rising s before the edge; hold_fall: EN falling s after
     it), and a "closed" search when no pulse comes and GCLK's peak stays below CLOSED x VDD
     (setup_fall: EN falling s before; hold_rise: EN rising s after).  Each value is the smallest
-    passing s in [-0.4, 0.6] ns.
+    passing s in [-0.4, 0.6] ns (wider for long ramps: :func:`edge_timing`).
 
     The four searches advance together, one serial deck per round (:func:`_edge_serial`; the
-    first also holds the EN = 1 run), each by :class:`EnSearch` to ``res``; the result also
-    gives "decks", "runs", "rounds" and "resolution" per search.  ``legacy``: one deck per
+    first also holds the EN = 1 run), each by :class:`EnSearch` to ``res`` (``guesses``: result
+    key -> that search's guess); the result also gives "decks", "runs", "rounds" and
+    "resolution" per search.  ``legacy``: one deck per
     offset at a 1 ps step, 3 rounds of 6 offsets per search (:func:`_bisect`, 2.9 ps), kept for
     the side-by-side benchmark."""
     if legacy:
         return _icg_timing_legacy(cell, corner, load, ck_slew, negedge, en_slew, strict)
-    return _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res)
+    return _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res,
+                              guesses or {})
 
 
 # (result key, EN from, EN to, sign of dt = sign * s, criterion)
@@ -663,10 +675,12 @@ def _pulse_excess(d, w, d0, w0) -> float:
     return max(us) if us else math.nan
 
 
-def _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res) -> dict:
+def _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res,
+                       guesses) -> dict:
     errors, values = [], {}
     rng = edge_timing(ck_slew, en_slew)[3]
-    searches = {k: EnSearch(f"{cell.name} {corner} {k}", *rng, res, estimate=crit == "full")
+    searches = {k: EnSearch(f"{cell.name} {corner} {k}", *rng, res, estimate=crit == "full",
+                            guess=guesses.get(k))
                 for k, _, _, _, crit in EN_SEARCHES}
     d0 = w0 = None
     decks = runs = 0

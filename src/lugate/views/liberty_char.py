@@ -263,7 +263,8 @@ def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
 
 
 # ---------------------------------------------------------------- characterisation
-def icg_constraints(gate, corner: Corner, negedge: bool, en_slew: float, ck_slew: float) -> dict:
+def icg_constraints(gate, corner: Corner, negedge: bool, en_slew: float, ck_slew: float,
+                    guesses: dict | None = None) -> dict:
     """EN setup/hold of a clock gate against its active CLK edge (s), Liberty sense: rise = EN
     rising (the gate opens: setup = GCLK's pulse within 10 % of its delay and width; hold = the
     gate stays closed), fall = EN falling.  Slews are 20-80 % (Liberty index); the bench's
@@ -276,7 +277,28 @@ def icg_constraints(gate, corner: Corner, negedge: bool, en_slew: float, ck_slew
         raise ValueError(f"{gate.name}: corner {corner.name} has no clock-gate bench corner "
                          f"(char.cg_bench.CORNERS: {', '.join(cg_bench.CORNERS)})")
     return cg_bench.icg_timing(gate, key, load=bench.CONSTRAINT_LOAD, ck_slew=ck_slew / 0.6,
-                               negedge=negedge, en_slew=en_slew / 0.6)
+                               negedge=negedge, en_slew=en_slew / 0.6, guesses=guesses)
+
+
+def icg_table(gate, corner: Corner, negedge: bool, en_slews, ck_slews) -> list[list[dict]]:
+    """:func:`icg_constraints` over en_slews x ck_slews ([i][j]), in waves of i + j as
+    bench.constraint_table: every point after the first starts each of its four EN searches
+    from bench.table_guess of that search's values already found."""
+    from lugate.char import cg_bench
+    ni, nj = len(en_slews), len(ck_slews)
+    out = [[None] * nj for _ in range(ni)]
+    vals = {k: [[None] * nj for _ in range(ni)] for k, *_ in cg_bench.EN_SEARCHES}
+    for w in range(ni + nj - 1):
+        wave = [(i, w - i) for i in range(ni) if 0 <= w - i < nj]
+        calls = [lambda i=i, j=j: icg_constraints(
+            gate, corner, negedge, en_slews[i], ck_slews[j],
+            {k: g for k in vals if (g := bench.table_guess(vals[k], i, j)) is not None})
+            for i, j in wave]
+        for (i, j), r in zip(wave, bench.parallel_calls(calls)):
+            out[i][j] = r
+            for k in vals:
+                vals[k][i][j] = r[k]
+    return out
 
 
 def _ns(a) -> list:
@@ -311,9 +333,8 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
         fut["comb"] = ex.submit(bench.comb_tables, spec, corner, slews, loads)
     if c.kind in ("icg_pos", "icg_neg"):
         if constraints and p.gate is not None:
-            fut["icg"] = [[ex.submit(icg_constraints, p.gate, corner, c.kind == "icg_neg",
-                                     ds * NS, cs * NS) for cs in grid.constraint]
-                          for ds in grid.constraint]
+            cg = [s * NS for s in grid.constraint]
+            fut["icg"] = ex.submit(icg_table, p.gate, corner, c.kind == "icg_neg", cg, cg)
     elif spec is not None and c.kind != "comb":     # flip-flops and latches
         sslews = [s * NS for s in grid.seq_slews]
         sloads = [l * PF for l in grid.seq_loads]
@@ -378,8 +399,8 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
                                                    "fall_transition")}})
         out["arcs"] = arcs
     if "icg" in fut:
-        out["constraints"] = {f"{w}_{e}": [[round(f.result()[f"{w}_{e}"] / NS, 6) for f in row]
-                                           for row in fut["icg"]]
+        out["constraints"] = {f"{w}_{e}": [[round(r[f"{w}_{e}"] / NS, 6) for r in row]
+                                           for row in fut["icg"].result()]
                               for w in ("setup", "hold") for e in ("rise", "fall")}
     if "ckq" in fut:
         t = fut["ckq"].result()
