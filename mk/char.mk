@@ -1,6 +1,6 @@
 # Characterisation harness (issue 3): kit cells first; lugate cells plug in through lugate.char.
 CHAR_ENV := PYTHONPATH=$(CURDIR)/src PDK=ihp-sg13g2
-.PHONY: char-kit char-corners char-grid bench-char char-calibration
+.PHONY: char-kit char-corners char-grid bench-char char-calibration char-calibration-paths
 
 # Kit cells at the default corners (tt 27 C, ss 125 C) + full calibration vs the kit Liberty.
 char-kit: $(STAMP)
@@ -10,6 +10,10 @@ char-kit: $(STAMP)
 # Test subset of Liberty points, on the kit's pre-layout netlists and on the extracted cells.
 char-calibration: $(STAMP)
 	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --engine schematic,cc --report reports/calibration.md
+
+# The same test subset through the legacy and the serial harness, side by side (issue 15).
+char-calibration-paths: $(STAMP)
+	$(CHAR_ENV) $(PY) -m lugate.char.calibrate --paths --report reports/calibration_paths.md
 
 char-corners: $(STAMP)
 	$(CHAR_ENV) $(PY) -m lugate.char.run --cells kit --corners corners --report reports/char_corners.md

@@ -63,8 +63,19 @@ def test_en_search_refuses_a_bad_bracket():
     for ok in (lambda x: True, lambda x: False):
         with pytest.raises(ValueError, match="bracket"):
             _drive(cb.EnSearch("t", LO, HI), ok)
-    with pytest.raises(ValueError, match="monotone"):
+    with pytest.raises(ValueError, match="bracket"):       # passes only inside: hi fails
         _drive(cb.EnSearch("t", LO, HI), lambda x: abs(x - 0.1e-9) < 0.1e-9)
+
+
+def test_en_search_not_monotone_gives_the_conservative_value():
+    """A pass window below a failing one: the value is the boundary above the highest failure."""
+    s = cb.EnSearch("t", LO, HI)
+    ok = lambda x: x > 0.3e-9 or -0.2e-9 < x < 0.0           # passes in (-0.2, 0) ns too
+    _drive(s, ok)
+    assert s.nonmonotone and 0.3e-9 < s.value <= 0.3e-9 + RES
+    m = cb.EnSearch("t", LO, HI)
+    _drive(m, lambda x: x > 0.3e-9)
+    assert not m.nonmonotone and m.value == s.value
 
 
 # ---------------------------------------------------------------- serial against legacy

@@ -1147,6 +1147,9 @@ def _ckq_probe(cell, corner, s, cl, v, d_slew):
 
 
 CKQ_STEP_HI = 50e-12    # s: max step of a serial clock->Q run with a slow clock and heavy load
+CKQ_TAIL_PER_F = 20e-9 / 1e-12   # s/F: more time after the edge in a serial clock->Q run (Q's
+                                 # 80 % point of lu_dff_sg_x1 at ss 125 C into 0.3 pF came after
+                                 # the SeqTiming tail's 20 ns/pF: the kit grid's heaviest load)
 
 
 def ckq_step(ck_slew: float, load: float) -> float:
@@ -1182,7 +1185,8 @@ def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: boo
                     jobs.append(lambda dk=dk, si=si, li=li, v=v: [ngspice.run_deck(
                         dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}_l{li}"))])
                 else:
-                    row.append(({"insts": [inst], "tstop": pl["end"], "tmax": ckq_step(s, cl),
+                    row.append(({"insts": [inst], "tstop": pl["end"] + CKQ_TAIL_PER_F * cl,
+                                 "tmax": ckq_step(s, cl),
                                  "meas": meas, "results": names}, ns))
             if row:
                 jobs.append(lambda row=row, si=si, v=v, s=s: serial(

@@ -51,7 +51,9 @@ def _row(cellname, corner, qty, point, ours, kit, unit):
 
 
 def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="schematic",
-        cells_comb=COMB, cells_seq=SEQ, constraints: bool = True) -> list[dict]:
+        cells_comb=COMB, cells_seq=SEQ, constraints: bool = True,
+        legacy: bool = False) -> list[dict]:
+    """Rows of ours against the kit Liberty; ``legacy``: the harness before the serial decks."""
     specs = {n: cells.kit_cell(n, engine) for n in (*cells_comb, *cells_seq)}
     rows = []
     futs = []
@@ -65,18 +67,18 @@ def run(pts=SUBSET, corners=("typ", "slow", "fast"), engine="schematic",
                 c = specs[n]
                 futs.append(("comb", cn, lib, c, None, ex.submit(
                     bench.comb_tables, c, corner, [s * NS for s in pts["comb_slews"]],
-                    [l * PF for l in pts["comb_loads"]])))
+                    [l * PF for l in pts["comb_loads"]], legacy=legacy)))
             for n in cells_seq:
                 c = specs[n]
                 futs.append(("ckq", cn, lib, c, None, ex.submit(
                     bench.clk_to_q, c, corner, [s * NS for s in pts["ckq_slews"]],
-                    [l * PF for l in pts["ckq_loads"]])))
+                    [l * PF for l in pts["ckq_loads"]], legacy=legacy)))
                 for (ds, cs) in (pts["cons_points"] if constraints and cn in pts["cons_corners"] else []):
                     for which in ("setup", "hold"):
                         for e in ("rise", "fall"):
                             futs.append(("cons", cn, lib, c, (which, e, ds, cs), ex.submit(
                                 bench.constraint, c, corner, which, e, ds * NS, cs * NS,
-                                n=None, res=pts["search_res"])))
+                                n=None, res=pts["search_res"], legacy=legacy)))
             for n in (*cells_comb, *cells_seq):
                 futs.append(("cap", cn, lib, specs[n], None, ex.submit(bench.pin_caps, specs[n], corner)))
             for n in (*cells_comb, *cells_seq):
@@ -205,6 +207,31 @@ def write_report(rows, path, command, seconds, engines):
         fh.write("\n".join(lines) + "\n")
 
 
+def paths_report(rows: dict, path, command, seconds) -> list[str]:
+    """Side by side: the legacy and the serial harness against the kit Liberty, point by point
+    (rows: {"legacy": [...], "serial": [...]}, the same points in the same order)."""
+    L = ["# Calibration against the kit Liberty: legacy and serial harness", "",
+         f"Made by: `{command}` ({seconds:.0f} s, {parallel.jobs()} cores).  The same points, "
+         "netlists and corners through both paths (issue 15: the serial decks must give the "
+         "legacy figures within the calibration tolerances, tests/test_char_calibration.py).", "",
+         "| netlist | cell | corner | quantity | point | kit | legacy | serial | legacy/kit | "
+         "serial/kit | serial - legacy |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for a, b in zip(rows["legacy"], rows["serial"]):
+        if (a["cell"], a["corner"], a["qty"], a["point"]) != (b["cell"], b["corner"], b["qty"],
+                                                             b["point"]):
+            raise ValueError(f"calibration rows differ: {a['qty']} / {b['qty']}")
+        f = {"ns": "{:.4f}", "fF": "{:.2f}"}.get(a["unit"], "{:.1f}")
+        d = b["ours"] - a["ours"]
+        dd = f"{d * 1e3:+.2f} ps" if a["unit"] == "ns" else f"{d:+.3g} {a['unit']}"
+        L.append(f"| {a['engine']} | {a['cell']} | {a['corner']} | {a['qty']} | {a['point']} | "
+                 f"{f.format(a['kit'])} | {f.format(a['ours'])} | {f.format(b['ours'])} | "
+                 f"{a['ratio']:.3f} | {b['ratio']:.3f} | {dd} |")
+    if path:
+        with open(path, "w") as fh:
+            fh.write("\n".join(L) + "\n")
+    return L
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--full", action="store_true")
@@ -212,19 +239,34 @@ def main(argv=None):
                     help="netlists, comma-separated: schematic (kit pre-layout), cc, magic_rc")
     ap.add_argument("--report")
     ap.add_argument("--corners", default="typ,slow,fast")
+    ap.add_argument("--cells", help="comma-separated kit cells (default: all four)")
+    ap.add_argument("--paths", action="store_true",
+                    help="run the legacy and the serial harness and report them side by side")
     a = ap.parse_args(argv)
     t = time.time()
+    cmd = "python -m lugate.char.calibrate " + " ".join(argv or sys.argv[1:])
+    names = a.cells.split(",") if a.cells else [*COMB, *SEQ]
+    bad = sorted(set(names) - {*COMB, *SEQ})
+    if bad:
+        ap.error(f"--cells: {', '.join(bad)} not among the calibrated kit cells "
+                 f"({', '.join([*COMB, *SEQ])})")
+    if a.paths:
+        which = {k: run(FULL if a.full else SUBSET, tuple(a.corners.split(",")), a.engine,
+                        tuple(n for n in COMB if n in names), tuple(n for n in SEQ if n in names),
+                        legacy=(k == "legacy")) for k in ("legacy", "serial")}
+        print("\n".join(paths_report(which, a.report, cmd, time.time() - t)))
+        return
     engines = a.engine.split(",")
     rows = []
     for en in engines:   # setup/hold searches on the first netlist kind only (the slow part)
         rows += run(FULL if a.full else SUBSET, tuple(a.corners.split(",")), en,
+                    tuple(n for n in COMB if n in names), tuple(n for n in SEQ if n in names),
                     constraints=(en == engines[0]))
     dt = time.time() - t
     for s in summarize(rows):
         print(s)
     if a.report:
-        write_report(rows, a.report, "python -m lugate.char.calibrate " + " ".join(argv or sys.argv[1:]),
-                     dt, engines)
+        write_report(rows, a.report, cmd, dt, engines)
 
 
 if __name__ == "__main__":

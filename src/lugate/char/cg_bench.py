@@ -545,8 +545,11 @@ class EnSearch:
     drops two offsets (SERIAL_N - 2, at least one): a good estimate closes the bracket in that
     round.  Not in a round that the even split alone closes.  A bracket end that is
     [lo, hi]'s own end is simulated before it is relied on: [lo, hi] must bracket the change
-    (ValueError "does not bracket" when lo passes or hi fails), and a failing offset above a
-    passing one raises ValueError "not monotone".  The offsets depend only on the results."""
+    (ValueError "does not bracket" when lo passes or hi fails).  Where a failing offset lies
+    above a passing one (not monotone: seen within 2 ps of the boundary at ff -40 C and ss
+    125 C), the bracket starts at the highest failing offset -- the conservative value, as
+    char.bench.search keeps the passing run that ends at hi -- and ``nonmonotone`` is set.  The
+    offsets depend only on the results."""
 
     def __init__(self, name, lo, hi, res=SERIAL_RES, estimate=False, n=SERIAL_N, guess=None):
         self.name, self.lo, self.hi, self.res = name, lo, hi, res
@@ -556,16 +559,18 @@ class EnSearch:
         self.rounds = self.runs = 0
         self.value = None              # the passing end of the final bracket
         self.resolution = None
+        self.nonmonotone = False       # a failing offset was seen above a passing one
 
     def bracket(self):
-        """(a, b): last failing and first passing offset seen (lo / hi where none is)."""
+        """(a, b): highest failing offset and the first passing one above it (lo / hi where
+        none is)."""
         xs = sorted(self.seen)
         ok = [self.seen[x][0] for x in xs]
+        last_fail = max((k for k, o in enumerate(ok) if not o), default=None)
+        if last_fail is not None and any(ok[:last_fail]):
+            self.nonmonotone = True
+            xs, ok = xs[last_fail:], ok[last_fail:]
         first = next((k for k, o in enumerate(ok) if o), None)
-        if first is not None and not all(ok[first:]):
-            raise ValueError(f"{self.name}: not monotone at "
-                             + ", ".join(f"{x * 1e12:.2f} ps {'pass' if o else 'fail'}"
-                                         for x, o in zip(xs, ok)))
         if first is not None and xs[first] <= self.lo:
             raise ValueError(f"{self.name}: [{self.lo:.4g}, {self.hi:.4g}] does not bracket the "
                              f"change (its lower end passes)")
@@ -730,6 +735,7 @@ def _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, re
     return {"delay": d0, "width": w0, **{k: values[k] for k, *_ in EN_SEARCHES},
             "errors": errors, "decks": decks, "runs": runs,
             "rounds": {k: s.rounds for k, s in searches.items()},
+            "nonmonotone": sorted(k for k, s in searches.items() if s.nonmonotone),
             "resolution": {k: s.resolution for k, s in searches.items()}}
 
 

@@ -192,6 +192,17 @@ def icg_pair(name: str = ICG_CELL) -> dict:
     return out
 
 
+def side_by_side(old: dict, new: dict) -> list[str]:
+    """Table rows: wall, CPU, decks and simulations of two :func:`timed` runs and their ratio."""
+    out = []
+    for lab, key, fmt in (("wall time s", "wall", "{:.1f}"), ("ngspice CPU s", "cpu", "{:.1f}"),
+                          ("ngspice processes (decks)", "decks", "{:d}"),
+                          ("simulations (transients / .op)", "sims", "{:d}")):
+        a, b = old[key], new[key]
+        out.append(f"| {lab} | {fmt.format(a)} | {fmt.format(b)} | {a / b:.2f} |")
+    return out
+
+
 def icg_report(icg: dict) -> list[str]:
     from lugate.char import cg_bench
     old, new = icg["legacy"], icg["serial"]
@@ -200,11 +211,7 @@ def icg_report(icg: dict) -> list[str]:
          "CLK->GCLK delay with EN held 1 and the four EN searches; legacy: one deck per offset, "
          "3 rounds of 6 (2.9 ps); serial: one deck per round for all four, to 2 ps.", "",
          "| | legacy | serial | ratio |", "|---|---|---|---|"]
-    for lab, key, fmt in (("wall time s", "wall", "{:.1f}"), ("ngspice CPU s", "cpu", "{:.1f}"),
-                          ("ngspice processes (decks)", "decks", "{:d}"),
-                          ("simulations", "sims", "{:d}")):
-        a, b = old[key], new[key]
-        L.append(f"| {lab} | {fmt.format(a)} | {fmt.format(b)} | {a / b:.2f} |")
+    L += side_by_side(old, new)
     for k in ("delay",) + tuple(k for k, *_ in cg_bench.EN_SEARCHES):
         L.append(f"| {k} ps | {old['result'][k] * 1e12:.2f} | {new['result'][k] * 1e12:.2f} | |")
     L += ["", "Agreement (cg_bench.disagreements: setup/hold within max(3 ps, 2 resolutions), "
@@ -244,11 +251,7 @@ def report(cell, corner, grid, old, new, prof, models, icg, libs, path, jobs) ->
          f"{len(grid.constraint)} clock slews, leakage per state, pin capacitance, energy.  "
          "Both paths in one run, on the same netlist and cores.", "",
          "| | legacy | serial | ratio |", "|---|---|---|---|"]
-    for lab, key, fmt in (("wall time s", "wall", "{:.1f}"), ("ngspice CPU s", "cpu", "{:.1f}"),
-                          ("ngspice processes (decks)", "decks", "{:d}"),
-                          ("simulations (transients / .op)", "sims", "{:d}")):
-        a, b = old[key], new[key]
-        L.append(f"| {lab} | {fmt.format(a)} | {fmt.format(b)} | {a / b:.2f} |")
+    L += side_by_side(old, new)
     L += [f"| load average (1 min) at start / end | {old['load'][0]:.1f} / {old['load'][1]:.1f} "
           f"| {new['load'][0]:.1f} / {new['load'][1]:.1f} | |",
           "| goal: wall time | | <= 60 s on 8 cores | |",

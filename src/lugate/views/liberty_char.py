@@ -443,6 +443,9 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
 MUX_CYCLES = 4
 MUX_PERIODS = (2.0e-9, 2.6e-9)   # settling periods of CLK0 / CLK1 (not commensurate)
 MUX_PHASE = 0.77e-9              # CLK1's first settling edge after CLK0's
+MUX_SETTLE_LOAD = 64.8e-15       # heavier loads on CLK_OUT stretch the settling periods and phase
+                                 # by load / this (x1 at ss with 0.18 pF reached 0.41 V in the
+                                 # 1 ns pulse, x2 with 0.3 pF 0.46 V: "not settled")
 MUX_SLEW = 0.0966e-9             # 20-80 % slew of the settling and probe edges
 MUX_ENERGY_PERIOD = 2e-9         # clock period of the energy deck (bench.ENERGY_PERIOD: 5 ns,
                                  # a 69 ns deck here); the energy per cycle includes leakage x
@@ -463,8 +466,9 @@ def _mux_pins(sel: int) -> tuple[str, str]:
 
 def _mux_settle(vdd: float, sel: int, load: float = 0.0):
     """Waves of CLK0 / CLK1 for the settling sequence with S = sel, the probe pulse of the
-    unselected clock, and the checks.  ``load`` (F, the largest on CLK_OUT in the deck) sets
-    how long CLK_OUT is given to fall before the probe (0.5 ns + 20 ns/pF after the last
+    unselected clock, and the checks.  ``load`` (F, the largest on CLK_OUT in the deck) stretches
+    the settling clocks above MUX_SETTLE_LOAD and sets how long CLK_OUT is given to fall before
+    the probe (0.5 ns + 20 ns/pF after the last
     settling edge has ended: lu_gfmux2_x2 at ss with 23.4 fF was still at 0.51 V 0.3 ns after).  Returns (waves, t_free, checks) where t_free is the
     first time a measured edge may start and checks = [(name, kind, t_from, t_to)] (kind "lo":
     the max of CLK_OUT over the window must stay below MUX_CHECK*VDD; "hi": must exceed
@@ -473,9 +477,11 @@ def _mux_settle(vdd: float, sel: int, load: float = 0.0):
     s, pre, post = MUX_SLEW, bench.EDGE_PRE * MUX_SLEW, bench.EDGE_POST * MUX_SLEW
     waves = {}
     last = {}
+    stretch = max(1.0, load / MUX_SETTLE_LOAD)
     for k, (pin, per) in enumerate(zip(("CLK0", "CLK1"), MUX_PERIODS)):
+        per *= stretch
         w = bench.Wave(0, vdd)
-        t0 = 0.2e-9 + pre + k * MUX_PHASE
+        t0 = 0.2e-9 + pre + k * MUX_PHASE * stretch
         for n in range(MUX_CYCLES):
             r = t0 + n * per
             w.to(1, r, s).to(0, r + per / 2, s)
