@@ -143,7 +143,9 @@ Reports in `reports/` name the command that made them: `make report-primitives` 
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,
 `make bench-char` (characterisation speed: the legacy harness and the serial one side by side on
 sg13g2_dfrbp_1 at the kit grid, the clock-gate EN searches, and `make liberty` for the whole
-library at three corners at the coarse and the kit grid; about an hour on 8 cores),
+library at three corners at the coarse and the kit grid, `BENCH_LIBERTY=coarse,full`; about an
+hour on 8 cores), `make char-calibration-paths` (the calibration subset through the legacy and the
+serial harness side by side, reports/calibration_paths.md),
 `python -m lugate.cells.seq_sizing` (sizing study),
 `make glitch-study` (gate order and sizes of the NOR-style cells against the glitch bench,
 reports/glitch_study.md), `make glitch` (the glitch bench on every flip-flop and latch, extracted),
