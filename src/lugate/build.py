@@ -1,5 +1,6 @@
 """Build the library: every PCell's fixed cells (default instances and named drives) into one
-GDS each plus its reference CDL, under build/lib (``make``)."""
+GDS each plus its reference CDL (the schematic, written from the cell's spec or design by
+views/cdl.schematic, not from the drawing), under build/lib (``make``)."""
 from __future__ import annotations
 
 import argparse
@@ -14,7 +15,7 @@ from .cells.primitives import SPECS, make_plan
 from .cells.sequential import LIBRARY as SEQUENTIAL, drawing as seq_drawing, plan_sequential
 from .geom.draw import realize
 from .parallel import write_atomic
-from .views.cdl import cdl_text
+from .views.cdl import schematic
 
 
 def fixed_cells(sequential: bool = False, physical: bool = False):
@@ -58,7 +59,7 @@ def write_cell(out: Path, family: str, cell: str, params: dict) -> tuple[Path, P
     with tempfile.TemporaryDirectory(dir=out, prefix=f".{cell}.") as tmp:
         ly.write(str(Path(tmp) / gds.name), opt)
         os.replace(Path(tmp) / gds.name, gds)
-    write_atomic(cdl, cdl_text(d, f"{family} {params}"))
+    write_atomic(cdl, schematic(family, cell, params))
     return gds, cdl
 
 

@@ -1,5 +1,7 @@
 """Batch sign-off of many drawn cells: kit DRC (full deck, --no_density) in a few parallel
-batches, and kit LVS in one batch against the netlists written from the same plans.
+batches, and kit LVS in one batch against each cell's schematic (views/cdl.schematic: written
+from the family's gate table or the cell's design, not from the plan that draws it), pins paired
+by name and the .SUBCKT port order held to the library's (flows/lvs.py).
 
 Used by the test sweep and by ``make report-sweep``.
 """
@@ -16,14 +18,16 @@ import klayout.db as kdb
 from .flows.drc import pack, run_drc
 from .flows.lvs import run_lvs_batch
 from .parallel import jobs
-from .views.cdl import cdl_text
+from .views import catalog
+from .views.cdl import pin_order, schematic
 
 
 @dataclass
 class Batch:
     layout: kdb.Layout
     cells: dict = field(default_factory=dict)   # name -> kdb.Cell
-    cdls: dict = field(default_factory=dict)    # name -> CDL text
+    cdls: dict = field(default_factory=dict)    # name -> CDL text (the schematic)
+    ports: dict = field(default_factory=dict)   # name -> the library's port order
     meta: dict = field(default_factory=dict)    # name -> (family, params)
     seconds: dict = field(default_factory=dict)
 
@@ -39,7 +43,9 @@ def draw(items: list[tuple[str, dict]], prefix: str = "sw") -> Batch:
         d = draw_cell(family, name, params)
         cell = ly.create_cell(name)
         d.insert(ly, cell)
-        b.cells[name], b.cdls[name], b.meta[name] = cell, cdl_text(d, f"{family} {params}"), (family, params)
+        b.cells[name], b.meta[name] = cell, (family, params)
+        b.cdls[name] = schematic(family, name, params)
+        b.ports[name] = pin_order(catalog.info(family, name, params, d).ports)
     b.seconds["draw"] = time.monotonic() - t0
     return b
 
@@ -75,9 +81,9 @@ def drc(b: Batch, run_dir: Path, batches: int = 6) -> tuple[dict[str, list], lis
 def lvs(b: Batch, run_dir: Path) -> dict[str, dict]:
     """LVS every cell in one kit run; returns {cell: circuit statuses} for mismatching cells."""
     t0 = time.monotonic()
-    res = run_lvs_batch({n: (b.cells[n], b.cdls[n]) for n in b.cells}, run_dir)
+    res = run_lvs_batch({n: (b.cells[n], b.cdls[n]) for n in b.cells}, run_dir, ports=b.ports)
     b.seconds["lvs"] = time.monotonic() - t0
     missing = set(b.cells) - set(res)
-    bad = {n: r.circuits for n, r in res.items() if not r.match}
+    bad = {n: {**r.circuits, "failed": r.failed} for n, r in res.items() if not r.match}
     bad.update({n: {"missing": "no verdict"} for n in missing})
     return bad

@@ -303,6 +303,13 @@ ORDER = {
 # `python -m lugate.cells.order_search lu_icgs_x1`) the narrowest that routes is 15 sites; the
 # greedy variants of any order give 16 at best.  lu_icgs_x2: 16 sites, the narrowest, greedy.
 VARIANTS = {"lu_icgs_x1": (0, 2, 1, 0, 1, 0)}
+# The series-stack order of the layouts (seq_designs.LAYOUT_SWAPS says why): the gates drawn with
+# their symmetric inputs exchanged, written by hand; LVS holds every layout to it.
+LAYOUT_SWAPS = {
+    "lu_icg_x1": ("A1",), "lu_icg_x4": ("N3",), "lu_icgs_x1": ("O1",),
+    "lu_icgn_x1": ("A1", "N3"), "lu_dgff_x1": ("FN4", "CN3"),
+    "lu_gfmux2_x1": ("S0FN4", "S1FN4"), "lu_gfmux2_x2": ("S0FN4", "S1FN4"),
+}
 
 # the designs that have a layout (the others are designed and simulated pre-layout only)
 # Laid out, DRC/LVS clean, but failing a bench: kept out of the library until the cell is fixed.
@@ -323,5 +330,7 @@ def design(name: str, sizes: dict | None = None) -> Design:
         if sorted(by) != sorted(ORDER[name]):
             raise ValueError(f"{name}: ORDER {ORDER[name]} != gates {sorted(by)}")
         d.gates = [by[i] for i in ORDER[name]]
+    if not sizes:
+        d.swapped = LAYOUT_SWAPS.get(name, ())   # the design as laid out
     check_sizes(d)
     return d

@@ -11,6 +11,7 @@ from dataclasses import replace
 
 from ..errors import ParamError
 from ..geom.plan import Break, Diff, Gate, Plan
+from .seq_designs import SYMMETRIC_INPUTS
 from .primitives import (plan_aoi21, plan_cinv, plan_inv, plan_nand2, plan_nor2, plan_oai21,
                          plan_tgate)
 
@@ -56,7 +57,7 @@ def _reverse(cols, cross):
     return out, {k: n - v for k, v in cross.items()}
 
 
-SYMMETRIC = {"nand2": ("A", "B"), "nor2": ("A", "B"), "aoi21": ("A1", "A2"), "oai21": ("A1", "A2")}
+SYMMETRIC = SYMMETRIC_INPUTS   # the input swap a placement may draw (seq_designs.LAYOUT_SWAPS)
 BREAK_COST = 6  # a diffusion break costs about this many columns of wire
 
 

@@ -106,6 +106,10 @@ GATE_PINS = {
     "aoi21": ("A1", "A2", "B1", "Y"), "oai21": ("A1", "A2", "B1", "Y"),
     "cinv": ("A", "CLK", "CLKB", "Y"), "tgate": ("A", "Y", "CLK", "CLKB"),
 }
+# inputs of a gate type that are logically interchangeable; exchanging them changes only the
+# order of the series stack (which input's device sits at the rail)
+SYMMETRIC_INPUTS = {"nand2": ("A", "B"), "nor2": ("A", "B"), "aoi21": ("A1", "A2"),
+                    "oai21": ("A1", "A2")}
 TRANSISTORS = {"inv": 2, "nand2": 4, "nor2": 4, "aoi21": 6, "oai21": 6, "cinv": 4, "tgate": 2}
 WN_RANGE = {"inv": (300, 940), "nand2": (300, 940), "nor2": (300, 940), "aoi21": (690, 940),
             "oai21": (690, 940), "cinv": (300, 680), "tgate": (300, 680)}
@@ -126,6 +130,9 @@ class Design:
     gates: list               # [(gate_type, inst, {pin: net}, sizes)]
     groups: dict = field(default_factory=dict)   # sizing group -> [inst, ...]
     doc: str = ""
+    # gates drawn with their symmetric inputs exchanged (SYMMETRIC_INPUTS): the series-stack
+    # order of the layout, which the netlists (spice_netlist, the LVS schematic) follow
+    swapped: tuple = ()
 
     @property
     def transistors(self) -> int:
@@ -177,6 +184,17 @@ THESIS_SIZES = {
 # gate order of each design: "thesis" as before issue 14, else the order the glitch study chose
 ORDER = {"lu_dff_sg_x1": "ck2", "lu_dlat_sg_x1": "g2", "lu_dlat_sg_x2": "g2",
          "lu_dlatr_sg_x1": "g2", "lu_dlatn_sg_x1": "thesis"}
+
+# The series-stack order of the layouts: the gates whose symmetric inputs (SYMMETRIC_INPUTS) the
+# composite placement (cells/composite.py) drew exchanged, written here by hand as the schematic's
+# statement of each stack (the nor2 PMOS stack VDD-A-x-B-Y becomes VDD-B-x-A-Y).  LVS compares
+# every layout with the netlist written from the design and this table (views/cdl.schematic):
+# a placement that draws a stack in the other order no longer matches until this table says so.
+LAYOUT_SWAPS = {
+    "lu_dff_sg_x1": ("N1", "N3"), "lu_dff_sgb_x1": ("N1", "N3"),
+    "lu_dlat_sg_x1": ("N1", "N2"), "lu_dlat_sg_x2": ("N1", "N2"),
+    "lu_dlatn_sg_x1": ("N1", "N3"), "lu_dlatr_sg_x1": ("N1", "N2"),
+}
 
 
 def _g(t, inst, pins, group, sizes):
@@ -377,6 +395,8 @@ def design(name: str, sizes: dict | None = None, order: str | None = None) -> De
     unknown = sorted(set(sizes or {}) - set(d.groups))
     if unknown:
         raise ValueError(f"{name}: sizes: no group {unknown[0]!r} (groups: {', '.join(d.groups)})")
+    if not sizes and order == ORDER.get(name, "thesis"):
+        d.swapped = LAYOUT_SWAPS.get(name, ())   # the design as laid out
     check_sizes(d)
     return d
 
@@ -405,9 +425,16 @@ def thesis(name: str) -> Design:
 
 
 def check_sizes(d: Design) -> None:
+    insts = {g[1]: g[0] for g in d.gates}
+    for inst in d.swapped:
+        if insts.get(inst) not in SYMMETRIC_INPUTS:
+            raise ValueError(f"{d.name}: swapped: {inst!r} is not a gate with symmetric inputs "
+                             f"({', '.join(SYMMETRIC_INPUTS)})")
     for t, inst, pins, s in d.gates:
         if set(pins) != set(GATE_PINS[t]):
             raise ValueError(f"{d.name}/{inst}: pins {sorted(pins)} != {GATE_PINS[t]}")
+        if int(s.get("fingers", 1)) < 1:
+            raise ValueError(f"{d.name}/{inst}: fingers={s['fingers']} (at least 1)")
         if s["l"] != L_NM:
             raise ValueError(f"{d.name}/{inst}: l={s['l']} (must be {L_NM})")
         for k, rng in (("wn", WN_RANGE[t]), ("wp", WP_RANGE[t])):
@@ -417,8 +444,10 @@ def check_sizes(d: Design) -> None:
 
 
 def _devices(t, inst, p, s):
-    """(name, d, g, s, b, type, w) of one gate, series stacks as documented in the brief."""
-    wn, wp = s["wn"], s["wp"]
+    """(name, d, g, s, b, type, w) of one gate, series stacks as documented in the brief.
+    ``fingers`` (inverters: parallel fingers of wn/wp each) is one device of the summed width."""
+    f = int(s.get("fingers", 1))
+    wn, wp = s["wn"] * f, s["wp"] * f
     x = f"{inst}_x"
     N, P = "n", "p"
     if t == "inv":
@@ -447,6 +476,25 @@ def _devices(t, inst, p, s):
     raise ValueError(t)
 
 
+def _stack_pins(d: Design, t: str, inst: str, p: dict) -> dict:
+    if inst not in d.swapped:
+        return p
+    a, b = SYMMETRIC_INPUTS[t]
+    return {**p, a: p[b], b: p[a]}
+
+
+def devices(d: Design) -> list[tuple]:
+    """The transistors of ``d``, gate by gate in the order given, the series stacks in the
+    layout's order (``d.swapped``): (name, drain, gate, source, bulk, model, w nm, l nm)."""
+    out = []
+    for t, inst, p, s in d.gates:
+        for nm, dr, g, so, typ, w in _devices(t, inst, _stack_pins(d, t, inst, p), s):
+            b = "VSS" if typ == "n" else "VDD"
+            out.append((f"{typ.upper()}{inst}_{nm}", dr, g, so, b,
+                        f"sg13_lv_{'nmos' if typ == 'n' else 'pmos'}", w, s["l"]))
+    return out
+
+
 def spice_netlist(d: Design, mdev: bool = False) -> str:
     """Flat subckt ``d.name`` with pins (ports in order..., VDD, VSS).
 
@@ -455,12 +503,8 @@ def spice_netlist(d: Design, mdev: bool = False) -> str:
     """
     pins = list(d.ports) + ["VDD", "VSS"]
     out = [f".SUBCKT {d.name} " + " ".join(pins)]
-    for t, inst, p, s in d.gates:
-        for k, (nm, dr, g, so, typ, w) in enumerate(_devices(t, inst, p, s)):
-            b = "VSS" if typ == "n" else "VDD"
-            model = f"sg13_lv_{'nmos' if typ == 'n' else 'pmos'}"
-            pre = ("M" if mdev else "X") + typ.upper()
-            out.append(f"{pre}{inst}_{nm} {dr} {g} {so} {b} {model} w={w}n l={s['l']}n")
+    for nm, dr, g, so, b, model, w, l in devices(d):
+        out.append(f"{'M' if mdev else 'X'}{nm} {dr} {g} {so} {b} {model} w={w}n l={l}n")
     out.append(".ENDS")
     return "\n".join(out) + "\n"
 

@@ -4,6 +4,16 @@ The runner exits 0 even when the netlists do not match, so the verdict is
 always read from the ``.lvsdb`` cross-reference: a run matches only if every
 circuit pair has status ``Match``.
 
+The kit deck pairs pins by connectivity and leaves their names to the setup: a
+schematic whose D and CLK are exchanged on every device still "matches" a
+flip-flop. So a cell matches here only if, in addition, every pin pair of its
+circuit pairs joins a layout pin and a schematic pin of the same name
+(:func:`pin_name_errors`; unnamed or unpaired pins fail too), and its
+schematic's .SUBCKT line lists the ports in the library's order (the order
+every view writes, ``views.cdl.pin_order``; :func:`port_order_error`): a
+.SUBCKT line with two ports exchanged describes a cell that a netlist
+instantiating it by position would wire wrongly.
+
 :func:`run_lvs_batch` checks many cells in one kit run (~4 s fixed cost per
 run): the cells are packed into one top cell (:func:`lugate.flows.drc.pack`),
 a top CDL instantiates each cell's subcircuit on nets of its own, and each
@@ -35,7 +45,7 @@ class LvsResult:
     lvsdb: Path
     log: Path
     seconds: float
-    # Batch only: the circuits that were not matched, and the kit runner's exit code.
+    # The circuits that were not matched, then any pin-name or port-order error.
     failed: list[str] = field(default_factory=list)
 
 
@@ -76,6 +86,60 @@ def read_lvsdb(lvsdb: Path) -> tuple[dict[str, str], kdb.LayoutVsSchematic]:
     return circuits, lvs
 
 
+def _pin_name(pin) -> str | None:
+    if pin is None:
+        return None
+    return pin.name() or None          # extracted pins without a label have no name
+
+
+def pin_name_errors(lvs: kdb.LayoutVsSchematic, circuits: set[str] | None = None) -> list[str]:
+    """Every pin pair of the cross-reference (of the circuit pairs whose layout or schematic
+    name is in ``circuits``, upper case; all when None) that does not join a layout pin and a
+    schematic pin of one name: ``"<circuit>: layout D <-> schematic CLK"``. A pin without a
+    name or without a partner is an error too ("?")."""
+    xref = lvs.xref()
+    out = []
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        names = {c.name.upper() for c in (a, b) if c is not None}
+        if circuits is not None and not names & circuits:
+            continue
+        for pp in xref.each_pin_pair(cp):
+            la, sb = _pin_name(pp.first()), _pin_name(pp.second())
+            if la is None or sb is None or la.upper() != sb.upper():
+                out.append(f"{(a or b).name}: layout {la or '?'} <-> schematic {sb or '?'}")
+    return out
+
+
+def port_order_error(name: str, cdl_pins: list[str], expected: list[str]) -> str | None:
+    """The schematic's .SUBCKT port list against the library's port order, or None if equal."""
+    if [p.upper() for p in cdl_pins] == [p.upper() for p in expected]:
+        return None
+    return f"{name}: .SUBCKT ports {' '.join(cdl_pins)} != the library's order {' '.join(expected)}"
+
+
+def library_ports(name: str) -> list[str] | None:
+    """The library's port order of fixed cell ``name`` (views.cdl.pin_order of its spec's ports),
+    or None when ``name`` is not a fixed cell of the library."""
+    from ..views.catalog import all_cells, info
+    from ..views.cdl import pin_order
+    for family, cell, params in all_cells():
+        if cell == name:
+            return pin_order(info(family, cell, params).ports)
+    return None
+
+
+def _expected_ports(name: str, given: dict | None) -> list[str]:
+    if given and name in given:
+        return list(given[name])
+    lib = library_ports(name)
+    if lib is None:
+        raise ValueError(f"ports: {name!r} is not a fixed cell of the library, so its .SUBCKT "
+                         f"port order must be given (ports={{{name!r}: [...]}}, the order of "
+                         f"views.cdl.pin_order)")
+    return lib
+
+
 def _invoke(gds: Path, cdl: Path, run_dir: Path, topcell: str | None,
             kit_name: str = kit.NAME) -> tuple[Path, Path, float]:
     script = run_lvs_script(kit_name)  # KitError before anything is written
@@ -105,11 +169,27 @@ def _invoke(gds: Path, cdl: Path, run_dir: Path, topcell: str | None,
 
 
 def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None,
-            kit_name: str = kit.NAME) -> LvsResult:
-    """Kit LVS (``--run_mode=deep``); match only if every circuit pair matches."""
+            kit_name: str = kit.NAME, ports: list[str] | None = None,
+            check_port_order: bool = True) -> LvsResult:
+    """Kit LVS (``--run_mode=deep``); match only if every circuit pair matches, every pin pair
+    joins equal names (:func:`pin_name_errors`), and the top .SUBCKT lists its ports in the
+    order ``ports`` (default: the library's order of the top cell, which must then be a fixed
+    cell). ``check_port_order=False`` is for a netlist whose top port order has nothing to be
+    held to (a routed block's, written from its own database by OpenROAD write_cdl)."""
+    if check_port_order:
+        name = topcell or Path(gds).stem
+        text = _cdl_text(Path(cdl))
+        subs = parse_subckts(text)
+        expected = _expected_ports(name, {name: ports} if ports else None)
     lvsdb, log, seconds = _invoke(gds, cdl, run_dir, topcell, kit_name)
-    circuits, _ = read_lvsdb(lvsdb)
+    circuits, lvs = read_lvsdb(lvsdb)
     failed = [c for c, s in circuits.items() if s != "Match"]
+    failed += pin_name_errors(lvs)
+    if check_port_order:
+        top = next((k for k in subs if k.upper() == name.upper()), None)
+        err = (f"{name}: no .SUBCKT {name} in {cdl}" if top is None
+               else port_order_error(name, subs[top][0], expected))
+        failed += [err] if err else []
     return LvsResult(bool(circuits) and not failed, circuits, lvsdb, log, seconds, failed)
 
 
@@ -201,7 +281,8 @@ def _label_pins(layout: kdb.Layout, top: kdb.Cell, inst: kdb.Instance, name: str
 
 
 def run_lvs_batch(
-    cells: dict[str, tuple[PathOrCell, str | Path]], run_dir: Path, top_name: str = "LVS_BATCH"
+    cells: dict[str, tuple[PathOrCell, str | Path]], run_dir: Path, top_name: str = "LVS_BATCH",
+    ports: dict[str, list[str]] | None = None,
 ) -> dict[str, LvsResult]:
     """Check several cells in ONE kit LVS run.
 
@@ -216,8 +297,12 @@ def run_lvs_batch(
 
     Returns one :class:`LvsResult` per cell: ``match`` is True only if the
     cell's own circuit pair and those of every subcircuit it calls are
-    ``Match``. ``circuits`` holds those statuses only; ``lvsdb``/``log``/
-    ``seconds`` are those of the shared run. Raises RuntimeError if no report.
+    ``Match``, every pin pair of those joins equal names, and the cell's
+    .SUBCKT lists its ports in the order ``ports[name]`` (default: the
+    library's order; a cell the library does not have needs it given, else
+    ValueError before anything runs). ``circuits`` holds the statuses only,
+    ``failed`` the failures; ``lvsdb``/``log``/``seconds`` are those of the
+    shared run. Raises RuntimeError if no report.
 
     Pins: unrouted instances expose only nets connected from outside, so each
     cell's pin labels are repeated at the top as ``<cell>__<pin>`` (see
@@ -241,6 +326,7 @@ def run_lvs_batch(
     placed: dict[str, kdb.Cell] = {}
     subckts: dict[str, str] = {}
     pins_of: dict[str, list[str]] = {}
+    expected = {name: _expected_ports(name, ports) for name in cells}
     for name, (src, cdl) in cells.items():
         placed[name] = _copy_cell(layout, name, src)
         parsed = parse_subckts(_cdl_text(cdl))
@@ -300,5 +386,8 @@ def run_lvs_batch(
         if not any(k.split("/")[0].upper() == name.upper() for k in mine):
             mine[name] = "Absent"  # no pair for the cell itself (flattened, renamed...)
         failed = [k for k, s in mine.items() if s != "Match"]
+        failed += pin_name_errors(lvs, names)
+        err = port_order_error(name, pins_of[name], expected[name])
+        failed += [err] if err else []
         results[name] = LvsResult(not failed, mine, lvsdb, log, seconds, failed)
     return results
