@@ -17,7 +17,7 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
-# Every PCell's default instance (and its reference netlist) into build/lib.
+# Every PCell's default instance (and its schematic, views/cdl.schematic) into build/lib.
 lib: $(STAMP)
 	$(PY) -m lugate.build --out build/lib
 

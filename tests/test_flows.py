@@ -238,14 +238,15 @@ def inv_files(work, kit_cdl):
 @pytest.mark.kit
 def test_lvs_single_match_and_mismatch(work, inv_files):
     gds, cdl = inv_files
-    ok = run_lvs(gds, cdl, work / "lvs_inv")
+    order = parse_subckts(cdl.read_text())["sg13g2_inv_1"][0]   # a kit cell: the kit's order
+    ok = run_lvs(gds, cdl, work / "lvs_inv", ports=order)
     assert ok.match and ok.circuits == {"sg13g2_inv_1": "Match"}
     assert ok.lvsdb.suffix == ".lvsdb" and ok.log.exists()
     bad_cdl = work / "inv_bad.cdl"
     text = cdl.read_text()
     assert "w=740.00n" in text
     bad_cdl.write_text(text.replace("w=740.00n", "w=800.00n"))
-    bad = run_lvs(gds, bad_cdl, work / "lvs_inv_bad")  # the runner exits 0 here
+    bad = run_lvs(gds, bad_cdl, work / "lvs_inv_bad", ports=order)  # the runner exits 0 here
     assert not bad.match and bad.circuits["sg13g2_inv_1"] != "Match"
     print(f"\nLVS one cell: {ok.seconds:.1f} s / {bad.seconds:.1f} s")
 
@@ -261,10 +262,15 @@ def _batch_inputs(kit_cdl, inv_files):
     return ly, cells
 
 
+def _kit_ports(kit_cdl):
+    """Kit cells are not the library's: their port order is the kit CDL's own."""
+    return {n: kit_cdl[n][0] for n in BATCH + ["sg13g2_inv_1"]}
+
+
 @pytest.mark.kit
 def test_lvs_batch_all_match(work, kit_cdl, inv_files):
     ly, cells = _batch_inputs(kit_cdl, inv_files)
-    res = run_lvs_batch(cells, work / "lvs_batch")
+    res = run_lvs_batch(cells, work / "lvs_batch", ports=_kit_ports(kit_cdl))
     assert set(res) == set(cells)
     assert {n: r.match for n, r in res.items()} == {n: True for n in cells}, \
         {n: r.circuits for n, r in res.items()}
@@ -278,7 +284,7 @@ def test_lvs_batch_isolates_mismatch(work, kit_cdl, inv_files):
     text = kit_cdl[victim][1]
     assert text.count("w=740.00n") == 2
     cells[victim] = (cells[victim][0], text.replace("w=740.00n", "w=800.00n", 1))
-    res = run_lvs_batch(cells, work / "lvs_batch_bad")
+    res = run_lvs_batch(cells, work / "lvs_batch_bad", ports=_kit_ports(kit_cdl))
     assert not res[victim].match
     assert res[victim].failed == [victim]
     assert all(r.match for n, r in res.items() if n != victim), {n: r.circuits for n, r in res.items()}

@@ -15,7 +15,7 @@ from lugate.flows.drc import pack, run_drc
 from lugate.flows.lvs import run_lvs_batch
 from lugate.geom.draw import Drawing
 from lugate.tech.template import row_height, template
-from lugate.views.cdl import cdl_text
+from lugate.views.cdl import Dev, _primitive, render
 
 
 FILLS = [n for n in NAMES if SPECS[n].kind == "fill"]
@@ -62,15 +62,20 @@ def test_fill_keeps_supplies_apart(build_dir):
     """Each fill between two inverters: the flat row must LVS-match two separate inverters
     on one VDD and one VSS, which fails if the fill shorts or cuts the rails."""
     inv = draw_cell("lu_inv", "lu_inv_x1", {})
-    cells = {}
+    cells, ports = {}, {}
     ly = kdb.Layout()
     ly.dbu = 0.001
+    _, inv_devs = _primitive("lu_inv", {})      # the inverter's schematic, not its drawing
+    two = {"A0": "input", "A2": "input", "Y0": "output", "Y2": "output"}
     for f in FILLS:
         d = _place([inv, draw_cell("phys", f, {}), inv], f"ROW_{f}")
         c = ly.create_cell(d.name)
         d.insert(ly, c)
-        cells[d.name] = (c, cdl_text(d, "test row"))
-    res = run_lvs_batch(cells, build_dir / "fill_lvs")
+        devs = [Dev(f"{v.name}_{k}", *(n if n in ("VDD", "VSS") else f"{n}{k}" for n in (v.d, v.g, v.s)),
+                    v.b, v.model, v.w, v.l) for k in (0, 2) for v in inv_devs]
+        cells[d.name] = (c, render(d.name, two, devs, "two lu_inv_x1 schematics (test row)"))
+        ports[d.name] = ["A0", "A2", "Y0", "Y2", "VDD", "VSS"]
+    res = run_lvs_batch(cells, build_dir / "fill_lvs", ports=ports)
     assert set(res) == set(cells)
     bad = {n: r.circuits for n, r in res.items() if not r.match}
     assert not bad, bad

@@ -2,13 +2,14 @@
 
 * a MOS stack whose gate-to-gate space (finger pitch) is one grid step below the poly spacing
   rule Gat.b must fail DRC, with Gat.b named and the marker on that instance only;
-* a reference netlist with one device width changed must fail LVS for that cell only.
+* a schematic (views/cdl.schematic) with one device width changed must fail LVS for that cell
+  only (tests/test_lvs_schematic.py: W and L one grid step past the tolerance, pins, ports).
 """
 import klayout.db as kdb
 
 from lugate.cells.primitives import make_plan
 from lugate.flows.drc import pack, run_drc
-from lugate.flows.lvs import run_lvs_batch
+from lugate.flows.lvs import library_ports, run_lvs_batch
 from lugate.geom.draw import realize
 from lugate.tech.rules import GRID, rules
 
@@ -47,6 +48,8 @@ def test_planted_width_fault_fails_lvs(build_dir):
     b, cdl_b, _ = draw_into(ly, "lvs_bad", "lu_nand2", {})
     assert "w=740n" in cdl_b
     cdl_b = cdl_b.replace("w=740n", "w=800n", 1)
-    res = run_lvs_batch({"lvs_ok": (a, cdl_a), "lvs_bad": (b, cdl_b)}, build_dir / "fault_lvs")
+    order = library_ports("lu_nand2_x1")
+    res = run_lvs_batch({"lvs_ok": (a, cdl_a), "lvs_bad": (b, cdl_b)}, build_dir / "fault_lvs",
+                        ports={"lvs_ok": order, "lvs_bad": order})
     assert res["lvs_ok"].match
     assert not res["lvs_bad"].match

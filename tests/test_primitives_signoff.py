@@ -1,5 +1,6 @@
 """Every primitive over its parameter grid passes the kit DRC (full deck, --no_density only) and
-the kit LVS against the netlist written from the same plan. Instances are batched (a few DRC runs
+the kit LVS against the family's schematic (views/cdl.schematic, written from the gate table,
+not from the plan), pins paired by name. Instances are batched (a few DRC runs
 side by side, one LVS run); DRC markers are mapped back to instances by position."""
 from collections import Counter
 

@@ -14,7 +14,7 @@ import pytest
 from lugate.build import draw_cell
 from lugate.parallel import jobs, run_folder
 from lugate.views import catalog, lef
-from lugate.views.cdl import cdl_text
+from lugate.views.cdl import schematic
 
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
 DUMP = r"""
@@ -94,7 +94,7 @@ def test_pins_match_cdl_and_size_matches_boundary(lefs, per_cell_read):
     bad = {}
     for family, name, params in cells:
         d = draw_cell(family, name, params)
-        cdl_pins = re.search(rf"^\.SUBCKT {name} (.*)$", cdl_text(d), re.M).group(1).split()
+        cdl_pins = re.search(rf"^\.SUBCKT {name} (.*)$", schematic(family, name, params), re.M).group(1).split()
         ci = catalog.info(family, name, params, d)
         got = terms[name]
         if sorted(got) != sorted(cdl_pins):

@@ -6,7 +6,8 @@ A part is a full-height row piece of whole sites on the row template, so parts m
 abutting cells (the router keeps every part's metal half a spacing from its edges). A part may
 be another part's mirror image with its nets renamed (the two sides of the clock mux): it is not
 routed again, its metal is the original's mirrored. The result is one flat Drawing (one cell),
-its reference netlist the parts' devices with their nets renamed.
+its device list the parts' devices with their nets renamed (the schematic LVS compares it with
+is the design's, views/cdl.schematic).
 
 Integer dbu throughout, as in geom/draw.py. Frozen routes: every part's route and the joining
 route are stored under the cell's name in cells/routes/<cell>.route (geom/route_store.py), each

@@ -106,17 +106,21 @@ def plan_tgate(p: dict) -> Plan:
 
 # ---- MOS stack -------------------------------------------------------------------------------
 
-def plan_mos_stack(p: dict) -> Plan:
-    """n devices of one type, in series or in parallel, each folded into `fingers` fingers,
-    between the type's rail (source) and D. Gates G1..Gn (G when n = 1)."""
+def stack_params(p: dict) -> tuple[str, str, int, int, int, int]:
+    """A MOS stack's parameters, checked: (type, connection, n, fingers, w dbu, l dbu)."""
     kind = str(p["type"]).lower()
     if kind not in ("nmos", "pmos"):
         raise ParamError("type", "device", f"must be 'nmos' or 'pmos', got {p['type']!r}")
     conn = str(p["connection"]).lower()
     if conn not in ("series", "parallel"):
         raise ParamError("connection", "topology", f"must be 'series' or 'parallel', got {p['connection']!r}")
-    n, f = _count(p, "n"), _count(p, "fingers")
-    w, l = _len(p, "w"), _len(p, "l")
+    return kind, conn, _count(p, "n"), _count(p, "fingers"), _len(p, "w"), _len(p, "l")
+
+
+def plan_mos_stack(p: dict) -> Plan:
+    """n devices of one type, in series or in parallel, each folded into `fingers` fingers,
+    between the type's rail (source) and D. Gates G1..Gn (G when n = 1)."""
+    kind, conn, n, f, w, l = stack_params(p)
     rail = "VSS" if kind == "nmos" else "VDD"
     gname = (lambda k: "G") if n == 1 else (lambda k: f"G{k + 1}")
 

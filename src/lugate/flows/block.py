@@ -405,7 +405,8 @@ def signoff(variant: str, views_dir: Path, mp: int = 1, drc: bool = True, base: 
     lvs_cdl = sd / f"{DESIGN}_lvs.cdl"
     lvs_cdl.write_text(top_cdl.read_text() + "\n" + kit_cdl().read_text() + "\n"
                        + (views_dir / "lugate.cdl").read_text())
-    r = run_lvs(gds, lvs_cdl, sd / "lvs", topcell=DESIGN)
+    # pins paired by name; the block's port order is write_cdl's own (nothing to hold it to)
+    r = run_lvs(gds, lvs_cdl, sd / "lvs", topcell=DESIGN, check_port_order=False)
     out["lvs"] = {"match": r.match, "lvsdb": _shown(r.lvsdb),
                   "seconds": round(r.seconds, 1), "not_matched": r.failed,
                   "circuits": len(r.circuits)}

@@ -92,20 +92,29 @@ def _pin_name(pin) -> str | None:
     return pin.name() or None          # extracted pins without a label have no name
 
 
-def pin_name_errors(lvs: kdb.LayoutVsSchematic, circuits: set[str] | None = None) -> list[str]:
-    """Every pin pair of the cross-reference (of the circuit pairs whose layout or schematic
-    name is in ``circuits``, upper case; all when None) that does not join a layout pin and a
-    schematic pin of one name: ``"<circuit>: layout D <-> schematic CLK"``. A pin without a
-    name or without a partner is an error too ("?")."""
+def pin_name_errors(lvs: kdb.LayoutVsSchematic, strict: set[str] | None = None,
+                    lenient: bool = False) -> list[str]:
+    """The pin pairs of the cross-reference that do not join a layout pin and a schematic pin of
+    one name: ``"<circuit>: layout D <-> schematic CLK"`` ("?": no name, or no partner).
+
+    ``strict``: the circuits (layout or schematic name, upper case; None = all) whose every pin
+    must be paired with a pin of its own name. With ``lenient``, the other circuits are checked
+    too, but a pin without a partner passes there: in a routed block, hierarchical extraction
+    gives a cell no pin for a net that nothing outside connects (a tap cell's unused output),
+    and the kit's compare has accepted that."""
     xref = lvs.xref()
     out = []
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
         names = {c.name.upper() for c in (a, b) if c is not None}
-        if circuits is not None and not names & circuits:
+        must = strict is None or bool(names & strict)
+        if not must and not lenient:
             continue
         for pp in xref.each_pin_pair(cp):
-            la, sb = _pin_name(pp.first()), _pin_name(pp.second())
+            pa, pb = pp.first(), pp.second()
+            if not must and (pa is None or pb is None):
+                continue
+            la, sb = _pin_name(pa), _pin_name(pb)
             if la is None or sb is None or la.upper() != sb.upper():
                 out.append(f"{(a or b).name}: layout {la or '?'} <-> schematic {sb or '?'}")
     return out
@@ -172,7 +181,8 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None,
             kit_name: str = kit.NAME, ports: list[str] | None = None,
             check_port_order: bool = True) -> LvsResult:
     """Kit LVS (``--run_mode=deep``); match only if every circuit pair matches, every pin pair
-    joins equal names (:func:`pin_name_errors`), and the top .SUBCKT lists its ports in the
+    joins equal names (:func:`pin_name_errors`: every pin of the top cell paired, in the cells
+    below a pin may stay unpaired), and the top .SUBCKT lists its ports in the
     order ``ports`` (default: the library's order of the top cell, which must then be a fixed
     cell). ``check_port_order=False`` is for a netlist whose top port order has nothing to be
     held to (a routed block's, written from its own database by OpenROAD write_cdl)."""
@@ -184,7 +194,9 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None,
     lvsdb, log, seconds = _invoke(gds, cdl, run_dir, topcell, kit_name)
     circuits, lvs = read_lvsdb(lvsdb)
     failed = [c for c, s in circuits.items() if s != "Match"]
-    failed += pin_name_errors(lvs)
+    nl = lvs.netlist()
+    tops = {c.name.upper() for c in list(nl.each_circuit_top_down())[:nl.top_circuit_count()]}
+    failed += pin_name_errors(lvs, tops, lenient=True)
     if check_port_order:
         top = next((k for k in subs if k.upper() == name.upper()), None)
         err = (f"{name}: no .SUBCKT {name} in {cdl}" if top is None

@@ -1,4 +1,5 @@
-"""Column plans: one description from which a cell's layout and its reference netlist both follow.
+"""Column plans: one description from which a cell's layout follows (and the drawing's own device
+list, which LVS does not use: the schematic it compares with is views/cdl.schematic's).
 
 A plan is a left-to-right sequence of diffusion columns (``Diff``) and gate columns (``Gate``)
 over one NMOS strip and/or one PMOS strip, on the frozen row template. All lengths are integer

@@ -18,9 +18,9 @@ from __future__ import annotations
 
 from functools import lru_cache
 from pathlib import Path
-from typing import NamedTuple
-
 import jinja2
+
+from ..geom.draw import Device
 
 TEMPLATES = Path(__file__).with_name("templates")
 
@@ -31,15 +31,7 @@ def env() -> jinja2.Environment:
                               undefined=jinja2.StrictUndefined)
 
 
-class Dev(NamedTuple):
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    w: int      # nm
-    l: int      # nm
+Dev = Device   # one transistor: name, d, g, s, b, model, w nm, l nm (the record type only)
 
 
 def pin_order(ports: dict) -> list[str]:
@@ -60,15 +52,8 @@ def _stack_devices(p: dict) -> tuple[dict, list[Dev]]:
     """lu_mos_stack: n devices of one type from the type's rail to D, gates G1..Gn (G when
     n = 1); in parallel, each device's fingers are one device of the summed width; in series,
     each finger is a chain of its own, rail - G1 - ... - Gn - D, with its own inner nodes."""
-    from ..cells.primitives import _count, _len
-    from ..errors import ParamError
-    kind = str(p["type"]).lower()
-    if kind not in ("nmos", "pmos"):
-        raise ParamError("type", "device", f"must be 'nmos' or 'pmos', got {p['type']!r}")
-    conn = str(p["connection"]).lower()
-    if conn not in ("series", "parallel"):
-        raise ParamError("connection", "topology", f"must be 'series' or 'parallel', got {p['connection']!r}")
-    n, f, w, l = _count(p, "n"), _count(p, "fingers"), _len(p, "w"), _len(p, "l")
+    from ..cells.primitives import stack_params
+    kind, conn, n, f, w, l = stack_params(p)
     rail, model = ("VSS", NMOS) if kind == "nmos" else ("VDD", PMOS)
     gates = ["G"] if n == 1 else [f"G{k + 1}" for k in range(n)]
     devs: list[Dev] = []

@@ -103,8 +103,24 @@ nothing is placed.
   deck's names, in integer dbu. `tests/test_rules.py` checks every used rule against the deck.
 - `src/lugate/tech/template.json` — the row template, measured from all 84 kit cells by
   `make template` (`lugate.tech.measure_template`); `tests/test_template.py` re-measures and compares.
-- `src/lugate/geom/` — the column-plan engine: one plan per cell draws the layout and writes the
-  reference netlist (`views/cdl.py`).
+- `src/lugate/geom/` — the column-plan engine: one plan per cell draws the layout.
+- `src/lugate/views/cdl.py` — each cell's schematic (build/lib/*.cdl, the reference of every
+  LVS), written from what the cell is meant to be, never from its plan or drawing: a primitive
+  from its family's gate in the gate table (`seq_designs._devices`, which states each series
+  stack's order), a tie or tapped inverter from the devices its spec names, a sequential or clock
+  cell from its gate-level design (`seq_designs`, `cg_designs`). Where the placement drew a gate
+  with its symmetric inputs exchanged (the series stack in the other order), the design says so
+  in `LAYOUT_SWAPS`; that table was written once by reading the stacks of each layout as built at
+  the issue-44 commit and is kept by hand: a layout whose stacks differ from it fails LVS.
+  LVS (`flows/lvs.py`) then holds each layout to its schematic with the kit deck, and adds what
+  the deck leaves to the setup: every pin pair must join equal names (the deck pairs pins by
+  connectivity, so D and CLK exchanged on every device line would otherwise match), and the
+  schematic's .SUBCKT line must list the ports in the library's order (`views.cdl.pin_order`).
+  What LVS cannot see: a fault in a gate-level design itself is in its schematic too (e.g.
+  lu_dlat_tg_x1's input gate with CLK and CLKB exchanged in `seq_designs`); the check against
+  that is the Verilog model against the extracted SPICE (`tests/test_views_verilog_spice.py`),
+  and a design fault that keeps each cell's function (a wrong internal net that costs only
+  margin) is caught by neither, only by the benches' figures.
 - `src/lugate/cells/routes/*.route` — the in-cell router's result for each sequential and clock
   cell, frozen like the template: `make routes` routes every library cell afresh and writes
   them (`lugate.geom.route_store`). A drawing replays its frozen metal only when the unrouted
@@ -121,9 +137,14 @@ nothing is placed.
 
 `make test` runs, with nothing skipped: the tool check; the rule table against the deck; the
 template re-measured; bad-parameter errors; a sweep of 204 primitive instances through one kit DRC
-run (`--no_density`, full deck) and one kit LVS run; abutment rows; the sequential and clock cells'
-DRC/LVS/abutment sign-off; planted faults (a poly space 5 nm below Gat.b, a changed device width)
-that the checks must catch; the characterisation calibration on kit cells; the sequential cells
+run (`--no_density`, full deck) and one kit LVS run against each instance's schematic; abutment
+rows; the sequential and clock cells' DRC/LVS/abutment sign-off; planted faults (a poly space
+5 nm below Gat.b, a changed device width) that the checks must catch; the LVS damages
+(`tests/test_lvs_schematic.py`: issue 44's lu_dff_sg_x1 netlists with D and CLK exchanged on the
+device lines and in the .SUBCKT line, the same remade on a primitive, a latch, a clock gate and
+the clock mux, one device's W or L 5 nm and 1 nm off, a series stack in the other order, and
+lu_aoi21 drawn from a copy of its plan with the A1 and B1 gate columns exchanged, each of which
+must fail while the intact copies in the same run match); the characterisation calibration on kit cells; the sequential cells
 extracted at tt 27 °C and ss 125 °C; every flip-flop and latch, extracted, on the output-glitch
 bench (`tests/test_seq_glitch.py`, `lugate.char.glitch`: Q within 10 % of VDD of its rail on every
 clock edge that must keep it, at tt 27, ss 125, ff −40, tt −40 and tt 125 °C, clock slews from the
