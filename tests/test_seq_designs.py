@@ -103,6 +103,34 @@ def test_size_limits_enforced():
 
 
 def test_stack_order():
-    nl = sd.spice_netlist(sd.design("lu_dff_sg_x1"))
-    # nor2 N1 (A=D, B=CK2): PMOS VDD-A-x-B-Y
-    assert "XPN1_P1 N1_x D VDD VDD" in nl and "XPN1_P2 DB CK2 N1_x VDD" in nl
+    """nor2 (A, B): PMOS VDD-A-x-B-Y, unless the layout drew it swapped (LAYOUT_SWAPS):
+    VDD-B-x-A-Y. lu_dff_sg_x1 as laid out: N1 (A=D, B=CK2) swapped, N4 (A=Q, B=CK2) not; a
+    design with other sizes (not laid out) keeps the design's order everywhere."""
+    d = sd.design("lu_dff_sg_x1")
+    assert "N1" in d.swapped and "N4" not in d.swapped
+    nl = sd.spice_netlist(d)
+    assert "XPN1_P1 N1_x CK2 VDD VDD" in nl and "XPN1_P2 DB D N1_x VDD" in nl
+    assert "XPN4_P1 N4_x Q VDD VDD" in nl and "XPN4_P2 SB CK2 N4_x VDD" in nl
+    other = sd.spice_netlist(sd.design("lu_dff_sg_x1", {"N2": sd.sz(400, 1200)}))
+    assert "XPN1_P1 N1_x D VDD VDD" in other and "XPN1_P2 DB CK2 N1_x VDD" in other
+
+
+def test_swaps_and_fingers_are_checked():
+    d = sd.design("lu_dff_sg_x1")
+    d.swapped = ("I1",)                       # an inverter has no inputs to exchange
+    with pytest.raises(ValueError, match="symmetric"):
+        sd.check_sizes(d)
+    d = sd.design("lu_dff_sg_x1")
+    d.gates = [(t, i, p, {**s, "fingers": 2} if i == "N1" else s) for t, i, p, s in d.gates]
+    with pytest.raises(ValueError, match="fingers"):
+        sd.check_sizes(d)
+
+
+def test_fingers_are_parallel_devices():
+    """lu_icg_x4's GCLK driver (4 fingers): four NMOS and four PMOS of the drawn width each."""
+    from lugate.cells import cg_designs
+    nl = sd.spice_netlist(cg_designs.design("lu_icg_x4"))
+    drv = [ln for ln in nl.splitlines() if ln.startswith(("XNB2_", "XPB2_"))]
+    assert len(drv) == 8, drv
+    assert all(" GCLK FB " in ln for ln in drv)
+    assert sum("w=740n" in ln for ln in drv) == 4 and sum("w=1120n" in ln for ln in drv) == 4

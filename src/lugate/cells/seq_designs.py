@@ -433,8 +433,8 @@ def check_sizes(d: Design) -> None:
     for t, inst, pins, s in d.gates:
         if set(pins) != set(GATE_PINS[t]):
             raise ValueError(f"{d.name}/{inst}: pins {sorted(pins)} != {GATE_PINS[t]}")
-        if int(s.get("fingers", 1)) < 1:
-            raise ValueError(f"{d.name}/{inst}: fingers={s['fingers']} (at least 1)")
+        if int(s.get("fingers", 1)) < 1 or (t != "inv" and int(s.get("fingers", 1)) != 1):
+            raise ValueError(f"{d.name}/{inst}: fingers={s['fingers']} (an inverter's, at least 1)")
         if s["l"] != L_NM:
             raise ValueError(f"{d.name}/{inst}: l={s['l']} (must be {L_NM})")
         for k, rng in (("wn", WN_RANGE[t]), ("wp", WP_RANGE[t])):
@@ -445,12 +445,18 @@ def check_sizes(d: Design) -> None:
 
 def _devices(t, inst, p, s):
     """(name, d, g, s, b, type, w) of one gate, series stacks as documented in the brief.
-    ``fingers`` (inverters: parallel fingers of wn/wp each) is one device of the summed width."""
+    ``fingers`` (inverters only): that many parallel devices of wn/wp each, as drawn (kpex's LVS
+    step pairs fingers one by one; the kit deck combines them on both sides)."""
     f = int(s.get("fingers", 1))
-    wn, wp = s["wn"] * f, s["wp"] * f
+    if f != 1 and t != "inv":
+        raise ValueError(f"{inst}: fingers={f}: only an inverter is drawn in fingers")
+    wn, wp = s["wn"], s["wp"]
     x = f"{inst}_x"
     N, P = "n", "p"
     if t == "inv":
+        if f > 1:
+            return [dev for k in range(1, f + 1) for dev in
+                    (("N" + str(k), p["Y"], p["A"], "VSS", N, wn), ("P" + str(k), p["Y"], p["A"], "VDD", P, wp))]
         return [("N", p["Y"], p["A"], "VSS", N, wn), ("P", p["Y"], p["A"], "VDD", P, wp)]
     if t == "nand2":  # NMOS VSS-B-x-A-Y
         return [("N1", x, p["B"], "VSS", N, wn), ("N2", p["Y"], p["A"], x, N, wn),

@@ -5,8 +5,8 @@ drawing or column plan, so that LVS compares a layout with a netlist the layout 
 
 * a primitive (cells/primitives.SPECS) from its family's gate in the gate table of
   ``seq_designs._devices`` (series-stack order as that table states it), its parameters giving
-  the widths (an inverter's fingers are one device of the summed width; LVS combines parallel
-  fingers on both sides), a MOS stack from :func:`_stack_devices`;
+  the widths (an inverter's fingers are parallel devices, as drawn), a MOS stack from
+  :func:`_stack_devices`;
 * a tie, fill or tapped inverter (cells/physical.SPECS) from the devices its docstring names;
 * a sequential or clock cell from its gate-level design (seq_designs / cg_designs), with the
   series stacks in the order the design states for its layout (``LAYOUT_SWAPS``).
@@ -50,15 +50,16 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 def _stack_devices(p: dict) -> tuple[dict, list[Dev]]:
     """lu_mos_stack: n devices of one type from the type's rail to D, gates G1..Gn (G when
-    n = 1); in parallel, each device's fingers are one device of the summed width; in series,
-    each finger is a chain of its own, rail - G1 - ... - Gn - D, with its own inner nodes."""
+    n = 1), each in ``fingers`` fingers: in parallel, every finger a device from the rail to D;
+    in series, each finger a chain of its own, rail - G1 - ... - Gn - D, with its own inner
+    nodes."""
     from ..cells.primitives import stack_params
     kind, conn, n, f, w, l = stack_params(p)
     rail, model = ("VSS", NMOS) if kind == "nmos" else ("VDD", PMOS)
     gates = ["G"] if n == 1 else [f"G{k + 1}" for k in range(n)]
     devs: list[Dev] = []
     if conn == "parallel":
-        devs = [Dev(f"M{g}", "D", g, rail, rail, model, w * f, l) for g in gates]
+        devs = [Dev(f"M{g}_{c}", "D", g, rail, rail, model, w, l) for g in gates for c in range(f)]
     else:
         for c in range(f):
             nodes = [rail] + [f"c{c}_{k}" for k in range(1, n)] + ["D"]
