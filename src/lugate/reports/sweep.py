@@ -22,7 +22,9 @@ def main() -> None:
     lines = ["# Primitive sweep: kit DRC and LVS", "",
              f"Made by `make report-sweep` (`python -m lugate.reports.sweep`) on {os.cpu_count()} cores. "
              "DRC: kit run_drc.py, full deck, `--no_density` only; LVS: kit run_lvs.py `--run_mode=deep`, "
-             "verdict from the .lvsdb.", "",
+             "verdict from the .lvsdb, against each instance's schematic (views/cdl.schematic, written from "
+             "the family's gate table, not from the plan), every pin paired by name and the .SUBCKT port "
+             "order held to the library's (flows/lvs.py).", "",
              "| family | instances | DRC-dirty | LVS mismatches |", "|---|---|---|---|"]
     for f, n in sorted(fams.items()):
         nd = sum(1 for c in bad_drc if b.meta[c][0] == f)
