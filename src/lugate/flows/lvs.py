@@ -8,7 +8,8 @@ The kit deck pairs pins by connectivity and leaves their names to the setup: a
 schematic whose D and CLK are exchanged on every device still "matches" a
 flip-flop. So a cell matches here only if, in addition, every pin pair of its
 circuit pairs joins a layout pin and a schematic pin of the same name
-(:func:`pin_name_errors`; unnamed or unpaired pins fail too), and its
+(:func:`pin_name_errors`; an unnamed pin fails, and so does an unpaired one,
+except in the cells below a routed block's top: see there), and its
 schematic's .SUBCKT line lists the ports in the library's order (the order
 every view writes, ``views.cdl.pin_order``; :func:`port_order_error`): a
 .SUBCKT line with two ports exchanged describes a cell that a netlist
