@@ -187,6 +187,7 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None,
     order ``ports`` (default: the library's order of the top cell, which must then be a fixed
     cell). ``check_port_order=False`` is for a netlist whose top port order has nothing to be
     held to (a routed block's, written from its own database by OpenROAD write_cdl)."""
+    run_lvs_script(kit_name)  # KitError before any input is read or anything written
     if check_port_order:
         name = topcell or Path(gds).stem
         text = _cdl_text(Path(cdl))
