@@ -6,7 +6,7 @@ with directions, and its function in Liberty terms.  :func:`spice_netlist` turns
 flat transistor-level subckt (X-calls to sg13_lv_nmos / sg13_lv_pmos for ngspice, or M-devices
 for a CDL reference), gate by gate in the order given.
 
-CS²FF (thesis 000_6f62fb4249cc8058, ch. 4.3, fig. 4.8, read from the text; the figure itself is
+CS²FF (the thesis 「低電圧動作に向けた低電力デジタル集積回路設計に関する研究」 (栗 譲, 2016), ch. 4.3, fig. 4.8, read from the text; the figure itself is
 not in the text copy)
 ----------------------------------------------------------------------------------------------
     CKB = INV(CK);  CK2 = INV(CKB)          (the "two inverters": CK -> CKB -> CK2)
@@ -84,7 +84,7 @@ Leakage (mean over forced states, .op with nodesets) is measured for the chosen 
 
 Status: the NOR-style cells' sizes (SIZES) come from the glitch study (lugate.cells.glitch_study,
 reports/glitch_study.md), which replaced this procedure's sizes (THESIS_SIZES, kept as the
-study's start and the glitch bench's planted copies).  The slow Vmin bench (200 ns, 2 ns ramps)
+study's start and the glitch bench's known-glitching references).  The slow Vmin bench (200 ns, 2 ns ramps)
 fails even the kit dfrbp_1 at some supplies of 0.9-1.2 V, so the Vmin figures and the V_lo
 constraint of this procedure are provisional (reports/seq_sizing.md).
 
@@ -167,7 +167,7 @@ SIZES = {
 }
 
 # The designs as they were before the glitch study (issue 14): the thesis gate order, one size
-# per group.  Not laid out; the study's starting point and the glitch bench's planted copy.
+# per group.  Not laid out; the study's starting point and the glitch bench's known-glitching reference.
 THESIS_SIZES = {
     "lu_dff_sg_x1": {"I1": sz(500, 740), "I2": sz(500, 740), "N1": sz(500, 1000),
                      "N2": sz(400, 800), "N3": sz(400, 800), "N4": sz(940, 760),
@@ -418,7 +418,7 @@ def groups(name: str, order: str | None = None) -> tuple:
 
 def thesis(name: str) -> Design:
     """``name`` as it was before issue 14 (thesis gate order and sizes), named ``<name>_thesis``:
-    not laid out; the glitch study's starting point and the glitch bench's planted copy."""
+    not laid out; the glitch study's starting point and the glitch bench's known-glitching reference."""
     d = _BUILDERS[name](f"{name}_thesis", copy.deepcopy(THESIS_SIZES[name]), "thesis")
     check_sizes(d)
     return d

@@ -38,7 +38,7 @@ PAIRS_FF = [(n, "sg13g2_dfrbp_1") for n in ("lu_dff_sg_x1", "lu_dff_sgb_x1", "lu
 PAIRS_LAT = [(n, "sg13g2_dlhq_1") for n in ("lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1",
                                              "lu_dlatr_sg_x1", "lu_dlat_tg_x1")]
 PRELAYOUT: tuple = ()  # every sequential design is laid out now
-THESIS = ("CS²FF, thesis 000_6f62fb4249cc8058 (0.18 µm CMOS, post-layout SPICE, VDD 0.5 V, 1 MHz): "
+THESIS = ("CS²FF, the thesis 「低電圧動作に向けた低電力デジタル集積回路設計に関する研究」 (栗 譲, 2016) (0.18 µm CMOS, post-layout SPICE, VDD 0.5 V, 1 MHz): "
           "table 4.2 tCK-Q 18.3 ns, ts 10.0 ns, tH 5.5 ns, power 9.7 nW, area 48.3 µm², 24 T; "
           "table 4.3 Vmin 339 mV (simulated, 1 MHz); table 4.7 Vmin 352 mV mean (σ 6.5 mV, measured)")
 

@@ -135,7 +135,7 @@ The clk→Q target is missed at both corners at 23.4 fF (Q of the CS²FF is the 
 
 ## Thesis figures beside ours (reference, not a pass mark)
 
-CS²FF, thesis 000_6f62fb4249cc8058 (0.18 µm CMOS, post-layout SPICE, VDD 0.5 V, 1 MHz): table 4.2 tCK-Q 18.3 ns, ts 10.0 ns, tH 5.5 ns, power 9.7 nW, area 48.3 µm², 24 T; table 4.3 Vmin 339 mV (simulated, 1 MHz); table 4.7 Vmin 352 mV mean (σ 6.5 mV, measured).
+CS²FF, the thesis 「低電圧動作に向けた低電力デジタル集積回路設計に関する研究」 (栗 譲, 2016) (0.18 µm CMOS, post-layout SPICE, VDD 0.5 V, 1 MHz): table 4.2 tCK-Q 18.3 ns, ts 10.0 ns, tH 5.5 ns, power 9.7 nW, area 48.3 µm², 24 T; table 4.3 Vmin 339 mV (simulated, 1 MHz); table 4.7 Vmin 352 mV mean (σ 6.5 mV, measured).
 
 | quantity | thesis CS²FF (0.18 µm, 0.5 V, 1 MHz) | lu_dff_sg_x1 tt 27 °C 1.20 V (SG13G2, 0.13 µm) |
 |---|---|---|
