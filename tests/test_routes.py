@@ -1,56 +1,283 @@
 """Frozen in-cell routes (geom/route_store.py, `make routes`).
 
-* every library cell draws from its frozen route (a design, size or placement change without
-  `make routes` leaves a stale file: the router would run again in every process);
-* the router, run afresh on a cell, reproduces the frozen metal box for box (the frozen files
-  are the router's output, not hand edits);
-* a frozen file that no longer fits its drawing is not used: the key changes and the cell is
-  routed afresh.
+* every library cell draws from its frozen route, written by this router (a design, size,
+  placement, router-code or deck change without `make routes` leaves a stale file);
+* for the cells in FULL_SEARCH, the router's whole search is run afresh and must write the
+  committed file byte for byte (what `make routes` does for them);
+* for every library cell, each frozen key's recorded pass is run again on the drawing the current
+  source makes and must draw the frozen metal box for box (route_store.check). The failing
+  passes before it, and the searches behind the `fail` records, are re-run in CI only for the
+  FULL_SEARCH cells: for the others they cost 4 to 12 CPU-minutes a cell (`make routes`);
+* damaged copies fail: a moved box, a garbled line, a missing file, a router edit made without
+  `make routes` (tests/cases/routes/router_edit.patch), and the route files of 6b62e3f that
+  issue 45 found stale (tests/fixtures/c-frozen-routes/).
 The frozen metal itself is signed off by the kit DRC/LVS of every library cell
 (test_sequential_signoff.py, test_clockgates.py).
 """
 from __future__ import annotations
 
+import multiprocessing
+import os
+import pickle
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
 import pytest
 
 from lugate.cells import composite, sequential
+from lugate.errors import ParamError
 from lugate.geom import route_store
-from lugate.geom.draw import realize
+from lugate.parallel import jobs
 
-FRESH_CELL = "lu_dlat_tg_x1"     # small: routes afresh in seconds
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "routes"
+ISSUE45 = ROOT / "tests" / "fixtures" / "c-frozen-routes"
+# cells whose whole search `make routes` ran in under 20 CPU-s each (route_store --write prints
+# each cell's CPU-s); the other cells' searches took 257 to 711 CPU-s each (issue 45's run)
+FULL_SEARCH = ("lu_dff_sg_x1", "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1",
+               "lu_dlatr_sg_x1", "lu_dlat_tg_x1", "lu_icg_x1", "lu_icg_x2", "lu_icgs_x1",
+               "lu_icgs_x2")
 
 
-def _metal(d) -> dict:
-    return {k: sorted(v) for k, v in d.boxes.items() if k.startswith(("Metal", "Via"))}
+def _pool(fn, args):
+    ctx = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(jobs(len(args)), mp_context=ctx) as ex:
+        return list(ex.map(fn, args))
 
 
 @pytest.mark.parametrize("cell", sequential.LIBRARY)
 def test_library_cell_uses_frozen_route(cell):
-    entries = route_store._read(cell)
-    assert entries, f"{cell}: no frozen route (run `make routes`)"
+    f = route_store.STORE / f"{cell}.route"
+    assert f.exists(), f"{cell}: no frozen route (run `make routes`)"
+    router, entries = route_store.read(f)
+    assert router == route_store.router_hash(), (
+        f"{cell}: written by router {router}, this router is {route_store.router_hash()} "
+        "(run `make routes`)")
     k = route_store.plan_key(sequential.plan_sequential(cell))
     assert entries.get(k) is not None, f"{cell}: frozen route is stale (run `make routes`)"
 
 
-def test_fresh_route_equals_frozen(monkeypatch):
-    plan = sequential.plan_sequential(FRESH_CELL)
-    frozen = realize(plan)
-    monkeypatch.setenv("LUGATE_FRESH_ROUTES", "1")
-    fresh = realize(plan)
-    assert _metal(fresh) == _metal(frozen)
-    assert {k: sorted(v) for k, v in fresh.pins.items()} == {k: sorted(v) for k, v in frozen.pins.items()}
+def test_full_search_list_is_library_cells():
+    assert set(FULL_SEARCH) < set(sequential.LIBRARY)
 
 
-def test_changed_drawing_is_routed_afresh():
-    """A wider PMOS in the cell changes the key: the frozen file does not apply."""
+def _record(args):
+    cell, store = args
+    return route_store.record(cell, Path(store))[0]
+
+
+def test_whole_search_writes_the_committed_file(tmp_path):
+    """`make routes` for the FULL_SEARCH cells, into a scratch folder: the committed files."""
+    _pool(_record, [(c, str(tmp_path)) for c in FULL_SEARCH])
+    differ = [c for c in FULL_SEARCH if (tmp_path / f"{c}.route").read_text()
+              != (route_store.STORE / f"{c}.route").read_text()]
+    assert not differ, f"the router's whole search writes other files for {differ}"
+
+
+def test_every_frozen_pass_draws_the_frozen_metal():
+    problems = [p for ps in _pool(route_store.check, list(sequential.LIBRARY)) for p in ps]
+    assert not problems, "\n".join(problems)
+
+
+# ---- damaged copies: each must fail ---------------------------------------------------------
+
+@pytest.fixture
+def store_copy(tmp_path, monkeypatch):
+    """A copy of the route files that route_store reads in this process."""
+    copy = tmp_path / "routes"
+    shutil.copytree(route_store.STORE, copy)
+    monkeypatch.setattr(route_store, "STORE", copy)
+    monkeypatch.setattr(route_store, "_cache", {})
+    return copy
+
+
+def _lines(f):
+    return f.read_text().splitlines(keepends=True)
+
+
+CHEAP = "lu_icg_x2"   # routes in seconds
+
+
+def test_check_passes_on_an_undamaged_copy(store_copy):
+    assert route_store.check(CHEAP) == []
+
+
+def test_moved_box_fails_the_check(store_copy):
+    f = store_copy / f"{CHEAP}.route"
+    lines = _lines(f)
+    i = next(i for i, ln in enumerate(lines) if ln.startswith("Metal2 "))
+    w = lines[i].split()
+    w[1], w[3] = str(int(w[1]) + 20), str(int(w[3]) + 20)     # one grid step to the right
+    lines[i] = " ".join(w) + "\n"
+    f.write_text("".join(lines))
+    problems = route_store.check(CHEAP)
+    assert len(problems) == 1 and "1 only in the pass" in problems[0] \
+        and "1 only in the file" in problems[0], problems
+
+
+def test_dropped_box_fails_the_check(store_copy):
+    f = store_copy / f"{CHEAP}.route"
+    lines = _lines(f)
+    i = max(i for i, ln in enumerate(lines) if ln.startswith("Metal1 "))
+    f.write_text("".join(lines[:i] + lines[i + 1:]))
+    problems = route_store.check(CHEAP)
+    assert len(problems) == 1 and "1 only in the pass" in problems[0] \
+        and "0 only in the file" in problems[0], problems
+
+
+def test_garbled_line_fails(store_copy):
+    f = store_copy / f"{CHEAP}.route"
+    lines = _lines(f)
+    i = next(i for i, ln in enumerate(lines) if ln.startswith("Metal1 "))
+    lines[i] = lines[i].split()[0] + " 740 1600 960\n"      # a coordinate lost
+    f.write_text("".join(lines))
+    with pytest.raises(ValueError, match=rf"{CHEAP}\.route:{i + 1}:"):
+        route_store.check(CHEAP)
+    with pytest.raises(ValueError, match=rf"{CHEAP}\.route:{i + 1}:"):
+        route_store.read(f)
+
+
+def test_missing_file_fails_the_check(store_copy):
+    (store_copy / f"{CHEAP}.route").unlink()
+    problems = route_store.check(CHEAP)
+    assert problems and "no frozen route" in problems[0], problems
+
+
+def test_pass_that_no_longer_routes_fails_the_check(store_copy):
+    """The recorded pass's net order cut to its first net: the other nets are left unjoined and
+    the metal differs (or the pass fails); either way the check reports it."""
+    f = store_copy / f"{CHEAP}.route"
+    lines = _lines(f)
+    i = next(i for i, ln in enumerate(lines) if ln.startswith("route "))
+    w = lines[i].split()
+    w[6] = w[6].split(",")[0]
+    lines[i] = " ".join(w) + "\n"
+    f.write_text("".join(lines))
+    assert route_store.check(CHEAP)
+
+
+def test_router_edit_without_make_routes_is_stale(tmp_path):
+    """A copy of src/ with a router change (the patch) and no `make routes`: every route file is
+    another router's, so no cell replays it (and test_library_cell_uses_frozen_route fails)."""
+    probe = ("from lugate.cells import sequential; from lugate.geom import route_store as rs; "
+             "print(rs.router_hash(), sum(1 for c in sequential.LIBRARY if rs._read(c)))")
+    out = {}
+    for name, patch in (("unpatched", None), ("patched", CASES / "router_edit.patch")):
+        copy = tmp_path / name
+        shutil.copytree(ROOT / "src", copy / "src")
+        if patch:
+            subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+        r = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True,
+                           env={**os.environ, "PYTHONPATH": str(copy / "src")})
+        assert r.returncode == 0, f"{name}: {r.stderr[-2000:]}"
+        out[name] = r.stdout.split()
+    n = str(len(sequential.LIBRARY))
+    assert out["unpatched"] == [route_store.router_hash(), n]
+    assert out["patched"][0] != route_store.router_hash() and out["patched"][1] == "0"
+
+
+def _graft(store_copy, cell, old_file):
+    """The current file of ``cell`` with the metal of ``old_file``'s ok records put under the
+    current ok records, in order (keys and passes as today)."""
+    f = store_copy / f"{cell}.route"
+    old = [ln for ln in old_file.read_text().splitlines(keepends=True) if not ln.startswith("#")]
+    blocks, cur = [], None
+    for ln in old:
+        if ln.startswith("route "):
+            cur = [] if ln.split()[2] == "ok" else None
+            if cur is not None:
+                blocks.append(cur)
+        elif cur is not None:
+            cur.append(ln)
+    out, skip = [], False
+    for ln in _lines(f):
+        if ln.startswith("route "):
+            out.append(ln)
+            skip = ln.split()[2] == "ok"
+            if skip:
+                out += blocks.pop(0)
+        elif not skip:
+            out.append(ln)
+    f.write_text("".join(out))
+
+
+def test_issue45_files_of_6b62e3f(store_copy):
+    """Issue 45's files. As committed at 6b62e3f, lu_icg_x4 and lu_gfmux2_x1 no longer read (no
+    router line, no recorded pass). Under today's keys and passes:
+    - lu_icg_x4: the 6b62e3f metal fails the check; the case's regenerated metal (what the router
+      of 6b62e3f drew for the placement it had recorded as `fail`) passes it, and a `fail` record
+      for that placement leaves the next one without a route;
+    - lu_gfmux2_x1: the case's regenerated metal (the join the router of 6b62e3f drew, without
+      the wide-rail keep-out its commit 29f8ea7 had dropped) fails the check; the 6b62e3f metal
+      (frozen before 29f8ea7) passes it: today's router, with the keep-out back, draws it again."""
+    for cell in ("lu_gfmux2_x1", "lu_icg_x4"):
+        with pytest.raises(ValueError, match="not a router, route or shape line"):
+            route_store.read(ISSUE45 / f"{cell}.committed-6b62e3f.route")
+    today = {c: (store_copy / f"{c}.route").read_text() for c in ("lu_icg_x4", "lu_gfmux2_x1")}
+
+    def check(cell, source):
+        (store_copy / f"{cell}.route").write_text(today[cell])
+        route_store._cache.clear()
+        _graft(store_copy, cell, ISSUE45 / f"{cell}.{source}.route")
+        return route_store.check(cell)
+
+    assert any("only in the file" in p for p in check("lu_icg_x4", "committed-6b62e3f"))
+    assert check("lu_icg_x4", "regenerated") == []
+    assert any("only in the file" in p for p in check("lu_gfmux2_x1", "regenerated"))
+    assert check("lu_gfmux2_x1", "committed-6b62e3f") == []
+    f = store_copy / "lu_icg_x4.route"
+    lines = [ln for ln in today["lu_icg_x4"].splitlines(keepends=True)
+             if not ln.startswith(("Metal", "Via"))]
+    f.write_text("".join(" ".join(ln.split()[:2]) + " fail\n" if ln.startswith("route ") else ln
+                         for ln in lines))
+    route_store._cache.clear()
+    assert any("no frozen route" in p for p in route_store.check("lu_icg_x4"))
+
+
+def test_changed_drawing_is_not_replayed():
+    """A wider PMOS in the cell changes the key: the frozen file does not apply (the drawing
+    would be routed afresh), while the library's own plan finds its key."""
     from lugate.cells import seq_designs as sd
-    d = sd.design(FRESH_CELL)
+    cell = "lu_dlat_tg_x1"
+    entries = route_store._read(cell)
+    d = sd.design(cell)
     gates = [(g[0], g[1], g[2], {**g[3], "wp": g[3]["wp"] + 20}) if i == 0 else g
              for i, g in enumerate(d.gates)]
-    plan = composite.compose(FRESH_CELL, gates, d.ports, search=False)
-    before = len(route_store.MISSES)
-    try:
-        realize(plan)
-    except Exception:
-        pass    # whether it routes is not the point; that it was not replayed is
-    assert len(route_store.MISSES) > before
+    assert route_store.plan_key(sequential.plan_sequential(cell)) in entries
+    for wider in composite.candidates(cell, gates, d.ports, sequential.SEARCHED):
+        for quick in (False, True):
+            assert route_store.plan_key(replace(wider, route_quick=quick)) not in entries
+
+
+# ---- make routes reports a cell that does not route ------------------------------------------
+
+def test_param_error_survives_a_worker():
+    e = pickle.loads(pickle.dumps(ParamError("layout", "route", "lu_x: cannot join net S")))
+    assert (e.param, e.rule, e.message) == ("layout", "route", "lu_x: cannot join net S")
+    assert str(e) == "parameter 'layout': lu_x: cannot join net S [rule route]"
+
+
+def _record_standin(cell, store=None):
+    """route_store.record in the test below: lu_icg_x2 raises as an unroutable cell would."""
+    if cell == "lu_icg_x2":
+        raise ParamError("layout", "route", f"{cell}: cannot join the parts' net S")
+    return cell, 1, f"/nowhere/{cell}.route", 0.0
+
+
+def test_make_routes_names_a_cell_that_does_not_route(monkeypatch, capsys):
+    monkeypatch.setattr(route_store, "record", _record_standin)
+    with pytest.raises(SystemExit, match="1 cell.*not routed.*lu_icg_x2"):
+        route_store.main(["--write", "--cells", "lu_icg_x1", "lu_icg_x2", "--jobs", "2"])
+    out = capsys.readouterr().out
+    assert "lu_icg_x2: NOT WRITTEN: parameter 'layout': lu_icg_x2: cannot join the parts' net S " \
+           "[rule route]" in out and "lu_icg_x1: 1 bytes" in out
+
+
+def test_make_routes_refuses_an_unknown_cell(capsys):
+    with pytest.raises(SystemExit):
+        route_store.main(["--write", "--cells", "lu_nosuch_x1"])
+    assert "--cells" in capsys.readouterr().err

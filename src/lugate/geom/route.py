@@ -180,6 +180,7 @@ def _route_all(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10, qui
                 continue
             try:
                 if _commit_if_legal(d, shapes, _notch_fills):
+                    _won(order, prof, QUICK_RIPS if quick else MAX_RIPS)
                     return
             except _Unroutable as e:
                 last = e.net
@@ -216,6 +217,7 @@ def route_joins(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10,
                         shapes = _route_once(d, order, y_lo, y_hi, prof,
                                              QUICK_RIPS if quick else MAX_RIPS, fixed=fixed)
                         if _commit_if_legal(d, shapes, _notch_fills):
+                            _won(order, prof, QUICK_RIPS if quick else MAX_RIPS)
                             return
                         last = None
                     except _Unroutable as e:
@@ -227,7 +229,40 @@ def route_joins(d, nets: list[str], y_lo: int, y_hi: int, attempts: int = 10,
                     rng.shuffle(order)
     finally:
         _ACCESS[0] = "input"
-    raise ParamError("layout", "route", f"{d.name}: cannot join the parts' net {last or nets[0]}")
+    if last is None:    # the last pass routed every net but broke the legality check
+        raise ParamError("layout", "route", f"{d.name}: no legal join of the parts' nets "
+                         f"{', '.join(nets)} (the last routed pass broke the rule check)")
+    raise ParamError("layout", "route", f"{d.name}: cannot join the parts' net {last}")
+
+
+WON = [None]  # the pass that routed the last drawing: (pad mode, profile index, rip-ups, order)
+
+
+def _won(order, prof, rips) -> None:
+    WON[0] = (_ACCESS[0], PROFILES.index(prof), rips, list(order))
+
+
+def replay(d, y_lo: int, y_hi: int, recipe, joins: bool = False) -> None:
+    """Run the one routing pass ``recipe`` (as :data:`WON` records it: pad mode, profile index,
+    rip-ups, net order) on Drawing d, as :func:`route` (``joins``: :func:`route_joins`, the
+    parts' Metal2/Metal3 fixed) runs it inside its search, and draw the result. Raises
+    ParamError when that pass does not route d legally. The search that chose the pass (the
+    passes before it failing) is not run again."""
+    mode, p, rips, order = recipe
+    fixed = [(ly, b, None) for ly in ("Metal2", "Metal3") for b in d.boxes.get(ly, [])] if joins else ()
+    _ACCESS[0] = mode
+    try:
+        shapes = _route_once(d, list(order), y_lo, y_hi, PROFILES[p], rips, fixed=fixed)
+        if _commit_if_legal(d, shapes, _notch_fills):
+            WON[0] = (mode, p, rips, list(order))
+            return
+        net = None
+    except _Unroutable as e:
+        net = e.net
+    finally:
+        _ACCESS[0] = "input"
+    raise ParamError("layout", "route", f"{d.name}: the recorded pass {recipe} does not route"
+                     + (f" (net {net})" if net else " legally"))
 
 
 def _commit_if_legal(d, shapes, fills) -> bool:
@@ -379,6 +414,18 @@ def _route_once(d, order, y_lo, y_hi, prof=PROFILES[0], max_rips=None, fixed=())
         fb, fl = _obstacle_masks(grid, mr, fixed_boxes)
         edge_b |= fb
         edge_l |= fl
+        # joining parts (a long drawing): Metal1 keeps the wide-line spacing (M1.e) from the
+        # wide supply rails outright. A join hops under the parts' Metal2 on Metal1 beside the
+        # rail; over a run longer than M1.e's 1 µm that is a rule error only the legality check
+        # saw, so every pass was thrown away (lu_gfmux2_x2: M1 at y 3220..3380 under VDD at
+        # 3560, 180 apart, x 13420..14800 and 20240..21620)
+        e, e_w = (to_dbu(deck_value(f"M1_e{x}")) for x in ("", "_w"))
+        lw, lh = mr["land"][0][0]
+        for net in SUPPLY_NETS:
+            for b in pins.get(net, []):
+                if min(b[2] - b[0], b[3] - b[1]) > e_w:
+                    grid.mark(edge_b[0], b, e + mr["w"][0] // 2)
+                    grid.mark(edge_l[0], b, e + lw // 2, e + lh // 2)
     # Metal2 straight over another net's Metal1 keeps that net's via sites: costly, not barred
     over_of = {}
     for net, bs in pins.items():

@@ -111,7 +111,9 @@ nothing is placed.
   cell from its gate-level design (`seq_designs`, `cg_designs`). Where the placement drew a gate
   with its symmetric inputs exchanged (the series stack in the other order), the design says so
   in `LAYOUT_SWAPS`; that table was written once by reading the stacks of each layout as built at
-  the issue-44 commit and is kept by hand: a layout whose stacks differ from it fails LVS.
+  the issue-44 commit and is kept by hand (lu_icg_x4's entry rewritten at issue 45, when its
+  placement changed: the one subset of its symmetric gates for which LVS matched): a layout
+  whose stacks differ from it fails LVS.
   LVS (`flows/lvs.py`) then holds each layout to its schematic with the kit deck, and adds what
   the deck leaves to the setup: every pin pair must join equal names (the deck pairs pins by
   connectivity, so D and CLK exchanged on every device line would otherwise match), and the
@@ -122,11 +124,25 @@ nothing is placed.
   and a design fault that keeps each cell's function (a wrong internal net that costs only
   margin) is caught by neither, only by the benches' figures.
 - `src/lugate/cells/routes/*.route` — the in-cell router's result for each sequential and clock
-  cell, frozen like the template: `make routes` routes every library cell afresh and writes
-  them (`lugate.geom.route_store`). A drawing replays its frozen metal only when the unrouted
-  drawing hashes to the stored key (any design, size, primitive or template change routes
-  afresh); `tests/test_routes.py` re-routes a cell and compares, and fails on a stale file.
-  The kit DRC/LVS tests sign off the replayed metal. (Routing lu_dgff_x1 took 10 CPU-minutes.)
+  cell, frozen like the template: `make routes` runs the router's whole search on every library
+  cell and writes, per routed drawing, the metal and the pass that drew it (pad mode, profile,
+  rip-ups, net order), or `fail` for a candidate placement it could not route
+  (`lugate.geom.route_store`; a cell that does not route is named with its parameter and rule,
+  its file left as it was, and the run exits non-zero). A drawing replays its frozen metal only
+  when its key matches: the key hashes the unrouted drawing and the router itself (the text of
+  `geom/route.py` and the kit deck's rule values), so any design, size, primitive, template,
+  router or deck change routes afresh and fails `tests/test_routes.py` until `make routes` is run.
+  `tests/test_routes.py` runs, in CI, the whole search afresh for the ten cells whose search
+  costs under 20 CPU-s (lu_dff_sg_x1, the five latches, lu_icg_x1/_x2, lu_icgs_x1/_x2) and
+  compares the files byte for byte; for every library cell it runs each key's recorded pass
+  again on the drawing the current source makes and compares the metal box for box. **Not
+  checked in CI:** for lu_dff_sgb_x1, lu_dff_tg_x1, lu_dgff_x1, lu_icg_x4, lu_icgn_x1 and
+  lu_gfmux2_x1/_x2 the passes the search tried before the recorded one, and its `fail`
+  records, are re-run only by `make routes` (257 to 711 CPU-s a cell; the whole run 2851
+  CPU-s, 12 min 1 s on 7 cores: `taskset -c 0-6 python -m lugate.geom.route_store --write
+  --jobs 7`, issue 45): CI trusts them as this router's output for this drawing because both
+  are in the key.
+  The kit DRC/LVS tests sign off the replayed metal.
 - `src/lugate/flows/` — wrappers around the kit's run_drc.py / run_lvs.py (batched; LVS verdict read
   from the .lvsdb) and klayout-pex.
 - `src/lugate/char/` — ngspice characterisation benches. `char/activity.py` (energy per clock cycle

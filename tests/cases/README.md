@@ -6,3 +6,6 @@ Inputs the project writes for its tests, committed (one line at the top of each 
 - `cg_posedge_en.v` — tests/test_liberty.py: one enabled register on the rising clock.
 - `gls_escaped_names.v`, `gls_escaped_names.sdf` — tests/test_block_gls.py: a netlist with escaped
   instance names and its SDF (the rewrite for Icarus); SDF has no comment syntax, so its test names it.
+- `routes/router_edit.patch` — tests/test_routes.py: a deliberate test bug, a change to the
+  in-cell router's code (rip-up budget 30 -> 29) made without `make routes`, applied to a copy of
+  src/; every route file must then count as stale.
