@@ -8,9 +8,9 @@
   source makes and must draw the frozen metal box for box (route_store.check). The failing
   passes before it, and the searches behind the `fail` records, are re-run in CI only for the
   FULL_SEARCH cells: for the others they cost 4 to 12 CPU-minutes a cell (`make routes`);
-* damaged copies fail: a moved box, a garbled line, a missing file, a router edit made without
-  `make routes` (tests/cases/routes/router_edit.patch), and the route files of 6b62e3f that
-  issue 45 found stale (tests/fixtures/c-frozen-routes/).
+* damaged copies fail: a moved box, a dropped box, a garbled line, a missing file, a cut net
+  order, a router edit made without `make routes` (tests/cases/routes/router_edit.patch), and
+  the route files of 6b62e3f that issue 45 found stale (tests/fixtures/c-frozen-routes/).
 The frozen metal itself is signed off by the kit DRC/LVS of every library cell
 (test_sequential_signoff.py, test_clockgates.py).
 """
@@ -106,27 +106,27 @@ def test_check_passes_on_an_undamaged_copy(store_copy):
     assert route_store.check(CHEAP) == []
 
 
-def test_moved_box_fails_the_check(store_copy):
-    f = store_copy / f"{CHEAP}.route"
-    lines = _lines(f)
+def _moved(lines):
+    """The first Metal2 box one grid step to the right."""
     i = next(i for i, ln in enumerate(lines) if ln.startswith("Metal2 "))
     w = lines[i].split()
-    w[1], w[3] = str(int(w[1]) + 20), str(int(w[3]) + 20)     # one grid step to the right
-    lines[i] = " ".join(w) + "\n"
-    f.write_text("".join(lines))
-    problems = route_store.check(CHEAP)
-    assert len(problems) == 1 and "1 only in the pass" in problems[0] \
-        and "1 only in the file" in problems[0], problems
+    w[1], w[3] = str(int(w[1]) + 20), str(int(w[3]) + 20)
+    return lines[:i] + [" ".join(w) + "\n"] + lines[i + 1:]
 
 
-def test_dropped_box_fails_the_check(store_copy):
-    f = store_copy / f"{CHEAP}.route"
-    lines = _lines(f)
+def _dropped(lines):
+    """The last Metal1 box left out."""
     i = max(i for i, ln in enumerate(lines) if ln.startswith("Metal1 "))
-    f.write_text("".join(lines[:i] + lines[i + 1:]))
+    return lines[:i] + lines[i + 1:]
+
+
+@pytest.mark.parametrize("damage, in_file", [(_moved, 1), (_dropped, 0)])
+def test_damaged_metal_fails_the_check(store_copy, damage, in_file):
+    f = store_copy / f"{CHEAP}.route"
+    f.write_text("".join(damage(_lines(f))))
     problems = route_store.check(CHEAP)
     assert len(problems) == 1 and "1 only in the pass" in problems[0] \
-        and "0 only in the file" in problems[0], problems
+        and f"{in_file} only in the file" in problems[0], problems
 
 
 def test_garbled_line_fails(store_copy):
