@@ -180,62 +180,67 @@ def test_router_edit_without_make_routes_is_stale(tmp_path):
     assert out["patched"][0] != route_store.router_hash() and out["patched"][1] == "0"
 
 
-def _graft(store_copy, cell, old_file):
-    """The current file of ``cell`` with the metal of ``old_file``'s ok records put under the
-    current ok records, in order (keys and passes as today)."""
-    f = store_copy / f"{cell}.route"
-    old = [ln for ln in old_file.read_text().splitlines(keepends=True) if not ln.startswith("#")]
+def _ok_metal(path) -> list[list[str]]:
+    """The shape lines under each ok record of a route file (old format or new), in order."""
     blocks, cur = [], None
-    for ln in old:
+    for ln in path.read_text().splitlines(keepends=True):
         if ln.startswith("route "):
             cur = [] if ln.split()[2] == "ok" else None
             if cur is not None:
                 blocks.append(cur)
-        elif cur is not None:
+        elif cur is not None and not ln.startswith(("#", "router ")):
             cur.append(ln)
-    out, skip = [], False
-    for ln in _lines(f):
+    return blocks
+
+
+def _with_metal(store, cell, today, metal: dict) -> None:
+    """Today's file of ``cell`` (text ``today``) with the shapes under its ok record i replaced
+    by ``metal[i]`` (keys and passes as today)."""
+    out, i, skip = [], -1, False
+    for ln in today.splitlines(keepends=True):
         if ln.startswith("route "):
             out.append(ln)
-            skip = ln.split()[2] == "ok"
+            ok = ln.split()[2] == "ok"
+            i += ok
+            skip = ok and i in metal
             if skip:
-                out += blocks.pop(0)
-        elif not skip:
+                out += metal[i]
+        elif not (skip and not ln.startswith("#")):
             out.append(ln)
-    f.write_text("".join(out))
+    (store / f"{cell}.route").write_text("".join(out))
+    route_store._cache.clear()
 
 
 def test_issue45_files_of_6b62e3f(store_copy):
     """Issue 45's files. As committed at 6b62e3f, lu_icg_x4 and lu_gfmux2_x1 no longer read (no
-    router line, no recorded pass). Under today's keys and passes:
-    - lu_icg_x4: the 6b62e3f metal fails the check; the case's regenerated metal (what the router
-      of 6b62e3f drew for the placement it had recorded as `fail`) passes it, and a `fail` record
-      for that placement leaves the next one without a route;
-    - lu_gfmux2_x1: the case's regenerated metal (the join the router of 6b62e3f drew, without
-      the wide-rail keep-out its commit 29f8ea7 had dropped) fails the check; the 6b62e3f metal
-      (frozen before 29f8ea7) passes it: today's router, with the keep-out back, draws it again."""
+    router line, no recorded pass). Their metal under today's keys and passes:
+    - lu_gfmux2_x1: the case's regenerated join (drawn by the router of 6b62e3f, without the
+      wide-rail keep-out that its commit 29f8ea7 had dropped) fails the check; the metal of
+      6b62e3f (frozen before 29f8ea7) passes it: today's router draws it again;
+    - lu_icg_x4: today's file has two ok records, the narrowest searched placement (passed over:
+      it leaves CLK without access, tests/test_views_lef.py) and the placement the library
+      takes. The case's regenerated metal (which the router of 6b62e3f drew for the first) and
+      the 6b62e3f metal (of the second) pass the check each under its own record; either under
+      the other record fails it."""
     for cell in ("lu_gfmux2_x1", "lu_icg_x4"):
         with pytest.raises(ValueError, match="not a router, route or shape line"):
             route_store.read(ISSUE45 / f"{cell}.committed-6b62e3f.route")
+    old = {(c, src): _ok_metal(ISSUE45 / f"{c}.{src}.route") for c in ("lu_gfmux2_x1", "lu_icg_x4")
+           for src in ("committed-6b62e3f", "regenerated")}
     today = {c: (store_copy / f"{c}.route").read_text() for c in ("lu_icg_x4", "lu_gfmux2_x1")}
 
-    def check(cell, source):
-        (store_copy / f"{cell}.route").write_text(today[cell])
-        route_store._cache.clear()
-        _graft(store_copy, cell, ISSUE45 / f"{cell}.{source}.route")
+    def check(cell, metal):
+        _with_metal(store_copy, cell, today[cell], metal)
         return route_store.check(cell)
 
-    assert any("only in the file" in p for p in check("lu_icg_x4", "committed-6b62e3f"))
-    assert check("lu_icg_x4", "regenerated") == []
-    assert any("only in the file" in p for p in check("lu_gfmux2_x1", "regenerated"))
-    assert check("lu_gfmux2_x1", "committed-6b62e3f") == []
-    f = store_copy / "lu_icg_x4.route"
-    lines = [ln for ln in today["lu_icg_x4"].splitlines(keepends=True)
-             if not ln.startswith(("Metal", "Via"))]
-    f.write_text("".join(" ".join(ln.split()[:2]) + " fail\n" if ln.startswith("route ") else ln
-                         for ln in lines))
-    route_store._cache.clear()
-    assert any("no frozen route" in p for p in route_store.check("lu_icg_x4"))
+    gf = "lu_gfmux2_x1"
+    assert check(gf, dict(enumerate(old[gf, "committed-6b62e3f"]))) == []
+    assert any("only in the file" in p for p in check(gf, dict(enumerate(old[gf, "regenerated"]))))
+    icg = "lu_icg_x4"
+    (first,), (chosen,) = old[icg, "regenerated"], old[icg, "committed-6b62e3f"]
+    assert check(icg, {0: first, 1: chosen}) == []
+    assert any("only in the file" in p for p in check(icg, {0: chosen}))
+    assert any("only in the file" in p for p in check(icg, {1: first}))
 
 
 def test_changed_drawing_is_not_replayed():

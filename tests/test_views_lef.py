@@ -13,6 +13,7 @@ import pytest
 
 from lugate.build import draw_cell
 from lugate.parallel import jobs, run_folder
+from lugate.geom import pin_access as pin_access_geom
 from lugate.views import catalog, lef
 from lugate.views.cdl import schematic
 
@@ -142,76 +143,10 @@ def test_a_port_without_its_pin_shape_is_refused():
         lef.macro(ly, c, ci, d.devices)
 
 
-# The kit's Via1 definitions (sg13g2_tech.lef Via1_XX/XY/YX/YY): Metal1 and Metal2 enclosures
-# (w, h) in dbu, the cut 0.19 square.
-VIA1_M1 = ((290, 210), (210, 290))
-VIA1_M2 = ((290, 200), (200, 290))
-VIA1_CUT, VIA1_SPACE, M1_SPACE, M2_SPACE = 190, 220, 180, 210
-TRACK_PITCH = 480  # the block's routing track pitch (Metal1/Metal2, ORFS make_tracks: at most 0.48)
-
-
-def _free_via1_sites(ly, c, nets, port) -> kdb.Region:
-    """Centres where a kit Via1 lands on the port's Metal1 pin shape (centre on the pin, the
-    Metal1 enclosure keeping M1 spacing to other nets' Metal1), its Metal2 keeps M2 spacing to
-    every other net's Metal2 and its cut keeps V1.b to every other Via1 of the cell
-    (rectangular spacing halos: slightly stricter than the deck)."""
-    pin = nets[port]["Metal1"] & kdb.Region(c.begin_shapes_rec(ly.layer(8, 2)))
-    foreign_m1 = kdb.Region(c.begin_shapes_rec(ly.layer(8, 0))).merged() - nets[port]["Metal1"]
-    m2 = kdb.Region(c.begin_shapes_rec(ly.layer(10, 0))).merged()
-    foreign_m2 = m2 - nets[port]["Metal2"]
-    vias = kdb.Region(c.begin_shapes_rec(ly.layer(19, 0))).merged()
-    via_bar = vias.sized(VIA1_CUT // 2 + VIA1_SPACE - 1)
-    out = kdb.Region()
-    for w1, h1 in VIA1_M1:
-        on_pin = pin.merged() - foreign_m1.sized(
-            w1 // 2 + M1_SPACE - 1, h1 // 2 + M1_SPACE - 1, 2)
-        for w2, h2 in VIA1_M2:
-            bar = foreign_m2.sized(w2 // 2 + M2_SPACE - 1, h2 // 2 + M2_SPACE - 1, 2)
-            out += on_pin - bar - via_bar
-    return out.merged()
-
-
 def _pin_access(family, name, params) -> dict:
-    """{port: how the block router reaches it}: "metal2" when the port's net has in-cell
-    Metal2 (part of the PIN in the LEF), "center" when a kit Via1 fits at the centre of one of
-    the pin's LEF rectangles (the access point OpenROAD tries in every placement, whatever the
-    track offset) or "edge" where a Via1's Metal1 edge meets the rectangle's edge, "track" when it fits all along a stretch of one track pitch on a rectangle's
-    centre line (so a routing track crosses it in every placement), None when none of these."""
+    """{port: how the block router reaches it} (geom/pin_access.access, read from the layout)."""
     d, ly, c = _drawn(family, name, params)
-    nets = lef.nets_on_layout(ly, c)
-    pins = kdb.Region(c.begin_shapes_rec(ly.layer(8, 2)))
-    out = {}
-    for port in catalog.info(family, name, params, d).ports:
-        if port in ("VDD", "VSS"):
-            continue
-        if not nets[port]["Metal2"].is_empty():
-            out[port] = "metal2"
-            continue
-        free = _free_via1_sites(ly, c, nets, port)
-        out[port] = None
-        for r in lef._rects(nets[port]["Metal1"] & pins):
-            x0, y0, x1, y1 = (round(float(v) * 1000) for v in r)
-            x, y = (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5  # centre on the 5 nm grid
-            if not free.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():
-                out[port] = "center"
-                break
-            # Metal1 enclosure edge on the rectangle's edge (OpenROAD's enclosure-boundary points)
-            xs = {x} | {v for w, _ in VIA1_M1 for v in (x0 + w // 2, x1 - w // 2)}
-            ys = {y} | {v for _, h in VIA1_M1 for v in (y0 + h // 2, y1 - h // 2)}
-            pts = kdb.Region([kdb.Box(a - 1, b - 1, a + 1, b + 1) for a in xs for b in ys
-                              if x0 <= a <= x1 and y0 <= b <= y1])
-            if not free.interacting(pts).is_empty():
-                out[port] = "edge"
-                break
-            tall = y1 - y0 >= x1 - x0
-            line = kdb.Box(x - 1, y0, x + 1, y1) if tall else kdb.Box(x0, y - 1, x1, y + 1)
-            for piece in (free & kdb.Region(line)).merged().each():
-                b = piece.bbox()
-                if (b.height() if tall else b.width()) >= TRACK_PITCH:
-                    out[port] = "track"
-            if out[port]:
-                break
-    return out
+    return pin_access_geom.access(ly, c, catalog.info(family, name, params, d).ports)
 
 
 # Known open pins (cell -> ports): none since lu_dgff_x1 routes with CLK's pad alone
@@ -246,11 +181,12 @@ def test_free_via1_check_sees_a_blocked_pin():
     family, name, params = "lu_inv", "lu_inv_x1", {}
     d, ly, c = _drawn(family, name, params)
     nets = lef.nets_on_layout(ly, c)
-    assert not _free_via1_sites(ly, c, nets, "A").is_empty()
+    assert not pin_access_geom.free_via1_sites(ly, c, nets, "A").is_empty()
     box = nets["A"]["Metal1"].bbox().enlarged(400, 400)
     c.shapes(ly.layer(10, 0)).insert(box)  # a Metal2 plate on no port's net (no Via1)
     nets = lef.nets_on_layout(ly, c)
-    assert _free_via1_sites(ly, c, nets, "A").is_empty()
+    assert pin_access_geom.free_via1_sites(ly, c, nets, "A").is_empty()
+    assert pin_access_geom.access(ly, c, ["A", "Y"])["A"] is None
 
 
 # The block router's own verdict (lugate.flows.pin_access): OpenROAD pin_access on lugate.lef with
@@ -267,3 +203,24 @@ def test_block_router_finds_access_at_every_track_phase(lefs):
         cell, pin = k.split("/")
         pins.setdefault(cell, []).append(pin)
     assert {c: sorted(p) for c, p in pins.items() if sorted(p) != KNOWN_BLOCKED.get(c)} == {}, bad
+
+
+def test_search_passes_over_a_placement_that_blocks_a_pin():
+    """lu_icg_x4's narrowest searched placement routes only in the router's fallback pad mode
+    (EN's pad alone), which leaves CLK without a Via1 site: the library passes it over and
+    takes the next candidate, whose pins all have access."""
+    from dataclasses import replace
+
+    from lugate.cells import cg_designs, sequential
+    from lugate.cells.composite import candidates
+    from lugate.geom import route_store
+    from lugate.geom.draw import realize
+    cell = "lu_icg_x4"
+    d = sequential.design(cell)
+    plans = candidates(cell, d.gates, d.ports, sequential.SEARCHED, cg_designs.VARIANTS.get(cell))
+    first = min(plans, key=lambda p: realize(replace(p, route=False)).width)
+    assert first is not plans[-1]
+    first = replace(first, route_quick=True)
+    assert pin_access_geom.blocked_pins(realize(first)) == ["CLK"]
+    assert route_store.plan_key(sequential.plan_sequential(cell)) != route_store.plan_key(first)
+    assert pin_access_geom.blocked_pins(sequential.drawing(cell)) == []

@@ -306,7 +306,7 @@ VARIANTS = {"lu_icgs_x1": (0, 2, 1, 0, 1, 0)}
 # The series-stack order of the layouts (seq_designs.LAYOUT_SWAPS says why): the gates drawn with
 # their symmetric inputs exchanged, written by hand; LVS holds every layout to it.
 LAYOUT_SWAPS = {
-    "lu_icg_x1": ("A1",), "lu_icg_x4": ("N3", "A1"), "lu_icgs_x1": ("O1",),
+    "lu_icg_x1": ("A1",), "lu_icg_x4": ("N3",), "lu_icgs_x1": ("O1",),
     "lu_icgn_x1": ("A1", "N3"), "lu_dgff_x1": ("FN4", "CN3"),
     "lu_gfmux2_x1": ("S0FN4", "S1FN4"), "lu_gfmux2_x2": ("S0FN4", "S1FN4"),
 }

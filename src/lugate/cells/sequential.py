@@ -36,7 +36,11 @@ def drawing(name: str):
 @lru_cache(maxsize=None)
 def _layout(name: str):
     """Try the composite's candidate placements (searched orders first, the design's own order
-    last) until the in-cell router finds a legal route."""
+    last) until the in-cell router finds a legal route. A searched placement is taken only if
+    its route leaves every signal pin a way in for the block router (geom/pin_access.access:
+    the router's fallback pad modes may give up an input's access to route at all); the design's
+    own order is taken whenever it routes (tests/test_views_lef.py then reports a blocked pin)."""
+    from ..geom.pin_access import blocked_pins
     d = design(name)
     if name in hier.PARTS:      # composed of separately routed parts (cells/hier.py)
         return hier.layout(name, d)
@@ -48,12 +52,19 @@ def _layout(name: str):
     last = plans[-1]
     plans = sorted(plans, key=lambda p: width[id(p)])  # stable: cheaper placements first
     for plan in plans:
-        if plan is not last:
+        searched = plan is not last
+        if searched:
             plan = replace(plan, route_quick=True)
         try:
-            return plan, realize(plan)
+            drawn = realize(plan)
         except ParamError as e:
             if e.rule != "route":
                 raise
             err = e
+            continue
+        blocked = blocked_pins(drawn) if searched else []
+        if not blocked:
+            return plan, drawn
+        err = ParamError("layout", "pin access", f"{name}: a searched placement routes only "
+                         f"with {', '.join(blocked)} out of the block router's reach")
     raise err

@@ -30,14 +30,13 @@ import klayout.db as kdb
 
 from ..build import draw_cell
 from ..geom.draw import LAYERS
+from ..geom.pin_access import CUTS, ROUTING, nets_on_layout
 from ..tech.template import template
 from . import catalog
 from .cdl import env
 
 CLASS = {"fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW", "welltap": "CORE WELLTAP"}
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
-ROUTING = ("Metal1", "Metal2", "Metal3")
-CUTS = ("Via1", "Via2")
 
 
 def um(v: int) -> str:
@@ -55,28 +54,6 @@ def _rects(region: kdb.Region) -> list[list[str]]:
             out.append(b)
     out.sort(key=lambda b: (b.bottom, b.left, b.top, b.right))
     return [[um(b.left), um(b.bottom), um(b.right), um(b.top)] for b in out]
-
-
-def nets_on_layout(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, kdb.Region]]:
-    """{label text: {routing or cut layer: region}} by connectivity from the Metal1 labels."""
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    lay = {n: l2n.make_layer(layout.layer(*LAYERS[n]), n) for n in ROUTING + CUTS}
-    txt = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "m1txt")
-    for a, v, b in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
-        l2n.connect(lay[a])
-        l2n.connect(lay[v])
-        l2n.connect(lay[a], lay[v])
-        l2n.connect(lay[v], lay[b])
-    l2n.connect(lay["Metal3"])
-    l2n.connect(lay["Metal1"], txt)
-    l2n.extract_netlist()
-    circ = l2n.netlist().circuit_by_name(cell.name)
-    out = {}
-    for net in circ.each_net():
-        if not net.name:
-            continue
-        out[net.name] = {n: l2n.shapes_of_net(net, lay[n], True) for n in ROUTING + CUTS}
-    return out
 
 
 def macro(layout: kdb.Layout, cell: kdb.Cell, ci: catalog.CellInfo, devices=()) -> dict:

@@ -103,7 +103,11 @@ nothing is placed.
   deck's names, in integer dbu. `tests/test_rules.py` checks every used rule against the deck.
 - `src/lugate/tech/template.json` — the row template, measured from all 84 kit cells by
   `make template` (`lugate.tech.measure_template`); `tests/test_template.py` re-measures and compares.
-- `src/lugate/geom/` — the column-plan engine: one plan per cell draws the layout.
+- `src/lugate/geom/` — the column-plan engine: one plan per cell draws the layout. A sequential
+  or clock cell tries its candidate placements (searched gate orders, then the design's own
+  order; `cells/sequential.py`) until one routes in-cell; a searched placement is passed over
+  when its route leaves a signal pin without a kit Via1 site for the block router
+  (`geom/pin_access.access`, the check `tests/test_views_lef.py` holds every cell to).
 - `src/lugate/views/cdl.py` — each cell's schematic (build/lib/*.cdl, the reference of every
   LVS), written from what the cell is meant to be, never from its plan or drawing: a primitive
   from its family's gate in the gate table (`seq_designs._devices`, which states each series
@@ -111,9 +115,7 @@ nothing is placed.
   cell from its gate-level design (`seq_designs`, `cg_designs`). Where the placement drew a gate
   with its symmetric inputs exchanged (the series stack in the other order), the design says so
   in `LAYOUT_SWAPS`; that table was written once by reading the stacks of each layout as built at
-  the issue-44 commit and is kept by hand (lu_icg_x4's entry rewritten at issue 45, when its
-  placement changed: the one subset of its symmetric gates for which LVS matched): a layout
-  whose stacks differ from it fails LVS.
+  the issue-44 commit and is kept by hand: a layout whose stacks differ from it fails LVS.
   LVS (`flows/lvs.py`) then holds each layout to its schematic with the kit deck, and adds what
   the deck leaves to the setup: every pin pair must join equal names (the deck pairs pins by
   connectivity, so D and CLK exchanged on every device line would otherwise match), and the
@@ -140,8 +142,10 @@ nothing is placed.
   lu_gfmux2_x1/_x2 the passes the search tried before the recorded one, and its `fail`
   records, are re-run only by `make routes` (257 to 711 CPU-s a cell; the whole run 2851
   CPU-s, 12 min 1 s on 7 cores: `taskset -c 0-6 python -m lugate.geom.route_store --write
-  --jobs 7`, issue 45): CI trusts them as this router's output for this drawing because both
-  are in the key.
+  --jobs 7` at commit 066e459; a second run on a clean clone of 066e459 rewrote all 17 files
+  byte for byte; lu_icg_x4 re-run after the pin-access rule below: 453 CPU-s): CI trusts them
+  as this router's output for this drawing because both are in the key. A stale `fail` record
+  is therefore not found in CI for those seven cells.
   The kit DRC/LVS tests sign off the replayed metal.
 - `src/lugate/flows/` — wrappers around the kit's run_drc.py / run_lvs.py (batched; LVS verdict read
   from the .lvsdb) and klayout-pex.
