@@ -1,6 +1,9 @@
-"""Shared helpers for the primitive tests: draw plans into one layout (with each cell's schematic,
-views/cdl.schematic)."""
+"""Shared helpers for the tests: draw plans into one layout (with each cell's schematic,
+views/cdl.schematic); apply a deliberate test bug (a patch in tests/cases/) to a copy."""
 from __future__ import annotations
+
+import subprocess
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -14,3 +17,9 @@ def draw_into(layout: kdb.Layout, name: str, family: str, params: dict):
     cell = layout.create_cell(name)
     d.insert(layout, cell)
     return cell, schematic(family, name, params), d
+
+
+def apply_patch(patch: Path, folder: Path) -> None:
+    """Apply ``patch`` (a deliberate test bug, paths relative to ``folder``) to the copy in
+    ``folder``; raises when it does not apply."""
+    subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)

@@ -15,16 +15,19 @@ DRC: the non-density rules must be clean; a violation there fails unless NOT_MET
 (row ``block.<variant>.drc.<rule>``). The density rules cannot pass before the block gets fill
 (none is added yet): ``block.<variant>.density`` in NOT_MET.toml, checked by lugate.notmet.
 """
+import shutil
 from pathlib import Path
 
 import pytest
 
+from cases_util import apply_patch
 from lugate import build, notmet
 from lugate.flows import block
 from lugate.parallel import jobs, run_folder
 from lugate.views import lef, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
+FAULT = ROOT / "tests" / "cases" / "gls" / "reference_fault.patch"   # deliberate test bug
 
 
 @pytest.fixture(scope="module")
@@ -66,7 +69,16 @@ def _check_drc(variant: str, drc: dict) -> None:
 def _check_gls(run: dict, variant: str) -> None:
     g = block.gls(variant, run["views"], run["lib"], cycles=500, corners=("typ",), base=run["base"])
     assert g["pass"] and g["zero_delay"]["mismatches"] == 0 and g["sdf_typ"]["mismatches"] == 0, g
-    assert g["planted_fault"]["mismatches"] > 0
+    # the same zero-delay run on a copy of the testbench with a deliberate fault must mismatch
+    gd = block.work_dir(variant, run["base"]) / "gls"
+    fault = gd / "fault"
+    fault.mkdir(exist_ok=True)
+    shutil.copy(gd / "tb.v", fault / "tb.v")
+    apply_patch(FAULT, fault)
+    sources = [fault / "tb.v", block.results_dir(variant, run["base"]) / "6_final.v",
+               run["lib"] / "lugate.v", *block.kit_verilog()]
+    bad = block._simulate(fault, "fault", sources, [], [], ["-gspecify"])
+    assert bad["mismatches"] > 0, bad
 
 
 def test_small_block(run):

@@ -1,17 +1,21 @@
 """Pieces of the block's gate-level simulation (lugate.flows.block gls) that need no routed block:
 the SDF/netlist rewrite for Icarus, and the testbench's reference model against the block's RTL
-(with lugate's cell models), including the planted fault that the comparison must report.
+(with lugate's cell models), and a copy of the testbench with a deliberate fault
+(tests/cases/gls/reference_fault.patch) that the comparison must report.
 About a second; the RTL part needs iverilog and writes lugate.v itself."""
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
+from cases_util import apply_patch
 from lugate.flows import block
 
 ROOT = Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases"
+FAULT = CASES / "gls" / "reference_fault.patch"   # deliberate test bug: the reference made wrong
 NETLIST = (CASES / "gls_escaped_names.v").read_text()
 
 # SDF of that netlist (a COND entry before an unconditional IOPATH of the same arc)
@@ -62,5 +66,9 @@ def test_reference_model_matches_rtl(tmp_path, variant):
     ok = block._simulate(tmp_path, "rtl", rtl, ["RTL", "OPENROAD_CLKGATE"], [], [])
     assert ok["mismatches"] == 0 and ok["compared_bits"] > 500 * 3 * W
     assert min(ok["toggles_rdata"], ok["toggles_snap"], ok["toggles_shadow"]) > 50
-    bad = block._simulate(tmp_path, "fault", rtl, ["RTL", "OPENROAD_CLKGATE"], ["+fault"], [])
+    fault = tmp_path / "fault"       # a copy of the testbench with the deliberate fault
+    fault.mkdir()
+    shutil.copy(tmp_path / "tb.v", fault / "tb.v")
+    apply_patch(FAULT, fault)
+    bad = block._simulate(fault, "fault", [fault / "tb.v", *rtl[1:]], ["RTL", "OPENROAD_CLKGATE"], [], [])
     assert bad["mismatches"] > 0

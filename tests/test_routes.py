@@ -28,6 +28,7 @@ from pathlib import Path
 
 import pytest
 
+from cases_util import apply_patch
 from lugate.cells import composite, sequential
 from lugate.errors import ParamError
 from lugate.geom import route_store
@@ -170,7 +171,7 @@ def test_router_edit_without_make_routes_is_stale(tmp_path):
         copy = tmp_path / name
         shutil.copytree(ROOT / "src", copy / "src")
         if patch:
-            subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+            apply_patch(patch, copy)
         r = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True,
                            env={**os.environ, "PYTHONPATH": str(copy / "src")})
         assert r.returncode == 0, f"{name}: {r.stderr[-2000:]}"

@@ -24,8 +24,9 @@ Steps (``python -m lugate.flows.block <step>``; ``make block`` runs ``all``):
   lugate's Verilog models (build/lib/lugate.v, ``make views``) and the kit's, against a
   behavioural reference model of the block in the testbench, random stimulus, outputs compared
   every cycle: at zero delay, with SDF back-annotation (OpenSTA ``write_sdf`` at one corner
-  from 6_final.odb + 6_final.spef), and with a fault planted in the reference that must be
-  seen. Results in ``build/block/<variant>/gls/gls.json``.
+  from 6_final.odb + 6_final.spef). Results in ``build/block/<variant>/gls/gls.json``.
+  (That the comparison can fail is tests/test_block.py's: it applies a deliberate fault to a
+  copy of the testbench, tests/cases/gls/reference_fault.patch.)
 * ``power``   -- OpenSTA ``report_power`` on the routed block at one corner under a given input
   activity (``set_power_activity -input``), and clock-tree figures (instances driving clock
   nets, clock wire length, skew); ``build/block/<variant>/power/power.json``.
@@ -567,8 +568,7 @@ def _gls_lines(variant: str) -> list[str]:
     if not f.exists():
         return []
     g = json.loads(f.read_text())
-    names = {"rtl": "RTL (block/rtl + cell models) vs reference", "zero_delay": "6_final.v, zero delay",
-             "planted_fault": "6_final.v, zero delay, fault planted in the reference (must mismatch)"}
+    names = {"rtl": "RTL (block/rtl + cell models) vs reference", "zero_delay": "6_final.v, zero delay"}
     lines = ["", f"Gate-level simulation (`python -m lugate.flows.block gls --variant {variant}`; "
              f"{g['iverilog']}; `{g['netlist']}` with build/lib/lugate.v and the kit's "
              "sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; "
@@ -751,7 +751,6 @@ module tb;
   integer seed = {SEED}, cycle = 0, compared = 0, mismatches = 0, xgate = 0, shown = 0;
   integer tog_rdata = 0, tog_snap = 0, tog_shadow = 0;
   reg [W-1:0] last_rdata, last_snap, last_shadow;
-  reg fault;
   reg [8*1024-1:0] sdf_file;
   // latest output change after a clock edge (0 at zero delay; the annotated delays with SDF)
   realtime last_edge = 0, max_out_delay = 0;
@@ -783,7 +782,6 @@ module tb;
     end
     $sdf_annotate(sdf_file, dut);
 `endif
-    fault = $test$plusargs("fault");
     // inputs change TIN after each rising edge (the SDC input delay); the first NREG cycles
     // write every register, the rest is random
     repeat (CYCLES) begin
@@ -796,9 +794,6 @@ module tb;
         re = ($random(seed) & 3) != 0; raddr = $random(seed);
         snap_en = ($random(seed) & 1); shadow_en = ($random(seed) & 1);
       end
-      // planted fault (+fault): the reference's rdata bit 0 flips once, in the cycle compared
-      // next; the comparison must see it
-      if (fault && cycle == 40) ref_rdata[0] = ~ref_rdata[0];
       #(TSAMPLE - TIN);
       check("rdata", rdata, ref_rdata, W);
       check("snap", snap, ref_snap, W);
@@ -1005,8 +1000,7 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
     """Gate-level simulation of the routed netlist (6_final.v) in Icarus Verilog, with lugate's
     Verilog models (build/lib/lugate.v) and the kit's, against the testbench's reference model:
     once at zero delay, once per corner with SDF back-annotation (OpenSTA write_sdf from
-    6_final.odb + 6_final.spef, ``sdf_for_iverilog``), and once more at zero delay with a fault planted in the
-    reference (+fault), which must be seen (the comparison can fail)."""
+    6_final.odb + 6_final.spef, ``sdf_for_iverilog``)."""
     res = results_dir(variant, base)
     netlist = res / "6_final.v"
     if not netlist.exists():
@@ -1054,8 +1048,6 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
         out[f"sdf_{c}"]["sdf"] = _shown(sdf)
         out[f"sdf_{c}"]["sdf_rewrite"] = rw
         runs.append(f"sdf_{c}")
-    out["planted_fault"] = _simulate(gd, "fault", sources, [], ["+fault"], ["-gspecify"])
-    runs.append("planted_fault")
     out["runs"] = runs
     (gd / "gls.json").write_text(json.dumps(out, indent=1))
     for k in runs:
@@ -1065,8 +1057,7 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
               f"{r['max_out_delay_ns']:.3f} ns after a clock edge, {r['seconds']} s")
     sdf_ok = all(out[f"sdf_{c}"]["sdf_errors"] == 0 and out[f"sdf_{c}"]["max_out_delay_ns"] > 0
                  and out[f"sdf_{c}"]["mismatches"] == 0 for c in corners)
-    ok = (out["rtl"]["mismatches"] == 0 and out["zero_delay"]["mismatches"] == 0 and sdf_ok
-          and out["planted_fault"]["mismatches"] > 0)
+    ok = out["rtl"]["mismatches"] == 0 and out["zero_delay"]["mismatches"] == 0 and sdf_ok
     out["pass"] = ok
     (gd / "gls.json").write_text(json.dumps(out, indent=1))
     if not ok:

@@ -69,8 +69,10 @@ random stimulus, outputs compared every cycle; once at zero delay and once per c
 SDF that OpenSTA writes from 6_final.odb + 6_final.spef. Icarus splits SDF names at escaped dots
 and rejects OpenSTA's `COND` expressions, so the SDF run uses a copy of the netlist and SDF with
 escaped names made plain and COND entries dropped (Icarus ignores COND anyway); no delay is
-changed. Icarus does not evaluate timing checks. A fault planted in the reference must be
-reported, or the step fails.
+changed. Icarus does not evaluate timing checks. That the comparison can report a difference
+is checked by `tests/test_block.py` and `tests/test_block_gls.py`: they apply a deliberate fault
+(`tests/cases/gls/reference_fault.patch`: the reference's rdata bit 0 flipped once) to a copy of
+the testbench, and the copy must mismatch.
 
 Flow folders and every output are in `build/block/<variant>/` (ORFS's `results/`, `logs/`,
 `reports/`; `flow.log`; `signoff/` with the LVS and DRC runs and `signoff.json`).

@@ -9,3 +9,6 @@ Inputs the project writes for its tests, committed (one line at the top of each 
 - `routes/router_edit.patch` — tests/test_routes.py: a deliberate test bug, a change to the
   in-cell router's code (rip-up budget 30 -> 29) made without `make routes`, applied to a copy of
   src/; every route file must then count as stale.
+- `gls/reference_fault.patch` — tests/test_block.py, tests/test_block_gls.py: a deliberate test
+  bug, the block testbench's reference model with rdata bit 0 flipped once (cycle 40), applied to
+  a copy of the written testbench; the gate-level comparison must report it.
