@@ -120,13 +120,17 @@ def free_via1_sites(ly, c, nets, port):
     return out.merged()
 
 
-def _pieces(region) -> list:
-    """A Manhattan region's rectangles (dbu), as the LEF writes them."""
+def rects(region) -> list:
+    """A Manhattan region's rectangles (kdb.Box, dbu), in a fixed order: the LEF's PIN and OBS
+    rectangles (views/lef.py)."""
     import klayout.db as kdb
     out = []
     for poly in region.merged().each():
         for t in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
-            out.append(t.bbox())
+            b = t.bbox()
+            if kdb.Polygon(b) != kdb.Polygon(t):
+                raise ValueError(f"non-rectangular piece {t} in a LEF shape")
+            out.append(b)
     return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
@@ -149,7 +153,7 @@ def access(ly, c, ports) -> dict:
             continue
         free = free_via1_sites(ly, c, nets, port)
         out[port] = None
-        for r in _pieces(nets[port]["Metal1"] & pins):
+        for r in rects(nets[port]["Metal1"] & pins):
             x0, y0, x1, y1 = r.left, r.bottom, r.right, r.top
             x, y = (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5  # centre on the 5 nm grid
             if not free.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():

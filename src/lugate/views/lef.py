@@ -30,7 +30,7 @@ import klayout.db as kdb
 
 from ..build import draw_cell
 from ..geom.draw import LAYERS
-from ..geom.pin_access import CUTS, ROUTING, nets_on_layout
+from ..geom.pin_access import CUTS, ROUTING, nets_on_layout, rects
 from ..tech.template import template
 from . import catalog
 from .cdl import env
@@ -45,15 +45,7 @@ def um(v: int) -> str:
 
 def _rects(region: kdb.Region) -> list[list[str]]:
     """Manhattan region -> LEF rectangles (µm text), deterministic order."""
-    out = []
-    for poly in region.merged().each():
-        for t in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
-            b = t.bbox()
-            if kdb.Polygon(b) != kdb.Polygon(t):
-                raise ValueError(f"non-rectangular piece {t} in a LEF shape")
-            out.append(b)
-    out.sort(key=lambda b: (b.bottom, b.left, b.top, b.right))
-    return [[um(b.left), um(b.bottom), um(b.right), um(b.top)] for b in out]
+    return [[um(b.left), um(b.bottom), um(b.right), um(b.top)] for b in rects(region)]
 
 
 def macro(layout: kdb.Layout, cell: kdb.Cell, ci: catalog.CellInfo, devices=()) -> dict:
