@@ -3,8 +3,8 @@
 * A serial deck (ngspice.run_serial: the circuit read once, one transient per run, sources set by
   ``alter``) gives the numbers of one deck per run, to the last printed digit; a measure that
   fails in a run reads as NaN even when the run before measured it (``destroy all``).
-* clock->Q rows in serial decks (bench.ckq_step: the legacy decks' SEQ_STEP but for slow clocks
-  into heavy loads) within 0.5 ps and 0.5 % of the legacy decks.  Combinational rows (one
+* clock->Q rows in serial decks within 0.5 ps and 0.5 % of the legacy decks (both at the step
+  bench.ckq_step gives).  Combinational rows (one
   transient per load, bench.tmax) within 1 % of the legacy decks (the loads as parallel
   instances at a 2 ps step).
 * The serial searches (bench.search) land within SAME_PS of the legacy ones (the resolution is

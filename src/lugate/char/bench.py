@@ -349,17 +349,25 @@ def _tran(tstop: float, res: float = 2e-12) -> str:
 
 
 # ---------------------------------------------------------------- combinational
-def sensitize(cell: CellSpec, pin: str, out: str):
-    """(other-input levels, positive_unate) for the first vector that makes `out` follow `pin`."""
+def sensitize_all(cell: CellSpec, pin: str, out: str) -> list:
+    """[(other-input levels, positive_unate)] for every vector of the other inputs that makes
+    `out` follow `pin`, in the order of ``cell.vectors()``."""
     others = [p for p in cell.logic_inputs if p != pin]
+    found = []
     for vec in cell.vectors():
         if vec[pin] != 0:
             continue
         lo = cell.eval(out, vec)
         hi = cell.eval(out, {**vec, pin: 1})
         if lo != hi:
-            return {p: vec[p] for p in others}, hi
-    return None, None
+            found.append(({p: vec[p] for p in others}, hi))
+    return found
+
+
+def sensitize(cell: CellSpec, pin: str, out: str):
+    """(other-input levels, positive_unate) for the first vector that makes `out` follow `pin`."""
+    found = sensitize_all(cell, pin, out)
+    return found[0] if found else (None, None)
 
 
 def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None,
@@ -369,6 +377,10 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None,
     One serial deck per (arc, input slew) holds the row of loads, one transient per load,
     each as long as its load needs (``legacy``: one deck per row, the loads as parallel
     instances of one transient as long as the largest load needs).
+    Every state of the other inputs in which the output follows the input is run (lu_aoi21's
+    B1: three), and each entry is the largest over those states: the Liberty has one table for
+    all states, and the slowest state is the one it must not undercut (the first state alone
+    gave B1->Y cell_rise 30-50 % short).
     Returns {(pin, out): {"sense", "cell_rise", "cell_fall", "rise_transition",
     "fall_transition"}} with arrays [slew][load] in seconds.
     """
@@ -376,47 +388,16 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None,
     jobs, keys = [], []
     for out in cell.outputs:
         for pin in (pins or cell.logic_inputs):
-            rest, pos = sensitize(cell, pin, out)
-            if rest is None:
-                continue
-            for si, s in enumerate(slews):
-                w = full(s)
-                e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
-                rows = []
-                for li, cl in enumerate(loads):
-                    lset = [cl] if not legacy else loads
-                    settle = 0.5e-9 + 2 * w + 15e-9 * max(lset) / 1e-12   # 15 ns per pF
-                    t1 = 0.2e-9 + w / 2
-                    t2 = t1 + settle
-                    ii = li if legacy else 0
-                    wv = Wave(0, vdd).to(1, t1, s).to(0, t2, s)
-                    inst = Inst(ii, cell, vdd, {pin: wv, **rest}, {out: cl},
-                                note=f"{pin}->{out} slew {s:.4g} load {cl:.4g}")
-                    o = f"v({out.lower()}_{ii})"
-                    meas, res = [], []
-                    for tag, tt, e in (("a", t1 - w / 2, e1), ("b", t2 - w / 2, e2)):
-                        for lvl, nm in ((0.5, "m"), (0.2, "l"), (0.8, "h")):
-                            n = f"{tag}{nm}{ii}"
-                            meas.append(f"{n} when {o}={vdd * lvl:.6g} {e}=1 td={tt:.6e}")
-                            res.append(n)
-                    rows.append(dict(insts=[inst], tstop=t2 + settle, meas=meas, results=res,
-                                     tmax=tmax(s, load=cl)))
-                    keys.append((out, pin, si, li, ii, pos, t1, t2))
-                if legacy:
-                    d = deck(cell, corner, [r["insts"][0] for r in rows], _tran(rows[0]["tstop"]),
-                             [m for r in rows for m in r["meas"]],
-                             [x for r in rows for x in r["results"]],
-                             title=f"comb {pin}->{out} slew {s}")
-                    jobs.append(lambda d=d, pin=pin, out=out, si=si, n=len(rows): [ngspice.run_deck(
-                        d, _path(cell, corner, f"comb_{pin}_{out}_s{si}"))] * n)
-                else:
-                    jobs.append(lambda rows=rows, pin=pin, out=out, si=si: serial(
-                        cell, corner, rows, title=f"comb {pin}->{out} slew index {si}",
-                        what=f"comb_{pin}_{out}_s{si}"))
+            states = sensitize_all(cell, pin, out)
+            if len({pos for _, pos in states}) > 1:
+                raise ValueError(f"{cell.name} {pin}->{out}: the output follows the input in "
+                                 "both senses (a binate arc): one table cannot describe it")
+            for ri, (rest, pos) in enumerate(states):
+                _comb_rows(cell, corner, slews, loads, legacy, pin, out, ri, rest, pos, jobs, keys)
     results = [r for part in parallel_calls(jobs) for r in part]
-    tabs = {}
-    for (out, pin, si, li, ii, pos, t1, t2), r in zip(keys, results):
-        t = tabs.setdefault((pin, out), {
+    per_state = {}
+    for (out, pin, ri, si, li, ii, pos, t1, t2), r in zip(keys, results):
+        t = per_state.setdefault((pin, out, ri), {
             "sense": "positive_unate" if pos else "negative_unate",
             **{k: np.full((len(slews), len(loads)), np.nan)
                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
@@ -426,7 +407,60 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None,
             sl = abs(r.get(f"{tag}h{ii}", math.nan) - r.get(f"{tag}l{ii}", math.nan))
             t["cell_rise" if rising else "cell_fall"][si, li] = d
             t["rise_transition" if rising else "fall_transition"][si, li] = sl
+    return worst_over_states(per_state)
+
+
+def worst_over_states(per_state: dict) -> dict:
+    """{(pin, out): tables} from {(pin, out, state index): tables}: each entry the largest over
+    the states (NaN if any state's is NaN: an unmeasured state is never passed over)."""
+    tabs = {}
+    for (pin, out, _), t in sorted(per_state.items(), key=lambda kv: kv[0][2]):
+        if (pin, out) not in tabs:
+            tabs[(pin, out)] = {k: (v.copy() if isinstance(v, np.ndarray) else v) for k, v in t.items()}
+            continue
+        for k, v in t.items():
+            if isinstance(v, np.ndarray):
+                tabs[(pin, out)][k] = np.maximum(tabs[(pin, out)][k], v)
     return tabs
+
+
+def _comb_rows(cell, corner, slews, loads, legacy, pin, out, ri, rest, pos, jobs, keys):
+    """The decks of one (input, output, state of the other inputs): one per input slew."""
+    vdd = corner.vdd
+    for si, s in enumerate(slews):
+        w = full(s)
+        e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
+        rows = []
+        for li, cl in enumerate(loads):
+            lset = [cl] if not legacy else loads
+            settle = 0.5e-9 + 2 * w + 15e-9 * max(lset) / 1e-12   # 15 ns per pF
+            t1 = 0.2e-9 + w / 2
+            t2 = t1 + settle
+            ii = li if legacy else 0
+            wv = Wave(0, vdd).to(1, t1, s).to(0, t2, s)
+            inst = Inst(ii, cell, vdd, {pin: wv, **rest}, {out: cl},
+                        note=f"{pin}->{out} slew {s:.4g} load {cl:.4g}")
+            o = f"v({out.lower()}_{ii})"
+            meas, res = [], []
+            for tag, tt, e in (("a", t1 - w / 2, e1), ("b", t2 - w / 2, e2)):
+                for lvl, nm in ((0.5, "m"), (0.2, "l"), (0.8, "h")):
+                    n = f"{tag}{nm}{ii}"
+                    meas.append(f"{n} when {o}={vdd * lvl:.6g} {e}=1 td={tt:.6e}")
+                    res.append(n)
+            rows.append(dict(insts=[inst], tstop=t2 + settle, meas=meas, results=res,
+                             tmax=tmax(s, load=cl)))
+            keys.append((out, pin, ri, si, li, ii, pos, t1, t2))
+        if legacy:
+            d = deck(cell, corner, [r["insts"][0] for r in rows], _tran(rows[0]["tstop"]),
+                     [m for r in rows for m in r["meas"]],
+                     [x for r in rows for x in r["results"]],
+                     title=f"comb {pin}->{out} slew {s}")
+            jobs.append(lambda d=d, pin=pin, out=out, si=si, n=len(rows): [ngspice.run_deck(
+                d, _path(cell, corner, f"comb_{pin}_{out}_s{si}"))] * n)
+        else:
+            jobs.append(lambda rows=rows, pin=pin, out=out, si=si: serial(
+                cell, corner, rows, title=f"comb {pin}->{out} slew index {si}",
+                what=f"comb_{pin}_{out}_r{ri}_s{si}"))
 
 
 # ---------------------------------------------------------------- sequential timeline
@@ -1153,12 +1187,13 @@ CKQ_TAIL_PER_F = 20e-9 / 1e-12   # s/F: more time after the edge in a serial clo
 
 
 def ckq_step(ck_slew: float, load: float) -> float:
-    """Max step of a serial clock->Q run: SEQ_STEP (the legacy decks'), or more where the
-    clock edge and Q's own edge (OUT_EDGE + OUT_EDGE_PER_F * load) are both slow: a 25th of the
-    clock slew and a tenth of Q's edge, at most CKQ_STEP_HI.  Light loads stay at SEQ_STEP:
-    Q's edge at 1 fF is ~20 ps."""
-    return min(CKQ_STEP_HI, max(SEQ_STEP, min(ck_slew / 25,
-                                              (OUT_EDGE + OUT_EDGE_PER_F * load) / OUT_STEPS)))
+    """Max step of a serial clock->Q run: a 25th of the clock slew and a tenth of Q's own edge
+    (OUT_EDGE + OUT_EDGE_PER_F * load), whichever is less, within TMAX_LO..CKQ_STEP_HI.  Q's
+    edge at 1 fF is 12-20 ps: the 10 ps floor this step once had (SEQ_STEP) measured it 15-20 %
+    slow (lu_dff_sgb_x1 at ff: 17.9 ps for 15.2 ps, tests/test_liberty_arcs.py), at 1.8x the
+    CPU time of these runs."""
+    return min(CKQ_STEP_HI, max(TMAX_LO, min(ck_slew / 25,
+                                             (OUT_EDGE + OUT_EDGE_PER_F * load) / OUT_STEPS)))
 
 
 def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: bool = False) -> dict:
@@ -1167,10 +1202,7 @@ def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: boo
 
     One serial deck per (clock slew, Q edge) holds the whole row of loads, one transient per
     load, each as long as its load needs (``legacy``: one single-instance deck per point).
-    The legacy decks step at most SEQ_STEP, the serial runs at most :func:`ckq_step` (SEQ_STEP
-    but for slow clocks into heavy loads): the output edge at 1 fF is ~20 ps, and the serial
-    search's step widened it by up to 20 %, while a step as fine as that edge everywhere
-    tripled the CPU time of these long runs."""
+    Both paths step at most :func:`ckq_step`."""
     vdd = corner.vdd
     jobs, keys = [], []
     for si, s in enumerate(ck_slews):
@@ -1180,8 +1212,8 @@ def clk_to_q(cell, corner, ck_slews, loads, d_slew=CONSTRAINT_DSLEW, legacy: boo
                 inst, meas, names, pl, ns = _ckq_probe(cell, corner, s, cl, v, d_slew)
                 keys.append((si, li, v, pl))
                 if legacy:
-                    dk = deck(cell, corner, [inst], _tran(pl["end"], SEQ_STEP), meas, names,
-                              nodesets=ns, title=f"ckq v={v} slew {s} load {cl}")
+                    dk = deck(cell, corner, [inst], _tran(pl["end"], ckq_step(s, cl)), meas,
+                              names, nodesets=ns, title=f"ckq v={v} slew {s} load {cl}")
                     jobs.append(lambda dk=dk, si=si, li=li, v=v: [ngspice.run_deck(
                         dk, _path(cell, corner, f"ckq_{'r' if v else 'f'}_s{si}_l{li}"))])
                 else:

@@ -6,7 +6,11 @@
 Pipeline: liberty_char.cell_list() (every fixed cell, from its spec) -> prepare() (PCell -> GDS
 + CDL -> kpex 2.5D CC, LVS checked) -> characterise() per cell and corner (harness benches,
 all cell x corner jobs in flight together, at most LUGATE_JOBS (nproc) ngspice processes) -> JSON per cell and
-corner under <work>/char/ -> jinja2 template views/templates/liberty.lib.j2 -> <out>/<stem>.lib.
+corner under <work>/char/ -> jinja2 template views/templates/liberty.lib.j2 -> <out>/<stem>.lib,
+with the record of what the numbers were made from (code, kit, tools, each cell's GDS and CDL,
+each cell group's text) as comment lines at the top; ``--check LIB_DIR`` names whatever of it
+has changed since (check_inputs).  A file is only ever written whole, by one run: there is no
+splicing of cells from other runs.
 
 Units: ns, pF, pW, pJ (kit Liberty units).  Table conventions: kit thresholds (delay 50 %,
 slew 20-80 %, slew_derate 1); setup/hold tables index_1 = data transition, index_2 = clock
@@ -19,6 +23,7 @@ Q rise and fall (can be negative: some internal nodes toggle less when D moves w
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import re
 import shutil
@@ -302,7 +307,7 @@ def render(corner_key: str, chars: dict, cell_list, inputs: str) -> str:
 
 
 def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=None,
-        log=print, constraint_corners=None, energy_corners=None, keep=False) -> dict:
+        log=print, constraint_corners=None, energy_corners=None) -> dict:
     """Characterise and write; returns {corner: path}."""
     lc.limit_cores(jobs)
     grid_ = lc.GRIDS[grid]
@@ -310,18 +315,12 @@ def run(out: Path, work: Path, corners, cell_names=None, grid="std", jobs=None,
     if cell_names and len(cl) != len(set(cell_names)):
         raise SystemExit(f"unknown cells: {set(cell_names) - {c.name for c in cl}}")
     t0 = time.time()
-    if keep:   # cells with every corner saved need no build; the rest reuse their extraction
-        todo = [c for c in cl if not all((work / "char" / k / f"{c.name}.json").exists()
-                                         for k in corners)]
-        prepared = [lc.prepare(c, work, "reuse") for c in todo]
-        log(f"reusing {len(prepared)} extractions", flush=True)
-    else:
-        prepared = _build_extract(cl, work, jobs, log, t0)
+    prepared, files = _build_extract(cl, work, jobs, log, t0)
     chars = {k: {} for k in corners}
     t1 = time.time()
-    _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, constraint_corners,
-                      energy_corners, keep, t0, out, cl, grid)
-    return _write(out, corners, chars, cl, grid, log, t0, t1)
+    _characterise_all(prepared, corners, work, grid_, log, chars, constraint_corners,
+                      energy_corners)
+    return _write(out, corners, chars, cl, grid, log, t0, t1, files)
 
 
 def _build_extract(cl, work, jobs, log, t0):
@@ -334,18 +333,14 @@ def _build_extract(cl, work, jobs, log, t0):
     with ThreadPoolExecutor(max_workers=parallel.jobs(jobs)) as ex:      # kpex runs
         prepared = list(ex.map(lambda cf: lc.prepare(cf[0], work, cf[1]), zip(cl, files)))
     log(f"built + extracted {len(prepared)} cells in {time.time() - t0:.1f} s", flush=True)
-    return prepared
+    return prepared, {c.name: f for c, f in zip(cl, files)}
 
 
-def _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, constraint_corners,
-                      energy_corners, keep, t0, out, cl, grid):
+def _characterise_all(prepared, corners, work, grid_, log, chars, constraint_corners,
+                      energy_corners):
     # every (cell, corner) in flight at once: these threads only wait (on each other's futures
     # and on the ngspice slots, lugate.parallel.jobs() of them, which cap the processes)
-    for k in corners:
-        for c in cl:
-            f = work / "char" / k / f"{c.name}.json"
-            if keep and f.exists():
-                chars[k][c.name] = json.loads(f.read_text())
+    t1 = time.time()
     failed = []
     with ThreadPoolExecutor(max_workers=256) as ex, \
             ThreadPoolExecutor(max_workers=max(1, len(prepared) * len(corners))) as top:
@@ -353,8 +348,6 @@ def _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, cons
         long_first = sorted(prepared, key=lambda p: p.cell.kind in ("comb", "tie", "fill", "block"))
         for k in corners:
             for p in long_first:
-                if p.cell.name in chars[k]:
-                    continue
                 futs[(k, p.cell.name)] = top.submit(
                     lc.characterise, p, lc.CORNERS[k][0], grid_, ex,
                     constraint_corners is None or k in constraint_corners,
@@ -370,21 +363,22 @@ def _characterise_all(prepared, corners, work, grid_, jobs, log, t1, chars, cons
                 log(f"{k} {n} FAILED: {e}", flush=True)
                 continue
             chars[k][n] = d
-            jd = work / "char" / k
+            jd = work / "char" / k      # each cell's numbers, for reading (nothing reads them back)
             jd.mkdir(parents=True, exist_ok=True)
             (jd / f"{n}.json").write_text(json.dumps(d, indent=1))
             log(f"{k} {n} done at {time.time() - t1:.0f} s", flush=True)
     chars["__failed__"] = failed
 
 
-def _write(out, corners, chars, cl, grid, log, t0, t1):
+def _write(out, corners, chars, cl, grid, log, t0, t1, files):
     failed = chars.pop("__failed__", [])
     paths = {}
     out.mkdir(parents=True, exist_ok=True)
+    code = code_inputs()
     for k in corners:
         text = render(k, chars[k], cl, f"{len(chars[k])} cells, grid {grid}, kpex 2.5D CC")
         p = out / f"{lc.CORNERS[k][1]}.lib"
-        p.write_text(text)
+        parallel.update(p, with_inputs(text, code, files))
         paths[k] = p
     log(f"characterised in {time.time() - t1:.1f} s; total {time.time() - t0:.1f} s", flush=True)
     if failed:   # the files are written without these cells (their header lists them)
@@ -392,24 +386,168 @@ def _write(out, corners, chars, cl, grid, log, t0, t1):
     return paths
 
 
-def render_saved(out: Path, work: Path, corners, cell_names=None) -> dict:
-    """Write the Liberty files from the per-cell JSON a previous run left under work/char."""
-    cl = [c for c in lc.cell_list() if not cell_names or c.name in cell_names]
-    out.mkdir(parents=True, exist_ok=True)
-    paths = {}
-    for k in corners:
-        chars = {}
-        for c in cl:
-            f = work / "char" / k / f"{c.name}.json"
-            if not f.exists():
-                print(f"no characterisation of {c.name} at {k}: left out", file=sys.stderr)
-                continue
-            chars[c.name] = json.loads(f.read_text())
-        grid = next(iter(chars.values()))["grid"]
-        p = out / f"{lc.CORNERS[k][1]}.lib"
-        p.write_text(render(k, chars, cl, f"{len(chars)} cells, grid {grid}, kpex 2.5D CC"))
-        paths[k] = p
-    return paths
+# ------------------------------------------------------------------ what a file was made from
+# A file's numbers depend on the cells (their GDS and reference CDL, which the run extracts),
+# on the code that simulates and writes them, on the kit's models and on the tools.  The
+# generator records all of these, and a digest of each cell group it wrote, as comment lines
+# after its first line; check_inputs() recomputes them, so that a committed file whose cells,
+# code, kit, tools or text changed since it was written is named, without simulating anything.
+# lugate.geom is left out of the code: it only draws, and what it draws is the GDS.
+KIT_INPUTS = ("libs.tech/ngspice", "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+_INPUT = re.compile(r"^/\* input (\S+) (\S+) \*/$", re.M)
+_CELL = re.compile(r"^/\* cell (\S+) gds (\S+) cdl (\S+) text (\S+) \*/$", re.M)
+
+
+def _sha(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()[:16]
+
+
+def _tree_sha(path: Path) -> str:
+    """Digest of a file, or of every file under a folder (names and contents)."""
+    if path.is_file():
+        return _sha(path.read_bytes())
+    h = hashlib.sha256()
+    for f in sorted(x for x in path.rglob("*") if x.is_file()):
+        h.update(str(f.relative_to(path)).encode() + b"\0" + hashlib.sha256(f.read_bytes()).digest())
+    return h.hexdigest()[:16]
+
+
+def _ngspice_version() -> str:
+    import subprocess
+    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    m = re.search(r"ngspice-(\S+)", out)
+    if not m:
+        raise RuntimeError(f"ngspice -v: no version in {out[:200]!r}")
+    return m.group(1)
+
+
+def code_inputs(paths=None) -> dict:
+    """{name: digest or version}: the text of every lugate module this process has imported
+    (``paths``: these files, relative to the folder holding lugate/, instead), lugate/geom
+    left out; the deck and Liberty templates; the kit's ngspice folder (models, OSDI,
+    .spiceinit) and its standard-cell netlist (the input driver's shape); the kpex and ngspice
+    versions."""
+    import lugate
+    from lugate.flows import extract as ex
+    from lugate.flows import ngspice
+    top = Path(lugate.__file__).resolve().parent.parent          # the folder holding lugate/
+    if paths is None:
+        files = {Path(m.__file__).resolve() for m in list(sys.modules.values())
+                 if getattr(m, "__file__", None)}
+        paths = [f.relative_to(top).as_posix() for f in files
+                 if f.is_relative_to(top / "lugate") and not f.is_relative_to(top / "lugate" / "geom")]
+    out = {}
+    for rel in sorted(paths):
+        out[rel] = _tree_sha(top / rel) if (top / rel).is_file() else "missing"
+    for t in sorted((top / "lugate" / "char" / "templates").glob("*.j2")) + [
+            top / "lugate" / "views" / "templates" / "liberty.lib.j2"]:
+        out[t.relative_to(top).as_posix()] = _tree_sha(t)
+    for k in KIT_INPUTS:
+        out[f"kit:{k}"] = _tree_sha(ngspice.kit_root() / k)
+    out["tool:kpex"] = ex._kpex_version()
+    out["tool:ngspice"] = _ngspice_version()
+    return out
+
+
+def with_inputs(text: str, code: dict, files: dict) -> str:
+    """``text`` (a rendered file) with the inputs record after its first line: one
+    ``/* input NAME DIGEST */`` per entry of ``code``, and per cell group one
+    ``/* cell NAME gds D cdl D text D */`` (its GDS and CDL as ``files`` {cell: (gds, cdl)}
+    give them, and the group's text as written)."""
+    lines = [f"/* input {n} {v} */" for n, v in code.items()]
+    for name, (a, b) in _groups(text, "cell").items():
+        gds, cdl = (_tree_sha(Path(f)) for f in files[name])
+        lines.append(f"/* cell {name} gds {gds} cdl {cdl} text {_sha(text[a:b].encode())} */")
+    first, rest = text.split("\n", 1)
+    return "\n".join([first, *lines, rest])
+
+
+def check_inputs(path: Path, build: Path) -> list[str]:
+    """What has changed since the file at ``path`` was written: each code, template, kit or
+    tool input whose digest or version is not today's; each cell whose GDS or CDL (drawn afresh
+    into ``build``) is not the one characterised; each cell group whose text is not what the
+    generator wrote; each cell missing from the record, the file or the library.  [] when
+    nothing has.  A file without an inputs record is reported."""
+    path = Path(path)
+    text = path.read_text()
+    code = dict(_INPUT.findall(text))
+    cells = {m[0]: m[1:] for m in _CELL.findall(text)}
+    if not code or not cells:
+        return [f"{path.name}: no inputs record (/* input ... */ and /* cell ... */ lines)"]
+    now = code_inputs([n for n in code if n.endswith(".py")])
+    bad = [f"{path.name}: input {n} was {code.get(n, 'not recorded')}, is "
+           f"{now.get(n, 'not an input now')}" for n in sorted(set(code) | set(now))
+           if code.get(n) != now.get(n)]
+    groups = _groups(text, "cell")
+    known = {c.name: c for c in lc.cell_list()}
+    for name in sorted(set(groups) | set(cells) | set(known)):
+        where = [w for w, d in (("inputs record", cells), ("file", groups),
+                                ("library (views.catalog)", known)) if name not in d]
+        if where:
+            bad.append(f"{path.name}: cell {name} is not in the {' nor the '.join(where)}")
+            continue
+        c = known[name]
+        g, d = (_tree_sha(Path(f)) for f in lc.write_one(str(build), c.family, c.name, c.params))
+        a, b = groups[name]
+        for what, was, is_ in zip(("GDS", "CDL", "text"), cells[name],
+                                  (g, d, _sha(text[a:b].encode()))):
+            if was != is_:
+                bad.append(f"{path.name}: cell {name}: {what} changed since the file was "
+                           f"written (recorded {was}, now {is_})")
+    return bad
+
+
+# ------------------------------------------------------------------ entry-by-entry comparison
+# the attributes that tell a timing / power group from its siblings
+_KEYS = {"timing": ("related_pin", "timing_type", "when"),
+         "internal_power": ("related_pin", "when", "related_pg_pin"),
+         "leakage_power": ("when",)}
+
+
+def entries(group, path: str = "") -> dict:
+    """{path: value text} of every attribute of a liberty-parser group and its subgroups; a
+    timing, internal_power or leakage_power group is named by its key attributes (_KEYS)."""
+    attrs = {a.name: a.value for a in group.attributes}
+    key = ",".join(str(attrs.get(k) or "").strip('"') for k in _KEYS.get(group.group_name, ()))
+    args = ",".join(str(x).strip('"') for x in group.args)
+    here = f"{path}/{group.group_name}({args}{';' + key if key else ''})"
+    out = {}
+    for a in group.attributes:
+        v = a.value
+        out[f"{here}/{a.name}"] = " ".join(map(str, v)) if isinstance(v, list) else str(v)
+    for g in group.groups:
+        for k, v in entries(g, here).items():
+            n = 2
+            while k in out:                     # same-named siblings: numbered in file order
+                k = f"{k.rsplit('#', 1)[0]}#{n}"
+                n += 1
+            out[k] = v
+    return out
+
+
+_NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def differences(old: str, new: str, cells=None) -> list[str]:
+    """The entries of the cell groups (``cells``, default every cell of either text) that
+    differ between two Liberty texts, each as ``path: old vs new``.  A number differs when it
+    is not equal (the generator repeats its numbers exactly), other text when not the same."""
+    from liberty.parser import parse_liberty
+    libs = [{str(c.args[0]).strip('"'): c for c in parse_liberty(t).get_groups("cell")}
+            for t in (old, new)]
+    out = []
+    for name in sorted(cells or set(libs[0]) | set(libs[1])):
+        if name not in libs[0] or name not in libs[1]:
+            out.append(f"cell({name}): not in the {'old' if name not in libs[0] else 'new'} text")
+            continue
+        a, b = entries(libs[0][name]), entries(libs[1][name])
+        for k in sorted(set(a) | set(b)):
+            va, vb = a.get(k), b.get(k)
+            na, nb = _NUM.findall(va or ""), _NUM.findall(vb or "")
+            if (va is None or vb is None or _NUM.sub("#", va) != _NUM.sub("#", vb)
+                    or any(float(x) != float(y) for x, y in zip(na, nb))):
+                out.append(f"{k}: {va or 'absent'} vs {vb or 'absent'}")
+    return out
 
 
 def _groups(text: str, kind: str) -> dict:
@@ -440,31 +578,6 @@ def _groups(text: str, kind: str) -> dict:
                 continue
         i += 1
     return out
-
-
-def splice(base: str, new: str, note: str) -> str:
-    """``base`` with the cell groups of ``new`` in place of its own (added at the end when base
-    lacks them), the table templates they use added where base lacks them, and ``note`` as a
-    comment on top.  Both must be the same corner (the ``library (name)`` must match)."""
-    lib = re.compile(r"library\s*\(\s*(\S+?)\s*\)")
-    if lib.search(base).group(1) != lib.search(new).group(1):
-        raise ValueError("splice: the two files are different libraries (corners)")
-    for kind in ("lu_table_template", "power_lut_template"):
-        have, add = _groups(base, kind), _groups(new, kind)
-        missing = [new[a:b] for n, (a, b) in add.items() if n not in have]
-        if missing:
-            first = min(_groups(base, "cell").values())[0]
-            base = base[:first] + "".join(x if x.endswith("\n") else x + "\n" for x in missing) + base[first:]
-    cells_new = _groups(new, "cell")
-    for name, (a, b) in cells_new.items():
-        cells_base = _groups(base, "cell")
-        if name in cells_base:
-            x, y = cells_base[name]
-            base = base[:x] + new[a:b] + base[y:]
-        else:
-            end = base.rstrip().rindex("}")
-            base = base[:end] + new[a:b] + "\n" + base[end:]
-    return f"/* {note} */\n" + base
 
 
 def summary(lib_dir: Path) -> str:
@@ -575,34 +688,23 @@ def main(argv=None) -> None:
     ap.add_argument("--jobs", type=int, help="ngspice processes at once (default: LUGATE_JOBS or nproc)")
     ap.add_argument("--fresh", action="store_true", help="delete --work first (from scratch)")
     ap.add_argument("--commit-dir", help="copy each .lib below 1 MB here")
-    ap.add_argument("--render-only", action="store_true",
-                    help="no simulation: write the files from the JSON under --work/char")
     ap.add_argument("--constraint-corners", nargs="*", choices=list(lc.CORNERS),
                     help="setup/hold/mpw only at these corners (default: all)")
     ap.add_argument("--energy-corners", nargs="*", choices=list(lc.CORNERS),
                     help="internal power only at these corners (default: all)")
-    ap.add_argument("--keep", action="store_true",
-                    help="reuse the per-cell JSON already under --work/char")
-    ap.add_argument("--splice", nargs=2, metavar=("LIB_DIR", "NEW_DIR"),
-                    help="replace the cells of each LIB_DIR file by those of the NEW_DIR file of "
-                         "the same name (cells re-characterised on their own) and exit")
-    ap.add_argument("--note", default="", help="with --splice: what was re-run (kept as a comment)")
+    ap.add_argument("--check", metavar="LIB_DIR",
+                    help="name what changed since each file in LIB_DIR was written (cells, code, "
+                         "kit, tools, text); exit 1 if anything did")
     ap.add_argument("--summary", metavar="LIB_DIR",
                     help="print a markdown table of the files in LIB_DIR and exit")
     ap.add_argument("--mux-summary", metavar="LIB_DIR",
                     help="print a markdown table of the clock muxes in LIB_DIR and exit")
     a = ap.parse_args(argv)
-    if a.splice:
-        base_dir, new_dir = map(Path, a.splice)
-        for f in sorted(new_dir.glob("*.lib")):
-            t = base_dir / f.name
-            if not t.exists():
-                raise FileNotFoundError(f"--splice: {t} missing (new file {f})")
-            names = sorted(_groups(f.read_text(), "cell"))
-            t.write_text(splice(t.read_text(), f.read_text(),
-                                f"spliced: {', '.join(names)} from a separate run. {a.note}".strip()))
-            print(f"{t}: {len(names)} cells spliced")
-        return
+    if a.check:
+        bad = [x for k in a.corners for x in check_inputs(
+            Path(a.check) / f"{lc.CORNERS[k][1]}.lib", Path(a.work).resolve() / "check")]
+        print("\n".join(bad) or f"{a.check}: every file is what its inputs give")
+        raise SystemExit(1 if bad else 0)
     if a.summary:
         print(summary(Path(a.summary)), end="")
         return
@@ -610,14 +712,10 @@ def main(argv=None) -> None:
         print(mux_summary(Path(a.mux_summary)), end="")
         return
     work = Path(a.work).resolve()
-    if a.render_only:
-        paths = render_saved(Path(a.out), work, a.corners, a.cells)
-    else:
-        if a.fresh and work.exists():
-            shutil.rmtree(work)
-        paths = run(Path(a.out), work, a.corners, a.cells, a.grid, a.jobs,
-                    constraint_corners=a.constraint_corners, energy_corners=a.energy_corners,
-                    keep=a.keep)
+    if a.fresh and work.exists():
+        shutil.rmtree(work)
+    paths = run(Path(a.out), work, a.corners, a.cells, a.grid, a.jobs,
+                constraint_corners=a.constraint_corners, energy_corners=a.energy_corners)
     for k, p in paths.items():
         size = p.stat().st_size
         print(f"{p} {size} bytes")
