@@ -528,13 +528,15 @@ def entries(group, path: str = "") -> dict:
 _NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-def differences(old: str, new: str, cells=None) -> list[str]:
+def differences(old: str, new: str, cells=None, rel: float = 0.0, abs_: float = 0.0) -> list[str]:
     """The entries of the cell groups (``cells``, default every cell of either text) that
-    differ between two Liberty texts, each as ``path: old vs new``.  A number differs when it
-    is not equal (the generator repeats its numbers exactly), other text when not the same."""
+    differ between two Liberty texts, each as ``path: old vs new``.  A number differs when it is
+    off by more than ``rel`` times the larger magnitude and more than ``abs_`` (both 0: when it
+    is not equal); any other text when it is not the same."""
     from liberty.parser import parse_liberty
     libs = [{str(c.args[0]).strip('"'): c for c in parse_liberty(t).get_groups("cell")}
             for t in (old, new)]
+    off = lambda x, y: abs(x - y) > max(rel * max(abs(x), abs(y)), abs_)
     out = []
     for name in sorted(cells or set(libs[0]) | set(libs[1])):
         if name not in libs[0] or name not in libs[1]:
@@ -545,38 +547,8 @@ def differences(old: str, new: str, cells=None) -> list[str]:
             va, vb = a.get(k), b.get(k)
             na, nb = _NUM.findall(va or ""), _NUM.findall(vb or "")
             if (va is None or vb is None or _NUM.sub("#", va) != _NUM.sub("#", vb)
-                    or any(float(x) != float(y) for x, y in zip(na, nb))):
+                    or any(off(float(x), float(y)) for x, y in zip(na, nb))):
                 out.append(f"{k}: {va or 'absent'} vs {vb or 'absent'}")
-    return out
-
-
-def _groups(text: str, kind: str) -> dict:
-    """{name: (start, end)} of the library-level ``kind (name) { ... }`` groups in ``text``."""
-    out, depth, i = {}, 0, 0
-    head = re.compile(rf"\s*{kind}\s*\(\s*([^)\s]+)\s*\)\s*\{{")
-    while i < len(text):
-        ch = text[i]
-        if ch == "/" and text.startswith("/*", i):
-            i = text.index("*/", i) + 2
-            continue
-        if ch == '"':
-            i = text.index('"', i + 1) + 1
-            continue
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-        elif depth == 1 and (ch == "\n"):
-            m = head.match(text, i + 1)
-            if m:
-                start, j, d = i + 1, m.end(), 1
-                while d:
-                    d += {"{": 1, "}": -1}.get(text[j], 0)
-                    j += 1
-                out[m.group(1)] = (start, j)
-                i = j
-                continue
-        i += 1
     return out
 
 
