@@ -552,6 +552,36 @@ def differences(old: str, new: str, cells=None, rel: float = 0.0, abs_: float = 
     return out
 
 
+def _groups(text: str, kind: str) -> dict:
+    """{name: (start, end)} of the library-level ``kind (name) { ... }`` groups in ``text``."""
+    out, depth, i = {}, 0, 0
+    head = re.compile(rf"\s*{kind}\s*\(\s*([^)\s]+)\s*\)\s*\{{")
+    while i < len(text):
+        ch = text[i]
+        if ch == "/" and text.startswith("/*", i):
+            i = text.index("*/", i) + 2
+            continue
+        if ch == '"':
+            i = text.index('"', i + 1) + 1
+            continue
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+        elif depth == 1 and (ch == "\n"):
+            m = head.match(text, i + 1)
+            if m:
+                start, j, d = i + 1, m.end(), 1
+                while d:
+                    d += {"{": 1, "}": -1}.get(text[j], 0)
+                    j += 1
+                out[m.group(1)] = (start, j)
+                i = j
+                continue
+        i += 1
+    return out
+
+
 def summary(lib_dir: Path) -> str:
     """Markdown table of the committed files: per cell area, leakage at each corner, and at
     tt the first arc's cell_rise/cell_fall at the grid point nearest 0.0966 ns / 0.0234 pF."""
