@@ -553,9 +553,10 @@ def differences(old: str, new: str, cells=None, rel: float = 0.0, abs_: float = 
 
 
 def _groups(text: str, kind: str) -> dict:
-    """{name: (start, end)} of the library-level ``kind (name) { ... }`` groups in ``text``."""
+    """{name: (start, end)} of the library-level ``kind (name) { ... }`` groups in ``text``, from
+    the keyword to the closing brace (the blank lines between groups belong to none)."""
     out, depth, i = {}, 0, 0
-    head = re.compile(rf"\s*{kind}\s*\(\s*([^)\s]+)\s*\)\s*\{{")
+    head = re.compile(rf"\s*({kind})\s*\(\s*([^)\s]+)\s*\)\s*\{{")
     while i < len(text):
         ch = text[i]
         if ch == "/" and text.startswith("/*", i):
@@ -571,11 +572,11 @@ def _groups(text: str, kind: str) -> dict:
         elif depth == 1 and (ch == "\n"):
             m = head.match(text, i + 1)
             if m:
-                start, j, d = i + 1, m.end(), 1
+                start, j, d = m.start(1), m.end(), 1
                 while d:
                     d += {"{": 1, "}": -1}.get(text[j], 0)
                     j += 1
-                out[m.group(1)] = (start, j)
+                out[m.group(2)] = (start, j)
                 i = j
                 continue
         i += 1
