@@ -380,7 +380,7 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None,
     Every state of the other inputs in which the output follows the input is run (lu_aoi21's
     B1: three), and each entry is the largest over those states: the Liberty has one table for
     all states, and the slowest state is the one it must not undercut (the first state alone
-    gave B1->Y cell_rise 30-50 % short).
+    gave B1->Y cell_rise 17-36 % short of the slowest state's at the three corners).
     Returns {(pin, out): {"sense", "cell_rise", "cell_fall", "rise_transition",
     "fall_transition"}} with arrays [slew][load] in seconds.
     """
@@ -1189,9 +1189,9 @@ CKQ_TAIL_PER_F = 20e-9 / 1e-12   # s/F: more time after the edge in a serial clo
 def ckq_step(ck_slew: float, load: float) -> float:
     """Max step of a serial clock->Q run: a 25th of the clock slew and a tenth of Q's own edge
     (OUT_EDGE + OUT_EDGE_PER_F * load), whichever is less, within TMAX_LO..CKQ_STEP_HI.  Q's
-    edge at 1 fF is 12-20 ps: the 10 ps floor this step once had (SEQ_STEP) measured it 15-20 %
-    slow (lu_dff_sgb_x1 at ff: 17.9 ps for 15.2 ps, tests/test_liberty_arcs.py), at 1.8x the
-    CPU time of these runs."""
+    edge at 1 fF can be as short as 12 ps (lu_dlat_tg_x1 at ff): the 10 ps floor this step once
+    had (SEQ_STEP) measured such edges 15-20 % slow (lu_dff_sgb_x1 at ff: 17.9 ps for 15.2 ps,
+    tests/test_liberty_arcs.py); dropping it made clk_to_q of that cell take 1.8x the CPU time."""
     return min(CKQ_STEP_HI, max(TMAX_LO, min(ck_slew / 25,
                                              (OUT_EDGE + OUT_EDGE_PER_F * load) / OUT_STEPS)))
 
