@@ -18,3 +18,10 @@ views-check: $(STAMP)
 .PHONY: datasheets
 datasheets: $(STAMP)
 	$(VIEWS_ENV) $(PY) -m lugate.views.datasheet --out build/datasheets
+
+# The combined LEF, committed (lib/lugate.lef); tests/test_views_lef.py compares it with the one
+# written afresh.
+.PHONY: lef
+lef: $(STAMP)
+	$(VIEWS_ENV) $(PY) -m lugate.views.lef --out build/lib
+	cp build/lib/lugate.lef lib/lugate.lef

@@ -2,16 +2,15 @@
 
 * every file parses back with liberty-parser, reads in OpenSTA (read_liberty) and in yosys
   (read_liberty -lib) without errors, and carries every lugate fixed cell;
-* spot-check: for a sample of arcs in each file, a fresh, independent simulation (its own
-  ngspice deck, not the harness bench) of the freshly built and extracted cell agrees with the
-  table value within SPOT_TOL;
 * leakage: the files' cell_leakage_power equals a fresh .op of the same extracted cell at each
   corner (sample cells), and leakage rises -40 -> 27 -> 125 C at one process and supply (the
   three files differ in process and supply too; see the leakage section);
 * planted fault: with the 125 C leakage replaced by the 27 C value the file check fails;
 * the glitch-free clock mux lu_gfmux2: its model's structure (CLK0/CLK1 -> CLK_OUT arcs with
-  their `when`, no arc on S, 8 leakage states, dont_use) in every file, and one arc of each
-  clock spot-checked at tt against an independent simulation of the settled cell.
+  their `when`, no arc on S, 8 leakage states, dont_use) in every file.
+
+Every delay table is re-simulated by tests/test_liberty_arcs.py; that the files are what the
+generator makes from today's cells is tests/test_liberty_regen.py.
 
 LUGATE_LIB_DIR=<dir> runs every check on the three files in <dir> instead of lib/.
 """
@@ -27,7 +26,6 @@ import pytest
 
 from lugate import parallel
 from lugate.char import liberty as kl
-from lugate.flows import ngspice
 from lugate.views import liberty_char as lc
 
 
@@ -156,83 +154,6 @@ def test_planted_fault_leakage_125_equals_27(libs, leak_cells):
     assert {b[1] for b in bad} == set(LEAK_CELLS), bad
 
 
-# ------------------------------------------------------------------ spot-check
-DECK = """* spot-check {cell} {arc} at {corner}
-.lib cornerMOSlv.lib {lib}
-.include {net}
-.temp {temp}
-.option reltol=1e-4
-VDD vdd 0 DC {vdd}
-{sources}
-CL {out} 0 {load}p
-X0 {pins} {subckt}
-.control
-set noaskquit
-tran 1p {tstop}n
-meas tran d trig v({inp}) val={half} {ein}=1 targ v({out}) val={half} {eout}=1
-meas tran s trig v({out}) val={lo} {eout}=1 targ v({out}) val={hi} {eout}=1
-echo "@@RES d $&d"
-echo "@@RES s $&s"
-.endc
-.end
-"""
-
-
-def fresh_arc(spec, corner, inp, out, rest, in_rise, slew_ns, load_pf, out_rise) -> tuple:
-    """(delay, transition) in ns from an independent deck: one input edge, 20-80 % = slew."""
-    vdd = corner.vdd
-    full = slew_ns / 0.6
-    t0 = 0.2
-    # the input edge has the Liberty's stimulus shape (the kit inv_1's output edge scaled to the
-    # slew, bench.driver_shape); deck and measurement are this test's own
-    from lugate.char import bench
-    wave = bench.Wave(0 if in_rise else 1, vdd).to(1 if in_rise else 0, (t0 + full / 2) * 1e-9,
-                                                   slew_ns * 1e-9)
-    src = [f"VIN {inp.lower()} 0 {wave.pwl(bench.driver_shape(corner))}"]
-    src += [f"V{p} {p.lower()} 0 DC {vdd * v}" for p, v in rest.items()]
-    node = lambda p: "0" if p == "VSS" else p.lower()
-    lo, hi = (0.2 * vdd, 0.8 * vdd) if out_rise else (0.8 * vdd, 0.2 * vdd)
-    dk = DECK.format(cell=spec.name, arc=f"{inp}->{out}", corner=corner.name, lib=corner.lib,
-                     net=spec.netlist, temp=corner.temp, vdd=vdd, sources="\n".join(src),
-                     inp=inp.lower(), out=out.lower(), load=load_pf, pins=" ".join(node(p) for p in spec.pins),
-                     subckt=spec.subckt, tstop=t0 + full + 2 + 40 * load_pf, half=vdd / 2,
-                     ein="rise" if in_rise else "fall", eout="rise" if out_rise else "fall",
-                     lo=lo, hi=hi)
-    r = ngspice.run_deck(dk, ROOT / "build" / "tests" / "liberty_spot" / corner.tag /
-                         f"{spec.name}_{inp}_{out}_{os.getpid()}.sp")
-    return r["d"] * 1e9, r["s"] * 1e9
-
-
-def _table(lib, cell, pin, related, what):
-    i1, i2, v = kl.table(lib, cell, pin, related, "combinational", what)
-    return i1, i2, v
-
-
-@pytest.fixture(scope="module")
-def nand2(leak_cells):
-    return leak_cells["lu_nand2_x1"]
-
-
-@pytest.mark.kit
-@pytest.mark.parametrize("corner", ORDER)
-def test_spot_check_fresh_simulation(libs, nand2, corner):
-    """lu_nand2_x1 B->Y (A=1): cell_fall / fall_transition at an off-diagonal grid point (a
-    transposed or shifted table fails) and cell_rise at another."""
-    c, _ = lc.CORNERS[corner]
-    lib = libs[corner]
-    # (slew index, load index) off the diagonal, mirrored between the two edges
-    checks = [("cell_fall", "fall_transition", False, 1, 0), ("cell_rise", "rise_transition", True, 0, 1)]
-    for dname, sname, out_rise, si, li in checks:
-        i1, i2, dv = _table(lib, "lu_nand2_x1", "Y", "B", dname)
-        _, _, sv = _table(lib, "lu_nand2_x1", "Y", "B", sname)
-        si, li = min(si, len(i1) - 1), min(li, len(i2) - 1)
-        d, s = fresh_arc(nand2.spec, c, "B", "Y", {"A": 1}, not out_rise, float(i1[si]),
-                         float(i2[li]), out_rise)
-        for what, fresh, tab in ((dname, d, dv[si, li]), (sname, s, sv[si, li])):
-            tol = max(SPOT_REL * abs(tab), SPOT_ABS)
-            assert abs(fresh - tab) <= tol, (corner, what, float(i1[si]), float(i2[li]), fresh, tab)
-
-
 @pytest.mark.parametrize("corner", ORDER)
 def test_yosys_clockgate_picks_lu_icg(corner):
     """yosys `clockgate -liberty` must select one of our clock gates for an enabled register."""
@@ -242,27 +163,6 @@ def test_yosys_clockgate_picks_lu_icg(corner):
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"Selected rising edge ICG \\lu_icg", r.stdout), r.stdout[-2000:]
-
-
-def test_splice_replaces_cells_and_keeps_the_rest():
-    """liberty.splice (cells re-characterised on their own put into the committed file)."""
-    from lugate.views import liberty as lv
-
-    base = (LIB_DIR / "lugate_typ_1p20V_27C.lib").read_text()
-    cells = lv._groups(base, "cell")
-    assert "lu_icg_x1" in cells and "lu_inv_x1" in cells and len(cells) >= 31
-    assert lv.splice(base, base, "same") == "/* same */\n" + base
-    a, b = cells["lu_icg_x1"]
-    new = base[:a] + base[a:b].replace("area : ", "area : 1") + base[b:]
-    out = lv.splice(base, new, "x")
-    assert lv._groups(out, "cell").keys() == cells.keys()
-    x, y = lv._groups(out, "cell")["lu_icg_x1"]
-    assert "area : 1" in out[x:y]
-    x, y = lv._groups(out, "cell")["lu_inv_x1"]
-    assert out[x:y] == base[slice(*cells["lu_inv_x1"])]
-    other = base.replace("library (lugate_typ_1p20V_27C)", "library (lugate_slow_1p08V_125C)")
-    with pytest.raises(ValueError, match="different libraries"):
-        lv.splice(base, other, "x")
 
 
 # ------------------------------------------------------------------ glitch-free clock mux
@@ -322,116 +222,6 @@ def test_gfmux_model(libs, corner):
         assert abs(float(c["cell_leakage_power"]) - np.mean(vals)) <= 1e-3 * np.mean(vals)
         related = {_s(ip["related_pin"]) for ip in out.get_groups("internal_power")}
         assert related == {"CLK0", "CLK1"}, (name, related)
-
-
-MUX_DECK = """* spot-check {cell} {arc} at {corner}: settle, then one measured edge
-.lib cornerMOSlv.lib {lib}
-.include {net}
-.temp {temp}
-.option reltol=1e-4
-VDD vdd 0 DC {vdd}
-VS s 0 DC {s}
-VSEL {sel} 0 {selwave}
-VOTH {oth} 0 {othwave}
-CL clk_out 0 {load}p
-X0 {pins} {subckt}
-.control
-set noaskquit
-tran 4p {tstop}n
-meas tran d trig v({sel}) val={half} {e}=1 td={td}n targ v(clk_out) val={half} {e}=1 td={td}n
-meas tran s trig v(clk_out) val={lo} {e}=1 td={td}n targ v(clk_out) val={hi} {e}=1 td={td}n
-meas tran pk max v(clk_out) from={pa}n to={pb}n
-echo "@@RES d $&d"
-echo "@@RES s $&s"
-echo "@@RES pk $&pk"
-.endc
-.end
-"""
-
-
-def fresh_mux_arc(spec, corner, clock, rising, slew_ns, load_pf) -> tuple:
-    """(delay, transition) ns of clock -> CLK_OUT from this test's own deck: the two clocks run
-    5 cycles with S held (periods 1.7 / 2.3 ns, 40 ps linear ramps, the other clock first; not
-    the harness's schedule), the other clock then gives a lone pulse that must not reach
-    CLK_OUT, and the selected clock makes one edge of the given 20-80 % slew (the Liberty's
-    stimulus shape, bench.driver_shape) from a long low (rise) or high (fall) level."""
-    from lugate.char import bench
-    vdd = corner.vdd
-    sel = clock.lower()
-    oth = "clk1" if sel == "clk0" else "clk0"
-    ramp = 0.04
-
-    def clocks(t0, per, n):
-        pts = [(0.0, 0.0)]
-        for k in range(n):
-            r = t0 + k * per
-            pts += [(r, 0.0), (r + ramp, vdd), (r + per / 2, vdd), (r + per / 2 + ramp, 0.0)]
-        return pts, t0 + (n - 1) * per + per / 2 + ramp
-
-    opts, oend = clocks(0.2, 2.3 if sel == "clk0" else 1.7, 5)
-    spts, send = clocks(0.9, 1.7 if sel == "clk0" else 2.3, 5)
-    pa = max(oend, send) + 0.5                       # lone pulse of the other clock
-    opts += [(pa, 0.0), (pa + ramp, vdd), (pa + 1.0, vdd), (pa + 1.0 + ramp, 0.0)]
-    pb = pa + 1.6
-    t50 = pb + 0.5 + bench.EDGE_PRE * slew_ns        # the measured edge (50 % point)
-    w = bench.Wave(0, vdd)
-    if not rising:                                   # a long high level first, then the edge
-        w.to(1, (pb + 0.2) * 1e-9, 0.0966e-9)
-        t50 += 1.5
-    w.to(1 if rising else 0, t50 * 1e-9, slew_ns * 1e-9)
-    edge = w.pwl(bench.driver_shape(corner))[4:-1].split()
-    pts = [(float(a) * 1e9, float(b)) for a, b in zip(edge[::2], edge[1::2])]
-    pwl = lambda p: "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in p) + ")"
-    lo, hi = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
-    node = lambda p: "0" if p == "VSS" else p.lower()
-    dk = MUX_DECK.format(cell=spec.name, arc=f"{clock}->CLK_OUT", corner=corner.name,
-                         lib=corner.lib, net=bench.sim_netlist(spec), temp=corner.temp, vdd=vdd,
-                         s=vdd if sel == "clk1" else 0, sel=sel, oth=oth,
-                         selwave=pwl(spts + [p for p in pts if p[0] > send]),
-                         othwave=pwl(opts), load=load_pf,
-                         pins=" ".join(node(p) for p in spec.pins), subckt=spec.subckt,
-                         tstop=t50 + 3 * slew_ns + 2 + 40 * load_pf, half=vdd / 2,
-                         e="rise" if rising else "fall", td=t50 - 2 * slew_ns - 0.1, lo=lo, hi=hi,
-                         pa=pa, pb=pb)
-    r = ngspice.run_deck(dk, ROOT / "build" / "tests" / "liberty_spot" / corner.tag /
-                         f"{spec.name}_{clock}_{os.getpid()}_{int(rising)}.sp")
-    assert r["pk"] < 0.1 * vdd, (spec.name, clock, "the other clock reached CLK_OUT", r["pk"])
-    return r["d"] * 1e9, r["s"] * 1e9
-
-
-@pytest.fixture(scope="module")
-def gfmux(tmp_path_factory):
-    c = next(c for c in lc.cell_list() if c.name == "lu_gfmux2_x1")
-    return lc.prepare(c, ROOT / "build" / "tests" / "liberty_cells")
-
-
-@pytest.mark.kit
-def test_gfmux_spot_check_fresh_simulation(libs, gfmux):
-    """lu_gfmux2_x1 at tt: CLK1 -> CLK_OUT cell_rise / rise_transition (S = 1) and CLK0 ->
-    CLK_OUT cell_fall / fall_transition (S = 0), at grid points off the diagonal, from an
-    independent deck of the settled cell, within max(3 %, 2 ps) of the table."""
-    from concurrent.futures import ThreadPoolExecutor
-    c, _ = lc.CORNERS["tt"]
-    lib = libs["tt"]
-    checks = [("CLK1", True, "cell_rise", "rise_transition", 1, 0),
-              ("CLK0", False, "cell_fall", "fall_transition", 0, 1)]
-    jobs = []
-    for ck, rising, dname, sname, si, li in checks:
-        i1, i2, dv = kl.table(lib, "lu_gfmux2_x1", "CLK_OUT", ck, "combinational", dname)
-        _, _, sv = kl.table(lib, "lu_gfmux2_x1", "CLK_OUT", ck, "combinational", sname)
-        si, li = min(si, len(i1) - 1), min(li, len(i2) - 1)
-        jobs.append((ck, rising, float(i1[si]), float(i2[li]), dname, dv[si, li], sname,
-                     sv[si, li]))
-    with ThreadPoolExecutor(parallel.jobs(len(jobs))) as ex:
-        got = list(ex.map(lambda j: fresh_mux_arc(gfmux.spec, c, j[0], j[1], j[2], j[3]), jobs))
-    for (ck, _, sl, ld, dname, dtab, sname, stab), (d, s) in zip(jobs, got):
-        for what, fresh, tab in ((dname, d, dtab), (sname, s, stab)):
-            tol = max(SPOT_REL * abs(tab), SPOT_ABS)
-            assert abs(fresh - tab) <= tol, (ck, what, sl, ld, fresh, tab)
-        # the check can tell grid points apart: the delay at the other load is out of tolerance
-        i1, i2, dv = kl.table(lib, "lu_gfmux2_x1", "CLK_OUT", ck, "combinational", dname)
-        si, li = int(np.argmin(abs(i1 - sl))), int(np.argmin(abs(i2 - ld)))
-        assert abs(d - dv[si, len(i2) - 1 - li]) > max(SPOT_REL * abs(dtab), SPOT_ABS), (ck, dname)
 
 
 @pytest.mark.parametrize("corner", ORDER)

@@ -1,6 +1,7 @@
 """LEF view: every cell's LEF (and the combined lugate.lef) reads in OpenROAD with the kit's tech
 LEF without warnings or errors; OpenROAD sees the CDL's ports with the spec's directions and a
-size equal to the prBoundary."""
+size equal to the prBoundary.  The committed lib/lugate.lef (written by `make lef`) is the one
+written afresh from today's layouts, byte for byte."""
 from __future__ import annotations
 
 import os
@@ -34,6 +35,37 @@ def lefs(build_dir):
     cells = catalog.all_cells()
     files = lef.write_all(out, cells)
     return out, cells, files
+
+
+COMMITTED_LEF = Path(__file__).resolve().parents[1] / "lib" / "lugate.lef"
+
+
+def lef_mismatch(committed: Path, fresh: Path) -> list[str]:
+    """The lines where the committed LEF is not the one written afresh (a unified diff, at most
+    40 lines); a missing committed file is named."""
+    import difflib
+    if not committed.exists():
+        return [f"{committed} missing (make lef writes it)"]
+    return list(difflib.unified_diff(committed.read_text().splitlines(),
+                                     fresh.read_text().splitlines(), str(committed),
+                                     "written afresh", lineterm="", n=0))[:40]
+
+
+def test_committed_lef_equals_regenerated(lefs):
+    out, _, _ = lefs
+    assert lef_mismatch(COMMITTED_LEF, out / "lugate.lef") == []
+
+
+@pytest.mark.parametrize("damage", ["moved pin", "missing file"])
+def test_committed_lef_check_fails_on_a_damaged_copy(lefs, tmp_path, damage):
+    out, _, _ = lefs
+    bad = tmp_path / "lugate.lef"
+    if damage == "moved pin":
+        text = COMMITTED_LEF.read_text()
+        m = re.search(r"(PIN A\n.*?RECT \S+ )(\S+)", text, re.S)
+        bad.write_text(text[:m.start(2)] + f"{float(m.group(2)) + 0.005:.3f}" + text[m.end(2):])
+    got = lef_mismatch(bad, out / "lugate.lef")
+    assert got and (damage != "missing file" or "missing" in got[0]), got
 
 
 def _openroad(tcl: str, run_dir: Path) -> str:

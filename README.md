@@ -147,6 +147,30 @@ nothing is placed.
   as this router's output for this drawing because both are in the key. A stale `fail` record
   is therefore not found in CI for those seven cells.
   The kit DRC/LVS tests sign off the replayed metal.
+- `lib/*.lib` — the three Liberty files (ff −40 °C 1.32 V, tt 27 °C 1.20 V, ss 125 °C 1.08 V,
+  coarse grid), written whole by one run of `make liberty` (every cell built, extracted and
+  characterised from scratch; nothing is spliced in from other runs). Each file starts with the
+  record of what its numbers were made from: the text of every lugate module the run imported
+  (lugate.geom left out: it only draws, and the drawing is recorded as GDS), the deck and Liberty
+  templates, the kit's ngspice folder and standard-cell netlist, the kpex and ngspice versions,
+  and per cell its GDS, its CDL and a digest of its cell group as written.
+  `python -m lugate.views.liberty --check lib` draws every cell afresh and names whatever has
+  changed since (a cell, a harness or template edit, a hand-edited number); it exits 1, and
+  `tests/test_liberty_regen.py` fails, until `make liberty` is run again. CI also regenerates
+  three cell-corners (lu_dff_sgb_x1 tt, lu_aoi21_x1 ss, lu_icgn_x1 ff) and compares every entry
+  with the committed file (within 1e-4 relative and 1e-5 absolute: four full regenerations
+  differed pairwise in at most 9 of 6747 entries and never past that, because kpex numbers a
+  cell's internal nets differently from run to run), and re-simulates every delay and transition table
+  of every cell at every corner with decks and measurements of its own
+  (`tests/test_liberty_arcs.py`, within 10 % or 2 ps). **Not checked in CI:** that the other 102
+  cell-corners regenerate to the same numbers. CI trusts them as this generator's output for
+  these inputs because every input is in the record. Their setup, hold, pulse-width, power,
+  capacitance and leakage entries are not re-simulated in CI; leakage is, for three cells
+  (`tests/test_liberty.py`). The committed files: `make liberty` on a clean clone of b6110a8,
+  6 min 26 s on 7 cores, 2406 CPU-s (`taskset -c 0-6 /usr/bin/time -v python -m
+  lugate.views.liberty --fresh --grid coarse --jobs 7 --commit-dir lib ...`; reports/liberty.md).
+- `lib/lugate.lef` — the combined LEF of every cell, written by `make lef` from the layouts;
+  `tests/test_views_lef.py` writes it afresh and requires the committed file byte for byte.
 - `src/lugate/flows/` — wrappers around the kit's run_drc.py / run_lvs.py (batched; LVS verdict read
   from the .lvsdb) and klayout-pex.
 - `src/lugate/char/` — ngspice characterisation benches. `char/activity.py` (energy per clock cycle
@@ -176,7 +200,8 @@ one deck per simulation and the legacy searches (`tests/test_char_serial.py`); t
 read from reports/bench_char.md through NOT_MET.toml (`tests/test_speed_targets.py`); every cell's
 Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
 (`tests/test_views_verilog_spice.py`); the figure targets (`tests/test_targets.py`, through
-NOT_MET.toml); the Liberty files re-read and spot-checked; OpenROAD pin access on `lugate.lef` at
+NOT_MET.toml); the Liberty files re-read, checked against their inputs record, three cell-corners
+regenerated, and every delay table re-simulated (above); OpenROAD pin access on `lugate.lef` at
 every track phase; the reduced block (`tests/test_block.py`: ORFS, kit DRC with the full deck,
 LVS, gate-level simulation); one thread per ngspice run (`tests/test_ngspice_threads.py`).
 

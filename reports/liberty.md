@@ -16,55 +16,114 @@ pin_caps, energy) → one JSON per cell and corner → views/templates/liberty.l
 | full | kit 7×7 | kit 7×7 | kit 4×4 | 2 ps |
 
 ## The committed files (lib/): all 35 fixed cells at all three corners, coarse grid
-Made on 2026-12-16 in three runs, then spliced (`--splice`, each file's header comment names the
-spliced cells and their run):
-1. `make liberty` (= `python -m lugate.views.liberty --fresh --grid coarse --jobs 4 --out
-   build/lib/liberty --work build/liberty --commit-dir lib`), from scratch (build, kpex
-   extraction, every bench) at f920bfd + the OMP_WAIT_POLICY fix (1e47829): 31 cells × 3 corners,
-   **wall time 1 h 00 min 27 s** (`/usr/bin/time`; built + extracted in 180.5 s, characterised in
-   3446.8 s). Not a clean figure: the run was held to 4 of the 8 cores (`taskset -c 0-3`) for its
-   first 45 min, then widened to 8, always beside a clock-gate report run, an ORFS block run and
-   two helpers (load average 18–29).
-2. lu_gfmux2_x1/_x2 (kind clkmux, see the section below): `python -m lugate.views.liberty --cells
-   lu_gfmux2_x1 lu_gfmux2_x2 --grid coarse --jobs 2`.
-3. lu_icgs_x1/_x2 (redesigned and admitted to the library while run 1 was going):
-   `python -m lugate.views.liberty --cells lu_icgs_x1 lu_icgs_x2 --grid coarse --jobs 2`, 8 min 50 s.
+Made whole by one run from scratch (build, kpex extraction, every bench), on a clean clone of
+commit b6110a8: `taskset -c 0-6 /usr/bin/time -v python -m lugate.views.liberty --fresh --grid
+coarse --jobs 7 --out build/lib/liberty --work build/liberty --commit-dir lib` (= `make liberty
+LIBERTY_JOBS=7`): **6 min 26 s wall, 2406 CPU-s** (user 2335 + system 71; built and extracted in
+104.0 s, characterised in 281.8 s). Nothing is spliced in from other runs (`--splice`, `--keep`
+and `--render-only` are gone), and each file records what it was made from (below).
 
-Setup/hold/min_pulse_width at one constraint point (coarse grid); internal power scalar at all
-three corners. The clock gates now carry EN setup_rising/hold_rising (lu_icgn: _falling) tables
-from the clock-gate bench (`liberty_char.icg_constraints` → `cg_bench.icg_timing`).
+Repeatability: four full runs from scratch (clean clones of d9b7090, 0185204, 251f7af and
+b6110a8, whose characterisation code gives the same numbers: between them only record-keeping
+and docstrings changed) were compared entry by entry, every pair: at most 9 of 6747 entries
+differed, by at most 8.3e-4 relative (lu_icgs_x2 SE rise_capacitance 0.00242 / 0.002422 pF at
+tt) and 0.001 absolute (leakage values in pW, e.g. lu_icgs_x2 765.122 / 765.123 pW at ff); no
+pair differed in any entry by more than 1e-4 relative and 1e-5 absolute, the tolerance
+tests/test_liberty_regen.py compares regenerated entries with. The cause is kpex, which numbers a
+cell's internal nets differently from run to run (seen in lu_icg_x1's netlist: `\$8` in one run,
+`\$9` in the next), so the solver sees the same circuit in another order.
 
-A fresh `make liberty` first failed on every combinational cell at every corner (`KeyError '__Q'`:
-e388423 had sent them down the flip-flop path); fixed in f920bfd, guarded by
-tests/test_liberty_dispatch.py.
+### What the files were before (issue 46)
+The files committed up to 6b62e3f were spliced from runs at several commits (their header
+comments named them); cells and harness had changed since. Against this run, 215 (typ), 203
+(slow) and 226 (fast) entries of 26 cells differ (`views.liberty.differences`, past 1e-4 relative
+and 1e-5 absolute), e.g. lu_dff_sgb_x1 D hold_rising fall_constraint 0.003451 → −0.001172 ns
+and lu_dlat_sg_x1 D hold_falling rise_constraint 0.110406 → 0.10869 ns. Two faults of the harness were
+found by the new independent check of every delay table (tests/test_liberty_arcs.py) and mended
+before this run:
+- **A combinational arc with several sensitising states took the first state's tables.**
+  lu_aoi21_x1 B1→Y (A1, A2 = 00, 01 or 10): the first state (00, both pull-up devices of A on)
+  is the fastest, and its cell_rise was 17–36 % short of the slowest state's at the three
+  corners, its rise_transition 16–41 % (tt, slew 0.0186 ns, 1 fF: cell_rise 0.0313 ns in the
+  table, 0.0473 ns for the slowest state in the independent decks). `bench.comb_tables`
+  now runs every sensitising state and writes the largest value of each entry
+  (`bench.worst_over_states`), since one table without `when` serves all states.
+- **Clock→Q runs stepped at most 10 ps even at light loads.** Q's edge at 1 fF can be as short
+  as 12 ps (lu_dlat_tg_x1 at ff), and the 10 ps step measured such edges 15–20 % slow
+  (lu_dff_sgb_x1 ff, 1 fF: rise_transition 17.9 ps in the table, 15.2 ps from the independent
+  decks and from the harness at a finer step). `bench.ckq_step` now takes a tenth of Q's edge at
+  light loads too; clk_to_q of lu_dff_sgb_x1 at ff (`bench.clk_to_q`, coarse grid, ngspice CPU
+  time) costs 13.5 instead of 7.4 CPU-s.
+
+### What each file records, and what CI checks
+After its first line each file lists, as comments, every input of its numbers: the text of
+every lugate module the run imported (lugate.geom left out: it only draws, and the drawing is
+recorded as GDS), the deck and Liberty templates, the kit's ngspice folder and standard-cell
+netlist (digests), the kpex and ngspice versions, and per cell its GDS, CDL and the digest of its
+cell group as written. `python -m lugate.views.liberty --check lib` draws every cell afresh and
+names whatever changed since, exit 1 if anything did.
+
+tests/test_liberty_regen.py (in `make test`): the record of each committed file against today's
+cells, code, kit and tools; copies with one number changed (issue 46's halved lu_dff_sg_x1
+CLK→Q cell_rise), a cell group dropped, the record removed or a digest garbled, and copies of
+src/ with a deliberate test bug (lu_nand2_x1 drawn 0.84 µm wide; the harness's OUT_STEPS changed:
+tests/cases/liberty/) must each be named; lu_dff_sgb_x1 at tt, lu_aoi21_x1 at ss and lu_icgn_x1 at
+ff regenerated and compared entry by entry; issue 46's case (tests/fixtures/c-lib-regen/: the
+typ file of 6b62e3f) must differ from the regeneration in the four entries the case names.
+
+tests/test_liberty_arcs.py (in `make test`): every delay and transition table of every cell at
+every corner (27 cells with arcs, 81 cell-corners, 2×2 points, both output edges) against a
+simulation of the test's own: one deck per arc with a copy of the extracted cell per load, its
+own input sequence read from the Liberty groups under test (function, three_state, ff, latch,
+clock-gate pins, `when`; every sensitising state of a combinational input, the slowest taken;
+the clock mux settled first, with a lone pulse of the other clock that must not reach CLK_OUT),
+its own sources and .meas lines. It shares with the harness the extracted netlist and the input
+edge's shape (the kit inverter's output, `bench.driver_shape`). A value passes within 10 % of
+the fresh one, or 2 ps where 10 % is less; the halved delay of issue 46 fails (only that entry
+named). The decks step at most 20 ps with trtol 0.25; against a 1 ps step (5–7× the CPU time) on
+lu_dlat_tg_x1 ff, lu_inv_x1 tt, lu_dff_sg_x1 ss and lu_icgs_x2 ff no value moved by more than
+2.1 % or 0.45 ps.
+
+Run of the three Liberty test files on these files: `taskset -c 0-5 python -m pytest -q
+tests/test_liberty_arcs.py tests/test_liberty_regen.py tests/test_liberty.py`: 147 passed in 138 s
+(extractions cached; 517 CPU-s with children).
+
+**Not checked in CI:** that the other 102 cell-corners regenerate to the same numbers (CI trusts
+them as this generator's output for these inputs because every input is in the record); their
+setup, hold, pulse-width, internal-power, capacitance and leakage entries are not re-simulated
+(leakage is, for lu_nand2_x1, lu_tiehi and lu_dff_sg_x1, by tests/test_liberty.py).
 
 ## Key figures (`python -m lugate.views.liberty --summary lib`)
 | cell | area µm² | leak ff −40 °C pW | leak tt 27 °C pW | leak ss 125 °C pW | tt arc | slew ns | load pF | rise ns | fall ns | tt setup r/f ns | tt hold r/f ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | lu_inv_x1 | 5.44 | 52.3 | 51.3 | 301.9 | A→Y | 0.0186 | 0.001 | 0.0222 | 0.0211 | – | – |
-| lu_inv_x2 | 7.26 | 104.6 | 102.6 | 603.6 | A→Y | 0.0186 | 0.001 | 0.0188 | 0.0180 | – | – |
+| lu_inv_x2 | 7.26 | 104.6 | 102.6 | 603.6 | A→Y | 0.0186 | 0.001 | 0.0188 | 0.0181 | – | – |
 | lu_inv_x4 | 10.89 | 209.2 | 205.3 | 1207.2 | A→Y | 0.0186 | 0.001 | 0.0178 | 0.0171 | – | – |
 | lu_nand2_x1 | 7.26 | 86.7 | 62.7 | 309.7 | A→Y | 0.0186 | 0.001 | 0.0248 | 0.0327 | – | – |
-| lu_nor2_x1 | 7.26 | 69.3 | 58.1 | 401.3 | A→Y | 0.0186 | 0.001 | 0.0443 | 0.0267 | – | – |
-| lu_aoi21_x1 | 9.07 | 116.1 | 81.0 | 429.3 | A1→Y | 0.0186 | 0.001 | 0.0483 | 0.0421 | – | – |
+| lu_nor2_x1 | 7.26 | 69.3 | 58.1 | 401.3 | A→Y | 0.0186 | 0.001 | 0.0440 | 0.0268 | – | – |
+| lu_aoi21_x1 | 9.07 | 116.1 | 81.0 | 429.3 | A1→Y | 0.0186 | 0.001 | 0.0478 | 0.0421 | – | – |
 | lu_oai21_x1 | 9.07 | 116.3 | 81.2 | 433.5 | A1→Y | 0.0186 | 0.001 | 0.0517 | 0.0411 | – | – |
-| lu_cinv_x1 | 7.26 | 70.3 | 48.1 | 318.8 | A→Y | 0.0186 | 0.001 | 0.0508 | 0.0426 | – | – |
+| lu_cinv_x1 | 7.26 | 70.3 | 48.1 | 318.8 | A→Y | 0.0186 | 0.001 | 0.0505 | 0.0426 | – | – |
 | lu_tgate_x1 | 5.44 | – | – | – | – | – | – | – | – | – | – |
 | lu_nstack2_x1 | 7.26 | – | – | – | – | – | – | – | – | – | – |
 | lu_pstack2_x1 | 7.26 | – | – | – | – | – | – | – | – | – | – |
-| lu_dff_sg_x1 | 34.47 | 696.2 | 388.2 | 1944.6 | CLK→Q | 0.0186 | 0.001 | 0.1144 | 0.1738 | 0.022 / 0.082 | 0.019 / -0.027 |
-| lu_dff_sgb_x1 | 41.73 | 918.3 | 500.7 | 2429.4 | CLK→Q | 0.0186 | 0.001 | 0.3617 | 0.2586 | -0.020 / 0.047 | 0.043 / 0.003 |
-| lu_dff_tg_x1 | 34.47 | 447.0 | 265.4 | 1326.0 | CLK→Q | 0.0186 | 0.001 | 0.1930 | 0.2051 | -0.009 / 0.020 | 0.048 / 0.011 |
-| lu_dlat_sg_x1 | 19.96 | 433.2 | 243.7 | 1266.2 | GATE→Q | 0.0186 | 0.001 | 0.1013 | 0.1533 | 0.134 / 0.134 | -0.034 / -0.041 |
-| lu_dlat_sg_x2 | 19.96 | 545.4 | 297.0 | 1515.8 | GATE→Q | 0.0186 | 0.001 | 0.1002 | 0.1390 | 0.134 / 0.101 | -0.034 / -0.034 |
-| lu_dlatn_sg_x1 | 23.59 | 507.5 | 284.5 | 1453.4 | GATE_N→Q | 0.0186 | 0.001 | 0.1672 | 0.2184 | 0.088 / 0.083 | 0.009 / 0.009 |
-| lu_dlatr_sg_x1 | 21.77 | 495.5 | 300.9 | 1605.9 | GATE→Q | 0.0186 | 0.001 | 0.1012 | 0.1734 | 0.165 / 0.156 | -0.063 / -0.070 |
-| lu_dlat_tg_x1 | 18.14 | 237.2 | 145.0 | 725.5 | GATE→Q | 0.0186 | 0.001 | 0.1420 | 0.1030 | 0.052 / 0.052 | -0.027 / -0.034 |
-| lu_icg_x1 | 29.03 | 633.5 | 321.7 | 1589.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1006 | 0.1042 | 0.014 / -0.001 | 0.034 / 0.023 |
-| lu_icg_x2 | 34.47 | 964.1 | 445.1 | 2096.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1061 | 0.1158 | 0.023 / 0.011 | 0.043 / 0.029 |
-| lu_icg_x4 | 36.29 | 1200.2 | 632.6 | 3395.9 | CLK→GCLK | 0.0186 | 0.001 | 0.2489 | 0.2360 | -0.006 / -0.056 | 0.043 / 0.072 |
-| lu_icgn_x1 | 23.59 | 348.7 | 234.8 | 1393.9 | CLK→GCLK | 0.0186 | 0.001 | 0.0659 | 0.1184 | 0.069 / -0.001 | -0.024 / 0.023 |
-| lu_dgff_x1 | 72.58 | 1592.4 | 853.0 | 4062.7 | CLK→Q | 0.0186 | 0.001 | 0.3205 | 0.3991 | 0.141 / 0.099 | 0.196 / 0.159 |
+| lu_dff_sg_x1 | 34.47 | 576.8 | 336.5 | 1689.3 | CLK→Q | 0.0186 | 0.001 | 0.1949 | 0.1751 | -0.002 / 0.205 | 0.034 / -0.150 |
+| lu_dff_sgb_x1 | 41.73 | 918.3 | 500.7 | 2429.4 | CLK→Q | 0.0186 | 0.001 | 0.3612 | 0.2580 | -0.021 / 0.046 | 0.038 / -0.001 |
+| lu_dff_tg_x1 | 34.47 | 447.0 | 265.4 | 1326.0 | CLK→Q | 0.0186 | 0.001 | 0.1927 | 0.2051 | -0.014 / 0.016 | 0.048 / 0.009 |
+| lu_dlat_sg_x1 | 23.59 | 451.2 | 259.4 | 1414.4 | GATE→Q | 0.0186 | 0.001 | 0.1807 | 0.1183 | 0.003 / 0.046 | 0.109 / 0.020 |
+| lu_dlat_sg_x2 | 23.59 | 453.5 | 270.5 | 1457.6 | GATE→Q | 0.0186 | 0.001 | 0.1743 | 0.1259 | 0.003 / 0.053 | 0.122 / 0.008 |
+| lu_dlatn_sg_x1 | 23.59 | 457.7 | 282.7 | 1564.7 | GATE_N→Q | 0.0186 | 0.001 | 0.1714 | 0.1659 | 0.101 / 0.005 | 0.004 / 0.073 |
+| lu_dlatr_sg_x1 | 27.22 | 608.6 | 381.1 | 2200.0 | GATE→Q | 0.0186 | 0.001 | 0.1797 | 0.1434 | -0.016 / 0.060 | 0.131 / -0.020 |
+| lu_dlat_tg_x1 | 18.14 | 237.2 | 145.0 | 725.5 | GATE→Q | 0.0186 | 0.001 | 0.1416 | 0.1029 | 0.055 / 0.053 | -0.025 / -0.032 |
+| lu_icg_x1 | 29.03 | 633.5 | 321.7 | 1589.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1006 | 0.1042 | 0.015 / -0.002 | 0.034 / 0.024 |
+| lu_icg_x2 | 34.47 | 964.1 | 445.1 | 2096.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1061 | 0.1158 | 0.025 / 0.010 | 0.043 / 0.029 |
+| lu_icg_x4 | 36.29 | 1200.2 | 632.6 | 3395.9 | CLK→GCLK | 0.0186 | 0.001 | 0.2489 | 0.2360 | -0.008 / -0.056 | 0.044 / 0.069 |
+| lu_icgs_x1 | 27.22 | 655.8 | 350.5 | 1738.3 | CLK→GCLK | 0.0186 | 0.001 | 0.0925 | 0.0787 | 0.144 / 0.095 | -0.091 / -0.081 |
+| lu_icgs_x2 | 29.03 | 882.9 | 463.1 | 2166.1 | CLK→GCLK | 0.0186 | 0.001 | 0.0993 | 0.0776 | 0.157 / 0.095 | -0.094 / -0.081 |
+| lu_icgn_x1 | 23.59 | 348.7 | 234.8 | 1393.9 | CLK→GCLK | 0.0186 | 0.001 | 0.0659 | 0.1183 | 0.067 / -0.001 | -0.025 / 0.022 |
+| lu_dgff_x1 | 72.58 | 1592.4 | 853.0 | 4062.7 | CLK→Q | 0.0186 | 0.001 | 0.3200 | 0.3987 | 0.144 / 0.099 | 0.194 / 0.152 |
+| lu_gfmux2_x1 | 134.27 | 2404.0 | 1324.2 | 6622.6 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2352 | 0.2497 | – | – |
+| lu_gfmux2_x2 | 132.45 | 2621.1 | 1433.0 | 7158.4 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2492 | 0.2751 | – | – |
 | lu_tiehi | 5.44 | 112.8 | 28.0 | 6.4 | – | – | – | – | – | – | – |
 | lu_tielo | 5.44 | 112.8 | 28.0 | 6.4 | – | – | – | – | – | – | – |
 | lu_fill_x1 | 1.81 | – | – | – | – | – | – | – | – | – | – |
@@ -72,10 +131,6 @@ tests/test_liberty_dispatch.py.
 | lu_fill_x4 | 7.26 | – | – | – | – | – | – | – | – | – | – |
 | lu_fill_x8 | 14.52 | – | – | – | – | – | – | – | – | – | – |
 | lu_inv_tap_x1 | 9.07 | 52.3 | 51.3 | 301.9 | A→Y | 0.0186 | 0.001 | 0.0222 | 0.0211 | – | – |
-| lu_gfmux2_x1 | 134.27 | 2404.0 | 1324.2 | 6622.6 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2352 | 0.2501 | – | – |
-| lu_gfmux2_x2 | 132.45 | 2621.1 | 1433.0 | 7158.4 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2492 | 0.2755 | – | – |
-| lu_icgs_x1 | 27.22 | 655.8 | 350.5 | 1738.3 | CLK→GCLK | 0.0186 | 0.001 | 0.0925 | 0.0787 | 0.145 / 0.096 | -0.091 / -0.079 |
-| lu_icgs_x2 | 29.03 | 882.9 | 463.1 | 2166.1 | CLK→GCLK | 0.0186 | 0.001 | 0.0993 | 0.0776 | 0.160 / 0.096 | -0.094 / -0.079 |
 
 ## Leakage and temperature
 The three files are three processes and supplies as well as three temperatures. A tie cell has no
@@ -88,20 +143,15 @@ corner (lu_nand2_x1, lu_tiehi, lu_dff_sg_x1, 2 %), (b) −40 < 27 < 125 °C at t
 forced state of those cells, and (c) the planted fault (the 125 °C file with the 27 °C values)
 fails (a).
 
-## Proof (tests/test_liberty.py, in `make test`): 23 passed in 96 s on the committed files
+## Other checks (tests/test_liberty.py, in `make test`)
 liberty-parser read-back with every cell, OpenSTA `read_liberty` (no Error/Warning, cell count),
-yosys `read_liberty -lib`, yosys `clockgate -liberty` picks an lu_icg, leakage (above), spot-check:
-lu_nand2_x1 B→Y at off-diagonal grid points from an independent deck (own PWL source built from
-the same driver shape, own .meas) within max(3 %, 2 ps) at each corner.
+yosys `read_liberty -lib`, yosys `clockgate -liberty` picks an lu_icg, leakage (above), the clock
+mux's model, dont_use of the reference designs.
 
-Not done: the std/full grids; a clean wall-time figure for `make liberty` on an idle machine.
+Not done: the std/full grids; the setup/hold and delay optimism of the coarse grid (issue 48).
 
-## lu_gfmux2_x1 / _x2 (glitch-free clock mux; in the committed lib/ by --splice)
-Run: `python -m lugate.views.liberty --cells lu_gfmux2_x1 lu_gfmux2_x2 --grid coarse --jobs 2
---work build/gfmux_lib --out build/gfmux_lib/out` (under `taskset -c 4,5`, `OMP_WAIT_POLICY=PASSIVE`;
-501 s wall for 5 of the 6 cell-corners, then `--keep` for ss x1 after a bench-check fix, 71 s),
-spliced into a copy of lib/: `cp lib/*.lib build/gfmux_lib/spliced/; python -m lugate.views.liberty
---splice build/gfmux_lib/spliced build/gfmux_lib/out`. Kind "clkmux" in views/liberty_char.py
+## lu_gfmux2_x1 / _x2 (glitch-free clock mux)
+Characterised with the other cells (the run above). Kind "clkmux" in views/liberty_char.py
 (benches `mux_tables`, `mux_caps`, `mux_leakage`, `mux_energy`), views/liberty.py (`_mux_view`,
 the cell comment `MUX_COMMENT`).
 
@@ -129,32 +179,25 @@ What is modelled, and why:
 - **dont_use**: the function "(CLK0 & !S) | (CLK1 & S)" is the settled mux only; synthesis must not
   map logic multiplexers onto it. Instantiate it by hand.
 
-Figures (`python -m lugate.views.liberty --mux-summary build/gfmux_lib/spliced`):
+Figures (`python -m lugate.views.liberty --mux-summary lib`):
 
 | cell | corner | arc | rise / fall ns, slew 0.0186 ns, load 0.001 pF | rise / fall ns, slew 0.3294, load 0.0648 | rise / fall transition ns, slew 0.0186, load 0.0648 | C CLK0 / CLK1 / S fF | leakage pW min–max (cell) | internal power fJ per cycle, selected / unselected clock |
 |---|---|---|---|---|---|---|---|---|
-| lu_gfmux2_x1 | ff | CLK0→CLK_OUT (!S) | 0.1568 / 0.1643 | 0.3756 / 0.3743 | 0.1727 / 0.1404 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 139.7 / 29.1 |
-| lu_gfmux2_x1 | ff | CLK1→CLK_OUT (S) | 0.1523 / 0.1607 | 0.3704 / 0.3708 | 0.1726 / 0.1403 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 136.6 / 29.7 |
-| lu_gfmux2_x2 | ff | CLK0→CLK_OUT (!S) | 0.1664 / 0.1807 | 0.3372 / 0.3536 | 0.0902 / 0.0794 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 157.5 / 31.4 |
-| lu_gfmux2_x2 | ff | CLK1→CLK_OUT (S) | 0.1601 / 0.1753 | 0.3303 / 0.3484 | 0.0900 / 0.0795 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 154.6 / 31.2 |
-| lu_gfmux2_x1 | tt | CLK0→CLK_OUT (!S) | 0.2352 / 0.2501 | 0.5519 / 0.5428 | 0.2697 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 110.8 / 23.6 |
-| lu_gfmux2_x1 | tt | CLK1→CLK_OUT (S) | 0.2289 / 0.2440 | 0.5449 / 0.5365 | 0.2695 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 108.4 / 24.1 |
-| lu_gfmux2_x2 | tt | CLK0→CLK_OUT (!S) | 0.2492 / 0.2755 | 0.4866 / 0.5104 | 0.1402 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 124.7 / 25.6 |
-| lu_gfmux2_x2 | tt | CLK1→CLK_OUT (S) | 0.2397 / 0.2665 | 0.4766 / 0.5014 | 0.1399 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 122.6 / 25.4 |
-| lu_gfmux2_x1 | ss | CLK0→CLK_OUT (!S) | 0.3719 / 0.3906 | 0.8220 / 0.8097 | 0.4167 / 0.3399 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 87.8 / 18.9 |
-| lu_gfmux2_x1 | ss | CLK1→CLK_OUT (S) | 0.3622 / 0.3803 | 0.8114 / 0.7989 | 0.4163 / 0.3398 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 85.9 / 19.3 |
-| lu_gfmux2_x2 | ss | CLK0→CLK_OUT (!S) | 0.3948 / 0.4287 | 0.7171 / 0.7466 | 0.2167 / 0.1906 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 98.7 / 20.6 |
-| lu_gfmux2_x2 | ss | CLK1→CLK_OUT (S) | 0.3798 / 0.4136 | 0.7015 / 0.7314 | 0.2162 / 0.1905 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 97.0 / 20.5 |
+| lu_gfmux2_x1 | ff | CLK0→CLK_OUT (!S) | 0.1568 / 0.1641 | 0.3758 / 0.3744 | 0.1727 / 0.1404 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 139.7 / 29.1 |
+| lu_gfmux2_x1 | ff | CLK1→CLK_OUT (S) | 0.1523 / 0.1607 | 0.3706 / 0.3709 | 0.1726 / 0.1403 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 136.6 / 29.7 |
+| lu_gfmux2_x2 | ff | CLK0→CLK_OUT (!S) | 0.1664 / 0.1805 | 0.3374 / 0.3536 | 0.0902 / 0.0794 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 157.5 / 31.4 |
+| lu_gfmux2_x2 | ff | CLK1→CLK_OUT (S) | 0.1601 / 0.1753 | 0.3304 / 0.3485 | 0.0900 / 0.0795 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 154.6 / 31.2 |
+| lu_gfmux2_x1 | tt | CLK0→CLK_OUT (!S) | 0.2352 / 0.2497 | 0.5522 / 0.5429 | 0.2697 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 110.8 / 23.6 |
+| lu_gfmux2_x1 | tt | CLK1→CLK_OUT (S) | 0.2290 / 0.2440 | 0.5450 / 0.5366 | 0.2695 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 108.4 / 24.1 |
+| lu_gfmux2_x2 | tt | CLK0→CLK_OUT (!S) | 0.2492 / 0.2751 | 0.4868 / 0.5105 | 0.1402 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 124.7 / 25.6 |
+| lu_gfmux2_x2 | tt | CLK1→CLK_OUT (S) | 0.2397 / 0.2665 | 0.4768 / 0.5014 | 0.1399 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 122.6 / 25.4 |
+| lu_gfmux2_x1 | ss | CLK0→CLK_OUT (!S) | 0.3719 / 0.3893 | 0.8224 / 0.8097 | 0.4167 / 0.3399 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 87.8 / 18.9 |
+| lu_gfmux2_x1 | ss | CLK1→CLK_OUT (S) | 0.3623 / 0.3801 | 0.8116 / 0.7990 | 0.4163 / 0.3398 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 85.9 / 19.3 |
+| lu_gfmux2_x2 | ss | CLK0→CLK_OUT (!S) | 0.3949 / 0.4273 | 0.7175 / 0.7467 | 0.2167 / 0.1906 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 98.7 / 20.6 |
+| lu_gfmux2_x2 | ss | CLK1→CLK_OUT (S) | 0.3799 / 0.4133 | 0.7017 / 0.7314 | 0.2162 / 0.1905 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 97.0 / 20.5 |
 
-Proof (`LUGATE_LIB_DIR=build/gfmux_lib/spliced LUGATE_LIBERTY_TEST=1 python -m pytest -q
-tests/test_liberty.py`): 23 passed in 168 s: the existing checks on the spliced files (parse with
-every cell incl. the muxes, OpenSTA and yosys read, leakage, spot-checks, planted fault) plus
-`test_gfmux_model` (arcs, `when`, grid, monotone in load, S without arcs, 8 leakage states,
-dont_use; fails on the committed lib/, which lacks the cells) and
-`test_gfmux_spot_check_fresh_simulation` (independent deck: 5 cycles at 1.7 / 2.3 ns, 40 ps linear
-ramps, the other clock first; x1 at tt): CLK1 cell_rise (0.3294 ns, 0.001 pF) 0.3639 fresh vs
-0.3638 table, rise_transition 0.0195 / 0.0197; CLK0 cell_fall (0.0186 ns, 0.0648 pF) 0.4066 /
-0.4067, fall_transition 0.2059 / 0.2059 ns.
+Both arcs of both cells at every corner and grid point are re-simulated by
+tests/test_liberty_arcs.py (the settled cell; see above).
 
 Machine note: ngspice runs 2 OpenMP threads whatever OMP_NUM_THREADS says; with the default
 (spinning) wait policy two decks on 2 cores took > 100 s each instead of 8 s. flows/ngspice.py now

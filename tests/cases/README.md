@@ -12,3 +12,9 @@ Inputs the project writes for its tests, committed (one line at the top of each 
 - `gls/reference_fault.patch` — tests/test_block.py, tests/test_block_gls.py: a deliberate test
   bug, the block testbench's reference model with rdata bit 0 flipped once (cycle 40), applied to
   a copy of the written testbench; the gate-level comparison must report it.
+- `liberty/nand2_wider.patch` — tests/test_liberty_regen.py: a deliberate test bug, lu_nand2_x1
+  drawn with a 0.84 um NMOS (0.74 um in the product), applied to a copy of src/; the committed
+  Liberty's inputs record must name the cell's GDS and CDL as changed.
+- `liberty/harness_edit.patch` — tests/test_liberty_regen.py: a deliberate test bug, the
+  harness's OUT_STEPS 10 -> 12 made without `make liberty`, applied to a copy of src/; the
+  inputs record must name lugate/char/bench.py as changed.
