@@ -3,8 +3,9 @@
 This ngspice build ignores OMP_NUM_THREADS=1 and runs each deck on about two cores; the runner's
 .spiceinit (flows.ngspice.spiceinit: the kit's file with ``set num_threads=1`` before the OSDI
 lines) makes it one.  The check: CPU seconds of the ngspice process (os.wait4, kept in
-ngspice.DECK_STATS) over its wall seconds stays near 1.  The planted case runs the same deck with
-the kit's unmodified .spiceinit and must show clearly more than one core, so the check can fail.
+ngspice.DECK_STATS) over its wall seconds stays near 1.  The planted case: the test runs the same
+deck itself beside a copy of the kit's unmodified .spiceinit (the runner has no switch for that),
+which must show clearly more than one core, so the check can fail.
 A ratio of CPU to wall time is asserted, never a time.
 """
 from __future__ import annotations
@@ -37,14 +38,29 @@ def _deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-def _cpu_per_wall(folder, kit_spiceinit: bool) -> float:
+def _cpu_per_wall(folder) -> float:
+    """CPU over wall seconds of the chain deck run by the runner (its own .spiceinit)."""
     path = folder / "chain.sp"
     n0 = len(ngspice.DECK_STATS)
-    res = ngspice.run_deck(_deck(), path, kit_spiceinit=kit_spiceinit)
-    assert (ngspice.THREADS_LINE in (folder / ".spiceinit").read_text()) != kit_spiceinit
+    res = ngspice.run_deck(_deck(), path)
+    assert ngspice.THREADS_LINE in (folder / ".spiceinit").read_text()
     assert res["tpd"] > 0
     (name, wall, cpu, _), = ngspice.DECK_STATS[n0:]
     assert name == str(path)
+    return cpu / wall
+
+
+def _cpu_per_wall_kit_spiceinit(folder) -> float:
+    """The same deck run by this test beside a copy of the kit's .spiceinit, unchanged."""
+    import time
+    path = folder / "chain.sp"
+    path.write_text(_deck())
+    shutil.copyfile(lugate_kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    assert ngspice.THREADS_LINE not in (folder / ".spiceinit").read_text()
+    t0 = time.time()
+    rc, out, err, cpu = ngspice._spawn(["ngspice", "-b", path.name], folder)
+    wall = time.time() - t0
+    assert rc == 0 and ngspice.parse_results(out)["tpd"] > 0, err
     return cpu / wall
 
 
@@ -56,7 +72,7 @@ def folder(build_dir):
 
 
 def test_one_thread_per_run(folder):
-    ratio = _cpu_per_wall(folder, kit_spiceinit=False)
+    ratio = _cpu_per_wall(folder)
     assert ratio < ONE_CORE, f"ngspice used {ratio:.2f} cores with num_threads=1"
 
 
@@ -64,7 +80,7 @@ def test_kit_spiceinit_alone_uses_two_threads(folder):
     """The planted case: without the line ngspice runs on about two cores (every machine of
     this project has at least two)."""
     assert len(os.sched_getaffinity(0)) >= 2, "the planted two-thread case needs two cores"
-    ratio = _cpu_per_wall(folder, kit_spiceinit=True)
+    ratio = _cpu_per_wall_kit_spiceinit(folder)
     assert ratio > TWO_CORES, f"the kit's .spiceinit alone gave {ratio:.2f} cores: the one-thread " \
                               f"check above could not fail"
 
@@ -81,8 +97,7 @@ def test_old_spiceinit_is_rewritten(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     run = tmp_path / "run"
     run.mkdir()
-    ngspice.spiceinit(run, kit=True)
-    assert ngspice.THREADS_LINE not in (run / ".spiceinit").read_text()
+    shutil.copyfile(kit / ".spiceinit", run / ".spiceinit")
     ngspice.spiceinit(run)
     lines = (run / ".spiceinit").read_text().splitlines()
     assert lines.index(ngspice.THREADS_LINE) == lines.index("osdi 'a.osdi'") - 1

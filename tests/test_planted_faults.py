@@ -1,36 +1,56 @@
 """Planted faults: the sign-off checks used by the sweep must catch them.
 
 * a MOS stack whose gate-to-gate space (finger pitch) is one grid step below the poly spacing
-  rule Gat.b must fail DRC, with Gat.b named and the marker on that instance only;
+  rule Gat.b must fail DRC, with Gat.b named and the marker on that instance only.  The fault is
+  a deliberate test bug (tests/cases/planted/gatb_space.patch) applied to a copy of src/; the
+  faulty stack is drawn by that copy in its own process, the good one by the product;
 * a schematic (views/cdl.schematic) with one device width changed must fail LVS for that cell
   only (tests/test_lvs_schematic.py: W and L one grid step past the tolerance, pins, ports).
 """
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as kdb
 
-from lugate.cells.primitives import make_plan
 from lugate.flows.drc import pack, run_drc
 from lugate.flows.lvs import library_ports, run_lvs_batch
+
+from cases_util import apply_patch, draw_into
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAW_FAULT = """import sys
+import klayout.db as kdb
+from lugate.cells.primitives import make_plan
 from lugate.geom.draw import realize
-from lugate.tech.rules import GRID, rules
-
-from cases_util import draw_into
-
-
-def _faulty_stack_plan():
-    # parallel fingers of one gate net: the uncontacted-free gaps are contacted columns;
-    # a series stack has an uncontacted column between G1 and G2 (index 2).
-    plan = make_plan("lu_mos_stack", {"type": "nmos", "connection": "series", "n": 2, "fingers": 1},
-                     "fault_gatb")
-    plan.width_override = {2: rules().Gat_b - GRID}
-    return plan
+ly = kdb.Layout()
+ly.dbu = 0.001
+plan = make_plan("lu_mos_stack", {"type": "nmos", "connection": "series", "n": 2, "fingers": 1},
+                 "fault_gatb")
+realize(plan).insert(ly, ly.create_cell("fault_gatb"))
+ly.write(sys.argv[1])
+"""
 
 
-def test_planted_poly_space_fault_fails_drc(build_dir):
+def _faulty_stack_gds(folder: Path) -> Path:
+    """The series stack drawn by a copy of src/ with the Gat.b patch applied."""
+    copy = folder / "copy"
+    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    apply_patch(ROOT / "tests" / "cases" / "planted" / "gatb_space.patch", copy)
+    gds = folder / "fault_gatb_only.gds"
+    subprocess.run([sys.executable, "-c", DRAW_FAULT, str(gds)], check=True,
+                   env=dict(os.environ, PYTHONPATH=str(copy / "src")))
+    return gds
+
+
+def test_planted_poly_space_fault_fails_drc(build_dir, tmp_path):
     ly = kdb.Layout()
     ly.dbu = 0.001
     good, _, _ = draw_into(ly, "good_stack", "lu_mos_stack", {"type": "nmos", "n": 2})
-    bad = ly.create_cell("fault_gatb")
-    realize(_faulty_stack_plan()).insert(ly, bad)
+    ly.read(str(_faulty_stack_gds(tmp_path)))
+    bad = ly.cell("fault_gatb")
     top, regions = pack(ly, {"good_stack": good, "fault_gatb": bad}, "FAULT")
     gds = build_dir / "fault_gatb.gds"
     ly.write(str(gds))

@@ -104,14 +104,13 @@ def one_thread(kit_text: str) -> str:
     raise SimError("the kit's .spiceinit has no osdi line: cannot tell where num_threads goes")
 
 
-def spiceinit(folder: Path, kit: bool = False) -> Path:
-    """The kit's .spiceinit in ``folder`` with THREADS_LINE added (``kit=True``: the kit's file
-    unchanged, only to show what the line changes).  An existing file that differs (old build
+def spiceinit(folder: Path) -> Path:
+    """The kit's .spiceinit in ``folder`` with THREADS_LINE added.  An existing file that differs (old build
     folders hold the kit's copy) is replaced.  Put there atomically: decks of one folder start in
     parallel, and a thread that found a half-copied file started ngspice without the kit's source
     path ("Could not find library file cornerMOSlv.lib", seen in a test run)."""
     text = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    return update(Path(folder) / ".spiceinit", text if kit else one_thread(text))
+    return update(Path(folder) / ".spiceinit", one_thread(text))
 
 
 def _tran_step(deck: str, factor: float) -> str:
@@ -119,17 +118,15 @@ def _tran_step(deck: str, factor: float) -> str:
                   deck, count=1, flags=re.M)
 
 
-def run_text(deck: str, path: Path, attempts: int = 1, kit_spiceinit: bool = False,
-             sims: int = 1) -> tuple[int, str, str]:
+def run_text(deck: str, path: Path, attempts: int = 1, sims: int = 1) -> tuple[int, str, str]:
     """Write ``deck`` to ``path``, run it in its folder (one slot held); (exit code, stdout,
     stderr), also kept in ``path.log``.  ``attempts`` > 1: after a "timestep too small" stop, run
     again with a tran step 0.87 x smaller (a bounded number of tries, no time limit).
-    ``kit_spiceinit``: the kit's .spiceinit unchanged (see spiceinit; tests only).  ``sims``:
-    the simulations the deck holds (a serial deck's runs), for DECK_STATS."""
+    ``sims``: the simulations the deck holds (a serial deck's runs), for DECK_STATS."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
-    spiceinit(path.parent, kit=kit_spiceinit)
+    spiceinit(path.parent)
     sem = slot()
     for _ in range(attempts):
         with sem:  # at most jobs() ngspice processes, however many threads submit
@@ -149,10 +146,10 @@ def run_text(deck: str, path: Path, attempts: int = 1, kit_spiceinit: bool = Fal
     return rc, out, err
 
 
-def run_deck(deck: str, path: Path, kit_spiceinit: bool = False) -> dict:
+def run_deck(deck: str, path: Path) -> dict:
     """Write ``deck`` to ``path`` and run it (up to 3 tries, see run_text); the @@RES values."""
     path = Path(path)
-    rc, out, _ = run_text(deck, path, attempts=3, kit_spiceinit=kit_spiceinit)
+    rc, out, _ = run_text(deck, path, attempts=3)
     res = parse_results(out)
     if rc != 0 or not res:
         raise SimError(f"ngspice failed ({rc}) on {path}; see {path.with_suffix('.log')}")

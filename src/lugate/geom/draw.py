@@ -286,8 +286,6 @@ def realize(plan: Plan) -> Drawing:
             for (pi, mi, _) in intr:
                 w = max(w, pi + r.Gat_b - r.Gat_b // 2, mi + r.M1_b - r.M1_b // 2)
             return _snap2(w), act  # space to the cell edge, Activ beyond the gate edge
-        if i in plan.width_override:
-            return plan.width_override[i], None
         gl, gr = i - 1, i + 1
         w = r.Gat_b
         if contacted:

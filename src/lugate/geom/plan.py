@@ -64,9 +64,6 @@ class Plan:
     cross: dict = field(default_factory=dict)  # net -> diffusion column index of its strap
     join: dict = field(default_factory=dict)   # net -> 'n' | 'p': strip whose trunk joins its straps
     wparam: tuple = ("wn", "wp")  # parameter names reported in errors
-    # Forced gate-edge-to-gate-edge widths of interior diffusion columns, dbu. Not reachable from
-    # any PCell parameter: it exists so the tests can plant a rule violation that DRC must catch.
-    width_override: dict = field(default_factory=dict)
     route: bool = False  # composite cells: join each net's Metal1 pieces with the in-cell router
     group_of: dict = field(default_factory=dict)  # column -> gate group (composite cells)
     route_quick: bool = False  # composite cells: one router pass only (a trial placement)

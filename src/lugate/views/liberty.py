@@ -462,6 +462,19 @@ def with_inputs(text: str, code: dict, files: dict) -> str:
     return "\n".join([first, *lines, rest])
 
 
+_DRAWN: dict = {}
+
+
+def _drawn(c: lc.LibCell, build: Path) -> tuple[str, str]:
+    """(GDS digest, CDL digest) of the cell drawn afresh into ``build``, once per process (the
+    three files of a check name the same cells)."""
+    key = (c.name, build.resolve())
+    if key not in _DRAWN:
+        _DRAWN[key] = tuple(_tree_sha(Path(f)) for f in lc.write_one(str(build), c.family, c.name,
+                                                                      c.params))
+    return _DRAWN[key]
+
+
 def check_inputs(path: Path, build: Path) -> list[str]:
     """What has changed since the file at ``path`` was written: each code, template, kit or
     tool input whose digest or version is not today's; each cell whose GDS or CDL (drawn afresh
@@ -486,8 +499,7 @@ def check_inputs(path: Path, build: Path) -> list[str]:
         if where:
             bad.append(f"{path.name}: cell {name} is not in the {' nor the '.join(where)}")
             continue
-        c = known[name]
-        g, d = (_tree_sha(Path(f)) for f in lc.write_one(str(build), c.family, c.name, c.params))
+        g, d = _drawn(known[name], Path(build))
         a, b = groups[name]
         for what, was, is_ in zip(("GDS", "CDL", "text"), cells[name],
                                   (g, d, _sha(text[a:b].encode()))):

@@ -18,3 +18,7 @@ Inputs the project writes for its tests, committed (one line at the top of each 
 - `liberty/harness_edit.patch` — tests/test_liberty_regen.py: a deliberate test bug, the
   harness's OUT_STEPS 10 -> 12 made without `make liberty`, applied to a copy of src/; the
   inputs record must name lugate/char/bench.py as changed.
+- `planted/gatb_space.patch` — tests/test_planted_faults.py: a deliberate test bug, every
+  uncontacted gate-to-gate diffusion column drawn one grid step below Gat.b, applied to a copy of
+  src/; the stack that copy draws must fail the kit DRC with Gat.b, the product's stack beside it
+  must not.
