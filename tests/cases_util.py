@@ -1,5 +1,6 @@
 """Shared helpers for the tests: draw plans into one layout (with each cell's schematic,
-views/cdl.schematic); apply a deliberate test bug (a patch in tests/cases/) to a copy."""
+views/cdl.schematic); apply a deliberate test bug (a patch in tests/cases/) to a copy, of a file
+or of src/."""
 from __future__ import annotations
 
 import subprocess
@@ -23,3 +24,15 @@ def apply_patch(patch: Path, folder: Path) -> None:
     """Apply ``patch`` (a deliberate test bug, paths relative to ``folder``) to the copy in
     ``folder``; raises when it does not apply."""
     subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)
+
+
+def patched_src(patch: Path | None, folder: Path) -> dict:
+    """A copy of the repository's src/ in ``folder``/src with ``patch`` (a deliberate test bug;
+    None: none) applied; returns the environment that runs Python on that copy."""
+    import os
+    import shutil
+    shutil.copytree(Path(__file__).resolve().parents[1] / "src", folder / "src",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        apply_patch(patch, folder)
+    return {**os.environ, "PYTHONPATH": str(folder / "src")}

@@ -17,9 +17,7 @@ Every delay table of every cell is also re-simulated by tests/test_liberty_arcs.
 """
 from __future__ import annotations
 
-import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,7 +25,7 @@ from pathlib import Path
 
 import pytest
 
-from cases_util import apply_patch
+from cases_util import patched_src
 from lugate.views import liberty as lv
 from lugate.views import liberty_char as lc
 
@@ -101,13 +99,9 @@ def test_a_garbled_record_is_named(tmp_path, what):
 
 
 def _check_with_patched_src(tmp_path, patch) -> subprocess.CompletedProcess:
-    src = tmp_path / "copy"
-    shutil.copytree(ROOT / "src", src / "src", ignore=shutil.ignore_patterns("__pycache__"))
-    apply_patch(patch, src)
-    env = dict(os.environ, PYTHONPATH=str(src / "src"))
     return subprocess.run([sys.executable, "-m", "lugate.views.liberty", "--check",
                            str(ROOT / "lib"), "--corners", "tt", "--work", str(tmp_path / "w")],
-                          capture_output=True, text=True, env=env)
+                          capture_output=True, text=True, env=patched_src(patch, tmp_path / "copy"))
 
 
 def test_a_redrawn_cell_is_named(tmp_path):

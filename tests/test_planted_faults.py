@@ -7,8 +7,6 @@
 * a schematic (views/cdl.schematic) with one device width changed must fail LVS for that cell
   only (tests/test_lvs_schematic.py: W and L one grid step past the tolerance, pins, ports).
 """
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +16,7 @@ import klayout.db as kdb
 from lugate.flows.drc import pack, run_drc
 from lugate.flows.lvs import library_ports, run_lvs_batch
 
-from cases_util import apply_patch, draw_into
+from cases_util import draw_into, patched_src
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAW_FAULT = """import sys
@@ -36,12 +34,9 @@ ly.write(sys.argv[1])
 
 def _faulty_stack_gds(folder: Path) -> Path:
     """The series stack drawn by a copy of src/ with the Gat.b patch applied."""
-    copy = folder / "copy"
-    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__"))
-    apply_patch(ROOT / "tests" / "cases" / "planted" / "gatb_space.patch", copy)
+    env = patched_src(ROOT / "tests" / "cases" / "planted" / "gatb_space.patch", folder / "copy")
     gds = folder / "fault_gatb_only.gds"
-    subprocess.run([sys.executable, "-c", DRAW_FAULT, str(gds)], check=True,
-                   env=dict(os.environ, PYTHONPATH=str(copy / "src")))
+    subprocess.run([sys.executable, "-c", DRAW_FAULT, str(gds)], check=True, env=env)
     return gds
 
 

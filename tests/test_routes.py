@@ -17,7 +17,6 @@ The frozen metal itself is signed off by the kit DRC/LVS of every library cell
 from __future__ import annotations
 
 import multiprocessing
-import os
 import pickle
 import shutil
 import subprocess
@@ -28,7 +27,7 @@ from pathlib import Path
 
 import pytest
 
-from cases_util import apply_patch
+from cases_util import patched_src
 from lugate.cells import composite, sequential
 from lugate.errors import ParamError
 from lugate.geom import route_store
@@ -168,12 +167,8 @@ def test_router_edit_without_make_routes_is_stale(tmp_path):
              "print(rs.router_hash(), sum(1 for c in sequential.LIBRARY if rs._read(c)))")
     out = {}
     for name, patch in (("unpatched", None), ("patched", CASES / "router_edit.patch")):
-        copy = tmp_path / name
-        shutil.copytree(ROOT / "src", copy / "src")
-        if patch:
-            apply_patch(patch, copy)
         r = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True,
-                           env={**os.environ, "PYTHONPATH": str(copy / "src")})
+                           env=patched_src(patch, tmp_path / name))
         assert r.returncode == 0, f"{name}: {r.stderr[-2000:]}"
         out[name] = r.stdout.split()
     n = str(len(sequential.LIBRARY))
