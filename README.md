@@ -166,8 +166,8 @@ nothing is placed.
   cell-corners regenerate to the same numbers. CI trusts them as this generator's output for
   these inputs because every input is in the record. Their setup, hold, pulse-width, power,
   capacitance and leakage entries are not re-simulated in CI; leakage is, for three cells
-  (`tests/test_liberty.py`). The committed files: `make liberty` on a clean clone of b6110a8,
-  6 min 26 s on 7 cores, 2406 CPU-s (`taskset -c 0-6 /usr/bin/time -v python -m
+  (`tests/test_liberty.py`). The committed files: `make liberty` on a clean clone of f82a32b,
+  4 min 56 s on 7 cores, 1876 CPU-s (`taskset -c 0-6 /usr/bin/time -v python -m
   lugate.views.liberty --fresh --grid coarse --jobs 7 --commit-dir lib ...`; reports/liberty.md).
 - `lib/lugate.lef` — the combined LEF of every cell, written by `make lef` from the layouts;
   `tests/test_views_lef.py` writes it afresh and requires the committed file byte for byte.

@@ -17,10 +17,11 @@ pin_caps, energy) → one JSON per cell and corner → views/templates/liberty.l
 
 ## The committed files (lib/): all 35 fixed cells at all three corners, coarse grid
 Made whole by one run from scratch (build, kpex extraction, every bench), on a clean clone of
-commit b6110a8: `taskset -c 0-6 /usr/bin/time -v python -m lugate.views.liberty --fresh --grid
+commit f82a32b: `taskset -c 0-6 /usr/bin/time -v python -m lugate.views.liberty --fresh --grid
 coarse --jobs 7 --out build/lib/liberty --work build/liberty --commit-dir lib` (= `make liberty
-LIBERTY_JOBS=7`): **6 min 26 s wall, 2406 CPU-s** (user 2335 + system 71; built and extracted in
-104.0 s, characterised in 281.8 s). Nothing is spliced in from other runs (`--splice`, `--keep`
+LIBERTY_JOBS=7`): **4 min 56 s wall, 1876 CPU-s** (user 1817 + system 59; built and extracted in
+71.7 s, characterised in 223.7 s). The run at b6110a8 before it (6 min 26 s, 2406 CPU-s, beside
+other work) gave the same numbers: no entry past 1e-4 relative / 1e-5 absolute. Nothing is spliced in from other runs (`--splice`, `--keep`
 and `--render-only` are gone), and each file records what it was made from (below).
 
 Repeatability: four full runs from scratch (clean clones of d9b7090, 0185204, 251f7af and
