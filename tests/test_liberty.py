@@ -238,3 +238,223 @@ def test_dont_use_follows_seq_designs(libs, corner):
         assert " ".join(reason.split()[:4]) in " ".join(head.split()), (corner, name, reason)
     for name in (sd.MAPPED_FF, *sd.LATCHES):
         assert cells[name]["dont_use"] is None, (corner, name)
+
+
+# ------------------------------------------------------------------ sampled inputs, table range
+# Issue 48.  What a cell latches or samples comes from its function in the cell catalog
+# (views.liberty_char.cell_list), not from the file under test: a file that leaves out a whole
+# check, or a sampled pin, is named.  The clock mux's S is the one input sampled by a cell and
+# not timed, by design: each side takes it through a two-stage synchroniser on its own clock
+# (MUX_COMMENT in views/liberty.py, the file's comment on lu_gfmux2); STA treats it as
+# asynchronous.  Recovery/removal of RESET_B (lu_dlatr_sg_x1, an asynchronous clear) is not
+# characterised: README, "What does not hold".
+FIXTURE_46 = ROOT / "tests" / "fixtures" / "c-lib-regen" / "lugate_typ_1p20V_27C.committed-6b62e3f.lib"
+
+
+def sampled_inputs(c) -> tuple[list, str | None, str | None]:
+    """(inputs the cell's function latches or samples, the clock pin, the edge STA checks them
+    at: "rising" | "falling") of a views.liberty_char.LibCell."""
+    f = c.function
+    ins = [p for p, d in c.ports.items() if d == "input"]
+    used = lambda expr: [p for p in ins if re.search(rf"\b{p}\b", expr)]
+    if c.kind == "dff_pos":
+        ck = f["clocked_on"]
+        return used(f["next_state"]), ck.lstrip("!"), "falling" if ck.startswith("!") else "rising"
+    if c.kind in ("latch_high", "latch_low"):      # checked at the closing edge
+        en = f["enable"]
+        return used(f["data_in"]), en.lstrip("!"), "rising" if en.startswith("!") else "falling"
+    if c.kind in ("icg_pos", "icg_neg"):           # EN and the test enable go into one latch
+        return ([f["enable"]] + ([f["test"]] if f.get("test") else []), f["clock"],
+                "rising" if c.kind == "icg_pos" else "falling")
+    return [], None, None
+
+
+def unchecked_inputs(lib, cells) -> list[str]:
+    """Every sampled input of ``cells`` (sampled_inputs) that lacks a setup_<edge> or
+    hold_<edge> group against its clock, or a rise_constraint or fall_constraint in one."""
+    out = []
+    for c in cells:
+        ins, ck, edge = sampled_inputs(c)
+        for p in ins:
+            try:
+                pin = kl.pin(kl.cell(lib, c.name), p)
+            except KeyError:
+                out.append(f"{c.name} {p}: not in the file")
+                continue
+            for w in ("setup", "hold"):
+                ts = [t for t in pin.get_groups("timing") if _s(t["related_pin"]) == ck
+                      and _s(t["timing_type"]) == f"{w}_{edge}"]
+                if len(ts) != 1:
+                    out.append(f"{c.name} {p}: {len(ts)} {w}_{edge} groups against {ck}")
+                    continue
+                have = {g.group_name for g in ts[0].groups}
+                out += [f"{c.name} {p}: {w}_{edge} against {ck} has no {e}"
+                        for e in ("rise_constraint", "fall_constraint") if e not in have]
+    return out
+
+
+def test_sampled_inputs_from_the_catalog():
+    """The catalog gives every flip-flop, latch and clock gate its sampled inputs (17 pins of
+    16 cells); a cell list without them would make the check below empty."""
+    got = {(c.name, p) for c in lc.cell_list() for p in sampled_inputs(c)[0]}
+    want = {(n, "D") for n in ("lu_dff_sg_x1", "lu_dff_sgb_x1", "lu_dff_tg_x1", "lu_dgff_x1",
+                               "lu_dlat_sg_x1", "lu_dlat_sg_x2", "lu_dlatn_sg_x1",
+                               "lu_dlatr_sg_x1", "lu_dlat_tg_x1")} | \
+        {(n, "EN") for n in ("lu_icg_x1", "lu_icg_x2", "lu_icg_x4", "lu_icgs_x1", "lu_icgs_x2",
+                             "lu_icgn_x1")} | {("lu_icgs_x1", "SE"), ("lu_icgs_x2", "SE")}
+    assert got == want, (got ^ want)
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_every_sampled_input_has_setup_and_hold(libs, corner):
+    assert unchecked_inputs(libs[corner], lc.cell_list()) == []
+
+
+def test_issue_48_file_lacks_se_checks():
+    """Issue 48's case: the typ file committed at 6b62e3f times EN of lu_icgs but not SE."""
+    lib = kl.load(str(FIXTURE_46))
+    bad = unchecked_inputs(lib, lc.cell_list())
+    assert sorted(bad) == [f"{n} SE: 0 {w}_rising groups against CLK"
+                           for n in ("lu_icgs_x1", "lu_icgs_x2") for w in ("hold", "setup")], bad
+
+
+def _without(text: str, cell: str, pin: str, what: str) -> str:
+    """``text`` with the first group ``what`` (a timing_type, or rise_/fall_constraint inside
+    the hold group) of ``pin`` in ``cell`` removed."""
+    from lugate.views import liberty as lv
+    a, end = lv._groups(text, "cell")[cell]
+    a = text.index(f"pin ({pin})", a, end)
+    if what.endswith("_constraint"):
+        a = text.index("timing_type : hold_", a, end)
+    else:
+        a = text.index(f"timing_type : {what};", a, end)
+        a = text.rindex("timing ()", 0, a)
+    b = text.index(f"{what} (", a) if what.endswith("_constraint") else a
+    depth, k = 0, text.index("{", b)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            break
+        k += 1
+    return text[:b] + text[k + 1:]
+
+
+@pytest.mark.parametrize("cell,pin,what", [
+    ("lu_dlatn_sg_x1", "D", "setup_rising"), ("lu_icgs_x2", "SE", "hold_rising"),
+    ("lu_icgn_x1", "EN", "rise_constraint"), ("lu_dff_tg_x1", "D", "fall_constraint")])
+def test_a_dropped_check_is_named_alone(tmp_path, cell, pin, what):
+    """A copy of the typ file with one check (or one of its two tables) of one pin removed:
+    that pin, and nothing else, is named."""
+    p = tmp_path / "t.lib"
+    p.write_text(_without(FILES["tt"].read_text(), cell, pin, what))
+    bad = unchecked_inputs(kl.load(str(p)), lc.cell_list())
+    assert len(bad) == 1 and bad[0].startswith(f"{cell} {pin}:"), bad
+
+
+TEMPLATE_VAR = {"input_net_transition": "slew", "constrained_pin_transition": "slew",
+                "related_pin_transition": "slew", "total_output_net_capacitance": "load"}
+
+
+def outside_tables(lib) -> list[str]:
+    """Where STA would read past a table inside the range the file allows: a table whose slew
+    index (input, constrained or related pin transition) ends below default_max_transition, or
+    whose load index ends below an output's max_capacitance, or a slew index of one point (a
+    constraint that cannot follow the clock's slew).  One line per table."""
+    max_tr = float(lib["default_max_transition"])
+    tpl = {_s(t.args[0]): t for t in lib.get_groups("lu_table_template")}
+    out = []
+    for c in lib.get_groups("cell"):
+        for p in c.get_groups("pin"):
+            cap = p["max_capacitance"]
+            for t in p.get_groups("timing"):
+                for g in t.groups:
+                    if not g.args or _s(g.args[0]) not in tpl:
+                        continue
+                    tp = tpl[_s(g.args[0])]
+                    where = (f"{_s(c.args[0])}/{_s(p.args[0])} {_s(t['timing_type'])} "
+                             f"{_s(t['related_pin'])} {g.group_name}")
+                    bad = []
+                    for k in (1, 2, 3):
+                        var = tp[f"variable_{k}"]
+                        if var is None:
+                            break
+                        kind = TEMPLATE_VAR.get(_s(var))
+                        src = g if g[f"index_{k}"] is not None else tp
+                        ix = np.array(src.get_array(f"index_{k}")).ravel()
+                        if kind == "slew" and (len(ix) < 2 or ix[-1] < max_tr - 1e-9):
+                            bad.append(f"slew index {k} ends at {ix[-1]:g} ns ({len(ix)} "
+                                       f"points), max_transition {max_tr:g} ns")
+                        if kind == "load" and cap is not None and ix[-1] < float(cap) - 1e-9:
+                            bad.append(f"load index {k} ends at {ix[-1]:g} pF, "
+                                       f"max_capacitance {float(cap):g} pF")
+                    if bad:
+                        out.append(f"{where}: " + "; ".join(bad))
+    return out
+
+
+@pytest.mark.parametrize("corner", ORDER)
+def test_tables_cover_the_range_the_file_allows(libs, corner):
+    assert outside_tables(libs[corner]) == []
+
+
+def test_issue_48_file_reads_past_its_tables():
+    """6b62e3f's typ file allowed 2.5074 ns and 0.3 pF with 2x2 tables ending at 0.3294 ns,
+    0.0648 pF and one-point setup/hold tables: every timing table of it is named."""
+    bad = outside_tables(kl.load(str(FIXTURE_46)))
+    assert ("lu_dlat_sg_x1/D hold_falling GATE rise_constraint: slew index 1 ends at 0.0186 ns "
+            "(1 points), max_transition 2.5074 ns; slew index 2 ends at 0.0186 ns (1 points), "
+            "max_transition 2.5074 ns") in bad, bad
+    assert ("lu_nand2_x1/Y combinational A cell_rise: slew index 1 ends at 0.3294 ns (2 points), "
+            "max_transition 2.5074 ns; load index 2 ends at 0.0648 pF, max_capacitance 0.3 pF"
+            ) in bad, bad
+    timing = sum(len(t.groups) for c in kl.load(str(FIXTURE_46)).get_groups("cell")
+                 for p in c.get_groups("pin") for t in p.get_groups("timing"))
+    assert len(bad) == timing, (len(bad), timing)
+
+
+RANGE_TOY = """library (x) {
+  default_max_transition : %s;
+  lu_table_template (d2) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 1.0"); index_2 ("0.01, 0.2"); }
+  lu_table_template (c2) { variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
+    index_1 ("0.1, 1.0"); index_2 ("0.1, 1.0"); }
+  cell (c) {
+    pin (D) { direction : input;
+      timing () { related_pin : "CK"; timing_type : hold_rising;
+        rise_constraint (c2) { index_1 ("0.1, 1.0"); index_2 ("0.1, %s"); values ("0, 0", "0, 0"); }
+        fall_constraint (c2) { values ("0, 0", "0, 0"); } } }
+    pin (Y) { direction : output; max_capacitance : %s;
+      timing () { related_pin : "A"; timing_type : combinational;
+        cell_rise (d2) { values ("1, 2", "3, 4"); }
+        cell_fall (d2) { index_1 ("0.1, 1.0"); index_2 ("0.01, %s"); values ("1, 2", "3, 4"); } } }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("max_tr,clk_end,cap,load_end,named", [
+    ("1.0", "1.0", "0.2", "0.2", []),
+    ("1.001", "1.0", "0.2", "0.2", ["D hold_rising CK rise_constraint",
+                                    "D hold_rising CK fall_constraint",
+                                    "Y combinational A cell_rise", "Y combinational A cell_fall"]),
+    ("1.0", "0.999", "0.2", "0.2", ["D hold_rising CK rise_constraint"]),
+    ("1.0", "1.0", "0.2001", "0.2", ["Y combinational A cell_rise", "Y combinational A cell_fall"]),
+    ("1.0", "1.0", "0.2", "0.1999", ["Y combinational A cell_fall"]),
+    ("0.999", "1.0", "0.1999", "0.2", []),
+])
+def test_range_limit_each_side(tmp_path, max_tr, clk_end, cap, load_end, named):
+    """Each limit just past (one table's index ends 0.1 % short, or the file allows 0.1 % more)
+    and just inside; only the tables short of the limit are named."""
+    p = tmp_path / "r.lib"
+    p.write_text(RANGE_TOY % (max_tr, clk_end, cap, load_end))
+    bad = outside_tables(kl.load(str(p)))
+    assert sorted(b.split(":")[0].split("/", 1)[1] for b in bad) == sorted(named), bad
+
+
+def test_one_point_constraint_is_named(tmp_path):
+    text = (RANGE_TOY % ("1.0", "1.0", "0.2", "0.2")).replace(
+        'index_2 ("0.1, 1.0"); values ("0, 0", "0, 0")', 'index_2 ("1.0"); values ("0", "0")')
+    p = tmp_path / "r.lib"
+    p.write_text(text)
+    bad = outside_tables(kl.load(str(p)))
+    assert len(bad) == 1 and "(1 points)" in bad[0] and "rise_constraint" in bad[0], bad

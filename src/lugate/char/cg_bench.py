@@ -629,10 +629,12 @@ def icg_delay(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
 
 def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
                en_slew=SLEW, strict=True, legacy=False, res=SERIAL_RES,
-               guesses: dict | None = None) -> dict:
+               guesses: dict | None = None, role_en: str = "EN") -> dict:
     """CLK->GCLK delays, and EN setup/hold for the gate opening (rise) and closing (fall).
     ``strict=False``: a search whose bracket fails gives NaN (and its reason in "errors")
     instead of raising -- for reports; the Liberty run stays strict.
+    ``role_en="SE"``: the same searches on the test enable of lu_icgs (EN held 0; the latch
+    takes EN | SE, so SE opens and closes the gate as EN does).
 
     Criteria (both paths): with d0, w0 the GCLK pulse's delay and width with EN held 1, an
     offset passes a "full" search when GCLK gives a pulse of delay <= d0 (1 + PUSHOUT) and width
@@ -647,10 +649,14 @@ def icg_timing(cell: Cell, corner: str, load=LOAD, ck_slew=SLEW, negedge=False,
     "resolution" per search.  ``legacy``: one deck per
     offset at a 1 ps step, 3 rounds of 6 offsets per search (:func:`_bisect`, 2.9 ps), kept for
     the side-by-side benchmark."""
+    if role_en not in ("EN", "SE"):
+        raise ValueError(f"{cell.name}: role_en must be EN or SE, not {role_en!r}")
     if legacy:
+        if role_en != "EN":
+            raise ValueError(f"{cell.name}: the legacy EN searches have no role_en={role_en}")
         return _icg_timing_legacy(cell, corner, load, ck_slew, negedge, en_slew, strict)
     return _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res,
-                              guesses or {})
+                              guesses or {}, role_en)
 
 
 # (result key, EN from, EN to, sign of dt = sign * s, criterion)
@@ -681,8 +687,11 @@ def _pulse_excess(d, w, d0, w0) -> float:
 
 
 def _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, res,
-                       guesses) -> dict:
+                       guesses, role_en="EN") -> dict:
     errors, values = [], {}
+    if role_en != "EN" and cell.pin("EN") not in cell.pins:
+        raise ValueError(f"{cell.name}: no EN pin to hold at 0 while {role_en} is searched")
+    held = {"EN": 0} if role_en != "EN" else None
     rng = edge_timing(ck_slew, en_slew)[3]
     searches = {k: EnSearch(f"{cell.name} {corner} {k}", *rng, res, estimate=crit == "full",
                             guess=guesses.get(k))
@@ -711,14 +720,14 @@ def _icg_timing_serial(cell, corner, load, ck_slew, negedge, en_slew, strict, re
             break
         items = [(1, 1, 0.0)] if d0 is None else []
         items += [(frm, to, sign * x) for (_, frm, to, sign, _), x in todo]
-        out = _edge_serial(cell, corner, items, load, ck_slew, f"en{decks}", negedge=negedge,
-                           en_slew=en_slew)
+        out = _edge_serial(cell, corner, items, load, ck_slew, f"{role_en.lower()}{decks}",
+                           role_en=role_en, held=held, negedge=negedge, en_slew=en_slew)
         decks += 1
         runs += len(items)
         if d0 is None:
             (d0, w0, _), out = out[0], out[1:]
             if d0 is None:
-                raise RuntimeError(f"{cell.name} {corner}: no GCLK pulse with EN = 1")
+                raise RuntimeError(f"{cell.name} {corner}: no GCLK pulse with {role_en} = 1")
         for spec in EN_SEARCHES:
             key, crit = spec[0], spec[4]
             mine = [(x, r) for (sp, x), r in zip(todo, out) if sp is spec]

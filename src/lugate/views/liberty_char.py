@@ -46,10 +46,10 @@ CORNERS = {
 }
 
 # ---------------------------------------------------------------- index grids (ns, pF)
-# Kit TIMING_DELAY_7x7ds1 / CONSTRAINT_4x4 indices (sg13g2_stdcell 0.1.4).
+# Kit TIMING_DELAY_7x7ds1 indices (sg13g2_stdcell 0.1.4).
 KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-KIT_CONSTRAINT = (0.0186, 0.51636, 1.263, 2.5074)
+LIB_LOADS = (0.001, 0.005, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)   # grid "full", below
 
 
 @dataclass(frozen=True)
@@ -65,13 +65,20 @@ class Grid:
 
 
 GRIDS = {
-    "full": Grid("full", KIT_SLEWS, KIT_LOADS, KIT_SLEWS, KIT_LOADS, KIT_CONSTRAINT, 2e-12),
-    # the default of `make liberty`: sequential benches are single-instance decks and the
-    # constraint searches ~10 decks each, hence the smaller sequential grids
+    # the committed files (make liberty): the kit's 7 slews for every slew index (delay, setup,
+    # hold, min_pulse_width) -- not the kit's CONSTRAINT_4x4 (0.0186, 0.516, 1.263, 2.507 ns)
+    # for setup and hold: a hold grows with the clock slew fastest below 0.3 ns (lu_icg_x1 EN
+    # hold_rising rise_constraint at tt and data slew 0.0186 ns, in the typ file: 34, 69,
+    # 102 ps at clock slews 0.0186, 0.0966, 0.174 ns), which a straight line from 0.0186 to
+    # 0.516 ns reads short.  Loads: the kit's 7 and 0.005, 0.01 pF: with a slow input the delay
+    # rises steeply with the first femtofarads, which the kit's first step (1 -> 23.4 fF) reads
+    # short (tests/test_liberty_arcs.py reads the typ file without these two columns too).
+    "full": Grid("full", KIT_SLEWS, LIB_LOADS, KIT_SLEWS, LIB_LOADS, KIT_SLEWS, 2e-12),
+    # smaller grids for quick runs (not committed; a file written on one states the range its
+    # tables cover as its max_transition / max_capacitance: views.liberty.table_range)
     "std": Grid("std", (0.0186, 0.0966, 0.3294, 1.263, 2.5074), (0.001, 0.0234, 0.0648, 0.18, 0.3),
                 (0.0186, 0.3294, 1.263), (0.001, 0.0648, 0.18), (0.0186,), 5e-12),
-    # what fits the machine today (shared, load ~30 on 8 cores): 2x2 delay tables, one
-    # constraint point, 10 ps constraint resolution
+    # 2x2 delay tables, one constraint point, 10 ps constraint resolution
     "coarse": Grid("coarse", (0.0186, 0.3294), (0.001, 0.0648), (0.0186, 0.3294), (0.001, 0.0648),
                    (0.0186,), 10e-12),
 }
@@ -264,11 +271,12 @@ def prepare(c: LibCell, build: Path, files: tuple | None = None) -> Prepared:
 
 # ---------------------------------------------------------------- characterisation
 def icg_constraints(gate, corner: Corner, negedge: bool, en_slew: float, ck_slew: float,
-                    guesses: dict | None = None) -> dict:
+                    guesses: dict | None = None, pin: str = "EN") -> dict:
     """EN setup/hold of a clock gate against its active CLK edge (s), Liberty sense: rise = EN
     rising (the gate opens: setup = GCLK's pulse within 10 % of its delay and width; hold = the
     gate stays closed), fall = EN falling.  Slews are 20-80 % (Liberty index); the bench's
-    linear ramps are 0-100 %, so 1/0.6 of them.  Load on GCLK: bench.CONSTRAINT_LOAD."""
+    linear ramps are 0-100 %, so 1/0.6 of them.  Load on GCLK: bench.CONSTRAINT_LOAD.
+    ``pin="SE"``: the test enable of lu_icgs instead (EN held 0), which the latch samples too."""
     from lugate.char import cg_bench
     key = next((k for k, (proc, temp, vdd) in cg_bench.CORNERS.items()
                 if f"mos_{proc}" == corner.lib and temp == corner.temp
@@ -277,10 +285,12 @@ def icg_constraints(gate, corner: Corner, negedge: bool, en_slew: float, ck_slew
         raise ValueError(f"{gate.name}: corner {corner.name} has no clock-gate bench corner "
                          f"(char.cg_bench.CORNERS: {', '.join(cg_bench.CORNERS)})")
     return cg_bench.icg_timing(gate, key, load=bench.CONSTRAINT_LOAD, ck_slew=ck_slew / 0.6,
-                               negedge=negedge, en_slew=en_slew / 0.6, guesses=guesses)
+                               negedge=negedge, en_slew=en_slew / 0.6, guesses=guesses,
+                               role_en=pin)
 
 
-def icg_table(gate, corner: Corner, negedge: bool, en_slews, ck_slews) -> list[list[dict]]:
+def icg_table(gate, corner: Corner, negedge: bool, en_slews, ck_slews,
+              pin: str = "EN") -> list[list[dict]]:
     """:func:`icg_constraints` over en_slews x ck_slews ([i][j]), in waves of i + j as
     bench.constraint_table: every point after the first starts each of its four EN searches
     from bench.table_guess of that search's values already found."""
@@ -292,7 +302,7 @@ def icg_table(gate, corner: Corner, negedge: bool, en_slews, ck_slews) -> list[l
         wave = [(i, w - i) for i in range(ni) if 0 <= w - i < nj]
         calls = [lambda i=i, j=j: icg_constraints(
             gate, corner, negedge, en_slews[i], ck_slews[j],
-            {k: g for k in vals if (g := bench.table_guess(vals[k], i, j)) is not None})
+            {k: g for k in vals if (g := bench.table_guess(vals[k], i, j)) is not None}, pin)
             for i, j in wave]
         for (i, j), r in zip(wave, bench.parallel_calls(calls)):
             out[i][j] = r
@@ -335,6 +345,10 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
         if constraints and p.gate is not None:
             cg = [s * NS for s in grid.constraint]
             fut["icg"] = ex.submit(icg_table, p.gate, corner, c.kind == "icg_neg", cg, cg)
+            te = c.function.get("test")
+            if te:      # the test enable is sampled by the same latch: its own setup/hold
+                fut["icg_test"] = ex.submit(icg_table, p.gate, corner, c.kind == "icg_neg",
+                                            cg, cg, te)
     elif spec is not None and c.kind != "comb":     # flip-flops and latches
         sslews = [s * NS for s in grid.seq_slews]
         sloads = [l * PF for l in grid.seq_loads]
@@ -398,10 +412,11 @@ def characterise(p: Prepared, corner: Corner, grid: Grid, ex, constraints: bool 
                          **{k: _ns(t[k]) for k in ("cell_rise", "cell_fall", "rise_transition",
                                                    "fall_transition")}})
         out["arcs"] = arcs
-    if "icg" in fut:
-        out["constraints"] = {f"{w}_{e}": [[round(r[f"{w}_{e}"] / NS, 6) for r in row]
-                                           for row in fut["icg"].result()]
-                              for w in ("setup", "hold") for e in ("rise", "fall")}
+    for key, res in (("constraints", "icg"), ("test_constraints", "icg_test")):
+        if res in fut:
+            out[key] = {f"{w}_{e}": [[round(r[f"{w}_{e}"] / NS, 6) for r in row]
+                                     for row in fut[res].result()]
+                        for w in ("setup", "hold") for e in ("rise", "fall")}
     if "ckq" in fut:
         t = fut["ckq"].result()
         for k in t:
