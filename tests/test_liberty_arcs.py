@@ -75,7 +75,9 @@ class Arc:
         return f"{self.related}->{self.pin} ({self.type}{', when ' + self.when if self.when else ''})"
 
 
-def arcs_of(cell) -> list[Arc]:
+def arcs_of(cell, points: str = "corners") -> list[Arc]:
+    """The cell's delay arcs; ``points="corners"``: each table cut to its four corners (the
+    first and last slew and load, where STA's range ends), ``"all"``: whole."""
     out = []
     for p in cell.get_groups("pin"):
         for t in p.get_groups("timing"):
@@ -88,9 +90,32 @@ def arcs_of(cell) -> list[Arc]:
                 i1 = np.array(g[w].get_array("index_1")).ravel()
                 i2 = np.array(g[w].get_array("index_2")).ravel()
                 tabs[w] = np.array(g[w].get_array("values"))
+            if points == "corners":
+                ia, ib = [0, len(i1) - 1], [0, len(i2) - 1]
+                tabs = {w: t[np.ix_(ia, ib)] for w, t in tabs.items()}
+                i1, i2 = i1[ia], i2[ib]
             out.append(Arc(_s(p.args[0]), a["related_pin"], a["timing_type"],
                            a.get("timing_sense"), a.get("when"), tabs, i1, i2))
     return out
+
+
+def sta_read(i1, i2, v, x: float, y: float) -> float:
+    """A table as STA reads it at (x, y) (OpenSTA's table_lookup): linear in each index between
+    the two entries around the point, from the first or last interval outside the index."""
+    a = min(max(int(np.searchsorted(i1, x)) - 1, 0), len(i1) - 2)
+    b = min(max(int(np.searchsorted(i2, y)) - 1, 0), len(i2) - 2)
+    u = (x - i1[a]) / (i1[a + 1] - i1[a])
+    w = (y - i2[b]) / (i2[b + 1] - i2[b])
+    return float((1 - u) * (1 - w) * v[a, b] + u * (1 - w) * v[a + 1, b]
+                 + (1 - u) * w * v[a, b + 1] + u * w * v[a + 1, b + 1])
+
+
+def read_at(arc: Arc, slews, loads) -> Arc:
+    """``arc`` (whole tables) as STA reads it on the points slews x loads (sta_read)."""
+    tabs = {w: np.array([[sta_read(arc.slews, arc.loads, t, x, y) for y in loads] for x in slews])
+            for w, t in arc.tables.items()}
+    return Arc(arc.pin, arc.related, arc.type, arc.sense, arc.when, tabs, np.array(slews),
+               np.array(loads))
 
 
 def cells_with_arcs(lib) -> list[str]:
@@ -331,21 +356,21 @@ def extracted(name: str):
 _FRESH: dict = {}
 
 
-def fresh(cell, corner_key: str) -> dict:
-    """{(arc name, table): array over the arc's grid} from this file's simulation; for an arc
-    with several sensitising states, the largest value over them (the slowest state).  Kept per
-    (cell, corner, grid) for the run, so that a damaged copy is judged on the same numbers."""
-    arcs = arcs_of(cell)
+def fresh(cell, corner_key: str, arcs=None) -> dict:
+    """{(arc name, table): array over the arc's points} from this file's simulation; for an arc
+    with several sensitising states, the largest value over them (the slowest state).  ``arcs``:
+    these (default arcs_of(cell): each table's corners).  Kept per (cell, corner, points) for
+    the run, so that a damaged copy is judged on the same numbers."""
+    arcs = arcs_of(cell) if arcs is None else arcs
     key = (_s(cell.args[0]), corner_key,
            tuple((a.name, tuple(a.slews), tuple(a.loads)) for a in arcs))
     if key not in _FRESH:
-        _FRESH[key] = _simulate(cell, corner_key)
+        _FRESH[key] = _simulate(cell, corner_key, arcs)
     return _FRESH[key]
 
 
-def _simulate(cell, corner_key: str) -> dict:
+def _simulate(cell, corner_key: str, arcs) -> dict:
     name = _s(cell.args[0])
-    arcs = arcs_of(cell)
     corner = lc.CORNERS[corner_key][0]
     net, sub, pins = extracted(name)
     got = {}
@@ -377,11 +402,13 @@ def _simulate(cell, corner_key: str) -> dict:
     return got
 
 
-def mismatches(cell, got: dict, corner_key: str, rel=ARC_REL, abs_=ARC_ABS) -> list[str]:
-    """Every table value of ``cell`` off the fresh value by more than max(rel * |fresh|, abs_)
-    (a fresh value that is not finite fails too), one line each."""
+def mismatches(cell, got: dict, corner_key: str, rel=ARC_REL, abs_=ARC_ABS,
+               arcs=None) -> list[str]:
+    """Every table value of ``cell`` (of ``arcs``, default arcs_of(cell)) off the fresh value
+    by more than max(rel * |fresh|, abs_) (a fresh value that is not finite fails too), one
+    line each."""
     bad = []
-    for arc in arcs_of(cell):
+    for arc in arcs_of(cell) if arcs is None else arcs:
         for w in TABLES:
             f, t = got[(arc.name, w)], arc.tables[w]
             for (a, b), tv in np.ndenumerate(t):
@@ -431,14 +458,97 @@ def _halved(text: str) -> str:
 
 @pytest.mark.kit
 def test_halved_delay_fails():
-    """Issue 46's damage: the typ file with lu_dff_sg_x1 CLK->Q cell_rise at (0.3294 ns,
-    0.0648 pF) halved.  Exactly that entry is named; the committed file passes."""
+    """Issue 46's damage: the typ file with lu_dff_sg_x1 CLK->Q cell_rise at its last slew and
+    load halved.  Exactly that entry is named; the committed file passes."""
     good = _cell(_lib("tt"), "lu_dff_sg_x1")
     bad = _cell(parse_liberty(_halved(FILES["tt"].read_text())), "lu_dff_sg_x1")
     got = fresh(good, "tt")
     assert mismatches(good, got, "tt") == []
     m = mismatches(bad, got, "tt")
-    assert len(m) == 1 and "CLK->Q (rising_edge) cell_rise at slew 0.3294 ns, load 0.0648 pF" in m[0], m
+    a = next(a for a in arcs_of(good) if a.related == "CLK")
+    assert len(m) == 1 and (f"CLK->Q (rising_edge) cell_rise at slew {a.slews[-1]:g} ns, load "
+                            f"{a.loads[-1]:g} pF") in m[0], m
+
+
+# ------------------------------------------------------------------ off the grid (issue 48)
+# STA reads a table between its entries.  For a combinational and a clocked cell, every arc is
+# read (sta_read) on points off the committed grid, inside the range the file allows, and
+# compared with a fresh simulation at those points, within the same tolerance.  The points:
+# slews between the kit's index values and one of them (0.0966 ns, the kit's typical point, with
+# 0.0234 pF: issue 48's lu_nand2_x1 case); loads below the kit's second index, where a slow
+# input's delay bends most, and between the larger ones.
+OFF_SLEWS = (0.05, 0.0966, 0.25, 0.9, 1.8)          # ns
+OFF_LOADS = (0.003, 0.0075, 0.0234, 0.05, 0.24)     # pF
+OFF_CELLS = ("lu_nand2_x1", "lu_dff_sg_x1")
+ISSUE_48 = ROOT / "tests" / "fixtures" / "c-lib-regen" / "lugate_typ_1p20V_27C.committed-6b62e3f.lib"
+
+
+def off_grid(cell) -> list[Arc]:
+    return [read_at(a, OFF_SLEWS, OFF_LOADS) for a in arcs_of(cell, "all")]
+
+
+@pytest.fixture(scope="module")
+def simulated_off_grid() -> dict:
+    items = [(n, k) for k in ORDER for n in OFF_CELLS]
+    libs = {k: _lib(k) for k in ORDER}
+    with ThreadPoolExecutor(parallel.jobs()) as ex:
+        got = list(ex.map(lambda it: fresh(c := _cell(libs[it[1]], it[0]), it[1], off_grid(c)),
+                          items))
+    return dict(zip(items, got))
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("corner", ORDER)
+@pytest.mark.parametrize("name", OFF_CELLS)
+def test_tables_read_off_the_grid_match_a_fresh_simulation(simulated_off_grid, name, corner):
+    cell = _cell(_lib(corner), name)
+    arcs = off_grid(cell)
+    lib = _lib(corner)
+    assert arcs and max(OFF_SLEWS) <= float(lib["default_max_transition"]) and \
+        max(OFF_LOADS) <= float(lib["default_max_capacitance"])       # inside the file's range
+    assert mismatches(cell, simulated_off_grid[(name, corner)], corner, arcs=arcs) == []
+
+
+def _drop_loads(text: str, cell: str, drop) -> str:
+    """``text`` with the load columns ``drop`` (pF) taken out of every delay table of ``cell``."""
+    from lugate.views import liberty as lv
+    a, b = lv._groups(text, "cell")[cell]
+    body = text[a:b]
+
+    def table(m):
+        loads = [float(x) for x in m.group(2).split(",")]
+        keep = [k for k, x in enumerate(loads) if not any(abs(x - d) < 1e-9 for d in drop)]
+        rows = re.findall(r'"([^"]*)"', m.group(4))
+        rows = ['"' + ", ".join(r.split(",")[k].strip() for k in keep) + '"' for r in rows]
+        return (f'{m.group(1)}index_2 ("{", ".join(m.group(2).split(",")[k].strip() for k in keep)}");'
+                f'{m.group(3)}values ({", ".join(rows)});')
+    body = re.sub(r'(index_1 \("[^"]*"\);\s*)index_2 \("([^"]*)"\);(\s*)values \(((?:"[^"]*",?\s*\\?\s*)+)\);',
+                  table, body)
+    return text[:a] + body + text[b:]
+
+
+@pytest.mark.kit
+def test_kit_loads_alone_read_short(simulated_off_grid):
+    """The typ file with lu_nand2_x1's 0.005 and 0.01 pF columns taken out (the kit's own load
+    index): STA reads its delays at 0.003 and 0.0075 pF by a line from 1 to 23.4 fF, which the
+    check names; the same points pass on the committed file (the test above)."""
+    text = _drop_loads(FILES["tt"].read_text(), "lu_nand2_x1", (0.005, 0.01))
+    cell = _cell(parse_liberty(text), "lu_nand2_x1")
+    assert all(len(a.loads) == 7 for a in arcs_of(cell, "all"))
+    m = mismatches(cell, simulated_off_grid[("lu_nand2_x1", "tt")], "tt", arcs=off_grid(cell))
+    assert m and all("load 0.003 pF" in x or "load 0.0075 pF" in x for x in m), m
+    assert any("cell_rise at slew 1.8 ns, load 0.0075 pF" in x for x in m), m
+
+
+@pytest.mark.kit
+def test_issue_48_delay_case_fails(simulated_off_grid):
+    """Issue 48's case: the typ file of 6b62e3f (2x2 tables) read at lu_nand2_x1 A->Y, 0.0966 ns
+    and 0.0234 pF, is 16 % (cell_rise) and 11 % (cell_fall) short of the fresh simulation."""
+    cell = _cell(parse_liberty(ISSUE_48.read_text()), "lu_nand2_x1")
+    m = mismatches(cell, simulated_off_grid[("lu_nand2_x1", "tt")], "tt", arcs=off_grid(cell))
+    for w in ("cell_rise", "cell_fall"):
+        assert any(f"A->Y (combinational) {w} at slew 0.0966 ns, load 0.0234 pF" in x
+                   for x in m), (w, m)
 
 
 TOY = """library (x) {
