@@ -458,3 +458,43 @@ def test_one_point_constraint_is_named(tmp_path):
     p.write_text(text)
     bad = outside_tables(kl.load(str(p)))
     assert len(bad) == 1 and "(1 points)" in bad[0] and "rise_constraint" in bad[0], bad
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_table_range_takes_the_smallest_last_index(order):
+    """views.liberty.table_range on two cells with unequal tables, in both orders: the smaller
+    last slew over delay and constraint indices, the smaller last load; a cell without tables
+    (a filler) does not count; no table at all is an error."""
+    from lugate.views import liberty as lv
+    a = {"arcs": [1], "slews": [0.0186, 2.5074], "loads": [0.001, 0.3],
+         "constraints": {"x": 1}, "constraint_index": [0.0186, 1.263]}
+    b = {"arcs": [1], "slews": [0.0186, 0.6408], "loads": [0.001, 0.18],
+         "constraints": {}, "constraint_index": [0.0186]}
+    fill = {"area": 1.0}
+    cells = [("a", a), ("b", b), ("f", fill)]
+    chars = dict(cells if order == 0 else cells[::-1])
+    assert lv.table_range(chars) == (0.6408, 0.18)
+    a2 = dict(a, constraint_index=[0.0186, 0.3294])
+    chars = dict([("a", a2), ("b", b)] if order == 0 else [("b", b), ("a", a2)])
+    assert lv.table_range(chars) == (0.3294, 0.18)
+    with pytest.raises(ValueError, match="no delay table"):
+        lv.table_range({"f": fill})
+
+
+def test_a_cell_missing_from_the_file_is_named(tmp_path):
+    from lugate.views import liberty as lv
+    text = FILES["tt"].read_text()
+    a, b = lv._groups(text, "cell")["lu_icg_x2"]
+    p = tmp_path / "t.lib"
+    p.write_text(text[:a] + text[b:])
+    bad = unchecked_inputs(kl.load(str(p)), lc.cell_list())
+    assert bad == ["lu_icg_x2 EN: not in the file"], bad
+
+
+def test_a_file_without_its_range_is_an_error(tmp_path):
+    """A file with no default_max_transition has no range to check against: an error, never a
+    pass."""
+    p = tmp_path / "t.lib"
+    p.write_text(re.sub(r"default_max_transition : [\d.]+;\n", "", FILES["tt"].read_text()))
+    with pytest.raises(TypeError):
+        outside_tables(kl.load(str(p)))

@@ -1,8 +1,11 @@
 """Every delay table of the committed Liberty files against a simulation of this file's own
-(issue 46): every arc of every cell, every grid point, every corner.
+(issue 46): every arc of every cell at every corner, each table at its four corners (its first
+and last slew and load, where the range STA may use ends; issue 48 made the tables 7 x 9, whose
+every entry would cost 16 times the CPU of these four), and for a combinational and a clocked
+cell every arc read between the entries as STA reads it (issue 48: OFF_SLEWS x OFF_LOADS).
 
 For each cell with delay arcs and each corner one ngspice deck holds the extracted cell once per
-(arc, grid point), each copy with its own sources and its own load.  The sequence of input
+(arc, point), each copy with its own sources and its own load.  The sequence of input
 edges, the states it sets up, the sources and the .meas lines are this file's, read from the
 Liberty groups under test (function, three_state, ff, latch, clock-gate pins, when), not from
 the characterisation harness.  Two things are the harness's: the extracted netlist

@@ -57,7 +57,8 @@ from lugate.flows import ngspice  # noqa: E402
 from lugate.views import liberty_char as lc  # noqa: E402
 
 N = 8                    # copies per deck (offsets per round)
-RES = 0.002              # ns: the search stops once its step is below this
+RES = 0.005              # ns: the search stops once its step is below this
+SPAN = 0.1               # ns: the first round covers the table's value +- this
 LOAD = 0.0234            # pF on the output
 PUSH = 0.10              # a setup whose output moves: its delay at most 10 % over the relaxed one
 LOW, HIGH = (0.010, 0.05), (0.040, 0.30)    # (ns, fraction of |limit|): the larger of the two
@@ -238,11 +239,11 @@ def _deck(net, sub, pins, corner, plan: Plan, xs, tag: str):
 
 def search(judge, guess: float, window: float) -> tuple[float, float]:
     """(smallest passing offset, step) in ns: ``judge(xs)`` gives a verdict per offset (pass
-    above the limit, fail below it); rounds of N offsets, the first over guess +- 0.25 ns,
+    above the limit, fail below it); rounds of N offsets, the first over guess +- SPAN,
     widened until the verdict changes inside, then narrowed to the step around the change
     until the step is below RES.  Verdicts that are not monotonic in the offset, or no change
     within +-window, raise."""
-    lo, hi = max(guess - 0.25, -window), min(guess + 0.25, window)
+    lo, hi = max(guess - SPAN, -window), min(guess + SPAN, window)
     rounds = 0
     while True:
         if not lo < hi:

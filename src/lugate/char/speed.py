@@ -4,10 +4,12 @@
                                 [--liberty coarse,full] [--jobs N]
 
 One sequential cell (the kit's sg13g2_dfrbp_1 by default, extracted kpex 2.5D CC; the extraction
-is cached and not timed) at one corner (tt 1.2 V 27 C), at the kit's grid (views.liberty_char
-GRIDS["full"]: clock->Q 7x7 clock slew x load, setup and hold rise/fall 4x4 data x clock slew to
-2 ps, minimum pulse width high and low at the 4 clock slews, leakage in every stored state, pin
-capacitance, energy per cycle): what the Liberty holds of a flip-flop.  Both paths run in one
+is cached and not timed) at one corner (tt 1.2 V 27 C), at the grid of the committed Liberty
+(views.liberty_char GRIDS["full"]: clock->Q 7 clock slews x 9 loads, setup and hold rise/fall
+7x7 data x clock slew to 2 ps, minimum pulse width high and low at the 7 clock slews, leakage
+in every stored state, pin capacitance, energy per cycle; reports/bench_char.md was made when
+that grid was the kit's 7x7 delay and 4x4 constraint index): what the Liberty holds of a
+flip-flop.  Both paths run in one
 process, one after the other, on the same netlist and the same cores; the state-writer decks
 (cached per cell and corner) and the driver shape are made before either is timed.
 

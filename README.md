@@ -147,28 +147,47 @@ nothing is placed.
   as this router's output for this drawing because both are in the key. A stale `fail` record
   is therefore not found in CI for those seven cells.
   The kit DRC/LVS tests sign off the replayed metal.
-- `lib/*.lib` — the three Liberty files (ff −40 °C 1.32 V, tt 27 °C 1.20 V, ss 125 °C 1.08 V,
-  coarse grid), written whole by one run of `make liberty` (every cell built, extracted and
-  characterised from scratch; nothing is spliced in from other runs). Each file starts with the
+- `lib/*.lib` — the three Liberty files (ff −40 °C 1.32 V, tt 27 °C 1.20 V, ss 125 °C 1.08 V),
+  written whole by one run of `make liberty` (every cell built, extracted and characterised from
+  scratch; nothing is spliced in from other runs), on the grid "full"
+  (`views.liberty_char.GRIDS`): delay and transition tables over the kit's 7 slews (0.0186 to
+  2.5074 ns) × 9 loads (the kit's 7, 0.001 to 0.3 pF, and 0.005 and 0.01 pF, where a slow
+  input's delay bends most); setup and hold tables over 7 data × 7 clock slews (the kit's 7);
+  min_pulse_width over the 7 clock slews. **The range the files are right in:** each file's
+  `default_max_transition` (2.5074 ns) and `max_capacitance` (0.3 pF) are its tables' last index
+  (`views.liberty.table_range`), so STA never reads past a table inside the range the file allows
+  (`tests/test_liberty.py` checks every table of every file against them). Below the first
+  index (slews under 0.0186 ns, such as an ideal clock's 0, or loads under 1 fF) STA extrapolates
+  from the first interval, where nothing was simulated. Every input a cell latches or samples has
+  setup and hold tables against its clock in every file: D of every flip-flop and latch, EN of
+  every clock gate and SE of lu_icgs_x1/_x2 (`tests/test_liberty.py`, from the cells' functions in
+  the catalog). **Not timed:** S of lu_gfmux2_x1/_x2 (asynchronous by design: each side takes it
+  through its own synchroniser; the cell's comment says so), and the release of RESET_B of
+  lu_dlatr_sg_x1 against GATE (no recovery/removal tables: STA does not check it).
+  Each file starts with the
   record of what its numbers were made from: the text of every lugate module the run imported
   (lugate.geom left out: it only draws, and the drawing is recorded as GDS), the deck and Liberty
   templates, the kit's ngspice folder and standard-cell netlist, the kpex and ngspice versions,
   and per cell its GDS, its CDL and a digest of its cell group as written.
   `python -m lugate.views.liberty --check lib` draws every cell afresh and names whatever has
   changed since (a cell, a harness or template edit, a hand-edited number); it exits 1, and
-  `tests/test_liberty_regen.py` fails, until `make liberty` is run again. CI also regenerates
-  three cell-corners (lu_dff_sgb_x1 tt, lu_aoi21_x1 ss, lu_icgn_x1 ff) and compares every entry
-  with the committed file (within 1e-4 relative and 1e-5 absolute: four full regenerations
-  differed pairwise in at most 9 of 6747 entries and never past that, because kpex numbers a
-  cell's internal nets differently from run to run), and re-simulates every delay and transition table
-  of every cell at every corner with decks and measurements of its own
-  (`tests/test_liberty_arcs.py`, within 10 % or 2 ps). **Not checked in CI:** that the other 102
-  cell-corners regenerate to the same numbers. CI trusts them as this generator's output for
-  these inputs because every input is in the record. Their setup, hold, pulse-width, power,
-  capacitance and leakage entries are not re-simulated in CI; leakage is, for three cells
-  (`tests/test_liberty.py`). The committed files: `make liberty` on a clean clone of f82a32b,
-  4 min 56 s on 7 cores, 1876 CPU-s (`taskset -c 0-6 /usr/bin/time -v python -m
-  lugate.views.liberty --fresh --grid coarse --jobs 7 --commit-dir lib ...`; reports/liberty.md).
+  `tests/test_liberty_regen.py` fails, until `make liberty` is run again. In CI:
+  three cell-corners (lu_dff_sgb_x1 tt, lu_aoi21_x1 ss, lu_icgn_x1 ff) regenerated on the first
+  two values of every index and compared with the committed entries there (within 1e-4
+  relative and 1e-5 absolute, because kpex numbers a cell's internal nets differently from run
+  to run); every delay and transition table of every cell at every corner re-simulated at its
+  four corners with decks and measurements of its own (`tests/test_liberty_arcs.py`, within 10 %
+  or 2 ps); the tables of lu_nand2_x1 and lu_dff_sg_x1 read as STA reads them at 25 points
+  between the entries (slews 0.05 to 1.8 ns, loads 0.003 to 0.24 pF) at every corner, against
+  fresh simulations at those points (same tolerance); setup and hold of lu_dff_sg_x1 D,
+  lu_dlat_sg_x1 D, lu_icg_x1 EN and lu_icgs_x1 SE, both data edges, at tt, with a 1.8 ns and a
+  0.05 ns clock, against the limit a search of the test's own finds
+  (`tests/test_liberty_constraints.py`: the table within −10 ps / −5 % and +40 ps / +30 % of it).
+  **Not checked in CI:** that the other entries and cell-corners regenerate to the same numbers
+  (CI trusts them as this generator's output for these inputs because every input is in the
+  record); the other entries of the delay tables; setup and hold of the other cells, at the
+  other corners and points; pulse-width, power and capacitance entries; leakage except for three
+  cells (`tests/test_liberty.py`). The committed files: @@RUN@@.
 - `lib/lugate.lef` — the combined LEF of every cell, written by `make lef` from the layouts;
   `tests/test_views_lef.py` writes it afresh and requires the committed file byte for byte.
 - `lib/pin_access.json` — OpenROAD's pin-access verdict (`pin_access`, the detailed router's
@@ -212,7 +231,9 @@ read from reports/bench_char.md through NOT_MET.toml (`tests/test_speed_targets.
 Verilog model against its extracted SPICE at tt 27 °C and ss 125 °C
 (`tests/test_views_verilog_spice.py`); the figure targets (`tests/test_targets.py`, through
 NOT_MET.toml); the Liberty files re-read, checked against their inputs record, three cell-corners
-regenerated, and every delay table re-simulated (above); OpenROAD pin access at every track
+regenerated in part, every delay table re-simulated at its corners, two cells' tables read
+between their entries and four cells' setup and hold re-searched, every sampled input checked
+for setup and hold, every table checked to cover the range its file allows (above); OpenROAD pin access at every track
 phase (the record `lib/pin_access.json` checked against the committed LEF, four cells re-run;
 above); the reduced block (`tests/test_block.py`: ORFS, kit DRC with the full deck,
 LVS, gate-level simulation); one thread per ngspice run (`tests/test_ngspice_threads.py`).
