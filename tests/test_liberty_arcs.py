@@ -177,6 +177,10 @@ def stimulus(cell, arc: Arc) -> list[tuple[Inst, str]]:
     clocks = [p for p, a in pins.items() if a.get("clock") == "true"]
     R, O = arc.related, arc.pin
     lv = {p: 0 for p in inputs}
+    # the data of a clock arc moves with the fastest slew of the table, well before the clock
+    # edge: its slew is not an index of the table, and a slow data edge still moving when the
+    # clock edge comes would lengthen the delay measured (lu_dlat_tg_x1 GATE->Q at ff, 2.5 ns)
+    ds = float(min(arc.slews))
     if "ff" in groups:                                  # clock edge of a flip-flop
         ff = groups["ff"]
         d = ff["next_state"]
@@ -186,7 +190,7 @@ def stimulus(cell, arc: Arc) -> list[tuple[Inst, str]]:
         def seq(i, t, s, key, gap):          # Q <- 0, then D = 1 and Q rises, D = 0 and Q falls
             for k, dv in ((0, None), (1.5, 1), (3, 0)):
                 if dv is not None:
-                    i.edge(d, t + (k - 0.75) * gap, dv, s)
+                    i.edge(d, t + (k - 0.75) * gap, dv, ds)
                 i.edge(R, t + k * gap, act, s); i.edge(R, t + (k + 0.5) * gap, 1 - act, s)
                 if dv is not None:
                     i.measure(t + k * gap, R, O, dv == 1, key)
@@ -211,10 +215,10 @@ def stimulus(cell, arc: Arc) -> list[tuple[Inst, str]]:
 
             def seq(i, t, s, key, gap):      # closed with Q = 0; D = 1, open; closed; D = 0, open
                 i.edge(en, t, 1 - opened, s)
-                i.edge(d, t + 0.5 * gap, 1, s)
+                i.edge(d, t + 0.5 * gap, 1, ds)
                 i.edge(en, t + gap, opened, s); i.measure(t + gap, en, O, True, key)
                 i.edge(en, t + 1.5 * gap, 1 - opened, s)
-                i.edge(d, t + 2 * gap, 0, s)
+                i.edge(d, t + 2 * gap, 0, ds)
                 i.edge(en, t + 2.5 * gap, opened, s); i.measure(t + 2.5 * gap, en, O, False, key)
                 return 3.5 * gap
         states = [(lv, "latch")]

@@ -322,6 +322,13 @@ def serial(cell, corner, runs: list[dict], nodesets=(), title="", path: Path | N
 TMAX_LO, TMAX_HI = 1e-12, 20e-12   # s: max internal step of the serial transients
 OUT_EDGE, OUT_EDGE_PER_F = 15e-12, 4e-12 / 1e-15   # s, s/F: output edge guess for tmax
 OUT_STEPS = 10
+# combinational tables: the second edge of a run comes this long per farad of load after the
+# first (plus 0.5 ns and two input ramps), and the output must by then be within COMB_SETTLED
+# x VDD of its rail (checked, SimError otherwise).  15 ns/pF left lu_cinv_x1, the latches' D->Q
+# and lu_icg_x1 at ss short of their rail at 0.3 pF, and their second edge 19-26 % fast
+# (issue 48, tests/test_liberty_arcs.py at the full grid's corners)
+COMB_SETTLE_PER_F = 100e-9 / 1e-12
+COMB_SETTLED = 0.02
 
 
 def tmax(*slews, load: float | None = None) -> float:
@@ -397,6 +404,12 @@ def comb_tables(cell: CellSpec, corner: Corner, slews, loads, pins=None,
     results = [r for part in parallel_calls(jobs) for r in part]
     per_state = {}
     for (out, pin, ri, si, li, ii, pos, t1, t2), r in zip(keys, results):
+        pre, rail = r.get(f"p{ii}", math.nan), vdd if pos else 0.0
+        if not abs(pre - rail) <= COMB_SETTLED * vdd:
+            raise ngspice.SimError(
+                f"{cell.name} {pin}->{out} at {corner.name}, slew {slews[si]:.4g} s, load "
+                f"{loads[li]:.4g} F: the output was at {pre:.4g} V before the second edge, not "
+                f"within {COMB_SETTLED:.0%} of VDD of {rail:g} V (COMB_SETTLE_PER_F too short)")
         t = per_state.setdefault((pin, out, ri), {
             "sense": "positive_unate" if pos else "negative_unate",
             **{k: np.full((len(slews), len(loads)), np.nan)
@@ -433,7 +446,7 @@ def _comb_rows(cell, corner, slews, loads, legacy, pin, out, ri, rest, pos, jobs
         rows = []
         for li, cl in enumerate(loads):
             lset = [cl] if not legacy else loads
-            settle = 0.5e-9 + 2 * w + 15e-9 * max(lset) / 1e-12   # 15 ns per pF
+            settle = 0.5e-9 + 2 * w + COMB_SETTLE_PER_F * max(lset)
             t1 = 0.2e-9 + w / 2
             t2 = t1 + settle
             ii = li if legacy else 0
@@ -447,6 +460,8 @@ def _comb_rows(cell, corner, slews, loads, legacy, pin, out, ri, rest, pos, jobs
                     n = f"{tag}{nm}{ii}"
                     meas.append(f"{n} when {o}={vdd * lvl:.6g} {e}=1 td={tt:.6e}")
                     res.append(n)
+            meas.append(f"p{ii} find {o} at={t2 - w:.6e}")     # settled before the 2nd edge
+            res.append(f"p{ii}")
             rows.append(dict(insts=[inst], tstop=t2 + settle, meas=meas, results=res,
                              tmax=tmax(s, load=cl)))
             keys.append((out, pin, ri, si, li, ii, pos, t1, t2))
