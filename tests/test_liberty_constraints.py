@@ -10,11 +10,13 @@ For each checked (cell, sampled pin, setup|hold, data edge) and point (data slew
   copy with the data edge at its own offset from the clock edge (50 % to 50 %), searched in
   rounds until the step is below RES.  Sequences and verdicts are this file's, read from the
   Liberty groups under test (ff, latch, clock-gate pins):
-  - flip-flop: a first edge loads the opposite of the expected value; at the second edge the
-    expected value is the data's new value (setup) or its old one (hold); read on Q after the
-    clock has fallen again;
+  - flip-flop: a first edge loads the opposite of the expected value (setup) or the expected
+    value itself (hold); at the second edge the expected value is the data's new value (setup)
+    or its old one (hold); read on Q after the clock has fallen again, and for a hold Q must
+    have stayed within KEEP (10 %) of VDD of its rail from the end of the first edge's phase;
   - latch: open from the start with the data's old value, the closing edge, the data's move;
-    expected as above, read on Q long after;
+    expected as above, read on Q long after; for a hold Q must have stayed within KEEP of its
+    rail from the closing edge on (a glitch a gate after it would see);
   - clock gate: the enable (or the test enable, the other held 0) moves near the active edge;
     "open" when GCLK is past VDD/2 at the end of the active phase, "closed" when it stays on the
     inactive side of VDD/2 for the whole phase; expected: open iff the enable's new value (setup)
@@ -26,11 +28,11 @@ For each checked (cell, sampled pin, setup|hold, data edge) and point (data slew
   Shared with the harness: the extracted netlist and the input edge's shape (the kit inverter's
   output, bench.driver_shape), as in test_liberty_arcs.py.
 
-Verdict: the table lies in [limit - LOW - step, limit + HIGH].  For a hold, and for a setup
-whose output stays (the gate kept closed), the harness's criterion is stricter than this file's
-(a push-out of 10 %, or a GCLK excursion of 10 % of VDD, against a wrong value), so the table
-may lie above the limit, by at most HIGH; below it by at most LOW (the table's own
-interpolation and search step).  A doubled or a halved table fails where the limit is 0.1 ns
+Verdict: the table lies in [limit - LOW - step, limit + HIGH].  Where this file's criterion is
+looser than the harness's (a clock gate kept closed: GCLK past VDD/2 here, 10 % of VDD there;
+a gate kept open: GCLK high at the end of the phase here, its pulse within 10 % of its delay
+and width there) the table may lie above the limit, by at most HIGH; below it by at most LOW
+(the table's own interpolation and search step).  A doubled or a halved table fails where the limit is 0.1 ns
 or more from 0; so does a setup given for a hold, or a rise for a fall, where they differ by
 more than the band.
 A search that cannot bracket the limit, or whose verdicts are not monotonic in the offset, is
@@ -61,6 +63,7 @@ RES = 0.005              # ns: the search stops once its step is below this
 SPAN = 0.1               # ns: the first round covers the table's value +- this
 LOAD = 0.0234            # pF on the output
 PUSH = 0.10              # a setup whose output moves: its delay at most 10 % over the relaxed one
+KEEP = 0.10              # a hold of a flip-flop or latch: Q within 10 % of VDD of its rail
 LOW, HIGH = (0.010, 0.05), (0.040, 0.30)    # (ns, fraction of |limit|): the larger of the two
 ISSUE_48 = ROOT / "tests" / "fixtures" / "c-lib-regen" / "lugate_typ_1p20V_27C.committed-6b62e3f.lib"
 WORK = ROOT / "build" / "tests" / "liberty_constraints"
@@ -141,8 +144,9 @@ class Plan:
         w = {p: (v, []) for p, v in self.held.items()}
         d0, dev = self.a, []
         if self.kind == "ff":
-            # a first edge loads the opposite of the expected value, the clock falls again
-            pre = 1 - self.expect
+            # a first edge loads the opposite of the expected value (setup: Q must move), or the
+            # expected value itself (hold: Q must not move), the clock falls again
+            pre = self.expect if self.which == "hold" else 1 - self.expect
             t0 = self.t0
             w[self.clock] = (1 - self.act, [(t0, self.act, ck), (t0 + self.phase, 1 - self.act, ck),
                                             (te, self.act, ck), (te + self.phase, 1 - self.act, ck)])
@@ -184,7 +188,12 @@ class Plan:
             td = min(self.event(x), self.te) - max(full(self.cs), full(self.ds))
             out.append(f"meas tran q{k} when v({node})={vdd / 2} {self.out_edge()}=1 td={td}n")
         if self.kind in ("ff", "latch"):
-            return out + [f"meas tran m{k} find v({node}) at={self.tstop - 0.05}n"]
+            out.append(f"meas tran m{k} find v({node}) at={self.tstop - 0.05}n")
+            if self.which == "hold":     # Q keeps its value: its excursion over the whole time
+                start = self.t0 + self.phase if self.kind == "ff" else self.te - full(self.cs)
+                out.append(f"meas tran e{k} {'min' if self.expect else 'max'} v({node}) "
+                           f"from={start}n to={self.tstop - 0.05}n")
+            return out
         # clock gate: GCLK at the end of the active phase, and its extreme over the phase
         fc = full(self.cs)
         t_end = self.te + self.phase - 1.5 * fc - 0.05
@@ -201,9 +210,14 @@ class Plan:
         if not math.isfinite(v):
             raise AssertionError(f"unmeasured copy {k}")
         late = self.pushout and not self.delay(r, k, x) <= (1 + PUSH) * d0
-        if self.kind in ("ff", "latch"):
+        if self.kind in ("ff", "latch") and self.which == "setup":
             return (v > vdd / 2) == bool(self.expect) and not late
         e = r.get(f"e{k}", math.nan)
+        if self.kind in ("ff", "latch"):          # hold: Q kept within KEEP x VDD of its rail
+            if not math.isfinite(e):
+                raise AssertionError(f"unmeasured copy {k}")
+            off = vdd - e if self.expect else e
+            return off < KEEP * vdd and (v > vdd / 2) == bool(self.expect)
         if not math.isfinite(e):
             raise AssertionError(f"unmeasured copy {k}")
         on = lambda y: (y > vdd / 2) if self.act else (y < vdd / 2)
