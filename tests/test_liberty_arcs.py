@@ -438,14 +438,21 @@ def _cell(lib, name: str):
 CELLS = cells_with_arcs(_lib("tt"))
 
 
+def simulate_all(names, arcs_for=lambda cell: None) -> dict:
+    """{(cell, corner): fresh(cell, corner, arcs_for(cell))} for every named cell at every
+    corner, at most lugate.parallel.jobs() ngspice runs at once."""
+    libs = {k: _lib(k) for k in ORDER}
+    items = [(n, k) for k in ORDER for n in names]
+    with ThreadPoolExecutor(parallel.jobs()) as ex:
+        got = list(ex.map(lambda it: fresh(c := _cell(libs[it[1]], it[0]), it[1], arcs_for(c)),
+                          items))
+    return dict(zip(items, got))
+
+
 @pytest.fixture(scope="module")
 def simulated() -> dict:
-    """Every (cell, corner) simulated, at most lugate.parallel.jobs() ngspice runs at once."""
-    libs = {k: _lib(k) for k in ORDER}
-    items = [(n, k) for k in ORDER for n in CELLS]
-    with ThreadPoolExecutor(parallel.jobs()) as ex:
-        got = list(ex.map(lambda it: fresh(_cell(libs[it[1]], it[0]), it[1]), items))
-    return dict(zip(items, got))
+    """Every (cell, corner) simulated at its tables' corners."""
+    return simulate_all(CELLS)
 
 
 @pytest.mark.kit
@@ -496,12 +503,7 @@ def off_grid(cell) -> list[Arc]:
 
 @pytest.fixture(scope="module")
 def simulated_off_grid() -> dict:
-    items = [(n, k) for k in ORDER for n in OFF_CELLS]
-    libs = {k: _lib(k) for k in ORDER}
-    with ThreadPoolExecutor(parallel.jobs()) as ex:
-        got = list(ex.map(lambda it: fresh(c := _cell(libs[it[1]], it[0]), it[1], off_grid(c)),
-                          items))
-    return dict(zip(items, got))
+    return simulate_all(OFF_CELLS, off_grid)
 
 
 @pytest.mark.kit

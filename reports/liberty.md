@@ -8,31 +8,67 @@ pin_caps, energy) → one JSON per cell and corner → views/templates/liberty.l
 `lugate_{fast_1p32V_m40C,typ_1p20V_27C,slow_1p08V_125C}.lib`. Units and thresholds are the kit's
 (ns, pF, pW, pJ; 50 % delay, 20–80 % slew). Input edges have the kit inv_1's output shape.
 
-## Grids (all points taken from the kit's own index values)
-| grid | comb delay | seq clk→Q / latch D→Q | constraint, mpw | search resolution |
-|---|---|---|---|---|
-| coarse (make default now) | 2×2: slew 0.0186, 0.3294 ns × load 0.001, 0.0648 pF | same 2×2 | 1 point: 0.0186 ns | 10 ps |
-| std | 5×5 (kit subset) | 3×3 | 1 point | 5 ps |
-| full | kit 7×7 | kit 7×7 | kit 4×4 | 2 ps |
+## Grids
+| grid | delay and transition (comb, clock→Q, latch D→Q) | setup, hold (data × clock slew); mpw | search resolution |
+|---|---|---|---|
+| full (`make liberty`, the committed files) | 7 slews (the kit's: 0.0186 … 2.5074 ns) × 9 loads (the kit's 0.001 … 0.3 pF and 0.005, 0.01 pF) | 7 × 7 on the kit's 7 slews; mpw on the same 7 | 2 ps |
+| std | 5×5 comb, 3×3 sequential (kit subset) | 1 point: 0.0186 ns | 5 ps |
+| coarse | 2×2: slew 0.0186, 0.3294 ns × load 0.001, 0.0648 pF | 1 point: 0.0186 ns | 10 ps |
 
-## The committed files (lib/): all 35 fixed cells at all three corners, coarse grid
+Each file's `default_max_transition` and every output's `max_capacitance` are the last index of
+its tables (`views.liberty.table_range`: the smallest last index over every delay, transition,
+setup, hold and mpw table of the file). On the grid "full": 2.5074 ns and 0.3 pF, the kit's own
+limits. A file on std or coarse states the smaller range its tables cover (coarse: 0.0186 ns,
+one constraint point, and 0.0648 pF), so STA never reads past a table inside the range a file
+allows. Below the first index (slews under 0.0186 ns, an ideal clock's 0 among them; loads under
+1 fF) STA extrapolates from the first interval: nothing was simulated there.
+
+### Why these points (issue 48)
+Up to @@PREV@@ the committed files were on the coarse grid and still allowed 2.5074 ns and 0.3 pF:
+STA read a 2×2 table far outside its 0.3294 ns / 0.0648 pF and applied the one setup/hold point
+(clock slew 0.0186 ns) at every clock slew. Issue 48 measured, at tt: lu_dlat_sg_x1 D
+hold_falling rise_constraint 0.110 ns in the file, 0.749 ns at a 2.507 ns clock (the project's
+own generator on the kit's 7×7/4×4 grid); lu_icg_x1 EN hold_rising 0.034 ns in the file,
+0.446 ns at 2.507 ns; lu_nand2_x1 A→Y at 0.0966 ns, 23.4 fF read 16 % (cell_rise) and 11 %
+(cell_fall) fast; lu_icgs's SE with no setup or hold at all.
+- **Slews of setup and hold:** a hold grows with the clock slew fastest below 0.3 ns (lu_icg_x1
+  EN hold_rising rise_constraint in the typ file, data slew 0.0186 ns: @@ICGROW@@ at clock slews
+  0.0186, 0.0966, 0.174 ns). The kit's CONSTRAINT_4x4 (0.0186, 0.516, 1.263, 2.507) has no
+  point between 0.0186 and 0.516 ns, and a line between them reads such a hold short; the 7
+  delay slews have three.
+- **Loads:** with a slow input a gate's delay rises steeply over its first femtofarads
+  (lu_nand2_x1 A→Y at tt, input 1.8 ns: @@NANDROW@@ ns at 1, 5, 10, 23.4 fF, read from the typ
+  file at 1.8 ns). The kit's first load interval, 1 → 23.4 fF, reads that curve short;
+  `tests/test_liberty_arcs.py::test_kit_loads_alone_read_short` removes the 0.005 and 0.01 pF
+  columns from a copy and finds @@THINNED@@.
+
+## The committed files (lib/): all 35 fixed cells at all three corners, grid full
 Made whole by one run from scratch (build, kpex extraction, every bench), on a clean clone of
-commit f82a32b: `taskset -c 0-6 /usr/bin/time -v python -m lugate.views.liberty --fresh --grid
-coarse --jobs 7 --out build/lib/liberty --work build/liberty --commit-dir lib` (= `make liberty
-LIBERTY_JOBS=7`): **4 min 56 s wall, 1876 CPU-s** (user 1817 + system 59; built and extracted in
-71.7 s, characterised in 223.7 s). The run at b6110a8 before it (6 min 26 s, 2406 CPU-s, beside
-other work) gave the same numbers: no entry past 1e-4 relative / 1e-5 absolute. Nothing is spliced in from other runs (`--splice`, `--keep`
-and `--render-only` are gone), and each file records what it was made from (below).
+commit 54c2c3d: `taskset -c 2-7 /usr/bin/time -v python -m lugate.views.liberty --fresh --grid
+full --jobs 6 --out build/lib/liberty --work build/liberty --commit-dir lib` (= `make liberty
+LIBERTY_JOBS=6`): **@@WALL@@ wall, @@CPU@@ CPU-s** (@@DETAIL@@). About 280 kB a file. Nothing
+is spliced in from other runs, and each file records what it was made from (below).
 
-Repeatability: four full runs from scratch (clean clones of d9b7090, 0185204, 251f7af and
-b6110a8, whose characterisation code gives the same numbers: between them only record-keeping
-and docstrings changed) were compared entry by entry, every pair: at most 9 of 6747 entries
-differed, by at most 8.3e-4 relative (lu_icgs_x2 SE rise_capacitance 0.00242 / 0.002422 pF at
-tt) and 0.001 absolute (leakage values in pW, e.g. lu_icgs_x2 765.122 / 765.123 pW at ff); no
-pair differed in any entry by more than 1e-4 relative and 1e-5 absolute, the tolerance
-tests/test_liberty_regen.py compares regenerated entries with. The cause is kpex, which numbers a
-cell's internal nets differently from run to run (seen in lu_icg_x1's netlist: `\$8` in one run,
-`\$9` in the next), so the solver sees the same circuit in another order.
+A run of the same on a clean clone of b215553 (1 h 2 min 42 s, 22,378 CPU-s) gave files that
+`tests/test_liberty_arcs.py` failed at the tables' new corners: at ss and 0.3 pF, the second
+edge of a combinational run came 0.5 ns + 2 ramps + 15 ns/pF after the first, before a x1
+output had reached its rail, so the second edge was measured 19–26 % fast (lu_cinv_x1 A→Y
+cell_rise at 0.0186 ns, 0.3 pF: 2.604 ns in that file, 3.218 ns fresh; lu_dlat_sg_x1 D→Q
+cell_fall 1.132 / 1.529 ns; lu_icg_x1 CLK→GCLK cell_fall 1.035 / 1.365 ns; lu_dlat_sg_x2,
+lu_dlatn_sg_x1, lu_dlatr_sg_x1 likewise). `bench.comb_tables` now waits 100 ns/pF and fails
+(SimError) unless the output is within 2 % of VDD of its rail before the second edge; the harness
+then gives 3.2184, 1.5288 and 1.3653 ns there (`bench.comb_tables` at ss, 0.0186 ns,
+0.18/0.3 pF). That earlier set was never left as the committed one: the files are this run's.
+
+Repeatability: on the coarse grid, four full runs from scratch (clean clones of d9b7090,
+0185204, 251f7af and b6110a8) were compared entry by entry, every pair: at most 9 of 6747
+entries differed, by at most 8.3e-4 relative (lu_icgs_x2 SE rise_capacitance 0.00242 /
+0.002422 pF at tt) and 0.001 absolute (leakage in pW); no pair differed past 1e-4 relative and
+1e-5 absolute, the tolerance tests/test_liberty_regen.py uses. The cause is kpex, which numbers
+a cell's internal nets differently from run to run, so the solver sees the same circuit in
+another order. **Not repeated on the grid full** (one run of it is an hour of six cores): a
+constraint search at 2 ps may land one step apart between two runs where a verdict sits on its
+edge.
 
 ### What the files were before (issue 46)
 The files committed up to 6b62e3f were spliced from runs at several commits (their header
@@ -66,33 +102,68 @@ names whatever changed since, exit 1 if anything did.
 
 tests/test_liberty_regen.py (in `make test`): the record of each committed file against today's
 cells, code, kit and tools; copies with one number changed (issue 46's halved lu_dff_sg_x1
-CLK→Q cell_rise), a cell group dropped, the record removed or a digest garbled, and copies of
-src/ with a deliberate test bug (lu_nand2_x1 drawn 0.84 µm wide; the harness's OUT_STEPS changed:
-tests/cases/liberty/) must each be named; lu_dff_sgb_x1 at tt, lu_aoi21_x1 at ss and lu_icgn_x1 at
-ff regenerated and compared entry by entry; issue 46's case (tests/fixtures/c-lib-regen/: the
-typ file of 6b62e3f) must differ from the regeneration in the four entries the case names.
+CLK→Q cell_rise, now at the table's last slew and load), a cell group dropped, the record removed
+or a digest garbled, and copies of src/ with a deliberate test bug (lu_nand2_x1 drawn 0.84 µm
+wide; the harness's OUT_STEPS changed: tests/cases/liberty/) must each be named. lu_dff_sgb_x1
+at tt, lu_aoi21_x1 at ss and lu_icgn_x1 at ff are regenerated on the first two values of every
+index of the grid full (slews 0.0186, 0.0966 ns; loads 0.001, 0.005 pF; a 2×2 corner of each
+setup/hold table) and compared with the committed tables cut to those values: every number
+the generator writes at such a point depends on no point after it (a delay entry is one run of
+its own; a constraint point searches from a guess drawn from the points before it in both
+indices). Checked once outside CI: lu_icgs_x1 at tt regenerated so on a 2×2 cut of a whole
+full-grid run gave no entry past 1e-4 / 1e-5. Issue 46's case (tests/fixtures/c-lib-regen/: the
+typ file of 6b62e3f) must differ from the regeneration in the four entries the case names
+(both cut to the one point they share).
 
 tests/test_liberty_arcs.py (in `make test`): every delay and transition table of every cell at
-every corner (27 cells with arcs, 81 cell-corners, 2×2 points, both output edges) against a
-simulation of the test's own: one deck per arc with a copy of the extracted cell per load, its
-own input sequence read from the Liberty groups under test (function, three_state, ff, latch,
-clock-gate pins, `when`; every sensitising state of a combinational input, the slowest taken;
-the clock mux settled first, with a lone pulse of the other clock that must not reach CLK_OUT),
-its own sources and .meas lines. It shares with the harness the extracted netlist and the input
-edge's shape (the kit inverter's output, `bench.driver_shape`). A value passes within 10 % of
-the fresh one, or 2 ps where 10 % is less; the halved delay of issue 46 fails (only that entry
-named). The decks step at most 20 ps with trtol 0.25; against a 1 ps step (5–7× the CPU time) on
-lu_dlat_tg_x1 ff, lu_inv_x1 tt, lu_dff_sg_x1 ss and lu_icgs_x2 ff no value moved by more than
-2.1 % or 0.45 ps.
+every corner (27 cells with arcs, 81 cell-corners, both output edges) at its four corners
+(0.0186 and 2.5074 ns × 0.001 and 0.3 pF) against a simulation of the test's own: one deck per
+arc with a copy of the extracted cell per load, its own input sequence read from the Liberty
+groups under test (function, three_state, ff, latch, clock-gate pins, `when`; every sensitising
+state of a combinational input, the slowest taken; the clock mux settled first, with a lone
+pulse of the other clock that must not reach CLK_OUT; a clock arc's data moved with the fastest
+slew, well before the edge), its own sources and .meas lines. It shares with the harness the
+extracted netlist and the input edge's shape (the kit inverter's output, `bench.driver_shape`).
+A value passes within 10 % of the fresh one, or 2 ps where 10 % is less; the halved delay of
+issue 46 fails (only that entry named). The decks step at most 20 ps with trtol 0.25. Issue 48:
+every arc of lu_nand2_x1 and lu_dff_sg_x1 at every corner read as STA reads it (bilinear
+between the entries, `sta_read`) at 25 points between them (slews 0.05, 0.0966, 0.25, 0.9,
+1.8 ns × loads 0.003, 0.0075, 0.0234, 0.05, 0.24 pF) against fresh simulations at those
+points, same tolerance; the typ file with lu_nand2_x1's 0.005 and 0.01 pF columns removed must
+fail there, at 0.003 and 0.0075 pF only (@@THINNED@@); issue 48's 6b62e3f file must fail at
+0.0966 ns, 0.0234 pF (cell_rise and cell_fall).
 
-Run of the three Liberty test files on these files: `taskset -c 0-5 python -m pytest -q
-tests/test_liberty_arcs.py tests/test_liberty_regen.py tests/test_liberty.py`: 147 passed in 138 s
-(extractions cached; 517 CPU-s with children).
+tests/test_liberty_constraints.py (in `make test`, issue 48): setup and hold, both data edges,
+of lu_dff_sg_x1 D, lu_dlat_sg_x1 D, lu_icg_x1 EN and lu_icgs_x1 SE at tt, at (data 0.05 ns,
+clock 1.8 ns) and (0.05, 0.05), read as STA reads them, against the limit a search of the test's
+own finds: decks of 8 copies of the extracted cell, each with the data at its own offset, in
+rounds down to 5 ps; its own sequences and verdicts (a flip-flop's or latch's setup: the new
+value latched and Q's edge at most 10 % later than with the data far ahead; its hold: Q kept
+within 10 % of VDD of its rail; a clock gate opened: GCLK high at the end of the phase, and for a
+setup its rise at most 10 % late; closed: GCLK never past VDD/2). The table must lie within
+−(10 ps or 5 %) and +(40 ps or 30 %) of the limit. Issue 48's 6b62e3f file fails for
+lu_dlat_sg_x1 D and lu_icg_x1 EN holds at the 1.8 ns clock; tables doubled or halved (where the
+limit is 0.1 ns or more from 0), lu_icgs_x1's setup and hold swapped, and lu_dff_sg_x1's rise
+and fall swapped are named. @@CONS@@
 
-**Not checked in CI:** that the other 102 cell-corners regenerate to the same numbers (CI trusts
-them as this generator's output for these inputs because every input is in the record); their
-setup, hold, pulse-width, internal-power, capacitance and leakage entries are not re-simulated
-(leakage is, for lu_nand2_x1, lu_tiehi and lu_dff_sg_x1, by tests/test_liberty.py).
+tests/test_liberty.py (in `make test`, issue 48): every input a cell latches or samples (from
+its function in the catalog: D of the flip-flops and latches, EN of the clock gates, SE of
+lu_icgs) has setup_<edge> and hold_<edge> groups against its clock, each with rise_constraint
+and fall_constraint, in every file (a copy with one check or one table of it removed names that
+pin alone; the 6b62e3f file names the SE pins); every table of every file reaches the file's
+default_max_transition and its output's max_capacitance on each slew or load index, and no
+slew index has one point (toy files just inside and just past each limit; the 6b62e3f file
+names every one of its tables).
+
+Run of the four Liberty test files on these files: @@TESTRUN@@
+
+**Not checked in CI:** that the other entries and cell-corners regenerate to the same numbers
+(CI trusts them as this generator's output for these inputs because every input is in the
+record); the delay tables between their corners except for lu_nand2_x1 and lu_dff_sg_x1; setup
+and hold of the other cells, at ss and ff, and at other points; min_pulse_width,
+internal-power and capacitance entries; leakage except for lu_nand2_x1, lu_tiehi and
+lu_dff_sg_x1 (tests/test_liberty.py). **Not modelled:** S of lu_gfmux2 (asynchronous by design,
+below) and the release of RESET_B of lu_dlatr_sg_x1 (no recovery/removal tables).
 
 ## Key figures (`python -m lugate.views.liberty --summary lib`)
 | cell | area µm² | leak ff −40 °C pW | leak tt 27 °C pW | leak ss 125 °C pW | tt arc | slew ns | load pF | rise ns | fall ns | tt setup r/f ns | tt hold r/f ns |
