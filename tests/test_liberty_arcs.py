@@ -264,7 +264,9 @@ def stimulus(cell, arc: Arc) -> list[tuple[Inst, str]]:
             if st[1] == "clock mux":
                 t = _settle(i, R, next(p for p in clocks if p != R)) + g
             for si, s in enumerate(arc.slews):
-                t += seq(i, t, s, (si, li), g, *st[2:])
+                # each slew's events its own gap, after a lead-in of its ramp
+                t += 3 * s
+                t += seq(i, t, s, (si, li), gap([s], c), *st[2:])
             out.append((i, st[1]))
     return out
 

@@ -187,7 +187,9 @@ nothing is placed.
   (CI trusts them as this generator's output for these inputs because every input is in the
   record); the other entries of the delay tables; setup and hold of the other cells, at the
   other corners and points; pulse-width, power and capacitance entries; leakage except for three
-  cells (`tests/test_liberty.py`). The committed files: @@RUN@@.
+  cells (`tests/test_liberty.py`). The committed files: `make liberty` on a clean clone of
+  54c2c3d, 1 h 9 min 56 s on 6 cores, 24,987 CPU-s (`taskset -c 2-7 /usr/bin/time -v python -m
+  lugate.views.liberty --fresh --grid full --jobs 6 --commit-dir lib ...`; reports/liberty.md).
 - `lib/lugate.lef` — the combined LEF of every cell, written by `make lef` from the layouts;
   `tests/test_views_lef.py` writes it afresh and requires the committed file byte for byte.
 - `lib/pin_access.json` — OpenROAD's pin-access verdict (`pin_access`, the detailed router's

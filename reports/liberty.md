@@ -24,7 +24,7 @@ allows. Below the first index (slews under 0.0186 ns, an ideal clock's 0 among t
 1 fF) STA extrapolates from the first interval: nothing was simulated there.
 
 ### Why these points (issue 48)
-Up to @@PREV@@ the committed files were on the coarse grid and still allowed 2.5074 ns and 0.3 pF:
+Up to 36b5a1e the committed files were on the coarse grid and still allowed 2.5074 ns and 0.3 pF:
 STA read a 2×2 table far outside its 0.3294 ns / 0.0648 pF and applied the one setup/hold point
 (clock slew 0.0186 ns) at every clock slew. Issue 48 measured, at tt: lu_dlat_sg_x1 D
 hold_falling rise_constraint 0.110 ns in the file, 0.749 ns at a 2.507 ns clock (the project's
@@ -32,21 +32,25 @@ own generator on the kit's 7×7/4×4 grid); lu_icg_x1 EN hold_rising 0.034 ns in
 0.446 ns at 2.507 ns; lu_nand2_x1 A→Y at 0.0966 ns, 23.4 fF read 16 % (cell_rise) and 11 %
 (cell_fall) fast; lu_icgs's SE with no setup or hold at all.
 - **Slews of setup and hold:** a hold grows with the clock slew fastest below 0.3 ns (lu_icg_x1
-  EN hold_rising rise_constraint in the typ file, data slew 0.0186 ns: @@ICGROW@@ at clock slews
+  EN hold_rising rise_constraint in the typ file, data slew 0.0186 ns: 34.0, 69.2, 102.9 ps at clock slews
   0.0186, 0.0966, 0.174 ns). The kit's CONSTRAINT_4x4 (0.0186, 0.516, 1.263, 2.507) has no
   point between 0.0186 and 0.516 ns, and a line between them reads such a hold short; the 7
   delay slews have three.
 - **Loads:** with a slow input a gate's delay rises steeply over its first femtofarads
-  (lu_nand2_x1 A→Y at tt, input 1.8 ns: @@NANDROW@@ ns at 1, 5, 10, 23.4 fF, read from the typ
-  file at 1.8 ns). The kit's first load interval, 1 → 23.4 fF, reads that curve short;
+  (lu_nand2_x1 A→Y cell_rise in the typ file, input 2.5074 ns: 0.117, 0.221, 0.318, 0.511 ns at
+  1, 5, 10, 23.4 fF; a line from 1 to 23.4 fF gives 0.187 and 0.275 ns at 5 and 10 fF, 15 % and
+  13.5 % short). The kit's first load interval, 1 → 23.4 fF, reads that curve short;
   `tests/test_liberty_arcs.py::test_kit_loads_alone_read_short` removes the 0.005 and 0.01 pF
-  columns from a copy and finds @@THINNED@@.
+  columns from a copy of the typ file and finds 16 entries of lu_nand2_x1 off by more than the
+  tolerance, all at 3 or 7.5 fF (A→Y cell_rise at 1.8 ns, 7.5 fF: 0.2076 ns read, 0.2472 ns
+  fresh, −16 %); the committed file has none (`python` on the test's functions: `_drop_loads`,
+  `off_grid`, `fresh`, `mismatches`).
 
 ## The committed files (lib/): all 35 fixed cells at all three corners, grid full
 Made whole by one run from scratch (build, kpex extraction, every bench), on a clean clone of
 commit 54c2c3d: `taskset -c 2-7 /usr/bin/time -v python -m lugate.views.liberty --fresh --grid
 full --jobs 6 --out build/lib/liberty --work build/liberty --commit-dir lib` (= `make liberty
-LIBERTY_JOBS=6`): **@@WALL@@ wall, @@CPU@@ CPU-s** (@@DETAIL@@). About 280 kB a file. Nothing
+LIBERTY_JOBS=6`): **1 h 9 min 56 s wall, 24,987 CPU-s** (user 24,375 + system 611; built and extracted in 82.0 s, characterised in 4114.3 s). About 280 kB a file. Nothing
 is spliced in from other runs, and each file records what it was made from (below).
 
 A run of the same on a clean clone of b215553 (1 h 2 min 42 s, 22,378 CPU-s) gave files that
@@ -130,7 +134,7 @@ every arc of lu_nand2_x1 and lu_dff_sg_x1 at every corner read as STA reads it (
 between the entries, `sta_read`) at 25 points between them (slews 0.05, 0.0966, 0.25, 0.9,
 1.8 ns × loads 0.003, 0.0075, 0.0234, 0.05, 0.24 pF) against fresh simulations at those
 points, same tolerance; the typ file with lu_nand2_x1's 0.005 and 0.01 pF columns removed must
-fail there, at 0.003 and 0.0075 pF only (@@THINNED@@); issue 48's 6b62e3f file must fail at
+fail there, at 0.003 and 0.0075 pF only (16 entries at tt); issue 48's 6b62e3f file must fail at
 0.0966 ns, 0.0234 pF (cell_rise and cell_fall).
 
 tests/test_liberty_constraints.py (in `make test`, issue 48): setup and hold, both data edges,
@@ -144,7 +148,7 @@ setup its rise at most 10 % late; closed: GCLK never past VDD/2). The table must
 −(10 ps or 5 %) and +(40 ps or 30 %) of the limit. Issue 48's 6b62e3f file fails for
 lu_dlat_sg_x1 D and lu_icg_x1 EN holds at the 1.8 ns clock; tables doubled or halved (where the
 limit is 0.1 ns or more from 0), lu_icgs_x1's setup and hold swapped, and lu_dff_sg_x1's rise
-and fall swapped are named. @@CONS@@
+and fall swapped are named.
 
 tests/test_liberty.py (in `make test`, issue 48): every input a cell latches or samples (from
 its function in the catalog: D of the flip-flops and latches, EN of the clock gates, SE of
