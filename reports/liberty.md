@@ -159,7 +159,11 @@ default_max_transition and its output's max_capacitance on each slew or load ind
 slew index has one point (toy files just inside and just past each limit; the 6b62e3f file
 names every one of its tables).
 
-Run of the four Liberty test files on these files: @@TESTRUN@@
+Run of the four Liberty test files on these files, at 7867d53: `LUGATE_JOBS=6 taskset -c 2-7
+python -m pytest -q tests/test_liberty.py tests/test_liberty_arcs.py
+tests/test_liberty_constraints.py tests/test_liberty_regen.py`: 242 passed in 5 min 18 s,
+1208 CPU-s with children (test_liberty_arcs 687, test_liberty_constraints 315,
+test_liberty_regen 166, test_liberty 41; extractions cached).
 
 **Not checked in CI:** that the other entries and cell-corners regenerate to the same numbers
 (CI trusts them as this generator's output for these inputs because every input is in the
@@ -172,41 +176,41 @@ below) and the release of RESET_B of lu_dlatr_sg_x1 (no recovery/removal tables)
 ## Key figures (`python -m lugate.views.liberty --summary lib`)
 | cell | area µm² | leak ff −40 °C pW | leak tt 27 °C pW | leak ss 125 °C pW | tt arc | slew ns | load pF | rise ns | fall ns | tt setup r/f ns | tt hold r/f ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lu_inv_x1 | 5.44 | 52.3 | 51.3 | 301.9 | A→Y | 0.0186 | 0.001 | 0.0222 | 0.0211 | – | – |
-| lu_inv_x2 | 7.26 | 104.6 | 102.6 | 603.6 | A→Y | 0.0186 | 0.001 | 0.0188 | 0.0181 | – | – |
-| lu_inv_x4 | 10.89 | 209.2 | 205.3 | 1207.2 | A→Y | 0.0186 | 0.001 | 0.0178 | 0.0171 | – | – |
-| lu_nand2_x1 | 7.26 | 86.7 | 62.7 | 309.7 | A→Y | 0.0186 | 0.001 | 0.0248 | 0.0327 | – | – |
-| lu_nor2_x1 | 7.26 | 69.3 | 58.1 | 401.3 | A→Y | 0.0186 | 0.001 | 0.0440 | 0.0268 | – | – |
-| lu_aoi21_x1 | 9.07 | 116.1 | 81.0 | 429.3 | A1→Y | 0.0186 | 0.001 | 0.0478 | 0.0421 | – | – |
-| lu_oai21_x1 | 9.07 | 116.3 | 81.2 | 433.5 | A1→Y | 0.0186 | 0.001 | 0.0517 | 0.0411 | – | – |
-| lu_cinv_x1 | 7.26 | 70.3 | 48.1 | 318.8 | A→Y | 0.0186 | 0.001 | 0.0505 | 0.0426 | – | – |
+| lu_inv_x1 | 5.44 | 52.3 | 51.3 | 301.9 | A→Y | 0.0966 | 0.0234 | 0.1282 | 0.1188 | – | – |
+| lu_inv_x2 | 7.26 | 104.6 | 102.6 | 603.6 | A→Y | 0.0966 | 0.0234 | 0.0894 | 0.0845 | – | – |
+| lu_inv_x4 | 10.89 | 209.2 | 205.3 | 1207.2 | A→Y | 0.0966 | 0.0234 | 0.0664 | 0.0637 | – | – |
+| lu_nand2_x1 | 7.26 | 86.7 | 62.7 | 309.7 | A→Y | 0.0966 | 0.0234 | 0.1308 | 0.1684 | – | – |
+| lu_nor2_x1 | 7.26 | 69.3 | 58.1 | 401.3 | A→Y | 0.0966 | 0.0234 | 0.2057 | 0.1248 | – | – |
+| lu_aoi21_x1 | 9.07 | 116.1 | 81.0 | 429.3 | A1→Y | 0.0966 | 0.0234 | 0.2114 | 0.1796 | – | – |
+| lu_oai21_x1 | 9.07 | 116.3 | 81.2 | 433.5 | A1→Y | 0.0966 | 0.0234 | 0.2198 | 0.1722 | – | – |
+| lu_cinv_x1 | 7.26 | 70.3 | 48.1 | 318.8 | A→Y | 0.0966 | 0.0234 | 0.2341 | 0.1899 | – | – |
 | lu_tgate_x1 | 5.44 | – | – | – | – | – | – | – | – | – | – |
 | lu_nstack2_x1 | 7.26 | – | – | – | – | – | – | – | – | – | – |
 | lu_pstack2_x1 | 7.26 | – | – | – | – | – | – | – | – | – | – |
-| lu_dff_sg_x1 | 34.47 | 576.8 | 336.5 | 1689.3 | CLK→Q | 0.0186 | 0.001 | 0.1949 | 0.1751 | -0.002 / 0.205 | 0.034 / -0.150 |
-| lu_dff_sgb_x1 | 41.73 | 918.3 | 500.7 | 2429.4 | CLK→Q | 0.0186 | 0.001 | 0.3612 | 0.2580 | -0.021 / 0.046 | 0.038 / -0.001 |
-| lu_dff_tg_x1 | 34.47 | 447.0 | 265.4 | 1326.0 | CLK→Q | 0.0186 | 0.001 | 0.1927 | 0.2051 | -0.014 / 0.016 | 0.048 / 0.009 |
-| lu_dlat_sg_x1 | 23.59 | 451.2 | 259.4 | 1414.4 | GATE→Q | 0.0186 | 0.001 | 0.1807 | 0.1183 | 0.003 / 0.046 | 0.109 / 0.020 |
-| lu_dlat_sg_x2 | 23.59 | 453.5 | 270.5 | 1457.6 | GATE→Q | 0.0186 | 0.001 | 0.1743 | 0.1259 | 0.003 / 0.053 | 0.122 / 0.008 |
-| lu_dlatn_sg_x1 | 23.59 | 457.7 | 282.7 | 1564.7 | GATE_N→Q | 0.0186 | 0.001 | 0.1714 | 0.1659 | 0.101 / 0.005 | 0.004 / 0.073 |
-| lu_dlatr_sg_x1 | 27.22 | 608.6 | 381.1 | 2200.0 | GATE→Q | 0.0186 | 0.001 | 0.1797 | 0.1434 | -0.016 / 0.060 | 0.131 / -0.020 |
-| lu_dlat_tg_x1 | 18.14 | 237.2 | 145.0 | 725.5 | GATE→Q | 0.0186 | 0.001 | 0.1416 | 0.1029 | 0.055 / 0.053 | -0.025 / -0.032 |
-| lu_icg_x1 | 29.03 | 633.5 | 321.7 | 1589.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1006 | 0.1042 | 0.015 / -0.002 | 0.034 / 0.024 |
-| lu_icg_x2 | 34.47 | 964.1 | 445.1 | 2096.0 | CLK→GCLK | 0.0186 | 0.001 | 0.1061 | 0.1158 | 0.025 / 0.010 | 0.043 / 0.029 |
-| lu_icg_x4 | 36.29 | 1200.2 | 632.6 | 3395.9 | CLK→GCLK | 0.0186 | 0.001 | 0.2489 | 0.2360 | -0.008 / -0.056 | 0.044 / 0.069 |
-| lu_icgs_x1 | 27.22 | 655.8 | 350.5 | 1738.3 | CLK→GCLK | 0.0186 | 0.001 | 0.0925 | 0.0787 | 0.144 / 0.095 | -0.091 / -0.081 |
-| lu_icgs_x2 | 29.03 | 882.9 | 463.1 | 2166.1 | CLK→GCLK | 0.0186 | 0.001 | 0.0993 | 0.0776 | 0.157 / 0.095 | -0.094 / -0.081 |
-| lu_icgn_x1 | 23.59 | 348.7 | 234.8 | 1393.9 | CLK→GCLK | 0.0186 | 0.001 | 0.0659 | 0.1183 | 0.067 / -0.001 | -0.025 / 0.022 |
-| lu_dgff_x1 | 72.58 | 1592.4 | 853.0 | 4062.7 | CLK→Q | 0.0186 | 0.001 | 0.3200 | 0.3987 | 0.144 / 0.099 | 0.194 / 0.152 |
-| lu_gfmux2_x1 | 134.27 | 2404.0 | 1324.2 | 6622.6 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2352 | 0.2497 | – | – |
-| lu_gfmux2_x2 | 132.45 | 2621.1 | 1433.0 | 7158.4 | CLK0→CLK_OUT | 0.0186 | 0.001 | 0.2492 | 0.2751 | – | – |
+| lu_dff_sg_x1 | 34.47 | 576.8 | 336.5 | 1689.3 | CLK→Q | 0.0966 | 0.0234 | 0.4197 | 0.2675 | -0.003 / 0.202 | 0.033 / -0.156 |
+| lu_dff_sgb_x1 | 41.73 | 918.3 | 500.7 | 2429.4 | CLK→Q | 0.0966 | 0.0234 | 0.4691 | 0.3543 | -0.025 / 0.046 | 0.038 / -0.003 |
+| lu_dff_tg_x1 | 34.47 | 447.0 | 265.4 | 1326.0 | CLK→Q | 0.0966 | 0.0234 | 0.3335 | 0.3585 | -0.013 / 0.015 | 0.042 / 0.002 |
+| lu_dlat_sg_x1 | 23.59 | 451.2 | 259.4 | 1414.4 | GATE→Q | 0.0966 | 0.0234 | 0.3351 | 0.2198 | 0.001 / 0.042 | 0.107 / 0.020 |
+| lu_dlat_sg_x2 | 23.59 | 453.5 | 270.5 | 1457.6 | GATE→Q | 0.0966 | 0.0234 | 0.3292 | 0.2071 | 0.001 / 0.048 | 0.120 / 0.006 |
+| lu_dlatn_sg_x1 | 23.59 | 457.7 | 282.7 | 1564.7 | GATE_N→Q | 0.0966 | 0.0234 | 0.3361 | 0.2820 | 0.101 / 0.003 | -0.001 / 0.070 |
+| lu_dlatr_sg_x1 | 27.22 | 608.6 | 381.1 | 2200.0 | GATE→Q | 0.0966 | 0.0234 | 0.3368 | 0.2494 | -0.016 / 0.056 | 0.130 / -0.019 |
+| lu_dlat_tg_x1 | 18.14 | 237.2 | 145.0 | 725.5 | GATE→Q | 0.0966 | 0.0234 | 0.2594 | 0.2004 | 0.052 / 0.048 | -0.030 / -0.038 |
+| lu_icg_x1 | 29.03 | 633.5 | 321.7 | 1589.0 | CLK→GCLK | 0.0966 | 0.0234 | 0.2761 | 0.2250 | 0.015 / -0.002 | 0.034 / 0.024 |
+| lu_icg_x2 | 34.47 | 964.1 | 445.1 | 2096.0 | CLK→GCLK | 0.0966 | 0.0234 | 0.2242 | 0.2090 | 0.025 / 0.010 | 0.043 / 0.029 |
+| lu_icg_x4 | 36.29 | 1200.2 | 632.6 | 3395.9 | CLK→GCLK | 0.0966 | 0.0234 | 0.3194 | 0.3052 | -0.008 / -0.056 | 0.044 / 0.069 |
+| lu_icgs_x1 | 27.22 | 655.8 | 350.5 | 1738.3 | CLK→GCLK | 0.0966 | 0.0234 | 0.2016 | 0.1772 | 0.139 / 0.088 | -0.086 / -0.074 |
+| lu_icgs_x2 | 29.03 | 882.9 | 463.1 | 2166.1 | CLK→GCLK | 0.0966 | 0.0234 | 0.1832 | 0.1538 | 0.152 / 0.090 | -0.089 / -0.075 |
+| lu_icgn_x1 | 23.59 | 348.7 | 234.8 | 1393.9 | CLK→GCLK | 0.0966 | 0.0234 | 0.1739 | 0.2195 | 0.067 / -0.001 | -0.025 / 0.022 |
+| lu_dgff_x1 | 72.58 | 1592.4 | 853.0 | 4062.7 | CLK→Q | 0.0966 | 0.0234 | 0.4876 | 0.5021 | 0.138 / 0.095 | 0.191 / 0.152 |
+| lu_gfmux2_x1 | 134.27 | 2404.0 | 1324.2 | 6622.6 | CLK0→CLK_OUT | 0.0966 | 0.0234 | 0.3465 | 0.3559 | – | – |
+| lu_gfmux2_x2 | 132.45 | 2621.1 | 1433.0 | 7158.4 | CLK0→CLK_OUT | 0.0966 | 0.0234 | 0.3333 | 0.3609 | – | – |
 | lu_tiehi | 5.44 | 112.8 | 28.0 | 6.4 | – | – | – | – | – | – | – |
 | lu_tielo | 5.44 | 112.8 | 28.0 | 6.4 | – | – | – | – | – | – | – |
 | lu_fill_x1 | 1.81 | – | – | – | – | – | – | – | – | – | – |
 | lu_fill_x2 | 3.63 | – | – | – | – | – | – | – | – | – | – |
 | lu_fill_x4 | 7.26 | – | – | – | – | – | – | – | – | – | – |
 | lu_fill_x8 | 14.52 | – | – | – | – | – | – | – | – | – | – |
-| lu_inv_tap_x1 | 9.07 | 52.3 | 51.3 | 301.9 | A→Y | 0.0186 | 0.001 | 0.0222 | 0.0211 | – | – |
+| lu_inv_tap_x1 | 9.07 | 52.3 | 51.3 | 301.9 | A→Y | 0.0966 | 0.0234 | 0.1282 | 0.1188 | – | – |
 
 ## Leakage and temperature
 The three files are three processes and supplies as well as three temperatures. A tie cell has no
@@ -224,7 +228,8 @@ liberty-parser read-back with every cell, OpenSTA `read_liberty` (no Error/Warni
 yosys `read_liberty -lib`, yosys `clockgate -liberty` picks an lu_icg, leakage (above), the clock
 mux's model, dont_use of the reference designs.
 
-Not done: the std/full grids; the setup/hold and delay optimism of the coarse grid (issue 48).
+The coarse grid's setup/hold and delay optimism (issue 48) is mended above: the committed files are on
+the grid full and state the range their tables cover.
 
 ## lu_gfmux2_x1 / _x2 (glitch-free clock mux)
 Characterised with the other cells (the run above). Kind "clkmux" in views/liberty_char.py
@@ -237,7 +242,7 @@ What is modelled, and why:
   checks the cell has settled: a lone pulse of the unselected clock must stay below 10 % VDD at
   CLK_OUT, the selected clock's last pulse must pass VDD/2. A bench that fails this raises.
 - **CLK0 → CLK_OUT (when "!S"), CLK1 → CLK_OUT (when "S")**, positive_unate, combinational, on
-  the combinational grid (coarse 2×2 here), driver-shaped edges of the kit inv_1 as every bench,
+  the combinational grid (full, 7×9, here), driver-shaped edges of the kit inv_1 as every bench,
   the unselected clock parked low. OpenSTA (3.1) propagates both clocks through the cell, and
   `set_case_analysis 0|1` on S disables the other clock's arc through its `when` (checked with a
   mux + lu_dff_sg_x1 netlist: `report_disabled_edges` lists `m CLK1 CLK_OUT when: S constant S=0`).
@@ -257,22 +262,22 @@ What is modelled, and why:
 
 Figures (`python -m lugate.views.liberty --mux-summary lib`):
 
-| cell | corner | arc | rise / fall ns, slew 0.0186 ns, load 0.001 pF | rise / fall ns, slew 0.3294, load 0.0648 | rise / fall transition ns, slew 0.0186, load 0.0648 | C CLK0 / CLK1 / S fF | leakage pW min–max (cell) | internal power fJ per cycle, selected / unselected clock |
+| cell | corner | arc | rise / fall ns, slew 0.0186 ns, load 0.001 pF | rise / fall ns, slew 2.5074, load 0.3 | rise / fall transition ns, slew 0.0186, load 0.3 | C CLK0 / CLK1 / S fF | leakage pW min–max (cell) | internal power fJ per cycle, selected / unselected clock |
 |---|---|---|---|---|---|---|---|---|
-| lu_gfmux2_x1 | ff | CLK0→CLK_OUT (!S) | 0.1568 / 0.1641 | 0.3758 / 0.3744 | 0.1727 / 0.1404 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 139.7 / 29.1 |
-| lu_gfmux2_x1 | ff | CLK1→CLK_OUT (S) | 0.1523 / 0.1607 | 0.3706 / 0.3709 | 0.1726 / 0.1403 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 136.6 / 29.7 |
-| lu_gfmux2_x2 | ff | CLK0→CLK_OUT (!S) | 0.1664 / 0.1805 | 0.3374 / 0.3536 | 0.0902 / 0.0794 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 157.5 / 31.4 |
-| lu_gfmux2_x2 | ff | CLK1→CLK_OUT (S) | 0.1601 / 0.1753 | 0.3304 / 0.3485 | 0.0900 / 0.0795 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 154.6 / 31.2 |
-| lu_gfmux2_x1 | tt | CLK0→CLK_OUT (!S) | 0.2352 / 0.2497 | 0.5522 / 0.5429 | 0.2697 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 110.8 / 23.6 |
-| lu_gfmux2_x1 | tt | CLK1→CLK_OUT (S) | 0.2290 / 0.2440 | 0.5450 / 0.5366 | 0.2695 / 0.2059 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 108.4 / 24.1 |
-| lu_gfmux2_x2 | tt | CLK0→CLK_OUT (!S) | 0.2492 / 0.2751 | 0.4868 / 0.5105 | 0.1402 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 124.7 / 25.6 |
-| lu_gfmux2_x2 | tt | CLK1→CLK_OUT (S) | 0.2397 / 0.2665 | 0.4768 / 0.5014 | 0.1399 / 0.1172 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 122.6 / 25.4 |
-| lu_gfmux2_x1 | ss | CLK0→CLK_OUT (!S) | 0.3719 / 0.3893 | 0.8224 / 0.8097 | 0.4167 / 0.3399 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 87.8 / 18.9 |
-| lu_gfmux2_x1 | ss | CLK1→CLK_OUT (S) | 0.3623 / 0.3801 | 0.8116 / 0.7990 | 0.4163 / 0.3398 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 85.9 / 19.3 |
-| lu_gfmux2_x2 | ss | CLK0→CLK_OUT (!S) | 0.3949 / 0.4273 | 0.7175 / 0.7467 | 0.2167 / 0.1906 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 98.7 / 20.6 |
-| lu_gfmux2_x2 | ss | CLK1→CLK_OUT (S) | 0.3799 / 0.4133 | 0.7017 / 0.7314 | 0.2162 / 0.1905 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 97.0 / 20.5 |
+| lu_gfmux2_x1 | ff | CLK0→CLK_OUT (!S) | 0.1568 / 0.1641 | 1.0285 / 0.9445 | 0.7750 / 0.6180 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 139.7 / 29.1 |
+| lu_gfmux2_x1 | ff | CLK1→CLK_OUT (S) | 0.1523 / 0.1607 | 1.0215 / 0.9425 | 0.7749 / 0.6180 | 6.72 / 6.72 / 8.61 | 2286–2555 (2404) | 136.6 / 29.7 |
+| lu_gfmux2_x2 | ff | CLK0→CLK_OUT (!S) | 0.1664 / 0.1805 | 0.8105 / 0.7675 | 0.3909 / 0.3150 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 157.5 / 31.4 |
+| lu_gfmux2_x2 | ff | CLK1→CLK_OUT (S) | 0.1601 / 0.1753 | 0.8005 / 0.7645 | 0.3907 / 0.3149 | 6.72 / 6.71 / 7.55 | 2443–2826 (2621) | 154.6 / 31.2 |
+| lu_gfmux2_x1 | tt | CLK0→CLK_OUT (!S) | 0.2352 / 0.2497 | 1.5595 / 1.4105 | 1.2108 / 0.9043 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 110.8 / 23.6 |
+| lu_gfmux2_x1 | tt | CLK1→CLK_OUT (S) | 0.2290 / 0.2440 | 1.5505 / 1.4045 | 1.2106 / 0.9043 | 6.00 / 5.99 / 7.83 | 1263–1372 (1324) | 108.4 / 24.1 |
+| lu_gfmux2_x2 | tt | CLK0→CLK_OUT (!S) | 0.2492 / 0.2751 | 1.2015 / 1.1425 | 0.6102 / 0.4616 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 124.7 / 25.6 |
+| lu_gfmux2_x2 | tt | CLK1→CLK_OUT (S) | 0.2397 / 0.2665 | 1.1885 / 1.1345 | 0.6100 / 0.4616 | 5.92 / 5.92 / 6.84 | 1346–1503 (1433) | 122.6 / 25.4 |
+| lu_gfmux2_x1 | ss | CLK0→CLK_OUT (!S) | 0.3719 / 0.3893 | 2.3645 / 2.1905 | 1.8693 / 1.4967 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 87.8 / 18.9 |
+| lu_gfmux2_x1 | ss | CLK1→CLK_OUT (S) | 0.3623 / 0.3801 | 2.3515 / 2.1785 | 1.8688 / 1.4967 | 5.48 / 5.48 / 7.27 | 6407–6774 (6623) | 85.9 / 19.3 |
+| lu_gfmux2_x2 | ss | CLK0→CLK_OUT (!S) | 0.3949 / 0.4273 | 1.7925 / 1.7265 | 0.9423 / 0.7629 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 98.7 / 20.6 |
+| lu_gfmux2_x2 | ss | CLK1→CLK_OUT (S) | 0.3799 / 0.4133 | 1.7735 / 1.7105 | 0.9419 / 0.7628 | 5.36 / 5.35 / 6.35 | 6973–7423 (7158) | 97.0 / 20.5 |
 
-Both arcs of both cells at every corner and grid point are re-simulated by
+Both arcs of both cells at every corner are re-simulated at their tables' four corners by
 tests/test_liberty_arcs.py (the settled cell; see above).
 
 Machine note: ngspice runs 2 OpenMP threads whatever OMP_NUM_THREADS says; with the default
