@@ -245,9 +245,9 @@ def test_dont_use_follows_seq_designs(libs, corner):
 # (views.liberty_char.cell_list), not from the file under test: a file that leaves out a whole
 # check, or a sampled pin, is named.  The clock mux's S is the one input sampled by a cell and
 # not timed, by design: each side takes it through a two-stage synchroniser on its own clock
-# (MUX_COMMENT in views/liberty.py, the file's comment on lu_gfmux2); STA treats it as
-# asynchronous.  Recovery/removal of RESET_B (lu_dlatr_sg_x1, an asynchronous clear) is not
-# characterised: README, "What does not hold".
+# (MUX_COMMENT in views/liberty.py, the file's comment on lu_gfmux2); STA checks no timing on
+# it.  Recovery/removal of RESET_B (lu_dlatr_sg_x1, an asynchronous clear) is not
+# characterised: README, `lib/*.lib`, "Not timed".
 FIXTURE_46 = ROOT / "tests" / "fixtures" / "c-lib-regen" / "lugate_typ_1p20V_27C.committed-6b62e3f.lib"
 
 
