@@ -182,7 +182,8 @@ nothing is placed.
   fresh simulations at those points (same tolerance); setup and hold of lu_dff_sg_x1 D,
   lu_dlat_sg_x1 D, lu_icg_x1 EN and lu_icgs_x1 SE, both data edges, at tt, with a 1.8 ns and a
   0.05 ns clock, against the limit a search of the test's own finds
-  (`tests/test_liberty_constraints.py`: the table within −10 ps / −5 % and +40 ps / +30 % of it).
+  (`tests/test_liberty_constraints.py`: the table at most the larger of 10 ps and 5 % below it
+  and of 40 ps and 30 % above it).
   **Not checked in CI:** that the other entries and cell-corners regenerate to the same numbers
   (CI trusts them as this generator's output for these inputs because every input is in the
   record); the other entries of the delay tables; setup and hold of the other cells, at the
