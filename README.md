@@ -248,7 +248,10 @@ ce7837e, venv and tool check included) the whole run took 45 min 23 s, 4661 CPU-
 passed; a second such run, of c80b7b8, 50 min 8 s, 5129 CPU-s (one test failed there, a test bug
 fixed in 5aeaf97); at 3560f87 it took 1 h 55 min, 12 523 CPU-s (reports/ci_time.md). The cuts: OpenROAD's
 pin access read from its record with four cells re-run, the glitch bench's 0.3 pF runs at a
-100 ps step, and a Vmin search that runs only the supplies that decide its answer.
+100 ps step, and a Vmin search that runs only the supplies that decide its answer. **With issue
+48's Liberty checks the two-core run is over the 60-minute budget:** a clean clone of 7867d53
+took 1 h 5 min 22 s, 6 696 CPU-s, 785 passed (the new and widened Liberty checks about 700
+CPU-s of it; reports/ci_time.md). No cut for it is made yet.
 
 Reports in `reports/` name the command that made them: `make report-primitives` (areas),
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,

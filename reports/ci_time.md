@@ -103,3 +103,25 @@ ce7837e's for the same tests (`test_targets.py` 1 331 against 1 164), so the fig
 that much from run to run. Its one failure was a test bug: a damaged record input was made by
 writing a 0 over the digest's first character, and the module's new digest starts with 0
 (fixed in 5aeaf97).
+
+## Issue 48: over the budget again
+
+The Liberty files moved to the grid full (7 slews × 9 loads, 7×7 setup/hold; reports/liberty.md),
+and CI gained the checks of issue 48. On a clean clone of 7867d53 with
+`HOME=<empty> env -u PYENV_ROOT CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`:
+**1 h 5 min 22 s wall, 6 696 CPU-s (user 6 424 + system 271), 785 passed**, pytest 1 h 4 min 38 s.
+That is **past the 60-minute budget** (under the 120 minutes past which a CI does not land).
+Per file, against the c80b7b8 run (sums of `build/tests/cpu_seconds.tsv`; the tests' total
+6 651 against 6 090 CPU-s):
+
+| file | c80b7b8 CPU-s | 7867d53 CPU-s | |
+|---|---:|---:|---|
+| test_liberty_arcs.py | 394 | 737 | every table at its corners (0.0186/2.5074 ns × 0.001/0.3 pF, before 0.0186/0.3294 × 0.001/0.0648) and two cells off the grid |
+| test_liberty_constraints.py | – | 319 | new: setup/hold of four cells against searches of the test's own |
+| test_liberty_regen.py | 109 | 154 | three cell-corners on a 2×2 cut of the grid full |
+| test_targets.py | 1 600 | 1 714 | no change to it: run-to-run |
+| test_physical_cells.py | 476 | 230 | no change to it: run-to-run |
+
+The Liberty checks of issue 48 add about 700 CPU-s, about 6 minutes on two cores; the rest is
+the run-to-run spread (about 10 %, above). Not done: a cut that brings the two-core run back
+under 60 minutes.
