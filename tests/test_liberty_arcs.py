@@ -102,15 +102,23 @@ def arcs_of(cell, points: str = "corners") -> list[Arc]:
     return out
 
 
+def _bracket(ix, x: float) -> tuple[int, int, float]:
+    """(entry below, entry above, fraction of the way) of x on an index: the two entries around
+    it, or the first or last interval outside the index; an index of one point is constant."""
+    if len(ix) == 1:
+        return 0, 0, 0.0
+    a = min(max(int(np.searchsorted(ix, x)) - 1, 0), len(ix) - 2)
+    return a, a + 1, (x - ix[a]) / (ix[a + 1] - ix[a])
+
+
 def sta_read(i1, i2, v, x: float, y: float) -> float:
     """A table as STA reads it at (x, y) (OpenSTA's table_lookup): linear in each index between
-    the two entries around the point, from the first or last interval outside the index."""
-    a = min(max(int(np.searchsorted(i1, x)) - 1, 0), len(i1) - 2)
-    b = min(max(int(np.searchsorted(i2, y)) - 1, 0), len(i2) - 2)
-    u = (x - i1[a]) / (i1[a + 1] - i1[a])
-    w = (y - i2[b]) / (i2[b + 1] - i2[b])
-    return float((1 - u) * (1 - w) * v[a, b] + u * (1 - w) * v[a + 1, b]
-                 + (1 - u) * w * v[a, b + 1] + u * w * v[a + 1, b + 1])
+    the two entries around the point (_bracket)."""
+    a, a1, u = _bracket(i1, x)
+    b, b1, w = _bracket(i2, y)
+    v = np.asarray(v).reshape(len(i1), len(i2))
+    return float((1 - u) * (1 - w) * v[a, b] + u * (1 - w) * v[a1, b]
+                 + (1 - u) * w * v[a, b1] + u * w * v[a1, b1])
 
 
 def read_at(arc: Arc, slews, loads) -> Arc:
@@ -520,31 +528,15 @@ def test_tables_read_off_the_grid_match_a_fresh_simulation(simulated_off_grid, n
     assert mismatches(cell, simulated_off_grid[(name, corner)], corner, arcs=arcs) == []
 
 
-def _drop_loads(text: str, cell: str, drop) -> str:
-    """``text`` with the load columns ``drop`` (pF) taken out of every delay table of ``cell``."""
-    from lugate.views import liberty as lv
-    a, b = lv._groups(text, "cell")[cell]
-    body = text[a:b]
-
-    def table(m):
-        loads = [float(x) for x in m.group(2).split(",")]
-        keep = [k for k, x in enumerate(loads) if not any(abs(x - d) < 1e-9 for d in drop)]
-        rows = re.findall(r'"([^"]*)"', m.group(4))
-        rows = ['"' + ", ".join(r.split(",")[k].strip() for k in keep) + '"' for r in rows]
-        return (f'{m.group(1)}index_2 ("{", ".join(m.group(2).split(",")[k].strip() for k in keep)}");'
-                f'{m.group(3)}values ({", ".join(rows)});')
-    body = re.sub(r'(index_1 \("[^"]*"\);\s*)index_2 \("([^"]*)"\);(\s*)values \(((?:"[^"]*",?\s*\\?\s*)+)\);',
-                  table, body)
-    return text[:a] + body + text[b:]
-
-
 @pytest.mark.kit
 def test_kit_loads_alone_read_short(simulated_off_grid):
     """The typ file with lu_nand2_x1's 0.005 and 0.01 pF columns taken out (the kit's own load
     index): STA reads its delays at 0.003 and 0.0075 pF by a line from 1 to 23.4 fF, which the
     check names; the same points pass on the committed file (the test above)."""
-    text = _drop_loads(FILES["tt"].read_text(), "lu_nand2_x1", (0.005, 0.01))
-    cell = _cell(parse_liberty(text), "lu_nand2_x1")
+    from test_liberty_regen import cut
+    kit = lc.Grid("kit loads", lc.KIT_SLEWS, lc.KIT_LOADS, lc.KIT_SLEWS, lc.KIT_LOADS,
+                  lc.KIT_SLEWS, 0.0)
+    cell = _cell(parse_liberty(cut(FILES["tt"].read_text(), "lu_nand2_x1", kit)), "lu_nand2_x1")
     assert all(len(a.loads) == 7 for a in arcs_of(cell, "all"))
     m = mismatches(cell, simulated_off_grid[("lu_nand2_x1", "tt")], "tt", arcs=off_grid(cell))
     assert m and all("load 0.003 pF" in x or "load 0.0075 pF" in x for x in m), m
@@ -640,3 +632,15 @@ def test_worst_over_states_takes_the_largest(order):
     v = got[("A", "Y")]["cell_rise"]
     assert v[0, 0] == 3.0 and v[0, 1] == 4.0 and v[1, 0] == 2.5 and np.isnan(v[1, 1])
     assert np.isnan(a["cell_rise"][1, 1]) and a["cell_rise"][0, 0] == 1.0   # inputs untouched
+
+
+def test_sta_read_between_outside_and_on_one_point():
+    """sta_read on a toy table v = 10 x + y (exact for bilinear reading): on an entry, between
+    entries, past the last index and before the first (extrapolated along the end intervals);
+    an index of one point is read as constant along it."""
+    i1, i2 = np.array([0.1, 0.5, 2.0]), np.array([0.01, 0.1])
+    v = np.array([[10 * x + y for y in i2] for x in i1])
+    for x, y in ((0.5, 0.1), (0.3, 0.05), (2.5, 0.2), (0.05, 0.0)):
+        assert abs(sta_read(i1, i2, v, x, y) - (10 * x + y)) < 1e-12, (x, y)
+    assert sta_read(np.array([0.3]), i2, v[1:2], 9.0, 0.05) == pytest.approx(5.05)
+    assert sta_read(np.array([0.3]), np.array([0.02]), [[7.0]], 1.0, 1.0) == 7.0

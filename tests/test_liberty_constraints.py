@@ -51,7 +51,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 sys.path.insert(0, str(Path(__file__).parent))
-from test_liberty_arcs import FILES, ROOT, _attrs, _cell, _lib, _pwl, _s, extracted, sta_read  # noqa: E402
+from test_liberty_arcs import (FILES, ROOT, _attrs, _cell, _eval, _lib, _pwl, _s,  # noqa: E402
+                               extracted, sta_read)
 
 from lugate import parallel  # noqa: E402
 from lugate.char import bench  # noqa: E402
@@ -107,7 +108,6 @@ class Plan:
             self.kind = "ff"
             self.clock = ff["clocked_on"].lstrip("!")
             self.act = 0 if ff["clocked_on"].startswith("!") else 1
-            self.expect = b if which == "setup" else a
         elif "latch" in groups:
             la = groups["latch"]
             self.kind = "latch"
@@ -116,8 +116,7 @@ class Plan:
             clear = la.get("clear")
             for p in inputs:
                 if clear and p in clear and p not in (self.clock, pin):
-                    self.held[p] = 0 if kl_eval(clear, {p: 1}) else 1
-            self.expect = b if which == "setup" else a
+                    self.held[p] = 0 if _eval(clear, {p: 1}) else 1
         elif icg:
             self.kind = "icg"
             self.clock = next(p for p, x in pins.items() if x.get("clock_gate_clock_pin") == "true")
@@ -126,9 +125,11 @@ class Plan:
                 if p != pin and (x.get("clock_gate_enable_pin") == "true"
                                  or x.get("clock_gate_test_pin") == "true"):
                     self.held[p] = 0
-            self.expect = b if which == "setup" else a        # 1: the gate opens
         else:
             raise AssertionError(f"{_s(cell.args[0])}: no ff, latch or clock gate group")
+        # the value latched (a clock gate: 1 = it opens): the data's new one for a setup, its
+        # old one for a hold
+        self.expect = b if which == "setup" else a
         others = [p for p in inputs if p not in (pin, self.clock, *self.held)]
         if others:
             raise AssertionError(f"{_s(cell.args[0])}: inputs {others} have no level here")
@@ -224,11 +225,6 @@ class Plan:
         return (on(v) and not late) if self.expect else not on(e)
 
 
-def kl_eval(expr, state):
-    from lugate.char import liberty as kl
-    return kl.eval_when(expr, state)
-
-
 # ------------------------------------------------------------------ the search
 def _deck(net, sub, pins, corner, plan: Plan, xs, tag: str):
     vdd = corner.vdd
@@ -317,14 +313,7 @@ def table_value(cell, pin: str, which: str, edge: str, d_slew: float, ck_slew: f
             g = next(g for g in t.groups if g.group_name == f"{edge}_constraint")
             i1 = np.array(g.get_array("index_1")).ravel()
             i2 = np.array(g.get_array("index_2")).ravel()
-            v = np.array(g.get_array("values"))
-            if len(i1) == 1 and len(i2) == 1:
-                return tt, float(v.ravel()[0])
-            if len(i2) == 1:
-                v, i2 = np.hstack([v, v]), np.array([i2[0], i2[0] + 1])
-            if len(i1) == 1:
-                v, i1 = np.vstack([v, v]), np.array([i1[0], i1[0] + 1])
-            return tt, sta_read(i1, i2, v, d_slew, ck_slew)
+            return tt, sta_read(i1, i2, np.array(g.get_array("values")), d_slew, ck_slew)
     raise AssertionError(f"{_s(cell.args[0])} {pin}: no {which} group")
 
 
