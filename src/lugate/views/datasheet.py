@@ -16,7 +16,8 @@ attributes; the page shows them as ps, fF, pW. Layout lengths are µm.
 
 Delays are read at one stated table point: our table's entry nearest ``TARGET_SLEW`` /
 ``TARGET_LOAD`` on each axis (the kit's figures are read at the same point: its index holds it;
-if it did not, the kit table is interpolated bilinearly and the page says so). Constraints (setup/hold) likewise at our entry nearest ``TARGET_CONSTRAINT``.
+if it did not, the kit table is interpolated bilinearly and the page says so). Constraints
+(setup/hold) likewise at our entry nearest ``TARGET_CONSTRAINT``.
 
     python -m lugate.views.datasheet --out build/datasheets [--cells lu_inv_x1 ...]
 """

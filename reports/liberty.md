@@ -43,8 +43,8 @@ own generator on the kit's 7×7/4×4 grid); lu_icg_x1 EN hold_rising 0.034 ns in
   `tests/test_liberty_arcs.py::test_kit_loads_alone_read_short` removes the 0.005 and 0.01 pF
   columns from a copy of the typ file and finds 16 entries of lu_nand2_x1 off by more than the
   tolerance, all at 3 or 7.5 fF (A→Y cell_rise at 1.8 ns, 7.5 fF: 0.2076 ns read, 0.2472 ns
-  fresh, −16 %); the committed file has none (`python` on the test's functions: `_drop_loads`,
-  `off_grid`, `fresh`, `mismatches`).
+  fresh, −16 %); the committed file has none (`python` on the tests' functions:
+  `test_liberty_regen.cut` to the kit's loads, `off_grid`, `fresh`, `mismatches`).
 
 ## The committed files (lib/): all 35 fixed cells at all three corners, grid full
 Made whole by one run from scratch (build, kpex extraction, every bench), on a clean clone of
