@@ -1,4 +1,5 @@
-"""Reduced block (issue 7): the small variant of block/rtl/lu_clkblock.v (2 registers of 2 bits)
+"""Reduced block (issue 7): the small variant of block/rtl/lu_clkblock.v (2 registers of 2 bits,
+and lu_clkblock_aux: every row cell of the library is in the routed block, issue 49)
 through ORFS synthesis, placement, CTS and routing on ihp-sg13g2, then the kit's sign-off of the
 final GDS: LVS against OpenROAD write_cdl -include_fillers + kit CDL + lugate CDL (verdict from
 the .lvsdb), DRC with the FULL deck (density included), and gate-level simulation of the routed
@@ -66,6 +67,15 @@ def _check_drc(variant: str, drc: dict) -> None:
                      or "none") + " (kit DRC, full deck, 6_final.gds, no fill)")
 
 
+def _check_every_cell(variant: str, counts: dict) -> None:
+    """Every library cell has an instance in the routed block (6_final.odb), or a NOT_MET.toml
+    row ``block.<variant>.cell.<name>`` says why not."""
+    missing = set(block.cells_missing(counts))
+    for cell in block.library_cells():
+        notmet.check(f"block.{variant}.cell.{cell}", cell not in missing,
+                     f"no instance of {cell} in 6_final.odb")
+
+
 def _check_gls(run: dict, variant: str) -> None:
     g = block.gls(variant, run["views"], run["lib"], cycles=500, corners=("typ",), base=run["base"])
     assert g["pass"] and g["zero_delay"]["mismatches"] == 0 and g["sdf_typ"]["mismatches"] == 0, g
@@ -88,11 +98,12 @@ def test_small_block(run):
     reference model at zero delay and with SDF (typ)."""
     out = _flow_and_signoff(run, "small")
     counts = out["stats"]["counts"]
-    # the block's lugate cells are in the routed block
-    for cell in ("lu_dff_sg_x1", "lu_dgff_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1",
-                 "lu_icg_x1", "lu_icgn_x1"):
-        assert counts.get(cell, 0) >= 1, (cell, counts)
-    assert "lu_dff_tg_x1" not in counts and "lu_dlat_tg_x1" not in counts, counts
+    _check_every_cell("small", counts)
+    # synthesis maps the register file (W x NREG bits) to lu_dff_sg_x1, never to the reference
+    # cells: those are in the block once each, as lu_clkblock_aux instantiates them
+    W, _, NREG = block.VARIANT_PARAMS["small"]
+    assert counts.get("lu_dff_sg_x1") == W * NREG, counts
+    assert counts.get("lu_dff_tg_x1") == 1 and counts.get("lu_dlat_tg_x1") == 1, counts
     assert out["lvs"]["match"], out["lvs"]
     _check_gls(run, "small")
     _check_drc("small", out["drc"])

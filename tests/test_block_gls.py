@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases"
 FAULT = CASES / "gls" / "reference_fault.patch"   # deliberate test bug: the reference made wrong
+# deliberate test bugs in the reference's model of lu_clkblock_aux: aux[4]'s reset ignored, the
+# inputs of mix's mux on re swapped
+AUX_FAULTS = (CASES / "gls" / "reference_fault_reset.patch", CASES / "gls" / "reference_fault_mux.patch")
 NETLIST = (CASES / "gls_escaped_names.v").read_text()
 
 # SDF of that netlist (a COND entry before an unconditional IOPATH of the same arc)
@@ -53,22 +56,69 @@ def test_sdf_rewrite_refuses_unknown_cond(tmp_path):
         block.sdf_for_iverilog(tmp_path / "in.sdf", tmp_path / "out.sdf", {}, {"plain"})
 
 
-@pytest.mark.parametrize("variant", ["small", "full"])
+def _flow_placed() -> set[str]:
+    """The library cells the flow places itself, as block/lugate.mk names them: fill
+    (FILL_CELLS) and ties (TIEHI/TIELO_CELL_AND_PORT, the flow's hilomap)."""
+    mk = (block.BLOCK / "lugate.mk").read_text()
+    fill = re.search(r"^export FILL_CELLS = (.*)$", mk, re.M).group(1).split()
+    ties = re.findall(r"^override export TIE(?:HI|LO)_CELL_AND_PORT = (\w+)", mk, re.M)
+    return set(fill) | set(ties)
+
+
+def test_block_rtl_uses_every_cell():
+    """The lugate block's RTL instantiates every library cell the flow does not place itself
+    (issue 49); the routed block is held to all of them by tests/test_block.py."""
+    lib = set(block.library_cells())
+    assert len(lib) == 35
+    placed = _flow_placed()
+    assert placed == {"lu_fill_x1", "lu_fill_x2", "lu_fill_x4", "lu_fill_x8", "lu_tiehi", "lu_tielo"}
+    assert block.used_cells() | placed == lib, sorted(lib - block.used_cells() - placed)
+
+
+def test_rtl_with_a_cell_left_out_is_caught(tmp_path):
+    """A copy of lu_clkblock_aux.v without its one lu_cinv_x1 (and one without its lu_inv_x4)
+    leaves that cell out of used_cells; the others stay."""
+    full = block.used_cells()
+    for cell in ("lu_cinv_x1", "lu_inv_x4"):
+        text = (block.BLOCK / "rtl/lu_clkblock_aux.v").read_text()
+        lines = [l for l in text.splitlines() if not re.match(rf"\s*{cell}\s", l)]
+        assert len(lines) == len(text.splitlines()) - 1
+        copy = tmp_path / f"aux_without_{cell}.v"
+        copy.write_text("\n".join(lines))
+        files = [block.BLOCK / "rtl/lu_clkblock.v", copy, block.BLOCK / "cells_clkgate_lugate.v"]
+        assert block.used_cells(files) == full - {cell}
+
+
+def test_cells_missing_names_the_cell_left_out():
+    """block.cells_missing on a block's cell counts: none when every library cell has an
+    instance; exactly the one left out (absent, or with 0 instances) otherwise, for the
+    first, a middle and the last library cell."""
+    every = {c: 1 for c in block.library_cells()}
+    every["sg13g2_buf_1"] = 3               # kit cells in the counts are not library cells
+    assert block.cells_missing(every) == []
+    lib = block.library_cells()
+    for cell in (lib[0], lib[len(lib) // 2], lib[-1]):
+        cut = {c: n for c, n in every.items() if c != cell}
+        assert block.cells_missing(cut) == [cell]
+        cut[cell] = 0
+        assert block.cells_missing(cut) == [cell]
+
+
+@pytest.mark.parametrize("variant", ["small", "full", "kit-small"])
 def test_reference_model_matches_rtl(tmp_path, variant):
     from lugate.views import verilog
     models = verilog.write_all(tmp_path / "views")[-1]     # lugate.v, from the specs (< 1 s)
     W, AW, NREG = block.VARIANT_PARAMS[variant]
-    tb = block._TB
-    for k, v in dict(W=W, AW=AW, NREG=NREG, CYCLES=500, PERIOD=5.0, TIN=1.0, TSAMPLE=4.95, SEED=3).items():
-        tb = tb.replace("{" + k + "}", str(v))
-    (tmp_path / "tb.v").write_text(tb)
-    rtl = [tmp_path / "tb.v", block.BLOCK / "rtl/lu_clkblock.v", block.BLOCK / "cells_clkgate_lugate.v", models]
+    (tmp_path / "tb.v").write_text(block.testbench(variant, 500, 3))
+    rtl = [tmp_path / "tb.v", *block.rtl_sources(variant, models)]
     ok = block._simulate(tmp_path, "rtl", rtl, ["RTL", "OPENROAD_CLKGATE"], [], [])
-    assert ok["mismatches"] == 0 and ok["compared_bits"] > 500 * 3 * W
-    assert min(ok["toggles_rdata"], ok["toggles_snap"], ok["toggles_shadow"]) > 50
-    fault = tmp_path / "fault"       # a copy of the testbench with the deliberate fault
-    fault.mkdir()
-    shutil.copy(tmp_path / "tb.v", fault / "tb.v")
-    apply_patch(FAULT, fault)
-    bad = block._simulate(fault, "fault", [fault / "tb.v", *rtl[1:]], ["RTL", "OPENROAD_CLKGATE"], [], [])
-    assert bad["mismatches"] > 0
+    assert ok["mismatches"] == 0 and ok["compared_bits"] > 500 * (3 * W + 8 + 5 + 1) * 0.9, ok
+    assert min(ok["toggles_rdata"], ok["toggles_snap"], ok["toggles_shadow"], ok["toggles_aux"],
+               ok["toggles_mix"]) > 50, ok
+    for patch in (FAULT, *AUX_FAULTS):   # copies of the testbench, each with a deliberate fault
+        fault = tmp_path / patch.stem
+        fault.mkdir()
+        shutil.copy(tmp_path / "tb.v", fault / "tb.v")
+        apply_patch(patch, fault)
+        bad = block._simulate(fault, "fault", [fault / "tb.v", *rtl[1:]], ["RTL", "OPENROAD_CLKGATE"], [], [])
+        assert bad["mismatches"] > 0, patch.name

@@ -7,16 +7,16 @@
 //   * a snapshot bank of lu_dlat_sg_x1 latches, open while a second gated clock is high;
 //   * a shadow bank of lu_dlatn_sg_x1 latches behind lu_icgn_x1 (open while CLK is low and
 //     shadow_en was high), i.e. the falling-edge clock-gate path;
-//   * an ID constant (tie cells: lu_tiehi / lu_tielo through the flow's hilomap).
+//   * an ID constant (tie cells: lu_tiehi / lu_tielo through the flow's hilomap);
+//   * the core clock: clk0 or clk1 through the glitch-free clock mux lu_gfmux2_x2 (S = clk_sel,
+//     0 selects clk0);
+//   * lu_clkblock_aux (rtl/lu_clkblock_aux.v): every other row cell of the library, a
+//     combinational output (mix) and five state bits (aux) behind their own clock gates.
 //
 // Flip-flops: by default the lugate flip-flops are instantiated by hand. With
 // `define LUGATE_MAP_FF (set by the block config when lib/ has a Liberty model of
 // lu_dff_sg_x1) the register file is written behaviourally and synthesis maps it to
 // lu_dff_sg_x1 (the kit's flip-flops are dont_use).
-//
-// Clock switching: lu_gfmux2_x1 is NOT laid out yet. With `define LUGATE_HAVE_GFMUX2 the core
-// clock is clk0/clk1 switched by lu_gfmux2_x1 (S = 0 selects CLK0); without it the core clock
-// is clk0 and clk1/clk_sel are unused.  ---- PLACEHOLDER for lu_gfmux2 ----
 module lu_clkblock #(
     parameter W    = 8,
     parameter AW   = 2,
@@ -32,17 +32,18 @@ module lu_clkblock #(
     input  wire [AW-1:0] raddr,
     input  wire          snap_en,
     input  wire          shadow_en,
+    input  wire [1:0]    aux_en,
+    input  wire          scan_en,
+    input  wire          rst_n,
     output wire [W-1:0]  rdata,
     output wire [W-1:0]  snap,
     output wire [W-1:0]  shadow,
-    output wire [7:0]    id
+    output wire [7:0]    id,
+    output wire [4:0]    aux,
+    output wire          mix
 );
     wire core_clk;
-`ifdef LUGATE_HAVE_GFMUX2
-    lu_gfmux2_x1 u_clkmux (.CLK0(clk0), .CLK1(clk1), .S(clk_sel), .CLK_OUT(core_clk));
-`else
-    assign core_clk = clk0;  // placeholder until lu_gfmux2_x1 has a layout
-`endif
+    lu_gfmux2_x2 u_clkmux (.CLK0(clk0), .CLK1(clk1), .S(clk_sel), .CLK_OUT(core_clk));
 
     // ---------------------------------------------------------------- register file
     wire [W-1:0] r [0:NREG-1];
@@ -91,4 +92,10 @@ module lu_clkblock #(
 
     // ---------------------------------------------------------------- constants (tie cells)
     assign id = 8'hA5;
+
+    // ---------------------------------------------------------------- the other row cells
+    lu_clkblock_aux u_aux (.clk0(clk0), .clk1(clk1), .clk_sel(clk_sel), .aux_en(aux_en),
+        .scan_en(scan_en), .rst_n(rst_n), .we(we), .re(re), .wa0(waddr[0]), .ra0(raddr[0]),
+        .wd0(wdata[0]), .wd1(wdata[W-1]), .snap_en(snap_en), .shadow_en(shadow_en),
+        .aux(aux), .mix(mix));
 endmodule

@@ -58,9 +58,6 @@ DESIGN = "lu_clkblock"
 PLATFORM = "ihp-sg13g2"
 LIBERTY_TYP = "lugate_typ_1p20V_27C.lib"
 LIBERTY_FILES = ("lugate_typ_1p20V_27C.lib", "lugate_slow_1p08V_125C.lib", "lugate_fast_1p32V_m40C.lib")
-# every sequential lugate cell the issue asks for; lu_gfmux2_x1 has no layout yet
-SEQ_CELLS = ["lu_dff_sg_x1", "lu_dgff_x1", "lu_dlat_sg_x1", "lu_dlatn_sg_x1", "lu_dlatr_sg_x1",
-             "lu_icg_x1", "lu_icgn_x1", "lu_gfmux2_x1"]
 
 
 def flow_home() -> Path:
@@ -122,13 +119,32 @@ def consistent_liberty(src: Path, out: Path) -> tuple[set[str], dict[str, list[s
     return common, dropped
 
 
-def used_cells() -> set[str]:
-    """lugate cells the block's RTL and clock-gate map instantiate."""
+RTL_LUGATE = ("rtl/lu_clkblock.v", "rtl/lu_clkblock_aux.v", "cells_clkgate_lugate.v")
+
+
+def used_cells(files: list[Path] | None = None) -> set[str]:
+    """lugate cells the block's RTL (lugate variants) and clock-gate map instantiate (``files``,
+    default :data:`RTL_LUGATE` in block/); the block's own modules (lu_clkblock_aux) are not
+    cells."""
     used: set[str] = set()
-    for f in list((BLOCK / "rtl").glob("*.v")) + [BLOCK / "cells_clkgate_lugate.v"]:
+    defined: set[str] = set()
+    for f in files or [BLOCK / n for n in RTL_LUGATE]:
         text = re.sub(r"//.*", "", f.read_text())
         used |= set(re.findall(r"^\s*(lu_\w+)\s+\w+\s*\(", text, re.M))
-    return used
+        defined |= set(re.findall(r"^\s*module\s+(\w+)", text, re.M))
+    return used - defined
+
+
+def library_cells() -> list[str]:
+    """Every fixed cell of the library (lugate.views.catalog), in catalog order: what the
+    routed lugate block must hold at least once."""
+    from ..views import catalog
+    return [name for _family, name, _params in catalog.all_cells()]
+
+
+def cells_missing(counts: dict[str, int]) -> list[str]:
+    """The library cells of which ``counts`` (a block's masters -> instances) has none."""
+    return [c for c in library_cells() if counts.get(c, 0) < 1]
 
 
 def _ports(name: str) -> dict[str, str]:
@@ -701,6 +717,9 @@ def _compare_lines(pairs=(("full", "kit"), ("small", "kit-small"))) -> list[str]
 # (W, AW, NREG) per variant, as block/config.mk sets them (small: VERILOG_TOP_PARAMS; full: the
 # RTL defaults); checked against the port widths of the routed netlist before simulating
 VARIANT_PARAMS = {"full": (8, 2, 4), "small": (2, 1, 2), "kit": (8, 2, 4), "kit-small": (2, 1, 2)}
+# cycles before the compared ones: lu_gfmux2 has no reset, and its synchronisers settle within
+# three cycles of each clock (cells/cg_designs.py)
+GLS_WARMUP = 4
 
 _TB = r"""`timescale 1ns/1ps
 // Gate-level testbench of lu_clkblock (written by lugate.flows.block gls): the routed netlist
@@ -709,20 +728,27 @@ _TB = r"""`timescale 1ns/1ps
 module tb;
   localparam W = {W}, AW = {AW}, NREG = {NREG}, CYCLES = {CYCLES};
   localparam real T = {PERIOD}, TIN = {TIN}, TSAMPLE = {TSAMPLE};
+  localparam WARMUP = {WARMUP};
   reg clk0 = 0, clk1 = 0, clk_sel = 0, we = 0, re = 0, snap_en = 0, shadow_en = 0;
+  reg scan_en = 0, rst_n = 0;
+  reg [1:0] aux_en = 0;
   reg [AW-1:0] waddr = 0, raddr = 0;
   reg [W-1:0] wdata = 0;
   wire [W-1:0] rdata, snap, shadow;
   wire [7:0] id;
+  wire [4:0] aux;
+  wire mix;
 
 `ifdef RTL
   lu_clkblock #(.W(W), .AW(AW), .NREG(NREG)) dut (.clk0(clk0), .clk1(clk1), .clk_sel(clk_sel), .we(we), .waddr(waddr),
     .wdata(wdata), .re(re), .raddr(raddr), .snap_en(snap_en), .shadow_en(shadow_en),
-    .rdata(rdata), .snap(snap), .shadow(shadow), .id(id));
+    .aux_en(aux_en), .scan_en(scan_en), .rst_n(rst_n),
+    .rdata(rdata), .snap(snap), .shadow(shadow), .id(id), .aux(aux), .mix(mix));
 `else
   lu_clkblock dut (.clk0(clk0), .clk1(clk1), .clk_sel(clk_sel), .we(we), .waddr(waddr),
     .wdata(wdata), .re(re), .raddr(raddr), .snap_en(snap_en), .shadow_en(shadow_en),
-    .rdata(rdata), .snap(snap), .shadow(shadow), .id(id));
+    .aux_en(aux_en), .scan_en(scan_en), .rst_n(rst_n),
+    .rdata(rdata), .snap(snap), .shadow(shadow), .id(id), .aux(aux), .mix(mix));
 `endif
 
   // ---- reference model: what the block is meant to do, written from its description
@@ -733,7 +759,20 @@ module tb;
   //    cycle whose edge snap_en let through: it takes the new rdata;
   //  * shadow (latches behind the falling-edge gate) is transparent in the low phase when
   //    shadow_en was high at the falling edge: it takes snap;
-  //  * id is the constant 8'hA5.
+  //  * id is the constant 8'hA5;
+  //  * mix is a function of the inputs, through a mux on re (transmission gates), a mux on we
+  //    (clocked inverter and transmission gate) and an inverter made of two MOS stacks:
+  //    t_n = re ? wdata[0] : wdata[W-1], c = we ? !wdata[0] : t_n, k = !c,
+  //    nd = !(k & raddr[0]), nr = !(k | waddr[0]), ao = !((nd & snap_en) | nr),
+  //    oa = !((nd | shadow_en) & ao), mix = !oa;
+  //  * aux[0] takes ao at a rising edge when aux_en[0] | scan_en (clock gate with test enable),
+  //    aux[1] takes oa when aux_en[1] | scan_en;
+  //  * aux[2] (latch) is transparent in the high phase of a cycle whose edge aux_en[0] let
+  //    through and takes aux[0]; aux[3] likewise with aux_en[1] and aux[1]; aux[4] with aux_en[1]
+  //    and aux[0], and is 0 while rst_n = 0 (its D settles in the high phase, so each latch holds
+  //    what it had at the falling edge that closes it);
+  //  * the clock mux selects clk0 (clk_sel = 0); the first WARMUP cycles, every enable 0 and
+  //    rst_n = 0, let its synchronisers settle (the mux has no reset) and are not compared.
   reg [W-1:0] mem [0:NREG-1];
   reg [W-1:0] ref_rdata, ref_snap, ref_shadow;
   always @(posedge clk0) begin
@@ -743,22 +782,46 @@ module tb;
   end
   always @(negedge clk0) if (shadow_en) ref_shadow <= ref_snap;
   wire [7:0] ref_id = 8'hA5;
+  wire ref_t_n = re ? wdata[0] : wdata[W-1];
+  wire ref_c = we ? ~wdata[0] : ref_t_n;
+  wire ref_k = ~ref_c;
+  wire ref_nd = ~(ref_k & raddr[0]);
+  wire ref_nr = ~(ref_k | waddr[0]);
+  wire ref_ao = ~((ref_nd & snap_en) | ref_nr);
+  wire ref_oa = ~((ref_nd | shadow_en) & ref_ao);
+  wire ref_mix = ~ref_oa;
+  reg [4:0] ref_aux;
+  reg ref_open2, ref_open3;
+  always @(posedge clk0) begin
+    if (aux_en[0] | scan_en) ref_aux[0] <= ref_ao;
+    if (aux_en[1] | scan_en) ref_aux[1] <= ref_oa;
+    ref_open2 <= aux_en[0];
+    ref_open3 <= aux_en[1];
+  end
+  always @(negedge clk0) begin
+    if (ref_open2) ref_aux[2] <= ref_aux[0];
+    if (ref_open3) ref_aux[3] <= ref_aux[1];
+    ref_aux[4] <= !rst_n ? 1'b0 : ref_open3 ? ref_aux[0] : ref_aux[4];
+  end
 
   // ---- clocks; clk1 toggles but is not selected (clk_sel = 0)
   always #(T/2) clk0 = ~clk0;
   always #(T*0.7/2) clk1 = ~clk1;
 
   integer seed = {SEED}, cycle = 0, compared = 0, mismatches = 0, xgate = 0, shown = 0;
-  integer tog_rdata = 0, tog_snap = 0, tog_shadow = 0;
+  integer tog_rdata = 0, tog_snap = 0, tog_shadow = 0, tog_aux = 0, tog_mix = 0;
   reg [W-1:0] last_rdata, last_snap, last_shadow;
+  reg [4:0] last_aux;
+  reg last_mix;
   reg [8*1024-1:0] sdf_file;
   // latest output change after a clock edge (0 at zero delay; the annotated delays with SDF)
   realtime last_edge = 0, max_out_delay = 0;
   always @(clk0) last_edge = $realtime;
-  always @(rdata or snap or shadow)
+  always @(rdata or snap or shadow or aux)
     if ($realtime - last_edge > max_out_delay) max_out_delay = $realtime - last_edge;
 
-  task automatic check(input [8*8-1:0] name, input [W-1:0] g, input [W-1:0] r, input integer n);
+  // g and r are zero-extended to 64 bits; bits n and up are not compared
+  task automatic check(input [8*8-1:0] name, input [63:0] g, input [63:0] r, input integer n);
     integer i;
     for (i = 0; i < n; i = i + 1)
       if (r[i] === 1'b0 || r[i] === 1'b1) begin
@@ -782,33 +845,41 @@ module tb;
     end
     $sdf_annotate(sdf_file, dut);
 `endif
-    // inputs change TIN after each rising edge (the SDC input delay); the first NREG cycles
-    // write every register, the rest is random
+    // inputs change TIN after each rising edge (the SDC input delay); WARMUP cycles with every
+    // enable 0 and rst_n = 0 first (not compared); then the first NREG cycles write every
+    // register, the rest is random
+    repeat (WARMUP) @(posedge clk0);
     repeat (CYCLES) begin
       @(posedge clk0);
       #(TIN);
       if (cycle < NREG) begin
         we = 1; waddr = cycle; wdata = $random(seed); re = 0; snap_en = 0; shadow_en = 0;
+        aux_en = 2'b11; scan_en = 0; rst_n = 1;
       end else begin
         we = ($random(seed) & 1); waddr = $random(seed); wdata = $random(seed);
         re = ($random(seed) & 3) != 0; raddr = $random(seed);
         snap_en = ($random(seed) & 1); shadow_en = ($random(seed) & 1);
+        aux_en = $random(seed); scan_en = ($random(seed) & 3) == 0; rst_n = ($random(seed) & 7) != 0;
       end
       #(TSAMPLE - TIN);
       check("rdata", rdata, ref_rdata, W);
       check("snap", snap, ref_snap, W);
       check("shadow", shadow, ref_shadow, W);
       check("id", id, ref_id, 8);
+      check("aux", aux, ref_aux, 5);
+      check("mix", mix, ref_mix, 1);
       if (cycle > 0) begin
         tog_rdata = tog_rdata + (rdata !== last_rdata);
         tog_snap = tog_snap + (snap !== last_snap);
         tog_shadow = tog_shadow + (shadow !== last_shadow);
+        tog_aux = tog_aux + (aux !== last_aux);
+        tog_mix = tog_mix + (mix !== last_mix);
       end
-      last_rdata = rdata; last_snap = snap; last_shadow = shadow;
+      last_rdata = rdata; last_snap = snap; last_shadow = shadow; last_aux = aux; last_mix = mix;
       cycle = cycle + 1;
     end
-    $display("GLS_RESULT cycles=%0d compared_bits=%0d mismatches=%0d x_in_gate=%0d toggles_rdata=%0d toggles_snap=%0d toggles_shadow=%0d max_out_delay_ns=%0.4f",
-             cycle, compared, mismatches, xgate, tog_rdata, tog_snap, tog_shadow, max_out_delay);
+    $display("GLS_RESULT cycles=%0d compared_bits=%0d mismatches=%0d x_in_gate=%0d toggles_rdata=%0d toggles_snap=%0d toggles_shadow=%0d toggles_aux=%0d toggles_mix=%0d max_out_delay_ns=%0.4f",
+             cycle, compared, mismatches, xgate, tog_rdata, tog_snap, tog_shadow, tog_aux, tog_mix, max_out_delay);
     $finish;
   end
 endmodule
@@ -822,6 +893,28 @@ read_spef {spef}
 set_propagated_clock [all_clocks]
 write_sdf -include_typ -divider . -digits 4 -no_timestamp {sdf}
 """
+
+
+def testbench(variant: str, cycles: int, seed: int, period: float = 5.0) -> str:
+    """The testbench of :data:`_TB` for a variant: inputs change 20 % of the period after a
+    rising edge (the SDC's input delay), outputs are compared 50 ps before the next one."""
+    W, AW, NREG = VARIANT_PARAMS[variant]
+    values = dict(W=W, AW=AW, NREG=NREG, CYCLES=cycles, PERIOD=period, TIN=0.2 * period,
+                  TSAMPLE=period - 0.05, SEED=seed, WARMUP=GLS_WARMUP)
+    tb = _TB
+    for k, v in values.items():
+        tb = tb.replace("{" + k + "}", str(v))
+    return tb
+
+
+def rtl_sources(variant: str, models: Path) -> list[Path]:
+    """The block's RTL as the variant's config.mk reads it, with the cell models it needs:
+    lugate's (``models``, build/lib/lugate.v) or, for the kit variants, rtl/kit_equiv.v and the
+    kit's."""
+    common = [BLOCK / "rtl/lu_clkblock.v", BLOCK / "cells_clkgate_lugate.v"]
+    if variant.startswith("kit"):
+        return [*common, BLOCK / "rtl/kit_equiv.v", *kit_verilog()]
+    return [*common, BLOCK / "rtl/lu_clkblock_aux.v", models]
 
 
 def kit_verilog() -> list[Path]:
@@ -961,7 +1054,8 @@ def sdf_for_iverilog(src: Path, out: Path, mapping: dict[str, str], instances: s
 
 
 _GLS_RE = re.compile(r"GLS_RESULT cycles=(\d+) compared_bits=(\d+) mismatches=(\d+) x_in_gate=(\d+) "
-                     r"toggles_rdata=(\d+) toggles_snap=(\d+) toggles_shadow=(\d+) max_out_delay_ns=([\d.]+)")
+                     r"toggles_rdata=(\d+) toggles_snap=(\d+) toggles_shadow=(\d+) toggles_aux=(\d+) "
+                     r"toggles_mix=(\d+) max_out_delay_ns=([\d.]+)")
 
 
 def _simulate(gd: Path, name: str, sources: list[Path], defines: list[str], plusargs: list[str],
@@ -983,9 +1077,9 @@ def _simulate(gd: Path, name: str, sources: list[Path], defines: list[str], plus
     if proc.returncode != 0 or not m:
         raise RuntimeError(f"simulation {name} gave no result; log {gd / f'{name}.log'}")
     keys = ("cycles", "compared_bits", "mismatches", "x_in_gate", "toggles_rdata", "toggles_snap",
-            "toggles_shadow")
-    out = dict(zip(keys, map(int, m.groups()[:7])))
-    out["max_out_delay_ns"] = float(m.group(8))
+            "toggles_shadow", "toggles_aux", "toggles_mix")
+    out = dict(zip(keys, map(int, m.groups()[:9])))
+    out["max_out_delay_ns"] = float(m.group(10))
     out["first_mismatches"] = [l for l in proc.stdout.splitlines() if l.startswith("MISMATCH")]
     sdf_msgs = [l for l in (proc.stdout + proc.stderr).splitlines() if l.startswith("SDF ")]
     out["sdf_errors"] = sum(l.startswith("SDF ERROR") for l in sdf_msgs)
@@ -1016,10 +1110,7 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
     gd = work_dir(variant, base) / "gls"
     gd.mkdir(parents=True, exist_ok=True)
     period = 5.0
-    (gd / "tb.v").write_text(_TB.replace("{W}", str(W)).replace("{AW}", str(AW))
-                             .replace("{NREG}", str(NREG)).replace("{CYCLES}", str(cycles))
-                             .replace("{PERIOD}", f"{period}").replace("{TIN}", f"{0.2 * period}")
-                             .replace("{TSAMPLE}", f"{period - 0.05}").replace("{SEED}", str(seed)))
+    (gd / "tb.v").write_text(testbench(variant, cycles, seed, period))
     sources = [gd / "tb.v", netlist, models, *kit_verilog()]
     out: dict = {"variant": variant, "netlist": _shown(netlist), "cycles": cycles,
                  "seed": seed, "corners": list(corners),
@@ -1028,10 +1119,7 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
                                             text=True).stdout.splitlines()[0]}
     # the RTL itself (hand-instantiated cells from lugate's models, the flow's clock-gate map)
     # against the same reference: checks the reference model, not the netlist
-    rtl = [gd / "tb.v", BLOCK / "rtl/lu_clkblock.v", BLOCK / "cells_clkgate_lugate.v", models]
-    if variant.startswith("kit"):
-        rtl = [gd / "tb.v", BLOCK / "rtl/lu_clkblock.v", BLOCK / "cells_clkgate_lugate.v",
-               BLOCK / "rtl/kit_equiv.v", *kit_verilog()]
+    rtl = [gd / "tb.v", *rtl_sources(variant, models)]
     out["rtl"] = _simulate(gd, "rtl", rtl, ["RTL", "OPENROAD_CLKGATE"], [], [])
     out["zero_delay"] = _simulate(gd, "zero_delay", sources, [], [], ["-gspecify"])
     mapping = plain_netlist(netlist, gd / "6_final_plain.v")
@@ -1251,10 +1339,10 @@ def report(out_md: Path) -> None:
              "lugate's reference cells lu_dff_tg_x1 / lu_dlat_tg_x1 are dont_use (block/lugate.mk).",
              "yosys `clockgate -liberty lib/lugate_typ_1p20V_27C.lib` picks lu_icg_x1 (rising) and",
              "lu_icgn_x1 (falling) on its own: tests/test_clockgate_liberty.py.", "",
-             "Not done yet (no figure for it here): fill that meets the density rules; lu_gfmux2",
-             "(laid out, no Liberty model yet: the core clock is clk0, the mux only with",
-             "-D LUGATE_HAVE_GFMUX2); lu_dlatr_sg_x1 in the block; clock-gating checks on lu_icg",
-             "(the committed Liberty has no EN setup/hold, see the timing sections).", ""]
+             "The lugate variants hold every row cell of the library (issue 49): the register",
+             "file's cells, the core clock mux lu_gfmux2_x2, and rtl/lu_clkblock_aux.v by hand",
+             "(block/README.md); each variant's section names the library cells missing from it.",
+             "Not done yet (no figure for it here): fill that meets the density rules.", ""]
     pas = sorted((REPO / "build").glob("pin_access*/pin_access.json"))
     if pas:
         lines += ["## Pin access of the library (all variants)", ""]
@@ -1332,10 +1420,9 @@ def report(out_md: Path) -> None:
         if variant.startswith("kit"):
             lines += ["", "Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.", ""]
         else:
-            placed = {c for c in st["counts"] if c in SEQ_CELLS}
-            lines += ["", "Sequential lugate cells placed and routed in this block: "
-                      f"{', '.join(sorted(placed)) or 'none'}; not in it: "
-                      f"{', '.join(c for c in SEQ_CELLS if c not in placed)}.", ""]
+            missing = cells_missing(st["counts"])
+            lines += ["", f"Library cells (lugate.views.catalog, {len(library_cells())}) with no "
+                      f"instance in this block (6_final.odb): {', '.join(missing) or 'none'}.", ""]
     lines += _compare_lines()
     out_md.write_text("\n".join(lines) + "\n")
     print(f"wrote {out_md}")

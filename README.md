@@ -239,7 +239,9 @@ between their entries and four cells' setup and hold re-searched, every sampled 
 for setup and hold, every table checked to cover the range its file allows (above); OpenROAD pin access at every track
 phase (the record `lib/pin_access.json` checked against the committed LEF, four cells re-run;
 above); the reduced block (`tests/test_block.py`: ORFS, kit DRC with the full deck,
-LVS, gate-level simulation); one thread per ngspice run (`tests/test_ngspice_threads.py`).
+LVS, gate-level simulation; every one of the library's 35 cells has an instance in the routed
+block, or a NOT_MET.toml row says why not; block/README.md); one thread per ngspice run
+(`tests/test_ngspice_threads.py`).
 
 CI time: `make test` prints each test's CPU seconds at the end (this process and its children;
 the slowest 25 and the sum per file, every test in `build/tests/cpu_seconds.tsv`). On two cores

@@ -43,13 +43,37 @@ timing in the flow (OpenROAD warns ORD-2011).
 `rtl/lu_clkblock.v`: a clock-gated register file: NREG registers of W bits (lu_dff_sg_x1), each
 behind its own clock gate (`OPENROAD_CLKGATE` → lu_icg_x1); a read port of lu_dgff_x1; a
 snapshot bank of lu_dlat_sg_x1 behind a second gated clock; a shadow bank of lu_dlatn_sg_x1
-behind lu_icgn_x1; an ID constant (tie cells). **Placeholder**: the clock is switched by
-lu_gfmux2_x1 only with `-D LUGATE_HAVE_GFMUX2` (the cell has no layout yet); until then the
-core clock is `clk0`.
+behind lu_icgn_x1; an ID constant (tie cells). The core clock is clk0 or clk1 through the
+glitch-free clock mux lu_gfmux2_x2 (S = clk_sel).
+
+`rtl/lu_clkblock_aux.v` (instance `u_aux`) holds, by hand, every other row cell of the library
+(issue 49), so that the lugate variants place every one of the 35 cells: lu_inv_x1/_x2/_x4,
+lu_nand2_x1, lu_nor2_x1, lu_aoi21_x1, lu_oai21_x1, lu_cinv_x1, lu_tgate_x1, lu_nstack2_x1 and
+lu_pstack2_x1 in a combinational output `mix` (two transmission gates as a mux on re, a clocked
+inverter and a transmission gate as a mux on we, the two MOS stacks as one inverter), and, on
+aux_clk from lu_gfmux2_x1, five state bits `aux`: lu_dff_sgb_x1 behind lu_icgs_x1, lu_dff_tg_x1
+behind lu_icgs_x2 (SE = scan_en), lu_dlat_sg_x2 behind lu_icg_x2, lu_dlat_tg_x1 and
+lu_dlatr_sg_x1 (RESET_B = rst_n) behind lu_icg_x4 (the file's header gives each function).
+The flow places the ties (hilomap) and the four fill cells. lu_inv_tap_x1 is there only as a
+load on a net of `u_aux` with its output open: its LEF class is CORE WELLTAP, which ORFS counts
+as physical-only and leaves out of 6_final.v, so its function would be missing from the
+gate-level netlist if it drove anything (the placed, routed cell is in the DRC and LVS).
+
+`block/dont_touch.tcl` (the lugate variants' `PRE_FLOORPLAN_TCL`) marks the instances of
+`u_aux` dont_touch. Without it ORFS's floorplan step (`eliminate_dead_logic`, which follows
+timing arcs only) removed 8 of its cells: those that reach an output only through a
+transmission gate or a MOS stack (no timing arcs, inout pins), and all but one driver of a net
+with two (the clocked inverter beside a transmission gate, the two stacks on one node). **In
+your own design:** a net built from lu_tgate_x1, lu_cinv_x1, lu_nstack2_x1 or lu_pstack2_x1 needs
+the same (`set_dont_touch` on those instances and on the cells that drive them), or the flow
+removes it.
 
 `config.mk` variants (`BLOCK_VARIANT`): `full` (W=8, 4 registers), `small` (W=2, 2 registers,
 the test block), `kit` / `kit-small` (the same RTL with `rtl/kit_equiv.v`: sg13g2_dfrbp_1,
-dlhq_1, dllrq_1, lgcp_1 in place of lugate's cells; for comparison and to check the chain).
+dlhq_1, dllrq_1, lgcp_1 in place of lugate's cells, a plain mux for lu_gfmux2_x2 (not
+glitch-free), and `lu_clkblock_aux` as a whole replaced by the same function from kit cells
+(slgcp_1, lgcp_1, dfrbp_1, dlhq_1, dlhrq_1; the kit has no transmission gate, clocked inverter or
+MOS stack); for comparison and to check the chain).
 
 ```
 make block                       # views, ORFS, sign-off, reports/block.md (BLOCK_VARIANT=full)
