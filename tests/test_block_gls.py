@@ -49,6 +49,58 @@ def test_sdf_rewrite_for_icarus(tmp_path):
     assert out.count("(0.1414:0.1414:0.1414)") == 1 and out.count("(0.0005:0.0005:0.0005)") == 2
 
 
+SWITCH_NETLIST = """module top (a, s, y, z);
+  input a, s;
+  output y, z;
+  wire an, sn, t;
+  lu_inv_x1 u_a (.A(a), .Y(an));
+  lu_inv_x1 u_s (.A(s), .Y(sn));
+  lu_tgate_x1 u_tg (.A(an), .Y(t), .CLK(s), .CLKB(sn));
+  lu_inv_x1 u_y (.A(t), .Y(y));
+  sg13g2_buf_1 u_z (.A(sn), .X(z));
+endmodule
+"""
+
+SWITCH_SDF = """(DELAYFILE
+ (CELL
+  (CELLTYPE "top")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT a u_a.A (0.001:0.001:0.001))
+    (INTERCONNECT u_a.Y u_tg.A (0.002:0.002:0.002))
+    (INTERCONNECT u_tg.Y u_y.A (0.003:0.003:0.003))
+    (INTERCONNECT u_s.Y u_tg.CLKB (0.004:0.004:0.004))
+    (INTERCONNECT u_s.Y u_z.A (0.005:0.005:0.005))
+   )
+  )
+ )
+)
+"""
+
+
+def test_sdf_rewrite_drops_switch_nets(tmp_path):
+    """Icarus cannot annotate an INTERCONNECT on a net joined to a transmission gate's or a MOS
+    stack's inout pin: those entries (and only those) are dropped and counted; the gate's
+    control pins stay annotated."""
+    (tmp_path / "n.v").write_text(SWITCH_NETLIST)
+    (tmp_path / "in.sdf").write_text(SWITCH_SDF)
+    pins = block.switch_net_pins(tmp_path / "n.v")
+    assert pins == {"u_a.Y", "u_tg.A", "u_tg.Y", "u_y.A"}
+    counts = block.sdf_for_iverilog(tmp_path / "in.sdf", tmp_path / "out.sdf", {},
+                                    {"u_a", "u_s", "u_tg", "u_y", "u_z"}, pins)
+    out = (tmp_path / "out.sdf").read_text()
+    assert counts["interconnect_dropped_switch_nets"] == 2
+    assert "u_tg.A" not in out and "u_tg.Y" not in out
+    for kept in ("a u_a.A", "u_s.Y u_tg.CLKB", "u_s.Y u_z.A"):
+        assert f"(INTERCONNECT {kept} " in out
+    # without the switch pins nothing is dropped
+    counts = block.sdf_for_iverilog(tmp_path / "in.sdf", tmp_path / "out2.sdf", {},
+                                    {"u_a", "u_s", "u_tg", "u_y", "u_z"})
+    assert counts["interconnect_dropped_switch_nets"] == 0
+    assert (tmp_path / "out2.sdf").read_text().count("INTERCONNECT") == 5
+
+
 def test_sdf_rewrite_refuses_unknown_cond(tmp_path):
     (tmp_path / "in.sdf").write_text(SDF.replace("(COND A0 == 1'b1 & A1 == 1'b0\n     (IOPATH",
                                                  "(COND A0 (IOPATH"))

@@ -156,6 +156,61 @@ def test_stateless_cells_match_their_transistors(models):
     assert checked >= 12
 
 
+_TGATE_PAIR = """`timescale 1ns/1ps
+module tb;
+  // two transmission gates onto one node Y, their A sides driven apart (1 and 0), as in a mux
+  reg a0_r = 1, a1_r = 0, c0 = 0, cb0 = 1, c1 = 0, cb1 = 1;
+  wire A0 = a0_r, A1 = a1_r;
+  wire Y;
+  lu_tgate_x1 g0 (.A(A0), .Y(Y), .CLK(c0), .CLKB(cb0));
+  lu_tgate_x1 g1 (.A(A1), .Y(Y), .CLK(c1), .CLKB(cb1));
+  integer n = 0;
+  always @(Y) begin
+    n = n + 1;
+    if (n == 1000) begin $display("OSCILLATES"); $finish; end
+  end
+  initial begin
+    #1 c1 = 1; cb1 = 0;  #0.5 $display("S g1_on %b", Y);      // g1 on: Y = A1
+    #1 c0 = 1;           #0.5 $display("S g0_nmos %b", Y);    // g0's NMOS on too: g1, fully on, keeps its 0
+    #1 cb1 = 1;          #0.5 $display("S both_nmos %b", Y);  // both NMOS only (CLK = CLKB)
+    #1 c0 = 0;           #0.5 $display("S g1_nmos %b", Y);    // g1's NMOS alone passes its 0
+    #1 $display("EVENTS %0d", n); $finish;
+  end
+endmodule
+"""
+
+
+def _self_controlled_switches(text: str) -> list[str]:
+    """The tran primitives of a Verilog text whose control expression reads one of the
+    switch's own two terminals."""
+    bad = []
+    for m in re.finditer(r"\b(r?tranif[01])\s*(?:\w+\s*)?\(\s*(\w+)\s*,\s*(\w+)\s*,(.*?)\);", text, re.S):
+        _, a, y, ctrl = m.groups()
+        if re.search(rf"\b({a}|{y})\b", ctrl):
+            bad.append(m.group(0))
+    return bad
+
+
+def test_tgate_model_settles_with_equal_controls(models, tmp_path):
+    """The transmission gate's model with CLK = CLKB (one device on) and the two sides of a pair
+    of them driven apart: the strong level passes and x where the two fight. The model
+    views/verilog.py wrote before issue 49 (tests/cases/verilog/tgate_self_controlled.v, a
+    deliberate test bug) never returned from time 0 there in Icarus (the block's SDF run hung):
+    its switch read its own terminals in its control. No switch of any model may do that, and
+    the check must name the old one."""
+    out, _, _ = models
+    tb = tmp_path / "tb.v"
+    tb.write_text(_TGATE_PAIR)
+    got = run_iverilog([out / "lu_tgate_x1.v", tb], "tb", tmp_path / "new")
+    states = dict(re.findall(r"^S (\w+) (\S+)$", got, re.M))
+    assert states == {"g1_on": "0", "g0_nmos": "0", "both_nmos": "x", "g1_nmos": "0"}, got
+    assert int(re.search(r"^EVENTS (\d+)$", got, re.M).group(1)) < 1000
+    assert _self_controlled_switches((out / "lugate.v").read_text()) == []
+    old = Path(__file__).parent / "cases" / "verilog" / "tgate_self_controlled.v"
+    bad = _self_controlled_switches(old.read_text())
+    assert len(bad) == 1 and "A === 1'b0 | Y === 1'b0" in bad[0], bad
+
+
 # ---- sequential: behavioural vs structural -----------------------------------------------------
 
 def _clock_pin(ci) -> str | None:

@@ -1003,12 +1003,38 @@ def netlist_instances(netlist: Path) -> set[str]:
             if m.group(1) != "module"}
 
 
-def sdf_for_iverilog(src: Path, out: Path, mapping: dict[str, str], instances: set[str]) -> dict:
+def switch_net_pins(netlist: Path) -> set[str]:
+    """``inst.pin`` of every pin on a net that also holds an inout pin of a lugate cell (a
+    transmission gate's A/Y, a MOS stack's D) in a flat gate-level netlist (named connections,
+    as OpenROAD writes them)."""
+    from ..views import catalog
+    inout = {ci.name: {p for p, d in ci.ports.items() if d == "inout"}
+             for ci in (catalog.info(*c) for c in catalog.all_cells())}
+    pins: dict[str, list[str]] = {}
+    switch: set[str] = set()
+    text = re.sub(r"//[^\n]*", "", netlist.read_text())
+    for m in re.finditer(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
+        master, inst, conns = m.groups()
+        if master == "module":
+            continue
+        for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", conns):
+            if not net:
+                continue
+            pins.setdefault(net, []).append(f"{inst}.{pin}")
+            if pin in inout.get(master, ()):
+                switch.add(net)
+    return {p for net in switch for p in pins[net]}
+
+
+def sdf_for_iverilog(src: Path, out: Path, mapping: dict[str, str], instances: set[str],
+                     switch_pins: set[str] = frozenset()) -> dict:
     """``instances``: the (renamed) netlist's instances; SDF entries of other instances are
     dropped and listed (ORFS writes 6_final.v without physical-only masters, e.g. a CTS dummy
-    load on a cell whose LEF class is WELLTAP)."""
+    load on a cell whose LEF class is WELLTAP). ``switch_pins`` (:func:`switch_net_pins`): the
+    INTERCONNECT entries from or to them are dropped and counted; Icarus cannot annotate a
+    net joined to a tran ("Could not find net", "Could not insert intermodpath")."""
     text = src.read_text()
-    counts: dict = {"cond_dropped": 0, "renamed": 0}
+    counts: dict = {"cond_dropped": 0, "renamed": 0, "interconnect_dropped_switch_nets": 0}
 
     def ident(tok: str, pin: bool) -> str:
         parts = _sdf_unescape(tok)
@@ -1043,6 +1069,14 @@ def sdf_for_iverilog(src: Path, out: Path, mapping: dict[str, str], instances: s
 
     text = re.sub(r"\n\s*\(INTERCONNECT (\S+) (\S+) [^\n]*",
                   lambda m: m.group(0) if known(m.group(1), True) and known(m.group(2), True) else "", text)
+
+    def switch(m) -> str:
+        if m.group(1) in switch_pins or m.group(2) in switch_pins:
+            counts["interconnect_dropped_switch_nets"] += 1
+            return ""
+        return m.group(0)
+
+    text = re.sub(r"\n\s*\(INTERCONNECT (\S+) (\S+) [^\n]*", switch, text)
     cells = re.split(r"(?=\n \(CELL\n)", text)
     text = "".join(c for c in cells if not (m := re.search(r"\(INSTANCE (\S+)\)", c))
                    or not m.group(1) or known(m.group(1), False))
@@ -1081,8 +1115,10 @@ def _simulate(gd: Path, name: str, sources: list[Path], defines: list[str], plus
     out = dict(zip(keys, map(int, m.groups()[:9])))
     out["max_out_delay_ns"] = float(m.group(10))
     out["first_mismatches"] = [l for l in proc.stdout.splitlines() if l.startswith("MISMATCH")]
-    sdf_msgs = [l for l in (proc.stdout + proc.stderr).splitlines() if l.startswith("SDF ")]
-    out["sdf_errors"] = sum(l.startswith("SDF ERROR") for l in sdf_msgs)
+    # Icarus's own annotation failures are errors too (an entry it could not apply)
+    sdf_msgs = [l for l in (proc.stdout + proc.stderr).splitlines()
+                if l.startswith(("SDF ", "VPI error", "Error: Could not"))]
+    out["sdf_errors"] = sum(not l.startswith("SDF WARNING") for l in sdf_msgs)
     out["sdf_warnings"] = sum(l.startswith("SDF WARNING") for l in sdf_msgs)
     out["sdf_messages"] = sdf_msgs[:20]
     out["seconds"] = round(time.monotonic() - t0, 1)
@@ -1124,12 +1160,13 @@ def gls(variant: str, views_dir: Path, lib: Path, cycles: int = 2000, seed: int 
     out["zero_delay"] = _simulate(gd, "zero_delay", sources, [], [], ["-gspecify"])
     mapping = plain_netlist(netlist, gd / "6_final_plain.v")
     insts = netlist_instances(gd / "6_final_plain.v")
+    switch = switch_net_pins(gd / "6_final_plain.v")
     sdf_sources = [gd / "tb.v", gd / "6_final_plain.v", models, *kit_verilog()]
     runs = ["rtl", "zero_delay"]
     for c in corners:
         sdf = write_sdf(variant, c, gd / f"{DESIGN}_{c}.sdf", views_dir, base)
         plain = gd / f"{DESIGN}_{c}_plain.sdf"
-        rw = sdf_for_iverilog(sdf, plain, mapping, insts)
+        rw = sdf_for_iverilog(sdf, plain, mapping, insts, switch)
         rw["escaped_identifiers"] = len(mapping)
         out[f"sdf_{c}"] = _simulate(gd, f"sdf_{c}", sdf_sources, ["SDF"], [f"+sdf={plain}"],
                                     ["-gspecify", "-ginterconnect"])

@@ -114,11 +114,16 @@ def behavioural(ci) -> dict | None:
         # CLK=1, CLKB=0: both devices on, a full switch. CLK=CLKB: one device on, which passes
         # its strong level (NMOS 0, PMOS 1) fully and its weak one only to a threshold away from
         # the rail (SPICE: 0.50 / 0.70 V at tt): that side reads x. CLK=0, CLKB=1: off.
+        # The one-device states are two weak drivers, each side from the other's value. (A
+        # switch whose control read its own terminals, as this model had, oscillated without
+        # end at zero delay while CLK and CLKB were equal with A and Y apart: the block's SDF
+        # simulation hung at time 0, CLK and CLKB being 2.5 ps apart there.)
+        one = ("(n_only ? ({s} === 1'b0 ? 1'b0 : {s} === 1'b1 ? 1'bx : 1'bz) : "
+               "p_only ? ({s} === 1'b1 ? 1'b1 : {s} === 1'b0 ? 1'bx : 1'bz) : 1'bz)")
         body = ["wire n_only = CLK & CLKB, p_only = ~CLK & ~CLKB;",
                 "tranif1 (A, Y, CLK & ~CLKB);",
-                "tranif1 (A, Y, (n_only & (A === 1'b0 | Y === 1'b0)) | (p_only & (A === 1'b1 | Y === 1'b1)));",
-                "assign (weak0, weak1) Y = ((n_only & A === 1'b1) | (p_only & A === 1'b0)) ? 1'bx : 1'bz;",
-                "assign (weak0, weak1) A = ((n_only & Y === 1'b1) | (p_only & Y === 1'b0)) ? 1'bx : 1'bz;"]
+                "assign (weak0, weak1) Y = " + one.format(s="A") + ";",
+                "assign (weak0, weak1) A = " + one.format(s="Y") + ";"]
         return _module(ci, body, [], decls,
                        "switch between A and Y: on while CLK=1 and CLKB=0; with CLK=CLKB only the "
                        "strong level of the one device on passes (0 while both are 1, 1 while both "
