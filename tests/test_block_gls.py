@@ -62,6 +62,10 @@ endmodule
 """
 
 SWITCH_SDF = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "top")
+ (DIVIDER .)
+ (TIMESCALE 1ns)
  (CELL
   (CELLTYPE "top")
   (INSTANCE)
@@ -99,6 +103,32 @@ def test_sdf_rewrite_drops_switch_nets(tmp_path):
                                     {"u_a", "u_s", "u_tg", "u_y", "u_z"})
     assert counts["interconnect_dropped_switch_nets"] == 0
     assert (tmp_path / "out2.sdf").read_text().count("INTERCONNECT") == 5
+
+
+def test_icarus_annotation_errors_count(tmp_path):
+    """An SDF entry Icarus cannot apply (an INTERCONNECT on a transmission gate's net) is an SDF
+    error of the run (block._simulate), not a silent skip; the rewritten SDF has none."""
+    from lugate.views import verilog
+    models = verilog.write_all(tmp_path / "views")[-1]
+    (tmp_path / "n.v").write_text(SWITCH_NETLIST.replace("sg13g2_buf_1 u_z (.A(sn), .X(z));",
+                                                         "lu_inv_x1 u_z (.A(sn), .Y(z));"))
+    (tmp_path / "in.sdf").write_text(SWITCH_SDF)
+    block.sdf_for_iverilog(tmp_path / "in.sdf", tmp_path / "out.sdf", {},
+                           {"u_a", "u_s", "u_tg", "u_y", "u_z"}, block.switch_net_pins(tmp_path / "n.v"))
+    (tmp_path / "tb.v").write_text(
+        "`timescale 1ns/1ps\nmodule tb;\n  reg a = 0, s = 1;\n  wire y, z;\n  reg [8*1024-1:0] f;\n"
+        "  top dut (.a(a), .s(s), .y(y), .z(z));\n"
+        "  initial begin\n    if ($value$plusargs(\"sdf=%s\", f)) $sdf_annotate(f, dut);\n    #1;\n"
+        "    $display(\"GLS_RESULT cycles=0 compared_bits=0 mismatches=0 x_in_gate=0 toggles_rdata=0 "
+        "toggles_snap=0 toggles_shadow=0 toggles_aux=0 toggles_mix=0 max_out_delay_ns=0.0\");\n"
+        "    $finish;\n  end\nendmodule\n")
+    src = [tmp_path / "tb.v", tmp_path / "n.v", models]
+    flags = ["-gspecify", "-ginterconnect"]
+    raw = block._simulate(tmp_path, "raw", src, [], [f"+sdf={tmp_path / 'in.sdf'}"], flags)
+    assert raw["sdf_errors"] > 0, raw["sdf_messages"]
+    assert any("Could not" in m for m in raw["sdf_messages"]), raw["sdf_messages"]
+    ok = block._simulate(tmp_path, "ok", src, [], [f"+sdf={tmp_path / 'out.sdf'}"], flags)
+    assert ok["sdf_errors"] == 0, ok["sdf_messages"]
 
 
 def test_sdf_rewrite_refuses_unknown_cond(tmp_path):

@@ -6,7 +6,8 @@
    `python -m lugate.flows.block views` (or `make block-views`). This writes `build/block/views/`:
    `lugate.gds` (all fixed cells), `lugate.lef`, `lugate.cdl`, `kit_plus_lugate.cdl`, and
    `liberty/` (the three corner files of `lib/`, keeping only the cells that all three corners
-   model: multi-corner STA refuses a cell missing at one corner, and today's `lib/` is partial).
+   model: multi-corner STA refuses a cell missing at one corner; today's `lib/` models every
+   cell at all three).
 2. In your design's `config.mk`, after `DESIGN_NAME` / `PLATFORM = ihp-sg13g2`:
 
 ```make
@@ -67,6 +68,19 @@ with two (the clocked inverter beside a transmission gate, the two stacks on one
 your own design:** a net built from lu_tgate_x1, lu_cinv_x1, lu_nstack2_x1 or lu_pstack2_x1 needs
 the same (`set_dont_touch` on those instances and on the cells that drive them), or the flow
 removes it.
+
+**What does not hold yet:** the small block's final GDS is not DRC-clean. The kit DRC (full deck)
+finds two M2.b (Metal2 space) markers besides the density rules (NOT_MET.toml
+`block.small.drc.M2.b`): beside lu_dgff_x1's CLK the detailed router finds no legal way out of
+the cell's own Metal2/Metal3 (its clock wire ends 0.135 µm from the cell's Metal2; the full
+variant stopped on the same), and lu_gfmux2_x2's in-cell Metal2 near its supply edge sits
+0.135 µm from the Metal2 pad (2.2 × 0.44 µm) of the platform power grid's via stack from a
+TopMetal1 stripe down to the Metal1 rail. Both are cell faults (composite cells keep their
+Metal2/Metal3 only half a space from the cell edge, and lu_dgff_x1's CLK has no clear way
+out), not mended yet. LVS matches and gate-level simulation passes. `config.mk` stops the
+detailed router after 10 iterations (`DETAILED_ROUTE_END_ITERATION`, ORFS's default is 64):
+it reaches the one error it cannot remove within a few, and the rest cost about 20 minutes of
+CI on two cores; the kit DRC of the final GDS finds what is left either way.
 
 `config.mk` variants (`BLOCK_VARIANT`): `full` (W=8, 4 registers), `small` (W=2, 2 registers,
 the test block), `kit` / `kit-small` (the same RTL with `rtl/kit_equiv.v`: sg13g2_dfrbp_1,
