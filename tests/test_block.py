@@ -77,8 +77,13 @@ def _check_every_cell(variant: str, counts: dict) -> None:
 
 
 def _check_gls(run: dict, variant: str) -> None:
-    g = block.gls(variant, run["views"], run["lib"], cycles=500, corners=("typ",), base=run["base"])
-    assert g["pass"] and g["zero_delay"]["mismatches"] == 0 and g["sdf_typ"]["mismatches"] == 0, g
+    # SDF at all three corners: a path STA does not time (through a cell without arcs) showed
+    # only at slow, where the clock reaches the flip-flops latest
+    corners = ("slow", "typ", "fast")
+    g = block.gls(variant, run["views"], run["lib"], cycles=500, corners=corners, base=run["base"])
+    assert g["pass"] and g["zero_delay"]["mismatches"] == 0, g
+    for c in corners:
+        assert g[f"sdf_{c}"]["mismatches"] == 0 and g[f"sdf_{c}"]["sdf_errors"] == 0, (c, g[f"sdf_{c}"])
     # the same zero-delay run on a copy of the testbench with a deliberate fault must mismatch
     gd = block.work_dir(variant, run["base"]) / "gls"
     fault = gd / "fault"
@@ -95,7 +100,7 @@ def test_small_block(run):
     """lugate cells: synthesis maps the register file to lu_dff_sg_x1 (the reference
     lu_dff_tg_x1 is dont_use), the block routes, matches LVS, passes the full DRC deck but for
     the listed shortfalls, and the routed netlist passes gate-level simulation against the
-    reference model at zero delay and with SDF (typ)."""
+    reference model at zero delay and with SDF (slow, typ, fast)."""
     out = _flow_and_signoff(run, "small")
     counts = out["stats"]["counts"]
     _check_every_cell("small", counts)

@@ -204,3 +204,24 @@ def test_reference_model_matches_rtl(tmp_path, variant):
         apply_patch(patch, fault)
         bad = block._simulate(fault, "fault", [fault / "tb.v", *rtl[1:]], ["RTL", "OPENROAD_CLKGATE"], [], [])
         assert bad["mismatches"] > 0, patch.name
+
+
+def test_route_drc_left(tmp_path):
+    """The router's leftover violations as reports/block.md names them (a copy of the full
+    variant's 5_route_drc.rpt); an empty report is none; a garbled line or a violation without
+    its box is an error, never a shorter list."""
+    rpt = CASES / "block" / "route_drc_short.rpt"
+    left = block.route_drc_left(rpt)
+    assert left == ["Short (inst:g_rd[0].u_ff net:clknet_1_1__leaf_core_clk_regs) at "
+                    "(70.5150, 33.2200) - (70.6600, 33.4200) on Layer Metal2",
+                    "Short (inst:g_rd[0].u_ff net:clknet_1_1__leaf_core_clk_regs) at "
+                    "(70.5150, 33.2200) - (70.7150, 33.4200) on Layer Metal2"]
+    (tmp_path / "empty.rpt").write_text("")
+    assert block.route_drc_left(tmp_path / "empty.rpt") == []
+    lines = rpt.read_text().splitlines()
+    for name, text in (("garbled", lines[:1] + ["\tsrcs inst:x"] + lines[2:]),
+                       ("no_bbox", [l for l in lines if "bbox" not in l][:2]),
+                       ("last_cut", lines[:-1])):
+        (tmp_path / f"{name}.rpt").write_text("\n".join(text) + "\n")
+        with pytest.raises(ValueError):
+            block.route_drc_left(tmp_path / f"{name}.rpt")

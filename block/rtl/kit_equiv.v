@@ -47,11 +47,11 @@ module lu_clkblock_aux (
     wire t_n = re ? wd0 : wd1;
     wire c = we ? ~wd0 : t_n;
     wire k = ~c;
-    wire nd = ~(k & ra0);
-    wire nr = ~(k | wa0);
+    assign mix = ~k;
+    wire nd = ~(~wd1 & ra0);
+    wire nr = ~(~wd1 | wa0);
     wire ao = ~((nd & snap_en) | nr);
     wire oa = ~((nd | shadow_en) & ao);
-    assign mix = ~oa;
     wire aux_clk, g0, g1, g2, g3;
     lu_gfmux2_x2 u_auxmux (.CLK0(clk0), .CLK1(clk1), .S(clk_sel), .CLK_OUT(aux_clk));
     sg13g2_slgcp_1 u_cg0 (.CLK(aux_clk), .GATE(aux_en[0]), .SCE(scan_en), .GCLK(g0));

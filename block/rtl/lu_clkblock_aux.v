@@ -2,7 +2,13 @@
 // use, so that the block holds every row cell of the library (block/README.md). Every cell is
 // instantiated by hand; block/dont_touch.tcl keeps the flow from removing or resizing them.
 //
-// Combinational (mix, a function of the block's inputs; the two selects are re and we):
+// Combinational, in two parts. The transmission gates, the clocked inverter's CLK/CLKB and the
+// MOS stacks have no timing arcs in the Liberty (inout pins), so STA times no path through them:
+// neither setup nor hold, and the flow's hold repair does not see them. They feed only the
+// output mix, which the gate-level simulation compares at the end of each cycle, never a
+// flip-flop or latch (an earlier version of this file fed aux[1] through them: the slow-corner
+// SDF simulation found it captured the next cycle's value, a hold failure STA could not report).
+//   untimed, to mix (the two selects are re and we):
 //   wd0_n, wd1_n  = !wd0, !wd1                                      lu_inv_x1
 //   t             = re ? wd0_n : wd1_n     two transmission gates onto one node (lu_tgate_x1)
 //   t_n           = !t                                              lu_inv_x2
@@ -10,9 +16,10 @@
 //                                          transmission gate (on while !we) onto one node
 //   k             = !c                     a pull-up stack and a pull-down stack, both gates of
 //                                          each on c (lu_pstack2_x1, lu_nstack2_x1)
-//   nd = !(k & ra0)  nr = !(k | wa0)                                lu_nand2_x1, lu_nor2_x1
+//   mix           = !k                                              lu_inv_x4
+//   timed (every cell with arcs), to the flip-flops:
+//   nd = !(wd1_n & ra0)  nr = !(wd1_n | wa0)                        lu_nand2_x1, lu_nor2_x1
 //   ao = !((nd & snap_en) | nr)   oa = !((nd | shadow_en) & ao)     lu_aoi21_x1, lu_oai21_x1
-//   mix = !oa                                                       lu_inv_x4
 //   a load on oa, output open                                       lu_inv_tap_x1
 //
 // Sequential, on aux_clk = lu_gfmux2_x1(clk0, clk1, S = clk_sel), in parallel with the core clock
@@ -56,11 +63,11 @@ module lu_clkblock_aux (
     lu_tgate_x1   u_tg_c  (.A(t_n), .Y(c), .CLK(we_n), .CLKB(we));
     lu_pstack2_x1 u_ps    (.G1(c), .G2(c), .D(k));
     lu_nstack2_x1 u_ns    (.G1(c), .G2(c), .D(k));
-    lu_nand2_x1   u_nd    (.A(k), .B(ra0), .Y(nd));
-    lu_nor2_x1    u_nr    (.A(k), .B(wa0), .Y(nr));
+    lu_nand2_x1   u_nd    (.A(wd1_n), .B(ra0), .Y(nd));
+    lu_nor2_x1    u_nr    (.A(wd1_n), .B(wa0), .Y(nr));
     lu_aoi21_x1   u_ao    (.A1(nd), .A2(snap_en), .B1(nr), .Y(ao));
     lu_oai21_x1   u_oa    (.A1(nd), .A2(shadow_en), .B1(ao), .Y(oa));
-    lu_inv_x4     u_mix   (.A(oa),  .Y(mix));
+    lu_inv_x4     u_mix   (.A(k),   .Y(mix));
     // the tapped inverter as a load on oa, its output open: its LEF class is CORE WELLTAP, which
     // ORFS counts as physical-only and leaves out of 6_final.v, so it drives nothing here
     (* keep *)

@@ -240,9 +240,12 @@ for setup and hold, every table checked to cover the range its file allows (abov
 phase (the record `lib/pin_access.json` checked against the committed LEF, four cells re-run;
 above); the reduced block (`tests/test_block.py`: ORFS, kit DRC with the full deck,
 LVS, gate-level simulation; every one of the library's 35 cells has an instance in the routed
-block, or a NOT_MET.toml row says why not; block/README.md). **The block's final GDS is not
-DRC-clean:** two M2.b markers, one at lu_dgff_x1's CLK and one between lu_gfmux2_x2's Metal2 and
-the power grid's via pad (NOT_MET.toml `block.small.drc.M2.b`, block/README.md); one thread per ngspice run
+block, or a NOT_MET.toml row says why not; SDF simulation at slow, typ and fast;
+block/README.md). **The block's final GDS is not DRC-clean:** composite cells' in-cell Metal2
+sits too close to the power grid's via pads on the rails (small: one M2.b marker at lu_gfmux2_x2,
+NOT_MET.toml `block.small.drc.M2.b`). The full variant (not in CI) also fails LVS, a short the
+router leaves at lu_dgff_x1's CLK, and the lugate variants miss setup at the slow corner on
+the shadow outputs by 0.5 ns (block/README.md, "What does not hold yet"); one thread per ngspice run
 (`tests/test_ngspice_threads.py`).
 
 CI time: `make test` prints each test's CPU seconds at the end (this process and its children;

@@ -49,9 +49,10 @@ glitch-free clock mux lu_gfmux2_x2 (S = clk_sel).
 
 `rtl/lu_clkblock_aux.v` (instance `u_aux`) holds, by hand, every other row cell of the library
 (issue 49), so that the lugate variants place every one of the 35 cells: lu_inv_x1/_x2/_x4,
-lu_nand2_x1, lu_nor2_x1, lu_aoi21_x1, lu_oai21_x1, lu_cinv_x1, lu_tgate_x1, lu_nstack2_x1 and
-lu_pstack2_x1 in a combinational output `mix` (two transmission gates as a mux on re, a clocked
-inverter and a transmission gate as a mux on we, the two MOS stacks as one inverter), and, on
+lu_cinv_x1, lu_tgate_x1, lu_nstack2_x1 and lu_pstack2_x1 in a combinational output `mix` (two
+transmission gates as a mux on re, a clocked inverter and a transmission gate as a mux on we,
+the two MOS stacks as one inverter), lu_nand2_x1, lu_nor2_x1, lu_aoi21_x1 and lu_oai21_x1 in
+the logic before two of the state bits, and, on
 aux_clk from lu_gfmux2_x1, five state bits `aux`: lu_dff_sgb_x1 behind lu_icgs_x1, lu_dff_tg_x1
 behind lu_icgs_x2 (SE = scan_en), lu_dlat_sg_x2 behind lu_icg_x2, lu_dlat_tg_x1 and
 lu_dlatr_sg_x1 (RESET_B = rst_n) behind lu_icg_x4 (the file's header gives each function).
@@ -67,20 +68,46 @@ transmission gate or a MOS stack (no timing arcs, inout pins), and all but one d
 with two (the clocked inverter beside a transmission gate, the two stacks on one node). **In
 your own design:** a net built from lu_tgate_x1, lu_cinv_x1, lu_nstack2_x1 or lu_pstack2_x1 needs
 the same (`set_dont_touch` on those instances and on the cells that drive them), or the flow
-removes it.
+removes it. **No path through them is timed:** the transmission gate and the MOS stacks have no
+timing arcs, the clocked inverter none from CLK/CLKB, so STA checks neither setup nor hold on a
+path that passes them and the flow's hold repair does not see it. Here they feed only `mix`, an
+output the gate-level simulation compares at the end of each cycle. A first version of
+`lu_clkblock_aux.v` fed one flip-flop (lu_dff_tg_x1) through them: STA reported hold met at every
+corner, and the slow-corner SDF simulation found that flip-flop taking the next cycle's value
+(its clock arrives 1.6 ns after clk0's edge, through the two clock cells; the untimed path from
+the inputs took 0.5 ns).
 
-**What does not hold yet:** the small block's final GDS is not DRC-clean. The kit DRC (full deck)
-finds two M2.b (Metal2 space) markers besides the density rules (NOT_MET.toml
-`block.small.drc.M2.b`): beside lu_dgff_x1's CLK the detailed router finds no legal way out of
-the cell's own Metal2/Metal3 (its clock wire ends 0.135 µm from the cell's Metal2; the full
-variant stopped on the same), and lu_gfmux2_x2's in-cell Metal2 near its supply edge sits
-0.135 µm from the Metal2 pad (2.2 × 0.44 µm) of the platform power grid's via stack from a
-TopMetal1 stripe down to the Metal1 rail. Both are cell faults (composite cells keep their
-Metal2/Metal3 only half a space from the cell edge, and lu_dgff_x1's CLK has no clear way
-out), not mended yet. LVS matches and gate-level simulation passes. `config.mk` stops the
-detailed router after 10 iterations (`DETAILED_ROUTE_END_ITERATION`, ORFS's default is 64):
-it reaches the one error it cannot remove within a few, and the rest cost about 20 minutes of
-CI on two cores; the kit DRC of the final GDS finds what is left either way.
+**What does not hold yet** (`python -m lugate.flows.block flow|signoff|sta|gls --variant V`,
+LUGATE_JOBS=2, 2026-12-19; reports/block.md):
+
+- **The lugate variants' final GDS is not DRC-clean.** The power grid's via stacks from the
+  TopMetal1 stripes down to the Metal1 rails put Metal2-Metal5 pads (2.2 × 0.44 µm) on the rails,
+  reaching 0.22 µm into each row, and OpenROAD's pdngen does not look at standard cells. The kit's
+  cells have no Metal2; lugate's composite cells keep their in-cell Metal2/Metal3 only half a
+  space from the cell edge, so where a stripe crosses one of them the kit DRC finds M2.b or M3.b:
+  small, one M2.b (lu_gfmux2_x2; NOT_MET.toml `block.small.drc.M2.b`); full, one M2.b and one
+  M3.b (lu_gfmux2_x1 beside lu_icgs_x1). A cell fix (their Metal2/Metal3 kept clear of that
+  band), not made yet.
+- **The full variant fails LVS.** The detailed router leaves the clock wire at one lu_dgff_x1's
+  CLK shorted to the cell's own Metal2 (ORFS `5_route_drc.rpt`: Short, Metal2), so the kit LVS
+  finds an extra pin on that lu_dgff_x1 and no match. An earlier small run had the same cell's
+  CLK as an M2.b marker; the present small run routes it cleanly. CLK has an access point at
+  every track phase, but the way out of it passes the cell's own Metal2/Metal3; a cell fix (more
+  room around CLK), not made yet. The small variant (the CI block) matches.
+- **Setup at the slow corner is not met on the shadow outputs** (lugate variants, −0.51 ns
+  small, −0.52 ns full): the shadow latches launch on clk0's falling edge and the clock reaches
+  them 1.57 ns later, through lu_gfmux2_x2 (0.47 ns) and lu_icgn_x1 and the tree's buffers,
+  against the SDC's 1 ns output delay. The kit variants, whose clock mux is a plain mux2, meet
+  it. Typ and fast are met; the gate-level simulation compares outputs at the end of the cycle,
+  so it does not see this.
+
+LVS of the small variant matches and gate-level simulation passes at zero delay and with SDF
+at all three corners. `config.mk` stops the detailed router after 10 iterations
+(`DETAILED_ROUTE_END_ITERATION`, ORFS's default is 64): it reaches the one error it cannot
+remove within a few, and the rest cost about 20 minutes of CI on two cores; the kit DRC and LVS
+of the final GDS find what is left either way. The full variant's short is what iteration 10
+left; whether more iterations remove it was not run (an uncapped run of the full variant before
+issue 49 was still at 3 violations on lu_dgff_x1's CLK after 61 iterations, 75 minutes).
 
 `config.mk` variants (`BLOCK_VARIANT`): `full` (W=8, 4 registers), `small` (W=2, 2 registers,
 the test block), `kit` / `kit-small` (the same RTL with `rtl/kit_equiv.v`: sg13g2_dfrbp_1,
