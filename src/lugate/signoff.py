@@ -87,3 +87,44 @@ def lvs(b: Batch, run_dir: Path) -> dict[str, dict]:
     bad = {n: {**r.circuits, "failed": r.failed} for n, r in res.items() if not r.match}
     bad.update({n: {"missing": "no verdict"} for n in missing})
     return bad
+
+
+RAIL_BAND_LAYERS = (("Metal2", (10, 0)), ("Metal3", (30, 0)))
+
+
+def rail_band(L: int) -> int:
+    """How far layer L (1: Metal2, 2: Metal3) of a cell keeps from its top and bottom edges (dbu).
+    A block's power grid, where a stripe crosses a rail, stacks vias down to the Metal1 rail
+    and puts a pad on every layer between, as tall as the rail (0.44 um: wider than Mn.e's 0.39
+    and longer than its 1 um run), at any x along the row (OpenROAD's pdngen does not look at
+    standard cells): so half the rail's width plus the wide-line space Mn.e (0.22 + 0.24 um).
+    The kit's cells have no Metal2 and need none."""
+    from .tech.rules import deck_value, to_dbu
+    from .tech.template import template
+    if L not in (1, 2):
+        raise ValueError(f"rail_band: layer {L} is not Metal2 (1) or Metal3 (2)")
+    return template()["rails"]["width"] // 2 + to_dbu(deck_value("Mn_e"))
+
+
+def rail_band_violations(layout: kdb.Layout, cell: kdb.Cell) -> list[str]:
+    """Metal2/Metal3 of a cell inside the band along its rails where the block's power grid puts
+    its via pads (rail_band: half the rail's width plus Mn.e from the top and bottom edges of
+    the cell's prBoundary). One line per layer and edge, naming the cell, the layer,
+    the edge and the shape's distance from it; empty when clear. A cell without prBoundary is
+    an error."""
+    box = cell.bbox_per_layer(layout.layer(189, 4))
+    if box.empty():
+        raise ValueError(f"{cell.name}: no prBoundary (189/4): the rail band has no edges")
+    out = []
+    for L, (name, ld) in enumerate(RAIL_BAND_LAYERS, start=1):
+        band = int(round(rail_band(L) * 0.001 / layout.dbu))
+        reg = kdb.Region(cell.begin_shapes_rec(layout.layer(*ld))).merged()
+        for edge, strip in (("bottom", kdb.Box(box.left, box.bottom, box.right, box.bottom + band)),
+                            ("top", kdb.Box(box.left, box.top - band, box.right, box.top))):
+            hit = reg & kdb.Region(strip)
+            if not hit.is_empty():
+                b = hit.bbox()
+                d = (b.bottom - box.bottom) if edge == "bottom" else (box.top - b.top)
+                out.append(f"{cell.name}: {name} {d * layout.dbu:.3f} um from the {edge} edge "
+                           f"(the rail band is {band * layout.dbu:.3f} um)")
+    return out

@@ -243,7 +243,13 @@ LVS, gate-level simulation; every one of the library's 35 cells has an instance 
 block, or a NOT_MET.toml row says why not; SDF simulation at slow, typ and fast;
 block/README.md). **The block's final GDS is not DRC-clean:** composite cells' in-cell Metal2
 sits too close to the power grid's via pads on the rails (small: one M2.b marker at lu_gfmux2_x2,
-NOT_MET.toml `block.small.drc.M2.b`). The full variant (not in CI) also fails LVS, a short the
+NOT_MET.toml `block.small.drc.M2.b`). The cause is checked cell by cell, whatever the placement:
+a block's power grid puts via pads as tall as the rail on Metal2–Metal5 where a stripe crosses a
+rail, so a cell's Metal2/Metal3 must keep 0.46 µm (half the 0.44 µm rail plus Mn.e, 0.24 µm)
+from its top and bottom edges (`signoff.rail_band`; the kit DRC under such pads confirms the
+figure on planted cells); **8 of the 17 sequential and clock cells do not** (lu_dff_tg_x1,
+lu_dlat_tg_x1, lu_dgff_x1, lu_icg_x1, lu_icg_x4, lu_icgs_x1, lu_gfmux2_x1/_x2: NOT_MET.toml
+`<cell>.rail_band`, `tests/test_sequential_signoff.py`). The full variant (not in CI) also fails LVS, a short the
 router leaves at lu_dgff_x1's CLK, and the lugate variants miss setup at the slow corner on
 the shadow outputs by 0.5 ns (block/README.md, "What does not hold yet"); one thread per ngspice run
 (`tests/test_ngspice_threads.py`).

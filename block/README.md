@@ -86,8 +86,12 @@ LUGATE_JOBS=2, 2026-12-19; reports/block.md):
   cells have no Metal2; lugate's composite cells keep their in-cell Metal2/Metal3 only half a
   space from the cell edge, so where a stripe crosses one of them the kit DRC finds M2.b or M3.b:
   small, one M2.b (lu_gfmux2_x2; NOT_MET.toml `block.small.drc.M2.b`); full, one M2.b and one
-  M3.b (lu_gfmux2_x1 beside lu_icgs_x1). A cell fix (their Metal2/Metal3 kept clear of that
-  band), not made yet.
+  M3.b (lu_gfmux2_x1 beside lu_icgs_x1). A cell fix (their Metal2/Metal3 kept 0.46 µm from the
+  top and bottom edges), not made yet: 8 cells are inside that band (NOT_MET.toml
+  `<cell>.rail_band`, checked on each cell in `tests/test_sequential_signoff.py`). The in-cell
+  router with that band was tried (not landed): 15 of the 17 routed cells route and pass the
+  kit DRC and LVS; lu_gfmux2_x1 and _x2 cannot join their three parts (nets SB, S0QB), so the
+  mux needs another arrangement first.
 - **The full variant fails LVS.** The detailed router leaves the clock wire at one lu_dgff_x1's
   CLK shorted to the cell's own Metal2 (ORFS `5_route_drc.rpt`: Short, Metal2), so the kit LVS
   finds an extra pin on that lu_dgff_x1 and no match. An earlier small run had the same cell's

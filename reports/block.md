@@ -5,8 +5,8 @@ a routed variant from `build/block/<variant>/signoff/signoff.json` (made by
 `make block BLOCK_VARIANT=<variant>`, i.e. `python -m lugate.flows.block flow|signoff|sta
 --variant <variant> --cores N`; N per variant below), a variant whose flow stopped from
 `build/block/<variant>/partial.json` (written by the `flow` step on failure).
-DRC: kit `run_drc.py` full deck, `--no_density`, `--mp=N`, then a second run without
-`--no_density` whose extra rules are listed as density. LVS: kit `run_lvs.py
+DRC: kit `run_drc.py` full deck (density included), `--mp=N --density_thr=1`; the
+density rules (those of the kit's density.drc) listed apart. LVS: kit `run_lvs.py
 --run_mode=deep` on 6_final.gds against OpenROAD `write_cdl -include_fillers` of
 6_final.odb + the kit's CDL ($PDK_ROOT copy) + lugate's CDL; verdict from the .lvsdb.
 The kit cells' GDS and Liberty in the flow are ORFS's platform copies.
@@ -16,299 +16,437 @@ lugate's reference cells lu_dff_tg_x1 / lu_dlat_tg_x1 are dont_use (block/lugate
 yosys `clockgate -liberty lib/lugate_typ_1p20V_27C.lib` picks lu_icg_x1 (rising) and
 lu_icgn_x1 (falling) on its own: tests/test_clockgate_liberty.py.
 
-Not done yet (no figure for it here): fill that meets the density rules; lu_gfmux2
-(laid out, no Liberty model yet: the core clock is clk0, the mux only with
--D LUGATE_HAVE_GFMUX2); lu_dlatr_sg_x1 in the block; clock-gating checks on lu_icg
-(the committed Liberty has no EN setup/hold, see the timing sections).
+The lugate variants hold every row cell of the library (issue 49): the register
+file's cells, the core clock mux lu_gfmux2_x2, and rtl/lu_clkblock_aux.v by hand
+(block/README.md); each variant's section names the library cells missing from it.
+Not done yet (no figure for it here): fill that meets the density rules.
 
 ## Pin access of the library (all variants)
 
-`python -m lugate.flows.pin_access --lef build/lib/lugate.lef --run-dir build/pin_access_dgff --cells lu_dff_sg_x1 lu_dgff_x1`: OpenROAD `pin_access` (`build/pin_access_dgff/pin_access.json` written 2026-12-16 17:38 UTC), 2 cells (lu_dff_sg_x1, lu_dgff_x1) each at the 56 track phases of the platform (8 row x 7 column phases), routing layers Metal2-Metal5. Pins without an access point: none.
+`python -m lugate.flows.pin_access --lef build/lib/lugate.lef --run-dir build/pin_access_dgff --cells lu_dff_sg_x1 lu_dgff_x1`: OpenROAD `pin_access` (`build/pin_access_dgff/pin_access.json` written 2026-12-19 05:03 UTC), 2 cells (lu_dff_sg_x1, lu_dgff_x1) each at the 56 track phases of the platform (8 row x 7 column phases), routing layers Metal2-Metal5. Pins without an access point: none.
 
-## Variant `full`: NOT ROUTED
+## Variant `full`
 
-- run in this session: `python -m lugate.flows.block flow --variant full --cores 3` from 17:03 UTC; at 18:18 UTC (75 min) still in detailed routing, iteration 61 of 64, 3 violations left, all Metal Spacing on the clock nets at lu_dgff_x1 CLK (ORFS 5_route_drc.rpt-60.rpt); not finished by the report deadline, so no routed result, no DRC/LVS/GLS/power here and the timing below is on 4_cts
-- placed and clock-tree-synthesised (`4_cts.odb`): die 121.22 x 121.22 um
+- ORFS synthesis to 6_final.gds: 495 s (NUM_CORES=2; `python -m lugate.flows.block flow --variant full --cores 2`)
+- sign-off steps (write_cdl, LVS, DRC): 83 s (`python -m lugate.flows.block signoff --variant full --drc-mp 2`, DRC `--mp=2 --density_thr=1`)
+- lugate views read by the flow and sign-off: `/work/main/build/block/views` (lugate.lef sha256 f339cad49c70)
+- die 130.68 x 130.68 um, core 95.04 x 90.72 um
+- cell area: lugate 6388.5 um2, kit 2233.5 um2, of which fill and decap 3447.4 um2; logic without fill/decap 5174.7 um2 (6_final.odb, master width x height)
+- Liberty: lugate cells WITHOUT a Liberty model (blackbox stubs for synthesis, no timing in the flow): none
 
 | master | count | area um2 |
 |---|---|---|
+| lu_aoi21_x1 | 1 | 9.1 |
+| lu_cinv_x1 | 1 | 7.3 |
 | lu_dff_sg_x1 | 32 | 1103.2 |
+| lu_dff_sgb_x1 | 1 | 41.7 |
+| lu_dff_tg_x1 | 1 | 34.5 |
 | lu_dgff_x1 | 8 | 580.6 |
-| lu_dlat_sg_x1 | 8 | 159.7 |
+| lu_dlat_sg_x1 | 8 | 188.7 |
+| lu_dlat_sg_x2 | 1 | 23.6 |
+| lu_dlat_tg_x1 | 1 | 18.1 |
 | lu_dlatn_sg_x1 | 8 | 188.7 |
+| lu_dlatr_sg_x1 | 1 | 27.2 |
+| lu_fill_x1 | 72 | 130.6 |
+| lu_fill_x2 | 60 | 217.7 |
+| lu_fill_x4 | 45 | 326.6 |
+| lu_fill_x8 | 191 | 2772.4 |
+| lu_gfmux2_x1 | 1 | 134.3 |
+| lu_gfmux2_x2 | 1 | 132.5 |
 | lu_icg_x1 | 5 | 145.2 |
+| lu_icg_x2 | 1 | 34.5 |
+| lu_icg_x4 | 1 | 36.3 |
 | lu_icgn_x1 | 1 | 23.6 |
-| lu_inv_tap_x1 | 1 | 9.1 |
-| lu_oai21_x1 | 3 | 27.2 |
+| lu_icgs_x1 | 1 | 27.2 |
+| lu_icgs_x2 | 1 | 29.0 |
+| lu_inv_tap_x1 | 2 | 18.1 |
+| lu_inv_x1 | 4 | 21.8 |
+| lu_inv_x2 | 1 | 7.3 |
+| lu_inv_x4 | 1 | 10.9 |
+| lu_nand2_x1 | 1 | 7.3 |
+| lu_nor2_x1 | 1 | 7.3 |
+| lu_nstack2_x1 | 1 | 7.3 |
+| lu_oai21_x1 | 1 | 9.1 |
+| lu_pstack2_x1 | 1 | 7.3 |
+| lu_tgate_x1 | 3 | 16.3 |
 | lu_tiehi | 4 | 21.8 |
 | lu_tielo | 4 | 21.8 |
-| sg13g2_a22oi_1 | 8 | 87.1 |
+| sg13g2_a221oi_1 | 1 | 14.5 |
+| sg13g2_a22oi_1 | 7 | 76.2 |
 | sg13g2_and2_1 | 2 | 18.1 |
 | sg13g2_and3_1 | 1 | 12.7 |
-| sg13g2_buf_1 | 51 | 370.1 |
-| sg13g2_buf_4 | 29 | 420.9 |
-| sg13g2_inv_1 | 8 | 43.5 |
-| sg13g2_mux2_1 | 10 | 181.4 |
-| sg13g2_mux2_2 | 6 | 119.8 |
+| sg13g2_buf_1 | 66 | 479.0 |
+| sg13g2_buf_4 | 46 | 667.7 |
+| sg13g2_dlygate4sd3_1 | 31 | 506.2 |
+| sg13g2_inv_1 | 7 | 38.1 |
+| sg13g2_mux2_1 | 6 | 108.9 |
+| sg13g2_mux2_2 | 8 | 159.7 |
 | sg13g2_nand2_1 | 1 | 7.3 |
-| sg13g2_nor2_1 | 1 | 7.3 |
+| sg13g2_nand2b_1 | 2 | 18.1 |
+| sg13g2_nor2_1 | 2 | 14.5 |
 | sg13g2_nor2b_1 | 2 | 18.1 |
 | sg13g2_nor2b_2 | 1 | 12.7 |
-| sg13g2_o21ai_1 | 5 | 45.4 |
+| sg13g2_o21ai_1 | 9 | 81.6 |
 
+LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MISMATCH** (48 circuit pairs, not matched: ['lu_clkblock', 'lu_dgff_x1']).
+Left by the detailed router (ORFS `5_route_drc.rpt`): Short (inst:g_rd[0].u_ff net:clknet_1_1__leaf_core_clk_regs) at (70.5150, 33.2200) - (70.6600, 33.4200) on Layer Metal2; Short (inst:g_rd[0].u_ff net:clknet_1_1__leaf_core_clk_regs) at (70.5150, 33.2200) - (70.7150, 33.4200) on Layer Metal2.
 
-Timing (`python -m lugate.flows.block sta --variant full`: OpenSTA in OpenROAD on `4_cts.odb`, parasitics estimated from placement (not routed); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
+DRC full deck (density included), rules other than density: M2.b: 1, M3.b: 1.
+- M2.b at (105.962, 41.240)-(107.678, 41.435) um, inside VIA_via1_2_2200_440_1_5_410_410, VIA_via5_6_2200_440_1_2_840_840, lu_gfmux2_x1, lu_icgs_x1
+- M3.b at (105.823, 41.680)-(108.097, 41.800) um, inside VIA_via1_2_2200_440_1_5_410_410, VIA_via2_3_2200_440_1_5_410_410, VIA_via3_4_2200_440_1_5_410_410, VIA_via4_5_2200_440_1_5_410_410, VIA_via5_6_2200_440_1_2_840_840, lu_gfmux2_x1, lu_icgs_x1
+- a marker inside a VIA_via* cell and a lugate cell: the power grid's via stack from a TopMetal1 stripe to the Metal1 rail puts 2.2 x 0.44 um pads on Metal2-Metal5 reaching 0.22 um into the row (pdngen does not look at standard cells), and the composite cells keep their in-cell Metal2/Metal3 only half a space from the cell edge. A cell fix, not a flow setting.
+Density rules of the same run (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
+
+Timing (`python -m lugate.flows.block sta --variant full`: OpenSTA in OpenROAD on `6_final.odb`, parasitics from the flow's extraction of the routed wires (6_final.spef, OpenRCX; one RC corner for all three); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
 
 | corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
 |---|---|---|---|---|---|---|
-| slow | 0.000 (latch time borrowing) | g_rd[7].u_ff -> g_snap[7].u_lat | 3.349 | raddr[0] -> g_rd[4].u_ff | 0.190 | g_snap[2].u_lat -> g_shadow[2].u_lat |
-| typ | 0.000 (latch time borrowing) | g_rd[7].u_ff -> g_snap[7].u_lat | 3.564 | raddr[0] -> g_rd[4].u_ff | 0.124 | g_snap[2].u_lat -> g_shadow[2].u_lat |
-| fast | 0.000 (latch time borrowing) | g_rd[7].u_ff -> g_snap[7].u_lat | 3.725 | raddr[0] -> g_rd[4].u_ff | 0.075 | g_snap[2].u_lat -> g_shadow[2].u_lat |
+| slow | -0.520 | g_shadow[2].u_lat -> shadow[2] | 2.883 | re -> g_rd[4].u_ff | 0.056 | wdata[0] -> g_reg[3].q[0]$_DFF_P_ |
+| typ | 0.000 (latch time borrowing) | u_aux.u_a0 -> u_aux.u_a2 | 3.274 | re -> g_rd[4].u_ff | 0.135 | g_snap[3].u_lat -> g_shadow[3].u_lat |
+| fast | 0.000 (latch time borrowing) | u_aux.u_a0 -> u_aux.u_a2 | 3.524 | re -> g_rd[4].u_ff | 0.085 | g_snap[3].u_lat -> g_shadow[3].u_lat |
 
-Clock-gating checks (same run, `report_checks -to` the EN pins of the 6 clock-gate cells): **none at any corner**: the enable pins are unconstrained, the Liberty used (lib/ as committed) has no setup/hold arc on the clock gates' EN (commit e388423 adds them; lib/ not yet regenerated with them).
+Clock-gating checks (same run, `report_checks -to` the enable pins of the 10 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
+
+| corner | enable setup slack ns | path | enable hold slack ns | path |
+|---|---|---|---|---|
+| slow | 1.786 | shadow_en -> u_shadow_cg | 0.093 | waddr[0] -> g_reg[0].u_cg.latch |
+| typ | 1.690 | shadow_en -> u_shadow_cg | 0.441 | waddr[0] -> g_reg[0].u_cg.latch |
+| fast | 1.616 | shadow_en -> u_shadow_cg | 0.624 | waddr[0] -> g_reg[0].u_cg.latch |
+
+
+Gate-level simulation (`python -m lugate.flows.block gls --variant full`; Icarus Verilog version 13.0 (stable) (v13_0); `build/block/full/results/ihp-sg13g2/lu_clkblock_full/base/6_final.v` with build/lib/lugate.v and the kit's sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; 2000 cycles of random stimulus (seed 1, first cycles write every register), clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before the next rising edge, bits compared only where the reference is known; SDF: OpenSTA `write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run timing checks ($setuphold), so the SDF runs check function under the annotated delays, not setup/hold): **PASS**
+
+| run | cycles | bits compared | mismatches | X where the reference is known | latest output change after a clock edge ns | SDF errors |
+|---|---|---|---|---|---|---|
+| RTL (block/rtl + cell models) vs reference | 2000 | 75876 | 0 | 0 | 1.000 | - |
+| 6_final.v, zero delay | 2000 | 75876 | 0 | 0 | 1.000 | - |
+| 6_final.v + SDF at slow | 2000 | 75876 | 0 | 0 | 2.493 | 0 |
+| 6_final.v + SDF at typ | 2000 | 75876 | 0 | 0 | 1.652 | 0 |
+| 6_final.v + SDF at fast | 2000 | 75876 | 0 | 0 | 1.091 | 0 |
+
+SDF entries dropped because 6_final.v omits the instance: clkload1, u_aux\.u_tap (ORFS writes 6_final.v without physical-only masters; CTS used lu_inv_tap_x1, LEF class WELLTAP, as a dummy clock load).
+
+
+Power and clock tree (`python -m lugate.flows.block power --variant full`: OpenSTA `report_power` at typ on 6_final.odb + 6_final.spef, `set_power_activity -input -activity 0.1 -duty 0.5` (transitions per clock period on every non-clock input; the clock from its definition), activities propagated by OpenSTA):
+
+| group | internal uW | switching uW | leakage nW | total uW |
+|---|---|---|---|---|
+| Sequential | 135.49 | 6.51 | 24.02 | 142.03 |
+| Combinational | 37.36 | 25.91 | 28.49 | 63.30 |
+| Clock | 196.29 | 62.37 | 22.98 | 258.67 |
+| Total | 369.14 | 94.79 | 75.49 | 464.00 |
+
+Of the leakage, 0.00 nW is in the 368 fill/decap cells (`report_power -instances`).
+
+Clock tree: 58 instances drive clock nets (lu_gfmux2_x1 x1, lu_gfmux2_x2 x1, lu_icg_x1 x5, lu_icg_x2 x1, lu_icg_x4 x1, lu_icgn_x1 x1, lu_icgs_x1 x1, lu_icgs_x2 x1, sg13g2_buf_4 x46; 1230.2 um2), 59 clock nets with 1820 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0688 ns. Clock latency (rise, `report_clock_latency`): 0.9533 to 1.9971 ns.
+
+
+Library cells (lugate.views.catalog, 35) with no instance in this block (6_final.odb): none.
 
 ## Variant `small`
 
-- ORFS synthesis to 6_final.gds: 1340 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant small --cores 3`)
-- sign-off steps (write_cdl, LVS, 2 x DRC): 213 s (`python -m lugate.flows.block signoff --variant small --cores 3`, DRC `--mp=3`)
-- lugate views read by the flow and sign-off: `/work/helpers/block/build/block/views` (lugate.lef sha256 59046751bd03)
+- ORFS synthesis to 6_final.gds: 206 s (NUM_CORES=2; `python -m lugate.flows.block flow --variant small --cores 2`)
+- sign-off steps (write_cdl, LVS, DRC): 79 s (`python -m lugate.flows.block signoff --variant small --drc-mp 2`, DRC `--mp=2 --density_thr=1`)
+- lugate views read by the flow and sign-off: `/work/main/build/block/views` (lugate.lef sha256 f339cad49c70)
 - die 110.00 x 110.00 um, core 74.40 x 71.82 um
-- cell area: lugate 4817.2 um2, kit 526.2 um2, of which fill and decap 4283.8 um2; logic without fill/decap 1059.6 um2 (6_final.odb, master width x height)
-- Liberty: lugate cells WITHOUT a Liberty model (blackbox stubs for synthesis, no timing in the flow): lu_gfmux2_x1
+- cell area: lugate 4229.4 um2, kit 1114.0 um2, of which fill and decap 3030.0 um2; logic without fill/decap 2313.4 um2 (6_final.odb, master width x height)
+- Liberty: lugate cells WITHOUT a Liberty model (blackbox stubs for synthesis, no timing in the flow): none
 
 | master | count | area um2 |
 |---|---|---|
+| lu_aoi21_x1 | 1 | 9.1 |
+| lu_cinv_x1 | 1 | 7.3 |
 | lu_dff_sg_x1 | 4 | 137.9 |
+| lu_dff_sgb_x1 | 1 | 41.7 |
+| lu_dff_tg_x1 | 1 | 34.5 |
 | lu_dgff_x1 | 2 | 145.2 |
-| lu_dlat_sg_x1 | 2 | 39.9 |
+| lu_dlat_sg_x1 | 2 | 47.2 |
+| lu_dlat_sg_x2 | 1 | 23.6 |
+| lu_dlat_tg_x1 | 1 | 18.1 |
 | lu_dlatn_sg_x1 | 2 | 47.2 |
-| lu_fill_x1 | 23 | 41.7 |
-| lu_fill_x2 | 29 | 105.2 |
-| lu_fill_x4 | 16 | 116.1 |
-| lu_fill_x8 | 277 | 4020.7 |
+| lu_dlatr_sg_x1 | 1 | 27.2 |
+| lu_fill_x1 | 34 | 61.7 |
+| lu_fill_x2 | 30 | 108.9 |
+| lu_fill_x4 | 10 | 72.6 |
+| lu_fill_x8 | 192 | 2786.9 |
+| lu_gfmux2_x1 | 1 | 134.3 |
+| lu_gfmux2_x2 | 1 | 132.5 |
 | lu_icg_x1 | 3 | 87.1 |
+| lu_icg_x2 | 1 | 34.5 |
+| lu_icg_x4 | 1 | 36.3 |
 | lu_icgn_x1 | 1 | 23.6 |
-| lu_inv_tap_x1 | 1 | 9.1 |
+| lu_icgs_x1 | 1 | 27.2 |
+| lu_icgs_x2 | 1 | 29.0 |
+| lu_inv_tap_x1 | 2 | 18.1 |
+| lu_inv_x1 | 4 | 21.8 |
+| lu_inv_x2 | 1 | 7.3 |
+| lu_inv_x4 | 1 | 10.9 |
+| lu_nand2_x1 | 1 | 7.3 |
+| lu_nor2_x1 | 1 | 7.3 |
+| lu_nstack2_x1 | 1 | 7.3 |
+| lu_oai21_x1 | 1 | 9.1 |
+| lu_pstack2_x1 | 1 | 7.3 |
+| lu_tgate_x1 | 3 | 16.3 |
 | lu_tiehi | 4 | 21.8 |
 | lu_tielo | 4 | 21.8 |
 | sg13g2_and2_1 | 1 | 9.1 |
-| sg13g2_buf_1 | 16 | 116.1 |
-| sg13g2_buf_4 | 22 | 319.3 |
+| sg13g2_buf_1 | 31 | 225.0 |
+| sg13g2_buf_4 | 41 | 595.1 |
+| sg13g2_dlygate4sd3_1 | 12 | 196.0 |
+| sg13g2_inv_2 | 1 | 7.3 |
 | sg13g2_mux2_1 | 4 | 72.6 |
 | sg13g2_nor2b_1 | 1 | 9.1 |
 
-LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (15 circuit pairs, not matched: none).
+LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (39 circuit pairs, not matched: none).
+Left by the detailed router (ORFS `5_route_drc.rpt`): none.
 
-DRC full deck `--no_density`: M2.b: 1.
-- M2.b at (64.105, 78.377)-(64.160, 78.983) um, inside lu_dgff_x1
-- the detailed router left these on the clock net at lu_dgff_x1's CLK (ORFS `5_route_drc.rpt`: Metal Spacing, inst g_rd[*].u_ff, net clknet_*_clk0_regs): CLK has an access point at every track phase (`python -m lugate.flows.pin_access --cells lu_dgff_x1`), but the way out of it passes the cell's own Metal2/Metal3 (in-cell route, LEF OBS) closer than M2.b/M3.b. A cell fix (more room around CLK), not a flow setting.
-DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
+DRC full deck (density included), rules other than density: M2.b: 1.
+- M2.b at (69.099, 75.320)-(70.241, 75.455) um, inside VIA_via1_2_2200_440_1_5_410_410, VIA_via5_6_2200_440_1_2_840_840, lu_dff_tg_x1, lu_gfmux2_x2
+- a marker inside a VIA_via* cell and a lugate cell: the power grid's via stack from a TopMetal1 stripe to the Metal1 rail puts 2.2 x 0.44 um pads on Metal2-Metal5 reaching 0.22 um into the row (pdngen does not look at standard cells), and the composite cells keep their in-cell Metal2/Metal3 only half a space from the cell edge. A cell fix, not a flow setting.
+Density rules of the same run (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
 Timing (`python -m lugate.flows.block sta --variant small`: OpenSTA in OpenROAD on `6_final.odb`, parasitics from the flow's extraction of the routed wires (6_final.spef, OpenRCX; one RC corner for all three); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
 
 | corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
 |---|---|---|---|---|---|---|
-| slow | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.820 | g_rd[0].u_ff -> g_rd[0].u_ff | 0.257 | re -> g_rd[1].u_ff |
-| typ | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.961 | raddr[0] -> g_rd[1].u_ff | 0.191 | g_snap[0].u_lat -> g_shadow[0].u_lat |
-| fast | 0.000 (latch time borrowing) | g_rd[1].u_ff -> g_snap[1].u_lat | 3.986 | raddr[0] -> g_rd[1].u_ff | 0.121 | g_snap[0].u_lat -> g_shadow[0].u_lat |
+| slow | -0.507 | g_shadow[0].u_lat -> shadow[0] | 3.198 | g_rd[1].u_ff -> g_rd[1].u_ff | 0.069 | wdata[1] -> g_reg[1].q[1]$_DFF_P_ |
+| typ | 0.000 (latch time borrowing) | u_aux.u_a0 -> u_aux.u_a4 | 3.685 | wdata[1] -> u_aux.u_a1 | 0.067 | g_snap[1].u_lat -> g_shadow[1].u_lat |
+| fast | 0.000 (latch time borrowing) | u_aux.u_a0 -> u_aux.u_a4 | 3.797 | wdata[1] -> u_aux.u_a1 | 0.037 | g_snap[1].u_lat -> g_shadow[1].u_lat |
 
-Clock-gating checks (same run, `report_checks -to` the EN pins of the 4 clock-gate cells): **none at any corner**: the enable pins are unconstrained, the Liberty used (lib/ as committed) has no setup/hold arc on the clock gates' EN (commit e388423 adds them; lib/ not yet regenerated with them).
+Clock-gating checks (same run, `report_checks -to` the enable pins of the 8 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
+
+| corner | enable setup slack ns | path | enable hold slack ns | path |
+|---|---|---|---|---|
+| slow | 1.781 | shadow_en -> u_shadow_cg | 0.085 | waddr[0] -> g_reg[0].u_cg.latch |
+| typ | 1.686 | shadow_en -> u_shadow_cg | 0.435 | waddr[0] -> g_reg[0].u_cg.latch |
+| fast | 1.614 | shadow_en -> u_shadow_cg | 0.620 | waddr[0] -> g_reg[0].u_cg.latch |
 
 
 Gate-level simulation (`python -m lugate.flows.block gls --variant small`; Icarus Verilog version 13.0 (stable) (v13_0); `build/block/small/results/ihp-sg13g2/lu_clkblock_small/base/6_final.v` with build/lib/lugate.v and the kit's sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; 2000 cycles of random stimulus (seed 1, first cycles write every register), clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before the next rising edge, bits compared only where the reference is known; SDF: OpenSTA `write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run timing checks ($setuphold), so the SDF runs check function under the annotated delays, not setup/hold): **PASS**
 
 | run | cycles | bits compared | mismatches | X where the reference is known | latest output change after a clock edge ns | SDF errors |
 |---|---|---|---|---|---|---|
-| RTL (block/rtl + cell models) vs reference | 2000 | 15982 | 0 | 0 | 0.000 | - |
-| 6_final.v, zero delay | 2000 | 15982 | 0 | 0 | 0.000 | - |
-| 6_final.v + SDF at slow | 2000 | 15982 | 0 | 0 | 1.749 | 0 |
-| 6_final.v + SDF at typ | 2000 | 15982 | 0 | 0 | 1.111 | 0 |
-| 6_final.v + SDF at fast | 2000 | 15982 | 0 | 0 | 0.734 | 0 |
-| 6_final.v, zero delay, fault planted in the reference (must mismatch) | 2000 | 15982 | 3 | 0 | 0.000 | - |
+| RTL (block/rtl + cell models) vs reference | 2000 | 39976 | 0 | 0 | 1.000 | - |
+| 6_final.v, zero delay | 2000 | 39976 | 0 | 0 | 1.000 | - |
+| 6_final.v + SDF at slow | 2000 | 39976 | 0 | 0 | 2.499 | 0 |
+| 6_final.v + SDF at typ | 2000 | 39976 | 0 | 0 | 1.723 | 0 |
+| 6_final.v + SDF at fast | 2000 | 39976 | 0 | 0 | 1.139 | 0 |
 
-SDF entries dropped because 6_final.v omits the instance: clkload0 (ORFS writes 6_final.v without physical-only masters; CTS used lu_inv_tap_x1, LEF class WELLTAP, as a dummy clock load).
+SDF entries dropped because 6_final.v omits the instance: clkload1, u_aux\.u_tap (ORFS writes 6_final.v without physical-only masters; CTS used lu_inv_tap_x1, LEF class WELLTAP, as a dummy clock load).
 
 
 Power and clock tree (`python -m lugate.flows.block power --variant small`: OpenSTA `report_power` at typ on 6_final.odb + 6_final.spef, `set_power_activity -input -activity 0.1 -duty 0.5` (transitions per clock period on every non-clock input; the clock from its definition), activities propagated by OpenSTA):
 
 | group | internal uW | switching uW | leakage nW | total uW |
 |---|---|---|---|---|
-| Sequential | 47.68 | 1.47 | 4.41 | 49.15 |
-| Combinational | 5.33 | 3.66 | 3.24 | 8.99 |
-| Clock | 121.12 | 34.56 | 8.98 | 155.68 |
-| Total | 174.13 | 39.68 | 16.64 | 213.83 |
+| Sequential | 42.28 | 2.45 | 5.76 | 44.74 |
+| Combinational | 14.15 | 12.01 | 10.37 | 26.17 |
+| Clock | 198.42 | 49.71 | 20.46 | 248.15 |
+| Total | 254.86 | 64.16 | 36.58 | 319.06 |
 
-Of the leakage, 0.00 nW is in the 345 fill/decap cells (`report_power -instances`).
+Of the leakage, 0.00 nW is in the 266 fill/decap cells (`report_power -instances`).
 
-Clock tree: 26 instances drive clock nets (lu_icg_x1 x3, lu_icgn_x1 x1, sg13g2_buf_4 x22; 430.0 um2), 27 clock nets with 523 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0693 ns. Clock latency (rise, `report_clock_latency`): 0.4002 to 0.4830 ns.
+Clock tree: 51 instances drive clock nets (lu_gfmux2_x1 x1, lu_gfmux2_x2 x1, lu_icg_x1 x3, lu_icg_x2 x1, lu_icg_x4 x1, lu_icgn_x1 x1, lu_icgs_x1 x1, lu_icgs_x2 x1, sg13g2_buf_4 x41; 1099.5 um2), 52 clock nets with 975 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0703 ns. Clock latency (rise, `report_clock_latency`): 0.9872 to 1.9992 ns.
 
 
-Sequential lugate cells placed and routed in this block: lu_dff_sg_x1, lu_dgff_x1, lu_dlat_sg_x1, lu_dlatn_sg_x1, lu_icg_x1, lu_icgn_x1; not in it: lu_dlatr_sg_x1, lu_gfmux2_x1.
+Library cells (lugate.views.catalog, 35) with no instance in this block (6_final.odb): none.
 
 ## Variant `kit`
 
-- ORFS synthesis to 6_final.gds: 258 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant kit --cores 3`)
-- sign-off steps (write_cdl, LVS, 2 x DRC): 375 s (`python -m lugate.flows.block signoff --variant kit --cores 3`, DRC `--mp=3`)
-- lugate views read by the flow and sign-off: `/work/helpers/block/build/block/views` (lugate.lef sha256 59046751bd03)
-- die 131.38 x 131.38 um, core 96.00 x 94.50 um
-- cell area: lugate 0.0 um2, kit 9072.0 um2, of which fill and decap 4543.3 um2; logic without fill/decap 4528.7 um2 (6_final.odb, master width x height)
+- ORFS synthesis to 6_final.gds: 168 s (NUM_CORES=2; `python -m lugate.flows.block flow --variant kit --cores 2`)
+- sign-off steps (write_cdl, LVS, DRC): 100 s (`python -m lugate.flows.block signoff --variant kit --drc-mp 2`, DRC `--mp=2 --density_thr=1`)
+- lugate views read by the flow and sign-off: `/work/main/build/block/views` (lugate.lef sha256 f339cad49c70)
+- die 136.51 x 136.51 um, core 100.80 x 98.28 um
+- cell area: lugate 0.0 um2, kit 9906.6 um2, of which fill and decap 4753.7 um2; logic without fill/decap 5152.9 um2 (6_final.odb, master width x height)
 
 | master | count | area um2 |
 |---|---|---|
-| sg13g2_a22oi_1 | 8 | 87.1 |
+| sg13g2_a21oi_1 | 1 | 9.1 |
+| sg13g2_a22oi_1 | 9 | 98.0 |
 | sg13g2_and2_1 | 2 | 18.1 |
 | sg13g2_and3_1 | 1 | 12.7 |
-| sg13g2_buf_1 | 51 | 370.1 |
+| sg13g2_buf_1 | 65 | 471.7 |
 | sg13g2_buf_2 | 1 | 9.1 |
-| sg13g2_buf_4 | 27 | 391.9 |
-| sg13g2_decap_4 | 35 | 254.0 |
-| sg13g2_decap_8 | 311 | 3949.9 |
-| sg13g2_dfrbp_1 | 40 | 2104.7 |
-| sg13g2_dlhq_1 | 9 | 277.6 |
+| sg13g2_buf_4 | 34 | 493.5 |
+| sg13g2_decap_4 | 60 | 435.5 |
+| sg13g2_decap_8 | 310 | 3937.2 |
+| sg13g2_dfrbp_1 | 42 | 2209.9 |
+| sg13g2_dlhq_1 | 11 | 339.3 |
+| sg13g2_dlhrq_1 | 1 | 27.2 |
 | sg13g2_dllrq_1 | 8 | 232.2 |
-| sg13g2_fill_1 | 75 | 136.1 |
-| sg13g2_fill_2 | 56 | 203.2 |
-| sg13g2_inv_1 | 10 | 54.4 |
-| sg13g2_lgcp_1 | 5 | 136.1 |
-| sg13g2_mux2_1 | 10 | 181.4 |
+| sg13g2_fill_1 | 78 | 141.5 |
+| sg13g2_fill_2 | 66 | 239.5 |
+| sg13g2_inv_1 | 11 | 59.9 |
+| sg13g2_lgcp_1 | 7 | 190.5 |
+| sg13g2_mux2_1 | 12 | 217.7 |
 | sg13g2_mux2_2 | 6 | 119.8 |
 | sg13g2_nand2_1 | 1 | 7.3 |
-| sg13g2_nor2_1 | 1 | 7.3 |
+| sg13g2_nand2b_1 | 2 | 18.1 |
+| sg13g2_nor2_1 | 2 | 14.5 |
 | sg13g2_nor2b_1 | 2 | 18.1 |
 | sg13g2_nor2b_2 | 1 | 12.7 |
-| sg13g2_o21ai_1 | 8 | 72.6 |
+| sg13g2_o21ai_1 | 9 | 81.6 |
 | sg13g2_or2_1 | 1 | 9.1 |
-| sg13g2_tiehi | 52 | 377.4 |
+| sg13g2_slgcp_1 | 2 | 61.7 |
+| sg13g2_tiehi | 54 | 391.9 |
 | sg13g2_tielo | 4 | 29.0 |
 
-LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (24 circuit pairs, not matched: none).
+LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (28 circuit pairs, not matched: none).
+Left by the detailed router (ORFS `5_route_drc.rpt`): none.
 
-DRC full deck `--no_density`: clean.
-DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
+DRC full deck (density included), rules other than density: clean.
+Density rules of the same run (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
 Timing (`python -m lugate.flows.block sta --variant kit`: OpenSTA in OpenROAD on `6_final.odb`, parasitics from the flow's extraction of the routed wires (6_final.spef, OpenRCX; one RC corner for all three); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
 
 | corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
 |---|---|---|---|---|---|---|
-| slow | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.330 | raddr[1] -> g_rd[5].u_ff.u | 0.394 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
-| typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.567 | raddr[1] -> g_rd[5].u_ff.u | 0.251 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
-| fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.736 | raddr[1] -> g_rd[5].u_ff.u | 0.167 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
+| slow | 0.000 (latch time borrowing) | u_aux.u_a0 -> u_aux.u_a2 | 3.521 | raddr[1] -> g_rd[3].u_ff.u | 0.211 | wdata[2] -> g_reg[2].g_bit[2].u_ff.u |
+| typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.687 | raddr[1] -> g_rd[3].u_ff.u | 0.258 | g_snap[3].u_lat.u -> g_shadow[3].u_lat.u |
+| fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.814 | raddr[1] -> g_rd[3].u_ff.u | 0.172 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
 
-Clock-gating checks (same run, `report_checks -to` the enable pins of the 5 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
+Clock-gating checks (same run, `report_checks -to` the enable pins of the 9 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
 
 | corner | enable setup slack ns | path | enable hold slack ns | path |
 |---|---|---|---|---|
-| slow | 3.644 | we -> g_reg[0].u_cg.latch.u | 0.846 | snap_en -> u_snap_cg.latch.u |
-| typ | 3.778 | we -> g_reg[0].u_cg.latch.u | 0.905 | snap_en -> u_snap_cg.latch.u |
-| fast | 3.859 | we -> g_reg[0].u_cg.latch.u | 0.932 | snap_en -> u_snap_cg.latch.u |
+| slow | 3.765 | we -> g_reg[0].u_cg.latch.u | 0.371 | aux_en[0] -> u_aux.u_cg2 |
+| typ | 3.854 | we -> g_reg[0].u_cg.latch.u | 0.605 | aux_en[0] -> u_aux.u_cg2 |
+| fast | 3.912 | we -> g_reg[0].u_cg.latch.u | 0.733 | aux_en[0] -> u_aux.u_cg2 |
 
 
 Gate-level simulation (`python -m lugate.flows.block gls --variant kit`; Icarus Verilog version 13.0 (stable) (v13_0); `build/block/kit/results/ihp-sg13g2/lu_clkblock_kit/base/6_final.v` with build/lib/lugate.v and the kit's sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; 2000 cycles of random stimulus (seed 1, first cycles write every register), clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before the next rising edge, bits compared only where the reference is known; SDF: OpenSTA `write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run timing checks ($setuphold), so the SDF runs check function under the annotated delays, not setup/hold): **PASS**
 
 | run | cycles | bits compared | mismatches | X where the reference is known | latest output change after a clock edge ns | SDF errors |
 |---|---|---|---|---|---|---|
-| RTL (block/rtl + cell models) vs reference | 2000 | 63880 | 0 | 0 | 0.000 | - |
-| 6_final.v, zero delay | 2000 | 63880 | 0 | 0 | 0.000 | - |
-| 6_final.v + SDF at slow | 2000 | 63880 | 0 | 0 | 1.383 | 0 |
-| 6_final.v + SDF at typ | 2000 | 63880 | 0 | 0 | 0.884 | 0 |
-| 6_final.v + SDF at fast | 2000 | 63880 | 0 | 0 | 0.595 | 0 |
-| 6_final.v, zero delay, fault planted in the reference (must mismatch) | 2000 | 63880 | 2 | 0 | 0.000 | - |
+| RTL (block/rtl + cell models) vs reference | 2000 | 75876 | 0 | 0 | 1.000 | - |
+| 6_final.v, zero delay | 2000 | 75876 | 0 | 0 | 1.000 | - |
+| 6_final.v + SDF at slow | 2000 | 75876 | 0 | 0 | 1.653 | 0 |
+| 6_final.v + SDF at typ | 2000 | 75876 | 0 | 0 | 1.110 | 0 |
+| 6_final.v + SDF at fast | 2000 | 75876 | 0 | 0 | 1.080 | 0 |
 
 
 Power and clock tree (`python -m lugate.flows.block power --variant kit`: OpenSTA `report_power` at typ on 6_final.odb + 6_final.spef, `set_power_activity -input -activity 0.1 -duty 0.5` (transitions per clock period on every non-clock input; the clock from its definition), activities propagated by OpenSTA):
 
 | group | internal uW | switching uW | leakage nW | total uW |
 |---|---|---|---|---|
-| Sequential | 259.28 | 5.73 | 29.05 | 265.03 |
-| Combinational | 21.74 | 19.11 | 16.90 | 40.86 |
-| Clock | 127.89 | 57.89 | 271.76 | 186.05 |
-| Total | 408.91 | 82.72 | 317.71 | 491.94 |
+| Sequential | 194.97 | 5.99 | 31.32 | 200.98 |
+| Combinational | 23.98 | 21.62 | 19.48 | 45.62 |
+| Clock | 110.77 | 45.07 | 285.25 | 156.12 |
+| Total | 329.72 | 72.68 | 336.05 | 402.73 |
 
-Of the leakage, 259.91 nW is in the 477 fill/decap cells (`report_power -instances`).
+Of the leakage, 269.01 nW is in the 514 fill/decap cells (`report_power -instances`).
 
-Clock tree: 33 instances drive clock nets (sg13g2_buf_4 x27, sg13g2_lgcp_1 x5, sg13g2_or2_1 x1; 537.1 um2), 34 clock nets with 1318 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0495 ns. Clock latency (rise, `report_clock_latency`): 0.3943 to 1.4934 ns.
+Clock tree: 45 instances drive clock nets (sg13g2_buf_4 x34, sg13g2_lgcp_1 x7, sg13g2_mux2_1 x1, sg13g2_or2_1 x1, sg13g2_slgcp_1 x2; 772.9 um2), 46 clock nets with 1481 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0796 ns. Clock latency (rise, `report_clock_latency`): 0.5172 to 1.7313 ns.
 
 
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
 
 ## Variant `kit-small`
 
-- ORFS synthesis to 6_final.gds: 131 s (NUM_CORES=3; `python -m lugate.flows.block flow --variant kit-small --cores 3`)
-- sign-off steps (write_cdl, LVS, 2 x DRC): 252 s (`python -m lugate.flows.block signoff --variant kit-small --cores 3`, DRC `--mp=3`)
-- lugate views read by the flow and sign-off: `/work/helpers/block/build/block/views` (lugate.lef sha256 59046751bd03)
+- ORFS synthesis to 6_final.gds: 70 s (NUM_CORES=2; `python -m lugate.flows.block flow --variant kit-small --cores 2`)
+- sign-off steps (write_cdl, LVS, DRC): 59 s (`python -m lugate.flows.block signoff --variant kit-small --drc-mp 2`, DRC `--mp=2 --density_thr=1`)
+- lugate views read by the flow and sign-off: `/work/main/build/block/views` (lugate.lef sha256 f339cad49c70)
 - die 110.00 x 110.00 um, core 74.40 x 71.82 um
-- cell area: lugate 0.0 um2, kit 5343.4 um2, of which fill and decap 4138.6 um2; logic without fill/decap 1204.8 um2 (6_final.odb, master width x height)
+- cell area: lugate 0.0 um2, kit 5343.4 um2, of which fill and decap 3494.5 um2; logic without fill/decap 1848.9 um2 (6_final.odb, master width x height)
 
 | master | count | area um2 |
 |---|---|---|
-| sg13g2_and2_1 | 1 | 9.1 |
-| sg13g2_buf_1 | 16 | 116.1 |
+| sg13g2_a21oi_1 | 4 | 36.3 |
+| sg13g2_a21oi_2 | 1 | 14.5 |
+| sg13g2_a22oi_1 | 1 | 10.9 |
+| sg13g2_and2_1 | 3 | 27.2 |
+| sg13g2_buf_1 | 30 | 217.7 |
 | sg13g2_buf_2 | 1 | 9.1 |
-| sg13g2_buf_4 | 21 | 304.8 |
-| sg13g2_decap_4 | 17 | 123.4 |
-| sg13g2_decap_8 | 305 | 3873.7 |
-| sg13g2_dfrbp_1 | 6 | 315.7 |
-| sg13g2_dlhq_1 | 3 | 92.5 |
+| sg13g2_buf_4 | 28 | 406.4 |
+| sg13g2_decap_4 | 22 | 159.7 |
+| sg13g2_decap_8 | 249 | 3162.5 |
+| sg13g2_dfrbp_1 | 8 | 420.9 |
+| sg13g2_dlhq_1 | 5 | 154.2 |
+| sg13g2_dlhrq_1 | 1 | 27.2 |
 | sg13g2_dllrq_1 | 2 | 58.1 |
-| sg13g2_fill_1 | 30 | 54.4 |
-| sg13g2_fill_2 | 24 | 87.1 |
-| sg13g2_inv_1 | 2 | 10.9 |
-| sg13g2_lgcp_1 | 3 | 81.6 |
-| sg13g2_mux2_1 | 4 | 72.6 |
+| sg13g2_fill_1 | 39 | 70.8 |
+| sg13g2_fill_2 | 28 | 101.6 |
+| sg13g2_inv_1 | 3 | 16.3 |
+| sg13g2_lgcp_1 | 5 | 136.1 |
+| sg13g2_mux2_1 | 2 | 36.3 |
+| sg13g2_nand2_1 | 2 | 14.5 |
+| sg13g2_nand2b_1 | 1 | 9.1 |
+| sg13g2_nor2_1 | 2 | 14.5 |
+| sg13g2_nor2_2 | 1 | 10.9 |
 | sg13g2_nor2b_1 | 1 | 9.1 |
+| sg13g2_o21ai_1 | 2 | 18.1 |
 | sg13g2_or2_1 | 1 | 9.1 |
-| sg13g2_tiehi | 12 | 87.1 |
+| sg13g2_slgcp_1 | 2 | 61.7 |
+| sg13g2_tiehi | 14 | 101.6 |
 | sg13g2_tielo | 4 | 29.0 |
 
-LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (17 circuit pairs, not matched: none).
+LVS (kit run_lvs.py --run_mode=deep; write_cdl -include_fillers + kit CDL `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` + lugate CDL): **MATCH** (27 circuit pairs, not matched: none).
+Left by the detailed router (ORFS `5_route_drc.rpt`): none.
 
-DRC full deck `--no_density`: clean.
-DRC full deck with density (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
+DRC full deck (density included), rules other than density: clean.
+Density rules of the same run (no metal fill: USE_FILL unset, kit filler.py not run): AFil.g: 1, GFil.g: 1, M1.j: 1, M2.j: 1, M3.j: 1, M4.j: 1, M5.j: 1, TM1.c: 1, TM2.c: 1.
 
 Timing (`python -m lugate.flows.block sta --variant kit-small`: OpenSTA in OpenROAD on `6_final.odb`, parasitics from the flow's extraction of the routed wires (6_final.spef, OpenRCX; one RC corner for all three); kit cells from ORFS's platform Liberty, lugate from the views step's copy of `lib/` (cells common to the three corners); clock core_clock 5.0 ns, block/constraint.sdc):
 
 | corner | setup slack ns | worst setup path | setup slack ns, to flip-flops | path | hold slack ns | worst hold path |
 |---|---|---|---|---|---|---|
-| slow | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.882 | raddr[0] -> g_rd[1].u_ff.u | 0.401 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
-| typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.921 | raddr[0] -> g_rd[1].u_ff.u | 0.255 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
-| fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 3.967 | raddr[0] -> g_rd[1].u_ff.u | 0.170 | g_snap[0].u_lat.u -> g_shadow[0].u_lat.u |
+| slow | 0.000 (latch time borrowing) | u_aux.u_a0 -> u_aux.u_a2 | 4.123 | g_reg[1].g_bit[0].u_ff.u -> g_rd[0].u_ff.u | 0.328 | wdata[0] -> g_reg[0].g_bit[0].u_ff.u |
+| typ | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 4.087 | raddr[0] -> g_rd[0].u_ff.u | 0.261 | g_snap[1].u_lat.u -> g_shadow[1].u_lat.u |
+| fast | 0.000 (latch time borrowing) | shadow_en -> u_shadow_cg.u_lat | 4.069 | raddr[0] -> g_rd[0].u_ff.u | 0.174 | g_snap[1].u_lat.u -> g_shadow[1].u_lat.u |
 
-Clock-gating checks (same run, `report_checks -to` the enable pins of the 3 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
+Clock-gating checks (same run, `report_checks -to` the enable pins of the 7 clock-gate cells (lu_icg*/lu_icgn*, or the kit's lgcp)):
 
 | corner | enable setup slack ns | path | enable hold slack ns | path |
 |---|---|---|---|---|
-| slow | 3.846 | we -> g_reg[0].u_cg.latch.u | 0.849 | snap_en -> u_snap_cg.latch.u |
-| typ | 3.905 | we -> g_reg[0].u_cg.latch.u | 0.908 | snap_en -> u_snap_cg.latch.u |
-| fast | 3.939 | we -> g_reg[0].u_cg.latch.u | 0.934 | snap_en -> u_snap_cg.latch.u |
+| slow | 3.973 | we -> g_reg[0].u_cg.latch.u | 0.412 | aux_en[0] -> u_aux.u_cg2 |
+| typ | 3.981 | we -> g_reg[0].u_cg.latch.u | 0.630 | aux_en[0] -> u_aux.u_cg2 |
+| fast | 3.991 | we -> g_reg[0].u_cg.latch.u | 0.749 | aux_en[0] -> u_aux.u_cg2 |
 
 
 Gate-level simulation (`python -m lugate.flows.block gls --variant kit-small`; Icarus Verilog version 13.0 (stable) (v13_0); `build/block/kit-small/results/ihp-sg13g2/lu_clkblock_kit-small/base/6_final.v` with build/lib/lugate.v and the kit's sg13g2_stdcell.v/sg13g2_udp.v ($PDK_ROOT); a behavioural reference model in the testbench; 2000 cycles of random stimulus (seed 1, first cycles write every register), clock 5 ns, inputs 1 ns after the rising edge, outputs compared every cycle 0.05 ns before the next rising edge, bits compared only where the reference is known; SDF: OpenSTA `write_sdf -include_typ` on 6_final.odb + 6_final.spef, escaped names made plain and COND entries dropped for Icarus (which ignores COND), no delay changed; Icarus does not run timing checks ($setuphold), so the SDF runs check function under the annotated delays, not setup/hold): **PASS**
 
 | run | cycles | bits compared | mismatches | X where the reference is known | latest output change after a clock edge ns | SDF errors |
 |---|---|---|---|---|---|---|
-| RTL (block/rtl + cell models) vs reference | 2000 | 15982 | 0 | 0 | 0.000 | - |
-| 6_final.v, zero delay | 2000 | 15982 | 0 | 0 | 0.000 | - |
-| 6_final.v + SDF at slow | 2000 | 15982 | 0 | 0 | 1.343 | 0 |
-| 6_final.v + SDF at typ | 2000 | 15982 | 0 | 0 | 0.853 | 0 |
-| 6_final.v + SDF at fast | 2000 | 15982 | 0 | 0 | 0.563 | 0 |
-| 6_final.v, zero delay, fault planted in the reference (must mismatch) | 2000 | 15982 | 3 | 0 | 0.000 | - |
+| RTL (block/rtl + cell models) vs reference | 2000 | 39976 | 0 | 0 | 1.000 | - |
+| 6_final.v, zero delay | 2000 | 39976 | 0 | 0 | 1.000 | - |
+| 6_final.v + SDF at slow | 2000 | 39976 | 0 | 0 | 1.594 | 0 |
+| 6_final.v + SDF at typ | 2000 | 39976 | 0 | 0 | 1.120 | 0 |
+| 6_final.v + SDF at fast | 2000 | 39976 | 0 | 0 | 1.080 | 0 |
 
 
 Power and clock tree (`python -m lugate.flows.block power --variant kit-small`: OpenSTA `report_power` at typ on 6_final.odb + 6_final.spef, `set_power_activity -input -activity 0.1 -duty 0.5` (transitions per clock period on every non-clock input; the clock from its definition), activities propagated by OpenSTA):
 
 | group | internal uW | switching uW | leakage nW | total uW |
 |---|---|---|---|---|
-| Sequential | 62.78 | 1.33 | 5.30 | 64.11 |
-| Combinational | 5.39 | 3.47 | 4.01 | 8.87 |
-| Clock | 119.72 | 35.33 | 256.84 | 155.30 |
-| Total | 187.89 | 40.13 | 266.15 | 228.28 |
+| Sequential | 58.16 | 1.77 | 7.58 | 59.95 |
+| Combinational | 7.14 | 6.92 | 6.87 | 14.06 |
+| Clock | 105.74 | 30.84 | 218.90 | 136.80 |
+| Total | 171.04 | 39.54 | 233.35 | 210.81 |
 
-Of the leakage, 248.04 nW is in the 376 fill/decap cells (`report_power -instances`).
+Of the leakage, 205.71 nW is in the 338 fill/decap cells (`report_power -instances`).
 
-Clock tree: 25 instances drive clock nets (sg13g2_buf_4 x21, sg13g2_lgcp_1 x3, sg13g2_or2_1 x1; 395.5 um2), 26 clock nets with 520 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.0359 ns. Clock latency (rise, `report_clock_latency`): 0.3830 to 1.4885 ns.
+Clock tree: 37 instances drive clock nets (sg13g2_buf_4 x28, sg13g2_lgcp_1 x5, sg13g2_mux2_1 x1, sg13g2_or2_1 x1, sg13g2_slgcp_1 x2; 631.4 um2), 38 clock nets with 671 um of routed wire (6_final.def); OpenSTA `report_clock_skew` (typ): setup skew 0.054 ns. Clock latency (rise, `report_clock_latency`): 0.5060 to 1.6848 ns.
 
 
 Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.
+
+## `full` (lugate) against `kit` (kit equivalents)
+
+From the variants' signoff.json and power.json above (`python -m lugate.flows.block signoff|power --variant full|kit`); same RTL, same constraints, same activity.
+
+| figure | full | kit | full / kit |
+|---|---|---|---|
+| cell area without fill/decap, um2 | 5174.7 | 5152.9 | 1.00 |
+| flip-flops, latches, clock gates, um2 | 3008.3 | 3060.9 | 0.98 |
+| die, um2 | 17076 | 18636 | 0.92 |
+| total power, uW | 464.00 | 402.73 | 1.15 |
+| clock-network power (OpenSTA group Clock), uW | 258.67 | 156.12 | 1.66 |
+| sequential power, uW | 142.03 | 200.98 | 0.71 |
+| leakage, nW | 75.49 | 336.05 | 0.22 |
+| leakage without fill/decap cells, nW | 75.49 | 67.05 | 1.13 |
+| instances driving clock nets | 58 | 45 | 1.29 |
+| clock-net routed wire, um | 1820 | 1481 | 1.23 |
+| setup skew (typ), ns | 0.0688 | 0.0796 | 0.86 |
 
 ## `small` (lugate) against `kit-small` (kit equivalents)
 
@@ -316,15 +454,15 @@ From the variants' signoff.json and power.json above (`python -m lugate.flows.bl
 
 | figure | small | kit-small | small / kit-small |
 |---|---|---|---|
-| cell area without fill/decap, um2 | 1059.6 | 1204.8 | 0.88 |
-| flip-flops, latches, clock gates, um2 | 480.8 | 547.9 | 0.88 |
+| cell area without fill/decap, um2 | 2313.4 | 1848.9 | 1.25 |
+| flip-flops, latches, clock gates, um2 | 956.2 | 858.2 | 1.11 |
 | die, um2 | 12100 | 12100 | 1.00 |
-| total power, uW | 213.83 | 228.28 | 0.94 |
-| clock-network power (OpenSTA group Clock), uW | 155.68 | 155.30 | 1.00 |
-| sequential power, uW | 49.15 | 64.11 | 0.77 |
-| leakage, nW | 16.64 | 266.15 | 0.06 |
-| leakage without fill/decap cells, nW | 16.64 | 18.11 | 0.92 |
-| instances driving clock nets | 26 | 25 | 1.04 |
-| clock-net routed wire, um | 523 | 520 | 1.01 |
-| setup skew (typ), ns | 0.0693 | 0.0359 | 1.93 |
+| total power, uW | 319.06 | 210.81 | 1.51 |
+| clock-network power (OpenSTA group Clock), uW | 248.15 | 136.80 | 1.81 |
+| sequential power, uW | 44.74 | 59.95 | 0.75 |
+| leakage, nW | 36.58 | 233.35 | 0.16 |
+| leakage without fill/decap cells, nW | 36.58 | 27.64 | 1.32 |
+| instances driving clock nets | 51 | 37 | 1.38 |
+| clock-net routed wire, um | 975 | 671 | 1.45 |
+| setup skew (typ), ns | 0.0703 | 0.0540 | 1.30 |
 
