@@ -35,6 +35,18 @@ def test_sequential_lvs_match(seq, build_dir):
     assert not bad, bad
 
 
+def _drc_by_region(ly, top, stem, regions):
+    """One kit DRC run of ``top`` (written to <stem>.gds, run in <stem>_drc); its markers per
+    region name, and those in no region."""
+    gds = stem.parent / f"{stem.name}.gds"
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    opt.select_cell(top.cell_index())
+    ly.write(str(gds), opt)
+    rep = run_drc(gds, stem.parent / f"{stem.name}_drc", top.name)
+    return rep.assign(regions)
+
+
 def _grid_pads(top, ly, length, rails):
     """The power grid's via pads on Metal2 and Metal3 along each rail line (y), as tall as the
     rail, over the whole row: a pad may sit at any x in a block."""
@@ -77,13 +89,7 @@ def test_sequential_abut_every_primitive(seq, build_dir):
             x += w
         regions[name] = kdb.DBox(-1.0, (y0 - H) * ly.dbu - 1.0, x * ly.dbu + 1.0, (y0 + 2 * H) * ly.dbu + 1.0)
         y0 += 3 * H + ROW_GAP
-    gds = build_dir / "abut_seq.gds"
-    opt = kdb.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.select_cell(top.cell_index())
-    ly.write(str(gds), opt)
-    rep = run_drc(gds, build_dir / "abut_seq_drc", top.name)
-    per, orphans = rep.assign(regions)
+    per, orphans = _drc_by_region(ly, top, build_dir / "abut_seq", regions)
     dirty = {name: sorted({v.rule for v in vs}) for name, vs in per.items() if vs}
     assert not dirty and not orphans, (dirty, [v.rule for v in orphans])
 
@@ -178,13 +184,7 @@ def test_grid_pads_drc(build_dir):
         regions[tag] = kdb.DBox(x * ly.dbu - 0.5, -1.0, (x + w) * ly.dbu + 0.5, row_height() * ly.dbu + 1.0)
         x += w + 10_000
     _grid_pads(top, ly, x, [0, row_height()])
-    gds = build_dir / "grid_pads.gds"
-    opt = kdb.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.select_cell(top.cell_index())
-    ly.write(str(gds), opt)
-    rep = run_drc(gds, build_dir / "grid_pads_drc", top.name)
-    per, orphans = rep.assign(regions)
+    per, orphans = _drc_by_region(ly, top, build_dir / "grid_pads", regions)
     rules = {tag: sorted({v.rule for v in per.get(tag, [])}) for tag, _, _ in cases}
     assert rules["past"] and all(r.startswith("M2.") for r in rules["past"]), rules
     assert rules["inside"] == [] and rules["inside_top"] == [], rules
