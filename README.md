@@ -264,7 +264,10 @@ pin access read from its record with four cells re-run, the glitch bench's 0.3 p
 100 ps step, and a Vmin search that runs only the supplies that decide its answer. **With issue
 48's Liberty checks the two-core run is over the 60-minute budget:** a clean clone of 7867d53
 took 1 h 5 min 22 s, 6 696 CPU-s, 785 passed (the new and widened Liberty checks about 700
-CPU-s of it; reports/ci_time.md). No cut for it is made yet.
+CPU-s of it; reports/ci_time.md). No cut for it is made yet. A clean clone of 125295b (issue 49:
+the block with every cell, SDF at three corners) took 46 min 28 s, 4 753 CPU-s, 794 passed, the
+same command; most of the difference is the run-to-run spread (reports/ci_time.md), so the
+budget is not shown to hold.
 
 Reports in `reports/` name the command that made them: `make report-primitives` (areas),
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,

@@ -125,3 +125,20 @@ Per file, against the c80b7b8 run (sums of `build/tests/cpu_seconds.tsv`; the te
 The Liberty checks of issue 48 add about 700 CPU-s, about 6 minutes on two cores; the rest is
 the run-to-run spread (about 10 %, above). Not done: a cut that brings the two-core run back
 under 60 minutes.
+
+## Issue 49: the block with every cell
+
+The CI block (`tests/test_block.py`, variant small) now holds all 35 library cells and
+simulates with SDF at three corners instead of one; `tests/test_sequential_signoff.py` gained
+the rail-band checks (one more small kit DRC run). On a clean clone of 125295b with
+`HOME=<empty> env -u PYENV_ROOT CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, the
+machine's other cores busy with this session's block flows and the in-cell router:
+**46 min 28 s wall, 4 753 CPU-s (user 4 553 + system 201), 794 passed**, pytest 45 min 52 s.
+Sums per file from that run's `build/tests/cpu_seconds.tsv` (the tests' total 4 716 CPU-s):
+test_targets.py 1 010, test_liberty_arcs.py 477, test_seq_glitch.py 470, test_block.py 360
+(small and kit-small: two ORFS flows, sign-off, GLS), test_clockgates.py 273,
+test_liberty_constraints.py 224. That is under the 60-minute budget, where 7867d53's run was
+over it (1 h 5 min, 6 696 CPU-s); the tests differ little between the two (issue 49 added to
+test_block.py), so most of the 1 943 CPU-s between them is the run-to-run spread measured above
+(test_targets.py alone: 1 714 then, 1 010 now). Neither figure is a bound: one run each.
+
