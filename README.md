@@ -266,8 +266,10 @@ pin access read from its record with four cells re-run, the glitch bench's 0.3 p
 took 1 h 5 min 22 s, 6 696 CPU-s, 785 passed (the new and widened Liberty checks about 700
 CPU-s of it; reports/ci_time.md). No cut for it is made yet. A clean clone of 125295b (issue 49:
 the block with every cell, SDF at three corners) took 46 min 28 s, 4 753 CPU-s, 794 passed, the
-same command; most of the difference is the run-to-run spread (reports/ci_time.md), so the
-budget is not shown to hold.
+same command, and one of 827477a (since then the rail-band checks, 11 tests, about 105 CPU-s)
+1 h 3 min 56 s, 6 539 CPU-s, 805 passed: **the 60-minute budget is not met** (NOT_MET.toml
+`ci.two_core.wall`, read from the newest run in reports/ci_time.md by `tests/test_ci_time.py`);
+runs of nearly the same tests differ by up to a third (reports/ci_time.md).
 
 Reports in `reports/` name the command that made them: `make report-primitives` (areas),
 `make report-sweep` (primitive DRC/LVS sweep), `make char-kit`, `make char-primitives`,

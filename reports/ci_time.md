@@ -86,13 +86,19 @@ the former files past 1e-4 / 1e-5.
 
 On clean clones, venv creation and the tool check included: ce7837e with the issue's command,
 `HOME=<empty> env -u PYENV_ROOT CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`; 3560f87
-(the session before) with `HOME=<empty> taskset -c 0,1 /usr/bin/time -v bash .ci/run`:
+(the session before) with `HOME=<empty> taskset -c 0,1 /usr/bin/time -v bash .ci/run`; the
+rows after c80b7b8 with the issue's command (sections below). Oldest first; `tests/test_ci_time.py`
+reads the newest row's wall time against the 60-minute budget through NOT_MET.toml
+(`ci.two_core.wall`):
 
 | commit | wall | user + system CPU-s | tests |
 |---|---:|---:|---:|
 | 3560f87 (before) | 1 h 55 min 20 s | 12 523 | 651 passed |
 | ce7837e (after) | 45 min 23 s | 4 661 | 690 passed |
 | c80b7b8 (after; since ce7837e a docstring, its record and docs) | 50 min 8 s | 5 129 | 689 passed, 1 failed |
+| 7867d53 (issue 48's Liberty checks) | 1 h 5 min 22 s | 6 696 | 785 passed |
+| 125295b (issue 49: the block with every cell) | 46 min 28 s | 4 753 | 794 passed |
+| 827477a (issue 49, rail-band checks) | 1 h 3 min 56 s | 6 539 | 805 passed |
 
 In the ce7837e run pytest took 44 min 46 s; the tests' own sum is 4 624 CPU-s, the largest
 `test_vmin` 634 (35 tests; 972 before), the glitch bench on the extracted cells 482, `test_energy`
@@ -142,3 +148,16 @@ over it (1 h 5 min, 6 696 CPU-s); the tests differ little between the two (issue
 test_block.py), so most of the 1 943 CPU-s between them is the run-to-run spread measured above
 (test_targets.py alone: 1 714 then, 1 010 now). Neither figure is a bound: one run each.
 
+
+A second run, of 827477a (since 125295b: the rail-band checks, 11 more tests, and docs), the
+same command, on a machine with nothing else running: **1 h 3 min 56 s wall, 6 539 CPU-s
+(user 6 268 + system 271), 805 passed**, pytest 1 h 3 min 2 s; **past the 60-minute budget**.
+Sums per file from its `build/tests/cpu_seconds.tsv` (the tests' total 6 486 CPU-s), against
+the 125295b run: test_targets.py 1 191 (1 010), test_liberty_arcs.py 721 (477),
+test_seq_glitch.py 609 (470), test_block.py 541 (360), test_liberty_constraints.py 383 (224),
+test_clockgates.py 370 (273), test_sequential_signoff.py 313 (its rail-band tests, new since
+125295b, 105 of it). Each of the six other files named, none changed between the two commits,
+took 18 to 71 % more CPU than in the 125295b run; so the spread between runs on these machines
+is larger than the 10 % measured above, and 125295b's 46 minutes is not the figure to expect.
+The newest run is the one `tests/test_ci_time.py` judges: the budget is not met
+(NOT_MET.toml `ci.two_core.wall`). Not done: a cut that brings the two-core run under 60 minutes.
