@@ -3,7 +3,7 @@
 `HOME=<empty> env -u PYENV_ROOT CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, oldest
 first).  Nothing is timed here: the newest row's wall time goes through the one list
 (NOT_MET.toml).  The reading and the limit are tested on planted tables, just inside and just
-past the limit, with the newest row first judged in both orders."""
+past the limit, and with the rows in both orders (the newest one is judged)."""
 import re
 from pathlib import Path
 
@@ -14,6 +14,7 @@ from lugate import notmet
 ROOT = Path(__file__).resolve().parents[1]
 BUDGET_S = 60 * 60
 ROW_ID = "ci.two_core.wall"
+HEADER = "| commit | wall | user + system CPU-s | tests |"
 
 
 def wall_seconds(text: str) -> int:
@@ -32,10 +33,9 @@ def newest_run(report: str) -> tuple[str, int]:
         raise ValueError("ci_time report: no section '## On two cores'")
     lines = m.group(1).splitlines()
     try:
-        head = lines.index("| commit | wall | user + system CPU-s | tests |")
+        head = lines.index(HEADER)
     except ValueError:
-        raise ValueError("ci_time report: no table 'commit | wall | user + system CPU-s | tests' "
-                         "under '## On two cores'") from None
+        raise ValueError(f"ci_time report: no table {HEADER!r} under '## On two cores'") from None
     rows = []
     for line in lines[head + 2:]:
         if not line.startswith("|"):
@@ -62,8 +62,7 @@ def test_committed_record_through_the_list():
 def _table(*rows: tuple[str, str]) -> str:
     body = "".join(f"| {c} | {w} | 5 000 | 800 passed |\n" for c, w in rows)
     return ("# CI time\n\n## On two cores\n\ntext\n\n"
-            "| commit | wall | user + system CPU-s | tests |\n|---|---:|---:|---:|\n"
-            f"{body}\nmore text\n\n## Next\n\n| commit | wall | user + system CPU-s | tests |\n")
+            f"{HEADER}\n|---|---:|---:|---:|\n{body}\nmore text\n\n## Next\n\n{HEADER}\n")
 
 
 @pytest.mark.parametrize("wall,ok", [("60 min 0 s", True), ("1 h 0 min 0 s", True),
@@ -85,8 +84,7 @@ def test_the_newest_row_is_judged_in_both_orders(rows, commit, ok):
 
 @pytest.mark.parametrize("damage,rule", [
     (lambda t: t.replace("## On two cores", "## On 2 cores"), "no section"),
-    (lambda t: t.replace("| commit | wall | user + system CPU-s | tests |\n|---",
-                         "| commit | time | CPU | tests |\n|---"), "no table"),
+    (lambda t: t.replace(f"{HEADER}\n|---", "| commit | time | CPU | tests |\n|---"), "no table"),
     (lambda t: t.replace("45 min 0 s", "45 minutes"), "is not"),
     (lambda t: t.replace("| bbbbbbb |", "| latest |"), "unparsed table row"),
     (lambda t: t.replace("| 800 passed |\n\nmore", "|\n\nmore"), "unparsed table row"),
@@ -96,4 +94,3 @@ def test_a_damaged_record_fails(damage, rule):
     text = damage(_table(("aaaaaaa", "1 h 5 min 0 s"), ("bbbbbbb", "45 min 0 s")))
     with pytest.raises(ValueError, match=rule):
         newest_run(text)
-

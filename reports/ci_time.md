@@ -148,7 +148,6 @@ over it (1 h 5 min, 6 696 CPU-s); the tests differ little between the two (issue
 test_block.py), so most of the 1 943 CPU-s between them is the run-to-run spread measured above
 (test_targets.py alone: 1 714 then, 1 010 now). Neither figure is a bound: one run each.
 
-
 A second run, of 827477a (since 125295b: the rail-band checks, 11 more tests, and docs), the
 same command, on a machine with nothing else running: **1 h 3 min 56 s wall, 6 539 CPU-s
 (user 6 268 + system 271), 805 passed**, pytest 1 h 3 min 2 s; **past the 60-minute budget**.
