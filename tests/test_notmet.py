@@ -2,7 +2,6 @@
 format, and that every row names a test that exists and calls the check."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,8 @@ from pathlib import Path
 import pytest
 
 from lugate import notmet
+
+from cases_util import patched_src
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -29,7 +30,7 @@ def planted(tmp_path, monkeypatch):
     def use(text: str) -> Path:
         p = tmp_path / "not_met.toml"
         p.write_text(text)
-        monkeypatch.setenv("LUGATE_NOT_MET", str(p))
+        monkeypatch.setattr(notmet, "LIST", p)
         return p
     return use
 
@@ -62,16 +63,23 @@ def test_a_malformed_list_is_refused(planted, text, rule):
         notmet.rows()
 
 
-def test_release_refuses_while_a_row_is_there(planted):
-    p = planted(ROW)
-    r = subprocess.run([sys.executable, "-m", "lugate.notmet", "--require-empty"],
-                       capture_output=True, text=True, env={**os.environ, "LUGATE_NOT_MET": str(p)})
+def test_release_refuses_while_a_row_is_there(tmp_path):
+    """``python -m lugate.notmet --require-empty`` (make release) on a copy of src/ whose own
+    NOT_MET.toml (the one the copy reads: there is no switch to point it elsewhere) holds a
+    row, then none."""
+    env = patched_src(None, tmp_path)
+    listed = tmp_path / "NOT_MET.toml"
+    cmd = [sys.executable, "-m", "lugate.notmet", "--require-empty"]
+    listed.write_text(ROW)
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=tmp_path)
     assert r.returncode == 1 and "refused: 1 figure" in r.stderr, r.stderr
     assert "cell.figure.tt27" in r.stdout
-    planted("# no rows\n")
-    r = subprocess.run([sys.executable, "-m", "lugate.notmet", "--require-empty"],
-                       capture_output=True, text=True, env={**os.environ, "LUGATE_NOT_MET": str(p)})
-    assert r.returncode == 0 and "none" in r.stdout
+    listed.write_text("# no rows\n")
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert r.returncode == 0 and "none" in r.stdout, r.stdout + r.stderr
+    listed.unlink()
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert r.returncode != 0 and "NOT_MET.toml" in r.stderr, r.stderr
 
 
 def test_every_row_names_a_test_that_checks_it():

@@ -14,13 +14,13 @@ checks it.  A check calls :func:`check` with the row's id and what it measured:
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
+LIST = REPO / "NOT_MET.toml"   # the one list: no variable or flag points the gate elsewhere
 FIELDS = ("id", "figure", "target", "measured", "test")
 
 
@@ -38,8 +38,8 @@ class NotMetListError(ValueError):
 
 
 def list_path() -> Path:
-    """The list file: LUGATE_NOT_MET (tests plant their own lists) or NOT_MET.toml."""
-    return Path(os.environ.get("LUGATE_NOT_MET", REPO / "NOT_MET.toml"))
+    """The list file, NOT_MET.toml at the top of the repository this module sits in."""
+    return LIST
 
 
 def rows(path: Path | None = None) -> dict[str, Row]:
