@@ -12,6 +12,7 @@ lu_dlatr_sg_x1's pattern).  The kit's sg13g2_dfrbp_1 (RESET_B tied high) and sg1
 on the same bench as a control.  The comparison is shown not to be vacuous: the inverted model
 must fail at most check points.
 """
+import dataclasses
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -72,10 +73,13 @@ def test_pattern_matches_model(run, cell, corner):
 
 
 def test_comparison_can_fail(run):
-    """The inverted model must be rejected at (nearly) every check point of every run."""
+    """A copy of each run's stimulus with every expected Q inverted (the test's own damage to
+    its reference, not a switch of judge) must be rejected at every check point of every run."""
     from lugate.char import seq_cells as sc
     _, res, _ = run
     for (cell, corner), (fr, r, stim) in res.items():
         vdd = 1.2 if corner.startswith("tt") else 1.08
-        n, bad = sc.judge(stim, r, vdd, flip=True)
+        wrong = dataclasses.replace(stim, checks=[(t, None if e is None else 1 - e)
+                                                  for t, e in stim.checks])
+        n, bad = sc.judge(wrong, r, vdd)
         assert n == fr.checks and len(bad) == n, (cell, corner, len(bad), n)

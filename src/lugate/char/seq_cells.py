@@ -229,16 +229,13 @@ def waves_deck(spec: cells.CellSpec, corner: cells.Corner, waves: dict, probe: s
     return "\n".join(lines) + "\n"
 
 
-def judge(stim, r: dict, vdd: float, flip: bool = False) -> tuple[int, list]:
+def judge(stim, r: dict, vdd: float) -> tuple[int, list]:
     """(number of checks, failures).  A check passes when V(Q) is within 10 % of VDD of the
-    model's value.  Checks before Q is defined by the model (None) are skipped.  ``flip``
-    inverts the model (used to show the comparison is not vacuous)."""
+    model's value.  Checks before Q is defined by the model (None) are not counted."""
     n, bad = 0, []
     for k, (t, e) in enumerate(stim.checks):
         if e is None:
             continue
-        if flip:
-            e = 1 - e
         n += 1
         v = r.get(f"c{k}", math.nan)
         if not abs(v - vdd * e) < 0.1 * vdd:
