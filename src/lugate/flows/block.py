@@ -396,9 +396,9 @@ def drc_full_deck(gds: Path, run_dir: Path, mp: int) -> dict:
             "lyrdb": _shown(rep.lyrdb), "seconds": round(rep.seconds, 1), "exit": 1 if counts else 0}
 
 
-def signoff(variant: str, views_dir: Path, mp: int = 1, drc: bool = True, base: Path | None = None) -> dict:
-    """LVS (and, with ``drc``, the full-deck kit DRC, ``--mp`` = ``mp`` capped by
-    :func:`lugate.parallel.jobs`; see :func:`drc_full_deck` for why 1) of the variant's 6_final.gds."""
+def signoff(variant: str, views_dir: Path, mp: int = 1, base: Path | None = None) -> dict:
+    """LVS and the full-deck kit DRC (``--mp`` = ``mp`` capped by :func:`lugate.parallel.jobs`;
+    see :func:`drc_full_deck` for why 1) of the variant's 6_final.gds."""
     mp = jobs(mp)
     res, wd = results_dir(variant, base), work_dir(variant, base)
     gds, odb = res / "6_final.gds", res / "6_final.odb"
@@ -430,10 +430,9 @@ def signoff(variant: str, views_dir: Path, mp: int = 1, drc: bool = True, base: 
     print(f"LVS {variant}: {'MATCH' if r.match else 'MISMATCH'} ({len(r.failed)} circuit pairs "
           f"not matched) in {r.seconds:.0f} s")
 
-    if drc:
-        out["drc"] = d = drc_full_deck(gds, sd / "drc", mp)
-        print(f"DRC full deck {variant} ({d['seconds']:.0f} s, --mp={mp}): density rules "
-              f"{d['density'] or 'clean'}; other rules {d['other'] or 'clean'}")
+    out["drc"] = d = drc_full_deck(gds, sd / "drc", mp)
+    print(f"DRC full deck {variant} ({d['seconds']:.0f} s, --mp={mp}): density rules "
+          f"{d['density'] or 'clean'}; other rules {d['other'] or 'clean'}")
     out["signoff_seconds"] = round(time.monotonic() - t0, 1)
     (sd / "signoff.json").write_text(json.dumps(out, indent=1))
     return out
@@ -1465,31 +1464,30 @@ def report(out_md: Path) -> None:
             left = route_drc_left(rpt)
             lines.append(f"Left by the detailed router (ORFS `5_route_drc.rpt`): "
                          + ("none" if not left else "; ".join(left)) + ".")
-        if "drc" in s:
-            dn = s["drc"]["other"]
-            lines += ["", f"DRC full deck (density included), rules other than density: "
-                      f"{'clean' if not dn else ', '.join(f'{k}: {v}' for k, v in dn.items())}."]
-            if dn:
-                where = drc_locate(s)
-                lines += [f"- {w}" for w in where[:12]]
-                if any("lu_dgff_x1" in w for w in where):
-                    lines.append("- the detailed router left these on the clock net at lu_dgff_x1's CLK "
-                                 "(ORFS `5_route_drc.rpt`: Metal Spacing, inst g_rd[*].u_ff, net "
-                                 "clknet_*_clk0_regs): CLK has an access point at every track phase "
-                                 "(`python -m lugate.flows.pin_access --cells lu_dgff_x1`), but the way "
-                                 "out of it passes the cell's own Metal2/Metal3 (in-cell route, LEF "
-                                 "OBS) closer than M2.b/M3.b. A cell fix (more room around CLK), "
-                                 "not a flow setting.")
-                if any("VIA_via" in w and "lu_" in w for w in where):
-                    lines.append("- a marker inside a VIA_via* cell and a lugate cell: the power grid's via "
-                                 "stack from a TopMetal1 stripe to the Metal1 rail puts 2.2 x 0.44 um "
-                                 "pads on Metal2-Metal5 reaching 0.22 um into the row (pdngen does not "
-                                 "look at standard cells), and the composite cells keep their in-cell "
-                                 "Metal2/Metal3 only half a space from the cell edge. A cell fix, not a "
-                                 "flow setting.")
-            df = s["drc"]["density"]
-            lines.append("Density rules of the same run (no metal fill: USE_FILL unset, kit filler.py not "
-                         f"run): {'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
+        dn = s["drc"]["other"]
+        lines += ["", f"DRC full deck (density included), rules other than density: "
+                  f"{'clean' if not dn else ', '.join(f'{k}: {v}' for k, v in dn.items())}."]
+        if dn:
+            where = drc_locate(s)
+            lines += [f"- {w}" for w in where[:12]]
+            if any("lu_dgff_x1" in w for w in where):
+                lines.append("- the detailed router left these on the clock net at lu_dgff_x1's CLK "
+                             "(ORFS `5_route_drc.rpt`: Metal Spacing, inst g_rd[*].u_ff, net "
+                             "clknet_*_clk0_regs): CLK has an access point at every track phase "
+                             "(`python -m lugate.flows.pin_access --cells lu_dgff_x1`), but the way "
+                             "out of it passes the cell's own Metal2/Metal3 (in-cell route, LEF "
+                             "OBS) closer than M2.b/M3.b. A cell fix (more room around CLK), "
+                             "not a flow setting.")
+            if any("VIA_via" in w and "lu_" in w for w in where):
+                lines.append("- a marker inside a VIA_via* cell and a lugate cell: the power grid's via "
+                             "stack from a TopMetal1 stripe to the Metal1 rail puts 2.2 x 0.44 um "
+                             "pads on Metal2-Metal5 reaching 0.22 um into the row (pdngen does not "
+                             "look at standard cells), and the composite cells keep their in-cell "
+                             "Metal2/Metal3 only half a space from the cell edge. A cell fix, not a "
+                             "flow setting.")
+        df = s["drc"]["density"]
+        lines.append("Density rules of the same run (no metal fill: USE_FILL unset, kit filler.py not "
+                     f"run): {'clean' if not df else ', '.join(f'{k}: {v}' for k, v in df.items())}.")
         lines += _sta_lines(variant) + _gls_lines(variant) + _power_lines(variant)
         if variant.startswith("kit"):
             lines += ["", "Kit equivalents (block/rtl/kit_equiv.v): no lugate cell in this block.", ""]
@@ -1513,7 +1511,6 @@ def main(argv=None) -> None:
                     help="ORFS NUM_CORES (default and cap: lugate.parallel.jobs(), LUGATE_JOBS)")
     ap.add_argument("--drc-mp", type=int, default=1,
                     help="kit DRC --mp (capped by lugate.parallel.jobs(); 1 is the fastest on a small block)")
-    ap.add_argument("--no-drc", action="store_true", help="sign-off without the DRC run")
     ap.add_argument("--report", type=Path, default=REPO / "reports/block.md")
     ap.add_argument("--cycles", type=int, default=2000, help="gls: clock cycles of random stimulus")
     ap.add_argument("--seed", type=int, default=1, help="gls: $random seed")
@@ -1528,7 +1525,7 @@ def main(argv=None) -> None:
     if a.step in ("flow", "all"):
         flow(a.variant, a.cores, views_dir, views_dir / "liberty")
     if a.step in ("signoff", "all"):
-        signoff(a.variant, views_dir, a.drc_mp, drc=not a.no_drc)
+        signoff(a.variant, views_dir, a.drc_mp)
     if a.step == "sta":
         sta(a.variant, views_dir)
     if a.step == "power":
