@@ -36,3 +36,15 @@ def patched_src(patch: Path | None, folder: Path) -> dict:
     if patch:
         apply_patch(patch, folder)
     return {**os.environ, "PYTHONPATH": str(folder / "src")}
+
+
+def run_patched(patch: Path, folder: Path, script: str, *args) -> str:
+    """Run the Python ``script`` (``sys.argv[1:]`` = ``args``) on a copy of src/ in ``folder``
+    with ``patch`` (a deliberate test bug) applied, in its own process; its standard output.
+    Raises when the script fails."""
+    import sys
+    r = subprocess.run([sys.executable, "-c", script, *map(str, args)], cwd=folder,
+                       env=patched_src(patch, folder), capture_output=True, text=True)
+    if r.returncode:
+        raise RuntimeError(f"{patch.name} on a copy: exit {r.returncode}\n{r.stderr[-3000:]}")
+    return r.stdout

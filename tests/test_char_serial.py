@@ -10,16 +10,21 @@
 * The serial searches (bench.search) land within SAME_PS of the legacy ones (the resolution is
   1 ps for both; the search step differs, SEARCH_STEP against SEQ_STEP) for setup and hold,
   rise and fall, of dfrbp_1 and dlhq_1; a search with the push-out criterion doubled lands more
-  than SAME_PS away (the check sees a changed criterion), and a second run gives the same
-  numbers bit for bit.
+  than SAME_PS away (the check sees a changed criterion: the deliberate test bug
+  tests/cases/planted/bench_pushout_doubled.patch, applied to a copy of src/ that runs the search
+  in its own process), and a second run gives the same numbers bit for bit.
 """
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lugate.char import bench, cells
 from lugate.flows import ngspice
+
+from cases_util import run_patched
 
 pytestmark = [pytest.mark.kit]
 
@@ -106,11 +111,19 @@ def test_search_same_answers(searches):
     assert all(n["resolution"] <= bench.SEARCH_RES for _, n in searches.values())
 
 
-def test_search_sees_a_changed_criterion(dff, searches, monkeypatch):
-    monkeypatch.setattr(bench, "PUSHOUT", 2 * bench.PUSHOUT)
-    r = bench.constraint(dff, CORNER, "setup", "rise", SLEW, SLEW)
+DOUBLED = Path(__file__).resolve().parent / "cases" / "planted" / "bench_pushout_doubled.patch"
+SEARCH_ON_COPY = """import json, sys
+from lugate.char import bench, cells
+c = cells.kit_cell("sg13g2_dfrbp_1", "schematic")
+slew = float(sys.argv[1])
+print(json.dumps(bench.constraint(c, cells.corner("tt", 27, 1.2), "setup", "rise", slew, slew)["value"]))
+"""
+
+
+def test_search_sees_a_changed_criterion(searches, tmp_path):
+    value = json.loads(run_patched(DOUBLED, tmp_path, SEARCH_ON_COPY, repr(SLEW)).splitlines()[-1])
     legacy = searches["sg13g2_dfrbp_1", "setup", "rise"][0]["value"]
-    assert abs(r["value"] - legacy) > SAME_PS * 1e-12
+    assert abs(value - legacy) > SAME_PS * 1e-12, (value, legacy)
 
 
 def test_search_deterministic(dff, searches):

@@ -5,16 +5,21 @@ predicates.
 The comparison: lu_icg_x1 extracted (kpex 2.5D CC), tt 27 C, the Liberty's conditions at its
 smallest constraint index (20-80 % slews 18.6 ps on EN and CLK, bench.CONSTRAINT_LOAD on GCLK).
 The four setup/hold values must agree within max(3 ps, 2 search resolutions) and the CLK->GCLK
-delay within 1 % (cg_bench.disagreements).  Planted: the serial search fed a criterion with
-PUSHOUT doubled must disagree, so that the check can fail.
+delay within 1 % (cg_bench.disagreements).  Planted: the serial search run by a copy of src/
+with the criterion's push-out doubled (the deliberate test bug
+tests/cases/planted/icg_pushout_doubled.patch) must disagree, so that the check can fail.
 """
 from __future__ import annotations
 
 import math
+import pickle
+from pathlib import Path
 
 import pytest
 
 from lugate.char import bench, cg_bench as cb
+
+from cases_util import run_patched
 
 LO, HI = cb.EN_RANGE
 RES = cb.SERIAL_RES
@@ -103,10 +108,21 @@ def test_serial_search_agrees_with_legacy(icg, legacy):
     assert all(r <= RES for r in new["resolution"].values()), new["resolution"]
 
 
-def test_planted_doubled_pushout_disagrees(icg, legacy, monkeypatch):
-    """The serial search with a 20 % push-out criterion (instead of 10 %) must not pass the
-    comparison: its pulse searches (setup_rise, hold_fall) move."""
-    monkeypatch.setattr(cb, "PUSHOUT", 2 * cb.PUSHOUT)
-    wrong = cb.icg_timing(icg, "tt27", **KW)
+DOUBLED = Path(__file__).resolve().parent / "cases" / "planted" / "icg_pushout_doubled.patch"
+TIMING_ON_COPY = """import pickle, sys
+from lugate.char import cg_bench as cb
+icg, kw = pickle.loads(open(sys.argv[1], "rb").read())
+open(sys.argv[2], "wb").write(pickle.dumps(cb.icg_timing(icg, "tt27", **kw)))
+"""
+
+
+def test_planted_doubled_pushout_disagrees(icg, legacy, tmp_path):
+    """The serial search with a 20 % push-out criterion (instead of 10 %), run by a patched copy
+    of src/ on the same extracted cell, must not pass the comparison: its pulse searches
+    (setup_rise, hold_fall) move."""
+    given, got = tmp_path / "icg.pickle", tmp_path / "timing.pickle"
+    given.write_bytes(pickle.dumps((icg, KW)))
+    run_patched(DOUBLED, tmp_path / "copy", TIMING_ON_COPY, given, got)
+    wrong = pickle.loads(got.read_bytes())
     bad = cb.disagreements(legacy, wrong)
     assert any(b.startswith("setup_rise") for b in bad), (legacy, wrong)
