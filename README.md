@@ -215,7 +215,11 @@ nothing is placed.
 template re-measured; bad-parameter errors; a sweep of 204 primitive instances through one kit DRC
 run (`--no_density`, full deck) and one kit LVS run against each instance's schematic; abutment
 rows; the sequential and clock cells' DRC/LVS/abutment sign-off; planted faults (a poly space
-5 nm below Gat.b, a changed device width) that the checks must catch; the LVS damages
+5 nm below Gat.b, a changed device width) that the checks must catch (a fault planted in the
+project's code is a deliberate test-bug patch in tests/cases/ that the test applies to a copy;
+`tests/test_no_fault_switch.py` searches the product, src/, block/, mk/ and the Makefile, for a
+switch that would plant one: fault words in code outside comments and docstrings, and plusargs,
+Verilog defines and environment variables outside its fixed lists); the LVS damages
 (`tests/test_lvs_schematic.py`: issue 44's lu_dff_sg_x1 netlists with D and CLK exchanged on the
 device lines and in the .SUBCKT line, the same remade on a primitive, a latch, a clock gate and
 the clock mux, one device's W or L 5 nm and 1 nm off, a series stack in the other order, and
