@@ -18,4 +18,4 @@ liberty: $(STAMP)
 
 # The Liberty proof alone (also part of make test).
 liberty-test: $(STAMP)
-	LUGATE_LIBERTY_TEST=1 $(PY) -m pytest -q tests/test_liberty.py
+	$(PY) -m pytest -q tests/test_liberty.py
