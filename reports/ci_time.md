@@ -99,6 +99,8 @@ reads the newest row's wall time against the 60-minute budget through NOT_MET.to
 | 7867d53 (issue 48's Liberty checks) | 1 h 5 min 22 s | 6 696 | 785 passed |
 | 125295b (issue 49: the block with every cell) | 46 min 28 s | 4 753 | 794 passed |
 | 827477a (issue 49, rail-band checks) | 1 h 3 min 56 s | 6 539 | 805 passed |
+| 59513e8 (issue 49, the budget through NOT_MET.toml) | 1 h 1 min 23 s | 6 391 | 819 passed |
+| 45ae6f4 (issue 49, a review mend of test_ci_time) | 1 h 24 min 11 s | 8 626 | 819 passed |
 
 In the ce7837e run pytest took 44 min 46 s; the tests' own sum is 4 624 CPU-s, the largest
 `test_vmin` 634 (35 tests; 972 before), the glitch bench on the extracted cells 482, `test_energy`
@@ -160,3 +162,10 @@ took 18 to 71 % more CPU than in the 125295b run; so the spread between runs on 
 is larger than the 10 % measured above, and 125295b's 46 minutes is not the figure to expect.
 The newest run is the one `tests/test_ci_time.py` judges: the budget is not met
 (NOT_MET.toml `ci.two_core.wall`). Not done: a cut that brings the two-core run under 60 minutes.
+
+Two more runs, the same command on clean clones: 59513e8 (the budget judged through
+NOT_MET.toml; 14 more tests) **1 h 1 min 23 s wall, 6 391 CPU-s (user 6 147 + system 244), 819
+passed**, pytest 1 h 0 min 50 s; then 45ae6f4 (a docstring, a constant and a blank line since
+59513e8, no test changed) **1 h 24 min 11 s wall, 8 626 CPU-s (user 8 301 + system 326), 819
+passed**, pytest 1 h 23 min 25 s. The same 819 tests took a third more CPU in the second run;
+per-file sums of these two runs were not kept.
