@@ -101,6 +101,7 @@ reads the newest row's wall time against the 60-minute budget through NOT_MET.to
 | 827477a (issue 49, rail-band checks) | 1 h 3 min 56 s | 6 539 | 805 passed |
 | 59513e8 (issue 49, the budget through NOT_MET.toml) | 1 h 1 min 23 s | 6 391 | 819 passed |
 | 45ae6f4 (issue 49, a review mend of test_ci_time) | 1 h 24 min 11 s | 8 626 | 819 passed |
+| 83fe228 (issue 50: planted faults as patches, the search for fault switches) | 1 h 22 min 24 s | 8 428 | 838 passed |
 
 In the ce7837e run pytest took 44 min 46 s; the tests' own sum is 4 624 CPU-s, the largest
 `test_vmin` 634 (35 tests; 972 before), the glitch bench on the extracted cells 482, `test_energy`
@@ -169,3 +170,14 @@ passed**, pytest 1 h 0 min 50 s; then 45ae6f4 (a docstring, a constant and a bla
 59513e8, no test changed) **1 h 24 min 11 s wall, 8 626 CPU-s (user 8 301 + system 326), 819
 passed**, pytest 1 h 23 min 25 s. The same 819 tests took a third more CPU in the second run;
 per-file sums of these two runs were not kept.
+
+## Issue 50: planted faults as patches
+
+On a clean clone of 83fe228 (since 45ae6f4: `tests/test_no_fault_switch.py`, 19 tests, 9.7
+CPU-s; the two doubled push-out cases run by a patched copy of src/ in its own process; the
+release test on a copy), the same command: **1 h 22 min 24 s wall, 8 428 CPU-s (user 8 099 +
+system 329), 838 passed**, pytest 1 h 21 min 29 s; past the 60-minute budget, under the 120
+minutes past which a CI does not land. Sums per file from its `build/tests/cpu_seconds.tsv`:
+test_targets.py 1 928, test_seq_glitch.py 967, test_liberty_arcs.py 899, test_block.py 637,
+test_sequential_signoff.py 408, test_clockgates.py 389, test_liberty_constraints.py 348,
+test_char_serial.py 332. Not done: a cut that brings the two-core run under 60 minutes.
