@@ -17,9 +17,12 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
-# Every PCell's default instance (and its schematic, views/cdl.schematic) into build/lib.
+# Every PCell's default instance (and its schematic, views/cdl.schematic) into build/lib; then
+# the XOR of Activ, GatPoly and Metal1 of each built cell with every kit cell (lugate.kit_xor):
+# make fails when a cell equals a kit cell.
 lib: $(STAMP)
 	$(PY) -m lugate.build --out build/lib
+	$(PY) -m lugate.kit_xor build/lib
 
 # Every external tool the tests call, checked (and installed from Debian where it can be) first;
 # then the whole suite: nothing skipped, slowest 25 tests and the total time at the end.

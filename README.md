@@ -1,7 +1,7 @@
 # lugate
 
 ```
-make          # builds the library: every fixed cell's GDS and reference CDL into build/lib
+make          # builds the library: every fixed cell's GDS and reference CDL into build/lib, and fails if one equals a kit cell
 make test     # runs the tests (kit DRC, LVS, characterisation calibration included)
 make datasheets  # one HTML page per cell (+ index.html) in build/datasheets, from lib/*.lib and the kit Liberty
 ```
@@ -205,6 +205,22 @@ nothing is placed.
   of a full run (reports/ci_time.md). A changed cell fails CI until `make pin-access` is run.
 - `src/lugate/flows/` — wrappers around the kit's run_drc.py / run_lvs.py (batched; LVS verdict read
   from the .lvsdb) and klayout-pex.
+- `src/lugate/kit_xor.py` — no cell is a copy of a kit cell: `make` ends with `python -m
+  lugate.kit_xor build/lib`, which XORs Activ (1/0), GatPoly (5/0) and Metal1 (8/0) of every
+  built cell with every cell of the kit's GDS (`libs.ref/*/gds/*.gds`: sg13g2_stdcell, sg13g2_io,
+  sg13g2_pr, the SRAM macros; sub-cells too) whose box around those layers has the same size,
+  in all eight orientations, the boxes laid on each other; a cell whose three XORs are all empty
+  fails `make`, and a file, cell or layer it cannot read fails it too (exit 2). It prints each
+  cell's closest kit cell and the three XOR areas left; the closest today is lu_inv_x1 against
+  sg13g2_inv_1 (R0: 0.1716, 0.1128 and 0.5606 µm²; the lu_fill cells have equal Metal1 rails to
+  sg13g2_fill_1/2/4/8 and differ in Activ and GatPoly), from `make` at this commit. What it does
+  not find: a cell that holds a kit cell together with more of the three layers, or differs
+  from one by any shape on them; equal means equal. `tests/test_kit_xor.py` runs it on the built
+  library and on a copy of src/ with a deliberate test-bug patch that builds lu_nand2_x1 as the
+  kit's sg13g2_nand2_1 renamed (it must fail, naming that cell only), on kit cells copied moved,
+  mirrored or rotated, as a sub-cell, cut into other polygons and at another database unit
+  (each found), on a copy with 1 nm² more on one layer (not equal, for each layer), and checks
+  the XOR areas it prints against KLayout's DRC engine (tests/cases/kit_xor/xor_area.drc).
 - `src/lugate/char/` — ngspice characterisation benches. `char/activity.py` (energy per clock cycle
   at a counted data activity, CLK-pin capacitance) writes its own decks and shares no measuring
   code with `char/bench.py`; `tests/test_seq_energy.py` checks each against the other.
@@ -214,7 +230,8 @@ nothing is placed.
 `make test` runs, with nothing skipped: the tool check; the rule table against the deck; the
 template re-measured; bad-parameter errors; a sweep of 204 primitive instances through one kit DRC
 run (`--no_density`, full deck) and one kit LVS run against each instance's schematic; abutment
-rows; the sequential and clock cells' DRC/LVS/abutment sign-off; planted faults (a poly space
+rows; the sequential and clock cells' DRC/LVS/abutment sign-off; the XOR with the kit's cells
+(`tests/test_kit_xor.py`, below); planted faults (a poly space
 5 nm below Gat.b, a changed device width) that the checks must catch (a fault planted in the
 project's code is a deliberate test-bug patch in tests/cases/ that the test applies to a copy;
 `tests/test_no_fault_switch.py` searches the product, src/, block/, mk/ and the Makefile, for a
