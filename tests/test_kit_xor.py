@@ -54,6 +54,11 @@ def library(tmp_path_factory):
     return out
 
 
+@pytest.fixture(scope="module")
+def library_closest(library):
+    return kit_xor.check_library(library)[3]
+
+
 def write(folder: Path, name: str, fill, dbu: float = 0.001) -> Path:
     """folder/name.gds holding cell ``name``, drawn by ``fill(layout, cell)``."""
     ly = kdb.Layout()
@@ -75,14 +80,9 @@ def copy_of(std: kdb.Layout, kit_cell: str, trans=kdb.Trans()):
     return fill
 
 
-def shapes(folder: Path):
-    return kit_xor.library_cells(folder)
-
-
-def equal_pairs(folder: Path, kit_list=None):
-    cells = shapes(folder)
-    kit_list = kit_list or kit_xor.kit_cells([std_gds()], {kit_xor._dims(c.box()) for c in cells})
-    return kit_xor.check(cells, kit_list)
+def equal_pairs(folder: Path):
+    """(equal pairs, closest per cell) of the folder's cells against the kit's standard cells."""
+    return kit_xor.check_library(folder, [std_gds()])[2:]
 
 
 # --- make runs it; the library passes; the planted copy fails --------------------------------
@@ -234,13 +234,13 @@ def test_the_closest_kit_cell_is_the_least_xor_in_either_order(std, tmp_path, or
 
 @pytest.mark.parametrize("cell, kit_cell, orient", [
     ("lu_inv_x1", "sg13g2_inv_1", "R0"), ("lu_tiehi", "sg13g2_inv_1", "MY"),
-    ("lu_nstack2_x1", "sg13g2_nand2_1", "R180"), ("lu_aoi21_x1", "sg13g2_a21oi_1", "MY")])
-def test_reported_xor_areas_agree_with_the_drc_engine(library, cell, kit_cell, orient):
+    ("lu_nstack2_x1", "sg13g2_nand2_1", "R180"), ("lu_aoi21_x1", "sg13g2_a21oi_1", "MY"),
+    ("lu_fill_x1", "sg13g2_fill_1", "R0")])
+def test_reported_xor_areas_agree_with_the_drc_engine(library, library_closest, cell, kit_cell,
+                                                     orient):
     """Each closest pair in the printed table (its kit cell and orientation as the check chose
     them) re-measured by KLayout's DRC engine from the two GDS files."""
-    _, closest = kit_xor.check(kit_xor.library_cells(library),
-                               kit_xor.kit_cells([std_gds()]))
-    p = closest[cell]
+    p = library_closest[cell]
     assert (p.kit_cell, p.orient) == (f"sg13g2_stdcell.gds:{kit_cell}", orient)
     r = subprocess.run(["klayout", "-b", "-r", str(XOR_DECK),
                         "-rd", f"gds_a={library / (cell + '.gds')}", "-rd", f"cell_a={cell}",
@@ -250,7 +250,7 @@ def test_reported_xor_areas_agree_with_the_drc_engine(library, cell, kit_cell, o
     assert set(drc) == set(kit_xor.COMPARED)
     for k in kit_xor.COMPARED:
         assert p.xor[k] == pytest.approx(drc[k], abs=1e-6), k
-        assert drc[k] > 0.05, (k, drc[k])       # the pairs chosen differ on every layer
+    assert sum(drc.values()) > 0.3, drc         # none of these pairs is near equal
 
 
 # --- what it cannot read ----------------------------------------------------------------------

@@ -205,6 +205,14 @@ def check(cells: list[Shapes], kit_list: list[Shapes]) -> tuple[list[Pair], dict
     return equal, closest
 
 
+def check_library(library: Path, kit_gds: list[Path] | None = None):
+    """(the library's cells, the kit cells of their sizes, equal pairs, closest per cell) for a
+    folder of <cell>.gds files against the kit (``kit_gds``: these GDS files instead)."""
+    cells = library_cells(library)
+    kit_list = kit_cells(kit_gds, {_dims(c.box()) for c in cells})
+    return (cells, kit_list, *check(cells, kit_list))
+
+
 def table(closest: dict) -> str:
     lines = ["| lugate cell | closest kit cell (same box) | orientation | "
              + " | ".join(f"{k} XOR µm²" for k in COMPARED) + " |",
@@ -225,12 +233,10 @@ def main(argv=None) -> int:
                     help="a GDS of kit cells, repeatable (default: every libs.ref/*/gds/*.gds)")
     a = ap.parse_args(argv)
     try:
-        cells = library_cells(a.library)
-        kit_list = kit_cells(a.kit_gds, {_dims(c.box()) for c in cells})
+        cells, kit_list, equal, closest = check_library(a.library, a.kit_gds)
     except (KitXorError, kit.KitError) as e:
         print(f"kit_xor: cannot compare: {e}", file=sys.stderr)
         return 2
-    equal, closest = check(cells, kit_list)
     print(f"kit_xor: {len(cells)} cells of {a.library} against the {len(kit_list)} kit cells "
           f"of their sizes; XOR of {', '.join(COMPARED)} in {len(ORIENTATIONS)} orientations")
     print(table(closest))
