@@ -13,7 +13,7 @@ How two cells are compared (coordinates in integer nm):
   works on their merged area, so hierarchy, polygon cut-up, texts and every other layer play no
   part;
 * the three layers of the lugate cell are put in each of the eight orientations of the plane
-  (R0, the three mirrors MX, MY and R180 a row cell is placed in, and the four 90-degree ones),
+  (the four a row cell is placed in, R0, MX, MY and R180, and the four turned by 90 degrees),
   and moved so that the box around all three layers sits on the kit cell's box; only a kit cell
   whose box has the same width and height is compared, since equal layers have equal boxes
   (a kit cell with none of the three layers cannot equal a lugate cell, which must have one);
@@ -27,8 +27,8 @@ parts.
 
 A comparison that cannot be made is an error (:class:`KitXorError`), never a pass: an
 unreadable or missing GDS, a GDS without the cell named by its file, a lugate cell with none of
-the three layers, an empty library folder, a kit without GDS or whose GDS hold no cell with the
-three layers.
+the three layers, an empty library folder, a kit that is missing or incomplete
+(:class:`lugate.kit.KitError`), kit GDS that hold no cell with the three layers.
 
 ``python -m lugate.kit_xor build/lib`` prints, for every lugate cell, the closest kit cell of
 the same box (least total XOR area over the orientations and kit cells) and its three XOR
