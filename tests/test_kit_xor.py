@@ -7,8 +7,8 @@ Activ, GatPoly and Metal1 in every orientation.
   copy of src/ build lu_nand2_x1 as the kit's sg13g2_nand2_1 renamed; the check on that copy's
   build must fail naming that cell and no other;
 * renamed copies of all 84 standard cells, and one copy moved, in each of the eight
-  orientations, as a sub-cell under another prBoundary with other layers, cut into other
-  polygons, and at another database unit, are all found;
+  orientations, as a sub-cell under another prBoundary with other layers, as a sub-cell of a
+  cell that is not equal, cut into other polygons, and at another database unit, are all found;
 * just inside: a copy with 1 nm² more on one of the three layers (the other two equal) is not
   equal, for each layer;
 * the closest kit cell is the least XOR, whichever order the kit cells come in;
@@ -141,21 +141,41 @@ def test_a_moved_copy_is_found_in_each_orientation(std, tmp_path, orient):
         (p.kit_cell, p.orient) for p in equal}
 
 
-def test_a_copy_as_a_subcell_with_another_boundary_and_layers_is_found(std, tmp_path):
+def test_a_copy_in_sub_cells_with_another_boundary_and_layers_is_found(std, tmp_path):
+    """The kit cell's Activ and GatPoly in one sub-cell and its Metal1 in another (neither equal
+    to a kit cell alone), both placed mirrored under another prBoundary, with Metal2 and a text
+    added: equal once flattened."""
     def fill(ly, cell):
-        inner = ly.create_cell("inner")
-        copy_of(std, "sg13g2_nand2_1")(ly, inner)
-        for li in list(ly.layer_indexes()):           # the kit's own texts, pins and boundary go
-            info = ly.get_info(li)
-            if (info.layer, info.datatype) not in {LAYERS[n] for n in kit_xor.COMPARED}:
-                inner.shapes(li).clear()
-        cell.insert(kdb.CellInstArray(inner.cell_index(), kdb.Trans(kdb.Trans.M90, 5000, 200)))
+        src = std.cell("sg13g2_nand2_1")
+        for part, names in (("lu_part_a", ("Activ", "GatPoly")), ("lu_part_b", ("Metal1",))):
+            inner = ly.create_cell(part)
+            for n in names:
+                inner.shapes(ly.layer(*LAYERS[n])).insert(
+                    kdb.Region(src.begin_shapes_rec(std.layer(*LAYERS[n]))))
+            cell.insert(kdb.CellInstArray(inner.cell_index(), kdb.Trans(kdb.Trans.M90, 5000, 200)))
         cell.shapes(ly.layer(*LAYERS["prBoundary"])).insert(kdb.Box(-3000, 0, 9000, 3780))
         cell.shapes(ly.layer(*LAYERS["Metal2"])).insert(kdb.Box(-2000, 100, 8000, 300))
         cell.shapes(ly.layer(*LAYERS["Metal1"])).insert(kdb.Text("A", 4000, 1000))
     write(tmp_path, "lu_wrapped", fill)
-    equal, _ = equal_pairs(tmp_path)
-    assert [(p.kit_cell, p.orient) for p in equal] == [("sg13g2_stdcell.gds:sg13g2_nand2_1", "MY")]
+    equal, closest = equal_pairs(tmp_path)
+    assert [(p.cell, p.kit_cell, p.orient) for p in equal] == [
+        ("lu_wrapped", "sg13g2_stdcell.gds:sg13g2_nand2_1", "MY")]
+    assert set(closest) == {"lu_wrapped", "lu_wrapped.gds:lu_part_a", "lu_wrapped.gds:lu_part_b"}
+
+
+def test_a_copy_placed_inside_a_cell_of_its_own_is_found(std, tmp_path):
+    """The file's own cell is not equal (it has more than the kit cell); the kit cell under
+    another name, placed inside it, is."""
+    def fill(ly, cell):
+        inner = ly.create_cell("lu_inner")
+        copy_of(std, "sg13g2_nand2_1")(ly, inner)
+        cell.insert(kdb.CellInstArray(inner.cell_index(), kdb.Trans(480, 0)))
+        cell.shapes(ly.layer(*LAYERS["Activ"])).insert(kdb.Box(0, 1000, 300, 1500))
+    write(tmp_path, "lu_host", fill)
+    equal, closest = equal_pairs(tmp_path)
+    assert [(p.cell, p.kit_cell, p.orient) for p in equal] == [
+        ("lu_host.gds:lu_inner", "sg13g2_stdcell.gds:sg13g2_nand2_1", "R0")]
+    assert set(closest) == {"lu_host", "lu_host.gds:lu_inner"}
 
 
 def test_a_copy_cut_into_other_polygons_is_found(std, tmp_path):

@@ -20,7 +20,9 @@ How two cells are compared (coordinates in integer nm):
 * the XOR of each layer is taken; the pair is **equal** when all three are empty.
 
 So a kit cell renamed, moved, mirrored, placed as a sub-cell, given another prBoundary or other
-layers, or written at another database unit is still found; a cell that differs from every kit
+layers, or written at another database unit is still found, and so is a sub-cell of a lugate
+cell's file that equals a kit cell (each cell of each file is compared, not only the one the
+file is named after); a cell that differs from every kit
 cell by one shape on one of the three layers is not equal. A cell that holds a kit cell together
 with more Activ, GatPoly or Metal1 is not equal to it either: this check finds copies, not
 parts.
@@ -96,7 +98,7 @@ def _read(path: Path) -> kdb.Layout:
     return ly
 
 
-def shapes_of(ly: kdb.Layout, cell: kdb.Cell, source: str) -> Shapes:
+def shapes_of(ly: kdb.Layout, cell: kdb.Cell, source: str, label: str | None = None) -> Shapes:
     """The cell's Activ, GatPoly and Metal1, flattened and scaled to nm."""
     scale = kdb.ICplxTrans(ly.dbu / NM)
     layers = {}
@@ -104,15 +106,34 @@ def shapes_of(ly: kdb.Layout, cell: kdb.Cell, source: str) -> Shapes:
         li = ly.find_layer(*LAYERS[name])
         r = kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
         layers[name] = r.transformed(scale)
-    s = Shapes(source, cell.name, layers)
+    s = Shapes(source, label or cell.name, layers)
     if s.box().empty():
         raise KitXorError(f"{source}: no Activ, GatPoly or Metal1 shape: nothing to compare "
                           f"with the kit's cells")
     return s
 
 
+def _dims(box: kdb.Box) -> tuple[int, int]:
+    return tuple(sorted((box.width(), box.height())))
+
+
+def _with_layers(ly: kdb.Layout):
+    """(cell, its box around the three layers in nm) for every cell of ``ly``, top or sub-cell,
+    that has Activ, GatPoly or Metal1 in it or below it."""
+    scale = kdb.ICplxTrans(ly.dbu / NM)
+    lis = [li for li in (ly.find_layer(*LAYERS[n]) for n in COMPARED) if li is not None]
+    for cell in ly.each_cell():
+        box = kdb.Box()
+        for li in lis:
+            box += cell.bbox_per_layer(li)
+        if not box.empty():
+            yield cell, box.transformed(scale)
+
+
 def library_cells(folder: Path) -> list[Shapes]:
-    """Every <cell>.gds of a built library folder: the cell named by the file."""
+    """Every <cell>.gds of a built library folder: the cell named by the file, and every other
+    cell in the file that has one of the three layers (a kit cell placed inside a lugate cell is
+    a copy too), named <file>:<cell>."""
     if not folder.is_dir():
         raise KitXorError(f"library folder {folder}: not found")
     files = sorted(folder.glob("*.gds"))
@@ -125,11 +146,11 @@ def library_cells(folder: Path) -> list[Shapes]:
             raise KitXorError(f"{f}: no cell named {f.stem} (the file's name); cells: "
                               f"{', '.join(c.name for c in ly.each_cell()) or 'none'}")
         out.append(shapes_of(ly, ly.cell(f.stem), f"{f.name}:{f.stem}"))
+        for cell, _ in _with_layers(ly):
+            if cell.name != f.stem:
+                where = f"{f.name}:{cell.name}"
+                out.append(shapes_of(ly, cell, where, label=where))
     return out
-
-
-def _dims(box: kdb.Box) -> tuple[int, int]:
-    return tuple(sorted((box.width(), box.height())))
 
 
 def kit_cells(files: list[Path] | None = None, sizes: set | None = None) -> list[Shapes]:
@@ -140,16 +161,9 @@ def kit_cells(files: list[Path] | None = None, sizes: set | None = None) -> list
     out, seen = [], 0
     for path in files:
         ly = _read(path)
-        scale = kdb.ICplxTrans(ly.dbu / NM)
-        lis = [li for li in (ly.find_layer(*LAYERS[n]) for n in COMPARED) if li is not None]
-        for cell in ly.each_cell():
-            box = kdb.Box()
-            for li in lis:
-                box += cell.bbox_per_layer(li)
-            if box.empty():
-                continue
+        for cell, box in _with_layers(ly):
             seen += 1
-            if sizes is None or _dims(box.transformed(scale)) in sizes:
+            if sizes is None or _dims(box) in sizes:
                 out.append(shapes_of(ly, cell, f"{path.name}:{cell.name}"))
     if not seen:
         raise KitXorError(f"{', '.join(str(f) for f in files)}: no cell with Activ, GatPoly or "

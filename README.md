@@ -207,7 +207,7 @@ nothing is placed.
   from the .lvsdb) and klayout-pex.
 - `src/lugate/kit_xor.py` — no cell is a copy of a kit cell: `make` ends with `python -m
   lugate.kit_xor build/lib`, which XORs Activ (1/0), GatPoly (5/0) and Metal1 (8/0) of every
-  built cell with every cell of the kit's GDS (`libs.ref/*/gds/*.gds`: sg13g2_stdcell, sg13g2_io,
+  built cell (and of any other cell in its GDS) with every cell of the kit's GDS (`libs.ref/*/gds/*.gds`: sg13g2_stdcell, sg13g2_io,
   sg13g2_pr, the SRAM macros; sub-cells too) whose box around those layers has the same size,
   in all eight orientations, the boxes laid on each other; a cell whose three XORs are all empty
   fails `make`, and a file, cell or layer it cannot read fails it too (exit 2). It prints each
@@ -219,8 +219,8 @@ nothing is placed.
   from one by any shape on them; equal means equal. `tests/test_kit_xor.py` runs it on the built
   library and on a copy of src/ with a deliberate test-bug patch that builds lu_nand2_x1 as the
   kit's sg13g2_nand2_1 renamed (it must fail, naming that cell only), on kit cells copied moved,
-  mirrored or rotated, as a sub-cell, cut into other polygons and at another database unit
-  (each found), on a copy with 1 nm² more on one layer (not equal, for each layer), and checks
+  mirrored or rotated, split over sub-cells, as a sub-cell inside a cell that is not equal, cut
+  into other polygons and at another database unit (each found), on a copy with 1 nm² more on one layer (not equal, for each layer), and checks
   the XOR areas it prints against KLayout's DRC engine (tests/cases/kit_xor/xor_area.drc).
 - `src/lugate/char/` — ngspice characterisation benches. `char/activity.py` (energy per clock cycle
   at a counted data activity, CLK-pin capacitance) writes its own decks and shares no measuring
