@@ -102,6 +102,7 @@ reads the newest row's wall time against the 60-minute budget through NOT_MET.to
 | 59513e8 (issue 49, the budget through NOT_MET.toml) | 1 h 1 min 23 s | 6 391 | 819 passed |
 | 45ae6f4 (issue 49, a review mend of test_ci_time) | 1 h 24 min 11 s | 8 626 | 819 passed |
 | 83fe228 (issue 50: planted faults as patches, the search for fault switches) | 1 h 22 min 24 s | 8 428 | 838 passed |
+| 2a0fdd5 (issue 51: the XOR with the kit's cells) | 1 h 25 min 4 s | 8 726 | 873 passed |
 
 In the ce7837e run pytest took 44 min 46 s; the tests' own sum is 4 624 CPU-s, the largest
 `test_vmin` 634 (35 tests; 972 before), the glitch bench on the extracted cells 482, `test_energy`
@@ -181,3 +182,14 @@ minutes past which a CI does not land. Sums per file from its `build/tests/cpu_s
 test_targets.py 1 928, test_seq_glitch.py 967, test_liberty_arcs.py 899, test_block.py 637,
 test_sequential_signoff.py 408, test_clockgates.py 389, test_liberty_constraints.py 348,
 test_char_serial.py 332. Not done: a cut that brings the two-core run under 60 minutes.
+
+## Issue 51: the XOR with the kit's cells
+
+On a clean clone of 2a0fdd5 (since 862b6f7: `tests/test_kit_xor.py`, 35 tests, 24.6 CPU-s; the
+rest of the change is the check `make` runs, which `make test` does not call), the same command:
+**1 h 25 min 4 s wall, 8 726 CPU-s (user 8 388 + system 338), 873 passed**, pytest 1 h 24 min
+9 s; past the 60-minute budget, under the 120 minutes past which a CI does not land. The tests'
+own sum is 8 674 CPU-s; sums per file from its `build/tests/cpu_seconds.tsv`: test_targets.py
+1 969, test_seq_glitch.py 974, test_liberty_arcs.py 896, test_block.py 527,
+test_clockgates.py 477, test_sequential_signoff.py 393, test_char_serial.py 392,
+test_liberty_constraints.py 382. Not done: a cut that brings the two-core run under 60 minutes.
