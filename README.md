@@ -211,7 +211,8 @@ nothing is placed.
   sg13g2_pr, the SRAM macros; sub-cells too) whose box around those layers has the same size,
   in all eight orientations, the boxes laid on each other; a cell whose three XORs are all empty
   fails `make`, and a file, cell or layer it cannot read fails it too (exit 2). It prints each
-  cell's closest kit cell and the three XOR areas left (`make` on a clean clone of c8d29dd):
+  cell's closest kit cell and the three XOR areas left (`make` on clean clones of c8d29dd and
+  2a0fdd5, the same table):
   the least in all is lu_fill_x1 against sg13g2_fill_1 (R0: Activ 0.1408, GatPoly 0.2432,
   Metal1 0 µm²: the same rails; lu_fill_x2/_x4/_x8 likewise against sg13g2_fill_2/4/8), and of
   the logic cells lu_inv_x1 against sg13g2_inv_1 (R0: 0.1716, 0.1128, 0.5606 µm²). What it does
