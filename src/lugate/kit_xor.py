@@ -22,9 +22,9 @@ How two cells are compared (coordinates in integer nm):
 So a kit cell renamed, moved, mirrored, placed as a sub-cell, given another prBoundary or other
 layers, or written at another database unit is still found, and so is a sub-cell of a lugate
 cell's file that equals a kit cell (each cell of each file is compared, not only the one the
-file is named after); a cell that differs from every kit
-cell by one shape on one of the three layers is not equal. A cell that holds a kit cell together
-with more Activ, GatPoly or Metal1 is not equal to it either: this check finds copies, not
+file is named after). A cell that differs from every kit cell by one shape on one of the three
+layers is not equal, and neither is one that holds a kit cell's shapes, drawn in it rather than
+placed as a sub-cell, together with more Activ, GatPoly or Metal1: this check finds copies, not
 parts.
 
 A comparison that cannot be made is an error (:class:`KitXorError`), never a pass: an

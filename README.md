@@ -216,8 +216,9 @@ nothing is placed.
   the least in all is lu_fill_x1 against sg13g2_fill_1 (R0: Activ 0.1408, GatPoly 0.2432,
   Metal1 0 µm²: the same rails; lu_fill_x2/_x4/_x8 likewise against sg13g2_fill_2/4/8), and of
   the logic cells lu_inv_x1 against sg13g2_inv_1 (R0: 0.1716, 0.1128, 0.5606 µm²). What it does
-  not find: a cell that holds a kit cell together with more of the three layers, or differs
-  from one by any shape on them; equal means equal. `tests/test_kit_xor.py` runs it on the built
+  not find: a cell that holds a kit cell's shapes, drawn in it rather than placed as a
+  sub-cell, together with more of the three layers, or differs from one by any shape on them;
+  equal means equal. `tests/test_kit_xor.py` runs it on the built
   library and on a copy of src/ with a deliberate test-bug patch that builds lu_nand2_x1 as the
   kit's sg13g2_nand2_1 renamed (it must fail, naming that cell only), on kit cells copied moved,
   mirrored or rotated, split over sub-cells, as a sub-cell inside a cell that is not equal, cut
