@@ -26,8 +26,9 @@ import klayout.db as kdb
 import pytest
 
 from cases_util import patched_src
-from lugate import build, kit_xor
+from lugate import build, kit, kit_xor
 from lugate.geom.draw import LAYERS
+from lugate.tech import measure_template
 
 ROOT = Path(__file__).resolve().parents[1]
 PLANTED = ROOT / "tests/cases/planted/kit_nand2_renamed.patch"
@@ -37,7 +38,7 @@ INVERSE = {"R0": "R0", "MX": "MX", "MY": "MY", "R180": "R180",
 
 
 def std_gds() -> Path:
-    return kit_xor.kit_files()[[f.name for f in kit_xor.kit_files()].index("sg13g2_stdcell.gds")]
+    return kit.root() / measure_template.GDS
 
 
 @pytest.fixture(scope="module")

@@ -62,11 +62,8 @@ class KitXorError(RuntimeError):
 
 def kit_files() -> list[Path]:
     """Every GDS of the kit's libraries (``libs.ref/*/gds/*.gds``: standard cells, I/O,
-    primitives, SRAM)."""
-    files = sorted((kit.root() / "libs.ref").glob("*/gds/*.gds"))
-    if not files:
-        raise KitXorError(f"{kit.root() / 'libs.ref'}: no */gds/*.gds: no kit cell to compare with")
-    return files
+    primitives, SRAM); never empty, since kit.root requires the standard cells' GDS."""
+    return sorted((kit.root() / "libs.ref").glob("*/gds/*.gds"))
 
 
 @dataclass
@@ -82,9 +79,9 @@ class Shapes:
             b += r.bbox()
         return b
 
-    def oriented(self, orient: str) -> dict:
+    def oriented(self, orient: str) -> Shapes:
         t = ORIENTATIONS[orient]
-        return {k: r.transformed(t) for k, r in self.layers.items()}
+        return Shapes(self.source, self.name, {k: r.transformed(t) for k, r in self.layers.items()})
 
 
 def _read(path: Path) -> kdb.Layout:
@@ -187,20 +184,19 @@ class Pair:
         return sum(self.xor.values())
 
 
-def compare(a: Shapes, b: Shapes) -> list[Pair]:
-    """One Pair per orientation of ``a`` whose box has ``b``'s width and height."""
+def compare(turned: dict, b: Shapes) -> list[Pair]:
+    """One Pair per orientation of a lugate cell (``turned``: {orientation: its Shapes so
+    turned}) whose box has ``b``'s width and height."""
     bb = b.box()
     out = []
-    for orient in ORIENTATIONS:
-        la = a.oriented(orient)
-        ba = kdb.Box()
-        for r in la.values():
-            ba += r.bbox()
+    for orient, la in turned.items():
+        ba = la.box()
         if (ba.width(), ba.height()) != (bb.width(), bb.height()):
             continue
         move = kdb.Trans(bb.p1 - ba.p1)
-        xor = {k: (la[k].transformed(move) ^ b.layers[k]).area() * NM * NM for k in COMPARED}
-        out.append(Pair(a.name, b.source, orient, xor))
+        xor = {k: (la.layers[k].transformed(move) ^ b.layers[k]).area() * NM * NM
+               for k in COMPARED}
+        out.append(Pair(la.name, b.source, orient, xor))
     return out
 
 
@@ -208,9 +204,10 @@ def check(cells: list[Shapes], kit_list: list[Shapes]) -> tuple[list[Pair], dict
     """(every equal pair, {lugate cell: its closest Pair or None when no kit cell has its box})."""
     equal, closest = [], {}
     for a in cells:
+        turned = {o: a.oriented(o) for o in ORIENTATIONS}     # once per cell, not per kit cell
         best = None
         for b in kit_list:
-            for p in compare(a, b):
+            for p in compare(turned, b):
                 if p.equal:
                     equal.append(p)
                 if best is None or p.total < best.total:
