@@ -103,6 +103,7 @@ reads the newest row's wall time against the 60-minute budget through NOT_MET.to
 | 45ae6f4 (issue 49, a review mend of test_ci_time) | 1 h 24 min 11 s | 8 626 | 819 passed |
 | 83fe228 (issue 50: planted faults as patches, the search for fault switches) | 1 h 22 min 24 s | 8 428 | 838 passed |
 | 2a0fdd5 (issue 51: the XOR with the kit's cells) | 1 h 25 min 4 s | 8 726 | 873 passed |
+| a7c7e7d (issue 51, a review mend of kit_xor) | 1 h 17 min 4 s | 7 899 | 873 passed |
 
 In the ce7837e run pytest took 44 min 46 s; the tests' own sum is 4 624 CPU-s, the largest
 `test_vmin` 634 (35 tests; 972 before), the glitch bench on the extracted cells 482, `test_energy`
@@ -193,3 +194,8 @@ own sum is 8 674 CPU-s; sums per file from its `build/tests/cpu_seconds.tsv`: te
 1 969, test_seq_glitch.py 974, test_liberty_arcs.py 896, test_block.py 527,
 test_clockgates.py 477, test_sequential_signoff.py 393, test_char_serial.py 392,
 test_liberty_constraints.py 382. Not done: a cut that brings the two-core run under 60 minutes.
+
+After the review mend (a7c7e7d: each cell turned once, not once per kit cell), the same command
+on a clean clone: **1 h 17 min 4 s wall, 7 899 CPU-s (user 7 589 + system 310), 873 passed**,
+pytest 1 h 16 min 11 s; the tests' sum 7 844 CPU-s, `tests/test_kit_xor.py` 19.3 of them. The
+8 % less than the 2a0fdd5 run is run-to-run spread: nothing else changed. Still past the budget.
