@@ -198,4 +198,5 @@ test_liberty_constraints.py 382. Not done: a cut that brings the two-core run un
 After the review mend (a7c7e7d: each cell turned once, not once per kit cell), the same command
 on a clean clone: **1 h 17 min 4 s wall, 7 899 CPU-s (user 7 589 + system 310), 873 passed**,
 pytest 1 h 16 min 11 s; the tests' sum 7 844 CPU-s, `tests/test_kit_xor.py` 19.3 of them. The
-8 % less than the 2a0fdd5 run is run-to-run spread: nothing else changed. Still past the budget.
+8 % less than the 2a0fdd5 run is run-to-run spread (kit_xor.py and its test file alone changed,
+5 CPU-s less). Still past the budget.
