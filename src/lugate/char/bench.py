@@ -156,12 +156,19 @@ class Wave:
 
     Edges have the driver shape (driver_shape) when one is given to pwl(), else
     they are linear ramps over full(s) (20-80 % = s either way).  An edge that
-    starts before the previous one has ended starts from the voltage reached."""
+    starts before the previous one has ended starts from the voltage reached.
+    Events are kept in the order given, which must be the order in time: two at the same
+    50 % time are a pulse of width 0 (the second edge cuts the first at its start), not the
+    two edges in the order of their levels (a sort by (time, level) made a rising-then-falling
+    clock pulse of width 0 a clock that rises and stays: issue 61)."""
 
     def __init__(self, level: int, vdd: float):
         self.level, self.vdd, self.ev = level, vdd, []
 
     def to(self, level: int, t50: float, slew: float) -> "Wave":
+        if self.ev and t50 < self.ev[-1][0]:
+            raise ValueError(f"Wave.to: t50 {t50:.6e} s comes before the previous event's "
+                             f"{self.ev[-1][0]:.6e} s (events must be given in time order)")
         cur = self.ev[-1][1] if self.ev else self.level
         if level != cur:
             self.ev.append((t50, level, slew))
@@ -174,7 +181,7 @@ class Wave:
         if not self.ev:
             return f"PWL(0 {vdd * self.level:.6g})" if always else f"DC {vdd * self.level:.6g}"
         pts = [(0.0, vdd * self.level)]
-        for t50, l, s in sorted(self.ev):
+        for t50, l, s in self.ev:
             if shape is None:
                 edge = [(-0.5 / 0.6, 0.0), (0.5 / 0.6, 1.0)]
             else:
@@ -821,8 +828,8 @@ def _pick(lo, hi, g_lo, g_hi, k, res, g_next=None):
 
 
 SCAN_N = 6       # offsets in a search's first deck (its ends included), after the relaxed run
-MPW_SCAN_N = 3   # the same for a minimum pulse width: its window [0, ...] is narrower, and the
-                 # lowest end often passes (the search then ends: width 0)
+MPW_SCAN_N = 3   # the same for a minimum pulse width: its window [0, ...] is narrower (a
+                 # width 0 that passes is a bench fault, SimError)
 SEARCH_STEP = 20e-12   # max step of the search transients: only Q's 50 % time and final level
                        # count there (dfrbp_1 setup at 0.0186 ns: 20 ps moved delays by <= 0.3 ps
                        # against the legacy decks' 10 ps); up to SEARCH_STEP_HI, a 25th of the
@@ -958,8 +965,8 @@ def search(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float, n: int | N
                 lo, hi = hi, hi + 2 * (hi - lo)
             else:
                 if exp.startswith("mpw") and lo <= 0:
-                    return {"value": 0.0, "resolution": 0.0, "relaxed_delay": relaxed,
-                            "rounds": decks, "decks": decks, "runs": runs}
+                    raise ngspice.SimError(f"{cell.name} {tag}: a pulse of width {lo:g} s "
+                                           "passed (no pulse cannot capture: the bench is wrong)")
                 lo, hi = lo - 2 * (hi - lo), lo
             xs = [x for x in np.linspace(lo, hi, n_new) if x not in seen]
             record(xs, run(xs))
@@ -1042,7 +1049,8 @@ def search_legacy(cell, corner, exp, v, tm: SeqTiming, lo: float, hi: float,
                 lo, hi = hi, hi + 2 * (hi - lo)
             else:
                 if exp.startswith("mpw") and lo <= 0:
-                    return {"value": 0.0, "resolution": 0.0, "relaxed_delay": relaxed}
+                    raise ngspice.SimError(f"{cell.name} {tag}: a pulse of width {lo:g} s "
+                                           "passed (no pulse cannot capture: the bench is wrong)")
                 lo, hi = lo - 2 * (hi - lo), lo
             xs = [x for x in (lo, hi) if x not in seen]
             record(xs, run(xs))
