@@ -69,18 +69,31 @@ class Arc:
     """One delay arc of a cell as the Liberty gives it: related pin -> pin, its timing type
     and sense, its four tables (ns) on index_1 (input slews) x index_2 (loads)."""
 
-    def __init__(self, pin, related, ttype, sense, when, tables, i1, i2):
+    def __init__(self, pin, related, ttype, sense, when, tables, i1, i2, mask=None):
         self.pin, self.related, self.type, self.sense, self.when = pin, related, ttype, sense, when
         self.tables, self.slews, self.loads = tables, i1, i2
+        self.mask = mask          # the (slew, load) points simulated and judged; None: all
+
+    def points(self) -> list[tuple[int, int]]:
+        return sorted(self.mask) if self.mask is not None else \
+            [(a, b) for a in range(len(self.slews)) for b in range(len(self.loads))]
 
     @property
     def name(self) -> str:
         return f"{self.related}->{self.pin} ({self.type}{', when ' + self.when if self.when else ''})"
 
 
+# The inner points (slew index, load index) of a 7 x 9 table judged at tt (issue 61: the 0.005
+# and 0.01 pF columns of a cell exchanged in every table passed the four corners): one in every
+# inner load column and at least one in every inner slew row, on a diagonal.
+INNER = tuple((1 + (j - 1) % 5, j) for j in range(1, 8))
+
+
 def arcs_of(cell, points: str = "corners") -> list[Arc]:
     """The cell's delay arcs; ``points="corners"``: each table cut to its four corners (the
-    first and last slew and load, where STA's range ends), ``"all"``: whole."""
+    first and last slew and load, where STA's range ends), ``"all"``: whole, ``"inner"``: whole,
+    the points of INNER marked to be simulated and judged (a table of another shape is an
+    error)."""
     out = []
     for p in cell.get_groups("pin"):
         for t in p.get_groups("timing"):
@@ -93,12 +106,18 @@ def arcs_of(cell, points: str = "corners") -> list[Arc]:
                 i1 = np.array(g[w].get_array("index_1")).ravel()
                 i2 = np.array(g[w].get_array("index_2")).ravel()
                 tabs[w] = np.array(g[w].get_array("values"))
+            mask = None
             if points == "corners":
                 ia, ib = [0, len(i1) - 1], [0, len(i2) - 1]
                 tabs = {w: t[np.ix_(ia, ib)] for w, t in tabs.items()}
                 i1, i2 = i1[ia], i2[ib]
+            elif points == "inner":
+                if any(t.shape != (7, 9) for t in tabs.values()):
+                    raise AssertionError(f"{_s(cell.args[0])}: a table is not 7 x 9, INNER does "
+                                         "not fit it")
+                mask = set(INNER)
             out.append(Arc(_s(p.args[0]), a["related_pin"], a["timing_type"],
-                           a.get("timing_sense"), a.get("when"), tabs, i1, i2))
+                           a.get("timing_sense"), a.get("when"), tabs, i1, i2, mask))
     return out
 
 
@@ -264,14 +283,19 @@ def stimulus(cell, arc: Arc) -> list[tuple[Inst, str]]:
             i.edge(R, t + gap, 0, s); i.measure(t + gap, R, O, not pos, key)
             return 2 * gap
     out = []
+    pts = set(arc.points())
     for st in states:
         for li, c in enumerate(arc.loads):
+            if not any((si, li) in pts for si in range(len(arc.slews))):
+                continue
             i = Inst(dict(st[0]), c)
             g = gap(arc.slews, c)
             t = g
             if st[1] == "clock mux":
                 t = _settle(i, R, next(p for p in clocks if p != R)) + g
             for si, s in enumerate(arc.slews):
+                if (si, li) not in pts:
+                    continue
                 # each slew's events its own gap, after a lead-in of its ramp
                 t += 3 * s
                 t += seq(i, t, s, (si, li), gap([s], c), *st[2:])
@@ -396,12 +420,28 @@ def _simulate(cell, corner_key: str, arcs) -> dict:
         if not insts:
             raise AssertionError(f"{name} {arc.name}: no state of the other inputs makes the "
                                  f"output follow {arc.related}")
-        tstop = max(t for i, _ in insts for _, ev in i.waves.values() for t, _, _ in ev) + \
-            gap(arc.slews, max(arc.loads))
-        text, names, quiet = deck(net, sub, pins, corner, [i for i, _ in insts], arc.pin, tstop)
         tag = re.sub(r"\W", "_", f"{arc.related}_{arc.pin}_{arc.when or ''}")
-        r = ngspice.run_deck(text, ROOT / "build" / "tests" / "liberty_arcs" / corner.tag /
-                             f"{name}_{tag}_{os.getpid()}.sp")
+        where = ROOT / "build" / "tests" / "liberty_arcs" / corner.tag
+        if arc.mask is None:       # every copy in one deck
+            tstop = max(t for i, _ in insts for _, ev in i.waves.values() for t, _, _ in ev) + \
+                gap(arc.slews, max(arc.loads))
+            text, names, quiet = deck(net, sub, pins, corner, [i for i, _ in insts], arc.pin,
+                                      tstop)
+            r = ngspice.run_deck(text, where / f"{name}_{tag}_{os.getpid()}.sp")
+        else:                      # a deck per copy: copies in one deck split each other's steps
+            names, quiet, r = [], [], {}
+            for k, (i, _) in enumerate(insts):
+                used = [s for _, ev in i.waves.values() for _, _, s in ev]
+                tstop = max(t for _, ev in i.waves.values() for t, _, _ in ev) + \
+                    gap(used, i.load)
+                text, nk, qk = deck(net, sub, pins, corner, [i], arc.pin, tstop)
+                rk = ngspice.run_deck(text, where / f"{name}_{tag}_c{k}_{os.getpid()}.sp")
+                for d, s_, _, m in nk:
+                    r[f"{d}@{k}"], r[f"{s_}@{k}"] = rk.get(d, math.nan), rk.get(s_, math.nan)
+                    names.append((f"{d}@{k}", f"{s_}@{k}", k, m))
+                for q, _ in qk:
+                    r[f"{q}@{k}"] = rk.get(q, math.nan)
+                    quiet.append((f"{q}@{k}", k))
         for q, k in quiet:
             v = r.get(q, math.nan)
             if not v < 0.1 * corner.vdd:
@@ -428,8 +468,8 @@ def mismatches(cell, got: dict, corner_key: str, rel=ARC_REL, abs_=ARC_ABS,
     for arc in arcs_of(cell) if arcs is None else arcs:
         for w in TABLES:
             f, t = got[(arc.name, w)], arc.tables[w]
-            for (a, b), tv in np.ndenumerate(t):
-                fv = f[a, b]
+            for a, b in arc.points():
+                tv, fv = t[a, b], f[a, b]
                 if not np.isfinite(fv) or abs(tv - fv) > max(rel * abs(fv), abs_):
                     bad.append(f"{_s(cell.args[0])} {corner_key} {arc.name} {w} at slew "
                                f"{arc.slews[a]:g} ns, load {arc.loads[b]:g} pF: table {tv:.5g}, "
@@ -471,6 +511,62 @@ def simulated() -> dict:
 def test_every_delay_table_matches_a_fresh_simulation(simulated, name, corner):
     cell = _cell(_lib(corner), name)
     assert mismatches(cell, simulated[(name, corner)], corner) == []
+
+
+# ------------------------------------------------------------------ inside the tables (issue 61)
+@pytest.fixture(scope="module")
+def simulated_inner() -> dict:
+    """Every cell at tt simulated at the INNER points of its tables (a deck per copy)."""
+    lib = _lib("tt")
+    with ThreadPoolExecutor(parallel.jobs()) as ex:
+        got = list(ex.map(lambda n: fresh(c := _cell(lib, n), "tt", arcs_of(c, "inner")), CELLS))
+    return dict(zip(CELLS, got))
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name", CELLS)
+def test_inner_table_points_match_a_fresh_simulation(simulated_inner, name):
+    cell = _cell(_lib("tt"), name)
+    assert mismatches(cell, simulated_inner[name], "tt", arcs=arcs_of(cell, "inner")) == []
+
+
+def swap_load_columns(text: str, cell: str, a: int, b: int) -> str:
+    """``text`` with load columns a and b exchanged in every delay_7x9 table of ``cell``."""
+    from lugate.views import liberty as lv
+    x, y = lv._groups(text, "cell")[cell]
+    part = text[x:y]
+
+    def one(m):
+        rows = re.findall(r'"([^"]*)"', m.group(2))
+        out = []
+        for r in rows:
+            v = [t.strip() for t in r.split(",")]
+            v[a], v[b] = v[b], v[a]
+            out.append('"' + ", ".join(v) + '"')
+        return m.group(1) + ", \\\n                  ".join(out) + ")"
+    new, n = re.subn(r'(\(delay_7x9\) \{\s*index_1 \("[^"]*"\);\s*index_2 \("[^"]*"\);\s*'
+                     r'values \()((?:"[^"]*"(?:, \\\s*)?)+)\)', one, part)
+    if not n:
+        raise AssertionError(f"{cell}: no delay_7x9 table")
+    return text[:x] + new + text[y:]
+
+
+@pytest.mark.kit
+def test_exchanged_load_columns_fail(simulated_inner):
+    """Issue 61's damage: the typ file with lu_dlatr_sg_x1's 0.005 and 0.01 pF load columns
+    exchanged in every delay table (the four corners alone passed it) is named at an inner
+    point; the committed file passes (the test above)."""
+    text = swap_load_columns(FILES["tt"].read_text(), "lu_dlatr_sg_x1", 1, 2)
+    cell = _cell(parse_liberty(text), "lu_dlatr_sg_x1")
+    good = arcs_of(_cell(_lib("tt"), "lu_dlatr_sg_x1"), "inner")
+    assert any(not np.array_equal(a.tables[w], b.tables[w]) for a, b in
+               zip(good, arcs_of(cell, "inner")) for w in TABLES)      # the copy differs
+    m = mismatches(cell, simulated_inner["lu_dlatr_sg_x1"], "tt", arcs=arcs_of(cell, "inner"))
+    assert m and all("load 0.005 pF" in x or "load 0.01 pF" in x for x in m), m
+
+
+def test_inner_points_cover_every_inner_row_and_column():
+    assert {a for a, _ in INNER} == set(range(1, 6)) and {b for _, b in INNER} == set(range(1, 8))
 
 
 # ------------------------------------------------------------------ the check catches faults

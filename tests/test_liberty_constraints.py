@@ -247,9 +247,9 @@ def _deck(net, sub, pins, corner, plan: Plan, xs, tag: str):
     return "\n".join(lines)
 
 
-def search(judge, guess: float, window: float) -> tuple[float, float]:
+def search(judge, guess: float, window: float, n: int = N) -> tuple[float, float]:
     """(smallest passing offset, step) in ns: ``judge(xs)`` gives a verdict per offset (pass
-    above the limit, fail below it); rounds of N offsets, the first over guess +- SPAN,
+    above the limit, fail below it); rounds of n (default N) offsets, the first over guess +- SPAN,
     widened until the verdict changes inside, then narrowed to the step around the change
     until the step is below RES.  Verdicts that are not monotonic in the offset, or no change
     within +-window, raise."""
@@ -258,10 +258,10 @@ def search(judge, guess: float, window: float) -> tuple[float, float]:
     while True:
         if not lo < hi:
             raise AssertionError(f"no change of verdict within +-{window:.3f} ns")
-        xs = [float(x) for x in np.linspace(lo, hi, N)]
+        xs = [float(x) for x in np.linspace(lo, hi, n)]
         ok = list(judge(xs))
         rounds += 1
-        if any(ok[k] and not ok[k + 1] for k in range(N - 1)):
+        if any(ok[k] and not ok[k + 1] for k in range(n - 1)):
             raise AssertionError(f"verdicts not monotonic in the offset: {list(zip(xs, ok))}")
         if all(ok) or not any(ok):
             if (all(ok) and lo <= -window) or (not any(ok) and hi >= window) or rounds > 20:
@@ -270,7 +270,7 @@ def search(judge, guess: float, window: float) -> tuple[float, float]:
             lo, hi = (max(lo - width, -window), lo) if all(ok) else (hi, min(hi + width, window))
             continue
         first = ok.index(True)
-        step = (hi - lo) / (N - 1)
+        step = (hi - lo) / (n - 1)
         if step <= RES:
             return xs[first], step
         lo, hi = xs[first - 1], xs[first]
