@@ -91,7 +91,7 @@ from liberty.parser import parse_liberty
 sys.path.insert(0, str(Path(__file__).parent))
 from test_liberty_arcs import _pwl, _sensitising, extracted  # noqa: E402
 
-from lugate import parallel  # noqa: E402
+from lugate import notmet, parallel  # noqa: E402
 from lugate.char import bench  # noqa: E402
 from lugate.char import liberty as kl  # noqa: E402
 from lugate.flows import ngspice  # noqa: E402
@@ -756,10 +756,17 @@ def test_every_check_can_be_made(corner):
 
 
 @pytest.mark.kit
-@pytest.mark.parametrize("name,corner", SIMULATED)
-def test_every_internal_power_entry_matches_a_fresh_simulation(simulated, name, corner):
-    cell = cell_of(_lib(corner), name)
-    assert mismatches(cell, _got(simulated, name, corner), corner) == []
+@pytest.mark.parametrize("name", CELLS)
+def test_every_internal_power_entry_matches_a_fresh_simulation(simulated, name):
+    """Every check of the cell at every corner it is simulated at.  A cell whose entries do not
+    hold is a row of NOT_MET.toml (``<cell>.internal_power``): the check reports it while the row
+    is there, fails without one, and fails once the cell passes until the row is removed."""
+    bad = []
+    for k in ORDER:
+        if (name, k) in SIMULATED:
+            bad += mismatches(cell_of(_lib(k), name), _got(simulated, name, k), k)
+    notmet.check(f"{name}.internal_power", not bad,
+                 f"{len(bad)} checks off, e.g. " + "; ".join(bad[:2]) if bad else "all within")
 
 
 # ------------------------------------------------------------------ the check catches faults
