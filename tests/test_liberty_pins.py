@@ -73,7 +73,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from lugate import parallel
+from lugate import notmet, parallel
 from lugate.char import bench
 from lugate.char import liberty as kl
 from lugate.flows import ngspice
@@ -959,21 +959,22 @@ def test_every_file_has_the_same_cells_with_entries():
         assert entry_cells(lib) == CELLS, k
 
 
-def _params():
+@pytest.mark.kit
+@pytest.mark.parametrize("name", CELLS)
+def test_every_capacitance_and_leakage_entry_matches_a_fresh_simulation(simulated, name):
+    """Every entry of the cell at every corner it is simulated at.  A cell whose entries do not
+    hold is a row of NOT_MET.toml (``<cell>.pins``), and so is a cell not simulated at every
+    corner (``<cell>.pins.corners``): each is reported while its row is there, fails without
+    one, and fails once met until the row is removed."""
+    bad = []
     for k in ORDER:
-        for n in CELLS:
-            if (n, k) in ITEMS:
-                yield pytest.param(n, k, marks=pytest.mark.kit, id=f"{n}-{k}")
-            else:
-                yield pytest.param(n, k, id=f"{n}-{k}", marks=pytest.mark.skip(
-                    reason=f"{n} is simulated at {', '.join(MUX_CORNERS)} only (MUX_CORNERS)"))
-
-
-@pytest.mark.parametrize("name,corner", list(_params()))
-def test_every_capacitance_and_leakage_entry_matches_a_fresh_simulation(simulated, name,
-                                                                        corner):
-    cell = cell_of(_lib(corner), name)
-    assert mismatches(cell, simulated[(name, corner)], corner) == []
+        if (name, k) in ITEMS:
+            bad += mismatches(cell_of(_lib(k), name), simulated[(name, k)], k)
+    missing = [k for k in ORDER if (name, k) not in ITEMS]
+    notmet.check(f"{name}.pins.corners", not missing,
+                 f"not simulated at {', '.join(missing)} (MUX_CORNERS)" if missing else "all")
+    notmet.check(f"{name}.pins", not bad,
+                 f"{len(bad)} entries off, e.g. " + "; ".join(bad[:2]) if bad else "all within")
 
 
 # ------------------------------------------------------------------ the check catches faults

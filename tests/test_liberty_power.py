@@ -760,11 +760,15 @@ def test_every_check_can_be_made(corner):
 def test_every_internal_power_entry_matches_a_fresh_simulation(simulated, name):
     """Every check of the cell at every corner it is simulated at.  A cell whose entries do not
     hold is a row of NOT_MET.toml (``<cell>.internal_power``): the check reports it while the row
-    is there, fails without one, and fails once the cell passes until the row is removed."""
+    is there, fails without one, and fails once the cell passes until the row is removed; so is
+    a cell not simulated at every corner (``<cell>.internal_power.corners``)."""
     bad = []
     for k in ORDER:
         if (name, k) in SIMULATED:
             bad += mismatches(cell_of(_lib(k), name), _got(simulated, name, k), k)
+    missing = [k for k in ORDER if (name, k) not in SIMULATED]
+    notmet.check(f"{name}.internal_power.corners", not missing,
+                 f"not simulated at {', '.join(missing)} (NOT_AT_FF_SS)" if missing else "all")
     notmet.check(f"{name}.internal_power", not bad,
                  f"{len(bad)} checks off, e.g. " + "; ".join(bad[:2]) if bad else "all within")
 
