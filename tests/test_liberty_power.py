@@ -89,11 +89,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 sys.path.insert(0, str(Path(__file__).parent))
-from test_liberty_arcs import _pwl, _sensitising, extracted  # noqa: E402
+from test_liberty_arcs import _attrs, _eval, _pwl, _s, _sensitising, extracted  # noqa: E402
 
 from lugate import notmet, parallel  # noqa: E402
 from lugate.char import bench  # noqa: E402
-from lugate.char import liberty as kl  # noqa: E402
 from lugate.flows import ngspice  # noqa: E402
 from lugate.views import liberty_char as lc  # noqa: E402
 
@@ -133,18 +132,6 @@ POWER_REL, POWER_ABS = 0.10, 0.25       # -, fJ
 class PowerFileError(Exception):
     """A Liberty file, cell or internal_power entry that the check needs is missing or not
     what Liberty allows (an error of the file under test, never a pass)."""
-
-
-def _s(x) -> str:
-    return str(x).strip('"')
-
-
-def _attrs(group) -> dict:
-    return {a.name: _s(a.value) for a in group.attributes}
-
-
-def _eval(expr: str, state: dict) -> bool:
-    return kl.eval_when(expr.replace("'", ""), state)
 
 
 # ------------------------------------------------------------------ the file
