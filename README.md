@@ -177,20 +177,62 @@ nothing is placed.
   relative and 1e-5 absolute, because kpex numbers a cell's internal nets differently from run
   to run); every delay and transition table of every cell at every corner re-simulated at its
   four corners with decks and measurements of its own (`tests/test_liberty_arcs.py`, within 10 %
-  or 2 ps); the tables of lu_nand2_x1 and lu_dff_sg_x1 read as STA reads them at 25 points
+  or 2 ps), and at tt at 7 points inside each table, one in every inner load column and slew row
+  (`INNER`: slew index 1–5, load index 1–7 on a diagonal; a deck per copy); the tables of
+  lu_nand2_x1 and lu_dff_sg_x1 read as STA reads them at 25 points
   between the entries (slews 0.05 to 1.8 ns, loads 0.003 to 0.24 pF) at every corner, against
   fresh simulations at those points (same tolerance); setup and hold of lu_dff_sg_x1 D,
   lu_dlat_sg_x1 D, lu_icg_x1 EN and lu_icgs_x1 SE, both data edges, at tt, with a 1.8 ns and a
   0.05 ns clock, against the limit a search of the test's own finds
   (`tests/test_liberty_constraints.py`: the table at most the larger of 10 ps and 5 % below it
-  and of 40 ps and 30 % above it).
+  and of 40 ps and 30 % above it); every min_pulse_width entry (the high and the low pulse of
+  every flip-flop's clock, the open pulse of every latch's enable) at the first clock slew at
+  every corner and at 0.3294 ns at tt, against pulses of the test's own sequences
+  (`tests/test_liberty_mpw.py`: a pulse 10 ps or 5 % wider than the entry must pass both data
+  values into Q within 10 % of its delay with a long pulse, one 40 ps or 30 % narrower must not;
+  `python tests/test_liberty_mpw.py --lib FILE --corner tt --cell lu_dff_sg_x1` checks one
+  cell of one file by hand); every internal_power entry against the energy of its events in a
+  simulation of the test's own, every cell at tt and all but the clock muxes at ff and ss
+  (`tests/test_liberty_power.py`, within 10 % or 0.25 fJ, per entry and sensitising or stored
+  state); every pin's capacitance, rise_capacitance and fall_capacitance, every leakage_power
+  state and every cell_leakage_power, every cell at every corner but the clock muxes at ff
+  (`tests/test_liberty_pins.py`, within 5 % or 0.02 fF, 5 % or 0.1 pW; stored states written
+  by clock edges before the measurement). **What these checks find in the files** (rows of
+  NOT_MET.toml, reported at the end of every CI run):
+  every min_pulse_width entry passes (the high pulses were 0 until issue 61: the
+  harness's wave put a falling edge at the time of a rising one before it, so a pulse of width 0
+  was a clock that rose and stayed, and the search stopped there; `bench.Wave` now keeps its
+  edges in time order and a width of 0 that passes is an error). **Internal power** (rows
+  `<cell>.internal_power`): the clock pin's entry of lu_dff_sg_x1, lu_dff_sgb_x1, lu_dlat_sg_x1,
+  lu_dlat_sg_x2, lu_dlatn_sg_x1, lu_dlatr_sg_x1 and lu_dlat_tg_x1 is the energy of a cycle with
+  D = Q = 0, and these cells' clock energy depends on the value held (lu_dff_sg_x1 at tt: 108.8 fJ
+  per two cycles with D = 0, 35.1 fJ with D = 1), so with D = 1 the file gives 2–3 times the
+  energy (lu_dlat_tg_x1: 18 %), and their Q entries, made against the D = 0 cycle, miss the
+  energy a moving D adds; the entries have no `when` to tell the states apart. lu_aoi21_x1 and
+  lu_oai21_x1 B1: the entry is the energy in the first sensitising state; in the others the
+  cell takes 28–30 % more (aoi21, A1=1 A2=0: 14.51 fJ against 11.13 fJ at tt) or 27–28 % less
+  (oai21, A1=1: 11.3 fJ against 15.77 fJ at tt). rise_power = fall_power
+  everywhere: each is half the energy of a cycle, not that of its own edge (lu_inv_x1 at tt:
+  −1.37 fJ on the output's fall, +4.69 fJ on its rise beyond C·VDD², 1.66 fJ each in the file;
+  `tests/test_liberty_power.py` writes every edge's energy to build/tests/liberty_power/tt.tsv),
+  so STA's power of a single edge is not the cell's. **Pin capacitance** (rows `<cell>.pins`):
+  EN of lu_icg_x1 and lu_icgn_x1 (every corner), lu_icg_x2 (tt) and lu_icg_x4 (ss), and GATE of
+  lu_dlat_tg_x1 (ss), by 9–21 %: the harness measures them without writing the latch's stored
+  value first, so the simulator's starting point decides it, and an output that moves during
+  the measured edge adds its charge. Leakage: every entry within 5 %. Not simulated (rows
+  `<cell>.pins.corners`, `<cell>.internal_power.corners`): the clock muxes' pins at ff and their
+  power at ff and ss, for the tests' CPU.
   **Not checked in CI:** that the other entries and cell-corners regenerate to the same numbers
   (CI trusts them as this generator's output for these inputs because every input is in the
-  record); the other entries of the delay tables; setup and hold of the other cells, at the
-  other corners and points; pulse-width, power and capacitance entries; leakage except for three
-  cells (`tests/test_liberty.py`). The committed files: `make liberty` on a clean clone of
-  54c2c3d, 1 h 9 min 56 s on 6 cores, 24,987 CPU-s (`taskset -c 2-7 /usr/bin/time -v python -m
-  lugate.views.liberty --fresh --grid full --jobs 6 --commit-dir lib ...`; reports/liberty.md).
+  record); the delay and transition entries off the four corners and the 7 inner points (at
+  ff and ss: off the four corners); setup and hold of the other cells, at the other corners and
+  points; min_pulse_width at the other slews; power at other slews and loads than the one point
+  the entries stand for (0.0966 ns, 1 fF), and a swap of rise_power and fall_power (they are
+  equal in these files: each is half the energy of a cycle, not that of its edge); the clock
+  muxes' power at ff and ss and their pins at ff. The leakage check of `tests/test_liberty.py`
+  (three cells) uses the harness's own bench. The committed files: `make liberty` on a clean clone of
+  9088a2c, 2 h 39 min 34 s on 6 cores, 56,302 CPU-s (`taskset -c 2-7 /usr/bin/time -v make liberty
+  LIBERTY_JOBS=6`; reports/liberty.md).
 - `lib/lugate.lef` — the combined LEF of every cell, written by `make lef` from the layouts;
   `tests/test_views_lef.py` writes it afresh and requires the committed file byte for byte.
 - `lib/pin_access.json` — OpenROAD's pin-access verdict (`pin_access`, the detailed router's

@@ -48,9 +48,20 @@ own generator on the kit's 7×7/4×4 grid); lu_icg_x1 EN hold_rising 0.034 ns in
 
 ## The committed files (lib/): all 35 fixed cells at all three corners, grid full
 Made whole by one run from scratch (build, kpex extraction, every bench), on a clean clone of
-commit 54c2c3d: `taskset -c 2-7 /usr/bin/time -v python -m lugate.views.liberty --fresh --grid
-full --jobs 6 --out build/lib/liberty --work build/liberty --commit-dir lib` (= `make liberty
-LIBERTY_JOBS=6`): **1 h 9 min 56 s wall, 24,987 CPU-s** (user 24,375 + system 611; built and extracted in 82.0 s, characterised in 4114.3 s). About 280 kB a file. Nothing
+commit 9088a2c (issue 61: the harness's pulses of width 0 mended):
+`HOME=<empty> taskset -c 2-7 /usr/bin/time -v make liberty LIBERTY_JOBS=6` (= `python -m
+lugate.views.liberty --fresh --grid full --jobs 6 --out build/lib/liberty --work build/liberty
+--commit-dir lib`): **2 h 39 min 34 s wall, 56,302 CPU-s** (user 55,175 + system 1,127; built
+and extracted in 149 s, characterised in 9359.4 s), while tests of issue 61 ran on cores 0-1 and
+the machine's load stood at 8-11. Against the files of 54c2c3d (the run before: 1 h 9 min
+56 s, 24,987 CPU-s) 162 lines over the three files changed: the
+record's bench.py digest and the digests of the cells whose entries changed; every
+min_pulse_width rise_constraint of the flip-flops and active-high latches (0 before; e.g.
+lu_dff_sg_x1 CLK at tt 0.1667 ns at 0.0186 ns, 2.053 ns at 2.5074 ns); and
+entries of setup or hold tables of lu_dlat_tg_x1, lu_dff_sgb_x1 (ff), lu_dlatn_sg_x1
+(ff) and the clock gates' enables, and lu_dff_sgb_x1's Q delay in some entries (which searches
+differ from run to run is issue 64's subject, not mended here). About 280 kB
+a file. Nothing
 is spliced in from other runs, and each file records what it was made from (below).
 
 A run of the same on a clean clone of b215553 (1 h 2 min 42 s, 22,378 CPU-s) gave files that
@@ -167,10 +178,14 @@ test_liberty_regen 166, test_liberty 41; extractions cached).
 
 **Not checked in CI:** that the other entries and cell-corners regenerate to the same numbers
 (CI trusts them as this generator's output for these inputs because every input is in the
-record); the delay tables between their corners except for lu_nand2_x1 and lu_dff_sg_x1; setup
-and hold of the other cells, at ss and ff, and at other points; min_pulse_width,
-internal-power and capacitance entries; leakage except for lu_nand2_x1, lu_tiehi and
-lu_dff_sg_x1 (tests/test_liberty.py). **Not modelled:** S of lu_gfmux2 (asynchronous by design,
+record); the delay tables off their four corners except at tt at 7 inner points
+(tests/test_liberty_arcs.py, INNER) and for lu_nand2_x1 and lu_dff_sg_x1 off the grid; setup
+and hold of the other cells, at ss and ff, and at other points; min_pulse_width at slews other
+than the first (every corner) and 0.3294 ns (tt) (tests/test_liberty_mpw.py); internal power at
+other slews and loads than its one point, and the clock muxes' at ff and ss
+(tests/test_liberty_power.py); the clock muxes' pin capacitance and leakage at ff
+(tests/test_liberty_pins.py). What the issue-61 checks find in the files is in the README
+("lib/*.lib") and NOT_MET.toml. **Not modelled:** S of lu_gfmux2 (asynchronous by design,
 below) and the release of RESET_B of lu_dlatr_sg_x1 (no recovery/removal tables).
 
 ## Key figures (`python -m lugate.views.liberty --summary lib`)
