@@ -404,7 +404,7 @@ def fresh(cell, corner_key: str, arcs=None) -> dict:
     the run, so that a damaged copy is judged on the same numbers."""
     arcs = arcs_of(cell) if arcs is None else arcs
     key = (_s(cell.args[0]), corner_key,
-           tuple((a.name, tuple(a.slews), tuple(a.loads)) for a in arcs))
+           tuple((a.name, tuple(a.slews), tuple(a.loads), tuple(a.points())) for a in arcs))
     if key not in _FRESH:
         _FRESH[key] = _simulate(cell, corner_key, arcs)
     return _FRESH[key]
